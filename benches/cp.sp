@@ -1,0 +1,163 @@
+Charge pump into the loop filter
+.include header.spice
+.include ../blocks/cp.sp
+.include ../blocks/lpf.sp
+.csparam vddc={vdd}
+
+* SUPPLY AND BIAS
+Vsupply vdd 0 {vdd}
+* Stand-in for the bias block, which sources a fraction of vdd over an ideal resistor
+Ibias vdd ibias {10u*vdd/0.7/rspread}
+
+* CONTROLS
+* Static levels through 1 kohm, as from the logic's drivers
+Vup up_s 0 0
+Vupb upb_s 0 {vdd}
+Vdn dn_s 0 0
+Vdnb dnb_s 0 {vdd}
+Vicp3 icp3_s 0 {vdd}
+Vicp2 icp2_s 0 0
+Vicp1 icp1_s 0 0
+Vicp0 icp0_s 0 0
+Ven en_s 0 {vdd}
+.param preset1_level=0 preset0_level=0
+Vpreset1 preset1_s 0 pwl(0 0 5n 0 5.03n {preset1_level})
+Vpreset0 preset0_s 0 pwl(0 0 5n 0 5.03n {preset0_level})
+Rup up_s up 1k
+Rupb upb_s upb 1k
+Rdn dn_s dn 1k
+Rdnb dnb_s dnb 1k
+Ricp3 icp3_s icp3 1k
+Ricp2 icp2_s icp2 1k
+Ricp1 icp1_s icp1 1k
+Ricp0 icp0_s icp0 1k
+Ren en_s en 1k
+Rpreset1 preset1_s preset1 1k
+Rpreset0 preset0_s preset0 1k
+
+* PUMP AND FILTER
+Xcp up upb dn dnb icp3 icp2 icp1 icp0 en preset1 preset0 ibias vctrl vdd 0 cp
+Xlpf vctrl vdd 0 lpf
+* DC points hold vctrl through this source; the preset transients raise the resistor to 10 Mohm,
+* which starts vctrl at 0.1 V and loads the preset by under 0.1 uA
+Vhold hold 0 0.35
+Rhold hold vctrl 1m
+
+.control
+let supply = vddc
+let points = vector(3)
+let points[0] = 0.15
+let points[1] = supply / 2
+let points[2] = supply - 0.15
+set wherename = ( low mid high )
+
+* PUMP CURRENTS
+foreach code 0 8 15
+  if $code = 0
+    alter Vicp3 dc = 0
+    alter Vicp2 dc = 0
+    alter Vicp1 dc = 0
+    alter Vicp0 dc = 0
+  end
+  if $code = 8
+    alter Vicp3 dc = $&supply
+  end
+  if $code = 15
+    alter Vicp3 dc = $&supply
+    alter Vicp2 dc = $&supply
+    alter Vicp1 dc = $&supply
+    alter Vicp0 dc = $&supply
+  end
+  foreach k 1 2 3
+    let v = points[$k - 1]
+    alter Vhold dc = $&v
+    alter Vup dc = $&supply
+    alter Vupb dc = 0
+    alter Vdn dc = 0
+    alter Vdnb dc = $&supply
+    op
+    let iup = i(Vhold) * 1e6
+    set iup_value = $&iup
+    alter Vup dc = 0
+    alter Vupb dc = $&supply
+    alter Vdn dc = $&supply
+    alter Vdnb dc = 0
+    op
+    let idn = -i(Vhold) * 1e6
+    set idn_value = $&idn
+    echo "iup_code{$code}_{$wherename[$k]}_ua = $iup_value"
+    echo "idn_code{$code}_{$wherename[$k]}_ua = $idn_value"
+    if $code = 8
+      if $k = 2
+        let mismatch = 200 * ($iup_value - $idn_value) / ($iup_value + $idn_value)
+        echo "mismatch_pct = $&mismatch"
+      end
+    end
+  end
+end
+alter Vdn dc = 0
+alter Vdnb dc = $&supply
+
+* POWER, CODE 15, BOTH CURRENTS PARKED
+let v = points[1]
+alter Vhold dc = $&v
+op
+let power = -i(Vsupply) * supply * 1e6
+echo "power_code15_uw = $&power"
+
+* STANDBY LEAKAGE
+alter Ven dc = 0
+foreach k 1 2 3
+  let v = points[$k - 1]
+  alter Vhold dc = $&v
+  op
+  let leak = abs(i(Vhold)) * 1e9
+  if $k = 2
+    echo "standby_leak_na = $&leak"
+  else
+    echo "standby_leak_{$wherename[$k]}_na = $&leak"
+  end
+end
+alter Ven dc = $&supply
+
+* PRESET LEVELS
+* Each preset starts from vctrl at 0.1 V and runs five filter time constants at the slow corner.
+* The starved amplifiers leave nodes without a DC path near ground at -40 C, so shunts help the
+* operating point here; they would spoil the leakage figures above.
+option rshunt=1e10
+alter Rhold = 1e7
+alter Vhold dc = 0.1
+alter Vicp3 dc = $&supply
+alter Vicp2 dc = 0
+alter Vicp1 dc = 0
+alter Vicp0 dc = 0
+foreach code 1 2 3
+  if $code = 1
+    alterparam preset1_level = 0
+    alterparam preset0_level = $&supply
+  end
+  if $code = 2
+    alterparam preset1_level = $&supply
+    alterparam preset0_level = 0
+  end
+  if $code = 3
+    alterparam preset1_level = $&supply
+    alterparam preset0_level = $&supply
+  end
+  reset
+  alter Rhold = 1e7
+  alter Vhold dc = 0.1
+  tran 1n 800n
+  let level = v(vctrl)[length(v(vctrl)) - 1]
+  if $code = 1
+    echo "preset_low_v = $&level"
+  end
+  if $code = 2
+    echo "preset_mid_v = $&level"
+  end
+  if $code = 3
+    echo "preset_high_v = $&level"
+  end
+end
+.endc
+.end

@@ -1,0 +1,93 @@
+import argparse
+import sys
+import resource
+
+import numpy as np
+
+from sim import pll, waveform
+from sim.spice import SimulationError
+from sim.waveform import WaveformError
+
+TARGET_HZ = 8.0e9
+SETTLING_CYCLES = 100
+SETTLING_ERROR = 300e-12
+TRANSISTOR_CYCLES = 12
+TRANSISTOR_ERROR = 15e-12
+
+
+def settling_figures(table, ratio, vdd, after):
+    """Phase errors of the behavioural settling run; VCO edges are where the phase passes whole cycles."""
+    time, phase = table["time"], table["v(phase)"]
+    reference = waveform.crossings(time, table["v(ref)"], vdd / 2)
+    reference = reference[reference > after]
+    feedback = waveform.crossings(time, table["v(fb)"], vdd / 2)
+    vco = np.interp(np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1), phase, time)
+    errors = waveform.phase_errors(reference, feedback)
+    figures = {"settle_initial_error_ps": errors[0] * 1e12, "settle_final_error_ps": errors[-1] * 1e12,
+               "settle_vctrl_v": float(table[f"v({pll.FILTER_NODE})"][-1])}
+    wander = waveform.locked_wander(reference, feedback, vco, ratio, cycles=10)
+    if wander is None:
+        raise SimulationError("the behavioural settling run did not settle to the right count")
+    figures["settle_wander_ps"] = wander * 1e12
+    return figures
+
+
+def whole_deck(folder, codes, cycles):
+    """The whole transistor deck from the preset, 300 ps off, for the record of its run time."""
+    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    table = pll.transistor_loop(folder, codes, cycles, SETTLING_ERROR)
+    figures = pll.loop_figures(table, codes.ratio, pll.supply(), pll.Sequence().close)
+    figures["whole_deck_minutes"] = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start) / 60
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Closed loop at one corner")
+    parser.add_argument("--whole", type=int, metavar="CYCLES",
+                        help="run the whole transistor deck for this many reference cycles instead")
+    arguments = parser.parse_args()
+
+    folder = pll.run_folder("loop")
+    pll.write_netlist(folder)
+    pll.write_standins(folder)
+    vdd = pll.supply()
+    sequence = pll.Sequence()
+    try:
+        # CODES FROM SHORT RUNS
+        codes, search = pll.pick_codes(folder, TARGET_HZ)
+        if arguments.whole:
+            for name, value in whole_deck(folder, codes, arguments.whole).items():
+                print(f"{name} = {value:.5g}")
+            return 0
+        fit = pll.oscillator_fit(folder, codes)
+
+        # SETTLING RUN, BEHAVIOURAL OSCILLATOR AND DIVIDERS
+        settle = pll.settling_run(folder, codes, fit, SETTLING_CYCLES, SETTLING_ERROR, sequence)
+        settled = settling_figures(settle, codes.ratio, vdd, sequence.close)
+
+        # TEN CYCLES ON TRANSISTORS, STARTED IN LOCK
+        held, held_hz = pll.held_for(folder, codes, TARGET_HZ, settled["settle_vctrl_v"], fit["gain"])
+        table = pll.transistor_loop(folder, codes, TRANSISTOR_CYCLES, TRANSISTOR_ERROR, held, sequence)
+        figures = pll.loop_figures(table, codes.ratio, vdd, sequence.close)
+    except (SimulationError, WaveformError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+
+    pumped_up = figures["vctrl_final_v"] > figures["vctrl_start_v"]
+    fb_lagged = figures["initial_error_ps"] > 0
+    results = {"band": codes.band, "trim": codes.trim, "icp": codes.icp,
+               "kvco_ghz_per_v": fit["gain"] / 1e9, "held_v": held, "held_ghz": held_hz / 1e9}
+    results.update(settled)
+    results.update({"start_error_ps": figures["initial_error_ps"],
+                    "end_error_ps": figures["final_error_ps"],
+                    "cycles_min": figures["cycles_min"], "cycles_max": figures["cycles_max"],
+                    "correction_ok": int(pumped_up == fb_lagged)})
+    if "wander_ps" in figures and results["correction_ok"]:
+        results["phase_wander_ps"] = figures["wander_ps"]
+    for name, value in results.items():
+        print(f"{name} = {value:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,133 @@
+.subckt cp up upb dn dnb icp3 icp2 icp1 icp0 en preset1 preset0 ibias vctrl vdd vss
+* BIAS AND CURRENT DAC
+Nbias ibias ibias vss vss nmos_lvt l=80n nfin=5 $ 2 uA a fin from the 10 uA reference
+Nleg_base sum ibias vss vss nmos_lvt l=80n nfin=5 $ 10 uA, the 40 uA floor
+Nleg0 leg0 ibias vss vss nmos_lvt l=80n nfin=1
+Nleg1 leg1 ibias vss vss nmos_lvt l=80n nfin=2
+Nleg2 leg2 ibias vss vss nmos_lvt l=80n nfin=4
+Nleg3 leg3 ibias vss vss nmos_lvt l=80n nfin=8
+Ncode0 sum icp0 leg0 vss nmos_lvt l=20n nfin=2
+Ncode1 sum icp1 leg1 vss nmos_lvt l=20n nfin=2
+Ncode2 sum icp2 leg2 vss nmos_lvt l=20n nfin=4
+Ncode3 sum icp3 leg3 vss nmos_lvt l=20n nfin=8
+Nenable bias_p en sum vss nmos_lvt l=20n nfin=8
+
+* REFERENCE MIRROR
+Nref_p bias_p bias_p vdd vdd pmos_lvt l=80n nfin=60 $ Icp/4, 10 to 40 uA
+
+* DOWN CURRENT REPLICA
+* A quarter-size replica of both sources sits at the dummy voltage, and the amplifier sets the
+* down bias so that the replica's currents agree; the pump's currents then match across the window.
+Nreplica_p replica bias_p vdd vdd pmos_lvt l=80n nfin=60
+Nreplica_n replica bias_n vss vss nmos_lvt l=80n nfin=40
+Nmatch_tail match_tail ibias vss vss nmos_lvt l=80n nfin=1
+Nmatch_replica match_mirror replica match_tail vss nmos_lvt l=80n nfin=4
+Nmatch_dummy bias_n dummy match_tail vss nmos_lvt l=80n nfin=4
+Nmatch_load_diode match_mirror match_mirror vdd vdd pmos_lvt l=80n nfin=4
+Nmatch_load_out bias_n match_mirror vdd vdd pmos_lvt l=80n nfin=4
+Cmatch bias_n vss {1p*cspread}
+* The amplifier starves when the pump is off or vctrl sits near ground; these leaks then take
+* the down bias and the replica low, so the down current stays off instead of floating.
+Rmatch_leak bias_n vss {100meg*rspread}
+Rreplica_leak replica vss {100meg*rspread}
+
+* PUMP SOURCES
+Nsource_up source_up bias_p vdd vdd pmos_lvt l=80n nfin=240 $ four times the reference
+Nsource_dn source_dn bias_n vss vss nmos_lvt l=80n nfin=160 $ 1 uA a fin stays saturated down to 0.13 V
+
+* STEERING SWITCHES
+* In standby the detector holds up and dn low, which parks both currents on the dummy node.
+Nsteer_up_ctrl vctrl upb source_up vdd pmos_lvt l=20n nfin=40
+Nsteer_up_dummy dummy up source_up vdd pmos_lvt l=20n nfin=40
+Nsteer_dn_ctrl vctrl dn source_dn vss nmos_lvt l=20n nfin=40 $ 22 mV at 160 uA and vctrl 0.15 V
+Nsteer_dn_dummy dummy dnb source_dn vss nmos_lvt l=20n nfin=40
+
+* BUFFER INPUT PAIR
+Ntail tail ibias vss vss nmos_lvt l=80n nfin=1 $ 2 uA, weak inversion down to vctrl 0.15 V
+Npair_ctrl1 first_stage vctrl tail vss nmos_lvt l=80n nfin=2
+Npair_ctrl2 first_stage vctrl tail vss nmos_lvt l=80n nfin=2
+Npair_ctrl3 first_stage vctrl tail vss nmos_lvt l=80n nfin=2
+Npair_ctrl4 first_stage vctrl tail vss nmos_lvt l=80n nfin=2
+Npair_ctrl5 first_stage vctrl tail vss nmos_lvt l=80n nfin=2
+Npair_ctrl6 first_stage vctrl tail vss nmos_lvt l=80n nfin=2
+Npair_ctrl7 first_stage vctrl tail vss nmos_lvt l=80n nfin=2
+Npair_ctrl8 first_stage vctrl tail vss nmos_lvt l=80n nfin=2
+Npair_ctrl9 first_stage vctrl tail vss nmos_lvt l=80n nfin=2
+Npair_ctrl10 first_stage vctrl tail vss nmos_lvt l=80n nfin=2
+Npair_ctrl11 first_stage vctrl tail vss nmos_lvt l=80n nfin=2
+Npair_ctrl12 first_stage vctrl tail vss nmos_lvt l=80n nfin=2
+Npair_ctrl13 first_stage vctrl tail vss nmos_lvt l=80n nfin=2
+Npair_ctrl14 first_stage vctrl tail vss nmos_lvt l=80n nfin=2
+Npair_ctrl15 first_stage vctrl tail vss nmos_lvt l=80n nfin=2
+Npair_ctrl16 first_stage vctrl tail vss nmos_lvt l=80n nfin=2
+Npair_dummy1 mirror dummy tail vss nmos_lvt l=80n nfin=2
+Npair_dummy2 mirror dummy tail vss nmos_lvt l=80n nfin=2
+Npair_dummy3 mirror dummy tail vss nmos_lvt l=80n nfin=2
+Npair_dummy4 mirror dummy tail vss nmos_lvt l=80n nfin=2
+Npair_dummy5 mirror dummy tail vss nmos_lvt l=80n nfin=2
+Npair_dummy6 mirror dummy tail vss nmos_lvt l=80n nfin=2
+Npair_dummy7 mirror dummy tail vss nmos_lvt l=80n nfin=2
+Npair_dummy8 mirror dummy tail vss nmos_lvt l=80n nfin=2
+Npair_dummy9 mirror dummy tail vss nmos_lvt l=80n nfin=2
+Npair_dummy10 mirror dummy tail vss nmos_lvt l=80n nfin=2
+Npair_dummy11 mirror dummy tail vss nmos_lvt l=80n nfin=2
+Npair_dummy12 mirror dummy tail vss nmos_lvt l=80n nfin=2
+Npair_dummy13 mirror dummy tail vss nmos_lvt l=80n nfin=2
+Npair_dummy14 mirror dummy tail vss nmos_lvt l=80n nfin=2
+Npair_dummy15 mirror dummy tail vss nmos_lvt l=80n nfin=2
+Npair_dummy16 mirror dummy tail vss nmos_lvt l=80n nfin=2
+Nload_diode mirror mirror vdd vdd pmos_lvt l=80n nfin=8 $ matches the driver's gate voltage in standby
+Nload_out first_stage mirror vdd vdd pmos_lvt l=80n nfin=8
+
+* BUFFER OUTPUT STAGE
+Ndrive dummy first_stage vdd vdd pmos_lvt l=20n nfin=128
+Nsink_idle dummy ibias vss vss nmos_lvt l=80n nfin=15 $ keeps the buffer alive in standby
+Nsink_pump dummy bias_n vss vss nmos_lvt l=80n nfin=160 $ sinks Icp, so a parked up current holds the dummy node
+Rzero first_stage comp {2k*rspread}
+Ccomp comp dummy {100f*cspread}
+Cdummy dummy vss {0.5p*cspread}
+
+* PRESET REFERENCE
+* A resistive DAC from the preset bits themselves gives 0.29, 0.5 and 0.71 of vdd for codes 1, 2 and 3.
+Rpreset1 preset1 level {2.333meg*rspread}
+Rpreset0 preset0 level {4.667meg*rspread}
+Rpreset_up vdd level {14meg*rspread}
+Rpreset_down level vss {3.5meg*rspread}
+
+* PRESET PAIR
+* In preset this pair takes the buffer to the level and the switches below tie vctrl to the buffer.
+Npreset_level first_stage level preset_tail vss nmos_lvt l=40n nfin=16
+Npreset_dummy mirror dummy preset_tail vss nmos_lvt l=40n nfin=16
+Nselect1 preset_tail preset1 preset_source vss nmos_lvt l=20n nfin=1
+Nselect0 preset_tail preset0 preset_source vss nmos_lvt l=20n nfin=1
+Npreset_tail preset_source ibias vss vss nmos_lvt l=80n nfin=2
+
+* PRESET SWITCHES
+Ninvert_p preset1_b preset1 vdd vdd pmos_lvt l=20n nfin=1
+Ninvert_n preset1_b preset1 vss vss nmos_lvt l=20n nfin=1
+Npreset_n vctrl preset0 dummy vss nmos_lvt l=20n nfin=8 $ codes 1 and 3
+Npreset_p vctrl preset1_b dummy vdd pmos_lvt l=20n nfin=8 $ codes 2 and 3
+
+* WIRE LOADS
+Cw_sum sum vss {cwire}
+Cw_leg0 leg0 vss {cwire}
+Cw_leg1 leg1 vss {cwire}
+Cw_leg2 leg2 vss {cwire}
+Cw_leg3 leg3 vss {cwire}
+Cw_bias_p bias_p vss {cwire}
+Cw_bias_n bias_n vss {cwire}
+Cw_replica replica vss {cwire}
+Cw_match_tail match_tail vss {cwire}
+Cw_match_mirror match_mirror vss {cwire}
+Cw_src_up source_up vss {cwire}
+Cw_src_dn source_dn vss {cwire}
+Cw_tail tail vss {cwire}
+Cw_out1 first_stage vss {cwire}
+Cw_mirror mirror vss {cwire}
+Cw_dummy dummy vss {cwire}
+Cw_comp comp vss {cwire}
+Cw_level level vss {cwire}
+Cw_preset_tail preset_tail vss {cwire}
+Cw_preset_source preset_source vss {cwire}
+Cw_preset1_b preset1_b vss {cwire}
+.ends cp

@@ -1,0 +1,294 @@
+.subckt ilfd inj injb vdiv therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5
++ therm4 therm3 therm2 therm1 therm0 trim2 trim1 trim0 inj_en en i ib q qb vdd vss
+
+* RING
+* Two inverting stages, the second wired across, each held in antiphase by a latch as strong as itself.
+* The nmos sources of a stage meet at its own tail, and the two tails take inj and injb.
+Nmain1_pp y x vdiv vdiv pmos_lvt l=40n nfin=8
+Nmain1_pn y x tail1 vss nmos_lvt l=40n nfin=8
+Nmain1_mp yb xb vdiv vdiv pmos_lvt l=40n nfin=8
+Nmain1_mn yb xb tail1 vss nmos_lvt l=40n nfin=8
+Nlatch1_pp y yb vdiv vdiv pmos_lvt l=40n nfin=8
+Nlatch1_pn y yb tail1 vss nmos_lvt l=40n nfin=8
+Nlatch1_mp yb y vdiv vdiv pmos_lvt l=40n nfin=8
+Nlatch1_mn yb y tail1 vss nmos_lvt l=40n nfin=8
+
+Nmain2_pp xb y vdiv vdiv pmos_lvt l=40n nfin=8
+Nmain2_pn xb y tail2 vss nmos_lvt l=40n nfin=8
+Nmain2_mp x yb vdiv vdiv pmos_lvt l=40n nfin=8
+Nmain2_mn x yb tail2 vss nmos_lvt l=40n nfin=8
+Nlatch2_pp xb x vdiv vdiv pmos_lvt l=40n nfin=8
+Nlatch2_pn xb x tail2 vss nmos_lvt l=40n nfin=8
+Nlatch2_mp x xb vdiv vdiv pmos_lvt l=40n nfin=8
+Nlatch2_mn x xb tail2 vss nmos_lvt l=40n nfin=8
+
+* TAILS
+* With injection on, each tail conducts mainly through its injection device, so the stage delay follows
+* the injected signal. With injection off, a device of about the same mean conductance, gated at vdiv like
+* the high level of the oscillator's output, takes its place and the free-running frequency stays near the
+* centre of the locking range.
+Ninject1 tail1 inj inject1 vss nmos_lvt l=20n nfin=32
+Ninject1_on inject1 inj_en foot vss nmos_lvt l=20n nfin=16
+Nreplace1 tail1 vdiv replace1 vss nmos_lvt l=20n nfin=4
+Nreplace1_on replace1 inj_off foot vss nmos_lvt l=20n nfin=16
+
+Ninject2 tail2 injb inject2 vss nmos_lvt l=20n nfin=32
+Ninject2_on inject2 inj_en foot vss nmos_lvt l=20n nfin=16
+Nreplace2 tail2 vdiv replace2 vss nmos_lvt l=20n nfin=4
+Nreplace2_on replace2 inj_off foot vss nmos_lvt l=20n nfin=16
+
+Ninj_off_p inj_off inj_en vdd vdd pmos_lvt l=20n nfin=1
+Ninj_off_n inj_off inj_en vss vss nmos_lvt l=20n nfin=1
+Nenable foot en vss vss nmos_lvt l=20n nfin=32 $ cuts every tail path in standby
+
+* TRIM
+* Long devices in parallel with each tail give steps of about 2% on a starved ring.
+Ntrim1_2 tail1 trim2 foot vss nmos_lvt l=160n nfin=8
+Ntrim1_1 tail1 trim1 foot vss nmos_lvt l=160n nfin=4
+Ntrim1_0 tail1 trim0 foot vss nmos_lvt l=160n nfin=2
+Ntrim2_2 tail2 trim2 foot vss nmos_lvt l=160n nfin=8
+Ntrim2_1 tail2 trim1 foot vss nmos_lvt l=160n nfin=4
+Ntrim2_0 tail2 trim0 foot vss nmos_lvt l=160n nfin=2
+
+* BAND CAPACITORS
+* Each bit is a capacitor, a switch and a capacitor across the two outputs of a stage, sized for 6% a step.
+* Both plates are held at vdiv/2 through 1 Mohm, so an off switch never opens on a swing below ground and
+* an on switch keeps about 0.45 V of gate drive.
+Rmid_top vdiv mid {200k*rspread}
+Rmid_bottom mid vss {200k*rspread}
+Cband1_14p y band1_14p {0.884f*cspread}
+Nband1_14 band1_14p therm14 band1_14m vss nmos_lvt l=20n nfin=1
+Cband1_14m band1_14m yb {0.884f*cspread}
+Rband1_14p band1_14p mid {1meg*rspread}
+Rband1_14m band1_14m mid {1meg*rspread}
+Cband2_14p x band2_14p {0.884f*cspread}
+Nband2_14 band2_14p therm14 band2_14m vss nmos_lvt l=20n nfin=1
+Cband2_14m band2_14m xb {0.884f*cspread}
+Rband2_14p band2_14p mid {1meg*rspread}
+Rband2_14m band2_14m mid {1meg*rspread}
+Cband1_13p y band1_13p {0.834f*cspread}
+Nband1_13 band1_13p therm13 band1_13m vss nmos_lvt l=20n nfin=1
+Cband1_13m band1_13m yb {0.834f*cspread}
+Rband1_13p band1_13p mid {1meg*rspread}
+Rband1_13m band1_13m mid {1meg*rspread}
+Cband2_13p x band2_13p {0.834f*cspread}
+Nband2_13 band2_13p therm13 band2_13m vss nmos_lvt l=20n nfin=1
+Cband2_13m band2_13m xb {0.834f*cspread}
+Rband2_13p band2_13p mid {1meg*rspread}
+Rband2_13m band2_13m mid {1meg*rspread}
+Cband1_12p y band1_12p {0.787f*cspread}
+Nband1_12 band1_12p therm12 band1_12m vss nmos_lvt l=20n nfin=1
+Cband1_12m band1_12m yb {0.787f*cspread}
+Rband1_12p band1_12p mid {1meg*rspread}
+Rband1_12m band1_12m mid {1meg*rspread}
+Cband2_12p x band2_12p {0.787f*cspread}
+Nband2_12 band2_12p therm12 band2_12m vss nmos_lvt l=20n nfin=1
+Cband2_12m band2_12m xb {0.787f*cspread}
+Rband2_12p band2_12p mid {1meg*rspread}
+Rband2_12m band2_12m mid {1meg*rspread}
+Cband1_11p y band1_11p {0.742f*cspread}
+Nband1_11 band1_11p therm11 band1_11m vss nmos_lvt l=20n nfin=1
+Cband1_11m band1_11m yb {0.742f*cspread}
+Rband1_11p band1_11p mid {1meg*rspread}
+Rband1_11m band1_11m mid {1meg*rspread}
+Cband2_11p x band2_11p {0.742f*cspread}
+Nband2_11 band2_11p therm11 band2_11m vss nmos_lvt l=20n nfin=1
+Cband2_11m band2_11m xb {0.742f*cspread}
+Rband2_11p band2_11p mid {1meg*rspread}
+Rband2_11m band2_11m mid {1meg*rspread}
+Cband1_10p y band1_10p {0.700f*cspread}
+Nband1_10 band1_10p therm10 band1_10m vss nmos_lvt l=20n nfin=1
+Cband1_10m band1_10m yb {0.700f*cspread}
+Rband1_10p band1_10p mid {1meg*rspread}
+Rband1_10m band1_10m mid {1meg*rspread}
+Cband2_10p x band2_10p {0.700f*cspread}
+Nband2_10 band2_10p therm10 band2_10m vss nmos_lvt l=20n nfin=1
+Cband2_10m band2_10m xb {0.700f*cspread}
+Rband2_10p band2_10p mid {1meg*rspread}
+Rband2_10m band2_10m mid {1meg*rspread}
+Cband1_9p y band1_9p {0.661f*cspread}
+Nband1_9 band1_9p therm9 band1_9m vss nmos_lvt l=20n nfin=1
+Cband1_9m band1_9m yb {0.661f*cspread}
+Rband1_9p band1_9p mid {1meg*rspread}
+Rband1_9m band1_9m mid {1meg*rspread}
+Cband2_9p x band2_9p {0.661f*cspread}
+Nband2_9 band2_9p therm9 band2_9m vss nmos_lvt l=20n nfin=1
+Cband2_9m band2_9m xb {0.661f*cspread}
+Rband2_9p band2_9p mid {1meg*rspread}
+Rband2_9m band2_9m mid {1meg*rspread}
+Cband1_8p y band1_8p {0.623f*cspread}
+Nband1_8 band1_8p therm8 band1_8m vss nmos_lvt l=20n nfin=1
+Cband1_8m band1_8m yb {0.623f*cspread}
+Rband1_8p band1_8p mid {1meg*rspread}
+Rband1_8m band1_8m mid {1meg*rspread}
+Cband2_8p x band2_8p {0.623f*cspread}
+Nband2_8 band2_8p therm8 band2_8m vss nmos_lvt l=20n nfin=1
+Cband2_8m band2_8m xb {0.623f*cspread}
+Rband2_8p band2_8p mid {1meg*rspread}
+Rband2_8m band2_8m mid {1meg*rspread}
+Cband1_7p y band1_7p {0.588f*cspread}
+Nband1_7 band1_7p therm7 band1_7m vss nmos_lvt l=20n nfin=1
+Cband1_7m band1_7m yb {0.588f*cspread}
+Rband1_7p band1_7p mid {1meg*rspread}
+Rband1_7m band1_7m mid {1meg*rspread}
+Cband2_7p x band2_7p {0.588f*cspread}
+Nband2_7 band2_7p therm7 band2_7m vss nmos_lvt l=20n nfin=1
+Cband2_7m band2_7m xb {0.588f*cspread}
+Rband2_7p band2_7p mid {1meg*rspread}
+Rband2_7m band2_7m mid {1meg*rspread}
+Cband1_6p y band1_6p {0.554f*cspread}
+Nband1_6 band1_6p therm6 band1_6m vss nmos_lvt l=20n nfin=1
+Cband1_6m band1_6m yb {0.554f*cspread}
+Rband1_6p band1_6p mid {1meg*rspread}
+Rband1_6m band1_6m mid {1meg*rspread}
+Cband2_6p x band2_6p {0.554f*cspread}
+Nband2_6 band2_6p therm6 band2_6m vss nmos_lvt l=20n nfin=1
+Cband2_6m band2_6m xb {0.554f*cspread}
+Rband2_6p band2_6p mid {1meg*rspread}
+Rband2_6m band2_6m mid {1meg*rspread}
+Cband1_5p y band1_5p {0.523f*cspread}
+Nband1_5 band1_5p therm5 band1_5m vss nmos_lvt l=20n nfin=1
+Cband1_5m band1_5m yb {0.523f*cspread}
+Rband1_5p band1_5p mid {1meg*rspread}
+Rband1_5m band1_5m mid {1meg*rspread}
+Cband2_5p x band2_5p {0.523f*cspread}
+Nband2_5 band2_5p therm5 band2_5m vss nmos_lvt l=20n nfin=1
+Cband2_5m band2_5m xb {0.523f*cspread}
+Rband2_5p band2_5p mid {1meg*rspread}
+Rband2_5m band2_5m mid {1meg*rspread}
+Cband1_4p y band1_4p {0.493f*cspread}
+Nband1_4 band1_4p therm4 band1_4m vss nmos_lvt l=20n nfin=1
+Cband1_4m band1_4m yb {0.493f*cspread}
+Rband1_4p band1_4p mid {1meg*rspread}
+Rband1_4m band1_4m mid {1meg*rspread}
+Cband2_4p x band2_4p {0.493f*cspread}
+Nband2_4 band2_4p therm4 band2_4m vss nmos_lvt l=20n nfin=1
+Cband2_4m band2_4m xb {0.493f*cspread}
+Rband2_4p band2_4p mid {1meg*rspread}
+Rband2_4m band2_4m mid {1meg*rspread}
+Cband1_3p y band1_3p {0.465f*cspread}
+Nband1_3 band1_3p therm3 band1_3m vss nmos_lvt l=20n nfin=1
+Cband1_3m band1_3m yb {0.465f*cspread}
+Rband1_3p band1_3p mid {1meg*rspread}
+Rband1_3m band1_3m mid {1meg*rspread}
+Cband2_3p x band2_3p {0.465f*cspread}
+Nband2_3 band2_3p therm3 band2_3m vss nmos_lvt l=20n nfin=1
+Cband2_3m band2_3m xb {0.465f*cspread}
+Rband2_3p band2_3p mid {1meg*rspread}
+Rband2_3m band2_3m mid {1meg*rspread}
+Cband1_2p y band1_2p {0.439f*cspread}
+Nband1_2 band1_2p therm2 band1_2m vss nmos_lvt l=20n nfin=1
+Cband1_2m band1_2m yb {0.439f*cspread}
+Rband1_2p band1_2p mid {1meg*rspread}
+Rband1_2m band1_2m mid {1meg*rspread}
+Cband2_2p x band2_2p {0.439f*cspread}
+Nband2_2 band2_2p therm2 band2_2m vss nmos_lvt l=20n nfin=1
+Cband2_2m band2_2m xb {0.439f*cspread}
+Rband2_2p band2_2p mid {1meg*rspread}
+Rband2_2m band2_2m mid {1meg*rspread}
+Cband1_1p y band1_1p {0.414f*cspread}
+Nband1_1 band1_1p therm1 band1_1m vss nmos_lvt l=20n nfin=1
+Cband1_1m band1_1m yb {0.414f*cspread}
+Rband1_1p band1_1p mid {1meg*rspread}
+Rband1_1m band1_1m mid {1meg*rspread}
+Cband2_1p x band2_1p {0.414f*cspread}
+Nband2_1 band2_1p therm1 band2_1m vss nmos_lvt l=20n nfin=1
+Cband2_1m band2_1m xb {0.414f*cspread}
+Rband2_1p band2_1p mid {1meg*rspread}
+Rband2_1m band2_1m mid {1meg*rspread}
+Cband1_0p y band1_0p {0.391f*cspread}
+Nband1_0 band1_0p therm0 band1_0m vss nmos_lvt l=20n nfin=1
+Cband1_0m band1_0m yb {0.391f*cspread}
+Rband1_0p band1_0p mid {1meg*rspread}
+Rband1_0m band1_0m mid {1meg*rspread}
+Cband2_0p x band2_0p {0.391f*cspread}
+Nband2_0 band2_0p therm0 band2_0m vss nmos_lvt l=20n nfin=1
+Cband2_0m band2_0m xb {0.391f*cspread}
+Rband2_0p band2_0p mid {1meg*rspread}
+Rband2_0m band2_0m mid {1meg*rspread}
+
+* OUTPUT BUFFERS
+Nbuffer_ip i xb vdd vdd pmos_lvt l=20n nfin=3
+Nbuffer_in i xb vss vss nmos_lvt l=20n nfin=3
+Nbuffer_ibp ib x vdd vdd pmos_lvt l=20n nfin=3
+Nbuffer_ibn ib x vss vss nmos_lvt l=20n nfin=3
+Nbuffer_qp q yb vdd vdd pmos_lvt l=20n nfin=3
+Nbuffer_qn q yb vss vss nmos_lvt l=20n nfin=3
+Nbuffer_qbp qb y vdd vdd pmos_lvt l=20n nfin=3
+Nbuffer_qbn qb y vss vss nmos_lvt l=20n nfin=3
+
+* WIRE LOAD
+Cw_x x vss {cwire}
+Cw_xb xb vss {cwire}
+Cw_y y vss {cwire}
+Cw_yb yb vss {cwire}
+Cw_tail1 tail1 vss {cwire}
+Cw_tail2 tail2 vss {cwire}
+Cw_inject1 inject1 vss {cwire}
+Cw_inject2 inject2 vss {cwire}
+Cw_replace1 replace1 vss {cwire}
+Cw_replace2 replace2 vss {cwire}
+Cw_inj_off inj_off vss {cwire}
+Cw_foot foot vss {cwire}
+Cw_mid mid vss {cwire}
+Cw_band1_14p band1_14p vss {cwire}
+Cw_band1_14m band1_14m vss {cwire}
+Cw_band2_14p band2_14p vss {cwire}
+Cw_band2_14m band2_14m vss {cwire}
+Cw_band1_13p band1_13p vss {cwire}
+Cw_band1_13m band1_13m vss {cwire}
+Cw_band2_13p band2_13p vss {cwire}
+Cw_band2_13m band2_13m vss {cwire}
+Cw_band1_12p band1_12p vss {cwire}
+Cw_band1_12m band1_12m vss {cwire}
+Cw_band2_12p band2_12p vss {cwire}
+Cw_band2_12m band2_12m vss {cwire}
+Cw_band1_11p band1_11p vss {cwire}
+Cw_band1_11m band1_11m vss {cwire}
+Cw_band2_11p band2_11p vss {cwire}
+Cw_band2_11m band2_11m vss {cwire}
+Cw_band1_10p band1_10p vss {cwire}
+Cw_band1_10m band1_10m vss {cwire}
+Cw_band2_10p band2_10p vss {cwire}
+Cw_band2_10m band2_10m vss {cwire}
+Cw_band1_9p band1_9p vss {cwire}
+Cw_band1_9m band1_9m vss {cwire}
+Cw_band2_9p band2_9p vss {cwire}
+Cw_band2_9m band2_9m vss {cwire}
+Cw_band1_8p band1_8p vss {cwire}
+Cw_band1_8m band1_8m vss {cwire}
+Cw_band2_8p band2_8p vss {cwire}
+Cw_band2_8m band2_8m vss {cwire}
+Cw_band1_7p band1_7p vss {cwire}
+Cw_band1_7m band1_7m vss {cwire}
+Cw_band2_7p band2_7p vss {cwire}
+Cw_band2_7m band2_7m vss {cwire}
+Cw_band1_6p band1_6p vss {cwire}
+Cw_band1_6m band1_6m vss {cwire}
+Cw_band2_6p band2_6p vss {cwire}
+Cw_band2_6m band2_6m vss {cwire}
+Cw_band1_5p band1_5p vss {cwire}
+Cw_band1_5m band1_5m vss {cwire}
+Cw_band2_5p band2_5p vss {cwire}
+Cw_band2_5m band2_5m vss {cwire}
+Cw_band1_4p band1_4p vss {cwire}
+Cw_band1_4m band1_4m vss {cwire}
+Cw_band2_4p band2_4p vss {cwire}
+Cw_band2_4m band2_4m vss {cwire}
+Cw_band1_3p band1_3p vss {cwire}
+Cw_band1_3m band1_3m vss {cwire}
+Cw_band2_3p band2_3p vss {cwire}
+Cw_band2_3m band2_3m vss {cwire}
+Cw_band1_2p band1_2p vss {cwire}
+Cw_band1_2m band1_2m vss {cwire}
+Cw_band2_2p band2_2p vss {cwire}
+Cw_band2_2m band2_2m vss {cwire}
+Cw_band1_1p band1_1p vss {cwire}
+Cw_band1_1m band1_1m vss {cwire}
+Cw_band2_1p band2_1p vss {cwire}
+Cw_band2_1m band2_1m vss {cwire}
+Cw_band1_0p band1_0p vss {cwire}
+Cw_band1_0m band1_0m vss {cwire}
+Cw_band2_0p band2_0p vss {cwire}
+Cw_band2_0m band2_0m vss {cwire}
+.ends ilfd

@@ -1,0 +1,110 @@
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "pll.limits.toml"
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+# ngspice reports these in its log and still exits 0, so each one voids a run
+FAILURE_PATTERNS = [
+    r"^\s*Error\b",
+    r"simulation\(s\) aborted",
+    r"Timestep too small",
+    r"doAnalyses:",
+    r"singular matrix",
+    r"no such vector",
+    r"is not available or has zero length",
+    r"Unable to find definition of model",
+    r"unknown subckt",
+    r"Could not find include file",
+    r"fatal error",
+]
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    if not Path(root, "asap7").is_dir():
+        raise SimulationError(f"no asap7 kit under {root}")
+    return Path(root)
+
+
+def corner_settings(name):
+    with open(LIMITS, "rb") as handle:
+        limits = tomllib.load(handle)
+    for corner in limits["corner"]:
+        if corner["name"] == name:
+            return corner
+    raise SimulationError(f"no corner {name} in {LIMITS.name}")
+
+
+def corner_header(name):
+    corner = corner_settings(name)
+    model = pdk_root() / "asap7" / "models" / "ngspice" / MODEL_FILES[corner["process"]]
+    lines = [f"* {name}", f".include {model}", ".option seed=1 method=trap",
+             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    return f"set num_threads=1\nosdi {osdi}\n"
+
+
+def prepare(run_dir, corner="tt"):
+    """Write .spiceinit and header.spice; under signoff the header is its own."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text(spiceinit())
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header:
+        shutil.copyfile(header, run_dir / "header.spice")
+    else:
+        (run_dir / "header.spice").write_text(corner_header(corner))
+    return run_dir
+
+
+def check_log(text, deck="deck"):
+    for pattern in FAILURE_PATTERNS:
+        match = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
+        if match:
+            line = text[:match.end()].splitlines()[-1]
+            raise SimulationError(f"{deck}: ngspice reported '{line.strip()}'")
+
+
+def run_deck(deck, run_dir, log_name=None):
+    """Run one deck with ngspice in run_dir and return its log."""
+    deck = Path(deck).resolve()
+    run_dir = Path(run_dir)
+    log_path = run_dir / (log_name or deck.stem + ".log")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log_path.write_text(result.stdout)
+    if result.returncode != 0:
+        raise SimulationError(f"{deck.name}: ngspice exited {result.returncode}, see {log_path}")
+    check_log(result.stdout, deck.name)
+    return result.stdout
+
+
+def figures(text):
+    """Every 'name = number' line, last value wins."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    return found
