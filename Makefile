@@ -3,7 +3,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 BLOCK_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: lock lock-whole tuning power test unit signoff pending blocks plots lock-copy clean
+.PHONY: lock lock-whole swaps tuning power test unit signoff pending blocks plots lock-copy clean
 
 # MAIN JOB
 lock:
@@ -46,3 +46,8 @@ lock-whole:
 # doc/tuning_tt.png and doc/lock_tt.png are made from build/tuning/tt and build/loop/tt.
 plots:
 	$(PYTHON) -m sim.plots
+
+# SWAP RUNS
+# Outside CI: the loop bench, plus its started-in-lock cycles with behavioural dividers and with ilfd alone.
+swaps:
+	$(PYTHON) -m benches.loop --swaps

@@ -22,7 +22,7 @@ Xvreg vctrl en ibias_vco vring vdiv vdd_core 0 vreg
 Nbias_diode ibias ibias 0 0 nmos_lvt l=100n nfin=4
 * Stand-ins for the VCO and the divider on the regulated supplies
 Nring vring vring 0 0 nmos_lvt l=40n nfin=115
-Ndivider vdiv vdiv 0 0 nmos_lvt l=40n nfin=38
+Ndivider vdiv vdiv 0 0 nmos_lvt l=40n nfin=6
 
 .control
 op

@@ -3,10 +3,11 @@ Check divider, coherence with the injection-locked divider in lock and free-runn
 .include ../blocks/ilfd.sp
 .include ../blocks/chkdiv.sp
 
-* Band 6 at vdiv 0.45 V is where the oscillator runs at 8 GHz in mid-window at typical.
-.param vdiv_level=0.45
-.param amplitude=0.44
-.param frequency=8g
+* Band 4 at vdiv 0.435 V is where the oscillator runs at 8.2 GHz in mid-window at typical. The oscillator's
+* buffers swing from rail to rail.
+.param vdiv_level=0.435
+.param amplitude={vdd}
+.param frequency=8.2g
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -31,7 +32,7 @@ Rsource source op 1k
 Rsource_bar source_bar on 1k
 
 * BLOCKS
-Xilfd op on vdiv 0 0 0 0 0 0 0 0 0 high high high high high high trim2 0 0 inj_en en i ib q qb vdd 0 ilfd
+Xilfd op on vdiv 0 0 0 0 0 0 0 0 0 0 0 high high high high trim2 0 0 inj_en en i ib q qb vdd 0 ilfd
 Xchkdiv op on i q chk_en cp cn coh1 coh0 vdd_check 0 chkdiv
 
 * LOADS

@@ -2,12 +2,20 @@ Charge pump into the loop filter
 .include header.spice
 .include ../blocks/cp.sp
 .include ../blocks/lpf.sp
+.include ../blocks/bias.sp
 .csparam vddc={vdd}
 
 * SUPPLY AND BIAS
 Vsupply vdd 0 {vdd}
 * Stand-in for the bias block, which sources a fraction of vdd over an ideal resistor
 Ibias vdd ibias {10u*vdd/0.7/rspread}
+* The bias block has a supply of its own and runs and joins ibias in the cold starts only
+Vbias_en bias_en bias_en_step {bias_level}
+Vbias_en_step bias_en_step 0 pwl(0 {-bias_drop} 10p 0)
+Vbias_supply vdd_bias 0 {vdd}
+Xbias bias_en ibias_block ibias_vco vdd_bias 0 bias
+Nbias_vco_load ibias_vco ibias_vco 0 0 nmos_lvt l=40n nfin=2 $ the regulator's mirror
+Rbias_link ibias_block ibias 1e9
 
 * CONTROLS
 * Static levels through 1 kohm, as from the logic's drivers
@@ -19,10 +27,13 @@ Vicp3 icp3_s 0 {vdd}
 Vicp2 icp2_s 0 0
 Vicp1 icp1_s 0 0
 Vicp0 icp0_s 0 0
-Ven en_s 0 {vdd}
+* The cold starts hold en and bias_en low for the first 10 ps through the series steps
+.param en_drop=0 bias_level=0 bias_drop=0 preset_at=5n start_level=0.1
+Ven en_s en_step {vdd}
+Ven_step en_step 0 pwl(0 {-en_drop} 10p 0)
 .param preset1_level=0 preset0_level=0
-Vpreset1 preset1_s 0 pwl(0 0 5n 0 5.03n {preset1_level})
-Vpreset0 preset0_s 0 pwl(0 0 5n 0 5.03n {preset0_level})
+Vpreset1 preset1_s 0 pwl(0 0 {preset_at} 0 {preset_at+3e-11} {preset1_level})
+Vpreset0 preset0_s 0 pwl(0 0 {preset_at} 0 {preset_at+3e-11} {preset0_level})
 Rup up_s up 1k
 Rupb upb_s upb 1k
 Rdn dn_s dn 1k
@@ -42,6 +53,8 @@ Xlpf vctrl vdd 0 lpf
 * which starts vctrl at 0.1 V and loads the preset by under 0.1 uA
 Vhold hold 0 0.35
 Rhold hold vctrl 1m
+* Transients start vctrl and C1 here; the op of the preset levels holds them at 0.1 V
+.ic v(vctrl)={start_level} v(xlpf.zero)={start_level}
 
 .control
 let supply = vddc
@@ -147,7 +160,7 @@ foreach code 1 2 3
   reset
   alter Rhold = 1e7
   alter Vhold dc = 0.1
-  tran 1n 800n
+  tran 1n 800n 0 0.1n
   let level = v(vctrl)[length(v(vctrl)) - 1]
   if $code = 1
     echo "preset_low_v = $&level"
@@ -157,6 +170,56 @@ foreach code 1 2 3
   end
   if $code = 3
     echo "preset_high_v = $&level"
+  end
+end
+
+* COLD START
+* The whole loop deck starts with uic, so the preset must work with every node of the pump at 0 V
+* and the bias block starting at the same time. C1 and vctrl start at the level.
+alter Ibias dc = 0
+foreach code 1 2 3
+  if $code = 1
+    alterparam preset1_level = 0
+    alterparam preset0_level = $&supply
+    let start = supply * 2 / 7
+    set where = low
+  end
+  if $code = 2
+    alterparam preset1_level = $&supply
+    alterparam preset0_level = 0
+    let start = supply / 2
+    set where = mid
+  end
+  if $code = 3
+    alterparam preset1_level = $&supply
+    alterparam preset0_level = $&supply
+    let start = supply * 5 / 7
+    set where = high
+  end
+  alterparam start_level = $&start
+  alterparam preset_at = 10p
+  alterparam bias_level = $&supply
+  alterparam bias_drop = $&supply
+  foreach enable 1 0
+    if $enable = 1
+      alterparam en_drop = $&supply
+    else
+      alterparam en_drop = 0
+    end
+    reset
+    alter Ibias dc = 0
+    alter Rbias_link = 1e-3
+    alter Rhold = 1e12
+    if $enable = 0
+      alter Ven dc = 0
+    end
+    tran 2p 5n uic
+    let cold = v(vctrl)[length(v(vctrl)) - 1]
+    if $enable = 1
+      echo "preset_cold_{$where}_v = $&cold"
+    else
+      echo "preset_cold_standby_{$where}_v = $&cold"
+    end
   end
 end
 .endc

@@ -2,10 +2,11 @@ Injection-locked divider, free-running frequency and locking edges by an up-and-
 .include header.spice
 .include ../blocks/ilfd.sp
 
-* Band 6 at vdiv 0.45 V is where the oscillator runs at 8 GHz in mid-window at typical.
-.param vdiv_level=0.45
-.param amplitude=0.44
-.param center=8g
+* Band 4 at vdiv 0.435 V is where the oscillator runs at 8.2 GHz in mid-window at typical. The oscillator's
+* buffers swing from rail to rail.
+.param vdiv_level=0.435
+.param amplitude={vdd}
+.param center=8.2g
 .param span=0.25
 .param settle=6n
 .param sweep=40n
@@ -38,7 +39,7 @@ Rsource source inj 1k
 Rsource_bar source_bar injb 1k
 
 * DIVIDER
-Xilfd inj injb vdiv 0 0 0 0 0 0 0 0 0 high high high high high high trim2 0 0 inj_en en i ib q qb vdd 0 ilfd
+Xilfd inj injb vdiv 0 0 0 0 0 0 0 0 0 0 0 high high high high trim2 0 0 inj_en en i ib q qb vdd 0 ilfd
 
 * LOADS
 * Stand-ins for the input select of divm and the samplers of chkdiv
@@ -118,9 +119,15 @@ let down_edge = vecmin(middle*unlocked*down + (1-unlocked*down))
 let lock_high_ghz = (low + (high-low)*(up_edge-settle)/sweep)/1e9
 let lock_low_ghz = (high - (high-low)*(down_edge-settle-sweep)/sweep)/1e9
 let half_range_pct = 100*(lock_high_ghz-lock_low_ghz)/(lock_high_ghz+lock_low_ghz)
-echo "lock_low_ghz = $&lock_low_ghz"
-echo "lock_high_ghz = $&lock_high_ghz"
-echo "half_range_pct = $&half_range_pct"
+* Edges are printed only when the divider holds lock for 2 ns past the centre of both sweeps.
+let valid = (up_edge gt settle+sweep/2+2e-9) * (down_edge gt settle+1.5*sweep+2e-9)
+if valid
+  echo "lock_low_ghz = $&lock_low_ghz"
+  echo "lock_high_ghz = $&lock_high_ghz"
+  echo "half_range_pct = $&half_range_pct"
+else
+  echo "no lock at the centre of the sweep, so no locking edges"
+end
 
 * POWER
 * Over 2 ns of the up sweep centred on 8 GHz input, in lock

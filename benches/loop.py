@@ -41,10 +41,27 @@ def whole_deck(folder, codes, cycles):
     return figures
 
 
+def swap_runs(folder, codes, held, sequence, vdd):
+    """The started-in-lock cycles with the dividers as stand-ins, then with the divide-by-M alone."""
+    for swapped in (("ilfd", "divm"), ("divm",)):
+        stage = pll.run_folder("loop_" + "_".join(swapped))
+        pll.write_netlist(stage)
+        pll.write_standins(stage)
+        try:
+            table = pll.transistor_loop(stage, codes, TRANSISTOR_CYCLES, TRANSISTOR_ERROR, held, sequence,
+                                        swapped)
+            figures = pll.loop_figures(table, codes.ratio, vdd, sequence.close)
+        except (SimulationError, WaveformError) as error:
+            figures = {"failed": str(error)}
+        print(f"swap {'+'.join(swapped)} as stand-ins: {figures}", file=sys.stderr)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Closed loop at one corner")
     parser.add_argument("--whole", type=int, metavar="CYCLES",
                         help="run the whole transistor deck for this many reference cycles instead")
+    parser.add_argument("--swaps", action="store_true",
+                        help="also run the started-in-lock cycles with behavioural dividers, then with ilfd alone")
     arguments = parser.parse_args()
 
     folder = pll.run_folder("loop")
@@ -67,6 +84,8 @@ def main():
 
         # TEN CYCLES ON TRANSISTORS, STARTED IN LOCK
         held, held_hz = pll.held_for(folder, codes, TARGET_HZ, settled["settle_vctrl_v"], fit["gain"])
+        if arguments.swaps:
+            swap_runs(folder, codes, held, sequence, vdd)
         table = pll.transistor_loop(folder, codes, TRANSISTOR_CYCLES, TRANSISTOR_ERROR, held, sequence)
         figures = pll.loop_figures(table, codes.ratio, vdd, sequence.close)
     except (SimulationError, WaveformError) as error:

@@ -38,15 +38,15 @@ Xvco vring therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 t
 * LOADS
 * Stand-in for the charge pump's bias diode
 Nbias_diode ibias ibias 0 0 nmos_lvt l=100n nfin=4
-* Stand-in for the divider's ring on vdiv, a third of the VCO's current
-Ndivider vdiv vdiv 0 0 nmos_lvt l=40n nfin=38
+* Stand-in for the divider's ring on vdiv, a twentieth of the VCO's current
+Ndivider vdiv vdiv 0 0 nmos_lvt l=40n nfin=6
 * Stand-ins for the output buffer, the check divider and the divider's injection gate
 Nbuffer_pn buffer_p op 0 0 nmos_lvt l=20n nfin=3
 Nbuffer_pp buffer_p op vdd_logic vdd_logic pmos_lvt l=20n nfin=3
 Nbuffer_nn buffer_n on 0 0 nmos_lvt l=20n nfin=3
 Nbuffer_np buffer_n on vdd_logic vdd_logic pmos_lvt l=20n nfin=3
-Ninject_p divider_tail op 0 0 nmos_lvt l=20n nfin=4
-Ninject_n divider_tail on 0 0 nmos_lvt l=20n nfin=4
+Ninject_p divider_tail op 0 0 nmos_lvt l=20n nfin=12
+Ninject_n divider_tail on 0 0 nmos_lvt l=20n nfin=12
 Rdivider_tail vdd_logic divider_tail 2k
 Cw_buffer_p buffer_p 0 {cwire}
 Cw_buffer_n buffer_n 0 {cwire}
@@ -77,7 +77,7 @@ while band < 16
     alterparam control = $&c
     alterparam band = $&band
     reset
-    tran 2.5p $&stop 0 2.5p
+    tran 2p $&stop 0 2p
     meas tran span trig v(op) val=$&half rise=1 td=1n targ v(op) val=$&half rise=7 td=1n
     let frequency = 6 / span / 1e9
     echo f_{$&band}_{$point}_ghz = $&frequency

@@ -89,18 +89,33 @@ Cdummy dummy vss {0.5p*cspread}
 
 * PRESET REFERENCE
 * A resistive DAC from the preset bits themselves gives 0.29, 0.5 and 0.71 of vdd for codes 1, 2 and 3.
-Rpreset1 preset1 level {2.333meg*rspread}
-Rpreset0 preset0 level {4.667meg*rspread}
-Rpreset_up vdd level {14meg*rspread}
-Rpreset_down level vss {3.5meg*rspread}
+* Its 0.5 Mohm lets the pair's gate settle in about 0.5 ns.
+Rpreset1 preset1 level {1.167meg*rspread}
+Rpreset0 preset0 level {2.333meg*rspread}
+Rpreset_up vdd level {7meg*rspread}
+Rpreset_down level vss {1.75meg*rspread}
+
+* PRESET BIAS
+* The preset takes its bias from vdd through a resistor and not from ibias, which takes about 30 ns
+* to come up from a cold start; the preset must hold vctrl within a few ns. The bits only switch it,
+* since a load on them would pull the level through the logic's drivers.
+Ninvert0_p preset0_b preset0 vdd vdd pmos_lvt l=20n nfin=1
+Ninvert0_n preset0_b preset0 vss vss nmos_lvt l=20n nfin=1
+Npreset_on1 preset_supply preset1_b vdd vdd pmos_lvt l=20n nfin=2
+Npreset_on0 preset_supply preset0_b vdd vdd pmos_lvt l=20n nfin=2
+Rpreset_bias preset_supply preset_bias {40k*rspread}
+Npreset_bias preset_bias preset_bias vss vss nmos_lvt l=80n nfin=10 $ 10 uA, 1 uA a fin
 
 * PRESET PAIR
 * In preset this pair takes the buffer to the level and the switches below tie vctrl to the buffer.
-Npreset_level first_stage level preset_tail vss nmos_lvt l=40n nfin=16
-Npreset_dummy mirror dummy preset_tail vss nmos_lvt l=40n nfin=16
-Nselect1 preset_tail preset1 preset_source vss nmos_lvt l=20n nfin=1
-Nselect0 preset_tail preset0 preset_source vss nmos_lvt l=20n nfin=1
-Npreset_tail preset_source ibias vss vss nmos_lvt l=80n nfin=2
+* Keep this pair on a mirror of its own: on the buffer's mirror, its current lets the input pair,
+* in triode with vctrl and the dummy node near vdd, hold the driver on, a second stable state.
+Npreset_level first_stage level preset_tail vss nmos_lvt l=40n nfin=32 $ weak inversion, works down to code 1
+Npreset_dummy preset_mirror dummy preset_tail vss nmos_lvt l=40n nfin=32
+Npreset_tail preset_tail preset_bias vss vss nmos_lvt l=80n nfin=16 $ 16 uA, slews Ccomp at 0.16 V/ns
+Npreset_load_diode preset_mirror preset_mirror vdd vdd pmos_lvt l=80n nfin=16
+Npreset_load_out first_stage preset_mirror vdd vdd pmos_lvt l=80n nfin=16
+Npreset_sink dummy preset_bias vss vss nmos_lvt l=80n nfin=120 $ 120 uA, pulls the dummy node down after a cold start
 
 * PRESET SWITCHES
 Ninvert_p preset1_b preset1 vdd vdd pmos_lvt l=20n nfin=1
@@ -128,6 +143,9 @@ Cw_dummy dummy vss {cwire}
 Cw_comp comp vss {cwire}
 Cw_level level vss {cwire}
 Cw_preset_tail preset_tail vss {cwire}
-Cw_preset_source preset_source vss {cwire}
+Cw_preset_mirror preset_mirror vss {cwire}
+Cw_preset0_b preset0_b vss {cwire}
+Cw_preset_supply preset_supply vss {cwire}
+Cw_preset_bias preset_bias vss {cwire}
 Cw_preset1_b preset1_b vss {cwire}
 .ends cp

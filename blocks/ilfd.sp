@@ -27,12 +27,12 @@ Nlatch2_mn x xb tail2 vss nmos_lvt l=40n nfin=8
 * the injected signal. With injection off, a device of about the same mean conductance, gated at vdiv like
 * the high level of the oscillator's output, takes its place and the free-running frequency stays near the
 * centre of the locking range.
-Ninject1 tail1 inj inject1 vss nmos_lvt l=20n nfin=32
+Ninject1 tail1 inj inject1 vss nmos_lvt l=20n nfin=12 $ op and on swing rail to rail from 6-fin buffers
 Ninject1_on inject1 inj_en foot vss nmos_lvt l=20n nfin=16
 Nreplace1 tail1 vdiv replace1 vss nmos_lvt l=20n nfin=4
 Nreplace1_on replace1 inj_off foot vss nmos_lvt l=20n nfin=16
 
-Ninject2 tail2 injb inject2 vss nmos_lvt l=20n nfin=32
+Ninject2 tail2 injb inject2 vss nmos_lvt l=20n nfin=12
 Ninject2_on inject2 inj_en foot vss nmos_lvt l=20n nfin=16
 Nreplace2 tail2 vdiv replace2 vss nmos_lvt l=20n nfin=4
 Nreplace2_on replace2 inj_off foot vss nmos_lvt l=20n nfin=16

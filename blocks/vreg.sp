@@ -24,7 +24,7 @@ Nload_gate gate mirror vdd vdd pmos_lvt l=40n nfin=4
 * CONTROL INPUT
 * vctrl steers two degenerated currents into the amplifier's output, an nmos one that grows towards the
 * top of the window and a pmos one that grows towards the bottom, so their sum stays close to linear.
-* vring then moves by about a twentieth of vctrl.
+* vring then moves by about a fifteenth of vctrl.
 Ncontrol_n gate vctrl degenerate_n vss nmos_lvt l=40n nfin=2
 Rcontrol_n degenerate_n ground {110k*rspread}
 Ncontrol_p gate vctrl degenerate_p vdd pmos_lvt l=40n nfin=2
@@ -38,9 +38,9 @@ Nreplica_load replica replica vss vss nmos_lvt l=40n nfin=1
 
 * PASS DEVICES
 Npass_vco vring gate vdd vdd pmos_lvt l=40n nfin=240 $ 120 times the replica, as the ring to its load
-Npass_div vdiv gate vdd vdd pmos_lvt l=40n nfin=80 $ a third of the VCO's
+Npass_div vdiv gate vdd vdd pmos_lvt l=40n nfin=12 $ the divider ring draws about a twentieth of the VCO
 Cdecouple_vco vring vss {2p*cspread}
-Cdecouple_div vdiv vss {0.7p*cspread}
+Cdecouple_div vdiv vss {100f*cspread}
 
 * WIRE LOAD
 Cw_ground ground vss {cwire}

@@ -14,9 +14,10 @@ FILTER_NODE = "xlpf.zero"
 # The pump's preset levels as fractions of vdd, for codes 1 to 3
 PRESET_FRACTION = {1: 0.2 / 0.7, 2: 0.5, 3: 0.5 / 0.7}
 
-# Pump current code for each band, so that Icp Kvco / N stays near its value for fc = 9 MHz. Slow bands have
-# less relative gain in GHz/V, so they get more current.
-PUMP_TABLE = [6, 6, 6, 7, 7, 7, 8, 8, 8, 9, 9, 9, 10, 10, 10, 11]
+# Pump current code for each band, holding Icp Kvco / N within 30% of its value for fc = 9 MHz (Icp R Kvco /
+# 2 pi N with R = 10 kohm) over the bands that 6 to 8 GHz uses at the three corners, from the tuning bench's
+# Kvco. A corner needs other bands for the same frequency, so the table also absorbs the corner's spread.
+PUMP_TABLE = [5, 5, 4, 3, 2, 2, 2, 2, 1, 1, 1, 1, 1, 0, 0, 0]
 
 PLL_PORTS = ("ref " + " ".join(f"therm{k}" for k in range(14, -1, -1))
              + " trim2 trim1 trim0 icp3 icp2 icp1 icp0 m2 m1 m0 preset1 preset0"
@@ -106,13 +107,31 @@ def reference_source(vdd, delay=0.0):
             "Rref refsrc ref 200"]
 
 
-def deck_text(title, body, control):
-    lines = [title, ".include header.spice", ".include blocks.spice", ".include standins.spice",
-             "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
-    lines += body
+# A noiseless run would leave the rings at their metastable points, so each starts from an unbalanced node.
+START_KICK = [".ic v(xpll.xvco.a0)=0.15 v(xpll.xvco.b0)=0.3 v(xpll.xilfd.x)=0.15 v(xpll.xilfd.xb)=0.3"]
+
+
+def deck_text(title, body, control, swapped=(), codes=None):
+    """A deck around the pll; blocks named in swapped are replaced by their behavioural stand-ins."""
+    lines = [title, ".include header.spice"]
+    if swapped:
+        lines += [f".param divider_ratio={12 + codes.m}", swap_standins(swapped)]
+    lines += [".include blocks.spice", ".include standins.spice", "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
+    lines += body + START_KICK
     lines += [f"Xpll {PLL_PORTS} pll", f"Cspine out vss {{{SPINE_LOAD}*cspread}}"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def swap_standins(swapped):
+    """The stand-in subcircuits for the swapped blocks, as text placed ahead of the blocks."""
+    text = (ROOT / "benches" / "standin_dividers.sp").read_text()
+    pieces = []
+    for block in swapped:
+        start = text.index(f".subckt {block} ")
+        end = text.index(f".ends {block}", start) + len(f".ends {block}")
+        pieces.append(text[start:end])
+    return "\n".join(pieces)
 
 
 def write_standins(folder):
@@ -288,13 +307,13 @@ def loop_body(codes, vdd, sequence, reference_delay, held=None):
     return body
 
 
-def first_feedback_edge(folder, codes, sequence, held=None):
+def first_feedback_edge(folder, codes, sequence, held=None, swapped=()):
     """Open-loop transistor run up to fb's first rising edge after the divider's release."""
     vdd = supply()
     stop = sequence.release + 6e-9
     body = loop_body(codes, vdd, replace(sequence, close=1.0), 0.0, held)
     control = [f"tran 2.5p {stop:.4e} 0 2.5p uic", "wrdata first.txt v(fb)"]
-    simulate(folder, "first_edge", deck_text("pll first feedback edge", body, control))
+    simulate(folder, "first_edge", deck_text("pll first feedback edge", body, control, swapped, codes))
     table = waveform.read_table(Path(folder) / "first.txt")
     edges = waveform.crossings(table["time"], table["v(fb)"], vdd / 2)
     edges = edges[edges > sequence.release]
@@ -305,18 +324,19 @@ def first_feedback_edge(folder, codes, sequence, held=None):
     return float(edges[0])
 
 
-def transistor_loop(folder, codes, cycles, initial_error, held=None, sequence=Sequence()):
+def transistor_loop(folder, codes, cycles, initial_error, held=None, sequence=Sequence(), swapped=()):
     """The whole transistor deck for a number of reference cycles after fb's first edge.
 
-    The reference is delayed so that it leads fb's first edge by initial_error.
+    The reference is delayed so that it leads fb's first edge by initial_error. Blocks named in swapped run
+    as behavioural stand-ins, for the swap runs.
     """
     vdd = supply()
-    first_edge = first_feedback_edge(folder, codes, sequence, held)
+    first_edge = first_feedback_edge(folder, codes, sequence, held, swapped)
     delay = (first_edge - initial_error) % REFERENCE_PERIOD
     stop = first_edge + cycles * REFERENCE_PERIOD + 0.5e-9
     body = loop_body(codes, vdd, sequence, delay, held)
     control = [f"tran 2.5p {stop:.4e} 0 2.5p uic", f"wrdata loop.txt {LOOP_VECTORS}"]
-    simulate(folder, "loop", deck_text("pll closed loop", body, control))
+    simulate(folder, "loop", deck_text("pll closed loop", body, control, swapped, codes))
     return waveform.read_table(Path(folder) / "loop.txt")
 
 

@@ -9,13 +9,13 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
-# ngspice reports these in its log and still exits 0, so each one voids a run
+# ngspice reports these in its log and still exits 0, so each one voids a run. A singular matrix during gmin
+# stepping is only a warning: where the operating point then fails, "Error" or an abort follows.
 FAILURE_PATTERNS = [
     r"^\s*Error\b",
     r"simulation\(s\) aborted",
     r"Timestep too small",
     r"doAnalyses:",
-    r"singular matrix",
     r"no such vector",
     r"is not available or has zero length",
     r"Unable to find definition of model",

@@ -1,4 +1,37 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and its fix.
+Each entry is a failure met while designing, with its cause and its fix. Open ones say so.
 
+## VCO, regulator and bias
+- **Band plates had no DC path.** The transient operating point failed with a time step too small. Bleeders of 1 Mohm to vss let off switches open on negative swings of -0.3 V, and the frequency drifted 2 to 3%. We tie each plate through 1 Mohm to its own stage output instead.
+- **Regulator set point as a fraction of vdd.** vring moved -36 and +29 mV at ss and ff, a corner factor of 0.67 and 1.51 that the bands cannot cover. We stack two weak-inversion diodes and tap a quarter of the way back to vdd, which gives 0.89 and 1.24.
+- **Regulator saturated at ss.** The replica pmos was too small for the hot, slow replica load, so the pass gate sat at the amplifier's floor and vring fell 55 mV short. The replica is now 2 fins and the pass devices 240 and 80.
+- **Kvco bunched at the top of the window.** One degenerated nmos on vctrl is subthreshold at 0.15 V, so the upper half of the window had 2.4 times the gain of the lower half. A complementary pmos branch evens it out.
+- **Slow frequency settling.** With 4 pF on vring the frequency took over 2 ns to settle within 0.2%. The decoupling is now 2 pF.
+- **Forced rails in `.ic` gave a singular matrix at ss and ff.** Starting the ring at 0 and vdd is too hard a kick; 0.15 V and 0.3 V start it cleanly.
+- **Tuning deck aborted at ff with a 2.5 ps step.** A time step too small on the bias's half-supply node repeated at the same point. The tuning deck runs at a 2 ps maximum step.
+
+## Injection-locked divider and check divider
+- **Ring latched instead of oscillating.** Both outputs of each stage sat at one level because the latch inverters were half the main inverters' strength. They are now equal.
+- **Locking range under 1%.** A strong DC tail left the injection little effect on the stage delay. The injection device is now the tail while injection is on, and a vdiv-gated device replaces it when injection is off.
+- **Band range 2.08 to 1.** The off capacitance of 2 to 3-fin band switches ate the range. The switches are 1 fin with larger capacitors.
+- **Check samplers toggled every cycle in lock.** A held-high TSPC output dipped to 0.34 V when its second stage discharged. The second stage is faster and the clocked output device weaker; the dip now stops at 0.56 V.
+- **Check divider deck stopped with a time step too small at 2 ps.** It runs at 1.5 ps; the cause is not known.
+
+## Detector, pump and filter
+- **Standby leakage of 4.7 nA at ss.** The buffer's first stage balanced only near 200 uA of driver current, so at its 10 uA standby current the offset was 36 mV. An l = 80n pair, an 8-fin load mirror and a 30 uA idle sink bring it to 1.3 mV and 0.02 nA.
+- **Presets slow or wrong.** The 0.2 V preset took 530 ns and the high preset settled at 0.66 V, because a 2-fin preset pair starved near ground and a small mirror could not reach the driver's gate level. A 16-fin pair, a 100 fF Miller capacitor and an 8-fin mirror fix it.
+- **Up and down currents 12 to 17% apart at the window's ends.** Plain mirrors had 0.13 to 0.15 V of headroom there. A quarter-size replica and an amplifier that sets the down bias bring it to 0.2% at mid-window and 2 to 3% at the top at typical. The top of the window at ss is still 7% apart.
+- **Parked currents pulled the dummy node 0.5 V away.** A class-A sink of Icp/2 and a 48-fin driver were too small; a sink of Icp and a 128-fin driver hold it.
+- **Detector operating point came out NaN or mid-rail.** Its dynamic nodes have no DC path. Decks start from initial conditions.
+- **lk threshold moves with the corner (open).** The RC delay spreads with the passives in the same direction as the process, so no one resistor clears lk at 350 ps at ss and keeps it at 150 ps at ff. At ss the 350 ps cases still read lk = 1. A delay set by the bias current is the likely fix.
+- **Preset latched vctrl near vdd.** With the preset on and en low, the operating point put vctrl at 0.684 V, and from a cold start with en high vctrl sat 0.14 V high for tens of ns. The preset pair shared the buffer's mirror, so with both inputs near vdd the input pair in triode kept the driver on, and the preset ran from ibias, which the bias block takes about 30 ns to supply. The preset pair now has its own mirror, and its bias, sink and tail come from vdd, switched by the preset bits.
+- **Preset with en high is off at ss and ff (open).** From a cold start with en high, code 1 settles 85 mV high at ss and 26 mV at ff, and code 2 17 mV high at ss. With en low it is right at every corner. The pump's sources switching on before the bias is up is the suspected cause.
+- **The detector shared the pump's enable.** The pump's en gates its reference, so presetting needs it high while the detector stays quiet. The detector now has its own enable, pfd_en.
+
+## Divide-by-M and output buffer
+- **No DC operating point.** The TSPC dynamic nodes have no DC path, and neither a shunt resistance nor a larger gmin helped. Every deck with the divider starts from `uic`.
+- **Slow output edge.** Stages of 3, 8 and 22 fins gave a 42 ps rise into 60 fF, since the last stage's fanout was 14. Stages of 3, 16 and 60 p fins give 16 ps at typical for 287 uW.
+
+## Loop
+- **Behavioural divider edge too slow for the TSPC detector.** A tanh of six times the sine gave 420 ps edges, the detector double-clocked and the pump ran vctrl to ground. The stand-in's edge is now about 17 ps.
