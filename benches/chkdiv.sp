@@ -17,9 +17,13 @@ Vload vdd_load 0 {vdd}
 Vdiv vdiv 0 {vdiv_level}
 
 * CONTROLS
-* chkdiv is off until 6 ns for its standby current, the divider is locked until 140 ns, then runs free.
+* chkdiv is off until 6 ns for its standby current and the divider is locked until 140 ns. It then runs
+* free at trim 4 until 270 ns and at trim 3 until 402 ns. Trim 3 sets the free divider about 2.5% below
+* half the input, outside any pull that the input keeps on it with inj_en low.
 Vhigh high 0 {vdd}
-Vtrim2 trim2 0 {vdd}
+Vtrim2 trim2 0 pwl(0 {vdd} 270n {vdd} 270.03n 0)
+Vtrim1 trim1 0 pwl(0 0 270n 0 270.03n {vdd})
+Vtrim0 trim0 0 pwl(0 0 270n 0 270.03n {vdd})
 Ven en 0 {vdd}
 Vinj_en inj_en 0 pwl(0 {vdd} 140n {vdd} 140.03n 0)
 Vchk_en chk_en 0 pwl(0 0 6n 0 6.03n {vdd})
@@ -32,7 +36,7 @@ Rsource source op 1k
 Rsource_bar source_bar on 1k
 
 * BLOCKS
-Xilfd op on vdiv 0 0 0 0 0 0 0 0 0 0 0 high high high high trim2 0 0 inj_en en i ib q qb vdd 0 ilfd
+Xilfd op on vdiv 0 0 0 0 0 0 0 0 0 0 0 high high high high trim2 trim1 trim0 inj_en en i ib q qb vdd 0 ilfd
 Xchkdiv op on i q chk_en cp cn coh1 coh0 vdd_check 0 chkdiv
 
 * LOADS
@@ -66,14 +70,37 @@ Cw_vdiv vdiv 0 {cwire}
 * Start the ring from a defined state instead of its metastable point.
 .ic v(xilfd.x)=0 v(xilfd.xb)={vdd}
 
+* Parameters read back in the control section
+Vp_frequency p_frequency 0 {frequency}
+
 .control
-* 165 ns covers standby, 128 ns of lock (32 reference cycles) and 20 ns free-running. A step above 1.5 ps
-* fails on the injected node.
-tran 1p 165n 0 1.5p
-linearize v(coh0) v(coh1) i(vcheck)
+* 402 ns covers standby, then 128 ns locked and two windows of 128 ns free-running, 32 reference cycles
+* each. The divider free-runs within about 1% of half the input, a beat of tens of ns, so a shorter free
+* window can miss every toggle. A step above 1.5 ps fails on the injected node.
+tran 1p 402n 0 1.5p
+let supply = @vdd[dc]
+let period = 1/@vp_frequency[dc]
+
+* POWER
+* Every edge of in, si and sq couples microamps into vdd_check. Both windows therefore span whole input
+* periods and integrate the simulator's own points, since resampling leaves a residue larger than the
+* standby current.
+let standby_start = 3e-9
+let standby_stop = standby_start + 24*period
+let running_start = 20e-9
+let running_stop = running_start + 164*period
+meas tran standby_charge integ i(vcheck) from=$&standby_start to=$&standby_stop
+meas tran running_charge integ i(vcheck) from=$&running_start to=$&running_stop
+let power_off_nw = -standby_charge/(standby_stop-standby_start)*supply*1e9
+let power_on_uw = -running_charge/(running_stop-running_start)*supply*1e6
+echo "power_on_uw = $&power_on_uw"
+echo "power_off_nw = $&power_off_nw"
+
+linearize v(coh0) v(coh1) v(i)
 let supply = @vdd[dc]
 let half = supply/2
 let n = length(time)
+let step = time[1] - time[0]
 let start = time[0,n-2]
 
 * COHERENCE
@@ -82,18 +109,30 @@ let high1 = v(coh1) gt half
 let flips0 = abs(high0[1,n-1] - high0[0,n-2])
 let flips1 = abs(high1[1,n-1] - high1[0,n-2])
 let locked = (start gt 10e-9) * (start lt 138e-9)
-let free = (start gt 145e-9) * (start lt 165e-9)
+let free = (start gt 142e-9) * (start lt 270e-9)
+let moved = (start gt 274e-9) * (start lt 402e-9)
 let coh_toggles_locked = mean((flips0 + flips1)*locked)*(n-1)
 let coh_toggles_free = mean((flips0 + flips1)*free)*(n-1)
+let coh_toggles_trim = mean((flips0 + flips1)*moved)*(n-1)
 echo "coh_toggles_locked = $&coh_toggles_locked"
 echo "coh_toggles_free = $&coh_toggles_free"
+echo "coh_toggles_trim = $&coh_toggles_trim"
 
-* POWER
-let standby = (time gt 3e-9) * (time lt 6e-9)
-let running = (time gt 20e-9) * (time lt 40e-9)
-let power_off_nw = -mean(i(vcheck)*standby)/mean(standby)*supply*1e9
-let power_on_uw = -mean(i(vcheck)*running)/mean(running)*supply*1e6
-echo "power_on_uw = $&power_on_uw"
-echo "power_off_nw = $&power_off_nw"
+* DIVIDER FREQUENCY
+* Rising crossings of i at half supply, interpolated between points
+let before = v(i)[0,n-2]
+let after = v(i)[1,n-1]
+let rising = (before lt half) * (after ge half)
+let crossing = start + step*(half-before)/(after-before+1e-9)
+let edges = rising*free
+let first = vecmin(crossing*edges + (1-edges))
+let last = vecmax(crossing*edges)
+let free_ghz = (mean(edges)*(n-1) - 1)/(last-first)/1e9
+let edges = rising*moved
+let first = vecmin(crossing*edges + (1-edges))
+let last = vecmax(crossing*edges)
+let trim_ghz = (mean(edges)*(n-1) - 1)/(last-first)/1e9
+echo "free_ghz = $&free_ghz"
+echo "trim_ghz = $&trim_ghz"
 .endc
 .end

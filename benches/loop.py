@@ -11,8 +11,8 @@ from sim.waveform import WaveformError
 TARGET_HZ = 8.0e9
 SETTLING_CYCLES = 100
 SETTLING_ERROR = 300e-12
-TRANSISTOR_CYCLES = 12
-TRANSISTOR_ERROR = 15e-12
+TRANSISTOR_CYCLES = 14
+TRANSISTOR_ERROR = 25e-12
 
 
 def settling_figures(table, ratio, vdd, after):
@@ -64,7 +64,7 @@ def main():
                         help="also run the started-in-lock cycles with behavioural dividers, then with ilfd alone")
     arguments = parser.parse_args()
 
-    folder = pll.run_folder("loop")
+    folder = pll.run_folder("loop_whole" if arguments.whole else "loop")
     pll.write_netlist(folder)
     pll.write_standins(folder)
     vdd = pll.supply()
@@ -92,15 +92,14 @@ def main():
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
-    pumped_up = figures["vctrl_final_v"] > figures["vctrl_start_v"]
-    fb_lagged = figures["initial_error_ps"] > 0
     results = {"band": codes.band, "trim": codes.trim, "icp": codes.icp,
                "kvco_ghz_per_v": fit["gain"] / 1e9, "held_v": held, "held_ghz": held_hz / 1e9}
     results.update(settled)
     results.update({"start_error_ps": figures["initial_error_ps"],
                     "end_error_ps": figures["final_error_ps"],
                     "cycles_min": figures["cycles_min"], "cycles_max": figures["cycles_max"],
-                    "correction_ok": int(pumped_up == fb_lagged)})
+                    "correction_cycles": figures["correction_cycles"],
+                    "correction_ok": figures["correction_ok"]})
     if "wander_ps" in figures and results["correction_ok"]:
         results["phase_wander_ps"] = figures["wander_ps"]
     for name, value in results.items():

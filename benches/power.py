@@ -19,14 +19,15 @@ def main():
         fit = pll.oscillator_fit(folder, codes)
         held, _ = pll.held_for(folder, codes, TARGET_HZ, pll.control_for(fit, TARGET_HZ), fit["gain"])
         table = pll.transistor_loop(folder, codes, CYCLES, 0.0, held, sequence)
-        figures = pll.loop_figures(table, codes.ratio, vdd, sequence.close)
-        if figures["cycles_min"] != codes.ratio or figures["cycles_max"] != codes.ratio:
-            raise SimulationError(f"loop not at {TARGET_HZ / 1e9} GHz: {figures['cycles_min']} to "
-                                  f"{figures['cycles_max']} VCO cycles a reference cycle")
 
-        # Average over the last whole cycles, after the divider and the pump have started.
+        # Average over the last whole cycles, after the divider and the pump have started, and only where each
+        # of them holds N VCO cycles.
         time = table["time"]
-        window = time >= time[-1] - (CYCLES - 1) * pll.REFERENCE_PERIOD
+        reference = waveform.crossings(time, table["v(ref)"], vdd / 2)[-CYCLES:]
+        counts = waveform.counts_per_cycle(reference, waveform.crossings(time, table["v(xpll.op)"], vdd / 2))
+        if counts.size < CYCLES - 1 or (counts != codes.ratio).any():
+            raise SimulationError(f"loop not at {TARGET_HZ / 1e9} GHz: {list(counts)} VCO cycles a reference cycle")
+        window = (time >= reference[0]) & (time <= reference[-1])
         power = waveform.average_power(time[window], table["i(vdd)"][window], vdd)
     except (SimulationError, WaveformError) as error:
         print(f"power: {error}", file=sys.stderr)

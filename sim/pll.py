@@ -1,5 +1,7 @@
 import os
 from dataclasses import dataclass, replace
+
+import numpy as np
 from pathlib import Path
 
 from sim import waveform
@@ -151,8 +153,27 @@ def filter_start(voltage, prefix="xpll."):
     return f".ic v(vctrl)={voltage:.5f} v({prefix}{FILTER_NODE})={voltage:.5f}"
 
 
-def free_run(folder, codes, preset=2, held=None, inject=True, divider=True, stop=3e-9, name="count"):
-    """VCO and divider frequencies with the pump in standby and vctrl set by the preset or held at a voltage."""
+# From a cold start the VCO is within 0.15% of its final frequency after 2.5 ns and the divider is steady after
+# 4 ns, so counting runs measure over the windows below.
+VCO_WINDOW = (2.5e-9, 4.5e-9)
+DIVIDER_WINDOW = (4.0e-9, 7.0e-9)
+
+_runs = {}
+
+
+def free_run(folder, codes, preset=2, held=None, inject=True, divider=True, name="count"):
+    """VCO and divider frequencies with the pump parked and vctrl set by the preset or held at a voltage.
+
+    Runs are kept by their settings, so a count that the band search made serves the oscillator fit too.
+    """
+    key = (str(folder), codes.band, codes.trim if divider else None, preset, held,
+           inject if divider else None, divider)
+    if key not in _runs:
+        _runs[key] = counting_run(folder, codes, preset, held, inject, divider, name)
+    return _runs[key]
+
+
+def counting_run(folder, codes, preset, held, inject, divider, name):
     vdd = supply()
     body = static_codes(codes, vdd)
     if held is None:
@@ -168,19 +189,18 @@ def free_run(folder, codes, preset=2, held=None, inject=True, divider=True, stop
              f"Vdiv_rst div_rst 0 {vdd}", f"Vinj_en inj_en 0 {level(inject, vdd)}"]
     body += [step("bias_en", vdd, False, 10e-12), step("vco_en", vdd, False, 10e-12),
              step("div_en", vdd, False if divider else True, 10e-12 if divider else 1.0)]
+    start, stop = DIVIDER_WINDOW if divider else VCO_WINDOW
     control = [f"tran 1p {stop:.4e} 0 1p uic", "wrdata free.txt v(xpll.op) v(xpll.i) v(vctrl)"]
     simulate(folder, name, deck_text(f"pll {name}", body, control))
     table = waveform.read_table(Path(folder) / "free.txt")
-    settle = stop / 2
-    vco = waveform.frequency(table["time"], table["v(xpll.op)"], vdd / 2, start=settle)
+    vco = waveform.frequency(table["time"], table["v(xpll.op)"], vdd / 2, start=start)
     result = {"vco_hz": vco, "vctrl": float(table["v(vctrl)"][-1])}
     if divider:
-        result["divider_hz"] = waveform.frequency(table["time"], table["v(xpll.i)"], vdd / 2,
-                                                  start=settle)
+        result["divider_hz"] = waveform.frequency(table["time"], table["v(xpll.i)"], vdd / 2, start=start)
     return result
 
 
-def held_for(folder, codes, target_hz, guess, slope, steps=2):
+def held_for(folder, codes, target_hz, guess, slope, steps=1):
     """Secant steps on the held vctrl until the transistor VCO runs at target_hz."""
     voltage = guess
     frequency = free_run(folder, codes, held=voltage, name="held0")["vco_hz"]
@@ -290,7 +310,8 @@ class Sequence:
     close: float = 9.0e-9
 
 
-LOOP_VECTORS = "v(ref) v(fb) v(xpll.op) v(vctrl) i(vdd)"
+LOOP_VECTORS = f"v(ref) v(fb) v(xpll.op) v(vctrl) v(xpll.{FILTER_NODE}) i(vdd)"
+CORRECTION_THRESHOLD = 8e-12
 
 
 def loop_body(codes, vdd, sequence, reference_delay, held=None):
@@ -340,8 +361,23 @@ def transistor_loop(folder, codes, cycles, initial_error, held=None, sequence=Se
     return waveform.read_table(Path(folder) / "loop.txt")
 
 
+def correction(reference, feedback, time, integral, threshold=CORRECTION_THRESHOLD):
+    """Cycles whose phase error exceeds the threshold, and how many of them move the filter's capacitor with
+    the error's sign (up when fb lags)."""
+    counted = agreed = 0
+    for start, end in zip(reference[:-1], reference[1:]):
+        nearest = feedback[np.argmin(np.abs(feedback - start))]
+        error = nearest - start
+        if abs(error) > (end - start) / 2 or abs(error) <= threshold:
+            continue
+        step = np.interp(end, time, integral) - np.interp(start, time, integral)
+        counted += 1
+        agreed += int(np.sign(step) == np.sign(error))
+    return counted, agreed
+
+
 def loop_figures(table, ratio, vdd, after, vco_vector="v(xpll.op)"):
-    """Phase error and VCO cycle counts of every reference cycle after the loop closes."""
+    """Phase error, VCO cycle counts and the correction's sign in every reference cycle after the loop closes."""
     time = table["time"]
     reference = waveform.crossings(time, table["v(ref)"], vdd / 2)
     reference = reference[reference > after]
@@ -349,10 +385,10 @@ def loop_figures(table, ratio, vdd, after, vco_vector="v(xpll.op)"):
     vco = waveform.crossings(time, table[vco_vector], vdd / 2)
     errors = waveform.phase_errors(reference, feedback)
     counts = waveform.counts_per_cycle(reference, vco)
+    counted, agreed = correction(reference, feedback, time, table[f"v(xpll.{FILTER_NODE})"])
     figures = {"initial_error_ps": errors[0] * 1e12, "final_error_ps": errors[-1] * 1e12,
                "cycles_min": int(counts[-10:].min()), "cycles_max": int(counts[-10:].max()),
-               "vctrl_start_v": float(table["v(vctrl)"][time > after][0]),
-               "vctrl_final_v": float(table["v(vctrl)"][-1])}
+               "correction_cycles": counted, "correction_ok": int(counted > 0 and agreed == counted)}
     wander = waveform.locked_wander(reference, feedback, vco, ratio, cycles=10)
     if wander is not None:
         figures["wander_ps"] = wander * 1e12

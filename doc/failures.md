@@ -11,12 +11,20 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Forced rails in `.ic` gave a singular matrix at ss and ff.** Starting the ring at 0 and vdd is too hard a kick; 0.15 V and 0.3 V start it cleanly.
 - **Tuning deck aborted at ff with a 2.5 ps step.** A time step too small on the bias's half-supply node repeated at the same point. The tuning deck runs at a 2 ps maximum step.
 
+- **Slow bias start.** The half-supply node (100 kohm into 100 fF, 10 ns) and a 1-fin tail slewing 100 fF left the regulator without bias current for several ns after a cold start, so vring crawled up at 25 mV/ns. The divider is now 50 + 50 kohm with 5 fF, the tail 8 fins and the compensation 15 fF; vring regulates 2 ns after the enables.
+- **Band plates start at 0 V.** From a cold start the off band switches conduct until their plates charge through 1 Mohm (5 ns), and the VCO ran 10% slow. The hold resistors are 100 kohm. Their noise with a band switch on is not yet in the jitter budget.
+- **Divider pass device oversized.** Sized for a third of the VCO's current while the divider ring draws a twentieth, it pulled vdiv above vring, and 0.7 pF on vdiv slowed its start. It is 12 fins with 100 fF, chosen on the measured divider frequency.
+
 ## Injection-locked divider and check divider
 - **Ring latched instead of oscillating.** Both outputs of each stage sat at one level because the latch inverters were half the main inverters' strength. They are now equal.
 - **Locking range under 1%.** A strong DC tail left the injection little effect on the stage delay. The injection device is now the tail while injection is on, and a vdiv-gated device replaces it when injection is off.
 - **Band range 2.08 to 1.** The off capacitance of 2 to 3-fin band switches ate the range. The switches are 1 fin with larger capacitors.
 - **Check samplers toggled every cycle in lock.** A held-high TSPC output dipped to 0.34 V when its second stage discharged. The second stage is faster and the clocked output device weaker; the dip now stops at 0.56 V.
 - **Check divider deck stopped with a time step too small at 2 ps.** It runs at 1.5 ps; the cause is not known.
+- **Divider never started in the whole deck.** Its ring is exactly symmetric, so a noiseless run from zero sits at the metastable point even with injection on. Runs kick the ring with an initial condition on x and xb, as they do the VCO's.
+- **Injection devices overloaded the VCO.** They were 32 fins, sized for a 0.44 V input, while op and on swing from rail to rail from 6-fin buffers. At 12 fins the divider still locks over 10.9% each side at typical.
+- **Trim not monotonic (open).** The trim devices in the tail step 10% down to 0.2%, and a wider trim device made the divider slower. A switched-capacitor trim is the likely fix.
+- **Coherence deck blind to a free divider.** With the divider centred within 1%, the beat is tens of ns, longer than the deck's 20 ns free window, so coh showed no toggle. The free window is now 32 reference cycles.
 
 ## Detector, pump and filter
 - **Standby leakage of 4.7 nA at ss.** The buffer's first stage balanced only near 200 uA of driver current, so at its 10 uA standby current the offset was 36 mV. An l = 80n pair, an 8-fin load mirror and a 30 uA idle sink bring it to 1.3 mV and 0.02 nA.
