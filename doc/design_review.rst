@@ -19,7 +19,8 @@ names the run that covers the finding, or says plainly that the run belongs to a
        degrees of margin at the corners.
      - Blocks bandwidth and margin
      - R 10 kohm, C1 10 pF, C2 0.17 pF, 16 pump steps of 40 to 160 uA from a table indexed by band.
-     - ``loop`` bench at typical, started 300 ps off, settling. The model's margin over corners is not built yet.
+     - ``loop`` bench at typical: the settling run from 255 ps settles to 4.5 ps of wander, and the transistor
+       run holds 32 cycles with 3.1 ps. The model's margin over corners is not built yet.
    * - DR2
      - Loop bandwidth was defined as the closed-loop -3 dB point in one place and as the unity-gain frequency in
        another.
@@ -35,7 +36,8 @@ names the run that covers the finding, or says plainly that the run belongs to a
      - A binary bank linear in capacitance steps 9.3% at band 0 and 4.0% at band 14, leaving a gap at ss.
      - Blocks band overlap
      - Fifteen thermometer capacitors sized geometrically in the VCO and the divider.
-     - ``tuning`` bench prints every band at both ends and the middle of the window, and the worst overlap.
+     - ``tuning`` bench prints every band at both ends and the middle of the window: worst overlap 206%, 56%
+       and 320% of a step at tt, ss and ff, steps of 5.5 to 6.6% at typical.
    * - DR5
      - With injection dead, the free-running divider passes a one-count ratio check and the loop locks 40 MHz
        high with locked asserted.
@@ -64,12 +66,14 @@ names the run that covers the finding, or says plainly that the run belongs to a
        one time in nine.
      - Likely cold-start and relock miss
      - pfd's lk samples up on the delayed reference and dn on the delayed fb every cycle.
-     - ``pfd`` deck: fb 150 ps and 350 ps away, both signs, lk set and clear.
+     - ``pfd`` deck: fb 150 ps and 350 ps away, both signs. At typical lk is set at 150 ps and clear at 350 ps
+       for both signs. At ss it stays set at 350 ps, which is open and in the failure notes.
    * - DR10
      - At ss and 125 C, off-state leakage, the buffer's offset and a preset switch give about 30 nA on vctrl.
      - Likely relock miss
      - Every off device on vctrl is driven from the pump's buffer in standby; the buffer's pair is 16 instances.
-     - ``cp`` deck prints the standby leakage at typical. Corners with mismatch are not run yet.
+     - ``cp`` deck: 0.02 nA at mid-window and 0.12 nA at the top of the window at typical. Corners with
+       mismatch are not run yet.
    * - DR11
      - The cold start counted two paths one after the other and needed 3.6 us.
      - Likely cold-start miss
@@ -79,12 +83,14 @@ names the run that covers the finding, or says plainly that the run belongs to a
      - Divider runs repeated by three benches came to about 163 minutes of CI a corner.
      - Blocks the CI time limit
      - One chirp a control point, divider fits only at the bands in use, long sweeps as make targets.
-     - The transistor loop's device count, time step and run time are recorded in the datasheet notes.
+     - The whole deck holds 455 devices, so the ``loop`` bench takes the two-run path; the design notes record
+       its time.
    * - DR13
      - Icp R of 0.5 to 1.4 V exceeds the control window, so large phase errors saturate the pump.
      - Risk to model agreement
      - The model clips the pump at its compliance; the agreement step is 100 ps.
-     - ``loop`` bench settles from a 300 ps error at typical. The model is not built yet.
+     - ``loop`` bench settles from a 255 ps error at typical. The model is not built
+       yet.
 
 Second review of the plan
 -------------------------

@@ -68,7 +68,8 @@ def prepare(run_dir, corner="tt"):
     (run_dir / ".spiceinit").write_text(spiceinit())
     header = os.environ.get("SIGNOFF_HEADER")
     if header:
-        shutil.copyfile(header, run_dir / "header.spice")
+        if Path(header).resolve() != (run_dir / "header.spice").resolve():
+            shutil.copyfile(header, run_dir / "header.spice")
     else:
         (run_dir / "header.spice").write_text(corner_header(corner))
     return run_dir

@@ -57,4 +57,29 @@ would take well over 30 minutes at typical, so the loop bench uses the two-run p
 `phase_wander_ps` is printed only when each of the last ten reference cycles of the transistor run holds
 exactly 32 VCO cycles and the correction has the right sign (vctrl rises when fb lags, falls when it leads).
 
-LOOP_RESULTS
+The loop bench at typical, run outside signoff with `python3 -m benches.loop`, gave:
+
+| Step | Result |
+|---|---|
+| band search (counts at preset 2) | bands 8, 4, 6, 5 counted; band 4 kept |
+| trim search (injection off) | codes 4, 6, 7 counted; code 6 kept |
+| pump code from the table | 2 (56 uA) |
+| oscillator fit, band 4 | 8.275 GHz at 0.347 V, 3.93 GHz/V |
+| settling run, 100 cycles from 255 ps | final error -5.9 ps, wander over the last ten cycles 4.5 ps, vctrl 0.278 V |
+| held voltage after one secant step | 0.2947 V, 8.008 GHz |
+| transistor run, 14 cycles | first error +10.4 ps, last -2.2 ps, 32 VCO cycles in each of the last ten, wander 3.1 ps |
+
+The run took 38 minutes of wall time while six other ngspice runs shared the machine. The transistor run's first
+error came out at 10.4 ps against the 25 ps aimed at, because the free-running rings of the pre-run and of the
+main run drift apart by a few ps in the 11 ns before fb's first edge (the two runs take different time steps).
+Only one of its cycles had an error above the 8 ps threshold of the sign check; in it the filter's capacitor
+moved with the error's sign.
+
+The settling run and the transistor run differ in where vctrl sits for 8.0 GHz: 0.278 V against 0.295 V, or
+about 0.8% of frequency. The fit's runs have the divider off and measure from 2.5 to 4.5 ns; the held runs have
+it locked and measure from 4 to 7 ns. We have not yet found which of the two moves the VCO. The secant step on
+the transistor deck absorbs the difference, but the model's fit will need it explained.
+
+## Whole transistor deck
+
+WHOLE_DECK
