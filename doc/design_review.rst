@@ -43,8 +43,9 @@ names the run that covers the finding, or says plainly that the run belongs to a
        high with locked asserted.
      - Blocks logic bench
      - chkdiv samples its output on the divider's i and q; a locked divider holds coh still for 32 cycles.
-     - ``chkdiv`` deck: coh still with the divider locked, toggling with injection off. The logic's use of it is
-       not built yet.
+     - ``chkdiv`` deck at typical: coh still over 32 cycles in lock (0 toggles) and toggling with the divider
+       free at trim 3 (60 toggles). With injection off at trim 4 coh holds still, a listed miss: injection is not
+       fully removed, so the divider stays locked (failure notes). The logic's use of coh is not built yet.
    * - DR6
      - At ss with 8 GHz in band 0 the binary search never counts band 0, and a slow VCO raises no cal_fail.
      - Blocks logic bench

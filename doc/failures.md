@@ -24,7 +24,9 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Divider never started in the whole deck.** Its ring is exactly symmetric, so a noiseless run from zero sits at the metastable point even with injection on. Runs kick the ring with an initial condition on x and xb, as they do the VCO's.
 - **Injection devices overloaded the VCO.** They were 32 fins, sized for a 0.44 V input, while op and on swing from rail to rail from 6-fin buffers. At 12 fins the divider still locks over 10.9% each side at typical.
 - **Trim not monotonic (open).** The trim devices in the tail step 10% down to 0.2%, and a wider trim device made the divider slower. A switched-capacitor trim is the likely fix.
-- **Coherence deck blind to a free divider.** With the divider centred within 1%, the beat is tens of ns, longer than the deck's 20 ns free window, so coh showed no toggle. The free window is now 32 reference cycles.
+- **Injection off does not free the divider (open).** With inj_en low the divider stays locked to half an 8.2 GHz input at trim 4 and 5, and runs free only at trim 3 or 6, so the leftover pull is about 1 to 2.5% each side. The injection devices keep the oscillator on their gates and only their foot device is switched, so each still pumps charge between its tail and a floating node. Putting the enable device at the tail, or holding the injection gates low, is the fix to try. Until then the trim search, which counts the divider with injection off, reads the oscillator's own count at any code inside the pull.
+- **Coherence deck blind to a free divider.** The first deck had a 20 ns free window and saw no toggle. The window is now 32 reference cycles, and a second free window at trim 3 shows coh toggling (60 toggles). At trim 4 coh still holds, because of the open fault above.
+- **Negative standby power in the coherence deck.** Each edge of the inputs couples about 9 uA into the check divider's supply, and a window that was not a whole number of periods left a negative mean. Both power windows now span whole input periods.
 
 ## Detector, pump and filter
 - **Standby leakage of 4.7 nA at ss.** The buffer's first stage balanced only near 200 uA of driver current, so at its 10 uA standby current the offset was 36 mV. An l = 80n pair, an 8-fin load mirror and a 30 uA idle sink bring it to 1.3 mV and 0.02 nA.
