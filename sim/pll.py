@@ -312,6 +312,7 @@ class Sequence:
 
 LOOP_VECTORS = f"v(ref) v(fb) v(xpll.op) v(vctrl) v(xpll.{FILTER_NODE}) i(vdd)"
 CORRECTION_THRESHOLD = 8e-12
+FILTER_C1, FILTER_C2 = 10.0, 0.17  # pF, as in the filter; cspread scales both alike
 
 
 def loop_body(codes, vdd, sequence, reference_delay, held=None):
@@ -361,16 +362,26 @@ def transistor_loop(folder, codes, cycles, initial_error, held=None, sequence=Se
     return waveform.read_table(Path(folder) / "loop.txt")
 
 
-def correction(reference, feedback, time, integral, threshold=CORRECTION_THRESHOLD):
-    """Cycles whose phase error exceeds the threshold, and how many of them move the filter's capacitor with
-    the error's sign (up when fb lags)."""
+def correction(reference, feedback, time, charge, threshold=CORRECTION_THRESHOLD):
+    """Cycles whose phase error exceeds the threshold, and how many of them change the filter's charge with the
+    error's sign (up when fb lags).
+
+    Each cycle's window starts a tenth of a period before the earlier of its two edges, so it holds that
+    cycle's pump pulse whichever edge leads. charge is C1 v(C1) + C2 v(vctrl) in any common unit, since
+    charge moving between C1 and C2 through R would otherwise mask a small pulse.
+    """
     counted = agreed = 0
-    for start, end in zip(reference[:-1], reference[1:]):
-        nearest = feedback[np.argmin(np.abs(feedback - start))]
-        error = nearest - start
-        if abs(error) > (end - start) / 2 or abs(error) <= threshold:
+    period = np.median(np.diff(reference))
+    for edge in reference:
+        nearest = feedback[np.argmin(np.abs(feedback - edge))]
+        error = nearest - edge
+        if abs(error) > period / 2 or abs(error) <= threshold:
             continue
-        step = np.interp(end, time, integral) - np.interp(start, time, integral)
+        start = min(edge, nearest) - 0.1 * period
+        end = start + period
+        if start < time[0] or end > time[-1]:
+            continue
+        step = np.interp(end, time, charge) - np.interp(start, time, charge)
         counted += 1
         agreed += int(np.sign(step) == np.sign(error))
     return counted, agreed
@@ -385,7 +396,8 @@ def loop_figures(table, ratio, vdd, after, vco_vector="v(xpll.op)"):
     vco = waveform.crossings(time, table[vco_vector], vdd / 2)
     errors = waveform.phase_errors(reference, feedback)
     counts = waveform.counts_per_cycle(reference, vco)
-    counted, agreed = correction(reference, feedback, time, table[f"v(xpll.{FILTER_NODE})"])
+    charge = FILTER_C1 * table[f"v(xpll.{FILTER_NODE})"] + FILTER_C2 * table["v(vctrl)"]
+    counted, agreed = correction(reference, feedback, time, charge)
     figures = {"initial_error_ps": errors[0] * 1e12, "final_error_ps": errors[-1] * 1e12,
                "cycles_min": int(counts[-10:].min()), "cycles_max": int(counts[-10:].max()),
                "correction_cycles": counted, "correction_ok": int(counted > 0 and agreed == counted)}

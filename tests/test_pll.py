@@ -87,6 +87,14 @@ def test_correction_follows_the_error(error):
     assert pll.loop_figures(table, 32, VDD, after=0.5 * PERIOD)["correction_ok"] == 0
 
 
+def test_correction_window_holds_a_pulse_that_precedes_the_reference():
+    reference = np.arange(1, 13) * PERIOD
+    feedback = reference - 37e-12
+    time = np.arange(0, 13 * PERIOD, 1e-12)
+    charge = -np.searchsorted(feedback + 20e-12, time).astype(float)
+    assert pll.correction(reference, feedback, time, charge) == (12, 12)
+
+
 def test_correction_needs_an_error_above_the_threshold():
     figures = pll.loop_figures(loop_table(2e-12), 32, VDD, after=0.5 * PERIOD)
     assert figures["correction_cycles"] == 0

@@ -30,6 +30,7 @@ typical (the `loop` bench), which takes the two-run path described in `doc/desig
 | Phase wander over the last ten reference cycles (ps) | 3.1 | not run | not run | at most 20 | loop bench, transistor run |
 | VCO cycles in each of the last ten reference cycles | 32 | not run | not run | exactly 32 | loop bench, transistor run |
 | Settled wander of the settling run from 255 ps (ps) | 4.5 | not run | not run | | loop bench, behavioural oscillator and dividers |
+| Phase wander of the whole transistor deck, 100 cycles from 285 ps (ps) | 3.2 | not run | not run | | `make lock-whole`, 60.8 CPU minutes |
 | Power at 8.0 GHz, locked, every block (mW) | 1.26 | | | at most 15 | loop bench, transistor run |
 | Kvco at 8.0 GHz (GHz/V) | 3.93 | | | | loop bench, oscillator fit of band 4 |
 | Band step at 8.0 GHz, band 4 to 5 at mid-window (%) | 5.97 | | | | tuning bench |

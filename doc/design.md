@@ -82,4 +82,20 @@ the transistor deck absorbs the difference, but the model's fit will need it exp
 
 ## Whole transistor deck
 
-WHOLE_DECK
+`make lock-whole` runs the whole transistor deck from the mid-window preset, with 285 ps of phase error, for
+100 reference cycles (409 ns at a 2.5 ps maximum step), after the same code search. At typical it took 60.8
+CPU minutes of ngspice for the pre-run and the closed loop, with up to eight other runs on the machine, which is
+why CI uses the two-run path. It locked:
+
+| Figure | Value |
+|---|---|
+| first error | +285 ps |
+| last error | -6.1 ps |
+| VCO cycles in each of the last ten reference cycles | 32 |
+| phase wander over the last ten cycles | 3.2 ps |
+| cycles with more than 8 ps of error whose filter charge moved with the error's sign | 94 of 94 |
+
+The last row was recomputed from the run's saved waveforms after the sign check was changed to the filter's
+total charge, with a window that holds each cycle's pump pulse whichever edge leads. The first version of the
+check looked at C1 alone over each reference interval and scored this run as wrong, because a dn pulse falls
+before its reference edge and charge moves between C1 and C2 through R.
