@@ -27,16 +27,18 @@ typical (the `loop` bench), which takes the two-run path described in `doc/desig
 | Lowest output, slowest band at 0.15 V (GHz) | 3.734 | 3.241 | 4.927 | at most 6.0 | tuning bench |
 | Highest output, fastest band at vdd - 0.15 V (GHz) | 11.137 | 9.814 | 12.912 | at least 8.0 | tuning bench |
 | Worst band overlap, share of the band step (%) | 205.9 | 55.9 | 319.9 | at least 20 | tuning bench |
-| Phase wander over the last ten reference cycles (ps) | 3.1 | not run | not run | at most 20 | loop bench, transistor run |
-| VCO cycles in each of the last ten reference cycles | 32 | not run | not run | exactly 32 | loop bench, transistor run |
+| Phase wander over the last ten reference cycles (ps) | 3.1 | no lock | aborted | at most 20 | loop bench, transistor run |
+| VCO cycles in each of the last ten reference cycles | 32 | up to 34 | aborted | exactly 32 | loop bench, transistor run |
 | Settled wander of the settling run from 255 ps (ps) | 4.5 | not run | not run | | loop bench, behavioural oscillator and dividers |
 | Phase wander of the whole transistor deck, 100 cycles from 285 ps (ps) | 3.2 | not run | not run | | `make lock-whole`, 60.8 CPU minutes |
 | Power at 8.0 GHz, locked, every block (mW) | 1.26 | | | at most 15 | loop bench, transistor run |
 | Kvco at 8.0 GHz (GHz/V) | 3.93 | | | | loop bench, oscillator fit of band 4 |
 | Band step at 8.0 GHz, band 4 to 5 at mid-window (%) | 5.97 | | | | tuning bench |
 
-The rows of the model (bandwidth, margin, jitter, cold start, relock, agreement), the divider, the spur and
-the logic are not built yet. The power figure above is the average supply power over the last three reference
+The ss and ff loop figures come from the `loop` bench inside `signoff run`: at ss the transistor run did not
+hold 32 cycles, and at ff the settling run stopped with a time step too small on the reference node. The rows
+of the model (bandwidth, margin, jitter, cold start, relock, agreement), the divider, the spur and the logic
+are not built yet. The power figure above is the average supply power over the last three reference
 cycles of the loop bench's transistor run; the `power` bench measures the same on a run of its own.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
