@@ -1,0 +1,133 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from sim.spice import ROOT
+
+# The timescale comes from the first model file, so it leads every compile.
+MODELS = ["model/settings.sv", "rtl/pll_ctrl.sv", "model/vco.sv", "model/cp.sv", "model/lpf.sv",
+          "model/pfd.sv", "model/ilfd.sv", "model/chkdiv.sv", "model/divm.sv", "model/pll_model.sv"]
+BENCH = "benches/logic_tb.sv"
+RESET_BENCH = "benches/logic_reset_tb.sv"
+
+CASES = ["cold_n32", "cold_n24", "band_unreachable", "divider_no_lock", "divider_pulled", "m_write_in_lock",
+         "coh_random_bit", "trim_edges", "beat_250mhz", "lock_loss_recovery", "standby_exit",
+         "reset_mid_calibration", "lock_timeout", "window_fails_twice"]
+
+# The cold start at N = 32 gives the recorded cold-start figures.
+FIGURE_CASE = "cold_n32"
+
+CASE_LINE = re.compile(r"^case (\S+) failures = (\d+)$")
+FIGURE_LINE = re.compile(r"^figure ([a-z_]+) = (-?\d+(?:\.\d+)?)$")
+RESET_LINE = re.compile(r"^reset_unknowns = (\d+)$")
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+# LOG PARSING
+def parse_case(name, log):
+    """Failed checks and figures of one case's log; a missing or garbled result line raises."""
+    results = []
+    figures = {}
+    for line in log.splitlines():
+        if line.startswith("case "):
+            match = CASE_LINE.match(line)
+            if not match:
+                raise LogicError(f"{name}: garbled result line '{line}'")
+            results.append((match.group(1), int(match.group(2))))
+        elif line.startswith("figure "):
+            match = FIGURE_LINE.match(line)
+            if not match:
+                raise LogicError(f"{name}: garbled figure line '{line}'")
+            figures[match.group(1)] = float(match.group(2))
+    if len(results) != 1:
+        raise LogicError(f"{name}: {len(results)} result lines")
+    if results[0][0] != name:
+        raise LogicError(f"{name}: result for case '{results[0][0]}'")
+    return results[0][1], figures
+
+
+def parse_reset(log):
+    values = []
+    for line in log.splitlines():
+        if line.startswith("reset_unknowns"):
+            match = RESET_LINE.match(line)
+            if not match:
+                raise LogicError(f"reset: garbled line '{line}'")
+            values.append(int(match.group(1)))
+    if len(values) != 1:
+        raise LogicError(f"reset: {len(values)} reset_unknowns lines")
+    return values[0]
+
+
+def failed_checks(log):
+    return [line for line in log.splitlines() if line.startswith(("check failed", "ERROR"))]
+
+
+# RUNS
+def run_folder():
+    if "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        folder = ROOT / "build" / "logic"
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def compile_bench(folder, top, sources, output):
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(folder / output)] + [str(ROOT / source) for source in sources]
+    result = subprocess.run(command, capture_output=True, text=True)
+    (folder / f"{output}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise LogicError(f"iverilog failed for {top}:\n{result.stderr}")
+
+
+def simulate(folder, image, arguments, log_name):
+    result = subprocess.run(["vvp", "-n", image] + arguments, cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / log_name).write_text(log)
+    if result.returncode != 0:
+        raise LogicError(f"vvp failed for {log_name}:\n{result.stderr}")
+    return log
+
+
+def main():
+    folder = run_folder()
+    failures = 0
+    figures = {}
+    try:
+        compile_bench(folder, "logic_tb", MODELS + [BENCH], "logic_tb.vvp")
+        compile_bench(folder, "logic_reset_tb", ["model/settings.sv", "rtl/pll_ctrl.sv", RESET_BENCH], "reset.vvp")
+        unknowns = parse_reset(simulate(folder, "reset.vvp", [], "reset.log"))
+        for name in CASES:
+            log = simulate(folder, "logic_tb.vvp", [f"+case={name}"], f"{name}.log")
+            count, printed = parse_case(name, log)
+            failures += count
+            if name == FIGURE_CASE:
+                figures = printed
+            print(f"logic case {name}: {count} failed checks")
+            for line in failed_checks(log):
+                print(f"  {name}: {line}", file=sys.stderr)
+    except (LogicError, OSError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        return 1
+
+    for name in ("cold_start_cycles", "cold_start_us", "locked_cycles"):
+        if name not in figures:
+            print(f"logic: {FIGURE_CASE} printed no {name}", file=sys.stderr)
+            return 1
+    print(f"failures = {failures}")
+    print(f"cases = {len(CASES)}")
+    print(f"reset_unknowns = {unknowns}")
+    print(f"cold_start_cycles = {figures['cold_start_cycles']:.0f}")
+    print(f"cold_start_us = {figures['cold_start_us']:.3f}")
+    print(f"locked_cycles = {figures['locked_cycles']:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

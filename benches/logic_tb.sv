@@ -1,0 +1,561 @@
+`timescale 1ps/1fs
+module logic_tb;
+
+  // STATE CODES
+  localparam int START = 0;
+  localparam int SEARCH = 1;
+  localparam int REACH = 2;
+  localparam int TRIM = 3;
+  localparam int CLOSE = 4;
+  localparam int ACQUIRE = 5;
+  localparam int LOCKED = 6;
+  localparam int CHECK = 7;
+  localparam int STANDBY = 8;
+  localparam int WAKE = 9;
+  localparam int FAIL = 10;
+
+  // REGISTERS
+  localparam logic [3:0] ADDR_CONTROL = 4'h0;
+  localparam logic [3:0] ADDR_BAND = 4'h1;
+  localparam logic [3:0] ADDR_TRIM = 4'h2;
+  localparam logic [3:0] ADDR_STATUS = 4'h3;
+  localparam logic [3:0] ADDR_STATE = 4'h4;
+  localparam logic [3:0] ADDR_COUNT_HIGH = 4'h7;
+  localparam logic [3:0] ADDR_TRIM_MAP = 4'h8;
+  localparam logic [3:0] ADDR_ICP = 4'h9;
+
+  localparam real REFERENCE_HZ = 250e6;
+  localparam logic [63:0] PUMP_TABLE = {4'd0, 4'd0, 4'd0, 4'd1, 4'd1, 4'd1, 4'd1, 4'd1,
+                                        4'd2, 4'd2, 4'd2, 4'd2, 4'd3, 4'd4, 4'd5, 4'd5};
+
+  // DEVICE
+  logic       rst_n;
+  logic       standby = 1'b0;
+  logic [3:0] reg_addr = 4'h0;
+  logic [7:0] reg_wdata = 8'h00;
+  logic       reg_we = 1'b0;
+  logic [7:0] reg_rdata;
+  logic       reference;
+
+  pll_model dut (.rst_n, .standby, .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .reference);
+
+  // BOOKKEEPING
+  string case_name;
+  bit    trace;
+  int    failures = 0;
+  int    cycle = 0;
+  int    released_at = 0;
+  int    entries[11];
+  int    previous_state = START;
+  int    left_for_search = -1;
+  int    closed_at = 0;
+  int    settled_after = 0;
+  int    locked_rises = 0;
+  int    pfd_cycles = 0;
+  int    unknown_cycles = 0;
+  logic  previous_locked = 1'b0;
+  real   last_reference_edge = 0.0;
+  logic [47:0] sampled;
+
+  function automatic logic [47:0] outputs();
+    return {dut.therm, dut.trim, dut.icp, dut.m, dut.preset, dut.bias_en, dut.vco_en, dut.div_en,
+            dut.cp_en, dut.pfd_en, dut.inj_en, dut.chk_en, dut.coh_clr, dut.sel, dut.div_rst,
+            dut.locked, dut.cal_fail, dut.ratio_fail, reg_rdata};
+  endfunction
+
+  always @(posedge reference) begin
+    cycle++;
+    last_reference_edge = $realtime;
+    if (rst_n) begin
+      if (dut.control.state != previous_state) begin
+        entries[dut.control.state]++;
+        if (trace) $display("cycle %0d: state %0d to %0d, band %0d, trim %0d", cycle - released_at, previous_state,
+                            dut.control.state, dut.control.band, dut.trim);
+        if (dut.control.state == SEARCH) left_for_search = previous_state;
+        if (dut.control.state == CLOSE) begin
+          closed_at = cycle;
+          settled_after = cycle;
+        end
+      end
+      if (dut.locked && !previous_locked) locked_rises++;
+      if (dut.pfd_en) pfd_cycles++;
+      sampled = outputs();
+      if (cycle > released_at + 2 && (^sampled === 1'bx)) begin
+        if (unknown_cycles == 0) $display("unknown outputs %b at cycle %0d", sampled, cycle);
+        unknown_cycles++;
+      end
+    end
+    previous_state = dut.control.state;
+    previous_locked = dut.locked;
+  end
+
+  // Phase error over 20 ps restarts the settled count
+  always @(dut.comparisons)
+    if (dut.error_ps > 20.0 || dut.error_ps < -20.0) settled_after = cycle;
+
+  // HELPERS
+  task automatic check(input bit condition, input string what);
+    if (!condition) begin
+      failures++;
+      $display("check failed: %s", what);
+    end
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge reference);
+  endtask
+
+  task automatic power_on();
+    rst_n = 1'b0;
+    cycles(4);
+    @(negedge reference) rst_n = 1'b1;
+    released_at = cycle;
+  endtask
+
+  task automatic write_register(input logic [3:0] address, input logic [7:0] data);
+    @(negedge reference);
+    reg_addr = address;
+    reg_wdata = data;
+    reg_we = 1'b1;
+    @(negedge reference);
+    reg_we = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [3:0] address, output logic [7:0] data);
+    @(negedge reference);
+    reg_addr = address;
+    #1 data = reg_rdata;
+  endtask
+
+  task automatic wait_state(input int state, input int limit, output int took);
+    took = 0;
+    while (dut.control.state != state && took < limit) begin
+      @(posedge reference);
+      took++;
+    end
+  endtask
+
+  task automatic wait_locked(input int limit, output int took);
+    took = 0;
+    while (!dut.locked && took < limit) begin
+      @(posedge reference);
+      took++;
+    end
+  endtask
+
+  task automatic measure_vco(input int count, output real hz);
+    real start_phase;
+    real start_time;
+    @(posedge reference);
+    #2 start_phase = dut.vco_phase;
+    start_time = $realtime;
+    cycles(count);
+    #2 hz = (dut.vco_phase - start_phase) / (($realtime - start_time) * 1e-12);
+  endtask
+
+  // MODEL EXPECTATIONS
+  function automatic real curve_hz(input int band, input real vctrl);
+    real offset;
+    offset = vctrl - dut.vco.vdd / 2.0;
+    return dut.vco.fastest_hz * (1.0 + dut.vco.drift) / ((1.0 + dut.vco.band_step) ** band)
+           * (1.0 + dut.vco.gain * offset + dut.vco.curvature * offset * offset);
+  endfunction
+
+  // Codes that lock at mid-window by the divider's equations; codes within half a percent of an edge are unsure.
+  task automatic expected_trim(output logic [7:0] map, output logic [7:0] unsure);
+    real offset;
+    real limit;
+    real share;
+    for (int code = 0; code < 8; code++) begin
+      offset = dut.divider.mismatch + dut.divider.trim_step * (code - 3.5)
+               + dut.divider.injection_shift * dut.divider.injection;
+      share = dut.divider.lock_share * dut.divider.injection + dut.divider.pull_share;
+      limit = share * (1.0 + offset);
+      map[code] = (offset < limit && offset > -limit);
+      unsure[code] = ((offset < 0.0 ? -offset : offset) - limit < 0.005)
+                     && ((offset < 0.0 ? -offset : offset) - limit > -0.005);
+    end
+  endtask
+
+  function automatic int middle_code(input logic [7:0] map);
+    int start;
+    int length;
+    int best_start;
+    int best_length;
+    length = 0;
+    best_length = 0;
+    best_start = 0;
+    start = 0;
+    for (int code = 0; code < 8; code++) begin
+      if (map[code]) begin
+        if (length == 0) start = code;
+        length++;
+        if (length > best_length) begin
+          best_length = length;
+          best_start = start;
+        end
+      end else begin
+        length = 0;
+      end
+    end
+    return best_start + (best_length - 1) / 2;
+  endfunction
+
+  // Lock at N: frequency, window, codes and enables
+  task automatic check_lock(input int ratio, input bit exact_map = 1'b1);
+    real hz;
+    real target;
+    logic [7:0] map;
+    logic [7:0] unsure;
+    logic [7:0] value;
+    int band;
+    target = ratio * REFERENCE_HZ;
+    band = $countones(dut.therm);
+    measure_vco(32, hz);
+    check(hz > target * 0.999 && hz < target * 1.001,
+          $sformatf("VCO at %.4f GHz against %.4f GHz in lock", hz * 1e-9, target * 1e-9));
+    check(dut.vctrl > 0.15 && dut.vctrl < dut.vco.vdd - 0.15,
+          $sformatf("vctrl %.3f V outside the control window in lock", dut.vctrl));
+    check(curve_hz(band, 0.15) <= target && curve_hz(band, dut.vco.vdd - 0.15) >= target,
+          $sformatf("band %0d does not reach %.2f GHz", band, target * 1e-9));
+    check(dut.icp == PUMP_TABLE[band * 4 +: 4], $sformatf("icp %0d for band %0d", dut.icp, band));
+    check(dut.sel == 1'b0 && dut.preset == 2'd0 && dut.pfd_en && dut.cp_en && dut.inj_en && !dut.div_rst,
+          "loop controls in lock");
+    check(!dut.cal_fail && !dut.ratio_fail, "a failure flag in lock");
+    expected_trim(map, unsure);
+    if (unsure == 8'h00 && !exact_map) begin
+      // The steady sampler may sit on its own transition at one code, which drops that code
+      check((dut.control.trim_map & ~map) == 8'h00,
+            $sformatf("trim map %b outside %b", dut.control.trim_map, map));
+      check(dut.trim + 1 >= middle_code(map) && dut.trim <= middle_code(map) + 1,
+            $sformatf("trim %0d against %0d", dut.trim, middle_code(map)));
+    end else if (unsure == 8'h00) begin
+      check(dut.control.trim_map == map,
+            $sformatf("trim map %b against %b", dut.control.trim_map, map));
+      check(dut.trim == 3'(middle_code(map)),
+            $sformatf("trim %0d against %0d", dut.trim, middle_code(map)));
+    end
+    read_register(ADDR_BAND, value);
+    check(value == 8'(band), $sformatf("band register %0d against %0d", value, band));
+    read_register(ADDR_ICP, value);
+    check(value == 8'(dut.icp), "icp register");
+    read_register(ADDR_STATUS, value);
+    check(value[2:0] == 3'b001, $sformatf("status %b in lock", value));
+  endtask
+
+  // A failed calibration: the flag, no lock, the loop never closed
+  task automatic check_failed(input bit calibration, input bit ratio);
+    logic [7:0] value;
+    check(dut.cal_fail == calibration && dut.ratio_fail == ratio,
+          $sformatf("cal_fail %b ratio_fail %b against %b %b", dut.cal_fail, dut.ratio_fail, calibration, ratio));
+    check(locked_rises == 0, "locked was raised");
+    check(pfd_cycles == 0, "the loop was closed");
+    read_register(ADDR_STATE, value);
+    check(value == 8'(FAIL), $sformatf("state %0d after a failure", value));
+  endtask
+
+  // CASES
+  task automatic cold_start(input logic [2:0] m_code);
+    int took;
+    int ratio;
+    ratio = 2 * (12 + m_code);
+    power_on();
+    // Writes wait for the reset synchroniser
+    cycles(3);
+    if (m_code != 3'd4) write_register(ADDR_CONTROL, {5'd0, m_code});
+    wait_locked(1200, took);
+    check(dut.locked, $sformatf("no lock at N = %0d", ratio));
+    check_lock(ratio);
+    check(entries[SEARCH] == 1, "more than one band search");
+    $display("figure locked_cycles = %0d", took);
+    cycles(40);
+    $display("figure cold_start_cycles = %0d", settled_after - released_at);
+    $display("figure cold_start_us = %.3f", (settled_after - released_at) / REFERENCE_HZ * 1e6);
+    check(settled_after < closed_at + 300, "phase error not within 20 ps 300 cycles after closing");
+    // The next periodic window passes
+    cycles(300);
+    check(entries[CHECK] >= 1 && dut.locked, "periodic coherence window lost the lock");
+  endtask
+
+  task automatic band_unreachable();
+    logic [7:0] value;
+    int took;
+    dut.vco.fastest_hz = 5.0e9;
+    power_on();
+    wait_state(FAIL, 800, took);
+    check_failed(1'b1, 1'b0);
+    check(dut.control.band == 4'd0, $sformatf("band %0d after the reach check", dut.control.band));
+    read_register(ADDR_COUNT_HIGH, value);
+    check(value < 8'd128, $sformatf("band 0 high count %0d reaches 128", value));
+  endtask
+
+  task automatic divider_no_lock();
+    logic [7:0] value;
+    int took;
+    dut.divider.mismatch = 0.4;
+    power_on();
+    wait_state(FAIL, 800, took);
+    check_failed(1'b0, 1'b1);
+    read_register(ADDR_TRIM_MAP, value);
+    check(value == 8'h00, $sformatf("trim map %b for a divider that cannot lock", value));
+  endtask
+
+  // Injection dead, the leftover pull holds one code: counts agree there, and the run is too short
+  task automatic divider_pulled();
+    logic [7:0] value;
+    int took;
+    bit agreed;
+    dut.divider.injection = 0.0;
+    dut.divider.pull_share = 0.015;
+    dut.divider.mismatch = 0.015;
+    power_on();
+    agreed = 1'b0;
+    took = 0;
+    while (dut.control.state != FAIL && took < 800) begin
+      @(posedge reference);
+      took++;
+      if (dut.control.state == TRIM && dut.trim == 3'd3 && dut.control.timer == 9'd12)
+        agreed = (dut.divider_frequency_hz > dut.vco_frequency_hz / 2.0 * 0.9999)
+                 && (dut.divider_frequency_hz < dut.vco_frequency_hz / 2.0 * 1.0001);
+    end
+    check(agreed, "the pulled divider's count does not agree with the VCO's at code 3");
+    check_failed(1'b0, 1'b1);
+    read_register(ADDR_TRIM_MAP, value);
+    check($countones(value) < 3, $sformatf("trim map %b for a pulled divider", value));
+  endtask
+
+  task automatic m_write_in_lock();
+    int took;
+    cold_start(3'd0);
+    write_register(ADDR_CONTROL, 8'd4);
+    cycles(2);
+    check(!dut.locked && dut.control.state == SEARCH, "a write of m did not restart the band search");
+    wait_locked(1200, took);
+    check(dut.locked, "no lock after m = 4");
+    check(entries[SEARCH] == 2, $sformatf("%0d band searches", entries[SEARCH]));
+    check_lock(32);
+  endtask
+
+  task automatic coh_random_bit();
+    int took;
+    bit random_seen;
+    dut.check.aperture[0] = 0.5;
+    power_on();
+    wait_locked(1200, took);
+    check(dut.locked, "no lock with one coh bit random");
+    check_lock(32, 1'b0);
+    random_seen = 1'b0;
+    took = 0;
+    while (took < 300) begin
+      @(posedge reference);
+      took++;
+      if (dut.control.state == CHECK && dut.control.timer == 9'd18) random_seen = (dut.coh == 2'b01);
+    end
+    check(random_seen, "the i flag did not toggle in the periodic window");
+    check(dut.locked, "lock lost with one coh bit random");
+  endtask
+
+  task automatic trim_edges();
+    int took;
+    logic [7:0] value;
+    dut.divider.mismatch = -0.035;
+    power_on();
+    wait_locked(1200, took);
+    check(dut.locked, "no lock with the locking range off centre");
+    read_register(ADDR_TRIM_MAP, value);
+    check(value == 8'b0111_1100, $sformatf("trim map %b against 01111100", value));
+    read_register(ADDR_TRIM, value);
+    check(value == 8'd4, $sformatf("trim %0d against the middle code 4", value));
+    check_lock(32);
+  endtask
+
+  // The loop holds fb on the reference while the free divider slips once a reference cycle
+  task automatic beat_250mhz();
+    int took;
+    int changes;
+    real start_mismatch;
+    real final_mismatch;
+    real start_phase;
+    real start_time;
+    real hz;
+    logic [1:0] first_sample;
+    logic [7:0] value;
+    power_on();
+    wait_locked(1200, took);
+    check(dut.locked, "no lock before the beat");
+    wait_state(CHECK, 400, took);
+    wait_state(LOCKED, 40, took);
+
+    // Injection dies and the divider drifts to 16/17 of half the VCO before the next window
+    start_mismatch = -dut.divider.trim_step * (real'(dut.trim) - 3.5);
+    final_mismatch = 16.0 / 17.0 - 1.0 + start_mismatch;
+    dut.divider.injection = 0.0;
+    for (int k = 0; k <= 150; k++) begin
+      dut.divider.mismatch = start_mismatch + (final_mismatch - start_mismatch) * k / 150.0;
+      @(posedge reference);
+    end
+    wait_state(CHECK, 300, took);
+    check(dut.locked, "lock lost before the periodic window");
+
+    // Over the window the VCO runs at 34 x 250 MHz, and coh read at the reference rate stays steady
+    #2 start_phase = dut.vco_phase;
+    start_time = $realtime;
+    changes = 0;
+    first_sample = dut.coh_sample;
+    repeat (16) begin
+      @(posedge reference);
+      if (dut.coh_sample != first_sample) changes++;
+    end
+    #2 hz = (dut.vco_phase - start_phase) / (($realtime - start_time) * 1e-12);
+    check(hz > 34 * REFERENCE_HZ * 0.999 && hz < 34 * REFERENCE_HZ * 1.001,
+          $sformatf("VCO at %.4f GHz against 8.5 GHz with the divider slipping", hz * 1e-9));
+    check(changes == 0, $sformatf("coh at the reference rate changed %0d times", changes));
+
+    // The flags fail the window
+    wait_state(SEARCH, 40, took);
+    check(left_for_search == CHECK, $sformatf("left lock from state %0d, not from the window", left_for_search));
+    read_register(ADDR_STATUS, value);
+    check(value[3], "window failure not in the status");
+    wait_state(FAIL, 800, took);
+    check(dut.ratio_fail && !dut.locked, "no ratio_fail after the beat");
+  endtask
+
+  task automatic lock_loss_recovery();
+    int took;
+    int first_band;
+    power_on();
+    wait_locked(1200, took);
+    check(dut.locked, "no first lock");
+    first_band = dut.control.band;
+    dut.vco.drift = -0.2;
+    took = 0;
+    while (dut.locked && took < 200) begin
+      @(posedge reference);
+      took++;
+    end
+    check(!dut.locked, "lock not lost after the VCO slowed by 20%");
+    wait_locked(1500, took);
+    check(dut.locked, "no relock after the loss");
+    check(entries[SEARCH] == 2, $sformatf("%0d band searches", entries[SEARCH]));
+    check(dut.control.band < first_band, $sformatf("band %0d after the loss, %0d before", dut.control.band, first_band));
+    check_lock(32);
+  endtask
+
+  task automatic standby_exit();
+    int took;
+    int band;
+    int trim;
+    int searches;
+    int exit_cycle;
+    real held;
+    real release_time;
+    real release_edge;
+    power_on();
+    wait_locked(1200, took);
+    check(dut.locked, "no lock before standby");
+    band = dut.control.band;
+    trim = dut.trim;
+    searches = entries[SEARCH];
+    held = dut.vc1;
+    standby = 1'b1;
+    cycles(500);
+    check(dut.control.state == STANDBY, "not in standby");
+    check(dut.bias_en && !dut.vco_en && !dut.div_en && !dut.inj_en && !dut.pfd_en && !dut.cp_en && !dut.chk_en,
+          "enables in standby");
+    check(!dut.locked && dut.control.band == band && dut.trim == trim, "band, trim or locked in standby");
+    check(dut.vc1 > held - 0.005 && dut.vc1 < held + 0.005,
+          $sformatf("filter moved %.4f V in standby", dut.vc1 - held));
+    standby = 1'b0;
+    took = cycle;
+    @(negedge dut.div_rst);
+    release_time = $realtime;
+    release_edge = last_reference_edge;
+    check(release_time - release_edge < 1.0, "divider released off the reference edge");
+    exit_cycle = took;
+    wait_locked(600, took);
+    check(dut.locked, "no relock after standby");
+    check(entries[SEARCH] == searches, "standby exit reran the band search");
+    cycles(40);
+    $display("figure relock_cycles = %0d", settled_after - exit_cycle);
+    check_lock(32);
+  endtask
+
+  task automatic reset_mid_calibration();
+    int took;
+    power_on();
+    wait_state(TRIM, 600, took);
+    cycles(30);
+    @(negedge reference) rst_n = 1'b0;
+    cycles(3);
+    check(outputs() === {15'd0, 3'd3, 4'd0, 3'd4, 2'd0, 10'b0000_0000_11, 3'd0, 8'd4},
+          $sformatf("outputs in reset %h", outputs()));
+    @(negedge reference) rst_n = 1'b1;
+    released_at = cycle;
+    wait_locked(1200, took);
+    check(dut.locked, "no lock after a reset in mid-calibration");
+    check_lock(32);
+  endtask
+
+  // lk stuck low: the timeout raises cal_fail and does not recalibrate
+  task automatic lock_timeout();
+    int took;
+    power_on();
+    force dut.detector.lk = 1'b0;
+    wait_state(CLOSE, 800, took);
+    wait_state(FAIL, 600, took);
+    check(dut.cal_fail && !dut.ratio_fail, "no cal_fail on the lock timeout");
+    check(cycle - closed_at >= 399 && cycle - closed_at <= 402,
+          $sformatf("timeout after %0d cycles", cycle - closed_at));
+    cycles(600);
+    check(dut.control.state == FAIL && entries[SEARCH] == 1, "calibration restarted after the timeout");
+    check(locked_rises == 0, "locked was raised");
+    release dut.detector.lk;
+  endtask
+
+  // The divider tracks vctrl worse than the VCO: trim passes at mid-window, the closed loop fails
+  task automatic window_fails_twice();
+    int took;
+    dut.divider.tracking_per_v = 1.5;
+    power_on();
+    wait_state(FAIL, 4000, took);
+    check(dut.ratio_fail && !dut.cal_fail, "no ratio_fail after repeated window failures");
+    // The search may land one band apart on its first pass, so a third pass is allowed
+    check(entries[SEARCH] >= 2 && entries[SEARCH] <= 3, $sformatf("%0d band searches", entries[SEARCH]));
+    check(dut.control.failure_band == dut.control.band, "ratio_fail raised at another band");
+    check(dut.control.window_failed, "window failure not recorded");
+    cycles(600);
+    check(dut.control.state == FAIL, "calibration restarted after ratio_fail");
+  endtask
+
+  // RUN
+  initial begin
+    if (!$value$plusargs("case=%s", case_name)) case_name = "";
+    trace = $test$plusargs("trace");
+    // An edge from unknown to low starts the asynchronous reset
+    rst_n = 1'b0;
+    #0.5;
+    if (case_name == "cold_n32") cold_start(3'd4);
+    else if (case_name == "cold_n24") cold_start(3'd0);
+    else if (case_name == "band_unreachable") band_unreachable();
+    else if (case_name == "divider_no_lock") divider_no_lock();
+    else if (case_name == "divider_pulled") divider_pulled();
+    else if (case_name == "m_write_in_lock") m_write_in_lock();
+    else if (case_name == "coh_random_bit") coh_random_bit();
+    else if (case_name == "trim_edges") trim_edges();
+    else if (case_name == "beat_250mhz") beat_250mhz();
+    else if (case_name == "lock_loss_recovery") lock_loss_recovery();
+    else if (case_name == "standby_exit") standby_exit();
+    else if (case_name == "reset_mid_calibration") reset_mid_calibration();
+    else if (case_name == "lock_timeout") lock_timeout();
+    else if (case_name == "window_fails_twice") window_fails_twice();
+    else begin
+      $display("unknown case '%s'", case_name);
+      $finish(1);
+    end
+    check(unknown_cycles == 0, $sformatf("outputs unknown in %0d cycles", unknown_cycles));
+    check(dut.violations() == 0, $sformatf("%0d model assertions failed", dut.violations()));
+    $display("case %s failures = %0d", case_name, failures);
+    $finish;
+  end
+
+endmodule
