@@ -3,7 +3,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 BLOCK_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: lock lock-whole swaps tuning power test unit signoff pending blocks plots lock-copy clean
+.PHONY: lock lock-whole swaps tuning power logic test unit signoff pending blocks plots lock-copy clean
 
 # MAIN JOB
 lock:
@@ -11,6 +11,11 @@ lock:
 
 tuning power:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# LOGIC
+# The logic bench runs once: no corner bears on it.
+logic:
+	signoff sim $(CONFIG) logic
 
 # BLOCK DECKS
 blocks: $(BLOCK_DECKS:benches/%.sp=block-%)
