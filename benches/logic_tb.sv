@@ -265,9 +265,9 @@ module logic_tb;
     if (m_code != 3'd4) write_register(ADDR_CONTROL, {5'd0, m_code});
     wait_locked(1200, took);
     check(dut.locked, $sformatf("no lock at N = %0d", ratio));
+    $display("figure locked_cycles = %0d", cycle - released_at);
     check_lock(ratio);
     check(entries[SEARCH] == 1, "more than one band search");
-    $display("figure locked_cycles = %0d", took);
     cycles(40);
     $display("figure cold_start_cycles = %0d", settled_after - released_at);
     $display("figure cold_start_us = %.3f", (settled_after - released_at) / REFERENCE_HZ * 1e6);
@@ -521,7 +521,9 @@ module logic_tb;
     check(dut.ratio_fail && !dut.cal_fail, "no ratio_fail after repeated window failures");
     // The search may land one band apart on its first pass, so a third pass is allowed
     check(entries[SEARCH] >= 2 && entries[SEARCH] <= 3, $sformatf("%0d band searches", entries[SEARCH]));
-    check(dut.control.failure_band == dut.control.band, "ratio_fail raised at another band");
+    check(dut.control.failed_bands[dut.control.band], "ratio_fail raised at a band that had not failed");
+    check($countones(dut.control.failed_bands) == entries[SEARCH] - 1,
+          $sformatf("%0d failed bands after %0d searches", $countones(dut.control.failed_bands), entries[SEARCH]));
     check(dut.control.window_failed, "window failure not recorded");
     cycles(600);
     check(dut.control.state == FAIL, "calibration restarted after ratio_fail");

@@ -233,9 +233,7 @@ module pll_ctrl #(
   logic       locked_q, locked_d;
   logic       cal_fail_q, cal_fail_d;
   logic       ratio_fail_q, ratio_fail_d;
-  logic       failure_seen, failure_seen_d;
-  logic [3:0] failure_band, failure_band_d;
-  logic [2:0] failure_m, failure_m_d;
+  logic [15:0] failed_bands, failed_bands_d;
   logic       calibrated, calibrated_d;
   logic       window_failed, window_failed_d;
 
@@ -305,9 +303,7 @@ module pll_ctrl #(
     locked_d = locked_q;
     cal_fail_d = cal_fail_q;
     ratio_fail_d = ratio_fail_q;
-    failure_seen_d = failure_seen;
-    failure_band_d = failure_band;
-    failure_m_d = failure_m;
+    failed_bands_d = failed_bands;
     calibrated_d = calibrated;
     window_failed_d = window_failed;
 
@@ -433,13 +429,13 @@ module pll_ctrl #(
           end else begin
             locked_d = 1'b0;
             window_failed_d = 1'b1;
-            if (failure_seen && failure_band == band && failure_m == m_code) begin
+            // A second failure at a band fails the ratio. m changes only by a write, which clears the bands,
+            // and a search that alternates between two bands still ends.
+            if (failed_bands[band]) begin
               ratio_fail_d = 1'b1;
               state_d = FAIL;
             end else begin
-              failure_seen_d = 1'b1;
-              failure_band_d = band;
-              failure_m_d = m_code;
+              failed_bands_d = failed_bands | (16'd1 << band);
               state_d = SEARCH;
               step_d = '0;
               band_d = override ? band_override : BAND_FIRST;
@@ -537,7 +533,7 @@ module pll_ctrl #(
       locked_d = 1'b0;
       cal_fail_d = 1'b0;
       ratio_fail_d = 1'b0;
-      failure_seen_d = 1'b0;
+      failed_bands_d = '0;
       window_failed_d = 1'b0;
       calibrated_d = 1'b0;
       timer_d = '0;
@@ -580,9 +576,7 @@ module pll_ctrl #(
       locked_q <= 1'b0;
       cal_fail_q <= 1'b0;
       ratio_fail_q <= 1'b0;
-      failure_seen <= 1'b0;
-      failure_band <= '0;
-      failure_m <= '0;
+      failed_bands <= '0;
       calibrated <= 1'b0;
       window_failed <= 1'b0;
     end else begin
@@ -610,9 +604,7 @@ module pll_ctrl #(
       locked_q <= locked_d;
       cal_fail_q <= cal_fail_d;
       ratio_fail_q <= ratio_fail_d;
-      failure_seen <= failure_seen_d;
-      failure_band <= failure_band_d;
-      failure_m <= failure_m_d;
+      failed_bands <= failed_bands_d;
       calibrated <= calibrated_d;
       window_failed <= window_failed_d;
     end
