@@ -14,7 +14,7 @@ RESET_BENCH = "benches/logic_reset_tb.sv"
 
 CASES = ["cold_n32", "cold_n24", "band_unreachable", "divider_no_lock", "divider_pulled", "m_write_in_lock",
          "coh_random_bit", "trim_edges", "beat_250mhz", "lock_loss_recovery", "standby_exit",
-         "reset_mid_calibration", "lock_timeout", "window_fails_twice"]
+         "reset_mid_calibration", "lock_timeout", "window_fails_twice", "register_override"]
 
 # The cold start at N = 32 gives the recorded cold-start figures.
 FIGURE_CASE = "cold_n32"

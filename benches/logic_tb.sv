@@ -529,6 +529,34 @@ module logic_tb;
     check(dut.control.state == FAIL, "calibration restarted after ratio_fail");
   endtask
 
+  // Override codes skip the search, reach check and trim; clearing the override calibrates again
+  task automatic register_override();
+    int took;
+    real hz;
+    logic [7:0] value;
+    power_on();
+    wait_locked(1200, took);
+    check(dut.locked, "no lock before the override");
+    write_register(ADDR_BAND, 8'd6);
+    write_register(ADDR_TRIM, 8'd2);
+    write_register(ADDR_CONTROL, 8'h14);
+    wait_locked(600, took);
+    check(dut.locked, "no lock with override codes");
+    check(dut.control.band == 4'd6 && dut.trim == 3'd2,
+          $sformatf("band %0d trim %0d against the override 6 and 2", dut.control.band, dut.trim));
+    check(entries[REACH] == 1 && entries[TRIM] == 1, "the override ran a calibration");
+    measure_vco(32, hz);
+    check(hz > 32 * REFERENCE_HZ * 0.999 && hz < 32 * REFERENCE_HZ * 1.001,
+          $sformatf("VCO at %.4f GHz with override codes", hz * 1e-9));
+    read_register(ADDR_CONTROL, value);
+    check(value == 8'h14, $sformatf("control reads %h", value));
+    write_register(ADDR_CONTROL, 8'h04);
+    wait_locked(1200, took);
+    check(dut.locked, "no lock after the override was cleared");
+    check(entries[REACH] == 2 && entries[TRIM] == 2, "clearing the override did not calibrate");
+    check_lock(32);
+  endtask
+
   // RUN
   initial begin
     if (!$value$plusargs("case=%s", case_name)) case_name = "";
@@ -550,6 +578,7 @@ module logic_tb;
     else if (case_name == "reset_mid_calibration") reset_mid_calibration();
     else if (case_name == "lock_timeout") lock_timeout();
     else if (case_name == "window_fails_twice") window_fails_twice();
+    else if (case_name == "register_override") register_override();
     else begin
       $display("unknown case '%s'", case_name);
       $finish(1);

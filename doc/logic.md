@@ -1,51 +1,215 @@
 # Control logic
 
-The logic, `pll_ctrl`, is not built yet. This note holds the rules it must keep, including those that the
-second reading of the plan added, so that its bench can check each one. Until it exists, the loop benches
-stand in for it with static codes and a fixed sequence.
+`pll_ctrl` (`rtl/pll_ctrl.sv`) starts the loop, calibrates the band and the divider's trim, closes the loop,
+watches lock and coherence, handles standby and holds the register block. It runs on the 250 MHz reference;
+a second clock, cnt_clk (VCO / 8), runs only the frequency counter. Every output is registered and decoded
+from the next state, so the analog blocks see no glitches.
 
 ## Ports
 
 | Port | Direction | Meaning |
 |---|---|---|
-| clk, rst_n | in | reference clock, asynchronous reset released synchronously |
-| cnt_clk | in | VCO / 8, for the frequency counter only |
-| lk, coh[1:0] | in | phase within about 250 ps this cycle; divider coherence samples |
+| clk, rst_n | in | reference clock; asynchronous reset, released through a two-stage synchroniser |
+| cnt_clk | in | divm's input over 4: VCO / 8 with sel = 1 |
+| lk | in | phase error within about 250 ps this cycle |
+| coh[1:0] | in | chkdiv's sticky change flags: 1 when the bit changed since the last coh_clr |
 | standby | in | stop the loop and keep its state |
-| reg_addr[3:0], reg_wdata[7:0], reg_we, reg_rdata[7:0] | in/out | register block |
-| therm[14:0] | out | band code as thermometer bits, therm_k high when band > k |
-| trim[2:0], icp[3:0], m[2:0], preset[1:0] | out | codes; icp follows band through the pump table |
-| bias_en, vco_en, div_en, cp_en, pfd_en, inj_en, chk_en, sel, div_rst | out | block enables and sequence controls |
-| locked, cal_fail, ratio_fail | out | status, also readable as registers |
+| reg_addr[3:0], reg_wdata[7:0], reg_we | in | register write port, sampled on clk |
+| reg_rdata[7:0] | out | register read port, combinational from reg_addr |
+| therm[14:0] | out | band code as thermometer bits, therm[k] = band > k, band 0 fastest |
+| trim[2:0] | out | divider trim |
+| icp[3:0] | out | pump code from the band through `PUMP_TABLE` |
+| m[2:0] | out | M = 12 + m, N = 2M |
+| preset[1:0] | out | 0 off, 1 = 0.2 V, 2 = mid-window, 3 = vdd - 0.2 V |
+| bias_en, vco_en, div_en, cp_en, pfd_en, inj_en, chk_en | out | block enables |
+| coh_clr | out | clears chkdiv's flags, high for one cycle at the start of each coherence window |
+| sel | out | 1 = divm counts chkdiv, 0 = the injection-locked divider |
+| div_rst | out | holds divm in reset; released on a reference edge when the loop closes |
+| locked, cal_fail, ratio_fail | out | status, also in the status register |
 
-The band code is decoded to the 15 thermometer bits here rather than in the VCO and the divider. Two
-decoders of transistors would add about 120 devices to the loop deck, which is already over the count that
-keeps a whole transistor run under 30 minutes.
+The band code leaves as 15 thermometer bits. Decoders of transistors in the VCO and the divider would add
+about 120 devices to the loop deck. The pump's en gates its reference and its preset holds vctrl only while
+en is high, so calibration presets with cp_en high and pfd_en low.
 
-The detector has its own enable. The pump's en gates its reference, and its preset holds vctrl only while
-en is high, so calibration presets with cp_en high and pfd_en low, and standby drops both.
+## Clocks and crossings
 
-## Counting
+- The counter is a 10-bit binary count on cnt_clk with a registered Gray copy. The Gray value crosses to clk
+  through two flip-flops. A window reads the difference of two synchronised values, so the crossing's latency
+  of two to three cycles cancels.
+- lk, coh[1:0] and standby pass through two-stage synchronisers on clk.
+- Each clock domain has its own reset synchroniser. The cnt_clk one needs cnt_clk edges to release, which
+  the VCO gives once it starts.
+- cnt_clk reaches about 1.4 GHz, not 1.0 GHz: the reach check counts band 0 at vdd - 0.2 V, near 11.2 GHz in
+  the model. The flow must time the counter at that rate and treat clk and cnt_clk as asynchronous, with
+  the Gray bus held to one cnt_clk period.
 
-A 16-cycle window counts cnt_clk, so it reads 2N at the target (48 to 64), a resolution of 2% against band
-steps of about 6%. The plan's "nearest 4N" is the same target counted in VCO / 4 periods; the counter here
-runs on VCO / 8.
+## Cold start
 
-## Rules from the review
+The counts below are fixed by the RTL's timing constants. Targets are 2N (16-cycle windows) and 4N (32-cycle
+windows) periods of cnt_clk.
 
-- **Ratio check with the loop closed.** Before locked is asserted, after standby exit and periodically in
-  lock, the logic runs a coherence window with sel = 0. A failure clears locked and starts recalibration.
-  A divider that has dropped out of injection lock still follows vctrl through vdiv, so the loop holds the
-  right average at fb while the VCO sits several percent off, and only coherence shows it.
-- **Recalibrate after a write of m or a loss of lock.** The band search, reach check and trim run again
-  before acquisition, not only the coherence check, since the old band may not reach the new frequency.
-- **Coherence rule.** A trim code locks when at least one coh bit stays constant over the window. A sampling
-  edge can sit on a transition of the check divider and make one bit random while the divider is locked.
-- **Trim centring.** Coherence tests with injection on find both locking edges, and the middle code is kept.
-  Counts alone hide up to 4% and injection moves the locking centre.
-- **Divider bench with mismatch.** The divider bench draws the fixed mismatch seeds, trims each seed by the
-  logic's own procedure, and reports the worst ratio; trim range is budgeted for three sigma.
+| Step | Cycles | What happens |
+|---|---|---|
+| reset synchroniser | 3 | outputs at their reset values: everything off, div_rst high, sel = 1 |
+| start-up | 25 | bias, VCO, divider and pump on, preset 2, chk_en high, sel = 1 |
+| band search | 96 | 4 binary steps of 4 settling, 16 counting and 4 synchronising cycles, at preset 2 |
+| reach check | 80 | the kept band at preset 1, then preset 3: 4 settling, 32 counting and 4 synchronising cycles each |
+| one band step, when needed | 80 | the reach check again at the stepped band |
+| trim | 112 | codes 0 to 7 with inj_en high at preset 2: 4 settling (coh_clr in the last), 8 window and 2 flag synchronising cycles each |
+| closed-loop window | 19 | preset off, sel = 0, pfd_en high and div_rst released on one edge; coh_clr, 16 window cycles, 2 synchronising |
+| acquisition | at least 128 from the loop's closing | locked after lk has been set for 128 consecutive cycles |
 
-The logic's bench gets a case for each rule: a write of m from 12 to 16 in lock, warming after calibration,
-one coh bit toggling at random with the other steady, and a divider whose locking centre sits off its
-free-running frequency, besides a band search that cannot succeed and a divider that will not lock.
+Against the plan's table, the reach check takes 80 cycles rather than 64 and the trim 112 rather than 96,
+because each count keeps its settling and synchronising cycles, and each trim code waits two cycles for its
+flags to cross.
+
+The model's cold start, nominal parameters, from `signoff sim signoff/pll.toml logic` (cases `cold_n32` and
+`cold_n24`), in reference cycles after reset release:
+
+| Event | N = 32 | N = 24 |
+|---|---|---|
+| loop closed, calibration done | 316 | 318 |
+| phase error within 20 ps from then on | 387 (1.548 us) | 393 (1.572 us) |
+| locked | 469 (1.876 us) | 477 (1.908 us) |
+| band, trim kept | 5, 3 | 10, 3 |
+
+The cold start ends at the 20 ps point: 387 cycles, 1.548 us at N = 32, against 3 us. The plan budgets 175
+cycles of acquisition to that point; the model took 71.
+
+## Calibration
+
+**Band search.** A successive approximation from band 8: a count above the target keeps the bit, since a higher
+band is slower. The band kept is the counted band whose count is nearest the target; a tie keeps the earlier.
+The fourth step's own decision is never counted, so the band next to the last one counted (band 0 among
+them) is reached only by the reach check.
+
+**Reach check.** The kept band is counted at preset 1 and preset 3. When the target is below the low count the
+band steps slower (band + 1); when it is above the high count, faster (band - 1). The stepped band is
+checked again. cal_fail is raised when the stepped band fails too, or when the step would leave bands 0 to 15.
+
+**Trim.** Every code is tried with injection on at mid-window. A code locks when at least one coh flag stayed
+clear over its window, since one sampler can sit on its data's transition while the divider is locked. The
+longest run of locking codes is kept, and its middle code is used (the lower of two). ratio_fail is raised
+when no code locks, when the run is shorter than `MIN_TRIM_RUN` (a parameter, 3: half of the five-code run
+that the nominal model gives), or when all eight codes lock, which leaves the run cut by code 0 and 7.
+
+## Closed loop and lock
+
+- The closed-loop window runs before acquisition, after standby exit, and every 256 cycles in lock. locked
+  stays high through a window in lock.
+- The lock timeout counts from the loop's closing. After 400 cycles without lock it raises cal_fail and the
+  logic stops; calibration does not restart.
+- In lock, 4 consecutive cycles without lk clear locked and rerun the band search, reach check and trim.
+- A failed window clears locked, sets the window-failed status bit and reruns the band search, reach check
+  and trim. A second failure at a band whose window has failed before raises ratio_fail.
+
+The last rule keeps every band that failed since the last register write, not only the last one. With the
+divider's tracking worse than the VCO's (`window_fails_twice`), the search kept band 5 and then band 4, whose
+counts at mid-window sit either side of the target, and ratio_fail came on the third pass. A rule on the last
+band alone would have retried for as long as the search alternated. m changes only by a write, which clears
+the record.
+
+## Standby
+
+standby, synchronised, enters standby from any state but the failed state. vco_en, div_en, inj_en, pfd_en,
+cp_en and chk_en go low and bias_en stays high for the pump's buffer; band, trim and the filter voltage are
+kept, and locked clears. On exit the logic runs 8 cycles with the VCO, divider and pump on and div_rst high,
+then releases div_rst and raises pfd_en on one reference edge, runs the closed-loop window and acquires.
+Standby during calibration leaves the calibration undone, and its exit starts again from start-up.
+
+In the model (`standby_exit`, 500 cycles of standby, 0.5 nA of leakage), the phase error was within 20 ps
+11 cycles after standby fell, and the band search did not run again.
+
+## Failed state
+
+With cal_fail or ratio_fail the logic holds every enable low, div_rst high and sel = 1. It leaves only by reset
+or by a register write that restarts: any write to the control register, a write to the band register, or a
+write to the trim register with override set.
+
+## Register map
+
+| Address | Name | Bits | Access | Meaning |
+|---|---|---|---|---|
+| 0x0 | control | [2:0] m, [3] recalibrate, [4] override | read, write | m above 4 is written as 4; recalibrate reads 0; any write restarts calibration |
+| 0x1 | band | [3:0] | read, write | reads the band in use; a write sets the override band and restarts calibration |
+| 0x2 | trim | [2:0] | read, write | reads the trim in use; a write sets the override trim and restarts only with override set |
+| 0x3 | status | [0] locked, [1] cal_fail, [2] ratio_fail, [3] window failed, [4] standby | read | |
+| 0x4 | state | [3:0] | read | 0 start, 1 search, 2 reach, 3 trim, 4 closing window, 5 acquire, 6 locked, 7 window in lock, 8 standby, 9 wake, 10 failed |
+| 0x5 | search count | [7:0] | read | last 16-cycle count of the band search |
+| 0x6 | low count | [7:0] | read | last 32-cycle count at preset 1 |
+| 0x7 | high count | [7:0] | read | last 32-cycle count at preset 3 |
+| 0x8 | trim map | [7:0] | read | bit k set when code k locked in the last trim |
+| 0x9 | icp | [3:0] | read | pump code in use |
+
+Counts saturate at 255. Other addresses read 0. With override set, the search, reach check and trim are
+skipped: after 4 cycles at preset 2 the loop closes with the override band and trim, and the closed-loop
+window and acquisition run as usual. Reset values: m = 4, band 8, trim 3, override clear.
+
+## Real-number model
+
+`model/` holds one model a block and the top `pll_model`, which wires them to `pll_ctrl` and makes the
+reference. Each model asserts its inputs (known codes and enables, a thermometer band code, vctrl inside the
+fitted range, an injection amplitude of 0 to 2) and counts its failures, which the bench adds to its own.
+
+Phases are reals. The filter, VCO, divider, check divider and divm advance once a 250 ps step, in signal order,
+each reading the previous stage's value of the same step. divm places fb and cnt_clk edges inside the step by
+interpolating its input's phase, and the detector works on those edges. Every parameter below reads a plusarg
+of its name at time 0 (`+vco_gain_per_v=0.5`), so a later bench can feed values fitted at each corner. The
+nominal VCO sits near the tuning bench's typical figures (band 4 at 8.24 GHz at mid-window, a 6% step,
+0.45 per volt); the rest are the plan's values or round stand-ins until the model bench fits them.
+
+| Model | Equation | Parameters and nominal values |
+|---|---|---|
+| vco | f = f0 (1 + drift) / (1 + step)^band x (1 + g x + c x^2), x = vctrl - vdd/2 | vco_fastest_ghz 10.4, vco_band_step 0.06, vco_gain_per_v 0.45, vco_curvature_per_v2 0.5, vco_drift 0, vco_fit_margin_v 0.1 past the window of window_low_v 0.15 to vdd - window_high_margin_v 0.15 |
+| cp | Icp = base + step x code; up (1 + mis/2), down (1 - mis/2); each falls to zero from the knee to the floor, from its own rail; leakage in standby | cp_base_ua 40, cp_step_ua 8, cp_mismatch 0.02, cp_knee_v 0.15, cp_floor_v 0.08, cp_leakage_na 0.5, preset_low_v 0.2, preset_high_margin_v 0.2 |
+| lpf | R in series with C1, C2 across; exact over each step at constant pump current; a preset drives vctrl through its output resistance | lpf_r_kohm 10, lpf_c1_pf 10, lpf_c2_pf 0.17, rspread 1, cspread 1, preset_ohm 200 |
+| pfd | up on the reference, dn on fb, both reset a delay after the later; lk low when up is high a window after the reference or dn a window after fb | pfd_reset_delay_ps 40, pfd_window_ps 250 |
+| ilfd | Adler: dpsi/dt = (fvco/2 - ffree) - fL sin(2 pi psi); ffree = curve/2 (1 + mismatch + trim_step (trim - 3.5) + shift x injection + tracking x); fL = ffree (share x injection + pull) | ilfd_lock_share 0.08, ilfd_injection 1, ilfd_injection_shift 0.02, ilfd_trim_step 0.03, ilfd_mismatch 0, ilfd_pull_share 0, ilfd_tracking_per_v 0, ilfd_substeps 4 |
+| chkdiv | VCO / 2 sampled on the divider's i and q a quarter cycle apart; a flag sets when its sample changes, or while the sample sits inside its aperture | chkdiv_offset 0.13, chkdiv_aperture_i 0.01, chkdiv_aperture_q 0.01 |
+| divm | fb rises every M input cycles from div_rst's release; cnt_clk is the input over 4 | none |
+| pll_model | reference and step | reference_period_ps 4000, step_ps 250 |
+
+The flags are evaluated once a step, which is one divider cycle at 8 GHz. A beat of exactly 250 MHz moves
+the check divider a whole cycle against the divider in each reference period, so it sets the flags while
+coh sampled at the reference rate would read steady.
+
+## Bench
+
+`python3 -m benches.logic` compiles `benches/logic_tb.sv` with the model and the RTL in Icarus (`-g2012`),
+runs each case as its own `vvp` run with `+case=NAME`, and runs the reset test `benches/logic_reset_tb.sv`,
+which sweeps every output and every read address in reset and after release. It works in `build/logic/`, or
+`$SIGNOFF_DIR` under signoff, and exits non-zero when a compile or a run fails or a result is missing. It prints
+`failures`, `cases` and `reset_unknowns`, and the cold start of `cold_n32`. Each case also fails on any
+output bit that is unknown after reset and on any model assertion.
+
+Results from `signoff sim signoff/pll.toml logic` (model, nominal parameters except as listed), 25 s of wall
+time on the whole bench:
+
+| Case | Condition | Checks | Failed |
+|---|---|---|---|
+| cold_n32 | m = 4 | lock; VCO within 0.1% of 8.0 GHz; vctrl inside the window; the band reaches the target; icp from the table; trim map and middle code as the divider's equations give; registers; one search; the next periodic window passes | 0 |
+| cold_n24 | m = 0 written after reset | the same at 6.0 GHz | 0 |
+| band_unreachable | vco_fastest_ghz 5 | cal_fail, loop never closed, band 0 reached by the reach check, its high count under 4N | 0 |
+| divider_no_lock | ilfd_mismatch 0.4 | ratio_fail, empty trim map, loop never closed | 0 |
+| divider_pulled | injection 0, pull 1.5%, mismatch 1.5% | at code 3 the pulled divider's count agrees with the VCO's; ratio_fail; at most two codes lock | 0 |
+| m_write_in_lock | lock at m = 0, then m = 4 | locked drops and the band search starts at once; relock at 8.0 GHz; two searches | 0 |
+| coh_random_bit | chkdiv_aperture_i 0.5 | lock; trim within one code of the healthy middle; the i flag is set in the window in lock and lock holds | 0 |
+| trim_edges | ilfd_mismatch -0.035 | trim map 01111100 (codes 2 to 6), trim 4 | 0 |
+| beat_250mhz | in lock: injection 0 and the divider drifted to 16/17 of VCO / 2 over 150 cycles | lock held to the window; VCO at 8.5 GHz within 0.1%; coh sampled at the reference rate steady over the window; the window fails; ratio_fail after the rerun | 0 |
+| lock_loss_recovery | in lock: vco_drift -0.2 | lock lost, recalibrated to a faster band, relock at 8.0 GHz | 0 |
+| standby_exit | 500 cycles of standby | enables, kept band, trim and filter; div_rst released on a reference edge; no new search; relock | 0 |
+| reset_mid_calibration | rst_n low for 3 cycles during the trim | reset values of every output; lock afterwards | 0 |
+| lock_timeout | lk held low | cal_fail 400 cycles after the loop closed; no recalibration in 600 more cycles | 0 |
+| window_fails_twice | ilfd_tracking_per_v 1.5 | ratio_fail at a band that had failed before; no restart | 0 |
+| register_override | in lock: band 6, trim 2, then control 0x14; later control 0x04 | lock at 8.0 GHz on the override codes without a reach check or trim; clearing the override calibrates and locks again | 0 |
+
+The bench reports failures = 0, cases = 15 and reset_unknowns = 0. `+trace` prints each state change of a
+case with its band and trim.
+
+The fault `tests/faults/coherence_both_flags.patch` makes a code lock only when both flags stayed clear. On a
+patched copy the bench reported 17 failures, among them no lock in `coh_random_bit` and a trim map short of its
+edge codes in the cold starts.
+
+## Synthesis
+
+Yosys reads the RTL with read_slang with no warnings; a generic `synth` gives 219 flip-flops and 1547 cells.
