@@ -47,3 +47,8 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Behavioural divider edge too slow for the TSPC detector.** A tanh of six times the sine gave 420 ps edges, the detector double-clocked and the pump ran vctrl to ground. The stand-in's edge is now about 17 ps.
 - **Sign check scored a correct loop as wrong.** The first check compared the step of C1's voltage over each reference interval with the phase error. A dn pulse falls before its reference edge, so it landed in the previous interval, and charge moving between C1 and C2 through R masked small pulses. The check now takes the filter's total charge over a window that starts a tenth of a period before the earlier edge.
 - **Free-running rings drift between runs.** The pre-run that finds fb's first edge and the main run take different time steps, and their free-running rings drift about 15 ps apart in the 11 ns before that edge. The transistor run's first error therefore misses its aim by that much; the bench prints the error it got.
+
+## Control logic and its model
+- **Retry on alternating bands.** The first ratio rule compared a failed closed-loop window with the last failure's band and m only. With the divider tracking vctrl worse than the VCO, the search kept band 5 and then band 4, whose mid-window counts sit either side of the target, so a search that alternates would never raise ratio_fail. The logic now keeps every band whose window failed since the last register write, and a second failure at any of them raises ratio_fail.
+- **Pump charge booked at the pulse's end.** The pump model added a whole up pulse to the filter in the step where it ended, so a saturated 4 ns pulse arrived as four times its current in one 250 ps step. In the lock-loss case vctrl overshot to the rail and the VCO's range assertion fired. The pump now books the charge of a running pulse at every step.
+- **Register write lost after reset.** A write in the cycle after rst_n rose was dropped, because the reset synchroniser holds the logic for two more cycles. The bench waits three cycles before its first write; the register map notes the rule.

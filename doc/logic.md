@@ -141,7 +141,8 @@ write to the trim register with override set.
 | 0x8 | trim map | [7:0] | read | bit k set when code k locked in the last trim |
 | 0x9 | icp | [3:0] | read | pump code in use |
 
-Counts saturate at 255. Other addresses read 0. With override set, the search, reach check and trim are
+Counts saturate at 255. Other addresses read 0. Writes in the two cycles after rst_n rises are lost while the
+reset synchroniser still holds the logic. With override set, the search, reach check and trim are
 skipped: after 4 cycles at preset 2 the loop closes with the override band and trim, and the closed-loop
 window and acquisition run as usual. Reset values: m = 4, band 8, trim 3, override clear.
 
