@@ -515,7 +515,7 @@ module pll_ctrl #(
     end
 
     // Standby entry
-    if (standby_seen && state != STANDBY && state != FAIL) begin
+    if (standby_seen && state != STANDBY && state != FAIL && state_d != FAIL) begin
       state_d = STANDBY;
       timer_d = '0;
       locked_d = 1'b0;

@@ -213,4 +213,4 @@ edge codes in the cold starts.
 
 ## Synthesis
 
-Yosys reads the RTL with read_slang with no warnings; a generic `synth` gives 219 flip-flops and 1547 cells.
+Yosys reads the RTL with read_slang with no warnings; a generic `synth` gives 219 flip-flops and 1549 cells.
