@@ -2,8 +2,8 @@
 
 `pll_ctrl` (`rtl/pll_ctrl.sv`) starts the loop, calibrates the band and the divider's trim, closes the loop,
 watches lock and coherence, handles standby and holds the register block. It runs on the 250 MHz reference;
-a second clock, cnt_clk (VCO / 8), runs only the frequency counter. Every output is registered and decoded
-from the next state, so the analog blocks see no glitches.
+a second clock, cnt_clk (VCO / 8), runs only the frequency counter. Every output but reg_rdata is a register,
+and the block controls are decoded from the next state, so the analog blocks see no glitches.
 
 ## Ports
 
@@ -152,7 +152,7 @@ window and acquisition run as usual. Reset values: m = 4, band 8, trim 3, overri
 reference. Each model asserts its inputs (known codes and enables, a thermometer band code, vctrl inside the
 fitted range, an injection amplitude of 0 to 2) and counts its failures, which the bench adds to its own.
 
-Phases are reals. The filter, VCO, divider, check divider and divm advance once a 250 ps step, in signal order,
+Phases are reals. The pump, filter, VCO, divider, check divider and divm advance once a 250 ps step, in signal order,
 each reading the previous stage's value of the same step. divm places fb and cnt_clk edges inside the step by
 interpolating its input's phase, and the detector works on those edges. Every parameter below reads a plusarg
 of its name at time 0 (`+vco_gain_per_v=0.5`), so a later bench can feed values fitted at each corner. The
@@ -165,7 +165,7 @@ nominal VCO sits near the tuning bench's typical figures (band 4 at 8.24 GHz at 
 | cp | Icp = base + step x code; up (1 + mis/2), down (1 - mis/2); each falls to zero from the knee to the floor, from its own rail; leakage in standby | cp_base_ua 40, cp_step_ua 8, cp_mismatch 0.02, cp_knee_v 0.15, cp_floor_v 0.08, cp_leakage_na 0.5, preset_low_v 0.2, preset_high_margin_v 0.2 |
 | lpf | R in series with C1, C2 across; exact over each step at constant pump current; a preset drives vctrl through its output resistance | lpf_r_kohm 10, lpf_c1_pf 10, lpf_c2_pf 0.17, rspread 1, cspread 1, preset_ohm 200 |
 | pfd | up on the reference, dn on fb, both reset a delay after the later; lk low when up is high a window after the reference or dn a window after fb | pfd_reset_delay_ps 40, pfd_window_ps 250 |
-| ilfd | Adler: dpsi/dt = (fvco/2 - ffree) - fL sin(2 pi psi); ffree = curve/2 (1 + mismatch + trim_step (trim - 3.5) + shift x injection + tracking x); fL = ffree (share x injection + pull) | ilfd_lock_share 0.08, ilfd_injection 1, ilfd_injection_shift 0.02, ilfd_trim_step 0.03, ilfd_mismatch 0, ilfd_pull_share 0, ilfd_tracking_per_v 0, ilfd_substeps 4 |
+| ilfd | Adler: dpsi/dt = (fvco/2 - ffree) - fL sin(2 pi psi); ffree = curve/2 (1 + mismatch + trim_step (trim - 3.5) + shift x injection + tracking x); fL = ffree (share x injection, with inj_en high, + pull) | ilfd_lock_share 0.08, ilfd_injection 1, ilfd_injection_shift 0.02, ilfd_trim_step 0.03, ilfd_mismatch 0, ilfd_pull_share 0, ilfd_tracking_per_v 0, ilfd_substeps 4 |
 | chkdiv | VCO / 2 sampled on the divider's i and q a quarter cycle apart; a flag sets when its sample changes, or while the sample sits inside its aperture | chkdiv_offset 0.13, chkdiv_aperture_i 0.01, chkdiv_aperture_q 0.01 |
 | divm | fb rises every M input cycles from div_rst's release; cnt_clk is the input over 4 | none |
 | pll_model | reference and step | reference_period_ps 4000, step_ps 250 |
