@@ -4,7 +4,7 @@ import resource
 
 import numpy as np
 
-from sim import pll, waveform
+from sim import calibration, closed_loop, decks, waveform
 from sim.spice import SimulationError
 from sim.waveform import WaveformError
 
@@ -24,7 +24,7 @@ def settling_figures(table, ratio, vdd, after):
     vco = np.interp(np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1), phase, time)
     errors = waveform.phase_errors(reference, feedback)
     figures = {"settle_initial_error_ps": errors[0] * 1e12, "settle_final_error_ps": errors[-1] * 1e12,
-               "settle_vctrl_v": float(table[f"v({pll.FILTER_NODE})"][-1])}
+               "settle_vctrl_v": float(table[f"v({decks.FILTER_NODE})"][-1])}
     wander = waveform.locked_wander(reference, feedback, vco, ratio, cycles=10)
     if wander is None:
         raise SimulationError("the behavioural settling run did not settle to the right count")
@@ -35,8 +35,8 @@ def settling_figures(table, ratio, vdd, after):
 def whole_deck(folder, codes, cycles):
     """The whole transistor deck from the preset, 300 ps off, for the record of its run time."""
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    table = pll.transistor_loop(folder, codes, cycles, SETTLING_ERROR)
-    figures = pll.loop_figures(table, codes.ratio, pll.supply(), pll.Sequence().close)
+    table = closed_loop.transistor_loop(folder, codes, cycles, SETTLING_ERROR)
+    figures = closed_loop.loop_figures(table, codes.ratio, decks.supply(), closed_loop.Sequence().close)
     figures["whole_deck_minutes"] = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start) / 60
     return figures
 
@@ -44,13 +44,11 @@ def whole_deck(folder, codes, cycles):
 def swap_runs(folder, codes, held, sequence, vdd):
     """The started-in-lock cycles with the dividers as stand-ins, then with the divide-by-M alone."""
     for swapped in (("ilfd", "divm"), ("divm",)):
-        stage = pll.run_folder("loop_" + "_".join(swapped))
-        pll.write_netlist(stage)
-        pll.write_standins(stage)
+        stage = decks.bench_folder("loop_" + "_".join(swapped))
         try:
-            table = pll.transistor_loop(stage, codes, TRANSISTOR_CYCLES, TRANSISTOR_ERROR, held, sequence,
-                                        swapped)
-            figures = pll.loop_figures(table, codes.ratio, vdd, sequence.close)
+            table = closed_loop.transistor_loop(stage, codes, TRANSISTOR_CYCLES, TRANSISTOR_ERROR, held,
+                                                sequence, swapped)
+            figures = closed_loop.loop_figures(table, codes.ratio, vdd, sequence.close)
         except (SimulationError, WaveformError) as error:
             figures = {"failed": str(error)}
         print(f"swap {'+'.join(swapped)} as stand-ins: {figures}", file=sys.stderr)
@@ -64,30 +62,31 @@ def main():
                         help="also run the started-in-lock cycles with behavioural dividers, then with ilfd alone")
     arguments = parser.parse_args()
 
-    folder = pll.run_folder("loop_whole" if arguments.whole else "loop")
-    pll.write_netlist(folder)
-    pll.write_standins(folder)
-    vdd = pll.supply()
-    sequence = pll.Sequence()
+    if arguments.swaps and decks.under_signoff():
+        parser.error("--swaps runs only outside signoff (make swaps): each swap needs a run folder of its own")
+
+    folder = decks.bench_folder("loop_whole" if arguments.whole else "loop")
+    vdd = decks.supply()
+    sequence = closed_loop.Sequence()
     try:
         # CODES FROM SHORT RUNS
-        codes, search = pll.pick_codes(folder, TARGET_HZ)
+        codes, search = calibration.pick_codes(folder, TARGET_HZ)
         if arguments.whole:
             for name, value in whole_deck(folder, codes, arguments.whole).items():
                 print(f"{name} = {value:.5g}")
             return 0
-        fit = pll.oscillator_fit(folder, codes)
+        fit = calibration.oscillator_fit(folder, codes)
 
         # SETTLING RUN, BEHAVIOURAL OSCILLATOR AND DIVIDERS
-        settle = pll.settling_run(folder, codes, fit, SETTLING_CYCLES, SETTLING_ERROR, sequence)
+        settle = closed_loop.settling_run(folder, codes, fit, SETTLING_CYCLES, SETTLING_ERROR, sequence)
         settled = settling_figures(settle, codes.ratio, vdd, sequence.close)
 
         # TEN CYCLES ON TRANSISTORS, STARTED IN LOCK
-        held, held_hz = pll.held_for(folder, codes, TARGET_HZ, settled["settle_vctrl_v"], fit["gain"])
+        held, held_hz = calibration.held_for(folder, codes, TARGET_HZ, settled["settle_vctrl_v"], fit["gain"])
         if arguments.swaps:
             swap_runs(folder, codes, held, sequence, vdd)
-        table = pll.transistor_loop(folder, codes, TRANSISTOR_CYCLES, TRANSISTOR_ERROR, held, sequence)
-        figures = pll.loop_figures(table, codes.ratio, vdd, sequence.close)
+        table = closed_loop.transistor_loop(folder, codes, TRANSISTOR_CYCLES, TRANSISTOR_ERROR, held, sequence)
+        figures = closed_loop.loop_figures(table, codes.ratio, vdd, sequence.close)
     except (SimulationError, WaveformError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

@@ -2,7 +2,7 @@ import re
 import sys
 from pathlib import Path
 
-from sim import pll, waveform
+from sim import decks, waveform
 from sim.spice import ROOT, SimulationError, figures, run_deck
 
 BANDS = 16
@@ -10,8 +10,7 @@ BLOCK_INCLUDE = re.compile(r"^\.include\s+\S*blocks/\S+\.sp\s*$", re.IGNORECASE 
 
 
 def main():
-    folder = pll.run_folder("tuning")
-    pll.write_netlist(folder, wiring=False, leaves=["bias", "vreg", "vco"])
+    folder = decks.bench_folder("tuning", wiring=False, leaves=["bias", "vreg", "vco"])
 
     # The block deck includes the leaf files; under signoff the cells come from its netlist instead.
     deck = (ROOT / "benches" / "tuning.sp").read_text()

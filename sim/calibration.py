@@ -1,0 +1,177 @@
+from dataclasses import replace
+from pathlib import Path
+
+from sim import waveform
+from sim.decks import (PRESET_FRACTION, REFERENCE_PERIOD, Codes, bits, deck_text, filter_start, level, simulate,
+                       static_codes, step, supply)
+from sim.spice import SimulationError
+
+# Pump current code for each band, holding Icp Kvco / N within 30% of its value for fc = 9 MHz (Icp R Kvco /
+# 2 pi N with R = 10 kohm) over the bands that 6 to 8 GHz uses at the three corners, from the tuning bench's
+# Kvco. A corner needs other bands for the same frequency, so the table also absorbs the corner's spread.
+PUMP_TABLE = [5, 5, 4, 3, 2, 2, 2, 2, 1, 1, 1, 1, 1, 0, 0, 0]
+
+# From a cold start the VCO is within 0.15% of its final frequency after 2.5 ns and the divider is steady after
+# 4 ns, so counting runs measure over the windows below.
+VCO_WINDOW = (2.5e-9, 4.5e-9)
+DIVIDER_WINDOW = (4.0e-9, 7.0e-9)
+
+# Largest gap between twice the divider's frequency and the VCO's for a locked divider
+DIVIDER_LOCK_TOLERANCE = 1e-3
+
+_runs = {}
+
+
+# COUNTING RUNS
+def free_run(folder, codes, preset=2, held=None, inject=True, divider=True, name="count"):
+    """VCO and divider frequencies with the pump parked and vctrl set by the preset or held at a voltage.
+
+    Runs are kept by their settings, so a count that the band search made serves the oscillator fit too.
+    """
+    key = (str(folder), codes.band, codes.trim if divider else None, preset, held,
+           inject if divider else None, divider)
+    if key not in _runs:
+        _runs[key] = counting_run(folder, codes, preset, held, inject, divider, name)
+    return _runs[key]
+
+
+def counting_run(folder, codes, preset, held, inject, divider, name):
+    vdd = supply()
+    body = static_codes(codes, vdd)
+    if held is None:
+        preset_bits = bits(preset, 2)
+        body += [filter_start(PRESET_FRACTION[preset] * vdd)]
+    else:
+        preset_bits = [0, 0]
+        body += [filter_start(held)]
+    body += [f"Vpreset1 preset1 0 {level(preset_bits[0], vdd)}",
+             f"Vpreset0 preset0 0 {level(preset_bits[1], vdd)}",
+             "Vref ref 0 0", f"Vcp_en cp_en 0 {level(held is None, vdd)}", "Vpfd_en pfd_en 0 0",
+             "Vchk_en chk_en 0 0", "Vsel sel 0 0",
+             f"Vdiv_rst div_rst 0 {vdd}", f"Vinj_en inj_en 0 {level(inject, vdd)}"]
+    body += [step("bias_en", vdd, False, 10e-12), step("vco_en", vdd, False, 10e-12),
+             step("div_en", vdd, False if divider else True, 10e-12 if divider else 1.0)]
+    start, stop = DIVIDER_WINDOW if divider else VCO_WINDOW
+    control = [f"tran 1p {stop:.4e} 0 1p uic", "wrdata free.txt v(xpll.op) v(xpll.i) v(vctrl)"]
+    simulate(folder, name, deck_text(f"pll {name}", body, control))
+    table = waveform.read_table(Path(folder) / "free.txt")
+    vco = waveform.frequency(table["time"], table["v(xpll.op)"], vdd / 2, start=start)
+    result = {"vco_hz": vco, "vctrl": float(table["v(vctrl)"][-1])}
+    if divider:
+        result["divider_hz"] = waveform.frequency(table["time"], table["v(xpll.i)"], vdd / 2, start=start)
+    return result
+
+
+def divider_locked(run, tolerance=DIVIDER_LOCK_TOLERANCE):
+    """Whether a counting run's divider ran at half its VCO."""
+    return abs(2 * run["divider_hz"] - run["vco_hz"]) <= tolerance * run["vco_hz"]
+
+
+def window_count(frequency_hz, divide=8, cycles=16):
+    """What the logic's counter reads: cnt_clk periods in a window of reference cycles."""
+    return int(frequency_hz * cycles * REFERENCE_PERIOD / divide)
+
+
+# HELD VOLTAGE
+def held_for(folder, codes, target_hz, guess, slope, steps=1):
+    """Secant steps on the held vctrl until the transistor VCO runs at target_hz."""
+    voltage = guess
+    frequency = free_run(folder, codes, held=voltage, name="held0")["vco_hz"]
+    for index in range(1, steps + 1):
+        next_voltage = voltage - (frequency - target_hz) / slope
+        next_frequency = free_run(folder, codes, held=next_voltage, name=f"held{index}")["vco_hz"]
+        if next_frequency != frequency:
+            slope = (next_frequency - frequency) / (next_voltage - voltage)
+        voltage, frequency = next_voltage, next_frequency
+    return voltage, frequency
+
+
+# BAND AND TRIM SEARCH
+def band_search(folder, codes, target_hz):
+    """Binary search on the count at mid-window, then the nearer of the two neighbours."""
+    target = window_count(target_hz)
+    counts = {}
+
+    def count(band):
+        if band not in counts:
+            counts[band] = window_count(band_run(folder, replace(codes, band=band))["vco_hz"])
+        return counts[band]
+
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if count(band + bit) >= target:
+            band += bit
+    if band < 15 and abs(count(band + 1) - target) < abs(count(band) - target):
+        band += 1
+    return band, counts
+
+
+def band_run(folder, codes):
+    """The VCO alone at the mid-window preset, as the band search counts it."""
+    return free_run(folder, codes, preset=2, divider=False, name=f"band{codes.band}")
+
+
+def trim_search(folder, codes):
+    """Binary trim search with injection off, moving the divider towards half the VCO."""
+    results = {}
+
+    def error(trim):
+        if trim not in results:
+            run = free_run(folder, replace(codes, trim=trim), preset=2, inject=False,
+                           name=f"trim{trim}")
+            results[trim] = 2 * run["divider_hz"] - run["vco_hz"]
+        return results[trim]
+
+    trim = 4
+    for bit in (2, 1):
+        if error(trim) > 0:
+            trim -= bit
+        else:
+            trim += bit
+    if trim < 7 and abs(error(trim + 1)) < abs(error(trim)):
+        trim += 1
+    elif trim > 0 and abs(error(trim - 1)) < abs(error(trim)):
+        trim -= 1
+    return trim, results
+
+
+def pick_band(folder, target_hz=8e9, m=4):
+    """Band from the band search and pump code from the table; the trim stays at its default."""
+    codes = Codes(m=m)
+    band, band_counts = band_search(folder, codes, target_hz)
+    return replace(codes, band=band, icp=PUMP_TABLE[band]), band_counts
+
+
+def pick_codes(folder, target_hz=8e9, m=4):
+    codes, band_counts = pick_band(folder, target_hz, m)
+    trim, trim_errors = trim_search(folder, codes)
+    return replace(codes, trim=trim), {"bands": band_counts, "trims": trim_errors}
+
+
+# OSCILLATOR FIT
+def oscillator_fit(folder, codes, known=None):
+    """Quadratic f(vctrl) of the transistor VCO at one band, from the three preset voltages."""
+    points = dict(known or {})
+    for preset in (1, 2, 3):
+        if preset not in points:
+            run = free_run(folder, codes, preset=preset, divider=False, name=f"fit{preset}")
+            points[preset] = (run["vctrl"], run["vco_hz"])
+    (v1, f1), (v2, f2), (v3, f3) = (points[k] for k in (1, 2, 3))
+    slope_low = (f2 - f1) / (v2 - v1)
+    slope_high = (f3 - f2) / (v3 - v2)
+    curve = (slope_high - slope_low) / (v3 - v1)
+    gain = slope_low + curve * (v2 - v1)
+    return {"vzero": v2, "fzero": f2, "gain": gain, "curve": curve}
+
+
+def control_for(fit, target_hz):
+    """The vctrl at which the fitted oscillator runs at target_hz, by Newton steps from the middle."""
+    voltage = fit["vzero"]
+    for _ in range(20):
+        offset = voltage - fit["vzero"]
+        error = fit["fzero"] + fit["gain"] * offset + fit["curve"] * offset ** 2 - target_hz
+        slope = fit["gain"] + 2 * fit["curve"] * offset
+        if slope <= 0:
+            raise SimulationError("oscillator fit does not rise with vctrl")
+        voltage -= error / slope
+    return voltage

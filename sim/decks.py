@@ -1,0 +1,172 @@
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from sim.spice import ROOT, corner_settings, prepare, run_deck
+
+LEAVES = ["pfd", "cp", "lpf", "bias", "vreg", "vco", "ilfd", "chkdiv", "divm", "outbuf"]
+REFERENCE_HZ = 250e6
+REFERENCE_PERIOD = 1 / REFERENCE_HZ
+SPINE_LOAD = "60f"
+FILTER_NODE = "xlpf.zero"
+
+# The pump's preset levels as fractions of vdd, for codes 1 to 3
+PRESET_FRACTION = {1: 0.2 / 0.7, 2: 0.5, 3: 0.5 / 0.7}
+
+# PLL PORTS
+# A control added here is tied low in every deck whose body does not drive it.
+CODE_PORTS = tuple(f"therm{k}" for k in range(14, -1, -1)) + (
+    "trim2", "trim1", "trim0", "icp3", "icp2", "icp1", "icp0", "m2", "m1", "m0", "preset1", "preset0")
+CONTROLS = ("bias_en", "vco_en", "div_en", "cp_en", "pfd_en", "inj_en", "chk_en", "sel", "div_rst")
+OUTPUTS = ("out", "fb", "lk", "coh1", "coh0", "cnt_clk", "vctrl", "vdd", "vss")
+PLL_PORTS = " ".join(("ref",) + CODE_PORTS + CONTROLS + OUTPUTS)
+
+
+@dataclass(frozen=True)
+class Codes:
+    band: int = 8
+    trim: int = 4
+    icp: int = 8
+    m: int = 4
+
+    @property
+    def ratio(self):
+        return 2 * (12 + self.m)
+
+
+def bits(value, width):
+    if not 0 <= value < (1 << width):
+        raise ValueError(f"code {value} does not fit {width} bits")
+    return [(value >> k) & 1 for k in range(width - 1, -1, -1)]
+
+
+def thermometer(band):
+    """therm14 ... therm0, with therm_k high when band > k."""
+    if not 0 <= band <= 15:
+        raise ValueError(f"band {band} out of range")
+    return [1 if band > k else 0 for k in range(14, -1, -1)]
+
+
+# CORNER AND RUN FOLDER
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def supply():
+    if "SIGNOFF_VDD" in os.environ:
+        return float(os.environ["SIGNOFF_VDD"])
+    return float(corner_settings(corner_name())["vdd"])
+
+
+def under_signoff():
+    return "SIGNOFF_DIR" in os.environ
+
+
+def run_folder(bench):
+    if under_signoff():
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        folder = ROOT / "build" / bench / corner_name()
+    return prepare(folder, corner_name())
+
+
+def write_netlist(folder, wiring=True, leaves=LEAVES):
+    """blocks.spice: the leaf cells (signoff's own under signoff), then the wiring."""
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        cells = Path(netlist).read_text()
+    else:
+        cells = "\n".join((ROOT / "blocks" / f"{leaf}.sp").read_text() for leaf in leaves)
+    top = (ROOT / "blocks" / "pll.sp").read_text() if wiring else ""
+    (Path(folder) / "blocks.spice").write_text(cells + "\n" + top)
+
+
+def write_standins(folder):
+    (Path(folder) / "standins.spice").write_text((ROOT / "benches" / "standins.sp").read_text())
+
+
+def bench_folder(bench, wiring=True, leaves=LEAVES):
+    """A bench's run folder with its header, netlist and behavioural stand-ins."""
+    folder = run_folder(bench)
+    write_netlist(folder, wiring, leaves)
+    write_standins(folder)
+    return folder
+
+
+# SOURCES AND LEVELS
+def level(value, vdd):
+    return f"{vdd if value else 0}"
+
+
+def static_codes(codes, vdd):
+    lines = []
+    names = [f"therm{k}" for k in range(14, -1, -1)] + ["trim2", "trim1", "trim0"]
+    names += ["icp3", "icp2", "icp1", "icp0", "m2", "m1", "m0"]
+    values = thermometer(codes.band) + bits(codes.trim, 3) + bits(codes.icp, 4) + bits(codes.m, 3)
+    for name, value in zip(names, values):
+        lines.append(f"V{name} {name} 0 {level(value, vdd)}")
+    return lines
+
+
+def step(name, vdd, start_high, at):
+    """A full-swing control that changes once, with a 20 ps edge."""
+    first, second = (vdd, 0) if start_high else (0, vdd)
+    return f"V{name} {name} 0 pwl(0 {first} {at:.4e} {first} {at + 20e-12:.4e} {second})"
+
+
+def reference_source(vdd, delay=0.0):
+    """The 250 MHz reference with 30 ps edges through 200 ohm."""
+    high = REFERENCE_PERIOD / 2 - 30e-12
+    return [f"Vrefsrc refsrc 0 pulse(0 {vdd} {delay:.4e} 30p 30p {high:.4e} {REFERENCE_PERIOD:.4e})",
+            "Rref refsrc ref 200"]
+
+
+def filter_start(voltage, prefix="xpll."):
+    """Initial filter voltage. Every transistor run starts from uic, since the TSPC dividers have no DC
+    operating point, and a preset would take five filter time constants (500 ns) to charge C1."""
+    return f".ic v(vctrl)={voltage:.5f} v({prefix}{FILTER_NODE})={voltage:.5f}"
+
+
+def driven_nodes(body):
+    """Nodes that the body's voltage sources drive."""
+    return {line.split()[1] for line in body if line.startswith(("V", "v")) and len(line.split()) > 2}
+
+
+def idle_controls(body):
+    """Controls that the body leaves undriven, tied low."""
+    driven = driven_nodes(body)
+    return [f"V{name} {name} 0 0" for name in CONTROLS if name not in driven]
+
+
+# DECKS
+# A noiseless run would leave the rings at their metastable points, so each starts from an unbalanced node.
+START_KICK = [".ic v(xpll.xvco.a0)=0.15 v(xpll.xvco.b0)=0.3 v(xpll.xilfd.x)=0.15 v(xpll.xilfd.xb)=0.3"]
+
+
+def deck_text(title, body, control, swapped=(), codes=None):
+    """A deck around the pll; blocks named in swapped are replaced by their behavioural stand-ins."""
+    lines = [title, ".include header.spice"]
+    if swapped:
+        lines += [f".param divider_ratio={12 + codes.m}", swap_standins(swapped)]
+    lines += [".include blocks.spice", ".include standins.spice", "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
+    lines += body + idle_controls(body) + START_KICK
+    lines += [f"Xpll {PLL_PORTS} pll", f"Cspine out vss {{{SPINE_LOAD}*cspread}}"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"] + control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def swap_standins(swapped):
+    """The stand-in subcircuits for the swapped blocks, as text placed ahead of the blocks."""
+    text = (ROOT / "benches" / "standin_dividers.sp").read_text()
+    pieces = []
+    for block in swapped:
+        start = text.index(f".subckt {block} ")
+        end = text.index(f".ends {block}", start) + len(f".ends {block}")
+        pieces.append(text[start:end])
+    return "\n".join(pieces)
+
+
+def simulate(folder, name, text):
+    deck = Path(folder) / f"{name}.cir"
+    deck.write_text(text)
+    return run_deck(deck, folder)

@@ -1,0 +1,38 @@
+import numpy as np
+import pytest
+
+from sim.decks import FILTER_NODE, REFERENCE_PERIOD
+
+VDD = 0.7
+PERIOD = REFERENCE_PERIOD
+
+
+def square(time, edges, width):
+    """A full-swing square wave with 1 ps ramps, high for width after each edge."""
+    value = np.zeros_like(time)
+    for edge in edges:
+        value += np.clip((time - edge) / 1e-12, 0, 1) * np.clip((edge + width - time) / 1e-12, 0, 1)
+    return VDD * np.clip(value, 0, 1)
+
+
+def make_loop_table(error, wander_step=0.0, ratio=32, extra_cycle=None):
+    """Reference, fb and a VCO at ratio cycles a reference period; fb lags by error plus a ramp."""
+    cycles = 14
+    time = np.arange(0, cycles * PERIOD, 0.5e-12)
+    reference = np.arange(1, cycles) * PERIOD
+    feedback = reference + error + wander_step * np.arange(reference.size)
+    vco_edges = list(np.arange(0, cycles * PERIOD, PERIOD / ratio) + 1e-12)
+    if extra_cycle is not None:
+        vco_edges.append(reference[extra_cycle] + PERIOD / (2 * ratio))
+        vco_edges.sort()
+    vco_edges = np.array(vco_edges)
+    return {"time": time, "v(ref)": square(time, reference, PERIOD / 2),
+            "v(fb)": square(time, feedback, PERIOD / 2),
+            "v(xpll.op)": square(time, vco_edges, PERIOD / (3 * ratio)),
+            "v(vctrl)": np.linspace(0.30, 0.31, time.size),
+            f"v(xpll.{FILTER_NODE})": np.linspace(0.30, 0.30 + 0.01 * np.sign(error), time.size)}
+
+
+@pytest.fixture
+def loop_table():
+    return make_loop_table

@@ -1,0 +1,49 @@
+import re
+
+import pytest
+
+from sim import decks
+from sim.decks import Codes
+from sim.spice import ROOT
+
+
+def test_thermometer_counts_from_the_fastest_band():
+    assert decks.thermometer(0) == [0] * 15
+    assert decks.thermometer(15) == [1] * 15
+    assert decks.thermometer(1) == [0] * 14 + [1]
+
+
+def test_codes_out_of_range_fail():
+    with pytest.raises(ValueError):
+        decks.thermometer(16)
+    with pytest.raises(ValueError):
+        decks.bits(8, 3)
+
+
+def test_bits_are_most_significant_first():
+    assert decks.bits(4, 3) == [1, 0, 0]
+    assert decks.bits(1, 3) == [0, 0, 1]
+
+
+# PORTS AND CONTROLS
+def test_ports_follow_the_wiring():
+    text = (ROOT / "blocks" / "pll.sp").read_text().replace("\n+", " ")
+    header = re.search(r"^\.subckt\s+pll\s+(.*)$", text, re.MULTILINE).group(1)
+    assert decks.PLL_PORTS.split() == header.split()
+
+
+def test_undriven_controls_are_tied_low():
+    body = [decks.step("bias_en", 0.7, False, 1e-11), "Vsel sel 0 0.7", "Rref refsrc ref 200"]
+    idle = decks.idle_controls(body)
+    assert "Vsel sel 0 0" not in idle
+    assert not any(line.startswith("Vbias_en") for line in idle)
+    assert "Vdiv_rst div_rst 0 0" in idle
+    assert len(idle) == len(decks.CONTROLS) - 2
+
+
+def test_deck_drives_every_control_once():
+    body = decks.static_codes(Codes(), 0.7) + ["Vchk_en chk_en 0 0.7"]
+    text = decks.deck_text("pll", body, ["tran 1p 1n"])
+    for name in decks.CONTROLS:
+        assert len(re.findall(rf"^V\S+ {name} 0 ", text, re.MULTILINE)) == 1
+    assert re.search(r"^Vchk_en chk_en 0 0.7$", text, re.MULTILINE)
