@@ -7,20 +7,29 @@ from sim.waveform import WaveformError
 TARGET_HZ = 8.0e9
 CYCLES = 4
 
+# Band 4's gain at 8 GHz from the loop bench's oscillator fit at typical. It only aims the first held run; the
+# secant step then takes the slope it measures.
+GAIN_GUESS = 3.9e9
+
 
 def main():
     folder = decks.bench_folder("power")
     vdd = decks.supply()
-    sequence = closed_loop.Sequence()
     try:
-        codes, _ = calibration.pick_codes(folder, TARGET_HZ)
-        fit = calibration.oscillator_fit(folder, codes)
-        guess = calibration.control_for(fit, TARGET_HZ)
-        held, _ = calibration.held_for(folder, codes, TARGET_HZ, guess, fit["gain"])
-        table = closed_loop.transistor_loop(folder, codes, CYCLES, 0.0, held, sequence)
+        # BAND AT MID-WINDOW
+        codes, _ = calibration.pick_band(folder, TARGET_HZ)
+        middle = calibration.band_run(folder, codes)
 
-        # Average over the last whole cycles, after the divider and the pump have started, and only where each
-        # of them holds N VCO cycles.
+        # HELD VOLTAGE FOR 8.0 GHZ
+        # The trim stays at its default, so the last held run, which free_run keeps, must show the divider at
+        # half the VCO.
+        guess = middle["vctrl"] - (middle["vco_hz"] - TARGET_HZ) / GAIN_GUESS
+        held, _ = calibration.held_for(folder, codes, TARGET_HZ, guess, GAIN_GUESS)
+        if not calibration.divider_locked(calibration.free_run(folder, codes, held=held)):
+            raise SimulationError(f"divider not locked at trim {codes.trim} with vctrl held at {held:.4f} V")
+
+        # WHOLE DECK, STARTED IN LOCK
+        table = closed_loop.transistor_loop(folder, codes, CYCLES, 0.0, held, closed_loop.Sequence())
         power = closed_loop.locked_power(table, codes.ratio, vdd, CYCLES)
     except (SimulationError, WaveformError) as error:
         print(f"power: {error}", file=sys.stderr)

@@ -21,6 +21,10 @@ LOOP_VECTORS = f"v(ref) v(fb) v(xpll.op) v(vctrl) v(xpll.{FILTER_NODE}) i(vdd)"
 CORRECTION_THRESHOLD = 8e-12
 FILTER_C1, FILTER_C2 = 10.0, 0.17  # pF, as in the filter; cspread scales both alike
 
+# Largest offset from the ratio, in VCO cycles a reference cycle, for a loop in lock. The VCO's cycles are
+# counted by phase, since a whole-edge count reads 31 and 33 in lock when a VCO edge sits on a reference edge.
+LOCK_TOLERANCE = 0.25
+
 
 # TRANSISTOR LOOP
 def loop_body(codes, vdd, sequence, reference_delay, held=None):
@@ -122,9 +126,10 @@ def locked_power(table, ratio, vdd, cycles, vco_vector="v(xpll.op)"):
     time = table["time"]
     reference = waveform.crossings(time, table["v(ref)"], vdd / 2)[-cycles:]
     vco = waveform.crossings(time, table[vco_vector], vdd / 2)
-    counts = waveform.counts_per_cycle(reference, vco)
-    if counts.size < cycles - 1 or (counts != ratio).any():
-        raise SimulationError(f"loop not locked at {ratio}: {list(counts)} VCO cycles a reference cycle")
+    vco_cycles = waveform.cycles_per_interval(reference, vco)
+    if vco_cycles.size < cycles - 1 or np.any(np.abs(vco_cycles - ratio) > LOCK_TOLERANCE):
+        found = ", ".join(f"{value:.3f}" for value in vco_cycles)
+        raise SimulationError(f"loop not locked at {ratio}: {found} VCO cycles a reference cycle")
     window = (time >= reference[0]) & (time <= reference[-1])
     return waveform.average_power(time[window], table["i(vdd)"][window], vdd)
 

@@ -108,6 +108,15 @@ def counts_per_cycle(reference_edges, vco_edges):
     return np.diff(np.searchsorted(vco, reference, side="left"))
 
 
+def cycles_per_interval(reference_edges, vco_edges):
+    """VCO cycles in each reference interval, from the VCO's phase interpolated between its rising edges."""
+    reference = _edges("reference", reference_edges)
+    vco = _edges("vco", vco_edges)
+    if vco.size < 2 or reference[0] < vco[0] or reference[-1] > vco[-1]:
+        raise WaveformError("reference edges outside the span of the vco edges")
+    return np.diff(np.interp(reference, vco, np.arange(vco.size)))
+
+
 def phase_errors(reference_edges, feedback_edges):
     """Feedback minus reference time at each reference edge with a feedback edge within half a period."""
     reference = _edges("reference", reference_edges)

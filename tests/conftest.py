@@ -15,13 +15,14 @@ def square(time, edges, width):
     return VDD * np.clip(value, 0, 1)
 
 
-def make_loop_table(error, wander_step=0.0, ratio=32, extra_cycle=None):
-    """Reference, fb and a VCO at ratio cycles a reference period; fb lags by error plus a ramp."""
+def make_loop_table(error, wander_step=0.0, ratio=32, extra_cycle=None, vco_offset=1e-12, jitter=0.0):
+    """Reference, fb and a VCO at ratio cycles a reference period; fb lags by error plus a ramp. The reference
+    edges move by jitter alternately late and early."""
     cycles = 14
     time = np.arange(0, cycles * PERIOD, 0.5e-12)
-    reference = np.arange(1, cycles) * PERIOD
+    reference = np.arange(1, cycles) * PERIOD + jitter * (-1) ** np.arange(cycles - 1)
     feedback = reference + error + wander_step * np.arange(reference.size)
-    vco_edges = list(np.arange(0, cycles * PERIOD, PERIOD / ratio) + 1e-12)
+    vco_edges = list(np.arange(0, cycles * PERIOD, PERIOD / ratio) + vco_offset)
     if extra_cycle is not None:
         vco_edges.append(reference[extra_cycle] + PERIOD / (2 * ratio))
         vco_edges.sort()

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from sim.waveform import (WaveformError, average_power, band_overlap_pct, counts_per_cycle, crossings,
-                          frequency, locked_wander, phase_errors, phase_wander, read_table, tuning_figures)
+                          cycles_per_interval, frequency, locked_wander, phase_errors, phase_wander, read_table,
+                          tuning_figures)
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -93,6 +94,27 @@ def test_phase_wander_empty_raises():
 
 def test_counts_half_open_interval():
     assert list(counts_per_cycle([0.0, 1.0, 2.0], [0.0, 0.5, 1.0, 1.5])) == [2, 2]
+
+
+@pytest.mark.parametrize("ratio", [RATIO, RATIO // 2])
+def test_cycles_per_interval_on_a_vco_edge(ratio):
+    # reference edges a hair either side of a VCO edge, where a whole-edge count reads ratio - 1 and ratio + 1
+    vco = np.arange(5 * ratio + 2) * REFERENCE_PERIOD / ratio
+    reference = np.arange(1, 5) * REFERENCE_PERIOD + np.array([0.1, -0.1, 0.1, -0.1]) * PS
+    assert list(counts_per_cycle(reference, vco)) == [ratio - 1, ratio + 1, ratio - 1]
+    assert cycles_per_interval(reference, vco) == pytest.approx(np.full(3, ratio), abs=0.01)
+
+
+def test_cycles_per_interval_counts_a_slow_vco():
+    vco = np.arange(200) * REFERENCE_PERIOD / (RATIO - 0.5)
+    reference = np.arange(1, 5) * REFERENCE_PERIOD + 7 * PS
+    assert cycles_per_interval(reference, vco) == pytest.approx(np.full(3, RATIO - 0.5), rel=1e-9)
+
+
+@pytest.mark.parametrize("reference", [[-1.0, 1.0], [1.0, 300.0]], ids=["before", "after"])
+def test_cycles_per_interval_outside_the_vco_edges_raises(reference):
+    with pytest.raises(WaveformError):
+        cycles_per_interval(np.array(reference) * REFERENCE_PERIOD, np.arange(200) * REFERENCE_PERIOD / RATIO)
 
 
 def test_locked_wander():

@@ -47,3 +47,4 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Behavioural divider edge too slow for the TSPC detector.** A tanh of six times the sine gave 420 ps edges, the detector double-clocked and the pump ran vctrl to ground. The stand-in's edge is now about 17 ps.
 - **Sign check scored a correct loop as wrong.** The first check compared the step of C1's voltage over each reference interval with the phase error. A dn pulse falls before its reference edge, so it landed in the previous interval, and charge moving between C1 and C2 through R masked small pulses. The check now takes the filter's total charge over a window that starts a tenth of a period before the earlier edge.
 - **Free-running rings drift between runs.** The pre-run that finds fb's first edge and the main run take different time steps, and their free-running rings drift about 15 ps apart in the 11 ns before that edge. The transistor run's first error therefore misses its aim by that much; the bench prints the error it got.
+- **A whole-edge count read a locked loop as 31 and 33 cycles.** In the power bench at typical with the divider at its default trim (`signoff sim signoff/pll.toml power --corner tt`, schematic), a VCO edge sat within 0.6 ps of two reference edges, so the rising edges in each reference interval counted 32, 33, 32, 31 while fb stayed within 22 ps of the reference. The power bench now counts the VCO's cycles by its phase, interpolated between its edges, and takes a cycle as locked within a quarter cycle of N. The loop bench's counts (cycles_min, cycles_max and the gate on the wander) still count whole edges and carry the same hazard (open).
