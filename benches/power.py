@@ -1,34 +1,36 @@
 import sys
 
-from sim import pll, waveform
+from sim import calibration, closed_loop, decks
 from sim.spice import SimulationError
 from sim.waveform import WaveformError
 
 TARGET_HZ = 8.0e9
 CYCLES = 4
 
+# Band 4's gain at 8 GHz from the loop bench's oscillator fit at typical. It only aims the first held run; the
+# secant step then takes the slope it measures.
+GAIN_GUESS = 3.9e9
+
 
 def main():
-    folder = pll.run_folder("power")
-    pll.write_netlist(folder)
-    pll.write_standins(folder)
-    vdd = pll.supply()
-    sequence = pll.Sequence()
+    folder = decks.bench_folder("power")
+    vdd = decks.supply()
     try:
-        codes, _ = pll.pick_codes(folder, TARGET_HZ)
-        fit = pll.oscillator_fit(folder, codes)
-        held, _ = pll.held_for(folder, codes, TARGET_HZ, pll.control_for(fit, TARGET_HZ), fit["gain"])
-        table = pll.transistor_loop(folder, codes, CYCLES, 0.0, held, sequence)
+        # BAND AT MID-WINDOW
+        codes, _ = calibration.pick_band(folder, TARGET_HZ)
+        middle = calibration.band_run(folder, codes)
 
-        # Average over the last whole cycles, after the divider and the pump have started, and only where each
-        # of them holds N VCO cycles.
-        time = table["time"]
-        reference = waveform.crossings(time, table["v(ref)"], vdd / 2)[-CYCLES:]
-        counts = waveform.counts_per_cycle(reference, waveform.crossings(time, table["v(xpll.op)"], vdd / 2))
-        if counts.size < CYCLES - 1 or (counts != codes.ratio).any():
-            raise SimulationError(f"loop not at {TARGET_HZ / 1e9} GHz: {list(counts)} VCO cycles a reference cycle")
-        window = (time >= reference[0]) & (time <= reference[-1])
-        power = waveform.average_power(time[window], table["i(vdd)"][window], vdd)
+        # HELD VOLTAGE FOR 8.0 GHZ
+        # The trim stays at its default, so the last held run, which free_run keeps, must show the divider at
+        # half the VCO.
+        guess = middle["vctrl"] - (middle["vco_hz"] - TARGET_HZ) / GAIN_GUESS
+        held, _ = calibration.held_for(folder, codes, TARGET_HZ, guess, GAIN_GUESS)
+        if not calibration.divider_locked(calibration.free_run(folder, codes, held=held)):
+            raise SimulationError(f"divider not locked at trim {codes.trim} with vctrl held at {held:.4f} V")
+
+        # WHOLE DECK, STARTED IN LOCK
+        table = closed_loop.transistor_loop(folder, codes, CYCLES, 0.0, held, closed_loop.Sequence())
+        power = closed_loop.locked_power(table, codes.ratio, vdd, CYCLES)
     except (SimulationError, WaveformError) as error:
         print(f"power: {error}", file=sys.stderr)
         return 1
