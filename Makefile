@@ -3,7 +3,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 BLOCK_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: lock lock-whole swaps tuning power test unit signoff pending blocks plots lock-copy clean
+.PHONY: lock lock-whole swaps tuning power test unit signoff pending blocks plots lock-copy clean crossings
 
 # MAIN JOB
 lock:
@@ -17,6 +17,15 @@ blocks: $(BLOCK_DECKS:benches/%.sp=block-%)
 
 block-%:
 	$(PYTHON) -m sim.deck benches/$*.sp --corner $(CORNER)
+
+# CROSSINGS
+# Outside CI: the tuning deck at each crossing of sim/spice.py (make -j3 crossings runs three at once).
+CROSSINGS := typical_cold slow_hot fast_cold fast_hot_low
+
+crossings: $(CROSSINGS:%=crossing-%)
+
+crossing-%:
+	$(PYTHON) -m benches.tuning --corner $*
 
 # TESTS
 test: unit signoff pending

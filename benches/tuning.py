@@ -1,28 +1,50 @@
+import argparse
+import os
 import re
 import sys
 from pathlib import Path
 
-from sim import pll, waveform
-from sim.spice import ROOT, SimulationError, figures, run_deck
+from sim import bands, pll, waveform
+from sim.spice import ROOT, SimulationError, corner_settings, figures, prepare, run_deck
 
 BANDS = 16
+POINTS = ("low", "mid", "high")
 BLOCK_INCLUDE = re.compile(r"^\.include\s+\S*blocks/\S+\.sp\s*$", re.IGNORECASE | re.MULTILINE)
 
 
+def band_lists(printed):
+    """Frequencies of every band at the three control points; a failed or missing measure fails."""
+    failed = sorted(name for name in printed if name.startswith("measure_failed_"))
+    if failed:
+        raise ValueError(f"{len(failed)} measures failed, first {failed[0]}")
+    return [[printed[f"f_{band}_{point}_ghz"] for band in range(BANDS)] for point in POINTS]
+
+
 def main():
-    folder = pll.run_folder("tuning")
+    parser = argparse.ArgumentParser(description="Every band at the ends and middle of the control window")
+    parser.add_argument("--corner", help="a corner or crossing of sim/spice.py; signoff's own when unset")
+    arguments = parser.parse_args()
+
+    corner = arguments.corner or pll.corner_name()
+    if arguments.corner and "SIGNOFF_DIR" in os.environ:
+        print("tuning: --corner is for runs outside signoff", file=sys.stderr)
+        return 1
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "tuning" / corner))
+    prepare(folder, corner)
     pll.write_netlist(folder, wiring=False, leaves=["bias", "vreg", "vco"])
 
     # The block deck includes the leaf files; under signoff the cells come from its netlist instead.
     deck = (ROOT / "benches" / "tuning.sp").read_text()
     deck = BLOCK_INCLUDE.sub("", deck).replace(".include header.spice",
                                                ".include header.spice\n.include blocks.spice", 1)
-    (Path(folder) / "tuning.cir").write_text(deck)
+    (folder / "tuning.cir").write_text(deck)
     try:
-        printed = figures(run_deck(Path(folder) / "tuning.cir", folder))
-        low, mid, high = ([printed[f"f_{band}_{end}_ghz"] for band in range(BANDS)]
-                          for end in ("low", "mid", "high"))
+        supply = float(corner_settings(corner)["vdd"]) if "SIGNOFF_VDD" not in os.environ \
+            else float(os.environ["SIGNOFF_VDD"])
+        low, mid, high = band_lists(figures(run_deck(folder / "tuning.cir", folder)))
         results = waveform.tuning_figures(low, mid, high)
+        controls = (0.15, supply / 2, supply - 0.15)
+        results.update(bands.figures_at(8.0, controls, low, mid, high))
     except (SimulationError, KeyError, ValueError) as error:
         print(f"tuning: {error}", file=sys.stderr)
         return 1

@@ -53,35 +53,49 @@ Cw_buffer_n buffer_n 0 {cwire}
 Cw_divider_tail divider_tail 0 {cwire}
 
 * Start the ring away from its metastable point. Forcing the rails instead upsets gmin stepping at ss and ff.
-.ic v(xvco.a0)=0.15 v(xvco.b0)=0.3
+* The second stage is held too, opposite to the first: with both its inputs below the switching point its
+* cross-coupled pair sat near its own metastable point, and the operating point failed at single bands.
+.ic v(xvco.a0)=0.15 v(xvco.b0)=0.3 v(xvco.a1)=0.3 v(xvco.b1)=0.15
 
 .control
-* The regulator settles within 1 ns of the operating point, and 6 periods after that resolve 0.1%. Each
-* run stops 7.5 periods after the settling time, guessed from the band before, since the rings cost most.
+* WINDOW
+* Each run settles for 1 ns after the operating point and then counts 3 periods. The low end of the window is
+* a band's slowest point, since vctrl tunes it monotonic rising, so its run is sized for the slowest frequency
+* that the deck accepts, and the band's mid and high runs for the frequency measured at its low end.
+let floor_hz = 2.5e9
+let periods = 3
 let supply = @vcore[dc]
 let half = supply / 2
 let controls = vector(3)
 let controls[0] = 0.15
 let controls[1] = half
 let controls[2] = supply - 0.15
-let guess = vector(3)
-let guess[0] = 9e9
-let guess[1] = 9e9
-let guess[2] = 9e9
+
+* BANDS
+* A measure that fails keeps whatever its vector held, so each run first sets it to -1, prints a failure for
+* the bench to catch instead of a figure, and leaves the next run's window at the floor.
 let band = 0
 while band < 16
+  let slowest = floor_hz
   let index = 0
   foreach point low mid high
     let c = controls[index]
-    let stop = 1.0e-9 + 7.5 / guess[index]
+    let stop = 1.0e-9 + (periods + 1.2) / slowest
     alterparam control = $&c
     alterparam band = $&band
     reset
     tran 2p $&stop 0 2p
-    meas tran span trig v(op) val=$&half rise=1 td=1n targ v(op) val=$&half rise=7 td=1n
-    let frequency = 6 / span / 1e9
-    echo f_{$&band}_{$point}_ghz = $&frequency
-    let guess[index] = 6 / span / 1.08
+    let span = -1
+    meas tran span trig v(op) val=$&half rise=1 td=1n targ v(op) val=$&half rise=4 td=1n
+    if span > 0
+      let frequency = periods / span / 1e9
+      echo f_{$&band}_{$point}_ghz = $&frequency
+      if index = 0
+        let slowest = periods / span
+      end
+    else
+      echo measure_failed_{$&band}_{$point} = 1
+    end
     let index = index + 1
   end
   let band = band + 1

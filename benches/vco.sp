@@ -39,7 +39,9 @@ Cw_buffer_n buffer_n 0 {cwire}
 Cw_divider_tail divider_tail 0 {cwire}
 
 * Start the ring away from its metastable point. Forcing the rails instead upsets gmin stepping at ss and ff.
-.ic v(xvco.a0)=0.15 v(xvco.b0)=0.3
+* The second stage is held too, opposite to the first: with both its inputs below the switching point its
+* cross-coupled pair sat near its own metastable point, and the operating point failed at single bands.
+.ic v(xvco.a0)=0.15 v(xvco.b0)=0.3 v(xvco.a1)=0.3 v(xvco.b1)=0.15
 
 .control
 let supply = @vcore[dc]

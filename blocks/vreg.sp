@@ -4,53 +4,66 @@
 Nground ground en vss vss nmos_lvt l=20n nfin=8
 Noff gate en vdd vdd pmos_lvt l=20n nfin=2
 
-* SET POINT
-* Two stacked nmos diodes in weak inversion put a reference below vdd that rises at ss and falls at ff,
-* and a quarter of the way back up to vdd the set point moves against the ring's own corner drift.
-Nstack_upper vdd vdd stack vss nmos_lvt l=40n nfin=48
-Nstack_lower stack stack reference vss nmos_lvt l=40n nfin=48
-Nreference_sink reference ibias_vco ground vss nmos_lvt l=200n nfin=1
-Rsetpoint_top vdd setpoint {740k*rspread}
-Rsetpoint_bottom setpoint reference {260k*rspread}
+* REFERENCE
+* The amplifier sets the current at which a diode of the ring's own device equals that current across a
+* resistor. That voltage rises where the devices are slow or cold, which cancels most of the resistor's
+* spread, and a ring fed a fixed current runs at nearly the same speed at every corner. The resistor from
+* vdd takes a fifth of vdd off that voltage, which sharpens the cancellation.
+Nreplica replica gate vdd vdd pmos_lvt l=40n nfin=2
+Nreplica_load replica replica ground vss nmos_lvt l=40n nfin=1 $ the ring's current density
+Nsense sense gate vdd vdd pmos_lvt l=40n nfin=2
+Rsense sense ground {36k*rspread}
+Roffset vdd sense {133k*rspread}
+Rstart vdd replica {500k*rspread} $ leaves no state without current
 
 * AMPLIFIER
-Ndiode ibias_vco ibias_vco ground vss nmos_lvt l=40n nfin=1
+Nbias ibias_vco ibias_vco ground vss nmos_lvt l=40n nfin=1
 Ntail tail ibias_vco ground vss nmos_lvt l=40n nfin=2 $ twice ibias_vco
-Npair_replica mirror replica tail vss nmos_lvt l=40n nfin=4
-Npair_setpoint gate setpoint tail vss nmos_lvt l=40n nfin=4
+Npair_sense mirror sense tail vss nmos_lvt l=40n nfin=4
+Npair_replica gate replica tail vss nmos_lvt l=40n nfin=4
 Nload_mirror mirror mirror vdd vdd pmos_lvt l=40n nfin=4
 Nload_gate gate mirror vdd vdd pmos_lvt l=40n nfin=4
 
 * CONTROL INPUT
-* vctrl steers two degenerated currents into the amplifier's output, an nmos one that grows towards the
-* top of the window and a pmos one that grows towards the bottom, so their sum stays close to linear.
-* vring then moves by about a fifteenth of vctrl.
-Ncontrol_n gate vctrl degenerate_n vss nmos_lvt l=40n nfin=2
-Rcontrol_n degenerate_n ground {110k*rspread}
-Ncontrol_p gate vctrl degenerate_p vdd pmos_lvt l=40n nfin=2
-Rcontrol_p vdd degenerate_p {110k*rspread}
-
-* REPLICA
-* A diode-connected nmos draws current against voltage in the same shape as the running ring, about a
-* 120th of it, where an idle inverter in weak inversion would not.
-Nreplica replica gate vdd vdd pmos_lvt l=40n nfin=2
-Nreplica_load replica replica vss vss nmos_lvt l=40n nfin=1
+* vctrl sinks a degenerated nmos current from the sense node and stops a pmos current into it, so the
+* amplifier raises the current of every pmos on the gate as vctrl rises. The sum stays close to linear
+* across the window where either branch alone would be subthreshold at one end.
+Ncontrol_n sense vctrl degenerate_n vss nmos_lvt l=40n nfin=2
+Rcontrol_n degenerate_n ground {260k*rspread}
+Ncontrol_p sense vctrl degenerate_p vdd pmos_lvt l=40n nfin=2
+Rcontrol_p vdd degenerate_p {260k*rspread}
 
 * PASS DEVICES
-Npass_vco vring gate vdd vdd pmos_lvt l=40n nfin=240 $ 120 times the replica, as the ring to its load
-Npass_div vdiv gate vdd vdd pmos_lvt l=40n nfin=12 $ the divider ring draws about a twentieth of the VCO
+* Each is built of repeated instances, since the threshold mismatch of a device does not shrink with its
+* size and only repetition averages it.
+Npass_vco0 vring gate vdd vdd pmos_lvt l=40n nfin=32 $ six of 32 fins, 96 times the replica
+Npass_vco1 vring gate vdd vdd pmos_lvt l=40n nfin=32
+Npass_vco2 vring gate vdd vdd pmos_lvt l=40n nfin=32
+Npass_vco3 vring gate vdd vdd pmos_lvt l=40n nfin=32
+Npass_vco4 vring gate vdd vdd pmos_lvt l=40n nfin=32
+Npass_vco5 vring gate vdd vdd pmos_lvt l=40n nfin=32
+Npass_div0 vdiv gate vdd vdd pmos_lvt l=40n nfin=1 $ twelve of 1 fin for a divider ring of about a twentieth of the VCO
+Npass_div1 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div2 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div3 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div4 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div5 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div6 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div7 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div8 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div9 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div10 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div11 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
 Cdecouple_vco vring vss {2p*cspread}
 Cdecouple_div vdiv vss {100f*cspread}
 
 * WIRE LOAD
 Cw_ground ground vss {cwire}
 Cw_gate gate vss {cwire}
-Cw_setpoint setpoint vss {cwire}
-Cw_stack stack vss {cwire}
-Cw_reference reference vss {cwire}
 Cw_tail tail vss {cwire}
 Cw_mirror mirror vss {cwire}
 Cw_replica replica vss {cwire}
+Cw_sense sense vss {cwire}
 Cw_degenerate_n degenerate_n vss {cwire}
 Cw_degenerate_p degenerate_p vss {cwire}
 .ends vreg

@@ -9,6 +9,16 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
+# CROSSINGS
+# Points outside the locked corners that the ring's range must also hold, run outside CI. They take the
+# wire load and mismatch settings of the typical corner.
+CROSSINGS = {
+    "typical_cold": {"process": "tt", "vdd": 0.70, "temp": -40, "rspread": 1.0, "cspread": 1.0},
+    "slow_hot": {"process": "ss", "vdd": 0.665, "temp": 125, "rspread": 1.2, "cspread": 1.2},
+    "fast_cold": {"process": "ff", "vdd": 0.735, "temp": -40, "rspread": 0.8, "cspread": 0.8},
+    "fast_hot_low": {"process": "ff", "vdd": 0.665, "temp": 125, "rspread": 0.8, "cspread": 0.8},
+}
+
 # ngspice reports these in its log and still exits 0, so each one voids a run. A singular matrix during gmin
 # stepping is only a warning: where the operating point then fails, "Error" or an abort follows.
 FAILURE_PATTERNS = [
@@ -41,10 +51,15 @@ def pdk_root():
 def corner_settings(name):
     with open(LIMITS, "rb") as handle:
         limits = tomllib.load(handle)
-    for corner in limits["corner"]:
-        if corner["name"] == name:
-            return corner
-    raise SimulationError(f"no corner {name} in {LIMITS.name}")
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    if name in corners:
+        return corners[name]
+    if name in CROSSINGS and "tt" in corners:
+        point = CROSSINGS[name]
+        params = dict(corners["tt"]["params"], rspread=point["rspread"], cspread=point["cspread"])
+        return {"name": name, "process": point["process"], "vdd": point["vdd"], "temp": point["temp"],
+                "params": params}
+    raise SimulationError(f"no corner or crossing {name} in {LIMITS.name}")
 
 
 def corner_header(name):

@@ -1,0 +1,134 @@
+import math
+
+import numpy as np
+
+PUMP_BASE_UA = 40.0
+PUMP_STEP_UA = 8.0
+PUMP_CODES = 16
+FILTER_OHMS = 10e3
+REFERENCE_GHZ = 0.25
+
+
+class BandError(ValueError):
+    pass
+
+
+def _check(controls, low, mid, high):
+    low, mid, high = (np.asarray(values, dtype=float) for values in (low, mid, high))
+    if low.ndim != 1 or low.size < 2 or not low.shape == mid.shape == high.shape:
+        raise BandError(f"band lists differ in shape or are too short: {low.shape}, {mid.shape}, {high.shape}")
+    if len(controls) != 3 or not controls[0] < controls[1] < controls[2]:
+        raise BandError(f"control points must rise: {controls}")
+    if np.any(~np.isfinite(low + mid + high)) or np.any(low <= 0):
+        raise BandError("band frequencies must be positive numbers")
+    return low, mid, high
+
+
+def nearest_band(frequency, mid):
+    """The band whose mid-window frequency is nearest in ratio, as the band search picks it."""
+    return int(np.argmin(np.abs(np.log(np.asarray(mid, dtype=float) / frequency))))
+
+
+def kvco_at(frequency, band, controls, low, mid, high):
+    """Slope of the band's curve in GHz/V on the half of the window that holds the frequency."""
+    if frequency <= mid[band]:
+        return (mid[band] - low[band]) / (controls[1] - controls[0])
+    return (high[band] - mid[band]) / (controls[2] - controls[1])
+
+
+def figures_at(frequency, controls, low, mid, high):
+    """Kvco and the band step at one output frequency in GHz, on the band the search would pick."""
+    low, mid, high = _check(controls, low, mid, high)
+    band = nearest_band(frequency, mid)
+    slower = min(band + 1, mid.size - 1)
+    step = 100.0 * (mid[slower - 1] / mid[slower] - 1.0)
+    return {"band_8g": float(band), "kvco_8g_ghz_per_v": float(kvco_at(frequency, band, controls, low, mid, high)),
+            "band_step_8g_pct": float(step)}
+
+
+# PUMP TABLE
+
+def pump_target(bandwidth_hz=9e6):
+    """Icp Kvco / N in A Hz/V that gives the bandwidth with the nominal filter resistor."""
+    return 2 * math.pi * bandwidth_hz / FILTER_OHMS
+
+
+def pump_points(corners, ratios=range(24, 33)):
+    """(band, Kvco / N in Hz/V) for every divide ratio at every corner, on the band the search picks.
+
+    corners maps a name to (controls, low, mid, high) from the tuning bench.
+    """
+    points = []
+    for name, (controls, low, mid, high) in corners.items():
+        low, mid, high = _check(controls, low, mid, high)
+        for ratio in ratios:
+            frequency = ratio * REFERENCE_GHZ
+            band = nearest_band(frequency, mid)
+            kvco = kvco_at(frequency, band, controls, low, mid, high)
+            if kvco <= 0:
+                raise BandError(f"band {band} at {name} does not rise with vctrl")
+            points.append((band, kvco * 1e9 / ratio))
+    return points
+
+
+def fit_pump_table(points, bands=16, bandwidth_hz=9e6):
+    """Pump code for each band and the worst deviation of Icp Kvco / N from the target, in percent.
+
+    Icp is the code's nominal current, since Icp R does not move with the passive spread. Each used band takes
+    the code with the smallest worst deviation; a band that no point uses takes the code of the nearest used
+    band.
+    """
+    if not points:
+        raise BandError("no points to fit")
+    target = pump_target(bandwidth_hz)
+    currents = PUMP_BASE_UA + PUMP_STEP_UA * np.arange(PUMP_CODES)
+    table = [None] * bands
+    worst = 0.0
+    for band in sorted({band for band, _ in points}):
+        gains = np.array([gain for used, gain in points if used == band])
+        errors = [np.max(np.abs(current * 1e-6 * gains / target - 1.0)) for current in currents]
+        code = int(np.argmin(errors))
+        table[band] = code
+        worst = max(worst, 100.0 * errors[code])
+    used = [band for band in range(bands) if table[band] is not None]
+    for band in range(bands):
+        if table[band] is None:
+            table[band] = table[min(used, key=lambda other: (abs(other - band), other))]
+    return table, worst
+
+
+# TABLE FROM TUNING RUNS
+
+def tuning_run(corner):
+    """(controls, low, mid, high) from the last tuning run of a corner or crossing in build/."""
+    from benches.tuning import band_lists
+    from sim.spice import ROOT, corner_settings, figures
+
+    log = ROOT / "build" / "tuning" / corner / "tuning.log"
+    if not log.is_file():
+        raise BandError(f"no tuning run for {corner} at {log}")
+    supply = float(corner_settings(corner)["vdd"])
+    low, mid, high = band_lists(figures(log.read_text()))
+    return (0.15, supply / 2, supply - 0.15), low, mid, high
+
+
+def main(corners):
+    runs = {corner: tuning_run(corner) for corner in corners}
+    print("band " + " ".join(f"{corner:>22}" for corner in corners))
+    for band in range(16):
+        cells = []
+        for corner in corners:
+            controls, low, mid, high = runs[corner]
+            average = (high[band] - low[band]) / (controls[2] - controls[0])
+            cells.append(f"{mid[band]:7.3f} GHz {average:5.2f} GHz/V")
+        print(f"{band:4d} " + " ".join(f"{cell:>22}" for cell in cells))
+    table, worst = fit_pump_table(pump_points(runs))
+    print(f"PUMP_TABLE = {table}")
+    print(f"worst_deviation_pct = {worst:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+
+    sys.exit(main(sys.argv[1:] or ["tt", "ss", "ff"]))

@@ -4,12 +4,19 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 
 ## VCO, regulator and bias
 - **Band plates had no DC path.** The transient operating point failed with a time step too small. Bleeders of 1 Mohm to vss let off switches open on negative swings of -0.3 V, and the frequency drifted 2 to 3%. We tie each plate through 1 Mohm to its own stage output instead.
-- **Regulator set point as a fraction of vdd.** vring moved -36 and +29 mV at ss and ff, a corner factor of 0.67 and 1.51 that the bands cannot cover. We stack two weak-inversion diodes and tap a quarter of the way back to vdd, which gives 0.89 and 1.24.
+- **Regulator set point as a fraction of vdd.** vring moved -36 and +29 mV at ss and ff, a corner factor of 0.67 and 1.51 that the bands cannot cover. We then stacked two weak-inversion diodes and tapped a quarter of the way back to vdd, which gave 0.89 and 1.24 at the first corners (ss hot, ff cold) and failed over temperature (below).
 - **Regulator saturated at ss.** The replica pmos was too small for the hot, slow replica load, so the pass gate sat at the amplifier's floor and vring fell 55 mV short. The replica is now 2 fins and the pass devices 240 and 80.
 - **Kvco bunched at the top of the window.** One degenerated nmos on vctrl is subthreshold at 0.15 V, so the upper half of the window had 2.4 times the gain of the lower half. A complementary pmos branch evens it out.
 - **Slow frequency settling.** With 4 pF on vring the frequency took over 2 ns to settle within 0.2%. The decoupling is now 2 pF.
 - **Forced rails in `.ic` gave a singular matrix at ss and ff.** Starting the ring at 0 and vdd is too hard a kick; 0.15 V and 0.3 V start it cleanly.
 - **Tuning deck aborted at ff with a 2.5 ps step.** A time step too small on the bias's half-supply node repeated at the same point. The tuning deck runs at a 2 ps maximum step.
+- **Ring slowest at ss and cold.** At the ring's supply near 0.43 V these devices show temperature inversion, and the set point referred down from vdd fell as they cooled. In the tuning deck of that regulator the fastest band reached 4.71 GHz at ss (-40 C), the slowest band ran 7.68 GHz at ff (125 C) with 18.7% overlap, and typical at -40 C reached 8.55 GHz only at the top of the window. A ring fed a fixed current settles at whatever supply its devices need, and this ring needs nearly the same current for the same frequency at every corner, so the regulator now feeds the ring a current: the amplifier sets the current at which a 1-fin diode of the ring's device equals it across a resistor, and six pass devices of 32 fins repeat 96 times that current for the ring.
+- **Ring current defined by vdd over a resistor.** Our first current-fed regulator took ibias_vco (vdd/2 across 35 kohm) into the diode. The current then moved by 0.79 and 1.31 at ss and ff, and band 4 at mid-window ran 6.33, 7.61 and 9.05 GHz at ss, tt and ff (vco deck). The current is now the diode's voltage, less a fifth of vdd, over a resistor. The diode's voltage rises where the resistors do, at ss and cold, which cancels most of the resistor's spread.
+- **Replica at twice the ring's current density.** We tried a diode at 20 uA a fin, to give the reference current a rising temperature slope for slow-hot. It put the replica node near 0.58 V, 80 mV below vdd at ss. The replica pmos then ran in deep triode against pass devices at 0.2 V, band 4 at mid-window fell to 6.97 GHz at ss, and Kvco to 1.5 GHz/V (vco deck). The diode stays at 10 uA a fin, where its voltage is the ring's supply.
+- **Operating point failed at single bands.** With the current-fed regulator the tuning deck's operating point failed at typical-cold band 14, ss band 6 and ff band 1, in gmin and source stepping or at the first time point, and the bench failed. The start values held a0 and b0 at 0.15 and 0.3 V, both below the switching point, so the second stage's cross-coupled pair sat near its own metastable point. The decks now hold a1 and b1 at 0.3 and 0.15 V as well.
+- **Tuning deck lost a control point.** Each run stopped 7.5 periods of a guess from the band before, so at typical and -40 C band 0 at 0.15 V ran 6.17 GHz against a 9 GHz guess, the measure failed and the guess stayed stale for every band after it. Each band's low-end run is now sized for the slowest frequency the deck accepts (2.5 GHz), and its mid and high runs for the frequency just measured at its low end, since vctrl tunes monotonic rising. A failed measure prints a failure that fails the bench.
+- **Kvco spreads with the corner (open).** The control branches carry the corner's thresholds: at ff, hot and fast, both likely conduct over most of the window, and at ss neither fully does mid-window. Band 4 has 2.42 GHz/V at ss and 4.32 GHz/V at ff, averaged over the window (tuning bench). The pump table holds Icp Kvco / N within 24% of its target at tt, ss and ff, close to the 30% limit.
+- **Slow-hot is the slowest point (open).** A ring fed a fixed current runs slower hot, and the reference current is nearly flat with temperature, so at band 4, mid-window slow-hot runs 6.69 GHz against 8.19 GHz at typical, and its worst overlap is 20.7% (tuning bench). The crossing still covers 6.0 to 8.0 GHz. A reference current that rises with temperature is the fix to try.
 
 - **Slow bias start.** The half-supply node (100 kohm into 100 fF, 10 ns) and a 1-fin tail slewing 100 fF left the regulator without bias current for several ns after a cold start, so vring crawled up at 25 mV/ns. The divider is now 50 + 50 kohm with 5 fF, the tail 8 fins and the compensation 15 fF; vring regulates 2 ns after the enables.
 - **Band plates start at 0 V.** From a cold start the off band switches conduct until their plates charge through 1 Mohm (5 ns), and the VCO ran 10% slow. The hold resistors are 100 kohm. Their noise with a band switch on is not yet in the jitter budget.
