@@ -9,7 +9,7 @@ from sim.spice import SimulationError
 # Pump current code for each band, holding Icp Kvco / N within 30% of its value for fc = 9 MHz (Icp R Kvco /
 # 2 pi N with R = 10 kohm) over the bands that 6 to 8 GHz uses at the three corners, from the tuning bench's
 # Kvco. A corner needs other bands for the same frequency, so the table also absorbs the corner's spread.
-PUMP_TABLE = [5, 5, 4, 3, 2, 2, 2, 2, 1, 1, 1, 1, 1, 0, 0, 0]
+PUMP_TABLE = [4, 4, 4, 4, 3, 2, 3, 1, 1, 1, 1, 0, 0, 0, 0, 0]
 
 # From a cold start the VCO is within 0.15% of its final frequency after 2.5 ns and the divider is steady after
 # 4 ns, so counting runs measure over the windows below.

@@ -62,12 +62,13 @@ def under_signoff():
     return "SIGNOFF_DIR" in os.environ
 
 
-def run_folder(bench):
+def run_folder(bench, corner=None):
+    corner = corner or corner_name()
     if under_signoff():
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:
-        folder = ROOT / "build" / bench / corner_name()
-    return prepare(folder, corner_name())
+        folder = ROOT / "build" / bench / corner
+    return prepare(folder, corner)
 
 
 def write_netlist(folder, wiring=True, leaves=LEAVES):
@@ -85,9 +86,9 @@ def write_standins(folder):
     (Path(folder) / "standins.spice").write_text((ROOT / "benches" / "standins.sp").read_text())
 
 
-def bench_folder(bench, wiring=True, leaves=LEAVES):
+def bench_folder(bench, wiring=True, leaves=LEAVES, corner=None):
     """A bench's run folder with its header, netlist and behavioural stand-ins."""
-    folder = run_folder(bench)
+    folder = run_folder(bench, corner)
     write_netlist(folder, wiring, leaves)
     write_standins(folder)
     return folder

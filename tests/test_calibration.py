@@ -1,7 +1,9 @@
+import re
+
 import pytest
 
 from sim import calibration
-from sim.spice import SimulationError
+from sim.spice import ROOT, SimulationError
 
 
 def test_window_count_reads_twice_the_ratio():
@@ -25,6 +27,18 @@ def test_control_for_a_falling_curve_fails():
 def test_pump_table_covers_every_band():
     assert len(calibration.PUMP_TABLE) == 16
     assert all(0 <= code <= 15 for code in calibration.PUMP_TABLE)
+
+
+def rtl_pump_table(path):
+    """The logic's table, written band 15 first as a concatenation of 4-bit codes."""
+    text = (ROOT / path).read_text()
+    body = re.search(r"PUMP_TABLE = \{([^}]*)\}", text).group(1)
+    return [int(code) for code in re.findall(r"4'd(\d+)", body)][::-1]
+
+
+@pytest.mark.parametrize("path", ["rtl/pll_ctrl.sv", "benches/logic_tb.sv"])
+def test_logic_pump_table_matches_the_benches(path):
+    assert rtl_pump_table(path) == calibration.PUMP_TABLE
 
 
 # DIVIDER LOCK
