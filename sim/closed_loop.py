@@ -21,9 +21,6 @@ LOOP_VECTORS = f"v(ref) v(fb) v(xpll.op) v(vctrl) v(xpll.{FILTER_NODE}) i(vdd)"
 CORRECTION_THRESHOLD = 8e-12
 FILTER_C1, FILTER_C2 = 10.0, 0.17  # pF, as in the filter; cspread scales both alike
 
-# Largest offset from the ratio, in VCO cycles a reference cycle, for a loop in lock. The VCO's cycles are
-# counted by phase, since a whole-edge count reads 31 and 33 in lock when a VCO edge sits on a reference edge.
-LOCK_TOLERANCE = 0.25
 
 
 # TRANSISTOR LOOP
@@ -108,7 +105,7 @@ def loop_figures(table, ratio, vdd, after, vco_vector="v(xpll.op)"):
     feedback = waveform.crossings(time, table["v(fb)"], vdd / 2)
     vco = waveform.crossings(time, table[vco_vector], vdd / 2)
     errors = waveform.phase_errors(reference, feedback)
-    counts = waveform.counts_per_cycle(reference, vco)
+    counts = np.rint(waveform.cycles_per_interval(reference, vco)).astype(int)
     charge = FILTER_C1 * table[f"v(xpll.{FILTER_NODE})"] + FILTER_C2 * table["v(vctrl)"]
     counted, agreed = correction(reference, feedback, time, charge)
     figures = {"initial_error_ps": errors[0] * 1e12, "final_error_ps": errors[-1] * 1e12,
@@ -127,7 +124,7 @@ def locked_power(table, ratio, vdd, cycles, vco_vector="v(xpll.op)"):
     reference = waveform.crossings(time, table["v(ref)"], vdd / 2)[-cycles:]
     vco = waveform.crossings(time, table[vco_vector], vdd / 2)
     vco_cycles = waveform.cycles_per_interval(reference, vco)
-    if vco_cycles.size < cycles - 1 or np.any(np.abs(vco_cycles - ratio) > LOCK_TOLERANCE):
+    if vco_cycles.size < cycles - 1 or np.any(np.abs(vco_cycles - ratio) > waveform.LOCK_TOLERANCE):
         found = ", ".join(f"{value:.3f}" for value in vco_cycles)
         raise SimulationError(f"loop not locked at {ratio}: {found} VCO cycles a reference cycle")
     window = (time >= reference[0]) & (time <= reference[-1])

@@ -108,6 +108,11 @@ def counts_per_cycle(reference_edges, vco_edges):
     return np.diff(np.searchsorted(vco, reference, side="left"))
 
 
+# Largest offset from the ratio, in VCO cycles a reference cycle, for a loop in lock. The VCO's cycles are
+# counted by phase, since a whole-edge count reads 31 and 33 in lock when a VCO edge sits on a reference edge.
+LOCK_TOLERANCE = 0.25
+
+
 def cycles_per_interval(reference_edges, vco_edges):
     """VCO cycles in each reference interval, from the VCO's phase interpolated between its rising edges."""
     reference = _edges("reference", reference_edges)
@@ -148,8 +153,9 @@ def phase_wander(errors):
     return float(errors.max() - errors.min())
 
 
-def locked_wander(reference_edges, feedback_edges, vco_edges, ratio, cycles=10):
-    """Wander at the last cycles + 1 reference edges, or None unless each cycle between holds ratio vco edges."""
+def locked_wander(reference_edges, feedback_edges, vco_edges, ratio, cycles=10, tolerance=None):
+    """Wander at the last cycles + 1 reference edges, or None unless each cycle between holds ratio VCO cycles
+    within the tolerance, counted by phase."""
     reference = _edges("reference", reference_edges)
     if cycles < 1:
         raise WaveformError(f"cycles must be at least 1, not {cycles}")
@@ -157,7 +163,8 @@ def locked_wander(reference_edges, feedback_edges, vco_edges, ratio, cycles=10):
         raise WaveformError(f"{reference.size} reference edges, need {cycles + 1}")
 
     window = reference[-(cycles + 1):]
-    if np.any(counts_per_cycle(window, vco_edges) != ratio):
+    tolerance = LOCK_TOLERANCE if tolerance is None else tolerance
+    if np.any(np.abs(cycles_per_interval(window, vco_edges) - ratio) > tolerance):
         return None
     return phase_wander(phase_errors(window, feedback_edges))
 

@@ -119,7 +119,7 @@ def test_cycles_per_interval_outside_the_vco_edges_raises(reference):
 
 def test_locked_wander():
     reference = np.arange(40) * REFERENCE_PERIOD
-    vco = 10 * PS + np.arange(39 * RATIO) * REFERENCE_PERIOD / RATIO
+    vco = 10 * PS + np.arange(39 * RATIO + 4) * REFERENCE_PERIOD / RATIO
     # wide errors while settling, then 3 ps of wander over the last 11 edges
     delays = np.concatenate([np.linspace(-500, 500, 29), 37 + 1.5 * np.sin(np.arange(11) * np.pi / 2)]) * PS
     feedback = reference + delays
@@ -130,6 +130,14 @@ def test_locked_wander():
     slipped = np.sort(np.append(vco, reference[-3] + 2 * PS))
     assert counts_per_cycle(reference, slipped)[-2] == RATIO + 1
     assert locked_wander(reference, feedback, slipped, RATIO) is None
+
+    # a VCO edge a hair either side of each of the last reference edges still counts as locked
+    shifted = vco - 10 * PS + np.where(np.arange(vco.size) % 2, 0.1, -0.1) * PS
+    assert locked_wander(reference, feedback, shifted, RATIO) == pytest.approx(3 * PS, abs=1e-6 * PS)
+
+    # half a cycle slow over the window is not locked
+    slow = 10 * PS + np.arange(45 * RATIO) * REFERENCE_PERIOD / (RATIO - 0.5)
+    assert locked_wander(reference, feedback, slow, RATIO) is None
 
 
 def test_locked_wander_needs_enough_edges():
