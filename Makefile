@@ -3,7 +3,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 BLOCK_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: lock lock-whole swaps tuning power logic test unit signoff pending blocks plots lock-copy clean
+.PHONY: lock lock-whole swaps tuning power model model-plot logic test unit signoff pending blocks plots lock-copy clean
 
 # MAIN JOB
 lock:
@@ -11,6 +11,15 @@ lock:
 
 tuning power:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# MODEL
+# The model bench at one corner (CORNER=ss); model-plot copies the typical phase-noise plot of the last
+# run outside signoff (python3 -m benches.model) into doc/.
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+model-plot:
+	cp build/model/tt/phase_noise.png doc/phase_noise_tt.png
 
 # LOGIC
 # The logic bench runs once: no corner bears on it.

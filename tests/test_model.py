@@ -1,0 +1,252 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import model
+from sim import loop_analysis, noise_budget
+from sim.loop_analysis import Loop, LoopError
+from sim.noise_budget import NoiseError
+
+CASES = Path(__file__).parent / "cases"
+
+# Type-II loop without C2: |G| = Icp Kvco sqrt(1 + (w R C1)^2) / (w^2 C1 N), margin atan(w R C1)
+R, C1, RATIO, PUMP = 10e3, 10e-12, 32, 100e-6
+
+
+def type_two(unity_hz, **extra):
+    omega = 2 * math.pi * unity_hz
+    kvco = omega ** 2 * C1 * RATIO / (PUMP * math.sqrt(1 + (omega * R * C1) ** 2))
+    return Loop(pump_a=PUMP, kvco_hz_per_v=kvco, ratio=RATIO, r_ohm=R, c1_f=C1, c2_f=0.0, **extra)
+
+
+# LOOP ANALYSIS
+def test_type_two_loop_by_hand():
+    unity, margin = loop_analysis.crossover(type_two(10e6))
+    assert unity == pytest.approx(10e6, rel=0.01)
+    assert margin == pytest.approx(math.degrees(math.atan(2 * math.pi)), rel=0.01)
+
+
+def test_delay_takes_its_phase_at_crossover():
+    unity, margin = loop_analysis.crossover(type_two(10e6, delay_s=2e-9))
+    assert unity == pytest.approx(10e6, rel=0.01)
+    assert margin == pytest.approx(math.degrees(math.atan(2 * math.pi)) - 360 * 10e6 * 2e-9, rel=0.01)
+
+
+def test_capacitor_and_divider_pole_cost_margin():
+    plain = loop_analysis.crossover(type_two(10e6))[1]
+    loaded = loop_analysis.crossover(type_two(10e6, divider_pole_hz=100e6))[1]
+    assert plain - loaded == pytest.approx(math.degrees(math.atan(0.1)), rel=0.05)
+
+
+def test_gain_scales_unity_frequency():
+    low = loop_analysis.crossover(type_two(5e6))[0]
+    high = loop_analysis.crossover(type_two(20e6))[0]
+    assert (low, high) == (pytest.approx(5e6, rel=0.01), pytest.approx(20e6, rel=0.01))
+
+
+@pytest.mark.parametrize("rows", [
+    [("a", 8e6, 70.0), ("b", 12e6, 60.0), ("c", 10e6, 65.0)],
+    [("c", 10e6, 65.0), ("b", 12e6, 60.0), ("a", 8e6, 70.0)],
+])
+def test_worst_picked_in_either_order(rows):
+    worst = loop_analysis.worst_case(rows)
+    assert worst["lowest"][0] == "a"
+    assert worst["highest"][0] == "b"
+    assert worst["margin"][0] == "b"
+
+
+@pytest.mark.parametrize("change", [{"pump_a": -1e-6}, {"kvco_hz_per_v": float("nan")}, {"ratio": 0},
+                                    {"c2_f": -1e-15}, {"r_ohm": "10k"}, {"divider_pole_hz": 0.0}])
+def test_garbled_loop_fails(change):
+    values = dict(pump_a=PUMP, kvco_hz_per_v=4e9, ratio=RATIO, r_ohm=R, c1_f=C1, c2_f=0.17e-12)
+    values.update(change)
+    with pytest.raises(LoopError):
+        Loop(**values)
+
+
+def test_no_crossover_fails():
+    with pytest.raises(LoopError):
+        loop_analysis.crossover(Loop(pump_a=1e-12, kvco_hz_per_v=1.0, ratio=RATIO, r_ohm=R, c1_f=C1, c2_f=0.0))
+
+
+@pytest.mark.parametrize("rows", [[], [("a", float("nan"), 60.0)]])
+def test_worst_of_nothing_fails(rows):
+    with pytest.raises(LoopError):
+        loop_analysis.worst_case(rows)
+
+
+# INTEGRATION AND JITTER
+GRID = np.logspace(3, 9, 61)
+
+
+def test_integral_of_power_laws():
+    assert noise_budget.integrate(GRID, np.full(GRID.size, 1e-12)) == pytest.approx(1e-12 * (1e8 - 1e4), rel=1e-9)
+    assert noise_budget.integrate(GRID, 1e-2 / GRID ** 2) == pytest.approx(1e-2 * (1e-4 - 1e-8), rel=1e-9)
+    assert noise_budget.integrate(GRID, 1e-6 / GRID) == pytest.approx(1e-6 * math.log(1e4), rel=1e-9)
+
+
+def test_band_between_grid_points():
+    coarse = np.array([1e3, 3e5, 2e9])
+    assert noise_budget.integrate(coarse, 1.0 / coarse ** 2) == pytest.approx(1e-4 - 1e-8, rel=1e-9)
+
+
+def test_flat_phase_noise_to_jitter():
+    # L = -100 dBc/Hz, S_phi = 2e-10 rad^2/Hz over 1e4 to 1e8: 0.1414 rad at 8 GHz is 2.813 ps
+    density = noise_budget.phase_psd_from_dbc(np.full(GRID.size, -100.0))
+    jitter = noise_budget.jitter_seconds(GRID, density, 8e9)
+    assert jitter == pytest.approx(math.sqrt(2e-10 * (1e8 - 1e4)) / (2 * math.pi * 8e9), rel=1e-6)
+    assert jitter * 1e12 == pytest.approx(2.813, abs=0.001)
+
+
+@pytest.mark.parametrize("frequency, density", [
+    (GRID[::-1], np.ones(GRID.size)),
+    (GRID, -np.ones(GRID.size)),
+    (GRID, np.full(GRID.size, np.nan)),
+    (GRID[:10], np.ones(10)),
+    (GRID, np.ones(5)),
+])
+def test_garbled_spectrum_fails(frequency, density):
+    with pytest.raises(NoiseError):
+        noise_budget.jitter_seconds(frequency, density, 8e9)
+
+
+# IMPULSE SENSITIVITY
+def test_kick_shifts_and_phases():
+    period = 125e-12
+    edges = 1e-9 + np.arange(200) * period
+    kicks = 1.5e-9 + np.arange(5) * 7 * period + np.array([0.1, 0.3, 0.5, 0.7, 0.9]) * period
+    shifts = np.array([0.2, -0.1, 0.3, 0.0, -0.25]) * 1e-12
+    moved = edges + np.array([shifts[kicks < edge].sum() for edge in edges])
+    phases, found, fitted = noise_budget.kick_response(moved, kicks, settle_cycles=2)
+    assert fitted == pytest.approx(period, rel=1e-9)
+    assert found == pytest.approx(shifts, abs=1e-17)
+    # A kick lands earlier in a cycle whose edges the kicks before it have delayed
+    before = np.concatenate(([0.0], np.cumsum(shifts)[:-1]))
+    assert phases == pytest.approx(np.array([0.1, 0.3, 0.5, 0.7, 0.9]) - before / period, abs=1e-6)
+
+
+def test_kicks_too_close_fail():
+    edges = np.arange(100) * 1e-10
+    with pytest.raises(NoiseError):
+        noise_budget.kick_response(edges, np.array([1e-9, 1.2e-9]))
+
+
+def test_oscillator_noise_of_constant_sensitivity():
+    # h = 1e3 s/C on S = 1e-22 A^2/Hz: S_phi = f0^2 h^2 S / f^2 a node
+    density = noise_budget.oscillator_noise(np.array([1e6]), 8e9, np.full(8, 1e3), np.full(8, 1e-22), [], nodes=6)
+    assert density[0] == pytest.approx(6 * 64e18 * 1e6 * 1e-22 / 1e12, rel=1e-9)
+
+
+def test_flicker_of_an_odd_sensitivity_cancels():
+    phases = np.arange(16) / 16
+    density = noise_budget.oscillator_noise(np.array([1e4]), 8e9, np.sin(2 * np.pi * phases), np.zeros(16),
+                                            [np.full(16, 1e-15)])
+    assert density[0] == pytest.approx(0.0, abs=1e-30)
+
+
+def test_white_and_flicker_split():
+    frequency = np.logspace(4, 9, 26)
+    white, flicker = model.white_and_flicker(frequency, 2e-22 + 3e-16 / frequency)
+    assert (white, flicker) == (pytest.approx(2e-22, rel=1e-6), pytest.approx(3e-16, rel=1e-6))
+
+
+def test_loop_shapes_input_and_vco():
+    loop = type_two(10e6)
+    frequency = np.array([1e3, 1e9])
+    shaped = noise_budget.output_phase_noise(loop, frequency, {"in": ("input", 1.0), "vco": ("vco", 1.0)})
+    assert shaped["in"][0] == pytest.approx(RATIO ** 2, rel=1e-3)
+    assert shaped["vco"][1] == pytest.approx(1.0, rel=1e-3)
+    assert shaped["vco"][0] < 1e-6
+    with pytest.raises(NoiseError):
+        noise_budget.output_phase_noise(loop, frequency, {"x": ("unknown", 1.0)})
+
+
+# DIVIDER CHIRP
+def synthetic_divider(centre, low, high, free, step=0.25e-12):
+    """Output edges of a divider that runs at half the input between low and high, else at free."""
+    time = np.arange(0, model.CHIRP_SETTLE + model.CHIRP_SWEEP, step)
+    input_hz = model.chirp_frequency(time, centre)
+    locked = (input_hz >= low) & (input_hz <= high)
+    rate = np.where(locked, input_hz / 2, free)
+    phase = np.concatenate(([0.0], np.cumsum(rate[:-1] * step)))
+    whole = np.flatnonzero(np.floor(phase[1:]) > np.floor(phase[:-1]))
+    return time[whole + 1]
+
+
+def test_locking_edges_of_a_known_divider():
+    edges = synthetic_divider(8e9, 6.4e9, 8.05e9, free=3.6e9)
+    found = model.locking_edges(edges, 8e9)
+    assert found["lock_high_hz"] == pytest.approx(8.05e9, rel=0.005)
+    assert found["lock_low_hz"] == pytest.approx(6.4e9, rel=0.005)
+    assert found["half_range"] == pytest.approx(0.825 / 7.225, rel=0.03)
+
+
+def test_range_past_the_chirp_fails():
+    with pytest.raises(model.ModelError):
+        model.locking_edges(synthetic_divider(8e9, 5.0e9, 8.05e9, free=3.0e9), 8e9)
+
+
+def test_divider_never_locked_fails():
+    with pytest.raises(model.ModelError):
+        model.locking_edges(synthetic_divider(8e9, 11.0e9, 11.5e9, free=2.7e9), 8e9)
+
+
+# BANDS, FILTER AND MODEL RESULTS
+def test_bracketing_bands():
+    middle = [10e9, 9e9, 8.2e9, 7.6e9, 7e9]
+    assert model.bracketing_bands(middle, 8e9) == [2, 3]
+    assert model.bracketing_bands(middle, 11e9) == [0]
+    assert model.bracketing_bands(middle, 6e9) == [4]
+    with pytest.raises(model.ModelError):
+        model.bracketing_bands([7e9, 8e9], 7.5e9)
+
+
+def test_filter_values_with_spread():
+    netlist = (CASES / "model_lpf.sp").read_text()
+    values = model.filter_values(netlist, {"rspread": 1.2, "cspread": 0.8})
+    assert values == {"r": pytest.approx(12e3), "c1": pytest.approx(8e-12), "c2": pytest.approx(0.136e-12)}
+
+
+def test_garbled_filter_fails():
+    netlist = (CASES / "model_lpf.sp").read_text().replace("{10p*cspread}", "10p")
+    with pytest.raises(model.ModelError):
+        model.filter_values(netlist, {"rspread": 1.0, "cspread": 1.0})
+
+
+@pytest.mark.parametrize("order", [(24, 32), (32, 24)])
+def test_worst_times_in_either_order(order):
+    runs = {24: (0, {"cold_start_us": 1.6, "relock_ns": 40.0}), 32: (0, {"cold_start_us": 1.5, "relock_ns": 90.0})}
+    worst = model.worst_times({ratio: runs[ratio] for ratio in order})
+    assert worst == {"cold_start_us": (1.6, 24), "relock_ns": (90.0, 32)}
+
+
+def test_failed_ratio_gives_no_time():
+    runs = {24: (1, {"cold_start_us": 1.6}), 32: (0, {"cold_start_us": 1.5, "relock_ns": 90.0})}
+    assert model.worst_times(runs) == {}
+
+
+def test_printed_values_reject_repeats_and_text():
+    assert model.printed_values("iup_2_0_ua = 56.1\nother = 3\n") == {"iup_2_0_ua": 56.1}
+    with pytest.raises(model.ModelError):
+        model.printed_values("iup_2_0_ua = 56.1\niup_2_0_ua = 55.0\n")
+    with pytest.raises(model.ModelError):
+        model.printed_values("leak_0_na = nan(x)\n")
+
+
+@pytest.mark.parametrize("text", [None, "", "time v(a)\n0 1\n1 2\n", "frequency onoise_spectrum\n1e3 x\n",
+                                  "frequency onoise_spectrum\n1e3 1e-9\n1e4\n"],
+                         ids=["missing", "empty", "header", "text", "ragged"])
+def test_garbled_noise_file_fails(tmp_path, text):
+    path = tmp_path / "noise.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(NoiseError):
+        noise_budget.read_spectrum(path)
+
+
+def test_noise_file_gives_squared_density():
+    frequency, density = noise_budget.read_spectrum(CASES / "model_noise.txt")
+    assert frequency == pytest.approx([1e3, 1e4, 1e5])
+    assert density == pytest.approx([4e-24, 1e-24, 1e-24])
