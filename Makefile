@@ -13,13 +13,17 @@ tuning power:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # MODEL
-# The model bench at one corner (CORNER=ss); model-plot copies the typical phase-noise plot of the last
-# run outside signoff (python3 -m benches.model) into doc/.
+# The model bench at one corner (CORNER=ss). benches/model.py draws the phase noise by source into its run
+# folder; model-plot copies the typical one, from make model or from python3 -m benches.model, into doc/.
+MODEL_PLOT := $(firstword $(wildcard build/signoff/pll.sim.model/spec/model/tt/phase_noise.png \
+	build/model/tt/phase_noise.png))
+
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 model-plot:
-	cp build/model/tt/phase_noise.png doc/phase_noise_tt.png
+	@test -n "$(MODEL_PLOT)" || { echo "no typical model run in build/" >&2; exit 1; }
+	cp $(MODEL_PLOT) doc/phase_noise_tt.png
 
 # LOGIC
 # The logic bench runs once: no corner bears on it.

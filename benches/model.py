@@ -1,5 +1,6 @@
 import math
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -37,10 +38,13 @@ CHIRP_TRIM = 4
 MODEL_TRIM_STEP = 0.03
 MODEL_INJECTION_SHIFT = 0.02
 
-# Impulse sensitivity: kicks on one ring node, evenly spread over the cycle
+# Impulse sensitivity: kicks on one ring node, spread over the cycle
 KICK_NODE = "a1"
 KICKS = 32
 KICK_SPACING = 6
+# Each kick falls a golden share of a cycle later than the last, which spreads the kicks over the cycle even
+# when the ring's period is a percent away from the one assumed.
+KICK_STRIDE = (3 - math.sqrt(5)) / 2
 KICK_SETTLE = 2
 KICK_WIDTH = 4e-12
 KICK_SHARE = 2e-3  # of the charge the ring draws in a cycle
@@ -58,6 +62,10 @@ MODEL_BENCH = "benches/model_tb.sv"
 
 class ModelError(RuntimeError):
     pass
+
+
+class OutOfRange(ModelError):
+    """No band reaches the output range: the runs worked, and the rows have nothing to judge."""
 
 
 # NETLIST
@@ -189,8 +197,11 @@ def vco_circuit():
     return lines + VCO_LOADS + [RING_START]
 
 
-def vco_runs(folder, name, points, vdd, stops):
-    """Frequency, vring, vdiv and core current of each (band, vctrl) point, one transient each."""
+def vco_runs(folder, name, points, vdd, stops, allow_slow=False):
+    """Frequency, vring, vdiv and core current of each (band, vctrl) point, one transient each.
+
+    With allow_slow, a point that runs fewer than two cycles in its window gets no frequency (nan).
+    """
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for index, ((band, voltage), stop) in enumerate(zip(points, stops)):
         control += alter_band(band, vdd) + [f"alter Vcontrol dc = {voltage:.5f}",
@@ -204,10 +215,12 @@ def vco_runs(folder, name, points, vdd, stops):
         time = table["time"]
         after = time >= VCO_SETTLE
         edges = waveform.crossings(time, table["v(op)"], vdd / 2)
-        if edges[edges >= VCO_SETTLE].size < 5:
-            raise ModelError(f"{name}: band {band} at {voltage:.3f} V ran fewer than 4 cycles")
+        slow = edges[edges >= VCO_SETTLE].size < 3
+        if slow and not allow_slow:
+            raise ModelError(f"{name}: band {band} at {voltage:.3f} V ran fewer than 2 cycles")
         results.append({"band": band, "vctrl": voltage,
-                        "hz": waveform.frequency(time, table["v(op)"], vdd / 2, start=VCO_SETTLE),
+                        "hz": math.nan if slow else waveform.frequency(time, table["v(op)"], vdd / 2,
+                                                                       start=VCO_SETTLE),
                         "vring": float(np.mean(table["v(vring)"][after])),
                         "vdiv": float(np.mean(table["v(vdiv)"][after])),
                         "current": -float(np.trapezoid(table["i(vcore)"][after], time[after])
@@ -216,6 +229,19 @@ def vco_runs(folder, name, points, vdd, stops):
 
 
 # BANDS AND GAIN
+def counted_bands(middle_hz):
+    """Mid-window frequencies of the bands fast enough to count, which must be the fastest ones."""
+    counted = [not math.isnan(value) for value in middle_hz]
+    if not counted[0]:
+        raise ModelError("the fastest band ran fewer than 2 cycles in its window")
+    length = counted.index(False) if False in counted else len(counted)
+    if any(counted[length:]):
+        raise ModelError("a band ran too slow to count while a slower one counted")
+    if length < len(counted):
+        print(f"model: bands {length} to {len(counted) - 1} ran too slow to count", file=sys.stderr)
+    return list(middle_hz[:length])
+
+
 def bracketing_bands(middle_hz, target_hz):
     """The two bands either side of the target at mid-window; band 0 is the fastest."""
     middle = np.asarray(middle_hz, dtype=float)
@@ -500,7 +526,7 @@ def locking_edges(edges, centre_hz):
 def isf_run(folder, vdd, band, vring, period, charge, ports, devices):
     """Kicks of charge into one ring node, and the waveforms of the node's devices over the cycle."""
     start = 1.5e-9
-    kicks = np.array([start + k * KICK_SPACING * period + (k / KICKS) * period for k in range(KICKS)])
+    kicks = start + np.arange(KICKS) * (KICK_SPACING + KICK_STRIDE) * period
     stop = kicks[-1] + (KICK_SPACING + 1) * period
     peak = 2 * charge / KICK_WIDTH
     points = ["0 0"]
@@ -668,8 +694,8 @@ def main():
 
         # VCO: EVERY BAND AT MID-WINDOW
         bands = vco_runs(folder, "vco_bands", [(band, middle) for band in range(BANDS)], vdd,
-                         [BAND_STOP] * BANDS)
-        middle_hz = [point["hz"] for point in bands]
+                         [BAND_STOP] * BANDS, allow_slow=True)
+        middle_hz = counted_bands([point["hz"] for point in bands])
         candidates = {ratio: bracketing_bands(middle_hz, ratio * REFERENCE_HZ) for ratio in RATIOS}
         used = sorted({band for bands_of in candidates.values() for band in bands_of})
 
@@ -690,11 +716,11 @@ def main():
                     choices[(ratio, band)] = curves[band].control_for(target)
             if not any(key[0] == ratio for key in choices):
                 print(f"model: no band reaches {target / 1e9:.1f} GHz inside the window", file=sys.stderr)
-        if not choices:
-            raise ModelError("no band reaches any output frequency from 6 to 8 GHz")
         noise_choices = [key for key in choices if key[0] == NOISE_RATIO]
         if not noise_choices:
-            raise ModelError("no band reaches 8.0 GHz, so no noise budget")
+            reach = max(curve.hz[-1] for curve in curves.values())
+            raise OutOfRange(f"no band reaches 8.0 GHz inside the window (at most {reach / 1e9:.3f} GHz), "
+                             "so no loop, noise or model figures")
         # The band nearest 8 GHz at mid-window, as the search keeps
         noise_band = min((key[1] for key in noise_choices),
                          key=lambda band: abs(middle_hz[band] - NOISE_RATIO * REFERENCE_HZ))
@@ -795,14 +821,20 @@ def main():
                                      - MODEL_INJECTION_SHIFT)
         model = model_runs(folder, settings)
         times = worst_times(model)
+    except OutOfRange as error:
+        # The band frequencies are measured figures; the rows stay without theirs and fail
+        for band, value in enumerate(middle_hz):
+            print(f"f_{band}_mid_ghz = {value / 1e9:.6g}")
+        print(f"model: {error}", file=sys.stderr)
+        return 0
     except (SimulationError, WaveformError, ModelError, LoopError, NoiseError, logic.LogicError, KeyError,
             ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
     # FIGURES
-    for band in range(BANDS):
-        results[f"f_{band}_mid_ghz"] = middle_hz[band] / 1e9
+    for band, value in enumerate(middle_hz):
+        results[f"f_{band}_mid_ghz"] = value / 1e9
     results["noise_band"] = noise_band
     results["vctrl_8ghz_v"] = noise_voltage
     results["kvco_8ghz_ghz_per_v"] = noise_curve.gain(noise_voltage) / 1e9
@@ -827,6 +859,9 @@ def main():
         for name in ("cold_start_us", "relock_ns", "band", "trim", "standby_droop_mv"):
             if name in figures:
                 results[f"n{ratio}_{name}"] = figures[name]
+    used_seconds = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+                       for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    results["cpu_minutes"] = used_seconds / 60
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 

@@ -250,3 +250,12 @@ def test_noise_file_gives_squared_density():
     frequency, density = noise_budget.read_spectrum(CASES / "model_noise.txt")
     assert frequency == pytest.approx([1e3, 1e4, 1e5])
     assert density == pytest.approx([4e-24, 1e-24, 1e-24])
+
+
+def test_counted_bands_keep_the_fast_ones():
+    assert model.counted_bands([9e9, 8e9, math.nan, math.nan]) == [9e9, 8e9]
+    assert model.counted_bands([9e9, 8e9]) == [9e9, 8e9]
+    with pytest.raises(model.ModelError):
+        model.counted_bands([math.nan, 8e9])
+    with pytest.raises(model.ModelError):
+        model.counted_bands([9e9, math.nan, 7e9])

@@ -99,3 +99,76 @@ The last row was recomputed from the run's saved waveforms after the sign check 
 total charge, with a window that holds each cycle's pump pulse whichever edge leads. The first version of the
 check looked at C1 alone over each reference interval and scored this run as wrong, because a dn pulse falls
 before its reference edge and charge moves between C1 and C2 through R.
+
+## Model bench
+
+`benches/model.py` (the `model` bench, `make model CORNER=tt`) measures the blocks at the corner, analyses the
+loop, budgets the noise and runs the real-number model with the measured parameters. Every figure comes from
+runs made in the same call; its ngspice runs go one after another.
+
+| Run | Blocks | What it measures |
+|---|---|---|
+| vco_bands | bias, vreg, vco | every band at mid-window, 2.3 ns each |
+| vco_gain | bias, vreg, vco | the two bands either side of each output frequency (N = 24 to 32) at 0.15 V, 0.25 V and vdd - 0.15 V |
+| pump | bias, cp | up and down currents by operating points at 0.15 V, mid-window, vdd - 0.15 V and the 8 GHz point, for codes 0, 15 and those of the bands used; standby leakage on vctrl; .noise with both sources on |
+| detector | bias, pfd, cp | the reset pulse with coincident edges; charge and slope of the input edges |
+| divider | ilfd | one chirp of the input from 0.7 to 1.3 times 8 GHz over 30 ns, at the 8 GHz band, trim 4, on vdiv of the 8 GHz point |
+| isf | vco | 32 charge kicks into node a1, each 0.2% of the charge the core supply gives in a cycle, with vring held |
+| device_noise | one device a run | .noise of each device on a1 alone, drain held, at 16 bias points of the cycle |
+| regulator_noise | bias, vreg | .noise of vring at the 8 GHz point, the ring replaced by a resistor of its mean current |
+| model_m0 to model_m4 | model, RTL | cold start, then 20 us of standby and the relock, at N = 24 to 32 |
+
+**Loop analysis.** The open loop is Icp / 2 pi x Z(s) x 2 pi Kvco / s x exp(-s T/2) x 1 / N x 1 / (1 + s / wL),
+with Z the filter (R, C1 and C2 from the netlist, scaled by rspread and cspread), Icp the mean of the up and
+down currents of the band's code at its lock voltage, Kvco the slope of the band's fitted curve there, T the
+reference period and wL the divider's Adler pole at 2 pi times its one-sided locking range in output
+frequency. Every band either side of each output frequency that reaches it inside the control window is a
+loop the logic can choose. The bench prints the lowest and highest unity-gain frequency and the worst margin.
+
+**Noise budget.** All of it is an estimate: ngspice's devices are silent in transient, and the ring has no
+periodic noise analysis. The edge shift per unit charge at each kick's phase, fitted by six harmonics, is the
+ring's impulse sensitivity. For the device noise at the bias points of the cycle, ngspice can do no more than
+.noise of each device alone at the voltages that the kick run shows at 16 phases; a fit to white + K / f
+gives both parts. White noise enters as the mean of sensitivity squared times density, flicker as the square
+of the mean of sensitivity times the root of K, and the six ring nodes add. The regulator's vring noise enters
+through the ring's gain per volt of vring, the pump's noise with both sources on through the share of the
+cycle that the reset pulse takes, the resistor as 4kTR, and each detector input as kT/C over its slope
+squared, per reference edge. Each term is shaped by the loop at 8.0 GHz and integrated from 10 kHz to
+100 MHz. Left out: the band plates' hold resistors, the buffer on a0 and b0, the detector's devices, and the
+divider's and divide-by-M's own devices.
+
+**Model.** The VCO model's fastest band, band step, gain and curvature are fitted to the measured curves of
+the bands used; the pump's base and step are a line through the mid-window currents of the measured codes;
+leakage, reset pulse, filter and the divider's locking share and centre come from the runs above. The
+divider's trim step and injection shift stay at the model's nominal values.
+
+### Results
+
+Model bench at typical, `signoff sim signoff/pll.toml model --corner tt` (loop figures from the model's
+analysis of schematic measurements, times from the real-number model):
+
+| Figure | tt | Run |
+|---|---|---|
+| unity-gain frequency, lowest and highest (MHz) | 9.87 (N = 24, band 10), 13.16 (N = 28, band 6) | vco_gain, pump, divider |
+| worst phase margin (deg) | 63.6 (N = 28, band 6) | vco_gain, pump, divider |
+| Kvco at 8.0 GHz, band 5 (GHz/V) | 4.18 at vctrl 0.399 V | vco_gain |
+| Icp at 8.0 GHz, code 2 (uA) | 58.6 | pump |
+| standby leakage at the 8 GHz point (nA) | 0.036 | pump |
+| reset pulse (ps) | 44.6 | detector |
+| divider lock at trim 4, input (GHz) | 6.54 to 8.02, 10.1% one-sided | divider |
+| VCO model's worst fit error on the bands used (%) | 1.15 | vco_bands, vco_gain |
+| random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 89.2 | all noise runs |
+| of which the regulator, the ring's devices, the pump, the resistor, each detector input (ps) | 89.2, 0.83, 0.43, 0.43, 0.05 | |
+| cold start, worst of N = 24 to 32 (us) | 1.558 (N = 32) | model_m4 |
+| relock after 20 us of standby (ns) | 46 | model_m0 to model_m4 |
+
+![Phase noise at 8.0 GHz by source, typical, model estimate](phase_noise_tt.png)
+
+The jitter misses the 4.5 ps row by a factor of 20. vring carries about 180 nV/rtHz from 1 to 100 MHz, and
+vring moves the ring by about 60 GHz/V at the 8 GHz point, so the regulator's noise reaches the output as
+frequency noise that the loop does not remove above its bandwidth. The regulator_noise deck, rerun with its
+noise summed from 1 to 100 MHz, puts 1.37 of the 1.83 mV rms in the lower set-point resistor (260 kohm) and
+most of the rest in the upper one. The rest of the budget comes to about 1.0 ps.
+
+The run took 8.3 CPU minutes (11 minutes of wall time with six other simulations on the machine), of which
+the VCO runs take about half.

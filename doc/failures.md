@@ -13,6 +13,10 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 
 - **Slow bias start.** The half-supply node (100 kohm into 100 fF, 10 ns) and a 1-fin tail slewing 100 fF left the regulator without bias current for several ns after a cold start, so vring crawled up at 25 mV/ns. The divider is now 50 + 50 kohm with 5 fF, the tail 8 fins and the compensation 15 fF; vring regulates 2 ns after the enables.
 - **Band plates start at 0 V.** From a cold start the off band switches conduct until their plates charge through 1 Mohm (5 ns), and the VCO ran 10% slow. The hold resistors are 100 kohm. Their noise with a band switch on is not yet in the jitter budget.
+- **Regulator noise sets the jitter (open).** The model bench's noise budget at typical gives 89 ps against
+  4.5 ps, nearly all from vring: about 180 nV/rtHz from 1 to 100 MHz, mostly the set-point divider's
+  740 and 260 kohm, times the ring's 60 GHz/V on vring. A capacitor on the set point, a divider of lower
+  resistance, or a smaller share of vring in the ring's tuning is the fix to try.
 - **Divider pass device oversized.** Sized for a third of the VCO's current while the divider ring draws a twentieth, it pulled vdiv above vring, and 0.7 pF on vdiv slowed its start. It is 12 fins with 100 fF, chosen on the measured divider frequency.
 
 ## Injection-locked divider and check divider
@@ -25,6 +29,9 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Injection devices overloaded the VCO.** They were 32 fins, sized for a 0.44 V input, while op and on swing from rail to rail from 6-fin buffers. At 12 fins the divider still locks over 10.9% each side at typical.
 - **Trim not monotonic (open).** The trim devices in the tail step 10% down to 0.2%, and a wider trim device made the divider slower. A switched-capacitor trim is the likely fix.
 - **Injection off does not free the divider (open).** With inj_en low the divider stays locked to half an 8.2 GHz input at trim 4 and 5, and runs free only at trim 3 or 6, so the leftover pull is about 1 to 2.5% each side. The injection devices keep the oscillator on their gates and only their foot device is switched, so each still pumps charge between its tail and a floating node. Putting the enable device at the tail, or holding the injection gates low, is the fix to try. Until then the trim search, which counts the divider with injection off, reads the oscillator's own count at any code inside the pull.
+- **Locking range off centre at trim 4 (open).** On vdiv of the 8 GHz point at typical, band 5 and trim 4 lock
+  from 6.54 to 8.02 GHz of input (model bench, divider run), so 8.0 GHz sits at the top edge. The trim must
+  carry the centre up by about 10%.
 - **Coherence deck blind to a free divider.** The first deck had a 20 ns free window and saw no toggle. The window is now 32 reference cycles, and a second free window at trim 3 shows coh toggling (60 toggles). At trim 4 coh still holds, because of the open fault above.
 - **Negative standby power in the coherence deck.** Each edge of the inputs couples about 9 uA into the check divider's supply, and a window that was not a whole number of periods left a negative mean. Both power windows now span whole input periods.
 
@@ -47,6 +54,18 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Behavioural divider edge too slow for the TSPC detector.** A tanh of six times the sine gave 420 ps edges, the detector double-clocked and the pump ran vctrl to ground. The stand-in's edge is now about 17 ps.
 - **Sign check scored a correct loop as wrong.** The first check compared the step of C1's voltage over each reference interval with the phase error. A dn pulse falls before its reference edge, so it landed in the previous interval, and charge moving between C1 and C2 through R masked small pulses. The check now takes the filter's total charge over a window that starts a tenth of a period before the earlier edge.
 - **Free-running rings drift between runs.** The pre-run that finds fb's first edge and the main run take different time steps, and their free-running rings drift about 15 ps apart in the 11 ns before that edge. The transistor run's first error therefore misses its aim by that much; the bench prints the error it got.
+
+## Model bench
+- **Kicks bunched in phase.** The first impulse-sensitivity run placed its kicks a 32nd of a cycle apart on a
+  period taken as 125 ps. The ring held at the mean vring ran at 125.8 ps, and the drift of six cycles a kick
+  cancelled the step, so all 32 kicks fell between 0.08 and 0.25 of the cycle and the fitted sensitivity was
+  almost constant, which made the flicker term 0.6 us. Each kick now falls a golden share of a cycle after the
+  last, which spreads them over the cycle for any period near the one assumed.
+- **Divider chirp centred on 8 GHz missed the range.** At trim 4 the divider locks from 6.54 to 8.02 GHz, so a
+  chirp that needed lock at its centre found none. The chirp is now one sweep from 0.7 to 1.3 times 8 GHz, and
+  the locked stretch gives both edges.
+- **Slow bands at ss.** The first band run counted 4 cycles within 1.3 ns, and bands below 3 GHz at ss failed
+  the run. Two cycles are enough for a deterministic run, so the run asks for that.
 
 ## Control logic and its model
 - **Retry on alternating bands.** The first ratio rule compared a failed closed-loop window with the last failure's band and m only. With the divider tracking vctrl worse than the VCO, the search kept band 5 and then band 4, whose mid-window counts sit either side of the target, so a search that alternates would never raise ratio_fail. The logic now keeps every band whose window failed since the last register write, and a second failure at any of them raises ratio_fail.
