@@ -230,13 +230,11 @@ def vco_runs(folder, name, points, vdd, stops, allow_slow=False):
 
 # BANDS AND GAIN
 def counted_bands(middle_hz):
-    """Mid-window frequencies of the bands fast enough to count, which must be the fastest ones."""
+    """Mid-window frequencies of the fastest bands, up to the first that ran too slow to count."""
     counted = [not math.isnan(value) for value in middle_hz]
     if not counted[0]:
         raise ModelError("the fastest band ran fewer than 2 cycles in its window")
     length = counted.index(False) if False in counted else len(counted)
-    if any(counted[length:]):
-        raise ModelError("a band ran too slow to count while a slower one counted")
     if length < len(counted):
         print(f"model: bands {length} to {len(counted) - 1} ran too slow to count", file=sys.stderr)
     return list(middle_hz[:length])

@@ -257,5 +257,29 @@ def test_counted_bands_keep_the_fast_ones():
     assert model.counted_bands([9e9, 8e9]) == [9e9, 8e9]
     with pytest.raises(model.ModelError):
         model.counted_bands([math.nan, 8e9])
+    assert model.counted_bands([9e9, math.nan, 7e9]) == [9e9]
+
+
+def detector_table(width=45e-12, charge=0.35e-15, vdd=0.7):
+    """Ramps at 9 ns on ref and fb drawing a known charge, and up and dn pulses of a known width."""
+    time = np.arange(8e-9, 10e-9, 0.5e-12)
+    ramp = np.clip((time - 9e-9) / 30e-12, 0, 1) * vdd
+    pulse = np.where((time > 9.01e-9) & (time < 9.01e-9 + width), vdd, 0.0)
+    current = np.where((time >= 9e-9) & (time < 9.03e-9), -charge / 30e-12, 0.0)
+    return {"time": time, "v(ref)": ramp, "v(fb)": ramp, "v(up)": pulse, "v(dn)": pulse,
+            "i(vref)": current, "i(vfb)": current}
+
+
+def test_detector_pulse_and_edges():
+    figures = model.detector_figures(detector_table(), 0.7, 9e-9)
+    assert figures["up_width_s"] == pytest.approx(45e-12, abs=1e-12)
+    assert figures["dn_width_s"] == pytest.approx(45e-12, abs=1e-12)
+    assert figures["ref_capacitance_f"] == pytest.approx(0.5e-15, rel=0.03)
+    assert figures["fb_slope_v_per_s"] == pytest.approx(0.7 / 30e-12, rel=0.01)
+
+
+def test_detector_without_pulse_fails():
+    table = detector_table()
+    table["v(up)"] = np.zeros_like(table["time"])
     with pytest.raises(model.ModelError):
-        model.counted_bands([9e9, math.nan, 7e9])
+        model.detector_figures(table, 0.7, 9e-9)

@@ -170,5 +170,27 @@ frequency noise that the loop does not remove above its bandwidth. The regulator
 noise summed from 1 to 100 MHz, puts 1.37 of the 1.83 mV rms in the lower set-point resistor (260 kohm) and
 most of the rest in the upper one. The rest of the budget comes to about 1.0 ps.
 
-The run took 8.3 CPU minutes (11 minutes of wall time with six other simulations on the machine), of which
-the VCO runs take about half.
+At the other corners, run outside signoff with `SIGNOFF_CORNER=ff python3 -m benches.model` (and ss), on the
+VCO and regulator of this revision:
+
+| Figure | ff | ss |
+|---|---|---|
+| output frequencies that a band reaches inside the window | 8.0 GHz alone, band 15 | none; band 0 reaches 4.69 GHz at vdd - 0.15 V |
+| unity-gain frequency (MHz) | 3.39 (N = 32, band 15) | no figure |
+| phase margin (deg) | 49.6 | no figure |
+| Kvco at 8.0 GHz (GHz/V), Icp (uA) | 1.15 at vctrl 0.412 V, 60.6 | |
+| standby leakage at the 8 GHz point (nA), reset pulse (ps) | 0.065, 41.2 | |
+| divider lock at trim 4, input (GHz) | 6.74 to 8.47, 11.4% one-sided | |
+| random jitter, estimate (ps) | 20.9, of which the regulator 20.9 and the ring's devices 1.2 | no figure |
+| cold start (us) | 1.454 at N = 32; no lock at N = 24 to 30, so no figure | no figure |
+| relock (ns) | 46 at N = 32; no figure while N = 24 to 30 do not lock | no figure |
+| CPU minutes | 6.2 | 2.0 |
+
+At ff the slowest band runs at 7.95 GHz at mid-window, so 6.0 to 7.5 GHz are out of reach, and band 15 has about a
+quarter of the typical gain at the 8 GHz point, which puts the loop at 3.4 MHz with 49.6 degrees. At ss the
+fastest band runs at 3.53 GHz at mid-window. Both follow from the VCO's range over temperature, which
+`signoff/pending` lists; when no band reaches 8.0 GHz the bench prints the bands' frequencies and no row
+figures, and exits 0, since its runs worked.
+
+The typical run took 8.7 CPU minutes by its own count (12 minutes of wall time with up to seven other
+simulations on the machine), of which the VCO runs take about half.

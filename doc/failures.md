@@ -64,8 +64,9 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Divider chirp centred on 8 GHz missed the range.** At trim 4 the divider locks from 6.54 to 8.02 GHz, so a
   chirp that needed lock at its centre found none. The chirp is now one sweep from 0.7 to 1.3 times 8 GHz, and
   the locked stretch gives both edges.
-- **Slow bands at ss.** The first band run counted 4 cycles within 1.3 ns, and bands below 3 GHz at ss failed
-  the run. Two cycles are enough for a deterministic run, so the run asks for that.
+- **Slow bands at ss.** The band run asked for 4 cycles within 1.3 ns, and at ss, where band 0 runs at 3.5 GHz
+  and band 15 near 0.9 GHz, the bench failed as if a simulation had. Two cycles are enough for a
+  deterministic run, and bands from the first that runs fewer are left out, since they are far below 6 GHz.
 
 ## Control logic and its model
 - **Retry on alternating bands.** The first ratio rule compared a failed closed-loop window with the last failure's band and m only. With the divider tracking vctrl worse than the VCO, the search kept band 5 and then band 4, whose mid-window counts sit either side of the target, so a search that alternates would never raise ratio_fail. The logic now keeps every band whose window failed since the last register write, and a second failure at any of them raises ratio_fail.
