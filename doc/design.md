@@ -192,5 +192,6 @@ fastest band runs at 3.53 GHz at mid-window. Both follow from the VCO's range ov
 `signoff/pending` lists; when no band reaches 8.0 GHz the bench prints the bands' frequencies and no row
 figures, and exits 0, since its runs worked.
 
-The typical run took 8.7 CPU minutes by its own count (12 minutes of wall time with up to seven other
-simulations on the machine), of which the VCO runs take about half.
+The typical run took 8.7 CPU minutes by its own count, 12 minutes of wall time with up to seven other
+simulations on the machine. Of the wall time, the VCO runs took 4.9 minutes, the kick run 2.3, the divider's
+chirp 1.9, the detector 1.0, the pump 0.8 and the five model runs 1.1.
