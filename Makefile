@@ -3,7 +3,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 BLOCK_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: lock lock-whole swaps tuning power logic test unit signoff pending blocks plots lock-copy clean crossings
+.PHONY: lock lock-whole swaps tuning power model model-plot logic test unit signoff pending blocks plots lock-copy clean crossings
 
 # MAIN JOB
 lock:
@@ -11,6 +11,19 @@ lock:
 
 tuning power:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# MODEL
+# The model bench at one corner (CORNER=ss). benches/model.py draws the phase noise by source into its run
+# folder; model-plot copies the typical one, from make model or from python3 -m benches.model, into doc/.
+MODEL_PLOT := $(firstword $(wildcard build/signoff/pll.sim.model/spec/model/tt/phase_noise.png \
+	build/model/tt/phase_noise.png))
+
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+model-plot:
+	@test -n "$(MODEL_PLOT)" || { echo "no typical model run in build/" >&2; exit 1; }
+	cp $(MODEL_PLOT) doc/phase_noise_tt.png
 
 # LOGIC
 # The logic bench runs once: no corner bears on it.
