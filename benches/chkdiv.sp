@@ -1,13 +1,32 @@
-Check divider, coherence with the injection-locked divider in lock and free-running, and its power
+Check divider, change flags with the divider locked, off frequency and beating at the reference rate
 .include header.spice
 .include ../blocks/ilfd.sp
 .include ../blocks/chkdiv.sp
 
-* Band 4 at vdiv 0.435 V is where the oscillator runs at 8.2 GHz in mid-window at typical. The oscillator's
-* buffers swing from rail to rail.
-.param vdiv_level=0.435
+* The divider's oscillator runs free near 4.1 GHz in band 4 at vdiv 0.435 V at typical, 0.485 V at ss and
+* 0.375 V at ff, where the regulator would hold it; at 0.435 V it runs at 3.1 GHz at ss and 5.3 GHz at ff,
+* outside its locking range. The corners differ in supply, which picks the level. The oscillator's buffers
+* swing from rail to rail.
+.param vdiv_level={vdd < 0.68 ? 0.485 : vdd > 0.72 ? 0.375 : 0.435}
 .param amplitude={vdd}
-.param frequency=8.2g
+.param frequency=8g
+.param reference_rate=250meg
+.param cycle={1/reference_rate}
+
+* WINDOWS
+* In reference cycles: a clear of one cycle before each window, 32 cycles locked, 4 cycles with the divider
+* driven 3% above the check divider's input, and 4 cycles with it driven 2 x 250 MHz above, so that the two
+* halves beat at exactly the reference rate. The divider gets two or three cycles to pull onto each new drive.
+.param locked_cycles=32
+.param short_cycles=4
+.param offset=0.03
+.param locked_start={4*cycle}
+.param free_drive={locked_start+locked_cycles*cycle}
+.param free_start={free_drive+2*cycle}
+.param beat_drive={free_start+short_cycles*cycle}
+.param beat_start={beat_drive+3*cycle}
+.param stop={beat_start+short_cycles*cycle}
+.param edge=20p
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -17,27 +36,46 @@ Vload vdd_load 0 {vdd}
 Vdiv vdiv 0 {vdiv_level}
 
 * CONTROLS
-* chkdiv is off until 6 ns for its standby current and the divider is locked until 140 ns. It then runs
-* free at trim 4 until 270 ns and at trim 3 until 402 ns. Trim 3 sets the free divider about 2.5% below
-* half the input, outside any pull that the input keeps on it with inj_en low.
+* chkdiv is off until 8 ns for its standby current. Injection stays on: the divider runs off frequency
+* because its drive moves, which does not depend on how far inj_en low frees it.
 Vhigh high 0 {vdd}
-Vtrim2 trim2 0 pwl(0 {vdd} 270n {vdd} 270.03n 0)
-Vtrim1 trim1 0 pwl(0 0 270n 0 270.03n {vdd})
-Vtrim0 trim0 0 pwl(0 0 270n 0 270.03n {vdd})
+Vtrim2 trim2 0 {vdd}
 Ven en 0 {vdd}
-Vinj_en inj_en 0 pwl(0 {vdd} 140n {vdd} 140.03n 0)
-Vchk_en chk_en 0 pwl(0 0 6n 0 6.03n {vdd})
+Vinj_en inj_en 0 {vdd}
+Vchk_en chk_en 0 pwl(0 0 8n 0 8.03n {vdd})
 
-* OSCILLATOR STAND-IN
-* 8 GHz of the oscillator's own amplitude with 15 ps edges, through 1 kohm, into both dividers
-Vsource source 0 pulse(0 {amplitude} 0 15p 15p {0.5/frequency-15e-12} {1/frequency})
-Vsource_bar source_bar 0 pulse({amplitude} 0 0 15p 15p {0.5/frequency-15e-12} {1/frequency})
+* CLEAR
+* The logic's output stand-in: one reference cycle high before each window, 20 ps edges, through 1 kohm
+Vclear clear_source 0 pwl(0 0 {locked_start-cycle} 0 {locked_start-cycle+edge} {vdd}
++ {locked_start} {vdd} {locked_start+edge} 0
++ {free_start-cycle} 0 {free_start-cycle+edge} {vdd} {free_start} {vdd} {free_start+edge} 0
++ {beat_start-cycle} 0 {beat_start-cycle+edge} {vdd} {beat_start} {vdd} {beat_start+edge} 0)
+Rclear clear_source coh_clr 1k
+
+* REFERENCE
+* Read points only; the block does not see it.
+Vreference reference 0 pulse(0 {vdd} 0 {edge} {edge} {cycle/2-edge} {cycle})
+
+* OSCILLATOR AND DRIVE STAND-INS
+* The check divider takes the oscillator at a fixed frequency. The divider's drive follows the oscillator's
+* phase until the free window, then runs 3% fast, then 500 MHz fast, with its phase continuous.
+Bphase phase 0 v = {frequency}*time
+Bdrive_phase drive_phase 0 v = time < {free_drive} ? {frequency}*time :
++ time < {beat_drive} ? {frequency}*time + {offset*frequency}*(time-{free_drive}) :
++ {frequency}*time + {offset*frequency}*({beat_drive}-{free_drive}) + 2*{reference_rate}*(time-{beat_drive})
+* tanh(3 sin) gives edges of about 15 ps at 8 GHz.
+Bsource source 0 v = {amplitude}/2*(1 + tanh(3*sin(2*pi*v(phase))))
+Bsource_bar source_bar 0 v = {amplitude}/2*(1 - tanh(3*sin(2*pi*v(phase))))
+Bdrive drive 0 v = {amplitude}/2*(1 + tanh(3*sin(2*pi*v(drive_phase))))
+Bdrive_bar drive_bar 0 v = {amplitude}/2*(1 - tanh(3*sin(2*pi*v(drive_phase))))
 Rsource source op 1k
 Rsource_bar source_bar on 1k
+Rdrive drive inj 1k
+Rdrive_bar drive_bar injb 1k
 
 * BLOCKS
-Xilfd op on vdiv 0 0 0 0 0 0 0 0 0 0 0 high high high high trim2 trim1 trim0 inj_en en i ib q qb vdd 0 ilfd
-Xchkdiv op on i q chk_en cp cn coh1 coh0 vdd_check 0 chkdiv
+Xilfd inj injb vdiv 0 0 0 0 0 0 0 0 0 0 0 high high high high trim2 0 0 inj_en en i ib q qb vdd 0 ilfd
+Xchkdiv op on i q chk_en coh_clr cp cn coh1 coh0 vdd_check 0 chkdiv
 
 * LOADS
 * Stand-ins for the logic's inputs on coh, for divm's input select on cp, cn and i, and equal loads on ib, qb
@@ -57,6 +95,8 @@ Nload_qbp qb_load qb vdd_load vdd_load pmos_lvt l=20n nfin=3
 Nload_qbn qb_load qb 0 0 nmos_lvt l=20n nfin=3
 Cw_op op 0 {cwire}
 Cw_on on 0 {cwire}
+Cw_inj inj 0 {cwire}
+Cw_injb injb 0 {cwire}
 Cw_i i 0 {cwire}
 Cw_ib ib 0 {cwire}
 Cw_q q 0 {cwire}
@@ -65,6 +105,7 @@ Cw_cp cp 0 {cwire}
 Cw_cn cn 0 {cwire}
 Cw_coh0 coh0 0 {cwire}
 Cw_coh1 coh1 0 {cwire}
+Cw_coh_clr coh_clr 0 {cwire}
 Cw_vdiv vdiv 0 {cwire}
 
 * Start the ring from a defined state instead of its metastable point.
@@ -72,23 +113,31 @@ Cw_vdiv vdiv 0 {cwire}
 
 * Parameters read back in the control section
 Vp_frequency p_frequency 0 {frequency}
+Vp_cycle p_cycle 0 {cycle}
+Vp_locked_start p_locked_start 0 {locked_start}
+Vp_free_drive p_free_drive 0 {free_drive}
+Vp_free_start p_free_start 0 {free_start}
+Vp_beat_drive p_beat_drive 0 {beat_drive}
+Vp_beat_start p_beat_start 0 {beat_start}
+Vp_stop p_stop 0 {stop}
 
 .control
-* 402 ns covers standby, then 128 ns locked and two windows of 128 ns free-running, 32 reference cycles
-* each. The divider free-runs within about 1% of half the input, a beat of tens of ns, so a shorter free
-* window can miss every toggle. A step above 1.5 ps fails on the injected node.
-tran 1p 402n 0 1.5p
+* A step above 1.5 ps fails on the injected node. The operating point fails at ss, as the TSPC dividers'
+* does elsewhere, so the run starts from uic.
+let stop = @vp_stop[dc]
+tran 1p $&stop 0 1.5p uic
 let supply = @vdd[dc]
 let period = 1/@vp_frequency[dc]
+let locked_start = @vp_locked_start[dc]
 
 * POWER
 * Every edge of in, si and sq couples microamps into vdd_check. Both windows therefore span whole input
 * periods and integrate the simulator's own points, since resampling leaves a residue larger than the
-* standby current.
+* standby current. The running window lies in the locked window, where no flag moves.
 let standby_start = 3e-9
-let standby_stop = standby_start + 24*period
-let running_start = 20e-9
-let running_stop = running_start + 164*period
+let standby_stop = standby_start + 32*period
+let running_start = locked_start + 2e-9
+let running_stop = running_start + 800*period
 meas tran standby_charge integ i(vcheck) from=$&standby_start to=$&standby_stop
 meas tran running_charge integ i(vcheck) from=$&running_start to=$&running_stop
 let power_off_nw = -standby_charge/(standby_stop-standby_start)*supply*1e9
@@ -96,27 +145,106 @@ let power_on_uw = -running_charge/(running_stop-running_start)*supply*1e6
 echo "power_on_uw = $&power_on_uw"
 echo "power_off_nw = $&power_off_nw"
 
-linearize v(coh0) v(coh1) v(i)
+* Vectors of the transient plot are not seen from the linearized one, so each is read again.
+linearize v(coh0) v(coh1) v(xchkdiv.sample0) v(xchkdiv.sample1) v(i) v(reference) v(coh_clr)
 let supply = @vdd[dc]
+let period = 1/@vp_frequency[dc]
+let cycle = @vp_cycle[dc]
+let locked_start = @vp_locked_start[dc]
+let free_drive = @vp_free_drive[dc]
+let free_start = @vp_free_start[dc]
+let beat_drive = @vp_beat_drive[dc]
+let beat_start = @vp_beat_start[dc]
+let stop = @vp_stop[dc]
 let half = supply/2
 let n = length(time)
 let step = time[1] - time[0]
 let start = time[0,n-2]
+let locked = (start gt locked_start) * (start lt free_drive)
+let free = (start gt free_start) * (start lt beat_drive)
+let beat = (start gt beat_start) * (start lt stop)
 
-* COHERENCE
-let high0 = v(coh0) gt half
-let high1 = v(coh1) gt half
-let flips0 = abs(high0[1,n-1] - high0[0,n-2])
-let flips1 = abs(high1[1,n-1] - high1[0,n-2])
-let locked = (start gt 10e-9) * (start lt 138e-9)
-let free = (start gt 142e-9) * (start lt 270e-9)
-let moved = (start gt 274e-9) * (start lt 402e-9)
-let coh_toggles_locked = mean((flips0 + flips1)*locked)*(n-1)
-let coh_toggles_free = mean((flips0 + flips1)*free)*(n-1)
-let coh_toggles_trim = mean((flips0 + flips1)*moved)*(n-1)
-echo "coh_toggles_locked = $&coh_toggles_locked"
-echo "coh_toggles_free = $&coh_toggles_free"
-echo "coh_toggles_trim = $&coh_toggles_trim"
+* SAMPLE CHANGES
+* Changes of each sample at the divider's rate
+let sample0 = v(xchkdiv.sample0)
+let sample1 = v(xchkdiv.sample1)
+let high0 = sample0 gt half
+let high1 = sample1 gt half
+let changes0 = abs(high0[1,n-1] - high0[0,n-2])
+let changes1 = abs(high1[1,n-1] - high1[0,n-2])
+let locked_sample0_changes = mean(changes0*locked)*(n-1)
+let locked_sample1_changes = mean(changes1*locked)*(n-1)
+let free_sample0_changes = mean(changes0*free)*(n-1)
+let free_sample1_changes = mean(changes1*free)*(n-1)
+let beat_sample0_changes = mean(changes0*beat)*(n-1)
+let beat_sample1_changes = mean(changes1*beat)*(n-1)
+echo "locked_sample0_changes = $&locked_sample0_changes"
+echo "locked_sample1_changes = $&locked_sample1_changes"
+echo "free_sample0_changes = $&free_sample0_changes"
+echo "free_sample1_changes = $&free_sample1_changes"
+echo "beat_sample0_changes = $&beat_sample0_changes"
+echo "beat_sample1_changes = $&beat_sample1_changes"
+
+* SAMPLES READ AT THE REFERENCE
+* Each rising reference edge in the beat window reads both samples, as the logic read coh before the flags.
+* A sample reads the same at every edge when no read differs from the majority.
+let before = v(reference)[0,n-2]
+let after = v(reference)[1,n-1]
+let reads = (before lt half) * (after ge half) * beat
+let beat_reads = mean(reads)*(n-1)
+let reads_high0 = mean(reads*high0[0,n-2])*(n-1)
+let reads_high1 = mean(reads*high1[0,n-2])*(n-1)
+let beat_sample0_reads_high = reads_high0
+let beat_sample1_reads_high = reads_high1
+let beat_sample0_reads_differing = (reads_high0 lt beat_reads/2)*reads_high0 + (reads_high0 ge beat_reads/2)*(beat_reads-reads_high0)
+let beat_sample1_reads_differing = (reads_high1 lt beat_reads/2)*reads_high1 + (reads_high1 ge beat_reads/2)*(beat_reads-reads_high1)
+echo "beat_reads = $&beat_reads"
+echo "beat_sample0_reads_high = $&beat_sample0_reads_high"
+echo "beat_sample1_reads_high = $&beat_sample1_reads_high"
+echo "beat_sample0_reads_differing = $&beat_sample0_reads_differing"
+echo "beat_sample1_reads_differing = $&beat_sample1_reads_differing"
+
+* FLAGS
+* The highest flag level over each window, the flag at each window's last point, and the time from the
+* fall of coh_clr to the first set
+let flag0 = v(coh0)
+let flag1 = v(coh1)
+let locked_flag0_peak_mv = vecmax(flag0[0,n-2]*locked)*1e3
+let locked_flag1_peak_mv = vecmax(flag1[0,n-2]*locked)*1e3
+echo "locked_flag0_peak_mv = $&locked_flag0_peak_mv"
+echo "locked_flag1_peak_mv = $&locked_flag1_peak_mv"
+let free_last = vecmax(free*(1+time[0,n-2])) - 1
+let beat_last = vecmax(beat*(1+time[0,n-2])) - 1
+meas tran free_flag0_end_v find v(coh0) at=$&free_last
+meas tran free_flag1_end_v find v(coh1) at=$&free_last
+meas tran beat_flag0_end_v find v(coh0) at=$&beat_last
+meas tran beat_flag1_end_v find v(coh1) at=$&beat_last
+let free_flag0 = free_flag0_end_v gt half
+let free_flag1 = free_flag1_end_v gt half
+let beat_flag0 = beat_flag0_end_v gt half
+let beat_flag1 = beat_flag1_end_v gt half
+echo "free_flag0 = $&free_flag0"
+echo "free_flag1 = $&free_flag1"
+echo "beat_flag0 = $&beat_flag0"
+echo "beat_flag1 = $&beat_flag1"
+
+let set0 = (flag0[0,n-2] lt half) * (flag0[1,n-1] ge half)
+let set1 = (flag1[0,n-2] lt half) * (flag1[1,n-1] ge half)
+let free_flag0_set_ns = (vecmin(start*set0*free + (1-set0*free)) - free_start)*1e9
+let free_flag1_set_ns = (vecmin(start*set1*free + (1-set1*free)) - free_start)*1e9
+let beat_flag0_set_ns = (vecmin(start*set0*beat + (1-set0*beat)) - beat_start)*1e9
+let beat_flag1_set_ns = (vecmin(start*set1*beat + (1-set1*beat)) - beat_start)*1e9
+echo "free_flag0_set_ns = $&free_flag0_set_ns"
+echo "free_flag1_set_ns = $&free_flag1_set_ns"
+echo "beat_flag0_set_ns = $&beat_flag0_set_ns"
+echo "beat_flag1_set_ns = $&beat_flag1_set_ns"
+
+* CLEAR
+* The highest flag level over the last half cycle of each clear, when the samples of the free and beat
+* windows keep changing
+let clearing = ((start gt free_start - cycle/2) * (start lt free_start)) + ((start gt beat_start - cycle/2) * (start lt beat_start)) + ((start gt locked_start - cycle/2) * (start lt locked_start))
+let clear_flag_peak_mv = vecmax(flag0[0,n-2]*clearing + flag1[0,n-2]*clearing)*1e3
+echo "clear_flag_peak_mv = $&clear_flag_peak_mv"
 
 * DIVIDER FREQUENCY
 * Rising crossings of i at half supply, interpolated between points
@@ -124,15 +252,22 @@ let before = v(i)[0,n-2]
 let after = v(i)[1,n-1]
 let rising = (before lt half) * (after ge half)
 let crossing = start + step*(half-before)/(after-before+1e-9)
+let edges = rising*locked
+let first = vecmin(crossing*edges + (1-edges))
+let last = vecmax(crossing*edges)
+let locked_divider_ghz = (mean(edges)*(n-1) - 1)/(last-first)/1e9
 let edges = rising*free
 let first = vecmin(crossing*edges + (1-edges))
 let last = vecmax(crossing*edges)
-let free_ghz = (mean(edges)*(n-1) - 1)/(last-first)/1e9
-let edges = rising*moved
+let free_divider_ghz = (mean(edges)*(n-1) - 1)/(last-first)/1e9
+let edges = rising*beat
 let first = vecmin(crossing*edges + (1-edges))
 let last = vecmax(crossing*edges)
-let trim_ghz = (mean(edges)*(n-1) - 1)/(last-first)/1e9
-echo "free_ghz = $&free_ghz"
-echo "trim_ghz = $&trim_ghz"
+let beat_divider_ghz = (mean(edges)*(n-1) - 1)/(last-first)/1e9
+let beat_mhz = (beat_divider_ghz - 0.5/period/1e9)*1e3
+echo "locked_divider_ghz = $&locked_divider_ghz"
+echo "free_divider_ghz = $&free_divider_ghz"
+echo "beat_divider_ghz = $&beat_divider_ghz"
+echo "beat_mhz = $&beat_mhz"
 .endc
 .end

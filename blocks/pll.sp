@@ -1,6 +1,6 @@
 .subckt pll ref therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4
 + therm3 therm2 therm1 therm0 trim2 trim1 trim0 icp3 icp2 icp1 icp0 m2 m1 m0 preset1 preset0
-+ bias_en vco_en div_en cp_en pfd_en inj_en chk_en sel div_rst
++ bias_en vco_en div_en cp_en pfd_en inj_en chk_en coh_clr sel div_rst
 + out fb lk coh1 coh0 cnt_clk vctrl vdd vss
 
 * DETECTOR, PUMP AND FILTER
@@ -20,7 +20,7 @@ Xoutbuf op on vco_en out vdd vss outbuf
 * DIVIDERS
 Xilfd op on vdiv therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4
 + therm3 therm2 therm1 therm0 trim2 trim1 trim0 inj_en div_en i ib q qb vdd vss ilfd
-Xchkdiv op on i q chk_en check check_bar coh1 coh0 vdd vss chkdiv
+Xchkdiv op on i q chk_en coh_clr check check_bar coh1 coh0 vdd vss chkdiv
 Xdivm i check sel m2 m1 m0 div_rst fb cnt_clk vdd vss divm
 
 * WIRE LOAD

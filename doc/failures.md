@@ -20,12 +20,15 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Locking range under 1%.** A strong DC tail left the injection little effect on the stage delay. The injection device is now the tail while injection is on, and a vdiv-gated device replaces it when injection is off.
 - **Band range 2.08 to 1.** The off capacitance of 2 to 3-fin band switches ate the range. The switches are 1 fin with larger capacitors.
 - **Check samplers toggled every cycle in lock.** A held-high TSPC output dipped to 0.34 V when its second stage discharged. The second stage is faster and the clocked output device weaker; the dip now stops at 0.56 V.
+- **coh read at the reference rate saw a 250 MHz beat as steady.** A divider off frequency by a multiple of 250 MHz against the check divider makes each sample run through a whole cycle between two reference edges, so the logic read the same coh at every edge. Each coh bit is now a sticky change flag: it is set once its sample has been seen both high and low since coh_clr fell, and coh_clr clears it. The samplers stay; the flags add two latches and a NOR a bit, and chkdiv grows from 39 to 76 devices.
+- **A set latch on the sample would take the dip for a change.** With the flags loading the sample instead of the logic, the held-high sample dips to 0.49 V at typical. We take the high sample from the second stage, which falls only for a high sample, and the low sample from the sample node only while the clock is low, after the node has settled. A latch node moved by 5 mV in lock at typical (short run of the chkdiv deck).
 - **Check divider deck stopped with a time step too small at 2 ps.** It runs at 1.5 ps; the cause is not known.
 - **Divider never started in the whole deck.** Its ring is exactly symmetric, so a noiseless run from zero sits at the metastable point even with injection on. Runs kick the ring with an initial condition on x and xb, as they do the VCO's.
 - **Injection devices overloaded the VCO.** They were 32 fins, sized for a 0.44 V input, while op and on swing from rail to rail from 6-fin buffers. At 12 fins the divider still locks over 10.9% each side at typical.
 - **Trim not monotonic (open).** The trim devices in the tail step 10% down to 0.2%, and a wider trim device made the divider slower. A switched-capacitor trim is the likely fix.
 - **Injection off does not free the divider (open).** With inj_en low the divider stays locked to half an 8.2 GHz input at trim 4 and 5, and runs free only at trim 3 or 6, so the leftover pull is about 1 to 2.5% each side. The injection devices keep the oscillator on their gates and only their foot device is switched, so each still pumps charge between its tail and a floating node. Putting the enable device at the tail, or holding the injection gates low, is the fix to try. Until then the trim search, which counts the divider with injection off, reads the oscillator's own count at any code inside the pull.
-- **Coherence deck blind to a free divider.** The first deck had a 20 ns free window and saw no toggle. The window is now 32 reference cycles, and a second free window at trim 3 shows coh toggling (60 toggles). At trim 4 coh still holds, because of the open fault above.
+- **Coherence deck blind to a free divider.** The first deck had a 20 ns free window and saw no toggle, and a later one freed the divider with inj_en low, which holds it at trim 4 because of the open fault above. The deck now keeps injection on and moves the divider's drive away from the check divider's input, 3% and then 500 MHz above, so its result does not depend on how far inj_en low frees the divider.
+- **Coherence deck never locked at ss and ff.** At vdiv 0.435 V the divider ran free at 3.1 GHz at ss and 5.3 GHz at ff (short runs of ilfd alone), outside its locking range around 4 GHz. The deck's stand-in for vdiv is 0.485 V at ss and 0.375 V at ff, where the regulator would hold it.
 - **Negative standby power in the coherence deck.** Each edge of the inputs couples about 9 uA into the check divider's supply, and a window that was not a whole number of periods left a negative mean. Both power windows now span whole input periods.
 
 ## Detector, pump and filter
