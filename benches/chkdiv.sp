@@ -3,11 +3,12 @@ Check divider, change flags with the divider locked, off frequency and beating a
 .include ../blocks/ilfd.sp
 .include ../blocks/chkdiv.sp
 
-* The divider's oscillator runs free near 4.1 GHz in band 4 at vdiv 0.435 V at typical, 0.485 V at ss and
-* 0.375 V at ff, where the regulator would hold it; at 0.435 V it runs at 3.1 GHz at ss and 5.3 GHz at ff,
-* outside its locking range. The corners differ in supply, which picks the level. The oscillator's buffers
-* swing from rail to rail.
-.param vdiv_level={vdd < 0.68 ? 0.485 : vdd > 0.72 ? 0.375 : 0.435}
+* The divider's oscillator runs free near 4.1 GHz in band 4 at vdiv 0.435 V at typical. In band 4 at 0.435 V
+* it runs at 3.1 GHz at ss and 5.3 GHz at ff, outside its locking range, so ss takes vdiv 0.485 V and ff
+* band 8. Lowering vdiv at ff instead leaves i and q too small a swing for the buffers. The corners differ in
+* supply, which picks the setting. The oscillator's buffers swing from rail to rail.
+.param vdiv_level={vdd < 0.68 ? 0.485 : 0.435}
+.param slow_level={vdd > 0.72 ? vdd : 0}
 .param amplitude={vdd}
 .param frequency=8g
 .param reference_rate=250meg
@@ -39,6 +40,7 @@ Vdiv vdiv 0 {vdiv_level}
 * chkdiv is off until 8 ns for its standby current. Injection stays on: the divider runs off frequency
 * because its drive moves, which does not depend on how far inj_en low frees it.
 Vhigh high 0 {vdd}
+Vslow slow 0 {slow_level}
 Vtrim2 trim2 0 {vdd}
 Ven en 0 {vdd}
 Vinj_en inj_en 0 {vdd}
@@ -74,7 +76,7 @@ Rdrive drive inj 1k
 Rdrive_bar drive_bar injb 1k
 
 * BLOCKS
-Xilfd inj injb vdiv 0 0 0 0 0 0 0 0 0 0 0 high high high high trim2 0 0 inj_en en i ib q qb vdd 0 ilfd
+Xilfd inj injb vdiv 0 0 0 0 0 0 0 slow slow slow slow high high high high trim2 0 0 inj_en en i ib q qb vdd 0 ilfd
 Xchkdiv op on i q chk_en coh_clr cp cn coh1 coh0 vdd_check 0 chkdiv
 
 * LOADS
