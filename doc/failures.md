@@ -29,6 +29,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Injection off does not free the divider (open).** With inj_en low the divider stays locked to half an 8.2 GHz input at trim 4 and 5, and runs free only at trim 3 or 6, so the leftover pull is about 1 to 2.5% each side. The injection devices keep the oscillator on their gates and only their foot device is switched, so each still pumps charge between its tail and a floating node. Putting the enable device at the tail, or holding the injection gates low, is the fix to try. Until then the trim search, which counts the divider with injection off, reads the oscillator's own count at any code inside the pull.
 - **Coherence deck blind to a free divider.** The first deck had a 20 ns free window and saw no toggle, and a later one freed the divider with inj_en low, which holds it at trim 4 because of the open fault above. The deck now keeps injection on and moves the divider's drive away from the check divider's input, 3% and then 500 MHz above, so its result does not depend on how far inj_en low frees the divider.
 - **Coherence deck never locked at ss and ff.** In band 4 at vdiv 0.435 V the divider ran free at 3.1 GHz at ss and 5.3 GHz at ff (short runs of ilfd alone), outside its locking range around 4 GHz. At ss the deck's vdiv stand-in is 0.485 V. At ff a vdiv of 0.375 V brought the frequency down but left i and q too small a swing for the divider's buffers: no flag set in the off-frequency windows, and i counted 0.69 GHz there (chkdiv deck at ff). The deck takes band 8 at 0.435 V at ff instead. A regulator that lowers vdiv that far at ff would meet the same limit.
+- **No locked window at ff (open).** In band 8 the divider ran at 4.26 GHz in the locked window and did not lock to half the 8 GHz input, so both samples changed (101 and 78 changes) and both flags set, as they should for a divider off frequency (chkdiv deck at ff). The off-frequency and beat windows locked to their drives. Band 9, about 6% slower, is the next setting to try.
 - **Coherence deck's operating point failed at ss.** Gmin and source stepping both failed, with the deck before the flags as well as after, and node sets on the flag latches did not help. The deck starts from uic, as every deck with divm does.
 - **Negative standby power in the coherence deck.** Each edge of the inputs couples about 9 uA into the check divider's supply, and a window that was not a whole number of periods left a negative mean. Both power windows now span whole input periods.
 
