@@ -17,7 +17,7 @@ PRESET_FRACTION = {1: 0.2 / 0.7, 2: 0.5, 3: 0.5 / 0.7}
 # A control added here is tied low in every deck whose body does not drive it.
 CODE_PORTS = tuple(f"therm{k}" for k in range(14, -1, -1)) + (
     "trim2", "trim1", "trim0", "icp3", "icp2", "icp1", "icp0", "m2", "m1", "m0", "preset1", "preset0")
-CONTROLS = ("bias_en", "vco_en", "div_en", "cp_en", "pfd_en", "inj_en", "chk_en", "sel", "div_rst")
+CONTROLS = ("bias_en", "vco_en", "div_en", "cp_en", "pfd_en", "inj_en", "chk_en", "coh_clr", "sel", "div_rst")
 OUTPUTS = ("out", "fb", "lk", "coh1", "coh0", "cnt_clk", "vctrl", "vdd", "vss")
 PLL_PORTS = " ".join(("ref",) + CODE_PORTS + CONTROLS + OUTPUTS)
 

@@ -33,6 +33,8 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Locking range under 1%.** A strong DC tail left the injection little effect on the stage delay. The injection device is now the tail while injection is on, and a vdiv-gated device replaces it when injection is off.
 - **Band range 2.08 to 1.** The off capacitance of 2 to 3-fin band switches ate the range. The switches are 1 fin with larger capacitors.
 - **Check samplers toggled every cycle in lock.** A held-high TSPC output dipped to 0.34 V when its second stage discharged. The second stage is faster and the clocked output device weaker; the dip now stops at 0.56 V.
+- **coh read at the reference rate saw a 250 MHz beat as steady.** A divider off frequency by a multiple of 250 MHz against the check divider makes each sample run through a whole cycle between two reference edges, so the logic read the same coh at every edge. Each coh bit is now a sticky change flag: it is set once its sample has been seen both high and low since coh_clr fell, and coh_clr clears it. The samplers stay; the flags add two latches and a NOR a bit, and chkdiv grows from 39 to 76 devices.
+- **A set latch on the sample would take the dip for a change.** With the flags loading the sample instead of the logic, the held-high sample dips to 0.49 V at typical. We take the high sample from the second stage, which falls only for a high sample, and the low sample from the sample node only while the clock is low, after the node has settled. A latch node moved by 5 mV in lock at typical (short run of the chkdiv deck).
 - **Check divider deck stopped with a time step too small at 2 ps.** It runs at 1.5 ps; the cause is not known.
 - **Divider never started in the whole deck.** Its ring is exactly symmetric, so a noiseless run from zero sits at the metastable point even with injection on. Runs kick the ring with an initial condition on x and xb, as they do the VCO's.
 - **Injection devices overloaded the VCO.** They were 32 fins, sized for a 0.44 V input, while op and on swing from rail to rail from 6-fin buffers. At 12 fins the divider still locks over 10.9% each side at typical.
@@ -41,7 +43,10 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Locking range off centre at trim 4 (open).** On vdiv of the 8 GHz point at typical, band 5 and trim 4 lock
   from 6.54 to 8.02 GHz of input (model bench, divider run), so 8.0 GHz sits at the top edge. The trim must
   carry the centre up by about 10%.
-- **Coherence deck blind to a free divider.** The first deck had a 20 ns free window and saw no toggle. The window is now 32 reference cycles, and a second free window at trim 3 shows coh toggling (60 toggles). At trim 4 coh still holds, because of the open fault above.
+- **Coherence deck blind to a free divider.** The first deck had a 20 ns free window and saw no toggle, and a later one freed the divider with inj_en low, which holds it at trim 4 because of the open fault above. The deck now keeps injection on and moves the divider's drive away from the check divider's input, 3% and then 500 MHz above, so its result does not depend on how far inj_en low frees the divider.
+- **Coherence deck never locked at ss and ff.** In band 4 at vdiv 0.435 V the divider ran free at 3.1 GHz at ss and 5.3 GHz at ff (short runs of ilfd alone), outside its locking range around 4 GHz. At ss the deck's vdiv stand-in is 0.485 V. At ff a vdiv of 0.375 V brought the frequency down but left i and q too small a swing for the divider's buffers: no flag set in the off-frequency windows, and i counted 0.69 GHz there (chkdiv deck at ff). The deck takes band 8 at 0.435 V at ff instead. A regulator that lowers vdiv that far at ff would meet the same limit.
+- **No locked window at ff (open).** In band 8 the divider ran at 4.26 GHz in the locked window and did not lock to half the 8 GHz input, so both samples changed (101 and 78 changes) and both flags set, as they should for a divider off frequency (chkdiv deck at ff). The off-frequency and beat windows locked to their drives. Band 9, about 6% slower, is the next setting to try.
+- **Coherence deck's operating point failed at ss.** Gmin and source stepping both failed, with the deck before the flags as well as after, and node sets on the flag latches did not help. The deck starts from uic, as every deck with divm does.
 - **Negative standby power in the coherence deck.** Each edge of the inputs couples about 9 uA into the check divider's supply, and a window that was not a whole number of periods left a negative mean. Both power windows now span whole input periods.
 
 ## Detector, pump and filter
