@@ -3,7 +3,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 BLOCK_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: lock lock-whole swaps tuning power test unit signoff pending blocks plots lock-copy clean
+.PHONY: lock lock-whole swaps tuning power test unit signoff pending blocks plots lock-copy clean ilfd-mismatch
 
 # MAIN JOB
 lock:
@@ -17,6 +17,11 @@ blocks: $(BLOCK_DECKS:benches/%.sp=block-%)
 
 block-%:
 	$(PYTHON) -m sim.deck benches/$*.sp --corner $(CORNER)
+
+# DIVIDER MISMATCH
+# Outside CI: ten fixed seeds of delvtrand on every divider device, free-running with injection off.
+ilfd-mismatch:
+	$(PYTHON) -m benches.ilfd_mismatch --corner $(CORNER)
 
 # TESTS
 test: unit signoff pending

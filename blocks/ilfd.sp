@@ -4,51 +4,138 @@
 * RING
 * Two inverting stages, the second wired across, each held in antiphase by a latch as strong as itself.
 * The nmos sources of a stage meet at its own tail, and the two tails take inj and injb.
-Nmain1_pp y x vdiv vdiv pmos_lvt l=40n nfin=8
-Nmain1_pn y x tail1 vss nmos_lvt l=40n nfin=8
-Nmain1_mp yb xb vdiv vdiv pmos_lvt l=40n nfin=8
-Nmain1_mn yb xb tail1 vss nmos_lvt l=40n nfin=8
-Nlatch1_pp y yb vdiv vdiv pmos_lvt l=40n nfin=8
-Nlatch1_pn y yb tail1 vss nmos_lvt l=40n nfin=8
-Nlatch1_mp yb y vdiv vdiv pmos_lvt l=40n nfin=8
-Nlatch1_mn yb y tail1 vss nmos_lvt l=40n nfin=8
+* Each main device is five 2-fin instances and each latch device two 5-fin instances. A 20 mV offset of one
+* main device moves the frequency by about 2%, and the mean offset of n instances falls as 1/sqrt(n).
+Nmain1_pp_1 y x vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain1_pp_2 y x vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain1_pp_3 y x vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain1_pp_4 y x vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain1_pp_5 y x vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain1_pn_1 y x tail1 vss nmos_lvt l=40n nfin=2
+Nmain1_pn_2 y x tail1 vss nmos_lvt l=40n nfin=2
+Nmain1_pn_3 y x tail1 vss nmos_lvt l=40n nfin=2
+Nmain1_pn_4 y x tail1 vss nmos_lvt l=40n nfin=2
+Nmain1_pn_5 y x tail1 vss nmos_lvt l=40n nfin=2
+Nmain1_mp_1 yb xb vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain1_mp_2 yb xb vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain1_mp_3 yb xb vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain1_mp_4 yb xb vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain1_mp_5 yb xb vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain1_mn_1 yb xb tail1 vss nmos_lvt l=40n nfin=2
+Nmain1_mn_2 yb xb tail1 vss nmos_lvt l=40n nfin=2
+Nmain1_mn_3 yb xb tail1 vss nmos_lvt l=40n nfin=2
+Nmain1_mn_4 yb xb tail1 vss nmos_lvt l=40n nfin=2
+Nmain1_mn_5 yb xb tail1 vss nmos_lvt l=40n nfin=2
+Nlatch1_pp_1 y yb vdiv vdiv pmos_lvt l=40n nfin=5
+Nlatch1_pp_2 y yb vdiv vdiv pmos_lvt l=40n nfin=5
+Nlatch1_pn_1 y yb tail1 vss nmos_lvt l=40n nfin=5
+Nlatch1_pn_2 y yb tail1 vss nmos_lvt l=40n nfin=5
+Nlatch1_mp_1 yb y vdiv vdiv pmos_lvt l=40n nfin=5
+Nlatch1_mp_2 yb y vdiv vdiv pmos_lvt l=40n nfin=5
+Nlatch1_mn_1 yb y tail1 vss nmos_lvt l=40n nfin=5
+Nlatch1_mn_2 yb y tail1 vss nmos_lvt l=40n nfin=5
 
-Nmain2_pp xb y vdiv vdiv pmos_lvt l=40n nfin=8
-Nmain2_pn xb y tail2 vss nmos_lvt l=40n nfin=8
-Nmain2_mp x yb vdiv vdiv pmos_lvt l=40n nfin=8
-Nmain2_mn x yb tail2 vss nmos_lvt l=40n nfin=8
-Nlatch2_pp xb x vdiv vdiv pmos_lvt l=40n nfin=8
-Nlatch2_pn xb x tail2 vss nmos_lvt l=40n nfin=8
-Nlatch2_mp x xb vdiv vdiv pmos_lvt l=40n nfin=8
-Nlatch2_mn x xb tail2 vss nmos_lvt l=40n nfin=8
+Nmain2_pp_1 xb y vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain2_pp_2 xb y vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain2_pp_3 xb y vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain2_pp_4 xb y vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain2_pp_5 xb y vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain2_pn_1 xb y tail2 vss nmos_lvt l=40n nfin=2
+Nmain2_pn_2 xb y tail2 vss nmos_lvt l=40n nfin=2
+Nmain2_pn_3 xb y tail2 vss nmos_lvt l=40n nfin=2
+Nmain2_pn_4 xb y tail2 vss nmos_lvt l=40n nfin=2
+Nmain2_pn_5 xb y tail2 vss nmos_lvt l=40n nfin=2
+Nmain2_mp_1 x yb vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain2_mp_2 x yb vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain2_mp_3 x yb vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain2_mp_4 x yb vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain2_mp_5 x yb vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain2_mn_1 x yb tail2 vss nmos_lvt l=40n nfin=2
+Nmain2_mn_2 x yb tail2 vss nmos_lvt l=40n nfin=2
+Nmain2_mn_3 x yb tail2 vss nmos_lvt l=40n nfin=2
+Nmain2_mn_4 x yb tail2 vss nmos_lvt l=40n nfin=2
+Nmain2_mn_5 x yb tail2 vss nmos_lvt l=40n nfin=2
+Nlatch2_pp_1 xb x vdiv vdiv pmos_lvt l=40n nfin=5
+Nlatch2_pp_2 xb x vdiv vdiv pmos_lvt l=40n nfin=5
+Nlatch2_pn_1 xb x tail2 vss nmos_lvt l=40n nfin=5
+Nlatch2_pn_2 xb x tail2 vss nmos_lvt l=40n nfin=5
+Nlatch2_mp_1 x xb vdiv vdiv pmos_lvt l=40n nfin=5
+Nlatch2_mp_2 x xb vdiv vdiv pmos_lvt l=40n nfin=5
+Nlatch2_mn_1 x xb tail2 vss nmos_lvt l=40n nfin=5
+Nlatch2_mn_2 x xb tail2 vss nmos_lvt l=40n nfin=5
 
-* TAILS
-* With injection on, each tail conducts mainly through its injection device, so the stage delay follows
-* the injected signal. With injection off, a device of about the same mean conductance, gated at vdiv like
-* the high level of the oscillator's output, takes its place and the free-running frequency stays near the
-* centre of the locking range.
-Ninject1 tail1 inj inject1 vss nmos_lvt l=20n nfin=12 $ op and on swing rail to rail from 6-fin buffers
-Ninject1_on inject1 inj_en foot vss nmos_lvt l=20n nfin=16
-Nreplace1 tail1 vdiv replace1 vss nmos_lvt l=20n nfin=4
-Nreplace1_on replace1 inj_off foot vss nmos_lvt l=20n nfin=16
+* INJECTION ENTRY
+* Each injection gate is a NOR of the opposite VCO output and inj_off, so with inj_en low the gate sits at
+* vss and no VCO edge reaches the tails. Each VCO output drives 9 fins of gate, less than a 12-fin
+* injection device would load it with.
+Ngate1_off_p gate1_stack inj_off vdd vdd pmos_lvt l=20n nfin=6
+Ngate1_p gate1 injb gate1_stack vdd pmos_lvt l=20n nfin=6 $ stacked pair, twice the nmos
+Ngate1_n gate1 injb vss vss nmos_lvt l=20n nfin=3
+Ngate1_off_n gate1 inj_off vss vss nmos_lvt l=20n nfin=1
 
-Ninject2 tail2 injb inject2 vss nmos_lvt l=20n nfin=12
-Ninject2_on inject2 inj_en foot vss nmos_lvt l=20n nfin=16
-Nreplace2 tail2 vdiv replace2 vss nmos_lvt l=20n nfin=4
-Nreplace2_on replace2 inj_off foot vss nmos_lvt l=20n nfin=16
+Ngate2_off_p gate2_stack inj_off vdd vdd pmos_lvt l=20n nfin=6
+Ngate2_p gate2 inj gate2_stack vdd pmos_lvt l=20n nfin=6
+Ngate2_n gate2 inj vss vss nmos_lvt l=20n nfin=3
+Ngate2_off_n gate2 inj_off vss vss nmos_lvt l=20n nfin=1
 
 Ninj_off_p inj_off inj_en vdd vdd pmos_lvt l=20n nfin=1
 Ninj_off_n inj_off inj_en vss vss nmos_lvt l=20n nfin=1
+
+* TAILS
+* With injection on, each tail conducts mainly through its injection device, so the stage delay follows
+* the injected signal. With injection off, a device gated by inj_off takes its place, so the free-running
+* frequency stays near the centre of the locking range. A steady device carries part of the tail current
+* in both cases and sets the locking range.
+Ninject1 tail1 gate1 foot vss nmos_lvt l=20n nfin=12
+Nreplace1 tail1 inj_off foot vss nmos_lvt l=20n nfin=4 $ free-running within 1% of the locking centre
+Nsteady1 tail1 en foot vss nmos_lvt l=20n nfin=5 $ half locking range near 8% at typical
+
+Ninject2 tail2 gate2 foot vss nmos_lvt l=20n nfin=12
+Nreplace2 tail2 inj_off foot vss nmos_lvt l=20n nfin=4
+Nsteady2 tail2 en foot vss nmos_lvt l=20n nfin=5
+
 Nenable foot en vss vss nmos_lvt l=20n nfin=32 $ cuts every tail path in standby
 
 * TRIM
-* Long devices in parallel with each tail give steps of about 2% on a starved ring.
-Ntrim1_2 tail1 trim2 foot vss nmos_lvt l=160n nfin=8
-Ntrim1_1 tail1 trim1 foot vss nmos_lvt l=160n nfin=4
-Ntrim1_0 tail1 trim0 foot vss nmos_lvt l=160n nfin=2
-Ntrim2_2 tail2 trim2 foot vss nmos_lvt l=160n nfin=8
-Ntrim2_1 tail2 trim1 foot vss nmos_lvt l=160n nfin=4
-Ntrim2_0 tail2 trim0 foot vss nmos_lvt l=160n nfin=2
+* Binary capacitors built like the band elements, sized for about 3% a step at band 4. Each switch takes
+* the complement of its bit, so a higher code removes capacitance and runs faster.
+Ntrim_bar2_p trim_bar2 trim2 vdd vdd pmos_lvt l=20n nfin=1
+Ntrim_bar2_n trim_bar2 trim2 vss vss nmos_lvt l=20n nfin=1
+Ntrim_bar1_p trim_bar1 trim1 vdd vdd pmos_lvt l=20n nfin=1
+Ntrim_bar1_n trim_bar1 trim1 vss vss nmos_lvt l=20n nfin=1
+Ntrim_bar0_p trim_bar0 trim0 vdd vdd pmos_lvt l=20n nfin=1
+Ntrim_bar0_n trim_bar0 trim0 vss vss nmos_lvt l=20n nfin=1
+
+Ctrim1_2p y trim1_2p {1.08f*cspread}
+Ntrim1_2 trim1_2p trim_bar2 trim1_2m vss nmos_lvt l=20n nfin=1
+Ctrim1_2m trim1_2m yb {1.08f*cspread}
+Rtrim1_2p trim1_2p mid {1meg*rspread}
+Rtrim1_2m trim1_2m mid {1meg*rspread}
+Ctrim1_1p y trim1_1p {0.62f*cspread}
+Ntrim1_1 trim1_1p trim_bar1 trim1_1m vss nmos_lvt l=20n nfin=1
+Ctrim1_1m trim1_1m yb {0.62f*cspread}
+Rtrim1_1p trim1_1p mid {1meg*rspread}
+Rtrim1_1m trim1_1m mid {1meg*rspread}
+Ctrim1_0p y trim1_0p {0.35f*cspread}
+Ntrim1_0 trim1_0p trim_bar0 trim1_0m vss nmos_lvt l=20n nfin=1
+Ctrim1_0m trim1_0m yb {0.35f*cspread}
+Rtrim1_0p trim1_0p mid {1meg*rspread}
+Rtrim1_0m trim1_0m mid {1meg*rspread}
+Ctrim2_2p x trim2_2p {1.08f*cspread}
+Ntrim2_2 trim2_2p trim_bar2 trim2_2m vss nmos_lvt l=20n nfin=1
+Ctrim2_2m trim2_2m xb {1.08f*cspread}
+Rtrim2_2p trim2_2p mid {1meg*rspread}
+Rtrim2_2m trim2_2m mid {1meg*rspread}
+Ctrim2_1p x trim2_1p {0.62f*cspread}
+Ntrim2_1 trim2_1p trim_bar1 trim2_1m vss nmos_lvt l=20n nfin=1
+Ctrim2_1m trim2_1m xb {0.62f*cspread}
+Rtrim2_1p trim2_1p mid {1meg*rspread}
+Rtrim2_1m trim2_1m mid {1meg*rspread}
+Ctrim2_0p x trim2_0p {0.35f*cspread}
+Ntrim2_0 trim2_0p trim_bar0 trim2_0m vss nmos_lvt l=20n nfin=1
+Ctrim2_0m trim2_0m xb {0.35f*cspread}
+Rtrim2_0p trim2_0p mid {1meg*rspread}
+Rtrim2_0m trim2_0m mid {1meg*rspread}
 
 * BAND CAPACITORS
 * Each bit is a capacitor, a switch and a capacitor across the two outputs of a stage, sized for 6% a step.
@@ -224,13 +311,28 @@ Cw_y y vss {cwire}
 Cw_yb yb vss {cwire}
 Cw_tail1 tail1 vss {cwire}
 Cw_tail2 tail2 vss {cwire}
-Cw_inject1 inject1 vss {cwire}
-Cw_inject2 inject2 vss {cwire}
-Cw_replace1 replace1 vss {cwire}
-Cw_replace2 replace2 vss {cwire}
+Cw_gate1 gate1 vss {cwire}
+Cw_gate2 gate2 vss {cwire}
+Cw_gate1_stack gate1_stack vss {cwire}
+Cw_gate2_stack gate2_stack vss {cwire}
 Cw_inj_off inj_off vss {cwire}
 Cw_foot foot vss {cwire}
 Cw_mid mid vss {cwire}
+Cw_trim_bar2 trim_bar2 vss {cwire}
+Cw_trim_bar1 trim_bar1 vss {cwire}
+Cw_trim_bar0 trim_bar0 vss {cwire}
+Cw_trim1_2p trim1_2p vss {cwire}
+Cw_trim1_2m trim1_2m vss {cwire}
+Cw_trim1_1p trim1_1p vss {cwire}
+Cw_trim1_1m trim1_1m vss {cwire}
+Cw_trim1_0p trim1_0p vss {cwire}
+Cw_trim1_0m trim1_0m vss {cwire}
+Cw_trim2_2p trim2_2p vss {cwire}
+Cw_trim2_2m trim2_2m vss {cwire}
+Cw_trim2_1p trim2_1p vss {cwire}
+Cw_trim2_1m trim2_1m vss {cwire}
+Cw_trim2_0p trim2_0p vss {cwire}
+Cw_trim2_0m trim2_0m vss {cwire}
 Cw_band1_14p band1_14p vss {cwire}
 Cw_band1_14m band1_14m vss {cwire}
 Cw_band2_14p band2_14p vss {cwire}
