@@ -4,65 +4,73 @@
 * RING
 * Two inverting stages, the second wired across, each held in antiphase by a latch as strong as itself.
 * The nmos sources of a stage meet at its own tail, and the two tails take inj and injb.
-* Each main device is five 2-fin instances and each latch device two 5-fin instances. A 20 mV offset of one
+* Each main device is six 2-fin instances and each latch device two 6-fin instances. A 20 mV offset of one
 * main device moves the frequency by about 2%, and the mean offset of n instances falls as 1/sqrt(n).
 Nmain1_pp_1 y x vdiv vdiv pmos_lvt l=40n nfin=2
 Nmain1_pp_2 y x vdiv vdiv pmos_lvt l=40n nfin=2
 Nmain1_pp_3 y x vdiv vdiv pmos_lvt l=40n nfin=2
 Nmain1_pp_4 y x vdiv vdiv pmos_lvt l=40n nfin=2
 Nmain1_pp_5 y x vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain1_pp_6 y x vdiv vdiv pmos_lvt l=40n nfin=2
 Nmain1_pn_1 y x tail1 vss nmos_lvt l=40n nfin=2
 Nmain1_pn_2 y x tail1 vss nmos_lvt l=40n nfin=2
 Nmain1_pn_3 y x tail1 vss nmos_lvt l=40n nfin=2
 Nmain1_pn_4 y x tail1 vss nmos_lvt l=40n nfin=2
 Nmain1_pn_5 y x tail1 vss nmos_lvt l=40n nfin=2
+Nmain1_pn_6 y x tail1 vss nmos_lvt l=40n nfin=2
 Nmain1_mp_1 yb xb vdiv vdiv pmos_lvt l=40n nfin=2
 Nmain1_mp_2 yb xb vdiv vdiv pmos_lvt l=40n nfin=2
 Nmain1_mp_3 yb xb vdiv vdiv pmos_lvt l=40n nfin=2
 Nmain1_mp_4 yb xb vdiv vdiv pmos_lvt l=40n nfin=2
 Nmain1_mp_5 yb xb vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain1_mp_6 yb xb vdiv vdiv pmos_lvt l=40n nfin=2
 Nmain1_mn_1 yb xb tail1 vss nmos_lvt l=40n nfin=2
 Nmain1_mn_2 yb xb tail1 vss nmos_lvt l=40n nfin=2
 Nmain1_mn_3 yb xb tail1 vss nmos_lvt l=40n nfin=2
 Nmain1_mn_4 yb xb tail1 vss nmos_lvt l=40n nfin=2
 Nmain1_mn_5 yb xb tail1 vss nmos_lvt l=40n nfin=2
-Nlatch1_pp_1 y yb vdiv vdiv pmos_lvt l=40n nfin=5
-Nlatch1_pp_2 y yb vdiv vdiv pmos_lvt l=40n nfin=5
-Nlatch1_pn_1 y yb tail1 vss nmos_lvt l=40n nfin=5
-Nlatch1_pn_2 y yb tail1 vss nmos_lvt l=40n nfin=5
-Nlatch1_mp_1 yb y vdiv vdiv pmos_lvt l=40n nfin=5
-Nlatch1_mp_2 yb y vdiv vdiv pmos_lvt l=40n nfin=5
-Nlatch1_mn_1 yb y tail1 vss nmos_lvt l=40n nfin=5
-Nlatch1_mn_2 yb y tail1 vss nmos_lvt l=40n nfin=5
+Nmain1_mn_6 yb xb tail1 vss nmos_lvt l=40n nfin=2
+Nlatch1_pp_1 y yb vdiv vdiv pmos_lvt l=40n nfin=6
+Nlatch1_pp_2 y yb vdiv vdiv pmos_lvt l=40n nfin=6
+Nlatch1_pn_1 y yb tail1 vss nmos_lvt l=40n nfin=6
+Nlatch1_pn_2 y yb tail1 vss nmos_lvt l=40n nfin=6
+Nlatch1_mp_1 yb y vdiv vdiv pmos_lvt l=40n nfin=6
+Nlatch1_mp_2 yb y vdiv vdiv pmos_lvt l=40n nfin=6
+Nlatch1_mn_1 yb y tail1 vss nmos_lvt l=40n nfin=6
+Nlatch1_mn_2 yb y tail1 vss nmos_lvt l=40n nfin=6
 
 Nmain2_pp_1 xb y vdiv vdiv pmos_lvt l=40n nfin=2
 Nmain2_pp_2 xb y vdiv vdiv pmos_lvt l=40n nfin=2
 Nmain2_pp_3 xb y vdiv vdiv pmos_lvt l=40n nfin=2
 Nmain2_pp_4 xb y vdiv vdiv pmos_lvt l=40n nfin=2
 Nmain2_pp_5 xb y vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain2_pp_6 xb y vdiv vdiv pmos_lvt l=40n nfin=2
 Nmain2_pn_1 xb y tail2 vss nmos_lvt l=40n nfin=2
 Nmain2_pn_2 xb y tail2 vss nmos_lvt l=40n nfin=2
 Nmain2_pn_3 xb y tail2 vss nmos_lvt l=40n nfin=2
 Nmain2_pn_4 xb y tail2 vss nmos_lvt l=40n nfin=2
 Nmain2_pn_5 xb y tail2 vss nmos_lvt l=40n nfin=2
+Nmain2_pn_6 xb y tail2 vss nmos_lvt l=40n nfin=2
 Nmain2_mp_1 x yb vdiv vdiv pmos_lvt l=40n nfin=2
 Nmain2_mp_2 x yb vdiv vdiv pmos_lvt l=40n nfin=2
 Nmain2_mp_3 x yb vdiv vdiv pmos_lvt l=40n nfin=2
 Nmain2_mp_4 x yb vdiv vdiv pmos_lvt l=40n nfin=2
 Nmain2_mp_5 x yb vdiv vdiv pmos_lvt l=40n nfin=2
+Nmain2_mp_6 x yb vdiv vdiv pmos_lvt l=40n nfin=2
 Nmain2_mn_1 x yb tail2 vss nmos_lvt l=40n nfin=2
 Nmain2_mn_2 x yb tail2 vss nmos_lvt l=40n nfin=2
 Nmain2_mn_3 x yb tail2 vss nmos_lvt l=40n nfin=2
 Nmain2_mn_4 x yb tail2 vss nmos_lvt l=40n nfin=2
 Nmain2_mn_5 x yb tail2 vss nmos_lvt l=40n nfin=2
-Nlatch2_pp_1 xb x vdiv vdiv pmos_lvt l=40n nfin=5
-Nlatch2_pp_2 xb x vdiv vdiv pmos_lvt l=40n nfin=5
-Nlatch2_pn_1 xb x tail2 vss nmos_lvt l=40n nfin=5
-Nlatch2_pn_2 xb x tail2 vss nmos_lvt l=40n nfin=5
-Nlatch2_mp_1 x xb vdiv vdiv pmos_lvt l=40n nfin=5
-Nlatch2_mp_2 x xb vdiv vdiv pmos_lvt l=40n nfin=5
-Nlatch2_mn_1 x xb tail2 vss nmos_lvt l=40n nfin=5
-Nlatch2_mn_2 x xb tail2 vss nmos_lvt l=40n nfin=5
+Nmain2_mn_6 x yb tail2 vss nmos_lvt l=40n nfin=2
+Nlatch2_pp_1 xb x vdiv vdiv pmos_lvt l=40n nfin=6
+Nlatch2_pp_2 xb x vdiv vdiv pmos_lvt l=40n nfin=6
+Nlatch2_pn_1 xb x tail2 vss nmos_lvt l=40n nfin=6
+Nlatch2_pn_2 xb x tail2 vss nmos_lvt l=40n nfin=6
+Nlatch2_mp_1 x xb vdiv vdiv pmos_lvt l=40n nfin=6
+Nlatch2_mp_2 x xb vdiv vdiv pmos_lvt l=40n nfin=6
+Nlatch2_mn_1 x xb tail2 vss nmos_lvt l=40n nfin=6
+Nlatch2_mn_2 x xb tail2 vss nmos_lvt l=40n nfin=6
 
 * INJECTION ENTRY
 * Each injection gate is a NOR of the opposite VCO output and inj_off, so with inj_en low the gate sits at
@@ -87,8 +95,8 @@ Ninj_off_n inj_off inj_en vss vss nmos_lvt l=20n nfin=1
 * frequency stays near the centre of the locking range. A steady device carries part of the tail current
 * in both cases and sets the locking range.
 Ninject1 tail1 gate1 foot vss nmos_lvt l=20n nfin=12
-Nreplace1 tail1 inj_off foot vss nmos_lvt l=20n nfin=4 $ free-running within 1% of the locking centre
-Nsteady1 tail1 en foot vss nmos_lvt l=20n nfin=5 $ half locking range near 8% at typical
+Nreplace1 tail1 inj_off foot vss nmos_lvt l=20n nfin=4 $ free-running within 1.3% of the locking centre
+Nsteady1 tail1 en foot vss nmos_lvt l=20n nfin=5 $ half locking range near 9% at typical
 
 Ninject2 tail2 gate2 foot vss nmos_lvt l=20n nfin=12
 Nreplace2 tail2 inj_off foot vss nmos_lvt l=20n nfin=4
@@ -143,154 +151,154 @@ Rtrim2_0m trim2_0m mid {1meg*rspread}
 * an on switch keeps about 0.45 V of gate drive.
 Rmid_top vdiv mid {200k*rspread}
 Rmid_bottom mid vss {200k*rspread}
-Cband1_14p y band1_14p {0.884f*cspread}
+Cband1_14p y band1_14p {1.149f*cspread}
 Nband1_14 band1_14p therm14 band1_14m vss nmos_lvt l=20n nfin=1
-Cband1_14m band1_14m yb {0.884f*cspread}
+Cband1_14m band1_14m yb {1.149f*cspread}
 Rband1_14p band1_14p mid {1meg*rspread}
 Rband1_14m band1_14m mid {1meg*rspread}
-Cband2_14p x band2_14p {0.884f*cspread}
+Cband2_14p x band2_14p {1.149f*cspread}
 Nband2_14 band2_14p therm14 band2_14m vss nmos_lvt l=20n nfin=1
-Cband2_14m band2_14m xb {0.884f*cspread}
+Cband2_14m band2_14m xb {1.149f*cspread}
 Rband2_14p band2_14p mid {1meg*rspread}
 Rband2_14m band2_14m mid {1meg*rspread}
-Cband1_13p y band1_13p {0.834f*cspread}
+Cband1_13p y band1_13p {1.084f*cspread}
 Nband1_13 band1_13p therm13 band1_13m vss nmos_lvt l=20n nfin=1
-Cband1_13m band1_13m yb {0.834f*cspread}
+Cband1_13m band1_13m yb {1.084f*cspread}
 Rband1_13p band1_13p mid {1meg*rspread}
 Rband1_13m band1_13m mid {1meg*rspread}
-Cband2_13p x band2_13p {0.834f*cspread}
+Cband2_13p x band2_13p {1.084f*cspread}
 Nband2_13 band2_13p therm13 band2_13m vss nmos_lvt l=20n nfin=1
-Cband2_13m band2_13m xb {0.834f*cspread}
+Cband2_13m band2_13m xb {1.084f*cspread}
 Rband2_13p band2_13p mid {1meg*rspread}
 Rband2_13m band2_13m mid {1meg*rspread}
-Cband1_12p y band1_12p {0.787f*cspread}
+Cband1_12p y band1_12p {1.023f*cspread}
 Nband1_12 band1_12p therm12 band1_12m vss nmos_lvt l=20n nfin=1
-Cband1_12m band1_12m yb {0.787f*cspread}
+Cband1_12m band1_12m yb {1.023f*cspread}
 Rband1_12p band1_12p mid {1meg*rspread}
 Rband1_12m band1_12m mid {1meg*rspread}
-Cband2_12p x band2_12p {0.787f*cspread}
+Cband2_12p x band2_12p {1.023f*cspread}
 Nband2_12 band2_12p therm12 band2_12m vss nmos_lvt l=20n nfin=1
-Cband2_12m band2_12m xb {0.787f*cspread}
+Cband2_12m band2_12m xb {1.023f*cspread}
 Rband2_12p band2_12p mid {1meg*rspread}
 Rband2_12m band2_12m mid {1meg*rspread}
-Cband1_11p y band1_11p {0.742f*cspread}
+Cband1_11p y band1_11p {0.965f*cspread}
 Nband1_11 band1_11p therm11 band1_11m vss nmos_lvt l=20n nfin=1
-Cband1_11m band1_11m yb {0.742f*cspread}
+Cband1_11m band1_11m yb {0.965f*cspread}
 Rband1_11p band1_11p mid {1meg*rspread}
 Rband1_11m band1_11m mid {1meg*rspread}
-Cband2_11p x band2_11p {0.742f*cspread}
+Cband2_11p x band2_11p {0.965f*cspread}
 Nband2_11 band2_11p therm11 band2_11m vss nmos_lvt l=20n nfin=1
-Cband2_11m band2_11m xb {0.742f*cspread}
+Cband2_11m band2_11m xb {0.965f*cspread}
 Rband2_11p band2_11p mid {1meg*rspread}
 Rband2_11m band2_11m mid {1meg*rspread}
-Cband1_10p y band1_10p {0.700f*cspread}
+Cband1_10p y band1_10p {0.910f*cspread}
 Nband1_10 band1_10p therm10 band1_10m vss nmos_lvt l=20n nfin=1
-Cband1_10m band1_10m yb {0.700f*cspread}
+Cband1_10m band1_10m yb {0.910f*cspread}
 Rband1_10p band1_10p mid {1meg*rspread}
 Rband1_10m band1_10m mid {1meg*rspread}
-Cband2_10p x band2_10p {0.700f*cspread}
+Cband2_10p x band2_10p {0.910f*cspread}
 Nband2_10 band2_10p therm10 band2_10m vss nmos_lvt l=20n nfin=1
-Cband2_10m band2_10m xb {0.700f*cspread}
+Cband2_10m band2_10m xb {0.910f*cspread}
 Rband2_10p band2_10p mid {1meg*rspread}
 Rband2_10m band2_10m mid {1meg*rspread}
-Cband1_9p y band1_9p {0.661f*cspread}
+Cband1_9p y band1_9p {0.859f*cspread}
 Nband1_9 band1_9p therm9 band1_9m vss nmos_lvt l=20n nfin=1
-Cband1_9m band1_9m yb {0.661f*cspread}
+Cband1_9m band1_9m yb {0.859f*cspread}
 Rband1_9p band1_9p mid {1meg*rspread}
 Rband1_9m band1_9m mid {1meg*rspread}
-Cband2_9p x band2_9p {0.661f*cspread}
+Cband2_9p x band2_9p {0.859f*cspread}
 Nband2_9 band2_9p therm9 band2_9m vss nmos_lvt l=20n nfin=1
-Cband2_9m band2_9m xb {0.661f*cspread}
+Cband2_9m band2_9m xb {0.859f*cspread}
 Rband2_9p band2_9p mid {1meg*rspread}
 Rband2_9m band2_9m mid {1meg*rspread}
-Cband1_8p y band1_8p {0.623f*cspread}
+Cband1_8p y band1_8p {0.810f*cspread}
 Nband1_8 band1_8p therm8 band1_8m vss nmos_lvt l=20n nfin=1
-Cband1_8m band1_8m yb {0.623f*cspread}
+Cband1_8m band1_8m yb {0.810f*cspread}
 Rband1_8p band1_8p mid {1meg*rspread}
 Rband1_8m band1_8m mid {1meg*rspread}
-Cband2_8p x band2_8p {0.623f*cspread}
+Cband2_8p x band2_8p {0.810f*cspread}
 Nband2_8 band2_8p therm8 band2_8m vss nmos_lvt l=20n nfin=1
-Cband2_8m band2_8m xb {0.623f*cspread}
+Cband2_8m band2_8m xb {0.810f*cspread}
 Rband2_8p band2_8p mid {1meg*rspread}
 Rband2_8m band2_8m mid {1meg*rspread}
-Cband1_7p y band1_7p {0.588f*cspread}
+Cband1_7p y band1_7p {0.764f*cspread}
 Nband1_7 band1_7p therm7 band1_7m vss nmos_lvt l=20n nfin=1
-Cband1_7m band1_7m yb {0.588f*cspread}
+Cband1_7m band1_7m yb {0.764f*cspread}
 Rband1_7p band1_7p mid {1meg*rspread}
 Rband1_7m band1_7m mid {1meg*rspread}
-Cband2_7p x band2_7p {0.588f*cspread}
+Cband2_7p x band2_7p {0.764f*cspread}
 Nband2_7 band2_7p therm7 band2_7m vss nmos_lvt l=20n nfin=1
-Cband2_7m band2_7m xb {0.588f*cspread}
+Cband2_7m band2_7m xb {0.764f*cspread}
 Rband2_7p band2_7p mid {1meg*rspread}
 Rband2_7m band2_7m mid {1meg*rspread}
-Cband1_6p y band1_6p {0.554f*cspread}
+Cband1_6p y band1_6p {0.720f*cspread}
 Nband1_6 band1_6p therm6 band1_6m vss nmos_lvt l=20n nfin=1
-Cband1_6m band1_6m yb {0.554f*cspread}
+Cband1_6m band1_6m yb {0.720f*cspread}
 Rband1_6p band1_6p mid {1meg*rspread}
 Rband1_6m band1_6m mid {1meg*rspread}
-Cband2_6p x band2_6p {0.554f*cspread}
+Cband2_6p x band2_6p {0.720f*cspread}
 Nband2_6 band2_6p therm6 band2_6m vss nmos_lvt l=20n nfin=1
-Cband2_6m band2_6m xb {0.554f*cspread}
+Cband2_6m band2_6m xb {0.720f*cspread}
 Rband2_6p band2_6p mid {1meg*rspread}
 Rband2_6m band2_6m mid {1meg*rspread}
-Cband1_5p y band1_5p {0.523f*cspread}
+Cband1_5p y band1_5p {0.680f*cspread}
 Nband1_5 band1_5p therm5 band1_5m vss nmos_lvt l=20n nfin=1
-Cband1_5m band1_5m yb {0.523f*cspread}
+Cband1_5m band1_5m yb {0.680f*cspread}
 Rband1_5p band1_5p mid {1meg*rspread}
 Rband1_5m band1_5m mid {1meg*rspread}
-Cband2_5p x band2_5p {0.523f*cspread}
+Cband2_5p x band2_5p {0.680f*cspread}
 Nband2_5 band2_5p therm5 band2_5m vss nmos_lvt l=20n nfin=1
-Cband2_5m band2_5m xb {0.523f*cspread}
+Cband2_5m band2_5m xb {0.680f*cspread}
 Rband2_5p band2_5p mid {1meg*rspread}
 Rband2_5m band2_5m mid {1meg*rspread}
-Cband1_4p y band1_4p {0.493f*cspread}
+Cband1_4p y band1_4p {0.641f*cspread}
 Nband1_4 band1_4p therm4 band1_4m vss nmos_lvt l=20n nfin=1
-Cband1_4m band1_4m yb {0.493f*cspread}
+Cband1_4m band1_4m yb {0.641f*cspread}
 Rband1_4p band1_4p mid {1meg*rspread}
 Rband1_4m band1_4m mid {1meg*rspread}
-Cband2_4p x band2_4p {0.493f*cspread}
+Cband2_4p x band2_4p {0.641f*cspread}
 Nband2_4 band2_4p therm4 band2_4m vss nmos_lvt l=20n nfin=1
-Cband2_4m band2_4m xb {0.493f*cspread}
+Cband2_4m band2_4m xb {0.641f*cspread}
 Rband2_4p band2_4p mid {1meg*rspread}
 Rband2_4m band2_4m mid {1meg*rspread}
-Cband1_3p y band1_3p {0.465f*cspread}
+Cband1_3p y band1_3p {0.605f*cspread}
 Nband1_3 band1_3p therm3 band1_3m vss nmos_lvt l=20n nfin=1
-Cband1_3m band1_3m yb {0.465f*cspread}
+Cband1_3m band1_3m yb {0.605f*cspread}
 Rband1_3p band1_3p mid {1meg*rspread}
 Rband1_3m band1_3m mid {1meg*rspread}
-Cband2_3p x band2_3p {0.465f*cspread}
+Cband2_3p x band2_3p {0.605f*cspread}
 Nband2_3 band2_3p therm3 band2_3m vss nmos_lvt l=20n nfin=1
-Cband2_3m band2_3m xb {0.465f*cspread}
+Cband2_3m band2_3m xb {0.605f*cspread}
 Rband2_3p band2_3p mid {1meg*rspread}
 Rband2_3m band2_3m mid {1meg*rspread}
-Cband1_2p y band1_2p {0.439f*cspread}
+Cband1_2p y band1_2p {0.571f*cspread}
 Nband1_2 band1_2p therm2 band1_2m vss nmos_lvt l=20n nfin=1
-Cband1_2m band1_2m yb {0.439f*cspread}
+Cband1_2m band1_2m yb {0.571f*cspread}
 Rband1_2p band1_2p mid {1meg*rspread}
 Rband1_2m band1_2m mid {1meg*rspread}
-Cband2_2p x band2_2p {0.439f*cspread}
+Cband2_2p x band2_2p {0.571f*cspread}
 Nband2_2 band2_2p therm2 band2_2m vss nmos_lvt l=20n nfin=1
-Cband2_2m band2_2m xb {0.439f*cspread}
+Cband2_2m band2_2m xb {0.571f*cspread}
 Rband2_2p band2_2p mid {1meg*rspread}
 Rband2_2m band2_2m mid {1meg*rspread}
-Cband1_1p y band1_1p {0.414f*cspread}
+Cband1_1p y band1_1p {0.538f*cspread}
 Nband1_1 band1_1p therm1 band1_1m vss nmos_lvt l=20n nfin=1
-Cband1_1m band1_1m yb {0.414f*cspread}
+Cband1_1m band1_1m yb {0.538f*cspread}
 Rband1_1p band1_1p mid {1meg*rspread}
 Rband1_1m band1_1m mid {1meg*rspread}
-Cband2_1p x band2_1p {0.414f*cspread}
+Cband2_1p x band2_1p {0.538f*cspread}
 Nband2_1 band2_1p therm1 band2_1m vss nmos_lvt l=20n nfin=1
-Cband2_1m band2_1m xb {0.414f*cspread}
+Cband2_1m band2_1m xb {0.538f*cspread}
 Rband2_1p band2_1p mid {1meg*rspread}
 Rband2_1m band2_1m mid {1meg*rspread}
-Cband1_0p y band1_0p {0.391f*cspread}
+Cband1_0p y band1_0p {0.508f*cspread}
 Nband1_0 band1_0p therm0 band1_0m vss nmos_lvt l=20n nfin=1
-Cband1_0m band1_0m yb {0.391f*cspread}
+Cband1_0m band1_0m yb {0.508f*cspread}
 Rband1_0p band1_0p mid {1meg*rspread}
 Rband1_0m band1_0m mid {1meg*rspread}
-Cband2_0p x band2_0p {0.391f*cspread}
+Cband2_0p x band2_0p {0.508f*cspread}
 Nband2_0 band2_0p therm0 band2_0m vss nmos_lvt l=20n nfin=1
-Cband2_0m band2_0m xb {0.391f*cspread}
+Cband2_0m band2_0m xb {0.508f*cspread}
 Rband2_0p band2_0p mid {1meg*rspread}
 Rband2_0m band2_0m mid {1meg*rspread}
 

@@ -23,14 +23,14 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Check divider deck stopped with a time step too small at 2 ps.** It runs at 1.5 ps; the cause is not known.
 - **Divider never started in the whole deck.** Its ring is exactly symmetric, so a noiseless run from zero sits at the metastable point even with injection on. Runs kick the ring with an initial condition on x and xb, as they do the VCO's.
 - **Injection devices overloaded the VCO.** They were 32 fins, sized for a 0.44 V input, while op and on swing from rail to rail from 6-fin buffers. At 12 fins the divider still locks over 10.9% each side at typical.
-- **Trim not monotonic.** The trim devices in the tail stepped 10% down to 0.2%, and a wider trim device made the divider slower. We did not isolate the cause, but the ring's speed saturates in its tail current (a steady tail of 8 and then 16 fins moved it by 3%), so a tail trim cannot step evenly. The trim is now three binary capacitors across each stage, built like the band elements, whose switches take the complement of the bits so that a higher code still runs faster. It is monotonic at every corner (`python3 -m sim.deck benches/ilfd.sp`, schematic, band 4, vdiv 0.435 V): steps of 2.7 to 3.6% over 24.2% at tt, 3.2 to 4.4% over 30.3% at ss and 2.1 to 2.7% over 17.7% at ff, where the passive spread scales the trim capacitors against the devices' own.
+- **Trim not monotonic.** The trim devices in the tail stepped 10% down to 0.2%, and a wider trim device made the divider slower. We did not isolate the cause, but the ring's speed saturates in its tail current (a steady tail of 8 and then 16 fins moved it by 3%), so a tail trim cannot step evenly. The trim is now three binary capacitors across each stage, built like the band elements, whose switches take the complement of the bits so that a higher code still runs faster. It is monotonic at every corner (`python3 -m sim.deck benches/ilfd.sp`, schematic, band 4, vdiv 0.435 V): steps of 2.4 to 3.1% over 20.8% at tt, 2.7 to 3.8% over 25.9% at ss and 1.9 to 2.3% over 15.3% at ff, where the passive spread scales the trim capacitors against the devices' own.
 - **Binary trim capacitors stepped unevenly.** The first sizing, 0.31, 0.62 and 1.25 fF, stepped 2.4 to 5.4% at tt, largest where the top bit switches, we take it because an off switch leaves in circuit a share of each capacitor that is larger for the small ones. The capacitors are now 0.35, 0.62 and 1.08 fF.
-- **Trim capacitors slowed the ring.** With the tail trim devices gone and the trim capacitors added, the upper locking edge at trim 4 fell to 7.8 GHz. The main and latch devices are now 10 fins instead of 8, which raises the divider's power in lock at the middle of the chirp from 37.8 to 51.6 uW at tt.
-- **Injection off does not free the divider.** With inj_en low the divider stayed locked to half an 8.2 GHz input at trim 4 and 5, and ran free only at trim 3 or 6, a leftover pull of about 1 to 2.5% each side. The injection devices kept the oscillator on their gates and only their foot device was switched, so each still pumped charge between its tail and a floating node. Each injection gate is now a NOR of the opposite VCO output and inj_off, which holds the gate at vss with inj_en low; a device gated by inj_off takes the injection device's place in the tail. With injection off and the input ramped from 3% below to 3% above twice the free-running frequency, the divider's frequency in 2 ns windows spreads by 0.023% at tt, 0.023% at ss and 0.034% at ff (ilfd deck, schematic).
-- **Injection-dominated tail locked over 20% each side.** With the injection device the only tail path while injection is on, the chirp found no lower edge down to 6.15 GHz. A steady 5-fin device gated by en now carries part of each tail, which brings the half locking range to 8.6% at tt, 9.3% at ss and 8.1% at ff. A 16-fin steady device left no lock at all, so the range falls steeply with it.
-- **Single ring devices set a 4.4% offset.** With one device per main and latch transistor, ten fixed seeds of 20 mV `delvtrand` on every divider device (`make ilfd-mismatch`, tt, schematic) moved the free-running frequency by a sigma of 4.4% and a mean of -6.1%. One main device moves the frequency by about 2% for 20 mV and one latch device by 0.4%, while the tail devices move it by under 0.1%. Each main device is now five 2-fin instances and each latch device two 5-fin instances; the figures after the change are in the next entry.
-- **Divider offset against the trim (open for the pass device).** After the change, the same ten seeds at tt give a sigma of 2.95% and a mean of -1.02% (worst +5.8%), so three sigma, 8.8%, fits the trim's reach from code 4 (-11.0% at code 0, +10.6% at code 7). The estimate holds vdiv fixed, so the pass device of vdiv is not in it. The divider moves 0.55% per mV of vdiv at tt; if vdiv followed the pass device's own offset, 20 mV over the square root of its 12 instances, that adds a sigma of 3.2% and three sigma of the whole becomes 13.0%, 2.4% beyond the reach. About 33 pass instances, or trim steps of about 3.7%, would close it.
-- **Band step shrank with the trim (open).** The trim capacitors and the larger ring devices add load that the band capacitors did not grow with, so the step between the bands with five and six elements on fell from 6.4% to 5.0% at tt (free-running, injection off, trim 4, vdiv 0.435 V, schematic), against about 6% in the VCO. Scaling the band capacitors by about 1.3 and re-centring the ring is the fix to try.
+- **Trim capacitors slowed the ring.** With the tail trim devices gone and the trim capacitors added, the upper locking edge at trim 4 fell to 7.8 GHz. The main and latch devices are now 12 fins instead of 8, which raises the divider's power in lock at the middle of the chirp from 37.8 to 56.0 uW at tt.
+- **Injection off does not free the divider.** With inj_en low the divider stayed locked to half an 8.2 GHz input at trim 4 and 5, and ran free only at trim 3 or 6, a leftover pull of about 1 to 2.5% each side. The injection devices kept the oscillator on their gates and only their foot device was switched, so each still pumped charge between its tail and a floating node. Each injection gate is now a NOR of the opposite VCO output and inj_off, which holds the gate at vss with inj_en low; a device gated by inj_off takes the injection device's place in the tail. With injection off and the input ramped from 3% below to 3% above twice the free-running frequency, the divider's frequency in 2 ns windows spreads by 0.029% at tt, 0.025% at ss and 0.037% at ff (ilfd deck, schematic).
+- **Injection-dominated tail locked over 20% each side.** With the injection device the only tail path while injection is on, the chirp found no lower edge down to 6.15 GHz. A steady 5-fin device gated by en now carries part of each tail, which brings the half locking range to 9.4% at tt, 10.0% at ss and 8.8% at ff. A 16-fin steady device left no lock at all, so the range falls steeply with it.
+- **Single ring devices set a 4.4% offset.** With one device per main and latch transistor, ten fixed seeds of 20 mV `delvtrand` on every divider device (`make ilfd-mismatch`, tt, schematic) moved the free-running frequency by a sigma of 4.4% and a mean of -6.1%. One main device moves the frequency by about 2% for 20 mV and one latch device by 0.4%, while the tail devices move it by under 0.1%. Each main device is now six 2-fin instances and each latch device two 6-fin instances; the figures after the change are in the next entry.
+- **Divider offset against the trim (open).** After the change, the same ten seeds at tt give a sigma of 2.68% and a mean of -1.06% (worst -5.8%), so three sigma, 8.0%, fits the trim's reach from code 4 (-9.7% at code 0, +9.1% at code 7). At ff the trim steps only 1.9 to 2.3%, so the reach is smaller: three sigma is 6.9% (sigma 2.30%, mean -0.80%) against -7.5% and +6.6%, 0.3% short upward. The estimate holds vdiv fixed, so the pass device of vdiv is not in it. The divider moves 0.54% per mV of vdiv at tt; if vdiv followed the pass device's own offset, 20 mV over the square root of its 12 instances, that adds a sigma of 3.1% and three sigma of the whole becomes 12.3%, 3.2% beyond the reach. About 60 pass instances, or trim capacitors about 1.35 times larger, would close it at tt.
+- **Band step shrank with the trim.** The trim capacitors and the larger ring devices add load that the band capacitors did not grow with, so the step between the bands with five and six elements on fell from 6.4% to 5.0% at tt (free-running, injection off, trim 4, vdiv 0.435 V, schematic), against about 6% in the VCO. The band capacitors are now 1.3 times larger and the ring devices 12 fins, which gives 5.9% and puts trim 4 back at 4.23 GHz.
 - **Coherence deck blind to a free divider.** The first deck had a 20 ns free window and saw no toggle. The window is now 32 reference cycles, and a second free window at trim 3 shows coh toggling (60 toggles). At trim 4 coh held, because injection off did not free the divider; that fault is fixed, and the coherence deck has not been rerun with the new divider.
 - **Negative standby power in the coherence deck.** Each edge of the inputs couples about 9 uA into the check divider's supply, and a window that was not a whole number of periods left a negative mean. Both power windows now span whole input periods.
 
