@@ -29,7 +29,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Injection off does not free the divider.** With inj_en low the divider stayed locked to half an 8.2 GHz input at trim 4 and 5, and ran free only at trim 3 or 6, a leftover pull of about 1 to 2.5% each side. The injection devices kept the oscillator on their gates and only their foot device was switched, so each still pumped charge between its tail and a floating node. Each injection gate is now a NOR of the opposite VCO output and inj_off, which holds the gate at vss with inj_en low; a device gated by inj_off takes the injection device's place in the tail. With injection off and the input ramped from 3% below to 3% above twice the free-running frequency, the divider's frequency in 2 ns windows spreads by 0.029% at tt, 0.025% at ss and 0.037% at ff (ilfd deck, schematic).
 - **Injection-dominated tail locked over 20% each side.** With the injection device the only tail path while injection is on, the chirp found no lower edge down to 6.15 GHz. A steady 5-fin device gated by en now carries part of each tail, which brings the half locking range to 9.4% at tt, 10.0% at ss and 8.8% at ff. A 16-fin steady device left no lock at all, so the range falls steeply with it.
 - **Single ring devices set a 4.4% offset.** With one device per main and latch transistor, ten fixed seeds of 20 mV `delvtrand` on every divider device (`make ilfd-mismatch`, tt, schematic) moved the free-running frequency by a sigma of 4.4% and a mean of -6.1%. One main device moves the frequency by about 2% for 20 mV and one latch device by 0.4%, while the tail devices move it by under 0.1%. Each main device is now six 2-fin instances and each latch device two 6-fin instances; the figures after the change are in the next entry.
-- **Divider offset against the trim (open).** After the change, the same ten seeds at tt give a sigma of 2.68% and a mean of -1.06% (worst -5.8%), so three sigma, 8.0%, fits the trim's reach from code 4 (-9.7% at code 0, +9.1% at code 7). At ff the trim steps only 1.9 to 2.3%, so the reach is smaller: three sigma is 6.9% (sigma 2.30%, mean -0.80%) against -7.5% and +6.6%, 0.3% short upward. The estimate holds vdiv fixed, so the pass device of vdiv is not in it. The divider moves 0.54% per mV of vdiv at tt; if vdiv followed the pass device's own offset, 20 mV over the square root of its 12 instances, that adds a sigma of 3.1% and three sigma of the whole becomes 12.3%, 3.2% beyond the reach. About 60 pass instances, or trim capacitors about 1.35 times larger, would close it at tt.
+- **Divider offset against the trim (open).** After the change, the same ten seeds at tt give a sigma of 2.68% and a mean of -1.06% (worst -5.8%), so three sigma, 8.0%, fits the trim's reach from code 4 (-9.7% at code 0, +9.1% at code 7). At ss three sigma is 9.2% (sigma 3.06%, mean -1.39%) against -11.5% and +11.4%. At ff the trim steps only 1.9 to 2.3%, so the reach is smaller: three sigma is 6.9% (sigma 2.30%, mean -0.80%) against -7.5% and +6.6%, 0.3% short upward. The estimate holds vdiv fixed, so the pass device of vdiv is not in it. The divider moves 0.54% per mV of vdiv at tt; if vdiv followed the pass device's own offset, 20 mV over the square root of its 12 instances, that adds a sigma of 3.1% and three sigma of the whole becomes 12.3%, 3.2% beyond the reach. About 60 pass instances, or trim capacitors about 1.35 times larger, would close it at tt.
 - **Band step shrank with the trim.** The trim capacitors and the larger ring devices add load that the band capacitors did not grow with, so the step between the bands with five and six elements on fell from 6.4% to 5.0% at tt (free-running, injection off, trim 4, vdiv 0.435 V, schematic), against about 6% in the VCO. The band capacitors are now 1.3 times larger and the ring devices 12 fins, which gives 5.9% and puts trim 4 back at 4.23 GHz.
 - **Coherence deck blind to a free divider.** The first deck had a 20 ns free window and saw no toggle. The window is now 32 reference cycles, and a second free window at trim 3 shows coh toggling (60 toggles). At trim 4 coh held, because injection off did not free the divider; that fault is fixed, and the coherence deck has not been rerun with the new divider.
 - **Negative standby power in the coherence deck.** Each edge of the inputs couples about 9 uA into the check divider's supply, and a window that was not a whole number of periods left a negative mean. Both power windows now span whole input periods.
