@@ -3,7 +3,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 BLOCK_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: lock lock-whole swaps tuning power model model-plot logic test unit signoff pending blocks plots lock-copy clean crossings
+.PHONY: lock lock-whole swaps tuning power model model-plot logic test unit signoff pending blocks plots lock-copy clean crossings ilfd-mismatch
 
 # MAIN JOB
 lock:
@@ -44,6 +44,11 @@ crossings: $(CROSSINGS:%=crossing-%)
 
 crossing-%:
 	$(PYTHON) -m benches.tuning --corner $*
+
+# DIVIDER MISMATCH
+# Outside CI: ten fixed seeds of delvtrand on every divider device, free-running with injection off.
+ilfd-mismatch:
+	$(PYTHON) -m benches.ilfd_mismatch --corner $(CORNER)
 
 # TESTS
 test: unit signoff pending
