@@ -444,16 +444,13 @@ def chirp_frequency(time, centre_hz):
     return low + (high - low) * np.clip(np.asarray(time, dtype=float) - CHIRP_SETTLE, 0, CHIRP_SWEEP) / CHIRP_SWEEP
 
 
-def divider_run(folder, vdd, band, vdiv, centre_hz):
-    """The divider at the band for 8 GHz on the measured vdiv, injected by a slow chirp."""
-    low, high = centre_hz * (1 - CHIRP_SPAN), centre_hz * (1 + CHIRP_SPAN)
-    sweep = f"min(max(time-{CHIRP_SETTLE:.4e},0),{CHIRP_SWEEP:.4e})"
-    phase = f"{low:.6e}*time + {high - low:.6e}*{sweep}*{sweep}/{2 * CHIRP_SWEEP:.4e}"
-    stop = CHIRP_SETTLE + CHIRP_SWEEP
+def divider_deck(title, band, vdiv, inject, phase):
+    """The divider on vdiv at a band, injected through 1 kohm by a source of the given phase in cycles."""
     trim_bits = " ".join("trim_high" if CHIRP_TRIM >> bit & 1 else "0" for bit in (2, 1, 0))
-    lines = deck_start("Divider, injected by a slow chirp") + [
+    lines = deck_start(title) + [
         "Vdd vdd 0 {vdd}", "Vload vdd_load 0 {vdd}", f"Vdiv vdiv 0 {vdiv:.5f}",
-        "Vtrim_high trim_high 0 {vdd}", "Ven en 0 {vdd}", "Vinj_en inj_en 0 {vdd}"] + band_sources(band)
+        "Vtrim_high trim_high 0 {vdd}", "Ven en 0 {vdd}", f"Vinj_en inj_en 0 {level(inject)}"]
+    lines += band_sources(band)
     lines += [f"Bphase phase 0 v = {phase}",
               "* tanh(3 sin) gives edges of about 15 ps at 8 GHz",
               "Bsource source 0 v = {vdd}/2*(1 + tanh(3*sin(2*pi*v(phase))))",
@@ -463,13 +460,37 @@ def divider_run(folder, vdd, band, vdiv, centre_hz):
     for name in ("i", "ib", "q", "qb"):
         lines += [f"Nload_{name}p {name}_load {name} vdd_load vdd_load pmos_lvt l=20n nfin=3",
                   f"Nload_{name}n {name}_load {name} 0 0 nmos_lvt l=20n nfin=3", f"Cw_{name} {name} 0 {{cwire}}"]
-    lines += [".ic v(xilfd.x)=0 v(xilfd.xb)={vdd}"]
+    return lines + [".ic v(xilfd.x)=0 v(xilfd.xb)={vdd}"]
+
+
+def divider_edges(folder, name, lines, stop, vdd):
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"tran 1p {stop:.4e} 0 {CHIRP_STEP:.3g}", "wrdata divider.txt v(i)"]
-    simulate(folder, "divider", lines + control + [".endc", ".end"])
-    table = waveform.read_table(Path(folder) / "divider.txt")
-    edges = waveform.crossings(table["time"], table["v(i)"], vdd / 2)
-    return locking_edges(edges, centre_hz)
+               f"tran 1p {stop:.4e} 0 {CHIRP_STEP:.3g}", f"wrdata {name}.txt v(i)"]
+    simulate(folder, name, lines + control + [".endc", ".end"])
+    table = waveform.read_table(Path(folder) / f"{name}.txt")
+    return waveform.crossings(table["time"], table["v(i)"], vdd / 2)
+
+
+def divider_run(folder, vdd, band, vdiv, target_hz):
+    """The divider at the band for 8 GHz on the measured vdiv, injected by a slow chirp.
+
+    The chirp is centred on twice the divider's own frequency with injection off, so that it holds both locking
+    edges wherever the divider sits against the target; how far that is from the target is the divider bench's
+    figure, not this one's.
+    """
+    free = divider_deck("Divider, injection off", band, vdiv, False, f"{target_hz:.6e}*time")
+    edges = divider_edges(folder, "divider_free", free, CHIRP_SETTLE + 2e-9, vdd)
+    edges = edges[edges > CHIRP_SETTLE]
+    if edges.size < 4:
+        raise ModelError("the divider does not run with injection off")
+    centre_hz = 2 * (edges.size - 1) / (edges[-1] - edges[0])
+
+    low, high = centre_hz * (1 - CHIRP_SPAN), centre_hz * (1 + CHIRP_SPAN)
+    sweep = f"min(max(time-{CHIRP_SETTLE:.4e},0),{CHIRP_SWEEP:.4e})"
+    phase = f"{low:.6e}*time + {high - low:.6e}*{sweep}*{sweep}/{2 * CHIRP_SWEEP:.4e}"
+    chirp = divider_deck("Divider, injected by a slow chirp", band, vdiv, True, phase)
+    edges = divider_edges(folder, "divider", chirp, CHIRP_SETTLE + CHIRP_SWEEP, vdd)
+    return dict(locking_edges(edges, centre_hz), free_hz=centre_hz)
 
 
 def locking_edges(edges, centre_hz):

@@ -26,42 +26,45 @@ names the run that covers the finding, or says plainly that the run belongs to a
        another.
      - Blocks bandwidth
      - The loop bandwidth is the open-loop unity-gain frequency throughout.
-     - The model bench, not built yet.
+     - ``model`` bench prints the unity-gain frequency of every loop the logic can choose, lowest and highest.
    * - DR3
      - A 3% one-sided locking range at 4 GHz puts the divider's Adler pole near 100 MHz, costing 5.5 degrees.
      - Likely margin miss
      - Aim at 8% one-sided locking range and keep the divider pole in the loop model.
-     - ``ilfd`` deck (locking range at typical). The model's pole is not built yet.
+     - ``ilfd`` deck: 9.4%, 10.0% and 8.8% one-sided locking range at tt, ss and ff; the ``model`` bench keeps
+       the divider's Adler pole in the loop.
    * - DR4
      - A binary bank linear in capacitance steps 9.3% at band 0 and 4.0% at band 14, leaving a gap at ss.
      - Blocks band overlap
      - Fifteen thermometer capacitors sized geometrically in the VCO and the divider.
-     - ``tuning`` bench prints every band at both ends and the middle of the window: worst overlap 206%, 56%
-       and 320% of a step at tt, ss and ff, steps of 5.5 to 6.6% at typical.
+     - ``tuning`` bench prints every band at both ends and the middle of the window: worst overlap 182%, 46% and
+       366% of a step at tt, ss and ff, band step 6.0% at 8 GHz at typical.
    * - DR5
      - With injection dead, the free-running divider passes a one-count ratio check and the loop locks 40 MHz
        high with locked asserted.
      - Blocks logic bench
      - chkdiv samples its output on the divider's i and q; a locked divider holds coh still for 32 cycles.
-     - ``chkdiv`` deck at typical: coh still over 32 cycles in lock (0 toggles) and toggling with the divider
-       free at trim 3 (60 toggles). With injection off at trim 4 coh holds still, a listed miss: injection is not
-       fully removed, so the divider stays locked (failure notes). The logic's use of coh is not built yet.
+     - ``logic`` bench cases ``divider_pulled`` and ``beat_250mhz`` on the model; ``chkdiv`` deck at tt, ss and ff
+       shows the flags clear in lock (tt, ss) and set with the divider off frequency. The locked window at ff
+       did not lock in that deck (failure notes).
    * - DR6
      - At ss with 8 GHz in band 0 the binary search never counts band 0, and a slow VCO raises no cal_fail.
      - Blocks logic bench
      - A reach check counts the chosen band at both ends; a 400-cycle lock timeout raises cal_fail.
-     - The logic's bench, not built yet.
+     - ``logic`` bench cases ``band_unreachable`` (cal_fail, band 0 counted by the reach check) and ``lock_timeout``.
    * - DR7
      - At ss with N = 24 the band nearest at mid-window cannot reach the target.
      - Likely cold-start miss
      - The reach check steps one band when 4N lies outside either end by a count.
-     - The logic's bench, not built yet.
+     - ``logic`` bench cold starts at N = 24 and 32 and ``lock_loss_recovery``, on the model with nominal parameters.
    * - DR8
      - Injection raises the tail current about 20%, so a trim centred with injection off is several percent
        off the locking centre.
      - Likely divider miss
      - The trim's final choice is made with injection on by the coherence check.
-     - The divider bench and the logic, not built yet.
+     - The logic trims by coherence with injection on (``logic`` bench ``trim_edges``, model). On transistors the
+       divider bench is not built yet; the loop bench still trims by count with injection off, which the
+       ``ilfd`` deck shows now frees the divider (0.03% of pull over a 3% input ramp).
    * - DR9
      - Counting windows bounded by coincident edges read 31 or 33; a loop 0.6% off passes a falling-edge test
        one time in nine.
@@ -79,7 +82,7 @@ names the run that covers the finding, or says plainly that the run belongs to a
      - The cold start counted two paths one after the other and needed 3.6 us.
      - Likely cold-start miss
      - 16-cycle windows, counts reused, the reach check's last count as the trim reference.
-     - The logic and the model, not built yet.
+     - ``logic`` bench ``cold_n32``: settled within 20 ps 387 reference cycles after reset (model, nominal).
    * - DR12
      - Divider runs repeated by three benches came to about 163 minutes of CI a corner.
      - Blocks the CI time limit
@@ -96,7 +99,7 @@ names the run that covers the finding, or says plainly that the run belongs to a
 Second review of the plan
 -------------------------
 
-A second reading of the plan found five more cases. Each is kept here until its part is built.
+A second reading of the plan found five more cases.
 
 .. list-table::
    :header-rows: 1
@@ -111,24 +114,96 @@ A second reading of the plan found five more cases. Each is kept here until its 
        holds the average frequency with lk high while the VCO sits about 6% off.
      - Wrong frequency with locked high
      - A coherence window with the loop closed (sel = 0) before locked is asserted, after standby exit and
-       periodically in lock; a failure clears locked and recalibrates. Logic not built yet.
+       periodically in lock; a failure clears locked and recalibrates. ``logic`` bench ``divider_pulled``,
+       ``standby_exit`` and ``window_fails_twice`` (model).
    * - 2
      - A write of M from 12 to 16 repeats only the coherence check, and the old band cannot reach the new
        frequency; warming can do the same.
      - Lock lost for good
-     - Band search, reach check and trim rerun after a write of m or a loss of lock. Logic not built yet.
+     - Band search, reach check and trim rerun after a write of m or a loss of lock. ``logic`` bench
+       ``m_write_in_lock`` and ``lock_loss_recovery`` (model).
    * - 3
      - Without mismatch the divider bench misses the main offset that trim must remove, about 5.6% at one sigma.
      - Likely divider miss
      - The divider bench draws the mismatch seeds, trims each by the logic's procedure and reports the worst.
-       Not built yet.
+       Not built yet; ``make ilfd-mismatch`` gives the divider's own offset (below, DR19).
    * - 4
      - A sampling edge on a transition of the check divider makes coh0 random while coh1 is steady, and logic
        that needs both bits still rejects a healthy divider.
      - Wrong trim or false ratio_fail
-     - A trim code locks when at least one coh bit stays constant over the window. Logic not built yet.
+     - A trim code locks when at least one coh flag stays clear over the window. ``logic`` bench
+       ``coh_random_bit`` (model); its planted fault, which needs both flags clear, is caught there.
    * - 5
      - Counts hide up to 4% and injection moves the centre 1.5%, so the kept middle code can leave a ratio of
        1.45.
      - Likely divider miss
-     - Coherence tests find both locking edges and keep the middle code. Logic not built yet.
+     - Coherence tests find both locking edges and keep the middle code. ``logic`` bench ``trim_edges``
+       (model). On transistors the divider bench is not built yet.
+
+Review of the first closed loop and of the plan for the logic
+-------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR14
+     - The regulator's set point, referred down from vdd, falls as the devices cool; at ss and -40 C the fastest
+       band reaches 4.71 GHz, at ff and 125 C the slowest runs at 7.68 GHz.
+     - Blocks tuning rows and lock
+     - The slow corner is cold and the fast corner hot; the ring is fed a current set by a diode of its own
+       device over a resistor, so its supply rises where the devices are slow.
+     - ``tuning`` bench at tt, ss and ff: lowest 3.77, 3.10 and 4.70 GHz, highest 11.07, 10.54 and 11.46 GHz.
+       ``make crossings`` at typical-cold, slow-hot, fast-cold and fast-hot at 0.665 V: lowest 2.96 to
+       5.11 GHz, highest 8.96 to 12.55 GHz, worst overlap 20.7% at slow-hot.
+   * - DR15
+     - One slow band voids a control point of the tuning deck, since each run's window is guessed from the band
+       before.
+     - Risk to every tuning row
+     - Each band's low-end run is sized for the slowest frequency the deck accepts (2.5 GHz), and a failed
+       measure fails the bench.
+     - ``tuning`` bench at tt, ss and ff and the four crossings, each printing all 48 points.
+   * - DR16
+     - Injection off does not free the divider, and its trim is not monotonic.
+     - Blocks divider row
+     - Injection gates are NORs with inj_off; the trim is three binary capacitors.
+     - ``ilfd`` deck at tt, ss and ff: with injection off the divider moves 0.029%, 0.025% and 0.037% over a
+       3% input ramp; the trim is monotonic with steps of 2.4 to 3.1%, 2.8 to 3.8% and 1.9 to 2.3%.
+   * - DR17
+     - Lock was not reached at the old slow and fast corners.
+     - Blocks lock
+     - Corners, regulator and divider as above; the loop bench counts VCO cycles by phase.
+     - ``loop`` bench at ss and ff; see the design notes.
+   * - DR18
+     - The transistor step response is buried in the start transient.
+     - Blocks model agreement
+     - The transistor response is the difference of two runs from the same start.
+     - Not built yet; ``model_agreement`` is on the pending list.
+   * - DR19
+     - A 3-bit trim cannot both span the mismatch and centre the divider.
+     - Likely divider miss
+     - Ring devices of repeated instances, trim of about 3% a step, trim at mid-window.
+     - ``make ilfd-mismatch`` (ten seeds, injection off): sigma 2.68%, 3.06% and 2.30% at tt, ss and ff against a
+       trim reach of -9.7 to +9.1%, -11.5 to +11.4% and -7.5 to +6.6% from code 4. Three sigma misses by 0.3% at
+       ff, and at every corner once the vdiv pass device's estimated share is added; open.
+   * - DR20
+     - Calibration can accept a pulled divider and then retry forever.
+     - Likely cold-start miss
+     - ratio_fail on a second failure of the closed-loop window at any band that failed since the last write.
+     - ``logic`` bench ``divider_pulled`` and ``window_fails_twice`` (model).
+   * - DR21
+     - coh read at the reference rate sees a 250 MHz beat as steady.
+     - Likely divider miss
+     - Sticky change flags in chkdiv, cleared by coh_clr at the start of each window.
+     - ``chkdiv`` deck at tt, ss and ff: a 249.8 MHz beat reads the same at every reference edge, and both flags
+       set. ``logic`` bench ``beat_250mhz`` (model).
+   * - DR22
+     - A 16-cycle reach count is too coarse at ss.
+     - Risk to cold start
+     - Reach counts over 32 cycles.
+     - ``logic`` bench cold starts (model); the logic's note gives the cycle counts.

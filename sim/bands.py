@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 
@@ -97,6 +98,28 @@ def fit_pump_table(points, bands=16, bandwidth_hz=9e6):
     return table, worst
 
 
+# TABLE FROM MODEL BENCH RUNS
+LOOP_LINE = re.compile(r"^loop N = (\d+) band (\d+): vctrl [-\d.]+ V, Kvco ([-\d.]+) GHz/V,")
+
+
+def model_points(log):
+    """(band, Kvco / N in Hz/V) of every loop the model bench analysed, from the Kvco at its control voltage."""
+    points = []
+    for line in log.splitlines():
+        if not line.startswith("loop N = "):
+            continue
+        match = LOOP_LINE.match(line)
+        if not match:
+            raise BandError(f"garbled loop line '{line}'")
+        ratio, band, kvco = int(match.group(1)), int(match.group(2)), float(match.group(3))
+        if kvco <= 0:
+            raise BandError(f"band {band} at N = {ratio} does not rise with vctrl")
+        points.append((band, kvco * 1e9 / ratio))
+    if not points:
+        raise BandError("no loop lines in the model bench's log")
+    return points
+
+
 # TABLE FROM TUNING RUNS
 
 def tuning_run(corner):
@@ -113,6 +136,15 @@ def tuning_run(corner):
 
 
 def main(corners):
+    if corners and corners[0] == "--model":
+        points = []
+        for path in corners[1:]:
+            with open(path) as handle:
+                points += model_points(handle.read())
+        table, worst = fit_pump_table(points)
+        print(f"PUMP_TABLE = {table}")
+        print(f"worst_deviation_pct = {worst:.1f}")
+        return 0
     runs = {corner: tuning_run(corner) for corner in corners}
     print("band " + " ".join(f"{corner:>22}" for corner in corners))
     for band in range(16):

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from benches.tuning import band_lists
+from sim import bands
 from sim.bands import (BandError, figures_at, fit_pump_table, kvco_at, nearest_band, pump_points,
                        pump_target)
 
@@ -133,3 +134,22 @@ def test_missing_figure_fails_the_bench():
     del printed["f_15_high_ghz"]
     with pytest.raises(KeyError):
         band_lists(printed)
+
+
+# MODEL BENCH POINTS
+MODEL_LOG = """f_0_mid_ghz = 10.2
+loop N = 24 band 9: vctrl 0.3409 V, Kvco 3.705 GHz/V, Icp 51.1 uA, fc 12.34 MHz, margin 63.8 deg
+loop N = 32 band 4: vctrl 0.3098 V, Kvco 4.491 GHz/V, Icp 67.9 uA, fc 14.80 MHz, margin 62.0 deg
+"""
+
+
+def test_model_points_take_kvco_over_n():
+    assert bands.model_points(MODEL_LOG) == [(9, pytest.approx(3.705e9 / 24)), (4, pytest.approx(4.491e9 / 32))]
+
+
+@pytest.mark.parametrize("log", ["f_0_mid_ghz = 10.2\n", "loop N = 24 band 9: Kvco 3.7 GHz/V\n",
+                                 "loop N = 24 band 9: vctrl 0.34 V, Kvco -3.7 GHz/V, Icp 51 uA\n"],
+                         ids=["none", "garbled", "falling"])
+def test_model_points_refuse_bad_logs(log):
+    with pytest.raises(bands.BandError):
+        bands.model_points(log)

@@ -11,14 +11,14 @@ transistor loop showed the plan wrong. Figures name their run; every figure here
 | cp | 78 | current-steering pump, Icp = 40 + 8 x code uA mirrored from ibias; a buffer whose input pair is 16 repeated devices a side holds the dummy node at vctrl; resistive preset DAC with its own pair and mirror |
 | lpf | 0 | R 10 kohm, C1 10 pF, C2 0.17 pF, ideal, scaled by rspread and cspread |
 | bias | 10 | an amplifier forces vdd/2 across 35 kohm x rspread, so Icp R does not move with the passive spread |
-| vreg | 17 | one amplifier compares a diode replica with a set point that vctrl steers through two degenerated branches; pass devices of 240 fins (vring) and 12 fins (vdiv) |
+| vreg | 31 | current-fed: one amplifier sets the current at which a 1-fin diode of the ring's device, less a fifth of vdd, equals that current across a resistor; vctrl steers current into that node through two degenerated branches; pass devices of 6 x 32 fins (vring) and 12 x 1 fin (vdiv) copy it |
 | vco | 78 | three pseudo-differential stages of 40 nm devices on vring; 15 thermometer band elements a stage, each a capacitor, switch and capacitor between the stage's outputs |
-| ilfd | 71 | two-stage differential ring on vdiv whose tails take op and on; the injection device is the tail while injection is on; band elements like the VCO's and a 3-bit trim |
-| chkdiv | 39 | TSPC divide-by-2 from the VCO, clock-gated by chk_en; two samplers on i and q give coh |
+| ilfd | 131 | two-stage differential ring on vdiv, each main device six 2-fin instances and each latch device two 6-fin instances; each tail takes a NOR of the VCO's output and inj_off, so injection stops at its entry; band elements like the VCO's and a binary capacitor trim of about 3% a step |
+| chkdiv | 76 | TSPC divide-by-2 from the VCO, clock-gated by chk_en; two samplers on i and q, each followed by a sticky flag that sets once its sample has been seen high and low since coh_clr fell |
 | divm | 94 | input select, TSPC divide-by-3/4 prescaler, Johnson divide-by-4 counter; M = 12 + m; a separate divide-by-4 gives cnt_clk |
 | outbuf | 12 | inverter chain of 3, 16 and 60 p fins into the 60 fF spine; an equal dummy input on inb |
 
-The whole transistor deck holds 455 devices.
+The whole transistor deck holds 566 devices.
 
 ## Changes from the plan
 
@@ -30,12 +30,22 @@ The whole transistor deck holds 455 devices.
 - **Separate detector enable.** The pump's en gates its reference, and the preset holds vctrl only with en
   high. The detector has its own enable (pfd_en), so calibration presets with the pump enabled and the detector
   quiet.
-- **vring near 0.43 V.** The regulator's set point is two stacked weak-inversion diodes tapped a quarter of the
-  way back to vdd, which cancels most of the ring's corner drift. vctrl moves vring by about a fifteenth of its
-  own swing, which gives Kvco of about 3.8 GHz/V at 8 GHz at typical. That is above the plan's 2 to 3 GHz/V,
-  and we kept it for the band overlap at ss.
+- **A current-fed ring.** The plan's regulator holds a voltage. At 0.7 V these devices show temperature
+  inversion, and a ring on a fixed voltage near its threshold ran 2.7 to 1 apart between slow-cold and
+  fast-hot. A ring fed a fixed current settles at whatever supply its devices need, so the regulator now
+  sets a current, and the replica is a diode of the ring's own device at the ring's current density. The
+  current is the diode's voltage, less a fifth of vdd, over a resistor; the diode's voltage rises where the
+  resistor does (ss, cold), which cancels most of the resistor's spread. Band 4 at mid-window runs 7.54, 8.19
+  and 8.92 GHz at ss, tt and ff (tuning bench, schematic), 1.42 to 1 over the corners and crossings.
+- **Pass devices of repeated instances.** The spec's mismatch is 20 mV of threshold per device whatever its
+  size, so the pass devices for vring (6 x 32 fins) and vdiv (12 x 1 fin) and the divider's ring devices are
+  built of repeated instances, whose mean offset falls as the square root of their number.
 - **Divider pass device of 12 fins.** The divider ring draws about a twentieth of the VCO's current, not a
   third, so the pass device is sized on the measured divider frequency.
+- **Capacitor trim.** The divider's trim is three binary capacitors built like the band elements. The plan's
+  tail devices stepped unevenly and not monotonically.
+- **Injection gated at its entry.** Each injection gate is a NOR of the VCO's output and inj_off, so with
+  inj_en low nothing of the VCO reaches the tails, and the trim search counts the divider's own frequency.
 - **Counting target.** A 16-cycle window of cnt_clk (VCO / 8) reads 2N, 64 at 8 GHz.
 
 ## Closed loop
