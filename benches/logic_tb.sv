@@ -25,8 +25,8 @@ module logic_tb;
   localparam logic [3:0] ADDR_ICP = 4'h9;
 
   localparam real REFERENCE_HZ = 250e6;
-  localparam logic [63:0] PUMP_TABLE = {4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd1, 4'd1, 4'd1,
-                                        4'd1, 4'd3, 4'd2, 4'd3, 4'd4, 4'd4, 4'd4, 4'd4};
+  localparam logic [63:0] PUMP_TABLE = {4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0,
+                                        4'd0, 4'd0, 4'd1, 4'd1, 4'd1, 4'd1, 4'd1, 4'd1};
 
   // DEVICE
   logic       rst_n;

@@ -67,8 +67,8 @@ module pll_ctrl #(
   localparam logic [1:0] PRESET_HIGH = 2'd3;
 
   // Pump code for bands 15 down to 0; it will be refitted from measured Kvco.
-  localparam logic [63:0] PUMP_TABLE = {4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd1, 4'd1, 4'd1,
-                                        4'd1, 4'd3, 4'd2, 4'd3, 4'd4, 4'd4, 4'd4, 4'd4};
+  localparam logic [63:0] PUMP_TABLE = {4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0,
+                                        4'd0, 4'd0, 4'd1, 4'd1, 4'd1, 4'd1, 4'd1, 4'd1};
 
   // REGISTER ADDRESSES
   localparam logic [3:0] ADDR_CONTROL = 4'h0;
