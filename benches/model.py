@@ -444,11 +444,16 @@ def chirp_frequency(time, centre_hz):
     return low + (high - low) * np.clip(np.asarray(time, dtype=float) - CHIRP_SETTLE, 0, CHIRP_SWEEP) / CHIRP_SWEEP
 
 
-def divider_deck(title, band, vdiv, inject, phase):
-    """The divider on vdiv at a band, injected through 1 kohm by a source of the given phase in cycles."""
+def divider_deck(title, band, control, inject, phase):
+    """The divider on the regulator's vdiv at a band and control voltage, injected through 1 kohm by a source of
+    the given phase in cycles. The ring's pass devices feed a resistor of the ring's own level and current,
+    since the regulator's gate follows its replica and not vring."""
     trim_bits = " ".join("trim_high" if CHIRP_TRIM >> bit & 1 else "0" for bit in (2, 1, 0))
     lines = deck_start(title) + [
-        "Vdd vdd 0 {vdd}", "Vload vdd_load 0 {vdd}", f"Vdiv vdiv 0 {vdiv:.5f}",
+        "Vdd vdd 0 {vdd}", "Vload vdd_load 0 {vdd}", f"Vcontrol vctrl 0 {control:.5f}",
+        "Xbias en ibias ibias_vco vdd 0 bias", "Xvreg vctrl en ibias_vco vring vdiv vdd 0 vreg",
+        "Nbias_diode ibias ibias 0 0 nmos_lvt l=100n nfin=4 $ the pump's bias diode",
+        "Rring vring 0 400 $ the ring, about 0.4 V at 1 mA",
         "Vtrim_high trim_high 0 {vdd}", "Ven en 0 {vdd}", f"Vinj_en inj_en 0 {level(inject)}"]
     lines += band_sources(band)
     lines += [f"Bphase phase 0 v = {phase}",
@@ -471,14 +476,14 @@ def divider_edges(folder, name, lines, stop, vdd):
     return waveform.crossings(table["time"], table["v(i)"], vdd / 2)
 
 
-def divider_run(folder, vdd, band, vdiv, target_hz):
+def divider_run(folder, vdd, band, control, target_hz):
     """The divider at the band for 8 GHz on the measured vdiv, injected by a slow chirp.
 
     The chirp is centred on twice the divider's own frequency with injection off, so that it holds both locking
     edges wherever the divider sits against the target; how far that is from the target is the divider bench's
     figure, not this one's.
     """
-    free = divider_deck("Divider, injection off", band, vdiv, False, f"{target_hz:.6e}*time")
+    free = divider_deck("Divider, injection off", band, control, False, f"{target_hz:.6e}*time")
     edges = divider_edges(folder, "divider_free", free, CHIRP_SETTLE + 2e-9, vdd)
     edges = edges[edges > CHIRP_SETTLE]
     if edges.size < 4:
@@ -488,7 +493,7 @@ def divider_run(folder, vdd, band, vdiv, target_hz):
     low, high = centre_hz * (1 - CHIRP_SPAN), centre_hz * (1 + CHIRP_SPAN)
     sweep = f"min(max(time-{CHIRP_SETTLE:.4e},0),{CHIRP_SWEEP:.4e})"
     phase = f"{low:.6e}*time + {high - low:.6e}*{sweep}*{sweep}/{2 * CHIRP_SWEEP:.4e}"
-    chirp = divider_deck("Divider, injected by a slow chirp", band, vdiv, True, phase)
+    chirp = divider_deck("Divider, injected by a slow chirp", band, control, True, phase)
     edges = divider_edges(folder, "divider", chirp, CHIRP_SETTLE + CHIRP_SWEEP, vdd)
     return dict(locking_edges(edges, centre_hz), free_hz=centre_hz)
 
@@ -763,7 +768,7 @@ def main():
         pulse = (detector["up_width_s"] + detector["dn_width_s"]) / 2
 
         # DIVIDER
-        divider = divider_run(folder, vdd, noise_band, float(noise_curve.divider(noise_voltage)),
+        divider = divider_run(folder, vdd, noise_band, noise_voltage,
                               NOISE_RATIO * REFERENCE_HZ)
 
         # LOOP ANALYSIS

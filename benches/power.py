@@ -16,13 +16,14 @@ def main():
     folder = decks.bench_folder("power")
     vdd = decks.supply()
     try:
-        # BAND AT MID-WINDOW
-        codes, _ = calibration.pick_band(folder, TARGET_HZ)
+        # BAND AND TRIM AT MID-WINDOW
+        # The trim search stays, since on its own vdiv the divider needed code 7 at typical in the loop bench,
+        # three codes from the default.
+        codes, _ = calibration.pick_codes(folder, TARGET_HZ)
         middle = calibration.band_run(folder, codes)
 
         # HELD VOLTAGE FOR 8.0 GHZ
-        # The trim stays at its default, so the last held run, which free_run keeps, must show the divider at
-        # half the VCO.
+        # The last held run, which free_run keeps, must show the divider at half the VCO.
         guess = middle["vctrl"] - (middle["vco_hz"] - TARGET_HZ) / GAIN_GUESS
         held, _ = calibration.held_for(folder, codes, TARGET_HZ, guess, GAIN_GUESS)
         if not calibration.divider_locked(calibration.free_run(folder, codes, held=held)):
