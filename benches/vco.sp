@@ -26,19 +26,17 @@ Nbias_diode ibias ibias 0 0 nmos_lvt l=100n nfin=4
 * Stand-in for the divider's ring on vdiv, a twentieth of the VCO's current
 Vdivider vdiv divider_load 0
 Ndivider divider_load divider_load 0 0 nmos_lvt l=40n nfin=6
-* Stand-ins for the output buffer, the check divider and the divider's injection gates
+* Stand-ins for the output buffer, the check divider and the divider's injection gate
 Nbuffer_pn buffer_p op 0 0 nmos_lvt l=20n nfin=3
 Nbuffer_pp buffer_p op vdd_logic vdd_logic pmos_lvt l=20n nfin=3
 Nbuffer_nn buffer_n on 0 0 nmos_lvt l=20n nfin=3
 Nbuffer_np buffer_n on vdd_logic vdd_logic pmos_lvt l=20n nfin=3
-Ninject_pp inject_gate_p op vdd_logic vdd_logic pmos_lvt l=20n nfin=6
-Ninject_pn inject_gate_p op 0 0 nmos_lvt l=20n nfin=3
-Ninject_np inject_gate_n on vdd_logic vdd_logic pmos_lvt l=20n nfin=6
-Ninject_nn inject_gate_n on 0 0 nmos_lvt l=20n nfin=3
+Ninject_p divider_tail op 0 0 nmos_lvt l=20n nfin=12
+Ninject_n divider_tail on 0 0 nmos_lvt l=20n nfin=12
+Rdivider_tail vdd_logic divider_tail 2k
 Cw_buffer_p buffer_p 0 {cwire}
 Cw_buffer_n buffer_n 0 {cwire}
-Cw_inject_gate_p inject_gate_p 0 {cwire}
-Cw_inject_gate_n inject_gate_n 0 {cwire}
+Cw_divider_tail divider_tail 0 {cwire}
 
 * Start the ring away from its metastable point. Forcing the rails instead upsets gmin stepping at ss and ff.
 * The second stage is held too, opposite to the first: with both its inputs below the switching point its

@@ -50,7 +50,7 @@ The whole transistor deck holds 566 devices.
 
 ## Closed loop
 
-The whole transistor deck has 455 devices. At about 35 us a device and time point, 400 ns at a 2.5 ps step
+The whole transistor deck has 566 devices. At about 35 us a device and time point, 400 ns at a 2.5 ps step
 would take well over 30 minutes at typical, so the loop bench uses the two-run path of the plan:
 
 1. Codes from short runs of the whole transistor deck at the corner: a binary band search on the count at
@@ -66,24 +66,26 @@ would take well over 30 minutes at typical, so the loop bench uses the two-run p
 
 `phase_wander_ps` is printed only when each of the last ten reference cycles of the transistor run holds
 exactly 32 VCO cycles and the correction has the right sign (vctrl rises when fb lags, falls when it leads).
+The VCO's cycles are counted by its phase, interpolated between its edges, and a cycle holds 32 when it lies
+within a quarter cycle of it, since a whole-edge count reads 31 and 33 when a VCO edge sits on a reference edge.
 
-The loop bench at typical, run outside signoff with `python3 -m benches.loop`, gave:
+The loop bench, `signoff sim signoff/pll.toml loop --corner C`, on the current-fed regulator, the capacitor
+trim and the flagged check divider, with the pump table before its last refit (schematic):
 
-| Step | Result |
-|---|---|
-| band search (counts at preset 2) | bands 8, 4, 6, 5 counted; band 4 kept |
-| trim search (injection off) | codes 4, 6, 7 counted; code 6 kept |
-| pump code from the table | 2 (56 uA) |
-| oscillator fit, band 4 | 8.275 GHz at 0.347 V, 3.93 GHz/V |
-| settling run, 100 cycles from 255 ps | final error -5.9 ps, wander over the last ten cycles 4.5 ps, vctrl 0.278 V |
-| held voltage after one secant step | 0.2947 V, 8.008 GHz |
-| transistor run, 14 cycles | first error +10.4 ps, last -2.2 ps, 32 VCO cycles in each of the last ten, wander 3.1 ps |
+| Step | tt | ss | ff |
+|---|---|---|---|
+| band search (counts at preset 2) | bands 8, 4, 6, 5; band 4 kept | bands 8, 4, 2, 3; band 3 kept | bands 8, 4, 6, 7; band 7 kept |
+| trim search (injection off) | codes 4, 6, 7; code 7 kept | codes 4, 6, 7; code 7 kept | codes 4, 6, 5; code 5 kept |
+| pump code from the table then in use | 3 | 4 | 1 |
+| oscillator fit | 3.74 GHz/V | 2.80 GHz/V | |
+| settling run, 100 cycles from about 255 ps | wander 3.9 ps, vctrl 0.293 V | wander 1.7 ps, vctrl 0.322 V | |
+| held voltage after one secant step | 0.3101 V, 8.012 GHz; divider at half the VCO | 0.2967 V, 7.981 GHz; divider at 0.945 of half the VCO | divider stopped |
+| transistor run, 14 cycles | first error +10.4 ps, last -6.2 ps, 32 VCO cycles in each of the last ten, wander 4.75 ps | 33 and 34 VCO cycles, last error 963 ps | not run |
 
-The run took 38 minutes of wall time while six other ngspice runs shared the machine. The transistor run's first
-error came out at 10.4 ps against the 25 ps aimed at, because the free-running rings of the pre-run and of the
-main run drift apart by a few ps in the 11 ns before fb's first edge (the two runs take different time steps).
-Only one of its cycles had an error above the 8 ps threshold of the sign check; in it the filter's capacitor
-moved with the error's sign.
+The tt run took 58 minutes of wall time with up to seven other simulations on the machine. Lock at ss and ff
+is open: at ss the divider on its own vdiv is too slow for its trim to reach half the VCO, and at ff it stopped
+in the held run (failure notes, Loop). At tt and ss the trim search ends at the top code, so the divider's
+supply must rise relative to the VCO's before the trim has room for mismatch.
 
 The settling run and the transistor run differ in where vctrl sits for 8.0 GHz: 0.278 V against 0.295 V, or
 about 0.8% of frequency. The fit's runs have the divider off and measure from 2.5 to 4.5 ns; the held runs have
@@ -122,7 +124,7 @@ runs made in the same call; its ngspice runs go one after another.
 | vco_gain | bias, vreg, vco | the two bands either side of each output frequency (N = 24 to 32) at 0.15 V, 0.25 V and vdd - 0.15 V |
 | pump | bias, cp | up and down currents by operating points at 0.15 V, mid-window, vdd - 0.15 V and the 8 GHz point, for codes 0, 15 and those of the bands used; standby leakage on vctrl; .noise with both sources on |
 | detector | bias, pfd, cp | the reset pulse with coincident edges; charge and slope of the input edges |
-| divider | ilfd | one chirp of the input from 0.7 to 1.3 times 8 GHz over 30 ns, at the 8 GHz band, trim 4, on vdiv of the 8 GHz point |
+| divider_free, divider | bias, vreg, ilfd | the divider's own frequency with injection off, then one chirp from 0.7 to 1.3 times twice that over 30 ns, at the 8 GHz band, trim 4, on the regulator's vdiv at the 8 GHz point |
 | isf | vco | 32 charge kicks into node a1, each 0.2% of the charge the core supply gives in a cycle, with vring held |
 | device_noise | one device a run | .noise of each device on a1 alone, drain held, at 16 bias points of the cycle |
 | regulator_noise | bias, vreg | .noise of vring at the 8 GHz point, the ring replaced by a resistor of its mean current |
@@ -154,54 +156,32 @@ divider's trim step and injection shift stay at the model's nominal values.
 
 ### Results
 
-Model bench at typical, `signoff sim signoff/pll.toml model --corner tt` (loop figures from the model's
-analysis of schematic measurements, times from the real-number model):
+Model bench at tt and ff (`signoff sim signoff/pll.toml model --corner C`; loop figures from the model's
+analysis of schematic measurements, times from the real-number model, jitter an estimate), on the
+current-fed regulator, the capacitor-trimmed divider and the present pump table:
 
-| Figure | tt | Run |
-|---|---|---|
-| unity-gain frequency, lowest and highest (MHz) | 9.87 (N = 24, band 10), 13.16 (N = 28, band 6) | vco_gain, pump, divider |
-| worst phase margin (deg) | 63.6 (N = 28, band 6) | vco_gain, pump, divider |
-| Kvco at 8.0 GHz, band 5 (GHz/V) | 4.18 at vctrl 0.399 V | vco_gain |
-| Icp at 8.0 GHz, code 2 (uA) | 58.6 | pump |
-| standby leakage at the 8 GHz point (nA) | 0.036 | pump |
-| reset pulse (ps) | 44.6 | detector |
-| divider lock at trim 4, input (GHz) | 6.54 to 8.02, 10.1% one-sided | divider |
-| VCO model's worst fit error on the bands used (%) | 1.15 | vco_bands, vco_gain |
-| random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 89.2 | all noise runs |
-| of which the regulator, the ring's devices, the pump, the resistor, each detector input (ps) | 89.2, 0.83, 0.43, 0.43, 0.05 | |
-| cold start, worst of N = 24 to 32 (us) | 1.558 (N = 32) | model_m4 |
-| relock after 20 us of standby (ns) | 46 | model_m0 to model_m4 |
+| Figure | tt | ff | Run |
+|---|---|---|---|
+| unity-gain frequency, lowest and highest (MHz) | 8.35, 11.34 | 11.81, 12.77 | vco_gain, pump, divider |
+| worst phase margin (deg) | 65.0 | 61.3 | vco_gain, pump, divider |
+| Kvco at 8.0 GHz (GHz/V) | 4.49 (band 4, 0.310 V) | 4.90 (band 7, 0.400 V) | vco_gain |
+| Icp at 8.0 GHz (uA) | 51.4 | 60.7 | pump |
+| standby leakage at the 8 GHz point (nA) | 0.014 | 0.058 | pump |
+| reset pulse (ps) | 44.9 | 41.2 | detector |
+| divider lock at trim 4, input (GHz) | 7.86 to 9.32, 8.4% one-sided | 7.39 to 8.47, 6.8% one-sided | divider |
+| random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 54.4 | 41.7 | all noise runs |
+| of which the regulator, the ring's devices, the pump, the resistor (ps) | 54.4, 0.89, 0.46, 0.47 | 41.7, 0.96, 0.44, 0.53 | |
+| cold start, worst of N = 24 to 32 (us) | 1.582 | 1.446 | model_m0 to model_m4 |
+| relock after 20 us of standby (ns) | 46 | 46 | model_m0 to model_m4 |
+| CPU minutes | 9.6 | | |
+
+The tt run's divider sat on the level of the VCO deck's stand-in load for vdiv; the ff run's divider took
+vdiv from the regulator at the loop's control voltage, as the bench now does.
 
 ![Phase noise at 8.0 GHz by source, typical, model estimate](phase_noise_tt.png)
 
-The jitter misses the 4.5 ps row by a factor of 20. vring carries about 180 nV/rtHz from 1 to 100 MHz, and
-vring moves the ring by about 60 GHz/V at the 8 GHz point, so the regulator's noise reaches the output as
-frequency noise that the loop does not remove above its bandwidth. The regulator_noise deck, rerun with its
-noise summed from 1 to 100 MHz, puts 1.37 of the 1.83 mV rms in the lower set-point resistor (260 kohm) and
-most of the rest in the upper one. The rest of the budget comes to about 1.0 ps.
-
-At the other corners, run outside signoff with `SIGNOFF_CORNER=ff python3 -m benches.model` (and ss), on the
-VCO and regulator of this revision:
-
-| Figure | ff | ss |
-|---|---|---|
-| output frequencies that a band reaches inside the window | 8.0 GHz alone, band 15 | none; band 0 reaches 4.69 GHz at vdd - 0.15 V |
-| unity-gain frequency (MHz) | 3.39 (N = 32, band 15) | no figure |
-| phase margin (deg) | 49.6 | no figure |
-| Kvco at 8.0 GHz (GHz/V), Icp (uA) | 1.15 at vctrl 0.412 V, 60.6 | |
-| standby leakage at the 8 GHz point (nA), reset pulse (ps) | 0.065, 41.2 | |
-| divider lock at trim 4, input (GHz) | 6.74 to 8.47, 11.4% one-sided | |
-| random jitter, estimate (ps) | 20.9, of which the regulator 20.9 and the ring's devices 1.2 | no figure |
-| cold start (us) | 1.454 at N = 32; no lock at N = 24 to 30, so no figure | no figure |
-| relock (ns) | 46 at N = 32; no figure while N = 24 to 30 do not lock | no figure |
-| CPU minutes | 6.2 | 2.0 |
-
-At ff the slowest band runs at 7.95 GHz at mid-window, so 6.0 to 7.5 GHz are out of reach, and band 15 has about a
-quarter of the typical gain at the 8 GHz point, which puts the loop at 3.4 MHz with 49.6 degrees. At ss the
-fastest band runs at 3.53 GHz at mid-window. Both follow from the VCO's range over temperature, which
-`signoff/pending` lists; when no band reaches 8.0 GHz the bench prints the bands' frequencies and no row
-figures, and exits 0, since its runs worked.
-
-The typical run took 8.7 CPU minutes by its own count, 12 minutes of wall time with up to seven other
-simulations on the machine. Of the wall time, the VCO runs took 4.9 minutes, the kick run 2.3, the divider's
-chirp 1.9, the detector 1.0, the pump 0.8 and the five model runs 1.1.
+The jitter misses the 4.5 ps row by a factor of ten. The ring's frequency follows the current that the
+regulator feeds it, so the relative current noise of the reference and replica branches, about 10 uA copied
+96 times, reaches the output as frequency noise that the loop does not remove above its bandwidth. The rest of
+the budget comes to about 1.1 ps. At ss the bench gives no row figure, since the pump deck's operating point
+fails there (failure notes, Model bench).

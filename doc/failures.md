@@ -27,6 +27,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   740 and 260 kohm, times the ring's 60 GHz/V on vring. A capacitor on the set point, a divider of lower
   resistance, or a smaller share of vring in the ring's tuning is the fix to try.
 - **Divider pass device oversized.** Sized for a third of the VCO's current while the divider ring draws a twentieth, it pulled vdiv above vring, and 0.7 pF on vdiv slowed its start. It is 12 fins with 100 fF, chosen on the measured divider frequency.
+- **Injection-gate load upset the tuning deck at ss (open).** Replacing the deck's stand-in for the divider's injection gates (a 12-fin nmos on each output into 2 kohm) with the new NOR inputs (6-fin pmos and 3-fin nmos) made the operating point of band 9 at the top of the window fail at ss, in every stepping method, and the bench failed with it. The decks keep the old stand-in, which loads each output with about 3 fins more gate than the block now does.
 
 ## Injection-locked divider and check divider
 - **Ring latched instead of oscillating.** Both outputs of each stage sat at one level because the latch inverters were half the main inverters' strength. They are now equal.
