@@ -28,20 +28,22 @@ names its sign-off bench, run alone with `signoff sim signoff/pll.toml BENCH --c
 | Worst band overlap, share of the band step (%) | 182.4 | 45.7 | 365.6 | at least 20 | tuning, schematic |
 | Kvco at 8.0 GHz, window average (GHz/V) | 3.24 | 2.39 | 4.15 | | tuning, schematic |
 | Band step at 8.0 GHz (%) | 6.00 | 7.61 | 4.70 | | tuning, schematic |
-| Phase wander over the last ten reference cycles (ps) | 4.75 | no lock | stopped | at most 20 | loop, schematic |
+| Phase wander over the last ten reference cycles (ps) | 2.06 | no lock | stopped | at most 20 | loop, schematic |
 | VCO cycles in each of the last ten reference cycles | 32 | 33 to 34 | | exactly 32 | loop, schematic |
 | Unity-gain frequency, lowest to highest (MHz) | 8.3 to 11.3 | no figure | 11.8 to 12.8 | 6 to 14 | model |
 | Worst phase margin (deg) | 65.0 | no figure | 61.3 | at least 55 | model |
 | Random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 54.4 | no figure | 41.7 | at most 4.5 | model |
 | Cold start, worst of N = 24 to 32 (us) | 1.58 | no figure | 1.45 | at most 3 | model |
 | Relock after 20 us of standby (ns) | 46 | no figure | 46 | at most 300 | model |
+| Power at 8.0 GHz, locked, every block (mW) | 1.265 | | | at most 15 | power, schematic |
 | Logic bench: failed checks, cases, unknown outputs after reset | 0, 15, 0 | | | 0, at least 8, 0 | logic, model |
 
-The loop figure at tt came from the pump table before its last refit (pump code 3 at band 4, now 1); the
-model figures came with the present table. At ss the divider runs 5.5% slow at its top trim code and slips,
+The tt loop, model, power and tuning figures are those of `signoff run` in a clean clone (`.ci/run`, 47
+minutes on 8 cores, SIGNOFF OPEN). At ss the divider runs 5.5% slow at its top trim code and slips,
 and at ff it stopped in the held run, so lock at those corners stays open. The model bench gives no figure at
 ss, where the pump deck's operating point fails. The jitter estimate is dominated by the regulator's current
-noise. The power figure comes from the `power` bench; the spur, the divider bench and the model's agreement
+noise. The power figure is the `power` bench's average supply power over the last three reference cycles of the whole
+transistor deck locked at 8.0 GHz; the spur, the divider bench and the model's agreement
 with the transistors are not built yet. `doc/design.md` and `doc/failures.md` give the detail.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.

@@ -82,7 +82,9 @@ trim and the flagged check divider, with the pump table before its last refit (s
 | held voltage after one secant step | 0.3101 V, 8.012 GHz; divider at half the VCO | 0.2967 V, 7.981 GHz; divider at 0.945 of half the VCO | divider stopped |
 | transistor run, 14 cycles | first error +10.4 ps, last -6.2 ps, 32 VCO cycles in each of the last ten, wander 4.75 ps | 33 and 34 VCO cycles, last error 963 ps | not run |
 
-The tt run took 58 minutes of wall time with up to seven other simulations on the machine. Lock at ss and ff
+The tt run took 58 minutes of wall time with up to seven other simulations on the machine. In `signoff run`
+from a clean clone, with the present pump table (code 1 at band 4), the tt loop kept trim 7 and gave 32 VCO
+cycles in each of the last ten reference cycles and 2.06 ps of wander; the whole of CI took 47 minutes. Lock at ss and ff
 is open: at ss the divider on its own vdiv is too slow for its trim to reach half the VCO, and at ff it stopped
 in the held run (failure notes, Loop). At tt and ss the trim search ends at the top code, so the divider's
 supply must rise relative to the VCO's before the trim has room for mismatch.
