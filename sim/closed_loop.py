@@ -22,7 +22,6 @@ CORRECTION_THRESHOLD = 8e-12
 FILTER_C1, FILTER_C2 = 10.0, 0.17  # pF, as in the filter; cspread scales both alike
 
 
-
 # TRANSISTOR LOOP
 def loop_body(codes, vdd, sequence, reference_delay, held=None):
     """Logic stand-in for the closed loop; with held set, vctrl starts there instead of at the preset."""
