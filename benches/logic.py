@@ -79,7 +79,8 @@ def run_folder():
 
 
 def compile_bench(folder, top, sources, output):
-    command = ["iverilog", "-g2012", "-s", top, "-o", str(folder / output)] + [str(ROOT / source) for source in sources]
+    command = ["iverilog", "-g2012", "-I", str(ROOT / "benches"), "-s", top, "-o", str(folder / output)]
+    command += [str(ROOT / source) for source in sources]
     result = subprocess.run(command, capture_output=True, text=True)
     (folder / f"{output}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
