@@ -194,13 +194,14 @@ def vco_circuit():
     lines = ["Vcore vdd_core 0 {vdd}", "Vbias vdd_bias 0 {vdd}", "Vlogic vdd_logic 0 {vdd}",
              "Vcontrol vctrl 0 0.35", "Ven en 0 {vdd}"] + band_sources(0)
     lines += ["Xbias en ibias ibias_vco vdd_bias 0 bias",
-              "Xvreg vctrl en ibias_vco vring vdiv vdd_core 0 vreg",
+              "Xvreg vctrl en ibias_vco vring_supply vdiv vdd_core 0 vreg",
+              "Vring_sense vring_supply vring 0",
               f"Xvco vring {THERM} en op on vdd_core 0 vco"]
     return lines + VCO_LOADS + [RING_START]
 
 
 def vco_runs(folder, name, points, vdd, stops, allow_slow=False):
-    """Frequency, vring, vdiv and core current of each (band, vctrl) point, one transient each.
+    """Frequency, vring, vdiv, ring current and core current of each (band, vctrl) point, one transient each.
 
     With allow_slow, a point that runs fewer than two cycles in its window gets no frequency (nan).
     """
@@ -208,7 +209,7 @@ def vco_runs(folder, name, points, vdd, stops, allow_slow=False):
     for index, ((band, voltage), stop) in enumerate(zip(points, stops)):
         control += alter_band(band, vdd) + [f"alter Vcontrol dc = {voltage:.5f}",
                                             f"tran {VCO_STEP:.3g} {stop:.4e} 0 {VCO_STEP:.3g}",
-                                            f"wrdata {name}_{index}.txt v(op) v(vring) v(vdiv) i(vcore)",
+                                            f"wrdata {name}_{index}.txt v(op) v(vring) v(vdiv) i(vring_sense) i(vcore)",
                                             "destroy all"]
     simulate(folder, name, deck_start(f"VCO {name}") + vco_circuit() + control + [".endc", ".end"])
     results = []
@@ -225,6 +226,7 @@ def vco_runs(folder, name, points, vdd, stops, allow_slow=False):
                                                                        start=VCO_SETTLE),
                         "vring": float(np.mean(table["v(vring)"][after])),
                         "vdiv": float(np.mean(table["v(vdiv)"][after])),
+                        "ring_current": float(np.mean(table["i(vring_sense)"][after])),
                         "current": -float(np.trapezoid(table["i(vcore)"][after], time[after])
                                           / (time[after][-1] - time[after][0]))})
     return results
@@ -256,10 +258,11 @@ def bracketing_bands(middle_hz, target_hz):
 
 
 class BandCurve:
-    """Frequency, vring and core current of one band against vctrl, by a cubic through the measured points."""
+    """Frequency, vring, ring current and core current of one band against vctrl, by fits through the points."""
 
     def __init__(self, points):
         points = sorted(points, key=lambda point: point["vctrl"])
+        self.band = points[0]["band"]
         self.vctrl = np.array([point["vctrl"] for point in points])
         self.hz = np.array([point["hz"] for point in points])
         if np.any(np.diff(self.hz) <= 0):
@@ -268,6 +271,7 @@ class BandCurve:
         self.ring = np.polynomial.Polynomial.fit(self.vctrl, [point["vring"] for point in points], 2)
         self.divider = np.polynomial.Polynomial.fit(self.vctrl, [point["vdiv"] for point in points], 2)
         self.current = np.polynomial.Polynomial.fit(self.vctrl, [point["current"] for point in points], 2)
+        self.ring_current = np.polynomial.Polynomial.fit(self.vctrl, [point["ring_current"] for point in points], 2)
 
     def reaches(self, target_hz):
         return self.hz[0] <= target_hz <= self.hz[-1]
@@ -281,6 +285,13 @@ class BandCurve:
     def ring_gain(self, voltage):
         """Frequency per volt of vring at a control voltage."""
         return self.gain(voltage) / float(self.ring.deriv()(voltage))
+
+    def ring_resistance(self, voltage):
+        """The running ring's small-signal resistance, vring over its current, at a control voltage."""
+        resistance = float(self.ring.deriv()(voltage)) / float(self.ring_current.deriv()(voltage))
+        if not resistance > 0:
+            raise ModelError(f"band {self.band}: the ring's current does not rise with vring")
+        return resistance
 
 
 def vco_model_fit(middle_hz, curves, vdd, used):
@@ -541,7 +552,7 @@ def isf_run(folder, vdd, band, vring, period, charge, ports, devices):
                      if terminal not in ports})
     vectors = " ".join(f"v(xvco.{node})" for node in probes)
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"tran 0.5p {stop:.4e} 0 {ISF_STEP:.3g}", f"wrdata isf.txt {vectors} i(vring)"]
+               f"tran 0.5p {stop:.4e} 0 {ISF_STEP:.3g}", f"wrdata isf.txt {vectors}"]
     simulate(folder, "isf", lines + control + [".endc", ".end"])
     table = waveform.read_table(Path(folder) / "isf.txt")
     node = table[f"v(xvco.{KICK_NODE})"]
@@ -555,11 +566,7 @@ def isf_run(folder, vdd, band, vring, period, charge, ports, devices):
     first = cycle_edges[-2]
     sample_times = first + np.arange(BIAS_POINTS) / BIAS_POINTS * measured_period
     bias = {node: np.interp(sample_times, table["time"], table[f"v(xvco.{node})"]) for node in probes}
-    used = table["time"] < kicks[0]
-    ring_current = -float(np.trapezoid(table["i(vring)"][used], table["time"][used])
-                          / (table["time"][used][-1] - table["time"][used][0]))
-    return {"phases": phases, "shifts": shifts / charge, "period": measured_period, "bias": bias,
-            "ring_current": ring_current}
+    return {"phases": phases, "shifts": shifts / charge, "period": measured_period, "bias": bias}
 
 
 def device_noise_run(folder, ports, devices, bias, levels):
@@ -608,12 +615,16 @@ def white_and_flicker(frequency, density):
 
 
 def regulator_noise_run(folder, voltage, ring_ohm):
-    """Noise on vring from the bias and regulator at the lock's vctrl, with the ring as a resistor."""
+    """Noise on vring from the bias and regulator at the lock's vctrl, with the ring as its small-signal resistor.
+
+    The regulator feeds the ring a current, so its noise is a current into the ring's incremental resistance.
+    The mean vring over the mean current is about four times larger, and overstated the noise voltage.
+    """
     lines = deck_start("Regulator noise") + [
         "Vcore vdd_core 0 {vdd}", "Vbias vdd_bias 0 {vdd}", f"Vcontrol vctrl 0 dc {voltage:.5f} ac 1",
         "Ven en 0 {vdd}", "Xbias en ibias ibias_vco vdd_bias 0 bias",
         "Xvreg vctrl en ibias_vco vring vdiv vdd_core 0 vreg",
-        f"Rring vring 0 {ring_ohm:.4e} $ the running ring's mean current"] + VCO_LOADS[:2]
+        f"Rring vring 0 {ring_ohm:.4e} $ the running ring's small-signal resistance"] + VCO_LOADS[:2]
     control = [".control", "set wr_singlescale", "set wr_vecnames",
                "noise v(vring) Vcontrol dec 10 1e3 1e9", "setplot previous",
                "wrdata regulator_noise.txt onoise_spectrum"]
@@ -778,7 +789,8 @@ def main():
         frequency = NOISE_GRID
         ring = noise_budget.oscillator_noise(frequency, 1 / isf["period"], sensitivity, white.sum(axis=0),
                                              list(flicker), RING_NODES)
-        regulator_hz, regulator_density = regulator_noise_run(folder, noise_voltage, vring / isf["ring_current"])
+        regulator_hz, regulator_density = regulator_noise_run(folder, noise_voltage,
+                                                              noise_curve.ring_resistance(noise_voltage))
         regulator = (noise_curve.ring_gain(noise_voltage) ** 2
                      * np.exp(np.interp(np.log(frequency), np.log(regulator_hz), np.log(regulator_density)))
                      / frequency ** 2)

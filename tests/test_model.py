@@ -283,3 +283,31 @@ def test_detector_without_pulse_fails():
     table["v(up)"] = np.zeros_like(table["time"])
     with pytest.raises(model.ModelError):
         model.detector_figures(table, 0.7, 9e-9)
+
+
+# RING RESISTANCE
+def band_points(ring_slope, current_slope):
+    return [{"band": 4, "vctrl": voltage, "hz": 8e9 + 4e9 * (voltage - 0.35), "vring": 0.40 + ring_slope * voltage,
+             "vdiv": 0.42, "current": 1.2e-3 + current_slope * voltage,
+             "ring_current": 0.8e-3 + current_slope * voltage}
+            for voltage in (0.55, 0.15, 0.35, 0.25)]
+
+
+def test_ring_resistance_is_small_signal():
+    curve = model.BandCurve(band_points(0.08, 0.8e-3))
+    # 100 ohm from the slopes, where the mean vring over the mean current is 396 ohm
+    assert curve.ring_resistance(0.35) == pytest.approx(100.0, rel=1e-6)
+    assert curve.ring_gain(0.35) == pytest.approx(4e9 / 0.08, rel=1e-6)
+
+
+def test_ring_current_falling_with_vring_fails():
+    curve = model.BandCurve(band_points(0.08, -0.8e-3))
+    with pytest.raises(model.ModelError):
+        curve.ring_resistance(0.35)
+
+
+def test_point_without_ring_current_fails():
+    points = band_points(0.08, 0.8e-3)
+    del points[2]["ring_current"]
+    with pytest.raises(KeyError):
+        model.BandCurve(points)

@@ -77,6 +77,12 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **A whole-edge count read a locked loop as 31 and 33 cycles.** In the power bench at typical with the divider at its default trim (`signoff sim signoff/pll.toml power --corner tt`, schematic), a VCO edge sat within 0.6 ps of two reference edges, so the rising edges in each reference interval counted 32, 33, 32, 31 while fb stayed within 22 ps of the reference. The power bench now counts the VCO's cycles by its phase, interpolated between its edges, and takes a cycle as locked within a quarter cycle of N. The loop bench's counts (cycles_min, cycles_max and the gate on the wander) still count whole edges and carry the same hazard (open).
 
 ## Model bench
+- **Regulator noise through the ring's mean resistance.** The regulator feeds the ring a current, so its noise
+  is a current into the ring, and the voltage it makes on vring is that current times the ring's small-signal
+  resistance, dvring over the ring's current. The noise run loaded vring with the mean vring over the mean
+  current instead, about four times larger, and overstated the regulator's term by about that factor in
+  amplitude above the decoupling pole. The VCO runs now read the ring's own current through a sense source,
+  and the noise run takes the slope of vring over that current at the lock's vctrl.
 - **Kicks bunched in phase.** The first impulse-sensitivity run placed its kicks a 32nd of a cycle apart on a
   period taken as 125 ps. The ring held at the mean vring ran at 125.8 ps, and the drift of six cycles a kick
   cancelled the step, so all 32 kicks fell between 0.08 and 0.25 of the cycle and the fitted sensitivity was
