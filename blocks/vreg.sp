@@ -1,42 +1,44 @@
 .subckt vreg vctrl en ibias_vco vring vdiv vdd vss
 
 * ENABLE
-Nground ground en vss vss nmos_lvt l=20n nfin=8
+Nground ground en vss vss nmos_lvt l=20n nfin=384 $ carries the reference, sense and amplifier currents
 Noff gate en vdd vdd pmos_lvt l=20n nfin=2
 
 * REFERENCE
+* The reference runs at the ring's own current and the pass devices copy it one to one, since the ring sees
+* the reference's noise relative to its current.
 * The amplifier sets the current at which a diode of the ring's own device equals that current across a
 * resistor. That voltage rises where the devices are slow or cold, which cancels most of the resistor's
 * spread, and a ring fed a fixed current runs at nearly the same speed at every corner. The resistor from
 * vdd takes a fifth of vdd off that voltage, which sharpens the cancellation.
-Nreplica replica gate vdd vdd pmos_lvt l=40n nfin=2
-Nreplica_load replica replica ground vss nmos_lvt l=40n nfin=1 $ the ring's current density
-Nsense sense gate vdd vdd pmos_lvt l=40n nfin=2
-Rsense sense ground {36k*rspread}
-Roffset vdd sense {133k*rspread}
-Rstart vdd replica {500k*rspread} $ leaves no state without current
+Nreplica replica gate vdd vdd pmos_lvt l=40n nfin=192 $ as the pass devices
+Nreplica_load replica replica ground vss nmos_lvt l=40n nfin=96 $ the ring's current density
+Nsense sense gate vdd vdd pmos_lvt l=40n nfin=192
+Rsense sense ground {375*rspread}
+Roffset vdd sense {1385*rspread}
+Rstart vdd replica {52k*rspread} $ leaves no state without current
 
 * AMPLIFIER
 Nbias ibias_vco ibias_vco ground vss nmos_lvt l=40n nfin=1
-Ntail tail ibias_vco ground vss nmos_lvt l=40n nfin=2 $ twice ibias_vco
-Npair_sense mirror sense tail vss nmos_lvt l=40n nfin=4
-Npair_replica gate replica tail vss nmos_lvt l=40n nfin=4
-Nload_mirror mirror mirror vdd vdd pmos_lvt l=40n nfin=4
-Nload_gate gate mirror vdd vdd pmos_lvt l=40n nfin=4
+Ntail tail ibias_vco ground vss nmos_lvt l=40n nfin=64 $ 64 times ibias_vco, for the amplifier's noise
+Npair_sense mirror sense tail vss nmos_lvt l=40n nfin=128
+Npair_replica gate replica tail vss nmos_lvt l=40n nfin=128
+Nload_mirror mirror mirror vdd vdd pmos_lvt l=40n nfin=128
+Nload_gate gate mirror vdd vdd pmos_lvt l=40n nfin=128
 
 * CONTROL INPUT
 * vctrl sinks a degenerated nmos current from the sense node and stops a pmos current into it, so the
 * amplifier raises the current of every pmos on the gate as vctrl rises. The sum stays close to linear
 * across the window where either branch alone would be subthreshold at one end.
-Ncontrol_n sense vctrl degenerate_n vss nmos_lvt l=40n nfin=2
-Rcontrol_n degenerate_n ground {260k*rspread}
-Ncontrol_p sense vctrl degenerate_p vdd pmos_lvt l=40n nfin=2
-Rcontrol_p vdd degenerate_p {260k*rspread}
+Ncontrol_n sense vctrl degenerate_n vss nmos_lvt l=40n nfin=192
+Rcontrol_n degenerate_n ground {2.71k*rspread}
+Ncontrol_p sense vctrl degenerate_p vdd pmos_lvt l=40n nfin=192
+Rcontrol_p vdd degenerate_p {2.71k*rspread}
 
 * PASS DEVICES
 * Each is built of repeated instances, since the threshold mismatch of a device does not shrink with its
 * size and only repetition averages it.
-Npass_vco0 vring gate vdd vdd pmos_lvt l=40n nfin=32 $ six of 32 fins, 96 times the replica
+Npass_vco0 vring gate vdd vdd pmos_lvt l=40n nfin=32 $ six of 32 fins, equal to the replica
 Npass_vco1 vring gate vdd vdd pmos_lvt l=40n nfin=32
 Npass_vco2 vring gate vdd vdd pmos_lvt l=40n nfin=32
 Npass_vco3 vring gate vdd vdd pmos_lvt l=40n nfin=32

@@ -22,10 +22,20 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 
 - **Slow bias start.** The half-supply node (100 kohm into 100 fF, 10 ns) and a 1-fin tail slewing 100 fF left the regulator without bias current for several ns after a cold start, so vring crawled up at 25 mV/ns. The divider is now 50 + 50 kohm with 5 fF, the tail 8 fins and the compensation 15 fF; vring regulates 2 ns after the enables.
 - **Band plates start at 0 V.** From a cold start the off band switches conduct until their plates charge through 1 Mohm (5 ns), and the VCO ran 10% slow. The hold resistors are 100 kohm. Their noise with a band switch on is not yet in the jitter budget.
-- **Regulator noise sets the jitter (open).** The model bench's noise budget at typical gives 89 ps against
-  4.5 ps, nearly all from vring: about 180 nV/rtHz from 1 to 100 MHz, mostly the set-point divider's
-  740 and 260 kohm, times the ring's 60 GHz/V on vring. A capacitor on the set point, a divider of lower
-  resistance, or a smaller share of vring in the ring's tuning is the fix to try.
+- **Regulator noise set the jitter.** Our first regulator held vring at a set point from a divider of 740 and
+  260 kohm, and the model bench gave 89 ps of random jitter at typical, nearly all from vring. The current-fed
+  regulator that replaced it ran its reference, replica, amplifier and control branches near 10 uA and copied
+  them 96 times into the ring, whose frequency follows its current, so their relative noise reached the ring
+  unchanged: 48.7 ps at typical and 38.6 ps at ff on the model bench with the ring's mean resistance. We scaled
+  the reference, replica, sense device, control branches and their resistors 96 times and the amplifier 32
+  times, so the pass devices copy the replica one to one. Every current density and voltage stays where it was,
+  so the set point, its tracking and Kvco do too, but for the start resistor's share (below). The amplifier's tail takes 64 times ibias_vco, and the
+  device count is unchanged at 31. With the small-signal resistance of the ring (see Model bench) the model
+  bench gives 2.53 ps at typical, of which the regulator is 2.32 ps (`signoff sim signoff/pll.toml model
+  --corner tt`, schematic and model).
+- **Start resistor scaled with the reference failed one band at ss.** With the start resistor scaled to 5.2 kohm
+  the tuning deck's first time point at ss, band 15, mid-window stopped with a time step too small at
+  vdd_logic's branch, and the bench failed. At 52 kohm, about 0.5% of the replica's current, it runs.
 - **Divider pass device oversized.** Sized for a third of the VCO's current while the divider ring draws a twentieth, it pulled vdiv above vring, and 0.7 pF on vdiv slowed its start. It is 12 fins with 100 fF, chosen on the measured divider frequency.
 
 ## Injection-locked divider and check divider
