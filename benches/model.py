@@ -178,14 +178,19 @@ VCO_LOADS = [
     "Nbuffer_pp buffer_p op vdd_logic vdd_logic pmos_lvt l=20n nfin=3",
     "Nbuffer_nn buffer_n on 0 0 nmos_lvt l=20n nfin=3",
     "Nbuffer_np buffer_n on vdd_logic vdd_logic pmos_lvt l=20n nfin=3",
-    "Ninject_p divider_tail op 0 0 nmos_lvt l=20n nfin=12",
-    "Ninject_n divider_tail on 0 0 nmos_lvt l=20n nfin=12",
-    "Rdivider_tail vdd_logic divider_tail 2k",
+    "Ninject_pp inject_gate_p op vdd_logic vdd_logic pmos_lvt l=20n nfin=6",
+    "Ninject_pn inject_gate_p op 0 0 nmos_lvt l=20n nfin=3",
+    "Ninject_np inject_gate_n on vdd_logic vdd_logic pmos_lvt l=20n nfin=6",
+    "Ninject_nn inject_gate_n on 0 0 nmos_lvt l=20n nfin=3",
     "Cw_buffer_p buffer_p 0 {cwire}",
     "Cw_buffer_n buffer_n 0 {cwire}",
-    "Cw_divider_tail divider_tail 0 {cwire}",
+    "Cw_inject_gate_p inject_gate_p 0 {cwire}",
+    "Cw_inject_gate_n inject_gate_n 0 {cwire}",
 ]
-RING_START = ".ic v(xvco.a0)=0.15 v(xvco.b0)=0.3 v(xvco.a1)=0.3 v(xvco.b1)=0.15"
+
+# The ring and its output buffers start at the levels of the VCO's block deck, which says why.
+RING_START = (".ic v(xvco.a0)=0.15 v(xvco.b0)=0.3 v(xvco.a1)=0.3 v(xvco.b1)=0.15\n"
+              ".ic v(xvco.first_p)={vdd} v(xvco.first_n)=0 v(op)=0 v(on)={vdd}")
 
 
 def vco_circuit():

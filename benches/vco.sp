@@ -26,22 +26,28 @@ Nbias_diode ibias ibias 0 0 nmos_lvt l=100n nfin=4
 * Stand-in for the divider's ring on vdiv, a twentieth of the VCO's current
 Vdivider vdiv divider_load 0
 Ndivider divider_load divider_load 0 0 nmos_lvt l=40n nfin=6
-* Stand-ins for the output buffer, the check divider and the divider's injection gate
+* Stand-ins for the output buffer, the check divider and the divider's injection gates
 Nbuffer_pn buffer_p op 0 0 nmos_lvt l=20n nfin=3
 Nbuffer_pp buffer_p op vdd_logic vdd_logic pmos_lvt l=20n nfin=3
 Nbuffer_nn buffer_n on 0 0 nmos_lvt l=20n nfin=3
 Nbuffer_np buffer_n on vdd_logic vdd_logic pmos_lvt l=20n nfin=3
-Ninject_p divider_tail op 0 0 nmos_lvt l=20n nfin=12
-Ninject_n divider_tail on 0 0 nmos_lvt l=20n nfin=12
-Rdivider_tail vdd_logic divider_tail 2k
+Ninject_pp inject_gate_p op vdd_logic vdd_logic pmos_lvt l=20n nfin=6
+Ninject_pn inject_gate_p op 0 0 nmos_lvt l=20n nfin=3
+Ninject_np inject_gate_n on vdd_logic vdd_logic pmos_lvt l=20n nfin=6
+Ninject_nn inject_gate_n on 0 0 nmos_lvt l=20n nfin=3
 Cw_buffer_p buffer_p 0 {cwire}
 Cw_buffer_n buffer_n 0 {cwire}
-Cw_divider_tail divider_tail 0 {cwire}
+Cw_inject_gate_p inject_gate_p 0 {cwire}
+Cw_inject_gate_n inject_gate_n 0 {cwire}
 
 * Start the ring away from its metastable point. Forcing the rails instead upsets gmin stepping at ss and ff.
 * The second stage is held too, opposite to the first: with both its inputs below the switching point its
 * cross-coupled pair sat near its own metastable point, and the operating point failed at single bands.
+* The output buffers are held at the levels the ring's start gives them: b0 at 0.3 V sits near the buffer's
+* threshold at ss, and the chain of buffer and loads near its threshold failed the operating point at ss and
+* slow-hot at single bands.
 .ic v(xvco.a0)=0.15 v(xvco.b0)=0.3 v(xvco.a1)=0.3 v(xvco.b1)=0.15
+.ic v(xvco.first_p)={vdd} v(xvco.first_n)=0 v(op)=0 v(on)={vdd}
 
 .control
 let supply = @vcore[dc]

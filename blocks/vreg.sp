@@ -16,7 +16,12 @@ Nreplica_load replica replica ground vss nmos_lvt l=40n nfin=96 $ the ring's cur
 Nsense sense gate vdd vdd pmos_lvt l=40n nfin=192
 Rsense sense ground {375*rspread}
 Roffset vdd sense {1385*rspread}
-Rstart vdd replica {52k*rspread} $ leaves no state without current
+
+* START
+* With vctrl low and hot, the pmos control branch holds sense above a replica that carries no current, so
+* the amplifier could keep every pmos off. This device lifts the replica while the gate is high and is off by
+* more than 50 mV once the loop runs, where it leaks under 12 nA against the replica's 1 mA.
+Nstart vdd gate replica vss nmos_lvt l=40n nfin=16 $ keeps the off state's replica 74 mV above sense at ff
 
 * AMPLIFIER
 Nbias ibias_vco ibias_vco ground vss nmos_lvt l=40n nfin=1
