@@ -66,9 +66,9 @@ module pll_ctrl #(
   localparam logic [1:0] PRESET_MID = 2'd2;
   localparam logic [1:0] PRESET_HIGH = 2'd3;
 
-  // Pump code for bands 15 down to 0; it will be refitted from measured Kvco.
+  // Pump code for bands 15 down to 0, fitted from the model bench's loops
   localparam logic [63:0] PUMP_TABLE = {4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0,
-                                        4'd0, 4'd0, 4'd1, 4'd1, 4'd1, 4'd1, 4'd1, 4'd1};
+                                        4'd0, 4'd0, 4'd0, 4'd1, 4'd3, 4'd3, 4'd3, 4'd3};
 
   // REGISTER ADDRESSES
   localparam logic [3:0] ADDR_CONTROL = 4'h0;

@@ -6,10 +6,10 @@ from sim.decks import (PRESET_FRACTION, REFERENCE_PERIOD, Codes, bits, deck_text
                        static_codes, step, supply)
 from sim.spice import SimulationError
 
-# Pump current code for each band. The model bench's loops at tt and ff (Kvco at each loop's own control
-# voltage) put every unity-gain frequency between 8.2 and 11.2 MHz with this table; the bands that ss uses
-# take code 1 because its Kvco is lower. The pump's floor of 40 uA is what holds ff under 14 MHz.
-PUMP_TABLE = [1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0]
+# Pump current code for each band, from the model bench's loops at tt and ff (Kvco at each loop's own control
+# voltage). Every band that tt or ff uses above band 4 takes the pump's floor, code 0, and ff still runs up to
+# 15 MHz there. Bands 0 to 3 serve only the slow corners, where Kvco is lowest.
+PUMP_TABLE = [3, 3, 3, 3, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0]
 
 # From a cold start the VCO is within 0.15% of its final frequency after 2.5 ns and the divider is steady after
 # 4 ns, so counting runs measure over the windows below.

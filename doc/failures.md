@@ -36,7 +36,28 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   the divider's own frequency).
 - **Start resistor scaled with the reference failed one band at ss.** With the start resistor scaled to 5.2 kohm
   the tuning deck's first time point at ss, band 15, mid-window stopped with a time step too small at
-  vdd_logic's branch, and the bench failed. At 52 kohm, about 0.5% of the replica's current, it runs.
+  vdd_logic's branch, and the bench failed. At 52 kohm, about 0.5% of the replica's current, it ran. The
+  start device below has since replaced the resistor.
+- **Regulator stayed off at ff with vctrl low.** With vctrl at 0 V the pmos control branch holds sense at
+  0.20 V at ff, hot, while the replica carrying only the start resistor's 14 uA sat at 0.17 V, so the
+  amplifier kept every pmos off. We broke the loop at the gate and swept it from 0 to vdd: at ff with vctrl at
+  0 and 0.15 V, and at fast-hot-low with 0.15 V, the amplifier's output crossed the gate three times, the third
+  a stable state with no current. Leaving standby (en rising with vctrl at 0 V, band 4, ff) the ring never
+  started and vring sat at 0.12 V. An nmos of 16 fins from vdd to the replica, gated by the pass devices'
+  gate, now lifts the replica while the gate is high, and the start resistor is gone. In the same sweep, at
+  tt, ss and ff and the four crossings with vctrl at 0, 0.15 V, mid-window, vdd - 0.15 V and vdd, the loop
+  now crosses once; with no current the replica sits 74 mV or more above sense, and at the operating point
+  the start device leaks at most 12 nA (ff, vctrl 0 V). The bias block, swept the same way, crosses once at
+  every corner. The ring starts from standby at ff with vctrl at 0 V and runs 7.40 GHz. vreg has 32 devices.
+- **Operating point failed at ss at single bands.** The tuning deck's operating point failed at ss at band 4,
+  mid-window, and band 15 at vdd - 0.15 V, with every kind of stepping, and at band 0 and 15, vdd - 0.15 V with
+  the divider's injection gates as the VCO's load. It was not the regulator, whose loop has one operating
+  point: the ring's start holds b0 at 0.3 V, near the output buffer's threshold at ss, and the buffer with its
+  loads then sat in its high-gain region. Small changes to the loads moved the failure to other bands, and at
+  slow-hot one run diverged on the buffer's output. The decks now hold the buffer's nodes at the levels that the ring's start
+  gives them, and every band at all three control points converges at tt, ss, ff and the four crossings
+  with either injection load (operating points of the tuning deck's circuit). The decks and the model bench
+  load the VCO with the divider's injection gates as built again.
 - **Divider pass device oversized.** Sized for a third of the VCO's current while the divider ring draws a twentieth, it pulled vdiv above vring, and 0.7 pF on vdiv slowed its start. It is 12 fins with 100 fF, chosen on the measured divider frequency.
 - **Injection-gate load upset the tuning deck at ss (open).** Replacing the deck's stand-in for the divider's injection gates (a 12-fin nmos on each output into 2 kohm) with the new NOR inputs (6-fin pmos and 3-fin nmos) made the operating point of band 9 at the top of the window fail at ss, in every stepping method, and the bench failed with it. The decks keep the old stand-in, which loads each output with about 3 fins more gate than the block now does.
 
