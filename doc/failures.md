@@ -15,7 +15,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Replica at twice the ring's current density.** We tried a diode at 20 uA a fin, to give the reference current a rising temperature slope for slow-hot. It put the replica node near 0.58 V, 80 mV below vdd at ss. The replica pmos then ran in deep triode against pass devices at 0.2 V, band 4 at mid-window fell to 6.97 GHz at ss, and Kvco to 1.5 GHz/V (vco deck). The diode stays at 10 uA a fin, where its voltage is the ring's supply.
 - **Operating point failed at single bands.** With the current-fed regulator the tuning deck's operating point failed at typical-cold band 14, ss band 6 and ff band 1, in gmin and source stepping or at the first time point, and the bench failed. The start values held a0 and b0 at 0.15 and 0.3 V, both below the switching point, so the second stage's cross-coupled pair sat near its own metastable point. The decks now hold a1 and b1 at 0.3 and 0.15 V as well.
 - **Tuning deck lost a control point.** Each run stopped 7.5 periods of a guess from the band before, so at typical and -40 C band 0 at 0.15 V ran 6.17 GHz against a 9 GHz guess, the measure failed and the guess stayed stale for every band after it. Each band's low-end run is now sized for the slowest frequency the deck accepts (2.5 GHz), and its mid and high runs for the frequency just measured at its low end, since vctrl tunes monotonic rising. A failed measure prints a failure that fails the bench.
-- **Kvco spreads with the corner (open).** The control branches carry the corner's thresholds: at ff, hot and fast, both likely conduct over most of the window, and at ss neither fully does mid-window. Band 4 has 2.42 GHz/V at ss and 4.32 GHz/V at ff, averaged over the window (tuning bench). The pump table holds Icp Kvco / N within 24% of its target at tt, ss and ff, close to the 30% limit. With the scaled regulator the tuning bench's Kvco at 8 GHz is 2.41, 3.48 and 4.68 GHz/V at ss, tt and ff (bands 3, 4 and 6), and the model bench's highest unity-gain frequency is 16.5 MHz at typical (N = 28, band 6) and 21.2 MHz at ff (N = 32, band 6), above the 14 MHz limit.
+- **Kvco spreads with the corner (open).** The control branches carry the corner's thresholds: at ff, hot and fast, both likely conduct over most of the window, and at ss neither fully does mid-window. Band 4 has 2.42 GHz/V at ss and 4.32 GHz/V at ff, averaged over the window (tuning bench). The pump table holds Icp Kvco / N within 24% of its target at tt, ss and ff, close to the 30% limit. With the scaled regulator and its start device the tuning bench's Kvco at 8 GHz is 2.44, 3.51 and 4.74 GHz/V at ss, tt and ff (bands 3, 4 and 6), and 1.56 GHz/V at slow-hot (band 1). The ring's current gain, d ln I / d vctrl at 0.35 V, is 0.68, 0.98 and 1.29 /V at ss, tt and ff and 0.54 /V at slow-hot (DC sweep of bias and regulator into a fixed vring). Wider degeneration resistors with wider control devices scale it down at every corner alike, so they do not narrow the spread. The pump table's limit at ff is under Model bench.
 - **Slow-hot is the slowest point (open).** A ring fed a fixed current runs slower hot, and the reference current is nearly flat with temperature, so at band 4, mid-window slow-hot runs 6.69 GHz against 8.19 GHz at typical, and its worst overlap is 20.7% (tuning bench). The crossing still covers 6.0 to 8.0 GHz; with the scaled regulator it runs 2.92 to 8.90 GHz with a worst overlap of 25.7% (`python3 -m benches.tuning --corner slow_hot`, schematic). A reference current that rises with temperature is the fix to try.
 - **Slow start of the ring's supply (open).** The pass devices now carry the ring's current and no more, so from a cold start vring charges its 2.4 pF at about 1 mA. At ss the bias block also gives no current for the first 1.1 ns, vring reaches 0.44 V at 3.1 ns and the ring starts only then; at tt vring is 0.41 V at 2 ns and the VCO runs 8.00 GHz from 1.5 to 2.5 ns against 8.18 GHz from 2.5 ns (cold-start run of the vco deck with uic, band 4, mid-window). Counting windows that open 2.5 ns after a cold start are too early at ss. A start-up current on vring while it is low, or less decoupling, is the fix to try.
 - **Bias deck's standby operating point fails at ss (open).** With the current-fed regulator the bias deck's operating point with en low stops with a time step too small at the bias's half-supply node at ss, so the deck prints nothing there. At tt and ff it runs and matches the first regulator (ibias 10.20 and 13.75 uA, standby 0.67 and 30.4 nA). A pmos holding the regulator's ground node at vdd in standby did not help.
@@ -33,7 +33,9 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   device count is unchanged at 31. With the small-signal resistance of the ring (see Model bench) the model
   bench gives 2.53 ps at typical, of which the regulator is 2.32 ps (`signoff sim signoff/pll.toml model
   --corner tt`, schematic and model). At ff it gives 2.31 ps, of which the regulator is 2.07 ps (`--corner ff`, with the chirp centred on
-  the divider's own frequency).
+  the divider's own frequency). With the start device, the divider on the regulator's vdiv and the divider's
+  injection gates as the VCO's load, it gives 2.78 ps at typical (regulator 2.55 ps) and 2.65 ps at ff
+  (regulator 2.39 ps).
 - **Start resistor scaled with the reference failed one band at ss.** With the start resistor scaled to 5.2 kohm
   the tuning deck's first time point at ss, band 15, mid-window stopped with a time step too small at
   vdd_logic's branch, and the bench failed. At 52 kohm, about 0.5% of the replica's current, it ran. The
@@ -48,7 +50,12 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   tt, ss and ff and the four crossings with vctrl at 0, 0.15 V, mid-window, vdd - 0.15 V and vdd, the loop
   now crosses once; with no current the replica sits 74 mV or more above sense, and at the operating point
   the start device leaks at most 12 nA (ff, vctrl 0 V). The bias block, swept the same way, crosses once at
-  every corner. The ring starts from standby at ff with vctrl at 0 V and runs 7.40 GHz. vreg has 32 devices.
+  every corner. The ring starts from standby at ff with vctrl at 0 V and runs 7.40 GHz. From standby at every
+  corner and crossing with vctrl at 0, 0.15 V, mid-window, vdd - 0.15 V and vdd, and from a supply ramp of
+  1 ns (vctrl 0 and 0.15 V) and 10 ns (vctrl 0 V) from zero, the ring starts and settles at its operating
+  point's frequency (band 4, the tuning deck's circuit). A DC sweep of the supply from 0 to vdd follows the
+  same single branch. At ss the standby operating point itself fails, as in the bias deck, so that start
+  begins from rest with the gate at vdd instead. vreg has 32 devices.
 - **Operating point failed at ss at single bands.** The tuning deck's operating point failed at ss at band 4,
   mid-window, and band 15 at vdd - 0.15 V, with every kind of stepping, and at band 0 and 15, vdd - 0.15 V with
   the divider's injection gates as the VCO's load. It was not the regulator, whose loop has one operating
@@ -139,6 +146,20 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   and band 15 near 0.9 GHz, the bench failed as if a simulation had. Two cycles are enough for a
   deterministic run, and bands from the first that runs fewer are left out, since they are far below 6 GHz.
 
+- **VCO runs on the old injection load.** The decks had gone back to a 12-fin nmos into 2 kohm as the divider's
+  injection load, since the divider's NOR gates failed the operating point at ss. That failure was the output
+  buffer's (see VCO, regulator and bias), so the VCO runs take the NOR gates again, with the buffer held at
+  the ring's start as in the tuning deck.
+- **Unity-gain frequency above 14 MHz at ff (open).** Every band that ff uses takes the pump's floor, code 0,
+  and eight of its ten loops still cross between 14.04 and 15.01 MHz (N = 24, band 11 the highest; margin
+  60.2 degrees or more). Kvco at those loops is 4.6 to 5.8 GHz/V against 3.5 to 5.0 GHz/V at typical, and
+  Icp R at code 0 is about 14% above typical (61 uA into 8 kohm). At typical the same table gives 8.88 to 12.49 MHz
+  with 63.9 degrees or more (`signoff sim signoff/pll.toml model --corner tt` and `--corner ff`, schematic and
+  model). Bands 5 to 7 also serve ss, where the tuning bench's Kvco is about half of ff's; scaled from the
+  typical loops with that Kvco and the ss bias current, code 0 leaves them near 5.5 MHz, so no one code suits
+  both ends. A pump floor near 32 uA, or a Kvco that spreads less, is the fix to try. Bands 0 to 3 take code
+  3 and band 4 code 1 for ss on the same estimate (about 7.8 and 6.4 MHz), which the model bench cannot
+  check at ss while its pump run fails.
 - **Pump run fails at ss (open).** The model bench's pump deck (bias, pump and the regulator's stand-in mirror,
   no regulator) fails its transient operating point at ss after gmin and source stepping, so the bench prints
   no noise or loop figures there (`signoff sim signoff/pll.toml model --corner ss`). The cause is not yet found.
