@@ -19,8 +19,8 @@ Roffset vdd sense {1385*rspread}
 
 * START
 * With vctrl low and hot, the pmos control branch holds sense above a replica that carries no current, so
-* the amplifier could keep every pmos off. This device lifts the replica while the gate is high and is off by
-* more than 50 mV once the loop runs, where it leaks under 12 nA against the replica's 1 mA.
+* the amplifier could keep every pmos off. This device lifts the replica while the gate is high. Once the loop
+* runs its gate sits 30 mV or more below the replica, and it leaks under 12 nA against the replica's 1 mA.
 Nstart vdd gate replica vss nmos_lvt l=40n nfin=16 $ keeps the off state's replica 74 mV above sense at ff
 
 * AMPLIFIER
