@@ -45,8 +45,8 @@ Cw_inject_gate_n inject_gate_n 0 {cwire}
 * cross-coupled pair sat near its own metastable point, and the operating point failed at single bands.
 * The output buffers are held at the levels the ring's start gives them: b0 at 0.3 V sits near the buffer's
 * threshold at ss, and the chain of buffer and loads near its threshold failed the operating point at ss and
-* slow-hot at single bands. The buffers have one state for these inputs, so the hold changes the path to the
-* operating point and not the point.
+* slow-hot at single bands. The hold sets only the transient's first point: band 4 at tt, mid-window, runs
+* 8.055 GHz with it and without it.
 .ic v(xvco.a0)=0.15 v(xvco.b0)=0.3 v(xvco.a1)=0.3 v(xvco.b1)=0.15
 .ic v(xvco.first_p)={vdd} v(xvco.first_n)=0 v(op)=0 v(on)={vdd}
 
