@@ -15,17 +15,56 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Replica at twice the ring's current density.** We tried a diode at 20 uA a fin, to give the reference current a rising temperature slope for slow-hot. It put the replica node near 0.58 V, 80 mV below vdd at ss. The replica pmos then ran in deep triode against pass devices at 0.2 V, band 4 at mid-window fell to 6.97 GHz at ss, and Kvco to 1.5 GHz/V (vco deck). The diode stays at 10 uA a fin, where its voltage is the ring's supply.
 - **Operating point failed at single bands.** With the current-fed regulator the tuning deck's operating point failed at typical-cold band 14, ss band 6 and ff band 1, in gmin and source stepping or at the first time point, and the bench failed. The start values held a0 and b0 at 0.15 and 0.3 V, both below the switching point, so the second stage's cross-coupled pair sat near its own metastable point. The decks now hold a1 and b1 at 0.3 and 0.15 V as well.
 - **Tuning deck lost a control point.** Each run stopped 7.5 periods of a guess from the band before, so at typical and -40 C band 0 at 0.15 V ran 6.17 GHz against a 9 GHz guess, the measure failed and the guess stayed stale for every band after it. Each band's low-end run is now sized for the slowest frequency the deck accepts (2.5 GHz), and its mid and high runs for the frequency just measured at its low end, since vctrl tunes monotonic rising. A failed measure prints a failure that fails the bench.
-- **Kvco spreads with the corner (open).** The control branches carry the corner's thresholds: at ff, hot and fast, both likely conduct over most of the window, and at ss neither fully does mid-window. Band 4 has 2.42 GHz/V at ss and 4.32 GHz/V at ff, averaged over the window (tuning bench). The pump table holds Icp Kvco / N within 24% of its target at tt, ss and ff, close to the 30% limit.
-- **Slow-hot is the slowest point (open).** A ring fed a fixed current runs slower hot, and the reference current is nearly flat with temperature, so at band 4, mid-window slow-hot runs 6.69 GHz against 8.19 GHz at typical, and its worst overlap is 20.7% (tuning bench). The crossing still covers 6.0 to 8.0 GHz. A reference current that rises with temperature is the fix to try.
+- **Kvco spreads with the corner (open).** The control branches carry the corner's thresholds: at ff, hot and fast, both likely conduct over most of the window, and at ss neither fully does mid-window. Band 4 has 2.42 GHz/V at ss and 4.32 GHz/V at ff, averaged over the window (tuning bench). The pump table holds Icp Kvco / N within 24% of its target at tt, ss and ff, close to the 30% limit. With the scaled regulator and its start device the tuning bench's Kvco at 8 GHz is 2.44, 3.51 and 4.74 GHz/V at ss, tt and ff (bands 3, 4 and 6), and 1.56 GHz/V at slow-hot (band 1). The ring's current gain, d ln I / d vctrl at 0.35 V, is 0.68, 0.98 and 1.29 /V at ss, tt and ff and 0.54 /V at slow-hot (DC sweep of bias and regulator into a fixed vring). Wider degeneration resistors with wider control devices scale it down at every corner alike, so they do not narrow the spread. The pump table's limit at ff is under Model bench.
+- **Slow-hot is the slowest point (open).** A ring fed a fixed current runs slower hot, and the reference current is nearly flat with temperature, so at band 4, mid-window slow-hot runs 6.69 GHz against 8.19 GHz at typical, and its worst overlap is 20.7% (tuning bench). The crossing still covers 6.0 to 8.0 GHz; with the scaled regulator it runs 2.92 to 8.90 GHz with a worst overlap of 25.7% (`python3 -m benches.tuning --corner slow_hot`, schematic). A reference current that rises with temperature is the fix to try.
 - **Slow start of the ring's supply (open).** The pass devices now carry the ring's current and no more, so from a cold start vring charges its 2.4 pF at about 1 mA. At ss the bias block also gives no current for the first 1.1 ns, vring reaches 0.44 V at 3.1 ns and the ring starts only then; at tt vring is 0.41 V at 2 ns and the VCO runs 8.00 GHz from 1.5 to 2.5 ns against 8.18 GHz from 2.5 ns (cold-start run of the vco deck with uic, band 4, mid-window). Counting windows that open 2.5 ns after a cold start are too early at ss. A start-up current on vring while it is low, or less decoupling, is the fix to try.
 - **Bias deck's standby operating point fails at ss (open).** With the current-fed regulator the bias deck's operating point with en low stops with a time step too small at the bias's half-supply node at ss, so the deck prints nothing there. At tt and ff it runs and matches the first regulator (ibias 10.20 and 13.75 uA, standby 0.67 and 30.4 nA). A pmos holding the regulator's ground node at vdd in standby did not help.
 
 - **Slow bias start.** The half-supply node (100 kohm into 100 fF, 10 ns) and a 1-fin tail slewing 100 fF left the regulator without bias current for several ns after a cold start, so vring crawled up at 25 mV/ns. The divider is now 50 + 50 kohm with 5 fF, the tail 8 fins and the compensation 15 fF; vring regulates 2 ns after the enables.
 - **Band plates start at 0 V.** From a cold start the off band switches conduct until their plates charge through 1 Mohm (5 ns), and the VCO ran 10% slow. The hold resistors are 100 kohm. Their noise with a band switch on is not yet in the jitter budget.
-- **Regulator noise sets the jitter (open).** The model bench's noise budget at typical gives 89 ps against
-  4.5 ps, nearly all from vring: about 180 nV/rtHz from 1 to 100 MHz, mostly the set-point divider's
-  740 and 260 kohm, times the ring's 60 GHz/V on vring. A capacitor on the set point, a divider of lower
-  resistance, or a smaller share of vring in the ring's tuning is the fix to try.
+- **Regulator noise set the jitter.** Our first regulator held vring at a set point from a divider of 740 and
+  260 kohm, and the model bench gave 89 ps of random jitter at typical, nearly all from vring. The current-fed
+  regulator that replaced it ran its reference, replica, amplifier and control branches near 10 uA and copied
+  them 96 times into the ring, whose frequency follows its current, so their relative noise reached the ring
+  unchanged: 48.7 ps at typical and 38.6 ps at ff on the model bench with the ring's mean resistance. We scaled
+  the reference, replica, sense device, control branches and their resistors 96 times and the amplifier 32
+  times, so the pass devices copy the replica one to one. Every current density and voltage stays where it was,
+  so the set point, its tracking and Kvco do too, but for the start resistor's share (below). The amplifier's tail takes 64 times ibias_vco, and the
+  device count is unchanged at 31. With the small-signal resistance of the ring (see Model bench) the model
+  bench gives 2.53 ps at typical, of which the regulator is 2.32 ps (`signoff sim signoff/pll.toml model
+  --corner tt`, schematic and model). At ff it gives 2.31 ps, of which the regulator is 2.07 ps (`--corner ff`, with the chirp centred on
+  the divider's own frequency). With the start device, the divider on the regulator's vdiv and the divider's
+  injection gates as the VCO's load, it gives 2.78 ps at typical (regulator 2.55 ps) and 2.65 ps at ff
+  (regulator 2.39 ps).
+- **Start resistor scaled with the reference failed one band at ss.** With the start resistor scaled to 5.2 kohm
+  the tuning deck's first time point at ss, band 15, mid-window stopped with a time step too small at
+  vdd_logic's branch, and the bench failed. At 52 kohm, about 0.5% of the replica's current, it ran. The
+  start device below has since replaced the resistor.
+- **Regulator stayed off at ff with vctrl low.** With vctrl at 0 V the pmos control branch holds sense at
+  0.20 V at ff, hot, while the replica carrying only the start resistor's 14 uA sat at 0.17 V, so the
+  amplifier kept every pmos off. We broke the loop at the gate and swept it from 0 to vdd: at ff with vctrl at
+  0 and 0.15 V, and at fast-hot-low with 0.15 V, the amplifier's output crossed the gate three times, the third
+  a stable state with no current. Leaving standby (en rising with vctrl at 0 V, band 4, ff) the ring never
+  started and vring sat at 0.12 V. An nmos of 16 fins from vdd to the replica, gated by the pass devices'
+  gate, now lifts the replica while the gate is high, and the start resistor is gone. In the same sweep, at
+  tt, ss and ff and the four crossings with vctrl at 0, 0.15 V, mid-window, vdd - 0.15 V and vdd, the loop
+  now crosses once; with no current the replica sits 74 mV or more above sense, and at the operating point
+  the start device leaks at most 12 nA (ff, vctrl 0 V). The bias block, swept the same way, crosses once at
+  every corner. The ring starts from standby at ff with vctrl at 0 V and runs 7.40 GHz. From standby at every
+  corner and crossing with vctrl at 0, 0.15 V, mid-window, vdd - 0.15 V and vdd, and from a supply ramp of
+  1 ns (vctrl 0 and 0.15 V) and 10 ns (vctrl 0 V) from zero, the ring starts and settles at its operating
+  point's frequency (band 4, the tuning deck's circuit). A DC sweep of the supply from 0 to vdd follows the
+  same single branch. At ss the standby operating point itself fails, as in the bias deck, so that start
+  begins from rest with the gate at vdd instead. vreg has 32 devices.
+- **Operating point failed at ss at single bands.** The tuning deck's operating point failed at ss at band 4,
+  mid-window, and band 15 at vdd - 0.15 V, with every kind of stepping, and at band 0 and 15, vdd - 0.15 V with
+  the divider's injection gates as the VCO's load. It was not the regulator, whose loop has one operating
+  point: the ring's start holds b0 at 0.3 V, near the output buffer's threshold at ss, and the buffer with its
+  loads then sat in its high-gain region. Small changes to the loads moved the failure to other bands, and at
+  slow-hot one run diverged on the buffer's output. The decks now hold the buffer's nodes at the levels that the ring's start
+  gives them, and every band at all three control points converges at tt, ss, ff and the four crossings
+  with either injection load (operating points of the tuning deck's circuit). The decks and the model bench
+  load the VCO with the divider's injection gates as built again.
 - **Divider pass device oversized.** Sized for a third of the VCO's current while the divider ring draws a twentieth, it pulled vdiv above vring, and 0.7 pF on vdiv slowed its start. It is 12 fins with 100 fF, chosen on the measured divider frequency.
 - **Injection-gate load upset the tuning deck at ss (open).** Replacing the deck's stand-in for the divider's injection gates (a 12-fin nmos on each output into 2 kohm) with the new NOR inputs (6-fin pmos and 3-fin nmos) made the operating point of band 9 at the top of the window fail at ss, in every stepping method, and the bench failed with it. The decks keep the old stand-in, which loads each output with about 3 fins more gate than the block now does.
 
@@ -80,6 +119,12 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Divider stopped at ff (open).** In the loop bench at ff the trim search ended at code 5, but in the first held run, with injection on and vctrl held at 0.330 V, the divider's output i crossed mid-supply once and then stayed put while the VCO ran at 8 GHz, so the bench stopped with no divider edges. Not yet traced; the check divider's notes saw i and q swing too little for the buffers at low vdiv at ff.
 
 ## Model bench
+- **Regulator noise through the ring's mean resistance.** The regulator feeds the ring a current, so its noise
+  is a current into the ring, and the voltage it makes on vring is that current times the ring's small-signal
+  resistance, dvring over the ring's current. The noise run loaded vring with the mean vring over the mean
+  current instead, about four times larger, and overstated the regulator's term by about that factor in
+  amplitude above the decoupling pole. The VCO runs now read the ring's own current through a sense source,
+  and the noise run takes the slope of vring over that current at the lock's vctrl.
 - **Kicks bunched in phase.** The first impulse-sensitivity run placed its kicks a 32nd of a cycle apart on a
   period taken as 125 ps. The ring held at the mean vring ran at 125.8 ps, and the drift of six cycles a kick
   cancelled the step, so all 32 kicks fell between 0.08 and 0.25 of the cycle and the fitted sensitivity was
@@ -100,6 +145,24 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Slow bands at ss.** The band run asked for 4 cycles within 1.3 ns, and at ss, where band 0 runs at 3.5 GHz
   and band 15 near 0.9 GHz, the bench failed as if a simulation had. Two cycles are enough for a
   deterministic run, and bands from the first that runs fewer are left out, since they are far below 6 GHz.
+
+- **VCO runs on the old injection load.** The decks had gone back to a 12-fin nmos into 2 kohm as the divider's
+  injection load, since the divider's NOR gates failed the operating point at ss. That failure was the output
+  buffer's (see VCO, regulator and bias), so the VCO runs take the NOR gates again, with the buffer held at
+  the ring's start as in the tuning deck.
+- **Unity-gain frequency above 14 MHz at ff (open).** Every band that ff uses takes the pump's floor, code 0,
+  and eight of its ten loops still cross between 14.04 and 15.01 MHz (N = 24, band 11 the highest; margin
+  60.2 degrees or more). Kvco at those loops is 4.6 to 5.8 GHz/V against 3.5 to 5.0 GHz/V at typical, and
+  Icp R at code 0 is about 14% above typical (61 uA into 8 kohm). At typical the same table gives 8.88 to 12.49 MHz
+  with 63.9 degrees or more (`signoff sim signoff/pll.toml model --corner tt` and `--corner ff`, schematic and
+  model). Bands 5 to 7 also serve ss, where the tuning bench's Kvco is about half of ff's; scaled from the
+  typical loops with that Kvco and the ss bias current, code 0 leaves them near 5.5 MHz, so no one code suits
+  both ends. A pump floor near 32 uA, or a Kvco that spreads less, is the fix to try. Bands 0 to 3 take code
+  3 and band 4 code 1 for ss on the same estimate (about 7.8 and 6.4 MHz), which the model bench cannot
+  check at ss while its pump run fails.
+- **Pump run fails at ss (open).** The model bench's pump deck (bias, pump and the regulator's stand-in mirror,
+  no regulator) fails its transient operating point at ss after gmin and source stepping, so the bench prints
+  no noise or loop figures there (`signoff sim signoff/pll.toml model --corner ss`). The cause is not yet found.
 
 ## Control logic and its model
 - **Retry on alternating bands.** The first ratio rule compared a failed closed-loop window with the last failure's band and m only. With the divider tracking vctrl worse than the VCO, the search kept band 5 and then band 4, whose mid-window counts sit either side of the target, so a search that alternates would never raise ratio_fail. The logic now keeps every band whose window failed since the last register write, and a second failure at any of them raises ratio_fail.
