@@ -1,18 +1,34 @@
 import argparse
-import sys
 import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
-from sim import calibration, closed_loop, decks, waveform
+from benches.model import ModelError, filter_values, header_parameters, pump_run
+from sim import calibration, closed_loop, decks, loop_analysis, waveform
+from sim.closed_loop import Step
+from sim.decks import REFERENCE_PERIOD, Codes
+from sim.loop_analysis import Loop, LoopError
 from sim.spice import SimulationError
 from sim.waveform import WaveformError
 
 TARGET_HZ = 8.0e9
 SETTLING_CYCLES = 100
 SETTLING_ERROR = 300e-12
-TRANSISTOR_CYCLES = 14
 TRANSISTOR_ERROR = 25e-12
+LOCK_CYCLES = 10
+
+# The step moves the reference from the second compared edge on. The response runs to one edge past the peak
+# of fb's move in the model, about 17 edges at 9.5 MHz, within these bounds.
+STEP = Step(edge=1, size=100e-12)
+STEP_SAMPLES = (12, 18)
+
+# The divider's one-sided locking range, from the model bench's chirp (8.4% at tt, 6.8% at ff). Its pole sits
+# near 300 MHz, thirty times the loop's bandwidth, so the bench takes it as fixed rather than run the chirp.
+DIVIDER_HALF_RANGE = 0.08
 
 
 def settling_figures(table, ratio, vdd, after):
@@ -25,7 +41,7 @@ def settling_figures(table, ratio, vdd, after):
     errors = waveform.phase_errors(reference, feedback)
     figures = {"settle_initial_error_ps": errors[0] * 1e12, "settle_final_error_ps": errors[-1] * 1e12,
                "settle_vctrl_v": float(table[f"v({decks.FILTER_NODE})"][-1])}
-    wander = waveform.locked_wander(reference, feedback, vco, ratio, cycles=10)
+    wander = waveform.locked_wander(reference, feedback, vco, ratio, cycles=LOCK_CYCLES)
     if wander is None:
         raise SimulationError("the behavioural settling run did not settle to the right count")
     figures["settle_wander_ps"] = wander * 1e12
@@ -41,17 +57,55 @@ def whole_deck(folder, codes, cycles):
     return figures
 
 
-def swap_runs(folder, codes, held, sequence, vdd):
+def swap_runs(folder, codes, held, sequence, vdd, cycles):
     """The started-in-lock cycles with the dividers as stand-ins, then with the divide-by-M alone."""
     for swapped in (("ilfd", "divm"), ("divm",)):
         stage = decks.bench_folder("loop_" + "_".join(swapped))
         try:
-            table = closed_loop.transistor_loop(stage, codes, TRANSISTOR_CYCLES, TRANSISTOR_ERROR, held,
-                                                sequence, swapped)
+            table = closed_loop.transistor_loop(stage, codes, cycles, TRANSISTOR_ERROR, held, sequence, swapped)
             figures = closed_loop.loop_figures(table, codes.ratio, vdd, sequence.close)
         except (SimulationError, WaveformError) as error:
             figures = {"failed": str(error)}
         print(f"swap {'+'.join(swapped)} as stand-ins: {figures}", file=sys.stderr)
+
+
+def subdeck_check(codes, held):
+    """Counting runs on the whole deck and on the sub-decks at one band, trim and held voltage, two at a time."""
+    folder = decks.bench_folder("loop_subdecks")
+    runs = [("band", dict(divider=False), "vco"), ("trim", dict(inject=False), "divider"),
+            ("held", dict(held=held), "divider")]
+    jobs = [(f"{name}_{subdeck or 'whole'}", settings, subdeck)
+            for name, settings, deck in runs for subdeck in (None, deck)]
+
+    def count(job):
+        name, settings, subdeck = job
+        began = time.monotonic()
+        result = calibration.free_run(folder, codes, name=name, subdeck=subdeck, **settings)
+        return dict(result, minutes=(time.monotonic() - began) / 60)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for (name, _, _), result in zip(jobs, pool.map(count, jobs)):
+            result["count"] = calibration.window_count(result["vco_hz"])
+            print(f"{name}: " + ", ".join(f"{key} {value:.6g}" for key, value in result.items()))
+
+
+# LOOP MODEL
+def loop_model(folder, codes, fit, held, vdd):
+    """The linear loop of the model bench with this run's Kvco at the held voltage, the pump current of the
+    code in use there, and the filter with the corner's spread."""
+    currents, _, _ = pump_run(folder, vdd, [codes.icp], [held], codes.icp, held)
+    passive = filter_values((Path(folder) / "blocks.spice").read_text(), header_parameters(folder))
+    kvco = fit["gain"] + 2 * fit["curve"] * (held - fit["vzero"])
+    return Loop(pump_a=sum(currents[(codes.icp, 0)]) / 2, kvco_hz_per_v=kvco, ratio=codes.ratio,
+                r_ohm=passive["r"], c1_f=passive["c1"], c2_f=passive["c2"], delay_s=REFERENCE_PERIOD / 2,
+                divider_pole_hz=DIVIDER_HALF_RANGE * codes.ratio / REFERENCE_PERIOD / 2)
+
+
+def step_samples(loop):
+    """Reference edges of the response: from the step to one past the peak of fb's move in the model."""
+    longest = STEP_SAMPLES[1]
+    moved = loop_analysis.sampled_step_response(loop, REFERENCE_PERIOD, STEP.size, longest + 1) + STEP.size
+    return int(np.clip(np.argmax(moved) + 2, *STEP_SAMPLES))
 
 
 def main():
@@ -60,16 +114,23 @@ def main():
                         help="run the whole transistor deck for this many reference cycles instead")
     parser.add_argument("--swaps", action="store_true",
                         help="also run the started-in-lock cycles with behavioural dividers, then with ilfd alone")
+    parser.add_argument("--subdecks", nargs=3, type=float, metavar=("BAND", "TRIM", "HELD"),
+                        help="compare the counting runs of the sub-decks with the whole deck's instead")
     arguments = parser.parse_args()
 
-    if arguments.swaps and decks.under_signoff():
-        parser.error("--swaps runs only outside signoff (make swaps): each swap needs a run folder of its own")
+    if (arguments.swaps or arguments.subdecks) and decks.under_signoff():
+        parser.error("--swaps and --subdecks run only outside signoff: each needs a run folder of its own")
+    if arguments.subdecks:
+        band, trim, held = arguments.subdecks
+        subdeck_check(Codes(band=int(band), trim=int(trim), icp=calibration.PUMP_TABLE[int(band)]), held)
+        return 0
 
+    began = time.monotonic()
     folder = decks.bench_folder("loop_whole" if arguments.whole else "loop")
     vdd = decks.supply()
     sequence = closed_loop.Sequence()
     try:
-        # CODES FROM SHORT RUNS
+        # CODES FROM SHORT RUNS ON SUB-DECKS
         codes, search = calibration.pick_codes(folder, TARGET_HZ)
         if arguments.whole:
             for name, value in whole_deck(folder, codes, arguments.whole).items():
@@ -81,13 +142,25 @@ def main():
         settle = closed_loop.settling_run(folder, codes, fit, SETTLING_CYCLES, SETTLING_ERROR, sequence)
         settled = settling_figures(settle, codes.ratio, vdd, sequence.close)
 
-        # TEN CYCLES ON TRANSISTORS, STARTED IN LOCK
+        # HELD VOLTAGE, PUMP AND THE LOOP'S MODEL
         held, held_hz = calibration.held_for(folder, codes, TARGET_HZ, settled["settle_vctrl_v"], fit["gain"])
+        loop = loop_model(folder, codes, fit, held, vdd)
+        bandwidth, margin = loop_analysis.crossover(loop)
+        samples = step_samples(loop)
+        cycles = max(LOCK_CYCLES + STEP.edge, STEP.edge + samples - 1)
+
+        # RUNS A AND B ON TRANSISTORS, STARTED IN LOCK
         if arguments.swaps:
-            swap_runs(folder, codes, held, sequence, vdd)
-        table = closed_loop.transistor_loop(folder, codes, TRANSISTOR_CYCLES, TRANSISTOR_ERROR, held, sequence)
-        figures = closed_loop.loop_figures(table, codes.ratio, vdd, sequence.close)
-    except (SimulationError, WaveformError) as error:
+            swap_runs(folder, codes, held, sequence, vdd, cycles)
+        table, stepped, start = closed_loop.step_pair(folder, codes, cycles, TRANSISTOR_ERROR, held, STEP,
+                                                      sequence)
+        figures = closed_loop.loop_figures(table, codes.ratio, vdd, sequence.close, window=LOCK_CYCLES)
+        response = closed_loop.step_response(table, stepped, vdd, start, STEP)
+        if response.size != samples:
+            raise WaveformError(f"step response of {response.size} edges, the runs were sized for {samples}")
+        model = loop_analysis.sampled_step_response(loop, REFERENCE_PERIOD, STEP.size, response.size)
+        step_error = closed_loop.step_error_pct(response, model, STEP.size)
+    except (SimulationError, WaveformError, ModelError, LoopError, KeyError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
@@ -101,8 +174,15 @@ def main():
                     "correction_ok": figures["correction_ok"]})
     if "wander_ps" in figures and results["correction_ok"]:
         results["phase_wander_ps"] = figures["wander_ps"]
+    results.update({"model_icp_ua": loop.pump_a * 1e6, "model_kvco_ghz_per_v": loop.kvco_hz_per_v / 1e9,
+                    "model_bandwidth_mhz": bandwidth / 1e6, "model_margin_deg": margin,
+                    "step_samples": response.size, "step_peak_ps": (np.max(response) + STEP.size) * 1e12,
+                    "step_model_peak_ps": (np.max(model) + STEP.size) * 1e12, "step_error_pct": step_error,
+                    "wall_minutes": (time.monotonic() - began) / 60})
     for name, value in results.items():
         print(f"{name} = {value:.5g}")
+    print("step response, transistor and model (ps): "
+          + ", ".join(f"{1e12 * a:.1f}/{1e12 * b:.1f}" for a, b in zip(response, model)), file=sys.stderr)
     return 0
 
 

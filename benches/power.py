@@ -7,10 +7,6 @@ from sim.waveform import WaveformError
 TARGET_HZ = 8.0e9
 CYCLES = 4
 
-# Band 4's gain at 8 GHz from the loop bench's oscillator fit at typical. It only aims the first held run; the
-# secant step then takes the slope it measures.
-GAIN_GUESS = 3.9e9
-
 
 def main():
     folder = decks.bench_folder("power")
@@ -20,13 +16,13 @@ def main():
         # The trim search stays, since on its own vdiv the divider needed code 7 at typical in the loop bench,
         # three codes from the default.
         codes, _ = calibration.pick_codes(folder, TARGET_HZ)
-        middle = calibration.band_run(folder, codes)
+        fit = calibration.oscillator_fit(folder, codes)
 
         # HELD VOLTAGE FOR 8.0 GHZ
         # The last held run, which free_run keeps, must show the divider at half the VCO.
-        guess = middle["vctrl"] - (middle["vco_hz"] - TARGET_HZ) / GAIN_GUESS
-        held, _ = calibration.held_for(folder, codes, TARGET_HZ, guess, GAIN_GUESS)
-        if not calibration.divider_locked(calibration.free_run(folder, codes, held=held)):
+        guess = calibration.control_for(fit, TARGET_HZ)
+        held, _ = calibration.held_for(folder, codes, TARGET_HZ, guess, fit["gain"])
+        if not calibration.divider_locked(calibration.held_run(folder, codes, held)):
             raise SimulationError(f"divider not locked at trim {codes.trim} with vctrl held at {held:.4f} V")
 
         # WHOLE DECK, STARTED IN LOCK

@@ -16,6 +16,10 @@ PUMP_TABLE = [1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0]
 VCO_WINDOW = (2.5e-9, 4.5e-9)
 DIVIDER_WINDOW = (4.0e-9, 7.0e-9)
 
+# The held runs aim the started-in-lock runs at 8.0 GHz. On the divider's sub-deck at typical, band 4, trim 7
+# and 0.295 V, the VCO ran 0.008% from the whole deck, against the 0.14% that leaves 20 ps of start transient.
+HELD_SUBDECK = "divider"
+
 # Largest gap between twice the divider's frequency and the VCO's for a locked divider
 DIVIDER_LOCK_TOLERANCE = 1e-3
 
@@ -23,19 +27,21 @@ _runs = {}
 
 
 # COUNTING RUNS
-def free_run(folder, codes, preset=2, held=None, inject=True, divider=True, name="count"):
-    """VCO and divider frequencies with the pump parked and vctrl set by the preset or held at a voltage.
+def free_run(folder, codes, preset=2, held=None, inject=True, divider=True, name="count", subdeck=None):
+    """VCO and divider frequencies with the pump parked and vctrl set by the preset or held at a voltage, on
+    the whole transistor deck or on a sub-deck.
 
     Runs are kept by their settings, so a count that the band search made serves the oscillator fit too.
     """
     key = (str(folder), codes.band, codes.trim if divider else None, preset, held,
-           inject if divider else None, divider)
+           inject if divider else None, divider, subdeck)
     if key not in _runs:
-        _runs[key] = counting_run(folder, codes, preset, held, inject, divider, name)
+        _runs[key] = counting_run(folder, codes, preset, held, inject, divider, name, subdeck)
     return _runs[key]
 
 
-def counting_run(folder, codes, preset, held, inject, divider, name):
+def counting_run(folder, codes, preset, held, inject, divider, name, subdeck=None):
+    """One counting run. A sub-deck has no pump, so its filter holds the preset's level from the start."""
     vdd = supply()
     body = static_codes(codes, vdd)
     if held is None:
@@ -52,9 +58,10 @@ def counting_run(folder, codes, preset, held, inject, divider, name):
     body += [step("bias_en", vdd, False, 10e-12), step("vco_en", vdd, False, 10e-12),
              step("div_en", vdd, False if divider else True, 10e-12 if divider else 1.0)]
     start, stop = DIVIDER_WINDOW if divider else VCO_WINDOW
-    control = [f"tran 1p {stop:.4e} 0 1p uic", "wrdata free.txt v(xpll.op) v(xpll.i) v(vctrl)"]
-    simulate(folder, name, deck_text(f"pll {name}", body, control))
-    table = waveform.read_table(Path(folder) / "free.txt")
+    vectors = "v(xpll.op) v(vctrl)" + (" v(xpll.i)" if divider else "")
+    control = [f"tran 1p {stop:.4e} 0 1p uic", f"wrdata {name}.txt {vectors}"]
+    simulate(folder, name, deck_text(f"pll {name}", body, control, subdeck=subdeck))
+    table = waveform.read_table(Path(folder) / f"{name}.txt")
     vco = waveform.frequency(table["time"], table["v(xpll.op)"], vdd / 2, start=start)
     result = {"vco_hz": vco, "vctrl": float(table["v(vctrl)"][-1])}
     if divider:
@@ -73,13 +80,18 @@ def window_count(frequency_hz, divide=8, cycles=16):
 
 
 # HELD VOLTAGE
+def held_run(folder, codes, voltage, name="held"):
+    """VCO and divider with injection on and vctrl held at a voltage."""
+    return free_run(folder, codes, held=voltage, name=name, subdeck=HELD_SUBDECK)
+
+
 def held_for(folder, codes, target_hz, guess, slope, steps=1):
     """Secant steps on the held vctrl until the transistor VCO runs at target_hz."""
     voltage = guess
-    frequency = free_run(folder, codes, held=voltage, name="held0")["vco_hz"]
+    frequency = held_run(folder, codes, voltage, "held0")["vco_hz"]
     for index in range(1, steps + 1):
         next_voltage = voltage - (frequency - target_hz) / slope
-        next_frequency = free_run(folder, codes, held=next_voltage, name=f"held{index}")["vco_hz"]
+        next_frequency = held_run(folder, codes, next_voltage, f"held{index}")["vco_hz"]
         if next_frequency != frequency:
             slope = (next_frequency - frequency) / (next_voltage - voltage)
         voltage, frequency = next_voltage, next_frequency
@@ -107,8 +119,8 @@ def band_search(folder, codes, target_hz):
 
 
 def band_run(folder, codes):
-    """The VCO alone at the mid-window preset, as the band search counts it."""
-    return free_run(folder, codes, preset=2, divider=False, name=f"band{codes.band}")
+    """The VCO at the mid-window preset, as the band search counts it."""
+    return free_run(folder, codes, preset=2, divider=False, name=f"band{codes.band}", subdeck="vco")
 
 
 def trim_search(folder, codes):
@@ -118,7 +130,7 @@ def trim_search(folder, codes):
     def error(trim):
         if trim not in results:
             run = free_run(folder, replace(codes, trim=trim), preset=2, inject=False,
-                           name=f"trim{trim}")
+                           name=f"trim{trim}", subdeck="divider")
             results[trim] = 2 * run["divider_hz"] - run["vco_hz"]
         return results[trim]
 
@@ -154,7 +166,8 @@ def oscillator_fit(folder, codes, known=None):
     points = dict(known or {})
     for preset in (1, 2, 3):
         if preset not in points:
-            run = free_run(folder, codes, preset=preset, divider=False, name=f"fit{preset}")
+            run = band_run(folder, codes) if preset == 2 else free_run(
+                folder, codes, preset=preset, divider=False, name=f"fit{preset}", subdeck="vco")
             points[preset] = (run["vctrl"], run["vco_hz"])
     (v1, f1), (v2, f2), (v3, f3) = (points[k] for k in (1, 2, 3))
     slope_low = (f2 - f1) / (v2 - v1)

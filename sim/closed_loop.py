@@ -1,12 +1,14 @@
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from sim import waveform
-from sim.decks import (FILTER_NODE, PRESET_FRACTION, REFERENCE_PERIOD, deck_text, filter_start, reference_source,
-                       simulate, static_codes, step, supply)
+from sim.decks import (FILTER_NODE, PRESET_FRACTION, REFERENCE_PERIOD, deck_text, filter_start, reference_pwl,
+                       reference_source, simulate, static_codes, step, supply)
 from sim.spice import SimulationError
+from sim.waveform import WaveformError
 
 
 @dataclass(frozen=True)
@@ -23,9 +25,10 @@ FILTER_C1, FILTER_C2 = 10.0, 0.17  # pF, as in the filter; cspread scales both a
 
 
 # TRANSISTOR LOOP
-def loop_body(codes, vdd, sequence, reference_delay, held=None):
-    """Logic stand-in for the closed loop; with held set, vctrl starts there instead of at the preset."""
-    body = static_codes(codes, vdd) + reference_source(vdd, reference_delay)
+def loop_body(codes, vdd, sequence, reference, held=None):
+    """Logic stand-in for the closed loop around the reference's source lines; with held set, vctrl starts
+    there instead of at the preset."""
+    body = static_codes(codes, vdd) + reference
     if held is None:
         body += [step("preset1", vdd, True, sequence.close), filter_start(PRESET_FRACTION[2] * vdd)]
     else:
@@ -41,7 +44,7 @@ def first_feedback_edge(folder, codes, sequence, held=None, swapped=()):
     """Open-loop transistor run up to fb's first rising edge after the divider's release."""
     vdd = supply()
     stop = sequence.release + 6e-9
-    body = loop_body(codes, vdd, replace(sequence, close=1.0), 0.0, held)
+    body = loop_body(codes, vdd, replace(sequence, close=1.0), reference_source(vdd), held)
     control = [f"tran 2.5p {stop:.4e} 0 2.5p uic", "wrdata first.txt v(fb)"]
     simulate(folder, "first_edge", deck_text("pll first feedback edge", body, control, swapped, codes))
     table = waveform.read_table(Path(folder) / "first.txt")
@@ -64,10 +67,49 @@ def transistor_loop(folder, codes, cycles, initial_error, held=None, sequence=Se
     first_edge = first_feedback_edge(folder, codes, sequence, held, swapped)
     delay = (first_edge - initial_error) % REFERENCE_PERIOD
     stop = first_edge + cycles * REFERENCE_PERIOD + 0.5e-9
-    body = loop_body(codes, vdd, sequence, delay, held)
-    control = [f"tran 2.5p {stop:.4e} 0 2.5p uic", f"wrdata loop.txt {LOOP_VECTORS}"]
-    simulate(folder, "loop", deck_text("pll closed loop", body, control, swapped, codes))
-    return waveform.read_table(Path(folder) / "loop.txt")
+    body = loop_body(codes, vdd, sequence, reference_source(vdd, delay), held)
+    return loop_run(folder, "loop", deck_text("pll closed loop", body, loop_control("loop", stop), swapped, codes))
+
+
+def loop_control(name, stop):
+    return [f"tran 2.5p {stop:.4e} 0 2.5p uic", f"wrdata {name}.txt {LOOP_VECTORS}"]
+
+
+def loop_run(folder, name, text):
+    simulate(folder, name, text)
+    return waveform.read_table(Path(folder) / f"{name}.txt")
+
+
+@dataclass(frozen=True)
+class Step:
+    """A reference phase step: the reference's edges move late by size from the edge-th compared edge on."""
+    edge: int
+    size: float
+
+
+def step_pair(folder, codes, cycles, initial_error, held, step, sequence=Sequence()):
+    """Two runs of the whole transistor deck from the same start and with the same time steps up to the
+    step: run A with the reference as it is, run B with the step. Both run at once, one ngspice process each.
+
+    Returns both tables and the time of the first compared reference edge, fb's first edge less
+    initial_error. The reference of both is one piecewise-linear source, so the runs share every edge
+    before the step.
+    """
+    vdd = supply()
+    first_edge = first_feedback_edge(folder, codes, sequence, held)
+    start = first_edge - initial_error
+    stop = first_edge + cycles * REFERENCE_PERIOD + 0.5e-9
+    if step.edge < 1 or step.edge >= cycles:
+        raise SimulationError(f"step at edge {step.edge} outside the run's {cycles} cycles")
+    texts = {}
+    for name, size in (("loop", 0.0), ("loop_step", step.size)):
+        reference = reference_pwl(vdd, start, stop, start + (step.edge - 0.5) * REFERENCE_PERIOD, size)
+        body = loop_body(codes, vdd, sequence, reference, held)
+        texts[name] = deck_text(f"pll closed loop, {name}", body, loop_control(name, stop))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(loop_run, folder, name, text) for name, text in texts.items()}
+        tables = {name: future.result() for name, future in futures.items()}
+    return tables["loop"], tables["loop_step"], start
 
 
 # LOOP FIGURES
@@ -96,23 +138,26 @@ def correction(reference, feedback, time, charge, threshold=CORRECTION_THRESHOLD
     return counted, agreed
 
 
-def loop_figures(table, ratio, vdd, after, vco_vector="v(xpll.op)"):
-    """Phase error, VCO cycle counts and the correction's sign in every reference cycle after the loop closes."""
+def loop_figures(table, ratio, vdd, after, vco_vector="v(xpll.op)", window=10):
+    """Phase error, VCO cycle counts and the correction's sign in every reference cycle after the loop closes;
+    the wander over the last window cycles when each of them holds ratio VCO cycles."""
     time = table["time"]
     reference = waveform.crossings(time, table["v(ref)"], vdd / 2)
     reference = reference[reference > after]
     feedback = waveform.crossings(time, table["v(fb)"], vdd / 2)
     vco = waveform.crossings(time, table[vco_vector], vdd / 2)
     errors = waveform.phase_errors(reference, feedback)
-    counts = np.rint(waveform.cycles_per_interval(reference, vco)).astype(int)
+    cycles = waveform.cycles_per_interval(reference, vco)
+    if cycles.size < window:
+        raise WaveformError(f"{cycles.size} reference cycles after the loop closes, need {window}")
+    counts = np.rint(cycles[-window:]).astype(int)
     charge = FILTER_C1 * table[f"v(xpll.{FILTER_NODE})"] + FILTER_C2 * table["v(vctrl)"]
     counted, agreed = correction(reference, feedback, time, charge)
     figures = {"initial_error_ps": errors[0] * 1e12, "final_error_ps": errors[-1] * 1e12,
-               "cycles_min": int(counts[-10:].min()), "cycles_max": int(counts[-10:].max()),
+               "cycles_min": int(counts.min()), "cycles_max": int(counts.max()),
                "correction_cycles": counted, "correction_ok": int(counted > 0 and agreed == counted)}
-    wander = waveform.locked_wander(reference, feedback, vco, ratio, cycles=10)
-    if wander is not None:
-        figures["wander_ps"] = wander * 1e12
+    if waveform.holds_ratio(cycles[-window:], ratio):
+        figures["wander_ps"] = waveform.phase_wander(waveform.phase_errors(reference[-(window + 1):], feedback)) * 1e12
     return figures
 
 
@@ -123,11 +168,73 @@ def locked_power(table, ratio, vdd, cycles, vco_vector="v(xpll.op)"):
     reference = waveform.crossings(time, table["v(ref)"], vdd / 2)[-cycles:]
     vco = waveform.crossings(time, table[vco_vector], vdd / 2)
     vco_cycles = waveform.cycles_per_interval(reference, vco)
-    if vco_cycles.size < cycles - 1 or np.any(np.abs(vco_cycles - ratio) > waveform.LOCK_TOLERANCE):
+    if vco_cycles.size < cycles - 1 or not waveform.holds_ratio(vco_cycles, ratio):
         found = ", ".join(f"{value:.3f}" for value in vco_cycles)
         raise SimulationError(f"loop not locked at {ratio}: {found} VCO cycles a reference cycle")
     window = (time >= reference[0]) & (time <= reference[-1])
     return waveform.average_power(time[window], table["i(vdd)"][window], vdd)
+
+
+# STEP RESPONSE
+def edge_errors(reference, feedback, period=REFERENCE_PERIOD):
+    """fb's time less the reference's at each reference edge, from the nearest fb edge, which must lie within
+    half a period."""
+    reference = np.asarray(reference, dtype=float)
+    feedback = np.asarray(feedback, dtype=float)
+    if feedback.size == 0:
+        raise WaveformError("no feedback edges")
+    nearest = feedback[np.argmin(np.abs(feedback[None, :] - reference[:, None]), axis=1)]
+    errors = nearest - reference
+    missing = np.flatnonzero(np.abs(errors) >= period / 2)
+    if missing.size:
+        raise WaveformError(f"no fb edge within half a period of reference edge {int(missing[0])}")
+    return errors
+
+
+def step_response(run, stepped, vdd, start, step, period=REFERENCE_PERIOD, share_tolerance=1e-12):
+    """The transistor response to a reference phase step: fb's phase error of the stepped run less that of the
+    run without it, at every reference edge from the step on.
+
+    Both runs must hold the same reference edges before the step and fb edges within share_tolerance of each
+    other there, the stepped run's edges must lie step late from the step on, and each run must hold the same
+    count of edges.
+    """
+    edges = {}
+    for name, table in (("run", run), ("stepped", stepped)):
+        reference = waveform.crossings(table["time"], table["v(ref)"], vdd / 2)
+        feedback = waveform.crossings(table["time"], table["v(fb)"], vdd / 2)
+        edges[name] = (reference[reference > start - period / 2], feedback)
+    (reference, feedback), (moved, moved_feedback) = edges["run"], edges["stepped"]
+    if reference.size != moved.size:
+        raise WaveformError(f"the runs hold {reference.size} and {moved.size} reference edges from the start")
+    first = step.edge
+    if reference.size <= first + 1:
+        raise WaveformError(f"{reference.size} reference edges, the step is at edge {first}")
+    shift = moved - reference
+    if np.any(np.abs(shift[:first]) > share_tolerance):
+        raise WaveformError("the runs' reference edges differ before the step")
+    if np.any(np.abs(shift[first:] - step.size) > share_tolerance):
+        raise WaveformError(f"the stepped run's reference edges are not {step.size * 1e12:.0f} ps late")
+
+    before = edge_errors(reference[:first], feedback, period) - edge_errors(moved[:first], moved_feedback, period)
+    if np.any(np.abs(before) > share_tolerance):
+        raise WaveformError(f"fb differs by {np.max(np.abs(before)) * 1e12:.2f} ps between the runs before the "
+                            "step, so they did not share their start")
+    return (edge_errors(moved[first:], moved_feedback, period)
+            - edge_errors(reference[first:], feedback, period))
+
+
+def step_error_pct(transistor, model, step_size):
+    """Largest difference of the transistor and model responses, as a share of the step."""
+    transistor = np.asarray(transistor, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if transistor.ndim != 1 or transistor.shape != model.shape or transistor.size == 0:
+        raise WaveformError(f"responses of {transistor.shape} and {model.shape} samples")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise WaveformError("a response holds a value that is not finite")
+    if not step_size > 0:
+        raise WaveformError(f"step of {step_size!r}")
+    return float(np.max(np.abs(transistor - model)) / step_size * 100)
 
 
 # SETTLING RUN

@@ -1,6 +1,9 @@
+import math
 import os
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from sim.spice import ROOT, corner_settings, prepare, run_deck
 
@@ -122,6 +125,26 @@ def reference_source(vdd, delay=0.0):
             "Rref refsrc ref 200"]
 
 
+def reference_pwl(vdd, edge, stop, step_at=math.inf, step=0.0):
+    """The reference of reference_source as a piecewise-linear source, with an edge at edge, whose rising
+    edges from step_at on move late by step."""
+    edge_time, high = 30e-12, REFERENCE_PERIOD / 2 - 30e-12
+    points = []
+    start = edge % REFERENCE_PERIOD
+    for rise in np.arange(start, stop, REFERENCE_PERIOD):
+        rise += step if rise >= step_at else 0.0
+        points += [(rise, 0), (rise + edge_time, vdd), (rise + edge_time + high, vdd),
+                   (rise + 2 * edge_time + high, 0)]
+    if points[0][0] > 0:
+        points.insert(0, (0.0, 0))
+    pairs = [f"{time:.6e} {level}" for time, level in points]
+    lines = ["Vrefsrc refsrc 0 pwl("]
+    for index in range(0, len(pairs), 8):
+        lines.append("+ " + " ".join(pairs[index:index + 8]))
+    lines[-1] += ")"
+    return lines + ["Rref refsrc ref 200"]
+
+
 def filter_start(voltage, prefix="xpll."):
     """Initial filter voltage. Every transistor run starts from uic, since the TSPC dividers have no DC
     operating point, and a preset would take five filter time constants (500 ns) to charge C1."""
@@ -141,17 +164,23 @@ def idle_controls(body):
 
 # DECKS
 # A noiseless run would leave the rings at their metastable points, so each starts from an unbalanced node.
-START_KICK = [".ic v(xpll.xvco.a0)=0.15 v(xpll.xvco.b0)=0.3 v(xpll.xilfd.x)=0.15 v(xpll.xilfd.xb)=0.3"]
+START_KICK = [".ic v(xpll.xvco.a0)=0.15 v(xpll.xvco.b0)=0.3", ".ic v(xpll.xilfd.x)=0.15 v(xpll.xilfd.xb)=0.3"]
 
 
-def deck_text(title, body, control, swapped=(), codes=None):
-    """A deck around the pll; blocks named in swapped are replaced by their behavioural stand-ins."""
+def deck_text(title, body, control, swapped=(), codes=None, subdeck=None):
+    """A deck around the pll; blocks named in swapped are replaced by their behavioural stand-ins. With
+    subdeck named, the pll holds only that sub-deck's blocks and stand-ins for the loads of the others."""
     lines = [title, ".include header.spice"]
     if swapped:
         lines += [f".param divider_ratio={12 + codes.m}", swap_standins(swapped)]
     lines += [".include blocks.spice", ".include standins.spice", "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
-    lines += body + idle_controls(body) + START_KICK
-    lines += [f"Xpll {PLL_PORTS} pll", f"Cspine out vss {{{SPINE_LOAD}*cspread}}"]
+    top = "pll"
+    if subdeck:
+        top = f"pll_{subdeck}"
+        lines.append(subdeck_wiring(subdeck))
+    kick = START_KICK if not subdeck or "ilfd" in SUBDECKS[subdeck] else START_KICK[:1]
+    lines += body + idle_controls(body) + kick
+    lines += [f"Xpll {PLL_PORTS} {top}", f"Cspine out vss {{{SPINE_LOAD}*cspread}}"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -165,6 +194,59 @@ def swap_standins(swapped):
         end = text.index(f".ends {block}", start) + len(f".ends {block}")
         pieces.append(text[start:end])
     return "\n".join(pieces)
+
+
+# SUB-DECKS
+# The counting runs need the oscillator, and the trim search its divider too. A sub-deck wires the blocks it
+# keeps as pll.sp does and loads their nets with stand-ins for the blocks it leaves out.
+SUBDECKS = {"vco": ("lpf", "bias", "vreg", "vco", "outbuf"),
+            "divider": ("lpf", "bias", "vreg", "vco", "outbuf", "ilfd")}
+STANDIN_LOADS = {
+    "cp": ["Npump_bias ibias ibias vss vss nmos_lvt l=80n nfin=5 $ the pump's bias diode"],
+    "ilfd": ["Ninject_op_p vdd op vdd vdd pmos_lvt l=20n nfin=6 $ the injection gates, 9 fins a side",
+             "Ninject_op_n vss op vss vss nmos_lvt l=20n nfin=3",
+             "Ninject_on_p vdd on vdd vdd pmos_lvt l=20n nfin=6",
+             "Ninject_on_n vss on vss vss nmos_lvt l=20n nfin=3",
+             "Ndivider_ring vdiv vdiv vss vss nmos_lvt l=40n nfin=6 $ the divider's ring current"],
+    "chkdiv": ["Ncheck_op_p vdd op vdd vdd pmos_lvt l=20n nfin=2 $ the check divider's input gate",
+               "Ncheck_op_n vss op vss vss nmos_lvt l=20n nfin=4",
+               "Ncheck_on vss on vss vss nmos_lvt l=20n nfin=6 $ its dummy gate",
+               "Ncheck_q vss q vss vss nmos_lvt l=20n nfin=4 $ its sampler clock"],
+    "divm": ["Ndivm_i vss i vss vss nmos_lvt l=20n nfin=6 $ the input select and the check's sampler"],
+}
+
+
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subdeck_wiring(name):
+    """The pll's wiring cut down to one sub-deck's blocks, as a subcircuit pll_NAME with the pll's ports."""
+    kept = SUBDECKS[name]
+    lines = joined_lines((ROOT / "blocks" / "pll.sp").read_text())
+    instances = [line for line in lines if line.startswith(("X", "x")) and line.split()[-1] in kept]
+    nets = {net for line in instances for net in line.split()[1:-1]}
+    loads = [load for block in LEAVES if block not in kept for load in STANDIN_LOADS.get(block, [])
+             if set(load.split()[1:5]) <= nets]
+    nets |= set(PLL_PORTS.split())
+    wires = [line for line in lines if line.startswith("Cw_") and line.split()[1] in nets]
+    text = [f".subckt pll_{name} {PLL_PORTS}"] + instances + loads + wires + [f".ends pll_{name}"]
+    return "\n".join(text)
+
+
+def subdeck_devices(name):
+    """Transistors of a sub-deck: its blocks' and its stand-ins'."""
+    count = len([line for line in subdeck_wiring(name).splitlines() if line.startswith("N")])
+    for block in SUBDECKS[name]:
+        text = (ROOT / "blocks" / f"{block}.sp").read_text()
+        count += len([line for line in text.splitlines() if line.startswith("N")])
+    return count
 
 
 def simulate(folder, name, text):

@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.linalg import expm
 from scipy.optimize import brentq
 
 
@@ -106,3 +107,41 @@ def worst_case(results):
     highest = max(rows, key=lambda row: row[1])
     margin = min(rows, key=lambda row: row[2])
     return {"lowest": lowest, "highest": highest, "margin": margin}
+
+
+# SAMPLED STEP RESPONSE
+def sampled_step_response(loop, period, step_s, edges):
+    """Phase error at each of edges reference edges after the reference moves step_s late, starting with the
+    edge that moves.
+
+    The detector acts once a reference cycle: at each edge the pump puts Icp times the error into the filter
+    as one charge, and the filter, the VCO and the divider's pole run freely until the next edge. The sampling
+    is exact here, so the delay of the continuous model is left out. The error is fb's time minus the
+    reference's, positive when fb lags.
+    """
+    if not (isinstance(period, (int, float)) and math.isfinite(period) and period > 0):
+        raise LoopError(f"period must be positive, not {period!r}")
+    if not isinstance(edges, int) or edges < 1:
+        raise LoopError(f"edges must be a positive count, not {edges!r}")
+    if loop.c2_f <= 0:
+        raise LoopError("the sampled loop needs C2, which turns each pump charge into a finite vctrl step")
+
+    # States: C1's voltage, vctrl, VCO phase and the phase at fb, both in VCO cycles
+    r, c1, c2 = loop.r_ohm, loop.c1_f, loop.c2_f
+    pole = 2 * math.pi * loop.divider_pole_hz
+    matrix = np.array([[-1 / (r * c1), 1 / (r * c1), 0.0, 0.0],
+                       [1 / (r * c2), -1 / (r * c2), 0.0, 0.0],
+                       [0.0, loop.kvco_hz_per_v, 0.0, 0.0],
+                       [0.0, 0.0, pole, -pole]])
+    if math.isinf(loop.divider_pole_hz):
+        matrix = matrix[:3, :3]
+    transition = expm(matrix * period)
+    carrier = loop.ratio / period
+
+    state = np.zeros(matrix.shape[0])
+    errors = np.empty(edges)
+    for edge in range(edges):
+        errors[edge] = -state[-1] / carrier - step_s
+        state[1] += loop.pump_a * errors[edge] / c2
+        state = transition @ state
+    return errors

@@ -101,13 +101,6 @@ def frequency(time, value, level, start=0.0):
 
 # LOOP
 
-def counts_per_cycle(reference_edges, vco_edges):
-    """VCO edges in each reference interval [ref_k, ref_k+1)."""
-    reference = _edges("reference", reference_edges)
-    vco = _edges("vco", vco_edges)
-    return np.diff(np.searchsorted(vco, reference, side="left"))
-
-
 # Largest offset from the ratio, in VCO cycles a reference cycle, for a loop in lock. The VCO's cycles are
 # counted by phase, since a whole-edge count reads 31 and 33 in lock when a VCO edge sits on a reference edge.
 LOCK_TOLERANCE = 0.25
@@ -120,6 +113,14 @@ def cycles_per_interval(reference_edges, vco_edges):
     if vco.size < 2 or reference[0] < vco[0] or reference[-1] > vco[-1]:
         raise WaveformError("reference edges outside the span of the vco edges")
     return np.diff(np.interp(reference, vco, np.arange(vco.size)))
+
+
+def holds_ratio(cycles, ratio, tolerance=LOCK_TOLERANCE):
+    """Whether every interval's VCO cycles, counted by phase, lie within the tolerance of the ratio."""
+    cycles = np.asarray(cycles, dtype=float)
+    if cycles.size == 0:
+        raise WaveformError("no reference intervals to judge")
+    return bool(np.all(np.abs(cycles - ratio) <= tolerance))
 
 
 def phase_errors(reference_edges, feedback_edges):
@@ -153,7 +154,7 @@ def phase_wander(errors):
     return float(errors.max() - errors.min())
 
 
-def locked_wander(reference_edges, feedback_edges, vco_edges, ratio, cycles=10, tolerance=None):
+def locked_wander(reference_edges, feedback_edges, vco_edges, ratio, cycles=10, tolerance=LOCK_TOLERANCE):
     """Wander at the last cycles + 1 reference edges, or None unless each cycle between holds ratio VCO cycles
     within the tolerance, counted by phase."""
     reference = _edges("reference", reference_edges)
@@ -163,8 +164,7 @@ def locked_wander(reference_edges, feedback_edges, vco_edges, ratio, cycles=10, 
         raise WaveformError(f"{reference.size} reference edges, need {cycles + 1}")
 
     window = reference[-(cycles + 1):]
-    tolerance = LOCK_TOLERANCE if tolerance is None else tolerance
-    if np.any(np.abs(cycles_per_interval(window, vco_edges) - ratio) > tolerance):
+    if not holds_ratio(cycles_per_interval(window, vco_edges), ratio, tolerance):
         return None
     return phase_wander(phase_errors(window, feedback_edges))
 

@@ -76,7 +76,8 @@ def test_locked_power_holds_a_vco_edge_on_a_reference_edge(loop_table):
     table = loop_table(0, vco_offset=0.0, jitter=0.2e-12)
     reference = waveform.crossings(table["time"], table["v(ref)"], VDD / 2)
     vco = waveform.crossings(table["time"], table["v(xpll.op)"], VDD / 2)
-    assert set(waveform.counts_per_cycle(reference[-4:], vco)) == {31, 33}
+    whole_edges = np.diff(np.searchsorted(vco, reference[-4:]))
+    assert set(whole_edges) == {31, 33}
     table["i(vdd)"] = np.full(table["time"].size, -2e-3)
     assert closed_loop.locked_power(table, 32, VDD, cycles=4) == pytest.approx(1.4e-3, rel=1e-6)
 

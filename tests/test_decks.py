@@ -47,3 +47,33 @@ def test_deck_drives_every_control_once():
     for name in decks.CONTROLS:
         assert len(re.findall(rf"^V\S+ {name} 0 ", text, re.MULTILINE)) == 1
     assert re.search(r"^Vchk_en chk_en 0 0.7$", text, re.MULTILINE)
+
+
+# SUB-DECKS
+@pytest.mark.parametrize("name, blocks", [("vco", {"lpf", "bias", "vreg", "vco", "outbuf"}),
+                                          ("divider", {"lpf", "bias", "vreg", "vco", "outbuf", "ilfd"})])
+def test_subdeck_keeps_its_blocks(name, blocks):
+    lines = decks.subdeck_wiring(name).splitlines()
+    assert lines[0].split()[1:] == [f"pll_{name}"] + decks.PLL_PORTS.split()
+    assert {line.split()[-1] for line in lines if line.startswith("X")} == blocks
+
+
+def test_subdeck_loads_only_the_nets_it_drives():
+    vco = decks.subdeck_wiring("vco")
+    divider = decks.subdeck_wiring("divider")
+    assert "Ninject_op_p vdd op" in vco and "Ninject_op_p" not in divider
+    assert "Ndivm_i vss i" in divider and " i " not in vco
+    assert "Npump_bias ibias ibias" in vco and "Npump_bias ibias ibias" in divider
+
+
+def test_subdeck_is_smaller_than_the_whole_deck():
+    whole = sum(len([line for line in (ROOT / "blocks" / f"{leaf}.sp").read_text().splitlines()
+                     if line.startswith("N")]) for leaf in decks.LEAVES)
+    assert decks.subdeck_devices("vco") < decks.subdeck_devices("divider") < whole / 2
+
+
+def test_deck_on_a_subdeck_kicks_only_its_rings():
+    text = decks.deck_text("pll", decks.static_codes(Codes(), 0.7), ["tran 1p 1n"], subdeck="vco")
+    assert re.search(r"^Xpll .* pll_vco$", text, re.MULTILINE)
+    assert "xilfd" not in text
+    assert "xpll.xilfd.x" in decks.deck_text("pll", [], ["tran 1p 1n"], subdeck="divider")

@@ -1,5 +1,6 @@
 import sys
 
+import numpy as np
 import pytest
 
 from benches import loop
@@ -35,3 +36,79 @@ def test_swap_runs_refuse_under_signoff(tmp_path, monkeypatch, capsys):
     assert stop.value.code != 0
     assert "outside signoff" in capsys.readouterr().err
     assert not any(tmp_path.iterdir())
+
+
+# BENCH FLOW
+def pulses(time, edges, width):
+    """A full-swing pulse of the given width with 1 ps ramps after each edge."""
+    last = np.clip(np.searchsorted(edges, time) - 1, 0, len(edges) - 1)
+    since = time - np.asarray(edges)[last]
+    return VDD * np.clip(since / 1e-12, 0, 1) * np.clip((width - since) / 1e-12, 0, 1)
+
+
+def run_table(errors, start, shifts):
+    """ref, fb and a VCO locked to fb: the reference edges move by shifts and fb lags them by errors."""
+    cycles = len(errors)
+    time = np.arange(0, start + (cycles + 1) * PERIOD, 1e-12)
+    reference = start + np.arange(cycles) * PERIOD + shifts
+    feedback = reference + errors
+    vco = np.interp(np.arange(-32, 32 * (cycles + 1)) / 32, np.arange(-1, cycles + 1),
+                    np.concatenate([[feedback[0] - PERIOD], feedback, [feedback[-1] + PERIOD]]))
+    vco = vco[(vco > 0) & (vco < time[-1] - 10e-12)]
+    return {"time": time, "v(ref)": pulses(time, reference, PERIOD / 2), "v(fb)": pulses(time, feedback, PERIOD / 2),
+            "v(xpll.op)": pulses(time, vco, PERIOD / 96), "v(vctrl)": np.full(time.size, 0.3),
+            f"v(xpll.{FILTER_NODE})": np.full(time.size, 0.3)}
+
+
+@pytest.fixture
+def stubbed_bench(tmp_path, monkeypatch):
+    """The loop bench with every simulation replaced; the stepped run follows the model's response times a
+    scale."""
+    from sim import calibration, closed_loop, loop_analysis
+    from sim.decks import Codes
+
+    codes = Codes(band=4, trim=7, icp=1)
+    fit = {"vzero": 0.35, "fzero": 8.19e9, "gain": 3.74e9, "curve": 0.0}
+    monkeypatch.setattr(loop.decks, "bench_folder", lambda *args, **kwargs: tmp_path)
+    monkeypatch.setattr(calibration, "pick_codes", lambda folder, target: (codes, {}))
+    monkeypatch.setattr(calibration, "oscillator_fit", lambda folder, codes: fit)
+    monkeypatch.setattr(closed_loop, "settling_run", lambda *args: None)
+    monkeypatch.setattr(loop, "settling_figures", lambda *args: {"settle_vctrl_v": 0.3})
+    monkeypatch.setattr(calibration, "held_for", lambda *args: (0.3, 8.0e9))
+    monkeypatch.setattr(loop, "pump_run", lambda *args: ({(1, 0): (50e-6, 52e-6)}, None, None))
+    monkeypatch.setattr(loop, "filter_values", lambda *args: {"r": 1e4, "c1": 1e-11, "c2": 1.7e-13})
+    monkeypatch.setattr(loop, "header_parameters", lambda folder: {})
+    (tmp_path / "blocks.spice").write_text("")
+    scale = {"response": 1.0}
+
+    def step_pair(folder, codes, cycles, error, held, step, sequence):
+        model = loop_analysis.sampled_step_response(loop.loop_model(folder, codes, fit, held, VDD), PERIOD,
+                                                    step.size, cycles + 1 - step.edge)
+        errors = np.concatenate([np.zeros(step.edge), scale["response"] * model])
+        shifts = np.where(np.arange(cycles + 1) >= step.edge, step.size, 0.0)
+        start = 3 * PERIOD
+        return (run_table(np.zeros(cycles + 1), start, 0.0), run_table(errors, start, shifts), start)
+
+    monkeypatch.setattr(closed_loop, "step_pair", step_pair)
+    monkeypatch.setattr(sys, "argv", ["loop"])
+    return scale
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_bench_prints_the_step_figures(stubbed_bench, capsys):
+    assert loop.main() == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["step_error_pct"] < 1
+    assert figures["step_peak_ps"] == pytest.approx(figures["step_model_peak_ps"], abs=0.5)
+    assert figures["step_peak_ps"] > 105
+    assert figures["cycles_min"] == figures["cycles_max"] == 32
+
+
+@pytest.mark.parametrize("scale", [2.0, -1.0], ids=["twice the size", "wrong sign"])
+def test_bench_fails_a_wrong_response(stubbed_bench, capsys, scale):
+    stubbed_bench["response"] = scale
+    assert loop.main() == 0
+    assert printed(capsys.readouterr().out)["step_error_pct"] > 20

@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sim.waveform import (WaveformError, average_power, band_overlap_pct, counts_per_cycle, crossings,
-                          cycles_per_interval, frequency, locked_wander, phase_errors, phase_wander, read_table,
+from sim.waveform import (WaveformError, average_power, band_overlap_pct, crossings,
+                          cycles_per_interval, frequency, holds_ratio, locked_wander, phase_errors, phase_wander, read_table,
                           tuning_figures)
 
 CASES = Path(__file__).parent / "cases"
@@ -92,8 +92,9 @@ def test_phase_wander_empty_raises():
         phase_wander([])
 
 
-def test_counts_half_open_interval():
-    assert list(counts_per_cycle([0.0, 1.0, 2.0], [0.0, 0.5, 1.0, 1.5])) == [2, 2]
+def whole_edge_counts(reference, vco):
+    """VCO edges in each reference interval, the count that a VCO edge on a reference edge upsets."""
+    return np.diff(np.searchsorted(vco, reference, side="left"))
 
 
 @pytest.mark.parametrize("ratio", [RATIO, RATIO // 2])
@@ -101,7 +102,7 @@ def test_cycles_per_interval_on_a_vco_edge(ratio):
     # reference edges a hair either side of a VCO edge, where a whole-edge count reads ratio - 1 and ratio + 1
     vco = np.arange(5 * ratio + 2) * REFERENCE_PERIOD / ratio
     reference = np.arange(1, 5) * REFERENCE_PERIOD + np.array([0.1, -0.1, 0.1, -0.1]) * PS
-    assert list(counts_per_cycle(reference, vco)) == [ratio - 1, ratio + 1, ratio - 1]
+    assert list(whole_edge_counts(reference, vco)) == [ratio - 1, ratio + 1, ratio - 1]
     assert cycles_per_interval(reference, vco) == pytest.approx(np.full(3, ratio), abs=0.01)
 
 
@@ -124,11 +125,11 @@ def test_locked_wander():
     delays = np.concatenate([np.linspace(-500, 500, 29), 37 + 1.5 * np.sin(np.arange(11) * np.pi / 2)]) * PS
     feedback = reference + delays
 
-    assert np.all(counts_per_cycle(reference, vco) == RATIO)
+    assert np.all(whole_edge_counts(reference, vco) == RATIO)
     assert locked_wander(reference, feedback, vco, RATIO) == pytest.approx(3 * PS, abs=1e-6 * PS)
 
     slipped = np.sort(np.append(vco, reference[-3] + 2 * PS))
-    assert counts_per_cycle(reference, slipped)[-2] == RATIO + 1
+    assert whole_edge_counts(reference, slipped)[-2] == RATIO + 1
     assert locked_wander(reference, feedback, slipped, RATIO) is None
 
     # a VCO edge a hair either side of each of the last reference edges still counts as locked
@@ -183,3 +184,14 @@ def test_tuning_figures_extremes(low, high, low_ghz, high_ghz):
     figures = tuning_figures(low, mid, high)
     assert figures["low_ghz"] == pytest.approx(low_ghz)
     assert figures["high_ghz"] == pytest.approx(high_ghz)
+
+
+@pytest.mark.parametrize("cycles", [[32.0, 32.3], [32.3, 32.0], [31.7, 32.0]])
+def test_holds_ratio_judges_every_interval(cycles):
+    assert not holds_ratio(cycles, RATIO)
+    assert holds_ratio(cycles, RATIO, tolerance=0.35)
+
+
+def test_holds_ratio_of_nothing_fails():
+    with pytest.raises(WaveformError):
+        holds_ratio([], RATIO)
