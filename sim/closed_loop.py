@@ -157,7 +157,8 @@ def loop_figures(table, ratio, vdd, after, vco_vector="v(xpll.op)", window=10):
                "cycles_min": int(counts.min()), "cycles_max": int(counts.max()),
                "correction_cycles": counted, "correction_ok": int(counted > 0 and agreed == counted)}
     if waveform.holds_ratio(cycles[-window:], ratio):
-        figures["wander_ps"] = waveform.phase_wander(waveform.phase_errors(reference[-(window + 1):], feedback)) * 1e12
+        last = waveform.phase_errors(reference[-(window + 1):], feedback)
+        figures["wander_ps"] = waveform.phase_wander(last) * 1e12
     return figures
 
 

@@ -3,9 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sim.waveform import (WaveformError, average_power, band_overlap_pct, crossings,
-                          cycles_per_interval, frequency, holds_ratio, locked_wander, phase_errors, phase_wander, read_table,
-                          tuning_figures)
+from sim.waveform import (WaveformError, average_power, band_overlap_pct, crossings, cycles_per_interval, frequency,
+                          holds_ratio, locked_wander, phase_errors, phase_wander, read_table, tuning_figures)
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
