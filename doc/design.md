@@ -53,46 +53,102 @@ The whole transistor deck holds 566 devices.
 The whole transistor deck has 566 devices. At about 35 us a device and time point, 400 ns at a 2.5 ps step
 would take well over 30 minutes at typical, so the loop bench uses the two-run path of the plan:
 
-1. Codes from short runs of the whole transistor deck at the corner: a binary band search on the count at
-   mid-window (preset 2), then a binary trim search with injection off towards half the VCO's count. The pump
-   code comes from the band through the pump table.
+1. Codes from short counting runs on sub-decks: a binary band search on the count at mid-window, then a
+   binary trim search with injection off towards half the VCO's count. The pump code comes from the band
+   through the pump table.
 2. An oscillator fit from three counting runs at the preset voltages of that band.
 3. A settling run with the fitted behavioural oscillator and behavioural dividers around the transistor
    detector, pump, filter and bias, from the mid-window preset with 300 ps of phase error, for 100 reference
    cycles.
-4. Twelve reference cycles on the whole transistor deck, started in lock: the filter starts at the voltage
-   where the transistor VCO runs at 8.0 GHz (the settled voltage refined by a secant step), the divider's reset
-   is released so that fb's first edge lags the reference by 15 ps, and the loop closes just before it.
+4. The held voltage: one secant step on vctrl, held with the pump off and injection on, towards the voltage
+   where the VCO runs at 8.0 GHz.
+5. The loop's model: a short pump run gives the mean of the up and down currents of the code in use at the
+   held voltage, the fit gives Kvco there, and R, C1 and C2 come from the netlist with the corner's spread.
+6. Runs A and B on the whole transistor deck, started in lock, from the same start and with the same time
+   steps; B's reference edges move 100 ps late from the second compared edge on. The filter starts at the
+   held voltage, the divider's reset is released so that fb's first edge lags the reference by about 25 ps, and
+   the loop closes just before it. A and B are the bench's last and longest step, and they run at once as two
+   ngspice processes, one thread each; under CI the other benches have ended by then.
 
-`phase_wander_ps` is printed only when each of the last ten reference cycles of the transistor run holds
-exactly 32 VCO cycles and the correction has the right sign (vctrl rises when fb lags, falls when it leads).
-The VCO's cycles are counted by its phase, interpolated between its edges, and a cycle holds 32 when it lies
-within a quarter cycle of it, since a whole-edge count reads 31 and 33 when a VCO edge sits on a reference edge.
+**Sub-decks.** A counting run needs the oscillator and, for the trim, the divider. Each sub-deck wires the
+blocks it keeps as `blocks/pll.sp` does and puts stand-ins for the left-out blocks on the nets it drives: the
+pump's bias diode on ibias, the injection gates and the divider ring's current (VCO sub-deck only), the check
+divider's input gates on op and on, and gate loads on i and q. The sub-decks have no pump, so vctrl sits on the
+filter at the preset's level from the start.
 
-The loop bench, `signoff sim signoff/pll.toml loop --corner C`, on the current-fed regulator, the capacitor
-trim and the flagged check divider, with the pump table before its last refit (schematic):
-
-| Step | tt | ss | ff |
+| Sub-deck | Blocks | Devices | Runs |
 |---|---|---|---|
-| band search (counts at preset 2) | bands 8, 4, 6, 5; band 4 kept | bands 8, 4, 2, 3; band 3 kept | bands 8, 4, 6, 7; band 7 kept |
-| trim search (injection off) | codes 4, 6, 7; code 7 kept | codes 4, 6, 7; code 7 kept | codes 4, 6, 5; code 5 kept |
-| pump code from the table then in use | 3 | 4 | 1 |
-| oscillator fit | 3.74 GHz/V | 2.80 GHz/V | |
-| settling run, 100 cycles from about 255 ps | wander 3.9 ps, vctrl 0.293 V | wander 1.7 ps, vctrl 0.322 V | |
-| held voltage after one secant step | 0.3101 V, 8.012 GHz; divider at half the VCO | 0.2967 V, 7.981 GHz; divider at 0.945 of half the VCO | divider stopped |
-| transistor run, 14 cycles | first error +10.4 ps, last -6.2 ps, 32 VCO cycles in each of the last ten, wander 4.75 ps | 33 and 34 VCO cycles, last error 963 ps | not run |
+| vco | lpf, bias, vreg, vco, outbuf and 9 stand-ins | 140 | band search, oscillator fit |
+| divider | lpf, bias, vreg, vco, outbuf, ilfd and 6 stand-ins | 268 | trim search, held voltage |
 
-The tt run took 58 minutes of wall time with up to seven other simulations on the machine. In `signoff run`
-from a clean clone, with the present pump table (code 1 at band 4), the tt loop kept trim 7 and gave 32 VCO
-cycles in each of the last ten reference cycles and 2.06 ps of wander; the whole of CI took 47 minutes. Lock at ss and ff
-is open: at ss the divider on its own vdiv is too slow for its trim to reach half the VCO, and at ff it stopped
-in the held run (failure notes, Loop). At tt and ss the trim search ends at the top code, so the divider's
-supply must rise relative to the VCO's before the trim has room for mismatch.
+They agree with the whole deck at typical (`python3 -m benches.loop --subdecks 4 7 0.295`, schematic,
+band 4, trim 7):
 
-The settling run and the transistor run differ in where vctrl sits for 8.0 GHz: 0.278 V against 0.295 V, or
-about 0.8% of frequency. The fit's runs have the divider off and measure from 2.5 to 4.5 ns; the held runs have
-it locked and measure from 4 to 7 ns. We have not yet found which of the two moves the VCO. The secant step on
-the transistor deck absorbs the difference, but the model's fit will need it explained.
+| Run | Whole deck | Sub-deck | Minutes, whole and sub-deck |
+|---|---|---|---|
+| band count at preset 2 (VCO sub-deck) | 8.1836 GHz, count 65 | 8.1855 GHz, count 65 | 2.02, 0.41 |
+| trim run, injection off (divider sub-deck) | VCO 8.1918, divider 4.0428 GHz | VCO 8.1905, divider 4.0383 GHz | 3.16, 1.36 |
+| held at 0.295 V, injection on (divider sub-deck) | VCO 7.9446, divider 3.9701 GHz | VCO 7.9440, divider 3.9696 GHz | 2.57, 1.36 |
+
+The held run on the sub-deck is 0.008% from the whole deck's, well inside the 0.14% that would leave 20 ps of
+start transient. The whole deck's preset sat 0.2 to 0.4 mV above the sub-deck's level.
+
+**Lock figure.** `phase_wander_ps` comes from run A alone. It is printed only when each of the last ten
+reference cycles holds 32 VCO cycles and the correction has the right sign (vctrl rises when fb lags, falls
+when it leads). The VCO's cycles are counted by its phase, interpolated between its edges, and a cycle holds 32
+when it lies within a quarter cycle of it, since a whole-edge count reads 31 and 33 when a VCO edge sits on a
+reference edge. The power bench judges its cycles with the same check.
+
+**Model agreement.** The transistor response is fb's phase error in B less that in A at each reference edge
+from the step on, so the start transient cancels while the pump stays linear. The bench checks that both runs
+hold the same edges before the step, with fb within 1 ps, that B's reference edges lie 100 ps late from the step
+on, and that each run holds every edge. The model's response is a discrete-time run of the loop of
+`sim/loop_analysis.py` with the measured pump current, Kvco and filter: at each reference edge the pump puts
+Icp times the error into the filter as one charge, and the filter, VCO and divider pole run freely until the
+next edge. The sampling is exact there, so the continuous model's half-period delay is left out; the bench
+prints the continuous model's crossover and margin beside it. The divider's pole takes a fixed 8% half locking
+range (the model bench's chirp gave 8.4% at tt and 6.8% at ff), near 300 MHz, since the chirp would cost more
+than the pole moves the response. The response runs from the step to one edge past the peak of fb's move in
+the model, between 12 and 18 edges; at 9.9 MHz that is 18 edges, so A and B run 18 reference cycles.
+`step_error_pct` is the largest difference as a share of 100 ps.
+
+The loop bench at typical (`signoff sim signoff/pll.toml loop --corner tt`, schematic, with the sub-decks and
+runs A and B):
+
+| Step | Figures | Wall minutes |
+|---|---|---|
+| band search, VCO sub-deck | bands 8, 4, 6, 5; band 4 kept | 1.4 |
+| trim search, divider sub-deck | codes 4, 6, 7; code 7 kept; pump code 1 | 3.8 |
+| oscillator fit, VCO sub-deck | 3.94 GHz/V at 0.350 V | 0.7 |
+| settling run, 100 cycles | from 269 ps to -3.3 ps, wander 3.1 ps, vctrl 0.3032 V | 4.9 |
+| held voltage, divider sub-deck | 0.3082 V, 8.003 GHz | 2.5 |
+| pump run and loop model | Icp 51.4 uA, Kvco 3.91 GHz/V at 0.3082 V; 9.90 MHz, 66.0 deg | 0.0 |
+| first feedback edge, whole deck | | 2.7 |
+| runs A and B at once, whole deck, 18 cycles | A: first error +10.5 ps, last +4.7 ps, 32 VCO cycles in each of the last ten, wander 0.95 ps | 17.3 |
+| | step response: peak of fb's move 109.9 ps against the model's 110.9 ps, 18 edges, largest difference 3.36% | |
+| whole bench | | 33.2 |
+
+The same bench before the sub-decks and the step, with every counting run on the whole deck and one run of 14
+cycles, took 57 minutes, with 7.8 minutes in the band search, 8.2 in the trim search and 7.7 in the held runs.
+The machine carried up to seven other simulations in both runs.
+
+The transistor response leads the model's by up to 3.4 ps over the first cycles and settles about 1.5 ps below
+it near the peak:
+
+| Edge after the step | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 10 | 12 | 14 | 17 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| transistor (ps) | -100.1 | -81.4 | -59.6 | -40.4 | -26.4 | -15.3 | -7.5 | -1.7 | 2.4 | 7.1 | 9.4 | 9.9 | 9.3 |
+| model (ps) | -100.0 | -78.0 | -57.0 | -40.2 | -27.1 | -17.1 | -9.5 | -3.7 | 0.7 | 6.4 | 9.3 | 10.6 | 10.9 |
+
+Lock at ss and ff is open (failure notes, Loop): in the last runs before the sub-decks, at ss the divider on its
+own vdiv was too slow for its trim to reach half the VCO (33 and 34 VCO cycles a reference cycle), and at ff it
+stopped in the held run. At tt and ss the trim search ends at the top code, so the divider's supply must rise
+relative to the VCO's before the trim has room for mismatch.
+
+The settling run and the held runs now put vctrl for 8.0 GHz 5 mV apart (0.3032 V against 0.3082 V, about
+0.25% of frequency). With every counting run on the whole deck they were 17 mV apart (0.278 V against
+0.295 V), when the fit's runs held vctrl with the pump's preset and ran the divider, and the fit gave 3.74
+GHz/V against 3.94 GHz/V now. We have not traced which of these differences closed most of the gap.
 
 ## Whole transistor deck
 
