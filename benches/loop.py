@@ -22,7 +22,7 @@ TRANSISTOR_ERROR = 25e-12
 LOCK_CYCLES = 10
 
 # The step moves the reference from the second compared edge on. The response runs to one edge past the peak
-# of fb's move in the model, about 17 edges at 9.5 MHz, within these bounds.
+# of fb's move in the model, within these bounds; at typical, near 10 MHz, that takes the upper bound.
 STEP = Step(edge=1, size=100e-12)
 STEP_SAMPLES = (12, 18)
 

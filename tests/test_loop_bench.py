@@ -28,9 +28,10 @@ def test_settling_figures_fail_at_the_wrong_ratio(loop_table):
         loop.settling_figures(table, 32, VDD, after=0.5 * PERIOD)
 
 
-def test_swap_runs_refuse_under_signoff(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("argv", [["--swaps"], ["--subdecks", "4", "7", "0.3"]], ids=["swaps", "subdecks"])
+def test_side_runs_refuse_under_signoff(tmp_path, monkeypatch, capsys, argv):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(sys, "argv", ["loop", "--swaps"])
+    monkeypatch.setattr(sys, "argv", ["loop"] + argv)
     with pytest.raises(SystemExit) as stop:
         loop.main()
     assert stop.value.code != 0
