@@ -140,10 +140,15 @@ it near the peak:
 | transistor (ps) | -100.1 | -81.4 | -59.6 | -40.4 | -26.4 | -15.3 | -7.5 | -1.7 | 2.4 | 7.1 | 9.4 | 9.9 | 9.3 |
 | model (ps) | -100.0 | -78.0 | -57.0 | -40.2 | -27.1 | -17.1 | -9.5 | -3.7 | 0.7 | 6.4 | 9.3 | 10.6 | 10.9 |
 
-Lock at ss and ff is open (failure notes, Loop): in the last runs before the sub-decks, at ss the divider on its
-own vdiv was too slow for its trim to reach half the VCO (33 and 34 VCO cycles a reference cycle), and at ff it
-stopped in the held run. At tt and ss the trim search ends at the top code, so the divider's supply must rise
-relative to the VCO's before the trim has room for mismatch.
+Lock at ss and ff is open (failure notes, Loop). At ff (`signoff sim signoff/pll.toml loop --corner ff`,
+schematic) the bench kept band 6 (bands 8, 4, 6, 7 counted), trim 5 (codes 4, 6, 5) and pump code 0; the fit
+gave 4.51 GHz/V, the settling run went from 250 ps to 1.5 ps with 0.12 ps of wander at 0.3218 V, and the held
+runs put the VCO at 8.002 GHz at 0.3266 V with the divider at half of it, where the pump gives 61.4 uA. The
+first-feedback-edge run on the whole deck then found no fb edge, since the divider's output does not swing
+below mid-supply there, and the bench stopped after 18 minutes. At ss, in the last run before the sub-decks,
+the divider on its own vdiv was too slow for its trim to reach half the VCO (33 and 34 VCO cycles a reference
+cycle). At tt and ss the trim search ends at the top code, so the divider's supply must rise relative to the
+VCO's before the trim has room for mismatch.
 
 The settling run and the held runs now put vctrl for 8.0 GHz 5 mV apart (0.3032 V against 0.3082 V, about
 0.25% of frequency). With every counting run on the whole deck they were 17 mV apart (0.278 V against

@@ -77,7 +77,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Free-running rings drift between runs.** The pre-run that finds fb's first edge and the main run take different time steps, and their free-running rings drift about 15 ps apart in the 11 ns before that edge. The transistor run's first error therefore misses its aim by that much; the bench prints the error it got.
 - **A whole-edge count read a locked loop as 31 and 33 cycles.** In the power bench at typical with the divider at its default trim (`signoff sim signoff/pll.toml power --corner tt`, schematic), a VCO edge sat within 0.6 ps of two reference edges, so the rising edges in each reference interval counted 32, 33, 32, 31 while fb stayed within 22 ps of the reference. The power bench now counts the VCO's cycles by its phase, interpolated between its edges, and takes a cycle as locked within a quarter cycle of N. The loop bench's counts (cycles_min, cycles_max and the gate on the wander) come from the same phase count, and both benches judge it with one check.
 - **Divider slow on its real vdiv at ss (open).** In the loop bench at ss (`signoff sim signoff/pll.toml loop --corner ss`, schematic, the regulator fed by current and the capacitor trim), the trim search with injection off ended at code 7, the held run found the divider at 0.945 of half the VCO's 7.98 GHz with injection on, and the transistor run counted 33 and 34 VCO cycles a reference cycle while its error grew to 963 ps. At tt the same search also ended at code 7, where the divider still locked (0.9995 of half the VCO in the held run). The divider's ring draws more than the 12 one-fin pass instances give it at ss and cold, so vdiv sits low; the likely fix is more pass instances for vdiv, which the divider's offset budget also asks for.
-- **Divider stopped at ff (open).** In the loop bench at ff the trim search ended at code 5, but in the first held run, with injection on and vctrl held at 0.330 V, the divider's output i crossed mid-supply once and then stayed put while the VCO ran at 8 GHz, so the bench stopped with no divider edges. Not yet traced; the check divider's notes saw i and q swing too little for the buffers at low vdiv at ff.
+- **Divider output too small for the divide-by-M at ff (open).** In the loop bench at ff the trim search ended at code 5, but in the first held run, with injection on and vctrl held at 0.330 V, the divider's output i crossed mid-supply once and then stayed put while the VCO ran at 8 GHz, so the bench stopped with no divider edges. The divider had not stopped: it locks, but its output buffer does not pull i below mid-supply on the whole deck, as the check divider's notes saw for i and q at low vdiv at ff. In the loop bench at ff with the sub-decks (`signoff sim signoff/pll.toml loop --corner ff`, schematic; band 6, trim 5, pump code 0) the held runs on the divider's sub-deck found the divider at half the VCO (1.00014 of it at 0.3266 V, 8.002 GHz) with i swinging from 0.29 V to vdd. The first-feedback-edge run on the whole deck then saw fb fall 3.3 ns after the divider's release and never rise again. That deck, run by hand on to 22 ns with i and the VCO written out, showed the divider at 3.997 GHz, half the VCO's 7.994 GHz, with i swinging only from 0.39 V to vdd, above the 0.37 V mid-supply, so the divide-by-M saw no edges. The sub-deck's gate loads on i and q are lighter than the divide-by-M's input select and the check divider's samplers, which is why the held runs there still counted i. The likely fix is in the divider's output buffers, which must restore a full swing from the ring on vdiv.
 
 ## Model bench
 - **Kicks bunched in phase.** The first impulse-sensitivity run placed its kicks a 32nd of a cycle apart on a
