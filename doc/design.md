@@ -130,10 +130,10 @@ runs A and B):
 
 The same bench before the sub-decks and the step, with every counting run on the whole deck and one run of 14
 cycles, took 57 minutes, with 7.8 minutes in the band search, 8.2 in the trim search and 7.7 in the held runs.
-The machine carried up to seven other simulations in both runs.
+Other simulations shared the machine in both runs (a load average near 6 during this one).
 
-The transistor response leads the model's by up to 3.4 ps over the first cycles and settles about 1.5 ps below
-it near the peak:
+In the transistor run fb moves 3.4 ps less than the model's in the first cycle, up to 2 ps more from the fifth
+to the eighth edge, and peaks 1 ps lower; the largest difference is the first cycle's:
 
 | Edge after the step | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 10 | 12 | 14 | 17 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
