@@ -2,7 +2,6 @@ import argparse
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -10,29 +9,41 @@ from sim.spice import ROOT, SimulationError, corner_settings, prepare, run_deck
 from sim.waveform import WaveformError, frequency, read_table
 
 BLOCK = ROOT / "blocks" / "ilfd.sp"
+REGULATOR = ROOT / "blocks" / "vreg.sp"
+BIAS = ROOT / "blocks" / "bias.sp"
 SEEDS = range(1, 11)
 TRIM_MID = 4
-PASS_INSTANCES = 12
+PASS_PREFIX = "Npass_div"
+PASS_SHIFT = 0.010
 
-# Band 4 at vdiv 0.435 V with the oscillator at 8.2 GHz, injection off, as in benches/ilfd.sp.
+# The loop's 8 GHz point at each corner: the band that the band search keeps and the held vctrl (loop bench).
+POINTS = {"tt": (4, 0.310), "ss": (3, 0.297), "ff": (7, 0.330)}
+
+# The divider on the regulator's vdiv at the corner's 8 GHz point, injection off. The VCO's pass devices feed
+# a resistor of the ring's level and current, since the regulator's gate follows its replica and not vring.
 DECK = """Injection-locked divider, free-running frequency with injection off
 .include header.spice
+.include {bias}
+.include {regulator}
 .include {block}
-.param vdiv_level={vdiv}
 Vdd vdd 0 {{vdd}}
 Vload vdd_load 0 {{vdd}}
-Vdiv vdiv 0 {{vdiv_level}}
-Vhigh high 0 {{vdd}}
+Vcontrol vctrl 0 {vctrl}
+Xbias en ibias ibias_vco vdd 0 bias
+Xvreg vctrl en ibias_vco vring vdiv vdd 0 vreg
+Nbias_diode ibias ibias 0 0 nmos_lvt l=100n nfin=4 $ the pump's bias diode
+Rring vring 0 250 $ the ring, about 0.42 V at 1.7 mA
+{therm}
 Vtrim2 trim2 0 {trim2}
 Vtrim1 trim1 0 {trim1}
 Vtrim0 trim0 0 {trim0}
 Ven en 0 {{vdd}}
 Vinj_en inj_en 0 0
-Vsource source 0 pulse(0 {{vdd}} 0 15p 15p {{0.5/8.2g-15e-12}} {{1/8.2g}})
-Vsource_bar source_bar 0 pulse({{vdd}} 0 0 15p 15p {{0.5/8.2g-15e-12}} {{1/8.2g}})
+Vsource source 0 pulse(0 {{vdd}} 0 15p 15p {{0.5/8g-15e-12}} {{1/8g}})
+Vsource_bar source_bar 0 pulse({{vdd}} 0 0 15p 15p {{0.5/8g-15e-12}} {{1/8g}})
 Rsource source inj 1k
 Rsource_bar source_bar injb 1k
-Xilfd inj injb vdiv 0 0 0 0 0 0 0 0 0 0 0 high high high high trim2 trim1 trim0 inj_en en i ib q qb vdd 0 ilfd
+Xilfd inj injb vdiv {therm_ports} trim2 trim1 trim0 inj_en en i ib q qb vdd 0 ilfd
 Nload_ip i_load i vdd_load vdd_load pmos_lvt l=20n nfin=3
 Nload_in i_load i 0 0 nmos_lvt l=20n nfin=3
 Nload_qp q_load q vdd_load vdd_load pmos_lvt l=20n nfin=3
@@ -43,14 +54,15 @@ Nload_qbp qb_load qb vdd_load vdd_load pmos_lvt l=20n nfin=3
 Nload_qbn qb_load qb 0 0 nmos_lvt l=20n nfin=3
 .ic v(xilfd.x)=0 v(xilfd.xb)={{vdd}}
 .control
-tran 1p 4.5n 0 1.5p
+tran 1p 7n 0 1.5p
 set wr_singlescale
 set wr_vecnames
-wrdata {table} v(i)
+wrdata {table} v(i) v(vdiv)
 .endc
 .end
 """
-START = 1.5e-9
+# The regulator settles within 2.5 ns of the operating point
+START = 4.0e-9
 DEVICE_LINE = re.compile(r"^(N\S*\s.*?)(\s*\$.*)?$", re.IGNORECASE)
 
 
@@ -81,6 +93,24 @@ def mismatch_netlist(text, seed, sigma, subcircuit="ilfd"):
     return "\n".join(lines) + "\n", offsets
 
 
+
+def shifted_netlist(text, shift, prefix=PASS_PREFIX):
+    """The netlist with delvtrand=shift on every device whose name starts with prefix, and how many there are."""
+    lines = text.splitlines()
+    count = 0
+    for number, line in enumerate(lines):
+        match = DEVICE_LINE.match(line)
+        if not match or not line.split()[0].startswith(prefix):
+            continue
+        if "delvtrand" in line.lower():
+            raise ValueError(f"line {number + 1} already sets delvtrand")
+        lines[number] = f"{match.group(1)} delvtrand={shift:.6f}{match.group(2) or ''}"
+        count += 1
+    if not count:
+        raise ValueError(f"no devices named {prefix}*")
+    return "\n".join(lines) + "\n", count
+
+
 # FIGURES
 
 def offset_figures(nominal_hz, seed_hz):
@@ -106,13 +136,17 @@ def trim_reach(low_hz, mid_hz, high_hz):
 
 # RUNS
 
-def free_running_hz(run_dir, name, block_text, corner, trim=TRIM_MID, vdiv=0.435):
-    """Free-running frequency of one divider netlist with injection off."""
+def free_running_hz(run_dir, name, block_text, regulator_text, corner, trim=TRIM_MID):
+    """Free-running frequency of one divider netlist on the regulator's vdiv, injection off."""
     vdd = corner_settings(corner)["vdd"]
+    band, vctrl = POINTS[corner]
     (run_dir / f"{name}.block.sp").write_text(block_text)
+    (run_dir / f"{name}.vreg.sp").write_text(regulator_text)
     bits = [(trim >> bit) & 1 for bit in (2, 1, 0)]
-    deck = DECK.format(block=f"{name}.block.sp", vdiv=vdiv, table=f"{name}.txt",
-                       trim2=bits[0] * vdd, trim1=bits[1] * vdd, trim0=bits[2] * vdd)
+    therm = "\n".join(f"Vtherm{k} therm{k} 0 {vdd if band > k else 0}" for k in range(14, -1, -1))
+    deck = DECK.format(bias=BIAS, regulator=f"{name}.vreg.sp", block=f"{name}.block.sp", vctrl=vctrl,
+                       therm=therm, therm_ports=" ".join(f"therm{k}" for k in range(14, -1, -1)),
+                       table=f"{name}.txt", trim2=bits[0] * vdd, trim1=bits[1] * vdd, trim0=bits[2] * vdd)
     (run_dir / f"{name}.sp").write_text(deck)
     table_path = run_dir / f"{name}.txt"
     table_path.unlink(missing_ok=True)
@@ -123,7 +157,7 @@ def free_running_hz(run_dir, name, block_text, corner, trim=TRIM_MID, vdiv=0.435
 
 def main():
     parser = argparse.ArgumentParser(description="Divider offset from fixed mismatch seeds")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--corner", default="tt", choices=sorted(POINTS))
     parser.add_argument("--jobs", type=int, choices=(1, 2), default=2, help="ngspice runs at a time")
     arguments = parser.parse_args()
 
@@ -132,16 +166,18 @@ def main():
     seeds = list(SEEDS)[:int(corner["params"]["mmsamples"])]
     run_dir = prepare(ROOT / "build" / "ilfd_mismatch" / arguments.corner, arguments.corner)
     nominal = BLOCK.read_text()
+    regulator = REGULATOR.read_text()
     devices = len(mismatch_netlist(nominal, 0, sigma)[1])
+    shifted, instances = shifted_netlist(regulator, PASS_SHIFT)
 
-    jobs = {"nominal": (nominal, TRIM_MID, 0.435), "trim0": (nominal, 0, 0.435),
-            "trim7": (nominal, 7, 0.435), "vdiv_up": (nominal, TRIM_MID, 0.445)}
+    jobs = {"nominal": (nominal, regulator, TRIM_MID), "trim0": (nominal, regulator, 0),
+            "trim7": (nominal, regulator, 7), "pass_shift": (nominal, shifted, TRIM_MID)}
     for seed in seeds:
-        jobs[f"seed{seed}"] = (mismatch_netlist(nominal, seed, sigma)[0], TRIM_MID, 0.435)
+        jobs[f"seed{seed}"] = (mismatch_netlist(nominal, seed, sigma)[0], regulator, TRIM_MID)
     try:
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            futures = {name: pool.submit(free_running_hz, run_dir, name, text, arguments.corner, trim, vdiv)
-                       for name, (text, trim, vdiv) in jobs.items()}
+            futures = {name: pool.submit(free_running_hz, run_dir, name, text, vreg, arguments.corner, trim)
+                       for name, (text, vreg, trim) in jobs.items()}
             hz = {name: future.result() for name, future in futures.items()}
     except (SimulationError, WaveformError) as error:
         print(error, file=sys.stderr)
@@ -154,13 +190,15 @@ def main():
         print(error, file=sys.stderr)
         return 1
 
-    # The pass device of vdiv is not in this netlist. Its share is the divider's gain on vdiv times the
-    # pass device's own offset, 20 mV over the square root of its instances, as if vdiv moved by all of it.
-    per_mv = 100.0 * (hz["vdiv_up"] / hz["nominal"] - 1.0) / 10.0
-    pass_sigma_pct = per_mv * 1000.0 * sigma / np.sqrt(PASS_INSTANCES)
+    # Pass devices of vdiv
+    # Their mean offset moves the divider's current. One run shifts every instance alike, and the mean of n
+    # independent offsets has a sigma of vthsigma over the square root of n.
+    per_mv = 100.0 * (hz["pass_shift"] / hz["nominal"] - 1.0) / (1000.0 * PASS_SHIFT)
+    pass_sigma_pct = abs(per_mv) * 1000.0 * sigma / np.sqrt(instances)
     total_sigma_pct = float(np.hypot(figures["sigma_pct"], pass_sigma_pct))
 
     print(f"devices = {devices}")
+    print(f"pass_instances = {instances}")
     print(f"seeds = {len(seeds)}")
     print(f"nominal_ghz = {hz['nominal'] / 1e9:.5f}")
     for seed in seeds:
@@ -169,7 +207,7 @@ def main():
         print(f"{name} = {value:.4f}")
     print(f"trim_down_pct = {down:.3f}")
     print(f"trim_up_pct = {up:.3f}")
-    print(f"vdiv_gain_pct_per_mv = {per_mv:.4f}")
+    print(f"pass_gain_pct_per_mv = {per_mv:.4f}")
     print(f"pass_sigma_pct = {pass_sigma_pct:.4f}")
     print(f"total_three_sigma_pct = {3.0 * total_sigma_pct:.4f}")
     reach = min(down, up)

@@ -105,45 +105,28 @@ Nsteady2 tail2 en foot vss nmos_lvt l=20n nfin=5
 Nenable foot en vss vss nmos_lvt l=20n nfin=32 $ cuts every tail path in standby
 
 * TRIM
-* Binary capacitors built like the band elements, sized for about 3% a step at band 4. Each switch takes
-* the complement of its bit, so a higher code removes capacitance and runs faster.
+* Binary pmos capacitors on the four ring nodes, gated by the node, with source and drain on the complement
+* of their bit. With the bit low the channel stays inverted over the whole swing; with it high the channel is
+* off. The trim is device capacitance, so it moves with the ring's own load over the corners, where ideal
+* capacitors scaled by cspread made the divider 9% slow at ss and 9% fast at ff against the VCO.
 Ntrim_bar2_p trim_bar2 trim2 vdd vdd pmos_lvt l=20n nfin=1
 Ntrim_bar2_n trim_bar2 trim2 vss vss nmos_lvt l=20n nfin=1
 Ntrim_bar1_p trim_bar1 trim1 vdd vdd pmos_lvt l=20n nfin=1
 Ntrim_bar1_n trim_bar1 trim1 vss vss nmos_lvt l=20n nfin=1
 Ntrim_bar0_p trim_bar0 trim0 vdd vdd pmos_lvt l=20n nfin=1
 Ntrim_bar0_n trim_bar0 trim0 vss vss nmos_lvt l=20n nfin=1
-
-Ctrim1_2p y trim1_2p {1.08f*cspread}
-Ntrim1_2 trim1_2p trim_bar2 trim1_2m vss nmos_lvt l=20n nfin=1
-Ctrim1_2m trim1_2m yb {1.08f*cspread}
-Rtrim1_2p trim1_2p mid {1meg*rspread}
-Rtrim1_2m trim1_2m mid {1meg*rspread}
-Ctrim1_1p y trim1_1p {0.62f*cspread}
-Ntrim1_1 trim1_1p trim_bar1 trim1_1m vss nmos_lvt l=20n nfin=1
-Ctrim1_1m trim1_1m yb {0.62f*cspread}
-Rtrim1_1p trim1_1p mid {1meg*rspread}
-Rtrim1_1m trim1_1m mid {1meg*rspread}
-Ctrim1_0p y trim1_0p {0.35f*cspread}
-Ntrim1_0 trim1_0p trim_bar0 trim1_0m vss nmos_lvt l=20n nfin=1
-Ctrim1_0m trim1_0m yb {0.35f*cspread}
-Rtrim1_0p trim1_0p mid {1meg*rspread}
-Rtrim1_0m trim1_0m mid {1meg*rspread}
-Ctrim2_2p x trim2_2p {1.08f*cspread}
-Ntrim2_2 trim2_2p trim_bar2 trim2_2m vss nmos_lvt l=20n nfin=1
-Ctrim2_2m trim2_2m xb {1.08f*cspread}
-Rtrim2_2p trim2_2p mid {1meg*rspread}
-Rtrim2_2m trim2_2m mid {1meg*rspread}
-Ctrim2_1p x trim2_1p {0.62f*cspread}
-Ntrim2_1 trim2_1p trim_bar1 trim2_1m vss nmos_lvt l=20n nfin=1
-Ctrim2_1m trim2_1m xb {0.62f*cspread}
-Rtrim2_1p trim2_1p mid {1meg*rspread}
-Rtrim2_1m trim2_1m mid {1meg*rspread}
-Ctrim2_0p x trim2_0p {0.35f*cspread}
-Ntrim2_0 trim2_0p trim_bar0 trim2_0m vss nmos_lvt l=20n nfin=1
-Ctrim2_0m trim2_0m xb {0.35f*cspread}
-Rtrim2_0p trim2_0p mid {1meg*rspread}
-Rtrim2_0m trim2_0m mid {1meg*rspread}
+Ntrim1_2p trim_bar2 y trim_bar2 vdd pmos_lvt l=40n nfin=16 $ 4, 8 and 16 fins for about 3% a step
+Ntrim1_2m trim_bar2 yb trim_bar2 vdd pmos_lvt l=40n nfin=16
+Ntrim2_2p trim_bar2 x trim_bar2 vdd pmos_lvt l=40n nfin=16
+Ntrim2_2m trim_bar2 xb trim_bar2 vdd pmos_lvt l=40n nfin=16
+Ntrim1_1p trim_bar1 y trim_bar1 vdd pmos_lvt l=40n nfin=8
+Ntrim1_1m trim_bar1 yb trim_bar1 vdd pmos_lvt l=40n nfin=8
+Ntrim2_1p trim_bar1 x trim_bar1 vdd pmos_lvt l=40n nfin=8
+Ntrim2_1m trim_bar1 xb trim_bar1 vdd pmos_lvt l=40n nfin=8
+Ntrim1_0p trim_bar0 y trim_bar0 vdd pmos_lvt l=40n nfin=4
+Ntrim1_0m trim_bar0 yb trim_bar0 vdd pmos_lvt l=40n nfin=4
+Ntrim2_0p trim_bar0 x trim_bar0 vdd pmos_lvt l=40n nfin=4
+Ntrim2_0m trim_bar0 xb trim_bar0 vdd pmos_lvt l=40n nfin=4
 
 * BAND CAPACITORS
 * Each bit is a capacitor, a switch and a capacitor across the two outputs of a stage, sized for 6% a step.
@@ -303,14 +286,16 @@ Rband2_0p band2_0p mid {1meg*rspread}
 Rband2_0m band2_0m mid {1meg*rspread}
 
 * OUTPUT BUFFERS
-Nbuffer_ip i xb vdd vdd pmos_lvt l=20n nfin=3
-Nbuffer_in i xb vss vss nmos_lvt l=20n nfin=3
-Nbuffer_ibp ib x vdd vdd pmos_lvt l=20n nfin=3
-Nbuffer_ibn ib x vss vss nmos_lvt l=20n nfin=3
-Nbuffer_qp q yb vdd vdd pmos_lvt l=20n nfin=3
-Nbuffer_qn q yb vss vss nmos_lvt l=20n nfin=3
-Nbuffer_qbp qb y vdd vdd pmos_lvt l=20n nfin=3
-Nbuffer_qbn qb y vss vss nmos_lvt l=20n nfin=3
+* The ring swings from vss to vdiv, which sits near vdd/2 at ff, so each buffer's nmos is five times its pmos
+* to put the threshold well below vdiv. An even buffer left i above mid-supply at ff with injection on.
+Nbuffer_ip i xb vdd vdd pmos_lvt l=20n nfin=1
+Nbuffer_in i xb vss vss nmos_lvt l=20n nfin=5
+Nbuffer_ibp ib x vdd vdd pmos_lvt l=20n nfin=1
+Nbuffer_ibn ib x vss vss nmos_lvt l=20n nfin=5
+Nbuffer_qp q yb vdd vdd pmos_lvt l=20n nfin=1
+Nbuffer_qn q yb vss vss nmos_lvt l=20n nfin=5
+Nbuffer_qbp qb y vdd vdd pmos_lvt l=20n nfin=1
+Nbuffer_qbn qb y vss vss nmos_lvt l=20n nfin=5
 
 * WIRE LOAD
 Cw_x x vss {cwire}
@@ -325,22 +310,10 @@ Cw_gate1_stack gate1_stack vss {cwire}
 Cw_gate2_stack gate2_stack vss {cwire}
 Cw_inj_off inj_off vss {cwire}
 Cw_foot foot vss {cwire}
-Cw_mid mid vss {cwire}
 Cw_trim_bar2 trim_bar2 vss {cwire}
 Cw_trim_bar1 trim_bar1 vss {cwire}
 Cw_trim_bar0 trim_bar0 vss {cwire}
-Cw_trim1_2p trim1_2p vss {cwire}
-Cw_trim1_2m trim1_2m vss {cwire}
-Cw_trim1_1p trim1_1p vss {cwire}
-Cw_trim1_1m trim1_1m vss {cwire}
-Cw_trim1_0p trim1_0p vss {cwire}
-Cw_trim1_0m trim1_0m vss {cwire}
-Cw_trim2_2p trim2_2p vss {cwire}
-Cw_trim2_2m trim2_2m vss {cwire}
-Cw_trim2_1p trim2_1p vss {cwire}
-Cw_trim2_1m trim2_1m vss {cwire}
-Cw_trim2_0p trim2_0p vss {cwire}
-Cw_trim2_0m trim2_0m vss {cwire}
+Cw_mid mid vss {cwire}
 Cw_band1_14p band1_14p vss {cwire}
 Cw_band1_14m band1_14m vss {cwire}
 Cw_band2_14p band2_14p vss {cwire}

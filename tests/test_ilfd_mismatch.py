@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.ilfd_mismatch import mismatch_netlist, offset_figures, trim_reach
+from benches.ilfd_mismatch import mismatch_netlist, offset_figures, shifted_netlist, trim_reach
 
 CASES = Path(__file__).parent / "cases"
 SIGMA = 0.020
@@ -53,6 +53,28 @@ def test_mismatch_netlist_rejects(text):
     with pytest.raises(ValueError):
         mismatch_netlist(text, 1, SIGMA)
 
+
+
+def test_shifted_netlist_moves_the_pass_devices_alone():
+    netlist, count = shifted_netlist((CASES / "vreg_pass.sp").read_text(), 0.01)
+    lines = {line.split()[0]: line for line in netlist.splitlines() if line and not line.startswith("*")}
+
+    assert count == 2
+    assert delvtrand(lines["Npass_div0"]) == pytest.approx(0.01)
+    assert delvtrand(lines["Npass_div1"]) == pytest.approx(0.01)
+    assert delvtrand(lines["Npass_vco0"]) is None
+    assert delvtrand(lines["Nreplica"]) is None
+    assert lines["Npass_div0"].endswith("$ sized for the test")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    ".subckt vreg a vss\nNpass_vco0 a a vss vss pmos_lvt l=40n nfin=1\n.ends vreg\n",
+    ".subckt vreg a vss\nNpass_div0 a a vss vss pmos_lvt l=40n nfin=1 delvtrand=0.01\n.ends vreg\n",
+], ids=["empty", "no_pass_device", "already_shifted"])
+def test_shifted_netlist_rejects(text):
+    with pytest.raises(ValueError):
+        shifted_netlist(text, 0.01)
 
 # FIGURES
 
