@@ -17,10 +17,11 @@ PASS_PREFIX = "Npass_div"
 PASS_SHIFT = 0.010
 
 # The loop's 8 GHz point at each corner: the band that the band search keeps and the held vctrl (loop bench).
-POINTS = {"tt": (4, 0.310), "ss": (3, 0.297), "ff": (7, 0.330)}
+POINTS = {"tt": (4, 0.310), "ss": (3, 0.297), "ff": (6, 0.326)}
 
-# The divider on the regulator's vdiv at the corner's 8 GHz point, injection off. The VCO's pass devices feed
-# a resistor of the ring's level and current, since the regulator's gate follows its replica and not vring.
+# The divider on the regulator's vdiv at the corner's 8 GHz point, injection off. The VCO's pass devices feed a
+# resistor of the ring's level and current, since the regulator's gate follows its replica and not vring. Runs
+# start cold, since at ss the bias block's operating point fails for some trim codes.
 DECK = """Injection-locked divider, free-running frequency with injection off
 .include header.spice
 .include {bias}
@@ -37,7 +38,7 @@ Rring vring 0 250 $ the ring, about 0.42 V at 1.7 mA
 Vtrim2 trim2 0 {trim2}
 Vtrim1 trim1 0 {trim1}
 Vtrim0 trim0 0 {trim0}
-Ven en 0 {{vdd}}
+Ven en 0 pwl(0 0 10p 0 30p {{vdd}})
 Vinj_en inj_en 0 0
 Vsource source 0 pulse(0 {{vdd}} 0 15p 15p {{0.5/8g-15e-12}} {{1/8g}})
 Vsource_bar source_bar 0 pulse({{vdd}} 0 0 15p 15p {{0.5/8g-15e-12}} {{1/8g}})
@@ -52,16 +53,16 @@ Nload_ibp ib_load ib vdd_load vdd_load pmos_lvt l=20n nfin=3
 Nload_ibn ib_load ib 0 0 nmos_lvt l=20n nfin=3
 Nload_qbp qb_load qb vdd_load vdd_load pmos_lvt l=20n nfin=3
 Nload_qbn qb_load qb 0 0 nmos_lvt l=20n nfin=3
-.ic v(xilfd.x)=0 v(xilfd.xb)={{vdd}}
+.ic v(xilfd.x)=0.15 v(xilfd.xb)=0.3
 .control
-tran 1p 7n 0 1.5p
+tran 1p 7n 0 1.5p uic
 set wr_singlescale
 set wr_vecnames
 wrdata {table} v(i) v(vdiv)
 .endc
 .end
 """
-# The regulator settles within 2.5 ns of the operating point
+# From a cold start the divider is steady after 4 ns, as in the loop's counting runs
 START = 4.0e-9
 DEVICE_LINE = re.compile(r"^(N\S*\s.*?)(\s*\$.*)?$", re.IGNORECASE)
 

@@ -106,7 +106,7 @@ Nenable foot en vss vss nmos_lvt l=20n nfin=32 $ cuts every tail path in standby
 
 * TRIM
 * Binary pmos capacitors on the four ring nodes, gated by the node, with source and drain on the complement
-* of their bit. With the bit low the channel stays inverted over the whole swing; with it high the channel is
+* of their bit. With the bit low the channel is inverted over most of the swing; with it high the channel is
 * off. The trim is device capacitance, so it moves with the ring's own load over the corners, where ideal
 * capacitors scaled by cspread made the divider 9% slow at ss and 9% fast at ff against the VCO.
 Ntrim_bar2_p trim_bar2 trim2 vdd vdd pmos_lvt l=20n nfin=1

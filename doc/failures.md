@@ -26,7 +26,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   4.5 ps, nearly all from vring: about 180 nV/rtHz from 1 to 100 MHz, mostly the set-point divider's
   740 and 260 kohm, times the ring's 60 GHz/V on vring. A capacitor on the set point, a divider of lower
   resistance, or a smaller share of vring in the ring's tuning is the fix to try.
-- **Divider pass device oversized.** Sized for a third of the VCO's current while the divider ring draws a twentieth, it pulled vdiv above vring, and 0.7 pF on vdiv slowed its start. It is 12 fins with 100 fF, chosen on the measured divider frequency.
+- **Divider pass device oversized.** Sized for a third of the VCO's current while the divider ring draws a twentieth, it pulled vdiv above vring, and 0.7 pF on vdiv slowed its start. It became 12 fins with 100 fF, chosen on the measured divider frequency, and is now 15 (divider entries).
 - **Injection-gate load upset the tuning deck at ss (open).** Replacing the deck's stand-in for the divider's injection gates (a 12-fin nmos on each output into 2 kohm) with the new NOR inputs (6-fin pmos and 3-fin nmos) made the operating point of band 9 at the top of the window fail at ss, in every stepping method, and the bench failed with it. The decks keep the old stand-in, which loads each output with about 3 fins more gate than the block now does.
 
 ## Injection-locked divider and check divider
@@ -39,17 +39,30 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Check divider deck stopped with a time step too small at 2 ps.** It runs at 1.5 ps; the cause is not known.
 - **Divider never started in the whole deck.** Its ring is exactly symmetric, so a noiseless run from zero sits at the metastable point even with injection on. Runs kick the ring with an initial condition on x and xb, as they do the VCO's.
 - **Injection devices overloaded the VCO.** They were 32 fins, sized for a 0.44 V input, while op and on swing from rail to rail from 6-fin buffers. At 12 fins the divider still locks over 10.9% each side at typical.
-- **Trim not monotonic.** The trim devices in the tail stepped 10% down to 0.2%, and a wider trim device made the divider slower. We did not isolate the cause, but the ring's speed saturates in its tail current (a steady tail of 8 and then 16 fins moved it by 3%), so a tail trim cannot step evenly. The trim is now three binary capacitors across each stage, built like the band elements, whose switches take the complement of the bits so that a higher code still runs faster. It is monotonic at every corner (`python3 -m sim.deck benches/ilfd.sp`, schematic, band 4, vdiv 0.435 V): steps of 2.4 to 3.1% over 20.8% at tt, 2.7 to 3.8% over 25.9% at ss and 1.9 to 2.3% over 15.3% at ff, where the passive spread scales the trim capacitors against the devices' own.
-- **Binary trim capacitors stepped unevenly.** The first sizing, 0.31, 0.62 and 1.25 fF, stepped 2.4 to 5.4% at tt, largest where the top bit switches, we take it because an off switch leaves in circuit a share of each capacitor that is larger for the small ones. The capacitors are now 0.35, 0.62 and 1.08 fF.
+- **Trim not monotonic.** The trim devices in the tail stepped 10% down to 0.2%, and a wider trim device made the divider slower. We did not isolate the cause, but the ring's speed saturates in its tail current (a steady tail of 8 and then 16 fins moved it by 3%), so a tail trim cannot step evenly. The trim then became three binary capacitors across each stage, built like the band elements, whose switches take the complement of the bits so that a higher code still runs faster. It was monotonic at every corner (`python3 -m sim.deck benches/ilfd.sp`, schematic, band 4, vdiv 0.435 V): steps of 2.4 to 3.1% over 20.8% at tt, 2.7 to 3.8% over 25.9% at ss and 1.9 to 2.3% over 15.3% at ff, where the passive spread scales the trim capacitors against the devices' own.
+- **Binary trim capacitors stepped unevenly.** The first sizing, 0.31, 0.62 and 1.25 fF, stepped 2.4 to 5.4% at tt, largest where the top bit switches, we take it because an off switch leaves in circuit a share of each capacitor that is larger for the small ones. The capacitors became 0.35, 0.62 and 1.08 fF, until the trim moved to pmos capacitors (below).
 - **Trim capacitors slowed the ring.** With the tail trim devices gone and the trim capacitors added, the upper locking edge at trim 4 fell to 7.8 GHz. The main and latch devices are now 12 fins instead of 8, which raises the divider's power in lock at the middle of the chirp from 37.8 to 56.0 uW at tt.
 - **Injection off does not free the divider.** With inj_en low the divider stayed locked to half an 8.2 GHz input at trim 4 and 5, and ran free only at trim 3 or 6, a leftover pull of about 1 to 2.5% each side. The injection devices kept the oscillator on their gates and only their foot device was switched, so each still pumped charge between its tail and a floating node. Each injection gate is now a NOR of the opposite VCO output and inj_off, which holds the gate at vss with inj_en low; a device gated by inj_off takes the injection device's place in the tail. With injection off and the input ramped from 3% below to 3% above twice the free-running frequency, the divider's frequency in 2 ns windows spreads by 0.029% at tt, 0.025% at ss and 0.037% at ff (ilfd deck, schematic).
 - **Injection-dominated tail locked over 20% each side.** With the injection device the only tail path while injection is on, the chirp found no lower edge down to 6.15 GHz. A steady 5-fin device gated by en now carries part of each tail, which brings the half locking range to 9.4% at tt, 10.0% at ss and 8.8% at ff. A 16-fin steady device left no lock at all, so the range falls steeply with it.
 - **Single ring devices set a 4.4% offset.** With one device per main and latch transistor, ten fixed seeds of 20 mV `delvtrand` on every divider device (`make ilfd-mismatch`, tt, schematic) moved the free-running frequency by a sigma of 4.4% and a mean of -6.1%. One main device moves the frequency by about 2% for 20 mV and one latch device by 0.4%, while the tail devices move it by under 0.1%. Each main device is now six 2-fin instances and each latch device two 6-fin instances; the figures after the change are in the next entry.
-- **Divider offset against the trim (open).** After the change, the same ten seeds at tt give a sigma of 2.68% and a mean of -1.06% (worst -5.8%), so three sigma, 8.0%, fits the trim's reach from code 4 (-9.7% at code 0, +9.1% at code 7). At ss three sigma is 9.2% (sigma 3.06%, mean -1.39%) against -11.5% and +11.4%. At ff the trim steps only 1.9 to 2.3%, so the reach is smaller: three sigma is 6.9% (sigma 2.30%, mean -0.80%) against -7.5% and +6.6%, 0.3% short upward. The estimate holds vdiv fixed, so the pass device of vdiv is not in it. The divider moves 0.54% per mV of vdiv at tt; if vdiv followed the pass device's own offset, 20 mV over the square root of its 12 instances, that adds a sigma of 3.1% and three sigma of the whole becomes 12.3%, 3.2% beyond the reach. About 60 pass instances, or trim capacitors about 1.35 times larger, would close it at tt.
+- **Divider offset against the trim (open).** After the change, the same ten seeds at tt gave a sigma of 2.68% with vdiv held at 0.435 V. The bench now runs the divider on the regulator's vdiv at the loop's band and held vctrl, where the ring is fed a current and moves less with its own devices, and it takes the share of the vdiv pass devices from a run with all of them shifted by 10 mV. With the pmos-capacitor trim and 15 pass instances (`make ilfd-mismatch CORNER=C`, schematic):
+
+  | Figure | tt | ss | ff |
+  |---|---|---|---|
+  | divider sigma, mean (%) | 1.89, -0.80 | 1.92, -1.03 | 1.92, -0.69 |
+  | divider three sigma (%) | 5.68 | 5.76 | 5.75 |
+  | pass devices: gain (% per mV), sigma (%) | 0.564, 2.91 | 0.579, 2.99 | 0.489, 2.53 |
+  | three sigma of the whole (%) | 10.42 | 10.66 | 9.52 |
+  | trim reach from code 4, down and up (%) | 11.41, 10.69 | 9.08, 8.07 | 13.58, 13.35 |
+
+  The divider's own three sigma fits everywhere, and with the pass devices it fits at tt and ff but not at ss, where the trim's pmos capacitors are inverted over less of the swing and the reach is smallest; the loop's code there is 5, which leaves about 5% upward. The pass devices are now the larger share. Each instance keeps the replica's current per fin, so more instances mean a divider ring that draws more current: 60 would halve the pass sigma but need a ring, injection devices and injection gates four times as large, and those gates load the VCO's output buffers.
+- **Divider did not track the VCO over corners.** On the loop's vdiv at its 8 GHz point, injection off, trim 4 ran at 0.901, 0.823 and 0.985 of half the VCO at tt, ss and ff (short runs of bias, vreg, vco, outbuf and ilfd at the loop bench's band and held vctrl, schematic), so the loop bench's trim search ended at codes 7, 7 and 5. vdiv sat within 16 mV of vring at every corner, so the current share was not the cause. With the divider's capacitors held at their typical value the same runs gave 0.901, 0.884 and 0.886: its ideal capacitors, scaled by cspread, made about 37% of its load, against about 15% of the VCO's (the VCO moved 3.0% at ss when its own were held), and the trim capacitors were most of the excess. The trim is now binary pmos capacitors gated by the ring nodes, whose channel is inverted or off with the complement of each bit, so it is device capacitance like the ring's own load. A tail twice as wide moved the ratios by under 1%. Band capacitors 0.7 times as large widened the spread between ss and ff and 1.5 times narrowed it, but would make the divider's band step about 9% against the VCO's 6%, so they stay. With trim capacitors of 4, 8 and 16 fins and 15 vdiv pass instances instead of 12, trim 4 runs at 0.971, 1.003 and 1.028 of half the VCO at ss, tt and ff, and the loop bench keeps trim 5 at ss, 4 at tt and 3 at ff. At tt the loop locks with 1.63 ps of wander (loop bench, schematic). The trim adds 6 devices and the pass devices 3.
+- **Output buffers could not resolve the ring at ff.** The ring swings from vss to vdiv, and at ff with vctrl at 0.330 V vdiv was 0.374 V, just above vdd/2 of 0.368 V. In the loop bench's held run at ff with injection on, i stayed between 0.386 and 0.736 V from 2 ns on, so the bench found no divider edges. With injection off at that vctrl and trim 4 the ring ran at 3.77 GHz with x from 0.02 to 0.365 V and i fell only to 0.29 V: the even 3-fin buffers, not the ring, were at their limit. Each buffer is now a 5-fin nmos and a 1-fin pmos, with the same gate load on the ring. i swings from 0.015 to 0.736 V at ff with injection on at trim 4, and the loop bench's held run at ff found the divider at half the VCO.
 - **Band step shrank with the trim.** The trim capacitors and the larger ring devices add load that the band capacitors did not grow with, so the step between the bands with five and six elements on fell from 6.4% to 5.0% at tt (free-running, injection off, trim 4, vdiv 0.435 V, schematic), against about 6% in the VCO. The band capacitors are now 1.3 times larger and the ring devices 12 fins, which gives 5.9% and puts trim 4 back at 4.23 GHz.
 - **Locking range off centre at trim 4 (open).** On vdiv of the 8 GHz point at typical, band 5 and trim 4 lock
   from 6.54 to 8.02 GHz of input (model bench, divider run), so 8.0 GHz sits at the top edge. The trim must
-  carry the centre up by about 10%.
+  carry the centre up by about 10%. Not rerun since the pmos-capacitor trim and 15 pass instances, which put
+  trim 4 at half the VCO at the 8 GHz point.
 - **Coherence deck blind to a free divider.** The first deck had a 20 ns free window and saw no toggle, and a later one freed the divider with inj_en low, which holds it at trim 4 because of the open fault above. The deck now keeps injection on and moves the divider's drive away from the check divider's input, 3% and then 500 MHz above, so its result does not depend on how far inj_en low frees the divider.
 - **Coherence deck never locked at ss and ff.** In band 4 at vdiv 0.435 V the divider ran free at 3.1 GHz at ss and 5.3 GHz at ff (short runs of ilfd alone), outside its locking range around 4 GHz. At ss the deck's vdiv stand-in is 0.485 V. At ff a vdiv of 0.375 V brought the frequency down but left i and q too small a swing for the divider's buffers: no flag set in the off-frequency windows, and i counted 0.69 GHz there (chkdiv deck at ff). The deck takes band 8 at 0.435 V at ff instead. A regulator that lowers vdiv that far at ff would meet the same limit.
 - **No locked window at ff (open).** In band 8 the divider ran at 4.26 GHz in the locked window and did not lock to half the 8 GHz input, so both samples changed (101 and 78 changes) and both flags set, as they should for a divider off frequency (chkdiv deck at ff). The off-frequency and beat windows locked to their drives. Band 9, about 6% slower, is the next setting to try.
@@ -76,8 +89,9 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Sign check scored a correct loop as wrong.** The first check compared the step of C1's voltage over each reference interval with the phase error. A dn pulse falls before its reference edge, so it landed in the previous interval, and charge moving between C1 and C2 through R masked small pulses. The check now takes the filter's total charge over a window that starts a tenth of a period before the earlier edge.
 - **Free-running rings drift between runs.** The pre-run that finds fb's first edge and the main run take different time steps, and their free-running rings drift about 15 ps apart in the 11 ns before that edge. The transistor run's first error therefore misses its aim by that much; the bench prints the error it got.
 - **A whole-edge count read a locked loop as 31 and 33 cycles.** In the power bench at typical with the divider at its default trim (`signoff sim signoff/pll.toml power --corner tt`, schematic), a VCO edge sat within 0.6 ps of two reference edges, so the rising edges in each reference interval counted 32, 33, 32, 31 while fb stayed within 22 ps of the reference. The power bench now counts the VCO's cycles by its phase, interpolated between its edges, and takes a cycle as locked within a quarter cycle of N. The loop bench's counts (cycles_min, cycles_max and the gate on the wander) still count whole edges and carry the same hazard (open).
-- **Divider slow on its real vdiv at ss (open).** In the loop bench at ss (`signoff sim signoff/pll.toml loop --corner ss`, schematic, the regulator fed by current and the capacitor trim), the trim search with injection off ended at code 7, the held run found the divider at 0.945 of half the VCO's 7.98 GHz with injection on, and the transistor run counted 33 and 34 VCO cycles a reference cycle while its error grew to 963 ps. At tt the same search also ended at code 7, where the divider still locked (0.9995 of half the VCO in the held run). The divider's ring draws more than the 12 one-fin pass instances give it at ss and cold, so vdiv sits low; the likely fix is more pass instances for vdiv, which the divider's offset budget also asks for.
-- **Divider stopped at ff (open).** In the loop bench at ff the trim search ended at code 5, but in the first held run, with injection on and vctrl held at 0.330 V, the divider's output i crossed mid-supply once and then stayed put while the VCO ran at 8 GHz, so the bench stopped with no divider edges. Not yet traced; the check divider's notes saw i and q swing too little for the buffers at low vdiv at ff.
+- **Divider slow on its real vdiv at ss.** In the loop bench at ss (`signoff sim signoff/pll.toml loop --corner ss`, schematic, the regulator fed by current and the capacitor trim), the trim search with injection off ended at code 7, the held run found the divider at 0.945 of half the VCO's 7.98 GHz with injection on, and the transistor run counted 33 and 34 VCO cycles a reference cycle while its error grew to 963 ps. At tt the same search also ended at code 7. The cause was the passive spread of the divider's trim capacitors, not vdiv (divider entries). With the pmos-capacitor trim and 15 pass instances the search keeps code 5 at ss and the held run finds the divider at half the VCO.
+- **Divider stopped at ff.** In the loop bench at ff the trim search ended at code 5, but in the first held run, with injection on and vctrl held at 0.330 V, the divider's output i crossed mid-supply once and then stayed above it while the VCO ran at 8 GHz, so the bench stopped with no divider edges. The divider's output buffers could not resolve a ring that swings only to vdiv (divider entries). With the skewed buffers the loop bench at ff keeps band 6 and trim 3 and locks: 32 VCO cycles in each of the last ten reference cycles and 4.97 ps of wander.
+- **Pump charge at ss swamps the error after the loop closes (open).** In the loop bench at ss the divider locks (band 3, trim 5, held 0.2972 V at 7.982 GHz) and each of the last ten reference cycles holds 32 VCO cycles, but the phase error runs +10.5, -23.4 and then +36.0 ps, and only 6 of 11 cycles move the filter's charge with the error's sign, so no wander is printed. The filter gains 4.8, 4.6, 3.8, 2.6 and 1.5 fC in the first five cycles whatever the error's sign, where 10 ps of error at this pump code gives about 0.5 fC; at ff the same cycles gain 0.57 to 0.81 fC for errors of 10 to 15 ps. A slow start of the pump or its bias at ss and -40 C is the likely cause; closing the loop later at ss would test it.
 
 ## Model bench
 - **Kicks bunched in phase.** The first impulse-sensitivity run placed its kicks a 32nd of a cycle apart on a
