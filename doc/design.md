@@ -11,14 +11,14 @@ transistor loop showed the plan wrong. Figures name their run; every figure here
 | cp | 78 | current-steering pump, Icp = 40 + 8 x code uA mirrored from ibias; a buffer whose input pair is 16 repeated devices a side holds the dummy node at vctrl; resistive preset DAC with its own pair and mirror |
 | lpf | 0 | R 10 kohm, C1 10 pF, C2 0.17 pF, ideal, scaled by rspread and cspread |
 | bias | 10 | an amplifier forces vdd/2 across 35 kohm x rspread, so Icp R does not move with the passive spread |
-| vreg | 31 | current-fed: one amplifier sets the current at which a 1-fin diode of the ring's device, less a fifth of vdd, equals that current across a resistor; vctrl steers current into that node through two degenerated branches; pass devices of 6 x 32 fins (vring) and 12 x 1 fin (vdiv) copy it |
+| vreg | 35 | current-fed: one amplifier sets the current at which a diode of the ring's device at the ring's current density, less a fifth of vdd, equals that current across a resistor; the reference, replica and control branches run at the ring's own current, so the pass devices of 6 x 32 fins (vring) copy the replica one to one and 15 x 1 fin (vdiv) follow; an nmos gated by the pass gate lifts the replica out of the off state |
 | vco | 78 | three pseudo-differential stages of 40 nm devices on vring; 15 thermometer band elements a stage, each a capacitor, switch and capacitor between the stage's outputs |
-| ilfd | 131 | two-stage differential ring on vdiv, each main device six 2-fin instances and each latch device two 6-fin instances; each tail takes a NOR of the VCO's output and inj_off, so injection stops at its entry; band elements like the VCO's and a binary capacitor trim of about 3% a step |
+| ilfd | 137 | two-stage differential ring on vdiv, each main device six 2-fin instances and each latch device two 6-fin instances; each tail takes a NOR of the VCO's output and inj_off, so injection stops at its entry; band elements like the VCO's; a binary trim of pmos capacitors (4, 8 and 16 fins a ring node); output buffers skewed to a 5-fin nmos and a 1-fin pmos |
 | chkdiv | 76 | TSPC divide-by-2 from the VCO, clock-gated by chk_en; two samplers on i and q, each followed by a sticky flag that sets once its sample has been seen high and low since coh_clr fell |
 | divm | 94 | input select, TSPC divide-by-3/4 prescaler, Johnson divide-by-4 counter; M = 12 + m; a separate divide-by-4 gives cnt_clk |
 | outbuf | 12 | inverter chain of 3, 16 and 60 p fins into the 60 fF spine; an equal dummy input on inb |
 
-The whole transistor deck holds 566 devices.
+The whole transistor deck holds 576 devices.
 
 ## Changes from the plan
 
@@ -37,13 +37,31 @@ The whole transistor deck holds 566 devices.
   current is the diode's voltage, less a fifth of vdd, over a resistor; the diode's voltage rises where the
   resistor does (ss, cold), which cancels most of the resistor's spread. Band 4 at mid-window runs 7.54, 8.19
   and 8.92 GHz at ss, tt and ff (tuning bench, schematic), 1.42 to 1 over the corners and crossings.
+- **Regulator branches at the ring's current.** The ring's frequency follows its current, so the relative
+  noise of the reference, replica and control branches reaches it unchanged. A regulator whose branches ran
+  near 10 uA and were copied 96 times gave 54 ps of random jitter at tt on the model bench. The branches now
+  run at the ring's own current (fins times 96, resistors over 96, amplifier times 32 on a tail of 64 times
+  ibias_vco), so the pass devices copy the replica one to one; densities and voltages, and with them the set
+  point and Kvco, stay where they were. vco and vreg take 2.63 mW at tt (vco deck, schematic).
+- **Start device in the regulator.** At ff with vctrl low the regulator's loop had a second, stable state with
+  no current (found by breaking the loop at the pass gate and sweeping it). An nmos from vdd to the replica,
+  gated by the pass gate, lifts the replica while the gate is high; the loop then crosses once at every corner
+  and crossing, and the start device leaks at most 12 nA at the operating point.
 - **Pass devices of repeated instances.** The spec's mismatch is 20 mV of threshold per device whatever its
-  size, so the pass devices for vring (6 x 32 fins) and vdiv (12 x 1 fin) and the divider's ring devices are
+  size, so the pass devices for vring (6 x 32 fins) and vdiv (15 x 1 fin) and the divider's ring devices are
   built of repeated instances, whose mean offset falls as the square root of their number.
-- **Divider pass device of 12 fins.** The divider ring draws about a twentieth of the VCO's current, not a
-  third, so the pass device is sized on the measured divider frequency.
-- **Capacitor trim.** The divider's trim is three binary capacitors built like the band elements. The plan's
-  tail devices stepped unevenly and not monotonically.
+- **Divider pass device of 15 one-fin instances.** The divider ring draws about a twentieth of the VCO's
+  current, not a third, so the pass device is sized on the measured divider frequency; 15 instances centre
+  trim code 4 at tt, ss and ff.
+- **Trim of device capacitors.** The divider's trim is three binary pmos capacitors on each ring node. The
+  plan's tail devices stepped unevenly and not monotonically, and a trim of ideal capacitors moved with the
+  passive spread while the VCO's load mostly did not: the divider's spread-scaled capacitance was about 37% of
+  its load against 15% of the VCO's, and trim 4 ran at 0.823 of half the VCO at ss and 0.985 at ff. With the
+  device trim it runs at 0.971, 1.003 and 1.028 at ss, tt and ff (divider on the regulator's vdiv at the
+  loop's held vctrl, injection off, schematic).
+- **Skewed divider output buffers.** The divider's ring swings from vss to vdiv, which sits within a few mV
+  of vdd/2 at ff, so buffers of equal pmos and nmos left i above mid-supply on the whole deck at ff. Each
+  buffer is a 5-fin nmos and a 1-fin pmos, which restores a full swing at every corner.
 - **Injection gated at its entry.** Each injection gate is a NOR of the VCO's output and inj_off, so with
   inj_en low nothing of the VCO reaches the tails, and the trim search counts the divider's own frequency.
 - **Counting target.** A 16-cycle window of cnt_clk (VCO / 8) reads 2N, 64 at 8 GHz.
