@@ -1,7 +1,7 @@
 .subckt cp up upb dn dnb icp3 icp2 icp1 icp0 en preset1 preset0 ibias vctrl vdd vss
 * BIAS AND CURRENT DAC
 Nbias ibias ibias vss vss nmos_lvt l=80n nfin=5 $ 2 uA a fin from the 10 uA reference
-Nleg_base sum ibias vss vss nmos_lvt l=80n nfin=5 $ 10 uA, the 40 uA floor
+Nleg_base sum ibias vss vss nmos_lvt l=80n nfin=4 $ 8 uA, the 32 uA floor
 Nleg0 leg0 ibias vss vss nmos_lvt l=80n nfin=1
 Nleg1 leg1 ibias vss vss nmos_lvt l=80n nfin=2
 Nleg2 leg2 ibias vss vss nmos_lvt l=80n nfin=4

@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-PUMP_BASE_UA = 40.0
+PUMP_BASE_UA = 32.0
 PUMP_STEP_UA = 8.0
 PUMP_CODES = 16
 FILTER_OHMS = 10e3
@@ -120,6 +120,87 @@ def model_points(log):
     return points
 
 
+# TABLE FROM MODEL BENCH LOOPS
+LIMITS_HZ = (6e6, 14e6)
+LOOP_FIGURES = re.compile(r"^loop N = (\d+) band (\d+): vctrl ([-\d.]+) V, Kvco ([-\d.]+) GHz/V, "
+                          r"Icp ([-\d.]+) uA, fc ([-\d.]+) MHz, margin ([-\d.]+) deg$")
+PUMP_FIGURE = re.compile(r"^icp(\d+)_(up|down)_mid_ua = ([-\d.eE+]+)$")
+# The filter's zero and C2 pole bend the unity-gain frequency below proportion with Icp: the loop analysis
+# gives powers of 0.81 to 0.97 over the three corners' filters and Kvco of 2.4 to 5.8 GHz/V.
+UNITY_POWER = 0.93
+
+
+def model_loops(log):
+    """Every loop line of one model bench log as (ratio, band, Icp in A, unity-gain frequency in Hz)."""
+    loops = []
+    for line in log.splitlines():
+        if not line.startswith("loop N = "):
+            continue
+        match = LOOP_FIGURES.match(line.strip())
+        if not match:
+            raise BandError(f"garbled loop line '{line}'")
+        ratio, band = int(match.group(1)), int(match.group(2))
+        current, unity = float(match.group(5)) * 1e-6, float(match.group(6)) * 1e6
+        if current <= 0 or unity <= 0:
+            raise BandError(f"loop N = {ratio} band {band} has no positive Icp and fc")
+        loops.append((ratio, band, current, unity))
+    if not loops:
+        raise BandError("no loop lines in the model bench's log")
+    return loops
+
+
+def model_pump(log):
+    """Mid-window pump current in A at code 0 and the step a code, from the log's codes 0 and 15."""
+    halves = {}
+    for line in log.splitlines():
+        match = PUMP_FIGURE.match(line.strip())
+        if match:
+            halves[(int(match.group(1)), match.group(2))] = float(match.group(3)) * 1e-6
+    try:
+        lowest, highest = ((halves[(code, "up")] + halves[(code, "down")]) / 2 for code in (0, PUMP_CODES - 1))
+    except KeyError as missing:
+        raise BandError(f"no mid-window current {missing} in the model bench's log") from None
+    if not 0 < lowest < highest:
+        raise BandError(f"pump currents at codes 0 and {PUMP_CODES - 1} do not rise: {lowest}, {highest}")
+    return lowest, (highest - lowest) / (PUMP_CODES - 1)
+
+
+def scaled_loops(log):
+    """(band, unity-gain frequency in Hz at each code) of every loop in one log.
+
+    The run's code is the one whose mid-window current is nearest the loop's Icp.
+    """
+    base, step = model_pump(log)
+    codes = np.arange(PUMP_CODES)
+    currents = base + step * codes
+    scaled = []
+    for _, band, current, unity in model_loops(log):
+        used = currents[int(np.argmin(np.abs(currents - current)))]
+        scaled.append((band, unity * (currents / used) ** UNITY_POWER))
+    return scaled
+
+
+def fit_bandwidth_table(logs, bands=16, limits=LIMITS_HZ):
+    """Pump code for each band that centres its loops between the limits in ratio, with the worst margins.
+
+    Each used band takes the code whose worst loop over every log lies furthest inside the limits, measured
+    as the smaller of fc / low and high / fc; an unused band takes the code of the nearest used band. Returns
+    the table and the lowest and highest unity-gain frequencies it gives.
+    """
+    points = [point for log in logs for point in scaled_loops(log)]
+    table = [None] * bands
+    for band in sorted({band for band, _ in points}):
+        unities = np.array([unity for used, unity in points if used == band])
+        margins = np.minimum(unities.min(axis=0) / limits[0], limits[1] / unities.max(axis=0))
+        table[band] = int(np.argmax(margins))
+    used = [band for band in range(bands) if table[band] is not None]
+    for band in range(bands):
+        if table[band] is None:
+            table[band] = table[min(used, key=lambda other: (abs(other - band), other))]
+    chosen = [unity[table[band]] for band, unity in points]
+    return table, min(chosen), max(chosen)
+
+
 # TABLE FROM TUNING RUNS
 
 def tuning_run(corner):
@@ -137,13 +218,14 @@ def tuning_run(corner):
 
 def main(corners):
     if corners and corners[0] == "--model":
-        points = []
+        logs = []
         for path in corners[1:]:
             with open(path) as handle:
-                points += model_points(handle.read())
-        table, worst = fit_pump_table(points)
+                logs.append(handle.read())
+        table, lowest, highest = fit_bandwidth_table(logs)
         print(f"PUMP_TABLE = {table}")
-        print(f"worst_deviation_pct = {worst:.1f}")
+        print(f"lowest_bandwidth_mhz = {lowest / 1e6:.2f}")
+        print(f"highest_bandwidth_mhz = {highest / 1e6:.2f}")
         return 0
     runs = {corner: tuning_run(corner) for corner in corners}
     print("band " + " ".join(f"{corner:>22}" for corner in corners))

@@ -61,13 +61,13 @@ def test_garbled_bands_fail(case):
 # PUMP TABLE
 
 def test_exact_gain_takes_its_code():
-    # 80 uA is code 5
+    # 80 uA is code 6
     gain = pump_target() / 80e-6
     table, worst = fit_pump_table([(2, gain)])
 
-    assert table[2] == 5
+    assert table[2] == 6
     assert worst == pytest.approx(0.0, abs=1e-9)
-    assert table == [5] * 16
+    assert table == [6] * 16
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -77,13 +77,13 @@ def test_spread_gains_take_the_middle_code(order):
     points = [(7, target / 64e-6), (7, target / 100e-6)][::order]
     table, worst = fit_pump_table(points)
 
-    assert table[7] == 5
+    assert table[7] == 6
     assert worst == pytest.approx(25.0)
 
 
 def test_unused_bands_take_the_nearest_code():
     target = pump_target()
-    table, _ = fit_pump_table([(3, target / 40e-6), (9, target / 160e-6)])
+    table, _ = fit_pump_table([(3, target / 32e-6), (9, target / 152e-6)])
 
     assert table[3] == 0 and table[9] == 15
     assert table[0] == 0 and table[5] == 0 and table[7] == 15 and table[15] == 15
@@ -153,3 +153,68 @@ def test_model_points_take_kvco_over_n():
 def test_model_points_refuse_bad_logs(log):
     with pytest.raises(bands.BandError):
         bands.model_points(log)
+
+
+# TABLE FROM MODEL BENCH LOOPS
+
+def bench_log(loops, base=32.0, step=8.0):
+    """A model bench log with codes 0 and 15 at mid-window and loop lines of (ratio, band, Icp uA, fc MHz)."""
+    lines = [f"icp{code}_{side}_mid_ua = {base + step * code}" for code in (0, 15) for side in ("up", "down")]
+    for ratio, band, current, unity in loops:
+        lines.append(f"loop N = {ratio} band {band}: vctrl 0.3400 V, Kvco 4.000 GHz/V, Icp {current:.1f} uA, "
+                     f"fc {unity:.2f} MHz, margin 62.0 deg")
+    return "\n".join(lines) + "\n"
+
+
+def test_model_pump_takes_the_mean_of_up_and_down():
+    log = bench_log([]).replace("icp15_down_mid_ua = 152.0", "icp15_down_mid_ua = 148.0")
+    base, step = bands.model_pump(log)
+
+    assert base == pytest.approx(32e-6)
+    assert step == pytest.approx((150e-6 - 32e-6) / 15)
+
+
+@pytest.mark.parametrize("case", ["missing", "falling"])
+def test_model_pump_refuses_bad_currents(case):
+    log = bench_log([])
+    if case == "missing":
+        log = log.replace("icp15_up_mid_ua", "icp14_up_mid_ua")
+    else:
+        log = log.replace("icp15_up_mid_ua = 152.0", "icp15_up_mid_ua = 20.0").replace(
+            "icp15_down_mid_ua = 152.0", "icp15_down_mid_ua = 20.0")
+    with pytest.raises(BandError):
+        bands.model_pump(log)
+
+
+def test_scaled_loops_find_the_run_code(monkeypatch):
+    monkeypatch.setattr(bands, "UNITY_POWER", 1.0)
+    # 49.5 uA is nearest code 2, 48 uA
+    (band, unity), = bands.scaled_loops(bench_log([(28, 6, 49.5, 12.0)]))
+
+    assert band == 6
+    assert unity[2] == pytest.approx(12e6)
+    assert unity[0] == pytest.approx(12e6 * 32 / 48)
+    assert unity[5] == pytest.approx(12e6 * 72 / 48)
+
+
+def test_model_loops_refuse_a_garbled_line():
+    log = bench_log([(28, 6, 49.5, 12.0)]).replace(", fc 12.00 MHz", "")
+    with pytest.raises(BandError):
+        bands.model_loops(log)
+    with pytest.raises(BandError):
+        bands.model_loops(bench_log([]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bandwidth_table_centres_the_worst_loops(monkeypatch, order):
+    monkeypatch.setattr(bands, "UNITY_POWER", 1.0)
+    # At code 0, 5 and 7 MHz: code 2 gives 7.5 and 10.5 MHz (margins 1.25 and 1.33), code 3 gives 8.75 and
+    # 12.25 MHz (1.46 and 1.14), so code 2 is best; band 9 sits at 13 MHz on code 0 in a second log
+    slow = bench_log([(24, 3, 32.0, 5.0), (32, 3, 32.0, 7.0)][::order])
+    fast = bench_log([(24, 9, 32.0, 13.0)], base=40.0)
+    table, lowest, highest = bands.fit_bandwidth_table([slow, fast][::order])
+
+    assert table[3] == 2 and table[9] == 0
+    assert table[0] == 2 and table[6] == 2 and table[7] == 0 and table[15] == 0
+    assert lowest == pytest.approx(7.5e6)
+    assert highest == pytest.approx(13e6)
