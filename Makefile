@@ -37,13 +37,21 @@ block-%:
 	$(PYTHON) -m sim.deck benches/$*.sp --corner $(CORNER)
 
 # CROSSINGS
-# Outside CI: the tuning deck at each crossing of sim/spice.py (make -j3 crossings runs three at once).
+# Outside CI: the tuning deck and every block deck at each crossing of sim/spice.py (make -j3 crossings runs
+# three at once). A run that fails does not stop the others; the crossing fails at its end.
 CROSSINGS := typical_cold slow_hot fast_cold fast_hot_low
+CROSSING_DECKS := $(filter-out benches/standins.sp benches/standin_dividers.sp benches/tuning.sp,$(BLOCK_DECKS))
 
 crossings: $(CROSSINGS:%=crossing-%)
 
 crossing-%:
-	$(PYTHON) -m benches.tuning --corner $*
+	@status=0; \
+	$(PYTHON) -m benches.tuning --corner $* || status=1; \
+	for deck in $(CROSSING_DECKS); do \
+		echo "$$deck at $*"; \
+		$(PYTHON) -m sim.deck $$deck --corner $* || status=1; \
+	done; \
+	exit $$status
 
 # DIVIDER MISMATCH
 # Outside CI: ten fixed seeds of delvtrand on every divider device, free-running with injection off.

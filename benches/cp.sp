@@ -58,6 +58,16 @@ Rhold hold vctrl 1m
 
 .control
 let supply = vddc
+
+* OPERATING POINTS
+* At ss and -40 C Newton fails on most of these operating points, though the pump has one operating point
+* there (doc/failures.md, Model bench). Each is the last of a sweep of temperature from 25 C, each step
+* starting from the one before; a sweep's currents are vectors, and each reading takes the last value.
+let corner_temp = $temp
+let sweep_step = 5
+if corner_temp < 25
+  let sweep_step = -5
+end
 let points = vector(3)
 let points[0] = 0.15
 let points[1] = supply / 2
@@ -88,15 +98,31 @@ foreach code 0 8 15
     alter Vupb dc = 0
     alter Vdn dc = 0
     alter Vdnb dc = $&supply
-    op
-    let iup = i(Vhold) * 1e6
+    if corner_temp = 25
+      op
+    else
+      dc temp 25 $&corner_temp $&sweep_step
+    end
+    let hold_current = i(Vhold)
+    if length(hold_current) > 1
+      let hold_current = hold_current[length(hold_current) - 1]
+    end
+    let iup = hold_current * 1e6
     set iup_value = $&iup
     alter Vup dc = 0
     alter Vupb dc = $&supply
     alter Vdn dc = $&supply
     alter Vdnb dc = 0
-    op
-    let idn = -i(Vhold) * 1e6
+    if corner_temp = 25
+      op
+    else
+      dc temp 25 $&corner_temp $&sweep_step
+    end
+    let hold_current = i(Vhold)
+    if length(hold_current) > 1
+      let hold_current = hold_current[length(hold_current) - 1]
+    end
+    let idn = -hold_current * 1e6
     set idn_value = $&idn
     echo "iup_code{$code}_{$wherename[$k]}_ua = $iup_value"
     echo "idn_code{$code}_{$wherename[$k]}_ua = $idn_value"
@@ -114,8 +140,16 @@ alter Vdnb dc = $&supply
 * POWER, CODE 15, BOTH CURRENTS PARKED
 let v = points[1]
 alter Vhold dc = $&v
-op
-let power = -i(Vsupply) * supply * 1e6
+if corner_temp = 25
+  op
+else
+  dc temp 25 $&corner_temp $&sweep_step
+end
+let supply_current = i(Vsupply)
+if length(supply_current) > 1
+  let supply_current = supply_current[length(supply_current) - 1]
+end
+let power = -supply_current * supply * 1e6
 echo "power_code15_uw = $&power"
 
 * STANDBY LEAKAGE
@@ -123,8 +157,16 @@ alter Ven dc = 0
 foreach k 1 2 3
   let v = points[$k - 1]
   alter Vhold dc = $&v
-  op
-  let leak = abs(i(Vhold)) * 1e9
+  if corner_temp = 25
+    op
+  else
+    dc temp 25 $&corner_temp $&sweep_step
+  end
+  let hold_current = i(Vhold)
+  if length(hold_current) > 1
+    let hold_current = hold_current[length(hold_current) - 1]
+  end
+  let leak = abs(hold_current) * 1e9
   if $k = 2
     echo "standby_leak_na = $&leak"
   else
@@ -134,10 +176,9 @@ end
 alter Ven dc = $&supply
 
 * PRESET LEVELS
-* Each preset starts from vctrl at 0.1 V and runs five filter time constants at the slow corner.
-* The starved amplifiers leave nodes without a DC path near ground at -40 C, so shunts help the
-* operating point here; they would spoil the leakage figures above.
-option rshunt=1e10
+* Each preset starts from vctrl at 0.1 V and runs five filter time constants at the slow corner. The
+* transient's operating point fails at ss and -40 C as the ones above do, so each starts with uic, the
+* pump's nodes at 0 V.
 alter Rhold = 1e7
 alter Vhold dc = 0.1
 alter Vicp3 dc = $&supply
@@ -160,7 +201,7 @@ foreach code 1 2 3
   reset
   alter Rhold = 1e7
   alter Vhold dc = 0.1
-  tran 1n 800n 0 0.1n
+  tran 1n 800n 0 0.1n uic
   let level = v(vctrl)[length(v(vctrl)) - 1]
   if $code = 1
     echo "preset_low_v = $&level"

@@ -308,7 +308,31 @@ def vco_model_fit(middle_hz, curves, vdd, used):
 
 
 # PUMP
-def pump_run(folder, vdd, codes, voltages, noise_code, noise_voltage):
+# At ss and -40 C Newton fails on most of the pump's operating points in every stepping method, though the pump
+# has one operating point there: transients from a cold start and from the down bias held at vdd end at the
+# same point (doc/failures.md, Model bench). Each point is therefore the last of a DC sweep of temperature from
+# 25 C, where it converges, each step starting from the one before.
+SWEEP_FROM_C = 25.0
+SWEEP_STEP_C = 5.0
+
+
+def operating_point(temperature):
+    """An operating point at the corner's temperature, reached by a sweep of temperature from 25 C."""
+    if temperature == SWEEP_FROM_C:
+        return "op"
+    # A step that does not divide the span can leave the sweep's last point off the corner
+    steps = (temperature - SWEEP_FROM_C) / SWEEP_STEP_C
+    if steps != round(steps):
+        raise ModelError(f"{temperature:g} C is not a whole number of {SWEEP_STEP_C:g} C steps from 25 C")
+    return f"dc temp {SWEEP_FROM_C:g} {temperature:g} {math.copysign(SWEEP_STEP_C, steps):g}"
+
+
+def last(vector, point):
+    """A vector's value at the operating point: a sweep's last, or an op's only one."""
+    return vector if point == "op" else f"{vector}[length({vector}) - 1]"
+
+
+def pump_run(folder, vdd, temperature, codes, voltages, noise_code, noise_voltage):
     """Up and down currents by operating points, standby leakage, and the pump's noise with both on."""
     lines = deck_start("Pump with its bias") + [
         "Vsupply vdd 0 {vdd}", "Vbias_en bias_en 0 {vdd}",
@@ -329,27 +353,39 @@ def pump_run(folder, vdd, codes, voltages, noise_code, noise_voltage):
     def code_bits(code):
         return [f"alter Vicp{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
 
+    point = operating_point(temperature)
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
         control += code_bits(code)
         for index, voltage in enumerate(voltages):
             control += [f"alter Vhold dc = {voltage:.5f}"] + steer(True, False) + [
-                "op", "let value = i(vhold) * 1e6", f"echo iup_{code}_{index}_ua = $&value", "destroy all"]
+                point, f"let value = {last('i(vhold)', point)} * 1e6", f"echo iup_{code}_{index}_ua = $&value",
+                "destroy all"]
             control += steer(False, True) + [
-                "op", "let value = -i(vhold) * 1e6", f"echo idn_{code}_{index}_ua = $&value", "destroy all"]
+                point, f"let value = -{last('i(vhold)', point)} * 1e6", f"echo idn_{code}_{index}_ua = $&value",
+                "destroy all"]
 
     # Standby: the detector holds up and dn low and the pump's enable is low
     control += steer(False, False) + ["alter Ven dc = 0"]
     for index, voltage in enumerate(voltages):
-        control += [f"alter Vhold dc = {voltage:.5f}", "op", "let value = -i(vhold) * 1e9",
+        control += [f"alter Vhold dc = {voltage:.5f}", point, f"let value = -{last('i(vhold)', point)} * 1e9",
                     f"echo leak_{index}_na = $&value", "destroy all"]
 
-    # Noise with both sources on, as during the detector's reset pulse
-    control += [f"alter Ven dc = {vdd}", f"alter Vhold dc = {noise_voltage:.5f}"] + code_bits(noise_code)
-    control += steer(True, True) + ["noise v(sense) Vnoise_in dec 10 1e3 1e9", "setplot previous",
-                                    "wrdata pump_noise.txt onoise_spectrum"]
+    # Both currents parked at the noise point, the detector run's start, and both on, the noise run's
+    noise_point = [f"alter Ven dc = {vdd}", f"alter Vhold dc = {noise_voltage:.5f}"] + code_bits(noise_code)
+    control += noise_point + steer(False, False) + [point, "wrdata pump_parked.txt all", "destroy all"]
+    control += steer(True, True) + [point, "wrdata pump_both.txt all", "destroy all"]
     log = simulate(folder, "pump", lines + control + [".endc", ".end"])
     printed = printed_values(log)
+
+    # Noise with both sources on, as during the detector's reset pulse. Its own operating point fails at ss and
+    # -40 C, so it starts from the sweep's.
+    both = last_solution(Path(folder) / "pump_both.txt", lambda name: "#" not in name)
+    noise_lines = lines + [".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in both.items())]
+    control = [".control", "set wr_singlescale", "set wr_vecnames"] + noise_point + steer(True, True)
+    control += ["noise v(sense) Vnoise_in dec 10 1e3 1e9", "setplot previous",
+                "wrdata pump_noise.txt onoise_spectrum"]
+    simulate(folder, "pump_noise", noise_lines + control + [".endc", ".end"])
 
     currents = {}
     for code in codes:
@@ -378,10 +414,34 @@ def printed_values(log, prefixes=("iup_", "idn_", "leak_")):
 
 
 # DETECTOR
+def last_solution(path, keep):
+    """Node voltages of the last row of an ngspice 'wrdata all' file, for the names that keep accepts."""
+    path = Path(path)
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()] if path.is_file() else []
+    if len(rows) < 2 or len(rows[0]) != len(rows[-1]):
+        raise ModelError(f"{path.name}: no names and values")
+    try:
+        values = dict(zip(rows[0][1:], (float(value) for value in rows[-1][1:])))
+    except ValueError:
+        raise ModelError(f"{path.name}: a value is not a number") from None
+    chosen = {name: value for name, value in values.items() if keep(name) and name != rows[0][0]}
+    if not chosen or not all(math.isfinite(value) for value in chosen.values()):
+        raise ModelError(f"{path.name}: no finite node voltages")
+    return chosen
+
+
+def parked_start(path):
+    """An .ic of the pump's and bias's nodes at the pump run's parked point."""
+    values = last_solution(path, lambda name: name.startswith(("xcp.", "xbias.")) or name == "ibias")
+    return ".ic " + " ".join(f"v({name})={value:.6g}" for name, value in values.items())
+
+
 def detector_run(folder, vdd, code, voltage):
     """Reset pulse width with coincident edges, and the input edges' capacitance and slope."""
+    # The transient's operating point fails at ss and -40 C as the pump's own do, so the run starts with uic
+    # from the pump run's solution at the same code and control voltage, both currents parked.
     lines = deck_start("Detector into the pump") + [
-        ".option rshunt=1e10",
+        ".option rshunt=1e10", parked_start(Path(folder) / "pump_parked.txt"),
         ".ic v(xpfd.up_y)={vdd} v(xpfd.dn_y)={vdd} v(xpfd.up_x)={vdd} v(xpfd.dn_x)={vdd}",
         "Vsupply vdd 0 {vdd}", "Vbias_en bias_en 0 {vdd}",
         "Xbias bias_en ibias ibias_vco vdd 0 bias",
@@ -393,7 +453,7 @@ def detector_run(folder, vdd, code, voltage):
     lines += ["Xpfd ref fb en up upb dn dnb lk vdd 0 pfd",
               f"Xcp up upb dn dnb {bits} en low low ibias vctrl vdd 0 cp",
               f"Vctrl hold 0 {voltage:.5f}", "Rctrl hold vctrl 100"]
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "tran 1p 12.5n 0 2p",
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "tran 1p 12.5n 0 2p uic",
                "wrdata detector.txt v(ref) v(fb) v(up) v(dn) i(vref) i(vfb)"]
     simulate(folder, "detector", lines + control + [".endc", ".end"])
     table = waveform.read_table(Path(folder) / "detector.txt")
@@ -755,7 +815,8 @@ def main():
         codes = sorted({calibration.PUMP_TABLE[band] for _, band in choices} | {0, 15})
         noise_code = calibration.PUMP_TABLE[noise_band]
         pump_voltages = [low, middle, high, noise_voltage]
-        currents, leakage, pump_noise = pump_run(folder, vdd, codes, pump_voltages, noise_code, noise_voltage)
+        currents, leakage, pump_noise = pump_run(folder, vdd, parameters["temp"], codes, pump_voltages, noise_code,
+                                                   noise_voltage)
 
         def pump_current(code, voltage):
             averages = [sum(currents[(code, index)]) / 2 for index in range(3)]

@@ -283,3 +283,46 @@ def test_detector_without_pulse_fails():
     table["v(up)"] = np.zeros_like(table["time"])
     with pytest.raises(model.ModelError):
         model.detector_figures(table, 0.7, 9e-9)
+
+
+# PUMP OPERATING POINTS
+@pytest.mark.parametrize("temperature, command", [(25, "op"), (-40, "dc temp 25 -40 -5"),
+                                                  (125, "dc temp 25 125 5"), (20, "dc temp 25 20 -5")])
+def test_operating_point_sweeps_from_25_c(temperature, command):
+    assert model.operating_point(temperature) == command
+
+
+def test_sweep_off_the_corner_fails():
+    with pytest.raises(model.ModelError):
+        model.operating_point(-37)
+
+
+def test_parked_start_takes_the_last_row():
+    line = model.parked_start(CASES / "pump_parked.txt")
+    assert line == ".ic v(ibias)=0.358 v(xbias.gate)=0.237 v(xcp.bias_n)=0.285 v(xcp.dummy)=0.2998"
+
+
+@pytest.mark.parametrize("text", ["", "temp-sweep xcp.dummy\n", "temp-sweep xcp.dummy\n-40 nan\n",
+                                  "temp-sweep xcp.dummy\n-40\n", "temp-sweep hold\n-40 0.3\n",
+                                  "temp-sweep xcp.dummy\n-40 x\n"])
+def test_garbled_parked_point_fails(tmp_path, text):
+    path = tmp_path / "pump_parked.txt"
+    path.write_text(text)
+    with pytest.raises(model.ModelError):
+        model.parked_start(path)
+
+
+def test_missing_parked_point_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.parked_start(tmp_path / "pump_parked.txt")
+
+
+def test_last_solution_leaves_out_the_scale():
+    path = CASES / "pump_parked.txt"
+    assert model.last_solution(path, lambda name: "#" not in name) == {
+        "hold": 0.3, "ibias": 0.358, "xbias.gate": 0.237, "xcp.bias_n": 0.285, "xcp.dummy": 0.2998}
+
+
+def test_value_at_the_operating_point():
+    assert model.last("i(vhold)", "op") == "i(vhold)"
+    assert model.last("i(vhold)", "dc temp 25 -40 -5") == "i(vhold)[length(i(vhold)) - 1]"

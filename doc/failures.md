@@ -65,6 +65,14 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **lk threshold moves with the corner (open).** The RC delay spreads with the passives in the same direction as the process, so no one resistor clears lk at 350 ps at ss and keeps it at 150 ps at ff. At ss the 350 ps cases still read lk = 1. A delay set by the bias current is the likely fix.
 - **Preset latched vctrl near vdd.** With the preset on and en low, the operating point put vctrl at 0.684 V, and from a cold start with en high vctrl sat 0.14 V high for tens of ns. The preset pair shared the buffer's mirror, so with both inputs near vdd the input pair in triode kept the driver on, and the preset ran from ibias, which the bias block takes about 30 ns to supply. The preset pair now has its own mirror, and its bias, sink and tail come from vdd, switched by the preset bits.
 - **Preset with en high is off at ss and ff (open).** From a cold start with en high, code 1 settles 85 mV high at ss and 26 mV at ff, and code 2 17 mV high at ss. With en low it is right at every corner. The pump's sources switching on before the bias is up is the suspected cause.
+- **Pump amplifiers starve at the bottom of the window at ss (open).** The buffer and the down-current
+  amplifier have nmos input pairs on vctrl and the dummy node. At ss and -40 C with vctrl at 0.15 V the
+  buffer's tail carries 29 nA and the amplifier's 5 nA of their 2 uA; at 0.25 V, 0.84 and 0.29 uA; at 0.4 V,
+  1.83 and 1.71 uA (operating points of the pump deck's circuit, up current on, ideal 10 uA bias). The DC
+  currents still match, but the down bias then moves at a few mV/us: started with every pump node at vdd, it
+  took 54 us to fall back through 0.4 V at 0.15 V and 14 us at 0.2 V, against about 0.2 us to rise to its
+  level from a cold start. An input pair that
+  works down to 0.15 V cold, complementary or level-shifted, is the fix to try.
 - **The detector shared the pump's enable.** The pump's en gates its reference, so presetting needs it high while the detector stays quiet. The detector now has its own enable, pfd_en.
 
 ## Divide-by-M and output buffer
@@ -93,10 +101,24 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   The chirp is now centred on twice the divider's own frequency with injection off, measured in a short run
   before it, and the divider deck takes vdiv from the regulator at the loop's control voltage instead of the
   stand-in's level.
-- **Pump operating point fails at ss (open).** At ss and -40 C the pump deck's operating point fails in gmin,
-  source and pseudo-transient stepping alike with every node NaN, while the same deck converges at ss and 25 C
-  and at tt and -40 C. Node sets from the 25 C solution make the first operating point converge, but the next
-  one after a source change fails again. The model bench therefore prints no row figure at ss.
+- **Pump operating point failed at ss.** At ss and -40 C the pump deck's operating points failed in gmin,
+  source and pseudo-transient stepping alike, every node NaN: 16 of the 24 current points and one of the four
+  standby points, all but those at the top of the window. With an ideal 10 uA bias and the up current on, the
+  points converge down to -35 C, and at -38 C fail at 0.15 V. Even at typical the first Newton run fails and
+  gmin stepping finds the point. The pump has one operating point there: at ss and -40 C, with the ideal bias,
+  transients from a cold start and from every pump node at vdd end at the same point, within 0.1%, at 0.15 V
+  with the down current on and at 0.33 V with either on, and that point is the one a shunt of 10 Gohm on every
+  node finds. With the dummy
+  node's sink fed from ibias instead of the down bias, the points converge, so the loop from the dummy node
+  through the down-current amplifier back to the dummy node's sink defeats Newton from a cold guess. Shunts
+  spoil the leakage figures, 0.144 against 0.011 nA at mid-window. Each operating point is now the last of a
+  DC sweep of temperature from 25 C in 5 C steps, which converges at every point; the noise run starts from
+  the sweep's solution by node sets, and the detector run starts with uic from the pump's parked point. The
+  model bench at ss now runs to the end (below).
+- **No cold start or relock at ss (open).** In the model bench at ss the divider on its vdiv locks from 6.50
+  to 7.08 GHz of input at trim 4, so the model's divider sits 18.6% slow, beyond the trim's reach, and no
+  ratio locks (`signoff sim signoff/pll.toml model --corner ss`). This is the divider's slow vdiv at ss, under
+  Loop.
 - **Slow bands at ss.** The band run asked for 4 cycles within 1.3 ns, and at ss, where band 0 runs at 3.5 GHz
   and band 15 near 0.9 GHz, the bench failed as if a simulation had. Two cycles are enough for a
   deterministic run, and bands from the first that runs fewer are left out, since they are far below 6 GHz.
