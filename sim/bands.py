@@ -98,36 +98,14 @@ def fit_pump_table(points, bands=16, bandwidth_hz=9e6):
     return table, worst
 
 
-# TABLE FROM MODEL BENCH RUNS
-LOOP_LINE = re.compile(r"^loop N = (\d+) band (\d+): vctrl [-\d.]+ V, Kvco ([-\d.]+) GHz/V,")
-
-
-def model_points(log):
-    """(band, Kvco / N in Hz/V) of every loop the model bench analysed, from the Kvco at its control voltage."""
-    points = []
-    for line in log.splitlines():
-        if not line.startswith("loop N = "):
-            continue
-        match = LOOP_LINE.match(line)
-        if not match:
-            raise BandError(f"garbled loop line '{line}'")
-        ratio, band, kvco = int(match.group(1)), int(match.group(2)), float(match.group(3))
-        if kvco <= 0:
-            raise BandError(f"band {band} at N = {ratio} does not rise with vctrl")
-        points.append((band, kvco * 1e9 / ratio))
-    if not points:
-        raise BandError("no loop lines in the model bench's log")
-    return points
-
-
 # TABLE FROM MODEL BENCH LOOPS
 LIMITS_HZ = (6e6, 14e6)
 LOOP_FIGURES = re.compile(r"^loop N = (\d+) band (\d+): vctrl ([-\d.]+) V, Kvco ([-\d.]+) GHz/V, "
                           r"Icp ([-\d.]+) uA, fc ([-\d.]+) MHz, margin ([-\d.]+) deg$")
 PUMP_FIGURE = re.compile(r"^icp(\d+)_(up|down)_mid_ua = ([-\d.eE+]+)$")
-# The filter's zero and C2 pole bend the unity-gain frequency below proportion with Icp: the loop analysis
-# gives powers of 0.81 to 0.97 over the three corners' filters and Kvco of 2.4 to 5.8 GHz/V.
-UNITY_POWER = 0.93
+# The unity-gain frequency rises a little slower than Icp: the model bench's loops at tt and ff, run at codes
+# 0 and 1, give powers of 0.95 to 0.97.
+UNITY_POWER = 0.96
 
 
 def model_loops(log):

@@ -6,9 +6,9 @@ from sim.decks import (PRESET_FRACTION, REFERENCE_PERIOD, Codes, bits, deck_text
                        static_codes, step, supply)
 from sim.spice import SimulationError
 
-# Pump current code for each band, from the model bench's loops at tt and ff (Kvco at each loop's own control
-# voltage). Every band that tt or ff uses above band 4 takes the pump's floor, code 0, and ff still runs up to
-# 15 MHz there. Bands 0 to 3 serve only the slow corners, where Kvco is lowest.
+# Pump current code for each band, fitted by `python3 -m sim.bands --model` to the model bench's loops at tt and
+# ff and to an estimate at ss. Bands 5 to 7 serve ss and ff alike and keep the pump's floor, code 0: code 1
+# puts ff above 14 MHz there, and ss sits just above 6 MHz. Bands 0 to 3 serve only the slow corners.
 PUMP_TABLE = [3, 3, 3, 3, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0]
 
 # From a cold start the VCO is within 0.15% of its final frequency after 2.5 ns and the divider is steady after

@@ -143,16 +143,18 @@ loop N = 32 band 4: vctrl 0.3098 V, Kvco 4.491 GHz/V, Icp 67.9 uA, fc 14.80 MHz,
 """
 
 
-def test_model_points_take_kvco_over_n():
-    assert bands.model_points(MODEL_LOG) == [(9, pytest.approx(3.705e9 / 24)), (4, pytest.approx(4.491e9 / 32))]
+def test_model_loops_read_icp_and_fc():
+    assert bands.model_loops(MODEL_LOG) == [(24, 9, pytest.approx(51.1e-6), pytest.approx(12.34e6)),
+                                            (32, 4, pytest.approx(67.9e-6), pytest.approx(14.80e6))]
 
 
 @pytest.mark.parametrize("log", ["f_0_mid_ghz = 10.2\n", "loop N = 24 band 9: Kvco 3.7 GHz/V\n",
-                                 "loop N = 24 band 9: vctrl 0.34 V, Kvco -3.7 GHz/V, Icp 51 uA\n"],
-                         ids=["none", "garbled", "falling"])
-def test_model_points_refuse_bad_logs(log):
+                                 "loop N = 24 band 9: vctrl 0.34 V, Kvco 3.7 GHz/V, Icp -51.1 uA, fc 12.34 MHz, "
+                                 "margin 63.8 deg\n"],
+                         ids=["none", "garbled", "negative"])
+def test_model_loops_refuse_bad_logs(log):
     with pytest.raises(bands.BandError):
-        bands.model_points(log)
+        bands.model_loops(log)
 
 
 # TABLE FROM MODEL BENCH LOOPS
@@ -195,14 +197,6 @@ def test_scaled_loops_find_the_run_code(monkeypatch):
     assert unity[2] == pytest.approx(12e6)
     assert unity[0] == pytest.approx(12e6 * 32 / 48)
     assert unity[5] == pytest.approx(12e6 * 72 / 48)
-
-
-def test_model_loops_refuse_a_garbled_line():
-    log = bench_log([(28, 6, 49.5, 12.0)]).replace(", fc 12.00 MHz", "")
-    with pytest.raises(BandError):
-        bands.model_loops(log)
-    with pytest.raises(BandError):
-        bands.model_loops(bench_log([]))
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -172,19 +172,26 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   injection load, since the divider's NOR gates failed the operating point at ss. That failure was the output
   buffer's (see VCO, regulator and bias), so the VCO runs take the NOR gates again, with the buffer held at
   the ring's start as in the tuning deck.
-- **Unity-gain frequency above 14 MHz at ff (open).** Every band that ff uses takes the pump's floor, code 0,
-  and eight of its ten loops still cross between 14.04 and 15.01 MHz (N = 24, band 11 the highest; margin
-  60.2 degrees or more). Kvco at those loops is 4.6 to 5.8 GHz/V against 3.5 to 5.0 GHz/V at typical, and
-  Icp R at code 0 is about 14% above typical (61 uA into 8 kohm). At typical the same table gives 8.88 to 12.49 MHz
-  with 63.9 degrees or more (`signoff sim signoff/pll.toml model --corner tt` and `--corner ff`, schematic and
-  model). Bands 5 to 7 also serve ss, where the tuning bench's Kvco is about half of ff's; scaled from the
-  typical loops with that Kvco and the ss bias current, code 0 leaves them near 5.5 MHz, so no one code suits
-  both ends. A pump floor near 32 uA, or a Kvco that spreads less, is the fix to try. Bands 0 to 3 take code
-  3 and band 4 code 1 for ss on the same estimate (about 7.8 and 6.4 MHz), which the model bench cannot
-  check at ss while its pump run fails.
-- **Pump run fails at ss (open).** The model bench's pump deck (bias, pump and the regulator's stand-in mirror,
-  no regulator) fails its transient operating point at ss after gmin and source stepping, so the bench prints
-  no noise or loop figures there (`signoff sim signoff/pll.toml model --corner ss`). The cause is not yet found.
+- **Unity-gain frequency above 14 MHz at ff.** With a pump floor of 40 uA every band that ff uses took code 0,
+  and eight of its ten loops still crossed between 14.04 and 15.01 MHz (N = 24, band 11 the highest). Kvco at
+  those loops is 4.6 to 5.8 GHz/V against 3.5 to 5.0 GHz/V at typical, and Icp R at code 0 is about 14% above
+  typical. The DAC's base leg is now 4 fins instead of 5, so code k gives 32 + 8k uA. The pump deck gives 33.4
+  and 150.3 uA at codes 0 and 15 at tt, 46.7 and 205.6 uA at ff and 25.6 and 115.4 uA at ss (mid-window, mean
+  of up and down, `python3 -m sim.deck benches/cp.sp`). With the table unchanged, ff crosses at 11.08 to
+  12.23 MHz with 61.9 degrees or more, and tt at 7.22 to 10.52 MHz with 65.5 degrees or more (`signoff sim
+  signoff/pll.toml model --corner ff` and `--corner tt`, schematic and model).
+- **Pump table pinned between ss and ff (open).** Bands 5 to 7 serve ss at N = 24 to 28 and ff at N = 30 and
+  32. At one code, ff's loops in those bands cross 1.9 times as high as ss's, and a code step at the floor
+  raises the current 1.23 times, so those bands keep code 0: code 1 put ff's band 5 at N = 32 at 14.05 MHz
+  (model bench at ff). The model bench at ss stops in its VCO run (below), so the ss figures are an estimate:
+  the VCO curves of that run for bands 3 to 7, the pump deck's currents at ss raised by the 2.9% that the
+  bench's pump run reads above the deck at tt, and the loop analysis with the ss filter give 6.07 to 9.79 MHz
+  with 66 degrees or more. Bands 5 to 7 cross at 6.07 to 6.23 MHz, close to the lower limit. A finer step at
+  the bottom of the DAC would centre them. Bands 0 to 3 take code 3 and band 4 code 1 for ss.
+- **VCO run fails at ss at band 7 (open).** The model bench's gain run at ss fails its operating point at
+  band 7 and 0.15 V with a time step too small at the bias block's half-supply node, so the bench stops before
+  its pump run and prints no row figure at ss. The same point at 0.16 V runs. It is the family of single-band
+  failures at ss under VCO, regulator and bias.
 
 ## Control logic and its model
 - **Retry on alternating bands.** The first ratio rule compared a failed closed-loop window with the last failure's band and m only. With the divider tracking vctrl worse than the VCO, the search kept band 5 and then band 4, whose mid-window counts sit either side of the target, so a search that alternates would never raise ratio_fail. The logic now keeps every band whose window failed since the last register write, and a second failure at any of them raises ratio_fail.
