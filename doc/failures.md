@@ -112,6 +112,11 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   took 54 us to fall back through 0.4 V at 0.15 V and 14 us at 0.2 V, against about 0.2 us to rise to its
   level from a cold start. An input pair that
   works down to 0.15 V cold, complementary or level-shifted, is the fix to try.
+- **Up and down currents apart at the top of the window at ff (open).** At vdd - 0.15 V at ff the up current
+  is 9.3% below the down current at code 0 and 13.6% below at code 15 (42.9 against 47.4 uA and 173.6 against
+  200.9 uA, pump deck at ff), the same shares as with the 40 uA floor (53.0 against 58.4 uA and 180.9 against
+  210.5 uA). At mid-window they agree within 1%. The up source's headroom at the top of the window is the
+  likely cause.
 - **The detector shared the pump's enable.** The pump's en gates its reference, so presetting needs it high while the detector stays quiet. The detector now has its own enable, pfd_en.
 
 ## Divide-by-M and output buffer
