@@ -117,6 +117,19 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **lk threshold moves with the corner (open).** The RC delay spreads with the passives in the same direction as the process, so no one resistor clears lk at 350 ps at ss and keeps it at 150 ps at ff. At ss the 350 ps cases still read lk = 1. A delay set by the bias current is the likely fix.
 - **Preset latched vctrl near vdd.** With the preset on and en low, the operating point put vctrl at 0.684 V, and from a cold start with en high vctrl sat 0.14 V high for tens of ns. The preset pair shared the buffer's mirror, so with both inputs near vdd the input pair in triode kept the driver on, and the preset ran from ibias, which the bias block takes about 30 ns to supply. The preset pair now has its own mirror, and its bias, sink and tail come from vdd, switched by the preset bits.
 - **Preset with en high is off at ss and ff (open).** From a cold start with en high, code 1 settles 85 mV high at ss and 26 mV at ff, and code 2 17 mV high at ss. With en low it is right at every corner. The pump's sources switching on before the bias is up is the suspected cause.
+- **Pump amplifiers starve at the bottom of the window at ss (open).** The buffer and the down-current
+  amplifier have nmos input pairs on vctrl and the dummy node. At ss and -40 C with vctrl at 0.15 V the
+  buffer's tail carries 29 nA and the amplifier's 5 nA of their 2 uA; at 0.25 V, 0.84 and 0.29 uA; at 0.4 V,
+  1.83 and 1.71 uA (operating points of the pump deck's circuit, up current on, ideal 10 uA bias). The DC
+  currents still match, but the down bias then moves at a few mV/us: started with every pump node at vdd, it
+  took 54 us to fall back through 0.4 V at 0.15 V and 14 us at 0.2 V, against about 0.2 us to rise to its
+  level from a cold start. An input pair that
+  works down to 0.15 V cold, complementary or level-shifted, is the fix to try.
+- **Up and down currents apart at the top of the window at ff (open).** At vdd - 0.15 V at ff the up current
+  is 9.3% below the down current at code 0 and 13.6% below at code 15 (42.9 against 47.4 uA and 173.6 against
+  200.9 uA, pump deck at ff), the same shares as with the 40 uA floor (53.0 against 58.4 uA and 180.9 against
+  210.5 uA). At mid-window they agree within 1%. The up source's headroom at the top of the window is the
+  likely cause.
 - **The detector shared the pump's enable.** The pump's en gates its reference, so presetting needs it high while the detector stays quiet. The detector now has its own enable, pfd_en.
 
 ## Divide-by-M and output buffer
@@ -152,10 +165,24 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   The chirp is now centred on twice the divider's own frequency with injection off, measured in a short run
   before it, and the divider deck takes vdiv from the regulator at the loop's control voltage instead of the
   stand-in's level.
-- **Pump operating point fails at ss (open).** At ss and -40 C the pump deck's operating point fails in gmin,
-  source and pseudo-transient stepping alike with every node NaN, while the same deck converges at ss and 25 C
-  and at tt and -40 C. Node sets from the 25 C solution make the first operating point converge, but the next
-  one after a source change fails again. The model bench therefore prints no row figure at ss.
+- **Pump operating point failed at ss.** At ss and -40 C the pump deck's operating points failed in gmin,
+  source and pseudo-transient stepping alike, every node NaN: 16 of the 24 current points and one of the four
+  standby points, all but those at the top of the window. With an ideal 10 uA bias and the up current on, the
+  points converge down to -35 C, and at -38 C fail at 0.15 V. Even at typical the first Newton run fails and
+  gmin stepping finds the point. The pump has one operating point there: at ss and -40 C, with the ideal bias,
+  transients from a cold start and from every pump node at vdd end at the same point, within 0.1%, at 0.15 V
+  with the down current on and at 0.33 V with either on, and that point is the one a shunt of 10 Gohm on every
+  node finds. With the dummy
+  node's sink fed from ibias instead of the down bias, the points converge, so the loop from the dummy node
+  through the down-current amplifier back to the dummy node's sink defeats Newton from a cold guess. Shunts
+  spoil the leakage figures, 0.144 against 0.011 nA at mid-window. Each operating point is now the last of a
+  DC sweep of temperature from 25 C in 5 C steps, which converges at every point; the noise run starts from
+  the sweep's solution by node sets, and the detector run starts with uic from the pump's parked point. The
+  model bench at ss now runs to the end (below).
+- **No cold start or relock at ss (open).** In the model bench at ss the divider on its vdiv locks from 6.50
+  to 7.08 GHz of input at trim 4, so the model's divider sits 18.6% slow, beyond the trim's reach, and no
+  ratio locks (`signoff sim signoff/pll.toml model --corner ss`). This is the divider's slow vdiv at ss, under
+  Loop.
 - **Slow bands at ss.** The band run asked for 4 cycles within 1.3 ns, and at ss, where band 0 runs at 3.5 GHz
   and band 15 near 0.9 GHz, the bench failed as if a simulation had. Two cycles are enough for a
   deterministic run, and bands from the first that runs fewer are left out, since they are far below 6 GHz.
@@ -164,19 +191,26 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   injection load, since the divider's NOR gates failed the operating point at ss. That failure was the output
   buffer's (see VCO, regulator and bias), so the VCO runs take the NOR gates again, with the buffer held at
   the ring's start as in the tuning deck.
-- **Unity-gain frequency above 14 MHz at ff (open).** Every band that ff uses takes the pump's floor, code 0,
-  and eight of its ten loops still cross between 14.04 and 15.01 MHz (N = 24, band 11 the highest; margin
-  60.2 degrees or more). Kvco at those loops is 4.6 to 5.8 GHz/V against 3.5 to 5.0 GHz/V at typical, and
-  Icp R at code 0 is about 14% above typical (61 uA into 8 kohm). At typical the same table gives 8.88 to 12.49 MHz
-  with 63.9 degrees or more (`signoff sim signoff/pll.toml model --corner tt` and `--corner ff`, schematic and
-  model). Bands 5 to 7 also serve ss, where the tuning bench's Kvco is about half of ff's; scaled from the
-  typical loops with that Kvco and the ss bias current, code 0 leaves them near 5.5 MHz, so no one code suits
-  both ends. A pump floor near 32 uA, or a Kvco that spreads less, is the fix to try. Bands 0 to 3 take code
-  3 and band 4 code 1 for ss on the same estimate (about 7.8 and 6.4 MHz), which the model bench cannot
-  check at ss while its pump run fails.
-- **Pump run fails at ss (open).** The model bench's pump deck (bias, pump and the regulator's stand-in mirror,
-  no regulator) fails its transient operating point at ss after gmin and source stepping, so the bench prints
-  no noise or loop figures there (`signoff sim signoff/pll.toml model --corner ss`). The cause is not yet found.
+- **Unity-gain frequency above 14 MHz at ff.** With a pump floor of 40 uA every band that ff uses took code 0,
+  and eight of its ten loops still crossed between 14.04 and 15.01 MHz (N = 24, band 11 the highest). Kvco at
+  those loops is 4.6 to 5.8 GHz/V against 3.5 to 5.0 GHz/V at typical, and Icp R at code 0 is about 14% above
+  typical. The DAC's base leg is now 4 fins instead of 5, so code k gives 32 + 8k uA. The pump deck gives 33.4
+  and 150.3 uA at codes 0 and 15 at tt, 46.7 and 205.6 uA at ff and 25.6 and 115.4 uA at ss (mid-window, mean
+  of up and down, `python3 -m sim.deck benches/cp.sp`). With the table unchanged, ff crosses at 11.08 to
+  12.23 MHz with 61.9 degrees or more, and tt at 7.22 to 10.52 MHz with 65.5 degrees or more (`signoff sim
+  signoff/pll.toml model --corner ff` and `--corner tt`, schematic and model).
+- **Pump table pinned between ss and ff (open).** Bands 5 to 7 serve ss at N = 24 to 28 and ff at N = 30 and
+  32. At one code, ff's loops in those bands cross 1.9 times as high as ss's, and a code step at the floor
+  raises the current 1.23 times, so those bands keep code 0: code 1 put ff's band 5 at N = 32 at 14.05 MHz
+  (model bench at ff). The model bench at ss stops in its VCO run (below), so the ss figures are an estimate:
+  the VCO curves of that run for bands 3 to 7, the pump deck's currents at ss raised by the 2.9% that the
+  bench's pump run reads above the deck at tt, and the loop analysis with the ss filter give 6.07 to 9.79 MHz
+  with 66 degrees or more. Bands 5 to 7 cross at 6.07 to 6.23 MHz, close to the lower limit. A finer step at
+  the bottom of the DAC would centre them. Bands 0 to 3 take code 3 and band 4 code 1 for ss.
+- **VCO run fails at ss at band 7 (open).** The model bench's gain run at ss fails its operating point at
+  band 7 and 0.15 V with a time step too small at the bias block's half-supply node, so the bench stops before
+  its pump run and prints no row figure at ss. The same point at 0.16 V runs. It is the family of single-band
+  failures at ss under VCO, regulator and bias.
 
 ## Control logic and its model
 - **Retry on alternating bands.** The first ratio rule compared a failed closed-loop window with the last failure's band and m only. With the divider tracking vctrl worse than the VCO, the search kept band 5 and then band 4, whose mid-window counts sit either side of the target, so a search that alternates would never raise ratio_fail. The logic now keeps every band whose window failed since the last register write, and a second failure at any of them raises ratio_fail.
