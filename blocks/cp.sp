@@ -13,7 +13,7 @@ Ncode3 sum icp3 leg3 vss nmos_lvt l=20n nfin=8
 Nenable bias_p en sum vss nmos_lvt l=20n nfin=8
 
 * REFERENCE MIRROR
-Nref_p bias_p bias_p vdd vdd pmos_lvt l=80n nfin=60 $ Icp/4, 10 to 40 uA
+Nref_p bias_p bias_p vdd vdd pmos_lvt l=80n nfin=60 $ Icp/4, 8 to 38 uA
 
 * DOWN CURRENT REPLICA
 * A quarter-size replica of both sources sits at the dummy voltage, and the amplifier sets the

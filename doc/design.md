@@ -8,7 +8,7 @@ transistor loop showed the plan wrong. Figures name their run; every figure here
 | Block | Devices | Design |
 |---|---|---|
 | pfd | 56 | two TSPC flip-flops with D high, reset through a delay; lk samples up on the reference and dn on fb, each delayed by an inverter and an RC of about 250 ps |
-| cp | 78 | current-steering pump, Icp = 40 + 8 x code uA mirrored from ibias; a buffer whose input pair is 16 repeated devices a side holds the dummy node at vctrl; resistive preset DAC with its own pair and mirror |
+| cp | 78 | current-steering pump, Icp = 32 + 8 x code uA mirrored from ibias; a buffer whose input pair is 16 repeated devices a side holds the dummy node at vctrl; resistive preset DAC with its own pair and mirror |
 | lpf | 0 | R 10 kohm, C1 10 pF, C2 0.17 pF, ideal, scaled by rspread and cspread |
 | bias | 10 | an amplifier forces vdd/2 across 35 kohm x rspread, so Icp R does not move with the passive spread |
 | vreg | 35 | current-fed: one amplifier sets the current at which a diode of the ring's device at the ring's current density, less a fifth of vdd, equals that current across a resistor; the reference, replica and control branches run at the ring's own current, so the pass devices of 6 x 32 fins (vring) copy the replica one to one and 15 x 1 fin (vdiv) follow; an nmos gated by the pass gate lifts the replica out of the off state |
