@@ -3,7 +3,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 BLOCK_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: lock lock-whole swaps tuning power model model-plot logic test unit signoff pending blocks plots lock-copy clean crossings ilfd-mismatch
+.PHONY: lock lock-whole swaps tuning power divider divider-bands divider-amplitude divider-sideband model model-plot logic test unit signoff pending blocks plots lock-copy clean crossings ilfd-mismatch
 
 # MAIN JOB
 lock:
@@ -11,6 +11,17 @@ lock:
 
 tuning power:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# DIVIDER
+# The divider bench at one corner (CORNER=ss). Outside CI: every band at the three control points, the
+# injection amplitude, and the sideband transfer fitted to Adler's equation, at the 8 GHz band.
+DIVIDER_SWEEPS := divider-bands divider-amplitude divider-sideband
+
+divider:
+	signoff sim $(CONFIG) divider --corner $(CORNER)
+
+$(DIVIDER_SWEEPS):
+	$(PYTHON) -m benches.divider --corner $(CORNER) --sweep $(@:divider-%=%)
 
 # MODEL
 # The model bench at one corner (CORNER=ss). benches/model.py draws the phase noise by source into its run

@@ -1,0 +1,435 @@
+import argparse
+import math
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import model
+from sim import bands, decks, divider, waveform
+from sim.divider import DividerError, RatioFail
+from sim.spice import SimulationError, run_deck
+from sim.waveform import WaveformError
+
+REFERENCE_HZ = 250e6
+RATIOS = (24, 26, 28, 30, 32)
+SEED_RATIO = 32
+BANDS = 16
+WINDOW_MARGIN = 0.15
+POINTS = ("low", "mid", "high")
+CELLS = ["bias", "vreg", "vco", "ilfd"]
+
+# Mismatch: every divider device and the vdiv pass devices; the seeds run at mid-window of the 8 GHz band
+MISMATCH = {"ilfd": "N", "vreg": "Npass_div"}
+SEED_POINTS = (1,)
+
+# VCO RUNS
+VCO_STEP = 2e-12
+VCO_SETTLE = 1.0e-9
+BAND_STOP = 1.6e-9
+
+# DIVIDER RUNS
+STEP = 2.5e-12
+SOURCE_OHMS = 1e3
+PHASE_TOLERANCE = 1e-3
+
+# Trim: codes 0 to 7 with the injection at the VCO's mid-window frequency, each held for TRIM_HOLD and judged
+# over its last TRIM_HOLD - TRIM_SETTLE. Code 0 gets TRIM_START more for the ring to start.
+TRIM_START = 0.5e-9
+TRIM_HOLD = 2.0e-9
+TRIM_SETTLE = 0.75e-9
+
+# Chirp: from 15% below the VCO's frequency to 15% above and back, each way in CHIRP_SWEEP. A range of 8% a
+# side, 4% off centre, leaves its edges 3% inside the span. At 8 GHz the chirp moves 200 MHz a nanosecond, and
+# on Adler's equation with an 8% half range the reading lags the edges by about 30% of the half range; the
+# bench removes that lag (sim/divider.py, corrected_edges) and prints it at each point.
+CHIRP_SPAN = 0.15
+CHIRP_HOLD = 1.5e-9
+CHIRP_SWEEP = 12e-9
+CHIRP_TAIL = 1.0e-9
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# VCO
+def vco_points(folder, name, points, vdd, stops):
+    """Frequency, vring and ring current at each (band, vctrl), on the tuning bench's circuit and loads."""
+    circuit = [line.replace("Xvco vring ", "Xvco vring_ring ") for line in model.vco_circuit()]
+    circuit.append("Vring_sense vring vring_ring 0")
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for index, ((band, voltage), stop) in enumerate(zip(points, stops)):
+        control += model.alter_band(band, vdd) + [
+            f"alter Vcontrol dc = {voltage:.5f}", f"tran {VCO_STEP:.3g} {stop:.4e} 0 {VCO_STEP:.3g}",
+            f"wrdata {name}_{index}.txt v(op) v(vring) i(vring_sense)", "destroy all"]
+    model.simulate(folder, name, model.deck_start(f"VCO {name}") + circuit + control + [".endc", ".end"])
+    results = []
+    for index, (band, voltage) in enumerate(points):
+        table = waveform.read_table(Path(folder) / f"{name}_{index}.txt")
+        time = table["time"]
+        after = time >= VCO_SETTLE
+        edges = waveform.crossings(time, table["v(op)"], vdd / 2)
+        hz = math.nan
+        if edges[edges >= VCO_SETTLE].size >= 3:
+            hz = waveform.frequency(time, table["v(op)"], vdd / 2, start=VCO_SETTLE)
+        vring = float(np.mean(table["v(vring)"][after]))
+        current = float(np.trapezoid(table["i(vring_sense)"][after], time[after]) / (time[after][-1]
+                                                                                      - time[after][0]))
+        results.append({"band": band, "vctrl": voltage, "hz": hz, "vring": vring, "current": current})
+    return results
+
+
+def bracketed(targets, measured):
+    """The band nearest each target at mid-window, or None while the measured bands do not bracket it.
+
+    measured maps a band to its mid-window frequency; band 0 is the fastest."""
+    nearest = {}
+    for target in targets:
+        if 0 in measured and target >= measured[0]:
+            nearest[target] = 0
+        elif BANDS - 1 in measured and target <= measured[BANDS - 1]:
+            nearest[target] = BANDS - 1
+        else:
+            pairs = [band for band in measured if band + 1 in measured
+                     and measured[band] >= target > measured[band + 1]]
+            nearest[target] = (pairs[0] + bands.nearest_band(target, [measured[pairs[0]], measured[pairs[0] + 1]])
+                               if pairs else None)
+    return nearest
+
+
+def next_bands(targets, measured):
+    """Bands to measure next: those either side of where a fit through the measured bands puts each target."""
+    known = sorted(band for band, hz in measured.items() if hz > 0)
+    if len(known) < 2:
+        raise BenchError("fewer than two bands run at mid-window")
+    slope, intercept = np.polyfit(known, np.log([measured[band] for band in known]), 1)
+    if slope >= 0:
+        raise BenchError("the bands do not slow with the band code at mid-window")
+    wanted = set()
+    for target in targets:
+        position = (math.log(target) - intercept) / slope
+        for band in (math.floor(position), math.floor(position) + 1):
+            wanted.add(min(max(band, 0), BANDS - 1))
+    return sorted(wanted - set(measured))
+
+
+def find_bands(folder, vdd, targets, start=(4, 8), rounds=4):
+    """The bands the search keeps for the targets, by mid-window runs of as few bands as bracket them."""
+    runs = {}
+    batch = list(start)
+    for round_index in range(rounds):
+        for point in vco_points(folder, f"vco_mid{round_index}", [(band, vdd / 2) for band in batch], vdd,
+                                [BAND_STOP] * len(batch)):
+            runs[point["band"]] = point
+        measured = {band: point["hz"] for band, point in runs.items() if point["hz"] > 0}
+        nearest = bracketed(targets, measured)
+        if all(band is not None for band in nearest.values()):
+            return nearest, runs
+        batch = next_bands(targets, measured)
+        if not batch:
+            raise BenchError("the measured bands do not bracket every target")
+    raise BenchError(f"no bracketing bands after {rounds} rounds")
+
+
+# DIVIDER DECK
+def divider_deck(title, netlist, band, vctrl, ring_ohms, trim_lines, phase, amplitude, stop, table):
+    lines = [title, ".include header.spice", f".include {netlist}",
+             "Vdd vdd 0 {vdd}", "Vload vdd_load 0 {vdd}", f"Vcontrol vctrl 0 {vctrl:.5f}", "Ven en 0 {vdd}",
+             "Vinj_en inj_en 0 {vdd}",
+             "Xbias en ibias ibias_vco vdd 0 bias", "Xvreg vctrl en ibias_vco vring vdiv vdd 0 vreg",
+             "Nbias_diode ibias ibias 0 0 nmos_lvt l=100n nfin=4 $ the pump's bias diode",
+             f"Rring vring 0 {ring_ohms:.2f} $ the ring at its measured level and current"]
+    lines += model.band_sources(band) + trim_lines
+    lines += [f"Bphase phase 0 v = {phase}",
+              "* tanh(3 sin) gives edges of about 15 ps at 8 GHz, as the VCO's buffers drive",
+              f"Bsource source 0 v = {amplitude}/2*(1 + tanh(3*sin(2*pi*v(phase))))",
+              f"Bsource_bar source_bar 0 v = {amplitude}/2*(1 - tanh(3*sin(2*pi*v(phase))))",
+              f"Rsource source inj {SOURCE_OHMS:g}", f"Rsource_bar source_bar injb {SOURCE_OHMS:g}",
+              f"Xilfd inj injb vdiv {model.THERM} trim2 trim1 trim0 inj_en en i ib q qb vdd 0 ilfd"]
+
+    # Stand-ins for the input select of divm and the samplers of chkdiv, as in benches/ilfd.sp
+    for name in ("i", "ib", "q", "qb"):
+        lines += [f"Nload_{name}p {name}_load {name} vdd_load vdd_load pmos_lvt l=20n nfin=3",
+                  f"Nload_{name}n {name}_load {name} 0 0 nmos_lvt l=20n nfin=3"]
+    for name in ("i", "ib", "q", "qb", "inj", "injb", "vdiv", "vring"):
+        lines.append(f"Cw_{name} {name} 0 {{cwire}}")
+    lines += [".ic v(xilfd.x)=0 v(xilfd.xb)={vdd}",
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop:.4e} 0 {STEP:.3g}", f"wrdata {table} v(i) v(phase)", ".endc", ".end"]
+    return lines
+
+
+def static_trim(code):
+    return [f"Vtrim{bit} trim{bit} 0 {model.level(code >> bit & 1)}" for bit in (2, 1, 0)]
+
+
+def divider_edges(folder, name, lines, vdd, phase):
+    """Rising edges of i; the deck's input phase must follow phase(time), the one the edges are read against."""
+    table_path = Path(folder) / f"{name}.txt"
+    table_path.unlink(missing_ok=True)
+    model.simulate(folder, name, lines)
+    table = waveform.read_table(table_path)
+    drift = float(np.max(np.abs(table["v(phase)"] - phase(table["time"]))))
+    if drift > PHASE_TOLERANCE:
+        raise BenchError(f"{name}: the source's phase is {drift:.3g} cycles from the chirp's")
+    return waveform.crossings(table["time"], table["v(i)"], vdd / 2)
+
+
+def trim_run(folder, name, netlist, vdd, band, vctrl, ring_ohms, vco_hz, amplitude):
+    """The logic's trim: every code in turn with the injection at the VCO's frequency; the code it keeps."""
+    stop = TRIM_START + divider.TRIM_CODES * TRIM_HOLD
+    trim_lines = [divider.trim_pwl(f"trim{bit}", bit, TRIM_START, TRIM_HOLD, vdd) for bit in (2, 1, 0)]
+    lines = divider_deck(f"Divider trim, band {band}", netlist, band, vctrl, ring_ohms, trim_lines,
+                         f"{vco_hz:.8e}*time", amplitude, stop, f"{name}.txt")
+    edges = divider_edges(folder, name, lines, vdd, lambda time: vco_hz * time)
+    locks = divider.trim_locks(edges, vco_hz, TRIM_START, TRIM_HOLD, TRIM_SETTLE)
+    return locks
+
+
+def chirp_run(folder, name, netlist, vdd, band, vctrl, ring_ohms, vco_hz, code, amplitude):
+    """Locking edges at one control point by the up-and-down chirp, corrected for the sweep's lag."""
+    chirp = divider.sweep_chirp(vco_hz, CHIRP_SPAN, CHIRP_HOLD, CHIRP_SWEEP, CHIRP_TAIL)
+    lines = divider_deck(f"Divider chirp, band {band}", netlist, band, vctrl, ring_ohms, static_trim(code),
+                         chirp.spice_phase(), amplitude, chirp.stop, f"{name}.txt")
+    edges = divider_edges(folder, name, lines, vdd, chirp.phase)
+    low, high, errors = divider.corrected_edges(edges, chirp)
+    return {"low": low, "high": high, "lag": errors}
+
+
+# BENCH
+def point_figures(result, vco_hz):
+    half = (result["high"] - result["low"]) / 2
+    centre = (result["high"] + result["low"]) / 2
+    return {"ratio": divider.lock_ratio(result["low"], result["high"], vco_hz),
+            "half_range_pct": 100 * half / centre, "tracking_error_pct": 100 * (vco_hz - centre) / centre,
+            "lag_pct": 100 * max(abs(value) for value in result["lag"]) / half}
+
+
+def vco_table(folder, vdd, chosen=None):
+    """The VCO at the bands that 6.0 to 8.0 GHz uses (or the bands chosen) and the three control points:
+    (band, point index) to frequency, vring and ring current, and each target's band."""
+    low, middle, high = WINDOW_MARGIN, vdd / 2, vdd - WINDOW_MARGIN
+    targets = [ratio * REFERENCE_HZ for ratio in RATIOS]
+    nearest, mids = find_bands(folder, vdd, targets)
+    if chosen is None:
+        chosen = sorted(set(nearest.values()))
+    else:
+        extra = [band for band in chosen if band not in mids]
+        for point in vco_points(folder, "vco_mid_extra", [(band, middle) for band in extra], vdd,
+                                [BAND_STOP] * len(extra)) if extra else []:
+            mids[point["band"]] = point
+        chosen = [band for band in chosen if mids[band]["hz"] > 0]
+
+    ends = [(band, voltage) for band in chosen for voltage in (low, high)]
+    stops = [VCO_SETTLE + 4 / (0.8 * mids[band]["hz"]) for band, _ in ends]
+    vco = {(band, 1): mids[band] for band in chosen}
+    for point in vco_points(folder, "vco_ends", ends, vdd, stops):
+        vco[(point["band"], 0 if point["vctrl"] == low else 2)] = point
+    for key, point in vco.items():
+        if not point["hz"] > 0 or not point["current"] > 0:
+            raise BenchError(f"the VCO does not run at band {key[0]}, {POINTS[key[1]]}")
+    return vco, chosen, nearest
+
+
+def ring_load(point):
+    return point["vring"] / point["current"]
+
+
+def band_points(folder, vdd, vco, band, netlist, label, indices, amplitude):
+    """The logic's trim at mid-window, then the edges at each point index with the kept code.
+
+    Returns the trim map, the code (None with ratio_fail), point figures by index and failures."""
+    controls = (WINDOW_MARGIN, vdd / 2, vdd - WINDOW_MARGIN)
+    failures = []
+    locks = trim_run(folder, f"trim_{label}", netlist, vdd, band, controls[1], ring_load(vco[(band, 1)]),
+                     vco[(band, 1)]["hz"], amplitude)
+    try:
+        code = divider.trim_code(locks)
+    except RatioFail as error:
+        return locks, None, {}, [f"{label}: ratio_fail, {error}"]
+    points = {}
+    for index in indices:
+        point = vco[(band, index)]
+        try:
+            edges = chirp_run(folder, f"chirp_{label}_{POINTS[index]}", netlist, vdd, band, controls[index],
+                              ring_load(point), point["hz"], code, amplitude)
+        except DividerError as error:
+            failures.append(f"{label}, {POINTS[index]}: {error}")
+            continue
+        points[index] = dict(point_figures(edges, point["hz"]), vco_hz=point["hz"], vctrl=controls[index], **edges)
+    return locks, code, points, failures
+
+
+def measure(folder, vdd, parameters, amplitude, seeds):
+    """Every band and point that 6.0 to 8.0 GHz uses, then the mismatch seeds at the 8 GHz band."""
+    vco, chosen, nearest = vco_table(folder, vdd)
+    results = {"bands": chosen, "cases": [], "failures": [], "rows": []}
+
+    # BANDS
+    for band in chosen:
+        locks, code, points, failures = band_points(folder, vdd, vco, band, "blocks.spice", f"b{band}",
+                                                    range(3), amplitude)
+        results["rows"].append((f"b{band}", locks, code, points))
+        results["failures"] += failures
+        results["cases"] += [(figures["ratio"], (band, POINTS[index], code, 0)) for index, figures in points.items()]
+
+    # MISMATCH SEEDS
+    seed_band = nearest[SEED_RATIO * REFERENCE_HZ]
+    results["seed_band"] = seed_band
+    text = (Path(folder) / "blocks.spice").read_text()
+    for seed in seeds:
+        netlist = f"blocks_seed{seed}.spice"
+        drawn, count = divider.mismatch_text(text, seed, parameters["vthsigma"], MISMATCH)
+        (Path(folder) / netlist).write_text(drawn)
+        results["mismatch_devices"] = count
+        locks, code, points, failures = band_points(folder, vdd, vco, seed_band, netlist, f"seed{seed}",
+                                                    SEED_POINTS, amplitude)
+        results["rows"].append((f"seed{seed}", locks, code, points))
+        results["failures"] += failures
+        results["cases"] += [(figures["ratio"], (seed_band, POINTS[index], code, seed))
+                             for index, figures in points.items()]
+    return results
+
+
+def report(results):
+    """The figures, then lock_ratio with its worst case; no lock_ratio when a band, point or seed gave none."""
+    print(f"bands = {len(results['bands'])}")
+    print(f"first_band = {results['bands'][0]}")
+    print(f"last_band = {results['bands'][-1]}")
+    print(f"seed_band = {results['seed_band']}")
+    if "mismatch_devices" in results:
+        print(f"mismatch_devices = {results['mismatch_devices']}")
+    for label, locks, code, points in results["rows"]:
+        row_lines(label, locks, code, points, [])
+    for line in results["failures"]:
+        print(f"divider: {line}", file=sys.stderr)
+    if results["failures"]:
+        print("divider: no lock_ratio, since a band, point or seed gave no figure", file=sys.stderr)
+        return
+    ratio, (band, point, code, seed) = divider.worst_case(results["cases"])
+    print(f"lock_ratio = {ratio:.4f}")
+    print(f"divider: worst at band {band}, {point}, code {code}, seed {seed or 'none'}", file=sys.stderr)
+    print(f"worst_band = {band}")
+    print(f"worst_point = {POINTS.index(point)}")
+    print(f"worst_code = {code}")
+    print(f"worst_seed = {seed}")
+
+
+def trim_map(locks):
+    """The trim map as the logic's register reads it: bit k set when code k locked."""
+    return sum(1 << code for code, lock in enumerate(locks) if lock)
+
+
+def point_lines(name, figures):
+    print(f"ratio_{name} = {figures['ratio']:.4f}")
+    print(f"half_range_pct_{name} = {figures['half_range_pct']:.3f}")
+    print(f"tracking_error_pct_{name} = {figures['tracking_error_pct']:.3f}")
+    print(f"vco_ghz_{name} = {figures['vco_hz'] / 1e9:.4f}")
+    print(f"lock_low_ghz_{name} = {figures['low'] / 1e9:.4f}")
+    print(f"lock_high_ghz_{name} = {figures['high'] / 1e9:.4f}")
+    print(f"lag_pct_{name} = {figures['lag_pct']:.2f}")
+
+
+# SWEEPS OUTSIDE CI
+AMPLITUDES = (0.4, 0.55, 0.7, 0.85, 1.0)  # of vdd
+TONES = ((60e6, 0.02), (170e6, 0.02), (410e6, 0.02), (900e6, 0.02))  # Hz and input cycles
+TONE_SETTLE = 3e-9
+TONE_STOP = 25e-9
+
+
+def sideband_run(folder, vdd, band, vctrl, point, code, amplitude):
+    """Gain from phase modulation tones on the injection to the divider's output phase."""
+    modulation = " + ".join(f"{depth:.4g}*sin(2*pi*{frequency:.6e}*time)" for frequency, depth in TONES)
+    phase = f"{point['hz']:.8e}*time + {modulation}"
+    lines = divider_deck(f"Divider sidebands, band {band}", "blocks.spice", band, vctrl, ring_load(point),
+                         static_trim(code), phase, amplitude, TONE_STOP, "sideband.txt")
+
+    def expected(time):
+        return point["hz"] * time + sum(depth * np.sin(2 * np.pi * frequency * time) for frequency, depth in TONES)
+
+    edges = divider_edges(folder, "sideband", lines, vdd, expected)
+    return divider.sideband_gains(edges, point["hz"], TONES, TONE_SETTLE)
+
+
+def sweep(kind, folder, vdd, amplitude):
+    if kind == "bands":
+        vco, chosen, _ = vco_table(folder, vdd, chosen=list(range(BANDS)))
+        for band in chosen:
+            locks, code, points, failures = band_points(folder, vdd, vco, band, "blocks.spice", f"b{band}",
+                                                        range(3), amplitude)
+            row_lines(f"b{band}", locks, code, points, failures)
+        return
+
+    vco, _, nearest = vco_table(folder, vdd)
+    band = nearest[SEED_RATIO * REFERENCE_HZ]
+    print(f"band = {band}")
+    if kind == "amplitude":
+        for share in AMPLITUDES:
+            label = f"a{round(100 * share)}"
+            locks, code, points, failures = band_points(folder, vdd, vco, band, "blocks.spice", label, (1,),
+                                                        share * vdd)
+            row_lines(label, locks, code, points, failures)
+        return
+
+    locks, code, points, failures = band_points(folder, vdd, vco, band, "blocks.spice", "tones", (1,), amplitude)
+    row_lines("tones", locks, code, points, failures)
+    if code is None or 1 not in points:
+        raise BenchError("no kept code or no edges at mid-window, so no sideband run")
+    gains = sideband_run(folder, vdd, band, vdd / 2, vco[(band, 1)], code, amplitude)
+    for (frequency, _), (gain, shift) in zip(TONES, gains):
+        print(f"gain_{frequency / 1e6:.0f}mhz = {gain:.4f}")
+        print(f"shift_{frequency / 1e6:.0f}mhz_deg = {shift:.2f}")
+    pole = divider.adler_pole([frequency for frequency, _ in TONES], [gain for gain, _ in gains])
+    figures = points[1]
+    half = (figures["high"] - figures["low"]) / 2
+    offset = (figures["vco_hz"] - (figures["high"] + figures["low"]) / 2) / half
+    print(f"pole_mhz = {pole / 1e6:.1f}")
+    print(f"pole_from_edges_mhz = {half * math.sqrt(max(0.0, 1 - offset ** 2)) / 1e6:.1f}")
+
+
+def row_lines(label, locks, code, points, failures):
+    print(f"trim_map_{label} = {trim_map(locks)}")
+    if code is not None:
+        print(f"trim_{label} = {code}")
+    for index, figures in sorted(points.items()):
+        point_lines(f"{label}_{POINTS[index]}", figures)
+    for line in failures:
+        print(f"divider: {line}", file=sys.stderr)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Divider locking range against its tracking error")
+    parser.add_argument("--corner", help="a corner or crossing of sim/spice.py; signoff's own when unset")
+    parser.add_argument("--amplitude", type=float, help="injection swing in V; the supply when unset")
+    parser.add_argument("--seeds", type=int, help="mismatch seeds; mmsamples when unset")
+    parser.add_argument("--sweep", choices=("bands", "amplitude", "sideband"),
+                        help="outside CI: every band, the injection amplitude, or the sideband transfer")
+    arguments = parser.parse_args()
+    if arguments.corner and decks.under_signoff():
+        print("divider: --corner is for runs outside signoff", file=sys.stderr)
+        return 1
+
+    name = f"divider_{arguments.sweep}" if arguments.sweep else "divider"
+    folder = decks.bench_folder(name, wiring=False, leaves=CELLS, corner=arguments.corner)
+    parameters = model.header_parameters(folder)
+    vdd = parameters["vdd"]
+    amplitude = arguments.amplitude if arguments.amplitude is not None else vdd
+    count = int(parameters["mmsamples"]) if arguments.seeds is None else arguments.seeds
+    try:
+        if arguments.sweep:
+            sweep(arguments.sweep, folder, vdd, amplitude)
+        else:
+            report(measure(folder, vdd, parameters, amplitude, range(1, count + 1)))
+    except (SimulationError, WaveformError, DividerError, BenchError, model.ModelError, KeyError, OSError) as error:
+        print(f"divider: {error}", file=sys.stderr)
+        return 1
+    used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    print(f"cpu_minutes = {used / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,351 @@
+import math
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+# LOCK DETECTOR
+# The divider's phase against half the input's is read at each rising output edge. It is locked where that
+# phase moves by less than RATE_LIMIT over a window of WINDOW centred on the edge: 0.1 output cycle a
+# nanosecond, 2.5% of 4 GHz. Inside the locking range the chirp itself turns the phase by a quarter cycle at
+# most over the whole range, far below the limit, and a slip turns it by half a cycle within a nanosecond.
+WINDOW = 1e-9
+RATE_LIMIT = 0.1e9
+MIN_LOCKED = 2e-9
+
+# TRIM RULE
+# As rtl/pll_ctrl.sv: the longest run of locking codes, the earlier of two equal runs, its middle code or the
+# lower of two; ratio_fail for no code, a run shorter than MIN_TRIM_RUN, or all eight codes.
+TRIM_CODES = 8
+MIN_TRIM_RUN = 3
+
+# A code is coherent when the divider's phase moves by less than this over the end of its hold
+COHERENCE_LIMIT = 0.1
+
+
+class DividerError(ValueError):
+    pass
+
+
+class RatioFail(DividerError):
+    """The logic's trim procedure raises ratio_fail."""
+
+
+# CHIRP
+@dataclass(frozen=True)
+class Chirp:
+    """Input frequency in Hz, piecewise linear through knots at times in s."""
+    times: tuple
+    hz: tuple
+
+    def __post_init__(self):
+        times = np.asarray(self.times, dtype=float)
+        if times.size < 2 or times.size != len(self.hz) or times[0] != 0 or np.any(np.diff(times) <= 0):
+            raise DividerError("chirp knots must start at 0 and rise")
+        if not all(value > 0 for value in self.hz):
+            raise DividerError("chirp frequencies must be positive")
+
+    @property
+    def stop(self):
+        return self.times[-1]
+
+    def frequency(self, time):
+        return np.interp(time, self.times, self.hz)
+
+    def _starts(self):
+        """Phase in cycles at each knot."""
+        steps = np.diff(self.times) * (np.asarray(self.hz[:-1]) + np.asarray(self.hz[1:])) / 2
+        return np.concatenate([[0.0], np.cumsum(steps)])
+
+    def phase(self, time):
+        """Input phase in cycles."""
+        time = np.asarray(time, dtype=float)
+        knots = np.asarray(self.times)
+        index = np.clip(np.searchsorted(knots, time, side="right") - 1, 0, knots.size - 2)
+        start = knots[index]
+        slope = (np.asarray(self.hz)[index + 1] - np.asarray(self.hz)[index]) / (knots[index + 1] - start)
+        offset = time - start
+        return self._starts()[index] + np.asarray(self.hz)[index] * offset + slope * offset ** 2 / 2
+
+    def spice_phase(self):
+        """The phase as an ngspice B-source expression of time, one nested choice a segment."""
+        starts = self._starts()
+        expression = None
+        for index in range(len(self.times) - 2, -1, -1):
+            start, hz = self.times[index], self.hz[index]
+            slope = (self.hz[index + 1] - hz) / (self.times[index + 1] - start)
+            piece = (f"({starts[index]:.10e} + {hz:.10e}*(time-{start:.6e})"
+                     f" + {slope / 2:.10e}*(time-{start:.6e})*(time-{start:.6e}))")
+            expression = piece if expression is None else (
+                f"(time < {self.times[index + 1]:.6e} ? {piece} : {expression})")
+        return expression
+
+    def segment(self, index):
+        return self.times[index], self.times[index + 1]
+
+
+def sweep_chirp(centre_hz, span, hold, sweep, tail):
+    """Hold at centre (1 - span), up to centre (1 + span) over sweep, back down over sweep, then hold.
+    Segment 1 is the up sweep and segment 2 the down sweep."""
+    low, high = centre_hz * (1 - span), centre_hz * (1 + span)
+    return Chirp((0.0, hold, hold + sweep, hold + 2 * sweep, hold + 2 * sweep + tail), (low, low, high, low, low))
+
+
+# PHASE
+def _edge_array(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 3 or np.any(~np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise DividerError("divider edges are missing, too few, or not increasing")
+    return edges
+
+
+def divider_phase(edges, chirp):
+    """Half the input's phase less the divider's, in output cycles, at each rising output edge."""
+    edges = _edge_array(edges)
+    return chirp.phase(edges) / 2 - np.arange(edges.size)
+
+
+def phase_rate(edges, phase, window=WINDOW):
+    """Rate of the phase in cycles a second over a window centred on each edge; nan where it does not fit."""
+    half = window / 2
+    inside = (edges - half >= edges[0]) & (edges + half <= edges[-1])
+    rate = np.full(edges.size, np.nan)
+    rate[inside] = (np.interp(edges[inside] + half, edges, phase)
+                    - np.interp(edges[inside] - half, edges, phase)) / window
+    return rate
+
+
+# LOCKING EDGES
+def exit_time(edges, rate, start, stop):
+    """Time at which lock ends inside [start, stop]: the end of the longest locked stretch, where the phase
+    rate crosses the limit. The stretch must start after start and end before stop."""
+    window = (edges >= start + WINDOW / 2) & (edges <= stop - WINDOW / 2) & np.isfinite(rate)
+    locked = window & (np.abs(rate) < RATE_LIMIT)
+    best, first = None, None
+    for index in range(edges.size + 1):
+        if index < edges.size and locked[index]:
+            first = index if first is None else first
+            continue
+        if first is not None:
+            if best is None or edges[index - 1] - edges[first] > edges[best[1]] - edges[best[0]]:
+                best = (first, index - 1)
+            first = None
+    if best is None or edges[best[1]] - edges[best[0]] < MIN_LOCKED:
+        raise DividerError("no lock during the sweep")
+    last = best[1]
+    if last + 1 >= edges.size or not window[last + 1]:
+        raise DividerError("the locking range reaches an end of the chirp")
+    before, after = abs(rate[last]), abs(rate[last + 1])
+    share = (RATE_LIMIT - before) / (after - before) if after > before else 0.0
+    return float(edges[last] + share * (edges[last + 1] - edges[last]))
+
+
+def read_edges(edges, chirp):
+    """Input frequencies where the divider leaves lock on the up sweep (high edge) and the down sweep (low)."""
+    edges = _edge_array(edges)
+    if len(chirp.times) != 5:
+        raise DividerError("the chirp is not one hold, an up sweep, a down sweep and a hold")
+    phase = divider_phase(edges, chirp)
+    rate = phase_rate(edges, phase)
+    high = float(chirp.frequency(exit_time(edges, rate, *chirp.segment(1))))
+    low = float(chirp.frequency(exit_time(edges, rate, *chirp.segment(2))))
+    if not low < high:
+        raise DividerError(f"low edge {low:.4g} Hz is not below the high edge {high:.4g} Hz")
+    return low, high
+
+
+# ADLER'S EQUATION
+def adler_edges(chirp, centre_hz, half_hz, step=1e-12):
+    """Rising output edges of a divider that obeys Adler's equation, input-referred centre and half range.
+
+    With psi the phase of half the input less the output's, in output cycles:
+    dpsi/dt = (f_in - centre) / 2 - half / 2 sin(4 pi psi).
+    """
+    if not centre_hz > 0 or not half_hz > 0:
+        raise DividerError("Adler's centre and half range must be positive")
+    time = np.arange(0.0, chirp.stop, step)
+    detuning = (chirp.frequency(time) - centre_hz) / 2
+    middle = (chirp.frequency(time + step / 2) - centre_hz) / 2
+    pull = half_hz / 2
+    psi = np.empty(time.size)
+    value = 0.0
+    for index in range(time.size):
+        psi[index] = value
+        k1 = detuning[index] - pull * math.sin(4 * math.pi * value)
+        k2 = middle[index] - pull * math.sin(4 * math.pi * (value + step / 2 * k1))
+        k3 = middle[index] - pull * math.sin(4 * math.pi * (value + step / 2 * k2))
+        end = detuning[index + 1] if index + 1 < time.size else detuning[index]
+        k4 = end - pull * math.sin(4 * math.pi * (value + step * k3))
+        value += step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    output = chirp.phase(time) / 2 - psi
+    whole = np.floor(output)
+    index = np.flatnonzero(np.diff(whole) > 0)
+    fraction = (whole[index + 1] - output[index]) / (output[index + 1] - output[index])
+    return time[index] + fraction * step
+
+
+def corrected_edges(edges, chirp, rounds=2):
+    """The read edges, each moved by the error that the same reading shows on Adler's equation at the same
+    chirp and the range read. Returns the low and high edges and the errors removed, in Hz."""
+    low_read, high_read = read_edges(edges, chirp)
+    low, high = low_read, high_read
+    errors = (0.0, 0.0)
+    for _ in range(rounds):
+        centre, half = (low + high) / 2, (high - low) / 2
+        model_low, model_high = read_edges(adler_edges(chirp, centre, half), chirp)
+        errors = (model_low - (centre - half), model_high - (centre + half))
+        low, high = low_read - errors[0], high_read - errors[1]
+        if not low < high:
+            raise DividerError("the edges cross after the sweep correction")
+    return low, high, errors
+
+
+# RATIO
+def lock_ratio(low_hz, high_hz, vco_hz):
+    """Half the locking range over the tracking error from its centre: (high - low) / (2 |vco - centre|)."""
+    values = (low_hz, high_hz, vco_hz)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in values):
+        raise DividerError(f"edges and VCO frequency must be positive numbers: {values}")
+    if not low_hz < high_hz:
+        raise DividerError(f"low edge {low_hz:g} Hz is not below the high edge {high_hz:g} Hz")
+    error = abs(vco_hz - (low_hz + high_hz) / 2)
+    return math.inf if error == 0 else (high_hz - low_hz) / (2 * error)
+
+
+def worst_case(cases):
+    """The case with the lowest ratio; cases are (ratio, label) pairs, the earlier of equal ratios kept."""
+    cases = list(cases)
+    if not cases:
+        raise DividerError("no cases")
+    for ratio, _ in cases:
+        if not (isinstance(ratio, (int, float)) and ratio >= 0) or math.isnan(ratio):
+            raise DividerError(f"ratio {ratio!r} is not a number at least 0")
+    return min(cases, key=lambda case: case[0])
+
+
+# TRIM
+def trim_code(locks):
+    """The code the logic keeps from the eight codes' lock results; raises RatioFail as the logic would."""
+    locks = [bool(value) for value in locks]
+    if len(locks) != TRIM_CODES:
+        raise DividerError(f"{len(locks)} trim results, need {TRIM_CODES}")
+    best_start, best_length, start, length = 0, 0, 0, 0
+    for code, locked in enumerate(locks):
+        if locked:
+            start = code if length == 0 else start
+            length += 1
+            if length > best_length:
+                best_start, best_length = start, length
+        else:
+            length = 0
+    if best_length == 0:
+        raise RatioFail("no trim code locks")
+    if best_length == TRIM_CODES:
+        raise RatioFail("every trim code locks, so the run is cut by code 0 and code 7")
+    if best_length < MIN_TRIM_RUN:
+        raise RatioFail(f"the longest run of locking codes is {best_length}, under {MIN_TRIM_RUN}")
+    return best_start + (best_length - 1) // 2
+
+
+def trim_locks(edges, input_hz, start, hold, settle):
+    """Whether the divider runs coherently at half the input in each code's hold, codes held one after another
+    from start. Each hold is judged after settle, by how far the phase moves over the rest of it."""
+    edges = _edge_array(edges)
+    if not input_hz > 0 or not 0 < settle < hold:
+        raise DividerError("bad trim schedule")
+    phase = edges * input_hz / 2 - np.arange(edges.size)
+    locks = []
+    for code in range(TRIM_CODES):
+        first, last = start + code * hold + settle, start + (code + 1) * hold
+        inside = (edges >= first) & (edges <= last)
+        if last > edges[-1] or np.count_nonzero(inside) < 3:
+            locks.append(False)
+            continue
+        moved = np.interp(last, edges, phase) - np.interp(first, edges, phase)
+        locks.append(bool(abs(moved) < COHERENCE_LIMIT))
+    return locks
+
+
+def trim_pwl(name, bit, start, hold, vdd, edge=20e-12):
+    """A trim bit's source stepping through codes 0 to 7, each held for hold from start."""
+    levels = [vdd if code >> bit & 1 else 0.0 for code in range(TRIM_CODES)]
+    points = [(0.0, levels[0])]
+    for code in range(1, TRIM_CODES):
+        if levels[code] != levels[code - 1]:
+            at = start + code * hold
+            points += [(at - edge, levels[code - 1]), (at, levels[code])]
+    text = " ".join(f"{time:.5e} {value:g}" for time, value in points)
+    return f"V{name} {name} 0 pwl({text})"
+
+
+# MISMATCH
+DEVICE_LINE = re.compile(r"^(N\S*\s.*?)(\s*\$.*)?$", re.IGNORECASE)
+
+
+def mismatch_text(text, seed, sigma, selections):
+    """The netlist with delvtrand from one seeded normal draw on the selected devices, in file order.
+
+    selections maps a subcircuit name to the prefix of the device names drawn ("N" for every device)."""
+    lines = text.splitlines()
+    inside = None
+    found = set()
+    devices = []
+    for number, line in enumerate(lines):
+        words = line.split()
+        if words[:1] == [".subckt"] and len(words) > 1:
+            inside = words[1] if words[1] in selections else None
+            found.add(inside)
+        elif words[:1] == [".ends"]:
+            inside = None
+        elif inside and DEVICE_LINE.match(line) and words[0].lower().startswith(selections[inside].lower()):
+            if "delvtrand" in line.lower():
+                raise DividerError(f"line {number + 1} already sets delvtrand")
+            devices.append(number)
+    missing = set(selections) - found
+    if missing:
+        raise DividerError(f"no subcircuit {sorted(missing)} in the netlist")
+    if not devices:
+        raise DividerError("no devices selected for mismatch")
+    offsets = np.random.default_rng(seed).normal(0.0, sigma, len(devices))
+    for number, offset in zip(devices, offsets):
+        match = DEVICE_LINE.match(lines[number])
+        lines[number] = f"{match.group(1)} delvtrand={offset:.6f}{match.group(2) or ''}"
+    return "\n".join(lines) + "\n", len(devices)
+
+
+# SIDEBAND TRANSFER
+def sideband_gains(edges, input_hz, tones, settle):
+    """Gain from each tone of phase modulation on the input to the divider's output phase, against half the
+    tone's amplitude. tones are (frequency in Hz, amplitude in input cycles); the input phase is
+    input_hz t + sum of a sin(2 pi f t). Returns the gain and phase shift in degrees of each tone."""
+    edges = _edge_array(edges)
+    used = edges >= settle
+    if np.count_nonzero(used) < 4 * len(tones) + 4:
+        raise DividerError("too few edges after settling for the tones")
+    time = edges[used]
+    residual = np.arange(edges.size)[used] - input_hz / 2 * time
+    columns = [np.ones_like(time), time - time[0]]
+    for frequency, _ in tones:
+        columns += [np.sin(2 * np.pi * frequency * time), np.cos(2 * np.pi * frequency * time)]
+    fit, *_ = np.linalg.lstsq(np.array(columns).T, residual, rcond=None)
+    results = []
+    for index, (frequency, amplitude) in enumerate(tones):
+        sine, cosine = fit[2 + 2 * index], fit[3 + 2 * index]
+        results.append((float(math.hypot(sine, cosine) / (amplitude / 2)),
+                        float(math.degrees(math.atan2(cosine, sine)))))
+    return results
+
+
+def adler_pole(frequencies, gains):
+    """Pole of a first-order low pass 1 / (1 + j f / pole) fitted to measured gains by least squares on
+    1 / gain^2 - 1 = (f / pole)^2."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if frequencies.size < 2 or frequencies.shape != gains.shape or np.any(~(gains > 0)) or np.any(
+            ~(frequencies > 0)):
+        raise DividerError("need two or more positive tones and gains")
+    x, y = frequencies ** 2, 1 / gains ** 2 - 1
+    inverse = float(np.sum(x * y) / np.sum(x * x))
+    if not inverse > 0:
+        raise DividerError("the gains do not fall with frequency")
+    return 1 / math.sqrt(inverse)

@@ -1,0 +1,261 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches import divider as bench
+from sim import divider
+from sim.divider import DividerError, RatioFail
+
+CASES = Path(__file__).parent / "cases"
+CHIRP = divider.sweep_chirp(8e9, 0.15, 1.5e-9, 12e-9, 1e-9)
+
+
+def output_edges(chirp, output_hz, step=0.5e-12):
+    """Rising output edges of a divider whose output frequency is output_hz(time, input_hz)."""
+    time = np.arange(0.0, chirp.stop, step)
+    frequency = output_hz(time, chirp.frequency(time))
+    phase = np.concatenate([[0.3], 0.3 + np.cumsum((frequency[1:] + frequency[:-1]) / 2 * step)])
+    whole = np.floor(phase)
+    index = np.flatnonzero(np.diff(whole) > 0)
+    return time[index] + (whole[index + 1] - phase[index]) / (phase[index + 1] - phase[index]) * step
+
+
+def hard_lock(low, high, free):
+    """Locked to half the input between low and high, free-running outside."""
+    return lambda time, input_hz: np.where((input_hz >= low) & (input_hz <= high), input_hz / 2, free)
+
+
+# CHIRP
+def test_chirp_phase_integrates_its_frequency():
+    time = np.linspace(0, CHIRP.stop, 20001)
+    slope = np.gradient(CHIRP.phase(time), time)
+    assert slope[100:-100] == pytest.approx(CHIRP.frequency(time)[100:-100], rel=1e-4)
+    assert CHIRP.phase(CHIRP.times[1]) == pytest.approx(6.8e9 * 1.5e-9)
+
+
+def test_chirp_expression_follows_the_phase():
+    expression = CHIRP.spice_phase()
+    for time in np.linspace(0, CHIRP.stop, 37):
+        value = eval(_ternary(expression), {"time": time})
+        assert value == pytest.approx(float(CHIRP.phase(time)), abs=1e-6)
+
+
+def _ternary(expression):
+    """ngspice's nested (c ? a : b) as Python, for the nesting that spice_phase writes."""
+    text = expression
+    while "?" in text:
+        start = text.rindex("(time <")
+        depth, end = 0, start
+        for end in range(start, len(text)):
+            depth += {"(": 1, ")": -1}.get(text[end], 0)
+            if depth == 0:
+                break
+        inner = text[start + 1:end]
+        condition, rest = inner.split("?", 1)
+        first, second = _split_colon(rest)
+        text = text[:start] + f"(({first}) if {condition.strip()} else ({second}))" + text[end + 1:]
+    return text
+
+
+def _split_colon(text):
+    depth = 0
+    for index, character in enumerate(text):
+        depth += {"(": 1, ")": -1}.get(character, 0)
+        if character == ":" and depth == 0:
+            return text[:index], text[index + 1:]
+    raise ValueError(text)
+
+
+def test_chirp_knots_must_rise():
+    with pytest.raises(DividerError):
+        divider.Chirp((0.0, 2e-9, 1e-9), (8e9, 8e9, 9e9))
+    with pytest.raises(DividerError):
+        divider.Chirp((0.0, 1e-9), (8e9, -1.0))
+
+
+# LOCKING EDGES
+def test_edges_from_a_known_record():
+    edges = output_edges(CHIRP, hard_lock(7.5e9, 8.7e9, 4.05e9))
+    low, high = divider.read_edges(edges, CHIRP)
+    assert low == pytest.approx(7.5e9, abs=50e6)
+    assert high == pytest.approx(8.7e9, abs=50e6)
+
+
+def test_adler_lag_is_removed():
+    edges = divider.adler_edges(CHIRP, 8.1e9, 0.4e9)
+    low_read, high_read = divider.read_edges(edges, CHIRP)
+    low, high, errors = divider.corrected_edges(edges, CHIRP)
+    assert high_read - 8.5e9 > 0.1 * 0.4e9 and 7.7e9 - low_read > 0.1 * 0.4e9
+    assert low == pytest.approx(7.7e9, abs=0.02 * 0.4e9)
+    assert high == pytest.approx(8.5e9, abs=0.02 * 0.4e9)
+    assert errors[0] < 0 < errors[1]
+
+
+def test_no_lock_fails():
+    edges = output_edges(CHIRP, lambda time, input_hz: np.full_like(time, 3.5e9))
+    with pytest.raises(DividerError, match="no lock"):
+        divider.read_edges(edges, CHIRP)
+
+
+def test_lock_past_the_span_fails():
+    edges = output_edges(CHIRP, hard_lock(6.0e9, 8.5e9, 4.05e9))
+    with pytest.raises(DividerError, match="end of the chirp"):
+        divider.read_edges(edges, CHIRP)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9, 2e-9], [1e-9, 3e-9, 2e-9, 4e-9], [1e-9, float("nan"), 3e-9, 4e-9]])
+def test_garbled_record_fails(edges):
+    with pytest.raises(DividerError):
+        divider.read_edges(edges, CHIRP)
+
+
+# RATIO
+def test_ratio_from_known_edges():
+    assert divider.lock_ratio(7.6e9, 8.4e9, 8.1e9) == pytest.approx(4.0)
+    assert divider.lock_ratio(7.6e9, 8.4e9, 7.7e9) == pytest.approx(4.0 / 3.0)
+    assert divider.lock_ratio(7.6e9, 8.4e9, 8.0e9) == math.inf
+
+
+@pytest.mark.parametrize("values", [(8.4e9, 7.6e9, 8.0e9), (7.6e9, float("nan"), 8.0e9), (7.6e9, 8.4e9, 0.0)])
+def test_ratio_refuses_bad_edges(values):
+    with pytest.raises(DividerError):
+        divider.lock_ratio(*values)
+
+
+@pytest.mark.parametrize("cases", [[(3.1, "a"), (1.7, "b"), (2.5, "c")], [(2.5, "c"), (1.7, "b"), (3.1, "a")]])
+def test_worst_in_either_order(cases):
+    assert divider.worst_case(cases) == (1.7, "b")
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(DividerError):
+        divider.worst_case([])
+    with pytest.raises(DividerError):
+        divider.worst_case([(float("nan"), "a"), (2.0, "b")])
+
+
+# TRIM
+@pytest.mark.parametrize("locks, code", [
+    ([1, 1, 1, 0, 0, 0, 0, 0], 1),
+    ([0, 0, 0, 0, 0, 1, 1, 1], 6),
+    ([0, 1, 1, 1, 1, 0, 0, 0], 2),
+    ([1, 1, 1, 1, 1, 1, 1, 0], 3),
+    ([0, 1, 1, 1, 1, 1, 1, 1], 4),
+    ([1, 1, 1, 0, 1, 1, 1, 0], 1),
+    ([1, 1, 0, 1, 1, 1, 0, 0], 4),
+])
+def test_middle_code(locks, code):
+    assert divider.trim_code(locks) == code
+
+
+@pytest.mark.parametrize("locks", [[0] * 8, [1] * 8, [0, 0, 1, 1, 0, 0, 1, 0]])
+def test_trim_fails_as_the_logic_does(locks):
+    with pytest.raises(RatioFail):
+        divider.trim_code(locks)
+
+
+def test_trim_needs_eight_codes():
+    with pytest.raises(DividerError):
+        divider.trim_code([1, 1, 1])
+
+
+def test_coherent_codes_from_a_known_record():
+    start, hold = 0.5e-9, 2e-9
+    locked = (2, 3, 4, 5)
+
+    def output(time, input_hz):
+        code = np.clip(((time - start) // hold).astype(int), 0, 7)
+        return np.where(np.isin(code, locked), input_hz / 2, 3.7e9 + 0.02e9 * code)
+
+    chirp = divider.Chirp((0.0, start + 8 * hold), (8e9, 8e9))
+    edges = output_edges(chirp, output)
+    assert divider.trim_locks(edges, 8e9, start, hold, 0.75e-9) == [c in locked for c in range(8)]
+
+
+def test_coherence_refuses_a_garbled_record():
+    with pytest.raises(DividerError):
+        divider.trim_locks([3e-9, 2e-9, 4e-9, 5e-9], 8e9, 0.5e-9, 2e-9, 0.75e-9)
+
+
+def test_trim_source_steps_through_the_codes():
+    vdd, start, hold = 0.7, 0.5e-9, 2e-9
+    for bit in (2, 1, 0):
+        line = divider.trim_pwl(f"trim{bit}", bit, start, hold, vdd)
+        values = [float(word) for word in line[line.index("(") + 1:-1].split()]
+        times, levels = values[0::2], values[1::2]
+        for code in range(8):
+            middle = start + (code + 0.5) * hold
+            assert np.interp(middle, times, levels) == pytest.approx(vdd * (code >> bit & 1))
+
+
+# MISMATCH
+def test_mismatch_on_the_divider_and_its_pass_devices():
+    text = (CASES / "divider_devices.sp").read_text()
+    drawn, count = divider.mismatch_text(text, 4, 0.02, {"ilfd": "N", "vreg": "Npass_div"})
+    lines = {line.split()[0]: line for line in drawn.splitlines() if line and line[0] in "NRC"}
+    expected = np.random.default_rng(4).normal(0.0, 0.02, 4)
+    drawn_values = [float(lines[name].split("delvtrand=")[1].split()[0])
+                    for name in ("Npass_div0", "Npass_div1", "Nmain", "Ntail")]
+    assert count == 4
+    assert drawn_values == pytest.approx(expected, abs=1e-6)
+    for name in ("Nreplica", "Npass_vco0", "Nring", "Rsense", "Ctrim"):
+        assert "delvtrand" not in lines[name]
+    assert lines["Ntail"].endswith("$ sized for the test")
+    assert divider.mismatch_text(text, 4, 0.02, {"ilfd": "N"})[0] != divider.mismatch_text(text, 5, 0.02,
+                                                                                         {"ilfd": "N"})[0]
+
+
+def test_mismatch_needs_its_subcircuits():
+    text = (CASES / "divider_devices.sp").read_text()
+    with pytest.raises(DividerError):
+        divider.mismatch_text(text, 1, 0.02, {"ilfd": "N", "pump": "N"})
+
+
+# BANDS
+MIDS = {band: 10.4e9 / 1.06 ** band for band in range(16)}
+
+
+def test_bracketing_bands_pick_the_nearest():
+    targets = [6.0e9, 8.0e9]
+    measured = {band: MIDS[band] for band in (4, 5, 8, 9, 10)}
+    nearest = bench.bracketed(targets, measured)
+    assert nearest[8.0e9] == 4 + int(abs(math.log(MIDS[5] / 8e9)) < abs(math.log(MIDS[4] / 8e9)))
+    assert nearest[6.0e9] == min((8, 9, 10), key=lambda band: abs(math.log(MIDS[band] / 6e9)))
+    assert bench.bracketed(targets, {4: MIDS[4], 8: MIDS[8]}) == {6.0e9: None, 8.0e9: None}
+
+
+def test_next_bands_from_a_fit():
+    wanted = bench.next_bands([8.0e9], {4: MIDS[4], 8: MIDS[8]})
+    assert wanted == [5]
+    with pytest.raises(bench.BenchError):
+        bench.next_bands([8.0e9], {4: MIDS[4]})
+
+
+# SIDEBAND TRANSFER
+def test_sideband_gain_of_a_known_low_pass():
+    pole, input_hz = 300e6, 8e9
+    tones = [(100e6, 0.02), (310e6, 0.02), (730e6, 0.02)]
+    time = np.arange(0, 30e-9, 0.5e-12)
+    output = input_hz / 2 * time + 0.25
+    for frequency, amplitude in tones:
+        response = 1 / (1 + 1j * frequency / pole)
+        output += amplitude / 2 * abs(response) * np.sin(2 * np.pi * frequency * time + np.angle(response))
+    whole = np.floor(output)
+    index = np.flatnonzero(np.diff(whole) > 0)
+    edges = time[index] + (whole[index + 1] - output[index]) / (output[index + 1] - output[index]) * 0.5e-12
+    measured = divider.sideband_gains(edges, input_hz, tones, 2e-9)
+    for (frequency, _), (gain, shift) in zip(tones, measured):
+        response = 1 / (1 + 1j * frequency / pole)
+        assert gain == pytest.approx(abs(response), rel=0.02)
+        assert shift == pytest.approx(math.degrees(np.angle(response)), abs=2)
+    assert divider.adler_pole([tone[0] for tone in tones], [gain for gain, _ in measured]) == pytest.approx(
+        pole, rel=0.03)
+
+
+def test_pole_needs_falling_gains():
+    with pytest.raises(DividerError):
+        divider.adler_pole([100e6, 200e6], [1.2, 1.3])
+    with pytest.raises(DividerError):
+        divider.adler_pole([100e6], [0.9])
