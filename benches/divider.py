@@ -39,6 +39,7 @@ PHASE_TOLERANCE = 1e-3
 TRIM_START = 0.5e-9
 TRIM_HOLD = 2.0e-9
 TRIM_SETTLE = 0.75e-9
+TRIM_MARGIN = 0.1e-9
 
 # Chirp: from 15% below the VCO's frequency to 15% above and back, each way in CHIRP_SWEEP. A range of 8% a
 # side, 4% off centre, leaves its edges 3% inside the span. At 8 GHz the chirp moves 200 MHz a nanosecond, and
@@ -178,14 +179,19 @@ def divider_edges(folder, name, lines, vdd, phase):
 
 
 def trim_run(folder, name, netlist, vdd, band, vctrl, ring_ohms, vco_hz, amplitude):
-    """The logic's trim: every code in turn with the injection at the VCO's frequency; the code it keeps."""
-    stop = TRIM_START + divider.TRIM_CODES * TRIM_HOLD
+    """The logic's trim: every code in turn with the injection at the VCO's frequency. Returns whether each
+    code locked and the divider's frequency over each judged window as a share of half the VCO's."""
+    stop = TRIM_START + divider.TRIM_CODES * TRIM_HOLD + TRIM_MARGIN
     trim_lines = [divider.trim_pwl(f"trim{bit}", bit, TRIM_START, TRIM_HOLD, vdd) for bit in (2, 1, 0)]
     lines = divider_deck(f"Divider trim, band {band}", netlist, band, vctrl, ring_ohms, trim_lines,
                          f"{vco_hz:.8e}*time", amplitude, stop, f"{name}.txt")
     edges = divider_edges(folder, name, lines, vdd, lambda time: vco_hz * time)
+    if edges.size < 3:
+        print(f"divider: {name}: the divider does not run", file=sys.stderr)
+        return [False] * divider.TRIM_CODES, [math.nan] * divider.TRIM_CODES
     locks = divider.trim_locks(edges, vco_hz, TRIM_START, TRIM_HOLD, TRIM_SETTLE)
-    return locks
+    shares = [2 * hz / vco_hz for hz in divider.code_frequencies(edges, TRIM_START, TRIM_HOLD, TRIM_SETTLE)]
+    return locks, shares
 
 
 def chirp_run(folder, name, netlist, vdd, band, vctrl, ring_ohms, vco_hz, code, amplitude):
@@ -237,18 +243,25 @@ def ring_load(point):
     return point["vring"] / point["current"]
 
 
-def band_points(folder, vdd, vco, band, netlist, label, indices, amplitude):
+def band_points(folder, vdd, vco, band, netlist, label, indices, amplitude, fallback=False):
     """The logic's trim at mid-window, then the edges at each point index with the kept code.
 
-    Returns the trim map, the code (None with ratio_fail), point figures by index and failures."""
+    Returns the trim map, the code (None with ratio_fail), point figures by index and failures. With fallback,
+    a ratio_fail that left a locking run takes that run's middle code for the edges, and is still a failure."""
     controls = (WINDOW_MARGIN, vdd / 2, vdd - WINDOW_MARGIN)
     failures = []
-    locks = trim_run(folder, f"trim_{label}", netlist, vdd, band, controls[1], ring_load(vco[(band, 1)]),
-                     vco[(band, 1)]["hz"], amplitude)
+    locks, shares = trim_run(folder, f"trim_{label}", netlist, vdd, band, controls[1],
+                             ring_load(vco[(band, 1)]), vco[(band, 1)]["hz"], amplitude)
+    print(f"divider: {label} trim codes 0 to 7 run at " + " ".join(f"{share:.4f}" for share in shares)
+          + " of half the VCO", file=sys.stderr)
     try:
         code = divider.trim_code(locks)
     except RatioFail as error:
-        return locks, None, {}, [f"{label}: ratio_fail, {error}"]
+        failures.append(f"{label}: ratio_fail, {error}")
+        code = divider.longest_run_middle(locks) if fallback else None
+        if code is None:
+            return locks, None, {}, failures
+        print(f"divider: {label} takes code {code} for its edges after ratio_fail", file=sys.stderr)
     points = {}
     for index in indices:
         point = vco[(band, index)]
@@ -369,11 +382,12 @@ def sweep(kind, folder, vdd, amplitude):
         for share in AMPLITUDES:
             label = f"a{round(100 * share)}"
             locks, code, points, failures = band_points(folder, vdd, vco, band, "blocks.spice", label, (1,),
-                                                        share * vdd)
+                                                        share * vdd, fallback=True)
             row_lines(label, locks, code, points, failures)
         return
 
-    locks, code, points, failures = band_points(folder, vdd, vco, band, "blocks.spice", "tones", (1,), amplitude)
+    locks, code, points, failures = band_points(folder, vdd, vco, band, "blocks.spice", "tones", (1,), amplitude,
+                                                fallback=True)
     row_lines("tones", locks, code, points, failures)
     if code is None or 1 not in points:
         raise BenchError("no kept code or no edges at mid-window, so no sideband run")

@@ -229,8 +229,21 @@ def trim_code(locks):
     locks = [bool(value) for value in locks]
     if len(locks) != TRIM_CODES:
         raise DividerError(f"{len(locks)} trim results, need {TRIM_CODES}")
+    length = max((len(run) for run in "".join("1" if lock else "0" for lock in locks).split("0")), default=0)
+    if length == 0:
+        raise RatioFail("no trim code locks")
+    if length == TRIM_CODES:
+        raise RatioFail("every trim code locks, so the run is cut by code 0 and code 7")
+    if length < MIN_TRIM_RUN:
+        raise RatioFail(f"the longest run of locking codes is {length}, under {MIN_TRIM_RUN}")
+    return longest_run_middle(locks)
+
+
+def longest_run_middle(locks):
+    """The middle code of the longest run of locking codes, the lower of two, whatever its length; None when
+    no code locks."""
     best_start, best_length, start, length = 0, 0, 0, 0
-    for code, locked in enumerate(locks):
+    for code, locked in enumerate(bool(value) for value in locks):
         if locked:
             start = code if length == 0 else start
             length += 1
@@ -238,13 +251,7 @@ def trim_code(locks):
                 best_start, best_length = start, length
         else:
             length = 0
-    if best_length == 0:
-        raise RatioFail("no trim code locks")
-    if best_length == TRIM_CODES:
-        raise RatioFail("every trim code locks, so the run is cut by code 0 and code 7")
-    if best_length < MIN_TRIM_RUN:
-        raise RatioFail(f"the longest run of locking codes is {best_length}, under {MIN_TRIM_RUN}")
-    return best_start + (best_length - 1) // 2
+    return best_start + (best_length - 1) // 2 if best_length else None
 
 
 def trim_locks(edges, input_hz, start, hold, settle):
@@ -257,13 +264,25 @@ def trim_locks(edges, input_hz, start, hold, settle):
     locks = []
     for code in range(TRIM_CODES):
         first, last = start + code * hold + settle, start + (code + 1) * hold
-        inside = (edges >= first) & (edges <= last)
-        if last > edges[-1] or np.count_nonzero(inside) < 3:
+        inside = np.flatnonzero((edges >= first) & (edges <= last))
+        # The edges inside must span the window but for an output cycle at each end
+        if inside.size < 3 or edges[inside[-1]] - edges[inside[0]] < last - first - 4 / input_hz:
             locks.append(False)
             continue
-        moved = np.interp(last, edges, phase) - np.interp(first, edges, phase)
+        moved = (phase[inside[-1]] - phase[inside[0]]) * (last - first) / (edges[inside[-1]] - edges[inside[0]])
         locks.append(bool(abs(moved) < COHERENCE_LIMIT))
     return locks
+
+
+def code_frequencies(edges, start, hold, settle):
+    """The divider's mean frequency over the judged part of each code's hold; nan where it ran under two
+    cycles there."""
+    edges = _edge_array(edges)
+    values = []
+    for code in range(TRIM_CODES):
+        inside = edges[(edges >= start + code * hold + settle) & (edges <= start + (code + 1) * hold)]
+        values.append((inside.size - 1) / (inside[-1] - inside[0]) if inside.size >= 3 else math.nan)
+    return values
 
 
 def trim_pwl(name, bit, start, hold, vdd, edge=20e-12):

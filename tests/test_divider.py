@@ -163,7 +163,7 @@ def test_trim_needs_eight_codes():
 
 def test_coherent_codes_from_a_known_record():
     start, hold = 0.5e-9, 2e-9
-    locked = (2, 3, 4, 5)
+    locked = (2, 3, 4, 5, 7)
 
     def output(time, input_hz):
         code = np.clip(((time - start) // hold).astype(int), 0, 7)
@@ -172,6 +172,8 @@ def test_coherent_codes_from_a_known_record():
     chirp = divider.Chirp((0.0, start + 8 * hold), (8e9, 8e9))
     edges = output_edges(chirp, output)
     assert divider.trim_locks(edges, 8e9, start, hold, 0.75e-9) == [c in locked for c in range(8)]
+    expected = [4e9 if code in locked else 3.7e9 + 0.02e9 * code for code in range(8)]
+    assert divider.code_frequencies(edges, start, hold, 0.75e-9) == pytest.approx(expected, rel=2e-3)
 
 
 def test_coherence_refuses_a_garbled_record():
@@ -259,3 +261,39 @@ def test_pole_needs_falling_gains():
         divider.adler_pole([100e6, 200e6], [1.2, 1.3])
     with pytest.raises(DividerError):
         divider.adler_pole([100e6], [0.9])
+
+
+# REPORT
+def bench_results(failures=()):
+    figures = {"ratio": 2.6, "half_range_pct": 7.0, "tracking_error_pct": -1.3, "vco_hz": 8.1e9, "low": 7.6e9,
+               "high": 8.7e9, "lag_pct": 45.0}
+    worse = dict(figures, ratio=1.4)
+    return {"bands": [4, 5], "seed_band": 4, "mismatch_devices": 143, "failures": list(failures),
+            "rows": [("b4", [0, 0, 1, 1, 1, 1, 0, 0], 3, {0: figures, 1: figures, 2: worse}),
+                     ("seed1", [0, 1, 1, 1, 0, 0, 0, 0], 2, {1: figures})],
+            "cases": [(2.6, (4, "low", 3, 0)), (2.6, (4, "mid", 3, 0)), (1.4, (4, "high", 3, 0)),
+                      (2.6, (4, "mid", 2, 1))]}
+
+
+def printed(capsys):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+
+
+def test_report_names_the_worst_case(capsys):
+    bench.report(bench_results())
+    values = printed(capsys)
+    assert values["lock_ratio"] == pytest.approx(1.4)
+    assert (values["worst_band"], values["worst_point"], values["worst_code"], values["worst_seed"]) == (4, 2, 3, 0)
+    assert values["trim_map_b4"] == 0b00111100
+    assert values["trim_seed1"] == 2
+    assert values["half_range_pct_b4_high"] == pytest.approx(7.0)
+
+
+def test_report_without_every_figure_gives_no_ratio(capsys):
+    bench.report(bench_results(["b5: ratio_fail, no trim code locks"]))
+    assert "lock_ratio" not in printed(capsys)
+
+
+@pytest.mark.parametrize("locks, code", [([0] * 8, None), ([0, 0, 0, 0, 0, 0, 1, 1], 6), ([1] * 8, 3)])
+def test_longest_run_middle_ignores_the_length_rules(locks, code):
+    assert divider.longest_run_middle(locks) == code

@@ -55,6 +55,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **No locked window at ff (open).** In band 8 the divider ran at 4.26 GHz in the locked window and did not lock to half the 8 GHz input, so both samples changed (101 and 78 changes) and both flags set, as they should for a divider off frequency (chkdiv deck at ff). The off-frequency and beat windows locked to their drives. Band 9, about 6% slower, is the next setting to try.
 - **Coherence deck's operating point failed at ss.** Gmin and source stepping both failed, with the deck before the flags as well as after, and node sets on the flag latches did not help. The deck starts from uic, as every deck with divm does.
 - **Negative standby power in the coherence deck.** Each edge of the inputs couples about 9 uA into the check divider's supply, and a window that was not a whole number of periods left a negative mean. Both power windows now span whole input periods.
+- **Trim run cut at the top code (open).** In the divider bench (`signoff sim signoff/pll.toml divider --corner C`, schematic), with the injection at the VCO's own mid-window frequency and vdiv from the regulator, only codes 6 and 7 or code 7 alone locked at tt in bands 4, 5, 7, 8 and 9, so the logic raises ratio_fail at every band; codes 0 to 5 ran at 0.81 to 0.97 of half the VCO. At ss no code locked. The divider runs about 10% slow at tt on its vdiv, and more at ss, so it must run faster against the VCO before the trim can centre it: more vdiv pass instances or a lighter ring. Figures are in `doc/divider.md`.
 
 ## Detector, pump and filter
 - **Standby leakage of 4.7 nA at ss.** The buffer's first stage balanced only near 200 uA of driver current, so at its 10 uA standby current the offset was 36 mV. An l = 80n pair, an 8-fin load mirror and a 30 uA idle sink bring it to 1.3 mV and 0.02 nA.
@@ -100,6 +101,11 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Slow bands at ss.** The band run asked for 4 cycles within 1.3 ns, and at ss, where band 0 runs at 3.5 GHz
   and band 15 near 0.9 GHz, the bench failed as if a simulation had. Two cycles are enough for a
   deterministic run, and bands from the first that runs fewer are left out, since they are far below 6 GHz.
+
+## Divider bench
+- **Last trim code read as unlocked.** The first trim run ended at the end of code 7's hold, and a code was judged by the phase interpolated at the ends of its window, which for code 7 lay past the last edge, so code 7 never locked. The run now goes 0.1 ns past the last hold, and each code is judged over the edges inside its window, which must span it but for an output cycle at each end.
+- **Chirp reading lags the edges by half the range.** On Adler's equation with the 4.5% half range measured at tt, the reading of a swept divider lags its static edges by 50% of the half range at a 12 ns sweep and still 23% at 96 ns, since the divider's time constant grows near its edge. A sweep slow enough for a small lag would cost over ten times the CPU. The bench reads the edges at 12 ns and removes the lag that the same chirp and reading show on Adler's equation; against a 48 ns sweep the corrected edges agree within 12% of the half range (`doc/divider.md`).
+- **Time step too small at 4 ps.** The divider deck at a 4 ps maximum step stopped at 77 ps with the time step too small at the bias block's half-supply node (tt). It runs at 2.5 ps.
 
 ## Control logic and its model
 - **Retry on alternating bands.** The first ratio rule compared a failed closed-loop window with the last failure's band and m only. With the divider tracking vctrl worse than the VCO, the search kept band 5 and then band 4, whose mid-window counts sit either side of the target, so a search that alternates would never raise ratio_fail. The logic now keeps every band whose window failed since the last register write, and a second failure at any of them raises ratio_fail.
