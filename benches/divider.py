@@ -31,6 +31,7 @@ BAND_STOP = 1.6e-9
 
 # DIVIDER RUNS
 STEP = 2.5e-12
+RETRY_STEP = 1e-12
 SOURCE_OHMS = 1e3
 PHASE_TOLERANCE = 1e-3
 
@@ -170,7 +171,17 @@ def divider_edges(folder, name, lines, vdd, phase):
     """Rising edges of i; the deck's input phase must follow phase(time), the one the edges are read against."""
     table_path = Path(folder) / f"{name}.txt"
     table_path.unlink(missing_ok=True)
-    model.simulate(folder, name, lines)
+    try:
+        model.simulate(folder, name, lines)
+    except SimulationError:
+        # A run that stops with the time step too small runs once more at a finer step
+        log = Path(folder) / f"{name}.log"
+        if not log.is_file() or "Timestep too small" not in log.read_text():
+            raise
+        print(f"divider: {name}: time step too small, run again at {RETRY_STEP:.3g} s", file=sys.stderr)
+        tran = f" 0 {STEP:.3g}"
+        lines = [line.replace(tran, f" 0 {RETRY_STEP:.3g}") if line.startswith("tran ") else line for line in lines]
+        model.simulate(folder, name, lines)
     table = waveform.read_table(table_path)
     drift = float(np.max(np.abs(table["v(phase)"] - phase(table["time"]))))
     if drift > PHASE_TOLERANCE:
@@ -213,13 +224,15 @@ def point_figures(result, vco_hz):
             "lag_pct": 100 * max(abs(value) for value in result["lag"]) / half}
 
 
-def vco_table(folder, vdd, chosen=None):
-    """The VCO at the bands that 6.0 to 8.0 GHz uses (or the bands chosen) and the three control points:
-    (band, point index) to frequency, vring and ring current, and each target's band."""
+def vco_table(folder, vdd, chosen=None, target_only=None):
+    """The VCO at the bands that 6.0 to 8.0 GHz uses (or the bands chosen, or the band of one target) and the
+    three control points: (band, point index) to frequency, vring and ring current, and each target's band."""
     low, middle, high = WINDOW_MARGIN, vdd / 2, vdd - WINDOW_MARGIN
     targets = [ratio * REFERENCE_HZ for ratio in RATIOS]
     nearest, mids = find_bands(folder, vdd, targets)
-    if chosen is None:
+    if target_only is not None:
+        chosen = [nearest[target_only]]
+    elif chosen is None:
         chosen = sorted(set(nearest.values()))
     else:
         extra = [band for band in chosen if band not in mids]
@@ -278,7 +291,7 @@ def band_points(folder, vdd, vco, band, netlist, label, indices, amplitude, fall
 def measure(folder, vdd, parameters, amplitude, seeds):
     """Every band and point that 6.0 to 8.0 GHz uses, then the mismatch seeds at the 8 GHz band."""
     vco, chosen, nearest = vco_table(folder, vdd)
-    results = {"bands": chosen, "cases": [], "failures": [], "rows": []}
+    results = {"bands": chosen, "vco": vco, "cases": [], "failures": [], "rows": []}
 
     # BANDS
     for band in chosen:
@@ -314,6 +327,8 @@ def report(results):
     print(f"seed_band = {results['seed_band']}")
     if "mismatch_devices" in results:
         print(f"mismatch_devices = {results['mismatch_devices']}")
+    for (band, index), point in sorted(results.get("vco", {}).items()):
+        print(f"f_vco_ghz_b{band}_{POINTS[index]} = {point['hz'] / 1e9:.4f}")
     for label, locks, code, points in results["rows"]:
         row_lines(label, locks, code, points, [])
     for line in results["failures"]:
@@ -339,7 +354,6 @@ def point_lines(name, figures):
     print(f"ratio_{name} = {figures['ratio']:.4f}")
     print(f"half_range_pct_{name} = {figures['half_range_pct']:.3f}")
     print(f"tracking_error_pct_{name} = {figures['tracking_error_pct']:.3f}")
-    print(f"vco_ghz_{name} = {figures['vco_hz'] / 1e9:.4f}")
     print(f"lock_low_ghz_{name} = {figures['low'] / 1e9:.4f}")
     print(f"lock_high_ghz_{name} = {figures['high'] / 1e9:.4f}")
     print(f"lag_pct_{name} = {figures['lag_pct']:.2f}")
@@ -375,7 +389,7 @@ def sweep(kind, folder, vdd, amplitude):
             row_lines(f"b{band}", locks, code, points, failures)
         return
 
-    vco, _, nearest = vco_table(folder, vdd)
+    vco, _, nearest = vco_table(folder, vdd, target_only=SEED_RATIO * REFERENCE_HZ)
     band = nearest[SEED_RATIO * REFERENCE_HZ]
     print(f"band = {band}")
     if kind == "amplitude":

@@ -1,0 +1,122 @@
+# Divider bench
+
+The `divider` bench (`benches/divider.py`, measurement code in `sim/divider.py`) gives the row
+`divider_lock_ratio`: the worst, over every band and control point that 6.0 to 8.0 GHz uses and over the
+mismatch seeds, of half the divider's locking range over its tracking error,
+(f_hi - f_lo) / (2 |f_vco - f_c|), with the trim that the logic's procedure keeps. Every figure here is from the
+schematic.
+
+## Normal operation
+
+The bench runs at one corner, one ngspice run after another:
+
+1. **VCO.** The bias, regulator and VCO with the tuning bench's loads run at mid-window in bands 4 and 8, then
+   in the bands either side of where a log-linear fit through the bands run so far puts each target (6.0, 6.5,
+   7.0, 7.5 and 8.0 GHz), until each target lies between two adjacent bands that ran. The band nearest each
+   target, in ratio as `sim/bands.py` takes it, is a band the search keeps. Those bands then run at 0.15 V and
+   vdd - 0.15 V. Each run gives f_vco, the mean vring and the ring's mean current.
+2. **Trim.** At each kept band, the divider deck runs with the injection fixed at f_vco of mid-window and the
+   trim bits stepping through codes 0 to 7, 2 ns a code. A code locks when the divider's phase against half
+   the input's moves by less than 0.1 output cycle over the last 1.25 ns of its hold. The code kept is the
+   logic's (`rtl/pll_ctrl.sv`): the middle of the longest run of locking codes, the lower of two, and
+   ratio_fail for no code, a run under three codes, or all eight.
+3. **Edges.** At each control point of the band, with the kept code, one up-and-down chirp of the injection
+   (below) gives f_lo and f_hi.
+4. **Seeds.** mmsamples netlists with `delvtrand` drawn at vthsigma on every divider device and on the 12
+   vdiv pass devices (143 devices) repeat steps 2 and 3 at mid-window of the 8 GHz band.
+
+The divider deck holds the bias and regulator at the point's vctrl, so vdiv comes from the regulator with the
+divider on it. vring feeds a resistor of the ring's measured level over its current. The injection is
+tanh(3 sin) of the input's phase at the supply's swing through 1 kohm to each side, which gives edges of
+about 15 ps at 8 GHz, as the VCO's 6-fin buffers drive op and on. i, q, ib and qb each drive a 3-fin
+inverter, the stand-in for divm's input select and chkdiv's samplers used by `benches/ilfd.sp`. The deck
+has 181 devices (bias 10, vreg 31, ilfd 131, the pump's bias diode and 8 load devices) and runs at a 2.5 ps
+maximum step; the VCO deck has 127.
+
+### The chirp and its lag
+
+The chirp holds 1.5 ns at f_vco (1 - 0.15), sweeps up to f_vco (1 + 0.15) in 12 ns and back down in 12 ns,
+and holds 1 ns. The divider's phase against half the input's is taken at each rising edge of i. It is locked
+where that phase moves by less than 0.1 output cycle a nanosecond over a 1 ns window. f_hi is the input
+frequency where the longest locked stretch of the up sweep ends, and f_lo where that of the down sweep ends.
+Each stretch must end inside its sweep, so a range that reaches past the span fails.
+
+A swept divider stays locked past its static edge: near the edge its phase creeps towards the unstable point
+with Adler's time constant, which grows as the edge nears. On Adler's equation with the 4.5% half range that
+we measured at typical, the reading lags the edges by 50% of the half range at the bench's 12 ns sweep, 33% at
+48 ns and still 23% at 96 ns. An affordable sweep cannot read the edges within a small fraction of the range,
+so the bench removes the lag: it runs Adler's equation with the centre and half range read, through the same
+chirp and reading, and moves each edge by the error found there, twice. It prints the lag it removed as
+`lag_pct_*`, in percent of the half range.
+
+We checked the correction at tt, band 4, mid-window, code 6 (the only code that locked there), against a
+chirp four times slower:
+
+| Sweep each way | f_lo read (GHz) | f_hi read (GHz) | lag removed (% of half range) | f_lo (GHz) | f_hi (GHz) |
+|---|---|---|---|---|---|
+| 12 ns | 7.312 | 8.377 | 49 | 7.483 | 8.201 |
+| 48 ns | 7.338 | 8.273 | 32 | 7.452 | 8.159 |
+
+The corrected edges of the two sweeps differ by 31 and 42 MHz, 9 and 12% of the 354 MHz half range, so the
+bench's edges carry an error of about a tenth of the half range. That moves the ratio by about the same share
+when the range sets it.
+
+### Printed figures
+
+| Figure | Meaning |
+|---|---|
+| `lock_ratio` | the row's figure; not printed when any band, point or seed gave none |
+| `worst_band`, `worst_point`, `worst_code`, `worst_seed` | where the worst ratio is; point 0, 1, 2 for 0.15 V, mid-window, vdd - 0.15 V; seed 0 is the nominal netlist |
+| `trim_map_L`, `trim_L` | the codes that locked (bit k for code k, as the logic's register) and the code kept, L = bB or seedS |
+| `ratio_L_P`, `half_range_pct_L_P`, `tracking_error_pct_L_P` | ratio, half range and f_vco - f_c as shares of f_c at point P |
+| `lock_low_ghz_L_P`, `lock_high_ghz_L_P`, `lag_pct_L_P` | edges after the lag correction, and the lag removed |
+| `f_vco_ghz_bB_P` | the VCO at each kept band and point |
+| `cpu_minutes` | the bench's CPU time, ngspice included |
+
+## Results
+
+On the present blocks the logic's trim raises ratio_fail at every band at tt and ss, so the bench prints no
+`lock_ratio` and the row fails. The divider on its own vdiv runs slow against the VCO: the run of locking codes
+is cut at code 7 or empty, and the codes that do not lock run at 0.72 to 0.98 of half the VCO (failure notes, Injection-locked
+divider). Runs of `signoff sim signoff/pll.toml divider --corner C`, schematic:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bands kept for 6.0 to 8.0 GHz | 4, 5, 7, 8, 9 | 3, 4, 5, 6, 7 | FF_BANDS |
+| f_vco at mid-window, fastest and slowest kept band (GHz) | 8.186, 6.035 | 8.110, 5.998 | FF_VCO |
+| codes that lock, by band | 6 and 7 (bands 4, 9); 7 (bands 5, 7, 8) | none | FF_CODES |
+| divider at the codes that do not lock, kept bands, against half the VCO | 0.81 to 0.98 | 0.72 to 0.96 | FF_SHARE |
+| seeds at the 8 GHz band with ratio_fail | 9 of 10 | 10 of 10 | FF_SEEDS |
+| `lock_ratio` | none (ratio_fail) | none (ratio_fail) | FF_RATIO |
+| CPU minutes | 15.35 | 17.82 | FF_CPU |
+
+At tt one seed (seed 6) locked at codes 4 to 7 and kept code 5; its edges at mid-window of band 4 are 7.722 and
+8.473 GHz against f_vco of 8.186 GHz: a half range of 4.64%, a tracking error of +1.09% and a ratio of 4.25,
+with 46% of the half range removed as lag. Seed 10 locked at no code. At ss seed 6 locked at codes 6 and 7 only;
+the trim runs of seeds 3 and 6 stopped with the time step too small at 2.5 ps and ran again at 1 ps.
+
+On a divider whose trim passes, the bench adds 15 chirps at the kept bands and 10 at the seeds, about 74 s
+each at tt, to the 15 trim runs of about 40 s and about 4 minutes of VCO runs: about 45 CPU minutes a corner,
+against the plan's 10 and the limit of 20. The chirps and the seeds' trims are the cost to cut, by a shorter
+span once the trim has centred the divider or by fewer seeds.
+
+## Sweeps outside CI
+
+| Target | What it runs |
+|---|---|
+| `make divider-bands CORNER=C` | every band that runs at mid-window, trim and edges at the three control points |
+| `make divider-amplitude CORNER=C` | the 8 GHz band at mid-window, trim and edges at 40, 55, 70, 85 and 100% of the supply's swing |
+| `make divider-sideband CORNER=C` | the 8 GHz band at mid-window, trim, edges, then four tones of phase modulation (60, 170, 410 and 900 MHz, 0.02 input cycles each) on the injection; the gains give the pole of a first-order low pass, printed beside the pole that Adler's equation gives from the edges |
+
+SWEEPS
+
+## Limits
+
+- A code whose beat is under about 80 MHz of output, 2% of 4 GHz, reads as locking in the 1.25 ns window,
+  where the logic's 32 ns window sees beats down to about 30 MHz. The trim run can therefore keep a code one
+  step wider than the logic would at the edge of the run.
+- The lag correction assumes the divider follows Adler's equation near its edges. The check above bounds its
+  error at a tenth of the half range at one point; a slower chirp at every point would cost about four
+  times the CPU.
+- The seeds run at mid-window only, where the trim centres them; the ends of the window with mismatch are
+  not measured.
