@@ -211,6 +211,8 @@ def chirp_run(folder, name, netlist, vdd, band, vctrl, ring_ohms, vco_hz, code, 
     lines = divider_deck(f"Divider chirp, band {band}", netlist, band, vctrl, ring_ohms, static_trim(code),
                          chirp.spice_phase(), amplitude, chirp.stop, f"{name}.txt")
     edges = divider_edges(folder, name, lines, vdd, chirp.phase)
+    if edges.size < 0.25 * vco_hz / 2 * chirp.stop:
+        raise DividerError(f"the divider stops: {edges.size} edges in {chirp.stop * 1e9:.1f} ns")
     low, high, errors = divider.corrected_edges(edges, chirp)
     return {"low": low, "high": high, "lag": errors}
 

@@ -6,11 +6,12 @@ import numpy as np
 
 # LOCK DETECTOR
 # The divider's phase against half the input's is read at each rising output edge. It is locked where that
-# phase moves by less than RATE_LIMIT over a window of WINDOW centred on the edge: 0.1 output cycle a
-# nanosecond, 2.5% of 4 GHz. Inside the locking range the chirp itself turns the phase by a quarter cycle at
-# most over the whole range, far below the limit, and a slip turns it by half a cycle within a nanosecond.
+# phase moves by less than RATE_LIMIT over a window of WINDOW centred on the edge: 0.15 output cycle a
+# nanosecond. Inside the locking range the chirp turns the phase by a quarter cycle over the whole range,
+# which at the bench's sweep reaches 0.1 cycle a nanosecond for a 3% half range, and a slip turns it by half a
+# cycle within about a nanosecond.
 WINDOW = 1e-9
-RATE_LIMIT = 0.1e9
+RATE_LIMIT = 0.15e9
 MIN_LOCKED = 2e-9
 
 # TRIM RULE
@@ -184,15 +185,22 @@ def adler_edges(chirp, centre_hz, half_hz, step=1e-12):
     return time[index] + fraction * step
 
 
-def corrected_edges(edges, chirp, rounds=2):
+def corrected_edges(edges, chirp, rounds=3):
     """The read edges, each moved by the error that the same reading shows on Adler's equation at the same
-    chirp and the range read. Returns the low and high edges and the errors removed, in Hz."""
+    sweep rate and the range read. Returns the low and high edges and the errors removed, in Hz.
+
+    The model's chirp spans 1.6 times as far at the same rate, so that its lagging edges stay inside it."""
     low_read, high_read = read_edges(edges, chirp)
+    times, hz = chirp.times, chirp.hz
+    centre_hz = (hz[0] + hz[2]) / 2
+    span = (hz[2] - hz[0]) / (2 * centre_hz)
+    sweep = times[2] - times[1]
+    model_chirp = sweep_chirp(centre_hz, 1.6 * span, times[1], 1.6 * sweep, times[4] - times[3])
     low, high = low_read, high_read
     errors = (0.0, 0.0)
     for _ in range(rounds):
         centre, half = (low + high) / 2, (high - low) / 2
-        model_low, model_high = read_edges(adler_edges(chirp, centre, half), chirp)
+        model_low, model_high = read_edges(adler_edges(model_chirp, centre, half), model_chirp)
         errors = (model_low - (centre - half), model_high - (centre + half))
         low, high = low_read - errors[0], high_read - errors[1]
         if not low < high:

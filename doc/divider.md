@@ -37,29 +37,30 @@ maximum step; the VCO deck has 127.
 
 The chirp holds 1.5 ns at f_vco (1 - 0.15), sweeps up to f_vco (1 + 0.15) in 12 ns and back down in 12 ns,
 and holds 1 ns. The divider's phase against half the input's is taken at each rising edge of i. It is locked
-where that phase moves by less than 0.1 output cycle a nanosecond over a 1 ns window. f_hi is the input
+where that phase moves by less than 0.15 output cycle a nanosecond over a 1 ns window. f_hi is the input
 frequency where the longest locked stretch of the up sweep ends, and f_lo where that of the down sweep ends.
-Each stretch must end inside its sweep, so a range that reaches past the span fails.
+Each stretch must last 2 ns and end inside its sweep, so a range that reaches past the span fails, and a
+chirp run with under a quarter of the divider's edges reads as a divider that stops.
 
 A swept divider stays locked past its static edge: near the edge its phase creeps towards the unstable point
-with Adler's time constant, which grows as the edge nears. On Adler's equation with the 4.5% half range that
-we measured at typical, the reading lags the edges by 50% of the half range at the bench's 12 ns sweep, 33% at
-48 ns and still 23% at 96 ns. An affordable sweep cannot read the edges within a small fraction of the range,
-so the bench removes the lag: it runs Adler's equation with the centre and half range read, through the same
-chirp and reading, and moves each edge by the error found there, twice. It prints the lag it removed as
-`lag_pct_*`, in percent of the half range.
+with Adler's time constant, which grows as the edge nears. On Adler's equation with the 4.6% half range that
+we measured at tt, the reading lags the edges by 64% of the half range at the bench's 12 ns sweep, 50% at
+24 ns, 35% at 48 ns and still 24% at 96 ns. No affordable sweep reads the edges within a small fraction of the
+range, so the bench removes the lag: it runs Adler's equation with the centre and half range read, through a
+chirp of the same rate and the same reading, and moves each edge by the error found there, three times over.
+It prints the lag it removed as `lag_pct_*`, in percent of the half range.
 
 We checked the correction at tt, band 4, mid-window, code 6 (the only code that locked there), against a
-chirp four times slower:
+chirp four times slower (`chirp_run` of `benches/divider.py` outside the bench, schematic):
 
 | Sweep each way | f_lo read (GHz) | f_hi read (GHz) | lag removed (% of half range) | f_lo (GHz) | f_hi (GHz) |
 |---|---|---|---|---|---|
-| 12 ns | 7.312 | 8.377 | 49 | 7.483 | 8.201 |
-| 48 ns | 7.338 | 8.273 | 32 | 7.452 | 8.159 |
+| 12 ns | 7.240 | 8.415 | 64 | 7.465 | 8.186 |
+| 48 ns | 7.324 | 8.282 | 36 | 7.450 | 8.156 |
 
-The corrected edges of the two sweeps differ by 31 and 42 MHz, 9 and 12% of the 354 MHz half range, so the
-bench's edges carry an error of about a tenth of the half range. That moves the ratio by about the same share
-when the range sets it.
+The corrected edges of the two sweeps differ by 15 and 30 MHz, 4 and 8% of the 356 MHz half range, so the
+bench's edges carry an error of about a tenth of the half range, and the ratio about the same share where the
+range sets it.
 
 ### Printed figures
 

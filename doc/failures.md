@@ -104,7 +104,8 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 
 ## Divider bench
 - **Last trim code read as unlocked.** The first trim run ended at the end of code 7's hold, and a code was judged by the phase interpolated at the ends of its window, which for code 7 lay past the last edge, so code 7 never locked. The run now goes 0.1 ns past the last hold, and each code is judged over the edges inside its window, which must span it but for an output cycle at each end.
-- **Chirp reading lags the edges by half the range.** On Adler's equation with the 4.5% half range measured at tt, the reading of a swept divider lags its static edges by 50% of the half range at a 12 ns sweep and still 23% at 96 ns, since the divider's time constant grows near its edge. A sweep slow enough for a small lag would cost over ten times the CPU. The bench reads the edges at 12 ns and removes the lag that the same chirp and reading show on Adler's equation; against a 48 ns sweep the corrected edges agree within 12% of the half range (`doc/divider.md`).
+- **Chirp reading lags the edges by half the range.** On Adler's equation with the 4.6% half range measured at tt, the reading of a swept divider lags its static edges by 64% of the half range at a 12 ns sweep and still 24% at 96 ns, since the divider's time constant grows near its edge. A sweep slow enough for a small lag would cost over ten times the CPU. The bench reads the edges at 12 ns and removes the lag that the same reading shows on Adler's equation at the same rate; against a 48 ns sweep the corrected edges agree within 8% of the half range (`doc/divider.md`).
+- **Lock threshold too close to the locked drift.** At 0.1 output cycle a nanosecond, the phase's drift inside the locking range at ff (band 7, mid-window) crossed the threshold for 0.5 ns and split the down sweep's locked stretch, so the point read as no lock, and at vdd - 0.15 V the corrected high edge moved by 300 MHz between thresholds of 0.1 and 0.15. The threshold is 0.15; from 0.15 to 0.2 the corrected edges move by under 10 MHz.
 - **Time step too small at 4 ps.** The divider deck at a 4 ps maximum step stopped at 77 ps with the time step too small at the bias block's half-supply node (tt). It runs at 2.5 ps.
 
 ## Control logic and its model
