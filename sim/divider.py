@@ -12,6 +12,9 @@ import numpy as np
 # cycle within about a nanosecond.
 WINDOW = 1e-9
 RATE_LIMIT = 0.15e9
+
+# A correction larger than the half range it corrects is not a reading
+LAG_LIMIT = 1.0
 MIN_LOCKED = 2e-9
 
 # TRIM RULE
@@ -205,6 +208,8 @@ def corrected_edges(edges, chirp, rounds=3):
         low, high = low_read - errors[0], high_read - errors[1]
         if not low < high:
             raise DividerError("the edges cross after the sweep correction")
+    if max(abs(error) for error in errors) > LAG_LIMIT * (high - low) / 2:
+        raise DividerError("the sweep's lag exceeds the half range, so the edges are not read")
     return low, high, errors
 
 

@@ -93,6 +93,12 @@ def test_adler_lag_is_removed():
     assert errors[0] < 0 < errors[1]
 
 
+def test_lag_beyond_the_range_fails():
+    edges = divider.adler_edges(CHIRP, 8.1e9, 0.12e9)
+    with pytest.raises(DividerError, match="lag"):
+        divider.corrected_edges(edges, CHIRP)
+
+
 def test_no_lock_fails():
     edges = output_edges(CHIRP, lambda time, input_hz: np.full_like(time, 3.5e9))
     with pytest.raises(DividerError, match="no lock"):

@@ -76,30 +76,41 @@ range sets it.
 
 ## Results
 
-On the present blocks the logic's trim raises ratio_fail at every band at tt and ss, so the bench prints no
-`lock_ratio` and the row fails. The divider on its own vdiv runs slow against the VCO: the run of locking codes
-is cut at code 7 or empty, and the codes that do not lock run at 0.72 to 0.98 of half the VCO (failure notes, Injection-locked
-divider). Runs of `signoff sim signoff/pll.toml divider --corner C`, schematic:
+The row fails at every corner on the present blocks, and the bench prints no `lock_ratio`. At tt and ss the
+logic's trim raises ratio_fail at every band: the divider on its own vdiv runs slow against the VCO, the run of
+locking codes is cut at code 7 or empty, and the codes that do not lock run at 0.72 to 0.98 of half the VCO. At
+ff the trim keeps code 5 at every band and the mid-window and top points pass, but at 0.15 V the divider stops
+at every band (failure notes, Injection-locked divider). Runs of `signoff sim signoff/pll.toml divider
+--corner C`, schematic:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| bands kept for 6.0 to 8.0 GHz | 4, 5, 7, 8, 9 | 3, 4, 5, 6, 7 | FF_BANDS |
-| f_vco at mid-window, fastest and slowest kept band (GHz) | 8.186, 6.035 | 8.110, 5.998 | FF_VCO |
-| codes that lock, by band | 6 and 7 (bands 4, 9); 7 (bands 5, 7, 8) | none | FF_CODES |
-| divider at the codes that do not lock, kept bands, against half the VCO | 0.81 to 0.98 | 0.72 to 0.96 | FF_SHARE |
-| seeds at the 8 GHz band with ratio_fail | 9 of 10 | 10 of 10 | FF_SEEDS |
-| `lock_ratio` | none (ratio_fail) | none (ratio_fail) | FF_RATIO |
-| CPU minutes | 15.35 | 17.82 | FF_CPU |
+| bands kept for 6.0 to 8.0 GHz | 4, 5, 7, 8, 9 | 3, 4, 5, 6, 7 | 7, 8, 9, 11, 13 |
+| f_vco at mid-window, fastest and slowest kept band (GHz) | 8.186, 6.035 | 8.110, 5.998 | 7.839, 5.881 |
+| codes that lock | 6 and 7 (bands 4, 9), 7 (bands 5, 7, 8) | none | 3 to 7 at every band |
+| code kept | none, ratio_fail | none, ratio_fail | 5 at every band |
+| divider at the codes that do not lock, against half the VCO | 0.81 to 0.98 | 0.72 to 0.96 | 0.92 to 0.97 |
+| half range at mid-window and at vdd - 0.15 V | | | 4.55 to 4.67%, 4.84 to 4.97% |
+| tracking error at mid-window and at vdd - 0.15 V | | | -0.16 to +2.08%, -1.20 to +1.41% |
+| worst ratio of the kept bands, mid-window and top | | | 2.24 (band 13, mid-window) |
+| at 0.15 V | | | divider stops, every band |
+| seeds at the 8 GHz band: ratio_fail, no edges, ratio | 9 of 10 ratio_fail; seed 6 kept code 5, ratio 4.25 | 10 of 10 ratio_fail | 2 ratio_fail, 1 no lock in the chirp, 7 ratios from 1.62 to 5816 |
+| `lock_ratio` | none | none | none |
+| CPU minutes | 15.35 | 17.82 | 44.94 |
 
-At tt one seed (seed 6) locked at codes 4 to 7 and kept code 5; its edges at mid-window of band 4 are 7.722 and
-8.473 GHz against f_vco of 8.186 GHz: a half range of 4.64%, a tracking error of +1.09% and a ratio of 4.25,
-with 46% of the half range removed as lag. Seed 10 locked at no code. At ss seed 6 locked at codes 6 and 7 only;
-the trim runs of seeds 3 and 6 stopped with the time step too small at 2.5 ps and ran again at 1 ps.
+At ff the worst ratio measured is seed 10's, 1.62 at band 7, mid-window, code 6 (codes 5 to 7 locked): a half
+range of 4.70% and a tracking error of +2.90%. Seed 8's divider did not run with the injection on, seed 7 locked
+at codes 6 and 7 only, and seed 3 kept code 4 but showed no locked stretch in its chirp. Seed 4 read a half
+range of 1.71% with a lag correction of 206% of it; such a reading now fails (below). The trim runs of seeds 3
+and 6 at ss stopped with the time step too small at 2.5 ps and ran again at 1 ps.
 
-On a divider whose trim passes, the bench adds 15 chirps at the kept bands and 10 at the seeds, about 74 s
-each at tt, to the 15 trim runs of about 40 s and about 4 minutes of VCO runs: about 45 CPU minutes a corner,
-against the plan's 10 and the limit of 20. The chirps and the seeds' trims are the cost to cut, by a shorter
-span once the trim has centred the divider or by fewer seeds.
+The tt figures above come from a run before the lock threshold rose from 0.1 to 0.15 cycle a nanosecond;
+the trim is judged the same way, and only seed 6's edges depend on the threshold.
+
+The bench cost 45 CPU minutes at ff, where 25 chirps of about 75 s ran, against the plan's 10 and the limit
+of 20; at tt and ss, where the trims failed, it cost 15 to 18, most of it the 15 trim runs of about 40 s and
+4 minutes of VCO runs. The chirps and the seeds' trims are the cost to cut, by a shorter span once the trim
+has centred the divider, by fewer seeds, or by a faster divider deck.
 
 ## Sweeps outside CI
 
@@ -114,10 +125,11 @@ SWEEPS
 ## Limits
 
 - A code whose beat is under about 80 MHz of output, 2% of 4 GHz, reads as locking in the 1.25 ns window,
-  where the logic's 32 ns window sees beats down to about 30 MHz. The trim run can therefore keep a code one
-  step wider than the logic would at the edge of the run.
+  where the logic's 32 ns window sees beats down to about 30 MHz. The trim run can therefore take a code at
+  the edge of the run as locking where the logic would not.
 - The lag correction assumes the divider follows Adler's equation near its edges. The check above bounds its
-  error at a tenth of the half range at one point; a slower chirp at every point would cost about four
-  times the CPU.
+  error at about a tenth of the half range at one point. The lag grows as the range narrows (81% of the half
+  range at ff, band 13), and a correction larger than the half range fails the point, so half ranges under
+  about 3% cannot be read at this sweep.
 - The seeds run at mid-window only, where the trim centres them; the ends of the window with mismatch are
   not measured.
