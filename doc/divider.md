@@ -94,9 +94,9 @@ at every band (failure notes, Injection-locked divider). Runs of `signoff sim si
 | tracking error at mid-window and at vdd - 0.15 V | | | -0.16 to +2.08%, -1.20 to +1.41% |
 | worst ratio of the kept bands, mid-window and top | | | 2.24 (band 13, mid-window) |
 | at 0.15 V | | | divider stops, every band |
-| seeds at the 8 GHz band: ratio_fail, no edges, ratio | 9 of 10 ratio_fail; seed 6 kept code 5, ratio 4.25 | 10 of 10 ratio_fail | 2 ratio_fail, 1 no lock in the chirp, 7 ratios from 1.62 to 5816 |
+| seeds at the 8 GHz band: ratio_fail, no edges, ratio | 9 of 10 ratio_fail; seed 6 kept code 5, ratio 3.51 | 10 of 10 ratio_fail | 2 ratio_fail, 1 no lock in the chirp, 7 ratios from 1.62 to 5816 |
 | `lock_ratio` | none | none | none |
-| CPU minutes | 15.35 | 17.82 | 44.94 |
+| CPU minutes | 12.85 | 17.82 | 44.94 |
 
 At ff the worst ratio measured is seed 10's, 1.62 at band 7, mid-window, code 6 (codes 5 to 7 locked): a half
 range of 4.70% and a tracking error of +2.90%. Seed 8's divider did not run with the injection on, seed 7 locked
@@ -104,12 +104,13 @@ at codes 6 and 7 only, and seed 3 kept code 4 but showed no locked stretch in it
 range of 1.71% with a lag correction of 206% of it; such a reading now fails (below). The trim runs of seeds 3
 and 6 at ss stopped with the time step too small at 2.5 ps and ran again at 1 ps.
 
-The tt figures above come from a run before the lock threshold rose from 0.1 to 0.15 cycle a nanosecond;
-the trim is judged the same way, and only seed 6's edges depend on the threshold.
+At tt seed 6 locked at codes 4 to 7 and kept code 5; at mid-window of band 4 its edges are 7.691 and 8.461 GHz
+against f_vco of 8.186 GHz, a half range of 4.77% and a tracking error of +1.36%, with 58% of the half range
+removed as lag. The ff run preceded the check on the lag's size; under it seed 4 fails as well.
 
 The bench cost 45 CPU minutes at ff, where 25 chirps of about 75 s ran, against the plan's 10 and the limit
-of 20; at tt and ss, where the trims failed, it cost 15 to 18, most of it the 15 trim runs of about 40 s and
-4 minutes of VCO runs. The chirps and the seeds' trims are the cost to cut, by a shorter span once the trim
+of 20; at tt and ss, where the trims failed, it cost 13 to 18, most of it the 15 trim runs of about 40 s and
+3 to 4 minutes of VCO runs. The chirps and the seeds' trims are the cost to cut, by a shorter span once the trim
 has centred the divider, by fewer seeds, or by a faster divider deck.
 
 ## Sweeps outside CI

@@ -56,6 +56,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Coherence deck's operating point failed at ss.** Gmin and source stepping both failed, with the deck before the flags as well as after, and node sets on the flag latches did not help. The deck starts from uic, as every deck with divm does.
 - **Negative standby power in the coherence deck.** Each edge of the inputs couples about 9 uA into the check divider's supply, and a window that was not a whole number of periods left a negative mean. Both power windows now span whole input periods.
 - **Trim run cut at the top code (open).** In the divider bench (`signoff sim signoff/pll.toml divider --corner C`, schematic), with the injection at the VCO's own mid-window frequency and vdiv from the regulator, only codes 6 and 7 or code 7 alone locked at tt in bands 4, 5, 7, 8 and 9, so the logic raises ratio_fail at every band; codes 0 to 5 ran at 0.81 to 0.97 of half the VCO. At ss no code locked. The divider runs about 10% slow at tt on its vdiv, and more at ss, so it must run faster against the VCO before the trim can centre it: more vdiv pass instances or a lighter ring. Figures are in `doc/divider.md`.
+- **Divider stops at the bottom of the window at ff (open).** In the divider bench at ff the trim keeps code 5 in every kept band (7, 8, 9, 11 and 13), and at mid-window and vdd - 0.15 V the divider locks with half ranges of 4.5 to 5.0% and tracking errors of -1.2 to +2.1%, the worst ratio 2.24. At vctrl 0.15 V it stops after two or three cycles in every band, as it did in the loop bench's held run, so the row has no figure at ff. With mismatch at mid-window of band 7, seed 10 keeps code 6 and reads a ratio of 1.62, and seed 8 does not run with injection on. vdiv at the bottom of the window must stay high enough for the ring to run.
 
 ## Detector, pump and filter
 - **Standby leakage of 4.7 nA at ss.** The buffer's first stage balanced only near 200 uA of driver current, so at its 10 uA standby current the offset was 36 mV. An l = 80n pair, an 8-fin load mirror and a 30 uA idle sink bring it to 1.3 mV and 0.02 nA.
