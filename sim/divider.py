@@ -376,6 +376,8 @@ def adler_pole(frequencies, gains):
     if frequencies.size < 2 or frequencies.shape != gains.shape or np.any(~(gains > 0)) or np.any(
             ~(frequencies > 0)):
         raise DividerError("need two or more positive tones and gains")
+    if np.any(gains > 1.1):
+        raise DividerError(f"a gain of {gains.max():.2f} is not a low pass: the divider slips under the tones")
     x, y = frequencies ** 2, 1 / gains ** 2 - 1
     inverse = float(np.sum(x * y) / np.sum(x * x))
     if not inverse > 0:

@@ -267,6 +267,8 @@ def test_pole_needs_falling_gains():
         divider.adler_pole([100e6, 200e6], [1.2, 1.3])
     with pytest.raises(DividerError):
         divider.adler_pole([100e6], [0.9])
+    with pytest.raises(DividerError, match="slips"):
+        divider.adler_pole([60e6, 170e6, 410e6], [0.98, 10.4, 0.6])
 
 
 # REPORT

@@ -121,7 +121,20 @@ has centred the divider, by fewer seeds, or by a faster divider deck.
 | `make divider-amplitude CORNER=C` | the 8 GHz band at mid-window, trim and edges at 40, 55, 70, 85 and 100% of the supply's swing |
 | `make divider-sideband CORNER=C` | the 8 GHz band at mid-window, trim, edges, then four tones of phase modulation (60, 170, 410 and 900 MHz, 0.02 input cycles each) on the injection; the gains give the pole of a first-order low pass, printed beside the pole that Adler's equation gives from the edges |
 
-SWEEPS
+In the sweeps a band whose trim raises ratio_fail still takes the middle code of its longest locking run for
+its edges, and says so; the bands sweep does not.
+
+**Sideband transfer, tt** (`make divider-sideband`, schematic, 5.1 CPU minutes): failed. Band 4's trim
+locked at codes 6 and 7 only, and at code 6 the edges at mid-window are 7.465 and 8.184 GHz, so f_vco, 8.186
+GHz, sits at the upper edge (ratio 0.995). The divider slipped under the tones: gains of 1.40, 10.4, 1.40 and
+0.25 at 60, 170, 410 and 900 MHz, which no low pass fits, and Adler's pole from the edges is zero there. The
+fit now refuses gains above 1.1. The run at 2.5 ps stopped with the time step too small and ran at 1 ps. The
+sweep needs a divider that the trim centres.
+
+AMPLITUDE
+
+**Every band**: not run. On the present blocks it would give the trim maps of all 16 bands in about 15 CPU
+minutes at a corner; on a divider whose trims pass, with three chirps a band, about 70.
 
 ## Limits
 
