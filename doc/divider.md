@@ -131,7 +131,19 @@ GHz, sits at the upper edge (ratio 0.995). The divider slipped under the tones: 
 fit now refuses gains above 1.1. The run at 2.5 ps stopped with the time step too small and ran at 1 ps. The
 sweep needs a divider that the trim centres.
 
-AMPLITUDE
+**Injection amplitude, ff** (`make divider-amplitude CORNER=ff`, schematic, band 7, mid-window, f_vco 7.839
+GHz, 11.2 CPU minutes). Below 70% of the swing the range is too narrow for the chirp to read:
+
+| Swing (% of vdd) | Codes that lock | Code kept | Half range (%) | Tracking error (%) | Ratio | Lag removed (%) |
+|---|---|---|---|---|---|---|
+| 40 | 4, 5 | 4, after ratio_fail | not read, lag beyond the half range | | | |
+| 55 | 4 to 6 | 5 | not read, lag beyond the half range | | | |
+| 70 | 3 to 7 | 5 | 4.33 | -0.48 | 8.99 | 67 |
+| 85 | 3 to 7 | 5 | 4.56 | -0.28 | 16.3 | 63 |
+| 100 | 3 to 7 | 5 | 4.62 | -0.16 | 29.9 | 62 |
+
+The half range grows by a tenth from 70 to 100% of the swing, and below 70% the run of locking codes
+shrinks.
 
 **Every band**: not run. On the present blocks it would give the trim maps of all 16 bands in about 15 CPU
 minutes at a corner; on a divider whose trims pass, with three chirps a band, about 70.
