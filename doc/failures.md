@@ -107,6 +107,8 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **No locked window at ff (open).** In band 8 the divider ran at 4.26 GHz in the locked window and did not lock to half the 8 GHz input, so both samples changed (101 and 78 changes) and both flags set, as they should for a divider off frequency (chkdiv deck at ff). The off-frequency and beat windows locked to their drives. Band 9, about 6% slower, is the next setting to try.
 - **Coherence deck's operating point failed at ss.** Gmin and source stepping both failed, with the deck before the flags as well as after, and node sets on the flag latches did not help. The deck starts from uic, as every deck with divm does.
 - **Negative standby power in the coherence deck.** Each edge of the inputs couples about 9 uA into the check divider's supply, and a window that was not a whole number of periods left a negative mean. Both power windows now span whole input periods.
+- **Trim run cut at the top code (open).** In the divider bench (`signoff sim signoff/pll.toml divider --corner C`, schematic), with the injection at the VCO's own mid-window frequency and vdiv from the regulator, only codes 6 and 7 or code 7 alone locked at tt in bands 4, 5, 7, 8 and 9, so the logic raises ratio_fail at every band; codes 0 to 5 ran at 0.81 to 0.97 of half the VCO. At ss no code locked. The divider runs about 10% slow at tt on its vdiv, and more at ss, so it must run faster against the VCO before the trim can centre it: more vdiv pass instances or a lighter ring. Figures are in `doc/divider.md`.
+- **Divider stops at the bottom of the window at ff (open).** In the divider bench at ff the trim keeps code 5 in every kept band (7, 8, 9, 11 and 13), and at mid-window and vdd - 0.15 V the divider locks with half ranges of 4.5 to 5.0% and tracking errors of -1.2 to +2.1%, the worst ratio 2.24. At vctrl 0.15 V it stops after two or three cycles in every band, as it did in the loop bench's held run, so the row has no figure at ff. With mismatch at mid-window of band 7, seed 10 keeps code 6 and reads a ratio of 1.62, and seed 8 does not run with injection on. vdiv at the bottom of the window must stay high enough for the ring to run.
 
 ## Detector, pump and filter
 - **Standby leakage of 4.7 nA at ss.** The buffer's first stage balanced only near 200 uA of driver current, so at its 10 uA standby current the offset was 36 mV. An l = 80n pair, an 8-fin load mirror and a 30 uA idle sink bring it to 1.3 mV and 0.02 nA.
@@ -211,6 +213,12 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   band 7 and 0.15 V with a time step too small at the bias block's half-supply node, so the bench stops before
   its pump run and prints no row figure at ss. The same point at 0.16 V runs. It is the family of single-band
   failures at ss under VCO, regulator and bias.
+
+## Divider bench
+- **Last trim code read as unlocked.** The first trim run ended at the end of code 7's hold, and a code was judged by the phase interpolated at the ends of its window, which for code 7 lay past the last edge, so code 7 never locked. The run now goes 0.1 ns past the last hold, and each code is judged over the edges inside its window, which must span it but for an output cycle at each end.
+- **Chirp reading lags the edges by half the range.** On Adler's equation with the 4.6% half range measured at tt, the reading of a swept divider lags its static edges by 64% of the half range at a 12 ns sweep and still 24% at 96 ns, since the divider's time constant grows near its edge. A sweep slow enough for a small lag would cost over ten times the CPU. The bench reads the edges at 12 ns and removes the lag that the same reading shows on Adler's equation at the same rate; against a 48 ns sweep the corrected edges agree within 8% of the half range (`doc/divider.md`).
+- **Lock threshold too close to the locked drift.** At 0.1 output cycle a nanosecond, the phase's drift inside the locking range at ff (band 7, mid-window) crossed the threshold for 0.5 ns and split the down sweep's locked stretch, so the point read as no lock, and at vdd - 0.15 V the corrected high edge moved by 300 MHz between thresholds of 0.1 and 0.15. The threshold is 0.15; from 0.15 to 0.2 the corrected edges move by under 10 MHz.
+- **Time step too small at 4 ps.** The divider deck at a 4 ps maximum step stopped at 77 ps with the time step too small at the bias block's half-supply node (tt). It runs at 2.5 ps.
 
 ## Control logic and its model
 - **Retry on alternating bands.** The first ratio rule compared a failed closed-loop window with the last failure's band and m only. With the divider tracking vctrl worse than the VCO, the search kept band 5 and then band 4, whose mid-window counts sit either side of the target, so a search that alternates would never raise ratio_fail. The logic now keeps every band whose window failed since the last register write, and a second failure at any of them raises ratio_fail.
