@@ -18,7 +18,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Kvco spreads with the corner (open).** The control branches carry the corner's thresholds: at ff, hot and fast, both likely conduct over most of the window, and at ss neither fully does mid-window. Band 4 has 2.42 GHz/V at ss and 4.32 GHz/V at ff, averaged over the window (tuning bench). The pump table holds Icp Kvco / N within 24% of its target at tt, ss and ff, close to the 30% limit.
 - **Slow-hot is the slowest point (open).** A ring fed a fixed current runs slower hot, and the reference current is nearly flat with temperature, so at band 4, mid-window slow-hot runs 6.69 GHz against 8.19 GHz at typical, and its worst overlap is 20.7% (tuning bench). The crossing still covers 6.0 to 8.0 GHz. A reference current that rises with temperature is the fix to try.
 - **Slow start of the ring's supply (open).** The pass devices now carry the ring's current and no more, so from a cold start vring charges its 2.4 pF at about 1 mA. At ss the bias block also gives no current for the first 1.1 ns, vring reaches 0.44 V at 3.1 ns and the ring starts only then; at tt vring is 0.41 V at 2 ns and the VCO runs 8.00 GHz from 1.5 to 2.5 ns against 8.18 GHz from 2.5 ns (cold-start run of the vco deck with uic, band 4, mid-window). Counting windows that open 2.5 ns after a cold start are too early at ss. A start-up current on vring while it is low, or less decoupling, is the fix to try.
-- **Bias deck's standby operating point fails at ss (open).** With the current-fed regulator the bias deck's operating point with en low stops with a time step too small at the bias's half-supply node at ss, so the deck prints nothing there. At tt and ff it runs and matches the first regulator (ibias 10.20 and 13.75 uA, standby 0.67 and 30.4 nA). A pmos holding the regulator's ground node at vdd in standby did not help.
+- **Bias deck's standby operating point fails at ss (open).** With the current-fed regulator the bias deck's operating point with en low stops with a time step too small at the bias's half-supply node at ss, so the deck prints nothing there. At tt and ff it runs and matches the first regulator (ibias 10.20 and 13.75 uA, standby 0.67 and 30.4 nA). A pmos holding the regulator's ground node at vdd in standby did not help. The bias block alone converges there: with the regulator taken out of the deck, the standby point at ss and -40 C converges directly, 55 pA of supply current, so the failure comes with the regulator, in its own standby point or in its load on the bias. A sweep of temperature from 25 C, or of the enable from vdd down, fails on the same node.
 
 - **Slow bias start.** The half-supply node (100 kohm into 100 fF, 10 ns) and a 1-fin tail slewing 100 fF left the regulator without bias current for several ns after a cold start, so vring crawled up at 25 mV/ns. The divider is now 50 + 50 kohm with 5 fF, the tail 8 fins and the compensation 15 fF; vring regulates 2 ns after the enables.
 - **Band plates start at 0 V.** From a cold start the off band switches conduct until their plates charge through 1 Mohm (5 ns), and the VCO ran 10% slow. The hold resistors are 100 kohm. Their noise with a band switch on is not yet in the jitter budget.
@@ -62,7 +62,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Up and down currents 12 to 17% apart at the window's ends.** Plain mirrors had 0.13 to 0.15 V of headroom there. A quarter-size replica and an amplifier that sets the down bias bring it to 0.2% at mid-window and 2 to 3% at the top at typical. The top of the window at ss is still 7% apart.
 - **Parked currents pulled the dummy node 0.5 V away.** A class-A sink of Icp/2 and a 48-fin driver were too small; a sink of Icp and a 128-fin driver hold it.
 - **Detector operating point came out NaN or mid-rail.** Its dynamic nodes have no DC path. Decks start from initial conditions.
-- **lk threshold moves with the corner (open).** The RC delay spreads with the passives in the same direction as the process, so no one resistor clears lk at 350 ps at ss and keeps it at 150 ps at ff. At ss the 350 ps cases still read lk = 1. A delay set by the bias current is the likely fix.
+- **lk threshold moves with the corner (open).** The RC delay spreads with the passives in the same direction as the process, so no one resistor clears lk at 350 ps at ss and keeps it at 150 ps at ff. At ss, and at the slow_hot crossing (pfd deck, doc/crossings.md), the 350 ps cases still read lk = 1. A delay set by the bias current is the likely fix.
 - **Preset latched vctrl near vdd.** With the preset on and en low, the operating point put vctrl at 0.684 V, and from a cold start with en high vctrl sat 0.14 V high for tens of ns. The preset pair shared the buffer's mirror, so with both inputs near vdd the input pair in triode kept the driver on, and the preset ran from ibias, which the bias block takes about 30 ns to supply. The preset pair now has its own mirror, and its bias, sink and tail come from vdd, switched by the preset bits.
 - **Preset with en high is off at ss and ff (open).** From a cold start with en high, code 1 settles 85 mV high at ss and 26 mV at ff, and code 2 17 mV high at ss. With en low it is right at every corner. The pump's sources switching on before the bias is up is the suspected cause.
 - **Pump amplifiers starve at the bottom of the window at ss (open).** The buffer and the down-current
@@ -73,6 +73,10 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   took 54 us to fall back through 0.4 V at 0.15 V and 14 us at 0.2 V, against about 0.2 us to rise to its
   level from a cold start. An input pair that
   works down to 0.15 V cold, complementary or level-shifted, is the fix to try.
+- **Preset runs from uic aborted at fast_cold.** With the pump deck's preset runs started by uic, since their
+  operating point fails at ss and -40 C, the code 3 run at the fast_cold crossing stopped with a time step too
+  small on ibias as the preset bits rose at 5 ns, while the pump's nodes were still settling from 0 V. The
+  bits now rise at 50 ns, and the run converges there.
 - **The detector shared the pump's enable.** The pump's en gates its reference, so presetting needs it high while the detector stays quiet. The detector now has its own enable, pfd_en.
 
 ## Divide-by-M and output buffer
