@@ -309,7 +309,7 @@ def vco_model_fit(middle_hz, curves, vdd, used):
 
 # PUMP
 # At ss and -40 C Newton fails on most of the pump's operating points in every stepping method, though the pump
-# has one operating point there: transients from a cold start and from the down bias held at vdd end at the
+# has one operating point there: transients from a cold start and from every pump node at vdd end at the
 # same point (doc/failures.md, Model bench). Each point is therefore the last of a DC sweep of temperature from
 # 25 C, where it converges, each step starting from the one before.
 SWEEP_FROM_C = 25.0

@@ -177,4 +177,4 @@ Run: `python3 -m sim.deck benches/ilfd.sp --corner C`, schematic.
 | `power_uw` | 55.95 | not run | not run | not run | not run |
 
 ### chkdiv
-Run: `python3 -m sim.deck benches/chkdiv.sp --corner C`, schematic. Not run to the end at any point here.
+Run: `python3 -m sim.deck benches/chkdiv.sp --corner C`, schematic. No run of this deck finished.
