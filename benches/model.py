@@ -28,7 +28,7 @@ BAND_STOP = 2.3e-9
 
 # Chirp of the divider, one sweep up about the 8 GHz point
 CHIRP_SPAN = 0.3
-CHIRP_SETTLE = 2e-9
+CHIRP_SETTLE = 5e-9
 CHIRP_SWEEP = 30e-9
 CHIRP_STEP = 1.5e-12
 SLIP_RATE = 1 / (2 * math.pi) * 1e9  # output cycles a second: 1 rad/ns, as in the divider's block deck
@@ -543,8 +543,10 @@ def divider_deck(title, band, control, inject, phase):
 
 
 def divider_edges(folder, name, lines, stop, vdd):
+    # The operating point of bias and regulator fails at ss and -40 C on the bias's half-supply node, so the
+    # run starts from rest with uic, as from a supply step, and CHIRP_SETTLE covers the start.
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"tran 1p {stop:.4e} 0 {CHIRP_STEP:.3g}", f"wrdata {name}.txt v(i)"]
+               f"tran 1p {stop:.4e} 0 {CHIRP_STEP:.3g} uic", f"wrdata {name}.txt v(i)"]
     simulate(folder, name, lines + control + [".endc", ".end"])
     table = waveform.read_table(Path(folder) / f"{name}.txt")
     return waveform.crossings(table["time"], table["v(i)"], vdd / 2)

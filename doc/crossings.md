@@ -18,7 +18,29 @@ others. Every figure below is from the schematic and is printed by the block's o
 `python3 -m sim.deck benches/NAME.sp --corner C`, with the typical corner beside the crossings. The figures'
 meanings and the decks' stand-ins are in the decks.
 
-## Results
+## Tuning at the crossings
+
+`make crossings` with the regulator at the ring's current and the start device (tuning bench, schematic):
+
+| Corner | Lowest (GHz) | Highest (GHz) | Worst overlap (%) | Kvco at 8 GHz (GHz/V), band |
+|---|---:|---:|---:|---|
+| tt | 3.668 | 10.961 | 206.0 | 3.513, band 4 |
+| typical_cold | 3.625 | 11.421 | 201.7 | 3.835, band 4 |
+| slow_hot | 2.916 | 8.896 | 27.3 | 1.564, band 1 |
+| fast_cold | 4.502 | 12.388 | 382.2 | 4.647, band 7 |
+| fast_hot_low | 4.991 | 11.007 | 165.8 | 2.820, band 7 |
+
+Every crossing covers 6.0 to 8.0 GHz. At slow_hot the gain at 8 GHz is about half of typical's, and the
+pump table, fitted at tt, ss and ff, would put the loop's bandwidth there below 6 MHz (estimate from the
+model bench's loops scaled by the gain; the model bench was not run at the crossings).
+
+## Block decks
+
+The block decks below ran on the regulator and divider before their last change (the regulator's branches
+at the ring's current and its start device; the divider's trim of device capacitors, its skewed buffers and
+15 vdiv pass instances). The vco, bias, ilfd and chkdiv figures are therefore those of the earlier blocks.
+
+### Results
 
 - **outbuf.** The buffer works at every crossing. Its edges are slowest at slow_hot, 28.9 ps rising and
   25.8 ps falling into the 60 fF spine, against 16.0 and 15.6 ps at typical.
