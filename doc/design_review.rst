@@ -158,9 +158,10 @@ Review of the first closed loop and of the plan for the logic
      - Blocks tuning rows and lock
      - The slow corner is cold and the fast corner hot; the ring is fed a current set by a diode of its own
        device over a resistor, so its supply rises where the devices are slow.
-     - ``tuning`` bench at tt, ss and ff: lowest 3.77, 3.10 and 4.70 GHz, highest 11.07, 10.54 and 11.46 GHz.
-       ``make crossings`` at typical-cold, slow-hot, fast-cold and fast-hot at 0.665 V: lowest 2.96 to
-       5.11 GHz, highest 8.96 to 12.55 GHz, worst overlap 20.7% at slow-hot.
+     - ``tuning`` bench at tt, ss and ff with the regulator's branches at the ring's current: lowest 3.67, 3.06
+       and 4.42 GHz, highest 10.96, 10.47 and 11.31 GHz, worst overlap 206, 52 and 450%. ``make crossings`` at
+       typical-cold, slow-hot, fast-cold and fast-hot at 0.665 V: lowest 2.92 to 4.99 GHz, highest 8.90 to
+       12.39 GHz, worst overlap 27.3% at slow-hot.
    * - DR15
      - One slow band voids a control point of the tuning deck, since each run's window is guessed from the band
        before.
@@ -171,26 +172,31 @@ Review of the first closed loop and of the plan for the logic
    * - DR16
      - Injection off does not free the divider, and its trim is not monotonic.
      - Blocks divider row
-     - Injection gates are NORs with inj_off; the trim is three binary capacitors.
-     - ``ilfd`` deck at tt, ss and ff: with injection off the divider moves 0.029%, 0.025% and 0.037% over a
-       3% input ramp; the trim is monotonic with steps of 2.4 to 3.1%, 2.8 to 3.8% and 1.9 to 2.3%.
+     - Injection gates are NORs with inj_off; the trim is three binary pmos capacitors on each ring node.
+     - ``ilfd`` deck at tt, ss and ff with the earlier capacitor trim: with injection off the divider moves
+       0.029%, 0.025% and 0.037% over a 3% input ramp. The device trim was not rerun on the ``ilfd`` deck; its
+       codes 0, 4 and 7 and the loop bench's searches step monotonically.
    * - DR17
      - Lock was not reached at the old slow and fast corners.
      - Blocks lock
-     - Corners, regulator and divider as above; the loop bench counts VCO cycles by phase.
-     - ``loop`` bench at ss and ff; see the design notes.
+     - Corners, regulator and divider as above; the divider's trim of device capacitors tracks the VCO over
+       corners, its skewed buffers restore a full swing at ff; the loop bench counts VCO cycles by phase.
+     - ``loop`` bench: locked at tt and ff (32 VCO cycles, wander 1.63 and 4.97 ps); at ss the divider locks but
+       the pump's down bias settles too slowly after the pump is enabled (design notes, failure notes).
    * - DR18
      - The transistor step response is buried in the start transient.
      - Blocks model agreement
      - The transistor response is the difference of two runs from the same start.
-     - Not built yet; ``model_agreement`` is on the pending list.
+     - ``loop`` bench: runs A and B of the whole deck against the sampled loop model with the run's Icp and
+       Kvco; 3.36% at tt (design notes, Closed loop).
    * - DR19
      - A 3-bit trim cannot both span the mismatch and centre the divider.
      - Likely divider miss
      - Ring devices of repeated instances, trim of about 3% a step, trim at mid-window.
-     - ``make ilfd-mismatch`` (ten seeds, injection off): sigma 2.68%, 3.06% and 2.30% at tt, ss and ff against a
-       trim reach of -9.7 to +9.1%, -11.5 to +11.4% and -7.5 to +6.6% from code 4. Three sigma misses by 0.3% at
-       ff, and at every corner once the vdiv pass device's estimated share is added; open.
+     - ``make ilfd-mismatch`` (ten seeds, injection off, the regulator's vdiv at the loop's point): three sigma
+       5.7%, 5.8% and 5.8% at tt, ss and ff; with the vdiv pass devices' share 10.4%, 10.7% and 9.5% against a
+       trim reach from code 4 of 11.4 down and 10.7 up, 9.1 and 8.1, 13.6 and 13.4%. It misses at ss; open.
+       The ``divider`` bench trims each seed by the logic's rule (design notes).
    * - DR20
      - Calibration can accept a pulled divider and then retry forever.
      - Likely cold-start miss
