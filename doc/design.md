@@ -203,12 +203,12 @@ runs made in the same call; its ngspice runs go one after another.
 |---|---|---|
 | vco_bands | bias, vreg, vco | every band at mid-window, 2.3 ns each |
 | vco_gain | bias, vreg, vco | the two bands either side of each output frequency (N = 24 to 32) at 0.15 V, 0.25 V and vdd - 0.15 V |
-| pump | bias, cp | up and down currents by operating points at 0.15 V, mid-window, vdd - 0.15 V and the 8 GHz point, for codes 0, 15 and those of the bands used; standby leakage on vctrl; .noise with both sources on |
+| pump | bias, cp | up and down currents by operating points, each the last of a DC sweep of temperature from 25 C, at 0.15 V, mid-window, vdd - 0.15 V and the 8 GHz point, for codes 0, 15 and those of the bands used; standby leakage on vctrl; .noise with both sources on |
 | detector | bias, pfd, cp | the reset pulse with coincident edges; charge and slope of the input edges |
-| divider_free, divider | bias, vreg, ilfd | the divider's own frequency with injection off, then one chirp from 0.7 to 1.3 times twice that over 30 ns, at the 8 GHz band, trim 4, on the regulator's vdiv at the 8 GHz point |
+| divider_free, divider | bias, vreg, ilfd | the divider's own frequency with injection off, then one chirp from 0.7 to 1.3 times twice that over 30 ns, at the 8 GHz band, trim 4, on the regulator's vdiv at the 8 GHz point, each from rest with uic since the operating point of bias and regulator fails at ss |
 | isf | vco | 32 charge kicks into node a1, each 0.2% of the charge the core supply gives in a cycle, with vring held |
 | device_noise | one device a run | .noise of each device on a1 alone, drain held, at 16 bias points of the cycle |
-| regulator_noise | bias, vreg | .noise of vring at the 8 GHz point, the ring replaced by a resistor of its mean current |
+| regulator_noise | bias, vreg | .noise of vring at the 8 GHz point, the ring replaced by its small-signal resistance, dvring / dIring from the vco_gain runs |
 | model_m0 to model_m4 | model, RTL | cold start, then 20 us of standby and the relock, at N = 24 to 32 |
 
 **Loop analysis.** The open loop is Icp / 2 pi x Z(s) x 2 pi Kvco / s x exp(-s T/2) x 1 / N x 1 / (1 + s / wL),
@@ -237,32 +237,32 @@ divider's trim step and injection shift stay at the model's nominal values.
 
 ### Results
 
-Model bench at tt and ff (`signoff sim signoff/pll.toml model --corner C`; loop figures from the model's
-analysis of schematic measurements, times from the real-number model, jitter an estimate), on the
-current-fed regulator, the capacitor-trimmed divider and the present pump table:
+Model bench at tt, ss and ff (`signoff sim signoff/pll.toml model --corner C`; loop figures from the model's
+analysis of schematic measurements, times from the real-number model, jitter an estimate), on the regulator
+at the ring's current, the divider with its device trim and the pump's 32 uA floor:
 
-| Figure | tt | ff | Run |
-|---|---|---|---|
-| unity-gain frequency, lowest and highest (MHz) | 8.35, 11.34 | 11.81, 12.77 | vco_gain, pump, divider |
-| worst phase margin (deg) | 65.0 | 61.3 | vco_gain, pump, divider |
-| Kvco at 8.0 GHz (GHz/V) | 4.49 (band 4, 0.310 V) | 4.90 (band 7, 0.400 V) | vco_gain |
-| Icp at 8.0 GHz (uA) | 51.4 | 60.7 | pump |
-| standby leakage at the 8 GHz point (nA) | 0.014 | 0.058 | pump |
-| reset pulse (ps) | 44.9 | 41.2 | detector |
-| divider lock at trim 4, input (GHz) | 7.86 to 9.32, 8.4% one-sided | 7.39 to 8.47, 6.8% one-sided | divider |
-| random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 54.4 | 41.7 | all noise runs |
-| of which the regulator, the ring's devices, the pump, the resistor (ps) | 54.4, 0.89, 0.46, 0.47 | 41.7, 0.96, 0.44, 0.53 | |
-| cold start, worst of N = 24 to 32 (us) | 1.582 | 1.446 | model_m0 to model_m4 |
-| relock after 20 us of standby (ns) | 46 | 46 | model_m0 to model_m4 |
-| CPU minutes | 9.6 | | |
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| unity-gain frequency, lowest and highest (MHz) | 7.22, 10.51 | 5.98, 9.75 | 11.08, 12.22 | vco_gain, pump, divider |
+| worst phase margin (deg) | 64.5 | 66.3 | 61.1 | vco_gain, pump, divider |
+| Kvco at 8.0 GHz (GHz/V) | 5.00 (band 4, 0.339 V) | 3.73 (band 3, 0.323 V) | 5.80 (band 6, 0.374 V) | vco_gain |
+| Icp at 8.0 GHz (uA) | 42.8 | 44.7 | 49.3 | pump |
+| standby leakage at the 8 GHz point (nA) | 0.018 | 0.010 | 0.046 | pump |
+| reset pulse (ps) | 44.8 | 50.5 | 41.3 | detector |
+| divider lock at trim 4, input (GHz) | 7.84 to 8.66, 5.0% one-sided | 7.17 to 8.38, 7.7% one-sided | 7.77 to 8.77, 6.0% one-sided | divider |
+| random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 3.01 | 3.05 | 2.89 | all noise runs |
+| of which the regulator, the ring's devices, the pump, the resistor (ps) | 2.76, 0.93, 0.49, 0.55 | 2.84, 0.90, 0.45, 0.40 | 2.61, 0.95, 0.49, 0.64 | |
+| cold start, worst of N = 24 to 32 (us) | 1.574 | 1.658 | 1.418 | model_m0 to model_m4 |
+| relock after 20 us of standby (ns) | 46 | 46 | 46 | model_m0 to model_m4 |
+| CPU minutes | 10.2 | 10.4 | 10.8 | |
 
-The tt run's divider sat on the level of the VCO deck's stand-in load for vdiv; the ff run's divider took
-vdiv from the regulator at the loop's control voltage, as the bench now does.
+The lowest unity-gain frequency at ss, 5.98 MHz, is band 5 at N = 28 on the pump's floor (code 0), and misses
+the 6 MHz row. Bands 5 to 7 serve ss and ff alike; at one code ff's loops in those bands cross 1.9 times as
+high as ss's, and a code step at the floor raises the current 1.23 times, so code 1 would put ff's band 5 at
+N = 32 above 14 MHz (model bench at ff with code 1). A finer DAC step at the bottom of the pump's range is the
+fix to try (failure notes, Detector, pump and filter).
 
 ![Phase noise at 8.0 GHz by source, typical, model estimate](phase_noise_tt.png)
 
-The jitter misses the 4.5 ps row by a factor of ten. The ring's frequency follows the current that the
-regulator feeds it, so the relative current noise of the reference and replica branches, about 10 uA copied
-96 times, reaches the output as frequency noise that the loop does not remove above its bandwidth. The rest of
-the budget comes to about 1.1 ps. At ss the bench gives no row figure, since the pump deck's operating point
-fails there (failure notes, Model bench).
+The regulator still sets the jitter, at about 2.8 ps of the 3.0, now that its branches run at the ring's own
+current and the pass devices copy them one to one. The rest of the budget comes to about 1.2 ps.
