@@ -20,12 +20,15 @@ Nref_p bias_p bias_p vdd vdd pmos_lvt l=80n nfin=60 $ Icp/4, 10 to 40 uA
 * down bias so that the replica's currents agree; the pump's currents then match across the window.
 Nreplica_p replica bias_p vdd vdd pmos_lvt l=80n nfin=60
 Nreplica_n replica bias_n vss vss nmos_lvt l=80n nfin=40
-Nmatch_tail match_tail ibias vss vss nmos_lvt l=80n nfin=1
+Nmatch_tail match_tail ibias vss vss nmos_lvt l=80n nfin=2 $ 4 uA
 Nmatch_replica match_mirror replica match_tail vss nmos_lvt l=80n nfin=4
 Nmatch_dummy bias_n dummy match_tail vss nmos_lvt l=80n nfin=4
 Nmatch_load_diode match_mirror match_mirror vdd vdd pmos_lvt l=80n nfin=4
 Nmatch_load_out bias_n match_mirror vdd vdd pmos_lvt l=80n nfin=4
-Cmatch bias_n vss {1p*cspread}
+* Compensate across the replica's down device and not to ground: the slew rate is then the tail
+* over 50 fF, and bias_n settles within a few ns after en rises instead of tens of ns.
+Cmatch_miller bias_n replica {50f*cspread}
+Cmatch bias_n vss {50f*cspread}
 * The amplifier starves when the pump is off or vctrl sits near ground; these leaks then take
 * the down bias and the replica low, so the down current stays off instead of floating.
 Rmatch_leak bias_n vss {100meg*rspread}
