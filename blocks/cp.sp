@@ -20,9 +20,9 @@ Nref_p bias_p bias_p vdd vdd pmos_lvt l=80n nfin=60 $ Icp/4, 10 to 40 uA
 * down bias so that the replica's currents agree; the pump's currents then match across the window.
 Nreplica_p replica bias_p vdd vdd pmos_lvt l=80n nfin=60
 Nreplica_n replica bias_n vss vss nmos_lvt l=80n nfin=40
-Nmatch_tail match_tail ibias vss vss nmos_lvt l=80n nfin=2 $ 4 uA
-Nmatch_replica match_mirror replica match_tail vss nmos_lvt l=80n nfin=4
-Nmatch_dummy bias_n dummy match_tail vss nmos_lvt l=80n nfin=4
+Nmatch_tail match_tail ibias vss vss nmos_lvt l=80n nfin=8 $ 16 uA
+Nmatch_replica match_mirror replica match_tail vss nmos_lvt l=80n nfin=2 $ 2 fins hold the loop's crossover below 200 MHz
+Nmatch_dummy bias_n dummy match_tail vss nmos_lvt l=80n nfin=2
 Nmatch_load_diode match_mirror match_mirror vdd vdd pmos_lvt l=80n nfin=4
 Nmatch_load_out bias_n match_mirror vdd vdd pmos_lvt l=80n nfin=4
 * Compensate across the replica's down device and not to ground: the slew rate is then the tail
