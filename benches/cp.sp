@@ -30,7 +30,10 @@ Vicp0 icp0_s 0 0
 * The cold starts hold en and bias_en low for the first 10 ps through the series steps
 .param en_drop=0 bias_level=0 bias_drop=0 preset_at=5n start_level=0.1
 Ven en_s en_step {vdd}
-Ven_step en_step 0 pwl(0 {-en_drop} 10p 0)
+Ven_step en_step en_late pwl(0 {-en_drop} 10p 0)
+* The standby exit holds en low until late_at through this step
+.param late_drop=0 late_at=20n
+Ven_late en_late 0 pwl(0 {-late_drop} {late_at} {-late_drop} {late_at+2e-11} 0)
 .param preset1_level=0 preset0_level=0
 Vpreset1 preset1_s 0 pwl(0 0 {preset_at} 0 {preset_at+3e-11} {preset1_level})
 Vpreset0 preset0_s 0 pwl(0 0 {preset_at} 0 {preset_at+3e-11} {preset0_level})
@@ -220,6 +223,63 @@ foreach code 1 2 3
     else
       echo "preset_cold_standby_{$where}_v = $&cold"
     end
+  end
+end
+* EN SETTLING
+* Code 1 at mid-window, one source steered to vctrl and the other parked. The cold start is the loop
+* deck's: every node at 0 V and the bias block starting with en. The standby exit raises en 20 ns after
+* the bias block, with the buffer up and bias_n low. Each figure is the current's error 3 and 9 ns
+* after en rises, against its value 60 ns after en.
+alterparam preset1_level = 0
+alterparam preset0_level = 0
+let v = points[1]
+alterparam start_level = $&v
+foreach exit 0 1
+  if $exit = 0
+    set case = cold
+    alterparam en_drop = $&supply
+    alterparam late_drop = 0
+    set early = 3.01e-9
+    set late = 9.01e-9
+    set settled = 60.01e-9
+    set stop = 60.1e-9
+  else
+    set case = exit
+    alterparam en_drop = 0
+    alterparam late_drop = $&supply
+    set early = 23e-9
+    set late = 29e-9
+    set settled = 80e-9
+    set stop = 80.1e-9
+  end
+  foreach source up dn
+    reset
+    alter Ibias dc = 0
+    alter Rbias_link = 1e-3
+    alter Rhold = 1e-3
+    alter Ven dc = $&supply
+    alter Vicp3 dc = 0
+    alter Vicp0 dc = $&supply
+    alter Vhold dc = $&v
+    if $source = up
+      alter Vup dc = $&supply
+      alter Vupb dc = 0
+      alter Vdn dc = 0
+      alter Vdnb dc = $&supply
+    else
+      alter Vup dc = 0
+      alter Vupb dc = $&supply
+      alter Vdn dc = $&supply
+      alter Vdnb dc = 0
+    end
+    tran 5p $stop 0 5p uic
+    meas tran current_early find i(Vhold) at=$early
+    meas tran current_late find i(Vhold) at=$late
+    meas tran current_settled find i(Vhold) at=$settled
+    let error_early = 100 * (current_early - current_settled) / current_settled
+    let error_late = 100 * (current_late - current_settled) / current_settled
+    echo "{$source}_{$case}_3ns_pct = $&error_early"
+    echo "{$source}_{$case}_9ns_pct = $&error_late"
   end
 end
 .endc
