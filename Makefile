@@ -3,7 +3,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 BLOCK_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: lock lock-whole swaps tuning power divider divider-bands divider-amplitude divider-sideband model model-plot logic test unit signoff pending blocks plots lock-copy clean crossings ilfd-mismatch
+.PHONY: lock lock-whole swaps subdecks tuning power divider divider-bands divider-amplitude divider-sideband model model-plot logic test unit signoff pending blocks plots lock-copy clean crossings ilfd-mismatch
 
 # MAIN JOB
 lock:
@@ -102,3 +102,9 @@ plots:
 # Outside CI: the loop bench, plus its started-in-lock cycles with behavioural dividers and with ilfd alone.
 swaps:
 	$(PYTHON) -m benches.loop --swaps
+
+# SUB-DECKS
+# Outside CI: the counting runs on the whole deck and on the sub-decks the loop bench uses, at band 4, trim 7
+# and a held vctrl of 0.295 V.
+subdecks:
+	$(PYTHON) -m benches.loop --subdecks 4 7 0.295

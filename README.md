@@ -23,28 +23,28 @@ names its sign-off bench, run alone with `signoff sim signoff/pll.toml BENCH --c
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest output, slowest band at 0.15 V (GHz) | 3.772 | 3.098 | 4.704 | at most 6.0 | tuning, schematic |
-| Highest output, fastest band at vdd - 0.15 V (GHz) | 11.067 | 10.542 | 11.463 | at least 8.0 | tuning, schematic |
-| Worst band overlap, share of the band step (%) | 182.4 | 45.7 | 365.6 | at least 20 | tuning, schematic |
-| Kvco at 8.0 GHz, window average (GHz/V) | 3.24 | 2.39 | 4.15 | | tuning, schematic |
-| Band step at 8.0 GHz (%) | 6.00 | 7.61 | 4.70 | | tuning, schematic |
-| Phase wander over the last ten reference cycles (ps) | 2.06 | no lock | stopped | at most 20 | loop, schematic |
-| VCO cycles in each of the last ten reference cycles | 32 | 33 to 34 | | exactly 32 | loop, schematic |
-| Unity-gain frequency, lowest to highest (MHz) | 8.3 to 11.3 | no figure | 11.8 to 12.8 | 6 to 14 | model |
-| Worst phase margin (deg) | 65.0 | no figure | 61.3 | at least 55 | model |
-| Random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 54.4 | no figure | 41.7 | at most 4.5 | model |
-| Cold start, worst of N = 24 to 32 (us) | 1.58 | no figure | 1.45 | at most 3 | model |
-| Relock after 20 us of standby (ns) | 46 | no figure | 46 | at most 300 | model |
+| Lowest output, slowest band at 0.15 V (GHz) | 3.668 | 3.060 | 4.415 | at most 6.0 | tuning, schematic |
+| Highest output, fastest band at vdd - 0.15 V (GHz) | 10.961 | 10.471 | 11.307 | at least 8.0 | tuning, schematic |
+| Worst band overlap, share of the band step (%) | 206.0 | 51.6 | 450.1 | at least 20 | tuning, schematic |
+| Kvco at 8.0 GHz, window average (GHz/V) | 3.51 | 2.44 | 4.74 | | tuning, schematic |
+| Phase wander over the last ten reference cycles (ps) | 1.63 | no figure | 4.97 | at most 20 | loop, schematic |
+| Model and transistor step responses, largest difference (%) | 3.36 | | | at most 20 | loop, schematic and model |
+| Divider: worst half locking range over tracking error | | | | at least 2.0 | divider, schematic |
+| Unity-gain frequency, lowest to highest (MHz) | 7.22 to 10.51 | 5.98 to 9.75 | 11.08 to 12.22 | 6 to 14 | model |
+| Worst phase margin (deg) | 64.5 | 66.3 | 61.1 | at least 55 | model |
+| Random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 3.01 | 3.05 | 2.89 | at most 4.5 | model |
+| Cold start, worst of N = 24 to 32 (us) | 1.57 | 1.66 | 1.42 | at most 3 | model |
+| Relock after 20 us of standby (ns) | 46 | 46 | 46 | at most 300 | model |
 | Power at 8.0 GHz, locked, every block (mW) | 1.265 | | | at most 15 | power, schematic |
 | Logic bench: failed checks, cases, unknown outputs after reset | 0, 15, 0 | | | 0, at least 8, 0 | logic, model |
 
-The tt loop, model, power and tuning figures are those of `signoff run` in a clean clone (`.ci/run`, 47
-minutes on 8 cores, SIGNOFF OPEN). At ss the divider runs 5.5% slow at its top trim code and slips,
-and at ff it stopped in the held run, so lock at those corners stays open. The model bench gives no figure at
-ss, where the pump deck's operating point fails. The jitter estimate is dominated by the regulator's current
-noise. The power figure is the `power` bench's average supply power over the last three reference cycles of the whole
-transistor deck locked at 8.0 GHz; the spur, the divider bench and the model's agreement
-with the transistors are not built yet. `doc/design.md` and `doc/failures.md` give the detail.
+The tuning figures are from the regulator whose branches run at the ring's current; the model figures from
+the same regulator, the divider with its trim of device capacitors and the pump's 32 uA floor, before the
+pump's faster down-current amplifier. The loop figures at tt and ff are from the divider with its device trim
+and skewed buffers, on the loop bench before its sub-decks and step runs; the step figure from the loop bench
+with them, on the earlier divider. The power figure is from the earlier regulator. The lowest unity-gain
+frequency at ss misses its row by 0.02 MHz on the pump's floor. `doc/design.md` and `doc/failures.md` give the
+detail.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -54,9 +54,11 @@ Rows that are not met yet, and parts not built yet, are listed in `signoff/pendi
 |---|---|
 | `make lock` | the transistor loop at typical (`signoff sim signoff/pll.toml loop --corner tt`) |
 | `make test` | the unit tests, then `signoff run signoff/pll.toml`, then the pending list |
-| `make tuning`, `make power` | one sign-off bench at typical |
+| `make tuning`, `make power`, `make divider` | one sign-off bench at typical (`CORNER=ss` for another corner) |
 | `make model`, `make logic` | the model bench at one corner (`CORNER=ss`), and the logic bench |
-| `make crossings` | the tuning deck at the four crossings, outside CI |
+| `make crossings` | the tuning bench and every block deck at the four crossings, outside CI |
+| `make divider-bands`, `make divider-amplitude`, `make divider-sideband` | the divider at every band, over the injection amplitude, and its sideband transfer fitted to Adler's equation, outside CI |
+| `make subdecks` | the loop bench's counting runs on the whole deck and on its sub-decks, outside CI |
 | `make ilfd-mismatch` | ten fixed mismatch seeds on the divider, outside CI |
 | `make blocks` | every block deck in `benches/` at typical (`CORNER=ss` for another corner) |
 | `make lock-whole` | the whole transistor deck from the preset, outside CI, with its CPU minutes |
