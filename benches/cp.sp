@@ -252,7 +252,7 @@ foreach exit 0 1
     set settled = 80e-9
     set stop = 80.1e-9
   end
-  foreach source up dn
+  foreach down 0 1
     reset
     alter Ibias dc = 0
     alter Rbias_link = 1e-3
@@ -261,12 +261,14 @@ foreach exit 0 1
     alter Vicp3 dc = 0
     alter Vicp0 dc = $&supply
     alter Vhold dc = $&v
-    if $source = up
+    if $down = 0
+      set source = up
       alter Vup dc = $&supply
       alter Vupb dc = 0
       alter Vdn dc = 0
       alter Vdnb dc = $&supply
     else
+      set source = dn
       alter Vup dc = 0
       alter Vupb dc = $&supply
       alter Vdn dc = $&supply

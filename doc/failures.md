@@ -112,7 +112,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Standby leakage of 4.7 nA at ss.** The buffer's first stage balanced only near 200 uA of driver current, so at its 10 uA standby current the offset was 36 mV. An l = 80n pair, an 8-fin load mirror and a 30 uA idle sink bring it to 1.3 mV and 0.02 nA.
 - **Presets slow or wrong.** The 0.2 V preset took 530 ns and the high preset settled at 0.66 V, because a 2-fin preset pair starved near ground and a small mirror could not reach the driver's gate level. A 16-fin pair, a 100 fF Miller capacitor and an 8-fin mirror fix it.
 - **Up and down currents 12 to 17% apart at the window's ends.** Plain mirrors had 0.13 to 0.15 V of headroom there. A quarter-size replica and an amplifier that sets the down bias bring it to 0.2% at mid-window and 2 to 3% at the top at typical. The top of the window at ss is still 7% apart.
-- **Down bias settled tens of ns after en.** The replica amplifier's tail of 2 uA slewed bias_n across 1 pF to ground, and while bias_n was low the parked up current, no longer sunk by the pump's sink, pulled the dummy node up to 0.6 V, which the replica then followed. In a transient of the bias block and pump from a cold start with en (code 1, vctrl held at 0.30 V, both currents parked, schematic), the down current came within 2% of its final value 20 ns after en at tt and 44 ns at ss, and 22 ns after en at tt when en rose after standby with the bias block up. At 9 ns, where the loop deck closes its loop, it was 28 of 60 uA at tt and 0.1 of 45 uA at ss, while the up current was on within 2 ns. The amplifier is now compensated by 50 fF across the replica's down device, with 50 fF to ground, and its tail is 16 uA with a 2-fin pair a side, so the slew rate is the tail over the Miller capacitor while the loop's crossover stays near the old one: 108 MHz with 77 degrees of margin at tt and 187 MHz with 71 degrees at ff (the loop broken at the amplifier's replica input, code 1, 0.30 V). A 0.3 uA step into the replica moves bias_n 14 to 20% past its final value at once through the Miller capacitor, then settles within 10% in 2.3 ns with no undershoot at tt and ss. In the same cold-start transient the down current is now 2.2% high at 9 ns at ss and within 2% from 9.3 ns. The pump deck's `*_cold_*_pct` and `*_exit_*_pct` rows give each current's error 3 and 9 ns after en at code 1: at tt the down current is 31% high at 3 ns and 2.2% at 9 ns from a cold start, and 26% high at 3 ns and 0.1% low at 9 ns after standby, the early error being the replica's slew back from vdd and the buffer's slow hold on the dummy node (`python3 -m sim.deck benches/cp.sp --corner tt`, schematic). The currents and the standby leakage are unchanged and the match at the window's top is a little closer: at tt the up and down currents at vdd - 0.15 V are 39.0 and 38.9 uA at code 0 (39.9 before), 96.2 and 96.2 uA at code 8 (98.3) and 141.3 and 143.1 uA at code 15 (146.0), at 0.15 V they stay within 1.6% of each other, as before, and the standby leakage is 0.020 nA at mid-window and 0.12 nA at the top, as before. The device count is unchanged.
+- **Down bias settled tens of ns after en.** The replica amplifier's tail of 2 uA slewed bias_n across 1 pF to ground, and while bias_n was low the parked up current, no longer sunk by the pump's sink, pulled the dummy node up to 0.6 V, which the replica then followed. In a transient of the bias block and pump from a cold start with en (code 1, vctrl held at 0.30 V, both currents parked, schematic), the down current came within 2% of its final value 20 ns after en at tt and 44 ns at ss, and 22 ns after en at tt when en rose after standby with the bias block up. At 9 ns, where the loop deck closes its loop, it was 28 of 60 uA at tt and 0.1 of 45 uA at ss, while the up current was on within 2 ns. The amplifier is now compensated by 50 fF across the replica's down device, with 50 fF to ground, and its tail is 16 uA with a 2-fin pair a side, so the slew rate is the tail over the Miller capacitor while the loop's crossover stays near the old one: 108 MHz with 77 degrees of margin at tt and 187 MHz with 71 degrees at ff (the loop broken at the amplifier's replica input, code 1, 0.30 V). A 0.3 uA step into the replica moves bias_n 14 to 20% past its final value at once through the Miller capacitor, then settles within 10% in 2.3 ns with no undershoot at tt and ss. In the same cold-start transient the down current is now 2.2% high at 9 ns at ss and within 2% from 9.3 ns. The pump deck's `*_cold_*_pct` and `*_exit_*_pct` rows give each current's error 3 and 9 ns after en at code 1: from a cold start the down current is 31% high at 3 ns and 2.2% high at 9 ns at tt, and off at 3 ns and 1.5% high at 9 ns at ss, where the bias block is not yet up at 3 ns; after standby it is 26% high at 3 ns and 0.1% low at 9 ns at tt, and 81% high at 3 ns and 0.8% low at 9 ns at ss (`python3 -m sim.deck benches/cp.sp --corner tt`, and the same section alone at ss, schematic). The up current is within 1.6% at 3 ns everywhere. The early overshoot of the down current after standby is open: the replica node sits at vdd while bias_n is low and slews back at the tail over the Miller capacitor, and the buffer holds the dummy node only slowly. The currents and the standby leakage are unchanged and the match at the window's top is a little closer: at tt the up and down currents at vdd - 0.15 V are 39.0 and 38.9 uA at code 0 (39.9 before), 96.2 and 96.2 uA at code 8 (98.3) and 141.3 and 143.1 uA at code 15 (146.0), at 0.15 V they stay within 1.6% of each other, as before, and the standby leakage is 0.020 nA at mid-window and 0.12 nA at the top, as before. The device count is unchanged.
 - **Parked currents pulled the dummy node 0.5 V away.** A class-A sink of Icp/2 and a 48-fin driver were too small; a sink of Icp and a 128-fin driver hold it.
 - **Detector operating point came out NaN or mid-rail.** Its dynamic nodes have no DC path. Decks start from initial conditions.
 - **lk threshold moves with the corner (open).** The RC delay spreads with the passives in the same direction as the process, so no one resistor clears lk at 350 ps at ss and keeps it at 150 ps at ff. At ss the 350 ps cases still read lk = 1. A delay set by the bias current is the likely fix.
@@ -131,7 +131,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **A whole-edge count read a locked loop as 31 and 33 cycles.** In the power bench at typical with the divider at its default trim (`signoff sim signoff/pll.toml power --corner tt`, schematic), a VCO edge sat within 0.6 ps of two reference edges, so the rising edges in each reference interval counted 32, 33, 32, 31 while fb stayed within 22 ps of the reference. The power bench now counts the VCO's cycles by its phase, interpolated between its edges, and takes a cycle as locked within a quarter cycle of N. The loop bench's counts (cycles_min, cycles_max and the gate on the wander) come from the same phase count, and both benches judge it with one check.
 - **Divider slow on its real vdiv at ss.** In the loop bench at ss (`signoff sim signoff/pll.toml loop --corner ss`, schematic, the regulator fed by current and the capacitor trim), the trim search with injection off ended at code 7, the held run found the divider at 0.945 of half the VCO's 7.98 GHz with injection on, and the transistor run counted 33 and 34 VCO cycles a reference cycle while its error grew to 963 ps. At tt the same search also ended at code 7. The cause was the passive spread of the divider's trim capacitors, not vdiv (divider entries). With the pmos-capacitor trim and 15 pass instances the search keeps code 5 at ss and the held run finds the divider at half the VCO.
 - **Divider stopped at ff.** In the loop bench at ff the trim search ended at code 5, but in the first held run, with injection on and vctrl held at 0.330 V, the divider's output i crossed mid-supply once and then stayed above it while the VCO ran at 8 GHz, so the bench stopped with no divider edges. The divider's output buffers could not resolve a ring that swings only to vdiv (divider entries). A first-feedback-edge run on the whole deck, run on by hand to 22 ns, showed the divider locked at 3.997 GHz with i swinging only from 0.39 V to vdd, above the 0.37 V mid-supply, so the divide-by-M saw no edges; the divider's sub-deck, with lighter loads on i and q, still counted it. With the skewed buffers the loop bench at ff keeps band 6 and trim 3 and locks: 32 VCO cycles in each of the last ten reference cycles and 4.97 ps of wander.
-- **Pump charge at ss swamps the error after the loop closes (open).** In the loop bench at ss the divider locks (band 3, trim 5, held 0.2972 V at 7.982 GHz) and each of the last ten reference cycles holds 32 VCO cycles, but the phase error runs +10.5, -23.4 and then +36.0 ps, and only 6 of 11 cycles move the filter's charge with the error's sign, so no wander is printed. The filter gains 4.8, 4.6, 3.8, 2.6 and 1.5 fC in the first five cycles whatever the error's sign, where 10 ps of error at this pump code gives about 0.5 fC; at ff the same cycles gain 0.57 to 0.81 fC for errors of 10 to 15 ps. A slow start of the pump or its bias at ss and -40 C is the likely cause; closing the loop later at ss would test it.
+- **Pump charge at ss swamped the error after the loop closed.** In the loop bench at ss the divider locked (band 3, trim 5, held 0.2972 V at 7.982 GHz) and each of the last ten reference cycles held 32 VCO cycles, but the phase error ran +10.5, -23.4 and then +36.0 ps, and only 6 of 11 cycles moved the filter's charge with the error's sign, so no wander was printed. The filter gained 4.8, 4.6, 3.8, 2.6 and 1.5 fC in the first five cycles whatever the error's sign, where 10 ps of error gives about 0.5 fC. The cause was the pump's down bias, which the loop deck starts cold 9 ns before the loop closes: at ss the down current was 0.1 of 45 uA at 9 ns and took 44 ns to settle, so each reset overlap put up charge only (pump entries). With the Miller-compensated replica amplifier the bench at ss (`signoff sim signoff/pll.toml loop --corner ss`, schematic) kept band 3, trim 5 and pump code 3 and held 0.3135 V, then stopped at its pump run, whose operating point fails at ss with this block and with the one before it (Model bench, pump run). Runs A and B of that bench, run by hand with its codes and held voltage (`closed_loop.step_pair`, 18 cycles, 21 minutes), lock: the error runs +10.3 ps, then up to +59.3 ps at the eighth edge and back to +46.0 ps at the last, every one of the 18 cycles moves the charge with the error's sign, each of the last ten holds 32 VCO cycles, and the wander is 13.2 ps. vctrl ends at 0.330 V, 17 mV above the held voltage, which is the slow pull-in seen in the error: the held run at ss leaves vctrl about that much low (open). fb's move after the 100 ps step peaks at 108.2 ps, against 109.9 ps at tt; with no pump run there is no model and no step_error_pct at ss.
 
 ## Model bench
 - **Regulator noise through the ring's mean resistance.** The regulator feeds the ring a current, so its noise
@@ -177,7 +177,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   check at ss while its pump run fails.
 - **Pump run fails at ss (open).** The model bench's pump deck (bias, pump and the regulator's stand-in mirror,
   no regulator) fails its transient operating point at ss after gmin and source stepping, so the bench prints
-  no noise or loop figures there (`signoff sim signoff/pll.toml model --corner ss`). The cause is not yet found.
+  no noise or loop figures there (`signoff sim signoff/pll.toml model --corner ss`). The cause is not yet found. The loop bench's pump run at ss fails the same way at code 3 and 0.3135 V, with the replica amplifier before and after its Miller compensation.
 
 ## Control logic and its model
 - **Retry on alternating bands.** The first ratio rule compared a failed closed-loop window with the last failure's band and m only. With the divider tracking vctrl worse than the VCO, the search kept band 5 and then band 4, whose mid-window counts sit either side of the target, so a search that alternates would never raise ratio_fail. The logic now keeps every band whose window failed since the last register write, and a second failure at any of them raises ratio_fail.
