@@ -93,8 +93,9 @@ def subdeck_check(codes, held):
 def loop_model(folder, codes, fit, held, vdd):
     """The linear loop of the model bench with this run's Kvco at the held voltage, the pump current of the
     code in use there, and the filter with the corner's spread."""
-    currents, _, _ = pump_run(folder, vdd, [codes.icp], [held], codes.icp, held)
-    passive = filter_values((Path(folder) / "blocks.spice").read_text(), header_parameters(folder))
+    parameters = header_parameters(folder)
+    currents, _, _ = pump_run(folder, vdd, parameters["temp"], [codes.icp], [held], codes.icp, held)
+    passive = filter_values((Path(folder) / "blocks.spice").read_text(), parameters)
     kvco = fit["gain"] + 2 * fit["curve"] * (held - fit["vzero"])
     return Loop(pump_a=sum(currents[(codes.icp, 0)]) / 2, kvco_hz_per_v=kvco, ratio=codes.ratio,
                 r_ohm=passive["r"], c1_f=passive["c1"], c2_f=passive["c2"], delay_s=REFERENCE_PERIOD / 2,

@@ -1,9 +1,10 @@
+import inspect
 import sys
 
 import numpy as np
 import pytest
 
-from benches import loop
+from benches import loop, model
 from sim.decks import FILTER_NODE, REFERENCE_PERIOD
 from sim.spice import SimulationError
 
@@ -76,9 +77,14 @@ def stubbed_bench(tmp_path, monkeypatch):
     monkeypatch.setattr(closed_loop, "settling_run", lambda *args: None)
     monkeypatch.setattr(loop, "settling_figures", lambda *args: {"settle_vctrl_v": 0.3})
     monkeypatch.setattr(calibration, "held_for", lambda *args: (0.3, 8.0e9))
-    monkeypatch.setattr(loop, "pump_run", lambda *args: ({(1, 0): (50e-6, 52e-6)}, None, None))
+    # The stand-in binds its arguments to the model bench's signature, so a call that no longer fits fails.
+    def pump_run(*args):
+        inspect.signature(model.pump_run).bind(*args)
+        return {(1, 0): (50e-6, 52e-6)}, None, None
+
+    monkeypatch.setattr(loop, "pump_run", pump_run)
     monkeypatch.setattr(loop, "filter_values", lambda *args: {"r": 1e4, "c1": 1e-11, "c2": 1.7e-13})
-    monkeypatch.setattr(loop, "header_parameters", lambda folder: {})
+    monkeypatch.setattr(loop, "header_parameters", lambda folder: {"temp": 25.0})
     (tmp_path / "blocks.spice").write_text("")
     scale = {"response": 1.0}
 
