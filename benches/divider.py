@@ -8,7 +8,7 @@ import numpy as np
 
 from benches import model
 from sim import bands, decks, divider, waveform
-from sim.divider import DividerError, RatioFail
+from sim.divider import DividerError, PastSpan, RatioFail
 from sim.spice import SimulationError, run_deck
 from sim.waveform import WaveformError
 
@@ -38,18 +38,19 @@ PHASE_TOLERANCE = 1e-3
 # Trim: codes 0 to 7 with the injection at the VCO's mid-window frequency, each held for TRIM_HOLD and judged
 # over its last TRIM_HOLD - TRIM_SETTLE. Code 0 gets TRIM_START more for the ring to start.
 TRIM_START = 0.5e-9
-TRIM_HOLD = 2.0e-9
+TRIM_HOLD = 1.5e-9
 TRIM_SETTLE = 0.75e-9
 TRIM_MARGIN = 0.1e-9
 
-# Chirp: from 15% below the VCO's frequency to 15% above and back, each way in CHIRP_SWEEP. A range of 8% a
-# side, 4% off centre, leaves its edges 3% inside the span. At 8 GHz the chirp moves 200 MHz a nanosecond, and
-# on Adler's equation with an 8% half range the reading lags the edges by about 30% of the half range; the
-# bench removes that lag (sim/divider.py, corrected_edges) and prints it at each point.
-CHIRP_SPAN = 0.15
-CHIRP_HOLD = 1.5e-9
-CHIRP_SWEEP = 12e-9
-CHIRP_TAIL = 1.0e-9
+# Edges: two runs a point, each holding the injection at the VCO's frequency, where the kept code locks, and
+# then sweeping up or down by EDGE_SPAN at EDGE_RATE, 200 MHz a nanosecond at 8 GHz. A range that reaches past
+# the span runs once more over WIDE_SPAN. On Adler's equation with an 8% half range the reading lags the edges
+# by about 30% of the half range; the bench removes that lag (sim/divider.py, corrected_edges) and prints it.
+EDGE_SPAN = 0.12
+WIDE_SPAN = 0.18
+EDGE_RATE = 0.025e9
+EDGE_HOLD = 1.0e-9
+EDGE_TAIL = 0.5e-9
 
 
 class BenchError(RuntimeError):
@@ -205,15 +206,33 @@ def trim_run(folder, name, netlist, vdd, band, vctrl, ring_ohms, vco_hz, amplitu
     return locks, shares
 
 
+def edge_run(folder, name, netlist, vdd, band, vctrl, ring_ohms, vco_hz, code, amplitude, sign):
+    """The edge chirp up (sign 1) or down (sign -1) from the VCO's frequency, and the divider's edges in it."""
+    for span in (EDGE_SPAN, WIDE_SPAN):
+        chirp = divider.edge_chirp(vco_hz, sign * span, EDGE_HOLD, EDGE_RATE, EDGE_TAIL)
+        lines = divider_deck(f"Divider edge, band {band}", netlist, band, vctrl, ring_ohms, static_trim(code),
+                             chirp.spice_phase(), amplitude, chirp.stop, f"{name}.txt")
+        edges = divider_edges(folder, name, lines, vdd, chirp.phase)
+        if edges.size < 0.25 * vco_hz / 2 * chirp.stop:
+            raise DividerError(f"the divider stops: {edges.size} edges in {chirp.stop * 1e9:.1f} ns")
+        try:
+            divider.read_exit(edges, chirp)
+        except PastSpan:
+            if span == WIDE_SPAN:
+                raise
+            print(f"divider: {name}: the range reaches past {span:.0%}, run again over {WIDE_SPAN:.0%}",
+                  file=sys.stderr)
+            continue
+        return edges, chirp
+
+
 def chirp_run(folder, name, netlist, vdd, band, vctrl, ring_ohms, vco_hz, code, amplitude):
-    """Locking edges at one control point by the up-and-down chirp, corrected for the sweep's lag."""
-    chirp = divider.sweep_chirp(vco_hz, CHIRP_SPAN, CHIRP_HOLD, CHIRP_SWEEP, CHIRP_TAIL)
-    lines = divider_deck(f"Divider chirp, band {band}", netlist, band, vctrl, ring_ohms, static_trim(code),
-                         chirp.spice_phase(), amplitude, chirp.stop, f"{name}.txt")
-    edges = divider_edges(folder, name, lines, vdd, chirp.phase)
-    if edges.size < 0.25 * vco_hz / 2 * chirp.stop:
-        raise DividerError(f"the divider stops: {edges.size} edges in {chirp.stop * 1e9:.1f} ns")
-    low, high, errors = divider.corrected_edges(edges, chirp)
+    """Locking edges at one control point by a down and an up chirp, corrected for the sweep's lag."""
+    low_edges, low_chirp = edge_run(folder, f"{name}_down", netlist, vdd, band, vctrl, ring_ohms, vco_hz, code,
+                                    amplitude, -1)
+    high_edges, high_chirp = edge_run(folder, f"{name}_up", netlist, vdd, band, vctrl, ring_ohms, vco_hz, code,
+                                      amplitude, 1)
+    low, high, errors = divider.corrected_edges(low_edges, low_chirp, high_edges, high_chirp)
     return {"low": low, "high": high, "lag": errors}
 
 

@@ -31,6 +31,10 @@ class DividerError(ValueError):
     pass
 
 
+class PastSpan(DividerError):
+    """The locking range reaches past the chirp's span."""
+
+
 class RatioFail(DividerError):
     """The logic's trim procedure raises ratio_fail."""
 
@@ -88,11 +92,22 @@ class Chirp:
         return self.times[index], self.times[index + 1]
 
 
-def sweep_chirp(centre_hz, span, hold, sweep, tail):
-    """Hold at centre (1 - span), up to centre (1 + span) over sweep, back down over sweep, then hold.
-    Segment 1 is the up sweep and segment 2 the down sweep."""
-    low, high = centre_hz * (1 - span), centre_hz * (1 + span)
-    return Chirp((0.0, hold, hold + sweep, hold + 2 * sweep, hold + 2 * sweep + tail), (low, low, high, low, low))
+def edge_chirp(centre_hz, span, hold, rate, tail):
+    """Hold at centre, sweep to centre (1 + span) at rate (a share of centre a second), then hold. A negative
+    span sweeps down, for the low edge. Segment 1 is the sweep."""
+    if not span or not rate > 0:
+        raise DividerError("an edge chirp needs a span and a positive rate")
+    end = centre_hz * (1 + span)
+    sweep = abs(span) / rate
+    return Chirp((0.0, hold, hold + sweep, hold + sweep + tail), (centre_hz, centre_hz, end, end))
+
+
+def wider(chirp, factor):
+    """The same edge chirp, its span stretched by factor at the same rate."""
+    centre, end = chirp.hz[0], chirp.hz[2]
+    span = end / centre - 1
+    rate = abs(span) / (chirp.times[2] - chirp.times[1])
+    return edge_chirp(centre, factor * span, chirp.times[1], rate, chirp.times[3] - chirp.times[2])
 
 
 # PHASE
@@ -138,24 +153,23 @@ def exit_time(edges, rate, start, stop):
         raise DividerError("no lock during the sweep")
     last = best[1]
     if last + 1 >= edges.size or not window[last + 1]:
-        raise DividerError("the locking range reaches an end of the chirp")
+        raise PastSpan("the locking range reaches the end of the chirp")
     before, after = abs(rate[last]), abs(rate[last + 1])
     share = (RATE_LIMIT - before) / (after - before) if after > before else 0.0
     return float(edges[last] + share * (edges[last + 1] - edges[last]))
 
 
-def read_edges(edges, chirp):
-    """Input frequencies where the divider leaves lock on the up sweep (high edge) and the down sweep (low)."""
+def read_exit(edges, chirp):
+    """Input frequency where the divider leaves lock during an edge chirp's sweep. The locked stretch may start
+    in the hold, where the divider settles at the centre, but must end in the sweep."""
     edges = _edge_array(edges)
-    if len(chirp.times) != 5:
-        raise DividerError("the chirp is not one hold, an up sweep, a down sweep and a hold")
-    phase = divider_phase(edges, chirp)
-    rate = phase_rate(edges, phase)
-    high = float(chirp.frequency(exit_time(edges, rate, *chirp.segment(1))))
-    low = float(chirp.frequency(exit_time(edges, rate, *chirp.segment(2))))
-    if not low < high:
-        raise DividerError(f"low edge {low:.4g} Hz is not below the high edge {high:.4g} Hz")
-    return low, high
+    if len(chirp.times) != 4:
+        raise DividerError("the chirp is not one hold, one sweep and a hold")
+    rate = phase_rate(edges, divider_phase(edges, chirp))
+    leaves = exit_time(edges, rate, chirp.times[0], chirp.times[2])
+    if leaves < chirp.times[1]:
+        raise DividerError("the divider leaves lock before the sweep")
+    return float(chirp.frequency(leaves))
 
 
 # ADLER'S EQUATION
@@ -188,22 +202,23 @@ def adler_edges(chirp, centre_hz, half_hz, step=1e-12):
     return time[index] + fraction * step
 
 
-def corrected_edges(edges, chirp, rounds=3):
-    """The read edges, each moved by the error that the same reading shows on Adler's equation at the same
-    sweep rate and the range read. Returns the low and high edges and the errors removed, in Hz.
+def corrected_edges(low_edges, low_chirp, high_edges, high_chirp, rounds=3):
+    """The edges read from the down and up chirps, each moved by the error that the same reading shows on
+    Adler's equation at the same sweep rate and the range read. Returns the low and high edges and the errors
+    removed, in Hz.
 
-    The model's chirp spans 1.6 times as far at the same rate, so that its lagging edges stay inside it."""
-    low_read, high_read = read_edges(edges, chirp)
-    times, hz = chirp.times, chirp.hz
-    centre_hz = (hz[0] + hz[2]) / 2
-    span = (hz[2] - hz[0]) / (2 * centre_hz)
-    sweep = times[2] - times[1]
-    model_chirp = sweep_chirp(centre_hz, 1.6 * span, times[1], 1.6 * sweep, times[4] - times[3])
+    The model's chirps span 1.6 times as far at the same rate, so that its lagging edges stay inside them."""
+    low_read, high_read = read_exit(low_edges, low_chirp), read_exit(high_edges, high_chirp)
+    if not low_chirp.hz[2] < low_chirp.hz[0] < high_chirp.hz[2]:
+        raise DividerError("the low edge's chirp must sweep down and the high edge's up")
+    if not low_read < high_read:
+        raise DividerError(f"low edge {low_read:.4g} Hz is not below the high edge {high_read:.4g} Hz")
+    models = wider(low_chirp, 1.6), wider(high_chirp, 1.6)
     low, high = low_read, high_read
     errors = (0.0, 0.0)
     for _ in range(rounds):
         centre, half = (low + high) / 2, (high - low) / 2
-        model_low, model_high = read_edges(adler_edges(model_chirp, centre, half), model_chirp)
+        model_low, model_high = (read_exit(adler_edges(chirp, centre, half), chirp) for chirp in models)
         errors = (model_low - (centre - half), model_high - (centre + half))
         low, high = low_read - errors[0], high_read - errors[1]
         if not low < high:

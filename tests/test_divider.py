@@ -6,10 +6,12 @@ import pytest
 
 from benches import divider as bench
 from sim import divider
-from sim.divider import DividerError, RatioFail
+from sim.divider import DividerError, PastSpan, RatioFail
 
 CASES = Path(__file__).parent / "cases"
-CHIRP = divider.sweep_chirp(8e9, 0.15, 1.5e-9, 12e-9, 1e-9)
+UP = divider.edge_chirp(8e9, 0.12, 1e-9, 0.025e9, 0.5e-9)
+DOWN = divider.edge_chirp(8e9, -0.12, 1e-9, 0.025e9, 0.5e-9)
+CHIRP = divider.Chirp((0.0, 1.5e-9, 13.5e-9, 25.5e-9, 26.5e-9), (6.8e9, 6.8e9, 9.2e9, 6.8e9, 6.8e9))
 
 
 def output_edges(chirp, output_hz, step=0.5e-12):
@@ -76,45 +78,65 @@ def test_chirp_knots_must_rise():
 
 
 # LOCKING EDGES
+def test_edge_chirps_sweep_from_the_centre():
+    assert UP.hz == (8e9, 8e9, 8.96e9, 8.96e9) and DOWN.hz == (8e9, 8e9, 7.04e9, 7.04e9)
+    assert UP.times[2] - UP.times[1] == pytest.approx(4.8e-9)
+    wide = divider.wider(DOWN, 1.6)
+    assert wide.hz[2] == pytest.approx(8e9 * (1 - 0.192))
+    assert wide.times[2] - wide.times[1] == pytest.approx(1.6 * 4.8e-9)
+
+
 def test_edges_from_a_known_record():
-    edges = output_edges(CHIRP, hard_lock(7.5e9, 8.7e9, 4.05e9))
-    low, high = divider.read_edges(edges, CHIRP)
-    assert low == pytest.approx(7.5e9, abs=50e6)
-    assert high == pytest.approx(8.7e9, abs=50e6)
+    locked = hard_lock(7.5e9, 8.7e9, 4.05e9)
+    assert divider.read_exit(output_edges(DOWN, locked), DOWN) == pytest.approx(7.5e9, abs=50e6)
+    assert divider.read_exit(output_edges(UP, locked), UP) == pytest.approx(8.7e9, abs=50e6)
 
 
 def test_adler_lag_is_removed():
-    edges = divider.adler_edges(CHIRP, 8.1e9, 0.4e9)
-    low_read, high_read = divider.read_edges(edges, CHIRP)
-    low, high, errors = divider.corrected_edges(edges, CHIRP)
+    low_edges, high_edges = divider.adler_edges(DOWN, 8.1e9, 0.4e9), divider.adler_edges(UP, 8.1e9, 0.4e9)
+    low_read, high_read = divider.read_exit(low_edges, DOWN), divider.read_exit(high_edges, UP)
+    low, high, errors = divider.corrected_edges(low_edges, DOWN, high_edges, UP)
     assert high_read - 8.5e9 > 0.1 * 0.4e9 and 7.7e9 - low_read > 0.1 * 0.4e9
     assert low == pytest.approx(7.7e9, abs=0.02 * 0.4e9)
     assert high == pytest.approx(8.5e9, abs=0.02 * 0.4e9)
     assert errors[0] < 0 < errors[1]
 
 
+def test_swapped_chirps_fail():
+    low_edges, high_edges = divider.adler_edges(DOWN, 8.1e9, 0.4e9), divider.adler_edges(UP, 8.1e9, 0.4e9)
+    with pytest.raises(DividerError):
+        divider.corrected_edges(high_edges, UP, low_edges, DOWN)
+
+
 def test_lag_beyond_the_range_fails():
-    edges = divider.adler_edges(CHIRP, 8.1e9, 0.12e9)
+    low_edges, high_edges = divider.adler_edges(DOWN, 8e9, 0.2e9), divider.adler_edges(UP, 8e9, 0.2e9)
     with pytest.raises(DividerError, match="lag"):
-        divider.corrected_edges(edges, CHIRP)
+        divider.corrected_edges(low_edges, DOWN, high_edges, UP)
 
 
-def test_no_lock_fails():
-    edges = output_edges(CHIRP, lambda time, input_hz: np.full_like(time, 3.5e9))
+@pytest.mark.parametrize("chirp", [UP, DOWN])
+def test_no_lock_fails(chirp):
+    edges = output_edges(chirp, lambda time, input_hz: np.full_like(time, 3.5e9))
     with pytest.raises(DividerError, match="no lock"):
-        divider.read_edges(edges, CHIRP)
+        divider.read_exit(edges, chirp)
 
 
 def test_lock_past_the_span_fails():
-    edges = output_edges(CHIRP, hard_lock(6.0e9, 8.5e9, 4.05e9))
-    with pytest.raises(DividerError, match="end of the chirp"):
-        divider.read_edges(edges, CHIRP)
+    edges = output_edges(DOWN, hard_lock(6.9e9, 8.5e9, 4.05e9))
+    with pytest.raises(PastSpan, match="end of the chirp"):
+        divider.read_exit(edges, DOWN)
+
+
+def test_range_off_the_centre_fails():
+    edges = output_edges(UP, hard_lock(8.2e9, 8.7e9, 3.9e9))
+    with pytest.raises(DividerError, match="no lock|before the sweep"):
+        divider.read_exit(edges, DOWN)
 
 
 @pytest.mark.parametrize("edges", [[], [1e-9, 2e-9], [1e-9, 3e-9, 2e-9, 4e-9], [1e-9, float("nan"), 3e-9, 4e-9]])
 def test_garbled_record_fails(edges):
     with pytest.raises(DividerError):
-        divider.read_edges(edges, CHIRP)
+        divider.read_exit(edges, UP)
 
 
 # RATIO
