@@ -15,7 +15,7 @@ RATE_LIMIT = 0.15e9
 
 # A correction larger than the half range it corrects is not a reading
 LAG_LIMIT = 1.0
-MIN_LOCKED = 2e-9
+MIN_LOCKED = 1e-9
 
 # TRIM RULE
 # As rtl/pll_ctrl.sv: the longest run of locking codes, the earlier of two equal runs, its middle code or the

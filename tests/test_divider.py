@@ -128,7 +128,7 @@ def test_lock_past_the_span_fails():
 
 
 def test_range_off_the_centre_fails():
-    edges = output_edges(UP, hard_lock(8.2e9, 8.7e9, 3.9e9))
+    edges = output_edges(DOWN, hard_lock(8.2e9, 8.7e9, 4.6e9))
     with pytest.raises(DividerError, match="no lock|before the sweep"):
         divider.read_exit(edges, DOWN)
 
