@@ -60,8 +60,7 @@ class BenchError(RuntimeError):
 # VCO
 def vco_points(folder, name, points, vdd, stops):
     """Frequency, vring and ring current at each (band, vctrl), on the tuning bench's circuit and loads."""
-    circuit = [line.replace("Xvco vring ", "Xvco vring_ring ") for line in model.vco_circuit()]
-    circuit.append("Vring_sense vring vring_ring 0")
+    circuit = model.vco_circuit()
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for index, ((band, voltage), stop) in enumerate(zip(points, stops)):
         control += model.alter_band(band, vdd) + [
