@@ -41,6 +41,7 @@ TRIM_START = 0.5e-9
 TRIM_HOLD = 1.5e-9
 TRIM_SETTLE = 0.75e-9
 TRIM_MARGIN = 0.1e-9
+TRIM_RAMP = 50e-12
 
 # Edges: two runs a point, each holding the injection at the VCO's frequency, where the kept code locks, and
 # then sweeping up or down by EDGE_SPAN at EDGE_RATE, 200 MHz a nanosecond at 8 GHz. A range that reaches past
@@ -163,8 +164,11 @@ def divider_deck(title, netlist, band, vctrl, ring_ohms, trim_lines, phase, ampl
     return lines
 
 
-def static_trim(code):
-    return [f"Vtrim{bit} trim{bit} 0 {model.level(code >> bit & 1)}" for bit in (2, 1, 0)]
+def static_trim(code, ramp=None):
+    """The trim bits at code; with ramp, from code 0 to code over the first ramp seconds."""
+    if ramp is None:
+        return [f"Vtrim{bit} trim{bit} 0 {model.level(code >> bit & 1)}" for bit in (2, 1, 0)]
+    return [f"Vtrim{bit} trim{bit} 0 pwl(0 0 {ramp:.3e} {model.level(code >> bit & 1)})" for bit in (2, 1, 0)]
 
 
 def divider_edges(folder, name, lines, vdd, phase):
@@ -209,9 +213,19 @@ def edge_run(folder, name, netlist, vdd, band, vctrl, ring_ohms, vco_hz, code, a
     """The edge chirp up (sign 1) or down (sign -1) from the VCO's frequency, and the divider's edges in it."""
     for span in (EDGE_SPAN, WIDE_SPAN):
         chirp = divider.edge_chirp(vco_hz, sign * span, EDGE_HOLD, EDGE_RATE, EDGE_TAIL)
-        lines = divider_deck(f"Divider edge, band {band}", netlist, band, vctrl, ring_ohms, static_trim(code),
-                             chirp.spice_phase(), amplitude, chirp.stop, f"{name}.txt")
-        edges = divider_edges(folder, name, lines, vdd, chirp.phase)
+
+        # The operating point at some static codes fails at ss; the trim deck's, at code 0, has not
+        try:
+            lines = divider_deck(f"Divider edge, band {band}", netlist, band, vctrl, ring_ohms, static_trim(code),
+                                 chirp.spice_phase(), amplitude, chirp.stop, f"{name}.txt")
+            edges = divider_edges(folder, name, lines, vdd, chirp.phase)
+        except SimulationError:
+            print(f"divider: {name}: run again from code 0, ramped to code {code} in {TRIM_RAMP:.3g} s",
+                  file=sys.stderr)
+            lines = divider_deck(f"Divider edge, band {band}", netlist, band, vctrl, ring_ohms,
+                                 static_trim(code, TRIM_RAMP), chirp.spice_phase(), amplitude, chirp.stop,
+                                 f"{name}.txt")
+            edges = divider_edges(folder, name, lines, vdd, chirp.phase)
         if edges.size < 0.25 * vco_hz / 2 * chirp.stop:
             raise DividerError(f"the divider stops: {edges.size} edges in {chirp.stop * 1e9:.1f} ns")
         try:
