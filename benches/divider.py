@@ -38,7 +38,7 @@ PHASE_TOLERANCE = 1e-3
 # Trim: codes 0 to 7 with the injection at the VCO's mid-window frequency, each held for TRIM_HOLD and judged
 # over its last TRIM_HOLD - TRIM_SETTLE. Code 0 gets TRIM_START more for the ring to start.
 TRIM_START = 0.5e-9
-TRIM_HOLD = 1.5e-9
+TRIM_HOLD = 1.75e-9
 TRIM_SETTLE = 0.75e-9
 TRIM_MARGIN = 0.1e-9
 TRIM_RAMP = 50e-12

@@ -293,8 +293,9 @@ def trim_locks(edges, input_hz, start, hold, settle):
     for code in range(TRIM_CODES):
         first, last = start + code * hold + settle, start + (code + 1) * hold
         inside = np.flatnonzero((edges >= first) & (edges <= last))
-        # The edges inside must span the window but for an output cycle at each end
-        if inside.size < 3 or edges[inside[-1]] - edges[inside[0]] < last - first - 4 / input_hz:
+        # The edges inside must span the window but for an output cycle at each end. A 1 ns window holds only
+        # two edges of a 3 GHz output, which is enough.
+        if inside.size < 2 or edges[inside[-1]] - edges[inside[0]] < last - first - 4 / input_hz:
             locks.append(False)
             continue
         moved = (phase[inside[-1]] - phase[inside[0]]) * (last - first) / (edges[inside[-1]] - edges[inside[0]])
@@ -303,13 +304,13 @@ def trim_locks(edges, input_hz, start, hold, settle):
 
 
 def code_frequencies(edges, start, hold, settle):
-    """The divider's mean frequency over the judged part of each code's hold; nan where it ran under two
-    cycles there."""
+    """The divider's mean frequency over the judged part of each code's hold; nan where it ran under one
+    cycle there."""
     edges = _edge_array(edges)
     values = []
     for code in range(TRIM_CODES):
         inside = edges[(edges >= start + code * hold + settle) & (edges <= start + (code + 1) * hold)]
-        values.append((inside.size - 1) / (inside[-1] - inside[0]) if inside.size >= 3 else math.nan)
+        values.append((inside.size - 1) / (inside[-1] - inside[0]) if inside.size >= 2 else math.nan)
     return values
 
 

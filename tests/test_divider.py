@@ -204,6 +204,15 @@ def test_coherent_codes_from_a_known_record():
     assert divider.code_frequencies(edges, start, hold, 0.75e-9) == pytest.approx(expected, rel=2e-3)
 
 
+def test_two_edges_of_a_slow_output_judge_a_code():
+    start, hold, settle = 0.5e-9, 1.75e-9, 0.75e-9
+    chirp = divider.Chirp((0.0, start + 8 * hold), (6e9, 6e9))
+    locked = divider.trim_locks(output_edges(chirp, lambda time, input_hz: input_hz / 2), 6e9, start, hold, settle)
+    slipping = divider.trim_locks(output_edges(chirp, lambda time, input_hz: np.full_like(time, 2.85e9)), 6e9,
+                                  start, hold, settle)
+    assert locked == [True] * 8 and slipping == [False] * 8
+
+
 def test_coherence_refuses_a_garbled_record():
     with pytest.raises(DividerError):
         divider.trim_locks([3e-9, 2e-9, 4e-9, 5e-9], 8e9, 0.5e-9, 2e-9, 0.75e-9)
