@@ -16,42 +16,54 @@ The bench runs at one corner, one ngspice run after another:
    target, in ratio as `sim/bands.py` takes it, is a band the search keeps. Those bands then run at 0.15 V and
    vdd - 0.15 V. Each run gives f_vco, the mean vring and the ring's mean current.
 2. **Trim.** At each kept band, the divider deck runs with the injection fixed at f_vco of mid-window and the
-   trim bits stepping through codes 0 to 7, 2 ns a code. A code locks when the divider's phase against half
-   the input's moves by less than 0.1 output cycle over the last 1.25 ns of its hold. The code kept is the
+   trim bits stepping through codes 0 to 7, 1.75 ns a code. A code locks when the divider's phase against half
+   the input's moves by less than 0.1 output cycle over the last 1.0 ns of its hold. The code kept is the
    logic's (`rtl/pll_ctrl.sv`): the middle of the longest run of locking codes, the lower of two, and
    ratio_fail for no code, a run under three codes, or all eight.
-3. **Edges.** At each control point of the band, with the kept code, one up-and-down chirp of the injection
-   (below) gives f_lo and f_hi.
-4. **Seeds.** mmsamples netlists with `delvtrand` drawn at vthsigma on every divider device and on the 12
-   vdiv pass devices (143 devices) repeat steps 2 and 3 at mid-window of the 8 GHz band.
+3. **Edges.** At each control point of the band, with the kept code, a down chirp and an up chirp of the
+   injection, each starting at f_vco (below), give f_lo and f_hi.
+4. **Seeds.** mmsamples netlists with `delvtrand` drawn at vthsigma on every divider device and on the 15
+   vdiv pass devices (152 devices) repeat steps 2 and 3 at mid-window of the 8 GHz band only. The ends of the
+   window are not run with mismatch: the seeds' cost would treble, and the trim, which mismatch moves, is
+   judged and kept at mid-window.
 
 The divider deck holds the bias and regulator at the point's vctrl, so vdiv comes from the regulator with the
 divider on it. vring feeds a resistor of the ring's measured level over its current. The injection is
 tanh(3 sin) of the input's phase at the supply's swing through 1 kohm to each side, which gives edges of
 about 15 ps at 8 GHz, as the VCO's 6-fin buffers drive op and on. i, q, ib and qb each drive a 3-fin
 inverter, the stand-in for divm's input select and chkdiv's samplers used by `benches/ilfd.sp`. The deck
-has 181 devices (bias 10, vreg 31, ilfd 131, the pump's bias diode and 8 load devices) and runs at a 2.5 ps
-maximum step; the VCO deck has 127.
+has 191 devices (bias 10, vreg 35, ilfd 137, the pump's bias diode and 8 load devices) and runs at a 2.5 ps
+maximum step. A run that stops with the time step too small runs once more at 1 ps, and an edge run whose
+operating point fails at its static code runs again with the trim bits ramped from code 0 over 50 ps, the
+operating point of the trim run.
 
-### The chirp and its lag
+### The chirps and their lag
 
-The chirp holds 1.5 ns at f_vco (1 - 0.15), sweeps up to f_vco (1 + 0.15) in 12 ns and back down in 12 ns,
-and holds 1 ns. The divider's phase against half the input's is taken at each rising edge of i. It is locked
-where that phase moves by less than 0.15 output cycle a nanosecond over a 1 ns window. f_hi is the input
-frequency where the longest locked stretch of the up sweep ends, and f_lo where that of the down sweep ends.
-Each stretch must last 2 ns and end inside its sweep, so a range that reaches past the span fails, and a
-chirp run with under a quarter of the divider's edges reads as a divider that stops.
+Each edge takes its own run. The injection holds f_vco for 1 ns, where the kept code locks, then sweeps down
+(for f_lo) or up (for f_hi) by 12% of f_vco at 2.5% of f_vco a nanosecond, 200 MHz a nanosecond at 8 GHz,
+and holds 0.5 ns. A range that reaches past 12% runs once more over 18%. The divider's phase against half the
+input's is taken at each rising edge of i. It is locked where that phase moves by less than 0.15 output cycle
+a nanosecond over a 1 ns window. The edge is the input frequency where the locked stretch ends; the stretch
+must last 1 ns, may start in the hold, and must end inside the sweep, so a divider that does not lock at
+f_vco, or whose range reaches past the span, gives no figure. An edge run with under a quarter of the
+divider's edges reads as a divider that stops. Starting each sweep in lock at f_vco spends no time sweeping
+towards the range, and two sweeps of 12% cost 13 ns a point against the 26.5 ns of one chirp from 15% below
+f_vco to 15% above and back.
 
 A swept divider stays locked past its static edge: near the edge its phase creeps towards the unstable point
 with Adler's time constant, which grows as the edge nears. On Adler's equation with the 4.6% half range that
-we measured at tt, the reading lags the edges by 64% of the half range at the bench's 12 ns sweep, 50% at
-24 ns, 35% at 48 ns and still 24% at 96 ns. No affordable sweep reads the edges within a small fraction of the
-range, so the bench removes the lag: it runs Adler's equation with the centre and half range read, through a
-chirp of the same rate and the same reading, and moves each edge by the error found there, three times over.
-It prints the lag it removed as `lag_pct_*`, in percent of the half range.
+we measured at tt on the first divider, the reading lags the edges by 64% of the half range at 2.5% a
+nanosecond, 50% at half that rate, 35% at a quarter and still 24% at an eighth. No affordable sweep reads the
+edges within a small fraction of the range, so the bench removes the lag: it runs Adler's equation with the
+centre and half range read, through chirps of the same rate and shape spanning 1.6 times as far, and moves
+each edge by the error found there, three times over. It prints the lag it removed as `lag_pct_*`, in percent
+of the half range. On Adler's equation itself the correction leaves under 1.5% of the half range for half
+ranges of 3.1 to 5% and tracking errors up to 2.1% (`tests/test_divider.py`, and `corrected_edges` on
+`adler_edges` at those points).
 
-We checked the correction at tt, band 4, mid-window, code 6 (the only code that locked there), against a
-chirp four times slower (`chirp_run` of `benches/divider.py` outside the bench, schematic):
+We checked the correction on the first divider at tt, band 4, mid-window, code 6, with the earlier up-and-down
+chirp at the same rate and at a quarter of it (`chirp_run` of `benches/divider.py` outside the bench,
+schematic):
 
 | Sweep each way | f_lo read (GHz) | f_hi read (GHz) | lag removed (% of half range) | f_lo (GHz) | f_hi (GHz) |
 |---|---|---|---|---|---|
@@ -60,7 +72,7 @@ chirp four times slower (`chirp_run` of `benches/divider.py` outside the bench, 
 
 The corrected edges of the two sweeps differ by 15 and 30 MHz, 4 and 8% of the 356 MHz half range, so the
 bench's edges carry an error of about a tenth of the half range, and the ratio about the same share where the
-range sets it.
+range sets it. The check has not been repeated with the chirps that start in lock.
 
 ### Printed figures
 

@@ -219,6 +219,10 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Chirp reading lags the edges by half the range.** On Adler's equation with the 4.6% half range measured at tt, the reading of a swept divider lags its static edges by 64% of the half range at a 12 ns sweep and still 24% at 96 ns, since the divider's time constant grows near its edge. A sweep slow enough for a small lag would cost over ten times the CPU. The bench reads the edges at 12 ns and removes the lag that the same reading shows on Adler's equation at the same rate; against a 48 ns sweep the corrected edges agree within 8% of the half range (`doc/divider.md`).
 - **Lock threshold too close to the locked drift.** At 0.1 output cycle a nanosecond, the phase's drift inside the locking range at ff (band 7, mid-window) crossed the threshold for 0.5 ns and split the down sweep's locked stretch, so the point read as no lock, and at vdd - 0.15 V the corrected high edge moved by 300 MHz between thresholds of 0.1 and 0.15. The threshold is 0.15; from 0.15 to 0.2 the corrected edges move by under 10 MHz.
 - **Time step too small at 4 ps.** The divider deck at a 4 ps maximum step stopped at 77 ps with the time step too small at the bias block's half-supply node (tt). It runs at 2.5 ps.
+- **Bench over its CPU budget.** On the first divider the bench cost 45 CPU minutes at ff (`signoff sim signoff/pll.toml divider --corner ff`, schematic), where 25 chirps of 26.5 ns each swept from 15% below f_vco to 15% above and back, and each of 15 trim runs held a code for 2 ns. Most of each chirp was spent sweeping towards the range or across it twice. Each edge now takes its own run, which holds f_vco, where the kept code locks, for 1 ns and sweeps away from it by 12% at the same rate, 6.3 ns a run; the trim holds each code for 1.75 ns. The figures after the change are in `doc/divider.md`.
+- **Trim windows too short for a slow output.** With codes held 1.5 ns and judged over 0.75 ns, a window of a 3 GHz output held two rising edges, and a code needed three, so locked codes read as unlocked and the runs of locking codes broke up (tt, band 9: codes 1, 3 and 5 only). The holds are 1.75 ns, judged over 1.0 ns, and two edges judge a code.
+- **Edge run's operating point failed at ss.** At ss in band 3 at mid-window with code 5 held static, ngspice stopped at the initial time point with the time step too small at the bias block's half-supply node, at 2.5 ps and at 1 ps. The trim run at the same point, which starts at code 0, runs. An edge run that fails now runs again with the trim bits ramped from code 0 to the kept code over 50 ps, inside its 1 ns hold.
+- **Ring current sensed twice.** The model's VCO circuit gained its own sense source on vring, and the bench's VCO deck added a second of the same name, so ngspice stopped before the VCO ran. The bench takes the model's circuit and sense as they are.
 
 ## Control logic and its model
 - **Retry on alternating bands.** The first ratio rule compared a failed closed-loop window with the last failure's band and m only. With the divider tracking vctrl worse than the VCO, the search kept band 5 and then band 4, whose mid-window counts sit either side of the target, so a search that alternates would never raise ratio_fail. The logic now keeps every band whose window failed since the last register write, and a second failure at any of them raises ratio_fail.
