@@ -32,6 +32,7 @@ BAND_STOP = 1.6e-9
 # DIVIDER RUNS
 STEP = 2.5e-12
 RETRY_STEP = 1e-12
+CONTROL_NUDGE = 0.5e-3
 SOURCE_OHMS = 1e3
 PHASE_TOLERANCE = 1e-3
 
@@ -171,6 +172,13 @@ def static_trim(code, ramp=None):
     return [f"Vtrim{bit} trim{bit} 0 pwl(0 0 {ramp:.3e} {model.level(code >> bit & 1)})" for bit in (2, 1, 0)]
 
 
+def nudged(line):
+    words = line.split()
+    if words[:3] != ["Vcontrol", "vctrl", "0"]:
+        return line
+    return f"Vcontrol vctrl 0 {float(words[3]) + CONTROL_NUDGE:.5f}"
+
+
 def divider_edges(folder, name, lines, vdd, phase):
     """Rising edges of i; the deck's input phase must follow phase(time), the one the edges are read against."""
     table_path = Path(folder) / f"{name}.txt"
@@ -178,13 +186,21 @@ def divider_edges(folder, name, lines, vdd, phase):
     try:
         model.simulate(folder, name, lines)
     except SimulationError:
-        # A run that stops with the time step too small runs once more at a finer step
         log = Path(folder) / f"{name}.log"
-        if not log.is_file() or "Timestep too small" not in log.read_text():
+        text = log.read_text() if log.is_file() else ""
+        if "Timestep too small" not in text:
             raise
-        print(f"divider: {name}: time step too small, run again at {RETRY_STEP:.3g} s", file=sys.stderr)
-        tran = f" 0 {STEP:.3g}"
-        lines = [line.replace(tran, f" 0 {RETRY_STEP:.3g}") if line.startswith("tran ") else line for line in lines]
+
+        # The operating point fails at some points at ss, where one 0.5 mV of vctrl away runs. A run that
+        # stops later runs once more at a finer step.
+        if "initial timepoint" in text or "operating point" in text:
+            print(f"divider: {name}: no operating point, run again at vctrl + {CONTROL_NUDGE:.3g} V", file=sys.stderr)
+            lines = [nudged(line) for line in lines]
+        else:
+            print(f"divider: {name}: time step too small, run again at {RETRY_STEP:.3g} s", file=sys.stderr)
+            tran = f" 0 {STEP:.3g}"
+            lines = [line.replace(tran, f" 0 {RETRY_STEP:.3g}") if line.startswith("tran ") else line
+                     for line in lines]
         model.simulate(folder, name, lines)
     table = waveform.read_table(table_path)
     drift = float(np.max(np.abs(table["v(phase)"] - phase(table["time"]))))

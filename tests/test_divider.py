@@ -318,6 +318,11 @@ def printed(capsys):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
 
 
+def test_nudge_moves_only_the_control_source():
+    assert bench.nudged("Vcontrol vctrl 0 0.35000") == "Vcontrol vctrl 0 0.35050"
+    assert bench.nudged("Vdd vdd 0 {vdd}") == "Vdd vdd 0 {vdd}"
+
+
 def test_report_names_the_worst_case(capsys):
     bench.report(bench_results())
     values = printed(capsys)
