@@ -136,6 +136,9 @@ has centred the divider, by fewer seeds, or by a faster divider deck.
 In the sweeps a band whose trim raises ratio_fail still takes the middle code of its longest locking run for
 its edges, and says so; the bands sweep does not.
 
+The two sweeps below ran on the first divider, before the pmos-capacitor trim and 15 pass instances, with the
+up-and-down chirp.
+
 **Sideband transfer, tt** (`make divider-sideband`, schematic, 5.1 CPU minutes): failed. Band 4's trim
 locked at codes 6 and 7 only, and at code 6 the edges at mid-window are 7.465 and 8.184 GHz, so f_vco, 8.186
 GHz, sits at the upper edge (ratio 0.995). The divider slipped under the tones: gains of 1.40, 10.4, 1.40 and
@@ -157,17 +160,19 @@ GHz, 11.2 CPU minutes). Below 70% of the swing the range is too narrow for the c
 The half range grows by a tenth from 70 to 100% of the swing, and below 70% the run of locking codes
 shrinks.
 
-**Every band**: not run. On the present blocks it would give the trim maps of all 16 bands in about 15 CPU
-minutes at a corner; on a divider whose trims pass, with three chirps a band, about 70.
+**Every band**: not run. At the cost per band of the runs above it would take about 50 CPU minutes at a
+corner.
 
 ## Limits
 
-- A code whose beat is under about 80 MHz of output, 2% of 4 GHz, reads as locking in the 1.25 ns window,
+- A code whose beat is under about 100 MHz of output, 2.5% of 4 GHz, reads as locking in the 1.0 ns window,
   where the logic's 32 ns window sees beats down to about 30 MHz. The trim run can therefore take a code at
   the edge of the run as locking where the logic would not.
 - The lag correction assumes the divider follows Adler's equation near its edges. The check above bounds its
   error at about a tenth of the half range at one point. The lag grows as the range narrows (81% of the half
-  range at ff, band 13), and a correction larger than the half range fails the point, so half ranges under
-  about 3% cannot be read at this sweep.
+  range at ff, band 13, on the first divider), and a correction larger than the half range fails the point, so
+  half ranges under about 3% cannot be read at this sweep.
 - The seeds run at mid-window only, where the trim centres them; the ends of the window with mismatch are
   not measured.
+- An edge needs the divider locked at f_vco with the kept code, so a point whose f_vco lies outside its range
+  gives no figure rather than a ratio under 1. Either fails the row.
