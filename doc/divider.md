@@ -88,42 +88,64 @@ range sets it. The check has not been repeated with the chirps that start in loc
 
 ## Results
 
-The row fails at every corner on the present blocks, and the bench prints no `lock_ratio`. At tt and ss the
-logic's trim raises ratio_fail at every band: the divider on its own vdiv runs slow against the VCO, the run of
-locking codes is cut at code 7 or empty, and the codes that do not lock run at 0.72 to 0.98 of half the VCO. At
-ff the trim keeps code 5 at every band and the mid-window and top points pass, but at 0.15 V the divider stops
-at every band (failure notes, Injection-locked divider). Runs of `signoff sim signoff/pll.toml divider
---corner C`, schematic:
+The row fails at tt and ff on the present blocks, and the bench prints no `lock_ratio`. The trim now keeps a
+code at every band and at every seed but one, and the divider locks at every point, but ratios under 2.0
+remain at both corners: the kept code sits at the low end of the window at band 9 (tt) and band 7 (ff), and
+three seeds track by 2.5 to 3.7%. The half range is 4.3 to 5.4% everywhere, so a ratio of 2.0 allows a
+tracking error of about 2.3%. The ss run did not finish in time for these notes. Runs of `signoff sim signoff/pll.toml divider --corner C`, schematic, the three corners at
+once:
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| bands kept for 6.0 to 8.0 GHz | 4, 5, 7, 8, 9 | 3, 4, 5, 6, 7 | 7, 8, 9, 11, 13 |
-| f_vco at mid-window, fastest and slowest kept band (GHz) | 8.186, 6.035 | 8.110, 5.998 | 7.839, 5.881 |
-| codes that lock | 6 and 7 (bands 4, 9), 7 (bands 5, 7, 8) | none | 3 to 7 at every band |
-| code kept | none, ratio_fail | none, ratio_fail | 5 at every band |
-| divider at the codes that do not lock, against half the VCO | 0.81 to 0.98 | 0.72 to 0.96 | 0.92 to 0.97 |
-| half range at mid-window and at vdd - 0.15 V | | | 4.55 to 4.67%, 4.84 to 4.97% |
-| tracking error at mid-window and at vdd - 0.15 V | | | -0.16 to +2.08%, -1.20 to +1.41% |
-| worst ratio of the kept bands, mid-window and top | | | 2.24 (band 13, mid-window) |
-| at 0.15 V | | | divider stops, every band |
-| seeds at the 8 GHz band: ratio_fail, no edges, ratio | 9 of 10 ratio_fail; seed 6 kept code 5, ratio 3.51 | 10 of 10 ratio_fail | 2 ratio_fail, 1 no lock in the chirp, 7 ratios from 1.62 to 5816 |
-| `lock_ratio` | none | none | none |
-| CPU minutes | 12.85 | 17.82 | 44.94 |
+| Figure | tt | ff |
+|---|---|---|
+| bands kept for 6.0 to 8.0 GHz | 4, 5, 6, 8, 9 | 6, 7, 9, 10, 12 |
+| f_vco at mid-window, fastest and slowest kept band (GHz) | 8.055, 5.931 | 7.965, 5.993 |
+| codes kept at the bands | 4, 4, 4, 3, 2 | 4, 3, 3, 3, 3 |
+| half range, lowest to highest (%) | 4.27 to 5.36 | 4.39 to 5.17 |
+| tracking error, lowest to highest (%) | -0.93 to +2.53 | -3.12 to +2.90 |
+| worst ratio of the bands, and where | 1.69 (band 9, 0.15 V, code 2) | 1.58 (band 7, 0.15 V, code 3) |
+| band points with no figure | band 9, mid-window: lag beyond the half range | none |
+| seeds at mid-window of the 8 GHz band | 10 of 10 read; ratios 1.84 to 1290 | 9 of 10 read, seed 4 ratio_fail (codes 3 and 4); ratios 1.09 to 50.1 |
+| worst ratio measured, and where | 1.69 (band 9, 0.15 V) | 1.09 (seed 6, band 6, mid-window, code 2) |
+| `lock_ratio` | none | none |
+| CPU minutes | 31.66 | 31.51 |
 
-At ff the worst ratio measured is seed 10's, 1.62 at band 7, mid-window, code 6 (codes 5 to 7 locked): a half
-range of 4.70% and a tracking error of +2.90%. Seed 8's divider did not run with the injection on, seed 7 locked
-at codes 6 and 7 only, and seed 3 kept code 4 but showed no locked stretch in its chirp. Seed 4 read a half
-range of 1.71% with a lag correction of 206% of it; such a reading now fails (below). The trim runs of seeds 3
-and 6 at ss stopped with the time step too small at 2.5 ps and ran again at 1 ps.
+The bench cost 31.7 CPU minutes at tt and 31.5 at ff, against the limit of 20 and the aim of 12. Each band
+costs a trim of 14.6 ns and six edge runs of 6.3 ns, and each seed a trim and two edge runs: about 570 ns of the
+divider deck at about 3 s a nanosecond, plus the VCO runs. Three or four edge runs at each corner reached
+past 12% and ran again over 18%, all of them down sweeps at 0.15 V or of seeds whose tracking error is
+positive. The seeds are half the cost.
 
-At tt seed 6 locked at codes 4 to 7 and kept code 5; at mid-window of band 4 its edges are 7.691 and 8.461 GHz
-against f_vco of 8.186 GHz, a half range of 4.77% and a tracking error of +1.36%, with 58% of the half range
-removed as lag. The ff run preceded the check on the lag's size; under it seed 4 fails as well.
+Each point, as f_vco (GHz), then the edges after the lag correction (GHz), half range and tracking error (%),
+ratio and the lag removed (% of the half range). Codes are bit k of the trim map for code k:
 
-The bench cost 45 CPU minutes at ff, where 25 chirps of about 75 s ran, against the plan's 10 and the limit
-of 20; at tt and ss, where the trims failed, it cost 13 to 18, most of it the 15 trim runs of about 40 s and
-3 to 4 minutes of VCO runs. The chirps and the seeds' trims are the cost to cut, by a shorter span once the trim
-has centred the divider, by fewer seeds, or by a faster divider deck.
+| Run | Band | Locking codes, kept | 0.15 V | mid-window | vdd - 0.15 V |
+|---|---|---|---|---|---|
+| tt | 4 | 3 to 6, 4 | 7.352; 6.974, 7.675; 4.78, +0.38; 12.6; 64 | 8.055; 7.661, 8.475; 5.05, -0.16; 31.0; 54 | 8.831; 8.394, 9.345; 5.36, -0.44; 12.3; 45 |
+| tt | 5 | 2 to 6, 4 | 6.921; 6.606, 7.259; 4.71, -0.16; 29.4; 67 | 7.595; 7.254, 8.017; 5.00, -0.54; 9.28; 57 | 8.345; 7.956, 8.846; 5.30, -0.67; 7.91; 49 |
+| tt | 6 | 1, 3 to 6; 4 | 6.511; 6.248, 6.860; 4.68, -0.65; 7.19; 71 | 7.156; 6.867, 7.580; 4.93, -0.93; 5.31; 62 | 7.877; 7.532, 8.368; 5.26, -0.92; 5.74; 52 |
+| tt | 8 | 0, 2 to 5; 3 | 5.733; 5.438, 5.960; 4.59, +0.59; 7.77; 83 | 6.315; 5.985, 6.584; 4.77, +0.48; 9.89; 72 | 6.962; 6.574, 7.232; 4.77, +0.85; 5.61; 66 |
+| tt | 9 | 0 to 5, 2 | 5.379; 5.022, 5.471; 4.27, +2.53; 1.69; 99 | 5.931; no figure, lag beyond the half range | 6.545; 6.071, 6.743; 5.24, +2.15; 2.44; 63 |
+| ff | 6 | 3 to 5, 4 | 6.929; 6.648, 7.281; 4.54, -0.51; 8.92; 70 | 7.965; 7.741, 8.529; 4.85, -2.09; 2.32; 56 | 8.996; 8.805, 9.766; 5.17, -3.12; 1.66; 44 |
+| ff | 7 | 2 to 5, 3 | 6.610; 6.131, 6.717; 4.57, +2.90; 1.58; 75 | 7.611; 7.157, 7.879; 4.80, +1.24; 3.88; 62 | 8.609; 8.154, 9.039; 5.15, +0.15; 33.5; 49 |
+| ff | 9 | 1 to 5, 3 | 6.001; 5.634, 6.162; 4.48, +1.75; 2.56; 83 | 6.932; 6.581, 7.228; 4.69, +0.40; 11.9; 68 | 7.865; 7.509, 8.307; 5.04, -0.55; 9.22; 55 |
+| ff | 10 | 1 to 5, 3 | 5.712; 5.389, 5.889; 4.43, +1.30; 3.42; 88 | 6.609; 6.300, 6.912; 4.63, +0.04; 131; 72 | 7.509; 7.192, 7.940; 4.95, -0.76; 6.54; 58 |
+| ff | 12 | 0, 2 to 5; 3 | 5.164; 4.914, 5.365; 4.39, +0.49; 9.00; 96 | 5.993; 5.761, 6.303; 4.49, -0.65; 6.91; 81 | 6.828; 6.575, 7.237; 4.79, -1.13; 4.24; 66 |
+
+The seeds, at mid-window of the 8 GHz band (tt band 4, f_vco 8.055 GHz; ff band 6, 7.965 GHz), as locking
+codes, kept code, half range and tracking error (%), and ratio:
+
+| Seed | tt | ff |
+|---|---|---|
+| 1 | 2 to 5, 3; 4.99, +1.24; 4.02 | 2 to 4, 3; 4.83, -0.10; 50.1 |
+| 2 | 2 to 5, 3; 4.60, +2.50; 1.84 | 2 to 4, 3; 4.48, +0.87; 5.16 |
+| 3 | 3 to 6, 4; 5.05, +2.06; 2.45 | 3 to 5, 4; 4.82, -0.33; 14.5 |
+| 4 | 3 to 5, 4; 4.98, -0.54; 9.19 | 3 and 4, ratio_fail |
+| 5 | 3 to 6, 4; 5.03, +0.00; 1290 | 3 to 5, 4; 4.87, -2.14; 2.28 |
+| 6 | 1 to 5, 3; 4.66, +0.02; 302 | 1 to 4, 2; 3.98, +3.67; 1.09 |
+| 7 | 4 to 7, 5; 5.25, -0.03; 160 | 3 to 5, 4; 5.09, +0.86; 5.90 |
+| 8 | 2, 4 to 6; 5; 5.27, -1.80; 2.92 | 2 to 5, 3; 4.99, +3.18; 1.57 |
+| 9 | 2 to 5, 3; 5.12, +1.37; 3.74 | 2 to 4, 3; 4.93, -0.23; 21.7 |
+| 10 | 4 to 7, 5; 4.64, +1.76; 2.64 | 4 to 6, 5; 4.51, -1.38; 3.27 |
 
 ## Sweeps outside CI
 

@@ -107,8 +107,9 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **No locked window at ff (open).** In band 8 the divider ran at 4.26 GHz in the locked window and did not lock to half the 8 GHz input, so both samples changed (101 and 78 changes) and both flags set, as they should for a divider off frequency (chkdiv deck at ff). The off-frequency and beat windows locked to their drives. Band 9, about 6% slower, is the next setting to try.
 - **Coherence deck's operating point failed at ss.** Gmin and source stepping both failed, with the deck before the flags as well as after, and node sets on the flag latches did not help. The deck starts from uic, as every deck with divm does.
 - **Negative standby power in the coherence deck.** Each edge of the inputs couples about 9 uA into the check divider's supply, and a window that was not a whole number of periods left a negative mean. Both power windows now span whole input periods.
-- **Trim run cut at the top code (open).** In the divider bench (`signoff sim signoff/pll.toml divider --corner C`, schematic), with the injection at the VCO's own mid-window frequency and vdiv from the regulator, only codes 6 and 7 or code 7 alone locked at tt in bands 4, 5, 7, 8 and 9, so the logic raises ratio_fail at every band; codes 0 to 5 ran at 0.81 to 0.97 of half the VCO. At ss no code locked. The divider runs about 10% slow at tt on its vdiv, and more at ss, so it must run faster against the VCO before the trim can centre it: more vdiv pass instances or a lighter ring. Figures are in `doc/divider.md`.
-- **Divider stops at the bottom of the window at ff (open).** In the divider bench at ff the trim keeps code 5 in every kept band (7, 8, 9, 11 and 13), and at mid-window and vdd - 0.15 V the divider locks with half ranges of 4.5 to 5.0% and tracking errors of -1.2 to +2.1%, the worst ratio 2.24. At vctrl 0.15 V it stops after two or three cycles in every band, as it did in the loop bench's held run, so the row has no figure at ff. With mismatch at mid-window of band 7, seed 10 keeps code 6 and reads a ratio of 1.62, and seed 8 does not run with injection on. vdiv at the bottom of the window must stay high enough for the ring to run.
+- **Trim run cut at the top code.** In the divider bench (`signoff sim signoff/pll.toml divider --corner C`, schematic), with the injection at the VCO's own mid-window frequency and vdiv from the regulator, only codes 6 and 7 or code 7 alone locked at tt in bands 4, 5, 7, 8 and 9, so the logic raises ratio_fail at every band; codes 0 to 5 ran at 0.81 to 0.97 of half the VCO. At ss no code locked. The divider runs about 10% slow at tt on its vdiv, and more at ss, so it must run faster against the VCO before the trim can centre it: more vdiv pass instances or a lighter ring. With the pmos-capacitor trim and 15 pass instances the trim keeps codes 2 to 4 at tt and 3 or 4 at ff in every kept band (`doc/divider.md`).
+- **Divider stopped at the bottom of the window at ff.** In the divider bench at ff the trim keeps code 5 in every kept band (7, 8, 9, 11 and 13), and at mid-window and vdd - 0.15 V the divider locks with half ranges of 4.5 to 5.0% and tracking errors of -1.2 to +2.1%, the worst ratio 2.24. At vctrl 0.15 V it stops after two or three cycles in every band, as it did in the loop bench's held run, so the row has no figure at ff. With mismatch at mid-window of band 7, seed 10 keeps code 6 and reads a ratio of 1.62, and seed 8 does not run with injection on. vdiv at the bottom of the window must stay high enough for the ring to run. With the skewed output buffers the divider locks at 0.15 V in every kept band at ff, with half ranges of 4.4 to 4.6%.
+- **Ratio under 2.0 at the ends of the window and with mismatch (open).** In the divider bench on the present blocks (`signoff sim signoff/pll.toml divider --corner C`, schematic) the worst ratios are 1.69 at tt (band 9, 0.15 V, code 2, tracking error +2.53%) and 1.58 at ff (band 7, 0.15 V, code 3, +2.90%), and among the seeds at mid-window of the 8 GHz band 1.84 at tt (seed 2, +2.50%) and 1.09 at ff (seed 6, +3.67%); seed 4 at ff locks at codes 3 and 4 only and raises ratio_fail. At tt band 9 mid-window gives no figure: the lag correction exceeded the half range. The half ranges are 4.3 to 5.4%, so the divider must track the VCO within about 2.3% over vctrl and mismatch; a finer trim step or a divider whose frequency follows vctrl as the VCO's does would narrow the tracking error.
 
 ## Detector, pump and filter
 - **Standby leakage of 4.7 nA at ss.** The buffer's first stage balanced only near 200 uA of driver current, so at its 10 uA standby current the offset was 36 mV. An l = 80n pair, an 8-fin load mirror and a 30 uA idle sink bring it to 1.3 mV and 0.02 nA.
@@ -219,7 +220,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Chirp reading lags the edges by half the range.** On Adler's equation with the 4.6% half range measured at tt, the reading of a swept divider lags its static edges by 64% of the half range at a 12 ns sweep and still 24% at 96 ns, since the divider's time constant grows near its edge. A sweep slow enough for a small lag would cost over ten times the CPU. The bench reads the edges at 12 ns and removes the lag that the same reading shows on Adler's equation at the same rate; against a 48 ns sweep the corrected edges agree within 8% of the half range (`doc/divider.md`).
 - **Lock threshold too close to the locked drift.** At 0.1 output cycle a nanosecond, the phase's drift inside the locking range at ff (band 7, mid-window) crossed the threshold for 0.5 ns and split the down sweep's locked stretch, so the point read as no lock, and at vdd - 0.15 V the corrected high edge moved by 300 MHz between thresholds of 0.1 and 0.15. The threshold is 0.15; from 0.15 to 0.2 the corrected edges move by under 10 MHz.
 - **Time step too small at 4 ps.** The divider deck at a 4 ps maximum step stopped at 77 ps with the time step too small at the bias block's half-supply node (tt). It runs at 2.5 ps.
-- **Bench over its CPU budget.** On the first divider the bench cost 45 CPU minutes at ff (`signoff sim signoff/pll.toml divider --corner ff`, schematic), where 25 chirps of 26.5 ns each swept from 15% below f_vco to 15% above and back, and each of 15 trim runs held a code for 2 ns. Most of each chirp was spent sweeping towards the range or across it twice. Each edge now takes its own run, which holds f_vco, where the kept code locks, for 1 ns and sweeps away from it by 12% at the same rate, 6.3 ns a run; the trim holds each code for 1.75 ns. The figures after the change are in `doc/divider.md`.
+- **Bench over its CPU budget (open).** On the first divider the bench cost 45 CPU minutes at ff (`signoff sim signoff/pll.toml divider --corner ff`, schematic), where 25 chirps of 26.5 ns each swept from 15% below f_vco to 15% above and back, and each of 15 trim runs held a code for 2 ns. Most of each chirp was spent sweeping towards the range or across it twice. Each edge now takes its own run, which holds f_vco, where the kept code locks, for 1 ns and sweeps away from it by 12% at the same rate, 6.3 ns a run; the trim holds each code for 1.75 ns. On the present blocks, where every band now runs its six edge runs, the bench cost 31.7 CPU minutes at tt and 31.5 at ff (same command), against the limit of 20; the seeds are half of it.
 - **Trim windows too short for a slow output.** With codes held 1.5 ns and judged over 0.75 ns, a window of a 3 GHz output held two rising edges, and a code needed three, so locked codes read as unlocked and the runs of locking codes broke up (tt, band 9: codes 1, 3 and 5 only). The holds are 1.75 ns, judged over 1.0 ns, and two edges judge a code.
 - **Edge run's operating point failed at ss.** At ss in band 3 at mid-window with code 5 held static, ngspice stopped at the initial time point with the time step too small at the bias block's half-supply node, at 2.5 ps and at 1 ps. The trim run at the same point, which starts at code 0, runs. An edge run that fails now runs again with the trim bits ramped from code 0 to the kept code over 50 ps, inside its 1 ns hold.
 - **Ring current sensed twice.** The model's VCO circuit gained its own sense source on vring, and the bench's VCO deck added a second of the same name, so ngspice stopped before the VCO ran. The bench takes the model's circuit and sense as they are.
