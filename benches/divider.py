@@ -8,7 +8,7 @@ import numpy as np
 
 from benches import model
 from sim import bands, decks, divider, waveform
-from sim.divider import DividerError, RatioFail
+from sim.divider import DividerError, PastSpan, RatioFail
 from sim.spice import SimulationError, run_deck
 from sim.waveform import WaveformError
 
@@ -32,24 +32,27 @@ BAND_STOP = 1.6e-9
 # DIVIDER RUNS
 STEP = 2.5e-12
 RETRY_STEP = 1e-12
+CONTROL_NUDGE = 0.5e-3
 SOURCE_OHMS = 1e3
 PHASE_TOLERANCE = 1e-3
 
 # Trim: codes 0 to 7 with the injection at the VCO's mid-window frequency, each held for TRIM_HOLD and judged
 # over its last TRIM_HOLD - TRIM_SETTLE. Code 0 gets TRIM_START more for the ring to start.
 TRIM_START = 0.5e-9
-TRIM_HOLD = 2.0e-9
+TRIM_HOLD = 1.75e-9
 TRIM_SETTLE = 0.75e-9
 TRIM_MARGIN = 0.1e-9
+TRIM_RAMP = 50e-12
 
-# Chirp: from 15% below the VCO's frequency to 15% above and back, each way in CHIRP_SWEEP. A range of 8% a
-# side, 4% off centre, leaves its edges 3% inside the span. At 8 GHz the chirp moves 200 MHz a nanosecond, and
-# on Adler's equation with an 8% half range the reading lags the edges by about 30% of the half range; the
-# bench removes that lag (sim/divider.py, corrected_edges) and prints it at each point.
-CHIRP_SPAN = 0.15
-CHIRP_HOLD = 1.5e-9
-CHIRP_SWEEP = 12e-9
-CHIRP_TAIL = 1.0e-9
+# Edges: two runs a point, each holding the injection at the VCO's frequency, where the kept code locks, and
+# then sweeping up or down by EDGE_SPAN at EDGE_RATE, 200 MHz a nanosecond at 8 GHz. A range that reaches past
+# the span runs once more over WIDE_SPAN. On Adler's equation with an 8% half range the reading lags the edges
+# by about 30% of the half range; the bench removes that lag (sim/divider.py, corrected_edges) and prints it.
+EDGE_SPAN = 0.12
+WIDE_SPAN = 0.18
+EDGE_RATE = 0.025e9
+EDGE_HOLD = 1.0e-9
+EDGE_TAIL = 0.5e-9
 
 
 class BenchError(RuntimeError):
@@ -59,8 +62,7 @@ class BenchError(RuntimeError):
 # VCO
 def vco_points(folder, name, points, vdd, stops):
     """Frequency, vring and ring current at each (band, vctrl), on the tuning bench's circuit and loads."""
-    circuit = [line.replace("Xvco vring ", "Xvco vring_ring ") for line in model.vco_circuit()]
-    circuit.append("Vring_sense vring vring_ring 0")
+    circuit = model.vco_circuit()
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for index, ((band, voltage), stop) in enumerate(zip(points, stops)):
         control += model.alter_band(band, vdd) + [
@@ -163,8 +165,18 @@ def divider_deck(title, netlist, band, vctrl, ring_ohms, trim_lines, phase, ampl
     return lines
 
 
-def static_trim(code):
-    return [f"Vtrim{bit} trim{bit} 0 {model.level(code >> bit & 1)}" for bit in (2, 1, 0)]
+def static_trim(code, ramp=None):
+    """The trim bits at code; with ramp, from code 0 to code over the first ramp seconds."""
+    if ramp is None:
+        return [f"Vtrim{bit} trim{bit} 0 {model.level(code >> bit & 1)}" for bit in (2, 1, 0)]
+    return [f"Vtrim{bit} trim{bit} 0 pwl(0 0 {ramp:.3e} {model.level(code >> bit & 1)})" for bit in (2, 1, 0)]
+
+
+def nudged(line):
+    words = line.split()
+    if words[:3] != ["Vcontrol", "vctrl", "0"]:
+        return line
+    return f"Vcontrol vctrl 0 {float(words[3]) + CONTROL_NUDGE:.5f}"
 
 
 def divider_edges(folder, name, lines, vdd, phase):
@@ -174,13 +186,21 @@ def divider_edges(folder, name, lines, vdd, phase):
     try:
         model.simulate(folder, name, lines)
     except SimulationError:
-        # A run that stops with the time step too small runs once more at a finer step
         log = Path(folder) / f"{name}.log"
-        if not log.is_file() or "Timestep too small" not in log.read_text():
+        text = log.read_text() if log.is_file() else ""
+        if "Timestep too small" not in text:
             raise
-        print(f"divider: {name}: time step too small, run again at {RETRY_STEP:.3g} s", file=sys.stderr)
-        tran = f" 0 {STEP:.3g}"
-        lines = [line.replace(tran, f" 0 {RETRY_STEP:.3g}") if line.startswith("tran ") else line for line in lines]
+
+        # The operating point fails at some points at ss, where one 0.5 mV of vctrl away runs. A run that
+        # stops later runs once more at a finer step.
+        if "initial timepoint" in text or "operating point" in text:
+            print(f"divider: {name}: no operating point, run again at vctrl + {CONTROL_NUDGE:.3g} V", file=sys.stderr)
+            lines = [nudged(line) for line in lines]
+        else:
+            print(f"divider: {name}: time step too small, run again at {RETRY_STEP:.3g} s", file=sys.stderr)
+            tran = f" 0 {STEP:.3g}"
+            lines = [line.replace(tran, f" 0 {RETRY_STEP:.3g}") if line.startswith("tran ") else line
+                     for line in lines]
         model.simulate(folder, name, lines)
     table = waveform.read_table(table_path)
     drift = float(np.max(np.abs(table["v(phase)"] - phase(table["time"]))))
@@ -205,15 +225,43 @@ def trim_run(folder, name, netlist, vdd, band, vctrl, ring_ohms, vco_hz, amplitu
     return locks, shares
 
 
+def edge_run(folder, name, netlist, vdd, band, vctrl, ring_ohms, vco_hz, code, amplitude, sign):
+    """The edge chirp up (sign 1) or down (sign -1) from the VCO's frequency, and the divider's edges in it."""
+    for span in (EDGE_SPAN, WIDE_SPAN):
+        chirp = divider.edge_chirp(vco_hz, sign * span, EDGE_HOLD, EDGE_RATE, EDGE_TAIL)
+
+        # The operating point at some static codes fails at ss; the trim deck's, at code 0, has not
+        try:
+            lines = divider_deck(f"Divider edge, band {band}", netlist, band, vctrl, ring_ohms, static_trim(code),
+                                 chirp.spice_phase(), amplitude, chirp.stop, f"{name}.txt")
+            edges = divider_edges(folder, name, lines, vdd, chirp.phase)
+        except SimulationError:
+            print(f"divider: {name}: run again from code 0, ramped to code {code} in {TRIM_RAMP:.3g} s",
+                  file=sys.stderr)
+            lines = divider_deck(f"Divider edge, band {band}", netlist, band, vctrl, ring_ohms,
+                                 static_trim(code, TRIM_RAMP), chirp.spice_phase(), amplitude, chirp.stop,
+                                 f"{name}.txt")
+            edges = divider_edges(folder, name, lines, vdd, chirp.phase)
+        if edges.size < 0.25 * vco_hz / 2 * chirp.stop:
+            raise DividerError(f"the divider stops: {edges.size} edges in {chirp.stop * 1e9:.1f} ns")
+        try:
+            divider.read_exit(edges, chirp)
+        except PastSpan:
+            if span == WIDE_SPAN:
+                raise
+            print(f"divider: {name}: the range reaches past {span:.0%}, run again over {WIDE_SPAN:.0%}",
+                  file=sys.stderr)
+            continue
+        return edges, chirp
+
+
 def chirp_run(folder, name, netlist, vdd, band, vctrl, ring_ohms, vco_hz, code, amplitude):
-    """Locking edges at one control point by the up-and-down chirp, corrected for the sweep's lag."""
-    chirp = divider.sweep_chirp(vco_hz, CHIRP_SPAN, CHIRP_HOLD, CHIRP_SWEEP, CHIRP_TAIL)
-    lines = divider_deck(f"Divider chirp, band {band}", netlist, band, vctrl, ring_ohms, static_trim(code),
-                         chirp.spice_phase(), amplitude, chirp.stop, f"{name}.txt")
-    edges = divider_edges(folder, name, lines, vdd, chirp.phase)
-    if edges.size < 0.25 * vco_hz / 2 * chirp.stop:
-        raise DividerError(f"the divider stops: {edges.size} edges in {chirp.stop * 1e9:.1f} ns")
-    low, high, errors = divider.corrected_edges(edges, chirp)
+    """Locking edges at one control point by a down and an up chirp, corrected for the sweep's lag."""
+    low_edges, low_chirp = edge_run(folder, f"{name}_down", netlist, vdd, band, vctrl, ring_ohms, vco_hz, code,
+                                    amplitude, -1)
+    high_edges, high_chirp = edge_run(folder, f"{name}_up", netlist, vdd, band, vctrl, ring_ohms, vco_hz, code,
+                                      amplitude, 1)
+    low, high, errors = divider.corrected_edges(low_edges, low_chirp, high_edges, high_chirp)
     return {"low": low, "high": high, "lag": errors}
 
 
