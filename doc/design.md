@@ -64,6 +64,14 @@ The whole transistor deck holds 576 devices.
   buffer is a 5-fin nmos and a 1-fin pmos, which restores a full swing at every corner.
 - **Injection gated at its entry.** Each injection gate is a NOR of the VCO's output and inj_off, so with
   inj_en low nothing of the VCO reaches the tails, and the trim search counts the divider's own frequency.
+- **Pump floor of 32 uA.** The DAC's base leg is 4 fins, so code k gives 32 + 8k uA. On a 40 uA floor eight of
+  ff's ten loops crossed above 14 MHz with every band at code 0 (model bench at ff).
+- **Fast down-current amplifier in the pump.** The amplifier that matches the down current to the up current
+  slewed its 1 pF compensation from a 2 uA tail, so the down current settled 20 ns after the pump's enable at
+  tt and 44 ns at ss, and every cycle in between pumped charge up. Its tail is 16 uA and it is compensated by
+  50 fF across the replica's down device and 50 fF to ground; the down current is within 2.2% at tt and 1.5%
+  at ss 9 ns after en, the replica loop crosses at 108 MHz with 77 degrees at tt, and the match across the
+  window and the standby leakage are unchanged at tt (pump deck, schematic).
 - **Counting target.** A 16-cycle window of cnt_clk (VCO / 8) reads 2N, 64 at 8 GHz.
 
 ## Closed loop
