@@ -92,7 +92,9 @@ The row fails at tt and ff on the present blocks, and the bench prints no `lock_
 code at every band and at every seed but one, and the divider locks at every point, but ratios under 2.0
 remain at both corners: the kept code sits at the low end of the window at band 9 (tt) and band 7 (ff), and
 three seeds track by 2.5 to 3.7%. The half range is 4.3 to 5.4% everywhere, so a ratio of 2.0 allows a
-tracking error of about 2.3%. The ss run is not in these notes yet. Runs of `signoff sim signoff/pll.toml divider --corner C`, schematic, the three corners at
+tracking error of about 2.3%. At ss the bench kept bands 3 to 7 and ran every band and seeds 1 to 9, then
+stopped at seed 10's trim, whose operating point failed at vctrl and 0.5 mV above it, so it printed no
+figures; its trim runs show codes 4 to 7 within 0.7% of half the VCO in every band, so the runs end at code 7. Runs of `signoff sim signoff/pll.toml divider --corner C`, schematic, the three corners at
 once:
 
 | Figure | tt | ff |

@@ -222,7 +222,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Time step too small at 4 ps.** The divider deck at a 4 ps maximum step stopped at 77 ps with the time step too small at the bias block's half-supply node (tt). It runs at 2.5 ps.
 - **Bench over its CPU budget (open).** On the first divider the bench cost 45 CPU minutes at ff (`signoff sim signoff/pll.toml divider --corner ff`, schematic), where 25 chirps of 26.5 ns each swept from 15% below f_vco to 15% above and back, and each of 15 trim runs held a code for 2 ns. Most of each chirp was spent sweeping towards the range or across it twice. Each edge now takes its own run, which holds f_vco, where the kept code locks, for 1 ns and sweeps away from it by 12% at the same rate, 6.3 ns a run; the trim holds each code for 1.75 ns. On the present blocks, where every band now runs its six edge runs, the bench cost 31.7 CPU minutes at tt and 31.5 at ff (same command), against the limit of 20; the seeds are half of it.
 - **Trim windows too short for a slow output.** With codes held 1.5 ns and judged over 0.75 ns, a window of a 3 GHz output held two rising edges, and a code needed three, so locked codes read as unlocked and the runs of locking codes broke up (tt, band 9: codes 1, 3 and 5 only). The holds are 1.75 ns, judged over 1.0 ns, and two edges judge a code.
-- **Edge run's operating point failed at ss.** At ss in band 3 at mid-window with code 5 held static, ngspice stopped at the initial time point with the time step too small at the bias block's half-supply node, at 2.5 ps and at 1 ps. The trim run at the same point, which starts at code 0, runs. An edge run that fails now runs again with the trim bits ramped from code 0 to the kept code over 50 ps, inside its 1 ns hold.
+- **Edge run's operating point failed at ss.** At ss in band 3 at mid-window with code 5 held static, ngspice stopped at the initial time point with the time step too small at the bias block's half-supply node, at 2.5 ps and at 1 ps. The trim run at the same point, which starts at code 0, runs. An edge run that fails now runs again with the trim bits ramped from code 0 to the kept code over 50 ps, inside its 1 ns hold, and any run with no operating point runs again 0.5 mV of vctrl away. Open: at ss the trim run of seed 10 failed at both, so the ss run printed no figures.
 - **Ring current sensed twice.** The model's VCO circuit gained its own sense source on vring, and the bench's VCO deck added a second of the same name, so ngspice stopped before the VCO ran. The bench takes the model's circuit and sense as they are.
 
 ## Control logic and its model
