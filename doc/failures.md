@@ -66,7 +66,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   with either injection load (operating points of the tuning deck's circuit). The decks and the model bench
   load the VCO with the divider's injection gates as built again.
 - **Divider pass device oversized.** Sized for a third of the VCO's current while the divider ring draws a twentieth, it pulled vdiv above vring, and 0.7 pF on vdiv slowed its start. It became 12 fins with 100 fF, chosen on the measured divider frequency, and is now 15 (divider entries).
-- **Injection-gate load upset the tuning deck at ss (open).** Replacing the deck's stand-in for the divider's injection gates (a 12-fin nmos on each output into 2 kohm) with the new NOR inputs (6-fin pmos and 3-fin nmos) made the operating point of band 9 at the top of the window fail at ss, in every stepping method, and the bench failed with it. The decks keep the old stand-in, which loads each output with about 3 fins more gate than the block now does.
+- **Injection-gate load upset the tuning deck at ss.** Replacing the deck's stand-in for the divider's injection gates (a 12-fin nmos on each output into 2 kohm) with the new NOR inputs (6-fin pmos and 3-fin nmos) made the operating point of band 9 at the top of the window fail at ss, in every stepping method, and the bench failed with it. The failure was the output buffer's, held near its threshold by the ring's start (VCO, regulator and bias); the decks now hold the buffer's nodes at the levels of the ring's start and load the VCO with the divider's NOR gates again.
 
 ## Injection-locked divider and check divider
 - **Ring latched instead of oscillating.** Both outputs of each stage sat at one level because the latch inverters were half the main inverters' strength. They are now equal.
@@ -187,10 +187,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   DC sweep of temperature from 25 C in 5 C steps, which converges at every point; the noise run starts from
   the sweep's solution by node sets, and the detector run starts with uic from the pump's parked point. The
   model bench at ss now runs to the end (below).
-- **No cold start or relock at ss (open).** In the model bench at ss the divider on its vdiv locks from 6.50
-  to 7.08 GHz of input at trim 4, so the model's divider sits 18.6% slow, beyond the trim's reach, and no
-  ratio locks (`signoff sim signoff/pll.toml model --corner ss`). This is the divider's slow vdiv at ss, under
-  Loop.
+- **No cold start or relock at ss.** In the model bench at ss the divider on its vdiv locks from 6.50 to 7.08 GHz of input at trim 4, so the model's divider sits 18.6% slow, beyond the trim's reach, and no ratio locks (`signoff sim signoff/pll.toml model --corner ss`). This is the divider's slow vdiv at ss, under Loop. With the divider's device trim and 15 vdiv pass instances the model bench at ss locks every ratio: cold start 1.658 us and relock 46 ns (`signoff sim signoff/pll.toml model --corner ss`, model).
 - **Slow bands at ss.** The band run asked for 4 cycles within 1.3 ns, and at ss, where band 0 runs at 3.5 GHz
   and band 15 near 0.9 GHz, the bench failed as if a simulation had. Two cycles are enough for a
   deterministic run, and bands from the first that runs fewer are left out, since they are far below 6 GHz.
