@@ -377,12 +377,13 @@ module logic_tb;
     wait_state(CHECK, 400, took);
     wait_state(LOCKED, 40, took);
 
-    // Injection dies and the divider drifts to 16/17 of half the VCO before the next window
+    // Injection dies and the divider drifts to 16/17 of half the VCO before the next window. The drift takes
+    // 200 of the 256 cycles between windows: over 150 the loop on the pump's 32 uA floor lost lock first.
     start_mismatch = -dut.divider.trim_step * (real'(dut.trim) - 3.5);
     final_mismatch = 16.0 / 17.0 - 1.0 + start_mismatch;
     dut.divider.injection = 0.0;
-    for (int k = 0; k <= 150; k++) begin
-      dut.divider.mismatch = start_mismatch + (final_mismatch - start_mismatch) * k / 150.0;
+    for (int k = 0; k <= 200; k++) begin
+      dut.divider.mismatch = start_mismatch + (final_mismatch - start_mismatch) * k / 200.0;
       @(posedge reference);
     end
     wait_state(CHECK, 300, took);

@@ -230,6 +230,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Ring current sensed twice.** The model's VCO circuit gained its own sense source on vring, and the bench's VCO deck added a second of the same name, so ngspice stopped before the VCO ran. The bench takes the model's circuit and sense as they are.
 
 ## Control logic and its model
+- **Beat case lost lock before its window.** With the model's pump on the 32 uA floor, the logic bench's beat_250mhz case, which drifts the free divider to 16/17 of half the VCO over 150 reference cycles, lost lock before the periodic window (`signoff run`, logic bench, 4 failed checks): the loop on the model could not follow that frequency ramp inside the lk window. The drift now takes 200 of the 256 cycles between windows, and the case passes; a drift from temperature is far slower than either.
 - **Retry on alternating bands.** The first ratio rule compared a failed closed-loop window with the last failure's band and m only. With the divider tracking vctrl worse than the VCO, the search kept band 5 and then band 4, whose mid-window counts sit either side of the target, so a search that alternates would never raise ratio_fail. The logic now keeps every band whose window failed since the last register write, and a second failure at any of them raises ratio_fail.
 - **Pump charge booked at the pulse's end.** The pump model added a whole up pulse to the filter in the step where it ended, so a saturated 4 ns pulse arrived as four times its current in one 250 ps step. In the lock-loss case vctrl overshot to the rail and the VCO's range assertion fired. The pump now books the charge of a running pulse at every step.
 - **Register write lost after reset.** A write in the cycle after rst_n rose was dropped, because the reset synchroniser holds the logic for two more cycles. The bench waits three cycles before its first write; the register map notes the rule.
