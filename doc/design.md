@@ -166,15 +166,23 @@ to the eighth edge, and peaks 1 ps lower; the largest difference is the first cy
 | transistor (ps) | -100.1 | -81.4 | -59.6 | -40.4 | -26.4 | -15.3 | -7.5 | -1.7 | 2.4 | 7.1 | 9.4 | 9.9 | 9.3 |
 | model (ps) | -100.0 | -78.0 | -57.0 | -40.2 | -27.1 | -17.1 | -9.5 | -3.7 | 0.7 | 6.4 | 9.3 | 10.6 | 10.9 |
 
-Lock at ss and ff is open (failure notes, Loop). At ff (`signoff sim signoff/pll.toml loop --corner ff`,
-schematic) the bench kept band 6 (bands 8, 4, 6, 7 counted), trim 5 (codes 4, 6, 5) and pump code 0; the fit
-gave 4.51 GHz/V, the settling run went from 250 ps to 1.5 ps with 0.12 ps of wander at 0.3218 V, and the held
-runs put the VCO at 8.002 GHz at 0.3266 V with the divider at half of it, where the pump gives 61.4 uA. The
-first-feedback-edge run on the whole deck then found no fb edge, since the divider's output does not swing
-below mid-supply there, and the bench stopped after 18 minutes. At ss, in the last run before the sub-decks,
-the divider on its own vdiv was too slow for its trim to reach half the VCO (33 and 34 VCO cycles a reference
-cycle). At tt and ss the trim search ends at the top code, so the divider's supply must rise relative to the
-VCO's before the trim has room for mismatch.
+The tables above are from the earlier divider. On the present blocks, `signoff run` in a clean clone (`.ci/run`,
+schematic and, for the step, the model) gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, trim, pump code | 4, 4, 1 | 3, 5, 3 | 6, 3, 0 |
+| held voltage's frequency (GHz) | 8.002 | 7.979 | 8.000 |
+| run A: first and last error (ps) | +10.3, +16.8 | +10.3, +55.9 | +10.4, +13.1 |
+| VCO cycles in each of the last ten, correction's sign | 32, right | 32, right | 32, right |
+| phase wander (ps) | 6.12 | 12.04 | 6.30 |
+| fb's move after the step, transistor and model peak (ps) | 111.1, 111.7 | 108.8, 109.0 | 114.8, 114.7 |
+| model's unity-gain frequency at the held point (MHz) | 8.95 | 7.61 | 10.25 |
+| step_error_pct | 4.32 | 10.64 | 1.05 |
+| wall minutes | 29.5 | 29.8 | 27.9 |
+
+At ss the error rises from +10 ps to about +56 ps over the run: the held voltage leaves vctrl about 17 mV
+below where the loop settles, and the loop pulls in slowly at ss's bandwidth (failure notes, Loop).
 
 The settling run and the held runs now put vctrl for 8.0 GHz 5 mV apart (0.3032 V against 0.3082 V, about
 0.25% of frequency). With every counting run on the whole deck they were 17 mV apart (0.278 V against
