@@ -272,6 +272,9 @@ at the ring's current, the divider with its device trim and the pump's 32 uA flo
 | relock after 20 us of standby (ns) | 46 | 46 | 46 | model_m0 to model_m4 |
 | CPU minutes | 10.2 | 10.4 | 10.8 | |
 
+These runs preceded the pump's faster down-current amplifier. The clean-clone run after it (`.ci/run`) gave
+7.19 to 10.51, 5.98 to 9.75 and 11.04 to 12.23 MHz and the other figures within 0.1%.
+
 The lowest unity-gain frequency at ss, 5.98 MHz, is band 5 at N = 28 on the pump's floor (code 0), and misses
 the 6 MHz row. Bands 5 to 7 serve ss and ff alike; at one code ff's loops in those bands cross 1.9 times as
 high as ss's, and a code step at the floor raises the current 1.23 times, so code 1 would put ff's band 5 at
