@@ -26,7 +26,7 @@ module logic_tb;
 
   localparam real REFERENCE_HZ = 250e6;
   localparam logic [63:0] PUMP_TABLE = {4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0,
-                                        4'd0, 4'd0, 4'd0, 4'd1, 4'd3, 4'd3, 4'd3, 4'd3};
+                                        4'd1, 4'd1, 4'd1, 4'd3, 4'd5, 4'd5, 4'd5, 4'd5};
 
   `include "model_device.svh"
 

@@ -1,7 +1,7 @@
 .subckt cp up upb dn dnb icp3 icp2 icp1 icp0 en preset1 preset0 ibias vctrl vdd vss
 * BIAS AND CURRENT DAC
 Nbias ibias ibias vss vss nmos_lvt l=80n nfin=5 $ 2 uA a fin from the 10 uA reference
-Nleg_base sum ibias vss vss nmos_lvt l=80n nfin=4 $ 8 uA, the 32 uA floor
+Nleg_base sum ibias vss vss nmos_lvt l=80n nfin=8 $ 16 uA, the 32 uA floor
 Nleg0 leg0 ibias vss vss nmos_lvt l=80n nfin=1
 Nleg1 leg1 ibias vss vss nmos_lvt l=80n nfin=2
 Nleg2 leg2 ibias vss vss nmos_lvt l=80n nfin=4
@@ -13,7 +13,7 @@ Ncode3 sum icp3 leg3 vss nmos_lvt l=20n nfin=8
 Nenable bias_p en sum vss nmos_lvt l=20n nfin=8
 
 * REFERENCE MIRROR
-Nref_p bias_p bias_p vdd vdd pmos_lvt l=80n nfin=60 $ Icp/4, 8 to 38 uA
+Nref_p bias_p bias_p vdd vdd pmos_lvt l=80n nfin=120 $ Icp/2, 16 to 46 uA, so a 2 uA leg steps Icp by 4 uA
 
 * DOWN CURRENT REPLICA
 * A quarter-size replica of both sources sits at the dummy voltage, and the amplifier sets the

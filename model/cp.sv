@@ -31,7 +31,7 @@ module cp_model (
   initial begin
     vdd = setting("vdd", 0.7);
     base_a = setting("cp_base_ua", 32.0) * 1e-6;
-    step_a = setting("cp_step_ua", 8.0) * 1e-6;
+    step_a = setting("cp_step_ua", 4.0) * 1e-6;
     mismatch = setting("cp_mismatch", 0.02);
     floor_v = setting("cp_floor_v", 0.08);
     knee_v = setting("cp_knee_v", 0.15);

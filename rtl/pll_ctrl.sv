@@ -68,7 +68,7 @@ module pll_ctrl #(
 
   // Pump code for bands 15 down to 0, fitted from the model bench's loops
   localparam logic [63:0] PUMP_TABLE = {4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0,
-                                        4'd0, 4'd0, 4'd0, 4'd1, 4'd3, 4'd3, 4'd3, 4'd3};
+                                        4'd1, 4'd1, 4'd1, 4'd3, 4'd5, 4'd5, 4'd5, 4'd5};
 
   // REGISTER ADDRESSES
   localparam logic [3:0] ADDR_CONTROL = 4'h0;

@@ -4,7 +4,7 @@ import re
 import numpy as np
 
 PUMP_BASE_UA = 32.0
-PUMP_STEP_UA = 8.0
+PUMP_STEP_UA = 4.0
 PUMP_CODES = 16
 FILTER_OHMS = 10e3
 REFERENCE_GHZ = 0.25

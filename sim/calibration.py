@@ -6,10 +6,11 @@ from sim.decks import (PRESET_FRACTION, REFERENCE_PERIOD, Codes, bits, deck_text
                        static_codes, step, supply)
 from sim.spice import SimulationError
 
-# Pump current code for each band, fitted by `python3 -m sim.bands --model` to the model bench's loops at tt and
-# ff and to an estimate at ss. Bands 5 to 7 serve ss and ff alike and keep the pump's floor, code 0: code 1
-# puts ff above 14 MHz there, and ss sits just above 6 MHz. Bands 0 to 3 serve only the slow corners.
-PUMP_TABLE = [3, 3, 3, 3, 1, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0]
+# Pump current code for each band, fitted by `python3 -m sim.bands --model` to the model bench's logs at tt, ss
+# and ff. Bands 5 to 7 serve ss at N = 24 to 28 and ff at N = 30 and 32, whose loops cross 1.9 times as high at
+# one code; code 1 (36 uA) leaves both limits 8% or more away. Band 3 serves ss alone, and bands 0 to 2, which
+# no corner picks, take its code.
+PUMP_TABLE = [5, 5, 5, 5, 3, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0]
 
 # From a cold start the VCO is within 0.15% of its final frequency after 2.5 ns and the divider is steady after
 # 4 ns, so counting runs measure over the windows below.

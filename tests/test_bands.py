@@ -61,24 +61,24 @@ def test_garbled_bands_fail(case):
 # PUMP TABLE
 
 def test_exact_gain_takes_its_code():
-    # 80 uA is code 6
+    # 80 uA is code 12
     gain = pump_target() / 80e-6
     table, worst = fit_pump_table([(2, gain)])
 
-    assert table[2] == 6
+    assert table[2] == 12
     assert worst == pytest.approx(0.0, abs=1e-9)
-    assert table == [6] * 16
+    assert table == [12] * 16
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_spread_gains_take_the_middle_code(order):
-    # 64 and 100 uA would each be exact; 80 uA is 25% off one, 72 uA 28% off the other
+    # 64 and 100 uA would each be exact; 76 uA is 24% off the second, 72 uA 28% and 80 uA 25% off one
     target = pump_target()
     points = [(7, target / 64e-6), (7, target / 100e-6)][::order]
     table, worst = fit_pump_table(points)
 
-    assert table[7] == 6
-    assert worst == pytest.approx(25.0)
+    assert table[7] == 11
+    assert worst == pytest.approx(24.0)
 
 
 def test_unused_bands_take_the_nearest_code():

@@ -162,7 +162,7 @@ nominal VCO sits near the tuning bench's typical figures (band 4 at 8.24 GHz at 
 | Model | Equation | Parameters and nominal values |
 |---|---|---|
 | vco | f = f0 (1 + drift) / (1 + step)^band x (1 + g x + c x^2), x = vctrl - vdd/2 | vco_fastest_ghz 10.4, vco_band_step 0.06, vco_gain_per_v 0.45, vco_curvature_per_v2 0.5, vco_drift 0, vco_fit_margin_v 0.1 past the window of window_low_v 0.15 to vdd - window_high_margin_v 0.15 |
-| cp | Icp = base + step x code; up (1 + mis/2), down (1 - mis/2); each falls to zero from the knee to the floor, from its own rail; leakage in standby | cp_base_ua 32, cp_step_ua 8, cp_mismatch 0.02, cp_knee_v 0.15, cp_floor_v 0.08, cp_leakage_na 0.5, preset_low_v 0.2, preset_high_margin_v 0.2 |
+| cp | Icp = base + step x code; up (1 + mis/2), down (1 - mis/2); each falls to zero from the knee to the floor, from its own rail; leakage in standby | cp_base_ua 32, cp_step_ua 4, cp_mismatch 0.02, cp_knee_v 0.15, cp_floor_v 0.08, cp_leakage_na 0.5, preset_low_v 0.2, preset_high_margin_v 0.2 |
 | lpf | R in series with C1, C2 across; exact over each step at constant pump current; a preset drives vctrl through its output resistance | lpf_r_kohm 10, lpf_c1_pf 10, lpf_c2_pf 0.17, rspread 1, cspread 1, preset_ohm 200 |
 | pfd | up on the reference, dn on fb, both reset a delay after the later; lk low when up is high a window after the reference or dn a window after fb | pfd_reset_delay_ps 40, pfd_window_ps 250 |
 | ilfd | Adler: dpsi/dt = (fvco/2 - ffree) - fL sin(2 pi psi); ffree = curve/2 (1 + mismatch + trim_step (trim - 3.5) + shift x injection + tracking x); fL = ffree (share x injection, with inj_en high, + pull) | ilfd_lock_share 0.08, ilfd_injection 1, ilfd_injection_shift 0.02, ilfd_trim_step 0.03, ilfd_mismatch 0, ilfd_pull_share 0, ilfd_tracking_per_v 0, ilfd_substeps 4 |
