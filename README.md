@@ -18,9 +18,9 @@ steps by 500 MHz. A CMOS buffer drives the 60 fF clock spine.
 
 ## Results
 
-Every figure is from the schematic or from the model's analysis of schematic measurements, as marked. Each
-comes from `signoff run signoff/pll.toml` in a clean clone (`.ci/run`), one bench a corner; a bench alone is
-`signoff sim signoff/pll.toml BENCH --corner C`.
+Every figure is from the schematic or from the model's analysis of schematic measurements, as marked. The
+loop, model and logic rows come from `signoff sim signoff/pll.toml BENCH --corner C` with the pump's 4 uA step;
+the others from `signoff run signoff/pll.toml` in a clean clone (`.ci/run`) before it, one bench a corner.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -28,25 +28,24 @@ comes from `signoff run signoff/pll.toml` in a clean clone (`.ci/run`), one benc
 | Highest output, fastest band at vdd - 0.15 V (GHz) | 10.961 | 10.476 | 11.307 | at least 8.0 | tuning, schematic |
 | Worst band overlap, share of the band step (%) | 206.0 | 51.6 | 450.1 | at least 20 | tuning, schematic |
 | Kvco at 8.0 GHz, window average (GHz/V) | 3.51 | 2.44 | 4.74 | | tuning, schematic |
-| Band, trim and pump code at 8.0 GHz | 4, 4, 1 | 3, 5, 3 | 6, 3, 0 | | loop, schematic |
-| Phase wander over the last ten reference cycles (ps) | 6.12 | 12.04 | 6.30 | at most 20 | loop, schematic |
+| Band, trim and pump code at 8.0 GHz | 4, 4, 3 | 3, 5, 5 | 6, 3, 1 | | loop, schematic |
+| Phase wander over the last ten reference cycles (ps) | 6.47 | 11.03 | 5.89 | at most 20 | loop, schematic |
 | VCO cycles in each of the last ten reference cycles | 32 | 32 | 32 | exactly 32 | loop, schematic |
-| Model and transistor responses to a 100 ps step, largest difference (%) | 4.32 | 10.64 | 1.05 | at most 20 | loop, schematic and model |
+| Model and transistor responses to a 100 ps step, largest difference (%) | 4.24 | 10.35 | 1.16 | at most 20 | loop, schematic and model |
 | Divider: worst half locking range over tracking error | no figure | no figure | no figure | at least 2.0 | divider, schematic |
-| Unity-gain frequency, lowest to highest (MHz) | 7.19 to 10.51 | 5.98 to 9.75 | 11.04 to 12.23 | 6 to 14 | model |
-| Worst phase margin (deg) | 64.5 | 66.3 | 61.1 | at least 55 | model |
-| Random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 3.01 | 3.05 | 2.89 | at most 4.5 | model |
-| Cold start, worst of N = 24 to 32 (us) | 1.57 | 1.66 | 1.42 | at most 3 | model |
+| Unity-gain frequency, lowest to highest (MHz) | 7.97 to 11.42 | 6.64 to 9.03 | 10.95 to 12.96 | 6 to 14 | model |
+| Worst phase margin (deg) | 63.7 | 67.1 | 61.2 | at least 55 | model |
+| Random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 2.91 | 3.14 | 2.78 | at most 4.5 | model |
+| Cold start, worst of N = 24 to 32 (us) | 1.57 | 1.65 | 1.41 | at most 3 | model |
 | Relock after 20 us of standby (ns) | 46 | 46 | 46 | at most 300 | model |
 | Power at 8.0 GHz, locked, every block (mW) | 3.04 | | | at most 15 | power, schematic |
 | Logic bench: failed checks, cases, unknown outputs after reset | 0, 15, 0 | | | 0, at least 8, 0 | logic, model |
 
-The lowest unity-gain frequency at ss misses its row by 0.02 MHz: band 5 at N = 28 sits on the pump's floor,
-and the bands that ss and ff share leave no code that suits both. The divider bench prints no ratio: at tt band
-9's edges at mid-window cannot be read, at ss a seed's trim run found no operating point, and at ff one seed's
-run of locking codes is too short; the ratios it did read fall to 1.7 at tt and 1.1 at ff (`doc/divider.md`).
-The jitter is an estimate, about 2.8 ps of it the regulator's. `doc/design.md` and `doc/failures.md` give the
-detail.
+The power row precedes the pump's 4 uA step, which puts tt's 8.0 GHz loop on 44 uA instead of 40 uA; the power
+bench has not run since. The divider bench prints no ratio: at tt band 9's edges at mid-window cannot be read, at
+ss a seed's trim run found no operating point, and at ff one seed's run of locking codes is too short; the ratios
+it did read fall to 1.7 at tt and 1.1 at ff (`doc/divider.md`). The jitter is an estimate, about 2.7 ps of it the
+regulator's at tt. `doc/design.md` and `doc/failures.md` give the detail.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 

@@ -8,7 +8,7 @@ transistor loop showed the plan wrong. Figures name their run; every figure here
 | Block | Devices | Design |
 |---|---|---|
 | pfd | 56 | two TSPC flip-flops with D high, reset through a delay; lk samples up on the reference and dn on fb, each delayed by an inverter and an RC of about 250 ps |
-| cp | 78 | current-steering pump, Icp = 32 + 8 x code uA mirrored from ibias; a buffer whose input pair is 16 repeated devices a side holds the dummy node at vctrl; resistive preset DAC with its own pair and mirror |
+| cp | 78 | current-steering pump, Icp = 32 + 4 x code uA mirrored from ibias; a buffer whose input pair is 16 repeated devices a side holds the dummy node at vctrl; resistive preset DAC with its own pair and mirror |
 | lpf | 0 | R 10 kohm, C1 10 pF, C2 0.17 pF, ideal, scaled by rspread and cspread |
 | bias | 10 | an amplifier forces vdd/2 across 35 kohm x rspread, so Icp R does not move with the passive spread |
 | vreg | 35 | current-fed: one amplifier sets the current at which a diode of the ring's device at the ring's current density, less a fifth of vdd, equals that current across a resistor; the reference, replica and control branches run at the ring's own current, so the pass devices of 6 x 32 fins (vring) copy the replica one to one and 15 x 1 fin (vdiv) follow; an nmos gated by the pass gate lifts the replica out of the off state |
@@ -64,8 +64,10 @@ The whole transistor deck holds 576 devices.
   buffer is a 5-fin nmos and a 1-fin pmos, which restores a full swing at every corner.
 - **Injection gated at its entry.** Each injection gate is a NOR of the VCO's output and inj_off, so with
   inj_en low nothing of the VCO reaches the tails, and the trim search counts the divider's own frequency.
-- **Pump floor of 32 uA.** The DAC's base leg is 4 fins, so code k gives 32 + 8k uA. On a 40 uA floor eight of
-  ff's ten loops crossed above 14 MHz with every band at code 0 (model bench at ff).
+- **Pump floor of 32 uA, step of 4 uA.** The DAC's base leg is 8 fins at 2 uA a fin and its reference diode
+  mirrors the DAC's sum to half of Icp, so code k gives 32 + 4k uA, up to 92 uA. On a 40 uA floor eight of ff's
+  ten loops crossed above 14 MHz with every band at code 0 (model bench at ff). With an 8 uA step, bands 5 to 7,
+  which ss and ff share, had no code that kept both inside 6 to 14 MHz (failure notes, Model bench).
 - **Fast down-current amplifier in the pump.** The amplifier that matches the down current to the up current
   slewed its 1 pF compensation from a 2 uA tail, so the down current settled 20 ns after the pump's enable at
   tt and 44 ns at ss, and every cycle in between pumped charge up. Its tail is 16 uA and it is compensated by
@@ -166,23 +168,28 @@ to the eighth edge, and peaks 1 ps lower; the largest difference is the first cy
 | transistor (ps) | -100.1 | -81.4 | -59.6 | -40.4 | -26.4 | -15.3 | -7.5 | -1.7 | 2.4 | 7.1 | 9.4 | 9.9 | 9.3 |
 | model (ps) | -100.0 | -78.0 | -57.0 | -40.2 | -27.1 | -17.1 | -9.5 | -3.7 | 0.7 | 6.4 | 9.3 | 10.6 | 10.9 |
 
-The tables above are from the earlier divider. On the present blocks, `signoff run` in a clean clone (`.ci/run`,
-schematic and, for the step, the model) gave:
+The tables above are from the earlier divider. On the present blocks, with the pump's 4 uA step and its table,
+`signoff sim signoff/pll.toml loop --corner C` (schematic and, for the step, the model) gave:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, trim, pump code | 4, 4, 1 | 3, 5, 3 | 6, 3, 0 |
+| band, trim, pump code | 4, 4, 3 | 3, 5, 5 | 6, 3, 1 |
 | held voltage's frequency (GHz) | 8.002 | 7.979 | 8.000 |
-| run A: first and last error (ps) | +10.3, +16.8 | +10.3, +55.9 | +10.4, +13.1 |
+| run A: first and last error (ps) | +10.3, +12.7 | +10.3, +61.2 | +10.4, +10.2 |
 | VCO cycles in each of the last ten, correction's sign | 32, right | 32, right | 32, right |
-| phase wander (ps) | 6.12 | 12.04 | 6.30 |
-| fb's move after the step, transistor and model peak (ps) | 111.1, 111.7 | 108.8, 109.0 | 114.8, 114.7 |
-| model's unity-gain frequency at the held point (MHz) | 8.95 | 7.61 | 10.25 |
-| step_error_pct | 4.32 | 10.64 | 1.05 |
-| wall minutes | 29.5 | 29.8 | 27.9 |
+| phase wander (ps) | 6.47 | 11.03 | 5.89 |
+| fb's move after the step, transistor and model peak (ps) | 110.8, 111.1 | 108.9, 108.7 | 113.7, 113.8 |
+| model's Icp (uA) and unity-gain frequency (MHz) at the held point | 46.6, 9.71 | 41.4, 7.05 | 54.6, 11.30 |
+| step_error_pct | 4.24 | 10.35 | 1.16 |
+| wall minutes | 20.5 | 21.4 | 25.3 |
 
-At ss the error rises from +10 ps to about +56 ps over the run: the held voltage leaves vctrl about 17 mV
-below where the loop settles, and the loop pulls in slowly at ss's bandwidth (failure notes, Loop).
+The three corners ran staggered, with no more than three of their ngspice runs going at once; ff's runs waited
+5.7 minutes of its wall time for a free slot. The clean-clone run before the 4 uA step (`.ci/run`) gave the same
+bands and trims with pump codes 1, 3 and 0, and 6.12, 12.04 and 6.30 ps of wander and 4.32, 10.64 and 1.05% of
+step error at tt, ss and ff.
+
+At ss the error rises from +10 ps to about +61 ps over the run: the held voltage, 0.313 V, leaves vctrl 27 mV
+below where the settling run ends, and the loop pulls in slowly at ss's bandwidth (failure notes, Loop).
 
 The settling run and the held runs now put vctrl for 8.0 GHz 5 mV apart (0.3032 V against 0.3082 V, about
 0.25% of frequency). With every counting run on the whole deck they were 17 mV apart (0.278 V against
@@ -255,33 +262,33 @@ divider's trim step and injection shift stay at the model's nominal values.
 
 Model bench at tt, ss and ff (`signoff sim signoff/pll.toml model --corner C`; loop figures from the model's
 analysis of schematic measurements, times from the real-number model, jitter an estimate), on the regulator
-at the ring's current, the divider with its device trim and the pump's 32 uA floor:
+at the ring's current, the divider with its device trim and the pump's 32 uA floor and 4 uA step, with the pump
+table [5, 5, 5, 5, 3, 1, 1, 1, 0, ..., 0]:
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| unity-gain frequency, lowest and highest (MHz) | 7.22, 10.51 | 5.98, 9.75 | 11.08, 12.22 | vco_gain, pump, divider |
-| worst phase margin (deg) | 64.5 | 66.3 | 61.1 | vco_gain, pump, divider |
+| unity-gain frequency, lowest and highest (MHz) | 7.97, 11.42 | 6.64, 9.03 | 10.95, 12.96 | vco_gain, pump, divider |
+| worst phase margin (deg) | 63.7 | 67.1 | 61.2 | vco_gain, pump, divider |
 | Kvco at 8.0 GHz (GHz/V) | 5.00 (band 4, 0.339 V) | 3.73 (band 3, 0.323 V) | 5.80 (band 6, 0.374 V) | vco_gain |
-| Icp at 8.0 GHz (uA) | 42.8 | 44.7 | 49.3 | pump |
+| pump code and Icp at 8.0 GHz (uA) | 3, 46.6 | 5, 41.3 | 1, 54.5 | pump |
 | standby leakage at the 8 GHz point (nA) | 0.018 | 0.010 | 0.046 | pump |
-| reset pulse (ps) | 44.8 | 50.5 | 41.3 | detector |
+| reset pulse (ps) | 44.8 | 50.5 | 41.2 | detector |
 | divider lock at trim 4, input (GHz) | 7.84 to 8.66, 5.0% one-sided | 7.17 to 8.38, 7.7% one-sided | 7.77 to 8.77, 6.0% one-sided | divider |
-| random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 3.01 | 3.05 | 2.89 | all noise runs |
-| of which the regulator, the ring's devices, the pump, the resistor (ps) | 2.76, 0.93, 0.49, 0.55 | 2.84, 0.90, 0.45, 0.40 | 2.61, 0.95, 0.49, 0.64 | |
-| cold start, worst of N = 24 to 32 (us) | 1.574 | 1.658 | 1.418 | model_m0 to model_m4 |
+| random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 2.91 | 3.14 | 2.78 | all noise runs |
+| of which the regulator, the ring's devices, the pump, the resistor (ps) | 2.67, 0.90, 0.49, 0.53 | 2.94, 0.93, 0.46, 0.41 | 2.51, 0.92, 0.49, 0.61 | |
+| cold start, worst of N = 24 to 32 (us) | 1.574 | 1.654 | 1.414 | model_m0 to model_m4 |
 | relock after 20 us of standby (ns) | 46 | 46 | 46 | model_m0 to model_m4 |
-| CPU minutes | 10.2 | 10.4 | 10.8 | |
+| CPU minutes | 6.3 | 6.6 | 6.8 | |
 
-These runs preceded the pump's faster down-current amplifier. The clean-clone run after it (`.ci/run`) gave
-7.19 to 10.51, 5.98 to 9.75 and 11.04 to 12.23 MHz and the other figures within 0.1%.
-
-The lowest unity-gain frequency at ss, 5.98 MHz, is band 5 at N = 28 on the pump's floor (code 0), and misses
-the 6 MHz row. Bands 5 to 7 serve ss and ff alike; at one code ff's loops in those bands cross 1.9 times as
-high as ss's, and a code step at the floor raises the current 1.23 times, so code 1 would put ff's band 5 at
-N = 32 above 14 MHz (model bench at ff with code 1). A finer DAC step at the bottom of the pump's range is the
-fix to try (failure notes, Detector, pump and filter).
+The three corners ran at once. The lowest unity-gain frequency is ss's band 5 at N = 28, 1.11 times the 6 MHz
+limit, and the highest ff's band 7 at N = 30, 1.08 times under 14 MHz. Bands 5 to 7 serve ss and ff alike, and
+at one code ff's loops there cross 1.9 times as high as ss's; code 1, 36 uA, keeps both inside. With the 8 uA step
+they sat on code 0 and ss's band 5 crossed at 5.98 MHz (failure notes, Model bench). The pump's current at 8.0 GHz
+moves with the table: 44 uA nominal at tt (code 3) against 40 uA before, and 52 uA at ss (code 5) against 56
+uA, so tt's loop there crosses at 11.42 MHz against 10.51 MHz and ss's at 9.03 MHz against 9.75 MHz.
 
 ![Phase noise at 8.0 GHz by source, typical, model estimate](phase_noise_tt.png)
 
-The regulator still sets the jitter, at about 2.8 ps of the 3.0, now that its branches run at the ring's own
-current and the pass devices copy them one to one. The rest of the budget comes to about 1.2 ps.
+The regulator still sets the jitter, at about 2.7 ps of the 2.9 at tt, now that its branches run at the ring's
+own current and the pass devices copy them one to one. The rest of the budget comes to about 1.2 ps. The plot
+is the model bench's at tt above.

@@ -133,12 +133,32 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   is 9.3% below the down current at code 0 and 13.6% below at code 15 (42.9 against 47.4 uA and 173.6 against
   200.9 uA, pump deck at ff), the same shares as with the 40 uA floor (53.0 against 58.4 uA and 180.9 against
   210.5 uA). At mid-window they agree within 1%. The up source's headroom at the top of the window is the
-  likely cause.
+  likely cause. With the 4 uA step code 15 is 92 uA, and the currents there are 112.1 and 120.1 uA
+  (6.6%); code 0 is unchanged at 42.5 and 45.1 uA (pump deck at ff).
 - **Preset runs from uic aborted at fast_cold.** With the pump deck's preset runs started by uic, since their
   operating point fails at ss and -40 C, the code 3 run at the fast_cold crossing stopped with a time step too
   small on ibias as the preset bits rose at 5 ns, while the pump's nodes were still settling from 0 V. The
   bits now rise at 50 ns, and the run converges there.
 - **The detector shared the pump's enable.** The pump's en gates its reference, so presetting needs it high while the detector stays quiet. The detector now has its own enable, pfd_en.
+- **DAC step too coarse at the pump's floor.** With Icp = 32 + 8k uA a code step at the floor raised the current
+  by a quarter, more than bands 5 to 7 could take between ss and ff (Model bench, pump table). The base leg is
+  now 8 fins and the reference diode 120, so the DAC carries half of Icp and the 1-fin leg's 2 uA steps Icp by
+  4 uA: Icp = 32 + 4k uA, 32 to 92 uA. The legs, ibias and its other mirrors are as they were, and the device count is
+  unchanged. The pump's other figures hold (`python3 -m sim.deck benches/cp.sp --corner C`, schematic, before and
+  after the change):
+
+  | Figure | tt | ss | ff |
+  |---|---|---|---|
+  | code 0 and 15 at mid-window, mean of up and down (uA) | 33.2, 91.9 (33.4, 150.3) | 25.5, 70.5 (25.6, 115.4) | 46.2, 126.2 (46.6, 205.6) |
+  | up against down at code 8, mid-window (%) | -0.18 (-0.20) | -0.04 (-0.03) | -0.61 (-0.65) |
+  | worst up against down, codes 0, 8 and 15 at 0.15 V, mid-window and vdd - 0.15 V (%) | 1.6 (1.6) | 2.9 (2.8) | 6.8 (9.8) |
+  | lowest current at 0.15 V or vdd - 0.15 V, share of mid-window | 0.92 (0.90) | 0.92 (0.91) | 0.89 (0.85) |
+  | standby leakage at 0.15 V, mid-window and vdd - 0.15 V (nA) | 0.001, 0.020, 0.124 (same) | 0.001, 0.011, 0.068 (0.000, 0.011, 0.068) | 0.342, 0.043, 0.403 (same) |
+  | down current 9 ns after en at code 1, cold start and standby exit (%) | 3.46, -0.08 (3.00, -0.09) | 2.42, -1.64 (1.85, -1.29) | 1.47, -0.02 (1.33, -0.01) |
+  | power at code 15, both currents parked (uW) | 211 (298) | 153 (217) | 304 (429) |
+
+  The down current's error after en is the same in uA as before (1.33 against 1.28 uA at tt); code 1 is now 36
+  uA instead of 40. The up current is within 0.01% at 9 ns everywhere.
 
 ## Divide-by-M and output buffer
 - **No DC operating point.** The TSPC dynamic nodes have no DC path, and neither a shunt resistance nor a larger gmin helped. Every deck with the divider starts from `uic`.
@@ -204,14 +224,21 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   of up and down, `python3 -m sim.deck benches/cp.sp`). With the table unchanged, ff crosses at 11.08 to
   12.23 MHz with 61.9 degrees or more, and tt at 7.22 to 10.52 MHz with 65.5 degrees or more (`signoff sim
   signoff/pll.toml model --corner ff` and `--corner tt`, schematic and model).
-- **Pump table pinned between ss and ff (open).** Bands 5 to 7 serve ss at N = 24 to 28 and ff at N = 30 and
-  32. At one code, ff's loops in those bands cross 1.9 times as high as ss's, and a code step at the floor
-  raises the current 1.23 times, so those bands keep code 0: code 1 put ff's band 5 at N = 32 at 14.05 MHz
-  (model bench at ff). The model bench at ss stops in its VCO run (below), so the ss figures are an estimate:
-  the VCO curves of that run for bands 3 to 7, the pump deck's currents at ss raised by the 2.9% that the
-  bench's pump run reads above the deck at tt, and the loop analysis with the ss filter give 6.07 to 9.79 MHz
-  with 66 degrees or more. Bands 5 to 7 cross at 6.07 to 6.23 MHz, close to the lower limit. A finer step at
-  the bottom of the DAC would centre them. Bands 0 to 3 take code 3 and band 4 code 1 for ss.
+- **Pump table pinned between ss and ff.** Bands 5 to 7 serve ss at N = 24 to 28 and ff at N = 30 and
+  32. At one code, ff's loops in those bands cross 1.9 times as high as ss's, and with Icp = 32 + 8k uA a code
+  step at the floor raised the current 1.23 times, so those bands kept code 0: code 1 put ff's band 5 at N = 32
+  at 14.05 MHz (model bench at ff), and code 0 left ss's band 5 at N = 28 at 5.98 MHz, below the 6 MHz row
+  (model bench at ss). The DAC's step is now 4 uA (Detector, pump and filter), and `python3 -m sim.bands
+  --model` on the model bench's logs at tt, ss and ff gives code 1 (36 uA) for bands 5 to 7, code 3 for band 4
+  and code 5 for bands 0 to 3. The model bench (`signoff sim signoff/pll.toml model --corner C`, schematic
+  and model) then crosses at 7.97 to 11.42 MHz at tt, 6.64 to 9.03 MHz at ss and 10.95 to 12.96 MHz at ff: the
+  lowest loop (ss, band 5, N = 28) is 1.11 times the lower limit and the highest (ff, band 7, N = 30) 1.08
+  times under the upper. No step would do much better: with any current in each band, band 7's own spread
+  between ss and ff, 1.91 times, leaves at best 1.11 times at each limit, and a 2 uA step would still give band 7
+  36 uA.
+  With the new codes at 8.0 GHz (3, 5 and 1) the loop bench still locks at tt, ss and ff, with 6.47, 11.03 and
+  5.89 ps of wander and step errors of 4.24, 10.35 and 1.16% (`signoff sim signoff/pll.toml loop --corner C`,
+  schematic and model).
 - **Operating points of bias and regulator at ss.** The model bench's runs at ss failed their operating point
   with a time step too small at the bias block's half-supply node, at band 7 and 0.15 V in one run and in the
   divider's run in another, the same family as the single-band failures under VCO, regulator and bias. The
