@@ -361,6 +361,59 @@ def mismatch_text(text, seed, sigma, selections):
     return "\n".join(lines) + "\n", len(devices)
 
 
+# DIVIDER SUPPLY
+SUPPLY_PORTS = ("vdiv", "vdd", "vss")
+
+
+def supply_standin(text, subcircuit="vreg", name="vdiv_supply"):
+    """The devices and capacitors of the regulator that drive vdiv, as a subcircuit of their common gate, vdiv,
+    vdd and vss, and that gate's node name inside the regulator. Lines are copied as they stand, with any
+    delvtrand on them."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    start = next((index for index, line in enumerate(lines)
+                  if line.split()[:2] == [".subckt", subcircuit]), None)
+    if start is None:
+        raise DividerError(f"no subcircuit {subcircuit} in the netlist")
+    end = next((index for index in range(start, len(lines)) if lines[index].split()[:1] == [".ends"]), None)
+    if end is None:
+        raise DividerError(f"subcircuit {subcircuit} has no .ends")
+    ports = lines[start].split()[2:]
+    if any(port not in ports for port in SUPPLY_PORTS):
+        raise DividerError(f"subcircuit {subcircuit} lacks a port of {SUPPLY_PORTS}")
+    vdiv, vdd, vss = SUPPLY_PORTS
+    devices, capacitors, gates = [], [], set()
+    for line in lines[start + 1:end]:
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        kind = words[0][0].upper()
+        if kind == "N" and len(words) >= 6 and words[1] == vdiv:
+            if words[3] != vdd or words[4] != vdd:
+                raise DividerError(f"{words[0]} drives vdiv from {words[3]}, not from vdd")
+            gates.add(words[2])
+            devices.append(line)
+        elif kind == "N" and vdiv in words[2:5]:
+            raise DividerError(f"{words[0]} touches vdiv other than by its drain")
+        elif kind == "C" and len(words) >= 4 and set(words[1:3]) == {vdiv, vss}:
+            capacitors.append(line)
+        elif kind in "RCLVIBEGFH" and vdiv in words[1:3]:
+            raise DividerError(f"{words[0]} on vdiv is neither a pass device nor a capacitor to vss")
+    if not devices:
+        raise DividerError(f"no device of {subcircuit} drives vdiv")
+    if len(gates) != 1:
+        raise DividerError(f"the devices on vdiv have gates {sorted(gates)}, not one")
+    gate = gates.pop()
+    if gate in ports:
+        raise DividerError(f"the vdiv devices' gate {gate} is a port of {subcircuit}")
+    body = [f".subckt {name} {gate} {vdiv} {vdd} {vss}"] + devices + capacitors + [f".ends {name}"]
+    return "\n".join(body) + "\n", gate, len(devices)
+
+
 # SIDEBAND TRANSFER
 def sideband_gains(edges, input_hz, tones, settle):
     """Gain from each tone of phase modulation on the input to the divider's output phase, against half the

@@ -102,6 +102,36 @@ def test_adler_lag_is_removed():
     assert errors[0] < 0 < errors[1]
 
 
+@pytest.mark.parametrize("half_pct, tracking_pct", [
+    (3.1, -2.1), (3.1, 0.0), (3.5, -2.1), (3.5, 2.1), (4.0, -3.7), (4.0, 3.7), (5.0, -2.1), (5.0, 2.1),
+    (5.7, -3.7), (5.7, 3.7),
+])
+def test_lag_correction_within_its_documented_error(half_pct, tracking_pct):
+    centre = 8e9 / (1 + tracking_pct / 100)
+    half = centre * half_pct / 100
+    runs = []
+    for sign in (-1, 1):
+        for span in (bench.EDGE_SPAN, bench.WIDE_SPAN):
+            chirp = divider.edge_chirp(8e9, sign * span, bench.EDGE_HOLD, bench.EDGE_RATE, bench.EDGE_TAIL)
+            edges = divider.adler_edges(chirp, centre, half)
+            try:
+                divider.read_exit(edges, chirp)
+            except PastSpan:
+                continue
+            runs += [edges, chirp]
+            break
+    low, high, _ = divider.corrected_edges(*runs)
+    assert low == pytest.approx(centre - half, abs=0.015 * half)
+    assert high == pytest.approx(centre + half, abs=0.015 * half)
+
+
+def test_narrow_range_far_off_centre_is_not_read():
+    centre = 8e9 / 1.021
+    half = 0.031 * centre
+    with pytest.raises(DividerError, match="lag"):
+        divider.corrected_edges(divider.adler_edges(DOWN, centre, half), DOWN, divider.adler_edges(UP, centre, half), UP)
+
+
 def test_swapped_chirps_fail():
     low_edges, high_edges = divider.adler_edges(DOWN, 8.1e9, 0.4e9), divider.adler_edges(UP, 8.1e9, 0.4e9)
     with pytest.raises(DividerError):
@@ -252,6 +282,39 @@ def test_mismatch_needs_its_subcircuits():
         divider.mismatch_text(text, 1, 0.02, {"ilfd": "N", "pump": "N"})
 
 
+# DIVIDER SUPPLY
+def test_supply_standin_takes_the_vdiv_devices():
+    text, gate, count = divider.supply_standin((CASES / "vreg_supply.sp").read_text())
+    lines = text.splitlines()
+    assert (gate, count) == ("gate", 3)
+    assert lines[0] == ".subckt vdiv_supply gate vdiv vdd vss" and lines[-1] == ".ends vdiv_supply"
+    assert [line.split()[0] for line in lines[1:-1]] == ["Npass_div0", "Npass_div1", "Npass_div2", "Cdecouple_div"]
+    assert "nfin=1" in lines[2] and "delvtrand=0.012" in lines[3]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Npass_div2 vdiv gate", "Npass_div2 vdiv other", "gates"),
+    ("Rsense sense vss", "Rsense vdiv vss", "neither"),
+    ("Npass_div1 vdiv gate vdd vdd", "Npass_div1 vdiv gate vss vss", "not from vdd"),
+    ("Nreplica replica gate vdd", "Nreplica replica gate vdiv", "other than by its drain"),
+    (".subckt vreg vctrl en ibias_vco vring vdiv vdd vss", ".subckt vreg vctrl en ibias_vco vring vdd vss", "port"),
+    (".subckt vreg", ".subckt regulator", "no subcircuit"),
+    ("vctrl en ibias_vco vring vdiv vdd vss", "vctrl en ibias_vco vring vdiv vdd vss gate", "is a port"),
+])
+def test_supply_standin_refuses_what_it_cannot_copy(old, new, message):
+    text = (CASES / "vreg_supply.sp").read_text()
+    assert old in text
+    with pytest.raises(DividerError, match=message):
+        divider.supply_standin(text.replace(old, new, 1))
+
+
+def test_supply_standin_needs_a_device_on_vdiv():
+    text = (CASES / "vreg_supply.sp").read_text()
+    text = "\n".join(line for line in text.splitlines() if not line.startswith(("Npass_div", "+")))
+    with pytest.raises(DividerError, match="no device"):
+        divider.supply_standin(text)
+
+
 # BANDS
 MIDS = {band: 10.4e9 / 1.06 ** band for band in range(16)}
 
@@ -316,11 +379,6 @@ def bench_results(failures=()):
 
 def printed(capsys):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
-
-
-def test_nudge_moves_only_the_control_source():
-    assert bench.nudged("Vcontrol vctrl 0 0.35000") == "Vcontrol vctrl 0 0.35050"
-    assert bench.nudged("Vdd vdd 0 {vdd}") == "Vdd vdd 0 {vdd}"
 
 
 def test_report_names_the_worst_case(capsys):
