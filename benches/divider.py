@@ -2,6 +2,7 @@ import argparse
 import math
 import resource
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -32,9 +33,24 @@ BAND_STOP = 1.6e-9
 # DIVIDER RUNS
 STEP = 2.5e-12
 RETRY_STEP = 1e-12
-CONTROL_NUDGE = 0.5e-3
 SOURCE_OHMS = 1e3
 PHASE_TOLERANCE = 1e-3
+
+# Every node gets 100 pS to ground. Without it the operating point failed in 6 of 88 decks at ss, after a
+# singular matrix at the internal nodes of the trim's pmos capacitors; with it the edges at tt moved by under
+# 0.5 MHz (design failures, Divider bench).
+RSHUNT = 1e10
+
+# The bench's divider runs on a stand-in for the bias and regulator: the regulator's own vdiv devices with their
+# gate held at its level in the VCO run at the same point. The whole regulator is run only by the supply sweep.
+SUPPLY = "vdiv_supply"
+
+# vdiv settles slowly, with a time constant of 0.7 ns at ss, and its operating point, with the ring at rest, lies
+# 100 mV above its level with the ring running. Each run therefore starts vdiv at its level: the trim run at
+# the level in the VCO run, where a diode stands in for the divider, and each edge run at that level moved by
+# what the trim run found at the kept code against the VCO run at mid-window. The move is the same at every
+# point within 0.4 mV (tt and ss). The trim run gives vdiv as its mean over the last VDIV_WINDOW of each hold.
+VDIV_WINDOW = 0.25e-9
 
 # Trim: codes 0 to 7 with the injection at the VCO's mid-window frequency, each held for TRIM_HOLD and judged
 # over its last TRIM_HOLD - TRIM_SETTLE. Code 0 gets TRIM_START more for the ring to start.
@@ -42,12 +58,12 @@ TRIM_START = 0.5e-9
 TRIM_HOLD = 1.75e-9
 TRIM_SETTLE = 0.75e-9
 TRIM_MARGIN = 0.1e-9
-TRIM_RAMP = 50e-12
 
 # Edges: two runs a point, each holding the injection at the VCO's frequency, where the kept code locks, and
 # then sweeping up or down by EDGE_SPAN at EDGE_RATE, 200 MHz a nanosecond at 8 GHz. A range that reaches past
-# the span runs once more over WIDE_SPAN. On Adler's equation with an 8% half range the reading lags the edges
-# by about 30% of the half range; the bench removes that lag (sim/divider.py, corrected_edges) and prints it.
+# the span runs once more over WIDE_SPAN, and the band's later points start that side over WIDE_SPAN. The
+# reading lags the edges by half the half range or more; the bench removes that lag (sim/divider.py,
+# corrected_edges) and prints it.
 EDGE_SPAN = 0.12
 WIDE_SPAN = 0.18
 EDGE_RATE = 0.025e9
@@ -60,14 +76,15 @@ class BenchError(RuntimeError):
 
 
 # VCO
-def vco_points(folder, name, points, vdd, stops):
-    """Frequency, vring and ring current at each (band, vctrl), on the tuning bench's circuit and loads."""
+def vco_points(folder, name, points, vdd, stops, gate):
+    """Frequency, vring, ring current, the regulator's gate and vdiv at each (band, vctrl), on the tuning bench's
+    circuit and loads, where a diode stands in for the divider."""
     circuit = model.vco_circuit()
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for index, ((band, voltage), stop) in enumerate(zip(points, stops)):
         control += model.alter_band(band, vdd) + [
             f"alter Vcontrol dc = {voltage:.5f}", f"tran {VCO_STEP:.3g} {stop:.4e} 0 {VCO_STEP:.3g}",
-            f"wrdata {name}_{index}.txt v(op) v(vring) i(vring_sense)", "destroy all"]
+            f"wrdata {name}_{index}.txt v(op) v(vring) i(vring_sense) v(xvreg.{gate}) v(vdiv)", "destroy all"]
     model.simulate(folder, name, model.deck_start(f"VCO {name}") + circuit + control + [".endc", ".end"])
     results = []
     for index, (band, voltage) in enumerate(points):
@@ -78,10 +95,13 @@ def vco_points(folder, name, points, vdd, stops):
         hz = math.nan
         if edges[edges >= VCO_SETTLE].size >= 3:
             hz = waveform.frequency(time, table["v(op)"], vdd / 2, start=VCO_SETTLE)
+        span = time[after][-1] - time[after][0]
         vring = float(np.mean(table["v(vring)"][after]))
-        current = float(np.trapezoid(table["i(vring_sense)"][after], time[after]) / (time[after][-1]
-                                                                                      - time[after][0]))
-        results.append({"band": band, "vctrl": voltage, "hz": hz, "vring": vring, "current": current})
+        current = float(np.trapezoid(table["i(vring_sense)"][after], time[after]) / span)
+        level = float(np.trapezoid(table[f"v(xvreg.{gate})"][after], time[after]) / span)
+        vdiv = float(np.trapezoid(table["v(vdiv)"][after], time[after]) / span)
+        results.append({"band": band, "vctrl": voltage, "hz": hz, "vring": vring, "current": current,
+                        "gate": level, "vdiv": vdiv})
     return results
 
 
@@ -119,13 +139,13 @@ def next_bands(targets, measured):
     return sorted(wanted - set(measured))
 
 
-def find_bands(folder, vdd, targets, start=(4, 8), rounds=4):
+def find_bands(folder, vdd, targets, gate, start=(4, 8), rounds=4):
     """The bands the search keeps for the targets, by mid-window runs of as few bands as bracket them."""
     runs = {}
     batch = list(start)
     for round_index in range(rounds):
         for point in vco_points(folder, f"vco_mid{round_index}", [(band, vdd / 2) for band in batch], vdd,
-                                [BAND_STOP] * len(batch)):
+                                [BAND_STOP] * len(batch), gate):
             runs[point["band"]] = point
         measured = {band: point["hz"] for band, point in runs.items() if point["hz"] > 0}
         nearest = bracketed(targets, measured)
@@ -138,14 +158,31 @@ def find_bands(folder, vdd, targets, start=(4, 8), rounds=4):
 
 
 # DIVIDER DECK
-def divider_deck(title, netlist, band, vctrl, ring_ohms, trim_lines, phase, amplitude, stop, table):
-    lines = [title, ".include header.spice", f".include {netlist}",
-             "Vdd vdd 0 {vdd}", "Vload vdd_load 0 {vdd}", f"Vcontrol vctrl 0 {vctrl:.5f}", "Ven en 0 {vdd}",
-             "Vinj_en inj_en 0 {vdd}",
-             "Xbias en ibias ibias_vco vdd 0 bias", "Xvreg vctrl en ibias_vco vring vdiv vdd 0 vreg",
-             "Nbias_diode ibias ibias 0 0 nmos_lvt l=100n nfin=4 $ the pump's bias diode",
-             f"Rring vring 0 {ring_ohms:.2f} $ the ring at its measured level and current"]
-    lines += model.band_sources(band) + trim_lines
+def supply_file(folder, netlist):
+    """The stand-in for the bias and regulator, from the regulator in netlist, written beside it."""
+    text, gate, _ = divider.supply_standin((Path(folder) / netlist).read_text(), name=SUPPLY)
+    name = f"{Path(netlist).stem}_supply.spice"
+    (Path(folder) / name).write_text(text)
+    return name, gate
+
+
+def supply_lines(supply, point):
+    """vdiv from the stand-in (supply names its file) or, with supply None, from the bias and regulator."""
+    if supply:
+        return [f".include {supply}",
+                f"Vgate regulator_gate 0 {point['gate']:.5f} $ the regulator's gate in the VCO run",
+                f"Xsupply regulator_gate vdiv vdd 0 {SUPPLY}"]
+    return [f"Vcontrol vctrl 0 {point['vctrl']:.5f}",
+            "Xbias en ibias ibias_vco vdd 0 bias", "Xvreg vctrl en ibias_vco vring vdiv vdd 0 vreg",
+            "Nbias_diode ibias ibias 0 0 nmos_lvt l=100n nfin=4 $ the pump's bias diode",
+            f"Rring vring 0 {ring_load(point):.2f} $ the ring at its measured level and current",
+            "Cw_vring vring 0 {cwire}"]
+
+
+def divider_deck(title, netlist, supply, band, point, trim_lines, phase, amplitude, stop, table, vdiv):
+    lines = [title, ".include header.spice", f".option rshunt={RSHUNT:g}", f".include {netlist}",
+             "Vdd vdd 0 {vdd}", "Vload vdd_load 0 {vdd}", "Ven en 0 {vdd}", "Vinj_en inj_en 0 {vdd}"]
+    lines += supply_lines(supply, point) + model.band_sources(band) + trim_lines
     lines += [f"Bphase phase 0 v = {phase}",
               "* tanh(3 sin) gives edges of about 15 ps at 8 GHz, as the VCO's buffers drive",
               f"Bsource source 0 v = {amplitude}/2*(1 + tanh(3*sin(2*pi*v(phase))))",
@@ -157,30 +194,21 @@ def divider_deck(title, netlist, band, vctrl, ring_ohms, trim_lines, phase, ampl
     for name in ("i", "ib", "q", "qb"):
         lines += [f"Nload_{name}p {name}_load {name} vdd_load vdd_load pmos_lvt l=20n nfin=3",
                   f"Nload_{name}n {name}_load {name} 0 0 nmos_lvt l=20n nfin=3"]
-    for name in ("i", "ib", "q", "qb", "inj", "injb", "vdiv", "vring"):
+    for name in ("i", "ib", "q", "qb", "inj", "injb", "vdiv"):
         lines.append(f"Cw_{name} {name} 0 {{cwire}}")
-    lines += [".ic v(xilfd.x)=0 v(xilfd.xb)={vdd}",
+    lines += [f".ic v(xilfd.x)=0 v(xilfd.xb)={{vdd}} v(vdiv)={vdiv:.5f}",
               ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop:.4e} 0 {STEP:.3g}", f"wrdata {table} v(i) v(phase)", ".endc", ".end"]
+              f"tran 1p {stop:.4e} 0 {STEP:.3g}", f"wrdata {table} v(i) v(phase) v(vdiv)", ".endc", ".end"]
     return lines
 
 
-def static_trim(code, ramp=None):
-    """The trim bits at code; with ramp, from code 0 to code over the first ramp seconds."""
-    if ramp is None:
-        return [f"Vtrim{bit} trim{bit} 0 {model.level(code >> bit & 1)}" for bit in (2, 1, 0)]
-    return [f"Vtrim{bit} trim{bit} 0 pwl(0 0 {ramp:.3e} {model.level(code >> bit & 1)})" for bit in (2, 1, 0)]
-
-
-def nudged(line):
-    words = line.split()
-    if words[:3] != ["Vcontrol", "vctrl", "0"]:
-        return line
-    return f"Vcontrol vctrl 0 {float(words[3]) + CONTROL_NUDGE:.5f}"
+def static_trim(code):
+    return [f"Vtrim{bit} trim{bit} 0 {model.level(code >> bit & 1)}" for bit in (2, 1, 0)]
 
 
 def divider_edges(folder, name, lines, vdd, phase):
-    """Rising edges of i; the deck's input phase must follow phase(time), the one the edges are read against."""
+    """Rising edges of i, and the record; the deck's input phase must follow phase(time), the one the edges are
+    read against."""
     table_path = Path(folder) / f"{name}.txt"
     table_path.unlink(missing_ok=True)
     try:
@@ -190,58 +218,59 @@ def divider_edges(folder, name, lines, vdd, phase):
         text = log.read_text() if log.is_file() else ""
         if "Timestep too small" not in text:
             raise
-
-        # The operating point fails at some points at ss, where one 0.5 mV of vctrl away runs. A run that
-        # stops later runs once more at a finer step.
-        if "initial timepoint" in text or "operating point" in text:
-            print(f"divider: {name}: no operating point, run again at vctrl + {CONTROL_NUDGE:.3g} V", file=sys.stderr)
-            lines = [nudged(line) for line in lines]
-        else:
-            print(f"divider: {name}: time step too small, run again at {RETRY_STEP:.3g} s", file=sys.stderr)
-            tran = f" 0 {STEP:.3g}"
-            lines = [line.replace(tran, f" 0 {RETRY_STEP:.3g}") if line.startswith("tran ") else line
-                     for line in lines]
+        print(f"divider: {name}: time step too small, run again at {RETRY_STEP:.3g} s", file=sys.stderr)
+        tran = f" 0 {STEP:.3g}"
+        lines = [line.replace(tran, f" 0 {RETRY_STEP:.3g}") if line.startswith("tran ") else line
+                 for line in lines]
         model.simulate(folder, name, lines)
     table = waveform.read_table(table_path)
     drift = float(np.max(np.abs(table["v(phase)"] - phase(table["time"]))))
     if drift > PHASE_TOLERANCE:
         raise BenchError(f"{name}: the source's phase is {drift:.3g} cycles from the chirp's")
-    return waveform.crossings(table["time"], table["v(i)"], vdd / 2)
+    return waveform.crossings(table["time"], table["v(i)"], vdd / 2), table
 
 
-def trim_run(folder, name, netlist, vdd, band, vctrl, ring_ohms, vco_hz, amplitude):
+@dataclass(frozen=True)
+class Runs:
+    """Where the divider runs go and what they run: the netlist, and the stand-in's file or None for the bias
+    and regulator."""
+    folder: Path
+    vdd: float
+    amplitude: float
+    netlist: str = "blocks.spice"
+    supply: str | None = None
+
+
+def trim_run(runs, name, band, point):
     """The logic's trim: every code in turn with the injection at the VCO's frequency. Returns whether each
-    code locked and the divider's frequency over each judged window as a share of half the VCO's."""
-    stop = TRIM_START + divider.TRIM_CODES * TRIM_HOLD + TRIM_MARGIN
-    trim_lines = [divider.trim_pwl(f"trim{bit}", bit, TRIM_START, TRIM_HOLD, vdd) for bit in (2, 1, 0)]
-    lines = divider_deck(f"Divider trim, band {band}", netlist, band, vctrl, ring_ohms, trim_lines,
-                         f"{vco_hz:.8e}*time", amplitude, stop, f"{name}.txt")
-    edges = divider_edges(folder, name, lines, vdd, lambda time: vco_hz * time)
+    code locked, the divider's frequency over each judged window as a share of half the VCO's, and vdiv at the
+    end of each code's hold. vdiv starts at its level in the VCO run."""
+    vco_hz, start = point["hz"], TRIM_START
+    stop = start + divider.TRIM_CODES * TRIM_HOLD + TRIM_MARGIN
+    trim_lines = [divider.trim_pwl(f"trim{bit}", bit, start, TRIM_HOLD, runs.vdd) for bit in (2, 1, 0)]
+    lines = divider_deck(f"Divider trim, band {band}", runs.netlist, runs.supply, band, point, trim_lines,
+                         f"{vco_hz:.8e}*time", runs.amplitude, stop, f"{name}.txt", point["vdiv"])
+    edges, table = divider_edges(runs.folder, name, lines, runs.vdd, lambda time: vco_hz * time)
+    ends = [start + (code + 1) * TRIM_HOLD for code in range(divider.TRIM_CODES)]
+    levels = [float(np.mean(table["v(vdiv)"][(table["time"] >= end - VDIV_WINDOW) & (table["time"] <= end)]))
+              for end in ends]
     if edges.size < 3:
         print(f"divider: {name}: the divider does not run", file=sys.stderr)
-        return [False] * divider.TRIM_CODES, [math.nan] * divider.TRIM_CODES
-    locks = divider.trim_locks(edges, vco_hz, TRIM_START, TRIM_HOLD, TRIM_SETTLE)
-    shares = [2 * hz / vco_hz for hz in divider.code_frequencies(edges, TRIM_START, TRIM_HOLD, TRIM_SETTLE)]
-    return locks, shares
+        return [False] * divider.TRIM_CODES, [math.nan] * divider.TRIM_CODES, levels
+    locks = divider.trim_locks(edges, vco_hz, start, TRIM_HOLD, TRIM_SETTLE)
+    shares = [2 * hz / vco_hz for hz in divider.code_frequencies(edges, start, TRIM_HOLD, TRIM_SETTLE)]
+    return locks, shares, levels
 
 
-def edge_run(folder, name, netlist, vdd, band, vctrl, ring_ohms, vco_hz, code, amplitude, sign):
-    """The edge chirp up (sign 1) or down (sign -1) from the VCO's frequency, and the divider's edges in it."""
-    for span in (EDGE_SPAN, WIDE_SPAN):
+def edge_run(runs, name, band, point, code, sign, vdiv, wide=False):
+    """The edge chirp up (sign 1) or down (sign -1) from the VCO's frequency, and the divider's edges in it;
+    with wide, over WIDE_SPAN from the start."""
+    vco_hz = point["hz"]
+    for span in (WIDE_SPAN,) if wide else (EDGE_SPAN, WIDE_SPAN):
         chirp = divider.edge_chirp(vco_hz, sign * span, EDGE_HOLD, EDGE_RATE, EDGE_TAIL)
-
-        # The operating point at some static codes fails at ss; the trim deck's, at code 0, has not
-        try:
-            lines = divider_deck(f"Divider edge, band {band}", netlist, band, vctrl, ring_ohms, static_trim(code),
-                                 chirp.spice_phase(), amplitude, chirp.stop, f"{name}.txt")
-            edges = divider_edges(folder, name, lines, vdd, chirp.phase)
-        except SimulationError:
-            print(f"divider: {name}: run again from code 0, ramped to code {code} in {TRIM_RAMP:.3g} s",
-                  file=sys.stderr)
-            lines = divider_deck(f"Divider edge, band {band}", netlist, band, vctrl, ring_ohms,
-                                 static_trim(code, TRIM_RAMP), chirp.spice_phase(), amplitude, chirp.stop,
-                                 f"{name}.txt")
-            edges = divider_edges(folder, name, lines, vdd, chirp.phase)
+        lines = divider_deck(f"Divider edge, band {band}", runs.netlist, runs.supply, band, point, static_trim(code),
+                             chirp.spice_phase(), runs.amplitude, chirp.stop, f"{name}.txt", vdiv)
+        edges, _ = divider_edges(runs.folder, name, lines, runs.vdd, chirp.phase)
         if edges.size < 0.25 * vco_hz / 2 * chirp.stop:
             raise DividerError(f"the divider stops: {edges.size} edges in {chirp.stop * 1e9:.1f} ns")
         try:
@@ -255,12 +284,17 @@ def edge_run(folder, name, netlist, vdd, band, vctrl, ring_ohms, vco_hz, code, a
         return edges, chirp
 
 
-def chirp_run(folder, name, netlist, vdd, band, vctrl, ring_ohms, vco_hz, code, amplitude):
-    """Locking edges at one control point by a down and an up chirp, corrected for the sweep's lag."""
-    low_edges, low_chirp = edge_run(folder, f"{name}_down", netlist, vdd, band, vctrl, ring_ohms, vco_hz, code,
-                                    amplitude, -1)
-    high_edges, high_chirp = edge_run(folder, f"{name}_up", netlist, vdd, band, vctrl, ring_ohms, vco_hz, code,
-                                      amplitude, 1)
+def chirp_run(runs, name, band, point, code, vdiv, wide):
+    """Locking edges at one control point by a down and an up chirp, corrected for the sweep's lag.
+
+    wide holds the signs whose range reached past EDGE_SPAN at an earlier point of the band; those chirps start
+    over WIDE_SPAN, and a chirp that needs it adds its sign."""
+    chirps = {}
+    for sign, suffix in ((-1, "down"), (1, "up")):
+        chirps[sign] = edge_run(runs, f"{name}_{suffix}", band, point, code, sign, vdiv, sign in wide)
+        if abs(chirps[sign][1].hz[2] / point["hz"] - 1) > EDGE_SPAN + 1e-6:
+            wide.add(sign)
+    (low_edges, low_chirp), (high_edges, high_chirp) = chirps[-1], chirps[1]
     low, high, errors = divider.corrected_edges(low_edges, low_chirp, high_edges, high_chirp)
     return {"low": low, "high": high, "lag": errors}
 
@@ -274,12 +308,13 @@ def point_figures(result, vco_hz):
             "lag_pct": 100 * max(abs(value) for value in result["lag"]) / half}
 
 
-def vco_table(folder, vdd, chosen=None, target_only=None):
+def vco_table(folder, vdd, gate, chosen=None, target_only=None):
     """The VCO at the bands that 6.0 to 8.0 GHz uses (or the bands chosen, or the band of one target) and the
-    three control points: (band, point index) to frequency, vring and ring current, and each target's band."""
+    three control points: (band, point index) to frequency, vring, ring current and the regulator's gate, and
+    each target's band."""
     low, middle, high = WINDOW_MARGIN, vdd / 2, vdd - WINDOW_MARGIN
     targets = [ratio * REFERENCE_HZ for ratio in RATIOS]
-    nearest, mids = find_bands(folder, vdd, targets)
+    nearest, mids = find_bands(folder, vdd, targets, gate)
     if target_only is not None:
         chosen = [nearest[target_only]]
     elif chosen is None:
@@ -287,17 +322,17 @@ def vco_table(folder, vdd, chosen=None, target_only=None):
     else:
         extra = [band for band in chosen if band not in mids]
         for point in vco_points(folder, "vco_mid_extra", [(band, middle) for band in extra], vdd,
-                                [BAND_STOP] * len(extra)) if extra else []:
+                                [BAND_STOP] * len(extra), gate) if extra else []:
             mids[point["band"]] = point
         chosen = [band for band in chosen if mids[band]["hz"] > 0]
 
     ends = [(band, voltage) for band in chosen for voltage in (low, high)]
     stops = [VCO_SETTLE + 4 / (0.8 * mids[band]["hz"]) for band, _ in ends]
     vco = {(band, 1): mids[band] for band in chosen}
-    for point in vco_points(folder, "vco_ends", ends, vdd, stops):
+    for point in vco_points(folder, "vco_ends", ends, vdd, stops, gate):
         vco[(point["band"], 0 if point["vctrl"] == low else 2)] = point
     for key, point in vco.items():
-        if not point["hz"] > 0 or not point["current"] > 0:
+        if not point["hz"] > 0 or not point["current"] > 0 or not 0 < point["gate"] < vdd:
             raise BenchError(f"the VCO does not run at band {key[0]}, {POINTS[key[1]]}")
     return vco, chosen, nearest
 
@@ -306,47 +341,55 @@ def ring_load(point):
     return point["vring"] / point["current"]
 
 
-def band_points(folder, vdd, vco, band, netlist, label, indices, amplitude, fallback=False):
+def band_points(runs, vco, band, label, indices, fallback=False, keep=None):
     """The logic's trim at mid-window, then the edges at each point index with the kept code.
 
-    Returns the trim map, the code (None with ratio_fail), point figures by index and failures. With fallback,
-    a ratio_fail that left a locking run takes that run's middle code for the edges, and is still a failure."""
-    controls = (WINDOW_MARGIN, vdd / 2, vdd - WINDOW_MARGIN)
+    Returns the trim map, the code (None with ratio_fail), point figures by index, failures and the trim's
+    shares of half the VCO. With fallback, a ratio_fail that left a locking run takes that run's middle code for
+    the edges, and is still a failure. A code given as keep takes the place of the logic's for the edges. A run
+    that ngspice or the measurement refuses is a failure of its point, with the reason."""
     failures = []
-    locks, shares = trim_run(folder, f"trim_{label}", netlist, vdd, band, controls[1],
-                             ring_load(vco[(band, 1)]), vco[(band, 1)]["hz"], amplitude)
+    try:
+        locks, shares, levels = trim_run(runs, f"trim_{label}", band, vco[(band, 1)])
+    except (SimulationError, WaveformError, DividerError) as error:
+        return [False] * divider.TRIM_CODES, None, {}, [f"{label}: trim run: {error}"], []
     print(f"divider: {label} trim codes 0 to 7 run at " + " ".join(f"{share:.4f}" for share in shares)
           + " of half the VCO", file=sys.stderr)
-    try:
-        code = divider.trim_code(locks)
-    except RatioFail as error:
-        failures.append(f"{label}: ratio_fail, {error}")
-        code = divider.longest_run_middle(locks) if fallback else None
-        if code is None:
-            return locks, None, {}, failures
-        print(f"divider: {label} takes code {code} for its edges after ratio_fail", file=sys.stderr)
-    points = {}
+    code = keep
+    if code is None:
+        try:
+            code = divider.trim_code(locks)
+        except RatioFail as error:
+            failures.append(f"{label}: ratio_fail, {error}")
+            code = divider.longest_run_middle(locks) if fallback else None
+            if code is None:
+                return locks, None, {}, failures, shares
+            print(f"divider: {label} takes code {code} for its edges after ratio_fail", file=sys.stderr)
+    move = levels[code] - vco[(band, 1)]["vdiv"]
+    points, wide = {}, set()
     for index in indices:
         point = vco[(band, index)]
+        start = point["vdiv"] + move
         try:
-            edges = chirp_run(folder, f"chirp_{label}_{POINTS[index]}", netlist, vdd, band, controls[index],
-                              ring_load(point), point["hz"], code, amplitude)
-        except DividerError as error:
+            edges = chirp_run(runs, f"chirp_{label}_{POINTS[index]}", band, point, code, start, wide)
+        except (SimulationError, WaveformError, DividerError) as error:
             failures.append(f"{label}, {POINTS[index]}: {error}")
             continue
-        points[index] = dict(point_figures(edges, point["hz"]), vco_hz=point["hz"], vctrl=controls[index], **edges)
-    return locks, code, points, failures
+        points[index] = dict(point_figures(edges, point["hz"]), vco_hz=point["hz"], vctrl=point["vctrl"],
+                             vdiv_start=start, **edges)
+    return locks, code, points, failures, shares
 
 
 def measure(folder, vdd, parameters, amplitude, seeds):
     """Every band and point that 6.0 to 8.0 GHz uses, then the mismatch seeds at the 8 GHz band."""
-    vco, chosen, nearest = vco_table(folder, vdd)
+    supply, gate = supply_file(folder, "blocks.spice")
+    vco, chosen, nearest = vco_table(folder, vdd, gate)
     results = {"bands": chosen, "vco": vco, "cases": [], "failures": [], "rows": []}
 
     # BANDS
+    runs = Runs(Path(folder), vdd, amplitude, "blocks.spice", supply)
     for band in chosen:
-        locks, code, points, failures = band_points(folder, vdd, vco, band, "blocks.spice", f"b{band}",
-                                                    range(3), amplitude)
+        locks, code, points, failures, _ = band_points(runs, vco, band, f"b{band}", range(3))
         results["rows"].append((f"b{band}", locks, code, points))
         results["failures"] += failures
         results["cases"] += [(figures["ratio"], (band, POINTS[index], code, 0)) for index, figures in points.items()]
@@ -360,8 +403,8 @@ def measure(folder, vdd, parameters, amplitude, seeds):
         drawn, count = divider.mismatch_text(text, seed, parameters["vthsigma"], MISMATCH)
         (Path(folder) / netlist).write_text(drawn)
         results["mismatch_devices"] = count
-        locks, code, points, failures = band_points(folder, vdd, vco, seed_band, netlist, f"seed{seed}",
-                                                    SEED_POINTS, amplitude)
+        runs = Runs(Path(folder), vdd, amplitude, netlist, supply_file(folder, netlist)[0])
+        locks, code, points, failures, _ = band_points(runs, vco, seed_band, f"seed{seed}", SEED_POINTS)
         results["rows"].append((f"seed{seed}", locks, code, points))
         results["failures"] += failures
         results["cases"] += [(figures["ratio"], (seed_band, POINTS[index], code, seed))
@@ -416,46 +459,81 @@ TONE_SETTLE = 3e-9
 TONE_STOP = 25e-9
 
 
-def sideband_run(folder, vdd, band, vctrl, point, code, amplitude):
+def sideband_run(runs, band, point, code, vdiv):
     """Gain from phase modulation tones on the injection to the divider's output phase."""
     modulation = " + ".join(f"{depth:.4g}*sin(2*pi*{frequency:.6e}*time)" for frequency, depth in TONES)
     phase = f"{point['hz']:.8e}*time + {modulation}"
-    lines = divider_deck(f"Divider sidebands, band {band}", "blocks.spice", band, vctrl, ring_load(point),
-                         static_trim(code), phase, amplitude, TONE_STOP, "sideband.txt")
+    lines = divider_deck(f"Divider sidebands, band {band}", runs.netlist, runs.supply, band, point,
+                         static_trim(code), phase, runs.amplitude, TONE_STOP, "sideband.txt", vdiv)
 
     def expected(time):
         return point["hz"] * time + sum(depth * np.sin(2 * np.pi * frequency * time) for frequency, depth in TONES)
 
-    edges = divider_edges(folder, "sideband", lines, vdd, expected)
+    edges, _ = divider_edges(runs.folder, "sideband", lines, runs.vdd, expected)
     return divider.sideband_gains(edges, point["hz"], TONES, TONE_SETTLE)
 
 
+def supply_sweep(folder, vdd, amplitude, vco, band):
+    """The trim and the edges at the three points of one band on the stand-in and on the bias and regulator,
+    both with the code the logic keeps on the stand-in, and how far the second moves each figure."""
+    supply, _ = supply_file(folder, "blocks.spice")
+    found = {}
+    for label, runs in (("standin", Runs(Path(folder), vdd, amplitude, "blocks.spice", supply)),
+                        ("regulator", Runs(Path(folder), vdd, amplitude, "blocks.spice", None))):
+        keep = found["standin"][1] if found else None
+        locks, code, points, failures, shares = band_points(runs, vco, band, label, range(3), fallback=True,
+                                                            keep=keep)
+        for index, share in enumerate(shares):
+            print(f"trim_share_{label}_c{index} = {share:.5f}")
+        row_lines(label, locks, code, points, failures)
+        if code is None:
+            raise BenchError(f"no code locks on the {label} deck")
+        found[label] = (locks, code, points, shares)
+
+    # Code frequencies and edges
+    moves = [first - second for first, second in zip(found["standin"][3], found["regulator"][3])
+             if math.isfinite(first) and math.isfinite(second)]
+    if moves:
+        print(f"share_move_pct = {100 * max(moves, key=abs):.3f}")
+    for index in range(3):
+        if index not in found["standin"][2] or index not in found["regulator"][2]:
+            print(f"divider: {POINTS[index]}: no comparison, a deck gave no edges", file=sys.stderr)
+            continue
+        first, second = found["standin"][2][index], found["regulator"][2][index]
+        half = (second["high"] - second["low"]) / 2
+        for edge in ("low", "high"):
+            print(f"{edge}_move_pct_{POINTS[index]} = {100 * (first[edge] - second[edge]) / half:.2f}")
+
+
 def sweep(kind, folder, vdd, amplitude):
+    supply, gate = supply_file(folder, "blocks.spice")
+    runs = Runs(Path(folder), vdd, amplitude, "blocks.spice", supply)
     if kind == "bands":
-        vco, chosen, _ = vco_table(folder, vdd, chosen=list(range(BANDS)))
+        vco, chosen, _ = vco_table(folder, vdd, gate, chosen=list(range(BANDS)))
         for band in chosen:
-            locks, code, points, failures = band_points(folder, vdd, vco, band, "blocks.spice", f"b{band}",
-                                                        range(3), amplitude)
+            locks, code, points, failures, _ = band_points(runs, vco, band, f"b{band}", range(3))
             row_lines(f"b{band}", locks, code, points, failures)
         return
 
-    vco, _, nearest = vco_table(folder, vdd, target_only=SEED_RATIO * REFERENCE_HZ)
+    vco, _, nearest = vco_table(folder, vdd, gate, target_only=SEED_RATIO * REFERENCE_HZ)
     band = nearest[SEED_RATIO * REFERENCE_HZ]
     print(f"band = {band}")
+    if kind == "supply":
+        supply_sweep(folder, vdd, amplitude, vco, band)
+        return
     if kind == "amplitude":
         for share in AMPLITUDES:
             label = f"a{round(100 * share)}"
-            locks, code, points, failures = band_points(folder, vdd, vco, band, "blocks.spice", label, (1,),
-                                                        share * vdd, fallback=True)
+            scaled = Runs(Path(folder), vdd, share * vdd, "blocks.spice", supply)
+            locks, code, points, failures, _ = band_points(scaled, vco, band, label, (1,), fallback=True)
             row_lines(label, locks, code, points, failures)
         return
 
-    locks, code, points, failures = band_points(folder, vdd, vco, band, "blocks.spice", "tones", (1,), amplitude,
-                                                fallback=True)
+    locks, code, points, failures, _ = band_points(runs, vco, band, "tones", (1,), fallback=True)
     row_lines("tones", locks, code, points, failures)
     if code is None or 1 not in points:
         raise BenchError("no kept code or no edges at mid-window, so no sideband run")
-    gains = sideband_run(folder, vdd, band, vdd / 2, vco[(band, 1)], code, amplitude)
+    gains = sideband_run(runs, band, vco[(band, 1)], code, points[1]["vdiv_start"])
     for (frequency, _), (gain, shift) in zip(TONES, gains):
         print(f"gain_{frequency / 1e6:.0f}mhz = {gain:.4f}")
         print(f"shift_{frequency / 1e6:.0f}mhz_deg = {shift:.2f}")
@@ -482,8 +560,9 @@ def main():
     parser.add_argument("--corner", help="a corner or crossing of sim/spice.py; signoff's own when unset")
     parser.add_argument("--amplitude", type=float, help="injection swing in V; the supply when unset")
     parser.add_argument("--seeds", type=int, help="mismatch seeds; mmsamples when unset")
-    parser.add_argument("--sweep", choices=("bands", "amplitude", "sideband"),
-                        help="outside CI: every band, the injection amplitude, or the sideband transfer")
+    parser.add_argument("--sweep", choices=("bands", "amplitude", "sideband", "supply"),
+                        help="outside CI: every band, the injection amplitude, the sideband transfer, or the "
+                             "stand-in for the bias and regulator against the blocks")
     arguments = parser.parse_args()
     if arguments.corner and decks.under_signoff():
         print("divider: --corner is for runs outside signoff", file=sys.stderr)
