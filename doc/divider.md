@@ -14,7 +14,8 @@ The bench runs at one corner, one ngspice run after another:
    in the bands either side of where a log-linear fit through the bands run so far puts each target (6.0, 6.5,
    7.0, 7.5 and 8.0 GHz), until each target lies between two adjacent bands that ran. The band nearest each
    target, in ratio as `sim/bands.py` takes it, is a band the search keeps. Those bands then run at 0.15 V and
-   vdd - 0.15 V. Each run gives f_vco, the mean vring and the ring's mean current.
+   vdd - 0.15 V. Each run gives f_vco, the regulator's gate and vdiv, with a 6-fin diode standing in for the
+   divider.
 2. **Trim.** At each kept band, the divider deck runs with the injection fixed at f_vco of mid-window and the
    trim bits stepping through codes 0 to 7, 1.75 ns a code. A code locks when the divider's phase against half
    the input's moves by less than 0.1 output cycle over the last 1.0 ns of its hold. The code kept is the
@@ -27,28 +28,70 @@ The bench runs at one corner, one ngspice run after another:
    window are not run with mismatch: the seeds' cost would treble, and the trim, which mismatch moves, is
    judged and kept at mid-window.
 
-The divider deck holds the bias and regulator at the point's vctrl, so vdiv comes from the regulator with the
-divider on it. vring feeds a resistor of the ring's measured level over its current. The injection is
-tanh(3 sin) of the input's phase at the supply's swing through 1 kohm to each side, which gives edges of
-about 15 ps at 8 GHz, as the VCO's 6-fin buffers drive op and on. i, q, ib and qb each drive a 3-fin
-inverter, the stand-in for divm's input select and chkdiv's samplers used by `benches/ilfd.sp`. The deck
-has 191 devices (bias 10, vreg 35, ilfd 137, the pump's bias diode and 8 load devices) and runs at a 2.5 ps
-maximum step. A run that stops with the time step too small runs once more at 1 ps, and an edge run whose
-operating point fails at its static code runs again with the trim bits ramped from code 0 over 50 ps, the
-operating point of the trim run.
+A trim run or edge run that ngspice stops, a trim that raises ratio_fail and a point whose edges cannot be
+read are each printed with the reason, and then the bench prints no `lock_ratio`; it still runs and prints
+every other band, point and seed.
+
+### The divider deck
+
+The divider runs on a stand-in for the bias and regulator: the regulator's own vdiv devices, the 15 pass
+instances and the decoupling capacitor, copied from the netlist with any mismatch drawn on them, with their
+gate held by a source at its level in the VCO run at the same band and point. The regulator sets its gate from
+its replica and not from vdiv, so the stand-in keeps what vdiv sees: the same devices, the same gate level,
+the same capacitor. The copy refuses a regulator whose vdiv devices do not share one internal gate, or with
+anything else on vdiv. The supply sweep (below) runs the bias and regulator themselves for comparison.
+
+The injection is tanh(3 sin) of the input's phase at the supply's swing through 1 kohm to each side, which
+gives edges of about 15 ps at 8 GHz, as the VCO's 6-fin buffers drive op and on. i, q, ib and qb each drive a
+3-fin inverter, the stand-in for divm's input select and chkdiv's samplers used by `benches/ilfd.sp`. The deck
+has 160 devices (ilfd 137, 15 pass devices and 8 load devices), against 191 with the bias, regulator and the
+pump's bias diode, and runs at a 2.5 ps maximum step; at 4 ps it stops with the time step too small at tt,
+with the stand-in as with the regulator. A run that stops with the time step too small runs once more at 1 ps.
+
+Each run starts from its operating point, with the divider's ring held at x = 0 and xb = vdd and vdiv held at
+its level (below) for the operating point only. Every node has 100 pS to ground (ngspice's rshunt). Without it
+the operating point failed in 6 of 88 stand-in decks at ss (band 3, mid-window, the nominal netlist and ten
+seeds at each static code), on a singular matrix at the internal nodes of the trim's pmos capacitors, whose
+source and drain share a node; with it all 88 ran, and at tt it moved the edges by under 0.5 MHz.
+
+vdiv settles with a time constant of about 0.7 ns at ss and 0.3 ns at tt, and its operating point, with the
+ring at rest, lies about 100 mV above its level with the ring running (0.565 V in a trim deck's operating
+point at ss, band 3, against 0.45 to 0.46 V with the ring running). A run from the operating point alone would
+still be settling when the sweep reaches the edges. The trim run therefore starts vdiv at its level in the VCO
+run, and takes vdiv over the last 0.25 ns of each code's hold. Each edge run starts vdiv at the VCO run's
+level at its point, moved by what the trim run found at the kept code against the VCO run at mid-window. That
+move is the same at the three points within 0.4 mV (stand-in, band 4 code 4 at tt and band 3 code 5 at ss,
+held 5 ns at each point), and the start is within about 1 mV of vdiv's settled level.
+
+### The stand-in against the bias and regulator
+
+The supply sweep (`python -m benches.divider --corner C --sweep supply`, outside CI) runs the trim and the six
+edge runs of the 8 GHz band once on the stand-in and once on the bias, regulator and pump's bias diode, with
+vring on a resistor of the ring's measured level over its current. Both decks start the same way, and the
+second takes the code kept on the first. Schematic, the divider of this revision:
+
+| Corner | Band | Codes that lock, stand-in and regulator | Code kept | Largest difference of a code's frequency (%) | Largest difference of an edge (MHz) | the same, % of the half range | CPU minutes |
+|---|---|---|---|---|---|---|---|
+| tt | 4 | 2 to 6; 2 to 6 | 4 | 0.013 | 0.3 | 0.07 | 3.95 |
+| ss | 3 | 3 to 7; 3 to 7 | 5 | 0.004 | 0.1 | 0.04 | 3.20 |
+| ff | 6 | 2 to 5; 2 to 5 | 3 | 0.004 | 0.1 | 0.02 | 4.96 |
+
+A code's frequency is the divider's mean over the judged part of its hold, as a share of half the VCO's, over
+all eight codes; the edges are printed to 0.1 MHz. The stand-in moves an edge by at most 0.3 MHz, 0.07% of the
+half range, and a code's frequency by at most 0.013%.
 
 ### The chirps and their lag
 
 Each edge takes its own run. The injection holds f_vco for 1 ns, where the kept code locks, then sweeps down
-(for f_lo) or up (for f_hi) by 12% of f_vco at 2.5% of f_vco a nanosecond, 200 MHz a nanosecond at 8 GHz,
-and holds 0.5 ns. A range that reaches past 12% runs once more over 18%. The divider's phase against half the
-input's is taken at each rising edge of i. It is locked where that phase moves by less than 0.15 output cycle
-a nanosecond over a 1 ns window. The edge is the input frequency where the locked stretch ends; the stretch
-must last 1 ns, may start in the hold, and must end inside the sweep, so a divider that does not lock at
-f_vco, or whose range reaches past the span, gives no figure. An edge run with under a quarter of the
-divider's edges reads as a divider that stops. Starting each sweep in lock at f_vco spends no time sweeping
-towards the range, and two sweeps of 12% cost 13 ns a point against the 26.5 ns of one chirp from 15% below
-f_vco to 15% above and back.
+(for f_lo) or up (for f_hi) by 12% of f_vco at 2.5% of f_vco a nanosecond, 200 MHz a nanosecond at 8 GHz, and
+holds 0.5 ns. A range that reaches past 12% runs once more over 18%, and the band's later points start that
+side over 18%. The divider's phase against half the input's is taken at each rising edge of i. It is locked
+where that phase moves by less than 0.15 output cycle a nanosecond over a 1 ns window. The edge is the input
+frequency where the locked stretch ends; the stretch must last 1 ns, may start in the hold, and must end
+inside the sweep, so a divider that does not lock at f_vco, or whose range reaches past the span, gives no
+figure. An edge run with under a quarter of the divider's edges reads as a divider that stops. Starting each
+sweep in lock at f_vco spends no time sweeping towards the range, and two sweeps of 12% cost 13 ns a point
+against the 26.5 ns of one chirp from 15% below f_vco to 15% above and back.
 
 A swept divider stays locked past its static edge: near the edge its phase creeps towards the unstable point
 with Adler's time constant, which grows as the edge nears. On Adler's equation with the 4.6% half range that
@@ -57,9 +100,10 @@ nanosecond, 50% at half that rate, 35% at a quarter and still 24% at an eighth. 
 edges within a small fraction of the range, so the bench removes the lag: it runs Adler's equation with the
 centre and half range read, through chirps of the same rate and shape spanning 1.6 times as far, and moves
 each edge by the error found there, three times over. It prints the lag it removed as `lag_pct_*`, in percent
-of the half range. On Adler's equation itself the correction leaves under 1.5% of the half range for half
-ranges of 3.1 to 5% and tracking errors up to 2.1% (`tests/test_divider.py`, and `corrected_edges` on
-`adler_edges` at those points).
+of the half range. On Adler's equation itself, through the bench's chirps, the correction leaves under 1.5% of
+the half range at every point of `tests/test_divider.py`: half ranges of 3.5 to 5.7% with tracking errors of
+-2.1 to +2.1%, 4 to 5.7% with -3.7 to +3.7%, and 3.1% with -2.1 and 0%. At a 3.1% half range and +2.1%
+tracking error the lag it finds exceeds the half range, and the point gives no figure.
 
 We checked the correction on the first divider at tt, band 4, mid-window, code 6, with the earlier up-and-down
 chirp at the same rate and at a quarter of it (`chirp_run` of `benches/divider.py` outside the bench,
@@ -73,6 +117,41 @@ schematic):
 The corrected edges of the two sweeps differ by 15 and 30 MHz, 4 and 8% of the 356 MHz half range, so the
 bench's edges carry an error of about a tenth of the half range, and the ratio about the same share where the
 range sets it. The check has not been repeated with the chirps that start in lock.
+
+### Cost
+
+Device evaluation sets the cost: 99% of a divider run's time points sit at the 2.5 ps maximum step (tt), so a
+run costs in proportion to its devices and its length. Each run below is one ngspice run of band 4 at
+mid-window at tt, with one other run beside it:
+
+| Run | Length (ns) | Bias and regulator, 191 devices (CPU s) | Stand-in, 160 devices (CPU s) |
+|---|---|---|---|
+| trim | 14.6 | 23.3 | 17.3 |
+| edge run over 12% | 6.3 | 11.8 | 8.2 |
+| VCO, one band and point | 1.6 | 3.8 | |
+
+A corner runs about 16 VCO transients, 15 trim runs and 50 edge runs, about 535 ns of the divider deck, and
+each range past 12% costs one more edge run of 8.7 ns. The seeds take half of the divider's time. The same
+deck costs nearly twice the CPU time on a loaded machine (the stand-in's trim run: 17.3 s beside one other
+run, 31.1 s at a load average of 7), so `cpu_minutes` depends on what else runs.
+
+The bench on the divider of this revision (`signoff sim signoff/pll.toml divider --corner C`, schematic), two
+corners at a time beside other benches' runs, at load averages of 6 to 10:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| CPU minutes | 17.45 | 16.32 | 17.23 |
+| edge runs again over 18% | 3 | 3 | 2 |
+| CPU minutes with the bias and regulator in the deck, before | 31.66 | none printed | 31.51 |
+
+Before a band's later points started wide, the tt run cost 17.62 CPU minutes with 7 edge runs again, and the
+same figures. From the per-run costs above, a corner would take about 12 CPU minutes on a quiet machine; we
+have not run it on one. The plan's 10 minutes are not met.
+
+What we left: the 2.5 ps step, since 4 ps stops with the time step too small; the sweep's rate and span,
+which set the lag that the correction removes; the trim's holds, which must hold two edges of a 3 GHz output
+in the judged window; every point and seed, which are what the row measures; and the 30 static band switches
+of the divider, which the bench takes as it is.
 
 ### Printed figures
 
@@ -156,6 +235,7 @@ codes, kept code, half range and tracking error (%), and ratio:
 | `make divider-bands CORNER=C` | every band that runs at mid-window, trim and edges at the three control points |
 | `make divider-amplitude CORNER=C` | the 8 GHz band at mid-window, trim and edges at 40, 55, 70, 85 and 100% of the supply's swing |
 | `make divider-sideband CORNER=C` | the 8 GHz band at mid-window, trim, edges, then four tones of phase modulation (60, 170, 410 and 900 MHz, 0.02 input cycles each) on the injection; the gains give the pole of a first-order low pass, printed beside the pole that Adler's equation gives from the edges |
+| `python -m benches.divider --corner C --sweep supply` | the 8 GHz band, trim and edges at the three points, on the stand-in and on the bias and regulator, and how far each edge moves between them |
 
 In the sweeps a band whose trim raises ratio_fail still takes the middle code of its longest locking run for
 its edges, and says so; the bands sweep does not.
@@ -198,5 +278,9 @@ corner.
   half ranges under about 3% cannot be read at this sweep.
 - The seeds run at mid-window only, where the trim centres them; the ends of the window with mismatch are
   not measured.
+- vdiv settles with a time constant of about 0.7 ns at ss, and a trim step moves it by a few mV, so the trim
+  judges each code while vdiv still moves by up to 2 mV over the judged window (ss, band 3); the logic's
+  window sees it settled. The chirp moves the divider's current and so vdiv, which follows with the same time
+  constant, and Adler's equation in the lag correction leaves that lag out. Neither has been measured apart.
 - An edge needs the divider locked at f_vco with the kept code, so a point whose f_vco lies outside its range
   gives no figure rather than a ratio under 1. Either fails the row.
