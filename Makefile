@@ -3,7 +3,7 @@ CONFIG := signoff/pll.toml
 CORNER ?= tt
 BLOCK_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: lock lock-whole swaps subdecks tuning power divider divider-bands divider-amplitude divider-sideband model model-plot logic test unit signoff pending blocks plots lock-copy clean crossings ilfd-mismatch
+.PHONY: lock lock-whole swaps subdecks tuning power divider divider-bands divider-amplitude divider-sideband divider-supply model model-plot logic test unit signoff pending blocks plots lock-copy clean crossings ilfd-mismatch
 
 # MAIN JOB
 lock:
@@ -14,8 +14,9 @@ tuning power:
 
 # DIVIDER
 # The divider bench at one corner (CORNER=ss). Outside CI: every band at the three control points, the
-# injection amplitude, and the sideband transfer fitted to Adler's equation, at the 8 GHz band.
-DIVIDER_SWEEPS := divider-bands divider-amplitude divider-sideband
+# injection amplitude, the sideband transfer fitted to Adler's equation, and the stand-in for the bias and
+# regulator against the blocks themselves, at the 8 GHz band.
+DIVIDER_SWEEPS := divider-bands divider-amplitude divider-sideband divider-supply
 
 divider:
 	signoff sim $(CONFIG) divider --corner $(CORNER)
