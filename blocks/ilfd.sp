@@ -94,13 +94,17 @@ Ninj_off_n inj_off inj_en vss vss nmos_lvt l=20n nfin=1
 * the injected signal. With injection off, a device gated by inj_off takes its place, so the free-running
 * frequency stays near the centre of the locking range. A steady device carries part of the tail current
 * in both cases and sets the locking range.
+* The steady device is gated by vdiv, not en. The injection devices see the full supply on their gates,
+* so a steady device gated by en kept its share against them at every corner, and the locking range came
+* out widest at ss, where the trim step is smallest. vdiv sits highest at ss and lowest at ff, which evens
+* the range over the corners.
 Ninject1 tail1 gate1 foot vss nmos_lvt l=20n nfin=12
-Nreplace1 tail1 inj_off foot vss nmos_lvt l=20n nfin=4 $ free-running within 1.3% of the locking centre
-Nsteady1 tail1 en foot vss nmos_lvt l=20n nfin=5 $ half locking range near 9% at typical
+Nreplace1 tail1 inj_off foot vss nmos_lvt l=20n nfin=3 $ free-running within 1% of the locking centre
+Nsteady1 tail1 vdiv foot vss nmos_lvt l=20n nfin=7 $ half locking range of 6 to 7% at every corner
 
 Ninject2 tail2 gate2 foot vss nmos_lvt l=20n nfin=12
-Nreplace2 tail2 inj_off foot vss nmos_lvt l=20n nfin=4
-Nsteady2 tail2 en foot vss nmos_lvt l=20n nfin=5
+Nreplace2 tail2 inj_off foot vss nmos_lvt l=20n nfin=3
+Nsteady2 tail2 vdiv foot vss nmos_lvt l=20n nfin=7
 
 Nenable foot en vss vss nmos_lvt l=20n nfin=32 $ cuts every tail path in standby
 

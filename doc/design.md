@@ -13,7 +13,7 @@ transistor loop showed the plan wrong. Figures name their run; every figure here
 | bias | 10 | an amplifier forces vdd/2 across 35 kohm x rspread, so Icp R does not move with the passive spread |
 | vreg | 35 | current-fed: one amplifier sets the current at which a diode of the ring's device at the ring's current density, less a fifth of vdd, equals that current across a resistor; the reference, replica and control branches run at the ring's own current, so the pass devices of 6 x 32 fins (vring) copy the replica one to one and 15 x 1 fin (vdiv) follow; an nmos gated by the pass gate lifts the replica out of the off state |
 | vco | 78 | three pseudo-differential stages of 40 nm devices on vring; 15 thermometer band elements a stage, each a capacitor, switch and capacitor between the stage's outputs |
-| ilfd | 137 | two-stage differential ring on vdiv, each main device six 2-fin instances and each latch device two 6-fin instances; each tail takes a NOR of the VCO's output and inj_off, so injection stops at its entry; band elements like the VCO's; a binary trim of pmos capacitors (4, 8 and 16 fins a ring node); output buffers skewed to a 5-fin nmos and a 1-fin pmos |
+| ilfd | 137 | two-stage differential ring on vdiv, each main device six 2-fin instances and each latch device two 6-fin instances; each tail takes a NOR of the VCO's output and inj_off, so injection stops at its entry, beside a 7-fin steady device gated by vdiv; band elements like the VCO's; a binary trim of pmos capacitors (4, 8 and 16 fins a ring node); output buffers skewed to a 5-fin nmos and a 1-fin pmos |
 | chkdiv | 76 | TSPC divide-by-2 from the VCO, clock-gated by chk_en; two samplers on i and q, each followed by a sticky flag that sets once its sample has been seen high and low since coh_clr fell |
 | divm | 94 | input select, TSPC divide-by-3/4 prescaler, Johnson divide-by-4 counter; M = 12 + m; a separate divide-by-4 gives cnt_clk |
 | outbuf | 12 | inverter chain of 3, 16 and 60 p fins into the 60 fF spine; an equal dummy input on inb |
@@ -64,6 +64,13 @@ The whole transistor deck holds 576 devices.
   buffer is a 5-fin nmos and a 1-fin pmos, which restores a full swing at every corner.
 - **Injection gated at its entry.** Each injection gate is a NOR of the VCO's output and inj_off, so with
   inj_en low nothing of the VCO reaches the tails, and the trim search counts the divider's own frequency.
+- **Half locking range of 6 to 7%, not 8%.** The plan aims at 8%. With the bench's trim run, which takes a
+  code as locking within about 2.5% beyond the edges, a half range near 8% locks every one of the eight trim
+  codes of about 3% at the slow bands, where the band capacitors shrink the trim step, and the logic raises
+  ratio_fail. Each tail's steady device is gated by vdiv, not en: vdiv sits highest at ss and lowest at ff,
+  so the steady device takes a larger share at ss, where the trim step is smallest, and a smaller one at ff,
+  where it is largest. In the divider bench the half range is 6.0 to 7.1% over the bands and 5.9 to 8.2%
+  with the mismatch seeds at tt, ss and ff, against 4.3 to 5.4% with a 5-fin steady device gated by en.
 - **Pump floor of 32 uA.** The DAC's base leg is 4 fins, so code k gives 32 + 8k uA. On a 40 uA floor eight of
   ff's ten loops crossed above 14 MHz with every band at code 0 (model bench at ff).
 - **Fast down-current amplifier in the pump.** The amplifier that matches the down current to the up current

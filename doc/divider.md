@@ -88,66 +88,67 @@ range sets it. The check has not been repeated with the chirps that start in loc
 
 ## Results
 
-The row fails at tt and ff on the present blocks, and the bench prints no `lock_ratio`. The trim now keeps a
-code at every band and at every seed but one, and the divider locks at every point, but ratios under 2.0
-remain at both corners: the kept code sits at the low end of the window at band 9 (tt) and band 7 (ff), and
-three seeds track by 2.5 to 3.7%. The half range is 4.3 to 5.4% everywhere, so a ratio of 2.0 allows a
-tracking error of about 2.3%. At ss the bench kept bands 3 to 7 and ran every band and seeds 1 to 9, then
-stopped at seed 10's trim, whose operating point failed at vctrl and 0.5 mV above it, so it printed no
-figures; its trim runs show codes 4 to 7 within 0.7% of half the VCO in every band, so the runs end at code 7. Runs of `signoff sim signoff/pll.toml divider --corner C`, schematic, the three corners at
-once:
+The row is met at tt and fails at ff, and at ss the bench prints no `lock_ratio`. With the steady tail device
+gated by vdiv (design notes, "Half locking range of 6 to 7%, not 8%") the half range is 5.9 to 8.2% at every
+corner, against 4.3 to 5.4% before, and every band and seed at tt and ff gives a figure. At ff the kept code
+sits low at the bottom of the window in bands 7, 9 and 10 (tracking errors of +3.0 to +4.5% at 0.15 V), and at
+ss the divider runs slow against the VCO, so every trim run locks up to code 7, the kept code sits below the
+centre and seed 10 locks at codes 6 and 7 only, which raises ratio_fail. Runs of
+`signoff sim signoff/pll.toml divider --corner C`, schematic, the three corners at once:
 
-| Figure | tt | ff |
-|---|---|---|
-| bands kept for 6.0 to 8.0 GHz | 4, 5, 6, 8, 9 | 6, 7, 9, 10, 12 |
-| f_vco at mid-window, fastest and slowest kept band (GHz) | 8.055, 5.931 | 7.965, 5.993 |
-| codes kept at the bands | 4, 4, 4, 3, 2 | 4, 3, 3, 3, 3 |
-| half range, lowest to highest (%) | 4.27 to 5.36 | 4.39 to 5.17 |
-| tracking error, lowest to highest (%) | -0.93 to +2.53 | -3.12 to +2.90 |
-| worst ratio of the bands, and where | 1.69 (band 9, 0.15 V, code 2) | 1.58 (band 7, 0.15 V, code 3) |
-| band points with no figure | band 9, mid-window: lag beyond the half range | none |
-| seeds at mid-window of the 8 GHz band | 10 of 10 read; ratios 1.84 to 1290 | 9 of 10 read, seed 4 ratio_fail (codes 3 and 4); ratios 1.09 to 50.1 |
-| worst ratio measured, and where | 1.69 (band 9, 0.15 V) | 1.09 (seed 6, band 6, mid-window, code 2) |
-| `lock_ratio` | none | none |
-| CPU minutes | 31.66 | 31.51 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bands kept for 6.0 to 8.0 GHz | 4, 5, 6, 8, 9 | 3, 4, 5, 6, 7 | 6, 7, 9, 10, 12 |
+| codes kept at the bands | 4, 4, 4, 4, 3 | 5, 5, 4, 5, 4 | 4, 3, 3, 3, 4 |
+| half range, lowest to highest (%) | 5.89 to 7.88 | 5.97 to 7.98 | 6.11 to 8.16 |
+| tracking error, lowest to highest (%) | -1.49 to +3.14 | -1.39 to +5.05 | -2.85 to +4.48 |
+| worst ratio of the bands, and where | 4.62 (band 4, 0.15 V, code 4) | 1.71 (band 5, vdd - 0.15 V, code 4) | 1.59 (band 7, 0.15 V, code 3) |
+| seeds at mid-window of the 8 GHz band | 10 of 10 read; ratios 2.37 to 45.1 | 9 of 10 read, seed 10 ratio_fail (codes 6 and 7); ratios 1.42 to 48.3 | 10 of 10 read; ratios 2.67 to 22.7 |
+| worst ratio measured, and where | 2.37 (seed 10, band 4, mid-window, code 5) | 1.42 (seed 3, band 3, mid-window, code 5) | 1.59 (band 7, 0.15 V, code 3) |
+| `lock_ratio` | 2.3676 | none | 1.5940 |
+| CPU minutes | 23.78 | 27.34 | 26.04 |
 
-The bench cost 31.7 CPU minutes at tt and 31.5 at ff, against the limit of 20 and the aim of 12. Each band
-costs a trim of 14.6 ns and six edge runs of 6.3 ns, and each seed a trim and two edge runs: about 570 ns of the
-divider deck at about 3 s a nanosecond, plus the VCO runs. Three or four edge runs at each corner reached
-past 12% and ran again over 18%, all of them down sweeps at 0.15 V or of seeds whose tracking error is
-positive. The seeds are half the cost.
+The wider range costs less than the narrow one: fewer edge runs lag past the half range, and the bench took
+24 to 27 CPU minutes against 31.7 before, still above the limit of 20 and the aim of 12. At ss many edge runs
+found no operating point at vctrl and ran again 0.5 mV above it, or from code 0 ramped to the kept code, and
+all of them then ran.
 
 Each point, as f_vco (GHz), then the edges after the lag correction (GHz), half range and tracking error (%),
-ratio and the lag removed (% of the half range). Codes are bit k of the trim map for code k:
+ratio and the lag removed (% of the half range). Codes are those that locked, then the code kept:
 
 | Run | Band | Locking codes, kept | 0.15 V | mid-window | vdd - 0.15 V |
 |---|---|---|---|---|---|
-| tt | 4 | 3 to 6, 4 | 7.352; 6.974, 7.675; 4.78, +0.38; 12.6; 64 | 8.055; 7.661, 8.475; 5.05, -0.16; 31.0; 54 | 8.831; 8.394, 9.345; 5.36, -0.44; 12.3; 45 |
-| tt | 5 | 2 to 6, 4 | 6.921; 6.606, 7.259; 4.71, -0.16; 29.4; 67 | 7.595; 7.254, 8.017; 5.00, -0.54; 9.28; 57 | 8.345; 7.956, 8.846; 5.30, -0.67; 7.91; 49 |
-| tt | 6 | 1, 3 to 6; 4 | 6.511; 6.248, 6.860; 4.68, -0.65; 7.19; 71 | 7.156; 6.867, 7.580; 4.93, -0.93; 5.31; 62 | 7.877; 7.532, 8.368; 5.26, -0.92; 5.74; 52 |
-| tt | 8 | 0, 2 to 5; 3 | 5.733; 5.438, 5.960; 4.59, +0.59; 7.77; 83 | 6.315; 5.985, 6.584; 4.77, +0.48; 9.89; 72 | 6.962; 6.574, 7.232; 4.77, +0.85; 5.61; 66 |
-| tt | 9 | 0 to 5, 2 | 5.379; 5.022, 5.471; 4.27, +2.53; 1.69; 99 | 5.931; no figure, lag beyond the half range | 6.545; 6.071, 6.743; 5.24, +2.15; 2.44; 63 |
-| ff | 6 | 3 to 5, 4 | 6.929; 6.648, 7.281; 4.54, -0.51; 8.92; 70 | 7.965; 7.741, 8.529; 4.85, -2.09; 2.32; 56 | 8.996; 8.805, 9.766; 5.17, -3.12; 1.66; 44 |
-| ff | 7 | 2 to 5, 3 | 6.610; 6.131, 6.717; 4.57, +2.90; 1.58; 75 | 7.611; 7.157, 7.879; 4.80, +1.24; 3.88; 62 | 8.609; 8.154, 9.039; 5.15, +0.15; 33.5; 49 |
-| ff | 9 | 1 to 5, 3 | 6.001; 5.634, 6.162; 4.48, +1.75; 2.56; 83 | 6.932; 6.581, 7.228; 4.69, +0.40; 11.9; 68 | 7.865; 7.509, 8.307; 5.04, -0.55; 9.22; 55 |
-| ff | 10 | 1 to 5, 3 | 5.712; 5.389, 5.889; 4.43, +1.30; 3.42; 88 | 6.609; 6.300, 6.912; 4.63, +0.04; 131; 72 | 7.509; 7.192, 7.940; 4.95, -0.76; 6.54; 58 |
-| ff | 12 | 0, 2 to 5; 3 | 5.164; 4.914, 5.365; 4.39, +0.49; 9.00; 96 | 5.993; 5.761, 6.303; 4.49, -0.65; 6.91; 81 | 6.828; 6.575, 7.237; 4.79, -1.13; 4.24; 66 |
+| tt | 4 | 3 to 6; 4 | 7.352; 6.779, 7.721; 6.50, +1.41; 4.62; 42 | 8.055; 7.481, 8.513; 6.45, +0.72; 8.93; 40 | 8.831; 8.235, 9.370; 6.45, +0.32; 19.9; 36 |
+| tt | 5 | 2 to 6; 4 | 6.921; 6.423, 7.299; 6.38, +0.89; 7.19; 46 | 7.595; 7.080, 8.051; 6.42, +0.39; 16.6; 42 | 8.345; 7.798, 8.867; 6.42, +0.15; 44; 38 |
+| tt | 6 | 1, 3 to 6; 4 | 6.511; 6.071, 6.891; 6.33, +0.46; 13.7; 48 | 7.156; 6.703, 7.603; 6.29, +0.05; 130; 45 | 7.877; 7.384, 8.386; 6.35, -0.09; 68.7; 41 |
+| tt | 8 | 0, 2 to 6; 4 | 5.733; 5.420, 6.134; 6.18, -0.77; 8; 55 | 6.314; 5.986, 6.775; 6.18, -1.03; 5.99; 51 | 6.962; 6.601, 7.465; 6.15, -1.01; 6.08; 47 |
+| tt | 9 | 0 to 6; 3 | 5.379; 4.992, 5.648; 6.16, +1.11; 5.56; 61 | 5.931; 5.517, 6.234; 6.10, +0.94; 6.48; 55 | 6.545; 6.091, 6.871; 6.02, +0.98; 6.13; 52 |
+| ss | 3 | 2, 4 to 7; 5 | 7.590; 6.986, 7.954; 6.47, +1.61; 4.02; 42 | 8.035; 7.388, 8.414; 6.50, +1.70; 3.82; 40 | 8.530; 7.817, 8.920; 6.59, +1.93; 3.42; 37 |
+| ss | 4 | 3 to 7; 5 | 7.038; 6.499, 7.393; 6.43, +1.33; 4.82; 45 | 7.465; 6.878, 7.824; 6.44, +1.56; 4.13; 43 | 7.939; 7.280, 8.295; 6.52, +1.94; 3.36; 40 |
+| ss | 5 | 1 to 7; 4 | 6.526; 5.916, 6.721; 6.37, +3.29; 1.94; 49 | 6.929; 6.266, 7.107; 6.29, +3.63; 1.73; 48 | 7.383; 6.631, 7.580; 6.68, +3.90; 1.71; 42 |
+| ss | 6 | 0, 1, 3 to 7; 5 | 6.049; 5.635, 6.388; 6.27, +0.62; 10.1; 53 | 6.433; 5.962, 6.763; 6.29, +1.11; 5.69; 50 | 6.860; 6.312, 7.163; 6.32, +1.81; 3.48; 47 |
+| ss | 7 | 0, 2 to 7; 4 | 5.583; 5.148, 5.832; 6.23, +1.71; 3.65; 58 | 5.939; 5.449, 6.159; 6.11, +2.33; 2.62; 56 | 6.335; 5.768, 6.568; 6.49, +2.70; 2.4; 50 |
+| ff | 6 | 3 to 5; 4 | 6.929; 6.372, 7.342; 7.07, +1.05; 6.74; 40 | 7.965; 7.497, 8.573; 6.70, -0.87; 7.67; 37 | 8.996; 8.599, 9.794; 6.50, -2.18; 2.98; 33 |
+| ff | 7 | 2 to 5; 3 | 6.610; 5.875, 6.778; 7.14, +4.48; 1.59; 42 | 7.611; 6.922, 7.919; 6.72, +2.57; 2.62; 40 | 8.609; 7.957, 9.066; 6.51, +1.15; 5.65; 36 |
+| ff | 9 | 1 to 5; 3 | 6.001; 5.399, 6.207; 6.97, +3.41; 2.04; 48 | 6.932; 6.369, 7.264; 6.57, +1.69; 3.89; 44 | 7.864; 7.322, 8.330; 6.44, +0.49; 13.2; 41 |
+| ff | 10 | 0 to 6; 3 | 5.712; 5.164, 5.931; 6.91, +2.97; 2.33; 51 | 6.609; 6.097, 6.941; 6.47, +1.37; 4.73; 47 | 7.508; 7.013, 7.959; 6.32, +0.30; 20.7; 43 |
+| ff | 12 | 0, 2 to 6; 4 | 5.164; 4.856, 5.560; 6.76, -0.83; 8.11; 54 | 5.993; 5.737, 6.511; 6.32, -2.14; 2.96; 51 | 6.828; 6.597, 7.460; 6.14, -2.85; 2.15; 47 |
 
-The seeds, at mid-window of the 8 GHz band (tt band 4, f_vco 8.055 GHz; ff band 6, 7.965 GHz), as locking
-codes, kept code, half range and tracking error (%), and ratio:
+The seeds, at mid-window of the 8 GHz band (tt band 4, f_vco 8.055 GHz; ss band 3, 8.035 GHz; ff band 6,
+7.965 GHz), as locking codes, kept code, half range and tracking error (%), and ratio:
 
-| Seed | tt | ff |
-|---|---|---|
-| 1 | 2 to 5, 3; 4.99, +1.24; 4.02 | 2 to 4, 3; 4.83, -0.10; 50.1 |
-| 2 | 2 to 5, 3; 4.60, +2.50; 1.84 | 2 to 4, 3; 4.48, +0.87; 5.16 |
-| 3 | 3 to 6, 4; 5.05, +2.06; 2.45 | 3 to 5, 4; 4.82, -0.33; 14.5 |
-| 4 | 3 to 5, 4; 4.98, -0.54; 9.19 | 3 and 4, ratio_fail |
-| 5 | 3 to 6, 4; 5.03, +0.00; 1290 | 3 to 5, 4; 4.87, -2.14; 2.28 |
-| 6 | 1 to 5, 3; 4.66, +0.02; 302 | 1 to 4, 2; 3.98, +3.67; 1.09 |
-| 7 | 4 to 7, 5; 5.25, -0.03; 160 | 3 to 5, 4; 5.09, +0.86; 5.90 |
-| 8 | 2, 4 to 6; 5; 5.27, -1.80; 2.92 | 2 to 5, 3; 4.99, +3.18; 1.57 |
-| 9 | 2 to 5, 3; 5.12, +1.37; 3.74 | 2 to 4, 3; 4.93, -0.23; 21.7 |
-| 10 | 4 to 7, 5; 4.64, +1.76; 2.64 | 4 to 6, 5; 4.51, -1.38; 3.27 |
+| Seed | tt | ss | ff |
+|---|---|---|---|
+| 1 | 1, 3 to 5; 4; 5.94, -1.49; 3.99 | 2 to 7; 4; 6.04, +1.99; 3.03 | 2 to 5; 3; 6.27, +0.89; 7.07 |
+| 2 | 2 to 6; 4; 6.05, -0.46; 13 | 2, 4 to 7; 5; 5.97, +0.60; 9.94 | 2 to 5; 3; 6.31, +2.04; 3.1 |
+| 3 | 3 to 7; 5; 7.00, +0.15; 45.1 | 4 to 7; 5; 7.18, +5.05; 1.42 | 2 to 6; 4; 7.32, +1.31; 5.6 |
+| 4 | 3 to 6; 4; 6.41, +0.25; 25.2 | 3 to 7; 5; 6.39, +1.42; 4.49 | 2 to 5; 3; 6.79, +2.54; 2.67 |
+| 5 | 2 to 6; 4; 6.73, +1.37; 4.92 | 3, 5 to 7; 6; 6.88, +0.18; 37.4 | 2 to 6; 4; 6.99, -0.61; 11.4 |
+| 6 | 1 to 5; 3; 5.89, +0.86; 6.82 | 1, 3 to 7; 5; 5.97, -1.39; 4.29 | 1 to 5; 3; 6.11, +0.69; 8.83 |
+| 7 | 4 to 7; 5; 6.48, +0.69; 9.43 | 5 to 7; 6; 6.40, +2.47; 2.59 | 3 to 6; 4; 6.80, +1.97; 3.45 |
+| 8 | 2 to 7; 4; 7.88, +3.14; 2.51 | 4 to 7; 5; 7.98, +4.63; 1.72 | 2 to 6; 4; 8.16, +1.22; 6.68 |
+| 9 | 2 to 5; 3; 5.93, +1.90; 3.12 | 3 to 7; 5; 5.98, -0.12; 48.3 | 2 to 5; 3; 6.19, +0.54; 11.6 |
+| 10 | 4 to 7; 5; 5.92, +2.50; 2.37 | 6 and 7, ratio_fail | 4 to 6; 5; 6.18, -0.27; 22.7 |
 
 ## Sweeps outside CI
 

@@ -110,6 +110,20 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Trim run cut at the top code.** In the divider bench (`signoff sim signoff/pll.toml divider --corner C`, schematic), with the injection at the VCO's own mid-window frequency and vdiv from the regulator, only codes 6 and 7 or code 7 alone locked at tt in bands 4, 5, 7, 8 and 9, so the logic raises ratio_fail at every band; codes 0 to 5 ran at 0.81 to 0.97 of half the VCO. At ss no code locked. The divider runs about 10% slow at tt on its vdiv, and more at ss, so it must run faster against the VCO before the trim can centre it: more vdiv pass instances or a lighter ring. With the pmos-capacitor trim and 15 pass instances the trim keeps codes 2 to 4 at tt and 3 or 4 at ff in every kept band (`doc/divider.md`).
 - **Divider stopped at the bottom of the window at ff.** In the divider bench at ff the trim keeps code 5 in every kept band (7, 8, 9, 11 and 13), and at mid-window and vdd - 0.15 V the divider locks with half ranges of 4.5 to 5.0% and tracking errors of -1.2 to +2.1%, the worst ratio 2.24. At vctrl 0.15 V it stops after two or three cycles in every band, as it did in the loop bench's held run, so the row has no figure at ff. With mismatch at mid-window of band 7, seed 10 keeps code 6 and reads a ratio of 1.62, and seed 8 does not run with injection on. vdiv at the bottom of the window must stay high enough for the ring to run. With the skewed output buffers the divider locks at 0.15 V in every kept band at ff, with half ranges of 4.4 to 4.6%.
 - **Ratio under 2.0 at the ends of the window and with mismatch (open).** In the divider bench on the present blocks (`signoff sim signoff/pll.toml divider --corner C`, schematic) the worst ratios are 1.69 at tt (band 9, 0.15 V, code 2, tracking error +2.53%) and 1.58 at ff (band 7, 0.15 V, code 3, +2.90%), and among the seeds at mid-window of the 8 GHz band 1.84 at tt (seed 2, +2.50%) and 1.09 at ff (seed 6, +3.67%); seed 4 at ff locks at codes 3 and 4 only and raises ratio_fail. At tt band 9 mid-window gives no figure: the lag correction exceeded the half range. The half ranges are 4.3 to 5.4%, so the divider must track the VCO within about 2.3% over vctrl and mismatch; a finer trim step or a divider whose frequency follows vctrl as the VCO's does would narrow the tracking error.
+- **Ratio under 2.0, attempt 2 of 3: a wider locking range (open).** Attempt 1 was the pmos-capacitor trim and the skewed output buffers (above). Since then the ring grew to six 2-fin mains and two 6-fin latches and took the trim, while the 12-fin injection and 5-fin steady devices stayed, so the half range fell from the 9.4% of the first ring to 4.3 to 5.4%. We changed the steady device and ran the bench's trim and edges at the worst band of each corner (`benches/divider.py` functions on the bench's circuit, schematic). Half range (%) and worst ratio at 0.15 V, mid-window and vdd - 0.15 V:
+
+  | Steady device, each tail | tt, band 9 | ss, band 7 | ff, band 6 |
+  |---|---|---|---|
+  | 5 fins gated by en (attempt 1) | 4.28 at 0.15 V, mid-window not read; 1.70 | not run | 4.54 to 5.17; 1.66 |
+  | 4 fins gated by en | 5.67 to 6.20 (0.15 V and mid-window); 7.25 | 6.68 to 7.39; 2.08 | 5.74 to 6.55; 1.39 |
+  | 3 fins gated by en | 8.06 to 8.71; ratio_fail, every code locks | not run | not run |
+  | 8 fins gated by vdiv | 5.19 to 5.34; 11.5 | 4.58 to 5.27; 1.86 | 5.65 to 6.20; 2.02 |
+  | 7 fins gated by vdiv | 6.02 to 6.16; 5.56 | 6.15 to 6.49; 2.40 | 6.50 to 7.07; 2.97 |
+  | 6 fins gated by vdiv | 7.32 to 7.55; ratio_fail, every code locks | 7.58 to 8.02; 1.95 | 7.68 to 8.19; 1.39 |
+
+  The range cannot reach the plan's 8%. The bench's trim run takes a code as locking within about 2.5% beyond an edge, and at the slow bands the band capacitors shrink the trim step below 3%, so past about 7% every one of the eight codes locks and the logic raises ratio_fail. With the steady device gated by en the range also came out widest at ss, where the trim step is smallest (18.5% over the eight codes at band 4, against 25% at tt and 33% at ff; `python -m sim.deck benches/ilfd.sp --corner C`), and narrowest at ff, where the step is largest. Gated by vdiv, which sits highest at ss and lowest at ff, it evens the range over the corners; we keep 7 fins. Trim capacitors 1.25 and 1.5 times larger, with 4 and 3 fins gated by en, slowed every code, so the runs ended at code 7 and the worst ratio at ff band 6 fell to 1.19 and 1.61. The replace devices went from 4 to 3 fins: with injection off the divider then runs 0.41% below, 0.10% above and 0.90% below the locking centre at tt, ss and ff (ilfd deck, vdiv 0.435 V), where 4 fins put it 1.9% above at tt. The steady device, now at a small overdrive, raises the divider's mismatch sigma (`make ilfd-mismatch CORNER=C`: 2.14, 2.24 and 2.12% at tt, ss and ff, against 1.89, 1.92 and 1.92%); seven 1-fin instances gave 2.00% at tt with other draws and 12 more devices, so they were not kept.
+
+  In the divider bench with these devices (`signoff sim signoff/pll.toml divider --corner C`, schematic, `doc/divider.md`) the half range is 5.9 to 8.2% at every corner and the row is met at tt (2.37, seed 10, code 5, tracking error +2.50%). At ff it reads 1.59 (band 7, 0.15 V, code 3, +4.48%): the trim step there is about 4.3%, the logic keeps the lower of two middle codes, and the divider's frequency rises about 3% more than the VCO's over the window, so the kept code sits up to 4.5% slow at 0.15 V in bands 7, 9 and 10. At ss every trim run locks up to code 7, since the divider runs about 3% slow against the VCO there (trim 4 at 0.971 of half the VCO, entry above); the kept code then sits below the centre (tracking errors up to +5.05%, worst ratio measured 1.42 at seed 3), and seed 10 locks at codes 6 and 7 only and raises ratio_fail, so ss prints no `lock_ratio`. The next attempt lies outside the tails: centre the divider at ss and match its gain over vctrl to the VCO's at ff, both in how vdiv feeds the ring, or a trim step that stays near 3% over the corners.
 
 ## Detector, pump and filter
 - **Standby leakage of 4.7 nA at ss.** The buffer's first stage balanced only near 200 uA of driver current, so at its 10 uA standby current the offset was 36 mV. An l = 80n pair, an 8-fin load mirror and a 30 uA idle sink bring it to 1.3 mV and 0.02 nA.
