@@ -48,21 +48,27 @@ block-%:
 	$(PYTHON) -m sim.deck benches/$*.sp --corner $(CORNER)
 
 # CROSSINGS
-# Outside CI: the tuning deck and every block deck at each crossing of sim/spice.py (make -j3 crossings runs
-# three at once). A run that fails does not stop the others; the crossing fails at its end.
+# Outside CI: the tuning bench and every block deck at each crossing of sim/spice.py and at typical, and the
+# model bench at each crossing. make -j3 crossings runs three at once, longest first. Each run prints into
+# build/crossings/DECK.POINT.txt; a run that fails does not stop the others, and the target fails at its end.
 CROSSINGS := typical_cold slow_hot fast_cold fast_hot_low
-CROSSING_DECKS := $(filter-out benches/standins.sp benches/standin_dividers.sp benches/tuning.sp,$(BLOCK_DECKS))
+CROSSING_DECKS := $(filter-out standins standin_dividers tuning chkdiv ilfd,$(BLOCK_DECKS:benches/%.sp=%))
+CROSSING_RUNS := model.slow_hot $(foreach point,tt $(CROSSINGS),chkdiv.$(point)) \
+	$(filter-out model.slow_hot,$(CROSSINGS:%=model.%)) \
+	$(foreach deck,ilfd tuning $(CROSSING_DECKS),$(foreach point,tt $(CROSSINGS),$(deck).$(point)))
+CROSSING_COMMAND = $(if $(filter tuning model,$(1)),-m benches.$(1),-m sim.deck benches/$(1).sp)
 
-crossings: $(CROSSINGS:%=crossing-%)
+crossings: $(CROSSING_RUNS:%=crossing-run-%)
+	@if ls build/crossings/*.failed >/dev/null 2>&1; then \
+		echo "failed at the crossings:" $$(cd build/crossings && ls *.failed | sed 's/\.failed$$//') >&2; \
+		exit 1; fi
 
-crossing-%:
-	@status=0; \
-	$(PYTHON) -m benches.tuning --corner $* || status=1; \
-	for deck in $(CROSSING_DECKS); do \
-		echo "$$deck at $*"; \
-		$(PYTHON) -m sim.deck $$deck --corner $* || status=1; \
-	done; \
-	exit $$status
+crossing-run-%:
+	@mkdir -p build/crossings
+	@rm -f build/crossings/$*.failed
+	@echo "$* started"
+	@$(PYTHON) $(call CROSSING_COMMAND,$(basename $*)) --corner $(patsubst .%,%,$(suffix $*)) \
+		> build/crossings/$*.txt 2>&1 || { touch build/crossings/$*.failed; echo "$* failed" >&2; }
 
 # DIVIDER MISMATCH
 # Outside CI: ten fixed seeds of delvtrand on every divider device, free-running with injection off.

@@ -1,3 +1,4 @@
+import argparse
 import math
 import re
 import resource
@@ -784,7 +785,19 @@ def plot_phase_noise(path, frequency, shaped, total, corner):
 
 # BENCH
 def main():
-    folder = decks.bench_folder("model", wiring=False)
+    parser = argparse.ArgumentParser(description="Block measurements, loop analysis, noise budget and model runs")
+    parser.add_argument("--corner", help="a corner or crossing of sim/spice.py; signoff's own when unset")
+    arguments = parser.parse_args()
+
+    if arguments.corner and decks.under_signoff():
+        print("model: --corner is for runs outside signoff", file=sys.stderr)
+        return 1
+    corner = arguments.corner or decks.corner_name()
+    try:
+        folder = decks.bench_folder("model", wiring=False, corner=corner)
+    except SimulationError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
     netlist = (Path(folder) / "blocks.spice").read_text()
     parameters = header_parameters(folder)
     vdd = parameters["vdd"]
@@ -900,7 +913,7 @@ def main():
         shaped = noise_budget.output_phase_noise(loop, frequency, terms)
         total = sum(shaped.values())
         jitter = noise_budget.jitter_seconds(frequency, total, carrier)
-        plot_phase_noise(Path(folder) / "phase_noise.png", frequency, shaped, total, decks.corner_name())
+        plot_phase_noise(Path(folder) / "phase_noise.png", frequency, shaped, total, corner)
 
         # COLD START AND RELOCK ON THE MODEL
         up, down = currents[(noise_code, 1)]

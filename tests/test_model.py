@@ -1,11 +1,12 @@
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches import model
-from sim import loop_analysis, noise_budget
+from sim import decks, loop_analysis, noise_budget
 from sim.loop_analysis import Loop, LoopError
 from sim.noise_budget import NoiseError
 
@@ -354,3 +355,21 @@ def test_last_solution_leaves_out_the_scale():
 def test_value_at_the_operating_point():
     assert model.last("i(vhold)", "op") == "i(vhold)"
     assert model.last("i(vhold)", "dc temp 25 -40 -5") == "i(vhold)[length(i(vhold)) - 1]"
+
+
+# CORNER
+def test_corner_refused_under_signoff(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["model", "--corner", "slow_hot"])
+    assert model.main() == 1
+    assert "outside signoff" in capsys.readouterr().err
+    assert not any(tmp_path.iterdir())
+
+
+def test_unknown_corner_fails(tmp_path, monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setattr(decks, "ROOT", tmp_path)
+    monkeypatch.setattr(sys, "argv", ["model", "--corner", "nokit"])
+    assert model.main() == 1
+    assert "no corner or crossing nokit" in capsys.readouterr().err
