@@ -5,10 +5,11 @@ Check divider, change flags with the divider locked, off frequency and beating a
 
 * The divider's oscillator runs free near 4.1 GHz in band 4 at vdiv 0.435 V at typical. In band 4 at 0.435 V
 * it runs at 3.1 GHz at ss and 5.3 GHz at ff, outside its locking range, so ss takes vdiv 0.485 V and ff
-* band 8. Lowering vdiv at ff instead leaves i and q too small a swing for the buffers. The corners differ in
-* supply, which picks the setting. The oscillator's buffers swing from rail to rail.
-.param vdiv_level={vdd < 0.68 ? 0.485 : 0.435}
-.param slow_level={vdd > 0.72 ? vdd : 0}
+* band 8. Lowering vdiv at ff instead leaves i and q too small a swing for the buffers. The passive spread,
+* which every corner and crossing pairs with its process, picks the setting: the supply does not tell slow_hot
+* from fast_hot_low. The oscillator's buffers swing from rail to rail.
+.param vdiv_level={rspread > 1.1 ? 0.485 : 0.435}
+.param slow_level={rspread < 0.9 ? vdd : 0}
 .param amplitude={vdd}
 .param frequency=8g
 .param reference_rate=250meg
@@ -124,10 +125,10 @@ Vp_beat_start p_beat_start 0 {beat_start}
 Vp_stop p_stop 0 {stop}
 
 .control
-* A step above 1.5 ps fails on the injected node. The operating point fails at ss, as the TSPC dividers'
-* does elsewhere, so the run starts from uic.
+* A step above 1 ps stops at coh_clr as chk_en rises at fast_cold, and above 1.5 ps on the injected node.
+* The operating point fails at ss, as the TSPC dividers' does elsewhere, so the run starts from uic.
 let stop = @vp_stop[dc]
-tran 1p $&stop 0 1.5p uic
+tran 1p $&stop 0 1p uic
 let supply = @vdd[dc]
 let period = 1/@vp_frequency[dc]
 let locked_start = @vp_locked_start[dc]

@@ -181,7 +181,8 @@ alter Ven dc = $&supply
 * PRESET LEVELS
 * Each preset starts from vctrl at 0.1 V and runs five filter time constants at the slow corner. The
 * transient's operating point fails at ss and -40 C as the ones above do, so each starts with uic, the
-* pump's nodes at 0 V, and the preset bits rise 50 ns later, once the pump has settled.
+* pump's nodes at 0 V, and the preset bits rise 50 ns later, once the pump has settled. A step above 20 ps
+* stops on ibias as the bits rise at the typical_cold crossing, with a 30 ps or a 0.5 ns edge alike.
 alterparam preset_at = 50n
 alter Rhold = 1e7
 alter Vhold dc = 0.1
@@ -205,7 +206,7 @@ foreach code 1 2 3
   reset
   alter Rhold = 1e7
   alter Vhold dc = 0.1
-  tran 1n 850n 0 0.1n uic
+  tran 1n 850n 0 20p uic
   let level = v(vctrl)[length(v(vctrl)) - 1]
   if $code = 1
     echo "preset_low_v = $&level"

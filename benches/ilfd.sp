@@ -80,7 +80,9 @@ set supply = "$&supply"
 
 * FREE-RUNNING FREQUENCY AT EACH TRIM CODE
 * Injection off with the input held at 8.2 GHz. Rising crossings of i at half supply from 1.5 ns to the
-* end of each 3.5 ns run, interpolated between points.
+* end of each 3.5 ns run, interpolated between points. Each run starts from uic, since the operating point
+* fails at codes 5 and 6 at the fast_cold crossing; the ring settles before 1.5 ns. The runs below keep their
+* operating point, since from uic the chirp's source stops at the first time point (tt).
 alter vinj_en dc = 0
 set previous = 0
 set monotonic = 1
@@ -93,7 +95,7 @@ foreach code 0 1 2 3 4 5 6 7
   alter vtrim2 dc = bit2*$supply
   alter vtrim1 dc = bit1*$supply
   alter vtrim0 dc = bit0*$supply
-  tran 1p 3.5n 0 1.5p
+  tran 1p 3.5n 0 1.5p uic
   linearize
   let n = length(time)
   let step = time[1] - time[0]
