@@ -12,56 +12,138 @@ corner's wire load and mismatch settings.
 | fast_cold | ff | 0.735 | -40 | x0.8 |
 | fast_hot_low | ff | 0.665 | 125 | x0.8 |
 
-`make crossings` runs the tuning bench and every block deck at each crossing, and
-`python3 -m sim.deck benches/NAME.sp --corner CROSSING` runs one deck. A deck that fails does not stop the
-others. Every figure below is from the schematic and is printed by the block's own deck, run with
-`python3 -m sim.deck benches/NAME.sp --corner C`, with the typical corner beside the crossings. The figures'
-meanings and the decks' stand-ins are in the decks.
+`make -j3 crossings` runs, outside CI and three at a time, the tuning bench and every block deck at each
+crossing and at typical, and the model bench at each crossing. Each run prints into
+`build/crossings/RUN.POINT.txt`; a run that fails does not stop the others, and the target fails at its end.
+One run alone is `make crossing-run-NAME.POINT`, which runs `python3 -m sim.deck benches/NAME.sp --corner C`,
+`python3 -m benches.tuning --corner C` or `python3 -m benches.model --corner C`. The figures below come from
+these run targets, made in batches of three at a time as decks changed (Block decks).
 
-## Tuning at the crossings
+Every figure below comes from one such run on the present blocks: the regulator at the ring's current with its
+start device, the pump with its 4 uA step, and the divider with its pmos-capacitor trim, 15 vdiv pass
+instances and steady tail devices of 5 fins (`Nsteady1` and `Nsteady2`, `l=20n nfin=5`). Block and tuning
+figures are from the schematic; loop figures are the model bench's analysis of schematic measurements, and its
+times come from the real-number model.
 
-`make crossings` with the regulator at the ring's current and the start device (tuning bench, schematic):
+## Summary
 
-| Corner | Lowest (GHz) | Highest (GHz) | Worst overlap (%) | Kvco at 8 GHz (GHz/V), band |
-|---|---:|---:|---:|---|
-| tt | 3.668 | 10.961 | 206.0 | 3.513, band 4 |
-| typical_cold | 3.625 | 11.421 | 201.7 | 3.835, band 4 |
-| slow_hot | 2.916 | 8.896 | 27.3 | 1.564, band 1 |
-| fast_cold | 4.502 | 12.388 | 382.2 | 4.647, band 7 |
-| fast_hot_low | 4.991 | 11.007 | 165.8 | 2.820, band 7 |
+- Every crossing tunes over 6.0 to 8.0 GHz, and every block deck runs at every crossing and at typical.
+- Every ratio locks in the model at every crossing, with margin, jitter, cold start and relock inside the
+  locked rows' limits. The loop's bandwidth is not: at slow_hot every loop crosses between 2.94 and 5.93 MHz,
+  and at fast_hot_low the lowest three between 5.12 and 5.89 MHz, against the 6 MHz floor (open).
+- The check divider deck's locked window does not lock at fast_hot_low, as it does not at ff (open); its other
+  windows work there, and every window works at the other crossings.
+- The detector's lk still reads 1 at 350 ps of error at slow_hot, as at ss (open).
+- Three decks stopped at a crossing and are mended in the deck: chkdiv at fast_cold (time step), ilfd at
+  fast_cold (operating point) and cp at typical_cold (time step). chkdiv at fast_hot_low had taken ss's
+  setting. The failure notes (Crossings) give each cause.
 
-Every crossing covers 6.0 to 8.0 GHz. At slow_hot the gain at 8 GHz is about half of typical's, and the
-pump table, fitted at tt, ss and ff, would put the loop's bandwidth there below 6 MHz (estimate from the
-model bench's loops scaled by the gain; the model bench was not run at the crossings).
+## Tuning
+
+The tuning bench with the regulator at the ring's current and its start device (`python3 -m benches.tuning
+--corner C`, schematic):
+
+| Point | Lowest (GHz) | Highest (GHz) | Worst overlap (%) | Band at 8 GHz | Kvco at 8 GHz (GHz/V) | Band step at 8 GHz (%) |
+|---|---:|---:|---:|---:|---:|---:|
+| tt | 3.668 | 10.961 | 206.0 | 4 | 3.513 | 6.06 |
+| typical_cold | 3.625 | 11.421 | 201.9 | 4 | 3.835 | 6.40 |
+| slow_hot | 2.916 | 8.896 | 27.3 | 1 | 1.564 | 6.52 |
+| fast_cold | 4.502 | 12.388 | 382.2 | 7 | 4.647 | 5.30 |
+| fast_hot_low | 4.991 | 11.007 | 165.8 | 7 | 2.820 | 4.70 |
+
+Every crossing covers 6.0 to 8.0 GHz with overlapping bands. slow_hot is the tightest: 8.90 GHz at the top,
+27.3% overlap, and at 8 GHz a Kvco of 1.56 GHz/V, under half of typical's (failure notes, Slow-hot is the
+slowest point). Kvco here is the window average of the band the search picks; the model bench's Kvco in the
+next section is the slope at the loop's own vctrl.
+
+## Loop
+
+The model bench runs the VCO, pump, detector and divider at the crossing, then the loop analysis, the noise
+budget and the model (`python3 -m benches.model --corner C`, schematic and model). The limits are those of the
+locked rows, which the crossings do not carry; we hold the crossings to them all the same.
+
+| Figure | typical_cold | slow_hot | fast_cold | fast_hot_low | Limit |
+|---|---:|---:|---:|---:|---|
+| unity-gain frequency, lowest to highest (MHz) | 7.94 to 11.42 | 2.94 to 5.93 | 9.58 to 11.93 | 5.12 to 6.58 | 6 to 14 |
+| lowest at | N = 24, band 8 | N = 26, band 5 | N = 32, band 8 | N = 30, band 9 | |
+| worst phase margin (deg) | 64.8 | 63.9 | 62.0 | 57.3 | at least 55 |
+| band, vctrl and Kvco at 8.0 GHz (GHz/V) | 4, 0.304 V, 5.08 | 1, 0.319 V, 2.13 | 7, 0.360 V, 5.95 | 7, 0.369 V, 3.32 | |
+| Icp at 8.0 GHz (uA) | 45.9 | 44.4 | 50.4 | 47.4 | |
+| reset pulse (ps) | 41.2 | 60.3 | 34.5 | 45.0 | |
+| divider lock at trim 4, input (GHz) | 7.49 to 8.69 | 7.43 to 8.37 | 7.78 to 8.95 | 7.71 to 8.87 | |
+| random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 2.55 | 3.34 | 2.21 | 2.89 | at most 4.5 |
+| of which the regulator, the ring's devices (ps) | 2.34, 0.77 | 2.98, 1.38 | 1.98, 0.75 | 2.56, 1.17 | |
+| cold start, worst of N = 24 to 32 (us) | 1.586 | 1.758 | 1.446 | 1.450 | at most 3 |
+| relock after 20 us of standby (ns) | 46 | 46 | 46 | 46 | at most 300 |
+| CPU minutes | 7.3 | 5.7 | 6.5 | 6.6 | |
+
+Every ratio locks in the model at every crossing, and the margin, jitter, cold start and relock hold. The
+bandwidth does not:
+
+- **slow_hot.** Every one of the seven loops crosses below 6 MHz, from 2.94 MHz (N = 26, band 5, vctrl
+  0.509 V, Kvco 1.30 GHz/V, 29.3 uA) to 5.93 MHz (N = 28, band 3). Kvco at the loops is 1.29 to 2.13 GHz/V, against 3.5 to 5.0 GHz/V at typical, and the pump
+  table gives bands 5 and 6 code 1, which is 29 to 32 uA here. The lowest loop needs about twice its
+  Icp Kvco to reach 6 MHz.
+- **fast_hot_low.** Three of its ten loops cross below 6 MHz, the lowest 5.12 MHz (N = 30, band 9, code 0,
+  Kvco 2.66 GHz/V). The ring's gain falls hot here too, while ff's fast bands keep the pump on code 0.
+
+The table chooses the pump code by band, and a band serves different ratios at different points: bands 5 to 7
+serve N = 24 to 28 at ss and slow_hot and N = 30 and 32 at ff, where code 1 already puts band 7 at 12.96 MHz
+(design notes, Model bench). No table by band alone can lift slow_hot by two and keep ff under 14 MHz. The
+mend is a pump code chosen from the loop's own gain, for instance from the band search's counts at two control
+voltages, or a pump current that follows the ring's gain; both reach beyond a deck, so the rows stay open
+(failure notes, Crossings).
 
 ## Block decks
 
-The block decks below ran on the regulator and divider before their last change (the regulator's branches
-at the ring's current and its start device; the divider's trim of device capacitors, its skewed buffers and
-15 vdiv pass instances). The vco, bias, ilfd and chkdiv figures are therefore those of the earlier blocks.
+Each deck runs with its own stand-ins (`python3 -m sim.deck benches/NAME.sp --corner C`, schematic). The
+figures' meanings and the stand-ins are in the decks. Three decks changed during these runs, and the runs
+before a change were kept where the change could not touch their figures:
+
+- chkdiv ran at tt, typical_cold and slow_hot with a 1.5 ps maximum step, and at fast_cold and fast_hot_low
+  with 1 ps and the setting chosen by the passive spread, which leaves the other three points' settings as
+  they were. The 1 ps run at tt was not made.
+- cp ran its preset runs with a 0.1 ns maximum step at tt, slow_hot and fast_cold, and with 20 ps at
+  typical_cold and fast_hot_low. The other runs of the deck are the same in both; the high preset settles
+  at 0.4993 V at tt with 0.1 ns and at 0.4995 V at typical_cold with 20 ps.
+- ilfd ran at every point with its free-running runs from uic. From uic and from the operating point the
+  free-running frequencies at tt agree within 0.05%.
 
 ### Results
 
 - **outbuf.** The buffer works at every crossing. Its edges are slowest at slow_hot, 28.9 ps rising and
-  25.8 ps falling into the 60 fF spine, against 16.0 and 15.6 ps at typical.
-- **pfd.** The reset pulse is widest at slow_hot, 60.0 ps on up and 61.9 ps on dn against 45.0 and 46.2 ps.
-  At slow_hot lk stays high with 350 ps of phase error either way, as it does at ss. lk's delay is an RC
-  that spreads with the passives in the same direction as the devices (`doc/failures.md`, lk threshold).
+  25.9 ps falling into the 60 fF spine, against 16.1 and 15.6 ps at typical.
+- **pfd.** The reset pulse is widest at slow_hot, 59.9 ps on up and 62.0 ps on dn, against 45.0 and 46.4 ps.
+  At slow_hot lk stays high with 350 ps of phase error either way, as it does at ss: lk's delay is an RC that
+  spreads with the passives in the same direction as the devices (failure notes, lk threshold).
 - **divm.** Every ratio from 12 to 16 divides exactly at every crossing, fb starts on the same input edge
   after reset, and the counter clock runs at a quarter of the input.
-- **cp.** The currents follow the bias's stand-in (10 uA times vdd / 0.7 V over the resistor spread), up and
-  down match within 0.8% at mid-window, and with en low the presets settle within 3 mV of their levels. From
-  a cold start with en high, code 1 settles 86 mV above its level at slow_hot and 26 mV below it at
-  fast_cold, as it is off at ss and ff (`doc/failures.md`, preset with en high).
+- **cp.** Code 0 and code 15 give 33.2 and 91.9 uA at mid-window at typical, from 27.1 and 73.5 uA at
+  slow_hot to 43.5 and 120.8 uA at fast_cold: the bias's stand-in is 10 uA times vdd / 0.7 V over the
+  resistor spread. Up and down match within 0.6% at mid-window. Every preset settles within 2 mV of its
+  level in the preset runs, within 9 mV from a cold start with en high and within 15 mV from one with en low
+  (slow_hot's mid and low presets). On an earlier pump the same deck left the low preset 86 mV high at
+  slow_hot from a cold start with en high. The down current is within 3.6% of its final
+  value 9 ns after en from a cold start, and within 2.3% after standby.
 - **bias.** The reference runs from 8.0 uA at slow_hot to 13.5 uA at fast_cold, against 10.2 uA at
-  typical. Standby current is highest hot, 15.7 nA at slow_hot and 29.7 nA at fast_hot_low. At ss the
-  enabled point gives 7.95 uA, but the standby point fails with the regulator in the deck, so the deck prints
-  no figure there (`doc/failures.md`, bias deck's standby point).
-- **vco.** Band 4 at mid-window runs 6.69 GHz at slow_hot and 9.53 GHz at fast_cold, against 8.19 GHz at
-  typical. Kvco falls to 1.57 GHz/V at slow_hot (`doc/failures.md`, slow-hot is the slowest point).
-- **ilfd and chkdiv.** These decks are the longest, and only ilfd at typical ran here. chkdiv at slow_hot was
-  stopped after 11.5 minutes without a result, so neither block has a crossing figure yet. Both run with
-  `make crossings`.
+  typical. Standby current is highest hot, 15.7 nA at slow_hot and 29.6 nA at fast_hot_low.
+- **vco.** Band 4 at mid-window runs 6.62 GHz at slow_hot and 9.33 GHz at fast_cold, against 8.06 GHz at
+  typical. Kvco falls to 1.64 GHz/V at slow_hot and 2.95 GHz/V at fast_hot_low, against 3.70 GHz/V (failure
+  notes, Slow-hot is the slowest point). The ring and regulator draw 2.65 mW at typical, from 1.99 mW at
+  slow_hot to 3.33 mW at fast_cold.
+- **ilfd.** On the deck's fixed vdiv of 0.435 V, trim 4 runs free at 4.06 GHz at typical, 3.31 GHz at
+  slow_hot and 5.00 GHz at fast_cold; the trim is monotonic everywhere, with steps of 2.3 to 5.1% and a span
+  of 18.5% (slow_hot) to 35.9% (fast_cold). The half locking range is 9.3 to 9.8% at every point, and with
+  injection off the divider does not follow a 6% ramp (0.05% spread at most). At fast_hot_low trim 4 runs at
+  5.15 GHz, its steps are 3.4 to 4.3% and the half range is 9.3%. The fixed vdiv sets where the
+  range lies; on the regulator's vdiv, where the divider tracks the ring, trim 4 locks 7.43 to 8.37 GHz at
+  slow_hot and 7.78 to 8.95 GHz at fast_cold (Loop, above).
+- **chkdiv.** At typical_cold, slow_hot and fast_cold the locked window moves neither sample and neither flag
+  (6.7 mV at most), and the off-frequency and beat windows set both flags within 4.5 ns; read at the
+  reference, the beating samples read the same at every edge, which is why the flags exist. At fast_hot_low
+  the divider, in band 8 as at ff, runs at 4.11 GHz in the locked window instead of 4.00 GHz, both samples
+  change (59 and 32 times) and both flags set; the off-frequency and beat windows work. Standby power is
+  highest hot: 149 nW at slow_hot and 273 nW at fast_hot_low, against 9 nW at typical.
 
 ## Tables
 
@@ -80,11 +162,11 @@ Run: `python3 -m sim.deck benches/pfd.sp --corner C`, schematic.
 
 | Figure | tt | typical_cold | slow_hot | fast_cold | fast_hot_low |
 |---|---:|---:|---:|---:|---:|
-| `up_min_ps` | 44.96 | 41.45 | 60.04 | 34.69 | 44.84 |
-| `dn_min_ps` | 46.25 | 42.31 | 61.85 | 35.64 | 46.69 |
-| `pfd_power_uw` | 4.303 | 4.095 | 4.872 | 4.258 | 4.667 |
+| `up_min_ps` | 44.95 | 41.45 | 59.94 | 34.65 | 44.77 |
+| `dn_min_ps` | 46.38 | 42.42 | 61.96 | 35.71 | 46.74 |
+| `pfd_power_uw` | 4.297 | 4.089 | 4.867 | 4.252 | 4.661 |
 | `lk_zero` | 1 | 1 | 1 | 1 | 1 |
-| `net_lag50_ps` | 48.85 | 49.18 | 48.24 | 49.09 | 48.29 |
+| `net_lag50_ps` | 48.74 | 49.09 | 48.03 | 48.98 | 48.15 |
 | `lk_lag150` | 1 | 1 | 1 | 1 | 1 |
 | `lk_lag350` | 0 | 0 | 1 | 0 | 0 |
 | `lk_lead150` | 1 | 1 | 1 | 1 | 1 |
@@ -111,38 +193,49 @@ Run: `python3 -m sim.deck benches/cp.sp --corner C`, schematic.
 
 | Figure | tt | typical_cold | slow_hot | fast_cold | fast_hot_low |
 |---|---:|---:|---:|---:|---:|
-| `iup_code0_low_ua` | 42.23 | 41.36 | 34.62 | 55.11 | 52.43 |
-| `idn_code0_low_ua` | 42.95 | 42 | 35.3 | 56.09 | 53.4 |
-| `iup_code0_mid_ua` | 41.51 | 40.83 | 33.87 | 54.28 | 51.26 |
-| `idn_code0_mid_ua` | 41.58 | 40.87 | 34.05 | 54.35 | 51.61 |
-| `iup_code0_high_ua` | 39.04 | 38.67 | 31.38 | 51.18 | 47.58 |
-| `idn_code0_high_ua` | 39.91 | 38.29 | 33.3 | 51.7 | 51.16 |
-| `iup_code8_low_ua` | 105.9 | 104.1 | 85.57 | 138.7 | 129.5 |
-| `idn_code8_low_ua` | 107 | 104.9 | 86.72 | 139.9 | 130.8 |
-| `iup_code8_mid_ua` | 104.4 | 103.2 | 83.74 | 137.3 | 126.8 |
-| `idn_code8_mid_ua` | 104.7 | 103.2 | 84.35 | 137.4 | 127.7 |
-| `mismatch_pct` | -0.2047 | -0.0717 | -0.7216 | -0.07792 | -0.698 |
-| `iup_code8_high_ua` | 96.23 | 96.87 | 74.4 | 128.3 | 113.4 |
-| `idn_code8_high_ua` | 98.26 | 95.46 | 80.11 | 128.8 | 123.5 |
-| `iup_code15_low_ua` | 159.8 | 157.6 | 128 | 210.1 | 193.9 |
-| `idn_code15_low_ua` | 160.4 | 157.8 | 128.4 | 210.2 | 193.5 |
-| `iup_code15_mid_ua` | 157.5 | 156.1 | 124.9 | 207.9 | 189.5 |
-| `idn_code15_mid_ua` | 158.1 | 156.3 | 126.3 | 208.1 | 191.4 |
-| `iup_code15_high_ua` | 141.3 | 144.2 | 105.9 | 191.1 | 162.6 |
-| `idn_code15_high_ua` | 146 | 143.1 | 117.6 | 192.8 | 181.9 |
-| `power_code15_uw` | 309 | 305.8 | 234.8 | 426.9 | 355.3 |
-| `standby_leak_low_na` | 0.001279 | 0.0009095 | 0.1771 | 0.0008527 | 0.3533 |
-| `standby_leak_na` | 0.02035 | 0.01938 | 0.01569 | 0.03519 | 0.02888 |
-| `standby_leak_high_na` | 0.1238 | 0.118 | 0.197 | 0.2115 | 0.3387 |
-| `preset_low_v` | 0.1989 | 0.1987 | 0.1882 | 0.209 | 0.1887 |
-| `preset_mid_v` | 0.3492 | 0.3493 | 0.3302 | 0.367 | 0.3315 |
-| `preset_high_v` | 0.4989 | 0.4993 | 0.4719 | 0.5243 | 0.4723 |
-| `preset_cold_low_v` | 0.2 | 0.2013 | 0.2756 | 0.1844 | 0.1761 |
-| `preset_cold_standby_low_v` | 0.2034 | 0.2128 | 0.2043 | 0.2111 | 0.1897 |
-| `preset_cold_mid_v` | 0.3486 | 0.3501 | 0.3498 | 0.3679 | 0.3352 |
-| `preset_cold_standby_mid_v` | 0.3501 | 0.35 | 0.332 | 0.3674 | 0.3327 |
-| `preset_cold_high_v` | 0.4999 | 0.4996 | 0.4828 | 0.525 | 0.4721 |
-| `preset_cold_standby_high_v` | 0.4999 | 0.4998 | 0.4752 | 0.5248 | 0.4751 |
+| `iup_code0_low_ua` | 33.84 | 33.14 | 27.72 | 44.2 | 41.97 |
+| `idn_code0_low_ua` | 34.38 | 33.5 | 28.3 | 44.82 | 42.81 |
+| `iup_code0_mid_ua` | 33.21 | 32.67 | 27.08 | 43.45 | 40.98 |
+| `idn_code0_mid_ua` | 33.27 | 32.71 | 27.22 | 43.52 | 41.23 |
+| `iup_code0_high_ua` | 31.26 | 30.92 | 25.2 | 40.93 | 38.17 |
+| `idn_code0_high_ua` | 31.24 | 30.32 | 25.83 | 40.58 | 39.57 |
+| `iup_code8_low_ua` | 65.8 | 64.63 | 53.35 | 86.14 | 80.72 |
+| `idn_code8_low_ua` | 66.66 | 65.04 | 54.37 | 86.9 | 82.1 |
+| `iup_code8_mid_ua` | 64.83 | 63.95 | 52.25 | 85.07 | 79.06 |
+| `idn_code8_mid_ua` | 64.94 | 64 | 52.53 | 85.18 | 79.5 |
+| `mismatch_pct` | -0.1795 | -0.09176 | -0.5314 | -0.1219 | -0.5575 |
+| `iup_code8_high_ua` | 60.62 | 60.49 | 47.77 | 80.15 | 72.53 |
+| `idn_code8_high_ua` | 60.37 | 59.13 | 48.99 | 79.09 | 75.11 |
+| `iup_code15_low_ua` | 93.14 | 91.64 | 75.08 | 122.2 | 113.6 |
+| `idn_code15_low_ua` | 94.09 | 91.93 | 76.3 | 122.8 | 115.1 |
+| `iup_code15_mid_ua` | 91.85 | 90.77 | 73.51 | 120.8 | 111.3 |
+| `idn_code15_mid_ua` | 92.03 | 90.84 | 73.97 | 120.9 | 112 |
+| `iup_code15_high_ua` | 85.07 | 85.47 | 65.96 | 113.3 | 100.5 |
+| `idn_code15_high_ua` | 84.87 | 83.58 | 68.15 | 111.8 | 104.6 |
+| `power_code15_uw` | 210.7 | 208.2 | 160.1 | 291.8 | 242.9 |
+| `standby_leak_low_na` | 0.001279 | 0.0009095 | 0.1758 | 0.0008242 | 0.3526 |
+| `standby_leak_na` | 0.02029 | 0.01938 | 0.01558 | 0.03507 | 0.02888 |
+| `standby_leak_high_na` | 0.1237 | 0.1181 | 0.1974 | 0.2113 | 0.3389 |
+| `preset_low_v` | 0.1991 | 0.1988 | 0.1885 | 0.2092 | 0.189 |
+| `preset_mid_v` | 0.3494 | 0.3495 | 0.3306 | 0.3671 | 0.3319 |
+| `preset_high_v` | 0.4993 | 0.4995 | 0.473 | 0.5245 | 0.4736 |
+| `preset_cold_low_v` | 0.2022 | 0.2077 | 0.1928 | 0.2107 | 0.1897 |
+| `preset_cold_standby_low_v` | 0.2034 | 0.2128 | 0.2043 | 0.2111 | 0.1898 |
+| `preset_cold_mid_v` | 0.3508 | 0.3506 | 0.3236 | 0.3672 | 0.3321 |
+| `preset_cold_standby_mid_v` | 0.3501 | 0.35 | 0.3321 | 0.3674 | 0.3329 |
+| `preset_cold_high_v` | 0.4998 | 0.4999 | 0.4665 | 0.5245 | 0.4735 |
+| `preset_cold_standby_high_v` | 0.5 | 0.4998 | 0.4755 | 0.5248 | 0.4751 |
+| `current_early` | -5.886e-05 | -6.052e-05 | -4.764e-05 | -4.61e-05 | -4.786e-05 |
+| `current_late` | -3.835e-05 | -3.745e-05 | -3.059e-05 | -5.035e-05 | -4.796e-05 |
+| `current_settled` | -3.838e-05 | -3.753e-05 | -3.13e-05 | -5.037e-05 | -4.798e-05 |
+| `up_cold_3ns_pct` | -0.3894 | -0.5915 | -0.636 | 0.059 | 0.1962 |
+| `up_cold_9ns_pct` | 0.001149 | 0.0007203 | -0.01965 | 0 | 0.0008803 |
+| `dn_cold_3ns_pct` | -16.22 | -75.29 | -91.18 | 27.18 | 15.2 |
+| `dn_cold_9ns_pct` | 3.463 | 1.785 | 3.525 | 0.1552 | 1.572 |
+| `up_exit_3ns_pct` | 0.3394 | 0.3412 | 0.163 | -0.04134 | 0.05191 |
+| `up_exit_9ns_pct` | -0.001201 | -0.0008271 | -0.007095 | 0 | -0.0006916 |
+| `dn_exit_3ns_pct` | 53.36 | 61.26 | 52.18 | -8.464 | -0.2692 |
+| `dn_exit_9ns_pct` | -0.07741 | -0.2136 | -2.273 | -0.02202 | -0.0485 |
 
 ### bias
 Run: `python3 -m sim.deck benches/bias.sp --corner C`, schematic.
@@ -150,53 +243,88 @@ Run: `python3 -m sim.deck benches/bias.sp --corner C`, schematic.
 | Figure | tt | typical_cold | slow_hot | fast_cold | fast_hot_low |
 |---|---:|---:|---:|---:|---:|
 | `ibias_ua` | 10.2 | 10.17 | 8.009 | 13.48 | 12.21 |
-| `ibias_vco_ua` | 9.676 | 9.784 | 7.223 | 13.06 | 11.19 |
-| `power_uw` | 40.86 | 39.62 | 29.28 | 60.62 | 46.92 |
-| `standby_na` | 0.6709 | 0.09066 | 15.74 | 0.1514 | 29.66 |
-| `ibias_off_na` | 0.0843 | 0.001133 | 4.036 | 0.00137 | 5.935 |
+| `ibias_vco_ua` | 9.641 | 9.759 | 7.16 | 13.04 | 11.12 |
+| `power_uw` | 40.84 | 39.6 | 29.23 | 60.6 | 46.87 |
+| `standby_na` | 0.6709 | 0.08975 | 15.71 | 0.1514 | 29.58 |
+| `ibias_off_na` | 0.0843 | 0.001135 | 4.036 | 0.001371 | 5.935 |
 
 ### vco
 Run: `python3 -m sim.deck benches/vco.sp --corner C`, schematic.
 
 | Figure | tt | typical_cold | slow_hot | fast_cold | fast_hot_low |
 |---|---:|---:|---:|---:|---:|
-| `freq_low_ghz` | 7.536 | 7.639 | 6.435 | 8.48 | 8.602 |
-| `freq_mid_ghz` | 8.185 | 8.369 | 6.685 | 9.526 | 9.067 |
-| `freq_high_ghz` | 8.922 | 9.16 | 7.006 | 10.57 | 9.589 |
-| `kvco_ghz_per_v` | 3.464 | 3.803 | 1.565 | 4.8 | 2.704 |
-| `power_uw` | 860.2 | 852.8 | 659.8 | 1055 | 966.8 |
-| `vring_mid_v` | 0.4246 | 0.4289 | 0.4144 | 0.419 | 0.3982 |
-| `vdiv_mid_v` | 0.4417 | 0.4392 | 0.4444 | 0.4254 | 0.4245 |
+| `freq_low_ghz` | 7.351 | 7.471 | 6.351 | 8.206 | 8.431 |
+| `freq_mid_ghz` | 8.055 | 8.24 | 6.615 | 9.329 | 8.95 |
+| `freq_high_ghz` | 8.831 | 9.064 | 6.948 | 10.42 | 9.506 |
+| `kvco_ghz_per_v` | 3.701 | 3.983 | 1.635 | 5.095 | 2.947 |
+| `power_uw` | 2649 | 2652 | 1989 | 3331 | 2936 |
+| `vring_mid_v` | 0.422 | 0.4268 | 0.4124 | 0.4163 | 0.3955 |
+| `vdiv_mid_v` | 0.4644 | 0.4607 | 0.468 | 0.4451 | 0.4479 |
 
 ### ilfd
 Run: `python3 -m sim.deck benches/ilfd.sp --corner C`, schematic.
 
 | Figure | tt | typical_cold | slow_hot | fast_cold | fast_hot_low |
 |---|---:|---:|---:|---:|---:|
-| `free_ghz_trim0` | 3.817 | not run | not run | not run | not run |
-| `free_ghz_trim1` | 3.913 | not run | not run | not run | not run |
-| `free_ghz_trim2` | 4.021 | not run | not run | not run | not run |
-| `free_ghz_trim3` | 4.128 | not run | not run | not run | not run |
-| `free_ghz_trim4` | 4.227 | not run | not run | not run | not run |
-| `free_ghz_trim5` | 4.345 | not run | not run | not run | not run |
-| `free_ghz_trim6` | 4.478 | not run | not run | not run | not run |
-| `free_ghz_trim7` | 4.611 | not run | not run | not run | not run |
-| `trim_monotonic` | 1 | not run | not run | not run | not run |
-| `trim_step_min_pct` | 2.39 | not run | not run | not run | not run |
-| `trim_step_max_pct` | 3.071 | not run | not run | not run | not run |
-| `trim_span_pct` | 20.82 | not run | not run | not run | not run |
-| `free_ghz` | 4.227 | not run | not run | not run | not run |
-| `off_ramp_low_ghz` | 8.199 | not run | not run | not run | not run |
-| `off_ramp_high_ghz` | 8.707 | not run | not run | not run | not run |
-| `off_window_min_ghz` | 4.227 | not run | not run | not run | not run |
-| `off_window_max_ghz` | 4.228 | not run | not run | not run | not run |
-| `off_spread_pct` | 0.02923 | not run | not run | not run | not run |
-| `lock_low_ghz` | 7.596 | not run | not run | not run | not run |
-| `lock_high_ghz` | 9.167 | not run | not run | not run | not run |
-| `lock_centre_ghz` | 8.382 | not run | not run | not run | not run |
-| `half_range_pct` | 9.367 | not run | not run | not run | not run |
-| `free_offset_pct` | 0.8532 | not run | not run | not run | not run |
-| `power_uw` | 55.95 | not run | not run | not run | not run |
+| `free_ghz_trim0` | 3.598 | 3.572 | 3.013 | 4.243 | 4.465 |
+| `free_ghz_trim1` | 3.704 | 3.678 | 3.081 | 4.409 | 4.617 |
+| `free_ghz_trim2` | 3.816 | 3.792 | 3.153 | 4.589 | 4.781 |
+| `free_ghz_trim3` | 3.935 | 3.912 | 3.228 | 4.785 | 4.956 |
+| `free_ghz_trim4` | 4.063 | 4.04 | 3.307 | 4.997 | 5.145 |
+| `free_ghz_trim5` | 4.197 | 4.176 | 3.39 | 5.23 | 5.349 |
+| `free_ghz_trim6` | 4.342 | 4.322 | 3.477 | 5.485 | 5.57 |
+| `free_ghz_trim7` | 4.496 | 4.479 | 3.568 | 5.766 | 5.809 |
+| `trim_monotonic` | 1 | 1 | 1 | 1 | 1 |
+| `trim_step_min_pct` | 2.938 | 2.98 | 2.286 | 3.922 | 3.421 |
+| `trim_step_max_pct` | 3.566 | 3.623 | 2.632 | 5.121 | 4.299 |
+| `trim_span_pct` | 24.95 | 25.39 | 18.45 | 35.9 | 30.12 |
+| `free_ghz` | 4.063 | 4.04 | 3.307 | 4.997 | 5.145 |
+| `off_ramp_low_ghz` | 7.881 | 7.837 | 6.416 | 9.695 | 9.982 |
+| `off_ramp_high_ghz` | 8.369 | 8.322 | 6.813 | 10.29 | 10.6 |
+| `off_window_min_ghz` | 4.063 | 4.04 | 3.311 | 4.998 | 5.147 |
+| `off_window_max_ghz` | 4.064 | 4.041 | 3.313 | 5 | 5.149 |
+| `off_spread_pct` | 0.02608 | 0.02345 | 0.04679 | 0.02777 | 0.03119 |
+| `lock_low_ghz` | 7.293 | 7.236 | 5.928 | 8.982 | 9.288 |
+| `lock_high_ghz` | 8.836 | 8.801 | 7.205 | 10.92 | 11.19 |
+| `lock_centre_ghz` | 8.065 | 8.018 | 6.567 | 9.95 | 10.24 |
+| `half_range_pct` | 9.566 | 9.758 | 9.721 | 9.734 | 9.28 |
+| `free_offset_pct` | 0.7458 | 0.7651 | 0.7278 | 0.4409 | 0.5133 |
+| `power_uw` | 49.64 | 46.03 | 41.27 | 65.14 | 69.97 |
 
 ### chkdiv
-Run: `python3 -m sim.deck benches/chkdiv.sp --corner C`, schematic. No run of this deck finished.
+Run: `python3 -m sim.deck benches/chkdiv.sp --corner C`, schematic.
+
+| Figure | tt | typical_cold | slow_hot | fast_cold | fast_hot_low |
+|---|---:|---:|---:|---:|---:|
+| `power_on_uw` | 16.58 | 15.91 | 14.56 | 20.25 | 17.57 |
+| `power_off_nw` | 9.078 | 1.516 | 148.7 | 1.897 | 273.3 |
+| `locked_sample0_changes` | 0 | 0 | 0 | 0 | 59 |
+| `locked_sample1_changes` | 0 | 0 | 0 | 0 | 32 |
+| `free_sample0_changes` | 6 | 6 | 8 | 6 | 8 |
+| `free_sample1_changes` | 6 | 7 | 8 | 3 | 3 |
+| `beat_sample0_changes` | 8 | 8 | 8 | 8 | 8 |
+| `beat_sample1_changes` | 8 | 8 | 10 | 8 | 8 |
+| `beat_reads` | 4 | 4 | 4 | 4 | 4 |
+| `beat_sample0_reads_high` | 4 | 4 | 4 | 4 | 4 |
+| `beat_sample1_reads_high` | 4 | 4 | 4 | 4 | 4 |
+| `beat_sample0_reads_differing` | 0 | 0 | 0 | 0 | 0 |
+| `beat_sample1_reads_differing` | 0 | 0 | 0 | 0 | 0 |
+| `locked_flag0_peak_mv` | 0.6475 | 0.7149 | 0.4819 | 0.9456 | 665.4 |
+| `locked_flag1_peak_mv` | 0.4907 | 0.5426 | 6.722 | 0.6174 | 665.6 |
+| `free_flag0_end_v` | 0.6999 | 0.6999 | 0.6648 | 0.735 | 0.6649 |
+| `free_flag1_end_v` | 0.7 | 0.7 | 0.6649 | 0.735 | 0.6649 |
+| `beat_flag0_end_v` | 0.7 | 0.7 | 0.6649 | 0.7348 | 0.6649 |
+| `beat_flag1_end_v` | 0.7 | 0.7 | 0.6649 | 0.735 | 0.6649 |
+| `free_flag0` | 1 | 1 | 1 | 1 | 1 |
+| `free_flag1` | 1 | 1 | 1 | 1 | 1 |
+| `beat_flag0` | 1 | 1 | 1 | 1 | 1 |
+| `beat_flag1` | 1 | 1 | 1 | 1 | 1 |
+| `free_flag0_set_ns` | 2.199 | 2.199 | 2.697 | 1.692 | 1.927 |
+| `free_flag1_set_ns` | 4.435 | 4.437 | 0.448 | 3.918 | 3.932 |
+| `beat_flag0_set_ns` | 1.693 | 1.694 | 1.95 | 1.435 | 1.428 |
+| `beat_flag1_set_ns` | 0.69 | 0.69 | 0.946 | 0.431 | 0.424 |
+| `clear_flag_peak_mv` | 0.03357 | 0.03205 | 0.06889 | 0.03792 | 0.08745 |
+| `locked_divider_ghz` | 4 | 4 | 4 | 4 | 4.112 |
+| `free_divider_ghz` | 4.12 | 4.12 | 4.12 | 4.12 | 4.12 |
+| `beat_divider_ghz` | 4.25 | 4.25 | 4.25 | 4.25 | 4.25 |
+| `beat_mhz` | 249.7 | 249.7 | 249.7 | 249.7 | 249.7 |

@@ -16,7 +16,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Operating point failed at single bands.** With the current-fed regulator the tuning deck's operating point failed at typical-cold band 14, ss band 6 and ff band 1, in gmin and source stepping or at the first time point, and the bench failed. The start values held a0 and b0 at 0.15 and 0.3 V, both below the switching point, so the second stage's cross-coupled pair sat near its own metastable point. The decks now hold a1 and b1 at 0.3 and 0.15 V as well.
 - **Tuning deck lost a control point.** Each run stopped 7.5 periods of a guess from the band before, so at typical and -40 C band 0 at 0.15 V ran 6.17 GHz against a 9 GHz guess, the measure failed and the guess stayed stale for every band after it. Each band's low-end run is now sized for the slowest frequency the deck accepts (2.5 GHz), and its mid and high runs for the frequency just measured at its low end, since vctrl tunes monotonic rising. A failed measure prints a failure that fails the bench.
 - **Kvco spreads with the corner (open).** The control branches carry the corner's thresholds: at ff, hot and fast, both likely conduct over most of the window, and at ss neither fully does mid-window. Band 4 has 2.42 GHz/V at ss and 4.32 GHz/V at ff, averaged over the window (tuning bench). The pump table holds Icp Kvco / N within 24% of its target at tt, ss and ff, close to the 30% limit. With the scaled regulator and its start device the tuning bench's Kvco at 8 GHz is 2.44, 3.51 and 4.74 GHz/V at ss, tt and ff (bands 3, 4 and 6), and 1.56 GHz/V at slow-hot (band 1). The ring's current gain, d ln I / d vctrl at 0.35 V, is 0.68, 0.98 and 1.29 /V at ss, tt and ff and 0.54 /V at slow-hot (DC sweep of bias and regulator into a fixed vring). Wider degeneration resistors with wider control devices scale it down at every corner alike, so they do not narrow the spread. The pump table's limit at ff is under Model bench.
-- **Slow-hot is the slowest point (open).** A ring fed a fixed current runs slower hot, and the reference current is nearly flat with temperature, so at band 4, mid-window slow-hot runs 6.69 GHz against 8.19 GHz at typical, and its worst overlap is 20.7% (tuning bench). The crossing still covers 6.0 to 8.0 GHz; with the scaled regulator it runs 2.92 to 8.90 GHz with a worst overlap of 25.7% (`python3 -m benches.tuning --corner slow_hot`, schematic). A reference current that rises with temperature is the fix to try.
+- **Slow-hot is the slowest point (open).** A ring fed a fixed current runs slower hot, and the reference current is nearly flat with temperature, so at band 4, mid-window slow-hot runs 6.69 GHz against 8.19 GHz at typical, and its worst overlap is 20.7% (tuning bench). The crossing still covers 6.0 to 8.0 GHz; with the scaled regulator it runs 2.92 to 8.90 GHz with a worst overlap of 27.3% and a Kvco at 8 GHz of 1.56 GHz/V (`python3 -m benches.tuning --corner slow_hot`, schematic). The low gain also sets the loop's bandwidth there (Crossings, below). A reference current that rises with temperature is the fix to try.
 - **Slow start of the ring's supply (open).** The pass devices now carry the ring's current and no more, so from a cold start vring charges its 2.4 pF at about 1 mA. At ss the bias block also gives no current for the first 1.1 ns, vring reaches 0.44 V at 3.1 ns and the ring starts only then; at tt vring is 0.41 V at 2 ns and the VCO runs 8.00 GHz from 1.5 to 2.5 ns against 8.18 GHz from 2.5 ns (cold-start run of the vco deck with uic, band 4, mid-window). Counting windows that open 2.5 ns after a cold start are too early at ss. A start-up current on vring while it is low, or less decoupling, is the fix to try.
 - **Bias deck's standby operating point fails at ss (open).** With the current-fed regulator the bias deck's operating point with en low stops with a time step too small at the bias's half-supply node at ss, so the deck prints nothing there. At tt and ff it runs and matches the first regulator (ibias 10.20 and 13.75 uA, standby 0.67 and 30.4 nA). A pmos holding the regulator's ground node at vdd in standby did not help. The bias block alone converges there: with the regulator taken out of the deck, the standby point at ss and -40 C converges directly, 55 pA of supply current, so the failure comes with the regulator, in its own standby point or in its load on the bias. A sweep of temperature from 25 C, or of the enable from vdd down, fails on the same node.
 
@@ -118,7 +118,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Down bias settled tens of ns after en.** The replica amplifier's tail of 2 uA slewed bias_n across 1 pF to ground, and while bias_n was low the parked up current, no longer sunk by the pump's sink, pulled the dummy node up to 0.6 V, which the replica then followed. In a transient of the bias block and pump from a cold start with en (code 1, vctrl held at 0.30 V, both currents parked, schematic), the down current came within 2% of its final value 20 ns after en at tt and 44 ns at ss, and 22 ns after en at tt when en rose after standby with the bias block up. At 9 ns, where the loop deck closes its loop, it was 28 of 60 uA at tt and 0.1 of 45 uA at ss, while the up current was on within 2 ns. The amplifier is now compensated by 50 fF across the replica's down device, with 50 fF to ground, and its tail is 16 uA with a 2-fin pair a side, so the slew rate is the tail over the Miller capacitor while the loop's crossover stays near the old one: 108 MHz with 77 degrees of margin at tt and 187 MHz with 71 degrees at ff (the loop broken at the amplifier's replica input, code 1, 0.30 V). A 0.3 uA step into the replica moves bias_n 14 to 20% past its final value at once through the Miller capacitor, then settles within 10% in 2.3 ns with no undershoot at tt and ss. In the same cold-start transient the down current is now 2.2% high at 9 ns at ss and within 2% from 9.3 ns. The pump deck's `*_cold_*_pct` and `*_exit_*_pct` rows give each current's error 3 and 9 ns after en at code 1: from a cold start the down current is 31% high at 3 ns and 2.2% high at 9 ns at tt, and off at 3 ns and 1.5% high at 9 ns at ss, where the bias block is not yet up at 3 ns; after standby it is 26% high at 3 ns and 0.1% low at 9 ns at tt, and 81% high at 3 ns and 0.8% low at 9 ns at ss (`python3 -m sim.deck benches/cp.sp --corner tt`, and the same section alone at ss, schematic). With the block before the change the same rows gave the down current 47% low at 9 ns from a cold start and 55% low after standby at tt, and 99.9% low in both at ss. The up current is within 1.6% at 3 ns everywhere. The early overshoot of the down current after standby is open: the replica node sits at vdd while bias_n is low and slews back at the tail over the Miller capacitor, and the buffer holds the dummy node only slowly. The currents and the standby leakage are unchanged and the match at the window's top is a little closer: at tt the up and down currents at vdd - 0.15 V are 39.0 and 38.9 uA at code 0 (39.9 before), 96.2 and 96.2 uA at code 8 (98.3) and 141.3 and 143.1 uA at code 15 (146.0), at 0.15 V they stay within 1.6% of each other, as before, and the standby leakage is 0.020 nA at mid-window and 0.12 nA at the top, as before. The device count is unchanged.
 - **Parked currents pulled the dummy node 0.5 V away.** A class-A sink of Icp/2 and a 48-fin driver were too small; a sink of Icp and a 128-fin driver hold it.
 - **Detector operating point came out NaN or mid-rail.** Its dynamic nodes have no DC path. Decks start from initial conditions.
-- **lk threshold moves with the corner (open).** The RC delay spreads with the passives in the same direction as the process, so no one resistor clears lk at 350 ps at ss and keeps it at 150 ps at ff. At ss, and at the slow_hot crossing (pfd deck, doc/crossings.md), the 350 ps cases still read lk = 1. A delay set by the bias current is the likely fix.
+- **lk threshold moves with the corner (open).** The RC delay spreads with the passives in the same direction as the process, so no one resistor clears lk at 350 ps at ss and keeps it at 150 ps at ff. At ss, and at the slow_hot crossing (pfd deck, Crossings notes, pfd), the 350 ps cases still read lk = 1. A delay set by the bias current is the likely fix.
 - **Preset latched vctrl near vdd.** With the preset on and en low, the operating point put vctrl at 0.684 V, and from a cold start with en high vctrl sat 0.14 V high for tens of ns. The preset pair shared the buffer's mirror, so with both inputs near vdd the input pair in triode kept the driver on, and the preset ran from ibias, which the bias block takes about 30 ns to supply. The preset pair now has its own mirror, and its bias, sink and tail come from vdd, switched by the preset bits.
 - **Preset with en high is off at ss and ff (open).** From a cold start with en high, code 1 settles 85 mV high at ss and 26 mV at ff, and code 2 17 mV high at ss. With en low it is right at every corner. The pump's sources switching on before the bias is up is the suspected cause.
 - **Pump amplifiers starve at the bottom of the window at ss (open).** The buffer and the down-current
@@ -261,3 +261,35 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Retry on alternating bands.** The first ratio rule compared a failed closed-loop window with the last failure's band and m only. With the divider tracking vctrl worse than the VCO, the search kept band 5 and then band 4, whose mid-window counts sit either side of the target, so a search that alternates would never raise ratio_fail. The logic now keeps every band whose window failed since the last register write, and a second failure at any of them raises ratio_fail.
 - **Pump charge booked at the pulse's end.** The pump model added a whole up pulse to the filter in the step where it ended, so a saturated 4 ns pulse arrived as four times its current in one 250 ps step. In the lock-loss case vctrl overshot to the rail and the VCO's range assertion fired. The pump now books the charge of a running pulse at every step.
 - **Register write lost after reset.** A write in the cycle after rst_n rose was dropped, because the reset synchroniser holds the logic for two more cycles. The bench waits three cycles before its first write; the register map notes the rule.
+
+## Crossings
+- **Loop bandwidth below 6 MHz hot (open).** The model bench at the crossings (`python3 -m benches.model
+  --corner C`, schematic and model) puts every loop of slow_hot between 2.94 MHz (N = 26, band 5, vctrl
+  0.509 V, Kvco 1.30 GHz/V, 29.3 uA) and 5.93 MHz, and three of fast_hot_low's ten loops between 5.12 and
+  5.89 MHz. The margin stays at 57.3 degrees or more. The ring's gain falls hot (slow-hot, above), and the pump
+  table picks the code by band alone: bands 5 to 7 serve N = 24 to 28 at ss and slow_hot and N = 30 and 32 at
+  ff, where code 1 already takes band 7 to 12.96 MHz. slow_hot's lowest loop needs about twice its Icp Kvco,
+  which no code for that band can give without lifting ff's past 14 MHz. The mend is a pump code chosen from
+  the loop's own gain (for instance from the band search's counts at two control voltages) or a pump current
+  that follows the ring's gain; either changes the logic or the pump, not a deck.
+- **Coherence deck stopped at fast_cold.** The chkdiv deck stopped 32 ps after chk_en rose, at 8.03 ns, with
+  the time step too small at coh_clr. A chk_en edge of 0.2 ns instead of 30 ps moved the stop to 8.78 ns; a
+  maximum step of 1 ps instead of 1.5 ps runs through. The deck runs at 1 ps.
+- **Coherence deck took ss's setting at fast_hot_low.** The deck chose its divider setting by the supply, so
+  fast_hot_low (ff, 0.665 V) took ss's vdiv of 0.485 V in band 4, and the divider ran free at 6.00 GHz through
+  every window: 548 and 537 sample changes and both flags set while it should have been locked (chkdiv deck at
+  fast_hot_low). The passive spread, which every corner and crossing pairs with its process, now picks the
+  setting, so fast_hot_low takes ff's band 8 at 0.435 V. There the divider runs at 4.11 GHz in the locked
+  window and does not lock to half the 8 GHz input (59 and 32 changes), as at ff (No locked window at ff,
+  above); the off-frequency and beat windows work.
+- **Divider deck's operating point failed at fast_cold.** The ilfd deck's free-running runs at trim codes 5
+  and 6 found no operating point at fast_cold: gmin, source and transient stepping failed with a singular
+  matrix at the trim devices' nodes, ngspice carried on at code 5 and stopped at code 6 with a time step too
+  small at inj. The free-running runs now start from uic; from uic and from the operating point the
+  frequencies agree within 0.04% at codes 0, 4 and 7 at tt and codes 4 and 5 at fast_cold (short runs of the
+  deck's free-running section). The off-ramp and chirp runs keep their operating point, since from uic the
+  chirp's source stopped at the first time point.
+- **Pump deck's high preset stopped at typical_cold.** With the 4 uA step the pump deck's preset run at code
+  3 stopped at 50.02 ns, as the preset bits rose, with the time step too small at ibias (`python3 -m sim.deck
+  benches/cp.sp --corner typical_cold`). A 0.5 ns edge on the bits stopped the same way; a maximum step of
+  20 ps instead of 0.1 ns runs and settles at 0.4995 V (the preset run alone). The preset runs use 20 ps.
