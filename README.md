@@ -58,7 +58,7 @@ Rows that are not met yet, and parts not built yet, are listed in `signoff/pendi
 | `make tuning`, `make power`, `make divider` | one sign-off bench at typical (`CORNER=ss` for another corner) |
 | `make model`, `make logic` | the model bench at one corner (`CORNER=ss`), and the logic bench |
 | `make -j3 crossings` | the tuning bench and every block deck at the four crossings and at typical, and the model bench at the crossings, outside CI |
-| `make divider-bands`, `make divider-amplitude`, `make divider-sideband` | the divider at every band, over the injection amplitude, and its sideband transfer fitted to Adler's equation, outside CI |
+| `make divider-bands`, `make divider-amplitude`, `make divider-sideband`, `make divider-supply` | the divider at every band, over the injection amplitude, its sideband transfer fitted to Adler's equation, and the divider bench's supply stand-in against the bias and regulator, outside CI |
 | `make subdecks` | the loop bench's counting runs on the whole deck and on its sub-decks, outside CI |
 | `make ilfd-mismatch` | ten fixed mismatch seeds on the divider, outside CI |
 | `make blocks` | every block deck in `benches/` at typical (`CORNER=ss` for another corner) |
