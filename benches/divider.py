@@ -557,15 +557,14 @@ def row_lines(label, locks, code, points, failures):
 
 def main():
     parser = argparse.ArgumentParser(description="Divider locking range against its tracking error")
-    parser.add_argument("--corner", help="a corner or crossing of sim/spice.py; signoff's own when unset")
+    parser.add_argument("--corner", help=decks.CORNER_HELP)
     parser.add_argument("--amplitude", type=float, help="injection swing in V; the supply when unset")
     parser.add_argument("--seeds", type=int, help="mismatch seeds; mmsamples when unset")
     parser.add_argument("--sweep", choices=("bands", "amplitude", "sideband", "supply"),
                         help="outside CI: every band, the injection amplitude, the sideband transfer, or the "
                              "stand-in for the bias and regulator against the blocks")
     arguments = parser.parse_args()
-    if arguments.corner and decks.under_signoff():
-        print("divider: --corner is for runs outside signoff", file=sys.stderr)
+    if decks.bench_corner("divider", arguments.corner) is None:
         return 1
 
     name = f"divider_{arguments.sweep}" if arguments.sweep else "divider"

@@ -786,13 +786,12 @@ def plot_phase_noise(path, frequency, shaped, total, corner):
 # BENCH
 def main():
     parser = argparse.ArgumentParser(description="Block measurements, loop analysis, noise budget and model runs")
-    parser.add_argument("--corner", help="a corner or crossing of sim/spice.py; signoff's own when unset")
+    parser.add_argument("--corner", help=decks.CORNER_HELP)
     arguments = parser.parse_args()
 
-    if arguments.corner and decks.under_signoff():
-        print("model: --corner is for runs outside signoff", file=sys.stderr)
+    corner = decks.bench_corner("model", arguments.corner)
+    if corner is None:
         return 1
-    corner = arguments.corner or decks.corner_name()
     try:
         folder = decks.bench_folder("model", wiring=False, corner=corner)
     except SimulationError as error:

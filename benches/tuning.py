@@ -21,13 +21,12 @@ def band_lists(printed):
 
 def main():
     parser = argparse.ArgumentParser(description="Every band at the ends and middle of the control window")
-    parser.add_argument("--corner", help="a corner or crossing of sim/spice.py; signoff's own when unset")
+    parser.add_argument("--corner", help=decks.CORNER_HELP)
     arguments = parser.parse_args()
 
-    if arguments.corner and decks.under_signoff():
-        print("tuning: --corner is for runs outside signoff", file=sys.stderr)
+    corner = decks.bench_corner("tuning", arguments.corner)
+    if corner is None:
         return 1
-    corner = arguments.corner or decks.corner_name()
     folder = decks.bench_folder("tuning", wiring=False, leaves=["bias", "vreg", "vco"], corner=corner)
 
     # The block deck includes the leaf files; under signoff the cells come from its netlist instead.

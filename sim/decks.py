@@ -1,5 +1,6 @@
 import math
 import os
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -63,6 +64,18 @@ def supply():
 
 def under_signoff():
     return "SIGNOFF_DIR" in os.environ
+
+
+CORNER_HELP = "a corner or crossing of sim/spice.py; signoff's own when unset"
+
+
+def bench_corner(bench, corner):
+    """The corner a bench script runs at: its --corner outside signoff, signoff's own under it, and None
+    for a --corner under signoff, which would run at the wrong corner."""
+    if corner and under_signoff():
+        print(f"{bench}: --corner is for runs outside signoff", file=sys.stderr)
+        return None
+    return corner or corner_name()
 
 
 def run_folder(bench, corner=None):
