@@ -124,6 +124,10 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   The range cannot reach the plan's 8%. The bench's trim run takes a code as locking within about 2.5% beyond an edge, and at the slow bands the band capacitors shrink the trim step below 3%, so past about 7% every one of the eight codes locks and the logic raises ratio_fail. With the steady device gated by en the range also came out widest at ss, where the trim step is smallest (18.5% over the eight codes at band 4, against 25% at tt and 33% at ff; `python -m sim.deck benches/ilfd.sp --corner C`), and narrowest at ff, where the step is largest. Gated by vdiv, which sits highest at ss and lowest at ff, it evens the range over the corners; we keep 7 fins. Trim capacitors 1.25 and 1.5 times larger, with 4 and 3 fins gated by en, slowed every code, so the runs ended at code 7 and the worst ratio at ff band 6 fell to 1.19 and 1.61. The replace devices went from 4 to 3 fins: with injection off the divider then runs 0.41% below, 0.10% above and 0.90% below the locking centre at tt, ss and ff (ilfd deck, vdiv 0.435 V), where 4 fins put it 1.9% above at tt. The steady device, now at a small overdrive, raises the divider's mismatch sigma (`make ilfd-mismatch CORNER=C`: 2.14, 2.24 and 2.12% at tt, ss and ff, against 1.89, 1.92 and 1.92%); seven 1-fin instances gave 2.00% at tt with other draws and 12 more devices, so they were not kept.
 
   In the divider bench with these devices (`signoff sim signoff/pll.toml divider --corner C`, schematic, `doc/divider.md`) the half range is 5.9 to 8.2% at every corner and the row is met at tt (2.37, seed 10, code 5, tracking error +2.50%). At ff it reads 1.59 (band 7, 0.15 V, code 3, +4.48%): the trim step there is about 4.3%, the logic keeps the lower of two middle codes, and the divider's frequency rises about 3% more than the VCO's over the window, so the kept code sits up to 4.5% slow at 0.15 V in bands 7, 9 and 10. At ss every trim run locks up to code 7, since the divider runs about 3% slow against the VCO there (trim 4 at 0.971 of half the VCO, entry above); the kept code then sits below the centre (tracking errors up to +5.05%, worst ratio measured 1.42 at seed 3), and seed 10 locks at codes 6 and 7 only and raises ratio_fail, so ss prints no `lock_ratio`. The next attempt lies outside the tails: centre the divider at ss and match its gain over vctrl to the VCO's at ff, both in how vdiv feeds the ring, or a trim step that stays near 3% over the corners.
+- **ilfd deck prints no trim step at ss (open).** At ss the deck's code-1 frequency measure comes out
+  empty, on the divider before and after the vdiv-gated steady tail, so `trim_monotonic` and the step figures
+  are not printed there (`python -m sim.deck benches/ilfd.sp --corner ss`, schematic). The deck's other
+  figures print.
 
 ## Detector, pump and filter
 - **Standby leakage of 4.7 nA at ss.** The buffer's first stage balanced only near 200 uA of driver current, so at its 10 uA standby current the offset was 36 mV. An l = 80n pair, an 8-fin load mirror and a 30 uA idle sink bring it to 1.3 mV and 0.02 nA.
@@ -270,6 +274,13 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Edge run's operating point failed at ss.** At ss in band 3 at mid-window with code 5 held static, ngspice stopped at the initial time point with the time step too small at the bias block's half-supply node, at 2.5 ps and at 1 ps, and the trim run of seed 10 failed the same way at vctrl and 0.5 mV above it, so the ss run printed no figures. The node that ngspice names changes from deck to deck (the bias's half-supply node, the regulator's gate, vdd, inj). The cause is the divider: its operating point alone, on an ideal vdiv, failed too, and so did 6 of 88 stand-in decks at ss (band 3, nominal and ten seeds, every static code), each after a singular matrix at the internal nodes of the trim's pmos capacitors, whose source and drain share a node, and failed gmin and source stepping. A start from rest with uic runs, but leaves the band capacitors' plates to charge through their 1 Mohm resistors for nanoseconds, which moved an edge by 7% of the half range against a settled deck at tt. Every divider run now gives each node 100 pS to ground (rshunt = 1e10); all 88 decks then found their operating point, and at tt the edges moved by under 0.5 MHz. The retries from code 0 and at vctrl + 0.5 mV are gone. The ss run now runs and prints every band, point and seed; it prints no lock_ratio, since band 7's trim locks at all eight codes and raises ratio_fail.
 - **vdiv far from its level at the start of a run.** With the ring at rest in the operating point, vdiv sat about 100 mV above its level with the ring running (0.565 against 0.45 to 0.46 V at ss, band 3), and it settles with a time constant of about 0.7 ns at ss, so the 1 ns hold ended with vdiv still moving and the sweep read the edges on a drifting supply. Started from rest, the stand-in's vdiv was 12 mV low at the end of the hold, and its edges at ss moved by up to 20% of the half range against a deck that had settled 4 ns longer. Each run now holds vdiv at its level for the operating point: the trim run at the VCO run's level, and each edge run at that level moved by the trim run's own level at the kept code, which puts it within about 1 mV of where it settles.
 - **Ring current sensed twice.** The model's VCO circuit gained its own sense source on vring, and the bench's VCO deck added a second of the same name, so ngspice stopped before the VCO ran. The bench takes the model's circuit and sense as they are.
+- **Single codes dropped from a run of locking codes (open).** After a trim change the trim run holds each
+  code for 1.75 ns and judges it over the last 1.0 ns, which is short against the divider's locking time at
+  ss: on the divider with the vdiv-gated steady tail, ss code 1 read 0.86 of half the VCO and tt band 6
+  code 2 read 0.88 inside runs of codes that lock on either side (divider bench, schematic). A dropped code
+  splits the run that the logic takes the middle of. At ss such a split is all that kept every code of a
+  band from locking in one run. Holds long enough for the slowest corner's locking time are the mend; they
+  cost CPU that the bench does not yet have.
 
 ## Control logic and its model
 - **Beat case lost lock before its window.** With the model's pump on the 32 uA floor, the logic bench's beat_250mhz case, which drifts the free divider to 16/17 of half the VCO over 150 reference cycles, lost lock before the periodic window (`signoff run`, logic bench, 4 failed checks): the loop on the model could not follow that frequency ramp inside the lk window. The drift now takes 200 of the 256 cycles between windows, and the case passes; a drift from temperature is far slower than either.
