@@ -49,7 +49,7 @@ Npass_vco2 vring gate vdd vdd pmos_lvt l=40n nfin=32
 Npass_vco3 vring gate vdd vdd pmos_lvt l=40n nfin=32
 Npass_vco4 vring gate vdd vdd pmos_lvt l=40n nfin=32
 Npass_vco5 vring gate vdd vdd pmos_lvt l=40n nfin=32
-Npass_div0 vdiv gate vdd vdd pmos_lvt l=40n nfin=1 $ fifteen of 1 fin put trim 4 within 3% of half the VCO at every corner
+Npass_div0 vdiv gate vdd vdd pmos_lvt l=40n nfin=1 $ seventeen of 1 fin end the trim's locking runs below code 7 at ss
 Npass_div1 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
 Npass_div2 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
 Npass_div3 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
@@ -64,6 +64,8 @@ Npass_div11 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
 Npass_div12 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
 Npass_div13 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
 Npass_div14 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div15 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div16 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
 Cdecouple_vco vring vss {2p*cspread}
 Cdecouple_div vdiv vss {100f*cspread}
 

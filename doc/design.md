@@ -11,14 +11,14 @@ transistor loop showed the plan wrong. Figures name their run; every figure here
 | cp | 78 | current-steering pump, Icp = 32 + 4 x code uA mirrored from ibias; a buffer whose input pair is 16 repeated devices a side holds the dummy node at vctrl; resistive preset DAC with its own pair and mirror |
 | lpf | 0 | R 10 kohm, C1 10 pF, C2 0.17 pF, ideal, scaled by rspread and cspread |
 | bias | 10 | an amplifier forces vdd/2 across 35 kohm x rspread, so Icp R does not move with the passive spread |
-| vreg | 35 | current-fed: one amplifier sets the current at which a diode of the ring's device at the ring's current density, less a fifth of vdd, equals that current across a resistor; the reference, replica and control branches run at the ring's own current, so the pass devices of 6 x 32 fins (vring) copy the replica one to one and 15 x 1 fin (vdiv) follow; an nmos gated by the pass gate lifts the replica out of the off state |
+| vreg | 37 | current-fed: one amplifier sets the current at which a diode of the ring's device at the ring's current density, less a fifth of vdd, equals that current across a resistor; the reference, replica and control branches run at the ring's own current, so the pass devices of 6 x 32 fins (vring) copy the replica one to one and 17 x 1 fin (vdiv) follow; an nmos gated by the pass gate lifts the replica out of the off state |
 | vco | 78 | three pseudo-differential stages of 40 nm devices on vring; 15 thermometer band elements a stage, each a capacitor, switch and capacitor between the stage's outputs |
 | ilfd | 137 | two-stage differential ring on vdiv, each main device six 2-fin instances and each latch device two 6-fin instances; each tail takes a NOR of the VCO's output and inj_off, so injection stops at its entry, beside a 7-fin steady device gated by vdiv; band elements like the VCO's; a binary trim of pmos capacitors (4, 8 and 16 fins a ring node); output buffers skewed to a 5-fin nmos and a 1-fin pmos |
 | chkdiv | 76 | TSPC divide-by-2 from the VCO, clock-gated by chk_en; two samplers on i and q, each followed by a sticky flag that sets once its sample has been seen high and low since coh_clr fell |
 | divm | 94 | input select, TSPC divide-by-3/4 prescaler, Johnson divide-by-4 counter; M = 12 + m; a separate divide-by-4 gives cnt_clk |
 | outbuf | 12 | inverter chain of 3, 16 and 60 p fins into the 60 fF spine; an equal dummy input on inb |
 
-The whole transistor deck holds 576 devices.
+The whole transistor deck holds 578 devices.
 
 ## Changes from the plan
 
@@ -48,17 +48,20 @@ The whole transistor deck holds 576 devices.
   gated by the pass gate, lifts the replica while the gate is high; the loop then crosses once at every corner
   and crossing, and the start device leaks at most 12 nA at the operating point.
 - **Pass devices of repeated instances.** The spec's mismatch is 20 mV of threshold per device whatever its
-  size, so the pass devices for vring (6 x 32 fins) and vdiv (15 x 1 fin) and the divider's ring devices are
+  size, so the pass devices for vring (6 x 32 fins) and vdiv (17 x 1 fin) and the divider's ring devices are
   built of repeated instances, whose mean offset falls as the square root of their number.
-- **Divider pass device of 15 one-fin instances.** The divider ring draws about a twentieth of the VCO's
-  current, not a third, so the pass device is sized on the measured divider frequency; 15 instances centre
-  trim code 4 at tt, ss and ff.
+- **Divider pass device of 17 one-fin instances.** The divider ring draws about a twentieth of the VCO's
+  current, not a third, so the pass device is sized on the measured divider frequency. 15 instances centred
+  trim code 4 with injection off, but with injection on at ss every trim run ended at code 7, and at band 7
+  every code locked, so the logic raised ratio_fail. With 17 the bands' runs end at code 5 at ss and the seeds'
+  at codes 4 to 7, and at tt and ff the runs start at code 0 and the kept code is 1 or 2 (divider bench,
+  failure notes, attempt 3).
 - **Trim of device capacitors.** The divider's trim is three binary pmos capacitors on each ring node. The
   plan's tail devices stepped unevenly and not monotonically, and a trim of ideal capacitors moved with the
   passive spread while the VCO's load mostly did not: the divider's spread-scaled capacitance was about 37% of
   its load against 15% of the VCO's, and trim 4 ran at 0.823 of half the VCO at ss and 0.985 at ff. With the
-  device trim it runs at 0.971, 1.003 and 1.028 at ss, tt and ff (divider on the regulator's vdiv at the
-  loop's held vctrl, injection off, schematic).
+  device trim and 15 vdiv pass instances it ran at 0.971, 1.003 and 1.028 at ss, tt and ff (divider on the
+  regulator's vdiv at the loop's held vctrl, injection off, schematic).
 - **Skewed divider output buffers.** The divider's ring swings from vss to vdiv, which sits within a few mV
   of vdd/2 at ff, so buffers of equal pmos and nmos left i above mid-supply on the whole deck at ff. Each
   buffer is a 5-fin nmos and a 1-fin pmos, which restores a full swing at every corner.
@@ -69,8 +72,9 @@ The whole transistor deck holds 576 devices.
   codes of about 3% at the slow bands, where the band capacitors shrink the trim step, and the logic raises
   ratio_fail. Each tail's steady device is gated by vdiv, not en: vdiv sits highest at ss and lowest at ff,
   so the steady device takes a larger share at ss, where the trim step is smallest, and a smaller one at ff,
-  where it is largest. In the divider bench the half range is 6.0 to 7.1% over the bands and 5.9 to 8.2%
-  with the mismatch seeds at tt, ss and ff, against 4.3 to 5.4% with a 5-fin steady device gated by en.
+  where it is largest. In the divider bench the half range is 6.3 to 7.0% over the bands and 6.2 to 8.5%
+  with the mismatch seeds at tt, ss and ff (17 vdiv pass instances), against 4.3 to 5.4% with a 5-fin steady
+  device gated by en.
 - **Pump floor of 32 uA, step of 4 uA.** The DAC's base leg is 8 fins at 2 uA a fin and its reference diode
   mirrors the DAC's sum to half of Icp, so code k gives 32 + 4k uA, up to 92 uA. On a 40 uA floor eight of ff's
   ten loops crossed above 14 MHz with every band at code 0 (model bench at ff). With an 8 uA step, bands 5 to 7,
@@ -113,8 +117,8 @@ filter at the preset's level from the start.
 
 | Sub-deck | Blocks | Devices | Runs |
 |---|---|---|---|
-| vco | lpf, bias, vreg, vco, outbuf and 9 stand-ins | 140 | band search, oscillator fit |
-| divider | lpf, bias, vreg, vco, outbuf, ilfd and 6 stand-ins | 268 | trim search, held voltage |
+| vco | lpf, bias, vreg, vco, outbuf and 9 stand-ins | 142 | band search, oscillator fit |
+| divider | lpf, bias, vreg, vco, outbuf, ilfd and 6 stand-ins | 270 | trim search, held voltage |
 
 They agree with the whole deck at typical (`python3 -m benches.loop --subdecks 4 7 0.295`, schematic,
 band 4, trim 7):

@@ -24,7 +24,7 @@ The bench runs at one corner, one ngspice run after another:
 3. **Edges.** At each control point of the band, with the kept code, a down chirp and an up chirp of the
    injection, each starting at f_vco (below), give f_lo and f_hi.
 4. **Seeds.** mmsamples netlists with `delvtrand` drawn at vthsigma on every divider device and on the 15
-   vdiv pass devices (152 devices) repeat steps 2 and 3 at mid-window of the 8 GHz band only. The ends of the
+   vdiv pass devices (154 devices) repeat steps 2 and 3 at mid-window of the 8 GHz band only. The ends of the
    window are not run with mismatch: the seeds' cost would treble, and the trim, which mismatch moves, is
    judged and kept at mid-window.
 
@@ -34,7 +34,7 @@ every other band, point and seed.
 
 ### The divider deck
 
-The divider runs on a stand-in for the bias and regulator: the regulator's own vdiv devices, the 15 pass
+The divider runs on a stand-in for the bias and regulator: the regulator's own vdiv devices, the 17 pass
 instances and the decoupling capacitor, copied from the netlist with any mismatch drawn on them, with their
 gate held by a source at its level in the VCO run at the same band and point. The regulator sets its gate from
 its replica and not from vdiv, so the stand-in keeps what vdiv sees: the same devices, the same gate level,
@@ -44,7 +44,7 @@ anything else on vdiv. The supply sweep (below) runs the bias and regulator them
 The injection is tanh(3 sin) of the input's phase at the supply's swing through 1 kohm to each side, which
 gives edges of about 15 ps at 8 GHz, as the VCO's 6-fin buffers drive op and on. i, q, ib and qb each drive a
 3-fin inverter, the stand-in for divm's input select and chkdiv's samplers used by `benches/ilfd.sp`. The deck
-has 160 devices (ilfd 137, 15 pass devices and 8 load devices), against 191 with the bias, regulator and the
+has 162 devices (ilfd 137, 17 pass devices and 8 load devices), against 193 with the bias, regulator and the
 pump's bias diode, and runs at a 2.5 ps maximum step; at 4 ps it stops with the time step too small at tt,
 with the stand-in as with the regulator. A run that stops with the time step too small runs once more at 1 ps.
 
@@ -68,7 +68,8 @@ held 5 ns at each point), and the start is within about 1 mV of vdiv's settled l
 The supply sweep (`python -m benches.divider --corner C --sweep supply`, outside CI) runs the trim and the six
 edge runs of the 8 GHz band once on the stand-in and once on the bias, regulator and pump's bias diode, with
 vring on a resistor of the ring's measured level over its current. Both decks start the same way, and the
-second takes the code kept on the first. Schematic, the divider of this revision:
+second takes the code kept on the first. Schematic, the divider with 15 vdiv pass instances (not run since
+the two more):
 
 | Corner | Band | Codes that lock, stand-in and regulator | Code kept | Largest difference of a code's frequency (%) | Largest difference of an edge (MHz) | the same, % of the half range | CPU minutes |
 |---|---|---|---|---|---|---|---|
@@ -122,7 +123,7 @@ range sets it. The check has not been repeated with the chirps that start in loc
 
 Device evaluation sets the cost: 99% of a divider run's time points sit at the 2.5 ps maximum step (tt), so a
 run costs in proportion to its devices and its length. Each run below is one ngspice run of band 4 at
-mid-window at tt, with one other run beside it:
+mid-window at tt, with one other run beside it, with 15 vdiv pass instances:
 
 | Run | Length (ns) | Bias and regulator, 191 devices (CPU s) | Stand-in, 160 devices (CPU s) |
 |---|---|---|---|
@@ -135,7 +136,7 @@ each range past 12% costs one more edge run of 8.7 ns. The seeds take half of th
 deck costs nearly twice the CPU time on a loaded machine (the stand-in's trim run: 17.3 s beside one other
 run, 31.1 s at a load average of 7), so `cpu_minutes` depends on what else runs.
 
-The bench on the divider of this revision (`signoff sim signoff/pll.toml divider --corner C`, schematic), two
+The bench with 15 vdiv pass instances (`signoff sim signoff/pll.toml divider --corner C`, schematic), two
 corners at a time beside other benches' runs, at load averages of 6 to 10:
 
 | Figure | tt | ss | ff |
@@ -146,7 +147,9 @@ corners at a time beside other benches' runs, at load averages of 6 to 10:
 
 Before a band's later points started wide, the tt run cost 17.62 CPU minutes with 7 edge runs again, and the
 same figures. From the per-run costs above, a corner would take about 12 CPU minutes on a quiet machine; we
-have not run it on one. The plan's 10 minutes are not met.
+have not run it on one. The plan's 10 minutes are not met. With 17 instances, the three corners at once at
+load averages of about 4 to 5, each corner ran 10 or 11 edge runs again over 18% and took 20.7 to 21.5 CPU minutes
+(Results).
 
 What we left: the 2.5 ps step, since 4 ps stops with the time step too small; the sweep's rate and span,
 which set the lag that the correction removes; the trim's holds, which must hold two edges of a 3 GHz output
@@ -167,67 +170,79 @@ of the divider, which the bench takes as it is.
 
 ## Results
 
-The row is met at tt and fails at ff, and at ss the bench prints no `lock_ratio`. With the steady tail device
-gated by vdiv (design notes, "Half locking range of 6 to 7%, not 8%") the half range is 5.9 to 8.2% at every
-corner, against 4.3 to 5.4% before, and every band and seed at tt and ff gives a figure. At ff the kept code
-sits low at the bottom of the window in bands 7, 9 and 10 (tracking errors of +3.0 to +4.5% at 0.15 V), and at
-ss the divider runs slow against the VCO, so every trim run locks up to code 7, the kept code sits below the
-centre and seed 10 locks at codes 6 and 7 only, which raises ratio_fail. Runs of
+The row is met at tt and ss and misses by 0.007 at ff, where seed 10 locks at codes 1 and 3 to 5 but not at
+code 2, so the logic keeps code 4 of the shorter run. With 17 vdiv pass instances (design notes, "Divider pass
+device of 17 one-fin instances") the divider runs faster against the VCO at every corner, so at ss the bands'
+trim runs end at code 5 and the seeds' at codes 4 to 7, where every run ended at code 7 before, and at tt and
+ff every band's run starts at code 0. Runs of
 `signoff sim signoff/pll.toml divider --corner C`, schematic, the three corners at once:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | bands kept for 6.0 to 8.0 GHz | 4, 5, 6, 8, 9 | 3, 4, 5, 6, 7 | 6, 7, 9, 10, 12 |
-| codes kept at the bands | 4, 4, 4, 4, 3 | 5, 5, 4, 5, 4 | 4, 3, 3, 3, 4 |
-| half range, lowest to highest (%) | 5.89 to 7.88 | 5.97 to 7.98 | 6.11 to 8.16 |
-| tracking error, lowest to highest (%) | -1.49 to +3.14 | -1.39 to +5.05 | -2.85 to +4.48 |
-| worst ratio of the bands, and where | 4.62 (band 4, 0.15 V, code 4) | 1.71 (band 5, vdd - 0.15 V, code 4) | 1.59 (band 7, 0.15 V, code 3) |
-| seeds at mid-window of the 8 GHz band | 10 of 10 read; ratios 2.37 to 45.1 | 9 of 10 read, seed 10 ratio_fail (codes 6 and 7); ratios 1.42 to 48.3 | 10 of 10 read; ratios 2.67 to 22.7 |
-| worst ratio measured, and where | 2.37 (seed 10, band 4, mid-window, code 5) | 1.42 (seed 3, band 3, mid-window, code 5) | 1.59 (band 7, 0.15 V, code 3) |
-| `lock_ratio` | 2.3676 | none | 1.5940 |
-| CPU minutes | 23.78 | 27.34 | 26.04 |
+| codes kept at the bands | 2, 2, 2, 1, 1 | 2, 2, 2, 2, 2 | 2, 1, 1, 1, 1 |
+| half range of the bands, lowest to highest (%) | 6.29 to 6.56 | 6.63 to 6.93 | 6.28 to 6.98 |
+| half range with the seeds, lowest to highest (%) | 6.16 to 8.07 | 6.32 to 8.49 | 6.28 to 8.12 |
+| tracking error, lowest to highest (%) | -2.75 to +1.56 | -2.97 to +2.05 | -3.50 to +3.40 |
+| worst ratio of the bands, and where | 2.31 (band 9, 0.15 V, code 1) | 2.24 (band 7, 0.15 V, code 2) | 2.03 (band 7, 0.15 V, code 1) |
+| seeds at mid-window of the 8 GHz band | 10 of 10 read; ratios 4.02 to 47.2 | 10 of 10 read; ratios 3.18 to 21.9 | 10 of 10 read; ratios 1.99 to 39.1 |
+| worst ratio measured, and where | 2.31 (band 9, 0.15 V, code 1) | 2.24 (band 7, 0.15 V, code 2) | 1.99 (seed 10, band 6, mid-window, code 4) |
+| `lock_ratio` | 2.3123 | 2.2418 | 1.9934 |
+| edge runs again over 18% | 10 | 10 | 11 |
+| CPU minutes | 20.66 | 21.07 | 21.47 |
 
-The wider range costs less than the narrow one: fewer edge runs lag past the half range, and the bench took
-24 to 27 CPU minutes against 31.7 before, still above the limit of 20 and the aim of 12. At ss many edge runs
-found no operating point at vctrl and ran again 0.5 mV above it, or from code 0 ramped to the kept code, and
-all of them then ran.
+With 15 pass instances the same bench read no figure at ss (band 7 locked at every code, and the seeds read
+1.21 to 1.44 where they read) and 1.36 at ff (band 6, 0.15 V, code 3); at tt the earlier bench read 2.37.
+The worst points now sit at the slow bands' 0.15 V end at tt and ss, where the kept code runs fast
+(tracking errors near -3%), and at ff band 7's 0.15 V end, where it runs slow (+3.40%): the divider's
+frequency still rises faster than the VCO's over the window at ff. The runs that start at code 0 are cut
+there, which moves the kept code by up to one code towards the fast side.
 
 Each point, as f_vco (GHz), then the edges after the lag correction (GHz), half range and tracking error (%),
 ratio and the lag removed (% of the half range). Codes are those that locked, then the code kept:
 
 | Run | Band | Locking codes, kept | 0.15 V | mid-window | vdd - 0.15 V |
 |---|---|---|---|---|---|
-| tt | 4 | 3 to 6; 4 | 7.352; 6.779, 7.721; 6.50, +1.41; 4.62; 42 | 8.055; 7.481, 8.513; 6.45, +0.72; 8.93; 40 | 8.831; 8.235, 9.370; 6.45, +0.32; 19.9; 36 |
-| tt | 5 | 2 to 6; 4 | 6.921; 6.423, 7.299; 6.38, +0.89; 7.19; 46 | 7.595; 7.080, 8.051; 6.42, +0.39; 16.6; 42 | 8.345; 7.798, 8.867; 6.42, +0.15; 44; 38 |
-| tt | 6 | 1, 3 to 6; 4 | 6.511; 6.071, 6.891; 6.33, +0.46; 13.7; 48 | 7.156; 6.703, 7.603; 6.29, +0.05; 130; 45 | 7.877; 7.384, 8.386; 6.35, -0.09; 68.7; 41 |
-| tt | 8 | 0, 2 to 6; 4 | 5.733; 5.420, 6.134; 6.18, -0.77; 8; 55 | 6.314; 5.986, 6.775; 6.18, -1.03; 5.99; 51 | 6.962; 6.601, 7.465; 6.15, -1.01; 6.08; 47 |
-| tt | 9 | 0 to 6; 3 | 5.379; 4.992, 5.648; 6.16, +1.11; 5.56; 61 | 5.931; 5.517, 6.234; 6.10, +0.94; 6.48; 55 | 6.545; 6.091, 6.871; 6.02, +0.98; 6.13; 52 |
-| ss | 3 | 2, 4 to 7; 5 | 7.590; 6.986, 7.954; 6.47, +1.61; 4.02; 42 | 8.035; 7.388, 8.414; 6.50, +1.70; 3.82; 40 | 8.530; 7.817, 8.920; 6.59, +1.93; 3.42; 37 |
-| ss | 4 | 3 to 7; 5 | 7.038; 6.499, 7.393; 6.43, +1.33; 4.82; 45 | 7.465; 6.878, 7.824; 6.44, +1.56; 4.13; 43 | 7.939; 7.280, 8.295; 6.52, +1.94; 3.36; 40 |
-| ss | 5 | 1 to 7; 4 | 6.526; 5.916, 6.721; 6.37, +3.29; 1.94; 49 | 6.929; 6.266, 7.107; 6.29, +3.63; 1.73; 48 | 7.383; 6.631, 7.580; 6.68, +3.90; 1.71; 42 |
-| ss | 6 | 0, 1, 3 to 7; 5 | 6.049; 5.635, 6.388; 6.27, +0.62; 10.1; 53 | 6.433; 5.962, 6.763; 6.29, +1.11; 5.69; 50 | 6.860; 6.312, 7.163; 6.32, +1.81; 3.48; 47 |
-| ss | 7 | 0, 2 to 7; 4 | 5.583; 5.148, 5.832; 6.23, +1.71; 3.65; 58 | 5.939; 5.449, 6.159; 6.11, +2.33; 2.62; 56 | 6.335; 5.768, 6.568; 6.49, +2.70; 2.4; 50 |
-| ff | 6 | 3 to 5; 4 | 6.929; 6.372, 7.342; 7.07, +1.05; 6.74; 40 | 7.965; 7.497, 8.573; 6.70, -0.87; 7.67; 37 | 8.996; 8.599, 9.794; 6.50, -2.18; 2.98; 33 |
-| ff | 7 | 2 to 5; 3 | 6.610; 5.875, 6.778; 7.14, +4.48; 1.59; 42 | 7.611; 6.922, 7.919; 6.72, +2.57; 2.62; 40 | 8.609; 7.957, 9.066; 6.51, +1.15; 5.65; 36 |
-| ff | 9 | 1 to 5; 3 | 6.001; 5.399, 6.207; 6.97, +3.41; 2.04; 48 | 6.932; 6.369, 7.264; 6.57, +1.69; 3.89; 44 | 7.864; 7.322, 8.330; 6.44, +0.49; 13.2; 41 |
-| ff | 10 | 0 to 6; 3 | 5.712; 5.164, 5.931; 6.91, +2.97; 2.33; 51 | 6.609; 6.097, 6.941; 6.47, +1.37; 4.73; 47 | 7.508; 7.013, 7.959; 6.32, +0.30; 20.7; 43 |
-| ff | 12 | 0, 2 to 6; 4 | 5.164; 4.856, 5.560; 6.76, -0.83; 8.11; 54 | 5.993; 5.737, 6.511; 6.32, -2.14; 2.96; 51 | 6.828; 6.597, 7.460; 6.14, -2.85; 2.15; 47 |
+| tt | 4 | 0 to 4; 2 | 7.352; 6.915, 7.879; 6.52, -0.60; 10.9; 42 | 8.055; 7.607, 8.672; 6.54, -1.03; 6.32; 38 | 8.831; 8.348, 9.517; 6.54, -1.14; 5.74; 34 |
+| tt | 5 | 0 to 4; 2 | 6.921; 6.565, 7.486; 6.56, -1.48; 4.43; 43 | 7.595; 7.231, 8.235; 6.49, -1.79; 3.63; 40 | 8.345; 7.936, 9.040; 6.50, -1.69; 3.86; 36 |
+| tt | 6 | 0 to 4; 2 | 6.511; 6.232, 7.091; 6.45, -2.25; 2.86; 45 | 7.156; 6.856, 7.808; 6.49, -2.40; 2.71; 42 | 7.877; 7.534, 8.575; 6.47, -2.20; 2.94; 39 |
+| tt | 8 | 0 to 3; 1 | 5.733; 5.470, 6.204; 6.29, -1.78; 3.52; 54 | 6.314; 6.022, 6.847; 6.41, -1.86; 3.45; 47 | 6.962; 6.619, 7.529; 6.43, -1.58; 4.06; 44 |
+| tt | 9 | 0 to 3; 1 | 5.379; 5.179, 5.882; 6.36, -2.75; 2.31; 55 | 5.931; 5.709, 6.479; 6.31, -2.68; 2.35; 50 | 6.545; 6.274, 7.125; 6.35, -2.32; 2.74; 46 |
+| ss | 3 | 0 to 5; 2 | 7.590; 7.019, 8.049; 6.84, +0.74; 9.18; 38 | 8.035; 7.413, 8.501; 6.84, +0.98; 6.98; 37 | 8.530; 7.827, 8.993; 6.93, +1.43; 4.85; 34 |
+| ss | 4 | 0 to 5; 2 | 7.038; 6.564, 7.520; 6.78, -0.05; 130; 41 | 7.465; 6.934, 7.945; 6.79, +0.35; 19.6; 40 | 7.939; 7.323, 8.409; 6.90, +0.93; 7.45; 37 |
+| ss | 5 | 0 to 5; 2 | 6.526; 6.140, 7.024; 6.72, -0.85; 7.89; 44 | 6.929; 6.487, 7.429; 6.78, -0.41; 16.5; 42 | 7.383; 6.851, 7.861; 6.86, +0.37; 18.7; 39 |
+| ss | 6 | 0 to 5; 2 | 6.049; 5.744, 6.561; 6.63, -1.68; 3.95; 48 | 6.433; 6.066, 6.937; 6.70, -1.06; 6.35; 45 | 6.860; 6.412, 7.347; 6.80, -0.28; 24.1; 42 |
+| ss | 7 | 0 to 5; 2 | 5.583; 5.371, 6.138; 6.67, -2.97; 2.24; 49 | 5.939; 5.675, 6.489; 6.70, -2.35; 2.84; 47 | 6.335; 5.989, 6.871; 6.86, -1.48; 4.63; 43 |
+| ff | 6 | 0 to 4; 2 | 6.929; 6.406, 7.367; 6.98, +0.62; 11.2; 40 | 7.965; 7.511, 8.587; 6.68, -1.05; 6.37; 37 | 8.996; 8.584, 9.780; 6.51, -2.03; 3.21; 33 |
+| ff | 7 | 0 to 3; 1 | 6.610; 5.951, 6.834; 6.91, +3.40; 2.03; 45 | 7.611; 6.986, 7.983; 6.66, +1.69; 3.94; 40 | 8.609; 8.001, 9.110; 6.48, +0.62; 10.4; 37 |
+| ff | 9 | 0 to 3; 1 | 6.001; 5.497, 6.316; 6.94, +1.61; 4.31; 46 | 6.932; 6.458, 7.368; 6.58, +0.27; 24.2; 43 | 7.864; 7.403, 8.413; 6.38, -0.55; 11.6; 40 |
+| ff | 10 | 0 to 3; 1 | 5.712; 5.281, 6.047; 6.76, +0.85; 7.93; 50 | 6.609; 6.206, 7.059; 6.43, -0.36; 17.8; 47 | 7.508; 7.105, 8.068; 6.35, -1.03; 6.17; 42 |
+| ff | 12 | 0 to 3; 1 | 5.164; 4.841, 5.537; 6.71, -0.48; 13.9; 55 | 5.993; 5.695, 6.470; 6.37, -1.47; 4.33; 51 | 6.828; 6.525, 7.399; 6.28, -1.93; 3.26; 45 |
 
 The seeds, at mid-window of the 8 GHz band (tt band 4, f_vco 8.055 GHz; ss band 3, 8.035 GHz; ff band 6,
 7.965 GHz), as locking codes, kept code, half range and tracking error (%), and ratio:
 
 | Seed | tt | ss | ff |
 |---|---|---|---|
-| 1 | 1, 3 to 5; 4; 5.94, -1.49; 3.99 | 2 to 7; 4; 6.04, +1.99; 3.03 | 2 to 5; 3; 6.27, +0.89; 7.07 |
-| 2 | 2 to 6; 4; 6.05, -0.46; 13 | 2, 4 to 7; 5; 5.97, +0.60; 9.94 | 2 to 5; 3; 6.31, +2.04; 3.1 |
-| 3 | 3 to 7; 5; 7.00, +0.15; 45.1 | 4 to 7; 5; 7.18, +5.05; 1.42 | 2 to 6; 4; 7.32, +1.31; 5.6 |
-| 4 | 3 to 6; 4; 6.41, +0.25; 25.2 | 3 to 7; 5; 6.39, +1.42; 4.49 | 2 to 5; 3; 6.79, +2.54; 2.67 |
-| 5 | 2 to 6; 4; 6.73, +1.37; 4.92 | 3, 5 to 7; 6; 6.88, +0.18; 37.4 | 2 to 6; 4; 6.99, -0.61; 11.4 |
-| 6 | 1 to 5; 3; 5.89, +0.86; 6.82 | 1, 3 to 7; 5; 5.97, -1.39; 4.29 | 1 to 5; 3; 6.11, +0.69; 8.83 |
-| 7 | 4 to 7; 5; 6.48, +0.69; 9.43 | 5 to 7; 6; 6.40, +2.47; 2.59 | 3 to 6; 4; 6.80, +1.97; 3.45 |
-| 8 | 2 to 7; 4; 7.88, +3.14; 2.51 | 4 to 7; 5; 7.98, +4.63; 1.72 | 2 to 6; 4; 8.16, +1.22; 6.68 |
-| 9 | 2 to 5; 3; 5.93, +1.90; 3.12 | 3 to 7; 5; 5.98, -0.12; 48.3 | 2 to 5; 3; 6.19, +0.54; 11.6 |
-| 10 | 4 to 7; 5; 5.92, +2.50; 2.37 | 6 and 7, ratio_fail | 4 to 6; 5; 6.18, -0.27; 22.7 |
+| 1 | 0 to 4; 2; 6.31, -1.43; 4.42 | 0 to 5; 2; 6.77, +0.70; 9.64 | 0 to 3; 1; 6.43, +2.27; 2.83 |
+| 2 | 0 to 4; 2; 8.07, -0.70; 11.5 | 0 to 6; 3; 8.49, -0.43; 19.9 | 0 to 4; 2; 8.12, -1.03; 7.86 |
+| 3 | 0 to 5; 2; 6.25, +1.21; 5.16 | 0 to 6; 3; 6.41, +1.16; 5.54 | 0 to 4; 2; 6.39, +1.14; 5.61 |
+| 4 | 0 to 4; 2; 6.84, -1.38; 4.95 | 0 to 5; 2; 7.13, +1.00; 7.14 | 0 to 3; 1; 6.98, +1.79; 3.89 |
+| 5 | 0 to 4; 2; 7.73, -0.81; 9.56 | 0 to 6; 3; 8.11, -0.40; 20.2 | 0 to 4; 2; 7.82, -1.50; 5.23 |
+| 6 | 0 to 3; 1; 6.62, -1.65; 4.02 | 0 to 4; 2; 6.91, -2.17; 3.18 | 0 to 3; 1; 6.63, -0.18; 37.3 |
+| 7 | 1 to 5; 3; 6.56, +0.95; 6.9 | 2 to 7; 4; 6.76, +1.67; 4.05 | 1 to 5; 3; 6.59, -0.17; 39.1 |
+| 8 | 0 to 4; 2; 6.16, -0.13; 47.2 | 0 to 6; 3; 6.32, -0.29; 21.9 | 0 to 4; 2; 6.38, -0.24; 26.2 |
+| 9 | 0 to 4; 2; 6.40, -1.07; 5.98 | 0 to 5; 2; 6.58, +1.30; 5.07 | 0 to 3; 1; 6.50, +2.19; 2.97 |
+| 10 | 1 to 6; 3; 6.86, +1.56; 4.41 | 2 to 7; 4; 7.10, +2.05; 3.47 | 1, 3 to 5; 4; 6.97, -3.50; 1.99 |
+tt cpu 20.66 codes [2, 2, 2, 1, 1]
+tt bands [4, 5, 6, 8, 9]
+tt half bands 6.29 6.56
+ss cpu 21.07 codes [2, 2, 2, 2, 2]
+ss bands [3, 4, 5, 6, 7]
+ss half bands 6.63 6.93
+ff cpu 21.47 codes [2, 1, 1, 1, 1]
+ff bands [6, 7, 9, 10, 12]
+ff half bands 6.28 6.98
 
 ## Sweeps outside CI
 

@@ -124,6 +124,19 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   The range cannot reach the plan's 8%. The bench's trim run takes a code as locking within about 2.5% beyond an edge, and at the slow bands the band capacitors shrink the trim step below 3%, so past about 7% every one of the eight codes locks and the logic raises ratio_fail. With the steady device gated by en the range also came out widest at ss, where the trim step is smallest (18.5% over the eight codes at band 4, against 25% at tt and 33% at ff; `python -m sim.deck benches/ilfd.sp --corner C`), and narrowest at ff, where the step is largest. Gated by vdiv, which sits highest at ss and lowest at ff, it evens the range over the corners; we keep 7 fins. Trim capacitors 1.25 and 1.5 times larger, with 4 and 3 fins gated by en, slowed every code, so the runs ended at code 7 and the worst ratio at ff band 6 fell to 1.19 and 1.61. The replace devices went from 4 to 3 fins: with injection off the divider then runs 0.41% below, 0.10% above and 0.90% below the locking centre at tt, ss and ff (ilfd deck, vdiv 0.435 V), where 4 fins put it 1.9% above at tt. The steady device, now at a small overdrive, raises the divider's mismatch sigma (`make ilfd-mismatch CORNER=C`: 2.14, 2.24 and 2.12% at tt, ss and ff, against 1.89, 1.92 and 1.92%); seven 1-fin instances gave 2.00% at tt with other draws and 12 more devices, so they were not kept.
 
   In the divider bench with these devices (`signoff sim signoff/pll.toml divider --corner C`, schematic, `doc/divider.md`) the half range is 5.9 to 8.2% at every corner and the row is met at tt (2.37, seed 10, code 5, tracking error +2.50%). At ff it reads 1.59 (band 7, 0.15 V, code 3, +4.48%): the trim step there is about 4.3%, the logic keeps the lower of two middle codes, and the divider's frequency rises about 3% more than the VCO's over the window, so the kept code sits up to 4.5% slow at 0.15 V in bands 7, 9 and 10. At ss every trim run locks up to code 7, since the divider runs about 3% slow against the VCO there (trim 4 at 0.971 of half the VCO, entry above); the kept code then sits below the centre (tracking errors up to +5.05%, worst ratio measured 1.42 at seed 3), and seed 10 locks at codes 6 and 7 only and raises ratio_fail, so ss prints no `lock_ratio`. The next attempt lies outside the tails: centre the divider at ss and match its gain over vctrl to the VCO's at ff, both in how vdiv feeds the ring, or a trim step that stays near 3% over the corners.
+- **Ratio under 2.0, attempt 3 of 3: the trim centred at ss (open at ff).** On the bench that starts each chirp in lock, the divider of attempt 2 read no figure at ss and 1.36 at ff (`signoff sim signoff/pll.toml divider --corner C`, schematic): at ss every code locked at band 7 and the runs elsewhere ended at code 7, and ratios of 1.21 to 1.54 were read (seeds 7, 10 and 3, band 4 at vdd - 0.15 V); at ff band 6 kept code 3 of codes 2 to 5, and its 0.15 V point sat 5.2% slow against a 7.1% half range. At tt it read 2.37 on the earlier bench. The divider ran about 3% slow against the VCO at ss, so the runs were cut at code 7 and the kept code sat slow.
+
+  We raised vdiv by adding vdiv pass instances and ran the trim at mid-window, and at ff band 6 the edges at 0.15 V (`benches/divider.py` functions on the bench's circuit, schematic). Codes that lock, then the code kept:
+
+  | vdiv pass instances | ss, bands 3 to 7 | tt, bands 4 and 9 | ff, bands 6, 7, 10 and 12 |
+  |---|---|---|---|
+  | 15 (attempt 2) | runs ending at code 7; band 7 every code, ratio_fail | 3 to 6; 4 and 0 to 6; 3 | band 6: 2 to 5; 3, 0.15 V at +5.2%, ratio 1.36 |
+  | 16 | band 3: 1 to 7; 4; band 7: every code, ratio_fail | not run | not run |
+  | 17 | 0 to 5; 2 at every band | 0 to 4; 2 and 0 to 3; 1 | 0 to 4; 2, then 0 to 3; 1; band 6 at 0.15 V: +0.62%, half range 6.98%, ratio 11.2 |
+
+  Two more instances move the runs by about two codes at ss and by two to three at tt and ff, so the pass devices do not give the larger move at ss that we aimed at: every band's run at tt and ff now starts at code 0, and at ss the bands' runs end at code 5 and the seeds' at codes 4 to 7. Still, the kept code sits nearer the centre at every corner, since a run cut at code 0 by a code or two moves the lower-middle code less than one cut at code 7. The divider bench with 17 instances (`signoff sim signoff/pll.toml divider --corner C`, schematic, the three corners at once) reads 2.31 at tt (band 9, 0.15 V, code 1, tracking error -2.75%), 2.24 at ss (band 7, 0.15 V, code 2, -2.97%) and 1.99 at ff (seed 10, band 6, mid-window, code 4, -3.50%). At ff seed 10 locks at codes 1 and 3 to 5 but not at code 2, so the logic keeps code 4 of the shorter run; among the bands the worst at ff is 2.03 (band 7, 0.15 V, code 1, +3.40%). We keep 17 instances: the row is met at tt and ss and misses by 0.007 at ff.
+
+  Not tried for want of time: reducing the divider's extra rise over the window at ff (the tail's share as vdiv moves), a fractional pass instance, and a trim step that stays near 3% over the corners. A code that fails inside a run of locking codes (ff seed 10) is the trim run's 1.0 ns window against a beat near the edge, or the divider's own; it has not been looked into.
 
 ## Detector, pump and filter
 - **Standby leakage of 4.7 nA at ss.** The buffer's first stage balanced only near 200 uA of driver current, so at its 10 uA standby current the offset was 36 mV. An l = 80n pair, an 8-fin load mirror and a 30 uA idle sink bring it to 1.3 mV and 0.02 nA.
