@@ -136,7 +136,15 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 
   Two more instances move the runs by about two codes at ss and by two to three at tt and ff, so the pass devices do not give the larger move at ss that we aimed at: every band's run at tt and ff now starts at code 0, and at ss the bands' runs end at code 5 and the seeds' at codes 4 to 7. Still, the tracking errors now lie within -3.50 and +3.40% at every corner and every run reads, against +5.2% at ff and ratio_fail at ss before. The divider bench with 17 instances (`signoff sim signoff/pll.toml divider --corner C`, schematic, the three corners at once) reads 2.31 at tt (band 9, 0.15 V, code 1, tracking error -2.75%), 2.24 at ss (band 7, 0.15 V, code 2, -2.97%) and 1.99 at ff (seed 10, band 6, mid-window, code 4, -3.50%). At ff seed 10 locks at codes 1 and 3 to 5 but not at code 2, so the logic keeps code 4 of the shorter run; among the bands the worst at ff is 2.03 (band 7, 0.15 V, code 1, +3.40%). We keep 17 instances: the row is met at tt and ss and misses by 0.007 at ff.
 
-  Not tried for want of time: reducing the divider's extra rise over the window at ff (the tail's share as vdiv moves), a fractional pass instance, and a trim step that stays near 3% over the corners. A code that fails inside a run of locking codes (ff seed 10) is the trim run's 1.0 ns window against a beat near the edge, or the divider's own; it has not been looked into. The divider itself did not change, only vdiv, so its free-running frequency against the locking centre, the injection's entry and the trim's steps were not run again; the half range of the bands stays at 6.28 to 6.98%.
+  To reduce the divider's extra rise over the window at ff we moved part of each steady device from vdiv to en, with 17 pass instances, and ran band 7's trim and its edges at 0.15 V and vdd - 0.15 V (`benches/divider.py` functions on the bench's circuit, schematic). Half range and tracking error (%), and ratio, at 0.15 V, then at vdd - 0.15 V:
+
+  | Steady device, each tail | ff, band 7 | ss, band 7 |
+  |---|---|---|
+  | 7 fins gated by vdiv (kept; divider bench) | 6.91, +3.40; 2.03, then 6.48, +0.62 | 6.67, -2.97; 2.24, then 6.86, -1.48 |
+  | 6 fins by vdiv and 1 by en | 5.99, +2.74; 2.19, then 5.92, +0.21 | not run |
+  | 5 fins by vdiv and 2 by en | 5.32, +2.29; 2.32, then 5.43, -0.14 | 5.44, -3.90; 1.40, then 5.73, -2.40 |
+
+  The fins moved to en cut the rise over the window by only 0.25 to 0.35% of the 2.8%, narrow the half range below 6%, and at ss the kept code sits further off at 0.15 V, so neither was kept. Not tried for want of time: a fractional pass instance, a tail whose share follows vctrl as the VCO's current does, and a trim step that stays near 3% over the corners. A code that fails inside a run of locking codes (ff seed 10) is the trim run's 1.0 ns window against a beat near the edge, or the divider's own; it has not been looked into. The divider itself did not change, only vdiv, so its free-running frequency against the locking centre, the injection's entry and the trim's steps were not run again; the half range of the bands stays at 6.28 to 6.98%.
 
 ## Detector, pump and filter
 - **Standby leakage of 4.7 nA at ss.** The buffer's first stage balanced only near 200 uA of driver current, so at its 10 uA standby current the offset was 36 mV. An l = 80n pair, an 8-fin load mirror and a 30 uA idle sink bring it to 1.3 mV and 0.02 nA.
