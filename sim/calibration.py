@@ -17,6 +17,11 @@ PUMP_TABLE = [5, 5, 5, 5, 3, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0]
 VCO_WINDOW = (2.5e-9, 4.5e-9)
 DIVIDER_WINDOW = (4.0e-9, 7.0e-9)
 
+# With injection on, the divider's phase pulls in from the start with a time constant near 0.7 ns (held run at
+# typical, band 4, trim 1, on 17 vdiv pass instances), and at 4 ns it still drifts 0.26% against half the VCO.
+# An injected divider's frequency is taken from 5 ns, where it is within 0.04%.
+INJECTED_START = 5.0e-9
+
 # The held runs aim the started-in-lock runs at 8.0 GHz. On the divider's sub-deck at typical, band 4, trim 7
 # and 0.295 V, the VCO ran 0.008% from the whole deck, against the 0.14% that leaves 20 ps of start transient.
 HELD_SUBDECK = "divider"
@@ -66,7 +71,8 @@ def counting_run(folder, codes, preset, held, inject, divider, name, subdeck=Non
     vco = waveform.frequency(table["time"], table["v(xpll.op)"], vdd / 2, start=start)
     result = {"vco_hz": vco, "vctrl": float(table["v(vctrl)"][-1])}
     if divider:
-        result["divider_hz"] = waveform.frequency(table["time"], table["v(xpll.i)"], vdd / 2, start=start)
+        result["divider_hz"] = waveform.frequency(table["time"], table["v(xpll.i)"], vdd / 2,
+                                                  start=INJECTED_START if inject else start)
     return result
 
 

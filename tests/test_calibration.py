@@ -1,3 +1,4 @@
+import math
 import re
 
 import pytest
@@ -55,3 +56,25 @@ def test_divider_off_half_the_vco_is_not_locked(divider_hz):
 def test_divider_lock_needs_the_divider_count():
     with pytest.raises(KeyError):
         calibration.divider_locked({"vco_hz": 8.0e9})
+
+
+# INJECTED DIVIDER
+def pulling_divider(folder, name, *_args, **_kwargs):
+    """A VCO at 8 GHz and a divider at half of it whose phase pulls in by 1.5 cycles with a 0.9 ns time
+    constant: 0.14% off half the VCO from 4 ns and 0.07% from 5 ns."""
+    time = [index * 1e-12 for index in range(7001)]
+    vco = [0.35 + 0.3 * math.sin(2 * math.pi * 8.0e9 * t) for t in time]
+    lag = [1.5 * math.exp(-t / 0.9e-9) for t in time]
+    divider = [0.35 + 0.3 * math.sin(2 * math.pi * (4.0e9 * t + phase)) for t, phase in zip(time, lag)]
+    rows = [f"{t:.6e} {v:.6f} 0.3 {d:.6f}" for t, v, d in zip(time, vco, divider)]
+    (folder / f"{name}.txt").write_text(" time v(xpll.op) v(vctrl) v(xpll.i)\n" + "\n".join(rows) + "\n")
+
+
+def test_injected_divider_is_judged_after_its_pull_in(tmp_path, monkeypatch):
+    monkeypatch.setattr(calibration, "simulate", lambda folder, name, *_: pulling_divider(tmp_path, name))
+    monkeypatch.setattr(calibration, "supply", lambda: 0.7)
+    codes = calibration.Codes(band=4, trim=1)
+    injected = calibration.counting_run(tmp_path, codes, 2, 0.34, True, True, "held")
+    free = calibration.counting_run(tmp_path, codes, 2, 0.34, False, True, "free")
+    assert calibration.divider_locked(injected)
+    assert not calibration.divider_locked(free)
