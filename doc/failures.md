@@ -211,6 +211,14 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Divider slow on its real vdiv at ss.** In the loop bench at ss (`signoff sim signoff/pll.toml loop --corner ss`, schematic, the regulator fed by current and the capacitor trim), the trim search with injection off ended at code 7, the held run found the divider at 0.945 of half the VCO's 7.98 GHz with injection on, and the transistor run counted 33 and 34 VCO cycles a reference cycle while its error grew to 963 ps. At tt the same search also ended at code 7. The cause was the passive spread of the divider's trim capacitors, not vdiv (divider entries). With the pmos-capacitor trim and 15 pass instances the search keeps code 5 at ss and the held run finds the divider at half the VCO.
 - **Divider stopped at ff.** In the loop bench at ff the trim search ended at code 5, but in the first held run, with injection on and vctrl held at 0.330 V, the divider's output i crossed mid-supply once and then stayed above it while the VCO ran at 8 GHz, so the bench stopped with no divider edges. The divider's output buffers could not resolve a ring that swings only to vdiv (divider entries). A first-feedback-edge run on the whole deck, run on by hand to 22 ns, showed the divider locked at 3.997 GHz with i swinging only from 0.39 V to vdd, above the 0.37 V mid-supply, so the divide-by-M saw no edges; the divider's sub-deck, with lighter loads on i and q, still counted it. With the skewed buffers the loop bench at ff keeps band 6 and trim 3 and locks: 32 VCO cycles in each of the last ten reference cycles and 4.97 ps of wander.
 - **Pump charge at ss swamped the error after the loop closed.** In the loop bench at ss the divider locked (band 3, trim 5, held 0.2972 V at 7.982 GHz) and each of the last ten reference cycles held 32 VCO cycles, but the phase error ran +10.5, -23.4 and then +36.0 ps, and only 6 of 11 cycles moved the filter's charge with the error's sign, so no wander was printed. The filter gained 4.8, 4.6, 3.8, 2.6 and 1.5 fC in the first five cycles whatever the error's sign, where 10 ps of error gives about 0.5 fC. The cause was the pump's down bias, which the loop deck starts cold 9 ns before the loop closes: at ss the down current was 0.1 of 45 uA at 9 ns and took 44 ns to settle, so each reset overlap put up charge only (pump entries). With the Miller-compensated replica amplifier the bench at ss (`signoff sim signoff/pll.toml loop --corner ss`, schematic) kept band 3, trim 5 and pump code 3 and held 0.3135 V, then stopped at its pump run, whose operating point fails at ss with this block and with the one before it (Model bench, pump run). Runs A and B of that bench, run by hand with its codes and held voltage (`closed_loop.step_pair`, 18 cycles, 21 minutes), lock: the error runs +10.3 ps, then up to +59.3 ps at the eighth edge and back to +46.0 ps at the last, every one of the 18 cycles moves the charge with the error's sign, each of the last ten holds 32 VCO cycles, and the wander is 13.2 ps. vctrl ends at 0.330 V, 17 mV above the held voltage, which is the slow pull-in seen in the error: the held run at ss leaves vctrl about that much low (open). fb's move after the 100 ps step peaks at 108.2 ps, against 109.9 ps at tt; with no pump run there is no model and no step_error_pct at ss.
+- **Power bench read a locked divider as unlocked.** On 17 vdiv pass instances the power bench at tt kept
+  band 4 and trim 1 and stopped: "divider not locked at trim 1 with vctrl held at 0.3361 V" (`signoff run` in
+  a clean clone, schematic). In that held run the divider's phase against half the VCO pulled in with a time
+  constant near 0.7 ns and settled by about 5.5 ns, so over the counting window from 4 ns the divider ran
+  0.26% off half the VCO against a tolerance of 0.1%; from 5 ns it is 0.04% off. The loop bench's held run
+  at the same codes read the same and its closed loop locked, since it does not check the held run. Counting
+  runs now take an injected divider's frequency from 5 ns; the divider with injection off keeps the window
+  from 4 ns, so the trim search is unchanged.
 
 ## Model bench
 - **Regulator noise through the ring's mean resistance.** The regulator feeds the ring a current, so its noise
