@@ -27,7 +27,7 @@ STEP = Step(edge=1, size=100e-12)
 STEP_SAMPLES = (12, 18)
 
 # The divider's one-sided locking range, taken as fixed rather than run the chirp. The model bench's chirp now
-# reads 5.0, 7.7 and 6.0% at tt, ss and ff, which puts the pole at 190 to 300 MHz, twenty or more times the
+# reads 7.3, 9.0 and 7.4% at tt, ss and ff, which puts the pole at 220 to 360 MHz, fifteen or more times the
 # loop's bandwidth, so 8% moves the model's step response little; the gap is not yet measured.
 DIVIDER_HALF_RANGE = 0.08
 

@@ -18,34 +18,34 @@ steps by 500 MHz. A CMOS buffer drives the 60 fF clock spine.
 
 ## Results
 
-Every figure is from the schematic or from the model's analysis of schematic measurements, as marked. The
-loop, model and logic rows come from `signoff sim signoff/pll.toml BENCH --corner C` with the pump's 4 uA step;
-the others from `signoff run signoff/pll.toml` in a clean clone (`.ci/run`) before it, one bench a corner.
+Every figure is from the schematic or from the model's analysis of schematic measurements, as marked. Each
+comes from `signoff run signoff/pll.toml` in a clean clone (`.ci/run`), one bench a corner; a bench alone is
+`signoff sim signoff/pll.toml BENCH --corner C`.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
 | Lowest output, slowest band at 0.15 V (GHz) | 3.668 | 3.060 | 4.415 | at most 6.0 | tuning, schematic |
-| Highest output, fastest band at vdd - 0.15 V (GHz) | 10.961 | 10.476 | 11.307 | at least 8.0 | tuning, schematic |
+| Highest output, fastest band at vdd - 0.15 V (GHz) | 10.961 | 10.471 | 11.307 | at least 8.0 | tuning, schematic |
 | Worst band overlap, share of the band step (%) | 206.0 | 51.6 | 450.1 | at least 20 | tuning, schematic |
 | Kvco at 8.0 GHz, window average (GHz/V) | 3.51 | 2.44 | 4.74 | | tuning, schematic |
-| Band, trim and pump code at 8.0 GHz | 4, 4, 3 | 3, 5, 5 | 6, 3, 1 | | loop, schematic |
-| Phase wander over the last ten reference cycles (ps) | 6.47 | 11.03 | 5.89 | at most 20 | loop, schematic |
+| Band, trim and pump code at 8.0 GHz | 4, 1, 3 | 3, 2, 5 | 6, 2, 1 | | loop, schematic |
+| Phase wander over the last ten reference cycles (ps) | 6.41 | 11.15 | 6.13 | at most 20 | loop, schematic |
 | VCO cycles in each of the last ten reference cycles | 32 | 32 | 32 | exactly 32 | loop, schematic |
-| Model and transistor responses to a 100 ps step, largest difference (%) | 4.24 | 10.35 | 1.16 | at most 20 | loop, schematic and model |
-| Divider: worst half locking range over tracking error | no figure | no figure | no figure | at least 2.0 | divider, schematic |
-| Unity-gain frequency, lowest to highest (MHz) | 7.97 to 11.42 | 6.64 to 9.03 | 10.95 to 12.96 | 6 to 14 | model |
-| Worst phase margin (deg) | 63.7 | 67.1 | 61.2 | at least 55 | model |
-| Random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 2.91 | 3.14 | 2.78 | at most 4.5 | model |
-| Cold start, worst of N = 24 to 32 (us) | 1.57 | 1.65 | 1.41 | at most 3 | model |
+| Model and transistor responses to a 100 ps step, largest difference (%) | 4.18 | 10.34 | 1.01 | at most 20 | loop, schematic and model |
+| Divider: worst half locking range over tracking error | 2.31 | 2.24 | 1.99 | at least 2.0 | divider, schematic |
+| Unity-gain frequency, lowest to highest (MHz) | 7.98 to 11.43 | 6.64 to 9.03 | 10.95 to 12.96 | 6 to 14 | model |
+| Worst phase margin (deg) | 64.8 | 67.3 | 61.9 | at least 55 | model |
+| Random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 2.88 | 3.14 | 2.77 | at most 4.5 | model |
+| Cold start, worst of N = 24 to 32 (us) | 1.58 | 1.66 | 1.41 | at most 3 | model |
 | Relock after 20 us of standby (ns) | 46 | 46 | 46 | at most 300 | model |
-| Power at 8.0 GHz, locked, every block (mW) | 3.04 | | | at most 15 | power, schematic |
+| Power at 8.0 GHz, locked, every block (mW) | 3.06 | | | at most 15 | power, schematic |
 | Logic bench: failed checks, cases, unknown outputs after reset | 0, 15, 0 | | | 0, at least 8, 0 | logic, model |
 
-The power row precedes the pump's 4 uA step, which puts tt's 8.0 GHz loop on 44 uA instead of 40 uA; the power
-bench has not run since. The divider bench prints no ratio: at tt band 9's edges at mid-window cannot be read, at
-ss a seed's trim run found no operating point, and at ff one seed's run of locking codes is too short; the ratios
-it did read fall to 1.7 at tt and 1.1 at ff (`doc/divider.md`). The jitter is an estimate, about 2.7 ps of it the
-regulator's at tt. `doc/design.md` and `doc/failures.md` give the detail.
+The divider's ratio misses at ff by 0.007: one mismatch seed's trim run drops a single code inside its run of
+locking codes, so the logic keeps the middle of the shorter run (the divider notes, Results). The jitter is an
+estimate, about 2.6 ps of it the regulator's at tt. Outside CI, at the slow-hot and fast-hot-low crossings, the
+model's loops cross as low as 2.94 and 5.12 MHz, below the 6 MHz row, since the pump's code goes by band while the
+ring's gain falls hot (the crossing notes). The design notes and the failure notes in `doc/` give the detail.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 

@@ -179,25 +179,26 @@ to the eighth edge, and peaks 1 ps lower; the largest difference is the first cy
 | transistor (ps) | -100.1 | -81.4 | -59.6 | -40.4 | -26.4 | -15.3 | -7.5 | -1.7 | 2.4 | 7.1 | 9.4 | 9.9 | 9.3 |
 | model (ps) | -100.0 | -78.0 | -57.0 | -40.2 | -27.1 | -17.1 | -9.5 | -3.7 | 0.7 | 6.4 | 9.3 | 10.6 | 10.9 |
 
-The tables above are from the earlier divider. On the present blocks, with the pump's 4 uA step and its table,
-`signoff sim signoff/pll.toml loop --corner C` (schematic and, for the step, the model) gave:
+The tables above are from the earlier divider. On the present blocks (the pump's 4 uA step and its table, the
+divider's vdiv-gated steady tails and 17 vdiv pass instances), `signoff run signoff/pll.toml` in a clean clone
+(`.ci/run`; schematic and, for the step, the model) gave:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, trim, pump code | 4, 4, 3 | 3, 5, 5 | 6, 3, 1 |
-| held voltage's frequency (GHz) | 8.002 | 7.979 | 8.000 |
-| run A: first and last error (ps) | +10.3, +12.7 | +10.3, +61.2 | +10.4, +10.2 |
+| band, trim, pump code | 4, 1, 3 | 3, 2, 5 | 6, 2, 1 |
+| held voltage (V) and its frequency (GHz) | 0.3361, 8.002 | 0.3135, 7.979 | 0.3717, 8.000 |
+| run A: first and last error (ps) | +10.2, +12.7 | +10.5, +61.1 | +10.2, +10.1 |
 | VCO cycles in each of the last ten, correction's sign | 32, right | 32, right | 32, right |
-| phase wander (ps) | 6.47 | 11.03 | 5.89 |
-| fb's move after the step, transistor and model peak (ps) | 110.8, 111.1 | 108.9, 108.7 | 113.7, 113.8 |
+| phase wander (ps) | 6.41 | 11.15 | 6.13 |
+| fb's move after the step, transistor and model peak (ps) | 110.5, 111.1 | 109.1, 108.7 | 113.9, 113.8 |
 | model's Icp (uA) and unity-gain frequency (MHz) at the held point | 46.6, 9.71 | 41.4, 7.05 | 54.6, 11.30 |
-| step_error_pct | 4.24 | 10.35 | 1.16 |
-| wall minutes | 20.5 | 21.4 | 25.3 |
+| step_error_pct | 4.18 | 10.34 | 1.01 |
+| wall minutes | 24.1 | 22.5 | 21.5 |
 
-The three corners ran staggered, with no more than three of their ngspice runs going at once; ff's runs waited
-5.7 minutes of its wall time for a free slot. The clean-clone run before the 4 uA step (`.ci/run`) gave the same
-bands and trims with pump codes 1, 3 and 0, and 6.12, 12.04 and 6.30 ps of wander and 4.32, 10.64 and 1.05% of
-step error at tt, ss and ff.
+The trim search with injection off now ends two or three codes lower than before the 17 vdiv pass instances
+(trims 4, 5 and 3 at tt, ss and ff on 15). The runs with 15 instances and the 4 uA step
+(`signoff sim signoff/pll.toml loop --corner C`) gave 6.47, 11.03 and 5.89 ps of wander and 4.24, 10.35 and
+1.16% of step error.
 
 At ss the error rises from +10 ps to about +61 ps over the run: the held voltage, 0.313 V, leaves vctrl 27 mV
 below where the settling run ends, and the loop pulls in slowly at ss's bandwidth (failure notes, Loop).
@@ -271,35 +272,55 @@ divider's trim step and injection shift stay at the model's nominal values.
 
 ### Results
 
-Model bench at tt, ss and ff (`signoff sim signoff/pll.toml model --corner C`; loop figures from the model's
-analysis of schematic measurements, times from the real-number model, jitter an estimate), on the regulator
-at the ring's current, the divider with its device trim and the pump's 32 uA floor and 4 uA step, with the pump
-table [5, 5, 5, 5, 3, 1, 1, 1, 0, ..., 0]:
+Model bench at tt, ss and ff (`signoff run signoff/pll.toml` in a clean clone, `.ci/run`; loop figures from
+the model's analysis of schematic measurements, times from the real-number model, jitter an estimate), on the
+regulator at the ring's current with 17 vdiv pass instances, the divider with its device trim and vdiv-gated
+steady tails, and the pump's 32 uA floor and 4 uA step, with the pump table [5, 5, 5, 5, 3, 1, 1, 1, 0, ..., 0]:
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| unity-gain frequency, lowest and highest (MHz) | 7.97, 11.42 | 6.64, 9.03 | 10.95, 12.96 | vco_gain, pump, divider |
-| worst phase margin (deg) | 63.7 | 67.1 | 61.2 | vco_gain, pump, divider |
+| unity-gain frequency, lowest and highest (MHz) | 7.98, 11.43 | 6.64, 9.03 | 10.95, 12.96 | vco_gain, pump, divider |
+| worst phase margin (deg) | 64.8 | 67.3 | 61.9 | vco_gain, pump, divider |
 | Kvco at 8.0 GHz (GHz/V) | 5.00 (band 4, 0.339 V) | 3.73 (band 3, 0.323 V) | 5.80 (band 6, 0.374 V) | vco_gain |
 | pump code and Icp at 8.0 GHz (uA) | 3, 46.6 | 5, 41.3 | 1, 54.5 | pump |
 | standby leakage at the 8 GHz point (nA) | 0.018 | 0.010 | 0.046 | pump |
 | reset pulse (ps) | 44.8 | 50.5 | 41.2 | detector |
-| divider lock at trim 4, input (GHz) | 7.84 to 8.66, 5.0% one-sided | 7.17 to 8.38, 7.7% one-sided | 7.77 to 8.77, 6.0% one-sided | divider |
-| random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 2.91 | 3.14 | 2.78 | all noise runs |
-| of which the regulator, the ring's devices, the pump, the resistor (ps) | 2.67, 0.90, 0.49, 0.53 | 2.94, 0.93, 0.46, 0.41 | 2.51, 0.92, 0.49, 0.61 | |
-| cold start, worst of N = 24 to 32 (us) | 1.574 | 1.654 | 1.414 | model_m0 to model_m4 |
+| divider lock at trim 4, input (GHz), and half range | 8.08 to 9.36, 7.3% | 7.55 to 9.04, 9.0% | 8.15 to 9.46, 7.4% | divider |
+| random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 2.88 | 3.14 | 2.77 | all noise runs |
+| of which the regulator, the ring's devices, the pump, the resistor (ps) | 2.64, 0.89, 0.49, 0.52 | 2.93, 0.93, 0.46, 0.41 | 2.49, 0.91, 0.49, 0.61 | |
+| cold start, worst of N = 24 to 32 (us) | 1.578 | 1.662 | 1.414 | model_m0 to model_m4 |
 | relock after 20 us of standby (ns) | 46 | 46 | 46 | model_m0 to model_m4 |
-| CPU minutes | 6.3 | 6.6 | 6.8 | |
+| CPU minutes | 6.9 | 6.8 | 6.7 | |
 
-The three corners ran at once. The lowest unity-gain frequency is ss's band 5 at N = 28, 1.11 times the 6 MHz
+The lowest unity-gain frequency is ss's band 5 at N = 28, 1.11 times the 6 MHz
 limit, and the highest ff's band 7 at N = 30, 1.08 times under 14 MHz. Bands 5 to 7 serve ss and ff alike, and
 at one code ff's loops there cross 1.9 times as high as ss's; code 1, 36 uA, keeps both inside. With the 8 uA step
 they sat on code 0 and ss's band 5 crossed at 5.98 MHz (failure notes, Model bench). The pump's current at 8.0 GHz
 moves with the table: 44 uA nominal at tt (code 3) against 40 uA before, and 52 uA at ss (code 5) against 56
-uA, so tt's loop there crosses at 11.42 MHz against 10.51 MHz and ss's at 9.03 MHz against 9.75 MHz.
+uA, so tt's loop there crosses at 11.43 MHz against 10.51 MHz and ss's at 9.03 MHz against 9.75 MHz. With 17
+vdiv pass instances the divider at trim 4 runs above 8.0 GHz of input at tt and ff; the model's logic trims it,
+and the loop's Adler pole takes the half range from this run.
 
 ![Phase noise at 8.0 GHz by source, typical, model estimate](phase_noise_tt.png)
 
-The regulator still sets the jitter, at about 2.7 ps of the 2.9 at tt, now that its branches run at the ring's
+The regulator still sets the jitter, at about 2.6 ps of the 2.9 at tt, now that its branches run at the ring's
 own current and the pass devices copy them one to one. The rest of the budget comes to about 1.2 ps. The plot
 is the model bench's at tt above.
+
+## CI time
+
+`signoff run` runs the benches and corners side by side on the 8 cores; each bench's ngspice runs go one after
+another. Wall minutes of each bench in the clean-clone run (`.ci/run`, from the start and end of each bench's
+log), the faults excluded:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| tuning | 3.6 | 3.5 | 3.4 |
+| divider | 20.6 | 20.8 | 21.1 |
+| model | 7.0 | 6.9 | 6.8 |
+| power | 11.7 | | |
+| loop, its model runs included | 24.1 | 22.5 | 21.5 |
+| logic | 0.2 | | |
+
+The benches' part took 29.4 minutes, from the first bench's start to the end of the loop bench at ss, which
+started 6.9 minutes in. The divider bench prints 20.2, 20.4 and 20.7 CPU minutes, against the plan's 10.

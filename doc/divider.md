@@ -191,6 +191,9 @@ ff every band's run starts at code 0. Runs of
 | edge runs again over 18% | 10 | 10 | 11 |
 | CPU minutes | 20.66 | 21.07 | 21.47 |
 
+The clean-clone run (`.ci/run`) printed the same `lock_ratio` at every corner and 20.19, 20.37 and 20.68
+CPU minutes.
+
 With 15 pass instances the same bench read no figure at ss (band 7 locked at every code, and the seeds read
 1.21 to 1.44 where they read) and 1.36 at ff (band 6, 0.15 V, code 3); at tt the earlier bench read 2.37.
 The worst points now sit at the slow bands' 0.15 V end at tt and ss, where the kept code runs fast
