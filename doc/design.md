@@ -323,4 +323,5 @@ log), the faults excluded:
 | logic | 0.2 | | |
 
 The benches' part took 29.4 minutes, from the first bench's start to the end of the loop bench at ss, which
-started 6.9 minutes in. The divider bench prints 20.2, 20.4 and 20.7 CPU minutes, against the plan's 10.
+started 6.9 minutes in. The two faults then took 7.2 minutes, and the whole of `.ci/run`, installation and
+unit tests included, 38 minutes. The divider bench prints 20.2, 20.4 and 20.7 CPU minutes, against the plan's 10.
