@@ -85,12 +85,7 @@ def header_parameters(folder):
 
 def subcircuit(netlist, name):
     """Ports and element lines of one subcircuit, continuation lines joined."""
-    lines = []
-    for line in netlist.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = decks.joined_lines(netlist)
     start = next((k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{name}\s", line, re.I)), None)
     if start is None:
         raise ModelError(f"no subcircuit {name} in the netlist")

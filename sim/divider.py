@@ -4,6 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from sim import decks
+
 # LOCK DETECTOR
 # The divider's phase against half the input's is read at each rising output edge. It is locked where that
 # phase moves by less than RATE_LIMIT over a window of WINDOW centred on the edge: 0.15 output cycle a
@@ -369,12 +371,7 @@ def supply_standin(text, subcircuit="vreg", name="vdiv_supply"):
     """The devices and capacitors of the regulator that drive vdiv, as a subcircuit of their common gate, vdiv,
     vdd and vss, and that gate's node name inside the regulator. Lines are copied as they stand, with any
     delvtrand on them."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = decks.joined_lines(text)
     start = next((index for index, line in enumerate(lines)
                   if line.split()[:2] == [".subckt", subcircuit]), None)
     if start is None:
