@@ -12,8 +12,8 @@ from sim.spice import SimulationError
 # no corner picks, take its code.
 PUMP_TABLE = [5, 5, 5, 5, 3, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0]
 
-# From a cold start the VCO is within 0.15% of its final frequency after 2.5 ns and the divider is steady after
-# 4 ns, so counting runs measure over the windows below.
+# From a cold start the VCO is within 0.15% of its final frequency after 2.5 ns and the divider with injection
+# off is steady after 4 ns, so counting runs measure over the windows below.
 VCO_WINDOW = (2.5e-9, 4.5e-9)
 DIVIDER_WINDOW = (4.0e-9, 7.0e-9)
 
