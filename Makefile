@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
+CONFIGS := $(CONFIG) signoff/crossings.toml
 CORNER ?= tt
 BLOCK_DECKS := $(wildcard benches/*.sp)
 
@@ -82,8 +83,9 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs even when one fails, and the target fails at the end.
 signoff:
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

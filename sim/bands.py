@@ -179,6 +179,101 @@ def fit_bandwidth_table(logs, bands=16, limits=LIMITS_HZ):
     return table, min(chosen), max(chosen)
 
 
+# TABLE BY BAND AND GAIN CLASS
+# The reach check's counts of each band the loops use, at 64 cycles, and the pump code of each loop line.
+REACH_COUNTS = re.compile(r"^reach band (\d+): counts ([-\d.]+) ([-\d.]+)$")
+LOOP_CODE = re.compile(r"^loop N = (\d+) band (\d+) class \d+ code (\d+): ")
+CLASSES = 8
+LOWEST_CODE_UA = PUMP_BASE_UA
+HIGHEST_CODE_UA = PUMP_BASE_UA + PUMP_STEP_UA * (PUMP_CODES - 1)
+
+
+def reach_counts(log):
+    counts = {}
+    for line in log.splitlines():
+        match = REACH_COUNTS.match(line.strip())
+        if match:
+            counts[int(match.group(1))] = (float(match.group(2)), float(match.group(3)))
+    if not counts:
+        raise BandError("no reach counts in the model bench's log")
+    return counts
+
+
+def class_loops(log):
+    """Every loop of one log as (half ratio, the count differences it can read, fc in Hz at each pump code).
+
+    A count reads the floor or the ceiling of its true value, so the difference reads every whole number from
+    floor(high) - ceil(low) to ceil(high) - floor(low). Each loop's fc scales from its line's own code.
+    """
+    counts = reach_counts(log)
+    base, step = model_pump(log)
+    codes = {(int(match.group(1)), int(match.group(2))): int(match.group(3))
+             for match in (LOOP_CODE.match(line.strip()) for line in log.splitlines()) if match}
+    currents = base + step * np.arange(PUMP_CODES)
+    loops = {}
+    for ratio, band, current, unity in model_loops(log):
+        if (ratio, band) in loops:
+            continue
+        if band not in counts:
+            raise BandError(f"no reach counts for band {band}")
+        low, high = counts[band]
+        used = codes.get((ratio, band))
+        if used is None:
+            used = int(np.argmin(np.abs(currents - current)))
+        scale = current / currents[used]
+        reads = range(math.floor(high) - math.ceil(low), math.ceil(high) - math.floor(low) + 1)
+        loops[(ratio, band)] = (ratio // 2, list(reads), unity * (currents * scale / current) ** UNITY_POWER)
+    return list(loops.values())
+
+
+def gain_class(difference, half_ratio, thresholds):
+    return sum(16 * difference >= threshold * half_ratio for threshold in thresholds)
+
+
+def class_rule(lowest, highest, constant):
+    """Thresholds in sixteenths, geometric from lowest to highest, and the code for each class.
+
+    Each class's code is the nominal current nearest constant / g at the class's geometric centre, where g is
+    the count difference over 12 + m.
+    """
+    ratio = (highest / lowest) ** (1 / (CLASSES - 2))
+    thresholds = [round(lowest * ratio ** k) for k in range(CLASSES - 1)]
+    edges = [thresholds[0] / ratio] + thresholds + [thresholds[-1] * ratio]
+    codes = []
+    for k in range(CLASSES):
+        centre = math.sqrt(edges[k] * edges[k + 1]) / 16
+        current = min(max(constant / centre, LOWEST_CODE_UA), HIGHEST_CODE_UA)
+        codes.append(int(round((current - PUMP_BASE_UA) / PUMP_STEP_UA)))
+    return thresholds, codes
+
+
+def worst_margin(loops, thresholds, codes, limits=LIMITS_HZ):
+    """The smaller of fc / low and high / fc over every loop at every class it can read, with fc's range."""
+    chosen = [unity[codes[gain_class(read, half, thresholds)]] for half, reads, unity in loops for read in reads]
+    return min(min(chosen) / limits[0], limits[1] / max(chosen)), min(chosen), max(chosen)
+
+
+def fit_class_table(logs, bands=16):
+    """The class rule with the widest worst margin over every log, each threshold range and constant on a grid.
+
+    Code 0 sets the highest fc at the fast corner whatever the rule, so among equal margins the rule with the
+    highest lowest fc wins.
+    """
+    loops = [loop for log in logs for loop in class_loops(log)]
+    best = None
+    for lowest in range(16, 25):
+        for highest in range(44, 61, 2):
+            for constant in range(85, 121):
+                thresholds, codes = class_rule(lowest, highest, constant)
+                if len(set(thresholds)) < len(thresholds):
+                    continue
+                margin = worst_margin(loops, thresholds, codes)
+                if best is None or (round(margin[0], 4), margin[1]) > (round(best[0][0], 4), best[0][1]):
+                    best = (margin, thresholds, codes)
+    margin, thresholds, codes = best
+    return thresholds, [codes] * bands, margin
+
+
 # TABLE FROM TUNING RUNS
 
 def tuning_run(corner):
@@ -195,6 +290,17 @@ def tuning_run(corner):
 
 
 def main(corners):
+    if corners and corners[0] == "--classes":
+        logs = []
+        for path in corners[1:]:
+            with open(path) as handle:
+                logs.append(handle.read())
+        thresholds, table, (_, lowest, highest) = fit_class_table(logs)
+        print(f"GAIN_THRESHOLDS = {tuple(thresholds)}")
+        print(f"PUMP_TABLE row = {tuple(table[0])}")
+        print(f"lowest_bandwidth_mhz = {lowest / 1e6:.2f}")
+        print(f"highest_bandwidth_mhz = {highest / 1e6:.2f}")
+        return 0
     if corners and corners[0] == "--model":
         logs = []
         for path in corners[1:]:

@@ -6,11 +6,42 @@ from sim.decks import (PRESET_FRACTION, REFERENCE_PERIOD, Codes, bits, deck_text
                        static_codes, step, supply)
 from sim.spice import SimulationError
 
-# Pump current code for each band, fitted by `python3 -m sim.bands --model` to the model bench's logs at tt, ss
-# and ff. Bands 5 to 7 serve ss at N = 24 to 28 and ff at N = 30 and 32, whose loops cross 1.9 times as high at
-# one code; code 1 (36 uA) leaves both limits 8% or more away. Band 3 serves ss alone, and bands 0 to 2, which
-# no corner picks, take its code.
-PUMP_TABLE = [5, 5, 5, 5, 3, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0]
+# REACH CHECK AND GAIN CLASS
+# The reach check counts the chosen band at the low and high presets, each over REACH_WINDOW reference cycles,
+# and its target is the output frequency's count, 8N at 64 cycles. The difference of the two counts is the
+# band's mean gain over the presets' span, and over 12 + m (N / 2) it is the loop's Kvco / N, which sets the
+# pump code with the band. A count is read within one, so the difference is read within two.
+SEARCH_WINDOW = 16
+REACH_WINDOW = 64
+REACH_PRESETS = (1, 3)
+
+# Gain class: how many thresholds 16 x (high count - low count) meets against threshold x (12 + m), so class 0
+# is the lowest gain. The thresholds are in sixteenths of a count for each unit of 12 + m.
+GAIN_THRESHOLDS = (23, 26, 30, 34, 39, 44, 50)
+
+# Pump code by band (rows) and gain class (columns), written by `python3 -m sim.bands --classes LOGS` from the
+# model bench's logs at the signed-off corners and the crossings. Every row is the same: Icp Kvco / N follows
+# the class, and the loops show no dependence on the band that the class does not carry already.
+PUMP_TABLE = tuple((13, 10, 8, 6, 4, 3, 1, 0) for _ in range(16))
+
+
+class CalibrationFail(SimulationError):
+    """What the logic reports as cal_fail: no band reaches the target, or the count difference is not positive."""
+
+
+def reach_target(m):
+    return 16 * (12 + m)
+
+
+def gain_class(difference, m):
+    if difference <= 0:
+        raise CalibrationFail(f"count difference {difference}: a dead band or a ring that did not start")
+    return sum(16 * difference >= threshold * (12 + m) for threshold in GAIN_THRESHOLDS)
+
+
+def pump_code(band, difference, m):
+    return PUMP_TABLE[band][gain_class(difference, m)]
+
 
 # From a cold start the VCO is within 0.15% of its final frequency after 2.5 ns and the divider with injection
 # off is steady after 4 ns, so counting runs measure over the windows below.
@@ -81,7 +112,7 @@ def divider_locked(run, tolerance=DIVIDER_LOCK_TOLERANCE):
     return abs(2 * run["divider_hz"] - run["vco_hz"]) <= tolerance * run["vco_hz"]
 
 
-def window_count(frequency_hz, divide=8, cycles=16):
+def window_count(frequency_hz, divide=8, cycles=SEARCH_WINDOW):
     """What the logic's counter reads: cnt_clk periods in a window of reference cycles."""
     return int(frequency_hz * cycles * REFERENCE_PERIOD / divide)
 
@@ -154,17 +185,41 @@ def trim_search(folder, codes):
     return trim, results
 
 
+def preset_run(folder, codes, preset):
+    """The VCO alone at one of the pump's presets."""
+    if preset == 2:
+        return band_run(folder, codes)
+    return free_run(folder, codes, preset=preset, divider=False, name=f"fit{preset}", subdeck="vco")
+
+
+def reach_check(folder, codes):
+    """The band and its counts at both presets after the logic's reach check, which steps one band at most."""
+    target = reach_target(codes.m)
+    stepped = False
+    while True:
+        low, high = (window_count(preset_run(folder, codes, preset)["vco_hz"], cycles=REACH_WINDOW)
+                     for preset in REACH_PRESETS)
+        if low <= target <= high:
+            return codes, low, high
+        step = 1 if target < low else -1
+        if stepped or not 0 <= codes.band + step <= 15:
+            raise CalibrationFail(f"band {codes.band} counts {low} to {high} against {target}")
+        codes, stepped = replace(codes, band=codes.band + step), True
+
+
 def pick_band(folder, target_hz=8e9, m=4):
-    """Band from the band search and pump code from the table; the trim stays at its default."""
+    """Band from the band search and the reach check, pump code from the table at the band and gain class; the
+    trim stays at its default."""
     codes = Codes(m=m)
     band, band_counts = band_search(folder, codes, target_hz)
-    return replace(codes, band=band, icp=PUMP_TABLE[band]), band_counts
+    codes, low, high = reach_check(folder, replace(codes, band=band))
+    return replace(codes, icp=pump_code(codes.band, high - low, m)), {"bands": band_counts, "reach": (low, high)}
 
 
 def pick_codes(folder, target_hz=8e9, m=4):
-    codes, band_counts = pick_band(folder, target_hz, m)
+    codes, counts = pick_band(folder, target_hz, m)
     trim, trim_errors = trim_search(folder, codes)
-    return replace(codes, trim=trim), {"bands": band_counts, "trims": trim_errors}
+    return replace(codes, trim=trim), dict(counts, trims=trim_errors)
 
 
 # OSCILLATOR FIT
@@ -173,8 +228,7 @@ def oscillator_fit(folder, codes, known=None):
     points = dict(known or {})
     for preset in (1, 2, 3):
         if preset not in points:
-            run = band_run(folder, codes) if preset == 2 else free_run(
-                folder, codes, preset=preset, divider=False, name=f"fit{preset}", subdeck="vco")
+            run = preset_run(folder, codes, preset)
             points[preset] = (run["vctrl"], run["vco_hz"])
     (v1, f1), (v2, f2), (v3, f3) = (points[k] for k in (1, 2, 3))
     slope_low = (f2 - f1) / (v2 - v1)

@@ -6,17 +6,15 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "pll.limits.toml"
+LIMITS = [ROOT / "signoff" / "pll.limits.toml", ROOT / "signoff" / "crossings.limits.toml"]
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 # CROSSINGS
-# Points outside the locked corners that the ring's range must also hold, run outside CI. They take the
-# wire load and mismatch settings of the typical corner.
+# Points that no locked file carries, run outside CI. They take the wire load and mismatch settings of the
+# typical corner.
 CROSSINGS = {
     "typical_cold": {"process": "tt", "vdd": 0.70, "temp": -40, "rspread": 1.0, "cspread": 1.0},
-    "slow_hot": {"process": "ss", "vdd": 0.665, "temp": 125, "rspread": 1.2, "cspread": 1.2},
     "fast_cold": {"process": "ff", "vdd": 0.735, "temp": -40, "rspread": 0.8, "cspread": 0.8},
-    "fast_hot_low": {"process": "ff", "vdd": 0.665, "temp": 125, "rspread": 0.8, "cspread": 0.8},
 }
 
 # ngspice reports these in its log and still exits 0, so each one voids a run. A singular matrix during gmin
@@ -49,9 +47,10 @@ def pdk_root():
 
 
 def corner_settings(name):
-    with open(LIMITS, "rb") as handle:
-        limits = tomllib.load(handle)
-    corners = {corner["name"]: corner for corner in limits["corner"]}
+    corners = {}
+    for path in LIMITS:
+        with open(path, "rb") as handle:
+            corners.update({corner["name"]: corner for corner in tomllib.load(handle)["corner"]})
     if name in corners:
         return corners[name]
     if name in CROSSINGS and "tt" in corners:
@@ -59,7 +58,7 @@ def corner_settings(name):
         params = dict(corners["tt"]["params"], rspread=point["rspread"], cspread=point["cspread"])
         return {"name": name, "process": point["process"], "vdd": point["vdd"], "temp": point["temp"],
                 "params": params}
-    raise SimulationError(f"no corner or crossing {name} in {LIMITS.name}")
+    raise SimulationError(f"no corner or crossing {name} in the locked limits or sim/spice.py")
 
 
 def corner_header(name):

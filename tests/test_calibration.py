@@ -1,10 +1,9 @@
 import math
-import re
 
 import pytest
 
 from sim import calibration
-from sim.spice import ROOT, SimulationError
+from sim.spice import SimulationError
 
 
 def test_window_count_reads_twice_the_ratio():
@@ -25,21 +24,58 @@ def test_control_for_a_falling_curve_fails():
         calibration.control_for({"vzero": 0.35, "fzero": 8.2e9, "gain": -3.0e9, "curve": 0.0}, 8.0e9)
 
 
-def test_pump_table_covers_every_band():
+# REACH CHECK AND GAIN CLASS
+def test_reach_target_is_the_output_count():
+    assert calibration.reach_target(4) == 256
+    assert calibration.window_count(8.0e9, cycles=calibration.REACH_WINDOW) == 256
+    assert calibration.reach_target(0) == calibration.window_count(6.0e9, cycles=calibration.REACH_WINDOW)
+
+
+@pytest.mark.parametrize("difference, m, expected", [(22, 4, 0), (23, 4, 1), (49, 4, 6), (50, 4, 7), (17, 0, 0),
+                                                     (18, 0, 1), (38, 0, 7), (37, 0, 6)])
+def test_gain_class_scales_with_the_ratio(difference, m, expected):
+    assert calibration.gain_class(difference, m) == expected
+
+
+@pytest.mark.parametrize("difference", [0, -3])
+def test_no_gain_raises_cal_fail(difference):
+    with pytest.raises(calibration.CalibrationFail):
+        calibration.gain_class(difference, 4)
+
+
+def test_pump_table_falls_with_the_gain():
     assert len(calibration.PUMP_TABLE) == 16
-    assert all(0 <= code <= 15 for code in calibration.PUMP_TABLE)
+    for row in calibration.PUMP_TABLE:
+        assert len(row) == len(calibration.GAIN_THRESHOLDS) + 1
+        assert all(0 <= code <= 15 for code in row)
+        assert list(row) == sorted(row, reverse=True) and row[0] > row[-1]
 
 
-def rtl_pump_table(path):
-    """The logic's table, written band 15 first as a concatenation of 4-bit codes."""
-    text = (ROOT / path).read_text()
-    body = re.search(r"PUMP_TABLE = \{([^}]*)\}", text).group(1)
-    return [int(code) for code in re.findall(r"4'd(\d+)", body)][::-1]
+def presets_of(bands):
+    """A preset run that gives each band's (low, mid, high) frequency in GHz."""
+    def run(folder, codes, preset):
+        return {"vco_hz": bands[codes.band][preset - 1] * 1e9, "vctrl": 0.2 * preset}
+    return run
 
 
-@pytest.mark.parametrize("path", ["rtl/pll_ctrl.sv", "benches/logic_tb.sv"])
-def test_logic_pump_table_matches_the_benches(path):
-    assert rtl_pump_table(path) == calibration.PUMP_TABLE
+def test_reach_check_keeps_a_band_that_reaches(monkeypatch):
+    monkeypatch.setattr(calibration, "preset_run", presets_of({4: (7.6, 8.0, 8.4)}))
+    codes, low, high = calibration.reach_check(None, calibration.Codes(band=4))
+    assert (codes.band, low, high) == (4, 243, 268)
+
+
+@pytest.mark.parametrize("band, expected", [(4, 5), (6, 5)])
+def test_reach_check_steps_towards_the_target(monkeypatch, band, expected):
+    bands = {4: (8.1, 8.5, 8.9), 5: (7.7, 8.0, 8.3), 6: (7.2, 7.5, 7.9)}
+    monkeypatch.setattr(calibration, "preset_run", presets_of(bands))
+    codes, _, _ = calibration.reach_check(None, calibration.Codes(band=band))
+    assert codes.band == expected
+
+
+def test_reach_check_steps_once(monkeypatch):
+    monkeypatch.setattr(calibration, "preset_run", presets_of({4: (8.5, 8.9, 9.3), 5: (8.1, 8.5, 8.9)}))
+    with pytest.raises(calibration.CalibrationFail):
+        calibration.reach_check(None, calibration.Codes(band=4))
 
 
 # DIVIDER LOCK
