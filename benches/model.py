@@ -16,6 +16,8 @@ from sim.spice import SimulationError, run_deck
 from sim.waveform import WaveformError
 
 REFERENCE_HZ = 250e6
+REFERENCE_PERIOD_S = 1 / REFERENCE_HZ
+COUNT_DIVIDE = 8
 RATIOS = (24, 26, 28, 30, 32)
 NOISE_RATIO = 32
 BANDS = 16
@@ -291,6 +293,32 @@ class BandCurve:
         if not resistance > 0:
             raise ModelError(f"band {self.band}: the ring's current does not rise with vring")
         return resistance
+
+
+# REACH CHECK AND GAIN CLASS
+def reach_counts(curve, vdd):
+    """The true counts of the reach check at the low and high presets, as fractions of a count."""
+    return tuple(float(curve.frequency(decks.PRESET_FRACTION[preset] * vdd)) * calibration.REACH_WINDOW
+                 * REFERENCE_PERIOD_S / COUNT_DIVIDE for preset in calibration.REACH_PRESETS)
+
+
+def count_reads(value):
+    """What a count can read: the floor or the ceiling of its true value."""
+    return {math.floor(value), math.ceil(value)}
+
+
+def reach_passes(counts, target):
+    """Whether the reach check can keep a band: some reading of its counts brackets the target."""
+    low, high = counts
+    return min(count_reads(low)) <= target <= max(count_reads(high))
+
+
+def readable_classes(counts, m):
+    """Every gain class that the difference of the two counts can read, with the class of the true difference."""
+    low, high = counts
+    differences = {b - a for a in count_reads(low) for b in count_reads(high)}
+    return (sorted({calibration.gain_class(difference, m) for difference in differences}),
+            calibration.gain_class(high - low, m))
 
 
 def vco_model_fit(middle_hz, curves, vdd, used):
@@ -815,15 +843,23 @@ def main():
         curves = {band: BandCurve([point for point in sweep if point["band"] == band] + [bands[band]])
                   for band in used}
 
-        # Loops the logic can choose: a bracketing band that reaches the target inside the window
+        reach = {band: reach_counts(curves[band], vdd) for band in used}
+        for band in used:
+            print(f"reach band {band}: counts {reach[band][0]:.3f} {reach[band][1]:.3f}", file=sys.stderr)
+
+        # Loops the logic can choose: a bracketing band whose counts can pass the reach check, at every gain
+        # class that its count difference can read
         choices = {}
+        classes = {}
         for ratio in RATIOS:
             target = ratio * REFERENCE_HZ
+            m = ratio // 2 - 12
             for band in candidates[ratio]:
-                if curves[band].reaches(target):
+                if reach_passes(reach[band], calibration.reach_target(m)) and curves[band].reaches(target):
                     choices[(ratio, band)] = curves[band].control_for(target)
+                    classes[(ratio, band)] = readable_classes(reach[band], m)
             if not any(key[0] == ratio for key in choices):
-                print(f"model: no band reaches {target / 1e9:.1f} GHz inside the window", file=sys.stderr)
+                print(f"model: no band passes the reach check at {target / 1e9:.1f} GHz", file=sys.stderr)
         noise_choices = [key for key in choices if key[0] == NOISE_RATIO]
         if not noise_choices:
             reach = max(curve.hz[-1] for curve in curves.values())
@@ -837,8 +873,10 @@ def main():
         vco_settings, fit_error = vco_model_fit(middle_hz, curves, vdd, used)
 
         # PUMP
-        codes = sorted({calibration.PUMP_TABLE[band] for _, band in choices} | {0, 15})
-        noise_code = calibration.PUMP_TABLE[noise_band]
+        codes = sorted({calibration.PUMP_TABLE[band][gain_class] for (_, band), (readable, _) in classes.items()
+                        for gain_class in readable} | {0, 15})
+        noise_class = classes[(NOISE_RATIO, noise_band)][1]
+        noise_code = calibration.PUMP_TABLE[noise_band][noise_class]
         pump_voltages = [low, middle, high, noise_voltage]
         currents, leakage, pump_noise = pump_run(folder, vdd, parameters["temp"], codes, pump_voltages, noise_code,
                                                    noise_voltage)
@@ -859,17 +897,21 @@ def main():
         rows = []
         loops = {}
         for (ratio, band), voltage in sorted(choices.items()):
-            loop = Loop(pump_a=pump_current(calibration.PUMP_TABLE[band], voltage),
-                        kvco_hz_per_v=curves[band].gain(voltage), ratio=ratio,
-                        r_ohm=passive["r"], c1_f=passive["c1"], c2_f=passive["c2"],
-                        delay_s=0.5 / REFERENCE_HZ,
-                        divider_pole_hz=divider["half_range"] * ratio * REFERENCE_HZ / 2)
-            unity, margin = loop_analysis.crossover(loop)
-            loops[(ratio, band)] = loop
-            rows.append((f"N = {ratio}, band {band}", unity, margin))
-            print(f"loop N = {ratio} band {band}: vctrl {voltage:.4f} V, Kvco {loop.kvco_hz_per_v / 1e9:.3f} GHz/V, "
-                  f"Icp {loop.pump_a * 1e6:.1f} uA, fc {unity / 1e6:.2f} MHz, margin {margin:.1f} deg",
-                  file=sys.stderr)
+            readable, nominal = classes[(ratio, band)]
+            for gain_class in readable:
+                code = calibration.PUMP_TABLE[band][gain_class]
+                loop = Loop(pump_a=pump_current(code, voltage),
+                            kvco_hz_per_v=curves[band].gain(voltage), ratio=ratio,
+                            r_ohm=passive["r"], c1_f=passive["c1"], c2_f=passive["c2"],
+                            delay_s=0.5 / REFERENCE_HZ,
+                            divider_pole_hz=divider["half_range"] * ratio * REFERENCE_HZ / 2)
+                unity, margin = loop_analysis.crossover(loop)
+                if gain_class == nominal:
+                    loops[(ratio, band)] = loop
+                rows.append((f"N = {ratio}, band {band}, class {gain_class}", unity, margin))
+                print(f"loop N = {ratio} band {band} class {gain_class} code {code}: vctrl {voltage:.4f} V, "
+                      f"Kvco {loop.kvco_hz_per_v / 1e9:.3f} GHz/V, Icp {loop.pump_a * 1e6:.1f} uA, "
+                      f"fc {unity / 1e6:.2f} MHz, margin {margin:.1f} deg", file=sys.stderr)
         worst = loop_analysis.worst_case(rows)
 
         # NOISE BUDGET
@@ -946,6 +988,9 @@ def main():
     for band, value in enumerate(middle_hz):
         results[f"f_{band}_mid_ghz"] = value / 1e9
     results["noise_band"] = noise_band
+    results["gain_class_8ghz"] = noise_class
+    results["pump_code_8ghz"] = noise_code
+    results["reach_low_count_8ghz"], results["reach_high_count_8ghz"] = reach[noise_band]
     results["vctrl_8ghz_v"] = noise_voltage
     results["kvco_8ghz_ghz_per_v"] = noise_curve.gain(noise_voltage) / 1e9
     results["icp_8ghz_ua"] = loop.pump_a * 1e6

@@ -100,8 +100,9 @@ def fit_pump_table(points, bands=16, bandwidth_hz=9e6):
 
 # TABLE FROM MODEL BENCH LOOPS
 LIMITS_HZ = (6e6, 14e6)
-LOOP_FIGURES = re.compile(r"^loop N = (\d+) band (\d+): vctrl ([-\d.]+) V, Kvco ([-\d.]+) GHz/V, "
-                          r"Icp ([-\d.]+) uA, fc ([-\d.]+) MHz, margin ([-\d.]+) deg$")
+LOOP_FIGURES = re.compile(r"^loop N = (?P<ratio>\d+) band (?P<band>\d+)(?: class \d+ code \d+)?: vctrl [-\d.]+ V, "
+                          r"Kvco [-\d.]+ GHz/V, Icp (?P<current>[-\d.]+) uA, fc (?P<unity>[-\d.]+) MHz, "
+                          r"margin [-\d.]+ deg$")
 PUMP_FIGURE = re.compile(r"^icp(\d+)_(up|down)_mid_ua = ([-\d.eE+]+)$")
 # The unity-gain frequency rises a little slower than Icp: the model bench's loops at tt and ff, run at codes
 # 0 and 1, give powers of 0.95 to 0.97.
@@ -117,8 +118,8 @@ def model_loops(log):
         match = LOOP_FIGURES.match(line.strip())
         if not match:
             raise BandError(f"garbled loop line '{line}'")
-        ratio, band = int(match.group(1)), int(match.group(2))
-        current, unity = float(match.group(5)) * 1e-6, float(match.group(6)) * 1e6
+        ratio, band = int(match["ratio"]), int(match["band"])
+        current, unity = float(match["current"]) * 1e-6, float(match["unity"]) * 1e6
         if current <= 0 or unity <= 0:
             raise BandError(f"loop N = {ratio} band {band} has no positive Icp and fc")
         loops.append((ratio, band, current, unity))

@@ -373,3 +373,39 @@ def test_unknown_corner_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(sys, "argv", ["model", "--corner", "nokit"])
     assert model.main() == 1
     assert "no corner or crossing nokit" in capsys.readouterr().err
+
+
+# REACH CHECK AND GAIN CLASS
+class LineCurve:
+    """8.0 GHz at 0.35 V, 4 GHz/V."""
+
+    @staticmethod
+    def frequency(voltage):
+        return 8.0e9 + 4.0e9 * (voltage - 0.35)
+
+
+def test_reach_counts_at_the_presets():
+    low, high = model.reach_counts(LineCurve, 0.7)
+    assert low == pytest.approx(236.8)
+    assert high == pytest.approx(275.2)
+
+
+@pytest.mark.parametrize("counts, passes", [((236.8, 275.2), True), ((256.5, 290.0), True), ((257.2, 290.0), False),
+                                            ((200.0, 255.3), True), ((200.0, 254.9), False)])
+def test_reach_check_reads_either_way(counts, passes):
+    assert model.reach_passes(counts, 256) is passes
+
+
+def test_classes_a_difference_can_read():
+    readable, nominal = model.readable_classes((236.8, 275.2), 4)
+    assert readable == [4, 5]
+    assert nominal == 4
+
+
+def test_classes_scale_with_the_ratio():
+    assert model.readable_classes((236.8, 275.2), 0)[1] == 7
+
+
+def test_no_difference_is_cal_fail():
+    with pytest.raises(model.calibration.CalibrationFail):
+        model.readable_classes((250.2, 250.4), 4)

@@ -85,7 +85,69 @@ The whole transistor deck holds 578 devices.
   50 fF across the replica's down device and 50 fF to ground; the down current is within 2.2% at tt and 1.5%
   at ss 9 ns after en, the replica loop crosses at 108 MHz with 77 degrees at tt, and the match across the
   window and the standby leakage are unchanged at tt (pump deck, schematic).
-- **Counting target.** A 16-cycle window of cnt_clk (VCO / 8) reads 2N, 64 at 8 GHz.
+- **Counting target.** A 16-cycle window of cnt_clk (VCO / 8) reads 2N, 64 at 8 GHz, and the reach check's
+  64-cycle window reads 8N.
+- **Pump code by band and gain class.** A table by band alone cannot hold the bandwidth over temperature, since
+  the ring's gain falls hot while the band serves different ratios at each point. The logic measures the band's
+  gain in the reach check and picks the code from the band and that class (Loop gain calibration, below).
+
+## Loop gain calibration
+
+The reach check counts the chosen band at the low and high presets (0.29 and 0.71 of vdd) for 64 reference
+cycles each. Its target is 8N, and the difference of the two counts is the band's mean gain over the presets'
+span. Over 12 + m it is the loop's Kvco / N, which is what the pump code must follow, so the class is the
+number of thresholds that 16 x difference meets against threshold x (12 + m):
+
+| | Value |
+|---|---|
+| reach window | 64 reference cycles a preset, counts of 10 bits |
+| thresholds, sixteenths of a count per unit of 12 + m | 23, 26, 30, 34, 39, 44, 50 |
+| pump code by class, 0 (lowest gain) to 7, every band | 13, 10, 8, 6, 4, 3, 1, 0 |
+| difference of zero or less | cal_fail, no code |
+
+The numbers live in `sim/calibration.py`, which the loop and model benches use, and in `pll_ctrl`; a unit test
+holds the two equal. `python3 -m sim.bands --classes LOGS` writes them from model bench logs. The thresholds
+are geometric, 1.14 apart, and each class's code is the nominal current nearest a constant over the class's
+centre, with the range and the constant chosen for the widest margin over every loop at every class its counts
+can read. The band index stays, as the specification asks, but the measured loops show no dependence on the
+band that the class does not carry already, so every row is the same.
+
+### Error budget
+
+The terms below are spreads of Icp Kvco / N that the class cannot remove, as ratios of highest to lowest. Each
+comes from the model bench at tt, ss, ff, slow_hot, fast_hot_low, typical_cold and fast_cold (`python3 -m
+benches.model --corner C`, model analysis of schematic measurements) before the table was fitted. The window
+of 6 to 14 MHz allows 2.33.
+
+| Term | Ratio | Where it binds |
+|---|---|---|
+| quantisation: each count read within one, so the difference within two | 1.31 | slow_hot, N = 24, a difference of 14.9 |
+| class width | 1.14 | every class |
+| the pump's 4 uA step, half a step either way | 1.13 | code 0 |
+| mean Kvco over the presets' span against the local Kvco at the lock point | 1.64 | 0.74 at slow_hot (N = 24, band 5, 0.221 V), 1.21 at ss |
+| the pump current's own drift with temperature and supply, Icp R at code 0 | 1.26 | 31.1 uA x 10 kohm at ss, 39.1 at ff |
+| worst-case product | 3.49 | |
+| root sum of squares of the logarithms | 1.89 | |
+
+The worst case does not close and the root sum of squares does. The loops close in fact, because the local
+gain's spread is mostly systematic by corner and the drift partly cancels it. We therefore judge the scheme by
+its loops, not by the stack: the model bench takes every loop that the reach check can accept, at every class
+that its counts can read, and its bandwidth and margin rows are the worst of these. A pump current that follows
+the ring's gain in the circuit is the mend if an extracted ring widens the local gain's spread.
+
+The window sets the quantisation and the cold start together. One reach pass takes 2 x (7 + W + 1) cycles, and
+a band step reruns it:
+
+| Window W (cycles) | Quantisation ratio at slow_hot | Cold start with a band step at slow_hot (us) |
+|---|---|---|
+| 32 | 1.73 | 2.08 |
+| 64 | 1.31 | 2.59 |
+| 96 | 1.20 | 3.10 |
+| 128 | 1.14 | 3.61 |
+
+The cold starts are the model's 1.758 us at slow_hot on the 32-cycle window plus the longer passes and one
+more pass, by hand. 64 cycles is the longest window that keeps a band step inside 3 us; the counts then reach
+397 at 12.4 GHz, so they are 10 bits.
 
 ## Closed loop
 
