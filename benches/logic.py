@@ -14,7 +14,19 @@ RESET_BENCH = "benches/logic_reset_tb.sv"
 
 CASES = ["cold_n32", "cold_n24", "band_unreachable", "divider_no_lock", "divider_pulled", "m_write_in_lock",
          "coh_random_bit", "trim_edges", "beat_250mhz", "lock_loss_recovery", "standby_exit",
-         "reset_mid_calibration", "lock_timeout", "window_fails_twice", "register_override"]
+         "reset_mid_calibration", "lock_timeout", "window_fails_twice", "register_override", "gain_lowest",
+         "gain_highest", "count_top", "dead_band", "ring_not_started"]
+
+# The model bench's fitted parameters at slow_hot and ff, the lowest and highest VCO gain of its fits
+SLOW_HOT = {"vdd": 0.665, "rspread": 1.2, "cspread": 1.2, "cp_base_ua": 28.10, "cp_step_ua": 3.184,
+            "cp_mismatch": -0.00508, "cp_leakage_na": 0.0126, "pfd_reset_delay_ps": 60.30,
+            "ilfd_lock_share": 0.08455, "ilfd_mismatch": -0.00404, "vco_fastest_ghz": 8.618,
+            "vco_band_step": 0.06899, "vco_gain_per_v": 0.2441, "vco_curvature_per_v2": 0.1962}
+FF = {"vdd": 0.735, "rspread": 0.8, "cspread": 0.8, "cp_base_ua": 48.88, "cp_step_ua": 5.620,
+      "cp_mismatch": -0.00652, "cp_leakage_na": 0.0457, "pfd_reset_delay_ps": 41.25,
+      "ilfd_lock_share": 0.07434, "ilfd_mismatch": 0.06583, "vco_fastest_ghz": 10.535,
+      "vco_band_step": 0.04785, "vco_gain_per_v": 0.6222, "vco_curvature_per_v2": 0.08032}
+CASE_SETTINGS = {"gain_lowest": SLOW_HOT, "gain_highest": FF}
 
 # The cold start at N = 32 gives the recorded cold-start figures.
 FIGURE_CASE = "cold_n32"
@@ -105,7 +117,8 @@ def main():
         compile_bench(folder, "logic_reset_tb", ["model/settings.sv", "rtl/pll_ctrl.sv", RESET_BENCH], "reset.vvp")
         unknowns = parse_reset(simulate(folder, "reset.vvp", [], "reset.log"))
         for name in CASES:
-            log = simulate(folder, "logic_tb.vvp", [f"+case={name}"], f"{name}.log")
+            settings = [f"+{setting}={value}" for setting, value in CASE_SETTINGS.get(name, {}).items()]
+            log = simulate(folder, "logic_tb.vvp", [f"+case={name}"] + settings, f"{name}.log")
             count, printed = parse_case(name, log)
             failures += count
             if name == FIGURE_CASE:

@@ -20,13 +20,16 @@ module logic_tb;
   localparam logic [3:0] ADDR_TRIM = 4'h2;
   localparam logic [3:0] ADDR_STATUS = 4'h3;
   localparam logic [3:0] ADDR_STATE = 4'h4;
+  localparam logic [3:0] ADDR_COUNT_SEARCH = 4'h5;
+  localparam logic [3:0] ADDR_COUNT_LOW = 4'h6;
   localparam logic [3:0] ADDR_COUNT_HIGH = 4'h7;
   localparam logic [3:0] ADDR_TRIM_MAP = 4'h8;
   localparam logic [3:0] ADDR_ICP = 4'h9;
+  localparam logic [3:0] ADDR_COUNT_TOP = 4'hA;
+  localparam logic [3:0] ADDR_CLASS = 4'hB;
 
   localparam real REFERENCE_HZ = 250e6;
-  localparam logic [63:0] PUMP_TABLE = {4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0,
-                                        4'd1, 4'd1, 4'd1, 4'd3, 4'd5, 4'd5, 4'd5, 4'd5};
+  localparam int  CLASS_RESET = 4;
 
   `include "model_device.svh"
 
@@ -44,9 +47,20 @@ module logic_tb;
   int    locked_rises = 0;
   int    pfd_cycles = 0;
   int    unknown_cycles = 0;
+  int    icp_mismatches = 0;
   logic  previous_locked = 1'b0;
   real   last_reference_edge = 0.0;
   logic [47:0] sampled;
+
+  // REACH CHECK RECORD
+  // Each pass's counts, band and decision, against the rule computed here from the logic's own counts
+  int    reach_passes = 0;
+  int    reach_steps = 0;
+  int    reach_low[8];
+  int    reach_high[8];
+  int    reach_band[8];
+  bit    reach_pending = 1'b0;
+  bit    reach_was_stepped;
 
   function automatic logic [47:0] outputs();
     return {dut.therm, dut.trim, dut.icp, dut.m, dut.preset, dut.bias_en, dut.vco_en, dut.div_en,
@@ -60,8 +74,8 @@ module logic_tb;
     if (rst_n) begin
       if (dut.control.state != previous_state) begin
         entries[dut.control.state]++;
-        if (trace) $display("cycle %0d: state %0d to %0d, band %0d, trim %0d", cycle - released_at, previous_state,
-                            dut.control.state, dut.control.band, dut.trim);
+        if (trace) $display("cycle %0d: state %0d to %0d, band %0d, trim %0d, class %0d", cycle - released_at,
+                            previous_state, dut.control.state, dut.control.band, dut.trim, dut.control.gain_class);
         if (dut.control.state == SEARCH) left_for_search = previous_state;
         if (dut.control.state == CLOSE) begin
           closed_at = cycle;
@@ -69,7 +83,28 @@ module logic_tb;
         end
       end
       if (dut.locked && !previous_locked) locked_rises++;
+      if (reach_pending) check_reach_decision();
+      if (dut.control.state == REACH && dut.control.step == 3'd1
+          && dut.control.timer == 9'(dut.control.REACH_CLOSE)) begin
+        if (reach_passes < 8) begin
+          reach_low[reach_passes] = dut.control.count_low;
+          reach_high[reach_passes] = dut.control.measured;
+          reach_band[reach_passes] = dut.control.band;
+        end
+        reach_was_stepped = dut.control.reach_stepped;
+        if (trace) $display("cycle %0d: reach band %0d, counts %0d and %0d", cycle - released_at, dut.control.band,
+                            dut.control.count_low, dut.control.measured);
+        reach_passes++;
+        reach_pending = 1'b1;
+      end
       if (dut.pfd_en) pfd_cycles++;
+      // A band step and a new class reach the pump together
+      if (cycle > released_at + 3 && dut.icp !== dut.control.pump_code(dut.control.band, dut.control.gain_class)) begin
+        if (icp_mismatches == 0)
+          $display("icp %0d at band %0d class %0d, cycle %0d", dut.icp, dut.control.band, dut.control.gain_class,
+                   cycle - released_at);
+        icp_mismatches++;
+      end
       sampled = outputs();
       if (cycle > released_at + 2 && (^sampled === 1'bx)) begin
         if (unknown_cycles == 0) $display("unknown outputs %b at cycle %0d", sampled, cycle);
@@ -152,6 +187,81 @@ module logic_tb;
            * (1.0 + dut.vco.gain * offset + dut.vco.curvature * offset * offset);
   endfunction
 
+  // Reach counts: the model's VCO over the reach window at VCO / 8, with the pump's preset levels
+  function automatic real reach_count(input int band, input bit high);
+    real vctrl;
+    vctrl = high ? dut.pump.vdd - dut.pump.preset_high_margin_v : dut.pump.preset_low_v;
+    return curve_hz(band, vctrl) * dut.control.REACH_WINDOW / REFERENCE_HZ / 8.0;
+  endfunction
+
+  function automatic int reach_target();
+    return 16 * (12 + dut.m);
+  endfunction
+
+  // Gain class: how many thresholds 16 x difference meets against threshold x (12 + m)
+  function automatic int gain_class(input int difference, input int m_code = dut.m);
+    int met;
+    met = 0;
+    for (int k = 0; k < dut.control.CLASSES - 1; k++)
+      if (16 * difference >= dut.control.GAIN_THRESHOLDS[(dut.control.CLASSES - 2 - k) * 8 +: 8] * (12 + m_code))
+        met++;
+    return met;
+  endfunction
+
+  // Lowest and highest class that the model's counts give when each count reads within one
+  task automatic readable_classes(input int band, output int lowest, output int highest);
+    real low;
+    real high;
+    low = reach_count(band, 1'b0);
+    high = reach_count(band, 1'b1);
+    lowest = gain_class(int'($ceil(high - 1.0)) - int'($floor(low + 1.0)));
+    highest = gain_class(int'($floor(high + 1.0)) - int'($ceil(low - 1.0)));
+  endtask
+
+  // Both reach counts through the read port, low 8 bits and top bits
+  task automatic read_counts(output int low, output int high);
+    logic [7:0] low_bits;
+    logic [7:0] high_bits;
+    logic [7:0] top;
+    read_register(ADDR_COUNT_LOW, low_bits);
+    read_register(ADDR_COUNT_HIGH, high_bits);
+    read_register(ADDR_COUNT_TOP, top);
+    low = {top[1:0], low_bits};
+    high = {top[5:4], high_bits};
+  endtask
+
+  // The decision after each high count: a difference of zero or less fails, then the reach test, then the class
+  task automatic check_reach_decision();
+    int last;
+    int difference;
+    int target;
+    last = reach_passes - 1;
+    reach_pending = 1'b0;
+    if (last >= 8) return;
+    difference = reach_high[last] - reach_low[last];
+    target = reach_target();
+    if (difference <= 0) begin
+      check(dut.control.state == FAIL && dut.cal_fail,
+            $sformatf("count difference %0d at band %0d did not fail", difference, reach_band[last]));
+    end else if (target < reach_low[last] || target > reach_high[last]) begin
+      if (reach_was_stepped || (target < reach_low[last] && reach_band[last] == 15)
+          || (target > reach_high[last] && reach_band[last] == 0)) begin
+        check(dut.control.state == FAIL && dut.cal_fail,
+              $sformatf("band %0d counts %0d to %0d against %0d did not fail", reach_band[last], reach_low[last],
+                        reach_high[last], target));
+      end else begin
+        reach_steps++;
+        check(dut.control.state == REACH
+              && dut.control.band == 4'(reach_band[last] + (target < reach_low[last] ? 1 : -1)),
+              $sformatf("band %0d counts %0d to %0d against %0d stepped to band %0d", reach_band[last],
+                        reach_low[last], reach_high[last], target, dut.control.band));
+      end
+    end else begin
+      check(dut.control.state == TRIM && dut.control.gain_class == 3'(gain_class(difference)),
+            $sformatf("class %0d for a count difference of %0d", dut.control.gain_class, difference));
+    end
+  endtask
+
   // Codes that lock at mid-window by the divider's equations; codes within half a percent of an edge are unsure.
   task automatic expected_trim(output logic [7:0] map, output logic [7:0] unsure);
     real offset;
@@ -200,6 +310,11 @@ module logic_tb;
     logic [7:0] unsure;
     logic [7:0] value;
     int band;
+    int gain;
+    int lowest;
+    int highest;
+    int low;
+    int high;
     target = ratio * REFERENCE_HZ;
     band = $countones(dut.therm);
     measure_vco(32, hz);
@@ -209,7 +324,19 @@ module logic_tb;
           $sformatf("vctrl %.3f V outside the control window in lock", dut.vctrl));
     check(curve_hz(band, 0.15) <= target && curve_hz(band, dut.vco.vdd - 0.15) >= target,
           $sformatf("band %0d does not reach %.2f GHz", band, target * 1e-9));
-    check(dut.icp == PUMP_TABLE[band * 4 +: 4], $sformatf("icp %0d for band %0d", dut.icp, band));
+    read_register(ADDR_CLASS, value);
+    gain = value;
+    check(gain == dut.control.gain_class, $sformatf("class register %0d", gain));
+    check(dut.icp == dut.control.pump_code(4'(band), 3'(gain)),
+          $sformatf("icp %0d for band %0d class %0d", dut.icp, band, gain));
+    readable_classes(band, lowest, highest);
+    check(gain >= lowest && gain <= highest,
+          $sformatf("class %0d where the model's counts read %0d to %0d", gain, lowest, highest));
+    read_counts(low, high);
+    check(low > reach_count(band, 1'b0) - 1.0 && low < reach_count(band, 1'b0) + 1.0
+          && high > reach_count(band, 1'b1) - 1.0 && high < reach_count(band, 1'b1) + 1.0,
+          $sformatf("counts %0d and %0d against %.1f and %.1f", low, high, reach_count(band, 1'b0),
+                    reach_count(band, 1'b1)));
     check(dut.sel == 1'b0 && dut.preset == 2'd0 && dut.pfd_en && dut.cp_en && dut.inj_en && !dut.div_rst,
           "loop controls in lock");
     check(!dut.cal_fail && !dut.ratio_fail, "a failure flag in lock");
@@ -269,15 +396,16 @@ module logic_tb;
   endtask
 
   task automatic band_unreachable();
-    logic [7:0] value;
     int took;
+    int low;
+    int high;
     dut.vco.fastest_hz = 5.0e9;
     power_on();
     wait_state(FAIL, 800, took);
     check_failed(1'b1, 1'b0);
     check(dut.control.band == 4'd0, $sformatf("band %0d after the reach check", dut.control.band));
-    read_register(ADDR_COUNT_HIGH, value);
-    check(value < 8'd128, $sformatf("band 0 high count %0d reaches 128", value));
+    read_counts(low, high);
+    check(high < reach_target(), $sformatf("band 0 high count %0d reaches %0d", high, reach_target()));
   endtask
 
   task automatic divider_no_lock();
@@ -531,11 +659,17 @@ module logic_tb;
     check(dut.locked, "no lock before the override");
     write_register(ADDR_BAND, 8'd6);
     write_register(ADDR_TRIM, 8'd2);
+    write_register(ADDR_CLASS, 8'd2);
+    check(dut.control.state != SEARCH || dut.control.timer > 9'd2, "a class write restarted without override");
     write_register(ADDR_CONTROL, 8'h14);
     wait_locked(600, took);
     check(dut.locked, "no lock with override codes");
-    check(dut.control.band == 4'd6 && dut.trim == 3'd2,
-          $sformatf("band %0d trim %0d against the override 6 and 2", dut.control.band, dut.trim));
+    check(dut.control.band == 4'd6 && dut.trim == 3'd2 && dut.control.gain_class == 3'd2,
+          $sformatf("band %0d trim %0d class %0d against the override 6, 2 and 2", dut.control.band, dut.trim,
+                    dut.control.gain_class));
+    check(dut.icp == dut.control.pump_code(4'd6, 3'd2), $sformatf("icp %0d with the override class", dut.icp));
+    read_register(ADDR_CLASS, value);
+    check(value == 8'd2, $sformatf("class reads %0d with override", value));
     check(entries[REACH] == 1 && entries[TRIM] == 1, "the override ran a calibration");
     measure_vco(32, hz);
     check(hz > 32 * REFERENCE_HZ * 0.999 && hz < 32 * REFERENCE_HZ * 1.001,
@@ -547,6 +681,80 @@ module logic_tb;
     check(dut.locked, "no lock after the override was cleared");
     check(entries[REACH] == 2 && entries[TRIM] == 2, "clearing the override did not calibrate");
     check_lock(32);
+  endtask
+
+  // The model bench's fits at slow_hot and ff, from logic.py's plusargs: the lowest and highest gain of its fits,
+  // which read the lowest and the highest class
+  task automatic gain_extreme(input int expected_class);
+    int took;
+    power_on();
+    wait_locked(1200, took);
+    check(dut.locked, $sformatf("no lock at vco gain %.3f per volt", dut.vco.gain));
+    check_lock(32);
+    check(dut.control.gain_class == 3'(expected_class),
+          $sformatf("class %0d at vco gain %.3f per volt, not %0d", dut.control.gain_class, dut.vco.gain,
+                    expected_class));
+    check(entries[REACH] == 1 && entries[SEARCH] == 1, "more than one calibration");
+  endtask
+
+  // Every band too fast: band 15's counts lie near the top of the counter and above the target, so the logic
+  // reads them whole and fails at band 15 without a step and without a class
+  task automatic count_top();
+    logic [7:0] value;
+    int took;
+    int low;
+    int high;
+    int mismatches;
+    real search;
+    dut.vco.fastest_hz = 70.5e9;
+    check(reach_count(15, 1'b1) > 1000.0 && reach_count(15, 1'b1) < 1022.0,
+          $sformatf("band 15 high count %.1f is not near the counter's top", reach_count(15, 1'b1)));
+    power_on();
+    wait_state(FAIL, 800, took);
+    check_failed(1'b1, 1'b0);
+    check(dut.control.band == 4'd15 && reach_passes == 1 && reach_steps == 0,
+          $sformatf("band %0d after %0d reach passes", dut.control.band, reach_passes));
+    read_counts(low, high);
+    check(low > reach_count(15, 1'b0) - 1.0 && low < reach_count(15, 1'b0) + 1.0,
+          $sformatf("low count %0d against %.1f", low, reach_count(15, 1'b0)));
+    check(high > reach_count(15, 1'b1) - 1.0 && high < reach_count(15, 1'b1) + 1.0,
+          $sformatf("high count %0d against %.1f", high, reach_count(15, 1'b1)));
+    // The last search count is band 15's: a quarter of the reach counts, under the register's 255
+    search = curve_hz(15, dut.vco.vdd / 2.0) * dut.control.SEARCH_WINDOW / REFERENCE_HZ / 8.0;
+    read_register(ADDR_COUNT_SEARCH, value);
+    check(value < 8'd255 && value > search - 1.0 && value < search + 1.0,
+          $sformatf("search count %0d against %.1f", value, search));
+    read_register(ADDR_CLASS, value);
+    check(value == 8'(CLASS_RESET), $sformatf("class %0d after a failed reach check", value));
+
+    // The logic's class over every positive difference of two 10-bit counts, at every m
+    mismatches = 0;
+    for (int m_code = 0; m_code <= 4; m_code++)
+      for (int difference = 1; difference < 1024; difference++)
+        if (dut.control.class_of(10'(difference), 3'(m_code)) != 3'(gain_class(difference, m_code))) mismatches++;
+    check(mismatches == 0, $sformatf("class rule differs at %0d differences", mismatches));
+  endtask
+
+  // No gain: a dead band, or a ring that did not start. The loop never closes and no class is picked.
+  task automatic no_gain(input bit started);
+    logic [7:0] value;
+    int took;
+    if (started) dut.vco.gain = 0.0;
+    else dut.vco.fastest_hz = 0.0;
+    power_on();
+    wait_state(FAIL, 1000, took);
+    check_failed(1'b1, 1'b0);
+    check(reach_passes >= 1 && reach_passes <= 2, $sformatf("%0d reach passes", reach_passes));
+    if (reach_passes >= 1 && reach_passes <= 2)
+      check(reach_high[reach_passes - 1] - reach_low[reach_passes - 1] <= 0,
+            $sformatf("last count difference %0d", reach_high[reach_passes - 1] - reach_low[reach_passes - 1]));
+    if (!started)
+      check(reach_passes == 1 && reach_low[0] == 0 && reach_high[0] == 0 && dut.control.band == 4'd8,
+            $sformatf("band %0d counts %0d and %0d without a ring", dut.control.band, reach_low[0], reach_high[0]));
+    read_register(ADDR_CLASS, value);
+    check(value == 8'(CLASS_RESET), $sformatf("class %0d without gain", value));
+    cycles(600);
+    check(dut.control.state == FAIL && pfd_cycles == 0, "the loop closed without gain");
   endtask
 
   // RUN
@@ -571,11 +779,17 @@ module logic_tb;
     else if (case_name == "lock_timeout") lock_timeout();
     else if (case_name == "window_fails_twice") window_fails_twice();
     else if (case_name == "register_override") register_override();
+    else if (case_name == "gain_lowest") gain_extreme(0);
+    else if (case_name == "gain_highest") gain_extreme(7);
+    else if (case_name == "count_top") count_top();
+    else if (case_name == "dead_band") no_gain(1'b1);
+    else if (case_name == "ring_not_started") no_gain(1'b0);
     else begin
       $display("unknown case '%s'", case_name);
       $finish(1);
     end
     check(unknown_cycles == 0, $sformatf("outputs unknown in %0d cycles", unknown_cycles));
+    check(icp_mismatches == 0, $sformatf("icp off the table at its band and class in %0d cycles", icp_mismatches));
     check(dut.violations() == 0, $sformatf("%0d model assertions failed", dut.violations()));
     $display("case %s failures = %0d", case_name, failures);
     $finish;

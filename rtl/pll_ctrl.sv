@@ -37,7 +37,7 @@ module pll_ctrl #(
   localparam int SETTLE_CYCLES = 4;
   localparam int SYNC_CYCLES = 4;
   localparam int SEARCH_WINDOW = 16;
-  localparam int REACH_WINDOW = 32;
+  localparam int REACH_WINDOW = 64;
   localparam int TRIM_WINDOW = 8;
   localparam int CHECK_WINDOW = 16;
   localparam int FLAG_SYNC = 2;
@@ -61,14 +61,38 @@ module pll_ctrl #(
   localparam logic [2:0] M_RESET = 3'd4;
   localparam logic [3:0] BAND_FIRST = 4'd8;
   localparam logic [2:0] TRIM_RESET = 3'd3;
+  localparam logic [2:0] CLASS_RESET = 3'd4;
   localparam logic [1:0] PRESET_OFF = 2'd0;
   localparam logic [1:0] PRESET_LOW = 2'd1;
   localparam logic [1:0] PRESET_MID = 2'd2;
   localparam logic [1:0] PRESET_HIGH = 2'd3;
 
-  // Pump code for bands 15 down to 0, fitted from the model bench's loops
-  localparam logic [63:0] PUMP_TABLE = {4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0, 4'd0,
-                                        4'd1, 4'd1, 4'd1, 4'd3, 4'd5, 4'd5, 4'd5, 4'd5};
+  // GAIN CLASS AND PUMP TABLE
+  // Thresholds in sixteenths of a count for each unit of 12 + m; class 0 is the lowest gain.
+  localparam int CLASSES = 8;
+  localparam int BANDS = 16;
+  localparam logic [(CLASSES - 1) * 8 - 1:0] GAIN_THRESHOLDS = {8'd23, 8'd26, 8'd30, 8'd34, 8'd39, 8'd44, 8'd50};
+
+  // Pump code by band and gain class, one row a band from band 0, class 0 first in each row. Icarus takes no
+  // array parameters, so the table is one vector read through pump_code.
+  localparam logic [BANDS * CLASSES * 4 - 1:0] PUMP_TABLE = {
+      4'd13, 4'd10, 4'd8, 4'd6, 4'd4, 4'd3, 4'd1, 4'd0,
+      4'd13, 4'd10, 4'd8, 4'd6, 4'd4, 4'd3, 4'd1, 4'd0,
+      4'd13, 4'd10, 4'd8, 4'd6, 4'd4, 4'd3, 4'd1, 4'd0,
+      4'd13, 4'd10, 4'd8, 4'd6, 4'd4, 4'd3, 4'd1, 4'd0,
+      4'd13, 4'd10, 4'd8, 4'd6, 4'd4, 4'd3, 4'd1, 4'd0,
+      4'd13, 4'd10, 4'd8, 4'd6, 4'd4, 4'd3, 4'd1, 4'd0,
+      4'd13, 4'd10, 4'd8, 4'd6, 4'd4, 4'd3, 4'd1, 4'd0,
+      4'd13, 4'd10, 4'd8, 4'd6, 4'd4, 4'd3, 4'd1, 4'd0,
+      4'd13, 4'd10, 4'd8, 4'd6, 4'd4, 4'd3, 4'd1, 4'd0,
+      4'd13, 4'd10, 4'd8, 4'd6, 4'd4, 4'd3, 4'd1, 4'd0,
+      4'd13, 4'd10, 4'd8, 4'd6, 4'd4, 4'd3, 4'd1, 4'd0,
+      4'd13, 4'd10, 4'd8, 4'd6, 4'd4, 4'd3, 4'd1, 4'd0,
+      4'd13, 4'd10, 4'd8, 4'd6, 4'd4, 4'd3, 4'd1, 4'd0,
+      4'd13, 4'd10, 4'd8, 4'd6, 4'd4, 4'd3, 4'd1, 4'd0,
+      4'd13, 4'd10, 4'd8, 4'd6, 4'd4, 4'd3, 4'd1, 4'd0,
+      4'd13, 4'd10, 4'd8, 4'd6, 4'd4, 4'd3, 4'd1, 4'd0
+  };
 
   // REGISTER ADDRESSES
   localparam logic [3:0] ADDR_CONTROL = 4'h0;
@@ -81,6 +105,8 @@ module pll_ctrl #(
   localparam logic [3:0] ADDR_COUNT_HIGH = 4'h7;
   localparam logic [3:0] ADDR_TRIM_MAP = 4'h8;
   localparam logic [3:0] ADDR_ICP = 4'h9;
+  localparam logic [3:0] ADDR_COUNT_TOP = 4'hA;
+  localparam logic [3:0] ADDR_CLASS = 4'hB;
 
   // STATES
   typedef enum logic [3:0] {
@@ -208,6 +234,24 @@ module pll_ctrl #(
     return {best_start, best_length};
   endfunction
 
+  // GAIN CLASS AND PUMP CODE
+  function automatic logic [2:0] class_of(input logic [9:0] difference, input logic [2:0] m_value);
+    logic [13:0] scaled_difference;
+    logic [13:0] scaled_threshold;
+    logic [2:0]  met;
+    scaled_difference = {difference, 4'd0};
+    met = 3'd0;
+    for (int k = 0; k < CLASSES - 1; k++) begin
+      scaled_threshold = 14'(GAIN_THRESHOLDS[(CLASSES - 2 - k) * 8 +: 8]) * (14'd12 + 14'(m_value));
+      if (scaled_difference >= scaled_threshold) met = met + 3'd1;
+    end
+    return met;
+  endfunction
+
+  function automatic logic [3:0] pump_code(input logic [3:0] band_value, input logic [2:0] class_value);
+    return PUMP_TABLE[(BANDS * CLASSES - 1 - int'({band_value, class_value})) * 4 +: 4];
+  endfunction
+
   // SEQUENCER STATE
   state_t     state, state_d;
   logic [8:0] timer, timer_d;
@@ -218,12 +262,14 @@ module pll_ctrl #(
   logic       override, override_d;
   logic [3:0] band_override, band_override_d;
   logic [2:0] trim_override, trim_override_d;
+  logic [2:0] class_override, class_override_d;
+  logic [2:0] gain_class, gain_class_d;
   logic [3:0] best_band, best_band_d;
   logic [9:0] best_error, best_error_d;
   logic [9:0] count_open, count_open_d;
   logic [7:0] count_search, count_search_d;
-  logic [7:0] count_low, count_low_d;
-  logic [7:0] count_high, count_high_d;
+  logic [9:0] count_low, count_low_d;
+  logic [9:0] count_high, count_high_d;
   logic       reach_stepped, reach_stepped_d;
   logic [7:0] trim_map, trim_map_d;
   logic [7:0] lk_run, lk_run_d;
@@ -240,6 +286,8 @@ module pll_ctrl #(
   // DECISION TERMS
   logic [9:0] measured;
   logic [7:0] measured_saturated;
+  logic signed [10:0] count_difference;
+  logic [2:0] reach_class;
   logic [9:0] search_target;
   logic [9:0] reach_target;
   logic [9:0] search_error;
@@ -251,16 +299,21 @@ module pll_ctrl #(
   logic       write_control;
   logic       write_band;
   logic       write_trim;
+  logic       write_class;
   logic       restart;
   logic [2:0] m_written;
   logic       override_written;
   logic [3:0] band_written;
   logic [2:0] trim_written;
+  logic [2:0] class_written;
 
   assign measured = count_now - count_open;
+  // Only the search count's register saturates; every decision reads the 10-bit count
   assign measured_saturated = (measured > 10'd255) ? 8'd255 : measured[7:0];
+  assign count_difference = $signed({1'b0, measured}) - $signed({1'b0, count_low});
+  assign reach_class = class_of(count_difference[9:0], m_code);
   assign search_target = 10'd4 * (10'd12 + {7'd0, m_code});
-  assign reach_target = 10'd8 * (10'd12 + {7'd0, m_code});
+  assign reach_target = 10'd16 * (10'd12 + {7'd0, m_code});
   assign search_error = (measured > search_target) ? measured - search_target : search_target - measured;
   assign search_better = (step == 3'd0) || (search_error < best_error);
   assign trim_map_final = trim_map | (8'(coherent) << step);
@@ -271,11 +324,13 @@ module pll_ctrl #(
   assign write_control = reg_we && reg_addr == ADDR_CONTROL;
   assign write_band = reg_we && reg_addr == ADDR_BAND;
   assign write_trim = reg_we && reg_addr == ADDR_TRIM;
+  assign write_class = reg_we && reg_addr == ADDR_CLASS;
   assign m_written = (reg_wdata[2:0] > M_MAX) ? M_MAX : reg_wdata[2:0];
   assign override_written = reg_wdata[4];
   assign band_written = reg_wdata[3:0];
   assign trim_written = reg_wdata[2:0];
-  assign restart = write_control || write_band || (write_trim && override);
+  assign class_written = reg_wdata[2:0];
+  assign restart = write_control || write_band || ((write_trim || write_class) && override);
 
   // NEXT STATE
   always_comb begin
@@ -288,6 +343,8 @@ module pll_ctrl #(
     override_d = override;
     band_override_d = band_override;
     trim_override_d = trim_override;
+    class_override_d = class_override;
+    gain_class_d = gain_class;
     best_band_d = best_band;
     best_error_d = best_error;
     count_open_d = count_open;
@@ -328,6 +385,7 @@ module pll_ctrl #(
           timer_d = '0;
           band_d = band_override;
           trim_code_d = trim_override;
+          gain_class_d = class_override;
           acquire_timer_d = '0;
           lk_run_d = '0;
           calibrated_d = 1'b1;
@@ -361,12 +419,16 @@ module pll_ctrl #(
         if (timer == 9'(REACH_CLOSE)) begin
           timer_d = '0;
           if (step == 3'd0) begin
-            count_low_d = measured_saturated;
+            count_low_d = measured;
             step_d = 3'd1;
           end else begin
-            count_high_d = measured_saturated;
+            count_high_d = measured;
             step_d = 3'd0;
-            if (reach_target < {2'd0, count_low}) begin
+            // A dead band or a ring that did not start gives no gain to pick a pump code from
+            if (count_difference <= 11'sd0) begin
+              cal_fail_d = 1'b1;
+              state_d = FAIL;
+            end else if (reach_target < count_low) begin
               if (reach_stepped || band == 4'd15) begin
                 cal_fail_d = 1'b1;
                 state_d = FAIL;
@@ -384,6 +446,7 @@ module pll_ctrl #(
               end
             end else begin
               state_d = TRIM;
+              gain_class_d = reach_class;
               trim_code_d = '0;
               trim_map_d = '0;
             end
@@ -529,6 +592,7 @@ module pll_ctrl #(
     end
     if (write_band) band_override_d = band_written;
     if (write_trim) trim_override_d = trim_written;
+    if (write_class) class_override_d = class_written;
     if (restart) begin
       locked_d = 1'b0;
       cal_fail_d = 1'b0;
@@ -561,6 +625,8 @@ module pll_ctrl #(
       override <= 1'b0;
       band_override <= BAND_FIRST;
       trim_override <= TRIM_RESET;
+      class_override <= CLASS_RESET;
+      gain_class <= CLASS_RESET;
       best_band <= BAND_FIRST;
       best_error <= '0;
       count_open <= '0;
@@ -589,6 +655,8 @@ module pll_ctrl #(
       override <= override_d;
       band_override <= band_override_d;
       trim_override <= trim_override_d;
+      class_override <= class_override_d;
+      gain_class <= gain_class_d;
       best_band <= best_band_d;
       best_error <= best_error_d;
       count_open <= count_open_d;
@@ -627,7 +695,7 @@ module pll_ctrl #(
 
   always_comb begin
     for (int k = 0; k < 15; k++) therm_d[k] = (band_d > 4'(k));
-    icp_d = PUMP_TABLE[{band_d, 2'b00} +: 4];
+    icp_d = pump_code(band_d, gain_class_d);
     preset_d = PRESET_OFF;
     bias_en_d = 1'b0;
     vco_en_d = 1'b0;
@@ -720,6 +788,16 @@ module pll_ctrl #(
   assign ratio_fail = ratio_fail_q;
 
   // REGISTER READ
+  // The selects sit outside the read process, since Icarus makes a process sensitive to every bit of a selected
+  // vector and warns of it.
+  logic [7:0] count_low_read;
+  logic [7:0] count_high_read;
+  logic [7:0] count_top_read;
+
+  assign count_low_read = count_low[7:0];
+  assign count_high_read = count_high[7:0];
+  assign count_top_read = {2'd0, count_high[9:8], 2'd0, count_low[9:8]};
+
   always_comb begin
     case (reg_addr)
       ADDR_CONTROL: reg_rdata = {3'd0, override, 1'b0, m_code};
@@ -728,10 +806,12 @@ module pll_ctrl #(
       ADDR_STATUS: reg_rdata = {3'd0, state == STANDBY, window_failed, ratio_fail_q, cal_fail_q, locked_q};
       ADDR_STATE: reg_rdata = {4'd0, state};
       ADDR_COUNT_SEARCH: reg_rdata = count_search;
-      ADDR_COUNT_LOW: reg_rdata = count_low;
-      ADDR_COUNT_HIGH: reg_rdata = count_high;
+      ADDR_COUNT_LOW: reg_rdata = count_low_read;
+      ADDR_COUNT_HIGH: reg_rdata = count_high_read;
       ADDR_TRIM_MAP: reg_rdata = trim_map;
       ADDR_ICP: reg_rdata = {4'd0, icp};
+      ADDR_COUNT_TOP: reg_rdata = count_top_read;
+      ADDR_CLASS: reg_rdata = {5'd0, gain_class};
       default: reg_rdata = 8'd0;
     endcase
   end
