@@ -4,6 +4,8 @@ module model_tb;
 
   localparam real REFERENCE_PS = 4000.0;
   localparam real SETTLED_PS = 20.0;
+  localparam int  REACH = 2;
+  localparam int  TRIM = 3;
   localparam int  CLOSE = 4;
   localparam int  STANDBY = 8;
 
@@ -13,6 +15,7 @@ module model_tb;
   int  m_code;
   int  standby_cycles;
   int  hold_cycles;
+  int  band_step;
   int  failures = 0;
 
   // PHASE ERROR WATCH
@@ -51,6 +54,83 @@ module model_tb;
     settled = first_good - from;
   endtask
 
+  // FORCED BAND STEP
+  // The model's reach count at a band and preset: 64 reference cycles at VCO / 8
+  function automatic real reach_count(input int band, input bit high);
+    real offset;
+    offset = (high ? dut.pump.vdd - dut.pump.preset_high_margin_v : dut.pump.preset_low_v) - dut.vco.vdd / 2.0;
+    return dut.vco.fastest_hz * (1.0 + dut.vco.drift) / ((1.0 + dut.vco.band_step) ** band)
+           * (1.0 + dut.vco.gain * offset + dut.vco.curvature * offset * offset)
+           * dut.control.REACH_WINDOW * REFERENCE_PS * 1e-12 / 8.0;
+  endfunction
+
+  // A band that reaches the target at both presets with a count to spare
+  function automatic bit reaches(input int band, input real target);
+    return band >= 0 && band <= 15 && reach_count(band, 1'b0) < target - 1.0
+           && reach_count(band, 1'b1) > target + 1.0;
+  endfunction
+
+  logic [3:0] moved_band;
+
+  // Just after the search hands over, move the band to one whose span misses the target by more than a count,
+  // next to one that reaches it; the logic must step once, to that one
+  task automatic force_band_step(output bit stepped_once);
+    int kept;
+    int expected;
+    int current;
+    int steps;
+    int waited;
+    real target;
+    waited = 0;
+    while (dut.control.state != REACH && waited < 2000) begin
+      @(posedge reference);
+      waited++;
+    end
+    stepped_once = 1'b0;
+    if (dut.control.state != REACH) begin
+      $display("check failed: the band search did not hand over");
+      return;
+    end
+    kept = dut.control.band;
+    target = 16.0 * (12 + m_code);
+
+    // The kept band's neighbours often reach the target too, as at the typical fit, so the moved band may lie
+    // two or more bands away
+    expected = -1;
+    for (int distance = 1; distance <= 15 && expected < 0; distance++) begin
+      if (kept + distance <= 15 && reach_count(kept + distance, 1'b1) < target - 1.0
+          && reaches(kept + distance - 1, target)) begin
+        moved_band = 4'(kept + distance);
+        expected = kept + distance - 1;
+      end else if (kept - distance >= 0 && reach_count(kept - distance, 1'b0) > target + 1.0
+                   && reaches(kept - distance + 1, target)) begin
+        moved_band = 4'(kept - distance);
+        expected = kept - distance + 1;
+      end
+    end
+    if (expected < 0) begin
+      $display("check failed: no band near band %0d misses the target next to one that reaches it", kept);
+      return;
+    end
+    @(negedge reference) force dut.control.band = moved_band;
+    @(negedge reference) release dut.control.band;
+
+    current = moved_band;
+    steps = 0;
+    while (dut.control.state == REACH) begin
+      @(posedge reference);
+      #1;
+      if (dut.control.band != current) begin
+        steps++;
+        current = dut.control.band;
+      end
+    end
+    stepped_once = (steps == 1 && current == expected && dut.control.state == TRIM);
+    if (!stepped_once)
+      $display("check failed: %0d reach steps from band %0d, ending at band %0d in state %0d", steps, moved_band,
+               current, dut.control.state);
+  endtask
+
   // RUN
   real released;
   real closed;
@@ -59,11 +139,13 @@ module model_tb;
   bit  held;
   int  took;
   real held_vc1;
+  bit  stepped_once;
 
   initial begin
     if (!$value$plusargs("m=%d", m_code)) m_code = 4;
     if (!$value$plusargs("standby_cycles=%d", standby_cycles)) standby_cycles = 5000;
     if (!$value$plusargs("hold_cycles=%d", hold_cycles)) hold_cycles = 300;
+    if (!$value$plusargs("band_step=%d", band_step)) band_step = 0;
 
     // Cold start; writes wait for the reset synchroniser
     rst_n = 1'b0;
@@ -73,6 +155,10 @@ module model_tb;
     released = $realtime;
     cycles(3);
     if (m_code != 4) write_register(4'h0, 8'(m_code));
+    if (band_step != 0) begin
+      force_band_step(stepped_once);
+      if (!stepped_once) failures++;
+    end
 
     // Calibration ends when the loop closes
     took = 0;
@@ -97,7 +183,8 @@ module model_tb;
         failures++;
         $display("check failed: phase error not within 20 ps after the cold start");
       end else begin
-        $display("figure cold_start_us = %.4f", settled * 1e-6);
+        if (band_step != 0) $display("figure cold_start_band_step_us = %.4f", settled * 1e-6);
+        else $display("figure cold_start_us = %.4f", settled * 1e-6);
       end
       $display("figure band = %0d", $countones(dut.therm));
       $display("figure trim = %0d", dut.trim);
