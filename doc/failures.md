@@ -316,6 +316,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Retry on alternating bands.** The first ratio rule compared a failed closed-loop window with the last failure's band and m only. With the divider tracking vctrl worse than the VCO, the search kept band 5 and then band 4, whose mid-window counts sit either side of the target, so a search that alternates would never raise ratio_fail. The logic now keeps every band whose window failed since the last register write, and a second failure at any of them raises ratio_fail.
 - **Pump charge booked at the pulse's end.** The pump model added a whole up pulse to the filter in the step where it ended, so a saturated 4 ns pulse arrived as four times its current in one 250 ps step. In the lock-loss case vctrl overshot to the rail and the VCO's range assertion fired. The pump now books the charge of a running pulse at every step.
 - **Register write lost after reset.** A write in the cycle after rst_n rose was dropped, because the reset synchroniser holds the logic for two more cycles. The bench waits three cycles before its first write; the register map notes the rule.
+- **Forced band step found no band at the typical fit.** The model bench top's `+band_step=1` first moved the kept band to a neighbour whose preset span missed the target, but with the model bench's typical fit band 5 reaches the target and band 3's low count sits within a count of it, so no neighbour qualified and the run failed. The top now moves to the nearest band that misses the target by more than a count next to one that reaches it, band 6 from band 4 there, and the logic steps once, to band 5.
 
 ## Crossings
 - **Loop bandwidth below 6 MHz hot (open).** The model bench at the crossings (`python3 -m benches.model

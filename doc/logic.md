@@ -18,7 +18,7 @@ and the block controls are decoded from the next state, so the analog blocks see
 | reg_rdata[7:0] | out | register read port, combinational from reg_addr |
 | therm[14:0] | out | band code as thermometer bits, therm[k] = band > k, band 0 fastest |
 | trim[2:0] | out | divider trim |
-| icp[3:0] | out | pump code from the band through `PUMP_TABLE` |
+| icp[3:0] | out | pump code from the band and the gain class through `PUMP_TABLE` |
 | m[2:0] | out | M = 12 + m, N = 2M |
 | preset[1:0] | out | 0 off, 1 = 0.2 V, 2 = mid-window, 3 = vdd - 0.2 V |
 | bias_en, vco_en, div_en, cp_en, pfd_en, inj_en, chk_en | out | block enables |
@@ -42,10 +42,16 @@ en is high, so calibration presets with cp_en high and pfd_en low.
 - cnt_clk reaches about 1.4 GHz, not 1.0 GHz: the reach check counts band 0 at vdd - 0.2 V, near 11.2 GHz in
   the model. The flow must time the counter at that rate and treat clk and cnt_clk as asynchronous, with
   the Gray bus held to one cnt_clk period.
+- A window's count is the difference of two counter values, so the counter's wrap cancels and a count reads
+  whole up to 1023: a VCO up to about 32 GHz over the reach check's 64 cycles. The nominal model gives at most
+  12.3 GHz (band 0 at the top of its fitted range), about 393 counts in 64 cycles and 98 in the search's 16.
+- Only the search count's register keeps 8 bits and saturates at 255. A 16-cycle count is a quarter of a
+  64-cycle count of the same VCO, so it saturates only where the reach counts run out, and the search decides
+  on the 10-bit count in any case.
 
 ## Cold start
 
-The counts below are fixed by the RTL's timing constants. Targets are 2N (16-cycle windows) and 4N (32-cycle
+The counts below are fixed by the RTL's timing constants. Targets are 2N (16-cycle windows) and 8N (64-cycle
 windows) periods of cnt_clk.
 
 | Step | Cycles | What happens |
@@ -53,28 +59,32 @@ windows) periods of cnt_clk.
 | reset synchroniser | 3 | outputs at their reset values: everything off, div_rst high, sel = 1 |
 | start-up | 25 | bias, VCO, divider and pump on, preset 2, chk_en high, sel = 1 |
 | band search | 96 | 4 binary steps of 4 settling, 16 counting and 4 synchronising cycles, at preset 2 |
-| reach check | 80 | the kept band at preset 1, then preset 3: 4 settling, 32 counting and 4 synchronising cycles each |
-| one band step, when needed | 80 | the reach check again at the stepped band |
+| reach check | 144 | the kept band at preset 1, then preset 3: 4 settling, 64 counting and 4 synchronising cycles each |
+| one band step, when needed | 144 | the reach check again at the stepped band |
 | trim | 112 | codes 0 to 7 with inj_en high at preset 2: 4 settling (coh_clr in the last), 8 window and 2 flag synchronising cycles each |
 | closed-loop window | 19 | preset off, sel = 0, pfd_en high and div_rst released on one edge; coh_clr, 16 window cycles, 2 synchronising |
 | acquisition | at least 128 from the loop's closing | locked after lk has been set for 128 consecutive cycles |
 
-Against the plan's table, the reach check takes 80 cycles rather than 64 and the trim 112 rather than 96,
-because each count keeps its settling and synchronising cycles, and each trim code waits two cycles for its
-flags to cross.
+Against the plan's table, the reach check takes 144 cycles rather than 64 and the trim 112 rather than 96.
+Each preset counts over 64 cycles, so that the difference of the two counts reads the band's gain closely
+enough for the gain class, and each count keeps its settling and synchronising cycles; each trim code waits
+two cycles for its flags to cross.
 
-The model's cold start, nominal parameters, from `signoff sim signoff/pll.toml logic` (cases `cold_n32` and
-`cold_n24`), in reference cycles after reset release:
+The model's cold start, nominal parameters, from `python3 -m benches.logic` (cases `cold_n32` and `cold_n24`,
+with `+trace` for the closing cycle), in reference cycles after reset release:
 
 | Event | N = 32 | N = 24 |
 |---|---|---|
-| loop closed, calibration done | 316 | 318 |
-| phase error within 20 ps from then on | 387 (1.548 us) | 393 (1.572 us) |
-| locked | 469 (1.876 us) | 477 (1.908 us) |
-| band, trim kept | 5, 3 | 10, 3 |
+| loop closed, calibration done | 380 | 382 |
+| phase error within 20 ps from then on | 450 (1.800 us) | 454 (1.816 us) |
+| locked | 533 (2.132 us) | 537 (2.148 us) |
+| band, class, trim kept | 5, 3, 3 | 10, 3, 3 |
 
-The cold start ends at the 20 ps point: 387 cycles, 1.548 us at N = 32, against 3 us. The plan budgets 175
-cycles of acquisition to that point; the model took 71.
+The cold start ends at the 20 ps point: 450 cycles, 1.800 us at N = 32, against 3 us. The plan budgets 175
+cycles of acquisition to that point; the model took 70.
+
+A cold start with one band step in the reach check takes 144 cycles more to calibrate; `benches/model_tb.sv`
+forces one with `+band_step=1` (Bench, below).
 
 ## Calibration
 
@@ -83,9 +93,25 @@ band is slower. The band kept is the counted band whose count is nearest the tar
 The fourth step's own decision is never counted, so the band next to the last one counted (band 0 among
 them) is reached only by the reach check.
 
-**Reach check.** The kept band is counted at preset 1 and preset 3. When the target is below the low count the
-band steps slower (band + 1); when it is above the high count, faster (band - 1). The stepped band is
-checked again. cal_fail is raised when the stepped band fails too, or when the step would leave bands 0 to 15.
+**Reach check.** The kept band is counted at preset 1 and preset 3, 64 cycles each, into 10-bit counts that
+never saturate; the target is 8N, 16 x (12 + m). After the high count we decide in this order:
+
+- The signed difference, high count less low count, is zero or less: a dead band or a ring that did not start.
+  cal_fail is raised at once and no class is picked.
+- The target is below the low count: the band steps slower (band + 1). It is above the high count: the band
+  steps faster (band - 1). The stepped band is checked again. cal_fail is raised when the stepped band fails
+  too, or when the step would leave bands 0 to 15.
+- Otherwise the band reaches the target, and the difference sets the gain class.
+
+**Gain class and pump code.** The difference is the band's gain over the presets' span in counts, and over
+12 + m it is the loop's Kvco / N. The class is the number of thresholds T in `GAIN_THRESHOLDS`, in sixteenths,
+for which 16 x difference >= T x (12 + m), so class 0 is the lowest gain. icp is `PUMP_TABLE[band][class]`,
+decoded from the next band and class, so a band step and a new class reach the pump together. The thresholds
+(23, 26, 30, 34, 39, 44, 50) and the table (16 bands of 8 codes, every row 13, 10, 8, 6, 4, 3, 1, 0 today) are
+those of `sim/calibration.py`, and `tests/test_logic_tables.py` holds the two equal along with the windows. A
+count reads within one, so the difference reads within two; the nominal model's 8 GHz band reads a difference of
+33 at band 5 (class 3) and 36 at band 4 (class 4). The class keeps its value until the next reach check passes
+or an override applies.
 
 **Trim.** Every code is tried with injection on at mid-window. A code locks when at least one coh flag stayed
 clear over its window, since one sampler can sit on its data's transition while the divider is locked. The
@@ -124,7 +150,7 @@ In the model (`standby_exit`, 500 cycles of standby, 0.5 nA of leakage), the pha
 
 With cal_fail or ratio_fail the logic holds every enable low, div_rst high and sel = 1. It leaves only by reset
 or by a register write that restarts: any write to the control register, a write to the band register, or a
-write to the trim register with override set.
+write to the trim or class register with override set.
 
 ## Register map
 
@@ -136,15 +162,18 @@ write to the trim register with override set.
 | 0x3 | status | [0] locked, [1] cal_fail, [2] ratio_fail, [3] window failed, [4] standby | read | |
 | 0x4 | state | [3:0] | read | 0 start, 1 search, 2 reach, 3 trim, 4 closing window, 5 acquire, 6 locked, 7 window in lock, 8 standby, 9 wake, 10 failed |
 | 0x5 | search count | [7:0] | read | last 16-cycle count of the band search |
-| 0x6 | low count | [7:0] | read | last 32-cycle count at preset 1 |
-| 0x7 | high count | [7:0] | read | last 32-cycle count at preset 3 |
+| 0x6 | low count | [7:0] | read | bits 7 to 0 of the last 64-cycle count at preset 1 |
+| 0x7 | high count | [7:0] | read | bits 7 to 0 of the last 64-cycle count at preset 3 |
 | 0x8 | trim map | [7:0] | read | bit k set when code k locked in the last trim |
 | 0x9 | icp | [3:0] | read | pump code in use |
+| 0xA | count top | [1:0], [5:4] | read | bits 9 and 8 of the low count in [1:0] and of the high count in [5:4] |
+| 0xB | class | [2:0] | read, write | reads the gain class in use; a write sets the override class and restarts only with override set |
 
-Counts saturate at 255. Other addresses read 0. Writes in the two cycles after rst_n rises are lost while the
-reset synchroniser still holds the logic. With override set, the search, reach check and trim are
-skipped: after 4 cycles at preset 2 the loop closes with the override band and trim, and the closed-loop
-window and acquisition run as usual. Reset values: m = 4, band 8, trim 3, override clear.
+The search count saturates at 255; the reach counts are whole 10-bit values. Other addresses read 0. Writes in
+the two cycles after rst_n rises are lost while the reset synchroniser still holds the logic. With override set,
+the search, reach check and trim are skipped: after 4 cycles at preset 2 the loop closes with the override band,
+trim and class, and the closed-loop window and acquisition run as usual. Reset values: m = 4, band 8, trim 3, class 4 in use and as override (the
+nominal model's band 4 reads class 4 at 8 GHz), override clear.
 
 ## Real-number model
 
@@ -181,16 +210,19 @@ runs each case as its own `vvp` run with `+case=NAME`, and runs the reset test `
 which sweeps every output and every read address in reset and after release. It works in `build/logic/`, or
 `$SIGNOFF_DIR` under signoff, and exits non-zero when a compile or a run fails or a result is missing. It prints
 `failures`, `cases` and `reset_unknowns`, and the cold start of `cold_n32`. Each case also fails on any
-output bit that is unknown after reset and on any model assertion.
+output bit that is unknown after reset, on any model assertion, and on any cycle in which icp is not the table's
+code at the band and class in use. After every high count the bench also checks the logic's decision against the
+reach check's rules, computed from the logic's own two counts. `CASE_SETTINGS` in `benches/logic.py` passes a
+case its model parameters as plusargs; the other cases set them in the bench.
 
-Results from `signoff sim signoff/pll.toml logic` (model, nominal parameters except as listed), 25 s of wall
-time on the whole bench:
+Results from `python3 -m benches.logic` (model, nominal parameters except as listed), 22 s of wall time on the
+whole bench:
 
 | Case | Condition | Checks | Failed |
 |---|---|---|---|
-| cold_n32 | m = 4 | lock; VCO within 0.1% of 8.0 GHz; vctrl inside the window; the band reaches the target; icp from the table; trim map and middle code as the divider's equations give; registers; one search; the next periodic window passes | 0 |
+| cold_n32 | m = 4 | lock; VCO within 0.1% of 8.0 GHz; vctrl inside the window; the band reaches the target; icp from the table at the band and the class in use; a class that the model's counts can read (below); both counts within one of the model's; trim map and middle code as the divider's equations give; registers; one search; the next periodic window passes | 0 |
 | cold_n24 | m = 0 written after reset | the same at 6.0 GHz | 0 |
-| band_unreachable | vco_fastest_ghz 5 | cal_fail, loop never closed, band 0 reached by the reach check, its high count under 4N | 0 |
+| band_unreachable | vco_fastest_ghz 5 | cal_fail, loop never closed, band 0 reached by the reach check, its 10-bit high count under 8N | 0 |
 | divider_no_lock | ilfd_mismatch 0.4 | ratio_fail, empty trim map, loop never closed | 0 |
 | divider_pulled | injection 0, pull 1.5%, mismatch 1.5% | at code 3 the pulled divider's count agrees with the VCO's; ratio_fail; at most two codes lock | 0 |
 | m_write_in_lock | lock at m = 0, then m = 4 | locked drops and the band search starts at once; relock at 8.0 GHz; two searches | 0 |
@@ -202,15 +234,45 @@ time on the whole bench:
 | reset_mid_calibration | rst_n low for 3 cycles during the trim | reset values of every output; lock afterwards | 0 |
 | lock_timeout | lk held low | cal_fail 400 cycles after the loop closed; no recalibration in 600 more cycles | 0 |
 | window_fails_twice | ilfd_tracking_per_v 1.5 | ratio_fail at a band that had failed before; no restart | 0 |
-| register_override | in lock: band 6, trim 2, then control 0x14; later control 0x04 | lock at 8.0 GHz on the override codes without a reach check or trim; clearing the override calibrates and locks again | 0 |
+| register_override | in lock: band 6, trim 2, class 2, then control 0x14; later control 0x04 | the class write alone does not restart; lock at 8.0 GHz on the override codes and icp 8 without a reach check or trim; clearing the override calibrates and locks again | 0 |
+| gain_lowest | the model bench's fit at slow_hot: vdd 0.665 V, vco_gain_per_v 0.244, its pump and passives | lock as in cold_n32 at band 1, counts 251 and 267; class 0, icp 13 | 0 |
+| gain_highest | the model bench's fit at ff: vdd 0.735 V, vco_gain_per_v 0.622, its pump and passives | lock as in cold_n32 at band 6, counts 228 and 281; class 7, icp 0 | 0 |
+| count_top | vco_fastest_ghz 70.5 | band 15 counts 889 and 1015 against 256: cal_fail there after one pass, no step, no class; both counts within one of the model's through the read port; the search count reads band 15's 235; the logic's class agrees with the rule at every difference from 1 to 1023 and every m | 0 |
+| dead_band | vco_gain_per_v 0 | band 4 counts 266 and 266: cal_fail after the first pass, no class, loop never closed in 600 more cycles | 0 |
+| ring_not_started | vco_fastest_ghz 0 | band 8 counts 0 and 0: the same | 0 |
 
-The bench reports failures = 0, cases = 15 and reset_unknowns = 0. `+trace` prints each state change of a
-case with its band and trim.
+A class the model's counts can read is one that the rule gives for a difference of the model's two counts (its
+curve at the pump's preset levels, 0.2 V and vdd - 0.2 V, over 64 cycles of 4 ns at VCO / 8) with each count
+read within one. gain_lowest and gain_highest take the lowest and highest VCO gain among the model bench's fits
+at the corners and crossings: 0.244 per volt at slow_hot and 0.622 at ff, against 0.344 to 0.606 elsewhere.
+
+In count_top every band runs about 4.4 times too fast, so the search ends at band 15, whose counts lie near the
+counter's top. The logic must read both counts whole and decide that the target lies below the slowest band's
+low count: cal_fail at band 15 with a positive difference, no step and no class. With 8-bit counts it would
+have read 255 twice and failed on the difference instead.
+
+The bench reports failures = 0, cases = 20 and reset_unknowns = 0. `+trace` prints each state change of a
+case with its band, trim and class, and each reach pass's counts.
 
 The fault `tests/faults/coherence_both_flags.patch` makes a code lock only when both flags stayed clear. On a
-patched copy the bench reported 17 failures, among them no lock in `coh_random_bit` and a trim map short of its
+patched copy the bench reported 19 failures, among them no lock in `coh_random_bit` and a trim map short of its
 edge codes in the cold starts.
+
+`benches/model_tb.sv`, the model bench's top, takes `+band_step=1` to force one band step. Just after the search
+hands over, it moves the band register to the nearest band whose span over the presets misses the target by more
+than a count, next to a band that reaches it; the logic must step once, to that band. The kept band's own
+neighbours often reach the target too, or miss it by less than a count, so the moved band may lie two bands away.
+The run prints `cold_start_band_step_us` in place of `cold_start_us` and fails unless exactly one step happened.
+Compiled by hand with the sources `benches/model.py` uses:
+
+| Parameters | N | Kept, moved, stepped to | cold_start_band_step_us | cold_start_us without the step |
+|---|---|---|---|---|
+| nominal | 32 | 5, 6, 5 | 2.378 | 1.802 |
+| nominal | 24 | 10, 11, 10 | 2.394 | 1.818 |
+| the model bench's fit at tt | 32 | 4, 6, 5 | 2.438 | 1.722 |
+| the model bench's fit at tt | 24 | 9, 7, 8 | 2.434 | 1.710 |
 
 ## Synthesis
 
-Yosys reads the RTL with read_slang with no warnings; a generic `synth` gives 219 flip-flops and 1549 cells.
+Yosys 0.69 reads the RTL with read_slang with no warnings; a generic `synth` gives 230 flip-flops and 1874 cells.
+The same run on the RTL before the gain class gave 219 flip-flops and 1526 cells.
