@@ -230,7 +230,7 @@ module logic_tb;
     high = {top[5:4], high_bits};
   endtask
 
-  // The decision after each high count: a difference of zero or less fails, then the reach test, then the class
+  // The decision after each high count: a difference below the minimum fails, then the reach test, then the class
   task automatic check_reach_decision();
     int last;
     int difference;
@@ -240,7 +240,7 @@ module logic_tb;
     if (last >= 8) return;
     difference = reach_high[last] - reach_low[last];
     target = reach_target();
-    if (difference <= 0) begin
+    if (difference < dut.control.MINIMUM_DIFFERENCE) begin
       check(dut.control.state == FAIL && dut.cal_fail,
             $sformatf("count difference %0d at band %0d did not fail", difference, reach_band[last]));
     end else if (target < reach_low[last] || target > reach_high[last]) begin

@@ -124,7 +124,8 @@ def main():
         parser.error("--swaps and --subdecks run only outside signoff: each needs a run folder of its own")
     if arguments.subdecks:
         band, trim, held = arguments.subdecks
-        subdeck_check(Codes(band=int(band), trim=int(trim), icp=calibration.PUMP_TABLE[int(band)]), held)
+        # The logic's reset class; these runs park the pump
+        subdeck_check(Codes(band=int(band), trim=int(trim), icp=calibration.PUMP_TABLE[int(band)][4]), held)
         return 0
 
     began = time.monotonic()

@@ -752,26 +752,31 @@ TB_FIGURE = re.compile(r"^figure (\w+) = (-?[\d.]+)$")
 
 
 def model_runs(folder, settings):
-    """Cold start and relock of the model at each divide ratio; worst of each."""
+    """Cold start and relock of the model at each divide ratio, then its cold start with one band step forced in
+    the reach check."""
     logic.compile_bench(folder, "model_tb", logic.MODELS + [MODEL_BENCH], "model_tb.vvp")
     arguments = [f"+{name}={value:.6g}" for name, value in settings.items()]
     arguments.append(f"+standby_cycles={STANDBY_CYCLES}")
     results = {}
     for ratio in RATIOS:
         m = ratio // 2 - 12
-        name = f"model_m{m}"
-        log = logic.simulate(folder, "model_tb.vvp", arguments + [f"+m={m}"], f"{name}.log")
-        failures, figures = logic.parse_case(name, log)
-        for line in logic.failed_checks(log):
-            print(f"model N = {ratio}: {line}", file=sys.stderr)
+        failures, figures = 0, {}
+        for name, extra in ((f"model_m{m}", []), (f"model_m{m}_step", ["+band_step=1"])):
+            log = logic.simulate(folder, "model_tb.vvp", arguments + [f"+m={m}"] + extra, f"{name}.log")
+            count, printed = logic.parse_case(f"model_m{m}", log)
+            for line in logic.failed_checks(log):
+                print(f"model N = {ratio}{' with a band step' if extra else ''}: {line}", file=sys.stderr)
+            failures += count
+            figures.update({key: value for key, value in printed.items() if not extra or "band_step" in key})
         results[ratio] = (failures, figures)
     return results
 
 
 def worst_times(results):
-    """Longest cold start and relock over the ratios; none when a ratio failed or printed no time."""
+    """Longest cold start, relock and cold start with a band step over the ratios; none when a ratio failed or
+    printed no time."""
     worst = {}
-    for name in ("cold_start_us", "relock_ns"):
+    for name in ("cold_start_us", "relock_ns", "cold_start_band_step_us"):
         values = []
         for ratio, (failures, figures) in results.items():
             if failures or name not in figures:
@@ -1011,7 +1016,7 @@ def main():
     for name, density in shaped.items():
         results[f"jitter_{name.replace(' ', '_')}_ps"] = noise_budget.jitter_seconds(frequency, density, carrier) * 1e12
     for ratio, (failures, figures) in model.items():
-        for name in ("cold_start_us", "relock_ns", "band", "trim", "standby_droop_mv"):
+        for name in ("cold_start_us", "relock_ns", "cold_start_band_step_us", "band", "trim", "standby_droop_mv"):
             if name in figures:
                 results[f"n{ratio}_{name}"] = figures[name]
     used_seconds = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
@@ -1027,7 +1032,7 @@ def main():
     print(f"jitter_ps = {jitter * 1e12:.4f}")
     for name, (value, ratio) in times.items():
         print(f"{name} = {value:.4f}")
-    for name in ("cold_start_us", "relock_ns"):
+    for name in ("cold_start_us", "relock_ns", "cold_start_band_step_us"):
         if name not in times:
             print(f"model: no {name}, since a ratio did not lock or settle", file=sys.stderr)
     print(f"lowest bandwidth at {worst['lowest'][0]}, highest at {worst['highest'][0]}, "

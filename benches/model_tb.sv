@@ -189,8 +189,10 @@ module model_tb;
       $display("figure band = %0d", $countones(dut.therm));
       $display("figure trim = %0d", dut.trim);
       $display("figure vctrl_v = %.4f", dut.vctrl);
+    end
 
-      // Standby with the measured leakage, then relock
+    // Standby with the measured leakage, then relock; a run with a forced band step stops at the cold start
+    if (dut.locked && band_step == 0) begin
       held_vc1 = dut.vc1;
       standby = 1'b1;
       cycles(standby_cycles);

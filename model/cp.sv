@@ -36,8 +36,9 @@ module cp_model (
     floor_v = setting("cp_floor_v", 0.08);
     knee_v = setting("cp_knee_v", 0.15);
     leakage_a = setting("cp_leakage_na", 0.5) * 1e-9;
-    preset_low_v = setting("preset_low_v", 0.2);
-    preset_high_margin_v = setting("preset_high_margin_v", 0.2);
+    // The pump's resistive DAC sets each preset as a share of vdd
+    preset_low_v = vdd * setting("preset_low_share", 0.2 / 0.7);
+    preset_high_margin_v = vdd * (1.0 - setting("preset_high_share", 0.5 / 0.7));
     charge = 0.0;
     preset_on = 1'b0;
     preset_level = 0.0;

@@ -70,6 +70,8 @@ module pll_ctrl #(
   // GAIN CLASS AND PUMP TABLE
   // Thresholds in sixteenths of a count for each unit of 12 + m; class 0 is the lowest gain.
   localparam int CLASSES = 8;
+  // A dead band reads a difference within one count of zero, so below two there is no gain to read.
+  localparam int MINIMUM_DIFFERENCE = 2;
   localparam int BANDS = 16;
   localparam logic [(CLASSES - 1) * 8 - 1:0] GAIN_THRESHOLDS = {8'd23, 8'd26, 8'd30, 8'd34, 8'd39, 8'd44, 8'd50};
 
@@ -425,7 +427,7 @@ module pll_ctrl #(
             count_high_d = measured;
             step_d = 3'd0;
             // A dead band or a ring that did not start gives no gain to pick a pump code from
-            if (count_difference <= 11'sd0) begin
+            if (count_difference < 11'sd1 * MINIMUM_DIFFERENCE) begin
               cal_fail_d = 1'b1;
               state_d = FAIL;
             end else if (reach_target < count_low) begin

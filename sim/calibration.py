@@ -19,6 +19,9 @@ REACH_PRESETS = (1, 3)
 # is the lowest gain. The thresholds are in sixteenths of a count for each unit of 12 + m.
 GAIN_THRESHOLDS = (23, 26, 30, 34, 39, 44, 50)
 
+# A dead band reads a difference within one count of zero, so below two there is no gain to read.
+MINIMUM_DIFFERENCE = 2
+
 # Pump code by band (rows) and gain class (columns), written by `python3 -m sim.bands --classes LOGS` from the
 # model bench's logs at the signed-off corners and the crossings. Every row is the same: Icp Kvco / N follows
 # the class, and the loops show no dependence on the band that the class does not carry already.
@@ -34,7 +37,7 @@ def reach_target(m):
 
 
 def gain_class(difference, m):
-    if difference <= 0:
+    if difference < MINIMUM_DIFFERENCE:
         raise CalibrationFail(f"count difference {difference}: a dead band or a ring that did not start")
     return sum(16 * difference >= threshold * (12 + m) for threshold in GAIN_THRESHOLDS)
 

@@ -55,6 +55,7 @@ def rtl_tables(text):
     if not target:
         raise TableError("no reach target")
     return {"REACH_WINDOW": integer(text, "REACH_WINDOW"), "SEARCH_WINDOW": integer(text, "SEARCH_WINDOW"),
+            "MINIMUM_DIFFERENCE": integer(text, "MINIMUM_DIFFERENCE"),
             "GAIN_THRESHOLDS": tuple(thresholds), "PUMP_TABLE": table,
             "reach_target": lambda m: int(target.group(1)) * (int(target.group(2)) + m)}
 
@@ -76,6 +77,10 @@ def test_gain_thresholds_match(rtl):
 def test_windows_match(rtl):
     assert rtl["REACH_WINDOW"] == calibration.REACH_WINDOW
     assert rtl["SEARCH_WINDOW"] == calibration.SEARCH_WINDOW
+
+
+def test_minimum_difference_matches(rtl):
+    assert rtl["MINIMUM_DIFFERENCE"] == calibration.MINIMUM_DIFFERENCE
 
 
 @pytest.mark.parametrize("m", range(5))
