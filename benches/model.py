@@ -752,31 +752,27 @@ TB_FIGURE = re.compile(r"^figure (\w+) = (-?[\d.]+)$")
 
 
 def model_runs(folder, settings):
-    """Cold start and relock of the model at each divide ratio, then its cold start with one band step forced in
-    the reach check."""
+    """Cold start and relock of the model at each divide ratio, and its cold start with one band step forced in
+    the reach check. The forced step is a budget figure, so its run's failures are reported apart and void only
+    its own figure."""
     logic.compile_bench(folder, "model_tb", logic.MODELS + [MODEL_BENCH], "model_tb.vvp")
     arguments = [f"+{name}={value:.6g}" for name, value in settings.items()]
     arguments.append(f"+standby_cycles={STANDBY_CYCLES}")
-    results = {}
+    results, stepped = {}, {}
     for ratio in RATIOS:
         m = ratio // 2 - 12
-        failures, figures = 0, {}
-        for name, extra in ((f"model_m{m}", []), (f"model_m{m}_step", ["+band_step=1"])):
+        for name, extra, kept in ((f"model_m{m}", [], results), (f"model_m{m}_step", ["+band_step=1"], stepped)):
             log = logic.simulate(folder, "model_tb.vvp", arguments + [f"+m={m}"] + extra, f"{name}.log")
-            count, printed = logic.parse_case(f"model_m{m}", log)
+            kept[ratio] = logic.parse_case(f"model_m{m}", log)
             for line in logic.failed_checks(log):
                 print(f"model N = {ratio}{' with a band step' if extra else ''}: {line}", file=sys.stderr)
-            failures += count
-            figures.update({key: value for key, value in printed.items() if not extra or "band_step" in key})
-        results[ratio] = (failures, figures)
-    return results
+    return results, stepped
 
 
 def worst_times(results):
-    """Longest cold start, relock and cold start with a band step over the ratios; none when a ratio failed or
-    printed no time."""
+    """Longest of each time over the ratios; none when a ratio failed or printed no time."""
     worst = {}
-    for name in ("cold_start_us", "relock_ns", "cold_start_band_step_us"):
+    for name in ("cold_start_us", "relock_ns"):
         values = []
         for ratio, (failures, figures) in results.items():
             if failures or name not in figures:
@@ -976,8 +972,10 @@ def main():
         centre = (divider["lock_low_hz"] + divider["lock_high_hz"]) / 2
         settings["ilfd_mismatch"] = (centre / carrier - 1 - MODEL_TRIM_STEP * (CHIRP_TRIM - 3.5)
                                      - MODEL_INJECTION_SHIFT)
-        model = model_runs(folder, settings)
+        model, stepped = model_runs(folder, settings)
         times = worst_times(model)
+        step_times = {ratio: figures["cold_start_band_step_us"] for ratio, (failures, figures) in stepped.items()
+                      if not failures and "cold_start_band_step_us" in figures}
     except OutOfRange as error:
         # The band frequencies are measured figures; the rows stay without theirs and fail
         for band, value in enumerate(middle_hz):
@@ -1016,9 +1014,14 @@ def main():
     for name, density in shaped.items():
         results[f"jitter_{name.replace(' ', '_')}_ps"] = noise_budget.jitter_seconds(frequency, density, carrier) * 1e12
     for ratio, (failures, figures) in model.items():
-        for name in ("cold_start_us", "relock_ns", "cold_start_band_step_us", "band", "trim", "standby_droop_mv"):
+        for name in ("cold_start_us", "relock_ns", "band", "trim", "standby_droop_mv"):
             if name in figures:
                 results[f"n{ratio}_{name}"] = figures[name]
+    for ratio, value in step_times.items():
+        results[f"n{ratio}_cold_start_band_step_us"] = value
+    if step_times:
+        results["cold_start_band_step_us"] = max(step_times.values())
+    results["band_step_ratios"] = len(step_times)
     used_seconds = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
                        for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
     results["cpu_minutes"] = used_seconds / 60
@@ -1032,7 +1035,7 @@ def main():
     print(f"jitter_ps = {jitter * 1e12:.4f}")
     for name, (value, ratio) in times.items():
         print(f"{name} = {value:.4f}")
-    for name in ("cold_start_us", "relock_ns", "cold_start_band_step_us"):
+    for name in ("cold_start_us", "relock_ns"):
         if name not in times:
             print(f"model: no {name}, since a ratio did not lock or settle", file=sys.stderr)
     print(f"lowest bandwidth at {worst['lowest'][0]}, highest at {worst['highest'][0]}, "

@@ -218,10 +218,9 @@ def test_garbled_filter_fails():
 
 @pytest.mark.parametrize("order", [(24, 32), (32, 24)])
 def test_worst_times_in_either_order(order):
-    runs = {24: (0, {"cold_start_us": 1.6, "relock_ns": 40.0, "cold_start_band_step_us": 2.2}),
-            32: (0, {"cold_start_us": 1.5, "relock_ns": 90.0, "cold_start_band_step_us": 2.4})}
+    runs = {24: (0, {"cold_start_us": 1.6, "relock_ns": 40.0}), 32: (0, {"cold_start_us": 1.5, "relock_ns": 90.0})}
     worst = model.worst_times({ratio: runs[ratio] for ratio in order})
-    assert worst == {"cold_start_us": (1.6, 24), "relock_ns": (90.0, 32), "cold_start_band_step_us": (2.4, 32)}
+    assert worst == {"cold_start_us": (1.6, 24), "relock_ns": (90.0, 32)}
 
 
 def test_failed_ratio_gives_no_time():

@@ -292,6 +292,10 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   divider's runs now start from rest with uic, as from a supply step, and settle for 5 ns before they are read;
   the bench then runs to its end at ss (`signoff sim signoff/pll.toml model --corner ss`, schematic and model).
   The gain runs still start from their operating point.
+- **Loops the logic cannot pick.** The model bench took every bracketing band that reaches the target inside
+  the control window as a loop, so slow_hot's lowest, 2.94 MHz at 0.509 V, lay above the reach check's high
+  preset, where the logic steps to the next band. The bench now takes a band only where its counts can pass the
+  reach check.
 
 ## Divider bench
 - **Last trim code read as unlocked.** The first trim run ended at the end of code 7's hold, and a code was judged by the phase interpolated at the ends of its window, which for code 7 lay past the last edge, so code 7 never locked. The run now goes 0.1 ns past the last hold, and each code is judged over the edges inside its window, which must span it but for an output cycle at each end.
@@ -319,15 +323,11 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Forced band step found no band at the typical fit.** The model bench top's `+band_step=1` first moved the kept band to a neighbour whose preset span missed the target, but with the model bench's typical fit band 5 reaches the target and band 3's low count sits within a count of it, so no neighbour qualified and the run failed. The top now moves to the nearest band that misses the target by more than a count next to one that reaches it, band 6 from band 4 there, and the logic steps once, to band 5.
 
 ## Crossings
-- **Loop bandwidth below 6 MHz hot (open).** The model bench at the crossings (`python3 -m benches.model
-  --corner C`, schematic and model) puts every loop of slow_hot between 2.94 MHz (N = 26, band 5, vctrl
-  0.509 V, Kvco 1.30 GHz/V, 29.3 uA) and 5.93 MHz, and three of fast_hot_low's ten loops between 5.12 and
-  5.89 MHz. The margin stays at 57.3 degrees or more. The ring's gain falls hot (slow-hot, above), and the pump
-  table picks the code by band alone: bands 5 to 7 serve N = 24 to 28 at ss and slow_hot and N = 30 and 32 at
-  ff, where code 1 already takes band 7 to 12.96 MHz. slow_hot's lowest loop needs about twice its Icp Kvco,
-  which no code for that band can give without lifting ff's past 14 MHz. The mend is a pump code chosen from
-  the loop's own gain (for instance from the band search's counts at two control voltages) or a pump current
-  that follows the ring's gain; either changes the logic or the pump, not a deck.
+- **Loop bandwidth below 6 MHz hot.** With the pump code chosen by band alone, the model bench crossed at 2.94
+  to 5.93 MHz at slow_hot and down to 5.12 MHz at fast_hot_low, since the ring's gain falls hot while a band
+  serves different ratios at each point. The logic now picks the code from the band and a gain class read from
+  the reach check's 64-cycle counts (design notes, Loop gain calibration), and both crossings are signed off in
+  their own configuration.
 - **Coherence deck stopped at fast_cold.** The chkdiv deck stopped 32 ps after chk_en rose, at 8.03 ns, with
   the time step too small at coh_clr. A chk_en edge of 0.2 ns instead of 30 ps moved the stop to 8.78 ns; a
   maximum step of 1 ps instead of 1.5 ps runs through. The deck runs at 1 ps.
