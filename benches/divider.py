@@ -1,8 +1,12 @@
 import argparse
 import math
+import queue
 import resource
+import shutil
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -58,6 +62,14 @@ TRIM_START = 0.5e-9
 TRIM_HOLD = 1.75e-9
 TRIM_SETTLE = 0.75e-9
 TRIM_MARGIN = 0.1e-9
+
+# Reruns: a code that did not lock and sits inside or next to a run of locking codes runs again on its own, from
+# rest, for RERUN_HOLD, and is judged over its last TRIM_HOLD - TRIM_SETTLE. Reruns go on while they grow a run.
+RERUN_SETTLE = 2.5e-9
+RERUN_HOLD = TRIM_START + RERUN_SETTLE + TRIM_HOLD - TRIM_SETTLE
+
+# Outside CI the bands and seeds may run on up to MAX_WORKERS workers, each in a run folder of its own
+MAX_WORKERS = 3
 
 # Edges: two runs a point, each holding the injection at the VCO's frequency, where the kept code locks, and
 # then sweeping up or down by EDGE_SPAN at EDGE_RATE, 200 MHz a nanosecond at 8 GHz. A range that reaches past
@@ -262,6 +274,39 @@ def trim_run(runs, name, band, point):
     return locks, shares, levels
 
 
+def held_run(runs, name, band, point, code):
+    """One code held from rest for RERUN_HOLD: whether it locked over the judged window, the divider's frequency
+    there as a share of half the VCO's, vdiv at the end, and the time from rest until it stayed coherent."""
+    vco_hz, window = point["hz"], TRIM_HOLD - TRIM_SETTLE
+    lines = divider_deck(f"Divider held code {code}, band {band}", runs.netlist, runs.supply, band, point,
+                         static_trim(code), f"{vco_hz:.8e}*time", runs.amplitude, RERUN_HOLD, f"{name}.txt",
+                         point["vdiv"])
+    edges, table = divider_edges(runs.folder, name, lines, runs.vdd, lambda time: vco_hz * time)
+    level = float(np.mean(table["v(vdiv)"][table["time"] >= RERUN_HOLD - VDIV_WINDOW]))
+    if edges.size < 3:
+        print(f"divider: {name}: the divider does not run", file=sys.stderr)
+        return False, math.nan, level, None
+    first = RERUN_HOLD - window
+    locked = divider.window_locks(edges, vco_hz, first, RERUN_HOLD)
+    inside = edges[edges >= first]
+    share = 2 * (inside.size - 1) / (inside[-1] - inside[0]) / vco_hz if inside.size >= 2 else math.nan
+    return locked, share, level, divider.lock_time(edges, vco_hz, 0.0, RERUN_HOLD, window)
+
+
+def rerun_trim(runs, name, band, point, locks, shares, levels):
+    """The trim's results with each code that rerun_codes names replaced by its held run."""
+    locks, shares, levels = list(locks), list(shares), list(levels)
+    done = []
+    while codes := divider.rerun_codes(locks, done):
+        for code in codes:
+            locks[code], shares[code], levels[code], settled = held_run(runs, f"{name}_c{code}", band, point, code)
+            done.append(code)
+            after = "never" if settled is None else f"from {settled * 1e9:.2f} ns"
+            print(f"divider: {name} code {code} run again from rest for {RERUN_HOLD * 1e9:.2f} ns: "
+                  f"{'locks' if locks[code] else 'no lock'}, coherent {after}", file=sys.stderr)
+    return locks, shares, levels
+
+
 def edge_run(runs, name, band, point, code, sign, vdiv, wide=False):
     """The edge chirp up (sign 1) or down (sign -1) from the VCO's frequency, and the divider's edges in it;
     with wide, over WIDE_SPAN from the start."""
@@ -342,7 +387,7 @@ def ring_load(point):
 
 
 def band_points(runs, vco, band, label, indices, fallback=False, keep=None):
-    """The logic's trim at mid-window, then the edges at each point index with the kept code.
+    """The logic's trim at mid-window with its reruns, then the edges at each point index with the kept code.
 
     Returns the trim map, the code (None with ratio_fail), point figures by index, failures and the trim's
     shares of half the VCO. With fallback, a ratio_fail that left a locking run takes that run's middle code for
@@ -351,6 +396,7 @@ def band_points(runs, vco, band, label, indices, fallback=False, keep=None):
     failures = []
     try:
         locks, shares, levels = trim_run(runs, f"trim_{label}", band, vco[(band, 1)])
+        locks, shares, levels = rerun_trim(runs, f"held_{label}", band, vco[(band, 1)], locks, shares, levels)
     except (SimulationError, WaveformError, DividerError) as error:
         return [False] * divider.TRIM_CODES, None, {}, [f"{label}: trim run: {error}"], []
     print(f"divider: {label} trim codes 0 to 7 run at " + " ".join(f"{share:.4f}" for share in shares)
@@ -380,36 +426,61 @@ def band_points(runs, vco, band, label, indices, fallback=False, keep=None):
     return locks, code, points, failures, shares
 
 
-def measure(folder, vdd, parameters, amplitude, seeds):
+def measure(folder, vdd, parameters, amplitude, seeds, workers=1):
     """Every band and point that 6.0 to 8.0 GHz uses, then the mismatch seeds at the 8 GHz band."""
     supply, gate = supply_file(folder, "blocks.spice")
     vco, chosen, nearest = vco_table(folder, vdd, gate)
-    results = {"bands": chosen, "vco": vco, "cases": [], "failures": [], "rows": []}
-
-    # BANDS
-    runs = Runs(Path(folder), vdd, amplitude, "blocks.spice", supply)
-    for band in chosen:
-        locks, code, points, failures, _ = band_points(runs, vco, band, f"b{band}", range(3))
-        results["rows"].append((f"b{band}", locks, code, points))
-        results["failures"] += failures
-        results["cases"] += [(figures["ratio"], (band, POINTS[index], code, 0)) for index, figures in points.items()]
-
-    # MISMATCH SEEDS
     seed_band = nearest[SEED_RATIO * REFERENCE_HZ]
-    results["seed_band"] = seed_band
     text = (Path(folder) / "blocks.spice").read_text()
-    for seed in seeds:
+    results = {"bands": chosen, "vco": vco, "cases": [], "failures": [], "rows": [], "seed_band": seed_band}
+
+    def band_row(place, band):
+        runs = Runs(place, vdd, amplitude, "blocks.spice", supply)
+        locks, code, points, failures, _ = band_points(runs, vco, band, f"b{band}", range(3))
+        cases = [(figures["ratio"], (band, POINTS[index], code, 0)) for index, figures in points.items()]
+        return (f"b{band}", locks, code, points), failures, cases
+
+    def seed_row(place, seed):
         netlist = f"blocks_seed{seed}.spice"
-        drawn, count = divider.mismatch_text(text, seed, parameters["vthsigma"], MISMATCH)
-        (Path(folder) / netlist).write_text(drawn)
-        results["mismatch_devices"] = count
-        runs = Runs(Path(folder), vdd, amplitude, netlist, supply_file(folder, netlist)[0])
+        drawn, _ = divider.mismatch_text(text, seed, parameters["vthsigma"], MISMATCH)
+        (place / netlist).write_text(drawn)
+        runs = Runs(place, vdd, amplitude, netlist, supply_file(place, netlist)[0])
         locks, code, points, failures, _ = band_points(runs, vco, seed_band, f"seed{seed}", SEED_POINTS)
-        results["rows"].append((f"seed{seed}", locks, code, points))
+        cases = [(figures["ratio"], (seed_band, POINTS[index], code, seed)) for index, figures in points.items()]
+        return (f"seed{seed}", locks, code, points), failures, cases
+
+    if seeds:
+        results["mismatch_devices"] = divider.mismatch_text(text, seeds[0], parameters["vthsigma"], MISMATCH)[1]
+    tasks = [partial(band_row, band=band) for band in chosen] + [partial(seed_row, seed=seed) for seed in seeds]
+    for row, failures, cases in run_rows(folder, tasks, workers, ["blocks.spice", supply]):
+        results["rows"].append(row)
         results["failures"] += failures
-        results["cases"] += [(figures["ratio"], (seed_band, POINTS[index], code, seed))
-                             for index, figures in points.items()]
+        results["cases"] += cases
     return results
+
+
+def run_rows(folder, tasks, workers, files):
+    """Each task's result, in order. With more than one worker, up to that many tasks run at once, each in a
+    worker's own folder, which gets the run folder's header, .spiceinit and files."""
+    if workers == 1:
+        return [task(Path(folder)) for task in tasks]
+    places = queue.SimpleQueue()
+    for index in range(workers):
+        place = Path(folder) / f"worker{index + 1}"
+        place.mkdir(exist_ok=True)
+        for name in [".spiceinit", "header.spice"] + files:
+            shutil.copyfile(Path(folder) / name, place / name)
+        places.put(place)
+
+    def run(task):
+        place = places.get()
+        try:
+            return task(place)
+        finally:
+            places.put(place)
+
+    with ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(run, tasks))
 
 
 def report(results):
@@ -560,11 +631,19 @@ def main():
     parser.add_argument("--corner", help=decks.CORNER_HELP)
     parser.add_argument("--amplitude", type=float, help="injection swing in V; the supply when unset")
     parser.add_argument("--seeds", type=int, help="mismatch seeds; mmsamples when unset")
+    parser.add_argument("--workers", type=int, default=1,
+                        help=f"outside CI: bands and seeds run at once, at most {MAX_WORKERS}")
     parser.add_argument("--sweep", choices=("bands", "amplitude", "sideband", "supply"),
                         help="outside CI: every band, the injection amplitude, the sideband transfer, or the "
                              "stand-in for the bias and regulator against the blocks")
     arguments = parser.parse_args()
     if decks.bench_corner("divider", arguments.corner) is None:
+        return 1
+    if arguments.workers != 1 and (decks.under_signoff() or arguments.sweep):
+        print("divider: --workers is for the bench outside signoff", file=sys.stderr)
+        return 1
+    if not 1 <= arguments.workers <= MAX_WORKERS:
+        print(f"divider: --workers takes 1 to {MAX_WORKERS}", file=sys.stderr)
         return 1
 
     name = f"divider_{arguments.sweep}" if arguments.sweep else "divider"
@@ -577,7 +656,7 @@ def main():
         if arguments.sweep:
             sweep(arguments.sweep, folder, vdd, amplitude)
         else:
-            report(measure(folder, vdd, parameters, amplitude, range(1, count + 1)))
+            report(measure(folder, vdd, parameters, amplitude, range(1, count + 1), arguments.workers))
     except (SimulationError, WaveformError, DividerError, BenchError, model.ModelError, KeyError, OSError) as error:
         print(f"divider: {error}", file=sys.stderr)
         return 1

@@ -290,19 +290,54 @@ def trim_locks(edges, input_hz, start, hold, settle):
     edges = _edge_array(edges)
     if not input_hz > 0 or not 0 < settle < hold:
         raise DividerError("bad trim schedule")
+    return [_coherent(edges, input_hz, start + code * hold + settle, start + (code + 1) * hold)
+            for code in range(TRIM_CODES)]
+
+
+def window_locks(edges, input_hz, first, last):
+    """Whether the divider runs coherently at half the input from first to last, judged as each trim code is."""
+    edges = _edge_array(edges)
+    if not input_hz > 0 or not first < last:
+        raise DividerError("bad coherence window")
+    return _coherent(edges, input_hz, first, last)
+
+
+def lock_time(edges, input_hz, start, stop, window):
+    """Time from start until the divider stays coherent: the earliest start, at start or at an edge, of a
+    window that is coherent, as are all later ones up to the window that ends at stop. This is the settling
+    that a hold needs before its judged window. None when the window that ends at stop is not coherent."""
+    edges = _edge_array(edges)
+    if not input_hz > 0 or not 0 < window <= stop - start:
+        raise DividerError("bad locking-time span")
+    if not _coherent(edges, input_hz, stop - window, stop):
+        return None
+    begins = np.concatenate([[start], edges[(edges > start) & (edges < stop - window)]])
+    settled = stop - window
+    for begin in begins[::-1]:
+        if not _coherent(edges, input_hz, begin, begin + window):
+            break
+        settled = begin
+    return float(settled - start)
+
+
+def _coherent(edges, input_hz, first, last):
     phase = edges * input_hz / 2 - np.arange(edges.size)
-    locks = []
-    for code in range(TRIM_CODES):
-        first, last = start + code * hold + settle, start + (code + 1) * hold
-        inside = np.flatnonzero((edges >= first) & (edges <= last))
-        # The edges inside must span the window but for an output cycle at each end. A 1 ns window holds only
-        # two edges of a 3 GHz output, which is enough.
-        if inside.size < 2 or edges[inside[-1]] - edges[inside[0]] < last - first - 4 / input_hz:
-            locks.append(False)
-            continue
-        moved = (phase[inside[-1]] - phase[inside[0]]) * (last - first) / (edges[inside[-1]] - edges[inside[0]])
-        locks.append(bool(abs(moved) < COHERENCE_LIMIT))
-    return locks
+    inside = np.flatnonzero((edges >= first) & (edges <= last))
+    # The edges inside must span the window but for an output cycle at each end. A 1 ns window holds only
+    # two edges of a 3 GHz output, which is enough.
+    if inside.size < 2 or edges[inside[-1]] - edges[inside[0]] < last - first - 4 / input_hz:
+        return False
+    moved = (phase[inside[-1]] - phase[inside[0]]) * (last - first) / (edges[inside[-1]] - edges[inside[0]])
+    return bool(abs(moved) < COHERENCE_LIMIT)
+
+
+def rerun_codes(locks, done=()):
+    """Codes that did not lock and sit inside or next to a run of locking codes, less those in done."""
+    locks = [bool(value) for value in locks]
+    if len(locks) != TRIM_CODES:
+        raise DividerError(f"{len(locks)} trim results, need {TRIM_CODES}")
+    return [code for code in range(TRIM_CODES) if not locks[code] and code not in done
+            and any(0 <= near < TRIM_CODES and locks[near] for near in (code - 1, code + 1))]
 
 
 def code_frequencies(edges, start, hold, settle):

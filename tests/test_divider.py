@@ -248,6 +248,106 @@ def test_coherence_refuses_a_garbled_record():
         divider.trim_locks([3e-9, 2e-9, 4e-9, 5e-9], 8e9, 0.5e-9, 2e-9, 0.75e-9)
 
 
+def locking_at(lock_at, free_hz):
+    """Free-running at free_hz until lock_at, then at half the input."""
+    return lambda time, input_hz: np.where(time >= lock_at, input_hz / 2, free_hz)
+
+
+@pytest.mark.parametrize("beat_hz, locked", [(0.07e9, True), (-0.07e9, True), (0.14e9, False), (-0.14e9, False)])
+def test_coherence_of_one_window(beat_hz, locked):
+    chirp = divider.Chirp((0.0, 4e-9), (8e9, 8e9))
+    edges = output_edges(chirp, lambda time, input_hz: input_hz / 2 + beat_hz)
+    assert divider.window_locks(edges, 8e9, 2.5e-9, 3.5e-9) is locked
+
+
+def test_coherence_window_must_be_ordered_and_fed():
+    edges = output_edges(divider.Chirp((0.0, 4e-9), (8e9, 8e9)), lambda time, input_hz: input_hz / 2)
+    with pytest.raises(DividerError):
+        divider.window_locks(edges, 8e9, 3.5e-9, 2.5e-9)
+    with pytest.raises(DividerError):
+        divider.window_locks(edges[::-1], 8e9, 2.5e-9, 3.5e-9)
+    with pytest.raises(DividerError):
+        divider.window_locks([], 8e9, 2.5e-9, 3.5e-9)
+
+
+@pytest.mark.parametrize("free_hz", [3.0e9, 5.0e9])
+def test_lock_time_of_a_known_record(free_hz):
+    chirp = divider.Chirp((0.0, 6e-9), (8e9, 8e9))
+    edges = output_edges(chirp, locking_at(2e-9, free_hz))
+    # A beat of one output cycle a nanosecond leaves a window coherent once under 0.1 ns of it falls before 2 ns
+    assert divider.lock_time(edges, 8e9, 0.0, 6e-9, 1e-9) == pytest.approx(1.9e-9, abs=0.3e-9)
+    assert divider.lock_time(edges, 8e9, 1e-9, 6e-9, 1e-9) == pytest.approx(0.9e-9, abs=0.3e-9)
+    assert divider.lock_time(edges, 8e9, 3e-9, 6e-9, 1e-9) == 0.0
+
+
+def test_lock_time_of_a_divider_that_never_locks():
+    edges = output_edges(divider.Chirp((0.0, 6e-9), (8e9, 8e9)), locking_at(7e-9, 3.7e9))
+    assert divider.lock_time(edges, 8e9, 0.0, 6e-9, 1e-9) is None
+
+
+def test_lock_time_needs_a_span_and_edges():
+    edges = output_edges(divider.Chirp((0.0, 6e-9), (8e9, 8e9)), locking_at(2e-9, 3e9))
+    with pytest.raises(DividerError):
+        divider.lock_time(edges, 8e9, 6e-9, 0.0, 1e-9)
+    with pytest.raises(DividerError):
+        divider.lock_time(edges, 8e9, 0.0, 0.5e-9, 1e-9)
+    with pytest.raises(DividerError):
+        divider.lock_time(edges[:2], 8e9, 0.0, 6e-9, 1e-9)
+
+
+@pytest.mark.parametrize("locks, done, codes", [
+    ([0, 1, 0, 1, 1, 1, 0, 0], (), [0, 2, 6]),
+    ([0, 1, 0, 1, 1, 1, 0, 0], (0, 2), [6]),
+    ([1, 1, 1, 1, 0, 0, 0, 0], (), [4]),
+    ([0, 0, 0, 0, 0, 1, 1, 1], (), [4]),
+    ([1, 1, 0, 0, 1, 1, 1, 0], (), [2, 3, 7]),
+    ([0] * 8, (), []),
+    ([1] * 8, (), []),
+])
+def test_codes_to_run_again(locks, done, codes):
+    assert divider.rerun_codes(locks, done) == codes
+
+
+def test_codes_to_run_again_need_eight_results():
+    with pytest.raises(DividerError):
+        divider.rerun_codes([0, 1, 1, 1, 0])
+
+
+def test_reruns_go_on_while_they_grow_the_run(monkeypatch, capsys):
+    held = {3: True, 4: True, 5: False, 0: False}
+    asked = []
+
+    def fake_held_run(runs, name, band, point, code):
+        asked.append(code)
+        return held[code], 1.0 + code / 100, 0.4 + code / 1000, 1.2e-9 if held[code] else None
+
+    monkeypatch.setattr(bench, "held_run", fake_held_run)
+    locks, shares, levels = bench.rerun_trim(None, "held_b6", 6, {}, [0, 1, 1, 0, 0, 0, 0, 0], [0.9] * 8, [0.41] * 8)
+    assert asked == [0, 3, 4, 5]
+    assert locks == [False, True, True, True, True, False, False, False]
+    assert shares[4] == pytest.approx(1.04) and shares[1] == 0.9
+    assert levels[3] == pytest.approx(0.403) and levels[6] == 0.41
+    assert "held_b6 code 4 run again from rest" in capsys.readouterr().err
+
+
+def test_rows_keep_their_order_on_workers(tmp_path):
+    for name in (".spiceinit", "header.spice", "blocks.spice"):
+        (tmp_path / name).write_text(name)
+    tasks = [lambda place, index=index: (index, place.name, (place / "header.spice").read_text())
+             for index in range(7)]
+    rows = bench.run_rows(tmp_path, tasks, 3, ["blocks.spice"])
+    assert [row[0] for row in rows] == list(range(7))
+    assert {row[1] for row in rows} <= {"worker1", "worker2", "worker3"}
+    assert all(row[2] == "header.spice" for row in rows)
+    assert [row[1] for row in bench.run_rows(tmp_path, tasks[:2], 1, [])] == [tmp_path.name] * 2
+
+
+def test_workers_need_the_run_folder_files(tmp_path):
+    (tmp_path / ".spiceinit").write_text("")
+    with pytest.raises(OSError):
+        bench.run_rows(tmp_path, [lambda place: place], 2, ["blocks.spice"])
+
+
 def test_trim_source_steps_through_the_codes():
     vdd, start, hold = 0.7, 0.5e-9, 2e-9
     for bit in (2, 1, 0):
