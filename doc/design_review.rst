@@ -213,3 +213,44 @@ Review of the first closed loop and of the plan for the logic
      - Risk to cold start
      - Reach counts over 32 cycles.
      - ``logic`` bench cold starts (model); the logic's note gives the cycle counts.
+   * - DR23
+     - A pump table by band alone leaves slow-hot at half the bandwidth floor: the ring's Kvco at 8 GHz falls to
+       1.56 GHz/V, and the loops cross at 2.94 to 5.93 MHz there and down to 5.12 MHz at fast-hot at the low
+       supply.
+     - Blocks bandwidth
+     - The pump code comes from the band and a gain class that the reach check measures; slow_hot and
+       fast_hot_low are signed off in their own configuration.
+     - ``model`` bench at both crossings in ``signoff run signoff/crossings.toml`` (model analysis of schematic
+       measurements): 7.25 to 9.19 MHz at slow_hot and 9.12 to 11.77 MHz at fast_hot_low outside CI (design
+       notes, Loop gain calibration).
+   * - DR24
+     - A 32-cycle count difference cannot tell slow-cold from slow-hot, since each is read within two counts.
+     - Likely bandwidth miss
+     - A 64-cycle window chosen from a written error budget; the class scales with 12 + m; the model bench judges
+       each loop at every class its counts can read.
+     - ``model`` bench at tt, ss, ff, slow_hot and fast_hot_low, every loop the reach check can accept at every
+       readable class; the budget is in the design notes.
+   * - DR25
+     - A longer window saturates the 8-bit counts, so the difference reads zero.
+     - Blocks cold start
+     - Reach counts of 10 bits and a signed difference; the reach target scales with the window (8N at 64).
+     - ``logic`` bench ``count_top`` (a reach count of 1015 read whole), ``dead_band`` and ``ring_not_started``
+       (cal_fail, no code), and the RTL against the calibration tables (unit test).
+   * - DR26
+     - A longer window stretches the cold start past 3 us with a band step.
+     - Likely cold-start miss
+     - The window is the longest that keeps one band step inside 3 us at the slowest point.
+     - ``model`` bench's forced band step (``model_tb`` with ``+band_step=1``): 2.48 us at slow_hot, N = 26,
+       against 2.00 us without the step, outside CI. The forced step found no band to move to at slow_hot,
+       N = 24, and at fast_hot_low its acquisition took vctrl below the VCO model's fitted range (failure notes).
+   * - DR27
+     - The divider's trim run is cut at code 0 at ff, so the kept code sits off centre and the ratio misses.
+     - Misses divider ratio
+     - Centre the trim over corners and mismatch; the row's next design attempt, after the rest of the
+       specification is built.
+     - Not covered yet: ``divider`` bench at ff with 30 seeds outside CI records the tail (pending list).
+   * - DR28
+     - The divider bench holds each trim code 1.75 ns, the logic a whole window.
+     - Bench fidelity
+     - The bench keeps the code that the logic keeps (divider notes).
+     - ``divider`` bench at ff.

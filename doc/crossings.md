@@ -28,9 +28,9 @@ times come from the real-number model.
 ## Summary
 
 - Every crossing tunes over 6.0 to 8.0 GHz, and every block deck runs at every crossing and at typical.
-- Every ratio locks in the model at every crossing, with margin, jitter, cold start and relock inside the
-  locked rows' limits. The loop's bandwidth is not: at slow_hot every loop crosses between 2.94 and 5.93 MHz,
-  and at fast_hot_low the lowest three between 5.12 and 5.89 MHz, against the 6 MHz floor (open).
+- Every ratio locks in the model at every crossing, and every loop crosses between 7.25 and 11.92 MHz with
+  62.5 degrees or more, on the pump code by band and gain class. slow_hot and fast_hot_low are signed off in
+  their own configuration (`signoff run signoff/crossings.toml`), with the tuning rows and the model's rows.
 - The check divider deck's locked window does not lock at fast_hot_low, as it does not at ff (open); its other
   windows work there, and every window works at the other crossings.
 - The detector's lk still reads 1 at 350 ps of error at slow_hot, as at ss (open).
@@ -59,40 +59,32 @@ next section is the slope at the loop's own vctrl.
 ## Loop
 
 The model bench runs the VCO, pump, detector and divider at the crossing, then the loop analysis, the noise
-budget and the model (`python3 -m benches.model --corner C`, schematic and model). The limits are those of the
-locked rows, which the crossings do not carry; we hold the crossings to them all the same.
+budget and the model (`python3 -m benches.model --corner C`, schematic and model). Each loop is one that the
+reach check can accept, at every gain class that its counts can read, with the pump code from the band and that
+class (design notes, Loop gain calibration). slow_hot and fast_hot_low carry the locked rows in CI; we hold
+typical_cold and fast_cold to the same limits.
 
 | Figure | typical_cold | slow_hot | fast_cold | fast_hot_low | Limit |
 |---|---:|---:|---:|---:|---|
-| unity-gain frequency, lowest to highest (MHz) | 7.94 to 11.42 | 2.94 to 5.93 | 9.58 to 11.93 | 5.12 to 6.58 | 6 to 14 |
-| lowest at | N = 24, band 8 | N = 26, band 5 | N = 32, band 8 | N = 30, band 9 | |
-| worst phase margin (deg) | 64.8 | 63.9 | 62.0 | 57.3 | at least 55 |
-| band, vctrl and Kvco at 8.0 GHz (GHz/V) | 4, 0.304 V, 5.08 | 1, 0.319 V, 2.13 | 7, 0.360 V, 5.95 | 7, 0.369 V, 3.32 | |
-| Icp at 8.0 GHz (uA) | 45.9 | 44.4 | 50.4 | 47.4 | |
-| reset pulse (ps) | 41.2 | 60.3 | 34.5 | 45.0 | |
-| divider lock at trim 4, input (GHz) | 7.49 to 8.69 | 7.43 to 8.37 | 7.78 to 8.95 | 7.71 to 8.87 | |
-| random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 2.55 | 3.34 | 2.21 | 2.89 | at most 4.5 |
-| of which the regulator, the ring's devices (ps) | 2.34, 0.77 | 2.98, 1.38 | 1.98, 0.75 | 2.56, 1.17 | |
-| cold start, worst of N = 24 to 32 (us) | 1.586 | 1.758 | 1.446 | 1.450 | at most 3 |
+| unity-gain frequency, lowest to highest (MHz) | 8.84 to 11.92 | 7.25 to 9.19 | 9.58 to 11.49 | 9.12 to 11.77 | 6 to 14 |
+| lowest at | N = 24, band 8, class 6 | N = 24, band 5, class 0 | N = 32, band 8, class 7 | N = 30, band 9, class 2 | |
+| worst phase margin (deg) | 64.1 | 66.8 | 62.5 | 62.6 | at least 55 |
+| band, class and pump code at 8.0 GHz | 4, 6, 1 | 1, 0, 13 | 7, 7, 0 | 7, 2, 8 | |
+| vctrl, Kvco (GHz/V) and Icp (uA) at 8.0 GHz | 0.304 V, 5.08, 37.8 | 0.319 V, 2.13, 69.9 | 0.360 V, 5.95, 45.0 | 0.369 V, 3.32, 81.6 | |
+| reset pulse (ps) | 41.2 | 60.2 | 34.6 | 44.9 | |
+| divider lock at trim 4, input (GHz) | 8.02 to 9.43 | 7.55 to 8.95 | 8.27 to 9.77 | 7.95 to 9.49 | |
+| random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 2.75 | 2.74 | 2.31 | 2.28 | at most 4.5 |
+| of which the regulator, the ring's devices (ps) | 2.53, 0.83 | 2.44, 1.14 | 2.07, 0.78 | 2.02, 0.92 | |
+| cold start, worst of N = 24 to 32 (us) | 1.834 | 1.998 | 1.706 | 1.694 | at most 3 |
+| cold start with one forced band step, worst (us) | 2.458 | 2.482 | 2.314 | 2.266 | |
 | relock after 20 us of standby (ns) | 46 | 46 | 46 | 46 | at most 300 |
-| CPU minutes | 7.3 | 5.7 | 6.5 | 6.6 | |
+| CPU minutes | 7.1 | 6.8 | 7.5 | 7.6 | |
 
-Every ratio locks in the model at every crossing, and the margin, jitter, cold start and relock hold. The
-bandwidth does not:
-
-- **slow_hot.** Every one of the seven loops crosses below 6 MHz, from 2.94 MHz (N = 26, band 5, vctrl
-  0.509 V, Kvco 1.30 GHz/V, 29.3 uA) to 5.93 MHz (N = 28, band 3). Kvco at the loops is 1.29 to 2.13 GHz/V, against 3.5 to 5.0 GHz/V at typical, and the pump
-  table gives bands 5 and 6 code 1, which is 29 to 32 uA here. The lowest loop needs about twice its
-  Icp Kvco to reach 6 MHz.
-- **fast_hot_low.** Three of its ten loops cross below 6 MHz, the lowest 5.12 MHz (N = 30, band 9, code 0,
-  Kvco 2.66 GHz/V). The ring's gain falls hot here too, while ff's fast bands keep the pump on code 0.
-
-The table chooses the pump code by band, and a band serves different ratios at different points: bands 5 to 7
-serve N = 24 to 28 at ss and slow_hot and N = 30 and 32 at ff, where code 1 already puts band 7 at 12.96 MHz
-(design notes, Model bench). No table by band alone can lift slow_hot by two and keep ff under 14 MHz. The
-mend is a pump code chosen from the loop's own gain, for instance from the band search's counts at two control
-voltages, or a pump current that follows the ring's gain; both reach beyond a deck, so the rows stay open
-(failure notes, Crossings).
+Every ratio locks and every row holds at every crossing. The forced band step found no band to move to at
+slow_hot, N = 24, and at fast_hot_low its acquisition took vctrl below the VCO model's fitted range at N = 24, 26
+and 30, so those runs give no figure; the worst above is over the ratios that gave one. With the pump code by
+band alone the same bench crossed at 2.94 to 5.93 MHz at slow_hot and down to 5.12 MHz at fast_hot_low (failure
+notes, Crossings).
 
 ## Block decks
 

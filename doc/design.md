@@ -135,6 +135,10 @@ its loops, not by the stack: the model bench takes every loop that the reach che
 that its counts can read, and its bandwidth and margin rows are the worst of these. A pump current that follows
 the ring's gain in the circuit is the mend if an extracted ring widens the local gain's spread.
 
+The pump's DAC stays at 32 to 92 uA. The fast corner's loops would need about 24 uA for 9.2 MHz, below the
+floor, but code 0 keeps their highest at 12.13 MHz, inside 14 MHz; slow_hot's lowest-gain class takes code 13,
+two codes short of the top.
+
 The window sets the quantisation and the cold start together. One reach pass takes 2 x (7 + W + 1) cycles, and
 a band step reruns it:
 
@@ -155,8 +159,9 @@ The whole transistor deck has 566 devices. At about 35 us a device and time poin
 would take well over 30 minutes at typical, so the loop bench uses the two-run path of the plan:
 
 1. Codes from short counting runs on sub-decks: a binary band search on the count at mid-window, then a
-   binary trim search with injection off towards half the VCO's count. The pump code comes from the band
-   through the pump table.
+   binary trim search with injection off towards half the VCO's count. The logic's reach check counts the
+   band at the low and high presets over 64 cycles, steps one band where the target lies outside them, and
+   the pump code comes from the band and the gain class of the two counts.
 2. An oscillator fit from three counting runs at the preset voltages of that band.
 3. A settling run with the fitted behavioural oscillator and behavioural dividers around the transistor
    detector, pump, filter and bias, from the mid-window preset with 300 ps of phase error, for 100 reference
@@ -241,21 +246,25 @@ to the eighth edge, and peaks 1 ps lower; the largest difference is the first cy
 | transistor (ps) | -100.1 | -81.4 | -59.6 | -40.4 | -26.4 | -15.3 | -7.5 | -1.7 | 2.4 | 7.1 | 9.4 | 9.9 | 9.3 |
 | model (ps) | -100.0 | -78.0 | -57.0 | -40.2 | -27.1 | -17.1 | -9.5 | -3.7 | 0.7 | 6.4 | 9.3 | 10.6 | 10.9 |
 
-The tables above are from the earlier divider. On the present blocks (the pump's 4 uA step and its table, the
-divider's vdiv-gated steady tails and 17 vdiv pass instances), `signoff run signoff/pll.toml` in a clean clone
-(`.ci/run`; schematic and, for the step, the model) gave:
+The tables above are from the earlier divider. On the present blocks (the divider's vdiv-gated steady tails
+and 17 vdiv pass instances, the pump's 4 uA step and its code by band and gain class), the loop bench outside
+signoff (`SIGNOFF_CORNER=C python3 -m benches.loop`; schematic and, for the step, the model) gave:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, trim, pump code | 4, 1, 3 | 3, 2, 5 | 6, 2, 1 |
+| band, trim, pump code | 4, 1, 3 | 3, 2, 8 | 6, 2, 0 |
 | held voltage (V) and its frequency (GHz) | 0.3361, 8.002 | 0.3135, 7.979 | 0.3717, 8.000 |
-| run A: first and last error (ps) | +10.2, +12.7 | +10.5, +61.1 | +10.2, +10.1 |
+| run A: first and last error (ps) | +10.2, +12.7 | +10.5, +45.5 | +10.2, +12.4 |
 | VCO cycles in each of the last ten, correction's sign | 32, right | 32, right | 32, right |
-| phase wander (ps) | 6.41 | 11.15 | 6.13 |
-| fb's move after the step, transistor and model peak (ps) | 110.5, 111.1 | 109.1, 108.7 | 113.9, 113.8 |
-| model's Icp (uA) and unity-gain frequency (MHz) at the held point | 46.6, 9.71 | 41.4, 7.05 | 54.6, 11.30 |
-| step_error_pct | 4.18 | 10.34 | 1.01 |
-| wall minutes | 24.1 | 22.5 | 21.5 |
+| phase wander (ps) | 6.41 | 13.06 | 6.44 |
+| fb's move after the step, transistor and model peak (ps) | 110.5, 111.1 | 108.2, 109.0 | 114.8, 114.8 |
+| model's Icp (uA) and unity-gain frequency (MHz) at the held point | 46.6, 9.71 | 50.6, 8.56 | 48.8, 10.16 |
+| step_error_pct | 4.18 | 10.57 | 1.17 |
+| wall minutes | 24.4 | 23.2 | 22.2 |
+
+The gain class moved ss from code 5 to code 8 and ff from code 1 to code 0; tt keeps code 3. With the pump
+code by band alone the same bench gave wander of 6.41, 11.15 and 6.13 ps and step errors of 4.18, 10.34 and
+1.01% (clean-clone `.ci/run` before the gain class).
 
 The trim search with injection off now ends two or three codes lower than before the 17 vdiv pass instances
 (trims 4, 5 and 3 at tt, ss and ff on 15). The runs with 15 instances and the 4 uA step
@@ -307,13 +316,16 @@ runs made in the same call; its ngspice runs go one after another.
 | device_noise | one device a run | .noise of each device on a1 alone, drain held, at 16 bias points of the cycle |
 | regulator_noise | bias, vreg | .noise of vring at the 8 GHz point, the ring replaced by its small-signal resistance, dvring / dIring from the vco_gain runs |
 | model_m0 to model_m4 | model, RTL | cold start, then 20 us of standby and the relock, at N = 24 to 32 |
+| model_m0_step to model_m4_step | model, RTL | cold start with one band step forced in the reach check, a budget figure with no row |
 
 **Loop analysis.** The open loop is Icp / 2 pi x Z(s) x 2 pi Kvco / s x exp(-s T/2) x 1 / N x 1 / (1 + s / wL),
 with Z the filter (R, C1 and C2 from the netlist, scaled by rspread and cspread), Icp the mean of the up and
 down currents of the band's code at its lock voltage, Kvco the slope of the band's fitted curve there, T the
 reference period and wL the divider's Adler pole at 2 pi times its one-sided locking range in output
-frequency. Every band either side of each output frequency that reaches it inside the control window is a
-loop the logic can choose. The bench prints the lowest and highest unity-gain frequency and the worst margin.
+frequency. A loop the logic can choose is a band either side of the output frequency at mid-window whose
+reach counts, each read within one, can pass the reach check; each such loop is analysed at every gain class
+that its count difference can read, with that class's pump code. The bench prints the lowest and highest
+unity-gain frequency and the worst margin over all of them.
 
 **Noise budget.** All of it is an estimate: ngspice's devices are silent in transient, and the ring has no
 periodic noise analysis. The edge shift per unit charge at each kick's phase, fitted by six harmonics, is the
@@ -334,34 +346,30 @@ divider's trim step and injection shift stay at the model's nominal values.
 
 ### Results
 
-Model bench at tt, ss and ff (`signoff run signoff/pll.toml` in a clean clone, `.ci/run`; loop figures from
-the model's analysis of schematic measurements, times from the real-number model, jitter an estimate), on the
-regulator at the ring's current with 17 vdiv pass instances, the divider with its device trim and vdiv-gated
-steady tails, and the pump's 32 uA floor and 4 uA step, with the pump table [5, 5, 5, 5, 3, 1, 1, 1, 0, ..., 0]:
+Model bench at tt, ss and ff (`python3 -m benches.model --corner C` outside signoff; loop figures from the
+model's analysis of schematic measurements, times from the real-number model, jitter an estimate), with the
+pump code by band and gain class:
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| unity-gain frequency, lowest and highest (MHz) | 7.98, 11.43 | 6.64, 9.03 | 10.95, 12.96 | vco_gain, pump, divider |
-| worst phase margin (deg) | 64.8 | 67.3 | 61.9 | vco_gain, pump, divider |
+| unity-gain frequency, lowest and highest (MHz) | 9.00, 11.97 | 10.25, 11.62 | 10.95, 12.13 | vco_gain, pump, divider |
+| worst phase margin (deg) | 63.5 | 63.8 | 61.9 | vco_gain, pump, divider |
 | Kvco at 8.0 GHz (GHz/V) | 5.00 (band 4, 0.339 V) | 3.73 (band 3, 0.323 V) | 5.80 (band 6, 0.374 V) | vco_gain |
-| pump code and Icp at 8.0 GHz (uA) | 3, 46.6 | 5, 41.3 | 1, 54.5 | pump |
+| gain class, pump code and Icp at 8.0 GHz (uA) | 5, 3, 46.6 | 2, 8, 50.5 | 7, 0, 48.7 | vco_gain, pump |
 | standby leakage at the 8 GHz point (nA) | 0.018 | 0.010 | 0.046 | pump |
-| reset pulse (ps) | 44.8 | 50.5 | 41.2 | detector |
+| reset pulse (ps) | 44.8 | 50.5 | 41.3 | detector |
 | divider lock at trim 4, input (GHz), and half range | 8.08 to 9.36, 7.3% | 7.55 to 9.04, 9.0% | 8.15 to 9.46, 7.4% | divider |
-| random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 2.88 | 3.14 | 2.77 | all noise runs |
-| of which the regulator, the ring's devices, the pump, the resistor (ps) | 2.64, 0.89, 0.49, 0.52 | 2.93, 0.93, 0.46, 0.41 | 2.49, 0.91, 0.49, 0.61 | |
-| cold start, worst of N = 24 to 32 (us) | 1.578 | 1.662 | 1.414 | model_m0 to model_m4 |
+| random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 2.88 | 2.90 | 2.89 | all noise runs |
+| of which the regulator, the ring's devices, the pump, the resistor (ps) | 2.64, 0.89, 0.49, 0.52 | 2.70, 0.86, 0.45, 0.38 | 2.61, 0.95, 0.49, 0.64 | |
+| cold start, worst of N = 24 to 32 (us) | 1.818 | 1.850 | 1.674 | model_m0 to model_m4 |
+| cold start with one forced band step, worst (us) | 2.438 | 2.426 | 2.310 | model_m0_step to model_m4_step |
 | relock after 20 us of standby (ns) | 46 | 46 | 46 | model_m0 to model_m4 |
-| CPU minutes | 6.9 | 6.8 | 6.7 | |
+| CPU minutes | 7.0 | 6.7 | 7.2 | |
 
-The lowest unity-gain frequency is ss's band 5 at N = 28, 1.11 times the 6 MHz
-limit, and the highest ff's band 7 at N = 30, 1.08 times under 14 MHz. Bands 5 to 7 serve ss and ff alike, and
-at one code ff's loops there cross 1.9 times as high as ss's; code 1, 36 uA, keeps both inside. With the 8 uA step
-they sat on code 0 and ss's band 5 crossed at 5.98 MHz (failure notes, Model bench). The pump's current at 8.0 GHz
-moves with the table: 44 uA nominal at tt (code 3) against 40 uA before, and 52 uA at ss (code 5) against 56
-uA, so tt's loop there crosses at 11.43 MHz against 10.51 MHz and ss's at 9.03 MHz against 9.75 MHz. With 17
-vdiv pass instances the divider at trim 4 runs above 8.0 GHz of input at tt and ff; the model's logic trims it,
-and the loop's Adler pole takes the half range from this run.
+The lowest unity-gain frequency is tt's band 8 at N = 24 and class 6, 1.50 times the 6 MHz limit, and the
+highest ff's band 11 at N = 24 and class 7, 1.15 times under 14 MHz, on code 0. The cold start grew by about
+0.25 us against the 32-cycle reach window, as the budget above has it. The crossings' figures are in the
+crossing notes.
 
 ![Phase noise at 8.0 GHz by source, typical, model estimate](phase_noise_tt.png)
 

@@ -20,7 +20,7 @@ and the block controls are decoded from the next state, so the analog blocks see
 | trim[2:0] | out | divider trim |
 | icp[3:0] | out | pump code from the band and the gain class through `PUMP_TABLE` |
 | m[2:0] | out | M = 12 + m, N = 2M |
-| preset[1:0] | out | 0 off, 1 = 0.2 V, 2 = mid-window, 3 = vdd - 0.2 V |
+| preset[1:0] | out | 0 off, 1 = 0.29 vdd, 2 = mid-window, 3 = 0.71 vdd |
 | bias_en, vco_en, div_en, cp_en, pfd_en, inj_en, chk_en | out | block enables |
 | coh_clr | out | clears chkdiv's flags, high for one cycle at the start of each coherence window |
 | sel | out | 1 = divm counts chkdiv, 0 = the injection-locked divider |
@@ -39,7 +39,7 @@ en is high, so calibration presets with cp_en high and pfd_en low.
 - lk, coh[1:0] and standby pass through two-stage synchronisers on clk.
 - Each clock domain has its own reset synchroniser. The cnt_clk one needs cnt_clk edges to release, which
   the VCO gives once it starts.
-- cnt_clk reaches about 1.4 GHz, not 1.0 GHz: the reach check counts band 0 at vdd - 0.2 V, near 11.2 GHz in
+- cnt_clk reaches about 1.4 GHz, not 1.0 GHz: the reach check counts band 0 at the high preset, near 11.2 GHz in
   the model. The flow must time the counter at that rate and treat clk and cnt_clk as asynchronous, with
   the Gray bus held to one cnt_clk period.
 - A window's count is the difference of two counter values, so the counter's wrap cancels and a count reads
@@ -96,8 +96,8 @@ them) is reached only by the reach check.
 **Reach check.** The kept band is counted at preset 1 and preset 3, 64 cycles each, into 10-bit counts that
 never saturate; the target is 8N, 16 x (12 + m). After the high count we decide in this order:
 
-- The signed difference, high count less low count, is zero or less: a dead band or a ring that did not start.
-  cal_fail is raised at once and no class is picked.
+- The signed difference, high count less low count, is below two: a dead band, which reads within one count of
+  zero, or a ring that did not start. cal_fail is raised at once and no class is picked.
 - The target is below the low count: the band steps slower (band + 1). It is above the high count: the band
   steps faster (band - 1). The stepped band is checked again. cal_fail is raised when the stepped band fails
   too, or when the step would leave bands 0 to 15.
@@ -242,7 +242,7 @@ whole bench:
 | ring_not_started | vco_fastest_ghz 0 | band 8 counts 0 and 0: the same | 0 |
 
 A class the model's counts can read is one that the rule gives for a difference of the model's two counts (its
-curve at the pump's preset levels, 0.2 V and vdd - 0.2 V, over 64 cycles of 4 ns at VCO / 8) with each count
+curve at the pump's preset levels, 0.29 and 0.71 of vdd, over 64 cycles of 4 ns at VCO / 8) with each count
 read within one. gain_lowest and gain_highest take the lowest and highest VCO gain among the model bench's fits
 at the corners and crossings: 0.244 per volt at slow_hot and 0.622 at ff, against 0.344 to 0.606 elsewhere.
 
