@@ -8,7 +8,8 @@ schematic.
 
 ## Normal operation
 
-The bench runs at one corner, one ngspice run after another:
+The bench runs at one corner, one ngspice run after another; outside CI, `--workers` runs its bands and seeds
+up to three at once (Sweeps outside CI):
 
 1. **VCO.** The bias, regulator and VCO with the tuning bench's loads run at mid-window in bands 4 and 8, then
    in the bands either side of where a log-linear fit through the bands run so far puts each target (6.0, 6.5,
@@ -18,9 +19,11 @@ The bench runs at one corner, one ngspice run after another:
    divider.
 2. **Trim.** At each kept band, the divider deck runs with the injection fixed at f_vco of mid-window and the
    trim bits stepping through codes 0 to 7, 1.75 ns a code. A code locks when the divider's phase against half
-   the input's moves by less than 0.1 output cycle over the last 1.0 ns of its hold. The code kept is the
-   logic's (`rtl/pll_ctrl.sv`): the middle of the longest run of locking codes, the lower of two, and
-   ratio_fail for no code, a run under three codes, or all eight.
+   the input's moves by less than 0.1 output cycle over the last 1.0 ns of its hold. Each code that did not
+   lock and sits inside or next to a run of locking codes then runs again on its own, from rest, for 4.0 ns,
+   and is judged over its last 1.0 ns (below, "The trim's holds"). The code kept is the logic's
+   (`rtl/pll_ctrl.sv`): the middle of the longest run of locking codes, the lower of two, and ratio_fail for
+   no code, a run under three codes, or all eight.
 3. **Edges.** At each control point of the band, with the kept code, a down chirp and an up chirp of the
    injection, each starting at f_vco (below), give f_lo and f_hi.
 4. **Seeds.** mmsamples netlists with `delvtrand` drawn at vthsigma on every divider device and on the 15
@@ -81,6 +84,54 @@ A code's frequency is the divider's mean over the judged part of its hold, as a 
 all eight codes; the edges are printed to 0.1 MHz. The stand-in moves an edge by at most 0.3 MHz, 0.07% of the
 half range, and a code's frequency by at most 0.013%.
 
+### The trim's holds
+
+The logic holds each code for 14 reference cycles, 56 ns, lets it settle for 4 and judges it over the next 8,
+32 ns (`rtl/pll_ctrl.sv`, state TRIM). The trim run holds each code for 1.75 ns and judges it over the last
+1.0 ns, so a code has 0.75 ns to lock. A code entered from one that locked locks at once. A code entered from
+one that slips starts wherever the slip left the divider's phase, and near the unstable phase it takes longer.
+
+We measured this at ff, seed 10, band 6, mid-window, where the trim run read codes 1 and 3 to 5 as locking but
+not code 2. The deck ran the trim run's first codes with code 1 held for a varied time before code 2
+(`benches/divider.py` functions on the bench's circuit, schematic). The table gives the time after the step
+until every later 1.0 ns window is coherent as the trim judges it (`lock_time` in `sim/divider.py`):
+
+| Code 1 held before the step (ns) | Code 2 locks after (ns) |
+|---|---|
+| 0.5 to 1.66, eight holds | 0 |
+| 1.67 | 2.44 |
+| 1.675 to 1.70, four holds | 2.15 to 2.18 |
+| 1.75, as in the trim run | 1.35 |
+| 1.80 to 1.95, four holds | 0.90 to 1.05 |
+| 2.0 and 2.25 | 0.59 and 0.35 |
+| 2.5 to 3.5, three holds | 0 |
+
+Codes 3, 4 and 5, each entered from the code below after 0.25 to 2.0 ns, locked at once, or within 0.85 ns
+for code 3 entered while code 2 was still locking. Held alone from rest for 12 ns, codes 2 and 3 are coherent
+from the start, code 0 never locks, and code 1 slips by half an output cycle every 3.7 ns. The logic would
+therefore read codes 2 to 5 and keep code 3, where the trim run kept code 4 of codes 3 to 5.
+
+The slowest lock we found is 2.44 ns. It has no bound: it grows as the entry nears the unstable phase, which
+lies here between holds of 1.66 and 1.67 ns. So the bench runs again each code that did not lock and sits
+inside or next to a run of locking codes. The code runs alone from rest for 4.0 ns: 0.5 ns for the ring to
+start, 2.5 ns to lock, above the slowest 2.44 ns, and the trim's 1.0 ns window. From rest the codes that
+locked did so within 0.57 ns (codes 2 and 3 of seed 10 and code 1 of seeds 23 and 29, each held alone for
+12 ns). Reruns go on while they grow a run. A rerun's lock, frequency and vdiv replace the trim run's for its code. Codes that locked in the trim run
+are kept, and a trim run in which no code locks is not rerun.
+
+We chose reruns over longer holds for three reasons:
+
+- The logic's map does not depend on the order of the codes, since each code has 16 ns to lock before its
+  window. A code held alone therefore gives the logic's answer.
+- A rerun enters from rest, one known state, and prints how long it took to stay coherent, so every bench run
+  shows its margin against the 2.5 ns. A longer hold in the stepped run leaves the entry where the code
+  before left the phase.
+- Reruns cost less. At ff the bench reran 18 codes, 72 ns of the divider deck. Holding every code for 3.5 ns
+  would add 14 ns to each of the 15 trim runs, 210 ns. Running again every code inside or next to a run would
+  take six or seven reruns a trim run, about 400 ns.
+
+A rerun does not catch a code that slips less often than its window sees (Limits).
+
 ### The chirps and their lag
 
 Each edge takes its own run. The injection holds f_vco for 1 ns, where the kept code locks, then sweeps down
@@ -132,9 +183,10 @@ mid-window at tt, with one other run beside it, with 15 vdiv pass instances:
 | VCO, one band and point | 1.6 | 3.8 | |
 
 A corner runs about 16 VCO transients, 15 trim runs and 50 edge runs, about 535 ns of the divider deck, and
-each range past 12% costs one more edge run of 8.7 ns. The seeds take half of the divider's time. The same
-deck costs nearly twice the CPU time on a loaded machine (the stand-in's trim run: 17.3 s beside one other
-run, 31.1 s at a load average of 7), so `cpu_minutes` depends on what else runs.
+each range past 12% costs one more edge run of 8.7 ns. The reruns add about one held run of 4.0 ns for each
+trim run (18 at ff). The seeds take half of the divider's time. The same deck costs nearly twice the CPU time
+on a loaded machine (the stand-in's trim run: 17.3 s beside one other run, 31.1 s at a load average of 7), so
+`cpu_minutes` depends on what else runs.
 
 The bench with 15 vdiv pass instances (`signoff sim signoff/pll.toml divider --corner C`, schematic), two
 corners at a time beside other benches' runs, at load averages of 6 to 10:
@@ -170,12 +222,13 @@ of the divider, which the bench takes as it is.
 
 ## Results
 
-The row is met at tt and ss and misses by 0.007 at ff, where seed 10 locks at codes 1 and 3 to 5 but not at
-code 2, so the logic keeps code 4 of the shorter run. With 17 vdiv pass instances (design notes, "Divider pass
-device of 17 one-fin instances") the divider runs faster against the VCO at every corner, so at ss the bands'
-trim runs end at code 5 and the seeds' at codes 4 to 7, where every run ended at code 7 before, and at tt and
-ff every band's run starts at code 0. Runs of
-`signoff sim signoff/pll.toml divider --corner C`, schematic, the three corners at once:
+Before the reruns the row was met at tt and ss and missed by 0.007 at ff, where the trim run read seed 10 as
+locking at codes 1 and 3 to 5 but not at code 2 and kept code 4 of the shorter run ("The trim's holds"). With
+the reruns ff reads 2.0297 and meets the row (below); tt and ss have not been run with them. With 17 vdiv pass
+instances (design notes, "Divider pass device of 17 one-fin instances") the divider runs faster against the
+VCO at every corner, so at ss the bands' trim runs end at code 5 and the seeds' at codes 4 to 7, where every
+run ended at code 7 before, and at tt and ff every band's run starts at code 0. Runs of
+`signoff sim signoff/pll.toml divider --corner C`, schematic, the three corners at once, before the reruns:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -237,15 +290,49 @@ The seeds, at mid-window of the 8 GHz band (tt band 4, f_vco 8.055 GHz; ss band 
 | 8 | 0 to 4; 2; 6.16, -0.13; 47.2 | 0 to 6; 3; 6.32, -0.29; 21.9 | 0 to 4; 2; 6.38, -0.24; 26.2 |
 | 9 | 0 to 4; 2; 6.40, -1.07; 5.98 | 0 to 5; 2; 6.58, +1.30; 5.07 | 0 to 3; 1; 6.50, +2.19; 2.97 |
 | 10 | 1 to 6; 3; 6.86, +1.56; 4.41 | 2 to 7; 4; 7.10, +2.05; 3.47 | 1, 3 to 5; 4; 6.97, -3.50; 1.99 |
-tt cpu 20.66 codes [2, 2, 2, 1, 1]
-tt bands [4, 5, 6, 8, 9]
-tt half bands 6.29 6.56
-ss cpu 21.07 codes [2, 2, 2, 2, 2]
-ss bands [3, 4, 5, 6, 7]
-ss half bands 6.63 6.93
-ff cpu 21.47 codes [2, 1, 1, 1, 1]
-ff bands [6, 7, 9, 10, 12]
-ff half bands 6.28 6.98
+
+### The reruns at ff
+
+We ran `python -m benches.divider --corner ff` (schematic) once before the reruns and once with them, one run
+at a time beside other engineers' runs at load averages of about 5 to 6. The reruns changed seed 10 alone; every
+other band and seed kept its map, code and figures.
+
+| Figure | Before the reruns | With the reruns |
+|---|---|---|
+| seed 10: locking codes; code kept | 1, 3 to 5; 4 | 1 to 5; 3 |
+| seed 10: half range, tracking error (%); ratio | 6.97, -3.50; 1.99 | 7.00, +0.25; 27.7 |
+| codes run again | none | 18: the code above the run in each band and seed, code 0 of seeds 7 and 10, code 2 of seed 10 |
+| reruns that locked | | seed 10 code 2, coherent from 0.00 ns of its 4.0 ns |
+| `lock_ratio`, and where | 1.9934 (seed 10, band 6, mid-window, code 4) | 2.0297 (band 7, 0.15 V, code 1, nominal netlist) |
+| edge runs again over 18% | 11 | 10 |
+| CPU minutes | 21.17 | 23.71 |
+| wall minutes | 21.3 | 23.8 |
+
+The 17 reruns that did not lock never became coherent in their 4.0 ns. The worst point is now band 7 at
+0.15 V, as among the bands before, with a tracking error of +3.40%.
+
+We ran the bench with 30 seeds once, outside CI (`python -m benches.divider --corner ff --seeds 30
+--workers 3`, schematic, three ngspice runs at once at load averages of 6 to 9). The bands and seeds 1 to 10
+gave the same figures as the serial run above.
+
+| Figure | 30 seeds at ff |
+|---|---|
+| `lock_ratio`, and where | 1.8162 (seed 29, band 6, mid-window, code 1) |
+| next lowest seeds | 2.12 (seed 17), 2.34 (seed 27) |
+| seeds' half range, lowest to highest (%) | 5.74 to 8.12 |
+| seeds' tracking error, lowest to highest (%) | -2.96 to +3.22 |
+| codes kept | 1 at 13 seeds, 2 at 14, 3 at 3 |
+| codes run again; locked | 43; seed 10 code 2 (coherent from 0.00 ns), seed 23 code 0 (coherent from 2.97 ns) |
+| wall minutes | 15.3 |
+| CPU minutes | 42.82 |
+
+Seed 29's figure is not the logic's. Its trim run reads codes 0 to 3 and keeps code 1, with a tracking error
+of +3.22% against a 5.85% half range. Held alone from rest for 12 ns, code 0 slips by half an output cycle
+every 3.3 ns, so the logic would read codes 1 to 3 and keep code 2. With code 2, seed 29's mid-window point
+reads a 5.76% half range, a -0.37% tracking error and a ratio of 15.5 (`benches/divider.py` functions on the
+bench's circuit, schematic). Seed 23's code 0, which its rerun read as locking only from 2.97 ns, slips every
+2.4 ns held alone; it keeps code 2 either way. Both are the judged window's limit (Limits), which the reruns
+do not change.
 
 ## Sweeps outside CI
 
@@ -255,6 +342,7 @@ ff half bands 6.28 6.98
 | `make divider-amplitude CORNER=C` | the 8 GHz band at mid-window, trim and edges at 40, 55, 70, 85 and 100% of the supply's swing |
 | `make divider-sideband CORNER=C` | the 8 GHz band at mid-window, trim, edges, then four tones of phase modulation (60, 170, 410 and 900 MHz, 0.02 input cycles each) on the injection; the gains give the pole of a first-order low pass, printed beside the pole that Adler's equation gives from the edges |
 | `python -m benches.divider --corner C --sweep supply` | the 8 GHz band, trim and edges at the three points, on the stand-in and on the bias and regulator, and how far each edge moves between them |
+| `python -m benches.divider --corner C --seeds N --workers 3` | the bench with N seeds, its bands and seeds on up to three workers at once, each in a run folder of its own with one ngspice run; refused under signoff, where the bench runs one run after another |
 
 In the sweeps a band whose trim raises ratio_fail still takes the middle code of its longest locking run for
 its edges, and says so; the bands sweep does not.
@@ -290,7 +378,13 @@ corner.
 
 - A code whose beat is under about 100 MHz of output, 2.5% of 4 GHz, reads as locking in the 1.0 ns window,
   where the logic's 32 ns window sees beats down to about 30 MHz. The trim run can therefore take a code at
-  the edge of the run as locking where the logic would not.
+  the edge of the run as locking where the logic would not. A code that slips now and then reads the same
+  way: at ff, seed 10, code 1 held alone slips by half an output cycle every 3.7 ns, yet the trim run reads
+  it as locking, so the bench's map there is codes 1 to 5 where the logic's would be 2 to 5. Both keep code 3.
+  The reruns do not change this, since it is set by the judged window and not by the hold. It sets the
+  30-seed run's worst case (seed 29, code 0 slipping every 3.3 ns; Results), and a rerun can read a slipping
+  code as locking too (seed 23, code 0). Judging each run's end codes over a window near the logic's 32 ns
+  would close it, at about 70 ns more a trim run, which would almost treble the divider deck's time at ff.
 - The lag correction assumes the divider follows Adler's equation near its edges. The check above bounds its
   error at about a tenth of the half range at one point. The lag grows as the range narrows (81% of the half
   range at ff, band 13, on the first divider), and a correction larger than the half range fails the point, so

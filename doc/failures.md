@@ -298,6 +298,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Chirp reading lags the edges by half the range.** On Adler's equation with the 4.6% half range measured at tt, the reading of a swept divider lags its static edges by 64% of the half range at a 12 ns sweep and still 24% at 96 ns, since the divider's time constant grows near its edge. A sweep slow enough for a small lag would cost over ten times the CPU. The bench reads the edges at 12 ns and removes the lag that the same reading shows on Adler's equation at the same rate; against a 48 ns sweep the corrected edges agree within 8% of the half range (`doc/divider.md`).
 - **Lock threshold too close to the locked drift.** At 0.1 output cycle a nanosecond, the phase's drift inside the locking range at ff (band 7, mid-window) crossed the threshold for 0.5 ns and split the down sweep's locked stretch, so the point read as no lock, and at vdd - 0.15 V the corrected high edge moved by 300 MHz between thresholds of 0.1 and 0.15. The threshold is 0.15; from 0.15 to 0.2 the corrected edges move by under 10 MHz.
 - **Time step too small at 4 ps.** The divider deck at a 4 ps maximum step stopped at 77 ps with the time step too small at the bias block's half-supply node (tt). On the stand-in for the bias and regulator the trim run stopped 1.2 to 2.0 ns in with the time step too small at vdiv (tt), while 3 and 3.3 ps ran. It runs at 2.5 ps.
+- **Trim code inside a run read as unlocked.** At ff, seed 10, band 6, the trim run read codes 1 and 3 to 5 as locking but not code 2, because code 2, entered from the slipping code 1 near the unstable phase, took 1.35 ns to lock against the 0.75 ns that its 1.75 ns hold leaves before the judged window, so the bench kept code 4 where the logic, which gives each code 16 ns, keeps code 3. Each code that did not lock and sits inside or next to a run of locking codes now runs again alone from rest for 4.0 ns, 2.5 ns of it to lock against the slowest 2.44 ns we found after a step there, and ff now reads 2.03 (`doc/divider.md`, "The trim's holds").
 - **Bench over its CPU budget (open).** On the first divider the bench cost 45 CPU minutes at ff (`signoff sim signoff/pll.toml divider --corner ff`, schematic), where 25 chirps of 26.5 ns each swept from 15% below f_vco to 15% above and back, and each of 15 trim runs held a code for 2 ns. Most of each chirp was spent sweeping towards the range or across it twice. Each edge now takes its own run, which holds f_vco, where the kept code locks, for 1 ns and sweeps away from it by 12% at the same rate, 6.3 ns a run; the trim holds each code for 1.75 ns. On the present blocks, where every band now runs its six edge runs, the bench cost 31.7 CPU minutes at tt and 31.5 at ff (same command), against the limit of 20; the seeds are half of it. Device evaluation sets the cost, since 99% of a divider run's time points sit at the 2.5 ps maximum step. The divider now runs on a stand-in for the bias and regulator, their 15 vdiv pass devices with the gate held at its level in the VCO run (160 devices against 191), which cut a trim run from 23.3 to 17.3 CPU seconds and an edge run from 11.8 to 8.2, and agrees with the bias and regulator within 0.3 MHz on every edge at tt, ss and ff (divider bench notes, The stand-in against the bias and regulator). A band's later points start a side whose range reached past 12% over 18% at once. The bench then cost 17.5, 16.3 and 17.2 CPU minutes at tt, ss and ff (same command, two at a time beside other benches, load averages of 6 to 10); the same deck's CPU time nearly doubles from one run beside it to a load average of 7. Still open against the plan's 10 minutes: the 15 trim runs of 14.6 ns and 50 edge runs of 6.3 ns are what the row measures, and the 30 static band switches are devices of the divider, which the bench takes as it is.
 - **Trim windows too short for a slow output.** With codes held 1.5 ns and judged over 0.75 ns, a window of a 3 GHz output held two rising edges, and a code needed three, so locked codes read as unlocked and the runs of locking codes broke up (tt, band 9: codes 1, 3 and 5 only). The holds are 1.75 ns, judged over 1.0 ns, and two edges judge a code.
 - **Edge run's operating point failed at ss.** At ss in band 3 at mid-window with code 5 held static, ngspice stopped at the initial time point with the time step too small at the bias block's half-supply node, at 2.5 ps and at 1 ps, and the trim run of seed 10 failed the same way at vctrl and 0.5 mV above it, so the ss run printed no figures. The node that ngspice names changes from deck to deck (the bias's half-supply node, the regulator's gate, vdd, inj). The cause is the divider: its operating point alone, on an ideal vdiv, failed too, and so did 6 of 88 stand-in decks at ss (band 3, nominal and ten seeds, every static code), each after a singular matrix at the internal nodes of the trim's pmos capacitors, whose source and drain share a node, and failed gmin and source stepping. A start from rest with uic runs, but leaves the band capacitors' plates to charge through their 1 Mohm resistors for nanoseconds, which moved an edge by 7% of the half range against a settled deck at tt. Every divider run now gives each node 100 pS to ground (rshunt = 1e10); all 88 decks then found their operating point, and at tt the edges moved by under 0.5 MHz. The retries from code 0 and at vctrl + 0.5 mV are gone. The ss run now runs and prints every band, point and seed; it prints no lock_ratio, since band 7's trim locks at all eight codes and raises ratio_fail.
