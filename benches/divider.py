@@ -640,7 +640,7 @@ def main():
     if decks.bench_corner("divider", arguments.corner) is None:
         return 1
     if arguments.workers != 1 and (decks.under_signoff() or arguments.sweep):
-        print("divider: --workers is for the bench outside signoff", file=sys.stderr)
+        print("divider: --workers is for the bench outside signoff, without --sweep", file=sys.stderr)
         return 1
     if not 1 <= arguments.workers <= MAX_WORKERS:
         print(f"divider: --workers takes 1 to {MAX_WORKERS}", file=sys.stderr)
