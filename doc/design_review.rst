@@ -248,9 +248,13 @@ Review of the first closed loop and of the plan for the logic
      - Misses divider ratio
      - Centre the trim over corners and mismatch; the row's next design attempt, after the rest of the
        specification is built.
-     - Not covered yet: ``divider`` bench at ff with 30 seeds outside CI records the tail (pending list).
+     - Not covered yet. The ``divider`` bench meets the row with the ten seeds at tt, ss and ff (2.31, 2.24 and
+       2.03); at ff with 30 seeds outside CI it reads 1.82 at seed 29, where the bench itself misreads a slipping
+       code (pending list, divider notes).
    * - DR28
      - The divider bench holds each trim code 1.75 ns, the logic a whole window.
      - Bench fidelity
-     - The bench keeps the code that the logic keeps (divider notes).
-     - ``divider`` bench at ff.
+     - A code that did not lock beside a run of locking codes runs again alone from rest for 4 ns, longer than
+       the slowest locking time found (2.44 ns), so the bench keeps the code the logic keeps (divider notes).
+     - ``divider`` bench at ff: seed 10 now keeps code 3 (codes 1 to 5 lock) and reads 27.7; the worst is 2.03
+       at band 7, 0.15 V, no mismatch.
