@@ -863,8 +863,8 @@ def main():
                 print(f"model: no band passes the reach check at {target / 1e9:.1f} GHz", file=sys.stderr)
         noise_choices = [key for key in choices if key[0] == NOISE_RATIO]
         if not noise_choices:
-            reach = max(curve.hz[-1] for curve in curves.values())
-            raise OutOfRange(f"no band reaches 8.0 GHz inside the window (at most {reach / 1e9:.3f} GHz), "
+            highest = max(curve.hz[-1] for curve in curves.values())
+            raise OutOfRange(f"no band passes the reach check at 8.0 GHz (the fastest reaches {highest / 1e9:.3f} GHz), "
                              "so no loop, noise or model figures")
         # The band nearest 8 GHz at mid-window, as the search keeps
         noise_band = min((key[1] for key in noise_choices),

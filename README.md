@@ -19,33 +19,37 @@ steps by 500 MHz. A CMOS buffer drives the 60 fF clock spine.
 ## Results
 
 Every figure is from the schematic or from the model's analysis of schematic measurements, as marked. Each
-comes from `signoff run signoff/pll.toml` in a clean clone (`.ci/run`), one bench a corner; a bench alone is
-`signoff sim signoff/pll.toml BENCH --corner C`.
+comes from `signoff run signoff/pll.toml` (tt, ss and ff) or `signoff run signoff/crossings.toml` (slow_hot and
+fast_hot_low) in a clean clone (`.ci/run`), one bench a corner; a bench alone is
+`signoff sim signoff/pll.toml BENCH --corner C`. The transistor loop, the divider and the power run at the
+three main corners only.
 
-| Figure | tt | ss | ff | Limit | Run |
-|---|---|---|---|---|---|
-| Lowest output, slowest band at 0.15 V (GHz) | 3.668 | 3.060 | 4.415 | at most 6.0 | tuning, schematic |
-| Highest output, fastest band at vdd - 0.15 V (GHz) | 10.961 | 10.471 | 11.307 | at least 8.0 | tuning, schematic |
-| Worst band overlap, share of the band step (%) | 206.0 | 51.6 | 450.1 | at least 20 | tuning, schematic |
-| Kvco at 8.0 GHz, window average (GHz/V) | 3.51 | 2.44 | 4.74 | | tuning, schematic |
-| Band, trim and pump code at 8.0 GHz | 4, 1, 3 | 3, 2, 5 | 6, 2, 1 | | loop, schematic |
-| Phase wander over the last ten reference cycles (ps) | 6.41 | 11.15 | 6.13 | at most 20 | loop, schematic |
-| VCO cycles in each of the last ten reference cycles | 32 | 32 | 32 | exactly 32 | loop, schematic |
-| Model and transistor responses to a 100 ps step, largest difference (%) | 4.18 | 10.34 | 1.01 | at most 20 | loop, schematic and model |
-| Divider: worst half locking range over tracking error | 2.31 | 2.24 | 1.99 | at least 2.0 | divider, schematic |
-| Unity-gain frequency, lowest to highest (MHz) | 7.98 to 11.43 | 6.64 to 9.03 | 10.95 to 12.96 | 6 to 14 | model |
-| Worst phase margin (deg) | 64.8 | 67.3 | 61.9 | at least 55 | model |
-| Random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 2.88 | 3.14 | 2.77 | at most 4.5 | model |
-| Cold start, worst of N = 24 to 32 (us) | 1.58 | 1.66 | 1.41 | at most 3 | model |
-| Relock after 20 us of standby (ns) | 46 | 46 | 46 | at most 300 | model |
-| Power at 8.0 GHz, locked, every block (mW) | 3.06 | | | at most 15 | power, schematic |
-| Logic bench: failed checks, cases, unknown outputs after reset | 0, 15, 0 | | | 0, at least 8, 0 | logic, model |
+| Figure | tt | ss | ff | slow_hot | fast_hot_low | Limit | Run |
+|---|---|---|---|---|---|---|---|
+| Lowest output, slowest band at 0.15 V (GHz) | 3.668 | 3.060 | 4.415 | 2.916 | 4.991 | at most 6.0 | tuning, schematic |
+| Highest output, fastest band at vdd - 0.15 V (GHz) | 10.961 | 10.471 | 11.307 | 8.896 | 11.007 | at least 8.0 | tuning, schematic |
+| Worst band overlap, share of the band step (%) | 206.0 | 51.6 | 450.1 | 27.3 | 165.8 | at least 20 | tuning, schematic |
+| Kvco at 8.0 GHz, window average (GHz/V) | 3.51 | 2.44 | 4.74 | 1.56 | 2.82 | | tuning, schematic |
+| Band, gain class and pump code at 8.0 GHz | 4, 5, 3 | 3, 2, 8 | 6, 7, 0 | 1, 0, 13 | 7, 2, 8 | | model, schematic |
+| Band, trim and pump code in the transistor loop | 4, 1, 3 | 3, 2, 8 | 6, 2, 0 | | | | loop, schematic |
+| Phase wander over the last ten reference cycles (ps) | 6.41 | 13.06 | 6.44 | | | at most 20 | loop, schematic |
+| VCO cycles in each of the last ten reference cycles | 32 | 32 | 32 | | | exactly 32 | loop, schematic |
+| Model and transistor responses to a 100 ps step, largest difference (%) | 4.18 | 10.57 | 1.17 | | | at most 20 | loop, schematic and model |
+| Divider: worst half locking range over tracking error | 2.31 | 2.24 | 2.03 | | | at least 2.0 | divider, schematic |
+| Unity-gain frequency, lowest to highest (MHz) | 9.00 to 11.97 | 10.25 to 11.62 | 10.95 to 12.13 | 7.25 to 9.19 | 9.12 to 11.77 | 6 to 14 | model |
+| Worst phase margin (deg) | 63.5 | 63.8 | 61.9 | 66.8 | 62.6 | at least 55 | model |
+| Random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 2.88 | 2.90 | 2.89 | 2.74 | 2.28 | at most 4.5 | model |
+| Cold start, worst of N = 24 to 32 (us) | 1.82 | 1.85 | 1.67 | 2.00 | 1.69 | at most 3 | model |
+| Relock after 20 us of standby (ns) | 46 | 46 | 46 | 46 | 46 | at most 300 | model |
+| Power at 8.0 GHz, locked, every block (mW) | 3.06 | | | | | at most 15 | power, schematic |
+| Logic bench: failed checks, cases, unknown outputs after reset | 0, 20, 0 | | | | | 0, at least 8, 0 | logic, model |
 
-The divider's ratio misses at ff by 0.007: one mismatch seed's trim run drops a single code inside its run of
-locking codes, so the logic keeps the middle of the shorter run (the divider notes, Results). The jitter is an
-estimate, about 2.6 ps of it the regulator's at tt. Outside CI, at the slow-hot and fast-hot-low crossings, the
-model's loops cross as low as 2.94 and 5.12 MHz, below the 6 MHz row, since the pump's code goes by band while the
-ring's gain falls hot (the crossing notes). The design notes and the failure notes in `doc/` give the detail.
+The pump's code comes from the band and a gain class that the logic reads from the reach check's counts at the
+low and high presets, so the loop's bandwidth holds where the ring's gain falls hot (design notes, Loop gain
+calibration). The model bench judges every loop at every class its counts can read. The jitter is an estimate,
+about 2.6 ps of it the regulator's at tt. The divider's ratio is met on the bench's ten mismatch seeds; 30 seeds
+at ff, outside CI, read 1.82 at one seed where the bench misreads a slipping code (pending list). The design
+notes, the crossing notes and the failure notes in `doc/` give the detail.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -54,10 +58,10 @@ Rows that are not met yet, and parts not built yet, are listed in `signoff/pendi
 | Command | What it does |
 |---|---|
 | `make lock` | the transistor loop at typical (`signoff sim signoff/pll.toml loop --corner tt`) |
-| `make test` | the unit tests, then `signoff run signoff/pll.toml`, then the pending list |
+| `make test` | the unit tests, then `signoff run` on `signoff/pll.toml` and `signoff/crossings.toml`, then the pending list |
 | `make tuning`, `make power`, `make divider` | one sign-off bench at typical (`CORNER=ss` for another corner) |
 | `make model`, `make logic` | the model bench at one corner (`CORNER=ss`), and the logic bench |
-| `make -j3 crossings` | the tuning bench and every block deck at the four crossings and at typical, and the model bench at the crossings, outside CI |
+| `make -j3 crossings` | the tuning bench and every block deck at the four crossings and at typical, and the model bench at the crossings, outside CI; slow_hot and fast_hot_low are also signed off in CI |
 | `make divider-bands`, `make divider-amplitude`, `make divider-sideband`, `make divider-supply` | the divider at every band, over the injection amplitude, its sideband transfer fitted to Adler's equation, and the divider bench's supply stand-in against the bias and regulator, outside CI |
 | `make subdecks` | the loop bench's counting runs on the whole deck and on its sub-decks, outside CI |
 | `make ilfd-mismatch` | ten fixed mismatch seeds on the divider, outside CI |
@@ -78,6 +82,6 @@ verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on
 | `sim/` | the ngspice runner, waveform measurements, the loop's decks, calibration and closed-loop runs, the loop analysis and the noise budget |
 | `rtl/` | the control logic, `pll_ctrl` |
 | `model/` | one real-number model a block, in SystemVerilog |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the two sign-off configurations, their shared cells and benches, the locked limits and the pending list |
 | `doc/` | design notes, the review table, the failure notes and plots |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
