@@ -864,8 +864,8 @@ def main():
         noise_choices = [key for key in choices if key[0] == NOISE_RATIO]
         if not noise_choices:
             highest = max(curve.hz[-1] for curve in curves.values())
-            raise OutOfRange(f"no band passes the reach check at 8.0 GHz (the fastest reaches {highest / 1e9:.3f} GHz), "
-                             "so no loop, noise or model figures")
+            raise OutOfRange(f"no band passes the reach check at 8.0 GHz (the fastest reaches "
+                             f"{highest / 1e9:.3f} GHz), so no loop, noise or model figures")
         # The band nearest 8 GHz at mid-window, as the search keeps
         noise_band = min((key[1] for key in noise_choices),
                          key=lambda band: abs(middle_hz[band] - NOISE_RATIO * REFERENCE_HZ))

@@ -31,8 +31,8 @@ def test_reach_target_is_the_output_count():
     assert calibration.reach_target(0) == calibration.window_count(6.0e9, cycles=calibration.REACH_WINDOW)
 
 
-@pytest.mark.parametrize("difference, m, expected", [(2, 4, 0), (22, 4, 0), (23, 4, 1), (49, 4, 6), (50, 4, 7), (17, 0, 0),
-                                                     (18, 0, 1), (38, 0, 7), (37, 0, 6)])
+@pytest.mark.parametrize("difference, m, expected", [(2, 4, 0), (22, 4, 0), (23, 4, 1), (49, 4, 6), (50, 4, 7),
+                                                     (17, 0, 0), (18, 0, 1), (38, 0, 7), (37, 0, 6)])
 def test_gain_class_scales_with_the_ratio(difference, m, expected):
     assert calibration.gain_class(difference, m) == expected
 
