@@ -224,7 +224,8 @@ of the divider, which the bench takes as it is.
 
 Before the reruns the row was met at tt and ss and missed by 0.007 at ff, where the trim run read seed 10 as
 locking at codes 1 and 3 to 5 but not at code 2 and kept code 4 of the shorter run ("The trim's holds"). With
-the reruns ff reads 2.0297 and meets the row (below); tt and ss have not been run with them. With 17 vdiv pass
+the reruns ff reads 2.0297 and meets the row (below), and tt and ss read 2.3123 (band 9, 0.15 V, code 1) and
+2.2418 (band 7, 0.15 V, code 2), as before (`python3 -m benches.divider --corner C`, schematic, outside CI). With 17 vdiv pass
 instances (design notes, "Divider pass device of 17 one-fin instances") the divider runs faster against the
 VCO at every corner, so at ss the bands' trim runs end at code 5 and the seeds' at codes 4 to 7, where every
 run ended at code 7 before, and at tt and ff every band's run starts at code 0. Runs of
@@ -294,7 +295,7 @@ The seeds, at mid-window of the 8 GHz band (tt band 4, f_vco 8.055 GHz; ss band 
 ### The reruns at ff
 
 We ran `python -m benches.divider --corner ff` (schematic) once before the reruns and once with them, one run
-at a time beside other engineers' runs at load averages of about 5 to 6. The reruns changed seed 10 alone; every
+at a time beside other runs at load averages of about 5 to 6. The reruns changed seed 10 alone; every
 other band and seed kept its map, code and figures.
 
 | Figure | Before the reruns | With the reruns |
