@@ -380,18 +380,15 @@ is the model bench's at tt above.
 ## CI time
 
 `signoff run` runs the benches and corners side by side on the 8 cores; each bench's ngspice runs go one after
-another. Wall minutes of each bench in the clean-clone run (`.ci/run`, from the start and end of each bench's
-log), the faults excluded:
+another. The clean-clone `.ci/run` with the gain class and the divider bench's reruns took 42 minutes:
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| tuning | 3.6 | 3.5 | 3.4 |
-| divider | 20.6 | 20.8 | 21.1 |
-| model | 7.0 | 6.9 | 6.8 |
-| power | 11.7 | | |
-| loop, its model runs included | 24.1 | 22.5 | 21.5 |
-| logic | 0.2 | | |
+| Part | Minutes |
+|---|---|
+| installation and unit tests | 1 |
+| `signoff run signoff/pll.toml`, benches | 27.2 |
+| the same, the two faults | 6.9 |
+| `signoff run signoff/crossings.toml`, tuning and model at slow_hot and fast_hot_low | 7.0 |
 
-The benches' part took 29.4 minutes, from the first bench's start to the end of the loop bench at ss, which
-started 6.9 minutes in. The two faults then took 7.2 minutes, and the whole of `.ci/run`, installation and
-unit tests included, 38 minutes. The divider bench prints 20.2, 20.4 and 20.7 CPU minutes, against the plan's 10.
+The loop bench's own wall minutes were 22.0, 21.3 and 20.8 at tt, ss and ff, and the divider bench printed
+19.7, 20.8 and 20.7 CPU minutes, against the plan's 10. The model bench printed 5.6 to 6.0 CPU minutes, its
+forced band steps included.
