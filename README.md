@@ -21,8 +21,8 @@ steps by 500 MHz. A CMOS buffer drives the 60 fF clock spine.
 Every figure is from the schematic or from the model's analysis of schematic measurements, as marked. Each
 comes from `signoff run signoff/pll.toml` (tt, ss and ff) or `signoff run signoff/crossings.toml` (slow_hot and
 fast_hot_low) in a clean clone (`.ci/run`), one bench a corner; a bench alone is
-`signoff sim signoff/pll.toml BENCH --corner C`. The transistor loop, the divider and the power run at the
-three main corners only.
+`signoff sim signoff/pll.toml BENCH --corner C`. The transistor loop and the divider run at the three main
+corners only, and the power at typical.
 
 | Figure | tt | ss | ff | slow_hot | fast_hot_low | Limit | Run |
 |---|---|---|---|---|---|---|---|
