@@ -16,8 +16,6 @@ from sim.spice import SimulationError, run_deck
 from sim.waveform import WaveformError
 
 REFERENCE_HZ = 250e6
-REFERENCE_PERIOD_S = 1 / REFERENCE_HZ
-COUNT_DIVIDE = 8
 RATIOS = (24, 26, 28, 30, 32)
 NOISE_RATIO = 32
 BANDS = 16
@@ -298,26 +296,21 @@ class BandCurve:
 # REACH CHECK AND GAIN CLASS
 def reach_counts(curve, vdd):
     """The true counts of the reach check at the low and high presets, as fractions of a count."""
-    return tuple(float(curve.frequency(decks.PRESET_FRACTION[preset] * vdd)) * calibration.REACH_WINDOW
-                 * REFERENCE_PERIOD_S / COUNT_DIVIDE for preset in calibration.REACH_PRESETS)
-
-
-def count_reads(value):
-    """What a count can read: the floor or the ceiling of its true value."""
-    return {math.floor(value), math.ceil(value)}
+    return tuple(calibration.true_count(float(curve.frequency(decks.PRESET_FRACTION[preset] * vdd)),
+                                        cycles=calibration.REACH_WINDOW) for preset in calibration.REACH_PRESETS)
 
 
 def reach_passes(counts, target):
-    """Whether the reach check can keep a band: some reading of its counts brackets the target."""
+    """Whether the reach check can keep a band: some reading of its counts, each the floor or the ceiling of
+    its true value, brackets the target."""
     low, high = counts
-    return min(count_reads(low)) <= target <= max(count_reads(high))
+    return math.floor(low) <= target <= math.ceil(high)
 
 
 def readable_classes(counts, m):
     """Every gain class that the difference of the two counts can read, with the class of the true difference."""
     low, high = counts
-    differences = {b - a for a in count_reads(low) for b in count_reads(high)}
-    return (sorted({calibration.gain_class(difference, m) for difference in differences}),
+    return (sorted({calibration.gain_class(difference, m) for difference in calibration.count_differences(low, high)}),
             calibration.gain_class(high - low, m))
 
 

@@ -3,6 +3,8 @@ import re
 
 import numpy as np
 
+from sim import calibration
+
 PUMP_BASE_UA = 32.0
 PUMP_STEP_UA = 4.0
 PUMP_CODES = 16
@@ -201,11 +203,8 @@ def reach_counts(log):
 
 
 def class_loops(log):
-    """Every loop of one log as (half ratio, the count differences it can read, fc in Hz at each pump code).
-
-    A count reads the floor or the ceiling of its true value, so the difference reads every whole number from
-    floor(high) - ceil(low) to ceil(high) - floor(low). Each loop's fc scales from its line's own code.
-    """
+    """Every loop of one log as (m, the count differences it can read, fc in Hz at each pump code). Each loop's fc
+    scales from its line's own code."""
     counts = reach_counts(log)
     base, step = model_pump(log)
     codes = {(int(match.group(1)), int(match.group(2))): int(match.group(3))
@@ -222,13 +221,9 @@ def class_loops(log):
         if used is None:
             used = int(np.argmin(np.abs(currents - current)))
         scale = current / currents[used]
-        reads = range(math.floor(high) - math.ceil(low), math.ceil(high) - math.floor(low) + 1)
-        loops[(ratio, band)] = (ratio // 2, list(reads), unity * (currents * scale / current) ** UNITY_POWER)
+        reads = calibration.count_differences(low, high)
+        loops[(ratio, band)] = (ratio // 2 - 12, list(reads), unity * (currents * scale / current) ** UNITY_POWER)
     return list(loops.values())
-
-
-def gain_class(difference, half_ratio, thresholds):
-    return sum(16 * difference >= threshold * half_ratio for threshold in thresholds)
 
 
 def class_rule(lowest, highest, constant):
@@ -250,7 +245,7 @@ def class_rule(lowest, highest, constant):
 
 def worst_margin(loops, thresholds, codes, limits=LIMITS_HZ):
     """The smaller of fc / low and high / fc over every loop at every class it can read, with fc's range."""
-    chosen = [unity[codes[gain_class(read, half, thresholds)]] for half, reads, unity in loops for read in reads]
+    chosen = [unity[codes[calibration.gain_class(read, m, thresholds)]] for m, reads, unity in loops for read in reads]
     return min(min(chosen) / limits[0], limits[1] / max(chosen)), min(chosen), max(chosen)
 
 

@@ -1,3 +1,4 @@
+import math
 from dataclasses import replace
 from pathlib import Path
 
@@ -29,17 +30,23 @@ PUMP_TABLE = tuple((13, 10, 8, 6, 4, 3, 1, 0) for _ in range(16))
 
 
 class CalibrationFail(SimulationError):
-    """What the logic reports as cal_fail: no band reaches the target, or the count difference is not positive."""
+    """What the logic reports as cal_fail: no band reaches the target, or the count difference is below the
+    minimum."""
 
 
 def reach_target(m):
     return 16 * (12 + m)
 
 
-def gain_class(difference, m):
+def gain_class(difference, m, thresholds=GAIN_THRESHOLDS):
     if difference < MINIMUM_DIFFERENCE:
         raise CalibrationFail(f"count difference {difference}: a dead band or a ring that did not start")
-    return sum(16 * difference >= threshold * (12 + m) for threshold in GAIN_THRESHOLDS)
+    return sum(16 * difference >= threshold * (12 + m) for threshold in thresholds)
+
+
+def count_differences(low, high):
+    """Every difference that two counts can read, each the floor or the ceiling of its true value."""
+    return range(math.floor(high) - math.ceil(low), math.ceil(high) - math.floor(low) + 1)
 
 
 def pump_code(band, difference, m):
@@ -115,9 +122,14 @@ def divider_locked(run, tolerance=DIVIDER_LOCK_TOLERANCE):
     return abs(2 * run["divider_hz"] - run["vco_hz"]) <= tolerance * run["vco_hz"]
 
 
+def true_count(frequency_hz, divide=8, cycles=SEARCH_WINDOW):
+    """cnt_clk periods in a window of reference cycles, as a fraction of a count."""
+    return frequency_hz * cycles * REFERENCE_PERIOD / divide
+
+
 def window_count(frequency_hz, divide=8, cycles=SEARCH_WINDOW):
-    """What the logic's counter reads: cnt_clk periods in a window of reference cycles."""
-    return int(frequency_hz * cycles * REFERENCE_PERIOD / divide)
+    """What the logic's counter reads: whole cnt_clk periods in a window of reference cycles."""
+    return int(true_count(frequency_hz, divide, cycles))
 
 
 # HELD VOLTAGE

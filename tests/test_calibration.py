@@ -114,3 +114,13 @@ def test_injected_divider_is_judged_after_its_pull_in(tmp_path, monkeypatch):
     free = calibration.counting_run(tmp_path, codes, 2, 0.34, False, True, "free")
     assert calibration.divider_locked(injected)
     assert not calibration.divider_locked(free)
+
+
+def test_count_differences_read_each_count_either_way():
+    assert list(calibration.count_differences(236.8, 275.2)) == [38, 39, 40]
+    assert list(calibration.count_differences(250.0, 260.0)) == [10]
+
+
+def test_true_count_keeps_the_fraction():
+    assert calibration.true_count(7.4e9, cycles=calibration.REACH_WINDOW) == pytest.approx(236.8)
+    assert calibration.window_count(7.4e9, cycles=calibration.REACH_WINDOW) == 236
