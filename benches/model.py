@@ -3,13 +3,14 @@ import math
 import re
 import resource
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
 from benches import logic
-from sim import calibration, decks, loop_analysis, noise_budget, waveform
+from sim import calibration, decks, divider, loop_analysis, noise_budget, waveform
 from sim.loop_analysis import Loop, LoopError
 from sim.noise_budget import NoiseError
 from sim.spice import SimulationError, run_deck
@@ -148,8 +149,8 @@ def simulate(folder, name, lines):
     return run_deck(deck, folder)
 
 
-def deck_start(title):
-    return [title, ".include header.spice", ".include blocks.spice"]
+def deck_start(title, netlist="blocks.spice"):
+    return [title, ".include header.spice", f".include {netlist}"]
 
 
 def level(on):
@@ -314,6 +315,66 @@ def readable_classes(counts, m):
             calibration.gain_class(high - low, m))
 
 
+@dataclass
+class Choices:
+    """The bands measured, and the loops the logic can choose: (ratio, band) to its control voltage and classes."""
+    middle_hz: list
+    used: list
+    curves: dict
+    reach: dict
+    choices: dict
+    classes: dict
+
+
+def loop_choices(folder, vdd, ratios):
+    """Every band at mid-window and the gain of the bands that bracket the ratios' outputs; a loop the logic can
+    choose is a bracketing band whose counts can pass the reach check, at every gain class that its count
+    difference can read."""
+    # VCO: EVERY BAND AT MID-WINDOW
+    middle = vdd / 2
+    bands = vco_runs(folder, "vco_bands", [(band, middle) for band in range(BANDS)], vdd,
+                     [BAND_STOP] * BANDS, allow_slow=True)
+    middle_hz = counted_bands([point["hz"] for point in bands])
+    candidates = {ratio: bracketing_bands(middle_hz, ratio * REFERENCE_HZ) for ratio in ratios}
+    used = sorted({band for bands_of in candidates.values() for band in bands_of})
+
+    # VCO: GAIN OF THE BRACKETING BANDS
+    voltages = [middle if point is None else (point if point > 0 else vdd + point) for point in GAIN_POINTS]
+    points = [(band, voltage) for band in used for voltage in voltages if voltage != middle]
+    stops = [VCO_SETTLE + 7 / (0.8 * middle_hz[band]) for band, _ in points]
+    sweep = vco_runs(folder, "vco_gain", points, vdd, stops)
+    curves = {band: BandCurve([point for point in sweep if point["band"] == band] + [bands[band]])
+              for band in used}
+
+    reach = {band: reach_counts(curves[band], vdd) for band in used}
+    for band in used:
+        print(f"reach band {band}: counts {reach[band][0]:.3f} {reach[band][1]:.3f}", file=sys.stderr)
+
+    # LOOPS THE LOGIC CAN CHOOSE
+    choices = {}
+    classes = {}
+    for ratio in ratios:
+        target = ratio * REFERENCE_HZ
+        m = ratio // 2 - 12
+        for band in candidates[ratio]:
+            if reach_passes(reach[band], calibration.reach_target(m)) and curves[band].reaches(target):
+                choices[(ratio, band)] = curves[band].control_for(target)
+                classes[(ratio, band)] = readable_classes(reach[band], m)
+        if not any(key[0] == ratio for key in choices):
+            print(f"model: no band passes the reach check at {target / 1e9:.1f} GHz", file=sys.stderr)
+    return Choices(middle_hz, used, curves, reach, choices, classes)
+
+
+def kept_band(found, ratio):
+    """The band the search keeps at a ratio: of those that pass the reach check, the nearest at mid-window."""
+    kept = [key[1] for key in found.choices if key[0] == ratio]
+    if not kept:
+        highest = max(curve.hz[-1] for curve in found.curves.values())
+        raise OutOfRange(f"no band passes the reach check at {ratio * REFERENCE_HZ / 1e9:.1f} GHz (the fastest "
+                         f"reaches {highest / 1e9:.3f} GHz), so no loop, noise or model figures")
+    return min(kept, key=lambda band: abs(found.middle_hz[band] - ratio * REFERENCE_HZ))
+
+
 def vco_model_fit(middle_hz, curves, vdd, used):
     """Parameters of the model's VCO: fastest band, band step, gain and curvature per volt."""
     bands = np.arange(len(middle_hz))
@@ -365,49 +426,65 @@ def last(vector, point):
     return vector if point == "op" else f"{vector}[length({vector}) - 1]"
 
 
-def pump_run(folder, vdd, temperature, codes, voltages, noise_code, noise_voltage):
-    """Up and down currents by operating points, standby leakage, and the pump's noise with both on."""
-    lines = deck_start("Pump with its bias") + [
-        "Vsupply vdd 0 {vdd}", "Vbias_en bias_en 0 {vdd}",
-        "Xbias bias_en ibias ibias_vco vdd 0 bias",
-        "Nbias_vco_load ibias_vco ibias_vco 0 0 nmos_lvt l=40n nfin=2 $ the regulator's mirror"]
+PUMP_BIAS = ["Vsupply vdd 0 {vdd}", "Vbias_en bias_en 0 {vdd}",
+             "Xbias bias_en ibias ibias_vco vdd 0 bias",
+             "Nbias_vco_load ibias_vco ibias_vco 0 0 nmos_lvt l=40n nfin=2 $ the regulator's mirror"]
+
+
+def pump_circuit():
+    """The pump with its bias, each control through 1 kohm from a source, vctrl held by Vhold."""
+    lines = list(PUMP_BIAS)
     for name, value in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1), ("icp3", 0), ("icp2", 0), ("icp1", 0),
                         ("icp0", 0), ("en", 1), ("preset1", 0), ("preset0", 0)):
         lines += [f"V{name} {name}_s 0 {level(value)}", f"R{name} {name}_s {name} 1k"]
-    lines += ["Xcp up upb dn dnb icp3 icp2 icp1 icp0 en preset1 preset0 ibias vctrl vdd 0 cp",
-              "Vhold hold 0 0.35", "Rhold hold vctrl 1m",
-              "Hsense sense 0 Vhold 1", "Rsense sense 0 1meg",
-              "Vnoise_in noise_in 0 dc 0 ac 1", "Rnoise_in noise_in 0 1k"]
+    return lines + ["Xcp up upb dn dnb icp3 icp2 icp1 icp0 en preset1 preset0 ibias vctrl vdd 0 cp",
+                    "Vhold hold 0 0.35", "Rhold hold vctrl 1m"]
 
-    def steer(up, dn):
-        return [f"alter Vup dc = {vdd if up else 0}", f"alter Vupb dc = {0 if up else vdd}",
-                f"alter Vdn dc = {vdd if dn else 0}", f"alter Vdnb dc = {0 if dn else vdd}"]
 
-    def code_bits(code):
-        return [f"alter Vicp{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
+def steer(up, dn, vdd):
+    return [f"alter Vup dc = {vdd if up else 0}", f"alter Vupb dc = {0 if up else vdd}",
+            f"alter Vdn dc = {vdd if dn else 0}", f"alter Vdnb dc = {0 if dn else vdd}"]
+
+
+def code_bits(code, vdd):
+    return [f"alter Vicp{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
+
+
+def pump_points(point, tag, vdd):
+    """Control lines echoing the up and down currents at the held voltage, as iup_TAG_ua and idn_TAG_ua."""
+    return steer(True, False, vdd) + [
+        point, f"let value = {last('i(vhold)', point)} * 1e6", f"echo iup_{tag}_ua = $&value", "destroy all"
+    ] + steer(False, True, vdd) + [
+        point, f"let value = -{last('i(vhold)', point)} * 1e6", f"echo idn_{tag}_ua = $&value", "destroy all"]
+
+
+def standby_point(point, tag, vdd):
+    """Control lines echoing the standby leakage on vctrl as leak_TAG_na, the pump left in standby: the detector
+    holds up and dn low and the pump's enable is low. Positive leakage drains vctrl."""
+    return steer(False, False, vdd) + ["alter Ven dc = 0", point, f"let value = -{last('i(vhold)', point)} * 1e9",
+                                       f"echo leak_{tag}_na = $&value", "destroy all"]
+
+
+def pump_run(folder, vdd, temperature, codes, voltages, noise_code, noise_voltage):
+    """Up and down currents by operating points, standby leakage, and the pump's noise with both on."""
+    lines = deck_start("Pump with its bias") + pump_circuit() + [
+        "Hsense sense 0 Vhold 1", "Rsense sense 0 1meg", "Vnoise_in noise_in 0 dc 0 ac 1",
+        "Rnoise_in noise_in 0 1k"]
 
     point = operating_point(temperature)
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for code in codes:
-        control += code_bits(code)
+        control += code_bits(code, vdd)
         for index, voltage in enumerate(voltages):
-            control += [f"alter Vhold dc = {voltage:.5f}"] + steer(True, False) + [
-                point, f"let value = {last('i(vhold)', point)} * 1e6", f"echo iup_{code}_{index}_ua = $&value",
-                "destroy all"]
-            control += steer(False, True) + [
-                point, f"let value = -{last('i(vhold)', point)} * 1e6", f"echo idn_{code}_{index}_ua = $&value",
-                "destroy all"]
+            control += [f"alter Vhold dc = {voltage:.5f}"] + pump_points(point, f"{code}_{index}", vdd)
 
-    # Standby: the detector holds up and dn low and the pump's enable is low
-    control += steer(False, False) + ["alter Ven dc = 0"]
     for index, voltage in enumerate(voltages):
-        control += [f"alter Vhold dc = {voltage:.5f}", point, f"let value = -{last('i(vhold)', point)} * 1e9",
-                    f"echo leak_{index}_na = $&value", "destroy all"]
+        control += [f"alter Vhold dc = {voltage:.5f}"] + standby_point(point, index, vdd)
 
     # Both currents parked at the noise point, the detector run's start, and both on, the noise run's
-    noise_point = [f"alter Ven dc = {vdd}", f"alter Vhold dc = {noise_voltage:.5f}"] + code_bits(noise_code)
-    control += noise_point + steer(False, False) + [point, "wrdata pump_parked.txt all", "destroy all"]
-    control += steer(True, True) + [point, "wrdata pump_both.txt all", "destroy all"]
+    noise_point = [f"alter Ven dc = {vdd}", f"alter Vhold dc = {noise_voltage:.5f}"] + code_bits(noise_code, vdd)
+    control += noise_point + steer(False, False, vdd) + [point, "wrdata pump_parked.txt all", "destroy all"]
+    control += steer(True, True, vdd) + [point, "wrdata pump_both.txt all", "destroy all"]
     log = simulate(folder, "pump", lines + control + [".endc", ".end"])
     printed = printed_values(log)
 
@@ -415,7 +492,7 @@ def pump_run(folder, vdd, temperature, codes, voltages, noise_code, noise_voltag
     # -40 C, so it starts from the sweep's.
     both = last_solution(Path(folder) / "pump_both.txt", lambda name: "#" not in name)
     noise_lines = lines + [".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in both.items())]
-    control = [".control", "set wr_singlescale", "set wr_vecnames"] + noise_point + steer(True, True)
+    control = [".control", "set wr_singlescale", "set wr_vecnames"] + noise_point + steer(True, True, vdd)
     control += ["noise v(sense) Vnoise_in dec 10 1e3 1e9", "setplot previous",
                 "wrdata pump_noise.txt onoise_spectrum"]
     simulate(folder, "pump_noise", noise_lines + control + [".endc", ".end"])
@@ -427,6 +504,21 @@ def pump_run(folder, vdd, temperature, codes, voltages, noise_code, noise_voltag
                                        printed[f"idn_{code}_{index}_ua"] * 1e-6)
     leakage = [printed[f"leak_{index}_na"] * 1e-9 for index in range(len(voltages))]
     return currents, leakage, noise_budget.read_spectrum(Path(folder) / "pump_noise.txt")
+
+
+def seed_pump_run(folder, name, netlist, vdd, temperature, code, voltage):
+    """Up and down currents and standby leakage at one point on a netlist with mismatch drawn, and the parked
+    solution that a detector run starts from, in NAME_parked.txt."""
+    point = operating_point(temperature)
+    control = [".control", "set wr_singlescale", "set wr_vecnames", f"alter Vhold dc = {voltage:.5f}"]
+    control += code_bits(code, vdd) + pump_points(point, "seed", vdd) + standby_point(point, "seed", vdd)
+    control += [f"alter Ven dc = {vdd}"] + steer(False, False, vdd) + [point, f"wrdata {name}_parked.txt all",
+                                                                       "destroy all"]
+    log = simulate(folder, name, deck_start(f"Pump {name}", netlist) + pump_circuit() + control
+                   + [".endc", ".end"])
+    printed = printed_values(log)
+    return {"up_a": printed["iup_seed_ua"] * 1e-6, "down_a": printed["idn_seed_ua"] * 1e-6,
+            "leakage_a": printed["leak_seed_na"] * 1e-9}
 
 
 def printed_values(log, prefixes=("iup_", "idn_", "leak_")):
@@ -469,23 +561,37 @@ def parked_start(path):
     return ".ic " + " ".join(f"v({name})={value:.6g}" for name, value in values.items())
 
 
-def detector_run(folder, vdd, code, voltage):
-    """Reset pulse width with coincident edges, and the input edges' capacitance and slope."""
-    # The transient's operating point fails at ss and -40 C as the pump's own do, so the run starts with uic
-    # from the pump run's solution at the same code and control voltage, both currents parked.
-    lines = deck_start("Detector into the pump") + [
-        ".option rshunt=1e10", parked_start(Path(folder) / "pump_parked.txt"),
-        ".ic v(xpfd.up_y)={vdd} v(xpfd.dn_y)={vdd} v(xpfd.up_x)={vdd} v(xpfd.dn_x)={vdd}",
-        "Vsupply vdd 0 {vdd}", "Vbias_en bias_en 0 {vdd}",
-        "Xbias bias_en ibias ibias_vco vdd 0 bias",
-        "Nbias_vco_load ibias_vco ibias_vco 0 0 nmos_lvt l=40n nfin=2 $ the regulator's mirror",
+# Mismatch of the pump seeds: every device of the detector, pump and bias
+PUMP_MISMATCH = {"pfd": "N", "cp": "N", "bias": "N"}
+
+
+def seed_netlist(folder, text, seed, sigma):
+    """blocks_seedN.spice: the netlist with one seed's mismatch on the detector, pump and bias."""
+    name = f"blocks_seed{seed}.spice"
+    (Path(folder) / name).write_text(divider.mismatch_text(text, seed, sigma, PUMP_MISMATCH)[0])
+    return name
+
+
+def detector_lines(title, netlist, parked, vdd, code, voltage, fb_delay=0.0):
+    """Detector into the pump at a held control voltage, ref and fb at 250 MHz through 200 ohm, starting with uic
+    from the pump run's parked solution. The transient's operating point fails at ss and -40 C as the pump's own
+    do, hence the start from the sweep's solution at the same code and control voltage, both currents parked."""
+    lines = deck_start(title, netlist) + [
+        ".option rshunt=1e10", parked_start(parked),
+        ".ic v(xpfd.up_y)={vdd} v(xpfd.dn_y)={vdd} v(xpfd.up_x)={vdd} v(xpfd.dn_x)={vdd}"] + PUMP_BIAS + [
         "Vref ref_s 0 pulse(0 {vdd} 1n 30p 30p 1.97n 4n)", "Rref ref_s ref 200",
-        "Vfb fb_s 0 pulse(0 {vdd} 1n 30p 30p 1.97n 4n)", "Rfb fb_s fb 200",
+        f"Vfb fb_s 0 pulse(0 {{vdd}} {1e-9 + fb_delay:.6e} 30p 30p 1.97n 4n)", "Rfb fb_s fb 200",
         "Ven en 0 {vdd}", "Vlow low 0 0", "Cw_ref ref 0 {cwire}", "Cw_fb fb 0 {cwire}"]
     bits = " ".join("en" if code >> bit & 1 else "low" for bit in (3, 2, 1, 0))
-    lines += ["Xpfd ref fb en up upb dn dnb lk vdd 0 pfd",
-              f"Xcp up upb dn dnb {bits} en low low ibias vctrl vdd 0 cp",
-              f"Vctrl hold 0 {voltage:.5f}", "Rctrl hold vctrl 100"]
+    return lines + ["Xpfd ref fb en up upb dn dnb lk vdd 0 pfd",
+                    f"Xcp up upb dn dnb {bits} en low low ibias vctrl vdd 0 cp",
+                    f"Vctrl hold 0 {voltage:.5f}", "Rctrl hold vctrl 100"]
+
+
+def detector_run(folder, vdd, code, voltage):
+    """Reset pulse width with coincident edges, and the input edges' capacitance and slope."""
+    lines = detector_lines("Detector into the pump", "blocks.spice", Path(folder) / "pump_parked.txt", vdd, code,
+                           voltage)
     control = [".control", "set wr_singlescale", "set wr_vecnames", "tran 1p 12.5n 0 2p uic",
                "wrdata detector.txt v(ref) v(fb) v(up) v(dn) i(vref) i(vfb)"]
     simulate(folder, "detector", lines + control + [".endc", ".end"])
@@ -822,46 +928,10 @@ def main():
     try:
         passive = filter_values(netlist, parameters)
 
-        # VCO: EVERY BAND AT MID-WINDOW
-        bands = vco_runs(folder, "vco_bands", [(band, middle) for band in range(BANDS)], vdd,
-                         [BAND_STOP] * BANDS, allow_slow=True)
-        middle_hz = counted_bands([point["hz"] for point in bands])
-        candidates = {ratio: bracketing_bands(middle_hz, ratio * REFERENCE_HZ) for ratio in RATIOS}
-        used = sorted({band for bands_of in candidates.values() for band in bands_of})
-
-        # VCO: GAIN OF THE BANDS THAT 6 TO 8 GHZ USES
-        voltages = [middle if point is None else (point if point > 0 else vdd + point) for point in GAIN_POINTS]
-        points = [(band, voltage) for band in used for voltage in voltages if voltage != middle]
-        stops = [VCO_SETTLE + 7 / (0.8 * middle_hz[band]) for band, _ in points]
-        sweep = vco_runs(folder, "vco_gain", points, vdd, stops)
-        curves = {band: BandCurve([point for point in sweep if point["band"] == band] + [bands[band]])
-                  for band in used}
-
-        reach = {band: reach_counts(curves[band], vdd) for band in used}
-        for band in used:
-            print(f"reach band {band}: counts {reach[band][0]:.3f} {reach[band][1]:.3f}", file=sys.stderr)
-
-        # Loops the logic can choose: a bracketing band whose counts can pass the reach check, at every gain
-        # class that its count difference can read
-        choices = {}
-        classes = {}
-        for ratio in RATIOS:
-            target = ratio * REFERENCE_HZ
-            m = ratio // 2 - 12
-            for band in candidates[ratio]:
-                if reach_passes(reach[band], calibration.reach_target(m)) and curves[band].reaches(target):
-                    choices[(ratio, band)] = curves[band].control_for(target)
-                    classes[(ratio, band)] = readable_classes(reach[band], m)
-            if not any(key[0] == ratio for key in choices):
-                print(f"model: no band passes the reach check at {target / 1e9:.1f} GHz", file=sys.stderr)
-        noise_choices = [key for key in choices if key[0] == NOISE_RATIO]
-        if not noise_choices:
-            highest = max(curve.hz[-1] for curve in curves.values())
-            raise OutOfRange(f"no band passes the reach check at 8.0 GHz (the fastest reaches "
-                             f"{highest / 1e9:.3f} GHz), so no loop, noise or model figures")
-        # The band nearest 8 GHz at mid-window, as the search keeps
-        noise_band = min((key[1] for key in noise_choices),
-                         key=lambda band: abs(middle_hz[band] - NOISE_RATIO * REFERENCE_HZ))
+        found = loop_choices(folder, vdd, RATIOS)
+        middle_hz, used, curves, reach = found.middle_hz, found.used, found.curves, found.reach
+        choices, classes = found.choices, found.classes
+        noise_band = kept_band(found, NOISE_RATIO)
         noise_voltage = choices[(NOISE_RATIO, noise_band)]
         noise_curve = curves[noise_band]
         vco_settings, fit_error = vco_model_fit(middle_hz, curves, vdd, used)
@@ -874,6 +944,16 @@ def main():
         pump_voltages = [low, middle, high, noise_voltage]
         currents, leakage, pump_noise = pump_run(folder, vdd, parameters["temp"], codes, pump_voltages, noise_code,
                                                    noise_voltage)
+
+        # STANDBY LEAKAGE OVER THE MISMATCH SEEDS
+        seed_leakage = {}
+        for seed in range(1, int(parameters["mmsamples"]) + 1):
+            seeded = seed_netlist(folder, netlist, seed, parameters["vthsigma"])
+            seed_leakage[seed] = seed_pump_run(folder, f"pump_seed{seed}", seeded, vdd, parameters["temp"],
+                                               noise_code, noise_voltage)["leakage_a"]
+        if not seed_leakage:
+            raise ModelError("no mismatch seeds for the standby leakage")
+        leakage_seed = max(seed_leakage, key=lambda seed: abs(seed_leakage[seed]))
 
         def pump_current(code, voltage):
             averages = [sum(currents[(code, index)]) / 2 for index in range(3)]
@@ -955,7 +1035,7 @@ def main():
                     "lpf_c2_pf": passive["c2"] / parameters["cspread"] / 1e-12,
                     "cp_base_ua": base * 1e6, "cp_step_ua": step * 1e6,
                     "cp_mismatch": 2 * (up - down) / (up + down),
-                    "cp_leakage_na": leakage[3] * 1e9,
+                    "cp_leakage_na": seed_leakage[leakage_seed] * 1e9,
                     "pfd_reset_delay_ps": pulse * 1e12,
                     "ilfd_lock_share": divider["half_range"],
                     "ilfd_trim_step": MODEL_TRIM_STEP, "ilfd_injection_shift": MODEL_INJECTION_SHIFT}
@@ -975,8 +1055,8 @@ def main():
             print(f"f_{band}_mid_ghz = {value / 1e9:.6g}")
         print(f"model: {error}", file=sys.stderr)
         return 0
-    except (SimulationError, WaveformError, ModelError, LoopError, NoiseError, logic.LogicError, KeyError,
-            ValueError, OSError) as error:
+    except (SimulationError, WaveformError, ModelError, LoopError, NoiseError, logic.LogicError,
+            divider.DividerError, KeyError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
@@ -996,6 +1076,10 @@ def main():
             results[f"icp{code}_down_{where}_ua"] = currents[(code, index)][1] * 1e6
     for index, where in enumerate(("low", "mid", "high", "8ghz")):
         results[f"leakage_{where}_na"] = leakage[index] * 1e9
+    for seed, value in seed_leakage.items():
+        results[f"leakage_seed{seed}_na"] = value * 1e9
+    results["leakage_worst_seed"] = leakage_seed
+    results["leakage_seed_mean_na"] = float(np.mean(list(seed_leakage.values()))) * 1e9
     results["pulse_ps"] = pulse * 1e12
     results["divider_half_range_pct"] = divider["half_range"] * 100
     results["divider_lock_low_ghz"] = divider["lock_low_hz"] / 1e9

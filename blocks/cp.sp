@@ -18,8 +18,28 @@ Nref_p bias_p bias_p vdd vdd pmos_lvt l=80n nfin=120 $ Icp/2, 16 to 46 uA, so a 
 * DOWN CURRENT REPLICA
 * A quarter-size replica of both sources sits at the dummy voltage, and the amplifier sets the
 * down bias so that the replica's currents agree; the pump's currents then match across the window.
-Nreplica_p replica bias_p vdd vdd pmos_lvt l=80n nfin=60
-Nreplica_n replica bias_n vss vss nmos_lvt l=80n nfin=40
+* Each source and its replica are repeated instances, 12 up and 8 down, so that their threshold offsets
+* average: these devices run in weak inversion, where one device's 20 mV would move its current by half.
+Nreplica_p1 replica bias_p vdd vdd pmos_lvt l=80n nfin=5 $ 60 fins, a quarter of the up source
+Nreplica_p2 replica bias_p vdd vdd pmos_lvt l=80n nfin=5
+Nreplica_p3 replica bias_p vdd vdd pmos_lvt l=80n nfin=5
+Nreplica_p4 replica bias_p vdd vdd pmos_lvt l=80n nfin=5
+Nreplica_p5 replica bias_p vdd vdd pmos_lvt l=80n nfin=5
+Nreplica_p6 replica bias_p vdd vdd pmos_lvt l=80n nfin=5
+Nreplica_p7 replica bias_p vdd vdd pmos_lvt l=80n nfin=5
+Nreplica_p8 replica bias_p vdd vdd pmos_lvt l=80n nfin=5
+Nreplica_p9 replica bias_p vdd vdd pmos_lvt l=80n nfin=5
+Nreplica_p10 replica bias_p vdd vdd pmos_lvt l=80n nfin=5
+Nreplica_p11 replica bias_p vdd vdd pmos_lvt l=80n nfin=5
+Nreplica_p12 replica bias_p vdd vdd pmos_lvt l=80n nfin=5
+Nreplica_n1 replica bias_n vss vss nmos_lvt l=80n nfin=5 $ 40 fins, a quarter of the down source
+Nreplica_n2 replica bias_n vss vss nmos_lvt l=80n nfin=5
+Nreplica_n3 replica bias_n vss vss nmos_lvt l=80n nfin=5
+Nreplica_n4 replica bias_n vss vss nmos_lvt l=80n nfin=5
+Nreplica_n5 replica bias_n vss vss nmos_lvt l=80n nfin=5
+Nreplica_n6 replica bias_n vss vss nmos_lvt l=80n nfin=5
+Nreplica_n7 replica bias_n vss vss nmos_lvt l=80n nfin=5
+Nreplica_n8 replica bias_n vss vss nmos_lvt l=80n nfin=5
 Nmatch_tail match_tail ibias vss vss nmos_lvt l=80n nfin=8 $ 16 uA
 Nmatch_replica match_mirror replica match_tail vss nmos_lvt l=80n nfin=2 $ 2 fins hold the loop's crossover below 200 MHz
 Nmatch_dummy bias_n dummy match_tail vss nmos_lvt l=80n nfin=2
@@ -35,8 +55,26 @@ Rmatch_leak bias_n vss {100meg*rspread}
 Rreplica_leak replica vss {100meg*rspread}
 
 * PUMP SOURCES
-Nsource_up source_up bias_p vdd vdd pmos_lvt l=80n nfin=240 $ four times the reference
-Nsource_dn source_dn bias_n vss vss nmos_lvt l=80n nfin=160 $ 1 uA a fin stays saturated down to 0.13 V
+Nsource_up1 source_up bias_p vdd vdd pmos_lvt l=80n nfin=20 $ 240 fins, four times the reference
+Nsource_up2 source_up bias_p vdd vdd pmos_lvt l=80n nfin=20
+Nsource_up3 source_up bias_p vdd vdd pmos_lvt l=80n nfin=20
+Nsource_up4 source_up bias_p vdd vdd pmos_lvt l=80n nfin=20
+Nsource_up5 source_up bias_p vdd vdd pmos_lvt l=80n nfin=20
+Nsource_up6 source_up bias_p vdd vdd pmos_lvt l=80n nfin=20
+Nsource_up7 source_up bias_p vdd vdd pmos_lvt l=80n nfin=20
+Nsource_up8 source_up bias_p vdd vdd pmos_lvt l=80n nfin=20
+Nsource_up9 source_up bias_p vdd vdd pmos_lvt l=80n nfin=20
+Nsource_up10 source_up bias_p vdd vdd pmos_lvt l=80n nfin=20
+Nsource_up11 source_up bias_p vdd vdd pmos_lvt l=80n nfin=20
+Nsource_up12 source_up bias_p vdd vdd pmos_lvt l=80n nfin=20
+Nsource_dn1 source_dn bias_n vss vss nmos_lvt l=80n nfin=20 $ 160 fins, 1 uA a fin stays saturated down to 0.13 V
+Nsource_dn2 source_dn bias_n vss vss nmos_lvt l=80n nfin=20
+Nsource_dn3 source_dn bias_n vss vss nmos_lvt l=80n nfin=20
+Nsource_dn4 source_dn bias_n vss vss nmos_lvt l=80n nfin=20
+Nsource_dn5 source_dn bias_n vss vss nmos_lvt l=80n nfin=20
+Nsource_dn6 source_dn bias_n vss vss nmos_lvt l=80n nfin=20
+Nsource_dn7 source_dn bias_n vss vss nmos_lvt l=80n nfin=20
+Nsource_dn8 source_dn bias_n vss vss nmos_lvt l=80n nfin=20
 
 * STEERING SWITCHES
 * In standby the detector holds up and dn low, which parks both currents on the dummy node.

@@ -1,0 +1,174 @@
+import argparse
+import math
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import model
+from benches.model import ModelError, OutOfRange
+from sim import calibration, decks, divider, spur, waveform
+from sim.spice import SimulationError
+from sim.spur import SpurError
+from sim.waveform import WaveformError
+
+RATIO = 32
+REFERENCE_HZ = model.REFERENCE_HZ
+PERIOD = 1 / REFERENCE_HZ
+HARMONICS = 5
+
+# The reference and fb rise at 1 ns and every period after. The last full period, from half a nanosecond before
+# the fourth edge, is judged; the one before it shows how far the run has settled.
+FIRST_EDGE = 1e-9
+STOP = FIRST_EDGE + 4 * PERIOD - 0.4e-9
+WINDOW = FIRST_EDGE + 3 * PERIOD - 0.5e-9
+EDGE_IN_WINDOW = 0.5e-9
+
+# A static offset beyond this takes a second run with fb moved by it, since the pump's own edges then no longer
+# stand still while fb moves
+OFFSET_RERUN = 50e-12
+
+
+# FILTER
+def filter_impedance(folder, vdd):
+    """|Z| of the filter at the reference harmonics, from an AC run of the filter alone."""
+    top = HARMONICS * REFERENCE_HZ
+    lines = model.deck_start("Filter impedance") + [
+        ".option rshunt=1e12", "Vsupply vdd 0 {vdd}", "Iprobe 0 vctrl dc 0 ac 1", "Xlpf vctrl vdd 0 lpf",
+        ".control", f"ac lin {HARMONICS} {REFERENCE_HZ:.6e} {top:.6e}", "let impedance = mag(v(vctrl))"]
+    for order in range(1, HARMONICS + 1):
+        lines += [f"let value = impedance[{order - 1}]", f"echo impedance_{order}_ohm = $&value"]
+    log = model.simulate(folder, "filter_impedance", lines + [".endc", ".end"])
+    printed = model.printed_values(log, ("impedance_",))
+    return np.array([printed[f"impedance_{order}_ohm"] for order in range(1, HARMONICS + 1)])
+
+
+# SEEDS
+def seed_run(folder, text, seed, sigma, vdd, temperature, code, voltage, impedance, kvco):
+    """One seed: pump currents and standby leakage at the 8 GHz point, then the detector into the pump with vctrl
+    held there, and the sidebands of the filter's ripple once the loop has cancelled the net charge."""
+    netlist = model.seed_netlist(folder, text, seed, sigma)
+    name = f"seed{seed}"
+    figures = model.seed_pump_run(folder, f"pump_{name}", netlist, vdd, temperature, code, voltage)
+
+    moved = 0.0
+    for attempt in range(2):
+        lines = model.detector_lines(f"Spur {name}", netlist, Path(folder) / f"pump_{name}_parked.txt", vdd, code,
+                                     voltage, fb_delay=-moved)
+        control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {STOP:.4e} 0 2p uic",
+                   f"wrdata spur_{name}.txt v(ref) i(vctrl)", ".endc", ".end"]
+        model.simulate(folder, f"spur_{name}", lines + control)
+        table = waveform.read_table(Path(folder) / f"spur_{name}.txt")
+        edges = waveform.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")
+        edge = edges[(edges > WINDOW) & (edges < WINDOW + PERIOD)]
+        if edge.size != 1:
+            raise SpurError(f"{name}: {edge.size} reference edges in the judged period")
+        phasors, charge = spur.harmonics(table["time"], table["i(vctrl)"], WINDOW, PERIOD, HARMONICS)
+        earlier, earlier_charge = spur.harmonics(table["time"], table["i(vctrl)"], WINDOW - PERIOD, PERIOD,
+                                                 HARMONICS)
+        result, offset = spur.locked(phasors, charge, PERIOD, float(edge[0]) - WINDOW, figures["up_a"],
+                                     figures["down_a"])
+        before, _ = spur.locked(earlier, earlier_charge, PERIOD, float(edge[0]) - WINDOW, figures["up_a"],
+                                figures["down_a"])
+        if abs(offset) <= OFFSET_RERUN:
+            break
+        if abs(moved + offset) > PERIOD / 4:
+            raise SpurError(f"{name}: a static offset of {(moved + offset) * 1e12:.0f} ps, more than a quarter of "
+                            f"the reference period, so the loop would not lock")
+        moved += offset
+    else:
+        raise SpurError(f"{name}: a static offset of {(moved + offset) * 1e12:.1f} ps after the second run")
+
+    ripple = np.abs(result) * impedance
+    offsets = REFERENCE_HZ * np.arange(1, HARMONICS + 1)
+    sidebands = spur.spur_dbc(ripple, kvco, offsets)
+    worst, order = spur.worst(sidebands)
+    figures.update({"offset_ps": (moved + offset) * 1e12, "charge_fc": charge * 1e15,
+                    "settle_db": 20 * math.log10(abs(result[0]) / abs(before[0])),
+                    "ripple_uv": ripple[0] * 1e6, "spur_dbc": worst, "spur_harmonic": order + 1,
+                    "runs": attempt + 1})
+    for number, value in enumerate(sidebands, start=1):
+        figures[f"spur_{number}_dbc"] = value
+    return figures
+
+
+# BENCH
+def main():
+    parser = argparse.ArgumentParser(description="Reference spur at 8.0 GHz from the detector and pump, "
+                                                 "with mismatch seeds")
+    parser.add_argument("--corner", help=decks.CORNER_HELP)
+    parser.add_argument("--seeds", type=int, help="mismatch seeds; mmsamples when unset")
+    arguments = parser.parse_args()
+
+    corner = decks.bench_corner("spur", arguments.corner)
+    if corner is None:
+        return 1
+    try:
+        folder = decks.bench_folder("spur", wiring=False, corner=corner)
+    except SimulationError as error:
+        print(f"spur: {error}", file=sys.stderr)
+        return 1
+    text = (Path(folder) / "blocks.spice").read_text()
+    parameters = model.header_parameters(folder)
+    vdd = parameters["vdd"]
+    count = int(parameters["mmsamples"]) if arguments.seeds is None else arguments.seeds
+    sigma = parameters["vthsigma"]
+    results = {}
+    seeds = {}
+    try:
+        # VCO AND PUMP CODE AT 8 GHZ
+        found = model.loop_choices(folder, vdd, (RATIO,))
+        band = model.kept_band(found, RATIO)
+        voltage = found.choices[(RATIO, band)]
+        kvco = found.curves[band].gain(voltage)
+        gain_class = found.classes[(RATIO, band)][1]
+        code = calibration.PUMP_TABLE[band][gain_class]
+        impedance = filter_impedance(folder, vdd)
+
+        for seed in range(1, count + 1):
+            seeds[seed] = seed_run(folder, text, seed, sigma, vdd, parameters["temp"], code, voltage, impedance,
+                                   kvco)
+            print(f"seed {seed}: spur {seeds[seed]['spur_dbc']:.2f} dBc, offset {seeds[seed]['offset_ps']:.2f} ps",
+                  file=sys.stderr)
+    except OutOfRange as error:
+        print(f"spur: {error}", file=sys.stderr)
+        return 1
+    except (SimulationError, WaveformError, ModelError, SpurError, divider.DividerError, KeyError, ValueError,
+            OSError) as error:
+        print(f"spur: {error}", file=sys.stderr)
+        return 1
+    if not seeds:
+        print("spur: no mismatch seeds", file=sys.stderr)
+        return 1
+
+    # FIGURES
+    results.update({"band": band, "vctrl_v": voltage, "kvco_ghz_per_v": kvco / 1e9, "gain_class": gain_class,
+                    "pump_code": code, "seeds": len(seeds), "vthsigma_mv": sigma * 1e3})
+    for order, value in enumerate(impedance, start=1):
+        results[f"filter_{order}_ohm"] = value
+    for seed, figures in seeds.items():
+        mismatch = 200 * (figures["up_a"] - figures["down_a"]) / (figures["up_a"] + figures["down_a"])
+        figures.update({"up_ua": figures.pop("up_a") * 1e6, "down_ua": figures.pop("down_a") * 1e6,
+                        "mismatch_pct": mismatch, "leakage_na": figures.pop("leakage_a") * 1e9})
+        for name, value in figures.items():
+            results[f"seed{seed}_{name}"] = value
+    for name in ("mismatch_pct", "leakage_na", "offset_ps"):
+        values = [figures[name] for figures in seeds.values()]
+        place = max(range(len(values)), key=lambda index: abs(values[index]))
+        results[f"{name.rsplit('_', 1)[0]}_worst_{name.rsplit('_', 1)[1]}"] = values[place]
+        results[f"{name.rsplit('_', 1)[0]}_worst_seed"] = list(seeds)[place]
+        results[f"{name.rsplit('_', 1)[0]}_mean_{name.rsplit('_', 1)[1]}"] = float(np.mean(values))
+    worst, place = spur.worst([figures["spur_dbc"] for figures in seeds.values()])
+    results["spur_worst_seed"] = list(seeds)[place]
+    used_seconds = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+                       for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+    results["cpu_minutes"] = used_seconds / 60
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    print(f"spur_dbc = {worst:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
