@@ -377,6 +377,41 @@ The regulator still sets the jitter, at about 2.6 ps of the 2.9 at tt, now that 
 own current and the pass devices copy them one to one. The rest of the budget comes to about 1.2 ps. The plot
 is the model bench's at tt above.
 
+## Junction areas
+
+The kit's model cards leave their junction section empty, so every junction parameter keeps its BSIM-CMG
+default: CJS = CJD = 5e-4 F/m^2, CJSWS = CJSWD = 5e-10 F/m, CJSWGS = CJSWGD = 0, PBS = 1 V, MJS = 0.5,
+MJSWS = 0.33, JSS = 1e-4 A/m^2 and JSWS = JSWGS = 0, with no temperature coefficients. The cards set
+BULKMOD = 1, which enables the junctions, and the model scales them by the instance's ASEJ, ADEJ, PSEJ and
+PDEJ alone. These default to zero; no switch computes them from the fins (RGEOMOD and CGEOMOD are 0 and
+touch the resistance and overlap models only). Our devices give no areas, so they carry no junction
+capacitance and no junction current.
+
+The kit has no extraction rule for the areas. `benches/junction.sp` sizes each source and drain as the
+ACTIVE rectangle between two gates, from the fin pitch (27 nm), gate pitch (54 nm) and gate length (20 nm)
+of the design rule manual:
+
+- ASEJ = ADEJ = nfin x 27 nm x 34 nm
+- PSEJ = PDEJ = 2 x (nfin x 27 nm + 34 nm), the whole perimeter, since the gate-edge sidewall term is zero
+
+The bench holds an off nmos_lvt and pmos_lvt (l = 20 nm, nfin 1 and 8) with gate, source and bulk fixed,
+puts the drain junction at 0, vdd/2 and vdd of reverse bias, and takes the drain capacitance from an AC run at
+1 GHz, without and with the areas. Figures in fF from `python -m sim.deck benches/junction.sp --corner C`,
+schematic devices; the pmos figures equal the nmos ones to within 0.001 fF:
+
+| Corner | Drain, no areas, 1 / 8 fins | Added, 1 fin, 0 / vdd | Added, 8 fins, 0 / vdd | Added per fin, 0 / vdd |
+|---|---|---|---|---|
+| tt | 0.0113 / 0.0902 | 0.0615 / 0.0516 | 0.254 / 0.213 | 0.0275 / 0.0230 |
+| ss | 0.0106 / 0.0845 | 0.0615 / 0.0519 | 0.254 / 0.214 | 0.0275 / 0.0232 |
+| ff | 0.0120 / 0.0962 | 0.0615 / 0.0512 | 0.254 / 0.211 | 0.0275 / 0.0229 |
+
+Without areas the drain capacitance is CGDO x (2 HFIN + TFIN) a fin and does not move with bias. With them a
+1-fin drain gains 0.05 to 0.06 fF, 0.34 to 0.41 of a net's 0.15 fF wire load, and each further fin 0.023
+to 0.027 fF. The bottom area gives only 0.46 aF a fin: the sidewall at BSIM-CMG's default value makes
+nearly all of it, so the figure rests on the edges counted. A drain shared by two gates with both gate edges
+left out would gain about 0.034 fF whatever its fins. The junction current, JSS times the area, is 0.09 aA a
+fin, below the solver's resolution, and the bench does not print it. No block has been run with areas.
+
 ## CI time
 
 `signoff run` runs the benches and corners side by side on the 8 cores; each bench's ngspice runs go one after
