@@ -410,7 +410,29 @@ Without areas the drain capacitance is CGDO x (2 HFIN + TFIN) a fin and does not
 to 0.027 fF. The bottom area gives only 0.46 aF a fin: the sidewall at BSIM-CMG's default value makes
 nearly all of it, so the figure rests on the edges counted. A drain shared by two gates with both gate edges
 left out would gain about 0.034 fF whatever its fins. The junction current, JSS times the area, is 0.09 aA a
-fin, below the solver's resolution, and the bench does not print it. No block has been run with areas.
+fin, below the solver's resolution, and the bench does not print it.
+
+To see what the defaults would do to the tuning rows, we ran the tuning bench (`python -m benches.tuning
+--corner C`, schematic) on the blocks and on a copy of them with the four parameters added by the rule above
+to every device line. The copy was made for these runs alone, outside the product; the blocks themselves
+carry no areas. The bench's own stand-in loads had no areas in either run. The rule gives every device a
+source and a drain of its own with their whole perimeters, including where neighbours share a diffusion, so
+it is the upper end of what the defaults would add. Figures without / with areas:
+
+| Corner | low_ghz | high_ghz | overlap_pct | band_8g | kvco_8g_ghz_per_v | band_step_8g_pct |
+|---|---|---|---|---|---|---|
+| tt | 3.668 / 3.268 | 10.961 / 8.221 | 206.0 / 276.3 | 4 / 0 | 3.513 / 3.484 | 6.06 / 4.21 |
+| ss | 3.060 / 2.756 | 10.471 / 7.576 | 51.6 / 97.0 | 3 / 0 | 2.436 / 2.225 | 7.63 / 5.40 |
+| ff | 4.415 / 3.889 | 11.307 / 8.840 | 450.1 / 556.0 | 6 / 0 | 4.742 / 4.536 | 4.65 / 2.90 |
+| slow_hot | 2.916 / 2.611 | 8.896 / 6.554 | 27.3 / 59.1 | 1 / 0 | 1.564 / 1.559 | 6.52 / 4.87 |
+
+With areas the fastest band slows by 22 to 28 % and the slowest by 10 to 12 %, as a load added alike to
+every band weighs most where the ring's own load is least. output_high then misses its limit at ss and
+slow_hot, while output_low and band_overlap keep theirs at every corner. At ss and slow_hot 8 GHz lies above
+band 0's top, so band_8g = 0 there names the nearest band and not a lock point.
+
+The kit's cards carry no junction capacitance and the kit's netlists no areas, so the blocks carry none. With
+the model's defaults and areas by the rule above, the tuning rows would move by the amounts in the table.
 
 ## CI time
 
