@@ -377,6 +377,63 @@ The regulator still sets the jitter, at about 2.6 ps of the 2.9 at tt, now that 
 own current and the pass devices copy them one to one. The rest of the budget comes to about 1.2 ps. The plot
 is the model bench's at tt above.
 
+## Junction areas
+
+The kit's model cards leave their junction section empty, so every junction parameter keeps its BSIM-CMG
+default: CJS = CJD = 5e-4 F/m^2, CJSWS = CJSWD = 5e-10 F/m, CJSWGS = CJSWGD = 0, PBS = 1 V, MJS = 0.5,
+MJSWS = 0.33, JSS = 1e-4 A/m^2 and JSWS = JSWGS = 0, with no temperature coefficients. The cards set
+BULKMOD = 1, which enables the junctions, and the model scales them by the instance's ASEJ, ADEJ, PSEJ and
+PDEJ alone. These default to zero; no switch computes them from the fins (RGEOMOD and CGEOMOD are 0 and
+touch the resistance and overlap models only). Our devices give no areas, so they carry no junction
+capacitance and no junction current.
+
+The kit has no extraction rule for the areas. `benches/junction.sp` sizes each source and drain as the
+ACTIVE rectangle between two gates, from the fin pitch (27 nm), gate pitch (54 nm) and gate length (20 nm)
+of the design rule manual:
+
+- ASEJ = ADEJ = nfin x 27 nm x 34 nm
+- PSEJ = PDEJ = 2 x (nfin x 27 nm + 34 nm), the whole perimeter, since the gate-edge sidewall term is zero
+
+The bench holds an off nmos_lvt and pmos_lvt (l = 20 nm, nfin 1 and 8) with gate, source and bulk fixed,
+puts the drain junction at 0, vdd/2 and vdd of reverse bias, and takes the drain capacitance from an AC run at
+1 GHz, without and with the areas. Figures in fF from `python -m sim.deck benches/junction.sp --corner C`,
+schematic devices; the pmos figures equal the nmos ones to within 0.001 fF:
+
+| Corner | Drain, no areas, 1 / 8 fins | Added, 1 fin, 0 / vdd | Added, 8 fins, 0 / vdd | Added per fin, 0 / vdd |
+|---|---|---|---|---|
+| tt | 0.0113 / 0.0902 | 0.0615 / 0.0516 | 0.254 / 0.213 | 0.0275 / 0.0230 |
+| ss | 0.0106 / 0.0845 | 0.0615 / 0.0519 | 0.254 / 0.214 | 0.0275 / 0.0232 |
+| ff | 0.0120 / 0.0962 | 0.0615 / 0.0512 | 0.254 / 0.211 | 0.0275 / 0.0229 |
+
+Without areas the drain capacitance is CGDO x (2 HFIN + TFIN) a fin and does not move with bias. With them a
+1-fin drain gains 0.05 to 0.06 fF, 0.34 to 0.41 of a net's 0.15 fF wire load, and each further fin 0.023
+to 0.027 fF. The bottom area gives only 0.46 aF a fin: the sidewall at BSIM-CMG's default value makes
+nearly all of it, so the figure rests on the edges counted. A drain shared by two gates with both gate edges
+left out would gain about 0.034 fF whatever its fins. The junction current, JSS times the area, is 0.09 aA a
+fin, below the solver's resolution, and the bench does not print it.
+
+To see what the defaults would do to the tuning rows, we ran the tuning bench (`python -m benches.tuning
+--corner C`, schematic) on the blocks and on a copy of them with the four parameters added by the rule above
+to every device line. The copy was made for these runs alone, outside the product; the blocks themselves
+carry no areas. The bench's own stand-in loads had no areas in either run. The rule gives every device a
+source and a drain of its own with their whole perimeters, including where neighbours share a diffusion, so
+it is the upper end of what the defaults would add. Figures without / with areas:
+
+| Corner | low_ghz | high_ghz | overlap_pct | band_8g | kvco_8g_ghz_per_v | band_step_8g_pct |
+|---|---|---|---|---|---|---|
+| tt | 3.668 / 3.268 | 10.961 / 8.221 | 206.0 / 276.3 | 4 / 0 | 3.513 / 3.484 | 6.06 / 4.21 |
+| ss | 3.060 / 2.756 | 10.471 / 7.576 | 51.6 / 97.0 | 3 / 0 | 2.436 / 2.225 | 7.63 / 5.40 |
+| ff | 4.415 / 3.889 | 11.307 / 8.840 | 450.1 / 556.0 | 6 / 0 | 4.742 / 4.536 | 4.65 / 2.90 |
+| slow_hot | 2.916 / 2.611 | 8.896 / 6.554 | 27.3 / 59.1 | 1 / 0 | 1.564 / 1.559 | 6.52 / 4.87 |
+
+With areas the fastest band slows by 22 to 28 % and the slowest by 10 to 12 %, as a load added alike to
+every band weighs most where the ring's own load is least. output_high then misses its limit at ss and
+slow_hot, while output_low and band_overlap keep theirs at every corner. At ss and slow_hot 8 GHz lies above
+band 0's top, so band_8g = 0 there names the nearest band and not a lock point.
+
+The kit's cards carry no junction capacitance and the kit's netlists no areas, so the blocks carry none. With
+the model's defaults and areas by the rule above, the tuning rows would move by the amounts in the table.
+
 ## CI time
 
 `signoff run` runs the benches and corners side by side on the 8 cores; each bench's ngspice runs go one after
