@@ -4,7 +4,7 @@ CONFIGS := $(CONFIG) signoff/crossings.toml
 CORNER ?= tt
 BLOCK_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: lock lock-whole swaps subdecks tuning power divider divider-bands divider-amplitude divider-sideband divider-supply model model-plot logic test unit signoff pending blocks plots lock-copy clean crossings ilfd-mismatch
+.PHONY: lock lock-whole swaps subdecks tuning power divider divider-bands divider-amplitude divider-sideband divider-supply model model-plot logic test unit signoff pending blocks plots lock-copy clean crossings wire-load ilfd-mismatch
 
 # MAIN JOB
 lock:
@@ -71,6 +71,47 @@ crossing-run-%:
 	@echo "$* started"
 	@$(PYTHON) $(call CROSSING_COMMAND,$(basename $*)) --corner $(patsubst .%,%,$(suffix $*)) \
 		> build/crossings/$*.txt 2>&1 || { touch build/crossings/$*.failed; echo "$* failed" >&2; }
+
+# WIRE LOAD
+# Outside CI: every bench with corners and the pfd and cp decks at each corner, at the corners' own wire load and
+# at twice it (LOADS, in fF). JOBS runs go at once, longest first; the loop bench runs two simulations of its own.
+# Each run prints into build/wire_load/BENCH.CORNER.LOAD.txt, and each signoff run has its own folder, since two
+# runs of one bench would share build/signoff/pll.sim.BENCH. A run that fails, or gives a row no figure, does not
+# stop the others, and the target fails at its end. python3 -m sim.wire_load then writes doc/wire_load.md.
+WIRE_BENCHES ?= loop divider power model spur tuning
+WIRE_DECKS ?= cp pfd
+WIRE_CORNERS ?= tt ss ff
+LOADS ?= 0.15 0.3
+JOBS ?= 2
+WIRE_RUNS := $(foreach run,$(WIRE_BENCHES) $(WIRE_DECKS),\
+	$(foreach corner,$(WIRE_CORNERS),$(foreach load,$(LOADS),$(run).$(corner).$(load))))
+WIRE_PART = $(word $(2),$(subst ., ,$(1)))
+WIRE_LOAD = $(patsubst $(call WIRE_PART,$(1),1).$(call WIRE_PART,$(1),2).%,%,$(1))
+WIRE_COMMAND = $(if $(filter $(call WIRE_PART,$(1),1),$(WIRE_DECKS)),\
+	$(PYTHON) -m sim.deck benches/$(call WIRE_PART,$(1),1).sp,\
+	signoff sim $(CONFIG) $(call WIRE_PART,$(1),1) --out build/wire_load/runs/$(1)) \
+	--corner $(call WIRE_PART,$(1),2) --at cwire=$(call WIRE_LOAD,$(1))e-15
+
+wire-load:
+	@$(MAKE) --no-print-directory -j$(JOBS) $(WIRE_RUNS:%=wire-load-run-%)
+	@failed=$$(for run in $(WIRE_RUNS); do test -e build/wire_load/$$run.failed && echo $$run; done); \
+	if [ -n "$$failed" ]; then echo "failed at the wire loads:" $$failed >&2; exit 1; fi
+
+# A signoff run exits 1 when a row misses its limit, which is a result here: only a run that ends without a row
+# line, or with a row not measured, has failed. The bench's own printout follows signoff's, for its other figures.
+wire-load-run-%:
+	@mkdir -p build/wire_load
+	@rm -rf build/wire_load/$*.failed build/wire_load/runs/$*
+	@echo "$* started"
+	@start=$$(date +%s); output=build/wire_load/$*.txt; \
+	echo '$$ '"$$(echo $(call WIRE_COMMAND,$*))" > $$output; \
+	$(call WIRE_COMMAND,$*) >> $$output 2>&1; status=$$?; \
+	for log in build/wire_load/runs/$*/spec/*/*/command.log; do \
+		test -f $$log && { echo "$$ cat $$log"; cat $$log; } >> $$output; done; \
+	echo "exit $$status after $$(($$(date +%s) - start)) s" >> $$output; \
+	if [ $$status -ne 0 ] && { test -n "$(filter $(call WIRE_PART,$*,1),$(WIRE_DECKS))" || \
+		! grep -q '^row ' $$output || grep -q '^row [^,]*, not measured' $$output; }; then \
+		touch build/wire_load/$*.failed; echo "$* failed" >&2; else echo "$* done"; fi
 
 # DIVIDER MISMATCH
 # Outside CI: ten fixed seeds of delvtrand on every divider device, free-running with injection off.

@@ -61,10 +61,40 @@ def corner_settings(name):
     raise SimulationError(f"no corner or crossing {name} in the locked limits or sim/spice.py")
 
 
-def corner_header(name):
+def corner_at(name, at=None):
+    """A corner's settings with some of vdd, temp and its parameters set by hand, as signoff's --at does."""
     corner = corner_settings(name)
+    if not at:
+        return corner
+    corner = dict(corner, params=dict(corner["params"]))
+    for key, value in at.items():
+        if key in ("vdd", "temp"):
+            corner[key] = value
+        elif key in corner["params"]:
+            corner["params"][key] = value
+        else:
+            raise SimulationError(f"{name} has no vdd, temp or parameter {key} to set")
+    return corner
+
+
+def parse_at(words):
+    """{name: number} from NAME=VALUE words, as given to --at."""
+    found = {}
+    for word in words:
+        for part in word.split(","):
+            key, _, value = part.partition("=")
+            try:
+                found[key.strip()] = float(value)
+            except ValueError:
+                raise SimulationError(f"--at takes NAME=NUMBER, not '{part}'") from None
+    return found
+
+
+def corner_header(name, at=None):
+    corner = corner_at(name, at)
     model = pdk_root() / "asap7" / "models" / "ngspice" / MODEL_FILES[corner["process"]]
-    lines = [f"* {name}", f".include {model}", ".option seed=1 method=trap",
+    lines = [f"* {name}" + "".join(f" {key}={value}" for key, value in (at or {}).items()),
+             f".include {model}", ".option seed=1 method=trap",
              f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     lines += [f".param {key}={value}" for key, value in corner["params"].items()]
     return "\n".join(lines) + "\n"
@@ -75,17 +105,19 @@ def spiceinit():
     return f"set num_threads=1\nosdi {osdi}\n"
 
 
-def prepare(run_dir, corner="tt"):
+def prepare(run_dir, corner="tt", at=None):
     """Write .spiceinit and header.spice; under signoff the header is its own."""
     run_dir = Path(run_dir)
+    header = os.environ.get("SIGNOFF_HEADER")
+    if header and at:
+        raise SimulationError("under signoff the corner's settings are signoff's: give --at to signoff sim")
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(spiceinit())
-    header = os.environ.get("SIGNOFF_HEADER")
     if header:
         if Path(header).resolve() != (run_dir / "header.spice").resolve():
             shutil.copyfile(header, run_dir / "header.spice")
     else:
-        (run_dir / "header.spice").write_text(corner_header(corner))
+        (run_dir / "header.spice").write_text(corner_header(corner, at))
     return run_dir
 
 

@@ -1,6 +1,7 @@
 import pytest
 
-from sim.spice import SimulationError, corner_settings
+from sim.deck import run_folder
+from sim.spice import SimulationError, corner_at, corner_header, corner_settings, parse_at, prepare
 
 
 def test_crossing_takes_its_own_point_and_the_typical_wire_load():
@@ -26,3 +27,50 @@ def test_locked_corner_is_unchanged():
 def test_unknown_point_fails():
     with pytest.raises(SimulationError):
         corner_settings("slow_cold")
+
+
+# SETTINGS BY HAND
+def test_at_sets_the_wire_load_and_keeps_the_rest():
+    corner = corner_at("ss", parse_at(["cwire=0.3e-15"]))
+
+    assert corner["params"]["cwire"] == 0.3e-15
+    assert corner["params"]["rspread"] == 1.2
+    assert corner_settings("ss")["params"]["cwire"] == 0.15e-15
+
+
+def test_at_sets_supply_and_temperature():
+    corner = corner_at("tt", parse_at(["vdd=0.665,temp=125"]))
+    assert (corner["vdd"], corner["temp"]) == (0.665, 125.0)
+
+
+def test_header_carries_the_new_wire_load():
+    header = corner_header("tt", {"cwire": 0.3e-15})
+
+    assert ".param cwire=3e-16\n" in header
+    assert "1.5e-16" not in header
+    assert header.startswith("* tt cwire=3e-16\n")
+
+
+@pytest.mark.parametrize("words", [["cwire"], ["cwire=0.3f"], ["cwire=", "temp=25"]])
+def test_garbled_setting_fails(words):
+    with pytest.raises(SimulationError):
+        parse_at(words)
+
+
+def test_unknown_setting_fails():
+    with pytest.raises(SimulationError):
+        corner_at("tt", {"cwires": 0.3e-15})
+
+
+def test_setting_under_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    with pytest.raises(SimulationError):
+        prepare(tmp_path / "run", "tt", {"cwire": 0.3e-15})
+
+
+def test_each_load_runs_in_its_own_folder():
+    plain = run_folder("benches/pfd.sp", "tt", {})
+    doubled = run_folder("benches/pfd.sp", "tt", {"cwire": 0.3e-15})
+
+    assert plain.name == "pfd_tt"
+    assert doubled.name == "pfd_tt_cwire_3e-16"

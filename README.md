@@ -65,6 +65,7 @@ Rows that are not met yet, and parts not built yet, are listed in `signoff/pendi
 | `make divider-bands`, `make divider-amplitude`, `make divider-sideband`, `make divider-supply` | the divider at every band, over the injection amplitude, its sideband transfer fitted to Adler's equation, and the divider bench's supply stand-in against the bias and regulator, outside CI |
 | `make subdecks` | the loop bench's counting runs on the whole deck and on its sub-decks, outside CI |
 | `make ilfd-mismatch` | ten fixed mismatch seeds on the divider, outside CI |
+| `make wire-load` | every bench with corners and the pfd and cp decks at tt, ss and ff, at the corners' wire load and at twice it (`JOBS=2`, `LOADS="0.15 0.3"` in fF), outside CI; `python3 -m sim.wire_load` then writes `doc/wire_load.md` |
 | `make blocks` | every block deck in `benches/` at typical (`CORNER=ss` for another corner) |
 | `make lock-whole` | the whole transistor deck from the preset, outside CI, with its CPU minutes |
 | `make plots` | the tuning and lock plots in `doc/` from the last runs in `build/` |
@@ -83,5 +84,5 @@ verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on
 | `rtl/` | the control logic, `pll_ctrl` |
 | `model/` | one real-number model a block, in SystemVerilog |
 | `signoff/` | the two sign-off configurations, their shared cells and benches, the locked limits and the pending list |
-| `doc/` | design notes, the review table, the failure notes and plots |
+| `doc/` | design notes, the review table, the failure notes, the wire-load report and plots |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
