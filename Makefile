@@ -83,8 +83,10 @@ WIRE_DECKS ?= cp pfd
 WIRE_CORNERS ?= tt ss ff
 LOADS ?= 0.15 0.3
 JOBS ?= 2
-WIRE_RUNS := $(foreach run,$(WIRE_BENCHES) $(WIRE_DECKS),\
-	$(foreach corner,$(WIRE_CORNERS),$(foreach load,$(LOADS),$(run).$(corner).$(load))))
+# The power row holds at tt alone, so the power bench runs there alone.
+WIRE_RUNS := $(filter-out $(foreach corner,$(filter-out tt,$(WIRE_CORNERS)),power.$(corner).%),\
+	$(foreach run,$(WIRE_BENCHES) $(WIRE_DECKS),\
+	$(foreach corner,$(WIRE_CORNERS),$(foreach load,$(LOADS),$(run).$(corner).$(load)))))
 WIRE_PART = $(word $(2),$(subst ., ,$(1)))
 WIRE_LOAD = $(patsubst $(call WIRE_PART,$(1),1).$(call WIRE_PART,$(1),2).%,%,$(1))
 WIRE_COMMAND = $(if $(filter $(call WIRE_PART,$(1),1),$(WIRE_DECKS)),\

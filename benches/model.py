@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import math
 import re
 import resource
@@ -946,11 +947,12 @@ def main():
                                                    noise_voltage)
 
         # STANDBY LEAKAGE OVER THE MISMATCH SEEDS
-        seed_leakage = {}
+        seed_pumps = {}
         for seed in range(1, int(parameters["mmsamples"]) + 1):
             seeded = seed_netlist(folder, netlist, seed, parameters["vthsigma"])
-            seed_leakage[seed] = seed_pump_run(folder, f"pump_seed{seed}", seeded, vdd, parameters["temp"],
-                                               noise_code, noise_voltage)["leakage_a"]
+            seed_pumps[seed] = seed_pump_run(folder, f"pump_seed{seed}", seeded, vdd, parameters["temp"],
+                                             noise_code, noise_voltage)
+        seed_leakage = {seed: figures["leakage_a"] for seed, figures in seed_pumps.items()}
         if not seed_leakage:
             raise ModelError("no mismatch seeds for the standby leakage")
         leakage_seed = max(seed_leakage, key=lambda seed: abs(seed_leakage[seed]))
@@ -987,6 +989,13 @@ def main():
                       f"Kvco {loop.kvco_hz_per_v / 1e9:.3f} GHz/V, Icp {loop.pump_a * 1e6:.1f} uA, "
                       f"fc {unity / 1e6:.2f} MHz, margin {margin:.1f} deg", file=sys.stderr)
         worst = loop_analysis.worst_case(rows)
+
+        # The 8 GHz loop with each seed's pump current, which no row judges: the rows hold the nominal blocks
+        seed_loops = {}
+        for seed, figures in seed_pumps.items():
+            seed_loop = dataclasses.replace(loops[(NOISE_RATIO, noise_band)],
+                                            pump_a=(figures["up_a"] + figures["down_a"]) / 2)
+            seed_loops[seed] = loop_analysis.crossover(seed_loop)
 
         # NOISE BUDGET
         carrier = NOISE_RATIO * REFERENCE_HZ
@@ -1079,6 +1088,13 @@ def main():
     for seed, value in seed_leakage.items():
         results[f"leakage_seed{seed}_na"] = value * 1e9
     results["leakage_worst_seed"] = leakage_seed
+    for seed, (unity, margin) in seed_loops.items():
+        results[f"seed{seed}_icp_ua"] = (seed_pumps[seed]["up_a"] + seed_pumps[seed]["down_a"]) / 2 * 1e6
+        results[f"seed{seed}_unity_mhz"] = unity / 1e6
+        results[f"seed{seed}_margin_deg"] = margin
+    results["seed_unity_lowest_mhz"] = min(unity for unity, _ in seed_loops.values()) / 1e6
+    results["seed_unity_highest_mhz"] = max(unity for unity, _ in seed_loops.values()) / 1e6
+    results["seed_margin_worst_deg"] = min(margin for _, margin in seed_loops.values())
     results["leakage_seed_mean_na"] = float(np.mean(list(seed_leakage.values()))) * 1e9
     results["pulse_ps"] = pulse * 1e12
     results["divider_half_range_pct"] = divider["half_range"] * 100
