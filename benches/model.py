@@ -507,15 +507,22 @@ def pump_run(folder, vdd, temperature, codes, voltages, noise_code, noise_voltag
     return currents, leakage, noise_budget.read_spectrum(Path(folder) / "pump_noise.txt")
 
 
-def seed_pump_run(folder, name, netlist, vdd, temperature, code, voltage):
+def seed_pump_run(folder, name, netlist, vdd, temperature, code, voltage, start=None):
     """Up and down currents and standby leakage at one point on a netlist with mismatch drawn, and the parked
-    solution that a detector run starts from, in NAME_parked.txt."""
+    solution that a detector run starts from, in NAME_parked.txt.
+
+    Newton fails on some seeds' operating points even at 25 C, so they start from the nominal pump's parked
+    solution, the file start, as a nodeset."""
     point = operating_point(temperature)
+    nodeset = []
+    if start is not None:
+        values = last_solution(start, lambda node: "#" not in node and not node.startswith("i("))
+        nodeset = [".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())]
     control = [".control", "set wr_singlescale", "set wr_vecnames", f"alter Vhold dc = {voltage:.5f}"]
     control += code_bits(code, vdd) + pump_points(point, "seed", vdd) + standby_point(point, "seed", vdd)
     control += [f"alter Ven dc = {vdd}"] + steer(False, False, vdd) + [point, f"wrdata {name}_parked.txt all",
                                                                        "destroy all"]
-    log = simulate(folder, name, deck_start(f"Pump {name}", netlist) + pump_circuit() + control
+    log = simulate(folder, name, deck_start(f"Pump {name}", netlist) + nodeset + pump_circuit() + control
                    + [".endc", ".end"])
     printed = printed_values(log)
     return {"up_a": printed["iup_seed_ua"] * 1e-6, "down_a": printed["idn_seed_ua"] * 1e-6,
@@ -951,7 +958,7 @@ def main():
         for seed in range(1, int(parameters["mmsamples"]) + 1):
             seeded = seed_netlist(folder, netlist, seed, parameters["vthsigma"])
             seed_pumps[seed] = seed_pump_run(folder, f"pump_seed{seed}", seeded, vdd, parameters["temp"],
-                                             noise_code, noise_voltage)
+                                             noise_code, noise_voltage, Path(folder) / "pump_parked.txt")
         seed_leakage = {seed: figures["leakage_a"] for seed, figures in seed_pumps.items()}
         if not seed_leakage:
             raise ModelError("no mismatch seeds for the standby leakage")

@@ -45,12 +45,12 @@ def filter_impedance(folder, vdd):
 
 
 # SEEDS
-def seed_run(folder, text, seed, sigma, vdd, temperature, code, voltage, impedance, kvco):
+def seed_run(folder, text, seed, sigma, vdd, temperature, code, voltage, impedance, kvco, start):
     """One seed: pump currents and standby leakage at the 8 GHz point, then the detector into the pump with vctrl
     held there, and the sidebands of the filter's ripple once the loop has cancelled the net charge."""
     netlist = model.seed_netlist(folder, text, seed, sigma)
     name = f"seed{seed}"
-    figures = model.seed_pump_run(folder, f"pump_{name}", netlist, vdd, temperature, code, voltage)
+    figures = model.seed_pump_run(folder, f"pump_{name}", netlist, vdd, temperature, code, voltage, start)
 
     moved = 0.0
     for attempt in range(2):
@@ -125,10 +125,11 @@ def main():
         gain_class = found.classes[(RATIO, band)][1]
         code = calibration.PUMP_TABLE[band][gain_class]
         impedance = filter_impedance(folder, vdd)
+        model.seed_pump_run(folder, "pump_nominal", "blocks.spice", vdd, parameters["temp"], code, voltage)
 
         for seed in range(1, count + 1):
             seeds[seed] = seed_run(folder, text, seed, sigma, vdd, parameters["temp"], code, voltage, impedance,
-                                   kvco)
+                                   kvco, Path(folder) / "pump_nominal_parked.txt")
             print(f"seed {seed}: spur {seeds[seed]['spur_dbc']:.2f} dBc, offset {seeds[seed]['offset_ps']:.2f} ps",
                   file=sys.stderr)
     except OutOfRange as error:

@@ -1,11 +1,35 @@
 .subckt cp up upb dn dnb icp3 icp2 icp1 icp0 en preset1 preset0 ibias vctrl vdd vss
 * BIAS AND CURRENT DAC
-Nbias ibias ibias vss vss nmos_lvt l=80n nfin=5 $ 2 uA a fin from the 10 uA reference
-Nleg_base sum ibias vss vss nmos_lvt l=80n nfin=8 $ 16 uA, the 32 uA floor
+* The mirrors are 1-fin repeated instances, since in weak inversion one device's 20 mV of threshold
+* would move its leg by about half; the mean of n instances moves it by a root n share of that.
+Nbias1 ibias ibias vss vss nmos_lvt l=80n nfin=1 $ 5 fins, 2 uA a fin from the 10 uA reference
+Nbias2 ibias ibias vss vss nmos_lvt l=80n nfin=1
+Nbias3 ibias ibias vss vss nmos_lvt l=80n nfin=1
+Nbias4 ibias ibias vss vss nmos_lvt l=80n nfin=1
+Nbias5 ibias ibias vss vss nmos_lvt l=80n nfin=1
+Nleg_base1 sum ibias vss vss nmos_lvt l=80n nfin=1 $ 8 fins, 16 uA, the 32 uA floor
+Nleg_base2 sum ibias vss vss nmos_lvt l=80n nfin=1
+Nleg_base3 sum ibias vss vss nmos_lvt l=80n nfin=1
+Nleg_base4 sum ibias vss vss nmos_lvt l=80n nfin=1
+Nleg_base5 sum ibias vss vss nmos_lvt l=80n nfin=1
+Nleg_base6 sum ibias vss vss nmos_lvt l=80n nfin=1
+Nleg_base7 sum ibias vss vss nmos_lvt l=80n nfin=1
+Nleg_base8 sum ibias vss vss nmos_lvt l=80n nfin=1
 Nleg0 leg0 ibias vss vss nmos_lvt l=80n nfin=1
-Nleg1 leg1 ibias vss vss nmos_lvt l=80n nfin=2
-Nleg2 leg2 ibias vss vss nmos_lvt l=80n nfin=4
-Nleg3 leg3 ibias vss vss nmos_lvt l=80n nfin=8
+Nleg1_1 leg1 ibias vss vss nmos_lvt l=80n nfin=1
+Nleg1_2 leg1 ibias vss vss nmos_lvt l=80n nfin=1
+Nleg2_1 leg2 ibias vss vss nmos_lvt l=80n nfin=1
+Nleg2_2 leg2 ibias vss vss nmos_lvt l=80n nfin=1
+Nleg2_3 leg2 ibias vss vss nmos_lvt l=80n nfin=1
+Nleg2_4 leg2 ibias vss vss nmos_lvt l=80n nfin=1
+Nleg3_1 leg3 ibias vss vss nmos_lvt l=80n nfin=1
+Nleg3_2 leg3 ibias vss vss nmos_lvt l=80n nfin=1
+Nleg3_3 leg3 ibias vss vss nmos_lvt l=80n nfin=1
+Nleg3_4 leg3 ibias vss vss nmos_lvt l=80n nfin=1
+Nleg3_5 leg3 ibias vss vss nmos_lvt l=80n nfin=1
+Nleg3_6 leg3 ibias vss vss nmos_lvt l=80n nfin=1
+Nleg3_7 leg3 ibias vss vss nmos_lvt l=80n nfin=1
+Nleg3_8 leg3 ibias vss vss nmos_lvt l=80n nfin=1
 Ncode0 sum icp0 leg0 vss nmos_lvt l=20n nfin=2
 Ncode1 sum icp1 leg1 vss nmos_lvt l=20n nfin=2
 Ncode2 sum icp2 leg2 vss nmos_lvt l=20n nfin=4
@@ -13,7 +37,18 @@ Ncode3 sum icp3 leg3 vss nmos_lvt l=20n nfin=8
 Nenable bias_p en sum vss nmos_lvt l=20n nfin=8
 
 * REFERENCE MIRROR
-Nref_p bias_p bias_p vdd vdd pmos_lvt l=80n nfin=120 $ Icp/2, 16 to 46 uA, so a 2 uA leg steps Icp by 4 uA
+Nref_p1 bias_p bias_p vdd vdd pmos_lvt l=80n nfin=10 $ 120 fins, Icp/2, 16 to 46 uA, so a 2 uA leg steps Icp by 4 uA
+Nref_p2 bias_p bias_p vdd vdd pmos_lvt l=80n nfin=10
+Nref_p3 bias_p bias_p vdd vdd pmos_lvt l=80n nfin=10
+Nref_p4 bias_p bias_p vdd vdd pmos_lvt l=80n nfin=10
+Nref_p5 bias_p bias_p vdd vdd pmos_lvt l=80n nfin=10
+Nref_p6 bias_p bias_p vdd vdd pmos_lvt l=80n nfin=10
+Nref_p7 bias_p bias_p vdd vdd pmos_lvt l=80n nfin=10
+Nref_p8 bias_p bias_p vdd vdd pmos_lvt l=80n nfin=10
+Nref_p9 bias_p bias_p vdd vdd pmos_lvt l=80n nfin=10
+Nref_p10 bias_p bias_p vdd vdd pmos_lvt l=80n nfin=10
+Nref_p11 bias_p bias_p vdd vdd pmos_lvt l=80n nfin=10
+Nref_p12 bias_p bias_p vdd vdd pmos_lvt l=80n nfin=10
 
 * DOWN CURRENT REPLICA
 * A quarter-size replica of both sources sits at the dummy voltage, and the amplifier sets the

@@ -8,7 +8,7 @@ transistor loop showed the plan wrong. Figures name their run; every figure here
 | Block | Devices | Design |
 |---|---|---|
 | pfd | 56 | two TSPC flip-flops with D high, reset through a delay; lk samples up on the reference and dn on fb, each delayed by an inverter and an RC of about 250 ps |
-| cp | 78 | current-steering pump, Icp = 32 + 4 x code uA mirrored from ibias; a buffer whose input pair is 16 repeated devices a side holds the dummy node at vctrl; resistive preset DAC with its own pair and mirror |
+| cp | 114 | current-steering pump, Icp = 32 + 4 x code uA mirrored from ibias; the up and down sources and their quarter-size replicas are 12 and 8 repeated instances; a buffer whose input pair is 16 repeated devices a side holds the dummy node at vctrl; resistive preset DAC with its own pair and mirror |
 | lpf | 0 | R 10 kohm, C1 10 pF, C2 0.17 pF, ideal, scaled by rspread and cspread |
 | bias | 10 | an amplifier forces vdd/2 across 35 kohm x rspread, so Icp R does not move with the passive spread |
 | vreg | 37 | current-fed: one amplifier sets the current at which a diode of the ring's device at the ring's current density, less a fifth of vdd, equals that current across a resistor; the reference, replica and control branches run at the ring's own current, so the pass devices of 6 x 32 fins (vring) copy the replica one to one and 17 x 1 fin (vdiv) follow; an nmos gated by the pass gate lifts the replica out of the off state |
@@ -18,7 +18,7 @@ transistor loop showed the plan wrong. Figures name their run; every figure here
 | divm | 94 | input select, TSPC divide-by-3/4 prescaler, Johnson divide-by-4 counter; M = 12 + m; a separate divide-by-4 gives cnt_clk |
 | outbuf | 12 | inverter chain of 3, 16 and 60 p fins into the 60 fF spine; an equal dummy input on inb |
 
-The whole transistor deck holds 578 devices.
+The whole transistor deck holds 614 devices.
 
 ## Changes from the plan
 
@@ -377,27 +377,65 @@ The regulator still sets the jitter, at about 2.6 ps of the 2.9 at tt, now that 
 own current and the pass devices copy them one to one. The rest of the budget comes to about 1.2 ps. The plot
 is the model bench's at tt above.
 
+## Reference spur and mismatch
+
+`benches/spur.py` (the `spur` bench) takes the 8 GHz band, its control voltage, Kvco and pump code as the model
+bench does, from its own VCO runs. For each of the corner's mmsamples seeds it draws delvtrand with sigma
+vthsigma on every device of the detector, pump and bias, and then:
+
+- **Pump points.** Up and down currents and the standby leakage on vctrl at the 8 GHz point, by operating points
+  reached by a sweep of temperature from 25 C as in the model bench.
+- **Detector into the pump.** ref and fb at 250 MHz through 200 ohm, vctrl held at the 8 GHz point through
+  100 ohm, from the pump's parked solution with uic; 4 reference periods at a 2 ps step. The current into vctrl
+  over the last period gives the harmonics 1 to 5 and the net charge.
+- **Lock.** The loop moves fb until the net charge is zero: fb earlier by Q / Idown where charge flows into the
+  filter, which adds the down current alone before the edge, or later by -Q / Iup, which adds the up current
+  alone after it and delays the rest. An offset over 50 ps runs again with fb moved by it.
+- **Sidebands.** The filter's impedance at each harmonic comes from an AC run of the filter alone; the ripple
+  on vctrl is the harmonic times it. A ripple A at f deviates the output by Kvco A, so each sideband is
+  20 log10(Kvco A / 2f) against the carrier. `spur_dbc` is the worst over harmonics and seeds.
+
+`sim/spur.py` holds the conversion, with tests: a rectangular pulse and a sinusoid against their harmonics by
+hand, both directions of lock against cycles locked by hand, and the sideband against the spectrum of a
+modulated carrier within 0.1 dB.
+
+Figures from `python3 -m benches.spur --corner C` (schematic, ten seeds at 20 mV):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, vctrl (V), Kvco (GHz/V), pump code | 4, 0.339, 5.00, 3 | 3, 0.323, 3.73, 8 | 6, 0.374, 5.80, 0 |
+| reference spur, worst (dBc) and seed | -48.2, 2 | -49.7, 2 | -47.3, 2 |
+| up/down mismatch, worst (%) and seed, mean | -77.7, 5, -6.4 | -88.1, 5, -4.7 | -64.2, 5, -6.3 |
+| static offset, worst (ps) and seed | -47.9, 5 | -61.4, 5 | -62.2, 3 |
+| standby leakage, worst (nA) and seed, mean | 0.020, 2, 0.019 | 0.011, 2, 0.010 | 0.063, 2, 0.046 |
+| CPU minutes | 6.1 | 6.7 | 6.0 |
+
+- **Spur.** The first harmonic sets it in every seed. The spur comes from the up/down mismatch during the reset
+  pulse: at seed 2 the down current is twice the up current. It meets -32 dBc by 15 dB at the worst corner, so
+  the spur would allow about five times the present mismatch charge.
+- **Leakage.** At most 0.063 nA, against the plan's 3 nA, at ff and seed 2. The model bench runs the same seeds
+  and gives the relock model the seed of largest leakage at its corner.
+- **Pump current.** The sources, their replicas and the DAC run in weak inversion, where one device's 20 mV
+  moves its current by about half. With single-device sources and replicas seed 1 at tt lost the dummy node:
+  the down current fell to 3 uA and the buffer could not hold the dummy at vctrl (failure notes). Sources and
+  replicas of 12 and 8 repeated instances hold every seed, but Icp at code 3 still runs from 12 to 92 uA over
+  the ten seeds at tt, and the model bench's 8 GHz loop at each seed's Icp shows the bandwidth that follows
+  (Model bench, below). No row judges the loop with mismatch; the failure notes and the pending list keep it
+  open.
+
 ## Junction areas
 
 The kit's model cards leave their junction section empty, so every junction parameter keeps its BSIM-CMG
-default: CJS = CJD = 5e-4 F/m^2, CJSWS = CJSWD = 5e-10 F/m, CJSWGS = CJSWGD = 0, PBS = 1 V, MJS = 0.5,
-MJSWS = 0.33, JSS = 1e-4 A/m^2 and JSWS = JSWGS = 0, with no temperature coefficients. The cards set
-BULKMOD = 1, which enables the junctions, and the model scales them by the instance's ASEJ, ADEJ, PSEJ and
-PDEJ alone. These default to zero; no switch computes them from the fins (RGEOMOD and CGEOMOD are 0 and
-touch the resistance and overlap models only). Our devices give no areas, so they carry no junction
-capacitance and no junction current.
+default (CJS = CJD = 5e-4 F/m^2, CJSWS = CJSWD = 5e-10 F/m, gate-edge sidewall 0, no temperature terms), and
+the model scales them by the instance's ASEJ, ADEJ, PSEJ and PDEJ alone. These default to zero, and no switch
+of the cards computes them from the fins. The kit's own cell netlists give no areas, and the kit has no rule
+for them. Our devices follow the kit and give none, so they carry no junction capacitance.
 
-The kit has no extraction rule for the areas. `benches/junction.sp` sizes each source and drain as the
-ACTIVE rectangle between two gates, from the fin pitch (27 nm), gate pitch (54 nm) and gate length (20 nm)
-of the design rule manual:
-
-- ASEJ = ADEJ = nfin x 27 nm x 34 nm
-- PSEJ = PDEJ = 2 x (nfin x 27 nm + 34 nm), the whole perimeter, since the gate-edge sidewall term is zero
-
-The bench holds an off nmos_lvt and pmos_lvt (l = 20 nm, nfin 1 and 8) with gate, source and bulk fixed,
-puts the drain junction at 0, vdd/2 and vdd of reverse bias, and takes the drain capacitance from an AC run at
-1 GHz, without and with the areas. Figures in fF from `python -m sim.deck benches/junction.sp --corner C`,
-schematic devices; the pmos figures equal the nmos ones to within 0.001 fF:
+`benches/junction.sp` shows it: an off nmos_lvt and pmos_lvt (l = 20 nm, nfin 1 and 8), drain capacitance by an
+AC run at 1 GHz, at 0, vdd/2 and vdd of reverse bias, without areas and with areas sized as the active
+rectangle between two gates (ASEJ = ADEJ = nfin x 27 nm x 34 nm, PSEJ = PDEJ = 2 x (nfin x 27 nm + 34 nm)).
+Figures in fF from `python -m sim.deck benches/junction.sp --corner C` (schematic); pmos equals nmos within
+0.001 fF:
 
 | Corner | Drain, no areas, 1 / 8 fins | Added, 1 fin, 0 / vdd | Added, 8 fins, 0 / vdd | Added per fin, 0 / vdd |
 |---|---|---|---|---|
@@ -405,34 +443,23 @@ schematic devices; the pmos figures equal the nmos ones to within 0.001 fF:
 | ss | 0.0106 / 0.0845 | 0.0615 / 0.0519 | 0.254 / 0.214 | 0.0275 / 0.0232 |
 | ff | 0.0120 / 0.0962 | 0.0615 / 0.0512 | 0.254 / 0.211 | 0.0275 / 0.0229 |
 
-Without areas the drain capacitance is CGDO x (2 HFIN + TFIN) a fin and does not move with bias. With them a
-1-fin drain gains 0.05 to 0.06 fF, 0.34 to 0.41 of a net's 0.15 fF wire load, and each further fin 0.023
-to 0.027 fF. The bottom area gives only 0.46 aF a fin: the sidewall at BSIM-CMG's default value makes
-nearly all of it, so the figure rests on the edges counted. A drain shared by two gates with both gate edges
-left out would gain about 0.034 fF whatever its fins. The junction current, JSS times the area, is 0.09 aA a
-fin, below the solver's resolution, and the bench does not print it.
+- Without areas the drain capacitance is the overlap alone and does not move with bias.
+- With areas nearly all of the added capacitance is sidewall at the code's default, so it rests on the edges
+  counted; the junction current is below the solver's resolution.
 
-To see what the defaults would do to the tuning rows, we ran the tuning bench (`python -m benches.tuning
---corner C`, schematic) on the blocks and on a copy of them with the four parameters added by the rule above
-to every device line. The copy was made for these runs alone, outside the product; the blocks themselves
-carry no areas. The bench's own stand-in loads had no areas in either run. The rule gives every device a
-source and a drain of its own with their whole perimeters, including where neighbours share a diffusion, so
-it is the upper end of what the defaults would add. Figures without / with areas:
+The defaults would matter. The tuning bench (`python -m benches.tuning --corner C`, schematic) on a copy of the
+blocks with these areas on every device, made for these runs outside the product, gives without / with areas:
 
-| Corner | low_ghz | high_ghz | overlap_pct | band_8g | kvco_8g_ghz_per_v | band_step_8g_pct |
-|---|---|---|---|---|---|---|
-| tt | 3.668 / 3.268 | 10.961 / 8.221 | 206.0 / 276.3 | 4 / 0 | 3.513 / 3.484 | 6.06 / 4.21 |
-| ss | 3.060 / 2.756 | 10.471 / 7.576 | 51.6 / 97.0 | 3 / 0 | 2.436 / 2.225 | 7.63 / 5.40 |
-| ff | 4.415 / 3.889 | 11.307 / 8.840 | 450.1 / 556.0 | 6 / 0 | 4.742 / 4.536 | 4.65 / 2.90 |
-| slow_hot | 2.916 / 2.611 | 8.896 / 6.554 | 27.3 / 59.1 | 1 / 0 | 1.564 / 1.559 | 6.52 / 4.87 |
+| Corner | low_ghz | high_ghz | overlap_pct | band_8g |
+|---|---|---|---|---|
+| tt | 3.668 / 3.268 | 10.961 / 8.221 | 206.0 / 276.3 | 4 / 0 |
+| ss | 3.060 / 2.756 | 10.471 / 7.576 | 51.6 / 97.0 | 3 / 0 |
+| ff | 4.415 / 3.889 | 11.307 / 8.840 | 450.1 / 556.0 | 6 / 0 |
+| slow_hot | 2.916 / 2.611 | 8.896 / 6.554 | 27.3 / 59.1 | 1 / 0 |
 
-With areas the fastest band slows by 22 to 28 % and the slowest by 10 to 12 %, as a load added alike to
-every band weighs most where the ring's own load is least. output_high then misses its limit at ss and
-slow_hot, while output_low and band_overlap keep theirs at every corner. At ss and slow_hot 8 GHz lies above
-band 0's top, so band_8g = 0 there names the nearest band and not a lock point.
-
-The kit's cards carry no junction capacitance and the kit's netlists no areas, so the blocks carry none. With
-the model's defaults and areas by the rule above, the tuning rows would move by the amounts in the table.
+The fastest band would slow by 22 to 28% and output_high miss at ss and slow_hot. The rule gives every device
+its own diffusion with its whole perimeter, so these are the upper end. A kit that carried junction capacitance
+of this size would need a band bank with less fixed load.
 
 ## CI time
 
