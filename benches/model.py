@@ -11,7 +11,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from benches import logic
-from sim import calibration, decks, divider, loop_analysis, noise_budget, waveform
+from sim import calibration, decks, divider, loop_analysis, noise_budget, spur, waveform
 from sim.loop_analysis import Loop, LoopError
 from sim.noise_budget import NoiseError
 from sim.spice import SimulationError, run_deck
@@ -962,7 +962,7 @@ def main():
         seed_leakage = {seed: figures["leakage_a"] for seed, figures in seed_pumps.items()}
         if not seed_leakage:
             raise ModelError("no mismatch seeds for the standby leakage")
-        leakage_seed = max(seed_leakage, key=lambda seed: abs(seed_leakage[seed]))
+        leakage_seed = list(seed_leakage)[spur.worst_magnitude(list(seed_leakage.values()))[1]]
 
         def pump_current(code, voltage):
             averages = [sum(currents[(code, index)]) / 2 for index in range(3)]

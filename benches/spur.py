@@ -23,7 +23,6 @@ HARMONICS = 5
 FIRST_EDGE = 1e-9
 STOP = FIRST_EDGE + 4 * PERIOD - 0.4e-9
 WINDOW = FIRST_EDGE + 3 * PERIOD - 0.5e-9
-EDGE_IN_WINDOW = 0.5e-9
 
 # A static offset beyond this takes a second run with fb moved by it, since the pump's own edges then no longer
 # stand still while fb moves
@@ -154,12 +153,12 @@ def main():
                         "mismatch_pct": mismatch, "leakage_na": figures.pop("leakage_a") * 1e9})
         for name, value in figures.items():
             results[f"seed{seed}_{name}"] = value
-    for name in ("mismatch_pct", "leakage_na", "offset_ps"):
-        values = [figures[name] for figures in seeds.values()]
-        place = max(range(len(values)), key=lambda index: abs(values[index]))
-        results[f"{name.rsplit('_', 1)[0]}_worst_{name.rsplit('_', 1)[1]}"] = values[place]
-        results[f"{name.rsplit('_', 1)[0]}_worst_seed"] = list(seeds)[place]
-        results[f"{name.rsplit('_', 1)[0]}_mean_{name.rsplit('_', 1)[1]}"] = float(np.mean(values))
+    for quantity, unit in (("mismatch", "pct"), ("leakage", "na"), ("offset", "ps")):
+        values = [figures[f"{quantity}_{unit}"] for figures in seeds.values()]
+        value, place = spur.worst_magnitude(values)
+        results[f"{quantity}_worst_{unit}"] = value
+        results[f"{quantity}_worst_seed"] = list(seeds)[place]
+        results[f"{quantity}_mean_{unit}"] = float(np.mean(values))
     worst, place = spur.worst([figures["spur_dbc"] for figures in seeds.values()])
     results["spur_worst_seed"] = list(seeds)[place]
     used_seconds = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime

@@ -79,3 +79,12 @@ def worst(values):
         raise SpurError("no sidebands, or one that is not finite")
     position = max(range(len(values)), key=lambda place: values[place])
     return values[position], position
+
+
+def worst_magnitude(values):
+    """The value of largest magnitude, with its sign, and its position."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise SpurError("no values, or one that is not finite")
+    position = max(range(len(values)), key=lambda place: abs(values[place]))
+    return values[position], position

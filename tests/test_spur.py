@@ -140,3 +140,16 @@ def test_worst_in_either_order():
 def test_worst_of_nothing_fails(values):
     with pytest.raises(SpurError):
         spur.worst(values)
+
+
+def test_worst_magnitude_in_either_order():
+    assert spur.worst_magnitude([0.5, -3.0, 2.0]) == (-3.0, 1)
+    assert spur.worst_magnitude([2.0, -3.0, 0.5]) == (-3.0, 1)
+    assert spur.worst_magnitude([-1.0, 2.0]) == (2.0, 1)
+    assert spur.worst_magnitude([2.0, -1.0]) == (2.0, 0)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, math.inf]])
+def test_worst_magnitude_of_nothing_fails(values):
+    with pytest.raises(SpurError):
+        spur.worst_magnitude(values)
