@@ -920,14 +920,10 @@ def main():
     parser.add_argument("--corner", help=decks.CORNER_HELP)
     arguments = parser.parse_args()
 
-    corner = decks.bench_corner("model", arguments.corner)
-    if corner is None:
+    opened = decks.open_bench("model", arguments.corner, wiring=False)
+    if opened is None:
         return 1
-    try:
-        folder = decks.bench_folder("model", wiring=False, corner=corner)
-    except SimulationError as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
+    corner, folder = opened
     netlist = (Path(folder) / "blocks.spice").read_text()
     parameters = header_parameters(folder)
     vdd = parameters["vdd"]

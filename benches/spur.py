@@ -100,14 +100,10 @@ def main():
     parser.add_argument("--seeds", type=int, help="mismatch seeds; mmsamples when unset")
     arguments = parser.parse_args()
 
-    corner = decks.bench_corner("spur", arguments.corner)
-    if corner is None:
+    opened = decks.open_bench("spur", arguments.corner, wiring=False)
+    if opened is None:
         return 1
-    try:
-        folder = decks.bench_folder("spur", wiring=False, corner=corner)
-    except SimulationError as error:
-        print(f"spur: {error}", file=sys.stderr)
-        return 1
+    _, folder = opened
     text = (Path(folder) / "blocks.spice").read_text()
     parameters = model.header_parameters(folder)
     vdd = parameters["vdd"]

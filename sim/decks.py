@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sim.spice import ROOT, corner_settings, prepare, run_deck
+from sim.spice import ROOT, SimulationError, corner_settings, prepare, run_deck
 
 LEAVES = ["pfd", "cp", "lpf", "bias", "vreg", "vco", "ilfd", "chkdiv", "divm", "outbuf"]
 REFERENCE_HZ = 250e6
@@ -108,6 +108,18 @@ def bench_folder(bench, wiring=True, leaves=LEAVES, corner=None):
     write_netlist(folder, wiring, leaves)
     write_standins(folder)
     return folder
+
+
+def open_bench(bench, corner, wiring=True, leaves=LEAVES):
+    """The corner and run folder of a bench script, or None after saying why it cannot run."""
+    corner = bench_corner(bench, corner)
+    if corner is None:
+        return None
+    try:
+        return corner, bench_folder(bench, wiring, leaves, corner)
+    except SimulationError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return None
 
 
 # SOURCES AND LEVELS

@@ -303,7 +303,7 @@ class Report:
 def build_report(limits_path, folder, document_text, load=None):
     corners, rows = load_limits(limits_path)
     noted = notes(document_text)
-    outputs, used, problems, hard = {}, [], [], False
+    outputs, used, problems, hard = {}, [], [], []
 
     def labels(corner):
         base = load_label(corners[corner]["params"]["cwire"])
@@ -315,6 +315,14 @@ def build_report(limits_path, folder, document_text, load=None):
             outputs[run] = read_output(folder, run)
             used.append(run)
         return run, outputs[run]
+
+    def record(name, label, status, note, fatal, exempt=False):
+        """A missing figure stops the report; a miss needs its note."""
+        hard.append(fatal)
+        if fatal:
+            problems.append(f"{label}: {status.strip('*')}")
+        elif note and not exempt and name not in noted:
+            problems.append(f"{label}: {status.strip('*')}, and no note under '{NOTES_HEADING}'")
 
     base_loads = {labels(corner)[0] for corner in corners}
     doubled_loads = {labels(corner)[1] for corner in corners}
@@ -348,12 +356,7 @@ def build_report(limits_path, folder, document_text, load=None):
             lines.append(f"| `{row['name']}` | {corner} | {limit_text(row)} | {cell(figures[0])} | "
                          f"{cell(figures[1])} | {signed(figures[0].margin)} | {signed(figures[1].margin)} | "
                          f"{status} | {', '.join(runs)} |")
-            hard |= fatal
-            if fatal:
-                problems.append(f"row {row['name']} at {corner}: {status.strip('*')}")
-            elif note and not stretch and row["name"] not in noted:
-                problems.append(f"row {row['name']} at {corner}: {status.strip('*')}, and no note under "
-                                f"'{NOTES_HEADING}'")
+            record(row["name"], f"row {row['name']} at {corner}", status, note, fatal, exempt=stretch)
 
     # NO-ROW FIGURES
     extra_lines = [f"| Figure | Corner | Expected | {base_load} fF | {doubled_load} fF | Move | Unit | Where | "
@@ -382,12 +385,7 @@ def build_report(limits_path, folder, document_text, load=None):
             extra_lines.append(f"| `{extra.name}` | {corner} | {expected} | {number(values[0])} | "
                                f"{number(values[1])} | {signed(move)} | {extra.unit} | {where} | {status} | "
                                f"{', '.join(runs)} |")
-            hard |= fatal
-            if fatal:
-                problems.append(f"{extra.name} at {corner}: {status.strip('*')}")
-            elif note and extra.name not in noted:
-                problems.append(f"{extra.name} at {corner}: {status.strip('*')}, and no note under "
-                                f"'{NOTES_HEADING}'")
+            record(extra.name, f"{extra.name} at {corner}", status, note, fatal)
 
     # RUNS
     run_lines = ["| Run | Command | Result | Wall time (s) |", "|---|---|---|---:|"]
@@ -427,7 +425,7 @@ def build_report(limits_path, folder, document_text, load=None):
         *run_lines,
         "",
     ])
-    return Report(text, problems, hard)
+    return Report(text, problems, any(hard))
 
 
 def main(argv=None):
