@@ -45,8 +45,9 @@ two markers; the rest of this note is written by hand.
 
 - **Rows.** Each row at each of its corners: the figure at both loads, the limit, the margin at both (the
   distance to the limit in the row's unit, positive when met) and the two runs. A row that names its corners
-  appears at those alone, so the power bench's runs at ss and ff give no row a figure. A figure printed several times
-  is judged at its worst, the value with the least margin against either bound, as signoff judges it.
+  appears at those alone; the power row holds at tt alone, so the power bench runs there alone. A figure
+  printed several times is judged at its worst, the value with the least margin against either bound, as
+  signoff judges it.
 - **Margins without a row.** The detector's lk from the pfd deck, which must be set at 150 ps of phase error
   and clear at 350 ps, lagging and leading; the pump's up and down mismatch, 200 (up - down) / (up + down) %,
   at codes 0, 8 and 15 at the low, middle and high points of the cp deck; and the least half locking range and
