@@ -44,16 +44,18 @@ Ndelay_p2 reset early_b vdd vdd pmos_lvt l=40n nfin=2
 Ndelay_n2 reset early_b vss vss nmos_lvt l=40n nfin=2
 
 * LOCK SAMPLING DELAYS
+* Each capacitor is an nmos gate, not an ideal capacitor scaled by cspread. Its capacitance falls where the
+* threshold rises at the slow corners, which offsets the resistor's spread, so the window holds over the corners.
 Nref_delay_p1 ref_b ref vdd vdd pmos_lvt l=40n nfin=1
 Nref_delay_n1 ref_b ref vss vss nmos_lvt l=40n nfin=1
 Rref_delay ref_b ref_rc {27k*rspread}
-Cref_delay ref_rc vss {10f*cspread}
+Nref_delay_cap vss ref_rc vss vss nmos_lvt l=40n nfin=96 $ with 27 kohm, a 250 ps lk window at tt
 Nref_delay_p2 ref_late ref_rc vdd vdd pmos_lvt l=40n nfin=1
 Nref_delay_n2 ref_late ref_rc vss vss nmos_lvt l=40n nfin=1
 Nfb_delay_p1 fb_b fb vdd vdd pmos_lvt l=40n nfin=1
 Nfb_delay_n1 fb_b fb vss vss nmos_lvt l=40n nfin=1
 Rfb_delay fb_b fb_rc {27k*rspread}
-Cfb_delay fb_rc vss {10f*cspread}
+Nfb_delay_cap vss fb_rc vss vss nmos_lvt l=40n nfin=96
 Nfb_delay_p2 fb_late fb_rc vdd vdd pmos_lvt l=40n nfin=1
 Nfb_delay_n2 fb_late fb_rc vss vss nmos_lvt l=40n nfin=1
 

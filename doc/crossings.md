@@ -33,7 +33,7 @@ times come from the real-number model.
   their own configuration (`signoff run signoff/crossings.toml`), with the tuning rows and the model's rows.
 - The check divider deck's locked window does not lock at fast_hot_low, as it does not at ff (open); its other
   windows work there, and every window works at the other crossings.
-- The detector's lk still reads 1 at 350 ps of error at slow_hot, as at ss (open).
+- The detector's lk reads 1 at 150 ps of error and 0 at 350 ps, of either sign, at every crossing.
 - Three decks stopped at a crossing and are mended in the deck: chkdiv at fast_cold (time step), ilfd at
   fast_cold (operating point) and cp at typical_cold (time step). chkdiv at fast_hot_low had taken ss's
   setting. The failure notes (Crossings) give each cause.
@@ -106,8 +106,8 @@ before a change were kept where the change could not touch their figures:
 - **outbuf.** The buffer works at every crossing. Its edges are slowest at slow_hot, 28.9 ps rising and
   25.9 ps falling into the 60 fF spine, against 16.1 and 15.6 ps at typical.
 - **pfd.** The reset pulse is widest at slow_hot, 59.9 ps on up and 62.0 ps on dn, against 45.0 and 46.4 ps.
-  At slow_hot lk stays high with 350 ps of phase error either way, as it does at ss: lk's delay is an RC that
-  spreads with the passives in the same direction as the devices (failure notes, lk threshold).
+  lk reads 1 at 150 ps of phase error and 0 at 350 ps either way at every crossing, since the capacitors of
+  its delays are nmos gates that do not spread with the passives (failure notes, lk threshold).
 - **divm.** Every ratio from 12 to 16 divides exactly at every crossing, fb starts on the same input edge
   after reset, and the counter clock runs at a quarter of the input.
 - **cp.** Code 0 and code 15 give 33.2 and 91.9 uA at mid-window at typical, from 27.1 and 73.5 uA at
@@ -156,13 +156,13 @@ Run: `python3 -m sim.deck benches/pfd.sp --corner C`, schematic.
 |---|---:|---:|---:|---:|---:|
 | `up_min_ps` | 44.95 | 41.45 | 59.94 | 34.65 | 44.77 |
 | `dn_min_ps` | 46.38 | 42.42 | 61.96 | 35.71 | 46.74 |
-| `pfd_power_uw` | 4.297 | 4.089 | 4.867 | 4.252 | 4.661 |
+| `pfd_power_uw` | 3.406 | 3.232 | 3.349 | 4.429 | 4.662 |
 | `lk_zero` | 1 | 1 | 1 | 1 | 1 |
 | `net_lag50_ps` | 48.74 | 49.09 | 48.03 | 48.98 | 48.15 |
 | `lk_lag150` | 1 | 1 | 1 | 1 | 1 |
-| `lk_lag350` | 0 | 0 | 1 | 0 | 0 |
+| `lk_lag350` | 0 | 0 | 0 | 0 | 0 |
 | `lk_lead150` | 1 | 1 | 1 | 1 | 1 |
-| `lk_lead350` | 0 | 0 | 1 | 0 | 0 |
+| `lk_lead350` | 0 | 0 | 0 | 0 | 0 |
 
 ### divm
 Run: `python3 -m sim.deck benches/divm.sp --corner C`, schematic.

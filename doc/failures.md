@@ -157,7 +157,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Down bias settled tens of ns after en.** The replica amplifier's tail of 2 uA slewed bias_n across 1 pF to ground, and while bias_n was low the parked up current, no longer sunk by the pump's sink, pulled the dummy node up to 0.6 V, which the replica then followed. In a transient of the bias block and pump from a cold start with en (code 1, vctrl held at 0.30 V, both currents parked, schematic), the down current came within 2% of its final value 20 ns after en at tt and 44 ns at ss, and 22 ns after en at tt when en rose after standby with the bias block up. At 9 ns, where the loop deck closes its loop, it was 28 of 60 uA at tt and 0.1 of 45 uA at ss, while the up current was on within 2 ns. The amplifier is now compensated by 50 fF across the replica's down device, with 50 fF to ground, and its tail is 16 uA with a 2-fin pair a side, so the slew rate is the tail over the Miller capacitor while the loop's crossover stays near the old one: 108 MHz with 77 degrees of margin at tt and 187 MHz with 71 degrees at ff (the loop broken at the amplifier's replica input, code 1, 0.30 V). A 0.3 uA step into the replica moves bias_n 14 to 20% past its final value at once through the Miller capacitor, then settles within 10% in 2.3 ns with no undershoot at tt and ss. In the same cold-start transient the down current is now 2.2% high at 9 ns at ss and within 2% from 9.3 ns. The pump deck's `*_cold_*_pct` and `*_exit_*_pct` rows give each current's error 3 and 9 ns after en at code 1: from a cold start the down current is 31% high at 3 ns and 2.2% high at 9 ns at tt, and off at 3 ns and 1.5% high at 9 ns at ss, where the bias block is not yet up at 3 ns; after standby it is 26% high at 3 ns and 0.1% low at 9 ns at tt, and 81% high at 3 ns and 0.8% low at 9 ns at ss (`python3 -m sim.deck benches/cp.sp --corner tt`, and the same section alone at ss, schematic). With the block before the change the same rows gave the down current 47% low at 9 ns from a cold start and 55% low after standby at tt, and 99.9% low in both at ss. The up current is within 1.6% at 3 ns everywhere. The early overshoot of the down current after standby is open: the replica node sits at vdd while bias_n is low and slews back at the tail over the Miller capacitor, and the buffer holds the dummy node only slowly. The currents and the standby leakage are unchanged and the match at the window's top is a little closer: at tt the up and down currents at vdd - 0.15 V are 39.0 and 38.9 uA at code 0 (39.9 before), 96.2 and 96.2 uA at code 8 (98.3) and 141.3 and 143.1 uA at code 15 (146.0), at 0.15 V they stay within 1.6% of each other, as before, and the standby leakage is 0.020 nA at mid-window and 0.12 nA at the top, as before. The device count is unchanged.
 - **Parked currents pulled the dummy node 0.5 V away.** A class-A sink of Icp/2 and a 48-fin driver were too small; a sink of Icp and a 128-fin driver hold it.
 - **Detector operating point came out NaN or mid-rail.** Its dynamic nodes have no DC path. Decks start from initial conditions.
-- **lk threshold moves with the corner (open).** The RC delay spreads with the passives in the same direction as the process, so no one resistor clears lk at 350 ps at ss and keeps it at 150 ps at ff. At ss, and at the slow_hot crossing (pfd deck, Crossings notes, pfd), the 350 ps cases still read lk = 1. A delay set by the bias current is the likely fix.
+- **lk threshold moved with the corner.** The lock samplers' delays were RCs whose resistor and capacitor both spread with the passives, in the same direction as the process, so lk cleared at 392 ps of phase error at ss and slow_hot and at 184 ps at ff, against 272 ps at tt. Each capacitor is now a 96-fin nmos gate, whose capacitance falls where the threshold rises at the slow corners and so offsets the resistor's spread. lk now clears at 240 to 256 ps of either sign at tt, ss, ff, slow_hot and fast_hot_low (the pfd deck's circuit with fb's delay bisected to 8 ps over two reference cycles, schematic), and the pfd deck's 150 and 350 ps cases read 1 and 0 at each.
 - **Preset latched vctrl near vdd.** With the preset on and en low, the operating point put vctrl at 0.684 V, and from a cold start with en high vctrl sat 0.14 V high for tens of ns. The preset pair shared the buffer's mirror, so with both inputs near vdd the input pair in triode kept the driver on, and the preset ran from ibias, which the bias block takes about 30 ns to supply. The preset pair now has its own mirror, and its bias, sink and tail come from vdd, switched by the preset bits.
 - **Preset with en high is off at ss and ff (open).** From a cold start with en high, code 1 settles 85 mV high at ss and 26 mV at ff, and code 2 17 mV high at ss. With en low it is right at every corner. The pump's sources switching on before the bias is up is the suspected cause.
 - **Pump amplifiers starve at the bottom of the window at ss (open).** The buffer and the down-current
