@@ -156,6 +156,10 @@ let power = -supply_current * supply * 1e6
 echo "power_code15_uw = $&power"
 
 * STANDBY LEAKAGE
+* The standby points' sweep stops on ibias at ss and -35 C with the DAC of 1-fin instances; a gmin of 0.1 nS
+* carries it. On the pump before the DAC was split, which converges at ss both ways, the leakage is the same
+* to six figures with and without it.
+option gmin=1e-10
 alter Ven dc = 0
 foreach k 1 2 3
   let v = points[$k - 1]
@@ -177,6 +181,7 @@ foreach k 1 2 3
   end
 end
 alter Ven dc = $&supply
+option gmin=1e-12
 
 * PRESET LEVELS
 * Each preset starts from vctrl at 0.1 V and runs five filter time constants at the slow corner. The
