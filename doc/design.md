@@ -8,7 +8,7 @@ transistor loop showed the plan wrong. Figures name their run; every figure here
 | Block | Devices | Design |
 |---|---|---|
 | pfd | 58 | two TSPC flip-flops with D high, reset through a delay; lk samples up on the reference and dn on fb, each delayed by an inverter, an RC and an inverter, about 250 ps; each RC's capacitor is a 96-fin nmos gate, so the delay does not spread with cspread |
-| cp | 154 | current-steering pump, Icp = 32 + 4 x code uA mirrored from ibias; the DAC and its reference diode are 1-fin and 10-fin repeated instances, the up and down sources and their quarter-size replicas 12 and 8, and the pump sink 8; a buffer whose input pair is 16 repeated devices a side holds the dummy node at vctrl; resistive preset DAC with its own pair and mirror |
+| cp | 147 | current-steering pump, Icp = 32 + 4 x code uA mirrored from ibias; the DAC and its reference diode are 1-fin and 10-fin repeated instances, and the up and down sources and their quarter-size replicas 12 and 8; a buffer whose input pair is 16 repeated devices a side holds the dummy node at vctrl; resistive preset DAC with its own pair and mirror |
 | lpf | 0 | R 10 kohm, C1 10 pF, C2 0.17 pF, ideal, scaled by rspread and cspread |
 | bias | 10 | an amplifier forces vdd/2 across 35 kohm x rspread, so Icp R does not move with the passive spread |
 | vreg | 37 | current-fed: one amplifier sets the current at which a diode of the ring's device at the ring's current density, less a fifth of vdd, equals that current across a resistor; the reference, replica and control branches run at the ring's own current, so the pass devices of 6 x 32 fins (vring) copy the replica one to one and 17 x 1 fin (vdiv) follow; an nmos gated by the pass gate lifts the replica out of the off state |
@@ -18,7 +18,7 @@ transistor loop showed the plan wrong. Figures name their run; every figure here
 | divm | 94 | input select, TSPC divide-by-3/4 prescaler, Johnson divide-by-4 counter; M = 12 + m; a separate divide-by-4 gives cnt_clk |
 | outbuf | 12 | inverter chain of 3, 16 and 60 p fins into the 60 fF spine; an equal dummy input on inb |
 
-The whole transistor deck holds 656 devices.
+The whole transistor deck holds 649 devices.
 
 ## Changes from the plan
 

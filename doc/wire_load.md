@@ -61,8 +61,22 @@ figure since its run failed, and no bullet under the next heading starts with it
 
 ## Rows that fail at the doubled load
 
-Each bullet starts with the row's or figure's name and says why it fails and what follows. The sweep has not
-been run on the final design, so there are none yet.
+Every row holds at the doubled load except the divider's ratio, at all three corners. The divider's ring has
+far less capacitance of its own than the VCO's band-loaded stages, so 0.15 fF more on each of its nets slows
+it against half the VCO, and the trim code the logic keeps moves up by one to three codes (tt 2 to 4, ss 2 to
+5, ff 1 to 3 at the bands; divider bench's `trim_*` figures). The kept code then sits near the top of the
+locking run and the ratio of half range to tracking error falls.
+
+- `divider_lock_ratio` misses at 0.3 fF at tt (1.51, band 3, mid-window, seed 7) and ff (1.61, band 7,
+  0.15 V) and has no figure at ss, where band 7 locks at every code, seed 7's longest run of locking codes is
+  two, and seeds 8 and 9 do not lock at mid-window during the chirp. The trim's centre (code 4) should sit
+  where the divider runs at half the VCO at the nominal load, so that either direction of the wire estimate
+  has four codes of reach; today's kept codes of 1 and 2 leave the slow direction without margin. Centring the
+  trim over corners, mismatch and wire load is the divider's next design step, with the trim's steps kept near
+  3%.
+- `divider_half_range_least` and `divider_tracking_error_largest` have no figure at ss at 0.3 fF: that run
+  printed no lock_ratio, for the failures above, so it counts as failed and the report takes none of its
+  figures.
 
 ## Tables
 
