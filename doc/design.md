@@ -399,29 +399,34 @@ vthsigma on every device of the detector, pump and bias, and then:
 hand, both directions of lock against cycles locked by hand, and the sideband against the spectrum of a
 modulated carrier within 0.1 dB.
 
-Figures from `python3 -m benches.spur --corner C` (schematic, ten seeds at 20 mV):
+Figures from `make wire-load` at the corners' own wire load (`signoff sim signoff/pll.toml spur --corner C`,
+schematic, ten seeds at 20 mV):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band, vctrl (V), Kvco (GHz/V), pump code | 4, 0.339, 5.00, 3 | 3, 0.323, 3.73, 8 | 6, 0.374, 5.80, 0 |
-| reference spur, worst (dBc) and seed | -48.2, 2 | -49.7, 2 | -47.3, 2 |
-| up/down mismatch, worst (%) and seed, mean | -77.7, 5, -6.4 | -88.1, 5, -4.7 | -64.2, 5, -6.3 |
-| static offset, worst (ps) and seed | -47.9, 5 | -61.4, 5 | -62.2, 3 |
-| standby leakage, worst (nA) and seed, mean | 0.020, 2, 0.019 | 0.011, 2, 0.010 | 0.063, 2, 0.046 |
-| CPU minutes | 6.1 | 6.7 | 6.0 |
+| reference spur, worst (dBc) and seed | -57.0, 1 | -56.9, 8 | -55.9, 1 |
+| up/down mismatch at the DC points, worst (%) and seed, mean | -49.0, 1, -7.7 | 181.1, 10, 22.1 | -42.2, 1, -8.0 |
+| static offset, worst (ps) and seed | 24.0, 8 | 36.0, 8 | -24.2, 7 |
+| standby leakage, worst (nA) and seed, mean | 0.020, 6, 0.019 | 0.010, 3, 0.010 | 0.062, 7, 0.045 |
+| CPU minutes | 6.3 | 6.6 | 6.1 |
 
-- **Spur.** The first harmonic sets it in every seed. The spur comes from the up/down mismatch during the reset
-  pulse: at seed 2 the down current is twice the up current. It meets -32 dBc by 15 dB at the worst corner, so
-  the spur would allow about five times the present mismatch charge.
-- **Leakage.** At most 0.063 nA, against the plan's 3 nA, at ff and seed 2. The model bench runs the same seeds
-  and gives the relock model the seed of largest leakage at its corner.
-- **Pump current.** The sources, their replicas and the DAC run in weak inversion, where one device's 20 mV
-  moves its current by about half. With single-device sources and replicas seed 1 at tt lost the dummy node:
-  the down current fell to 3 uA and the buffer could not hold the dummy at vctrl (failure notes). Sources and
-  replicas of 12 and 8 repeated instances hold every seed, but Icp at code 3 still runs from 12 to 92 uA over
-  the ten seeds at tt, and the model bench's 8 GHz loop at each seed's Icp shows the bandwidth that follows
-  (Model bench, below). No row judges the loop with mismatch; the failure notes and the pending list keep it
+- **Spur.** The first harmonic sets it in every seed, and it comes from the up/down mismatch during the reset
+  pulse. It meets -32 dBc by 24 dB at the worst corner, so it would allow about fifteen times the present
+  mismatch charge.
+- **Leakage.** At most 0.062 nA, against the plan's 3 nA, at ff and seed 7. The model bench runs the same seeds
+  and gives the relock model the seed of largest leakage at its corner; relock stays at 46 ns.
+- **Pump current.** The DAC, its reference diode, the sources and their replicas run in weak inversion, where
+  one device's 20 mV moves its current by about half, so each is built of repeated instances (Blocks). With
+  single devices Icp at code 3 ran from 12 to 92 uA over the seeds at tt and seed 1 lost the dummy node
+  (failure notes). With the instances the model bench's 8 GHz loop at each seed's Icp runs 6.74 to 17.52 MHz at
+  tt, 4.22 to 15.36 MHz at ss and 7.58 to 16.35 MHz at ff, worst margin 58.3 deg, against the row's 6 to 14 MHz
+  for the nominal blocks. No row judges the loop with mismatch; the failure notes and the pending list keep it
   open.
+- **Dummy node.** At ss, seed 10's DC point with dn on finds the pump with its dummy node lost (down current
+  1.8 uA), which the mismatch row above shows; its detector run, which starts from the parked point, does not,
+  and its static offset is -14 ps. Held on for 60 ns, dn loses the dummy node at seeds 2 and 10 at ss (failure
+  notes, open).
 
 ## Junction areas
 

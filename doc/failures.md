@@ -198,9 +198,9 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 
   The down current's error after en is the same in uA as before (1.33 against 1.28 uA at tt); code 1 is now 36
   uA instead of 40. The up current is within 0.01% at 9 ns everywhere.
-- **Pump lost its dummy node under mismatch.** With single-device up and down sources and replicas, seed 1 at tt gave 28 uA up and 3 uA down at the 8 GHz point, and the dummy node sat 110 mV above vctrl (spur bench's pump points): these devices run in weak inversion, so one device's 20 mV moves its current by about half, and once the down bias fell the buffer, which only pulls up, could not hold the dummy. Sources and replicas of 12 and 8 repeated instances hold every seed at tt, ss and ff, with the same nominal currents.
+- **Pump lost its dummy node under mismatch.** With single-device up and down sources and replicas, seed 1 at tt gave 28 uA up and 3 uA down at the 8 GHz point, and the dummy node sat 110 mV above vctrl (spur bench's pump points): these devices run in weak inversion, so one device's 20 mV moves its current by about half, and once the down bias fell the buffer, which only pulls up, could not hold the dummy. Sources and replicas of 12 and 8 repeated instances, with the same nominal currents, held every seed at tt; dn held on still loses it at ss (below).
 - **Dummy node lost with dn held under mismatch (open).** With dn held on for 60 ns from the parked point, seeds 2 and 10 at ss let the dummy node climb to 0.63 V and the down current fall to 31 and 2 uA (pump and bias of each seed, code 8 at the 8 GHz point, schematic): the single 160-fin sink on bias_n sinks less than the parked up current, the buffer's driver only pulls up, and the down bias follows the dummy. A sink of 8 repeated instances held all ten seeds at tt, ss and ff within 0.1 V of vctrl, but with it the model bench's nominal pump points at ss stopped in the sweep of temperature at -35 C (xbias.half), so it is not in the block; an operating point that does not rest on that sweep comes first.
-- **Pump current spreads with mismatch (open).** Icp at code 3 runs from 12 to 92 uA over the ten seeds at tt, and up against down by up to 88% at ss (spur bench): the DAC, its reference diode and the sources are weak-inversion mirrors, and repeated instances cut their offsets only as the square root of their number. A loop-gain calibration that times the pump into the filter, or a bias chain in strong inversion, is the fix to try.
+- **Pump current spreads with mismatch (open).** With single-device mirrors Icp at code 3 ran from 12 to 92 uA over the ten seeds at tt (spur bench's pump points); with the DAC, its reference diode, the sources and their replicas of repeated instances the model bench's 8 GHz loop at each seed's Icp still runs 4.2 to 17.5 MHz over tt, ss and ff (`make wire-load`, model at 0.15 fF). These mirrors run in weak inversion, and repeated instances cut their offsets only as the square root of their number. A loop-gain calibration that times the pump into the filter, or a bias chain in strong inversion, is the fix to try.
 
 ## Divide-by-M and output buffer
 - **No DC operating point.** The TSPC dynamic nodes have no DC path, and neither a shunt resistance nor a larger gmin helped. Every deck with the divider starts from `uic`.
