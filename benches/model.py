@@ -13,6 +13,7 @@ from scipy.optimize import brentq
 from benches import logic
 from sim import calibration, decks, divider, loop_analysis, noise_budget, spur, waveform
 from sim.loop_analysis import Loop, LoopError
+from sim.divider import DividerError
 from sim.noise_budget import NoiseError
 from sim.spice import SimulationError, run_deck
 from sim.waveform import WaveformError
@@ -949,16 +950,19 @@ def main():
         currents, leakage, pump_noise = pump_run(folder, vdd, parameters["temp"], codes, pump_voltages, noise_code,
                                                    noise_voltage)
 
-        # STANDBY LEAKAGE OVER THE MISMATCH SEEDS
-        seed_pumps = {}
+        # PUMP OVER THE MISMATCH SEEDS
+        # These figures gate nothing: the seeds' operating points stop at the slow_hot crossing (seed 9), so a
+        # seed that fails is named and left out, and the relock model keeps the nominal leakage.
+        seed_pumps, seed_failures = {}, []
         for seed in range(1, int(parameters["mmsamples"]) + 1):
             seeded = seed_netlist(folder, netlist, seed, parameters["vthsigma"])
-            seed_pumps[seed] = seed_pump_run(folder, f"pump_seed{seed}", seeded, vdd, parameters["temp"],
-                                             noise_code, noise_voltage, Path(folder) / "pump_parked.txt")
+            try:
+                seed_pumps[seed] = seed_pump_run(folder, f"pump_seed{seed}", seeded, vdd, parameters["temp"],
+                                                 noise_code, noise_voltage, Path(folder) / "pump_parked.txt")
+            except SimulationError as error:
+                seed_failures.append(seed)
+                print(f"model: seed {seed} has no pump figures: {error}", file=sys.stderr)
         seed_leakage = {seed: figures["leakage_a"] for seed, figures in seed_pumps.items()}
-        if not seed_leakage:
-            raise ModelError("no mismatch seeds for the standby leakage")
-        leakage_seed = list(seed_leakage)[spur.worst_magnitude(list(seed_leakage.values()))[1]]
 
         def pump_current(code, voltage):
             averages = [sum(currents[(code, index)]) / 2 for index in range(3)]
@@ -1047,7 +1051,7 @@ def main():
                     "lpf_c2_pf": passive["c2"] / parameters["cspread"] / 1e-12,
                     "cp_base_ua": base * 1e6, "cp_step_ua": step * 1e6,
                     "cp_mismatch": 2 * (up - down) / (up + down),
-                    "cp_leakage_na": seed_leakage[leakage_seed] * 1e9,
+                    "cp_leakage_na": leakage[3] * 1e9,
                     "pfd_reset_delay_ps": pulse * 1e12,
                     "ilfd_lock_share": divider["half_range"],
                     "ilfd_trim_step": MODEL_TRIM_STEP, "ilfd_injection_shift": MODEL_INJECTION_SHIFT}
@@ -1068,7 +1072,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 0
     except (SimulationError, WaveformError, ModelError, LoopError, NoiseError, logic.LogicError,
-            divider.DividerError, KeyError, ValueError, OSError) as error:
+            DividerError, KeyError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
@@ -1090,15 +1094,20 @@ def main():
         results[f"leakage_{where}_na"] = leakage[index] * 1e9
     for seed, value in seed_leakage.items():
         results[f"leakage_seed{seed}_na"] = value * 1e9
-    results["leakage_worst_seed"] = leakage_seed
+    results["seed_failures"] = len(seed_failures)
+    if seed_leakage:
+        worst_leakage, place = spur.worst_magnitude(list(seed_leakage.values()))
+        results["leakage_seed_worst_na"] = worst_leakage * 1e9
+        results["leakage_worst_seed"] = list(seed_leakage)[place]
+        results["leakage_seed_mean_na"] = float(np.mean(list(seed_leakage.values()))) * 1e9
     for seed, (unity, margin) in seed_loops.items():
         results[f"seed{seed}_icp_ua"] = (seed_pumps[seed]["up_a"] + seed_pumps[seed]["down_a"]) / 2 * 1e6
         results[f"seed{seed}_unity_mhz"] = unity / 1e6
         results[f"seed{seed}_margin_deg"] = margin
-    results["seed_unity_lowest_mhz"] = min(unity for unity, _ in seed_loops.values()) / 1e6
-    results["seed_unity_highest_mhz"] = max(unity for unity, _ in seed_loops.values()) / 1e6
-    results["seed_margin_worst_deg"] = min(margin for _, margin in seed_loops.values())
-    results["leakage_seed_mean_na"] = float(np.mean(list(seed_leakage.values()))) * 1e9
+    if seed_loops:
+        results["seed_unity_lowest_mhz"] = min(unity for unity, _ in seed_loops.values()) / 1e6
+        results["seed_unity_highest_mhz"] = max(unity for unity, _ in seed_loops.values()) / 1e6
+        results["seed_margin_worst_deg"] = min(margin for _, margin in seed_loops.values())
     results["pulse_ps"] = pulse * 1e12
     results["divider_half_range_pct"] = divider["half_range"] * 100
     results["divider_lock_low_ghz"] = divider["lock_low_hz"] / 1e9

@@ -414,8 +414,10 @@ schematic, ten seeds at 20 mV):
 - **Spur.** The first harmonic sets it in every seed, and it comes from the up/down mismatch during the reset
   pulse. It meets -32 dBc by 24 dB at the worst corner, so it would allow about fifteen times the present
   mismatch charge.
-- **Leakage.** At most 0.062 nA, against the plan's 3 nA, at ff and seed 7. The model bench runs the same seeds
-  and gives the relock model the seed of largest leakage at its corner; relock stays at 46 ns.
+- **Leakage.** At most 0.062 nA, against the plan's 3 nA, at ff and seed 7, or 0.12 mV of droop on C1 in
+  20 us. The model bench runs the same seeds' pump points and prints them, but its relock model keeps the
+  nominal leakage: at the slow_hot crossing seed 9's standby and parked points stop in their temperature
+  sweep, so the seeds' worst cannot reach every corner's relock yet (pending list).
 - **Pump current.** The DAC, its reference diode, the sources and their replicas run in weak inversion, where
   one device's 20 mV moves its current by about half, so each is built of repeated instances (Blocks). With
   single devices Icp at code 3 ran from 12 to 92 uA over the seeds at tt and seed 1 lost the dummy node
