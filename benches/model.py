@@ -951,7 +951,7 @@ def main():
                                                    noise_voltage)
 
         # PUMP OVER THE MISMATCH SEEDS
-        # These figures gate nothing: the seeds' operating points stop at the slow_hot crossing (seed 9), so a
+        # These figures gate nothing: some seeds' operating points stop at the crossings (seed 9 at both), so a
         # seed that fails is named and left out, and the relock model keeps the nominal leakage.
         seed_pumps, seed_failures = {}, []
         for seed in range(1, int(parameters["mmsamples"]) + 1):

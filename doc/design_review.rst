@@ -77,8 +77,8 @@ names the run that covers the finding, or says plainly that the run belongs to a
      - Likely relock miss
      - Every off device on vctrl is driven from the pump's buffer in standby; the buffer's pair is 16 instances.
      - ``spur`` bench, ten mismatch seeds at the 8 GHz point at tt, ss and ff: at most 0.062 nA (ff, seed 7).
-       The model's relock keeps the nominal leakage, since the seeds' pump points stop at the slow_hot crossing
-       (pending list). ``cp`` deck without mismatch: 0.02 nA at mid-window and 0.12 nA at the top of the window
+       The model's relock keeps the nominal leakage, since some seeds' pump points stop at the crossings (pending
+       list). ``cp`` deck without mismatch: 0.02 nA at mid-window and 0.12 nA at the top of the window
        at typical.
    * - DR11
      - The cold start counted two paths one after the other and needed 3.6 us.

@@ -416,8 +416,8 @@ schematic, ten seeds at 20 mV):
   mismatch charge.
 - **Leakage.** At most 0.062 nA, against the plan's 3 nA, at ff and seed 7, or 0.12 mV of droop on C1 in
   20 us. The model bench runs the same seeds' pump points and prints them, but its relock model keeps the
-  nominal leakage: at the slow_hot crossing seed 9's standby and parked points stop in their temperature
-  sweep, so the seeds' worst cannot reach every corner's relock yet (pending list).
+  nominal leakage: at the crossings some seeds' points stop in their temperature sweep (seeds 9 and 10 at
+  slow_hot, seed 9 at fast_hot_low), so the seeds' worst cannot reach every corner's relock yet (pending list).
 - **Pump current.** The DAC, its reference diode, the sources and their replicas run in weak inversion, where
   one device's 20 mV moves its current by about half, so each is built of repeated instances (Blocks). With
   single devices Icp at code 3 ran from 12 to 92 uA over the seeds at tt and seed 1 lost the dummy node
@@ -471,15 +471,14 @@ of this size would need a band bank with less fixed load.
 ## CI time
 
 `signoff run` runs the benches and corners side by side on the 8 cores; each bench's ngspice runs go one after
-another. The clean-clone `.ci/run` with the gain class and the divider bench's reruns took 42 minutes:
+another. The clean-clone `.ci/run` with the spur bench and three faults (commit a682360) took:
 
 | Part | Minutes |
 |---|---|
 | installation and unit tests | 1 |
-| `signoff run signoff/pll.toml`, benches | 27.2 |
-| the same, the two faults | 6.9 |
-| `signoff run signoff/crossings.toml`, tuning and model at slow_hot and fast_hot_low | 7.0 |
+| `signoff run signoff/pll.toml`, benches | 20.1 |
+| the same, the three faults | 7.6 |
+| `signoff run signoff/crossings.toml`, tuning and model at slow_hot and fast_hot_low | 4.8 |
 
-The loop bench's own wall minutes were 22.0, 21.3 and 20.8 at tt, ss and ff, and the divider bench printed
-19.7, 20.8 and 20.7 CPU minutes, against the plan's 10. The model bench printed 5.6 to 6.0 CPU minutes, its
-forced band steps included.
+The spur bench takes about 6.3 CPU minutes a corner, against the plan's 5. An earlier clean-clone run of the
+benches on commit a1c3c84, with the same blocks, took 35.5 minutes; we have not found why.
