@@ -435,7 +435,9 @@ PUMP_BIAS = ["Vsupply vdd 0 {vdd}", "Vbias_en bias_en 0 {vdd}",
 
 def pump_circuit():
     """The pump with its bias, each control through 1 kohm from a source, vctrl held by Vhold."""
-    lines = list(PUMP_BIAS)
+    # Newton gets 500 iterations a point: with the default 50 a temperature sweep drops to gmin and source
+    # stepping from scratch, which fail on some seeds' bias
+    lines = [".option itl1=500 itl2=500"] + list(PUMP_BIAS)
     for name, value in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1), ("icp3", 0), ("icp2", 0), ("icp1", 0),
                         ("icp0", 0), ("en", 1), ("preset1", 0), ("preset0", 0)):
         lines += [f"V{name} {name}_s 0 {level(value)}", f"R{name} {name}_s {name} 1k"]
@@ -513,21 +515,32 @@ def seed_pump_run(folder, name, netlist, vdd, temperature, code, voltage, start=
     solution that a detector run starts from, in NAME_parked.txt.
 
     Newton fails on some seeds' operating points even at 25 C, so they start from the nominal pump's parked
-    solution, the file start, as a nodeset."""
-    point = operating_point(temperature)
+    solution, the file start, as a nodeset. Where the temperature sweep then stops (some seeds' bias at 125 C),
+    a plain op at the corner from that solution takes over."""
+    points = [operating_point(temperature)]
     nodeset = []
     if start is not None:
         values = last_solution(start, lambda node: "#" not in node and not node.startswith("i("))
         nodeset = [".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())]
-    control = [".control", "set wr_singlescale", "set wr_vecnames", f"alter Vhold dc = {voltage:.5f}"]
-    control += code_bits(code, vdd) + pump_points(point, "seed", vdd) + standby_point(point, "seed", vdd)
-    control += [f"alter Ven dc = {vdd}"] + steer(False, False, vdd) + [point, f"wrdata {name}_parked.txt all",
-                                                                       "destroy all"]
-    log = simulate(folder, name, deck_start(f"Pump {name}", netlist) + nodeset + pump_circuit() + control
-                   + [".endc", ".end"])
-    printed = printed_values(log)
-    return {"up_a": printed["iup_seed_ua"] * 1e-6, "down_a": printed["idn_seed_ua"] * 1e-6,
-            "leakage_a": printed["leak_seed_na"] * 1e-9}
+        if points[0] != "op":
+            points.append("op")
+
+    for point in points:
+        control = [".control", "set wr_singlescale", "set wr_vecnames", f"alter Vhold dc = {voltage:.5f}"]
+        control += code_bits(code, vdd) + pump_points(point, "seed", vdd) + standby_point(point, "seed", vdd)
+        control += [f"alter Ven dc = {vdd}"] + steer(False, False, vdd) + [point, f"wrdata {name}_parked.txt all",
+                                                                           "destroy all"]
+        try:
+            log = simulate(folder, name, deck_start(f"Pump {name}", netlist) + nodeset + pump_circuit() + control
+                           + [".endc", ".end"])
+        except SimulationError:
+            if point == points[-1]:
+                raise
+            print(f"{name}: the temperature sweep stopped; a plain op at {temperature:g} C follows", file=sys.stderr)
+            continue
+        printed = printed_values(log)
+        return {"up_a": printed["iup_seed_ua"] * 1e-6, "down_a": printed["idn_seed_ua"] * 1e-6,
+                "leakage_a": printed["leak_seed_na"] * 1e-9}
 
 
 def printed_values(log, prefixes=("iup_", "idn_", "leak_")):
@@ -951,18 +964,15 @@ def main():
                                                    noise_voltage)
 
         # PUMP OVER THE MISMATCH SEEDS
-        # These figures gate nothing: some seeds' operating points stop at the crossings (seed 9 at both), so a
-        # seed that fails is named and left out, and the relock model keeps the nominal leakage.
-        seed_pumps, seed_failures = {}, []
+        seed_pumps = {}
         for seed in range(1, int(parameters["mmsamples"]) + 1):
             seeded = seed_netlist(folder, netlist, seed, parameters["vthsigma"])
-            try:
-                seed_pumps[seed] = seed_pump_run(folder, f"pump_seed{seed}", seeded, vdd, parameters["temp"],
-                                                 noise_code, noise_voltage, Path(folder) / "pump_parked.txt")
-            except SimulationError as error:
-                seed_failures.append(seed)
-                print(f"model: seed {seed} has no pump figures: {error}", file=sys.stderr)
+            seed_pumps[seed] = seed_pump_run(folder, f"pump_seed{seed}", seeded, vdd, parameters["temp"],
+                                             noise_code, noise_voltage, Path(folder) / "pump_parked.txt")
         seed_leakage = {seed: figures["leakage_a"] for seed, figures in seed_pumps.items()}
+
+        # The relock model takes the worst standby leakage of the nominal pump and the seeds, sign kept
+        relock_leakage, _ = spur.worst_magnitude([leakage[3]] + list(seed_leakage.values()))
 
         def pump_current(code, voltage):
             averages = [sum(currents[(code, index)]) / 2 for index in range(3)]
@@ -1051,7 +1061,7 @@ def main():
                     "lpf_c2_pf": passive["c2"] / parameters["cspread"] / 1e-12,
                     "cp_base_ua": base * 1e6, "cp_step_ua": step * 1e6,
                     "cp_mismatch": 2 * (up - down) / (up + down),
-                    "cp_leakage_na": leakage[3] * 1e9,
+                    "cp_leakage_na": relock_leakage * 1e9,
                     "pfd_reset_delay_ps": pulse * 1e12,
                     "ilfd_lock_share": divider["half_range"],
                     "ilfd_trim_step": MODEL_TRIM_STEP, "ilfd_injection_shift": MODEL_INJECTION_SHIFT}
@@ -1094,12 +1104,12 @@ def main():
         results[f"leakage_{where}_na"] = leakage[index] * 1e9
     for seed, value in seed_leakage.items():
         results[f"leakage_seed{seed}_na"] = value * 1e9
-    results["seed_failures"] = len(seed_failures)
     if seed_leakage:
         worst_leakage, place = spur.worst_magnitude(list(seed_leakage.values()))
         results["leakage_seed_worst_na"] = worst_leakage * 1e9
         results["leakage_worst_seed"] = list(seed_leakage)[place]
         results["leakage_seed_mean_na"] = float(np.mean(list(seed_leakage.values()))) * 1e9
+    results["relock_leakage_na"] = relock_leakage * 1e9
     for seed, (unity, margin) in seed_loops.items():
         results[f"seed{seed}_icp_ua"] = (seed_pumps[seed]["up_a"] + seed_pumps[seed]["down_a"]) / 2 * 1e6
         results[f"seed{seed}_unity_mhz"] = unity / 1e6

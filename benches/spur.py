@@ -9,7 +9,7 @@ import numpy as np
 from benches import model
 from benches.model import ModelError, OutOfRange
 from sim import calibration, decks, divider, spur, waveform
-from sim.spice import SimulationError
+from sim.spice import SimulationError, step_vanished
 from sim.spur import SpurError
 from sim.waveform import WaveformError
 
@@ -24,9 +24,10 @@ FIRST_EDGE = 1e-9
 STOP = FIRST_EDGE + 4 * PERIOD - 0.4e-9
 WINDOW = FIRST_EDGE + 3 * PERIOD - 0.5e-9
 
-# A static offset beyond this takes a second run with fb moved by it, since the pump's own edges then no longer
-# stand still while fb moves
+# A static offset beyond this takes another run with fb moved by it, since the pump's own edges then no longer
+# stand still while fb moves. A steady current on vctrl can take more than two.
 OFFSET_RERUN = 50e-12
+RUNS = 4
 
 
 # FILTER
@@ -43,6 +44,21 @@ def filter_impedance(folder, vdd):
     return np.array([printed[f"impedance_{order}_ohm"] for order in range(1, HARMONICS + 1)])
 
 
+# TRANSIENT
+def transient(folder, name, lines):
+    """The detector run to STOP, written to NAME.txt. ngspice can stop on a step of about 1e-24 s at a breakpoint,
+    a rounding remainder of the 2 ps step limit; the run then goes again at a 1 ps limit."""
+    for limit in ("2p", "1p"):
+        control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {STOP:.4e} 0 {limit} uic",
+                   f"wrdata {name}.txt v(ref) i(vctrl)", ".endc", ".end"]
+        try:
+            return model.simulate(folder, name, lines + control)
+        except SimulationError:
+            log = Path(folder) / f"{name}.log"
+            if limit == "1p" or not log.is_file() or not step_vanished(log.read_text()):
+                raise
+
+
 # SEEDS
 def seed_run(folder, text, seed, sigma, vdd, temperature, code, voltage, impedance, kvco, start):
     """One seed: pump currents and standby leakage at the 8 GHz point, then the detector into the pump with vctrl
@@ -52,12 +68,10 @@ def seed_run(folder, text, seed, sigma, vdd, temperature, code, voltage, impedan
     figures = model.seed_pump_run(folder, f"pump_{name}", netlist, vdd, temperature, code, voltage, start)
 
     moved = 0.0
-    for attempt in range(2):
+    for attempt in range(RUNS):
         lines = model.detector_lines(f"Spur {name}", netlist, Path(folder) / f"pump_{name}_parked.txt", vdd, code,
                                      voltage, fb_delay=-moved)
-        control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {STOP:.4e} 0 2p uic",
-                   f"wrdata spur_{name}.txt v(ref) i(vctrl)", ".endc", ".end"]
-        model.simulate(folder, f"spur_{name}", lines + control)
+        transient(folder, f"spur_{name}", lines)
         table = waveform.read_table(Path(folder) / f"spur_{name}.txt")
         edges = waveform.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")
         edge = edges[(edges > WINDOW) & (edges < WINDOW + PERIOD)]
@@ -77,7 +91,7 @@ def seed_run(folder, text, seed, sigma, vdd, temperature, code, voltage, impedan
                             f"the reference period, so the loop would not lock")
         moved += offset
     else:
-        raise SpurError(f"{name}: a static offset of {(moved + offset) * 1e12:.1f} ps after the second run")
+        raise SpurError(f"{name}: a static offset of {(moved + offset) * 1e12:.1f} ps after {RUNS} runs")
 
     ripple = np.abs(result) * impedance
     offsets = REFERENCE_HZ * np.arange(1, HARMONICS + 1)

@@ -158,7 +158,14 @@ Nload_out first_stage mirror vdd vdd pmos_lvt l=80n nfin=8
 * BUFFER OUTPUT STAGE
 Ndrive dummy first_stage vdd vdd pmos_lvt l=20n nfin=128
 Nsink_idle dummy ibias vss vss nmos_lvt l=80n nfin=15 $ keeps the buffer alive in standby
-Nsink_pump dummy bias_n vss vss nmos_lvt l=80n nfin=160 $ sinks Icp, so a parked up current holds the dummy node
+Nsink_pump1 dummy bias_n vss vss nmos_lvt l=80n nfin=20 $ 160 fins, sinks Icp, so a parked up current holds the dummy node; 8 instances hold it under mismatch
+Nsink_pump2 dummy bias_n vss vss nmos_lvt l=80n nfin=20
+Nsink_pump3 dummy bias_n vss vss nmos_lvt l=80n nfin=20
+Nsink_pump4 dummy bias_n vss vss nmos_lvt l=80n nfin=20
+Nsink_pump5 dummy bias_n vss vss nmos_lvt l=80n nfin=20
+Nsink_pump6 dummy bias_n vss vss nmos_lvt l=80n nfin=20
+Nsink_pump7 dummy bias_n vss vss nmos_lvt l=80n nfin=20
+Nsink_pump8 dummy bias_n vss vss nmos_lvt l=80n nfin=20
 Rzero first_stage comp {2k*rspread}
 Ccomp comp dummy {100f*cspread}
 Cdummy dummy vss {0.5p*cspread}

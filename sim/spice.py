@@ -129,6 +129,19 @@ def check_log(text, deck="deck"):
             raise SimulationError(f"{deck}: ngspice reported '{line.strip()}'")
 
 
+def step_vanished(text):
+    """Whether a transient's log stops on a time step too small that is a rounding remainder (below 1e-20 s) at a
+    breakpoint, and not a step the circuit forced down."""
+    match = re.search(r"TRAN:\s+Timestep too small; time = [-+0-9.eE]+, timestep = ([-+0-9.eE]+)", text)
+    if match is None:
+        return False
+    try:
+        step = float(match.group(1))
+    except ValueError:
+        return False
+    return 0 <= step < 1e-20
+
+
 def run_deck(deck, run_dir, log_name=None):
     """Run one deck with ngspice in run_dir and return its log."""
     deck = Path(deck).resolve()

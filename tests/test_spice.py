@@ -1,7 +1,8 @@
 import pytest
 
 from sim.deck import run_folder
-from sim.spice import SimulationError, corner_at, corner_header, corner_settings, parse_at, prepare
+from sim.spice import (SimulationError, corner_at, corner_header, corner_settings, parse_at, prepare,
+                       step_vanished)
 
 
 def test_crossing_takes_its_own_point_and_the_typical_wire_load():
@@ -74,3 +75,20 @@ def test_each_load_runs_in_its_own_folder():
 
     assert plain.name == "pfd_tt"
     assert doubled.name == "pfd_tt_cwire_3e-16"
+
+
+AT_BREAKPOINT = 'doAnalyses: TRAN:  Timestep too small; time = 1.66e-08, timestep = 2.5e-24: trouble with node "vlow#branch"'
+
+
+def test_rounding_remainder_at_a_breakpoint():
+    assert step_vanished("Reference value :  1.65860e-08\n" + AT_BREAKPOINT)
+
+
+@pytest.mark.parametrize("step", ["1.25e-15", "2.5e-20"])
+def test_step_forced_down_by_the_circuit(step):
+    assert not step_vanished(AT_BREAKPOINT.replace("2.5e-24", step))
+
+
+@pytest.mark.parametrize("text", ["", "Error: singular matrix", AT_BREAKPOINT.replace("2.5e-24", "2.5.-24")])
+def test_no_vanished_step(text):
+    assert not step_vanished(text)

@@ -41,15 +41,15 @@ main corners only, and the power at typical.
 | Random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 2.88 | 2.90 | 2.89 | 2.74 | 2.28 | at most 4.5 | model |
 | Cold start, worst of N = 24 to 32 (us) | 1.82 | 1.85 | 1.67 | 2.00 | 1.69 | at most 3 | model |
 | Relock after 20 us of standby (ns) | 46 | 46 | 46 | 46 | 46 | at most 300 | model |
-| Reference spur at 8.0 GHz, worst of ten mismatch seeds (dBc) | -57.0 | -56.9 | -55.9 | | | at most -32 | spur, schematic |
-| Standby leakage on vctrl, worst of ten mismatch seeds (nA) | 0.020 | 0.010 | 0.062 | | | 3, the plan's budget | spur, schematic |
+| Reference spur at 8.0 GHz, worst of ten mismatch seeds (dBc) | -55.4 | -54.0 | -55.9 | | | at most -32 | spur, schematic |
+| Standby leakage on vctrl, worst of ten mismatch seeds (nA) | 0.020 | 0.010 | 0.054 | | | 3, the plan's budget | spur, schematic |
 | Power at 8.0 GHz, locked, every block (mW) | 3.06 | | | | | at most 15 | power, schematic |
 | Logic bench: failed checks, cases, unknown outputs after reset | 0, 20, 0 | | | | | 0, at least 8, 0 | logic, model |
 
 The pump's code comes from the band and a gain class that the logic reads from the reach check's counts at the
 low and high presets, so the loop's bandwidth holds where the ring's gain falls hot (design notes, Loop gain
 calibration). The model bench judges every loop at every class its counts can read. The jitter is an estimate,
-about 2.6 ps of it the regulator's at tt. The spur comes from the pump's up/down mismatch over the seeds. With the seeds' pump currents the 8 GHz loop runs 4.2 to 17.5 MHz, which no row judges and which stays open (pending list). The divider's ratio is met on the bench's ten mismatch seeds; 30 seeds
+about 2.6 ps of it the regulator's at tt. The spur comes from the pump's up/down mismatch over the seeds. With the seeds' pump currents the 8 GHz loop runs 8.2 to 25.6 MHz, which no row judges and which stays open (pending list). The divider's ratio is met on the bench's ten mismatch seeds; 30 seeds
 at ff, outside CI, read 1.82 at one seed where the bench misreads a slipping code (pending list). The design
 notes, the crossing notes and the failure notes in `doc/` give the detail.
 

@@ -8,7 +8,7 @@ transistor loop showed the plan wrong. Figures name their run; every figure here
 | Block | Devices | Design |
 |---|---|---|
 | pfd | 58 | two TSPC flip-flops with D high, reset through a delay; lk samples up on the reference and dn on fb, each delayed by an inverter, an RC and an inverter, about 250 ps; each RC's capacitor is a 96-fin nmos gate, so the delay does not spread with cspread |
-| cp | 147 | current-steering pump, Icp = 32 + 4 x code uA mirrored from ibias; the DAC and its reference diode are 1-fin and 10-fin repeated instances, and the up and down sources and their quarter-size replicas 12 and 8; a buffer whose input pair is 16 repeated devices a side holds the dummy node at vctrl; resistive preset DAC with its own pair and mirror |
+| cp | 154 | current-steering pump, Icp = 32 + 4 x code uA mirrored from ibias; the DAC and its reference diode are 1-fin and 10-fin repeated instances, the up and down sources and their quarter-size replicas 12 and 8, and the dummy node's sink 8; a buffer whose input pair is 16 repeated devices a side holds the dummy node at vctrl; resistive preset DAC with its own pair and mirror |
 | lpf | 0 | R 10 kohm, C1 10 pF, C2 0.17 pF, ideal, scaled by rspread and cspread |
 | bias | 10 | an amplifier forces vdd/2 across 35 kohm x rspread, so Icp R does not move with the passive spread |
 | vreg | 37 | current-fed: one amplifier sets the current at which a diode of the ring's device at the ring's current density, less a fifth of vdd, equals that current across a resistor; the reference, replica and control branches run at the ring's own current, so the pass devices of 6 x 32 fins (vring) copy the replica one to one and 17 x 1 fin (vdiv) follow; an nmos gated by the pass gate lifts the replica out of the off state |
@@ -18,7 +18,7 @@ transistor loop showed the plan wrong. Figures name their run; every figure here
 | divm | 94 | input select, TSPC divide-by-3/4 prescaler, Johnson divide-by-4 counter; M = 12 + m; a separate divide-by-4 gives cnt_clk |
 | outbuf | 12 | inverter chain of 3, 16 and 60 p fins into the 60 fF spine; an equal dummy input on inb |
 
-The whole transistor deck holds 649 devices.
+The whole transistor deck holds 656 devices.
 
 ## Changes from the plan
 
@@ -310,6 +310,7 @@ runs made in the same call; its ngspice runs go one after another.
 | vco_bands | bias, vreg, vco | every band at mid-window, 2.3 ns each |
 | vco_gain | bias, vreg, vco | the two bands either side of each output frequency (N = 24 to 32) at 0.15 V, 0.25 V and vdd - 0.15 V |
 | pump | bias, cp | up and down currents by operating points, each the last of a DC sweep of temperature from 25 C, at 0.15 V, mid-window, vdd - 0.15 V and the 8 GHz point, for codes 0, 15 and those of the bands used; standby leakage on vctrl; .noise with both sources on |
+| pump_seed1 to pump_seed10 | bias, cp, each with a mismatch seed | up and down currents and standby leakage at the 8 GHz point, from the nominal pump's parked solution; where the sweep of temperature stops, a plain op at the corner |
 | detector | bias, pfd, cp | the reset pulse with coincident edges; charge and slope of the input edges |
 | divider_free, divider | bias, vreg, ilfd | the divider's own frequency with injection off, then one chirp from 0.7 to 1.3 times twice that over 30 ns, at the 8 GHz band, trim 4, on the regulator's vdiv at the 8 GHz point, each from rest with uic since the operating point of bias and regulator fails at ss |
 | isf | vco | 32 charge kicks into node a1, each 0.2% of the charge the core supply gives in a cycle, with vring held |
@@ -341,8 +342,9 @@ divider's and divide-by-M's own devices.
 
 **Model.** The VCO model's fastest band, band step, gain and curvature are fitted to the measured curves of
 the bands used; the pump's base and step are a line through the mid-window currents of the measured codes;
-leakage, reset pulse, filter and the divider's locking share and centre come from the runs above. The
-divider's trim step and injection shift stay at the model's nominal values.
+reset pulse, filter and the divider's locking share and centre come from the runs above, and the leakage is
+the worst of the nominal pump and the seeds, sign kept. The divider's trim step and injection shift stay at the
+model's nominal values.
 
 ### Results
 
@@ -386,11 +388,13 @@ vthsigma on every device of the detector, pump and bias, and then:
 - **Pump points.** Up and down currents and the standby leakage on vctrl at the 8 GHz point, by operating points
   reached by a sweep of temperature from 25 C as in the model bench.
 - **Detector into the pump.** ref and fb at 250 MHz through 200 ohm, vctrl held at the 8 GHz point through
-  100 ohm, from the pump's parked solution with uic; 4 reference periods at a 2 ps step. The current into vctrl
-  over the last period gives the harmonics 1 to 5 and the net charge.
+  100 ohm, from the pump's parked solution with uic; 4 reference periods at a 2 ps step, or 1 ps where ngspice
+  stops on a rounding remainder at a breakpoint. The current into vctrl over the last period gives the
+  harmonics 1 to 5 and the net charge.
 - **Lock.** The loop moves fb until the net charge is zero: fb earlier by Q / Idown where charge flows into the
   filter, which adds the down current alone before the edge, or later by -Q / Iup, which adds the up current
-  alone after it and delays the rest. An offset over 50 ps runs again with fb moved by it.
+  alone after it and delays the rest. An offset over 50 ps runs again with fb moved by it, up to four runs in
+  all.
 - **Sidebands.** The filter's impedance at each harmonic comes from an AC run of the filter alone; the ripple
   on vctrl is the harmonic times it. A ripple A at f deviates the output by Kvco A, so each sideband is
   20 log10(Kvco A / 2f) against the carrier. `spur_dbc` is the worst over harmonics and seeds.
@@ -399,36 +403,55 @@ vthsigma on every device of the detector, pump and bias, and then:
 hand, both directions of lock against cycles locked by hand, and the sideband against the spectrum of a
 modulated carrier within 0.1 dB.
 
-Figures from `make wire-load` at the corners' own wire load (`signoff sim signoff/pll.toml spur --corner C`,
-schematic, ten seeds at 20 mV):
+Figures from `python3 -m benches.spur --corner C` on the blocks as they stand, at the corners' own wire load
+(schematic, ten seeds at 20 mV):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band, vctrl (V), Kvco (GHz/V), pump code | 4, 0.339, 5.00, 3 | 3, 0.323, 3.73, 8 | 6, 0.374, 5.80, 0 |
-| reference spur, worst (dBc) and seed | -57.0, 1 | -56.9, 8 | -55.9, 1 |
-| up/down mismatch at the DC points, worst (%) and seed, mean | -49.0, 1, -7.7 | 181.1, 10, 22.1 | -42.2, 1, -8.0 |
-| static offset, worst (ps) and seed | 24.0, 8 | 36.0, 8 | -24.2, 7 |
-| standby leakage, worst (nA) and seed, mean | 0.020, 6, 0.019 | 0.010, 3, 0.010 | 0.062, 7, 0.045 |
-| CPU minutes | 6.3 | 6.6 | 6.1 |
+| reference spur, worst (dBc) and seed | -55.4, 8 | -54.0, 8 | -55.9, 1 |
+| up/down mismatch at the DC points, worst (%) and seed, mean | -49.7, 1, -8.8 | -54.3, 1, -9.4 | -42.8, 1, -8.0 |
+| static offset, worst (ps) and seed | 26.4, 8 | 36.7, 8 | -23.0, 1 |
+| standby leakage, worst (nA) and seed, mean | 0.020, 3, 0.019 | 0.010, 8, 0.010 | 0.054, 5, 0.044 |
+| CPU minutes | 3.7 | 3.8 | 3.9 |
 
 - **Spur.** The first harmonic sets it in every seed, and it comes from the up/down mismatch during the reset
-  pulse. It meets -32 dBc by 24 dB at the worst corner, so it would allow about fifteen times the present
-  mismatch charge.
-- **Leakage.** At most 0.062 nA, against the plan's 3 nA, at ff and seed 7, or 0.12 mV of droop on C1 in
-  20 us. The model bench runs the same seeds' pump points and prints them, but its relock model keeps the
-  nominal leakage: at the crossings some seeds' points stop in their temperature sweep (seeds 9 and 10 at
-  slow_hot, seed 9 at fast_hot_low), so the seeds' worst cannot reach every corner's relock yet (pending list).
+  pulse. It meets -32 dBc by 22 dB at the worst corner, so it would allow about twelve times the present
+  mismatch charge. A steady current on vctrl is far worse: the loop then cancels it with one pulse a period,
+  and the 2 uA of the DAC-leg fault (Faults) gives a worst of -9.2, -14.4 and -5.3 dBc at tt, ss and ff
+  (`python3 -m benches.spur --corner C` on a copy with the patch).
+- **Leakage.** At most 0.054 nA, against the plan's 3 nA, at ff and seed 5, or 0.11 mV of droop on C1 in
+  20 us. At ss every seed reads 0.0096 to 0.0099 nA, the operating point's own resolution. The model bench
+  runs the same seeds' pump points at every corner, the crossings too, and its relock model takes the worst
+  of the nominal pump and the seeds (Model bench): 0.020, 0.010 and 0.054 nA at tt, ss and ff, 0.036 and 0.127
+  nA at slow_hot and fast_hot_low (`python3 -m benches.model --corner C`), relock 46 ns at each.
 - **Pump current.** The DAC, its reference diode, the sources and their replicas run in weak inversion, where
   one device's 20 mV moves its current by about half, so each is built of repeated instances (Blocks). With
   single devices Icp at code 3 ran from 12 to 92 uA over the seeds at tt and seed 1 lost the dummy node
-  (failure notes). With the instances the model bench's 8 GHz loop at each seed's Icp runs 6.74 to 17.52 MHz at
-  tt, 4.22 to 15.36 MHz at ss and 7.58 to 16.35 MHz at ff, worst margin 58.3 deg, against the row's 6 to 14 MHz
-  for the nominal blocks. No row judges the loop with mismatch; the failure notes and the pending list keep it
-  open.
-- **Dummy node.** At ss, seed 10's DC point with dn on finds the pump with its dummy node lost (down current
-  1.8 uA), which the mismatch row above shows; its detector run, which starts from the parked point, does not,
-  and its static offset is -14 ps. Held on for 60 ns, dn loses the dummy node at seeds 2 and 10 at ss (failure
-  notes, open).
+  (failure notes). With the instances the model bench's 8 GHz loop at each seed's Icp runs 8.24 to 25.06 MHz
+  at tt, 8.30 to 25.59 MHz at ss and 9.16 to 21.65 MHz at ff, worst margin 43.9 deg, against the row's 6 to
+  14 MHz for the nominal blocks; seeds 2 and 5 run at about twice the nominal Icp. Each instance draws the
+  full 20 mV whatever its fins. No row judges the loop with mismatch; the failure notes and the pending list
+  keep it open.
+- **Dummy node.** The sink that holds the dummy node against a parked up current is 8 repeated instances. With
+  dn held on for 60 ns from each seed's parked point (code and vctrl of the 8 GHz point, pump and bias alone),
+  every seed keeps the dummy node within 30 mV of vctrl at tt, ss and ff and its down current steady; a single
+  160-fin sink lost it at two seeds at ss (failure notes).
+
+## Faults
+
+Each fault is a patch in `tests/faults/`, whose first lines say that it is a deliberate test bug; `signoff run`
+applies it to a copy and the row named must then go from pass to fail.
+
+| Fault | Slip | Row |
+|---|---|---|
+| `coherence_both_flags` | the logic takes a code as locked only when both coherence flags stayed clear | logic_bench |
+| `pump_reference_doubled` | the pump's reference diode instances at 20 fins instead of 10, so both currents halve | loop_bandwidth |
+| `pump_leg_on_vctrl` | one instance of the DAC's base with its drain on vctrl instead of the sum node, a 2 uA sink on the filter | reference_spur |
+| `pump_down_steering_swapped` | the down steering pair's gates swapped, so the down current flows whenever dn is low | reference_spur, not caught (pending list) |
+
+With the down pair swapped the loop cannot lock, so the spur bench stops with a static offset beyond a quarter
+of the reference period, and signoff counts no crash as a catch. The layout fault comes with the logic's flow.
 
 ## Junction areas
 
