@@ -1,0 +1,9 @@
+# Datasheet case
+
+## Corners
+
+{{CORNERS}}
+
+## Results
+
+{{RESULTS}}
