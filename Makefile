@@ -4,7 +4,8 @@ CONFIGS := $(CONFIG) signoff/crossings.toml
 CORNER ?= tt
 BLOCK_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: lock lock-whole swaps subdecks tuning power divider divider-bands divider-amplitude divider-sideband divider-supply model model-plot logic test unit signoff pending blocks plots lock-copy clean crossings wire-load ilfd-mismatch
+.PHONY: lock lock-whole swaps subdecks tuning power divider divider-bands divider-amplitude divider-sideband divider-supply model model-plot logic test unit signoff pending blocks plots lock-copy clean crossings wire-load ilfd-mismatch flow\
+	layout-plot datasheet
 
 # MAIN JOB
 lock:
@@ -115,6 +116,23 @@ wire-load-run-%:
 		! grep -q '^row ' $$output || grep -q '^row [^,]*, not measured' $$output; }; then \
 		touch build/wire_load/$*.failed; echo "$* failed" >&2; else echo "$* done"; fi
 
+# LOGIC FLOW
+# The kit's stock OpenROAD flow on the logic, as the flow bench runs it; layout-plot draws its routed GDS into
+# doc/layout.png.
+FLOW_GDS := build/signoff/pll.sim.flow/spec/flow/tt/results/asap7/pll_ctrl/base/6_final.gds
+
+flow:
+	signoff sim $(CONFIG) flow
+
+layout-plot:
+	@test -f $(FLOW_GDS) || { echo "no flow run in build/: make flow" >&2; exit 1; }
+	$${PYTHON_EXE:-python3} flow/plot.py $(FLOW_GDS) $(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp doc/layout.png
+
+# DATASHEET
+# doc/datasheet.md from the spec tables of the last run of each configuration (make signoff).
+datasheet:
+	$(PYTHON) -m sim.datasheet build/signoff/pll/spec build/signoff/crossings/spec
+
 # DIVIDER MISMATCH
 # Outside CI: ten fixed seeds of delvtrand on every divider device, free-running with injection off.
 ilfd-mismatch:
@@ -146,7 +164,8 @@ lock-whole:
 	$(PYTHON) -m benches.loop --whole 100
 
 # PLOTS
-# doc/tuning_tt.png and doc/lock_tt.png are made from build/tuning/tt and build/loop/tt.
+# doc/tuning_tt.png, tuning_ss.png and tuning_ff.png, and doc/lock_tt.png, are made from build/tuning/CORNER
+# (python3 -m benches.tuning --corner CORNER) and build/loop/tt.
 plots:
 	$(PYTHON) -m sim.plots
 

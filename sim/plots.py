@@ -69,7 +69,8 @@ def lock_transient(corner="tt"):
 
 
 def main():
-    tuning_curves()
+    for corner in ("tt", "ss", "ff"):
+        tuning_curves(corner)
     lock_transient()
     return 0
 

@@ -45,6 +45,7 @@ main corners only, and the power at typical.
 | Standby leakage on vctrl, worst of ten mismatch seeds (nA) | 0.020 | 0.010 | 0.054 | | | 3, the plan's budget | spur, schematic |
 | Power at 8.0 GHz, locked, every block (mW) | 3.06 | | | | | at most 15 | power, schematic |
 | Logic bench: failed checks, cases, unknown outputs after reset | 0, 20, 0 | | | | | 0, at least 8, 0 | logic, model |
+| Logic layout: routing violations, worst setup and hold slack at slow and fast with a 5% derate (ns) | 0, 0.370, 0.023 | | | | | 0, at least 0, at least 0 | flow, routed layout |
 
 The pump's code comes from the band and a gain class that the logic reads from the reach check's counts at the
 low and high presets, so the loop's bandwidth holds where the ring's gain falls hot (design notes, Loop gain
@@ -56,6 +57,15 @@ notes, the crossing notes and the failure notes in `doc/` give the detail.
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Use
+
+From a clean clone, two commands:
+
+```
+bash .ci/run                                # installs what the project needs, then make test: unit tests, both sign-off runs, the pending list
+PATH=$PWD/build/venv/bin:$PATH make lock    # the transistor loop at typical
+```
+
+The rest of the targets:
 
 | Command | What it does |
 |---|---|
@@ -71,9 +81,12 @@ Rows that are not met yet, and parts not built yet, are listed in `signoff/pendi
 | `make blocks` | every block deck in `benches/` at typical (`CORNER=ss` for another corner) |
 | `make lock-whole` | the whole transistor deck from the preset, outside CI, with its CPU minutes |
 | `make plots` | the tuning and lock plots in `doc/` from the last runs in `build/` |
+| `make flow`, `make layout-plot` | the kit's stock OpenROAD flow on the logic, and its layout drawn into `doc/layout.png` |
+| `make datasheet` | `doc/datasheet.md` from the spec tables of the last `make signoff` or `make test` |
 
-The project needs ngspice 45 with OSDI, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`, Python 3.11 with numpy,
-scipy and matplotlib, and `signoff`, the sign-off command installed on this machine. `signoff run` ends with its
+The project needs ngspice 45 with OSDI, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`, OpenROAD, Yosys and
+KLayout with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11 with numpy, scipy and matplotlib, and
+`signoff`, the sign-off command installed on this machine. `signoff run` ends with its
 verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list.
 
 ## Layout
@@ -84,7 +97,8 @@ verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on
 | `benches/` | one plain ngspice deck a block, the behavioural stand-ins, and the sign-off bench scripts |
 | `sim/` | the ngspice runner, waveform measurements, the loop's decks, calibration and closed-loop runs, the loop analysis and the noise budget |
 | `rtl/` | the control logic, `pll_ctrl` |
+| `flow/` | the logic's configuration, SDC and derate for the kit's stock OpenROAD flow, the script that runs it, its slack report and the layout plot |
 | `model/` | one real-number model a block, in SystemVerilog |
 | `signoff/` | the two sign-off configurations, their shared cells and benches, the locked limits and the pending list |
-| `doc/` | design notes, the review table, the failure notes, the wire-load report and plots |
-| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
+| `doc/` | the datasheet, design notes, the review table, the failure notes, the wire-load report and plots |
+| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |

@@ -130,9 +130,11 @@ integrated from 10 kHz to 100 MHz. No figure here is the jitter of a noiseless t
 ## Plots
 
 ![Tuning curves at tt, every band over the control window, schematic](tuning_tt.png)
+![Tuning curves at ss, schematic](tuning_ss.png)
+![Tuning curves at ff, schematic](tuning_ff.png)
 
-Tuning curves at tt, bands 0 to 15 over the control window (schematic; tuning bench,
-`python3 -m benches.tuning --corner tt`, drawn by `make plots`).
+Tuning curves at tt, ss and ff, bands 0 to 15 over the control window (schematic; tuning bench,
+`python3 -m benches.tuning --corner C`, drawn by `make plots`).
 
 ![Closed loop at 8.0 GHz at tt, schematic](lock_tt.png)
 
@@ -146,4 +148,5 @@ Phase noise at 8.0 GHz by source at tt, an estimate (model; model bench at tt, `
 
 ![Routed layout of pll_ctrl](layout.png)
 
-Routed layout of `pll_ctrl` from the kit's stock OpenROAD flow (flow bench).
+Routed layout of `pll_ctrl` from the kit's stock OpenROAD flow: active area in grey under metals 2 to 6
+(routed layout; flow bench, `make flow`, drawn by `make layout-plot`).

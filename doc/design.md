@@ -423,8 +423,9 @@ Figures from `python3 -m benches.spur --corner C` on the blocks as they stand, a
 - **Leakage.** At most 0.054 nA, against the plan's 3 nA, at ff and seed 5, or 0.11 mV of droop on C1 in
   20 us. At ss every seed reads 0.0096 to 0.0099 nA, the operating point's own resolution. The model bench
   runs the same seeds' pump points at every corner, the crossings too, and its relock model takes the worst
-  of the nominal pump and the seeds (Model bench): 0.020, 0.010 and 0.054 nA at tt, ss and ff, 0.036 and 0.127
-  nA at slow_hot and fast_hot_low (`python3 -m benches.model --corner C`), relock 46 ns at each.
+  of the nominal pump and the seeds (Model bench): 0.020, 0.010 and 0.054 nA at tt, ss and ff, and 0.031 and
+  0.085 nA at slow_hot and fast_hot_low (clean-clone `.ci/run` on a4a43a6), relock 46 ns at each. At slow_hot,
+  seed 10's points came from the plain op after its temperature sweep stopped.
 - **Pump current.** The DAC, its reference diode, the sources and their replicas run in weak inversion, where
   one device's 20 mV moves its current by about half, so each is built of repeated instances (Blocks). With
   single devices Icp at code 3 ran from 12 to 92 uA over the seeds at tt and seed 1 lost the dummy node
@@ -449,9 +450,12 @@ applies it to a copy and the row named must then go from pass to fail.
 | `pump_reference_doubled` | the pump's reference diode instances at 20 fins instead of 10, so both currents halve | loop_bandwidth |
 | `pump_leg_on_vctrl` | one instance of the DAC's base with its drain on vctrl instead of the sum node, a 2 uA sink on the filter | reference_spur |
 | `pump_down_steering_swapped` | the down steering pair's gates swapped, so the down current flows whenever dn is low | reference_spur, not caught (pending list) |
+| `count_clock_period` | the count clock constrained at 100 ps instead of 1000 ps in the logic's SDC | flow_setup_slack |
 
 With the down pair swapped the loop cannot lock, so the spur bench stops with a static offset beyond a quarter
-of the reference period, and signoff counts no crash as a catch. The layout fault comes with the logic's flow.
+of the reference period, and signoff counts no crash as a catch. With the count clock at 100 ps the flow still
+routes cleanly, and its worst setup slack is -0.522 ns at the slow corner (`flow/run.sh` on a copy with the
+patch, 4.8 minutes).
 
 ## Junction areas
 
@@ -494,14 +498,16 @@ of this size would need a band bank with less fixed load.
 ## CI time
 
 `signoff run` runs the benches and corners side by side on the 8 cores; each bench's ngspice runs go one after
-another. The clean-clone `.ci/run` with the spur bench and three faults (commit a682360) took:
+another. The clean-clone `.ci/run` on a4a43a6, with the spur bench and four faults, took 39.7 minutes, while the
+machine also ran the logic's flow twice and the tuning bench at three corners beside it:
 
 | Part | Minutes |
 |---|---|
 | installation and unit tests | 1 |
-| `signoff run signoff/pll.toml`, benches | 20.1 |
-| the same, the three faults | 7.6 |
-| `signoff run signoff/crossings.toml`, tuning and model at slow_hot and fast_hot_low | 4.8 |
+| `signoff run signoff/pll.toml`, benches | 20.4 |
+| the same, the four faults | 13.2 |
+| `signoff run signoff/crossings.toml`, tuning and model at slow_hot and fast_hot_low | 5.6 |
 
-The spur bench takes about 6.3 CPU minutes a corner, against the plan's 5. An earlier clean-clone run of the
-benches on commit a1c3c84, with the same blocks, took 35.5 minutes; we have not found why.
+The spur bench takes about 3.7 CPU minutes a corner, against the plan's 5. The logic's flow and its fault add
+about 5 minutes each on two threads (Layout in the logic notes). CI runs over its 30-minute aim; the divider
+bench, at 20 to 24 CPU minutes a corner, is the longest single run.

@@ -328,6 +328,10 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Register write lost after reset.** A write in the cycle after rst_n rose was dropped, because the reset synchroniser holds the logic for two more cycles. The bench waits three cycles before its first write; the register map notes the rule.
 - **Forced band step found no band at the typical fit.** The model bench top's `+band_step=1` first moved the kept band to a neighbour whose preset span missed the target, but with the model bench's typical fit band 5 reaches the target and band 3's low count sits within a count of it, so no neighbour qualified and the run failed. The top now moves to the nearest band that misses the target by more than a count next to one that reaches it, band 6 from band 4 there, and the logic steps once, to band 5.
 
+## Logic layout
+- **Derate lost after synthesis.** The first SDC set the 5% derate itself, but the flow's write_sdc leaves derates out of every SDC it writes, so placement, the clock tree and routing repaired timing without it. The derate now sits in `flow/derate.tcl`, which every step that repairs timing and the slack report source.
+- **Slack by corner.** This OpenROAD's report_worst_slack takes no corner, so a first slack report stopped at its first call. The report now takes report_checks with -scenes and -format slack_only at each corner and the bench takes the worst path group.
+
 ## Crossings
 - **Loop bandwidth below 6 MHz hot.** With the pump code chosen by band alone, the model bench crossed at 2.94
   to 5.93 MHz at slow_hot and down to 5.12 MHz at fast_hot_low, since the ring's gain falls hot while a band

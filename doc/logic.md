@@ -276,3 +276,40 @@ Compiled by hand with the sources `benches/model.py` uses:
 
 Yosys 0.69 reads the RTL with read_slang with no warnings; a generic `synth` gives 230 flip-flops and 1874 cells.
 The same run on the RTL before the gain class gave 219 flip-flops and 1526 cells.
+
+## Layout
+
+The kit's stock OpenROAD flow places and routes `pll_ctrl`: `flow/run.sh` calls the flow's own Makefile with
+`flow/config.mk` and `flow/constraint.sdc`, then `flow/slack.tcl` on the routed design. The `flow` bench runs it
+once (`make flow`) and reads three rows from the flow's reports, each of which must be present:
+
+- `violations`: the last count of detailed routing, from its log.
+- `setup_slack_ns` and `hold_slack_ns`: the worst over the path groups at the slow and fast corners, on the
+  extracted parasitics with propagated clocks and a 5% derate (`flow/derate.tcl`).
+
+**Constraints.** The SDC is in ps and fF. ref is the 250 MHz `reference` clock and cnt_clk the 1.0 GHz `count`
+clock, VCO / 8 at 8 GHz. The Gray count crosses into the reference domain within one count period, so that
+crossing is held to 1000 ps with no hold check; nothing crosses the other way. rst_n, lk, coh and standby go
+through synchronisers and are not timed. The register port and the controls take 800 ps, a fifth of the
+period, either side.
+
+**Corners.** Synthesis maps at the slow corner (CORNER = WC). Placement, the clock tree and routing repair the
+slow and fast corners together (CORNERS = slow fast) with 20 ps of setup and hold margin. The flow's write_sdc
+drops the derate, so every step that repairs timing sources `flow/derate.tcl` before it starts.
+
+Figures from `signoff sim signoff/pll.toml flow` (routed layout, two threads):
+
+| Figure | Value |
+|---|---|
+| placed cells (172 taps and 232 ties among them), flip-flops | 2316, 230 |
+| cell area (um^2), core utilisation | 267.5, 49% |
+| routing violations | 0 |
+| worst setup slack, slow / fast (ns) | 0.370 / 0.704 |
+| worst hold slack, slow / fast (ns) | 0.053 / 0.023 |
+| power with ref at 250 MHz and cnt_clk at 1.0 GHz, slow / fast (mW) | 0.18 / 0.29 |
+| flow time (minutes) | 5.2 |
+
+The worst setup path is the count's 10-bit increment at 1.0 GHz; the reference domain has 1.77 ns to spare at
+the slow corner. The power is the flow's estimate at its default switching activity. The flow's `make lvs`
+fails as installed, so the layout has no LVS; the flow's GDS, DEF and ODB stay in `build/`, and
+`make layout-plot` draws `doc/layout.png` from the GDS with `flow/plot.py`.
