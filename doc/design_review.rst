@@ -76,10 +76,10 @@ names the run that covers the finding, or says plainly that the run belongs to a
      - At ss and 125 C, off-state leakage, the buffer's offset and a preset switch give about 30 nA on vctrl.
      - Likely relock miss
      - Every off device on vctrl is driven from the pump's buffer in standby; the buffer's pair is 16 instances.
-     - ``spur`` bench, ten mismatch seeds at the 8 GHz point at tt, ss and ff: at most 0.062 nA (ff, seed 7).
-       The model's relock keeps the nominal leakage, since some seeds' pump points stop at the crossings (pending
-       list). ``cp`` deck without mismatch: 0.02 nA at mid-window and 0.12 nA at the top of the window
-       at typical.
+     - ``spur`` bench, ten mismatch seeds at the 8 GHz point at tt, ss and ff: at most 0.054 nA (ff, seed 5).
+       The ``model`` bench's relock takes the worst of the nominal pump and the same seeds at every corner and
+       crossing, at most 0.085 nA (fast_hot_low), and relocks in 46 ns. ``cp`` deck without mismatch: 0.02 nA
+       at mid-window and 0.12 nA at the top of the window at typical.
    * - DR11
      - The cold start counted two paths one after the other and needed 3.6 us.
      - Likely cold-start miss

@@ -10,7 +10,7 @@ from sim.datasheet import corner_of, limit_text
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
-IMAGES = ("tuning_tt.png", "lock_tt.png", "phase_noise_tt.png", "layout.png")
+IMAGES = ("tuning_tt.png", "tuning_ss.png", "tuning_ff.png", "lock_tt.png", "phase_noise_tt.png", "layout.png")
 
 
 @pytest.fixture

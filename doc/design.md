@@ -386,7 +386,8 @@ bench does, from its own VCO runs. For each of the corner's mmsamples seeds it d
 vthsigma on every device of the detector, pump and bias, and then:
 
 - **Pump points.** Up and down currents and the standby leakage on vctrl at the 8 GHz point, by operating points
-  reached by a sweep of temperature from 25 C as in the model bench.
+  reached by a sweep of temperature from 25 C as in the model bench, or by a plain op at the corner where the
+  sweep stops.
 - **Detector into the pump.** ref and fb at 250 MHz through 200 ohm, vctrl held at the 8 GHz point through
   100 ohm, from the pump's parked solution with uic; 4 reference periods at a 2 ps step, or 1 ps where ngspice
   stops on a rounding remainder at a breakpoint. The current into vctrl over the last period gives the
