@@ -131,7 +131,7 @@ layout-plot:
 # DATASHEET
 # doc/datasheet.md from the spec tables of the last run of each configuration (make signoff).
 datasheet:
-	$(PYTHON) -m sim.datasheet build/signoff/pll/spec build/signoff/crossings/spec
+	$(PYTHON) -m sim.datasheet build/signoff/pll/spec build/signoff/crossings/spec $(if $(RUN),--run "$(RUN)")
 
 # DIVIDER MISMATCH
 # Outside CI: ten fixed seeds of delvtrand on every divider device, free-running with injection off.

@@ -54,7 +54,19 @@ about 2.6 ps of it the regulator's at tt. The spur comes from the pump's up/down
 at ff, outside CI, read 1.82 at one seed where the bench misreads a slipping code (pending list). The design
 notes, the crossing notes and the failure notes in `doc/` give the detail.
 
-Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+The datasheet, `doc/datasheet.md`, gives the pins, conditions, register map and every row over all corners.
+Items that are not met yet are listed in `signoff/pending`, which CI prints.
+
+## Release
+
+`signoff run signoff/pll.toml --release` on commit d691dc1 ended **SIGNOFF FAIL**: all 20 rows of the
+specification passed, and the faults check caught four of its five planted faults (the logic's, the two pump
+faults and the layout's). The fifth, the pump's down steering pair swapped, leaves a loop that cannot lock. The
+spur bench then stops without a figure (every CI run), as does the loop bench (at tt, on a patched copy outside
+CI), and sign-off counts no crash as a catch, so the fault stands as a listed miss and the release is not
+signed off. The other items on the pending list have no row of their own: the seeds' pump-current spread, the
+divider at the doubled wire load, its seed tail and trim reach, the check divider at fast_hot_low, and the
+model's forced band step.
 
 ## Use
 
