@@ -62,9 +62,9 @@ Items that are not met yet are listed in `signoff/pending`, which CI prints.
 `signoff run signoff/pll.toml --release` on commit d691dc1 ended **SIGNOFF FAIL**: all 20 rows of the
 specification passed, and the faults check caught four of its five planted faults (the logic's, the two pump
 faults and the layout's). The fifth, the pump's down steering pair swapped, leaves a loop that cannot lock. The
-spur bench then stops without a figure (every CI run), as does the loop bench (at tt, on a patched copy outside
-CI), and sign-off counts no crash as a catch, so the fault stands as a listed miss and the release is not
-signed off. The other items on the pending list have no row of their own: the seeds' pump-current spread, the
+spur bench then stops without a figure (every CI run), as do the loop and model benches (at tt, on a patched
+copy outside CI), and sign-off counts no crash as a catch, so the fault stands as a listed miss and the release
+is not signed off. The other items on the pending list have no row of their own: the seeds' pump-current spread, the
 divider at the doubled wire load, its seed tail and trim reach, the check divider at fast_hot_low, and the
 model's forced band step.
 

@@ -453,10 +453,13 @@ applies it to a copy and the row named must then go from pass to fail.
 | `pump_down_steering_swapped` | the down steering pair's gates swapped, so the down current flows whenever dn is low | reference_spur, not caught (pending list) |
 | `count_clock_period` | the count clock constrained at 100 ps instead of 1000 ps in the logic's SDC | flow_setup_slack |
 
-With the down pair swapped the loop cannot lock, so the spur bench stops with a static offset beyond a quarter
-of the reference period, and signoff counts no crash as a catch. With the count clock at 100 ps the flow still
-routes cleanly, and its worst setup slack is -0.522 ns at the slow corner (`flow/run.sh` on a copy with the
-patch, 4.8 minutes).
+With the down pair swapped the down current flows whenever dn is low and the loop cannot lock. The spur bench
+then stops at its pump points (a pump current is not positive; every CI run), and so do the loop bench (the
+settling run does not settle to the right count) and the model bench (a negative mean pump current), each at
+tt on a patched copy outside CI. signoff counts no crash as a catch, so the fault stays a listed miss.
+
+With the count clock at 100 ps the flow still routes cleanly, and its worst setup slack is -0.522 ns at the
+slow corner (`flow/run.sh` on a copy with the patch, 4.8 minutes).
 
 ## Junction areas
 
