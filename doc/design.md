@@ -502,16 +502,16 @@ of this size would need a band bank with less fixed load.
 ## CI time
 
 `signoff run` runs the benches and corners side by side on the 8 cores; each bench's ngspice runs go one after
-another. The clean-clone `.ci/run` on a4a43a6, with the spur bench and four faults, took 39.7 minutes, while the
-machine also ran the logic's flow twice and the tuning bench at three corners beside it:
+another. The clean-clone `.ci/run` on b939b5d, with the spur and flow benches and five faults, took 45.5
+minutes:
 
 | Part | Minutes |
 |---|---|
 | installation and unit tests | 1 |
-| `signoff run signoff/pll.toml`, benches | 20.4 |
-| the same, the four faults | 13.2 |
+| `signoff run signoff/pll.toml`, benches | 19.4 |
+| the same, the five faults | 20.0 |
 | `signoff run signoff/crossings.toml`, tuning and model at slow_hot and fast_hot_low | 5.6 |
 
-The spur bench takes about 3.7 CPU minutes a corner, against the plan's 5. The logic's flow and its fault add
-about 5 minutes each on two threads (Layout in the logic notes). CI runs over its 30-minute aim; the divider
-bench, at 20 to 24 CPU minutes a corner, is the longest single run.
+CI runs over its 30-minute aim. The faults rerun their rows at every corner: the two spur faults and the pump
+fault's model bench at tt, ss and ff, and the flow once. The spur bench takes about 3.7 CPU minutes a corner,
+against the plan's 5; the divider bench, at 20 to 24 CPU minutes a corner, is the longest single run.
