@@ -2,7 +2,7 @@ import sys
 
 import klayout.lay as lay
 
-# The routed logic as a small PNG from the flow's GDS: the cells' active area under the signal metals, with no text
+# LAYERS
 COLOURS = {"Active drawing": 0xc8c8c8, "M2 drawing": 0x1f5fbf, "M3 drawing": 0xc03030, "M4 drawing": 0x2a9a40,
            "M5 drawing": 0xd08a00, "M6 drawing": 0x7a3fb0}
 
