@@ -1,23 +1,14 @@
 import json
-import os
 import subprocess
 import sys
 import time
 from pathlib import Path
 
+from sim import decks
 from sim.flow import FlowError, slacks, violations, worst
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = Path("asap7/pll_ctrl/base")
-
-
-def run_folder():
-    if "SIGNOFF_DIR" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        folder = ROOT / "build" / "flow"
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
 
 
 def read(path):
@@ -33,7 +24,7 @@ def metric(metrics, name):
 
 
 def main():
-    folder = run_folder()
+    folder = decks.command_folder("flow")
     start = time.monotonic()
     with open(folder / "flow.log", "w") as log:
         result = subprocess.run(["bash", str(ROOT / "flow" / "run.sh"), str(folder)], stdout=log,

@@ -1,9 +1,8 @@
-import os
 import re
 import subprocess
 import sys
-from pathlib import Path
 
+from sim import decks
 from sim.spice import ROOT
 
 # The timescale comes from the first model file, so it leads every compile.
@@ -81,15 +80,6 @@ def failed_checks(log):
 
 
 # RUNS
-def run_folder():
-    if "SIGNOFF_DIR" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        folder = ROOT / "build" / "logic"
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
-
-
 def compile_bench(folder, top, sources, output):
     command = ["iverilog", "-g2012", "-I", str(ROOT / "benches"), "-s", top, "-o", str(folder / output)]
     command += [str(ROOT / source) for source in sources]
@@ -109,7 +99,7 @@ def simulate(folder, image, arguments, log_name):
 
 
 def main():
-    folder = run_folder()
+    folder = decks.command_folder("logic")
     failures = 0
     figures = {}
     try:

@@ -78,13 +78,16 @@ def bench_corner(bench, corner):
     return corner or corner_name()
 
 
+def command_folder(*parts):
+    """signoff's run folder under signoff, else build/PARTS, made if missing."""
+    folder = Path(os.environ["SIGNOFF_DIR"]) if under_signoff() else ROOT.joinpath("build", *parts)
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
 def run_folder(bench, corner=None):
     corner = corner or corner_name()
-    if under_signoff():
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        folder = ROOT / "build" / bench / corner
-    return prepare(folder, corner)
+    return prepare(command_folder(bench, corner), corner)
 
 
 def write_netlist(folder, wiring=True, leaves=LEAVES):
