@@ -359,3 +359,8 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   3 stopped at 50.02 ns, as the preset bits rose, with the time step too small at ibias (`python3 -m sim.deck
   benches/cp.sp --corner typical_cold`). A 0.5 ns edge on the bits stopped the same way; a maximum step of
   20 ps instead of 0.1 ns runs and settles at 0.4995 V (the preset run alone). The preset runs use 20 ps.
+
+## Planted faults and datasheet
+- **DAC-leg fault left a node floating.** The first version of the spur fault moved the drain of the code-0 leg onto vctrl, which left that leg's node on a switch alone, and the nominal pump points at ss stopped in their temperature sweep. The fault now moves one instance of the DAC's base, whose node keeps seven others.
+- **Preset-switch fault spread too far.** A preset switch left on ties vctrl to the dummy node, so its leak follows the buffer's offset: some seeds at ss and ff needed more than a quarter period of static offset and the spur bench stopped. It is not a fault of the project.
+- **Datasheet test behind its template.** The clean-clone run on d691dc1 failed in the unit tests, because the template gained the ss and ff tuning plots while the test's list of images did not. The test lists all six now.
