@@ -1,3 +1,10 @@
+# PROJECT ENVIRONMENT
+# .ci/run builds build/venv. Every target, and every command bench that signoff starts from one, runs on it
+# where it exists, since those benches need numpy and scipy.
+ifneq ($(wildcard build/venv/bin/python3),)
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
+endif
+
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 CONFIGS := $(CONFIG) signoff/crossings.toml

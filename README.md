@@ -74,7 +74,7 @@ From a clean clone, two commands:
 
 ```
 bash .ci/run                                # installs what the project needs, then make test: unit tests, both sign-off runs, the pending list
-PATH=$PWD/build/venv/bin:$PATH make lock    # the transistor loop at typical
+make lock                                   # the transistor loop at typical
 ```
 
 The rest of the targets:
