@@ -42,10 +42,15 @@ def settling_figures(table, ratio, vdd, after):
     errors = waveform.phase_errors(reference, feedback)
     figures = {"settle_initial_error_ps": errors[0] * 1e12, "settle_final_error_ps": errors[-1] * 1e12,
                "settle_vctrl_v": float(table[f"v({decks.FILTER_NODE})"][-1])}
-    wander = waveform.locked_wander(reference, feedback, vco, ratio, cycles=LOCK_CYCLES)
-    if wander is None:
-        raise SimulationError("the behavioural settling run did not settle to the right count")
-    figures["settle_wander_ps"] = wander * 1e12
+    window = reference[-(LOCK_CYCLES + 1):]
+    if window.size < LOCK_CYCLES + 1:
+        raise WaveformError(f"{reference.size} reference edges after the loop closes, need {LOCK_CYCLES + 1}")
+    counts = waveform.cycles_per_interval(window, vco)
+    grid = closed_loop.grid_errors(window, feedback, vco, ratio)
+    figures.update({"settle_cycles_min": int(np.rint(counts.min())),
+                    "settle_cycles_max": int(np.rint(counts.max())),
+                    "settle_counts_held": int(waveform.holds_ratio(counts, ratio)),
+                    "settle_wander_ps": waveform.phase_wander(grid) * 1e12})
     return figures
 
 
@@ -140,13 +145,30 @@ def main():
                 print(f"{name} = {value:.5g}")
             return 0
         fit = calibration.oscillator_fit(folder, codes)
+        results = {"band": codes.band, "trim": codes.trim, "icp": codes.icp, "kvco_ghz_per_v": fit["gain"] / 1e9}
 
         # SETTLING RUN, BEHAVIOURAL OSCILLATOR AND DIVIDERS
         settle = closed_loop.settling_run(folder, codes, fit, SETTLING_CYCLES, SETTLING_ERROR, sequence)
         settled = settling_figures(settle, codes.ratio, vdd, sequence.close)
+        results.update(settled)
+
+        # A loop that does not settle will not hold the count on transistors either, so the settling run's
+        # wander and count stand as the figures and runs A and B are not made.
+        if not settled["settle_counts_held"]:
+            print(f"loop: the settling run does not hold {codes.ratio} VCO cycles in each of the last "
+                  f"{LOCK_CYCLES} reference cycles ({settled['settle_cycles_min']} to "
+                  f"{settled['settle_cycles_max']}); its wander against the ideal count grid is the figure",
+                  file=sys.stderr)
+            results.update({"cycles_min": settled["settle_cycles_min"], "cycles_max": settled["settle_cycles_max"],
+                            "phase_wander_ps": settled["settle_wander_ps"],
+                            "wall_minutes": (time.monotonic() - began) / 60})
+            for name, value in results.items():
+                print(f"{name} = {value:.5g}")
+            return 0
 
         # HELD VOLTAGE, PUMP AND THE LOOP'S MODEL
         held, held_hz = calibration.held_for(folder, codes, TARGET_HZ, settled["settle_vctrl_v"], fit["gain"])
+        results.update({"held_v": held, "held_ghz": held_hz / 1e9})
         loop = loop_model(folder, codes, fit, held, vdd)
         bandwidth, margin = loop_analysis.crossover(loop)
         samples = step_samples(loop)
@@ -158,34 +180,45 @@ def main():
         table, stepped, start = closed_loop.step_pair(folder, codes, cycles, TRANSISTOR_ERROR, held, STEP,
                                                       sequence)
         figures = closed_loop.loop_figures(table, codes.ratio, vdd, sequence.close, window=LOCK_CYCLES)
-        response = closed_loop.step_response(table, stepped, vdd, start, STEP)
-        if response.size != samples:
-            raise WaveformError(f"step response of {response.size} edges, the runs were sized for {samples}")
-        model = loop_analysis.sampled_step_response(loop, REFERENCE_PERIOD, STEP.size, response.size)
-        step_error = closed_loop.step_error_pct(response, model, STEP.size)
     except (SimulationError, WaveformError, ModelError, LoopError, KeyError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
 
-    results = {"band": codes.band, "trim": codes.trim, "icp": codes.icp,
-               "kvco_ghz_per_v": fit["gain"] / 1e9, "held_v": held, "held_ghz": held_hz / 1e9}
-    results.update(settled)
+    # LOCK FIGURES
     results.update({"start_error_ps": figures["initial_error_ps"],
                     "end_error_ps": figures["final_error_ps"],
                     "cycles_min": figures["cycles_min"], "cycles_max": figures["cycles_max"],
                     "correction_cycles": figures["correction_cycles"],
-                    "correction_ok": figures["correction_ok"]})
-    if "wander_ps" in figures and results["correction_ok"]:
-        results["phase_wander_ps"] = figures["wander_ps"]
+                    "correction_ok": figures["correction_ok"], "phase_wander_ps": figures["wander_ps"]})
+    if not figures["counts_held"]:
+        print(f"loop: run A does not hold {codes.ratio} VCO cycles in each of the last {LOCK_CYCLES} reference "
+              f"cycles ({figures['cycles_min']} to {figures['cycles_max']}); its wander is against the ideal "
+              "count grid", file=sys.stderr)
+    if figures["correction_cycles"] and not figures["correction_ok"]:
+        print("loop: the filter's charge does not follow the error's sign in every cycle of run A",
+              file=sys.stderr)
     results.update({"model_icp_ua": loop.pump_a * 1e6, "model_kvco_ghz_per_v": loop.kvco_hz_per_v / 1e9,
-                    "model_bandwidth_mhz": bandwidth / 1e6, "model_margin_deg": margin,
-                    "step_samples": response.size, "step_peak_ps": (np.max(response) + STEP.size) * 1e12,
-                    "step_model_peak_ps": (np.max(model) + STEP.size) * 1e12, "step_error_pct": step_error,
-                    "wall_minutes": (time.monotonic() - began) / 60})
+                    "model_bandwidth_mhz": bandwidth / 1e6, "model_margin_deg": margin})
+
+    # STEP RESPONSE
+    # A run that lost lock may leave no step response; its wander and count are printed all the same.
+    response = model = None
+    try:
+        response = closed_loop.step_response(table, stepped, vdd, start, STEP)
+        if response.size != samples:
+            raise WaveformError(f"step response of {response.size} edges, the runs were sized for {samples}")
+        model = loop_analysis.sampled_step_response(loop, REFERENCE_PERIOD, STEP.size, response.size)
+        results.update({"step_samples": response.size, "step_peak_ps": (np.max(response) + STEP.size) * 1e12,
+                        "step_model_peak_ps": (np.max(model) + STEP.size) * 1e12,
+                        "step_error_pct": closed_loop.step_error_pct(response, model, STEP.size)})
+    except (WaveformError, LoopError) as error:
+        print(f"loop: no step response: {error}", file=sys.stderr)
+    results["wall_minutes"] = (time.monotonic() - began) / 60
     for name, value in results.items():
         print(f"{name} = {value:.5g}")
-    print("step response, transistor and model (ps): "
-          + ", ".join(f"{1e12 * a:.1f}/{1e12 * b:.1f}" for a, b in zip(response, model)), file=sys.stderr)
+    if response is not None and model is not None:
+        print("step response, transistor and model (ps): "
+              + ", ".join(f"{1e12 * a:.1f}/{1e12 * b:.1f}" for a, b in zip(response, model)), file=sys.stderr)
     return 0
 
 

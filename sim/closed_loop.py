@@ -138,9 +138,36 @@ def correction(reference, feedback, time, charge, threshold=CORRECTION_THRESHOLD
     return counted, agreed
 
 
+def grid_errors(reference_edges, feedback_edges, vco_edges, ratio):
+    """fb's error at each reference edge against the ideal count grid: where fb would fall if every reference
+    cycle held exactly ratio VCO cycles.
+
+    The grid starts at the fb edge nearest the first reference edge and moves by one VCO period, the reference
+    period over ratio, for each VCO cycle counted over or under the ratio. A divider held at ratio + 2 by a slip
+    a cycle keeps fb on the reference while the grid falls two VCO periods behind each cycle."""
+    edges = {}
+    for name, values in (("reference", reference_edges), ("feedback", feedback_edges), ("vco", vco_edges)):
+        values = np.asarray(values, dtype=float)
+        if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+            raise WaveformError(f"the {name} edges are not a finite, non-empty sequence")
+        edges[name] = values
+    reference = edges["reference"]
+    if reference.size < 2:
+        raise WaveformError("need 2 reference edges for a period")
+    if not ratio > 0:
+        raise WaveformError(f"ratio of {ratio!r}")
+    cycles = waveform.cycles_per_interval(reference, edges["vco"])
+
+    feedback = edges["feedback"]
+    start = feedback[np.argmin(np.abs(feedback - reference[0]))] - reference[0]
+    vco_period = (reference[-1] - reference[0]) / (reference.size - 1) / ratio
+    slipped = np.concatenate(([0.0], np.cumsum(cycles - ratio)))
+    return start - slipped * vco_period
+
+
 def loop_figures(table, ratio, vdd, after, vco_vector="v(xpll.op)", window=10):
-    """Phase error, VCO cycle counts and the correction's sign in every reference cycle after the loop closes;
-    the wander over the last window cycles when each of them holds ratio VCO cycles."""
+    """Phase error, VCO cycle counts and the correction's sign in every reference cycle after the loop closes,
+    and the wander over the last window cycles against the ideal count grid, whatever they count."""
     time = table["time"]
     reference = waveform.crossings(time, table["v(ref)"], vdd / 2)
     reference = reference[reference > after]
@@ -156,9 +183,9 @@ def loop_figures(table, ratio, vdd, after, vco_vector="v(xpll.op)", window=10):
     figures = {"initial_error_ps": errors[0] * 1e12, "final_error_ps": errors[-1] * 1e12,
                "cycles_min": int(counts.min()), "cycles_max": int(counts.max()),
                "correction_cycles": counted, "correction_ok": int(counted > 0 and agreed == counted)}
-    if waveform.holds_ratio(cycles[-window:], ratio):
-        last = waveform.phase_errors(reference[-(window + 1):], feedback)
-        figures["wander_ps"] = waveform.phase_wander(last) * 1e12
+    figures["counts_held"] = int(waveform.holds_ratio(cycles[-window:], ratio))
+    grid = grid_errors(reference[-(window + 1):], feedback, vco, ratio)
+    figures["wander_ps"] = waveform.phase_wander(grid) * 1e12
     return figures
 
 

@@ -15,14 +15,21 @@ def square(time, edges, width):
     return VDD * np.clip(value, 0, 1)
 
 
-def make_loop_table(error, wander_step=0.0, ratio=32, extra_cycle=None, vco_offset=1e-12, jitter=0.0):
+def make_loop_table(error, wander_step=0.0, ratio=32, extra_cycle=None, vco_offset=1e-12, jitter=0.0,
+                    follow=False):
     """Reference, fb and a VCO at ratio cycles a reference period; fb lags by error plus a ramp. The reference
-    edges move by jitter alternately late and early."""
+    edges move by jitter alternately late and early. With follow, the VCO runs ratio cycles from each fb edge to
+    the next, as a divider by ratio would have it."""
     cycles = 14
     time = np.arange(0, cycles * PERIOD, 0.5e-12)
     reference = np.arange(1, cycles) * PERIOD + jitter * (-1) ** np.arange(cycles - 1)
     feedback = reference + error + wander_step * np.arange(reference.size)
     vco_edges = list(np.arange(0, cycles * PERIOD, PERIOD / ratio) + vco_offset)
+    if follow:
+        marks = np.concatenate([[feedback[0] - PERIOD], feedback, [feedback[-1] + PERIOD]])
+        phases = np.arange(-ratio, ratio * (marks.size - 2) + 1) / ratio
+        vco_edges = np.interp(phases, np.arange(-1, marks.size - 1), marks) - vco_offset
+        vco_edges = list(vco_edges[(vco_edges > 0) & (vco_edges < time[-1] - 10e-12)])
     if extra_cycle is not None:
         vco_edges.append(reference[extra_cycle] + PERIOD / (2 * ratio))
         vco_edges.sort()

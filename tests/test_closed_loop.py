@@ -4,6 +4,7 @@ import pytest
 from sim import closed_loop, waveform
 from sim.decks import FILTER_NODE, REFERENCE_PERIOD
 from sim.spice import SimulationError
+from sim.waveform import WaveformError
 
 VDD = 0.7
 PERIOD = REFERENCE_PERIOD
@@ -42,14 +43,102 @@ def test_correction_needs_an_error_above_the_threshold(loop_table):
 
 
 def test_loop_figures_measure_a_ramp_as_wander(loop_table):
-    figures = closed_loop.loop_figures(loop_table(0, wander_step=2e-12), 32, VDD, after=0.5 * PERIOD)
+    figures = closed_loop.loop_figures(loop_table(0, wander_step=2e-12, follow=True), 32, VDD, after=0.5 * PERIOD)
     assert figures["wander_ps"] == pytest.approx(20, abs=0.5)
+    assert figures["counts_held"] == 1
 
 
-def test_loop_figures_withhold_wander_when_a_cycle_miscounts(loop_table):
+def test_loop_figures_put_a_miscounted_cycle_in_the_wander(loop_table):
+    # one VCO cycle over the count moves the grid by one VCO period, 125 ps
     figures = closed_loop.loop_figures(loop_table(0, extra_cycle=8), 32, VDD, after=0.5 * PERIOD)
-    assert "wander_ps" not in figures
+    assert figures["wander_ps"] == pytest.approx(125, abs=0.5)
     assert figures["cycles_max"] == 33
+    assert figures["counts_held"] == 0
+
+
+def test_loop_figures_fail_a_divider_held_at_two_over(loop_table):
+    # fb stays 10 ps behind the reference while the VCO runs 34 cycles in each: the grid falls two VCO
+    # periods, 250 ps, behind each cycle, 2.5 ns over ten
+    figures = closed_loop.loop_figures(loop_table(10e-12, ratio=34, follow=True), 32, VDD, after=0.5 * PERIOD)
+    assert figures["final_error_ps"] == pytest.approx(10, abs=0.5)
+    assert figures["cycles_min"] == figures["cycles_max"] == 34
+    assert figures["counts_held"] == 0
+    assert figures["wander_ps"] == pytest.approx(2500, abs=1)
+
+
+def test_loop_figures_need_fb(loop_table):
+    table = loop_table(0)
+    del table["v(fb)"]
+    with pytest.raises(KeyError):
+        closed_loop.loop_figures(table, 32, VDD, after=0.5 * PERIOD)
+
+
+# COUNT GRID
+RATIO = 32
+VCO_PERIOD = PERIOD / RATIO
+
+
+def divided(delays, counts, lead=12e-12):
+    """Reference edges, fb edges that lag them by delays, and VCO edges that run counts[k] cycles from fb edge k
+    to the next and lead each fb edge by lead."""
+    reference = (1 + np.arange(len(delays))) * PERIOD
+    feedback = reference + np.asarray(delays)
+    marks = np.concatenate([[0.0], np.cumsum(counts)])
+    last = int(marks[-1]) + 2 * RATIO
+    whole = np.arange(-counts[0], last + 1)
+    times = np.concatenate([[feedback[0] - PERIOD], feedback, [feedback[-1] + PERIOD]])
+    places = np.concatenate([[-counts[0]], marks, [marks[-1] + counts[-1]]])
+    vco = np.interp(whole, places, times) - lead
+    return reference, feedback, vco[(vco > 0.1 * PERIOD) & (vco < feedback[-1] + 0.9 * PERIOD)]
+
+
+def test_grid_errors_of_a_clean_record_are_fb_errors():
+    delays = (37 + 1.5 * np.sin(np.arange(11) * np.pi / 2)) * 1e-12
+    reference, feedback, vco = divided(delays, np.full(10, RATIO))
+    errors = closed_loop.grid_errors(reference, feedback, vco, RATIO)
+    # the grid's VCO period is the nominal one, so the errors move with fb's wander by a few hundredths of a ps
+    assert errors == pytest.approx(delays, abs=0.05e-12)
+    assert waveform.phase_wander(errors) == pytest.approx(3e-12, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("extra", [2, -2])
+def test_grid_errors_of_a_slip_every_cycle(extra):
+    # fb 20 ps behind every reference edge, and ratio + extra VCO cycles between fb edges
+    reference, feedback, vco = divided(np.full(11, 20e-12), np.full(10, RATIO + extra))
+    errors = closed_loop.grid_errors(reference, feedback, vco, RATIO)
+    assert errors[0] == pytest.approx(20e-12, abs=0.01e-12)
+    assert np.diff(errors) == pytest.approx(np.full(10, -extra * VCO_PERIOD), abs=0.01e-12)
+    assert waveform.phase_wander(errors) == pytest.approx(2500e-12, abs=0.1e-12)
+
+
+def test_grid_errors_of_one_slip_in_either_place():
+    counts = np.full(10, RATIO)
+    early, late = counts.copy(), counts.copy()
+    early[1], late[8] = RATIO + 1, RATIO + 1
+    for counted in (early, late):
+        errors = closed_loop.grid_errors(*divided(np.full(11, 5e-12), counted), RATIO)
+        assert waveform.phase_wander(errors) == pytest.approx(VCO_PERIOD, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("change", ["nan fb", "empty fb", "unsorted reference", "one reference edge",
+                                    "reference past the vco", "zero ratio"])
+def test_grid_errors_of_garbled_edges_fail(change):
+    reference, feedback, vco = divided(np.full(11, 5e-12), np.full(10, RATIO))
+    ratio = RATIO
+    if change == "nan fb":
+        feedback[3] = np.nan
+    elif change == "empty fb":
+        feedback = feedback[:0]
+    elif change == "unsorted reference":
+        reference[[2, 3]] = reference[[3, 2]]
+    elif change == "one reference edge":
+        reference = reference[:1]
+    elif change == "reference past the vco":
+        reference = np.append(reference, vco[-1] + PERIOD)
+    else:
+        ratio = 0
+    with pytest.raises(WaveformError):
+        closed_loop.grid_errors(reference, feedback, vco, ratio)
 
 
 # LOCKED POWER

@@ -6,7 +6,7 @@ import pytest
 
 from benches import loop, model
 from sim.decks import FILTER_NODE, REFERENCE_PERIOD
-from sim.spice import SimulationError
+from sim.waveform import WaveformError
 
 VDD = 0.7
 PERIOD = REFERENCE_PERIOD
@@ -19,14 +19,26 @@ def test_settling_figures_count_whole_cycles_of_the_phase(loop_table):
     figures = loop.settling_figures(table, 32, VDD, after=0.5 * PERIOD)
     assert figures["settle_initial_error_ps"] == pytest.approx(-20, abs=0.5)
     assert figures["settle_wander_ps"] == pytest.approx(0, abs=0.5)
+    assert figures["settle_counts_held"] == 1
 
 
-def test_settling_figures_fail_at_the_wrong_ratio(loop_table):
+def test_settling_figures_measure_the_wrong_ratio_on_the_grid(loop_table):
+    # a VCO one cycle short in each reference cycle leaves the grid one VCO period, 125 ps, ahead each cycle
     table = loop_table(0)
     table["v(phase)"] = table["time"] * 31 / PERIOD
     table[f"v({FILTER_NODE})"] = table["v(vctrl)"]
-    with pytest.raises(SimulationError):
-        loop.settling_figures(table, 32, VDD, after=0.5 * PERIOD)
+    figures = loop.settling_figures(table, 32, VDD, after=0.5 * PERIOD)
+    assert figures["settle_counts_held"] == 0
+    assert figures["settle_cycles_min"] == figures["settle_cycles_max"] == 31
+    assert figures["settle_wander_ps"] == pytest.approx(1250, abs=1)
+
+
+def test_settling_figures_need_ten_cycles(loop_table):
+    table = loop_table(0)
+    table["v(phase)"] = table["time"] * 32 / PERIOD
+    table[f"v({FILTER_NODE})"] = table["v(vctrl)"]
+    with pytest.raises(WaveformError):
+        loop.settling_figures(table, 32, VDD, after=4.5 * PERIOD)
 
 
 @pytest.mark.parametrize("argv", [["--swaps"], ["--subdecks", "4", "7", "0.3"]], ids=["swaps", "subdecks"])
@@ -75,7 +87,9 @@ def stubbed_bench(tmp_path, monkeypatch):
     monkeypatch.setattr(calibration, "pick_codes", lambda folder, target: (codes, {}))
     monkeypatch.setattr(calibration, "oscillator_fit", lambda folder, codes: fit)
     monkeypatch.setattr(closed_loop, "settling_run", lambda *args: None)
-    monkeypatch.setattr(loop, "settling_figures", lambda *args: {"settle_vctrl_v": 0.3})
+    settled = {"settle_vctrl_v": 0.3, "settle_cycles_min": 32, "settle_cycles_max": 32, "settle_counts_held": 1,
+               "settle_wander_ps": 3.0}
+    monkeypatch.setattr(loop, "settling_figures", lambda *args: settled)
     monkeypatch.setattr(calibration, "held_for", lambda *args: (0.3, 8.0e9))
     # The stand-in binds its arguments to the model bench's signature, so a call that no longer fits fails.
     def pump_run(*args):
@@ -86,7 +100,7 @@ def stubbed_bench(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "filter_values", lambda *args: {"r": 1e4, "c1": 1e-11, "c2": 1.7e-13})
     monkeypatch.setattr(loop, "header_parameters", lambda folder: {"temp": 25.0})
     (tmp_path / "blocks.spice").write_text("")
-    scale = {"response": 1.0}
+    scale = {"response": 1.0, "settled": settled}
 
     def step_pair(folder, codes, cycles, error, held, step, sequence):
         model = loop_analysis.sampled_step_response(loop.loop_model(folder, codes, fit, held, VDD), PERIOD,
@@ -119,3 +133,34 @@ def test_bench_fails_a_wrong_response(stubbed_bench, capsys, scale):
     stubbed_bench["response"] = scale
     assert loop.main() == 0
     assert printed(capsys.readouterr().out)["step_error_pct"] > 20
+
+
+def test_bench_prints_the_wander_of_a_settling_run_that_holds_no_count(stubbed_bench, capsys):
+    stubbed_bench["settled"].update({"settle_cycles_min": 30, "settle_cycles_max": 35, "settle_counts_held": 0,
+                                     "settle_wander_ps": 900.0})
+    assert loop.main() == 0
+    output = capsys.readouterr()
+    figures = printed(output.out)
+    assert figures["phase_wander_ps"] == 900.0
+    assert (figures["cycles_min"], figures["cycles_max"]) == (30, 35)
+    assert "step_error_pct" not in figures
+    assert "does not hold 32 VCO cycles" in output.err
+
+
+def test_bench_prints_the_wander_of_a_slipping_run(stubbed_bench, capsys, monkeypatch, loop_table):
+    from sim import closed_loop
+
+    # run A with its VCO at 34 cycles a reference cycle and fb on the reference, and a stepped run that lost fb
+    def step_pair(folder, codes, cycles, error, held, step, sequence):
+        table = loop_table(10e-12, ratio=34, follow=True)
+        lost = dict(table, **{"v(fb)": np.zeros(table["time"].size)})
+        return table, lost, 0.5 * PERIOD
+
+    monkeypatch.setattr(closed_loop, "step_pair", step_pair)
+    assert loop.main() == 0
+    output = capsys.readouterr()
+    figures = printed(output.out)
+    assert figures["phase_wander_ps"] == pytest.approx(2500, abs=1)
+    assert figures["cycles_min"] == figures["cycles_max"] == 34
+    assert "step_error_pct" not in figures
+    assert "no step response" in output.err
