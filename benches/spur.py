@@ -19,15 +19,19 @@ PERIOD = 1 / REFERENCE_HZ
 HARMONICS = 5
 
 # The reference and fb rise at 1 ns and every period after. The last full period, from half a nanosecond before
-# the fourth edge, is judged; the one before it shows how far the run has settled.
+# the third edge, is judged; the one before it shows how far the run has settled.
 FIRST_EDGE = 1e-9
-STOP = FIRST_EDGE + 4 * PERIOD - 0.4e-9
-WINDOW = FIRST_EDGE + 3 * PERIOD - 0.5e-9
+STOP = FIRST_EDGE + 3 * PERIOD - 0.4e-9
+WINDOW = FIRST_EDGE + 2 * PERIOD - 0.5e-9
 
-# A static offset beyond this takes another run with fb moved by it, since the pump's own edges then no longer
-# stand still while fb moves. A steady current on vctrl can take more than two.
+# The step limit sets the run's cost, since it alone limits the points between the pump's pulses. 4 ps ran twice
+# as fast as 2 ps but moved one seed's first harmonic by 1 dB at typical, so 2 ps stays; 1 ps is the fallback.
+STEP_LIMITS = ("2p", "1p")
+
+# A static offset beyond this takes a second run with fb moved by it, since the pump's own edges then no longer
+# stand still while fb moves. Where the second run still misses by more, the two runs' charges give the real
+# charge per unit of fb's move, and the second run is moved the rest of the way with it.
 OFFSET_RERUN = 50e-12
-RUNS = 4
 
 
 # FILTER
@@ -47,60 +51,100 @@ def filter_impedance(folder, vdd):
 # TRANSIENT
 def transient(folder, name, lines):
     """The detector run to STOP, written to NAME.txt. ngspice can stop on a step of about 1e-24 s at a breakpoint,
-    a rounding remainder of the 2 ps step limit; the run then goes again at a 1 ps limit."""
-    for limit in ("2p", "1p"):
+    a rounding remainder of the step limit; the run then goes again at the next limit."""
+    for limit in STEP_LIMITS:
         control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {STOP:.4e} 0 {limit} uic",
                    f"wrdata {name}.txt v(ref) i(vctrl)", ".endc", ".end"]
         try:
             return model.simulate(folder, name, lines + control)
         except SimulationError:
             log = Path(folder) / f"{name}.log"
-            if limit == "1p" or not log.is_file() or not step_vanished(log.read_text()):
+            if limit == STEP_LIMITS[-1] or not log.is_file() or not step_vanished(log.read_text()):
                 raise
 
 
 # SEEDS
+def detector_run(folder, name, netlist, vdd, code, voltage, moved):
+    """One detector run with fb moved early by moved: the harmonics and net charge of the judged period and of the
+    period before it, and the reference edge's place in the period."""
+    lines = model.detector_lines(f"Spur {name}", netlist, Path(folder) / f"pump_{name}_parked.txt", vdd, code,
+                                 voltage, fb_delay=-moved)
+    transient(folder, f"spur_{name}", lines)
+    table = waveform.read_table(Path(folder) / f"spur_{name}.txt")
+    edges = waveform.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")
+    edge = edges[(edges > WINDOW) & (edges < WINDOW + PERIOD)]
+    if edge.size != 1:
+        raise SpurError(f"{name}: {edge.size} reference edges in the judged period")
+    phasors, charge = spur.harmonics(table["time"], table["i(vctrl)"], WINDOW, PERIOD, HARMONICS)
+    earlier, earlier_charge = spur.harmonics(table["time"], table["i(vctrl)"], WINDOW - PERIOD, PERIOD, HARMONICS)
+    print(f"{name}: fb {moved * 1e12:+.1f} ps early, net charge {charge * 1e15:+.3f} fC", file=sys.stderr)
+    return {"moved": moved, "phasors": phasors, "charge": charge, "earlier": earlier,
+            "earlier_charge": earlier_charge, "edge": float(edge[0]) - WINDOW}
+
+
 def seed_run(folder, text, seed, sigma, vdd, temperature, code, voltage, impedance, kvco, start):
     """One seed: pump currents and standby leakage at the 8 GHz point, then the detector into the pump with vctrl
-    held there, and the sidebands of the filter's ripple once the loop has cancelled the net charge."""
+    held there, and the sidebands of the filter's ripple once the loop has cancelled the net charge. A loop that
+    cannot cancel it, or a pump current that is not positive, gives the sidebands of the ripple that no offset
+    cancels, held at least at the carrier, and the reason."""
     netlist = model.seed_netlist(folder, text, seed, sigma)
     name = f"seed{seed}"
     figures = model.seed_pump_run(folder, f"pump_{name}", netlist, vdd, temperature, code, voltage, start)
-
-    moved = 0.0
-    for attempt in range(RUNS):
-        lines = model.detector_lines(f"Spur {name}", netlist, Path(folder) / f"pump_{name}_parked.txt", vdd, code,
-                                     voltage, fb_delay=-moved)
-        transient(folder, f"spur_{name}", lines)
-        table = waveform.read_table(Path(folder) / f"spur_{name}.txt")
-        edges = waveform.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")
-        edge = edges[(edges > WINDOW) & (edges < WINDOW + PERIOD)]
-        if edge.size != 1:
-            raise SpurError(f"{name}: {edge.size} reference edges in the judged period")
-        phasors, charge = spur.harmonics(table["time"], table["i(vctrl)"], WINDOW, PERIOD, HARMONICS)
-        earlier, earlier_charge = spur.harmonics(table["time"], table["i(vctrl)"], WINDOW - PERIOD, PERIOD,
-                                                 HARMONICS)
-        result, offset = spur.locked(phasors, charge, PERIOD, float(edge[0]) - WINDOW, figures["up_a"],
-                                     figures["down_a"])
-        before, _ = spur.locked(earlier, earlier_charge, PERIOD, float(edge[0]) - WINDOW, figures["up_a"],
-                                figures["down_a"])
-        if abs(offset) <= OFFSET_RERUN:
-            break
-        if abs(moved + offset) > PERIOD / 4:
-            raise SpurError(f"{name}: a static offset of {(moved + offset) * 1e12:.0f} ps, more than a quarter of "
-                            f"the reference period, so the loop would not lock")
-        moved += offset
-    else:
-        raise SpurError(f"{name}: a static offset of {(moved + offset) * 1e12:.1f} ps after {RUNS} runs")
-
-    ripple = np.abs(result) * impedance
+    up, down = figures["up_a"], figures["down_a"]
     offsets = REFERENCE_HZ * np.arange(1, HARMONICS + 1)
-    sidebands = spur.spur_dbc(ripple, kvco, offsets)
-    worst, order = spur.worst(sidebands)
-    figures.update({"offset_ps": (moved + offset) * 1e12, "charge_fc": charge * 1e15,
-                    "settle_db": 20 * math.log10(abs(result[0]) / abs(before[0])),
-                    "ripple_uv": ripple[0] * 1e6, "spur_dbc": worst, "spur_harmonic": order + 1,
-                    "runs": attempt + 1})
+
+    # LOCK IN TWO RUNS AT MOST
+    runs = [detector_run(folder, name, netlist, vdd, code, voltage, 0.0)]
+    reason = None
+    if not (up > 0 and down > 0):
+        reason = f"a pump current is not positive (up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA)"
+    else:
+        last = runs[0]
+        result, offset = spur.locked(last["phasors"], last["charge"], PERIOD, last["edge"], up, down)
+        before, _ = spur.locked(last["earlier"], last["earlier_charge"], PERIOD, last["edge"], up, down)
+        if OFFSET_RERUN < abs(offset) <= PERIOD / 4:
+            runs.append(detector_run(folder, name, netlist, vdd, code, voltage, offset))
+            first, last = runs
+            result, offset = spur.locked(last["phasors"], last["charge"], PERIOD, last["edge"], up, down)
+            before, _ = spur.locked(last["earlier"], last["earlier_charge"], PERIOD, last["edge"], up, down)
+
+            # Beyond the pulse model's reach the two runs' line takes over: the charge falls as fb moves early,
+            # and the harmonics are taken along the same line to where it crosses zero.
+            if abs(offset) > OFFSET_RERUN:
+                slope = (last["charge"] - first["charge"]) / (last["moved"] - first["moved"])
+                if slope < 0:
+                    share = first["charge"] / (first["charge"] - last["charge"])
+                    result = first["phasors"] + share * (last["phasors"] - first["phasors"])
+                    before = first["earlier"] + share * (last["earlier"] - first["earlier"])
+                    offset = first["moved"] + share * (last["moved"] - first["moved"]) - last["moved"]
+                else:
+                    reason = (f"moving fb {last['moved'] * 1e12:+.0f} ps moved the net charge from "
+                              f"{first['charge'] * 1e15:+.2f} to {last['charge'] * 1e15:+.2f} fC, not towards zero")
+        total = last["moved"] + offset
+        if reason is None and abs(total) > PERIOD / 4:
+            reason = (f"a static offset of {total * 1e12:.0f} ps, more than a quarter of the reference period, "
+                      "so the loop would not lock")
+
+    # SIDEBANDS
+    if reason is None:
+        ripple = np.abs(result) * impedance
+        sidebands = spur.spur_dbc(ripple, kvco, offsets)
+        worst, order = spur.worst(sidebands)
+        figures.update({"locked": 1, "offset_ps": total * 1e12, "charge_fc": last["charge"] * 1e15,
+                        "settle_db": 20 * math.log10(abs(result[0]) / abs(before[0]))})
+    else:
+        last = min(runs, key=lambda run: abs(run["charge"]))
+        current = spur.uncancelled(last["phasors"], last["charge"], PERIOD)
+        before = spur.uncancelled(last["earlier"], last["earlier_charge"], PERIOD)
+        ripple = current * impedance
+        sidebands = spur.spur_dbc(ripple, kvco, offsets)
+        worst, order = spur.unlocked_dbc(sidebands)
+        print(f"{name}: the loop cannot lock: {reason}; the ripple that no offset cancels gives "
+              f"{max(sidebands):.2f} dBc, held at {worst:.2f} dBc", file=sys.stderr)
+        figures.update({"locked": 0, "charge_fc": last["charge"] * 1e15,
+                        "settle_db": 20 * math.log10(current[0] / before[0])})
+    figures.update({"ripple_uv": ripple[0] * 1e6, "spur_dbc": worst, "spur_harmonic": order + 1,
+                    "runs": len(runs)})
     for number, value in enumerate(sidebands, start=1):
         figures[f"spur_{number}_dbc"] = value
     return figures
@@ -139,8 +183,11 @@ def main():
         for seed in range(1, count + 1):
             seeds[seed] = seed_run(folder, text, seed, sigma, vdd, parameters["temp"], code, voltage, impedance,
                                    kvco, Path(folder) / "pump_nominal_parked.txt")
-            print(f"seed {seed}: spur {seeds[seed]['spur_dbc']:.2f} dBc, offset {seeds[seed]['offset_ps']:.2f} ps",
-                  file=sys.stderr)
+            if seeds[seed]["locked"]:
+                print(f"seed {seed}: spur {seeds[seed]['spur_dbc']:.2f} dBc, offset {seeds[seed]['offset_ps']:.2f} ps",
+                      file=sys.stderr)
+            else:
+                print(f"seed {seed}: spur {seeds[seed]['spur_dbc']:.2f} dBc, the loop cannot lock", file=sys.stderr)
     except OutOfRange as error:
         print(f"spur: {error}", file=sys.stderr)
         return 1
@@ -158,17 +205,24 @@ def main():
     for order, value in enumerate(impedance, start=1):
         results[f"filter_{order}_ohm"] = value
     for seed, figures in seeds.items():
-        mismatch = 200 * (figures["up_a"] - figures["down_a"]) / (figures["up_a"] + figures["down_a"])
-        figures.update({"up_ua": figures.pop("up_a") * 1e6, "down_ua": figures.pop("down_a") * 1e6,
-                        "mismatch_pct": mismatch, "leakage_na": figures.pop("leakage_a") * 1e9})
+        up, down = figures.pop("up_a"), figures.pop("down_a")
+        figures.update({"up_ua": up * 1e6, "down_ua": down * 1e6, "leakage_na": figures.pop("leakage_a") * 1e9})
+        if up + down > 0:
+            figures["mismatch_pct"] = 200 * (up - down) / (up + down)
         for name, value in figures.items():
             results[f"seed{seed}_{name}"] = value
+
+    # A seed that cannot lock has no offset, and one whose currents do not sum positive no mismatch
+    results["unlocked_seeds"] = sum(1 for figures in seeds.values() if not figures["locked"])
     for quantity, unit in (("mismatch", "pct"), ("leakage", "na"), ("offset", "ps")):
-        values = [figures[f"{quantity}_{unit}"] for figures in seeds.values()]
-        value, place = spur.worst_magnitude(values)
+        counted = {seed: figures[f"{quantity}_{unit}"] for seed, figures in seeds.items()
+                   if f"{quantity}_{unit}" in figures}
+        if not counted:
+            continue
+        value, place = spur.worst_magnitude(counted.values())
         results[f"{quantity}_worst_{unit}"] = value
-        results[f"{quantity}_worst_seed"] = list(seeds)[place]
-        results[f"{quantity}_mean_{unit}"] = float(np.mean(values))
+        results[f"{quantity}_worst_seed"] = list(counted)[place]
+        results[f"{quantity}_mean_{unit}"] = float(np.mean(list(counted.values())))
     worst, place = spur.worst([figures["spur_dbc"] for figures in seeds.values()])
     results["spur_worst_seed"] = list(seeds)[place]
     used_seconds = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime

@@ -72,6 +72,31 @@ def spur_dbc(ripple_v, kvco_hz_per_v, offset_hz):
     return 20 * np.log10(index / 2)
 
 
+# UNLOCKED LOOP
+# A loop that cannot lock has no clean carrier, so its spur figure is never below the carrier itself. This is
+# the one place that sets how far a loop that cannot lock fails.
+UNLOCKED_FLOOR_DBC = 0.0
+
+
+def uncancelled(phasors, charge, period):
+    """Peak current at each harmonic of a run whose net charge no offset cancels: the ripple as measured, plus
+    the steady part at its largest. The net charge each period, as one pulse anywhere in the period, adds at most
+    2 |Q| / T to every harmonic, so no placement of the cancelling charge leaves more."""
+    phasors = np.asarray(phasors)
+    if phasors.ndim != 1 or phasors.size == 0 or not np.all(np.isfinite(phasors)):
+        raise SpurError("no harmonics, or one that is not finite")
+    if not (math.isfinite(charge) and period > 0):
+        raise SpurError("the net charge is not finite or the period is not positive")
+    return np.abs(phasors) + 2 * abs(charge) / period
+
+
+def unlocked_dbc(sidebands):
+    """The spur figure of a loop that cannot lock: its worst sideband, held at least at UNLOCKED_FLOOR_DBC, and
+    that sideband's position."""
+    value, position = worst(sidebands)
+    return max(value, UNLOCKED_FLOOR_DBC), position
+
+
 def worst(values):
     """The highest sideband and its position."""
     values = list(values)

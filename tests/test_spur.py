@@ -1,10 +1,13 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from sim import spur
+from benches import spur as bench
+from sim import spur, waveform
 from sim.spur import SpurError
+from sim.waveform import WaveformError
 
 PERIOD = 4e-9
 
@@ -153,3 +156,184 @@ def test_worst_magnitude_in_either_order():
 def test_worst_magnitude_of_nothing_fails(values):
     with pytest.raises(SpurError):
         spur.worst_magnitude(values)
+
+
+# UNLOCKED LOOP
+def test_uncancelled_adds_the_steady_part_to_each_harmonic():
+    phasors = np.array([3e-6 + 4e-6j, -1e-6])
+    current = spur.uncancelled(phasors, -2e-15, PERIOD)
+    assert current == pytest.approx([5e-6 + 1e-6, 1e-6 + 1e-6], rel=1e-9)
+    assert spur.uncancelled(phasors, 2e-15, PERIOD) == pytest.approx(current, rel=1e-9)
+
+
+def test_uncancelled_bounds_any_placement_of_the_cancelling_pulse():
+    phasors, charge = window(*cycle([(EDGE, EDGE + RESET, UP - DOWN)]))
+    bound = spur.uncancelled(phasors, charge, PERIOD)
+    for begin in np.linspace(0, PERIOD, 17)[:-1]:
+        placed = phasors + spur.pulse_phasors(-charge / 30e-12, begin, 30e-12, PERIOD, 4)
+        assert np.all(np.abs(placed) <= bound * (1 + 1e-9))
+
+
+@pytest.mark.parametrize("phasors, charge, period", [
+    ([], 1e-15, PERIOD), ([1e-6, math.nan], 1e-15, PERIOD), ([1e-6], math.inf, PERIOD), ([1e-6], 1e-15, 0.0)])
+def test_uncancelled_of_garbled_input_fails(phasors, charge, period):
+    with pytest.raises(SpurError):
+        spur.uncancelled(np.array(phasors, dtype=complex), charge, period)
+
+
+@pytest.mark.parametrize("sidebands, expected", [
+    ([-40.0, -30.0], (0.0, 1)), ([-30.0, -40.0], (0.0, 0)),
+    ([6.4, 0.9], (6.4, 0)), ([0.9, 6.4], (6.4, 1))])
+def test_unlocked_figure_is_never_below_the_carrier(sidebands, expected):
+    assert spur.UNLOCKED_FLOOR_DBC == 0.0
+    assert spur.unlocked_dbc(sidebands) == expected
+
+
+@pytest.mark.parametrize("sidebands", [[], [-3.0, math.nan]])
+def test_unlocked_figure_of_nothing_fails(sidebands):
+    with pytest.raises(SpurError):
+        spur.unlocked_dbc(sidebands)
+
+
+# SEEDS ON HAND-MADE PUMPS
+# The seed's runs with the pump points and ngspice replaced: each detector run writes a current record, from a
+# case file or a pump model, at 0.5 ps as ngspice would.
+CASES = Path(__file__).parent / "cases"
+IMPEDANCE = np.array([3500.0, 1840.0, 1240.0, 930.0, 750.0])
+KVCO = 5e9
+VDD = 0.7
+SAMPLE = 0.5e-12
+
+
+def case_record(name):
+    def record(delay):
+        table = waveform.read_table(CASES / name)
+        return table["time"], table["v(ref)"], table["i(vctrl)"]
+    return record
+
+
+def model_pump(up, down, steady, reset=60e-12):
+    """A pump that the detector drives: up from the reference edge and dn from fb's, both until the later edge
+    plus the reset, and a steady current on vctrl. The edges cross half the supply 15 ps after 1 ns and every
+    period after."""
+    def record(delay):
+        time = np.arange(0.0, bench.STOP + SAMPLE, SAMPLE)
+        reference = 1.015e-9 + PERIOD * np.arange(3)
+        current = np.full(time.size, steady)
+        for edge in reference:
+            end = max(edge, edge + delay) + reset
+            current += up * ((time >= edge) & (time < end)) - down * ((time >= edge + delay) & (time < end))
+        corners = [(edge + shift, high) for edge in reference
+                   for shift, high in ((-15e-12, 0), (15e-12, 1), (1.985e-9, 1), (2.015e-9, 0))]
+        level = VDD * np.interp(time, *zip(*corners))
+        return time, level, current
+    return record
+
+
+@pytest.fixture
+def stubbed_seed(tmp_path, monkeypatch):
+    state = {"pump": {"up_a": 40e-6, "down_a": 40e-6, "leakage_a": 1e-11}, "record": None, "delays": []}
+    monkeypatch.setattr(bench.model, "seed_netlist", lambda folder, text, seed, sigma: f"blocks_seed{seed}.spice")
+    monkeypatch.setattr(bench.model, "seed_pump_run", lambda *args: dict(state["pump"]))
+    monkeypatch.setattr(bench.model, "detector_lines", lambda *args, fb_delay=0.0: [fb_delay])
+
+    def transient(folder, name, lines):
+        state["delays"].append(lines[0])
+        time, reference, current = state["record"](lines[0])
+        grid = np.arange(0.0, min(time[-1], bench.STOP), SAMPLE)
+        rows = np.column_stack([grid, np.interp(grid, time, reference), np.interp(grid, time, current)])
+        np.savetxt(Path(folder) / f"{name}.txt", rows, header="time v(ref) i(vctrl)", comments="")
+
+    monkeypatch.setattr(bench, "transient", transient)
+
+    def run():
+        return bench.seed_run(tmp_path, "", 1, 0.02, VDD, 25.0, 3, 0.34, IMPEDANCE, KVCO, None)
+    state["run"] = run
+    return state
+
+
+def by_hand(current_a):
+    """First sideband of a first harmonic current through the first |Z|, as spur_dbc has it."""
+    return 20 * math.log10(KVCO * current_a * IMPEDANCE[0] / bench.REFERENCE_HZ / 2)
+
+
+def test_seed_with_the_down_pair_swapped(stubbed_seed, capsys):
+    # -30 uA whenever dn is low, +40 uA in the 60 ps reset pulse: a net -115.8 fC, the pulse's 70 uA at the first
+    # harmonic 2.1 uA, and the steady part 57.9 uA
+    stubbed_seed.update(record=case_record("spur_down_swapped.txt"), pump={"up_a": 10e-6, "down_a": 0.0,
+                                                                         "leakage_a": 1e-11})
+    figures = stubbed_seed["run"]()
+    harmonic = 2 * 70e-6 * 60e-12 / PERIOD * np.sinc(60e-12 / PERIOD)
+    assert figures["charge_fc"] == pytest.approx(-115.8, abs=0.05)
+    assert figures["spur_1_dbc"] == pytest.approx(by_hand(harmonic + 2 * 115.8e-15 / PERIOD), abs=0.01)
+    assert figures["spur_dbc"] == pytest.approx(6.44, abs=0.01)
+    assert (figures["locked"], figures["runs"], figures["spur_harmonic"]) == (0, 1, 1)
+    assert "offset_ps" not in figures
+    assert "a pump current is not positive" in capsys.readouterr().err
+
+
+def test_seed_whose_net_charge_never_moves(stubbed_seed, capsys):
+    # -4 uA steady and +24 uA in the reset pulse, whatever fb does: -14.56 fC, 364 ps of offset at 40 uA, and the
+    # second run moves nothing. Its sideband of -11 dBc is held at the carrier.
+    stubbed_seed["record"] = case_record("spur_steady_sink.txt")
+    figures = stubbed_seed["run"]()
+    assert stubbed_seed["delays"] == pytest.approx([0.0, 14.56e-15 / 40e-6], abs=0.1e-12)
+    harmonic = 2 * 24e-6 * 60e-12 / PERIOD * np.sinc(60e-12 / PERIOD)
+    assert figures["spur_1_dbc"] == pytest.approx(by_hand(harmonic + 2 * 14.56e-15 / PERIOD), abs=0.01)
+    assert figures["spur_1_dbc"] == pytest.approx(-11.06, abs=0.01)
+    assert figures["spur_dbc"] == 0.0
+    assert (figures["locked"], figures["runs"]) == (0, 2)
+    assert "not towards zero" in capsys.readouterr().err
+
+
+def test_seed_beyond_a_quarter_period(stubbed_seed, capsys):
+    # -16 fC of steady sink against an up current of 10 uA puts fb 1.6 ns late
+    stubbed_seed.update(record=model_pump(40e-6, 40e-6, -4e-6), pump={"up_a": 10e-6, "down_a": 40e-6,
+                                                                       "leakage_a": 1e-11})
+    figures = stubbed_seed["run"]()
+    assert (figures["locked"], figures["runs"]) == (0, 1)
+    assert figures["spur_dbc"] >= 0.0
+    assert "quarter of the reference period" in capsys.readouterr().err
+
+
+def test_seed_locks_in_one_run_near_coincidence(stubbed_seed):
+    # up 10% over down in the reset pulse: 0.24 fC, fb 6 ps early, as spur.locked has it
+    stubbed_seed["record"] = model_pump(44e-6, 40e-6, 0.0)
+    figures = stubbed_seed["run"]()
+    assert (figures["locked"], figures["runs"]) == (1, 1)
+    assert figures["offset_ps"] == pytest.approx(0.24e-15 / 40e-6 * 1e12, abs=0.1)
+
+
+@pytest.mark.parametrize("effective, expected", [(44e-6, 400e-12 - 1.6e-15 / 40e-6), (50e-6, 16e-15 / 50e-6),
+                                                 (34e-6, 16e-15 / 34e-6)])
+def test_seed_locks_in_two_runs_where_the_charge_is_linear(stubbed_seed, effective, expected):
+    # A 4 uA steady sink, -16 fC, with pump currents 10% and 25% over, and 15% under, the measured 40 uA. The
+    # second run, 400 ps late, leaves +1.6, +4.0 and -2.4 fC. The first is 40 ps of the measured current, within
+    # the pulse model's reach; the others take the two runs' line to where the charge is zero.
+    stubbed_seed["record"] = model_pump(effective, effective, -4e-6)
+    figures = stubbed_seed["run"]()
+    assert (figures["locked"], figures["runs"]) == (1, 2)
+    assert stubbed_seed["delays"][1] == pytest.approx(400e-12, abs=0.1e-12)
+    assert figures["offset_ps"] == pytest.approx(-expected * 1e12, abs=0.5)
+
+    # the same pump run once where its charge is zero
+    time, reference, current = model_pump(effective, effective, -4e-6)(16e-15 / effective)
+    phasors, charge = spur.harmonics(time, current, bench.WINDOW, PERIOD, 5)
+    assert abs(charge) < 0.02e-15
+    assert figures["spur_dbc"] == pytest.approx(spur.worst(spur.spur_dbc(np.abs(phasors) * IMPEDANCE, KVCO,
+                                                                         250e6 * np.arange(1, 6)))[0], abs=0.1)
+
+
+def test_seed_with_a_missing_record_fails(stubbed_seed, monkeypatch):
+    monkeypatch.setattr(bench, "transient", lambda folder, name, lines: None)
+    with pytest.raises(WaveformError):
+        stubbed_seed["run"]()
+
+
+def test_seed_with_a_garbled_record_fails(stubbed_seed, monkeypatch):
+    def transient(folder, name, lines):
+        (Path(folder) / f"{name}.txt").write_text((CASES / "spur_garbled.txt").read_text())
+
+    monkeypatch.setattr(bench, "transient", transient)
+    with pytest.raises(WaveformError):
+        stubbed_seed["run"]()
