@@ -29,8 +29,9 @@ WINDOW = FIRST_EDGE + 2 * PERIOD - 0.5e-9
 STEP_LIMITS = ("2p", "1p")
 
 # A static offset beyond this takes a second run with fb moved by it, since the pump's own edges then no longer
-# stand still while fb moves. Where the second run still misses by more, the two runs' charges give the real
-# charge per unit of fb's move, and the second run is moved the rest of the way with it.
+# stand still while fb moves. Where the second run still misses by more, the pump's currents in its pulses are
+# not the measured ones; the charge is linear in fb's move there, so the harmonics are taken along the line
+# through the two runs to where the charge is zero.
 OFFSET_RERUN = 50e-12
 
 
@@ -108,8 +109,7 @@ def seed_run(folder, text, seed, sigma, vdd, temperature, code, voltage, impedan
             result, offset = spur.locked(last["phasors"], last["charge"], PERIOD, last["edge"], up, down)
             before, _ = spur.locked(last["earlier"], last["earlier_charge"], PERIOD, last["edge"], up, down)
 
-            # Beyond the pulse model's reach the two runs' line takes over: the charge falls as fb moves early,
-            # and the harmonics are taken along the same line to where it crosses zero.
+            # Line through both runs; the charge falls as fb moves early
             if abs(offset) > OFFSET_RERUN:
                 slope = (last["charge"] - first["charge"]) / (last["moved"] - first["moved"])
                 if slope < 0:

@@ -1,4 +1,5 @@
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -337,3 +338,51 @@ def test_seed_with_a_garbled_record_fails(stubbed_seed, monkeypatch):
     monkeypatch.setattr(bench, "transient", transient)
     with pytest.raises(WaveformError):
         stubbed_seed["run"]()
+
+
+# BENCH FIGURES
+def seed_figures(spur_dbc, locked, up=40e-6, down=40e-6):
+    figures = {"up_a": up, "down_a": down, "leakage_a": 2e-11, "locked": locked, "spur_dbc": spur_dbc,
+               "runs": 1}
+    if locked:
+        figures["offset_ps"] = -12.0
+    return figures
+
+
+@pytest.fixture
+def stubbed_bench(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+
+    curve = SimpleNamespace(gain=lambda voltage: KVCO)
+    found = SimpleNamespace(choices={(32, 4): 0.34}, curves={4: curve}, classes={(32, 4): (None, 5)})
+    (tmp_path / "blocks.spice").write_text("")
+    monkeypatch.setattr(bench.decks, "open_bench", lambda *args, **kwargs: ("tt", tmp_path))
+    monkeypatch.setattr(bench.model, "header_parameters",
+                        lambda folder: {"vdd": VDD, "mmsamples": 2, "vthsigma": 0.02, "temp": 25.0})
+    monkeypatch.setattr(bench.model, "loop_choices", lambda *args: found)
+    monkeypatch.setattr(bench.model, "kept_band", lambda *args: 4)
+    monkeypatch.setattr(bench.model, "seed_pump_run", lambda *args: None)
+    monkeypatch.setattr(bench, "filter_impedance", lambda folder, vdd: IMPEDANCE)
+    monkeypatch.setattr(sys, "argv", ["spur"])
+    seeds = {}
+    monkeypatch.setattr(bench, "seed_run", lambda folder, text, seed, *args: dict(seeds[seed]))
+    return seeds
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_bench_takes_the_unlocked_seed_as_worst_in_either_order(stubbed_bench, capsys, order):
+    cases = {1: seed_figures(-55.0, 1), 2: seed_figures(0.0, 0, up=10e-6, down=-10e-6)}
+    stubbed_bench.update({seed: cases[place] for seed, place in zip((1, 2), order)})
+    assert bench.main() == 0
+    figures = printed(capsys.readouterr().out)
+    unlocked = order.index(2) + 1
+    assert figures["spur_dbc"] == 0.0
+    assert figures["spur_worst_seed"] == unlocked
+    assert figures["unlocked_seeds"] == 1
+    assert figures["offset_worst_seed"] == 3 - unlocked
+    assert figures["mismatch_worst_seed"] == 3 - unlocked
+    assert f"seed{unlocked}_mismatch_pct" not in figures

@@ -199,11 +199,23 @@ band 4, trim 7):
 The held run on the sub-deck is 0.008% from the whole deck's, well inside the 0.14% that would leave 20 ps of
 start transient. The whole deck's preset sat 0.2 to 0.4 mV above the sub-deck's level.
 
-**Lock figure.** `phase_wander_ps` comes from run A alone. It is printed only when each of the last ten
-reference cycles holds 32 VCO cycles and the correction has the right sign (vctrl rises when fb lags, falls
-when it leads). The VCO's cycles are counted by its phase, interpolated between its edges, and a cycle holds 32
-when it lies within a quarter cycle of it, since a whole-edge count reads 31 and 33 when a VCO edge sits on a
-reference edge. The power bench judges its cycles with the same check.
+**Lock figure.** `phase_wander_ps` comes from run A alone, over its last ten reference cycles, and is measured
+against the ideal count grid: at each reference edge, fb's error is taken where fb would fall if every
+reference cycle held exactly 32 VCO cycles. The grid starts at the fb edge nearest the first reference edge of
+the ten, and each VCO cycle counted over or under 32 moves it by one VCO period, the reference period over 32.
+In lock the divider puts fb on the grid, so the wander is fb's own. A divider held at N + 2 by a slip a cycle
+keeps fb on the reference while the grid falls 250 ps behind each cycle, 2.5 ns over the ten, where the
+wander of fb alone would pass. The VCO's cycles are counted by its phase, interpolated between its edges, and
+a cycle holds 32 when it lies within a quarter cycle of it, since a whole-edge count reads 31 and 33 when a VCO
+edge sits on a reference edge; `cycles_min`, `cycles_max` and `counts_held` stand beside the wander. The power
+bench judges its cycles with the same check.
+
+The wander is printed always. A run that does not hold the count prints its wander and count as measured, with
+its reason on stderr. Where the behavioural settling run does not hold it, its wander against the same grid and
+its count are the bench's figures and runs A and B are not made, since a loop that does not settle there will
+not hold the count on transistors either; `step_error_pct` is then not printed. Where runs A and B leave no
+step response, the lock figures are printed without it. The correction's sign (vctrl rises when fb lags,
+falls when it leads) is printed as `correction_ok` beside them, and a wrong sign goes to stderr.
 
 **Model agreement.** The transistor response is fb's phase error in B less that in A at each reference edge
 from the step on, so the start transient cancels while the pump stays linear. The bench checks that both runs
@@ -389,20 +401,34 @@ vthsigma on every device of the detector, pump and bias, and then:
   reached by a sweep of temperature from 25 C as in the model bench, or by a plain op at the corner where the
   sweep stops.
 - **Detector into the pump.** ref and fb at 250 MHz through 200 ohm, vctrl held at the 8 GHz point through
-  100 ohm, from the pump's parked solution with uic; 4 reference periods at a 2 ps step, or 1 ps where ngspice
+  100 ohm, from the pump's parked solution with uic; 3 reference periods at a 2 ps step, or 1 ps where ngspice
   stops on a rounding remainder at a breakpoint. The current into vctrl over the last period gives the
-  harmonics 1 to 5 and the net charge.
+  harmonics 1 to 5 and the net charge; the period before it gives `settle_db`.
 - **Lock.** The loop moves fb until the net charge is zero: fb earlier by Q / Idown where charge flows into the
   filter, which adds the down current alone before the edge, or later by -Q / Iup, which adds the up current
-  alone after it and delays the rest. An offset over 50 ps runs again with fb moved by it, up to four runs in
-  all.
+  alone after it and delays the rest. An offset over 50 ps takes a second run with fb moved by it. Where the
+  second run still misses by more than 50 ps, the measured currents are not the pump's own in its pulses, so
+  the two runs' charges give the charge per picosecond of fb's move, and the harmonics are taken along the same
+  line to where the charge crosses zero. Two runs at most.
+- **A loop that cannot lock.** A pump current that is not positive, an offset beyond a quarter of the period,
+  or a second run that does not move the charge towards zero, leaves a loop that cannot lock. That seed's figure
+  is the spur of the ripple that no offset cancels: each harmonic as measured in the run with the least net
+  charge, plus 2 |Q| / T, the most that a pulse carrying the net charge adds to any harmonic, through |Z| and
+  Kvco as below. Such a loop has no clean carrier, so the figure is held at 0 dBc at least
+  (`UNLOCKED_FLOOR_DBC` in `sim/spur.py`, the one place that sets it). The reason goes to stderr, the seed
+  prints `locked = 0` and no offset, and the bench goes on to the next seed.
 - **Sidebands.** The filter's impedance at each harmonic comes from an AC run of the filter alone; the ripple
   on vctrl is the harmonic times it. A ripple A at f deviates the output by Kvco A, so each sideband is
   20 log10(Kvco A / 2f) against the carrier. `spur_dbc` is the worst over harmonics and seeds.
 
 `sim/spur.py` holds the conversion, with tests: a rectangular pulse and a sinusoid against their harmonics by
 hand, both directions of lock against cycles locked by hand, and the sideband against the spectrum of a
-modulated carrier within 0.1 dB.
+modulated carrier within 0.1 dB. The seed's runs are tested on hand-made pumps in place of ngspice: a pump with
+its down pair swapped (a current record, +6.44 dBc by hand), a steady sink that moving fb does not touch (held
+at 0 dBc), an offset past a quarter period, one run near coincidence, and two runs on a pump 10 and 25% over
+and 15% under its measured currents. The first stays within the pulse model's reach; the others take the two
+runs' line to the zero within 0.5 ps, and each lands within 0.1 dB of one run made at the zero. A missing or
+garbled record fails.
 
 Figures from `python3 -m benches.spur --corner C` on the blocks as they stand, at the corners' own wire load
 (schematic, ten seeds at 20 mV):
@@ -415,6 +441,21 @@ Figures from `python3 -m benches.spur --corner C` on the blocks as they stand, a
 | static offset, worst (ps) and seed | 26.4, 8 | 36.7, 8 | -23.0, 1 |
 | standby leakage, worst (nA) and seed, mean | 0.020, 3, 0.019 | 0.010, 8, 0.010 | 0.054, 5, 0.044 |
 | CPU minutes | 3.7 | 3.8 | 3.9 |
+
+Those figures are from four periods a run and up to four runs. With three periods and two runs at most the
+bench at typical (`signoff sim signoff/pll.toml spur --corner tt`, schematic, each fault on a patched copy)
+gave:
+
+| Blocks at typical | Worst spur (dBc), before / after | Runs a seed | CPU minutes, before / after |
+|---|---|---|---|
+| as they stand | -55.41 / -55.47 (seed 8) | 1 | 4.44 / 3.07 |
+| DAC-leg fault | -9.25 / -9.25 (seed 2) | 2 | 7.98 / 5.28 |
+| down pair swapped | no figure / +17.87, held (seed 2) | 1 | stopped / 3.24 |
+
+Every seed above -70 dBc moved by 0.25 dB or less; those below it, where the first harmonic is a small
+remainder of cancelling pulses, moved by up to 6.7 dB. The last period is settled to 0.1 dB against the one
+before it at seed 8 and 0.4 dB at seed 1. Under the DAC-leg fault every seed needs its second run, and the VCO
+runs and the nominal pump run take 1.1 of the 5.3 minutes.
 
 - **Spur.** The first harmonic sets it in every seed, and it comes from the up/down mismatch during the reset
   pulse. It meets -32 dBc by 22 dB at the worst corner, so it would allow about twelve times the present

@@ -203,6 +203,10 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Pump current spreads with mismatch (open).** With single-device mirrors Icp at code 3 ran from 12 to 92 uA over the ten seeds at tt (spur bench's pump points); with the DAC, its reference diode, the sources and their replicas of repeated instances the model bench's 8 GHz loop at each seed's Icp still runs 8.2 to 25.6 MHz over tt, ss and ff (`python3 -m benches.model --corner C`, schematic). These mirrors run in weak inversion, and repeated instances cut their offsets only as the square root of their number. A loop-gain calibration that times the pump into the filter, or a bias chain in strong inversion, is the fix to try.
 - **Spur runs stopped on a rounding remainder.** With a 2 uA sink on vctrl (the DAC-leg fault), seed 8 at ss stopped with a time step of 2.5e-24 s at a breakpoint, at whatever stop time it was given, while step limits of 1, 2.5 and 3 ps ran through. The spur bench now runs such a run again at a 1 ps limit; a time step too small of any other size still stops it.
 
+- **Spur runs at a 4 ps step.** To shorten the spur bench we tried a 4 ps step limit in its detector runs. It
+  ran twice as fast but moved seed 1's net charge by 5% and its first sideband by 1 dB at typical against 2 ps
+  (one detector run at each limit), so the bench keeps 2 ps and saves its time in runs and periods instead.
+
 ## Divide-by-M and output buffer
 - **No DC operating point.** The TSPC dynamic nodes have no DC path, and neither a shunt resistance nor a larger gmin helped. Every deck with the divider starts from `uic`.
 - **Slow output edge.** Stages of 3, 8 and 22 fins gave a 42 ps rise into 60 fF, since the last stage's fanout was 14. Stages of 3, 16 and 60 p fins give 16 ps at typical for 287 uW.
@@ -211,7 +215,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Behavioural divider edge too slow for the TSPC detector.** A tanh of six times the sine gave 420 ps edges, the detector double-clocked and the pump ran vctrl to ground. The stand-in's edge is now about 17 ps.
 - **Sign check scored a correct loop as wrong.** The first check compared the step of C1's voltage over each reference interval with the phase error. A dn pulse falls before its reference edge, so it landed in the previous interval, and charge moving between C1 and C2 through R masked small pulses. The check now takes the filter's total charge over a window that starts a tenth of a period before the earlier edge.
 - **Free-running rings drift between runs.** The pre-run that finds fb's first edge and the main run take different time steps, and their free-running rings drift about 15 ps apart in the 11 ns before that edge. The transistor run's first error therefore misses its aim by that much; the bench prints the error it got.
-- **A whole-edge count read a locked loop as 31 and 33 cycles.** In the power bench at typical with the divider at its default trim (`signoff sim signoff/pll.toml power --corner tt`, schematic), a VCO edge sat within 0.6 ps of two reference edges, so the rising edges in each reference interval counted 32, 33, 32, 31 while fb stayed within 22 ps of the reference. The power bench now counts the VCO's cycles by its phase, interpolated between its edges, and takes a cycle as locked within a quarter cycle of N. The loop bench's counts (cycles_min, cycles_max and the gate on the wander) come from the same phase count, and both benches judge it with one check.
+- **A whole-edge count read a locked loop as 31 and 33 cycles.** In the power bench at typical with the divider at its default trim (`signoff sim signoff/pll.toml power --corner tt`, schematic), a VCO edge sat within 0.6 ps of two reference edges, so the rising edges in each reference interval counted 32, 33, 32, 31 while fb stayed within 22 ps of the reference. The power bench now counts the VCO's cycles by its phase, interpolated between its edges, and takes a cycle as locked within a quarter cycle of N. The loop bench's counts (cycles_min, cycles_max and counts_held, and the grid that the wander is measured against) come from the same phase count, and both benches judge it with one check.
 - **Divider slow on its real vdiv at ss.** In the loop bench at ss (`signoff sim signoff/pll.toml loop --corner ss`, schematic, the regulator fed by current and the capacitor trim), the trim search with injection off ended at code 7, the held run found the divider at 0.945 of half the VCO's 7.98 GHz with injection on, and the transistor run counted 33 and 34 VCO cycles a reference cycle while its error grew to 963 ps. At tt the same search also ended at code 7. The cause was the passive spread of the divider's trim capacitors, not vdiv (divider entries). With the pmos-capacitor trim and 15 pass instances the search keeps code 5 at ss and the held run finds the divider at half the VCO.
 - **Divider stopped at ff.** In the loop bench at ff the trim search ended at code 5, but in the first held run, with injection on and vctrl held at 0.330 V, the divider's output i crossed mid-supply once and then stayed above it while the VCO ran at 8 GHz, so the bench stopped with no divider edges. The divider's output buffers could not resolve a ring that swings only to vdiv (divider entries). A first-feedback-edge run on the whole deck, run on by hand to 22 ns, showed the divider locked at 3.997 GHz with i swinging only from 0.39 V to vdd, above the 0.37 V mid-supply, so the divide-by-M saw no edges; the divider's sub-deck, with lighter loads on i and q, still counted it. With the skewed buffers the loop bench at ff keeps band 6 and trim 3 and locks: 32 VCO cycles in each of the last ten reference cycles and 4.97 ps of wander.
 - **Pump charge at ss swamped the error after the loop closed.** In the loop bench at ss the divider locked (band 3, trim 5, held 0.2972 V at 7.982 GHz) and each of the last ten reference cycles held 32 VCO cycles, but the phase error ran +10.5, -23.4 and then +36.0 ps, and only 6 of 11 cycles moved the filter's charge with the error's sign, so no wander was printed. The filter gained 4.8, 4.6, 3.8, 2.6 and 1.5 fC in the first five cycles whatever the error's sign, where 10 ps of error gives about 0.5 fC. The cause was the pump's down bias, which the loop deck starts cold 9 ns before the loop closes: at ss the down current was 0.1 of 45 uA at 9 ns and took 44 ns to settle, so each reset overlap put up charge only (pump entries). With the Miller-compensated replica amplifier the bench at ss (`signoff sim signoff/pll.toml loop --corner ss`, schematic) kept band 3, trim 5 and pump code 3 and held 0.3135 V, then stopped at its pump run, whose operating point fails at ss with this block and with the one before it (Model bench, pump run). Runs A and B of that bench, run by hand with its codes and held voltage (`closed_loop.step_pair`, 18 cycles, 21 minutes), lock: the error runs +10.3 ps, then up to +59.3 ps at the eighth edge and back to +46.0 ps at the last, every one of the 18 cycles moves the charge with the error's sign, each of the last ten holds 32 VCO cycles, and the wander is 13.2 ps. vctrl ends at 0.330 V, 17 mV above the held voltage, which is the slow pull-in seen in the error: the held run at ss leaves vctrl about that much low (open). fb's move after the 100 ps step peaks at 108.2 ps, against 109.9 ps at tt; with no pump run there is no model and no step_error_pct at ss.
@@ -223,6 +227,11 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   at the same codes read the same and its closed loop locked, since it does not check the held run. Counting
   runs now take an injected divider's frequency from 5 ns; the divider with injection off keeps the window
   from 4 ns, so the trim search is unchanged.
+- **Wander withheld from a loop that did not hold the count.** The loop bench printed `phase_wander_ps` only
+  when each of the last ten reference cycles held 32 VCO cycles, and stopped when the settling run did not, so
+  a loop that cannot lock left no figure and signoff counted no catch; fb's wander alone would also pass a
+  divider held at N + 2 by a slip a cycle. The wander is now measured against the ideal count grid and printed
+  always (design notes, Closed loop).
 
 ## Model bench
 - **Regulator noise through the ring's mean resistance.** The regulator feeds the ring a current, so its noise
