@@ -217,6 +217,12 @@ not hold the count on transistors either; `step_error_pct` is then not printed. 
 step response, the lock figures are printed without it. The correction's sign (vctrl rises when fb lags,
 falls when it leads) is printed as `correction_ok` beside them, and a wrong sign goes to stderr.
 
+With the grid the loop bench at typical (`signoff sim signoff/pll.toml loop --corner tt`, schematic, 22.1 CPU
+minutes) kept band 4, trim 1 and pump code 3 and gave 6.34 ps of wander, 32 VCO cycles in each of the last ten
+reference cycles and a step error of 4.18%, against 6.41 ps, 32 and 4.18% before. fb's own errors on the same
+run give 6.41 ps: the grid is counted on the VCO's edges, so it leaves out the divider's delay, which moves by
+up to 0.21 ps from one fb edge to the next. The VCO ran 32.004 to 32.006 cycles in each reference cycle.
+
 **Model agreement.** The transistor response is fb's phase error in B less that in A at each reference edge
 from the step on, so the start transient cancels while the pump stays linear. The bench checks that both runs
 hold the same edges before the step, with fb within 1 ps, that B's reference edges lie 100 ps late from the step
@@ -442,21 +448,6 @@ Figures from `python3 -m benches.spur --corner C` on the blocks as they stand, a
 | standby leakage, worst (nA) and seed, mean | 0.020, 3, 0.019 | 0.010, 8, 0.010 | 0.054, 5, 0.044 |
 | CPU minutes | 3.7 | 3.8 | 3.9 |
 
-Those figures are from four periods a run and up to four runs. With three periods and two runs at most the
-bench at typical (`signoff sim signoff/pll.toml spur --corner tt`, schematic, each fault on a patched copy)
-gave:
-
-| Blocks at typical | Worst spur (dBc), before / after | Runs a seed | CPU minutes, before / after |
-|---|---|---|---|
-| as they stand | -55.41 / -55.47 (seed 8) | 1 | 4.44 / 3.07 |
-| DAC-leg fault | -9.25 / -9.25 (seed 2) | 2 | 7.98 / 5.28 |
-| down pair swapped | no figure / +17.87, held (seed 2) | 1 | stopped / 3.24 |
-
-Every seed above -70 dBc moved by 0.25 dB or less; those below it, where the first harmonic is a small
-remainder of cancelling pulses, moved by up to 6.7 dB. The last period is settled to 0.1 dB against the one
-before it at seed 8 and 0.4 dB at seed 1. Under the DAC-leg fault every seed needs its second run, and the VCO
-runs and the nominal pump run take 1.1 of the 5.3 minutes.
-
 - **Spur.** The first harmonic sets it in every seed, and it comes from the up/down mismatch during the reset
   pulse. It meets -32 dBc by 22 dB at the worst corner, so it would allow about twelve times the present
   mismatch charge. A steady current on vctrl is far worse: the loop then cancels it with one pulse a period,
@@ -481,6 +472,21 @@ runs and the nominal pump run take 1.1 of the 5.3 minutes.
   every seed keeps the dummy node within 30 mV of vctrl at tt, ss and ff and its down current steady; a single
   160-fin sink lost it at two seeds at ss (failure notes).
 
+The corner figures above are from four periods a run and up to four runs. With three periods and two runs at
+most the bench at typical (`signoff sim signoff/pll.toml spur --corner tt`, schematic, each fault on a patched
+copy) gave:
+
+| Blocks at typical | Worst spur (dBc), before / after | Runs a seed | CPU minutes, before / after |
+|---|---|---|---|
+| as they stand | -55.41 / -55.47 (seed 8) | 1 | 4.44 / 3.07 |
+| DAC-leg fault | -9.25 / -9.25 (seed 2) | 2 | 7.98 / 5.28 |
+| down pair swapped | no figure / +17.87 (seed 2) | 1 | stopped / 3.24 |
+
+Every seed above -70 dBc moved by 0.25 dB or less; those below it, where the first harmonic is a small
+remainder of cancelling pulses, moved by up to 6.7 dB. The last period is settled to 0.1 dB against the one
+before it at seed 8 and 0.4 dB at seed 1. Under the DAC-leg fault every seed needs its second run, and the VCO
+runs and the nominal pump run take 1.1 of the 5.3 minutes.
+
 ## Faults
 
 Each fault is a patch in `tests/faults/`, whose first lines say that it is a deliberate test bug; `signoff run`
@@ -491,13 +497,24 @@ applies it to a copy and the row named must then go from pass to fail.
 | `coherence_both_flags` | the logic takes a code as locked only when both coherence flags stayed clear | logic_bench |
 | `pump_reference_doubled` | the pump's reference diode instances at 20 fins instead of 10, so both currents halve | loop_bandwidth |
 | `pump_leg_on_vctrl` | one instance of the DAC's base with its drain on vctrl instead of the sum node, a 2 uA sink on the filter | reference_spur |
-| `pump_down_steering_swapped` | the down steering pair's gates swapped, so the down current flows whenever dn is low | reference_spur, not caught (pending list) |
+| `pump_down_steering_swapped` | the down steering pair's gates swapped, so the down current flows whenever dn is low | reference_spur |
 | `count_clock_period` | the count clock constrained at 100 ps instead of 1000 ps in the logic's SDC | flow_setup_slack |
 
 With the down pair swapped the down current flows whenever dn is low and the loop cannot lock. The spur bench
-then stops at its pump points (a pump current is not positive; every CI run), and so do the loop bench (the
-settling run does not settle to the right count) and the model bench (a negative mean pump current), each at
-tt on a patched copy outside CI. signoff counts no crash as a catch, so the fault stays a listed miss.
+prints the spur of the ripple that no offset cancels (Reference spur and mismatch) and the row fails at every
+corner where it runs (`signoff sim signoff/pll.toml spur --corner C` on a patched copy, schematic):
+
+| Corner | spur_dbc (dBc) and seed | Seeds with a pump current that is not positive, and past a quarter period | CPU minutes |
+|---|---|---|---|
+| tt | +17.87, 2 | 7, 3 | 3.2 |
+| ss | +15.52, 2 | 7, 3 | 3.2 |
+| ff | +19.45, 2 | 7, 3 | 3.3 |
+
+The up point then reads -36 to +25 uA, since the swapped down pair sinks while up sources, and the down point
+10 to 60 pA. Where both are positive (seeds 4, 6 and 8), the first run's net charge, -130 to -190 fC a
+period at ss and ff, puts fb 6 to 74 ns late. The loop bench and the model bench were not run on this fault
+since; before, both stopped on it at tt (the settling run did not settle to the right count, and a negative
+mean pump current).
 
 With the count clock at 100 ps the flow still routes cleanly, and its worst setup slack is -0.522 ns at the
 slow corner (`flow/run.sh` on a copy with the patch, 4.8 minutes).
