@@ -487,6 +487,11 @@ remainder of cancelling pulses, moved by up to 6.7 dB. The last period is settle
 before it at seed 8 and 0.4 dB at seed 1. Under the DAC-leg fault every seed needs its second run, and the VCO
 runs and the nominal pump run take 1.1 of the 5.3 minutes.
 
+At ss and ff (the same command, on a machine with every core busy) the blocks as they stand give -54.06 and
+-55.80 dBc in 3.2 and 3.3 CPU minutes, and the DAC-leg fault -14.37 and -5.26 dBc in 5.5 and 5.9, against
+-54.0, -55.9, -14.4 and -5.3 dBc before. At ff the fault's seed 10 still missed by 68 ps after its second run
+and took the line through both runs, where the bench before would take a third run.
+
 ## Faults
 
 Each fault is a patch in `tests/faults/`, whose first lines say that it is a deliberate test bug; `signoff run`

@@ -372,4 +372,9 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 ## Planted faults and datasheet
 - **DAC-leg fault left a node floating.** The first version of the spur fault moved the drain of the code-0 leg onto vctrl, which left that leg's node on a switch alone, and the nominal pump points at ss stopped in their temperature sweep. The fault now moves one instance of the DAC's base, whose node keeps seven others.
 - **Preset-switch fault spread too far.** A preset switch left on ties vctrl to the dummy node, so its leak follows the buffer's offset: some seeds at ss and ff needed more than a quarter period of static offset and the spur bench stopped. It is not a fault of the project.
+- **Spur bench stopped under the down-pair fault.** With the down steering pair swapped the up point reads
+  -36 to +25 uA over the seeds and the down point a few tens of picoamperes, and the bench stopped on a pump
+  current that is not positive, so signoff saw a crash and counted no catch. A loop that cannot lock now gives
+  the spur of the ripple that no offset cancels, held at 0 dBc at least: +17.87, +15.52 and +19.45 dBc at tt,
+  ss and ff (Reference spur and mismatch, Faults).
 - **Datasheet test behind its template.** The clean-clone run on d691dc1 failed in the unit tests, because the template gained the ss and ff tuning plots while the test's list of images did not. The test lists all six now.
