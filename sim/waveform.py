@@ -154,21 +154,6 @@ def phase_wander(errors):
     return float(errors.max() - errors.min())
 
 
-def locked_wander(reference_edges, feedback_edges, vco_edges, ratio, cycles=10, tolerance=LOCK_TOLERANCE):
-    """Wander at the last cycles + 1 reference edges, or None unless each cycle between holds ratio VCO cycles
-    within the tolerance, counted by phase."""
-    reference = _edges("reference", reference_edges)
-    if cycles < 1:
-        raise WaveformError(f"cycles must be at least 1, not {cycles}")
-    if reference.size < cycles + 1:
-        raise WaveformError(f"{reference.size} reference edges, need {cycles + 1}")
-
-    window = reference[-(cycles + 1):]
-    if not holds_ratio(cycles_per_interval(window, vco_edges), ratio, tolerance):
-        return None
-    return phase_wander(phase_errors(window, feedback_edges))
-
-
 # POWER
 
 def average_power(time, current, voltage):

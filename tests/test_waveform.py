@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from sim.waveform import (WaveformError, average_power, band_overlap_pct, crossings, cycles_per_interval, frequency,
-                          holds_ratio, locked_wander, phase_errors, phase_wander, read_table, tuning_figures)
+                          holds_ratio, phase_errors, phase_wander, read_table, tuning_figures)
 
 CASES = Path(__file__).parent / "cases"
 PS = 1e-12
@@ -115,36 +115,6 @@ def test_cycles_per_interval_counts_a_slow_vco():
 def test_cycles_per_interval_outside_the_vco_edges_raises(reference):
     with pytest.raises(WaveformError):
         cycles_per_interval(np.array(reference) * REFERENCE_PERIOD, np.arange(200) * REFERENCE_PERIOD / RATIO)
-
-
-def test_locked_wander():
-    reference = np.arange(40) * REFERENCE_PERIOD
-    vco = 10 * PS + np.arange(39 * RATIO + 4) * REFERENCE_PERIOD / RATIO
-    # wide errors while settling, then 3 ps of wander over the last 11 edges
-    delays = np.concatenate([np.linspace(-500, 500, 29), 37 + 1.5 * np.sin(np.arange(11) * np.pi / 2)]) * PS
-    feedback = reference + delays
-
-    assert np.all(whole_edge_counts(reference, vco) == RATIO)
-    assert locked_wander(reference, feedback, vco, RATIO) == pytest.approx(3 * PS, abs=1e-6 * PS)
-
-    slipped = np.sort(np.append(vco, reference[-3] + 2 * PS))
-    assert whole_edge_counts(reference, slipped)[-2] == RATIO + 1
-    assert locked_wander(reference, feedback, slipped, RATIO) is None
-
-    # a VCO edge a hair either side of each of the last reference edges still counts as locked
-    shifted = vco - 10 * PS + np.where(np.arange(vco.size) % 2, 0.1, -0.1) * PS
-    assert locked_wander(reference, feedback, shifted, RATIO) == pytest.approx(3 * PS, abs=1e-6 * PS)
-
-    # half a cycle slow over the window is not locked
-    slow = 10 * PS + np.arange(45 * RATIO) * REFERENCE_PERIOD / (RATIO - 0.5)
-    assert locked_wander(reference, feedback, slow, RATIO) is None
-
-
-def test_locked_wander_needs_enough_edges():
-    reference = np.arange(10) * REFERENCE_PERIOD
-    vco = np.arange(9 * RATIO) * REFERENCE_PERIOD / RATIO + 10 * PS
-    with pytest.raises(WaveformError):
-        locked_wander(reference, reference, vco, RATIO, cycles=10)
 
 
 # POWER
