@@ -11,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import model
-from sim import bands, decks, divider, waveform
+from sim import bands, block_decks, decks, divider, oscillator, waveform
+from sim.block_decks import ModelError
 from sim.divider import DividerError, PastSpan, RatioFail
 from sim.spice import SimulationError, run_deck
 from sim.waveform import WaveformError
@@ -91,13 +91,13 @@ class BenchError(RuntimeError):
 def vco_points(folder, name, points, vdd, stops, gate):
     """Frequency, vring, ring current, the regulator's gate and vdiv at each (band, vctrl), on the tuning bench's
     circuit and loads, where a diode stands in for the divider."""
-    circuit = model.vco_circuit()
+    circuit = oscillator.vco_circuit()
     control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for index, ((band, voltage), stop) in enumerate(zip(points, stops)):
-        control += model.alter_band(band, vdd) + [
+        control += block_decks.alter_band(band, vdd) + [
             f"alter Vcontrol dc = {voltage:.5f}", f"tran {VCO_STEP:.3g} {stop:.4e} 0 {VCO_STEP:.3g}",
             f"wrdata {name}_{index}.txt v(op) v(vring) i(vring_sense) v(xvreg.{gate}) v(vdiv)", "destroy all"]
-    model.simulate(folder, name, model.deck_start(f"VCO {name}") + circuit + control + [".endc", ".end"])
+    block_decks.simulate(folder, name, block_decks.deck_start(f"VCO {name}") + circuit + control + [".endc", ".end"])
     results = []
     for index, (band, voltage) in enumerate(points):
         table = waveform.read_table(Path(folder) / f"{name}_{index}.txt")
@@ -194,13 +194,13 @@ def supply_lines(supply, point):
 def divider_deck(title, netlist, supply, band, point, trim_lines, phase, amplitude, stop, table, vdiv):
     lines = [title, ".include header.spice", f".option rshunt={RSHUNT:g}", f".include {netlist}",
              "Vdd vdd 0 {vdd}", "Vload vdd_load 0 {vdd}", "Ven en 0 {vdd}", "Vinj_en inj_en 0 {vdd}"]
-    lines += supply_lines(supply, point) + model.band_sources(band) + trim_lines
+    lines += supply_lines(supply, point) + block_decks.band_sources(band) + trim_lines
     lines += [f"Bphase phase 0 v = {phase}",
               "* tanh(3 sin) gives edges of about 15 ps at 8 GHz, as the VCO's buffers drive",
               f"Bsource source 0 v = {amplitude}/2*(1 + tanh(3*sin(2*pi*v(phase))))",
               f"Bsource_bar source_bar 0 v = {amplitude}/2*(1 - tanh(3*sin(2*pi*v(phase))))",
               f"Rsource source inj {SOURCE_OHMS:g}", f"Rsource_bar source_bar injb {SOURCE_OHMS:g}",
-              f"Xilfd inj injb vdiv {model.THERM} trim2 trim1 trim0 inj_en en i ib q qb vdd 0 ilfd"]
+              f"Xilfd inj injb vdiv {block_decks.THERM} trim2 trim1 trim0 inj_en en i ib q qb vdd 0 ilfd"]
 
     # Stand-ins for the input select of divm and the samplers of chkdiv, as in benches/ilfd.sp
     for name in ("i", "ib", "q", "qb"):
@@ -215,7 +215,7 @@ def divider_deck(title, netlist, supply, band, point, trim_lines, phase, amplitu
 
 
 def static_trim(code):
-    return [f"Vtrim{bit} trim{bit} 0 {model.level(code >> bit & 1)}" for bit in (2, 1, 0)]
+    return [f"Vtrim{bit} trim{bit} 0 {block_decks.level(code >> bit & 1)}" for bit in (2, 1, 0)]
 
 
 def divider_edges(folder, name, lines, vdd, phase):
@@ -224,7 +224,7 @@ def divider_edges(folder, name, lines, vdd, phase):
     table_path = Path(folder) / f"{name}.txt"
     table_path.unlink(missing_ok=True)
     try:
-        model.simulate(folder, name, lines)
+        block_decks.simulate(folder, name, lines)
     except SimulationError:
         log = Path(folder) / f"{name}.log"
         text = log.read_text() if log.is_file() else ""
@@ -234,7 +234,7 @@ def divider_edges(folder, name, lines, vdd, phase):
         tran = f" 0 {STEP:.3g}"
         lines = [line.replace(tran, f" 0 {RETRY_STEP:.3g}") if line.startswith("tran ") else line
                  for line in lines]
-        model.simulate(folder, name, lines)
+        block_decks.simulate(folder, name, lines)
     table = waveform.read_table(table_path)
     drift = float(np.max(np.abs(table["v(phase)"] - phase(table["time"]))))
     if drift > PHASE_TOLERANCE:
@@ -648,7 +648,7 @@ def main():
 
     name = f"divider_{arguments.sweep}" if arguments.sweep else "divider"
     folder = decks.bench_folder(name, wiring=False, leaves=CELLS, corner=arguments.corner)
-    parameters = model.header_parameters(folder)
+    parameters = block_decks.header_parameters(folder)
     vdd = parameters["vdd"]
     amplitude = arguments.amplitude if arguments.amplitude is not None else vdd
     count = int(parameters["mmsamples"]) if arguments.seeds is None else arguments.seeds
@@ -657,7 +657,7 @@ def main():
             sweep(arguments.sweep, folder, vdd, amplitude)
         else:
             report(measure(folder, vdd, parameters, amplitude, range(1, count + 1), arguments.workers))
-    except (SimulationError, WaveformError, DividerError, BenchError, model.ModelError, KeyError, OSError) as error:
+    except (SimulationError, WaveformError, DividerError, BenchError, ModelError, KeyError, OSError) as error:
         print(f"divider: {error}", file=sys.stderr)
         return 1
     used = sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime

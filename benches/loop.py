@@ -7,11 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.model import ModelError, filter_values, header_parameters, pump_run
 from sim import calibration, closed_loop, decks, loop_analysis, waveform
+from sim.block_decks import ModelError, filter_values, header_parameters
 from sim.closed_loop import Step
 from sim.decks import REFERENCE_PERIOD, Codes
 from sim.loop_analysis import Loop, LoopError
+from sim.pump import pump_run
 from sim.spice import SimulationError
 from sim.waveform import WaveformError
 

@@ -6,15 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import model
-from benches.model import ModelError, OutOfRange
-from sim import calibration, decks, divider, spur, waveform
+from sim import block_decks, calibration, decks, detector, divider, oscillator, pump, spur, waveform
+from sim.block_decks import ModelError, OutOfRange
 from sim.spice import SimulationError, step_vanished
 from sim.spur import SpurError
 from sim.waveform import WaveformError
 
 RATIO = 32
-REFERENCE_HZ = model.REFERENCE_HZ
+REFERENCE_HZ = decks.REFERENCE_HZ
 PERIOD = 1 / REFERENCE_HZ
 HARMONICS = 5
 
@@ -34,13 +33,13 @@ RUNS = 4
 def filter_impedance(folder, vdd):
     """|Z| of the filter at the reference harmonics, from an AC run of the filter alone."""
     top = HARMONICS * REFERENCE_HZ
-    lines = model.deck_start("Filter impedance") + [
+    lines = block_decks.deck_start("Filter impedance") + [
         ".option rshunt=1e12", "Vsupply vdd 0 {vdd}", "Iprobe 0 vctrl dc 0 ac 1", "Xlpf vctrl vdd 0 lpf",
         ".control", f"ac lin {HARMONICS} {REFERENCE_HZ:.6e} {top:.6e}", "let impedance = mag(v(vctrl))"]
     for order in range(1, HARMONICS + 1):
         lines += [f"let value = impedance[{order - 1}]", f"echo impedance_{order}_ohm = $&value"]
-    log = model.simulate(folder, "filter_impedance", lines + [".endc", ".end"])
-    printed = model.printed_values(log, ("impedance_",))
+    log = block_decks.simulate(folder, "filter_impedance", lines + [".endc", ".end"])
+    printed = block_decks.printed_values(log, ("impedance_",))
     return np.array([printed[f"impedance_{order}_ohm"] for order in range(1, HARMONICS + 1)])
 
 
@@ -52,7 +51,7 @@ def transient(folder, name, lines):
         control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {STOP:.4e} 0 {limit} uic",
                    f"wrdata {name}.txt v(ref) i(vctrl)", ".endc", ".end"]
         try:
-            return model.simulate(folder, name, lines + control)
+            return block_decks.simulate(folder, name, lines + control)
         except SimulationError:
             log = Path(folder) / f"{name}.log"
             if limit == "1p" or not log.is_file() or not step_vanished(log.read_text()):
@@ -63,14 +62,14 @@ def transient(folder, name, lines):
 def seed_run(folder, text, seed, sigma, vdd, temperature, code, voltage, impedance, kvco, start):
     """One seed: pump currents and standby leakage at the 8 GHz point, then the detector into the pump with vctrl
     held there, and the sidebands of the filter's ripple once the loop has cancelled the net charge."""
-    netlist = model.seed_netlist(folder, text, seed, sigma)
+    netlist = pump.seed_netlist(folder, text, seed, sigma)
     name = f"seed{seed}"
-    figures = model.seed_pump_run(folder, f"pump_{name}", netlist, vdd, temperature, code, voltage, start)
+    figures = pump.seed_pump_run(folder, f"pump_{name}", netlist, vdd, temperature, code, voltage, start)
 
     moved = 0.0
     for attempt in range(RUNS):
-        lines = model.detector_lines(f"Spur {name}", netlist, Path(folder) / f"pump_{name}_parked.txt", vdd, code,
-                                     voltage, fb_delay=-moved)
+        lines = detector.detector_lines(f"Spur {name}", netlist, Path(folder) / f"pump_{name}_parked.txt", vdd,
+                                        code, voltage, fb_delay=-moved)
         transient(folder, f"spur_{name}", lines)
         table = waveform.read_table(Path(folder) / f"spur_{name}.txt")
         edges = waveform.crossings(table["time"], table["v(ref)"], vdd / 2, "rise")
@@ -119,7 +118,7 @@ def main():
         return 1
     _, folder = opened
     text = (Path(folder) / "blocks.spice").read_text()
-    parameters = model.header_parameters(folder)
+    parameters = block_decks.header_parameters(folder)
     vdd = parameters["vdd"]
     count = int(parameters["mmsamples"]) if arguments.seeds is None else arguments.seeds
     sigma = parameters["vthsigma"]
@@ -127,14 +126,14 @@ def main():
     seeds = {}
     try:
         # VCO AND PUMP CODE AT 8 GHZ
-        found = model.loop_choices(folder, vdd, (RATIO,))
-        band = model.kept_band(found, RATIO)
+        found = oscillator.loop_choices(folder, vdd, (RATIO,))
+        band = oscillator.kept_band(found, RATIO)
         voltage = found.choices[(RATIO, band)]
         kvco = found.curves[band].gain(voltage)
         gain_class = found.classes[(RATIO, band)][1]
         code = calibration.PUMP_TABLE[band][gain_class]
         impedance = filter_impedance(folder, vdd)
-        model.seed_pump_run(folder, "pump_nominal", "blocks.spice", vdd, parameters["temp"], code, voltage)
+        pump.seed_pump_run(folder, "pump_nominal", "blocks.spice", vdd, parameters["temp"], code, voltage)
 
         for seed in range(1, count + 1):
             seeds[seed] = seed_run(folder, text, seed, sigma, vdd, parameters["temp"], code, voltage, impedance,

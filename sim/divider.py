@@ -1,10 +1,12 @@
 import math
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from sim import decks
+from sim import decks, waveform
+from sim.block_decks import THERM, band_sources, deck_start, level, simulate
 
 # LOCK DETECTOR
 # The divider's phase against half the input's is read at each rising output edge. It is locked where that
@@ -484,3 +486,132 @@ def adler_pole(frequencies, gains):
     if not inverse > 0:
         raise DividerError("the gains do not fall with frequency")
     return 1 / math.sqrt(inverse)
+
+
+# MODEL BENCH CHIRP
+# One sweep up about the 8 GHz point, for the model's locking range
+CHIRP_SPAN = 0.3
+CHIRP_SETTLE = 5e-9
+CHIRP_SWEEP = 30e-9
+CHIRP_STEP = 1.5e-12
+SLIP_RATE = 1 / (2 * math.pi) * 1e9  # output cycles a second: 1 rad/ns, as in the divider's block deck
+CHIRP_TRIM = 4
+
+
+def chirp_phase(time, centre_hz):
+    """Input phase in cycles: flat at the low end while the divider starts, then one linear sweep up."""
+    low, high = centre_hz * (1 - CHIRP_SPAN), centre_hz * (1 + CHIRP_SPAN)
+    up = np.clip(np.asarray(time, dtype=float) - CHIRP_SETTLE, 0, CHIRP_SWEEP)
+    return low * np.asarray(time, dtype=float) + (high - low) * up ** 2 / (2 * CHIRP_SWEEP)
+
+
+def chirp_frequency(time, centre_hz):
+    low, high = centre_hz * (1 - CHIRP_SPAN), centre_hz * (1 + CHIRP_SPAN)
+    return low + (high - low) * np.clip(np.asarray(time, dtype=float) - CHIRP_SETTLE, 0, CHIRP_SWEEP) / CHIRP_SWEEP
+
+
+def divider_deck(title, band, control, inject, phase):
+    """The divider on the regulator's vdiv at a band and control voltage, injected through 1 kohm by a source of
+    the given phase in cycles. The ring's pass devices feed a resistor of the ring's own level and current,
+    since the regulator's gate follows its replica and not vring."""
+    trim_bits = " ".join("trim_high" if CHIRP_TRIM >> bit & 1 else "0" for bit in (2, 1, 0))
+    lines = deck_start(title) + [
+        "Vdd vdd 0 {vdd}", "Vload vdd_load 0 {vdd}", f"Vcontrol vctrl 0 {control:.5f}",
+        "Xbias en ibias ibias_vco vdd 0 bias", "Xvreg vctrl en ibias_vco vring vdiv vdd 0 vreg",
+        "Nbias_diode ibias ibias 0 0 nmos_lvt l=100n nfin=4 $ the pump's bias diode",
+        "Rring vring 0 400 $ the ring, about 0.4 V at 1 mA",
+        "Vtrim_high trim_high 0 {vdd}", "Ven en 0 {vdd}", f"Vinj_en inj_en 0 {level(inject)}"]
+    lines += band_sources(band)
+    lines += [f"Bphase phase 0 v = {phase}",
+              "* tanh(3 sin) gives edges of about 15 ps at 8 GHz",
+              "Bsource source 0 v = {vdd}/2*(1 + tanh(3*sin(2*pi*v(phase))))",
+              "Bsource_bar source_bar 0 v = {vdd}/2*(1 - tanh(3*sin(2*pi*v(phase))))",
+              "Rsource source inj 1k", "Rsource_bar source_bar injb 1k",
+              f"Xilfd inj injb vdiv {THERM} {trim_bits} inj_en en i ib q qb vdd 0 ilfd"]
+    for name in ("i", "ib", "q", "qb"):
+        lines += [f"Nload_{name}p {name}_load {name} vdd_load vdd_load pmos_lvt l=20n nfin=3",
+                  f"Nload_{name}n {name}_load {name} 0 0 nmos_lvt l=20n nfin=3", f"Cw_{name} {name} 0 {{cwire}}"]
+    return lines + [".ic v(xilfd.x)=0 v(xilfd.xb)={vdd}"]
+
+
+def divider_edges(folder, name, lines, stop, vdd):
+    # The operating point of bias and regulator fails at ss and -40 C on the bias's half-supply node, so the
+    # run starts from rest with uic, as from a supply step, and CHIRP_SETTLE covers the start.
+    control = [".control", "set wr_singlescale", "set wr_vecnames",
+               f"tran 1p {stop:.4e} 0 {CHIRP_STEP:.3g} uic", f"wrdata {name}.txt v(i)"]
+    simulate(folder, name, lines + control + [".endc", ".end"])
+    table = waveform.read_table(Path(folder) / f"{name}.txt")
+    return waveform.crossings(table["time"], table["v(i)"], vdd / 2)
+
+
+def divider_run(folder, vdd, band, control, target_hz):
+    """The divider at the band for 8 GHz on the measured vdiv, injected by a slow chirp.
+
+    The chirp is centred on twice the divider's own frequency with injection off, so that it holds both locking
+    edges wherever the divider sits against the target; how far that is from the target is the divider bench's
+    figure, not this one's.
+    """
+    free = divider_deck("Divider, injection off", band, control, False, f"{target_hz:.6e}*time")
+    edges = divider_edges(folder, "divider_free", free, CHIRP_SETTLE + 2e-9, vdd)
+    edges = edges[edges > CHIRP_SETTLE]
+    if edges.size < 4:
+        raise DividerError("the divider does not run with injection off")
+    centre_hz = 2 * (edges.size - 1) / (edges[-1] - edges[0])
+
+    low, high = centre_hz * (1 - CHIRP_SPAN), centre_hz * (1 + CHIRP_SPAN)
+    sweep = f"min(max(time-{CHIRP_SETTLE:.4e},0),{CHIRP_SWEEP:.4e})"
+    phase = f"{low:.6e}*time + {high - low:.6e}*{sweep}*{sweep}/{2 * CHIRP_SWEEP:.4e}"
+    chirp = divider_deck("Divider, injected by a slow chirp", band, control, True, phase)
+    edges = divider_edges(folder, "divider", chirp, CHIRP_SETTLE + CHIRP_SWEEP, vdd)
+    return dict(locking_edges(edges, centre_hz), free_hz=centre_hz)
+
+
+def locking_edges(edges, centre_hz):
+    """Input frequencies where the divider enters and leaves lock during the sweep.
+
+    The divider's phase against half the input's is taken at each output edge, and it is locked where that
+    phase moves by less than SLIP_RATE over the nanosecond around the edge. The longest locked stretch gives
+    the edges, and it must lie inside the sweep.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 10 or np.any(np.diff(edges) <= 0):
+        raise DividerError("too few divider edges")
+    offset = chirp_phase(edges, centre_hz) / 2 - np.arange(edges.size)
+    first = np.searchsorted(edges, edges - 0.5e-9)
+    last = np.searchsorted(edges, edges + 0.5e-9, side="right") - 1
+    rate = np.abs(offset[last] - offset[first]) / np.maximum(edges[last] - edges[first], 1e-12)
+    inside = (edges >= CHIRP_SETTLE + 0.5e-9) & (edges <= CHIRP_SETTLE + CHIRP_SWEEP - 0.5e-9)
+    locked = (rate < SLIP_RATE) & inside
+
+    # Longest locked stretch
+    best, start = (0, 0), None
+    for index in range(edges.size + 1):
+        if index < edges.size and locked[index]:
+            start = index if start is None else start
+        elif start is not None:
+            if edges[index - 1] - edges[start] > edges[best[1]] - edges[best[0]]:
+                best = (start, index - 1)
+            start = None
+    if edges[best[1]] - edges[best[0]] < 2e-9:
+        raise DividerError("the divider did not lock during the chirp")
+    if best[0] < 2 or not inside[best[0] - 1] or best[1] + 2 >= edges.size or not inside[best[1] + 1]:
+        raise DividerError("the locking range reaches an end of the chirp")
+
+    # Each end moves out to where the phase has moved a tenth of the threshold
+    tolerance = 0.1 * SLIP_RATE * 1e-9
+    start, end = best
+    while start > 0 and abs(offset[start - 1] - offset[best[0]]) < tolerance:
+        start -= 1
+    while end < edges.size - 1 and abs(offset[end + 1] - offset[best[1]]) < tolerance:
+        end += 1
+
+    # Between edges, the drift outside lock is carried on to the locked phase
+    def crossing(locked_index, outside, beyond):
+        slope = (offset[outside] - offset[beyond]) / (edges[outside] - edges[beyond])
+        time = edges[outside] + (offset[locked_index] - offset[outside]) / slope if slope else edges[locked_index]
+        return float(np.clip(time, min(edges[outside], edges[locked_index]), max(edges[outside], edges[locked_index])))
+
+    low = float(chirp_frequency(crossing(start, start - 1, start - 2), centre_hz))
+    high = float(chirp_frequency(crossing(end, end + 1, end + 2), centre_hz))
+    return {"lock_low_hz": low, "lock_high_hz": high, "half_range": (high - low) / (high + low)}
+

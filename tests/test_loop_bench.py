@@ -4,7 +4,8 @@ import sys
 import numpy as np
 import pytest
 
-from benches import loop, model
+from benches import loop
+from sim import pump
 from sim.decks import FILTER_NODE, REFERENCE_PERIOD
 from sim.spice import SimulationError
 
@@ -79,7 +80,7 @@ def stubbed_bench(tmp_path, monkeypatch):
     monkeypatch.setattr(calibration, "held_for", lambda *args: (0.3, 8.0e9))
     # The stand-in binds its arguments to the model bench's signature, so a call that no longer fits fails.
     def pump_run(*args):
-        inspect.signature(model.pump_run).bind(*args)
+        inspect.signature(pump.pump_run).bind(*args)
         return {(1, 0): (50e-6, 52e-6)}, None, None
 
     monkeypatch.setattr(loop, "pump_run", pump_run)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from benches import model
-from sim import decks, loop_analysis, noise_budget
+from sim import block_decks, calibration, decks, detector, divider, loop_analysis, noise_budget, oscillator, pump
 from sim.loop_analysis import Loop, LoopError
 from sim.noise_budget import NoiseError
 
@@ -149,7 +149,7 @@ def test_flicker_of_an_odd_sensitivity_cancels():
 
 def test_white_and_flicker_split():
     frequency = np.logspace(4, 9, 26)
-    white, flicker = model.white_and_flicker(frequency, 2e-22 + 3e-16 / frequency)
+    white, flicker = oscillator.white_and_flicker(frequency, 2e-22 + 3e-16 / frequency)
     assert (white, flicker) == (pytest.approx(2e-22, rel=1e-6), pytest.approx(3e-16, rel=1e-6))
 
 
@@ -167,8 +167,8 @@ def test_loop_shapes_input_and_vco():
 # DIVIDER CHIRP
 def synthetic_divider(centre, low, high, free, step=0.25e-12):
     """Output edges of a divider that runs at half the input between low and high, else at free."""
-    time = np.arange(0, model.CHIRP_SETTLE + model.CHIRP_SWEEP, step)
-    input_hz = model.chirp_frequency(time, centre)
+    time = np.arange(0, divider.CHIRP_SETTLE + divider.CHIRP_SWEEP, step)
+    input_hz = divider.chirp_frequency(time, centre)
     locked = (input_hz >= low) & (input_hz <= high)
     rate = np.where(locked, input_hz / 2, free)
     phase = np.concatenate(([0.0], np.cumsum(rate[:-1] * step)))
@@ -178,42 +178,42 @@ def synthetic_divider(centre, low, high, free, step=0.25e-12):
 
 def test_locking_edges_of_a_known_divider():
     edges = synthetic_divider(8e9, 6.4e9, 8.05e9, free=3.6e9)
-    found = model.locking_edges(edges, 8e9)
+    found = divider.locking_edges(edges, 8e9)
     assert found["lock_high_hz"] == pytest.approx(8.05e9, rel=0.005)
     assert found["lock_low_hz"] == pytest.approx(6.4e9, rel=0.005)
     assert found["half_range"] == pytest.approx(0.825 / 7.225, rel=0.03)
 
 
 def test_range_past_the_chirp_fails():
-    with pytest.raises(model.ModelError):
-        model.locking_edges(synthetic_divider(8e9, 5.0e9, 8.05e9, free=3.0e9), 8e9)
+    with pytest.raises(divider.DividerError):
+        divider.locking_edges(synthetic_divider(8e9, 5.0e9, 8.05e9, free=3.0e9), 8e9)
 
 
 def test_divider_never_locked_fails():
-    with pytest.raises(model.ModelError):
-        model.locking_edges(synthetic_divider(8e9, 11.0e9, 11.5e9, free=2.7e9), 8e9)
+    with pytest.raises(divider.DividerError):
+        divider.locking_edges(synthetic_divider(8e9, 11.0e9, 11.5e9, free=2.7e9), 8e9)
 
 
 # BANDS, FILTER AND MODEL RESULTS
 def test_bracketing_bands():
     middle = [10e9, 9e9, 8.2e9, 7.6e9, 7e9]
-    assert model.bracketing_bands(middle, 8e9) == [2, 3]
-    assert model.bracketing_bands(middle, 11e9) == [0]
-    assert model.bracketing_bands(middle, 6e9) == [4]
-    with pytest.raises(model.ModelError):
-        model.bracketing_bands([7e9, 8e9], 7.5e9)
+    assert oscillator.bracketing_bands(middle, 8e9) == [2, 3]
+    assert oscillator.bracketing_bands(middle, 11e9) == [0]
+    assert oscillator.bracketing_bands(middle, 6e9) == [4]
+    with pytest.raises(block_decks.ModelError):
+        oscillator.bracketing_bands([7e9, 8e9], 7.5e9)
 
 
 def test_filter_values_with_spread():
     netlist = (CASES / "model_lpf.sp").read_text()
-    values = model.filter_values(netlist, {"rspread": 1.2, "cspread": 0.8})
+    values = block_decks.filter_values(netlist, {"rspread": 1.2, "cspread": 0.8})
     assert values == {"r": pytest.approx(12e3), "c1": pytest.approx(8e-12), "c2": pytest.approx(0.136e-12)}
 
 
 def test_garbled_filter_fails():
     netlist = (CASES / "model_lpf.sp").read_text().replace("{10p*cspread}", "10p")
-    with pytest.raises(model.ModelError):
-        model.filter_values(netlist, {"rspread": 1.0, "cspread": 1.0})
+    with pytest.raises(block_decks.ModelError):
+        block_decks.filter_values(netlist, {"rspread": 1.0, "cspread": 1.0})
 
 
 @pytest.mark.parametrize("order", [(24, 32), (32, 24)])
@@ -229,11 +229,11 @@ def test_failed_ratio_gives_no_time():
 
 
 def test_printed_values_reject_repeats_and_text():
-    assert model.printed_values("iup_2_0_ua = 56.1\nother = 3\n") == {"iup_2_0_ua": 56.1}
-    with pytest.raises(model.ModelError):
-        model.printed_values("iup_2_0_ua = 56.1\niup_2_0_ua = 55.0\n")
-    with pytest.raises(model.ModelError):
-        model.printed_values("leak_0_na = nan(x)\n")
+    assert block_decks.printed_values("iup_2_0_ua = 56.1\nother = 3\n") == {"iup_2_0_ua": 56.1}
+    with pytest.raises(block_decks.ModelError):
+        block_decks.printed_values("iup_2_0_ua = 56.1\niup_2_0_ua = 55.0\n")
+    with pytest.raises(block_decks.ModelError):
+        block_decks.printed_values("leak_0_na = nan(x)\n")
 
 
 @pytest.mark.parametrize("text", [None, "", "time v(a)\n0 1\n1 2\n", "frequency onoise_spectrum\n1e3 x\n",
@@ -254,11 +254,11 @@ def test_noise_file_gives_squared_density():
 
 
 def test_counted_bands_keep_the_fast_ones():
-    assert model.counted_bands([9e9, 8e9, math.nan, math.nan]) == [9e9, 8e9]
-    assert model.counted_bands([9e9, 8e9]) == [9e9, 8e9]
-    with pytest.raises(model.ModelError):
-        model.counted_bands([math.nan, 8e9])
-    assert model.counted_bands([9e9, math.nan, 7e9]) == [9e9]
+    assert oscillator.counted_bands([9e9, 8e9, math.nan, math.nan]) == [9e9, 8e9]
+    assert oscillator.counted_bands([9e9, 8e9]) == [9e9, 8e9]
+    with pytest.raises(block_decks.ModelError):
+        oscillator.counted_bands([math.nan, 8e9])
+    assert oscillator.counted_bands([9e9, math.nan, 7e9]) == [9e9]
 
 
 def detector_table(width=45e-12, charge=0.35e-15, vdd=0.7):
@@ -272,7 +272,7 @@ def detector_table(width=45e-12, charge=0.35e-15, vdd=0.7):
 
 
 def test_detector_pulse_and_edges():
-    figures = model.detector_figures(detector_table(), 0.7, 9e-9)
+    figures = detector.detector_figures(detector_table(), 0.7, 9e-9)
     assert figures["up_width_s"] == pytest.approx(45e-12, abs=1e-12)
     assert figures["dn_width_s"] == pytest.approx(45e-12, abs=1e-12)
     assert figures["ref_capacitance_f"] == pytest.approx(0.5e-15, rel=0.03)
@@ -282,8 +282,8 @@ def test_detector_pulse_and_edges():
 def test_detector_without_pulse_fails():
     table = detector_table()
     table["v(up)"] = np.zeros_like(table["time"])
-    with pytest.raises(model.ModelError):
-        model.detector_figures(table, 0.7, 9e-9)
+    with pytest.raises(block_decks.ModelError):
+        detector.detector_figures(table, 0.7, 9e-9)
 
 
 # RING RESISTANCE
@@ -295,15 +295,15 @@ def band_points(ring_slope, current_slope):
 
 
 def test_ring_resistance_is_small_signal():
-    curve = model.BandCurve(band_points(0.08, 0.8e-3))
+    curve = oscillator.BandCurve(band_points(0.08, 0.8e-3))
     # 100 ohm from the slopes, where the mean vring over the mean current is 396 ohm
     assert curve.ring_resistance(0.35) == pytest.approx(100.0, rel=1e-6)
     assert curve.ring_gain(0.35) == pytest.approx(4e9 / 0.08, rel=1e-6)
 
 
 def test_ring_current_falling_with_vring_fails():
-    curve = model.BandCurve(band_points(0.08, -0.8e-3))
-    with pytest.raises(model.ModelError):
+    curve = oscillator.BandCurve(band_points(0.08, -0.8e-3))
+    with pytest.raises(block_decks.ModelError):
         curve.ring_resistance(0.35)
 
 
@@ -311,23 +311,23 @@ def test_point_without_ring_current_fails():
     points = band_points(0.08, 0.8e-3)
     del points[2]["ring_current"]
     with pytest.raises(KeyError):
-        model.BandCurve(points)
+        oscillator.BandCurve(points)
 
 
 # PUMP OPERATING POINTS
 @pytest.mark.parametrize("temperature, command", [(25, "op"), (-40, "dc temp 25 -40 -5"),
                                                   (125, "dc temp 25 125 5"), (20, "dc temp 25 20 -5")])
 def test_operating_point_sweeps_from_25_c(temperature, command):
-    assert model.operating_point(temperature) == command
+    assert pump.operating_point(temperature) == command
 
 
 def test_sweep_off_the_corner_fails():
-    with pytest.raises(model.ModelError):
-        model.operating_point(-37)
+    with pytest.raises(block_decks.ModelError):
+        pump.operating_point(-37)
 
 
 def test_parked_start_takes_the_last_row():
-    line = model.parked_start(CASES / "pump_parked.txt")
+    line = detector.parked_start(CASES / "pump_parked.txt")
     assert line == ".ic v(ibias)=0.358 v(xbias.gate)=0.237 v(xcp.bias_n)=0.285 v(xcp.dummy)=0.2998"
 
 
@@ -337,24 +337,24 @@ def test_parked_start_takes_the_last_row():
 def test_garbled_parked_point_fails(tmp_path, text):
     path = tmp_path / "pump_parked.txt"
     path.write_text(text)
-    with pytest.raises(model.ModelError):
-        model.parked_start(path)
+    with pytest.raises(block_decks.ModelError):
+        detector.parked_start(path)
 
 
 def test_missing_parked_point_fails(tmp_path):
-    with pytest.raises(model.ModelError):
-        model.parked_start(tmp_path / "pump_parked.txt")
+    with pytest.raises(block_decks.ModelError):
+        detector.parked_start(tmp_path / "pump_parked.txt")
 
 
 def test_last_solution_leaves_out_the_scale():
     path = CASES / "pump_parked.txt"
-    assert model.last_solution(path, lambda name: "#" not in name) == {
+    assert block_decks.last_solution(path, lambda name: "#" not in name) == {
         "hold": 0.3, "ibias": 0.358, "xbias.gate": 0.237, "xcp.bias_n": 0.285, "xcp.dummy": 0.2998}
 
 
 def test_value_at_the_operating_point():
-    assert model.last("i(vhold)", "op") == "i(vhold)"
-    assert model.last("i(vhold)", "dc temp 25 -40 -5") == "i(vhold)[length(i(vhold)) - 1]"
+    assert pump.last("i(vhold)", "op") == "i(vhold)"
+    assert pump.last("i(vhold)", "dc temp 25 -40 -5") == "i(vhold)[length(i(vhold)) - 1]"
 
 
 # CORNER
@@ -385,7 +385,7 @@ class LineCurve:
 
 
 def test_reach_counts_at_the_presets():
-    low, high = model.reach_counts(LineCurve, 0.7)
+    low, high = oscillator.reach_counts(LineCurve, 0.7)
     assert low == pytest.approx(236.8)
     assert high == pytest.approx(275.2)
 
@@ -393,19 +393,19 @@ def test_reach_counts_at_the_presets():
 @pytest.mark.parametrize("counts, passes", [((236.8, 275.2), True), ((256.5, 290.0), True), ((257.2, 290.0), False),
                                             ((200.0, 255.3), True), ((200.0, 254.9), False)])
 def test_reach_check_reads_either_way(counts, passes):
-    assert model.reach_passes(counts, 256) is passes
+    assert oscillator.reach_passes(counts, 256) is passes
 
 
 def test_classes_a_difference_can_read():
-    readable, nominal = model.readable_classes((236.8, 275.2), 4)
+    readable, nominal = oscillator.readable_classes((236.8, 275.2), 4)
     assert readable == [4, 5]
     assert nominal == 4
 
 
 def test_classes_scale_with_the_ratio():
-    assert model.readable_classes((236.8, 275.2), 0)[1] == 7
+    assert oscillator.readable_classes((236.8, 275.2), 0)[1] == 7
 
 
 def test_no_difference_is_cal_fail():
-    with pytest.raises(model.calibration.CalibrationFail):
-        model.readable_classes((250.2, 250.4), 4)
+    with pytest.raises(calibration.CalibrationFail):
+        oscillator.readable_classes((250.2, 250.4), 4)

@@ -1,0 +1,161 @@
+import math
+import sys
+from pathlib import Path
+
+from sim import divider, noise_budget
+from sim.block_decks import ModelError, deck_start, last_solution, level, printed_values, simulate
+from sim.spice import SimulationError
+
+
+# PUMP
+# At ss and -40 C Newton fails on most of the pump's operating points in every stepping method, though the pump
+# has one operating point there: transients from a cold start and from every pump node at vdd end at the
+# same point (doc/failures.md, Model bench). Each point is therefore the last of a DC sweep of temperature from
+# 25 C, where it converges, each step starting from the one before.
+SWEEP_FROM_C = 25.0
+SWEEP_STEP_C = 5.0
+
+
+def operating_point(temperature):
+    """An operating point at the corner's temperature, reached by a sweep of temperature from 25 C."""
+    if temperature == SWEEP_FROM_C:
+        return "op"
+    # A step that does not divide the span can leave the sweep's last point off the corner
+    steps = (temperature - SWEEP_FROM_C) / SWEEP_STEP_C
+    if steps != round(steps):
+        raise ModelError(f"{temperature:g} C is not a whole number of {SWEEP_STEP_C:g} C steps from 25 C")
+    return f"dc temp {SWEEP_FROM_C:g} {temperature:g} {math.copysign(SWEEP_STEP_C, steps):g}"
+
+
+def last(vector, point):
+    """A vector's value at the operating point: a sweep's last, or an op's only one."""
+    return vector if point == "op" else f"{vector}[length({vector}) - 1]"
+
+
+PUMP_BIAS = ["Vsupply vdd 0 {vdd}", "Vbias_en bias_en 0 {vdd}",
+             "Xbias bias_en ibias ibias_vco vdd 0 bias",
+             "Nbias_vco_load ibias_vco ibias_vco 0 0 nmos_lvt l=40n nfin=2 $ the regulator's mirror"]
+
+
+def pump_circuit():
+    """The pump with its bias, each control through 1 kohm from a source, vctrl held by Vhold."""
+    # Newton gets 500 iterations a point: with the default 50 a temperature sweep drops to gmin and source
+    # stepping from scratch, which fail on some seeds' bias
+    lines = [".option itl1=500 itl2=500"] + list(PUMP_BIAS)
+    for name, value in (("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1), ("icp3", 0), ("icp2", 0), ("icp1", 0),
+                        ("icp0", 0), ("en", 1), ("preset1", 0), ("preset0", 0)):
+        lines += [f"V{name} {name}_s 0 {level(value)}", f"R{name} {name}_s {name} 1k"]
+    return lines + ["Xcp up upb dn dnb icp3 icp2 icp1 icp0 en preset1 preset0 ibias vctrl vdd 0 cp",
+                    "Vhold hold 0 0.35", "Rhold hold vctrl 1m"]
+
+
+def steer(up, dn, vdd):
+    return [f"alter Vup dc = {vdd if up else 0}", f"alter Vupb dc = {0 if up else vdd}",
+            f"alter Vdn dc = {vdd if dn else 0}", f"alter Vdnb dc = {0 if dn else vdd}"]
+
+
+def code_bits(code, vdd):
+    return [f"alter Vicp{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
+
+
+def pump_points(point, tag, vdd):
+    """Control lines echoing the up and down currents at the held voltage, as iup_TAG_ua and idn_TAG_ua."""
+    return steer(True, False, vdd) + [
+        point, f"let value = {last('i(vhold)', point)} * 1e6", f"echo iup_{tag}_ua = $&value", "destroy all"
+    ] + steer(False, True, vdd) + [
+        point, f"let value = -{last('i(vhold)', point)} * 1e6", f"echo idn_{tag}_ua = $&value", "destroy all"]
+
+
+def standby_point(point, tag, vdd):
+    """Control lines echoing the standby leakage on vctrl as leak_TAG_na, the pump left in standby: the detector
+    holds up and dn low and the pump's enable is low. Positive leakage drains vctrl."""
+    return steer(False, False, vdd) + ["alter Ven dc = 0", point, f"let value = -{last('i(vhold)', point)} * 1e9",
+                                       f"echo leak_{tag}_na = $&value", "destroy all"]
+
+
+def pump_run(folder, vdd, temperature, codes, voltages, noise_code, noise_voltage):
+    """Up and down currents by operating points, standby leakage, and the pump's noise with both on."""
+    lines = deck_start("Pump with its bias") + pump_circuit() + [
+        "Hsense sense 0 Vhold 1", "Rsense sense 0 1meg", "Vnoise_in noise_in 0 dc 0 ac 1",
+        "Rnoise_in noise_in 0 1k"]
+
+    point = operating_point(temperature)
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for code in codes:
+        control += code_bits(code, vdd)
+        for index, voltage in enumerate(voltages):
+            control += [f"alter Vhold dc = {voltage:.5f}"] + pump_points(point, f"{code}_{index}", vdd)
+
+    for index, voltage in enumerate(voltages):
+        control += [f"alter Vhold dc = {voltage:.5f}"] + standby_point(point, index, vdd)
+
+    # Both currents parked at the noise point, the detector run's start, and both on, the noise run's
+    noise_point = [f"alter Ven dc = {vdd}", f"alter Vhold dc = {noise_voltage:.5f}"] + code_bits(noise_code, vdd)
+    control += noise_point + steer(False, False, vdd) + [point, "wrdata pump_parked.txt all", "destroy all"]
+    control += steer(True, True, vdd) + [point, "wrdata pump_both.txt all", "destroy all"]
+    log = simulate(folder, "pump", lines + control + [".endc", ".end"])
+    printed = printed_values(log)
+
+    # Noise with both sources on, as during the detector's reset pulse. Its own operating point fails at ss and
+    # -40 C, so it starts from the sweep's.
+    both = last_solution(Path(folder) / "pump_both.txt", lambda name: "#" not in name)
+    noise_lines = lines + [".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in both.items())]
+    control = [".control", "set wr_singlescale", "set wr_vecnames"] + noise_point + steer(True, True, vdd)
+    control += ["noise v(sense) Vnoise_in dec 10 1e3 1e9", "setplot previous",
+                "wrdata pump_noise.txt onoise_spectrum"]
+    simulate(folder, "pump_noise", noise_lines + control + [".endc", ".end"])
+
+    currents = {}
+    for code in codes:
+        for index, voltage in enumerate(voltages):
+            currents[(code, index)] = (printed[f"iup_{code}_{index}_ua"] * 1e-6,
+                                       printed[f"idn_{code}_{index}_ua"] * 1e-6)
+    leakage = [printed[f"leak_{index}_na"] * 1e-9 for index in range(len(voltages))]
+    return currents, leakage, noise_budget.read_spectrum(Path(folder) / "pump_noise.txt")
+
+
+def seed_pump_run(folder, name, netlist, vdd, temperature, code, voltage, start=None):
+    """Up and down currents and standby leakage at one point on a netlist with mismatch drawn, and the parked
+    solution that a detector run starts from, in NAME_parked.txt.
+
+    Newton fails on some seeds' operating points even at 25 C, so they start from the nominal pump's parked
+    solution, the file start, as a nodeset. Where the temperature sweep then stops (some seeds' bias at 125 C),
+    a plain op at the corner from that solution takes over."""
+    points = [operating_point(temperature)]
+    nodeset = []
+    if start is not None:
+        values = last_solution(start, lambda node: "#" not in node and not node.startswith("i("))
+        nodeset = [".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())]
+        if points[0] != "op":
+            points.append("op")
+
+    for point in points:
+        control = [".control", "set wr_singlescale", "set wr_vecnames", f"alter Vhold dc = {voltage:.5f}"]
+        control += code_bits(code, vdd) + pump_points(point, "seed", vdd) + standby_point(point, "seed", vdd)
+        control += [f"alter Ven dc = {vdd}"] + steer(False, False, vdd) + [point, f"wrdata {name}_parked.txt all",
+                                                                           "destroy all"]
+        try:
+            log = simulate(folder, name, deck_start(f"Pump {name}", netlist) + nodeset + pump_circuit() + control
+                           + [".endc", ".end"])
+        except SimulationError:
+            if point == points[-1]:
+                raise
+            print(f"{name}: the temperature sweep stopped; a plain op at {temperature:g} C follows", file=sys.stderr)
+            continue
+        printed = printed_values(log)
+        return {"up_a": printed["iup_seed_ua"] * 1e-6, "down_a": printed["idn_seed_ua"] * 1e-6,
+                "leakage_a": printed["leak_seed_na"] * 1e-9}
+
+
+
+# MISMATCH SEEDS
+# Mismatch of the pump seeds: every device of the detector, pump and bias
+PUMP_MISMATCH = {"pfd": "N", "cp": "N", "bias": "N"}
+
+
+def seed_netlist(folder, text, seed, sigma):
+    """blocks_seedN.spice: the netlist with one seed's mismatch on the detector, pump and bias."""
+    name = f"blocks_seed{seed}.spice"
+    (Path(folder) / name).write_text(divider.mismatch_text(text, seed, sigma, PUMP_MISMATCH)[0])
+    return name
+
