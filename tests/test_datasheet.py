@@ -59,8 +59,10 @@ def edit(path, old, new):
 
 OUTPUT_LOW = "Lowest output frequency, slowest band at the low end of the control window"
 OUTPUT_HIGH = "Highest output frequency, fastest band at the high end of the control window"
-BANDWIDTH = "Open-loop unity-gain frequency, every band and divide ratio"
-MARGIN = "Phase margin at the unity-gain frequency, every band and divide ratio"
+BANDWIDTH = ("Open-loop unity-gain frequency, every band and divide ratio, with the nominal pump and with each mismatch "
+             "seed's pump")
+MARGIN = ("Phase margin at the unity-gain frequency, every band and divide ratio, with the nominal pump and with each "
+          "mismatch seed's pump")
 SPUR = "Reference spur at 8.0 GHz, detector and pump with mismatch, this corner's VCO gain"
 COLD_START = "Cold start from reset release until calibration is done and the phase error stays within 20 ps"
 VIOLATIONS = "Routing violations after the kit's stock OpenROAD flow"

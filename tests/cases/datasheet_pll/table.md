@@ -4,8 +4,8 @@
 | Highest output frequency, fastest band at the high end of the control window (schematic) | at least 8 | 10.471 | GHz | ss | 10.471 | 11.307 | met on the schematic |
 | Worst overlap of adjacent bands, as a share of the band step (schematic) | at least 20 | 51.6 | % | ss | 51.6 | 450.1 | met on the schematic |
 | Worst half locking range over the tracking error from its centre, every band, with the trim the logic picks (schematic) | at least 2 | 2.03 |  | ff | 2.03 | 2.31 | met on the schematic |
-| Open-loop unity-gain frequency, every band and divide ratio (model) | at least 6, at most 14 | 12.13 | MHz | ff | 9 | 12.13 | met on the schematic |
-| Phase margin at the unity-gain frequency, every band and divide ratio (model) | at least 55 | 61.9 | deg | ff | 61.9 | 63.8 | met on the schematic |
+| Open-loop unity-gain frequency, every band and divide ratio, with the nominal pump and with each mismatch seed's pump (model) | at least 6, at most 14 | 12.13 | MHz | ff | 9 | 12.13 | met on the schematic |
+| Phase margin at the unity-gain frequency, every band and divide ratio, with the nominal pump and with each mismatch seed's pump (model) | at least 55 | 61.9 | deg | ff | 61.9 | 63.8 | met on the schematic |
 | Integrated random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (model) | at most 4.5 | 2.9 | ps | ss | 2.88 | 2.9 | met on the schematic |
 | Integrated random jitter at typical, stretch, estimate (model) | at most 3.5 | 2.88 | ps | tt | 2.88 | 2.88 | met on the schematic (stretch) |
 | Cold start from reset release until calibration is done and the phase error stays within 20 ps (model) | at most 3 | 1.85 | us | ss | 1.674 | 1.85 | met on the schematic |
