@@ -1,5 +1,4 @@
 import argparse
-import dataclasses
 import math
 import resource
 import sys
@@ -33,12 +32,6 @@ MODEL_BENCH = "benches/model_tb.sv"
 
 
 # PUMP
-def pump_codes(classes):
-    """Codes 0 and 15 and every code that a loop the logic can choose reads at one of its classes."""
-    return sorted({calibration.PUMP_TABLE[band][gain_class] for (_, band), (readable, _) in classes.items()
-                   for gain_class in readable} | {0, 15})
-
-
 def fitted_pump(currents, voltages):
     """The pump's mean current against vctrl at each code, a quadratic through the window's three points."""
     def current(code, voltage):
@@ -47,20 +40,34 @@ def fitted_pump(currents, voltages):
     return current
 
 
-def seed_pumps(folder, netlist, parameters, code, voltage):
-    """Each mismatch seed's pump at the 8 GHz point, from the nominal pump's parked solution."""
+def seed_pumps(folder, netlist, parameters, code, voltage, loop_codes, voltages):
+    """Each mismatch seed's pump, one deck a seed from the nominal pump's parked solution: at the 8 GHz point,
+    and at every code the loops use at each of the window's three control voltages."""
     found = {}
     for seed in range(1, int(parameters["mmsamples"]) + 1):
         seeded = pump.seed_netlist(folder, netlist, seed, parameters["vthsigma"])
         found[seed] = pump.seed_pump_run(folder, f"pump_seed{seed}", seeded, parameters["vdd"], parameters["temp"],
-                                         code, voltage, Path(folder) / "pump_parked.txt")
+                                         code, voltage, Path(folder) / "pump_parked.txt",
+                                         grid=(loop_codes, voltages[:3]))
     return found
 
 
+def up_down_worst(seeds, voltages):
+    """The worst relative difference of up against down over the seeds, codes and control voltages, sign kept,
+    and where it is."""
+    places = [(seed, code, voltages[index]) for seed, figures in seeds.items()
+              for (code, index) in figures["currents"]]
+    values = [2 * (up - down) / (up + down) for figures in seeds.values() for up, down in figures["currents"].values()]
+    if not values:
+        raise ModelError("no seed's up and down currents")
+    value, place = spur.worst_magnitude(values)
+    return value, places[place]
+
+
 # LOOP ANALYSIS
-def loop_rows(found, pump_current, passive, half_range):
-    """Every loop the logic can choose at every class its counts can read: the rows, and the loop of each
-    (ratio, band) at its nominal class."""
+def loop_rows(found, pump_current, passive, half_range, pump_name="nominal"):
+    """Every loop the logic can choose at every class its counts can read, with one pump: the rows, named with
+    the pump, and the loop of each (ratio, band) at its nominal class."""
     rows = []
     loops = {}
     for (ratio, band), voltage in sorted(found.choices.items()):
@@ -75,11 +82,21 @@ def loop_rows(found, pump_current, passive, half_range):
             unity, margin = loop_analysis.crossover(loop)
             if gain_class == nominal:
                 loops[(ratio, band)] = loop
-            rows.append((f"N = {ratio}, band {band}, class {gain_class}", unity, margin))
-            print(f"loop N = {ratio} band {band} class {gain_class} code {code}: vctrl {voltage:.4f} V, "
-                  f"Kvco {loop.kvco_hz_per_v / 1e9:.3f} GHz/V, Icp {loop.pump_a * 1e6:.1f} uA, "
-                  f"fc {unity / 1e6:.2f} MHz, margin {margin:.1f} deg", file=sys.stderr)
+            rows.append((f"{pump_name}, N = {ratio}, band {band}, class {gain_class}", unity, margin))
+            if pump_name == "nominal":
+                print(f"loop N = {ratio} band {band} class {gain_class} code {code}: vctrl {voltage:.4f} V, "
+                      f"Kvco {loop.kvco_hz_per_v / 1e9:.3f} GHz/V, Icp {loop.pump_a * 1e6:.1f} uA, "
+                      f"fc {unity / 1e6:.2f} MHz, margin {margin:.1f} deg", file=sys.stderr)
+            if loop.pump_a < 0:
+                print(f"loop {rows[-1][0]}: mean pump current {loop.pump_a * 1e6:.2f} uA, of the wrong sign, so "
+                      f"the loop cannot lock; margin {margin:.1f} deg", file=sys.stderr)
     return rows, loops
+
+
+def loop_codes(found):
+    """The pump codes that the loops the logic can choose read at their classes."""
+    return sorted({calibration.PUMP_TABLE[band][gain_class] for (_, band), (readable, _) in found.classes.items()
+                   for gain_class in readable})
 
 
 # NOISE BUDGET
@@ -233,7 +250,7 @@ def main():
         vco_settings, fit_error = oscillator.vco_model_fit(middle_hz, curves, vdd, found.used)
 
         # PUMP
-        codes = pump_codes(classes)
+        codes = sorted(set(loop_codes(found)) | {0, 15})
         noise_class = classes[(NOISE_RATIO, noise_band)][1]
         noise_code = calibration.PUMP_TABLE[noise_band][noise_class]
         pump_voltages = [low, middle, high, noise_voltage]
@@ -242,8 +259,9 @@ def main():
         pump_current = fitted_pump(currents, pump_voltages)
 
         # PUMP OVER THE MISMATCH SEEDS
-        seeds = seed_pumps(folder, netlist, parameters, noise_code, noise_voltage)
+        seeds = seed_pumps(folder, netlist, parameters, noise_code, noise_voltage, loop_codes(found), pump_voltages)
         seed_leakage = {seed: figures["leakage_a"] for seed, figures in seeds.items()}
+        up_down, up_down_place = up_down_worst(seeds, pump_voltages)
 
         # The relock model takes the worst standby leakage of the nominal pump and the seeds, sign kept
         relock_leakage, _ = spur.worst_magnitude([leakage[3]] + list(seed_leakage.values()))
@@ -255,16 +273,16 @@ def main():
         # DIVIDER
         chirp = divider.divider_run(folder, vdd, noise_band, noise_voltage, NOISE_RATIO * REFERENCE_HZ)
 
-        # LOOP ANALYSIS
+        # LOOP ANALYSIS, NOMINAL PUMP AND EACH SEED'S
+        # The seeds draw mismatch on the detector, pump and bias alone, so the VCO's counts, and with them the
+        # classes that the logic can read, are the nominal's
         rows, loops = loop_rows(found, pump_current, passive, chirp["half_range"])
-        worst = loop_analysis.worst_case(rows)
-
-        # The 8 GHz loop with each seed's pump current, which no row judges: the rows hold the nominal blocks
-        seed_loops = {}
+        pump_rows = {"nominal": rows}
         for seed, figures in seeds.items():
-            seed_loop = dataclasses.replace(loops[(NOISE_RATIO, noise_band)],
-                                            pump_a=(figures["up_a"] + figures["down_a"]) / 2)
-            seed_loops[seed] = loop_analysis.crossover(seed_loop)
+            pump_rows[f"seed {seed}"], _ = loop_rows(found, fitted_pump(figures["currents"], pump_voltages), passive,
+                                                     chirp["half_range"], f"seed {seed}")
+        pump_worst = {name: loop_analysis.worst_case(judged) for name, judged in pump_rows.items()}
+        worst = loop_analysis.worst_case([row for judged in pump_rows.values() for row in judged])
 
         # NOISE BUDGET
         loop = loops[(NOISE_RATIO, noise_band)]
@@ -315,14 +333,14 @@ def main():
         results["leakage_worst_seed"] = list(seed_leakage)[place]
         results["leakage_seed_mean_na"] = float(np.mean(list(seed_leakage.values()))) * 1e9
     results["relock_leakage_na"] = relock_leakage * 1e9
-    for seed, (unity, margin) in seed_loops.items():
-        results[f"seed{seed}_icp_ua"] = (seeds[seed]["up_a"] + seeds[seed]["down_a"]) / 2 * 1e6
-        results[f"seed{seed}_unity_mhz"] = unity / 1e6
-        results[f"seed{seed}_margin_deg"] = margin
-    if seed_loops:
-        results["seed_unity_lowest_mhz"] = min(unity for unity, _ in seed_loops.values()) / 1e6
-        results["seed_unity_highest_mhz"] = max(unity for unity, _ in seed_loops.values()) / 1e6
-        results["seed_margin_worst_deg"] = min(margin for _, margin in seed_loops.values())
+    for seed, figures in seeds.items():
+        results[f"seed{seed}_icp_8ghz_ua"] = (figures["up_a"] + figures["down_a"]) / 2 * 1e6
+    for name, judged in pump_worst.items():
+        tag = name.replace(" ", "")
+        results[f"{tag}_unity_lowest_mhz"] = judged["lowest"][1] / 1e6
+        results[f"{tag}_unity_highest_mhz"] = judged["highest"][1] / 1e6
+        results[f"{tag}_margin_worst_deg"] = judged["margin"][2]
+    results["seed_up_down_worst_pct"] = up_down * 100
     results["pulse_ps"] = pulse * 1e12
     results["divider_half_range_pct"] = chirp["half_range"] * 100
     results["divider_lock_low_ghz"] = chirp["lock_low_hz"] / 1e9
@@ -331,6 +349,7 @@ def main():
     for name, value in settings.items():
         results[f"model_{name}"] = value
     results["loops"] = len(rows)
+    results["loops_judged"] = sum(len(judged) for judged in pump_rows.values())
     for name, density in shaped.items():
         results[f"jitter_{name.replace(' ', '_')}_ps"] = noise_budget.jitter_seconds(frequency, density, carrier) * 1e12
     for ratio, (failures, figures) in model.items():
@@ -358,6 +377,8 @@ def main():
     for name in ("cold_start_us", "relock_ns"):
         if name not in times:
             print(f"model: no {name}, since a ratio did not lock or settle", file=sys.stderr)
+    seed, code, voltage = up_down_place
+    print(f"worst up against down at seed {seed}, code {code}, vctrl {voltage:.3f} V", file=sys.stderr)
     print(f"lowest bandwidth at {worst['lowest'][0]}, highest at {worst['highest'][0]}, "
           f"worst margin at {worst['margin'][0]}", file=sys.stderr)
     return 0

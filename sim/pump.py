@@ -114,9 +114,10 @@ def pump_run(folder, vdd, temperature, codes, voltages, noise_code, noise_voltag
     return currents, leakage, noise_budget.read_spectrum(Path(folder) / "pump_noise.txt")
 
 
-def seed_pump_run(folder, name, netlist, vdd, temperature, code, voltage, start=None):
+def seed_pump_run(folder, name, netlist, vdd, temperature, code, voltage, start=None, grid=None):
     """Up and down currents and standby leakage at one point on a netlist with mismatch drawn, and the parked
-    solution that a detector run starts from, in NAME_parked.txt.
+    solution that a detector run starts from, in NAME_parked.txt. With grid, a list of codes and one of control
+    voltages, the up and down currents at each code and voltage too, as pump_run gives them.
 
     Newton fails on some seeds' operating points even at 25 C, so they start from the nominal pump's parked
     solution, the file start, as a nodeset. Where the temperature sweep then stops (some seeds' bias at 125 C),
@@ -128,9 +129,15 @@ def seed_pump_run(folder, name, netlist, vdd, temperature, code, voltage, start=
         nodeset = [".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())]
         if points[0] != "op":
             points.append("op")
+    codes, voltages = grid if grid else ([], [])
 
     for point in points:
-        control = [".control", "set wr_singlescale", "set wr_vecnames", f"alter Vhold dc = {voltage:.5f}"]
+        control = [".control", "set wr_singlescale", "set wr_vecnames"]
+        for grid_code in codes:
+            control += code_bits(grid_code, vdd)
+            for index, grid_voltage in enumerate(voltages):
+                control += [f"alter Vhold dc = {grid_voltage:.5f}"] + pump_points(point, f"{grid_code}_{index}", vdd)
+        control += [f"alter Vhold dc = {voltage:.5f}"]
         control += code_bits(code, vdd) + pump_points(point, "seed", vdd) + standby_point(point, "seed", vdd)
         control += [f"alter Ven dc = {vdd}"] + steer(False, False, vdd) + [point, f"wrdata {name}_parked.txt all",
                                                                            "destroy all"]
@@ -143,9 +150,13 @@ def seed_pump_run(folder, name, netlist, vdd, temperature, code, voltage, start=
             print(f"{name}: the temperature sweep stopped; a plain op at {temperature:g} C follows", file=sys.stderr)
             continue
         printed = printed_values(log)
-        return {"up_a": printed["iup_seed_ua"] * 1e-6, "down_a": printed["idn_seed_ua"] * 1e-6,
-                "leakage_a": printed["leak_seed_na"] * 1e-9}
-
+        figures = {"up_a": printed["iup_seed_ua"] * 1e-6, "down_a": printed["idn_seed_ua"] * 1e-6,
+                   "leakage_a": printed["leak_seed_na"] * 1e-9}
+        if grid:
+            figures["currents"] = {(grid_code, index): (printed[f"iup_{grid_code}_{index}_ua"] * 1e-6,
+                                                        printed[f"idn_{grid_code}_{index}_ua"] * 1e-6)
+                                   for grid_code in codes for index in range(len(voltages))}
+        return figures
 
 
 # MISMATCH SEEDS

@@ -47,6 +47,33 @@ def test_gain_scales_unity_frequency():
     assert (low, high) == (pytest.approx(5e6, rel=0.01), pytest.approx(20e6, rel=0.01))
 
 
+def test_fitted_pump_is_the_window_quadratic():
+    # Mean current 50 + 100 (v - 0.35)^2 uA
+    voltages = [0.15, 0.35, 0.55, 0.34]
+    currents = {(1, index): (mean + 2e-6, mean - 2e-6)
+                for index, mean in enumerate(50e-6 + 100e-6 * (np.array(voltages[:3]) - 0.35) ** 2)}
+    assert model.fitted_pump(currents, voltages)(1, 0.45) == pytest.approx(51e-6)
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_up_down_worst_in_either_order(order):
+    seeds = {1: {"currents": {(3, 0): (50e-6, 49e-6), (3, 1): (50e-6, 55e-6)}},
+             2: {"currents": {(3, 0): (60e-6, 40e-6), (3, 1): (50e-6, 50e-6)}}}
+    value, place = model.up_down_worst({seed: seeds[seed] for seed in order}, [0.15, 0.35, 0.55])
+    assert value == pytest.approx(0.4)
+    assert place == (2, 3, 0.15)
+
+
+def test_up_down_worst_keeps_the_sign():
+    seeds = {1: {"currents": {(3, 0): (40e-6, 60e-6)}}, 2: {"currents": {(3, 0): (51e-6, 50e-6)}}}
+    assert model.up_down_worst(seeds, [0.15])[0] == pytest.approx(-0.4)
+
+
+def test_no_seed_currents_fail():
+    with pytest.raises(block_decks.ModelError):
+        model.up_down_worst({}, [0.15])
+
+
 @pytest.mark.parametrize("rows", [
     [("a", 8e6, 70.0), ("b", 12e6, 60.0), ("c", 10e6, 65.0)],
     [("c", 10e6, 65.0), ("b", 12e6, 60.0), ("a", 8e6, 70.0)],
@@ -409,3 +436,30 @@ def test_classes_scale_with_the_ratio():
 def test_no_difference_is_cal_fail():
     with pytest.raises(calibration.CalibrationFail):
         oscillator.readable_classes((250.2, 250.4), 4)
+
+
+# SEED PUMP OVER THE WINDOW
+def test_seed_pump_reads_every_code_and_voltage(tmp_path, monkeypatch):
+    decks_run = []
+
+    def simulate(folder, name, lines):
+        decks_run.append(lines)
+        text = "\n".join(f"iup_{code}_{index}_ua = {40 + code + index}\nidn_{code}_{index}_ua = {41 + code - index}"
+                         for code in (1, 3) for index in range(3))
+        return text + "\niup_seed_ua = 50.0\nidn_seed_ua = 52.0\nleak_seed_na = -0.02\n"
+
+    monkeypatch.setattr(pump, "simulate", simulate)
+    figures = pump.seed_pump_run(tmp_path, "pump_seed1", "blocks_seed1.spice", 0.7, 25.0, 3, 0.34,
+                                 grid=([1, 3], [0.15, 0.35, 0.55]))
+    assert len(decks_run) == 1
+    assert figures["currents"][(3, 2)] == (pytest.approx(45e-6), pytest.approx(42e-6))
+    assert figures["currents"][(1, 0)] == (pytest.approx(41e-6), pytest.approx(42e-6))
+    assert (figures["up_a"], figures["down_a"]) == (pytest.approx(50e-6), pytest.approx(52e-6))
+    assert sum("alter Vhold dc = 0.55000" in line for line in decks_run[0]) == 2
+
+
+def test_seed_pump_without_a_point_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(pump, "simulate", lambda *args: "iup_seed_ua = 50.0\nidn_seed_ua = 52.0\nleak_seed_na = 0.1\n")
+    with pytest.raises(KeyError):
+        pump.seed_pump_run(tmp_path, "pump_seed1", "blocks_seed1.spice", 0.7, 25.0, 3, 0.34,
+                           grid=([3], [0.15, 0.35, 0.55]))
