@@ -16,6 +16,7 @@ from sim.spice import SimulationError
 from sim.waveform import WaveformError
 
 REFERENCE_HZ = decks.REFERENCE_HZ
+REFERENCE_PERIOD = decks.REFERENCE_PERIOD
 RATIOS = (24, 26, 28, 30, 32)
 NOISE_RATIO = 32
 NOISE_GRID = np.logspace(3, 9, 601)
@@ -26,6 +27,10 @@ MODEL_INJECTION_SHIFT = 0.02
 
 # Standby of the relock case
 STANDBY_CYCLES = 5000
+
+# Reference cycles the model bench waits for the loop to close and then to lock; a run that has not locked by
+# then is printed past the time rows' limits
+LOCK_WAIT_CYCLES = 2000
 
 # The models and the bench that runs them, compiled as the logic bench compiles its own
 MODEL_BENCH = "benches/model_tb.sv"
@@ -54,12 +59,14 @@ def seed_pumps(folder, netlist, parameters, code, voltage, loop_codes, voltages)
 
 def up_down_worst(seeds, voltages):
     """The worst relative difference of up against down over the seeds, codes and control voltages, sign kept,
-    and where it is."""
+    and where it is. The difference is taken against the mean of their magnitudes, which a reversed current
+    cannot bring to zero."""
     places = [(seed, code, voltages[index]) for seed, figures in seeds.items()
               for (code, index) in figures["currents"]]
-    values = [2 * (up - down) / (up + down) for figures in seeds.values() for up, down in figures["currents"].values()]
-    if not values:
-        raise ModelError("no seed's up and down currents")
+    pairs = [pair for figures in seeds.values() for pair in figures["currents"].values()]
+    if not pairs or any(up == 0 and down == 0 for up, down in pairs):
+        raise ModelError("no seed's up and down currents, or a seed with neither")
+    values = [2 * (up - down) / (abs(up) + abs(down)) for up, down in pairs]
     value, place = spur.worst_magnitude(values)
     return value, places[place]
 
@@ -137,6 +144,13 @@ def noise_estimate(folder, netlist, parameters, loop, curve, voltage, pump_noise
              "reference edge": ("input", edge_terms["ref"]), "divider edge": ("input", edge_terms["fb"])}
     shaped = noise_budget.output_phase_noise(loop, frequency, terms)
     total = sum(shaped.values())
+    _, margin = loop_analysis.crossover(loop)
+    if margin <= 0:
+        # A loop without margin does not lock and leaves the ring running free, so the jitter is the ring's own
+        free = sum(density for kind, density in terms.values() if kind == "vco")
+        print(f"noise: the 8 GHz loop's margin is {margin:.1f} deg, so the jitter is the free-running ring's",
+              file=sys.stderr)
+        return frequency, shaped, total, noise_budget.jitter_seconds(frequency, free, carrier)
     return frequency, shaped, total, noise_budget.jitter_seconds(frequency, total, carrier)
 
 
@@ -172,30 +186,42 @@ def model_runs(folder, settings):
     its own figure."""
     logic.compile_bench(folder, "model_tb", logic.MODELS + [MODEL_BENCH], "model_tb.vvp")
     arguments = [f"+{name}={value:.6g}" for name, value in settings.items()]
-    arguments.append(f"+standby_cycles={STANDBY_CYCLES}")
+    arguments += [f"+standby_cycles={STANDBY_CYCLES}", f"+lock_wait_cycles={LOCK_WAIT_CYCLES}"]
     results, stepped = {}, {}
     for ratio in RATIOS:
         m = ratio // 2 - 12
         for name, extra, kept in ((f"model_m{m}", [], results), (f"model_m{m}_step", ["+band_step=1"], stepped)):
             log = logic.simulate(folder, "model_tb.vvp", arguments + [f"+m={m}"] + extra, f"{name}.log")
             kept[ratio] = logic.parse_case(f"model_m{m}", log)
-            for line in logic.failed_checks(log):
+            # A loop that runs away trips an assertion at every step, so the first stands for the rest
+            failed = logic.failed_checks(log)
+            assertions = [line for line in failed if line.startswith("ERROR")]
+            for line in [line for line in failed if not line.startswith("ERROR")] + assertions[:1]:
                 print(f"model N = {ratio}{' with a band step' if extra else ''}: {line}", file=sys.stderr)
     return results, stepped
 
 
 def worst_times(results):
-    """Longest of each time over the ratios; none when a ratio failed or printed no time."""
+    """Longest of each time over the ratios, with its ratio. A run that failed a check or did not settle gets a
+    time past any limit, the time its phase ran plus the bench's lock wait; a run that gives neither is an
+    error."""
     worst = {}
-    for name in ("cold_start_us", "relock_ns"):
+    for name, watch in (("cold_start_us", "cold_start_watch_us"), ("relock_ns", "relock_watch_ns")):
         values = []
         for ratio, (failures, figures) in results.items():
-            if failures or name not in figures:
-                values = None
-                break
-            values.append((figures[name], ratio))
-        if values:
-            worst[name] = max(values)
+            if not failures and name in figures:
+                values.append((figures[name], ratio))
+                continue
+            if watch not in figures:
+                raise ModelError(f"the model run at N = {ratio} gives neither {name} nor {watch}")
+            wait = LOCK_WAIT_CYCLES * REFERENCE_PERIOD * (1e6 if name.endswith("_us") else 1e9)
+            values.append((figures[watch] + wait, ratio))
+            unit = name.rsplit("_", 1)[1]
+            print(f"model N = {ratio}: {failures} failed checks, so {name} is the {figures[watch]:.4g} {unit} the "
+                  f"run watched plus the {wait:.4g} {unit} lock wait", file=sys.stderr)
+        if not values:
+            raise ModelError("no model runs")
+        worst[name] = max(values)
     return worst
 
 
@@ -374,9 +400,6 @@ def main():
     print(f"jitter_ps = {jitter * 1e12:.4f}")
     for name, (value, ratio) in times.items():
         print(f"{name} = {value:.4f}")
-    for name in ("cold_start_us", "relock_ns"):
-        if name not in times:
-            print(f"model: no {name}, since a ratio did not lock or settle", file=sys.stderr)
     seed, code, voltage = up_down_place
     print(f"worst up against down at seed {seed}, code {code}, vctrl {voltage:.3f} V", file=sys.stderr)
     print(f"lowest bandwidth at {worst['lowest'][0]}, highest at {worst['highest'][0]}, "

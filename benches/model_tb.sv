@@ -16,6 +16,7 @@ module model_tb;
   int  standby_cycles;
   int  hold_cycles;
   int  band_step;
+  int  lock_wait_cycles;
   int  failures = 0;
 
   // PHASE ERROR WATCH
@@ -146,6 +147,10 @@ module model_tb;
     if (!$value$plusargs("standby_cycles=%d", standby_cycles)) standby_cycles = 5000;
     if (!$value$plusargs("hold_cycles=%d", hold_cycles)) hold_cycles = 300;
     if (!$value$plusargs("band_step=%d", band_step)) band_step = 0;
+    if (!$value$plusargs("lock_wait_cycles=%d", lock_wait_cycles)) begin
+      failures++;
+      $display("check failed: no +lock_wait_cycles from the bench");
+    end
 
     // Cold start; writes wait for the reset synchroniser
     rst_n = 1'b0;
@@ -162,7 +167,7 @@ module model_tb;
 
     // Calibration ends when the loop closes
     took = 0;
-    while (dut.control.state != CLOSE && took < 2000) begin
+    while (dut.control.state != CLOSE && took < lock_wait_cycles) begin
       @(posedge reference);
       took++;
     end
@@ -170,7 +175,7 @@ module model_tb;
     watch_from = closed;
     first_good = -1.0;
     took = 0;
-    while (!dut.locked && took < 2000) begin
+    while (!dut.locked && took < lock_wait_cycles) begin
       @(posedge reference);
       took++;
     end
@@ -190,9 +195,12 @@ module model_tb;
       $display("figure trim = %0d", dut.trim);
       $display("figure vctrl_v = %.4f", dut.vctrl);
     end
+    // The time this phase ran, for the bench's figure of a run that did not settle
+    if (band_step == 0) $display("figure cold_start_watch_us = %.4f", ($realtime - released) * 1e-6);
 
-    // Standby with the measured leakage, then relock; a run with a forced band step stops at the cold start
-    if (dut.locked && band_step == 0) begin
+    // Standby with the measured leakage, then relock, also after a cold start that did not lock, since the
+    // relock row needs its own figure; a run with a forced band step stops at the cold start
+    if (band_step == 0) begin
       held_vc1 = dut.vc1;
       standby = 1'b1;
       cycles(standby_cycles);
@@ -212,6 +220,7 @@ module model_tb;
       end else begin
         $display("figure relock_ns = %.2f", settled * 1e-3);
       end
+      $display("figure relock_watch_ns = %.2f", ($realtime - exit_time) * 1e-3);
     end
 
     if (dut.violations() != 0) begin

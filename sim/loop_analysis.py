@@ -23,8 +23,10 @@ class Loop:
     divider_pole_hz: float = math.inf
 
     def __post_init__(self):
-        values = {"pump_a": self.pump_a, "kvco_hz_per_v": self.kvco_hz_per_v, "ratio": self.ratio,
-                  "r_ohm": self.r_ohm, "c1_f": self.c1_f}
+        # A pump of the wrong sign is a loop that cannot lock, and its analysis shows it by a negative margin
+        if not isinstance(self.pump_a, (int, float)) or not math.isfinite(self.pump_a) or self.pump_a == 0:
+            raise LoopError(f"pump_a must be a nonzero number, not {self.pump_a!r}")
+        values = {"kvco_hz_per_v": self.kvco_hz_per_v, "ratio": self.ratio, "r_ohm": self.r_ohm, "c1_f": self.c1_f}
         for name, value in values.items():
             if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
                 raise LoopError(f"{name} must be a positive number, not {value!r}")
@@ -89,8 +91,11 @@ def crossover(loop):
     point = brentq(log_gain, grid[index], grid[index + 1], xtol=1e-12)
     unity = 10 ** point
 
-    # Unwrap below the crossover: the delay may carry the phase past -180 degrees
+    # Unwrap below the crossover: the delay may carry the phase past -180 degrees. The phase starts as a lag of
+    # more than 0 and up to 360 degrees, so a pump of the wrong sign, which turns the two integrators' -180 into
+    # 0, starts at -360 and leaves a margin 180 degrees below the right sign's.
     trace = np.unwrap(np.angle(open_loop(loop, np.logspace(low, point, 2001))))
+    trace -= 2 * np.pi * (math.floor(trace[0] / (2 * np.pi)) + 1)
     phase = math.degrees(trace[-1])
     return unity, 180.0 + phase
 

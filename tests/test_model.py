@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -5,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import model
+from benches import logic, model
 from sim import block_decks, calibration, decks, detector, divider, loop_analysis, noise_budget, oscillator, pump
 from sim.loop_analysis import Loop, LoopError
 from sim.noise_budget import NoiseError
@@ -47,6 +48,27 @@ def test_gain_scales_unity_frequency():
     assert (low, high) == (pytest.approx(5e6, rel=0.01), pytest.approx(20e6, rel=0.01))
 
 
+def test_pump_of_the_wrong_sign_loses_180_degrees():
+    right = loop_analysis.crossover(type_two(10e6))
+    wrong = loop_analysis.crossover(dataclasses.replace(type_two(10e6), pump_a=-PUMP))
+    assert wrong[0] == pytest.approx(right[0], rel=1e-6)
+    assert wrong[1] == pytest.approx(math.degrees(math.atan(2 * math.pi)) - 180, rel=0.01)
+
+
+def test_reversed_down_current_gives_a_negative_margin():
+    # Up 100 uA into vctrl; down reversed, 120 uA into vctrl too, at every code and control voltage
+    currents = {(3, index): (100e-6, -120e-6) for index in range(3)}
+    current = model.fitted_pump(currents, [0.15, 0.35, 0.55, 0.34])(3, 0.34)
+    assert current == pytest.approx(-10e-6)
+    loop = Loop(pump_a=current, kvco_hz_per_v=5e9, ratio=32, r_ohm=10e3, c1_f=10e-12, c2_f=0.17e-12,
+                delay_s=2e-9, divider_pole_hz=300e6)
+    unity, margin = loop_analysis.crossover(loop)
+    right = loop_analysis.crossover(dataclasses.replace(loop, pump_a=-current))
+    assert margin < 0
+    assert margin == pytest.approx(right[1] - 180, abs=0.01)
+    assert unity == pytest.approx(right[0], rel=1e-6)
+
+
 def test_fitted_pump_is_the_window_quadratic():
     # Mean current 50 + 100 (v - 0.35)^2 uA
     voltages = [0.15, 0.35, 0.55, 0.34]
@@ -85,8 +107,8 @@ def test_worst_picked_in_either_order(rows):
     assert worst["margin"][0] == "b"
 
 
-@pytest.mark.parametrize("change", [{"pump_a": -1e-6}, {"kvco_hz_per_v": float("nan")}, {"ratio": 0},
-                                    {"c2_f": -1e-15}, {"r_ohm": "10k"}, {"divider_pole_hz": 0.0}])
+@pytest.mark.parametrize("change", [{"pump_a": 0.0}, {"pump_a": float("inf")}, {"kvco_hz_per_v": float("nan")},
+                                    {"ratio": 0}, {"c2_f": -1e-15}, {"r_ohm": "10k"}, {"divider_pole_hz": 0.0}])
 def test_garbled_loop_fails(change):
     values = dict(pump_a=PUMP, kvco_hz_per_v=4e9, ratio=RATIO, r_ohm=R, c1_f=C1, c2_f=0.17e-12)
     values.update(change)
@@ -250,9 +272,41 @@ def test_worst_times_in_either_order(order):
     assert worst == {"cold_start_us": (1.6, 24), "relock_ns": (90.0, 32)}
 
 
-def test_failed_ratio_gives_no_time():
-    runs = {24: (1, {"cold_start_us": 1.6}), 32: (0, {"cold_start_us": 1.5, "relock_ns": 90.0})}
-    assert model.worst_times(runs) == {}
+def test_failed_ratio_gives_a_time_past_the_limits():
+    wait_us = model.LOCK_WAIT_CYCLES * decks.REFERENCE_PERIOD * 1e6
+    runs = {24: (1, {"cold_start_us": 1.6, "cold_start_watch_us": 2.0, "relock_ns": 40.0, "relock_watch_ns": 1250.0}),
+            32: (0, {"cold_start_us": 1.5, "cold_start_watch_us": 2.7, "relock_ns": 90.0, "relock_watch_ns": 1300.0})}
+    worst = model.worst_times(runs)
+    assert worst == {"cold_start_us": (pytest.approx(2.0 + wait_us), 24),
+                     "relock_ns": (pytest.approx(1250.0 + wait_us * 1e3), 24)}
+
+
+def run_record(name):
+    return logic.parse_case("model_m0", (CASES / name).read_text())
+
+
+def test_record_that_never_locked_starts_past_3_us():
+    failures, figures = run_record("model_unlocked.log")
+    assert failures > 0 and "cold_start_us" not in figures
+    worst = model.worst_times({24: (failures, figures)})
+    assert worst["cold_start_us"][0] > 3.0
+    assert worst["relock_ns"][0] > 300.0
+
+
+def test_locked_record_gives_its_times():
+    worst = model.worst_times({24: run_record("model_locked.log")})
+    assert worst == {"cold_start_us": (1.71, 24), "relock_ns": (46.0, 24)}
+
+
+def test_record_without_a_watch_fails():
+    with pytest.raises(block_decks.ModelError):
+        model.worst_times({24: (1, {"band": 4.0})})
+
+
+@pytest.mark.parametrize("name", ["model_garbled.log", "model_missing.log"])
+def test_garbled_or_missing_record_fails(name):
+    with pytest.raises(logic.LogicError):
+        run_record(name)
 
 
 def test_printed_values_reject_repeats_and_text():
@@ -463,3 +517,9 @@ def test_seed_pump_without_a_point_fails(tmp_path, monkeypatch):
     with pytest.raises(KeyError):
         pump.seed_pump_run(tmp_path, "pump_seed1", "blocks_seed1.spice", 0.7, 25.0, 3, 0.34,
                            grid=([3], [0.15, 0.35, 0.55]))
+
+
+
+def test_up_down_of_a_reversed_down_current():
+    seeds = {1: {"currents": {(3, 0): (50e-6, -50e-6)}}}
+    assert model.up_down_worst(seeds, [0.15])[0] == pytest.approx(2.0)
