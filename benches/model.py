@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import resource
 import sys
 from pathlib import Path
@@ -198,7 +199,24 @@ def model_runs(folder, settings):
             assertions = [line for line in failed if line.startswith("ERROR")]
             for line in [line for line in failed if not line.startswith("ERROR")] + assertions[:1]:
                 print(f"model N = {ratio}{' with a band step' if extra else ''}: {line}", file=sys.stderr)
+            if extra and (kept[ratio][0] or "cold_start_band_step_us" not in kept[ratio][1]):
+                print(f"model N = {ratio}: no forced band step figure, {step_reason(failed)}", file=sys.stderr)
     return results, stepped
+
+
+OUTSIDE_FIT = re.compile(r"vco: vctrl (-?[\d.]+) V outside the fitted range")
+
+
+def step_reason(failed):
+    """Why a run with a forced band step gave no figure, in plain words, from its failed checks."""
+    if any("misses the target next to one that reaches it" in line for line in failed):
+        return "no band to move to"
+    outside = [float(match.group(1)) for match in map(OUTSIDE_FIT.search, failed) if match]
+    if outside:
+        return (f"vctrl went from {min(outside):.3f} to {max(outside):.3f} V, outside the VCO model's fitted "
+                f"range, after the step")
+    checks = [line.removeprefix("check failed: ") for line in failed if line.startswith("check failed")]
+    return "; ".join(checks) or "the run printed no figure"
 
 
 def worst_times(results):
@@ -267,13 +285,17 @@ def main():
         passive = filter_values(netlist, parameters)
 
         # OSCILLATOR
-        found = oscillator.loop_choices(folder, vdd, RATIOS)
+        found = oscillator.loop_choices(folder, vdd, RATIOS, oscillator.FIT_POINTS)
         middle_hz, curves, reach, choices, classes = (found.middle_hz, found.curves, found.reach, found.choices,
                                                       found.classes)
         noise_band = oscillator.kept_band(found, NOISE_RATIO)
         noise_voltage = choices[(NOISE_RATIO, noise_band)]
         noise_curve = curves[noise_band]
-        vco_settings, fit_error = oscillator.vco_model_fit(middle_hz, curves, vdd, found.used)
+        vco_settings, fit_error, past_error = oscillator.vco_model_fit(middle_hz, curves, vdd, found.used,
+                                                                      found.outside)
+        if not past_error < vco_settings["vco_band_step"]:
+            print(f"model: the VCO fit misses the points past the window by {past_error * 100:.2f}%, not under a "
+                  f"band step, so the model's range stays the window's", file=sys.stderr)
 
         # PUMP
         codes = sorted(set(loop_codes(found)) | {0, 15})
@@ -372,6 +394,8 @@ def main():
     results["divider_lock_low_ghz"] = chirp["lock_low_hz"] / 1e9
     results["divider_lock_high_ghz"] = chirp["lock_high_hz"] / 1e9
     results["vco_fit_error_pct"] = fit_error * 100
+    if math.isfinite(past_error):
+        results["vco_fit_past_error_pct"] = past_error * 100
     for name, value in settings.items():
         results[f"model_{name}"] = value
     results["loops"] = len(rows)

@@ -1,6 +1,6 @@
 import math
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +14,10 @@ REFERENCE_HZ = decks.REFERENCE_HZ
 BANDS = 16
 WINDOW_MARGIN = 0.15
 GAIN_POINTS = (0.15, 0.25, None, -0.15)  # None is mid-window, negatives from vdd
+
+# Control voltages past the window, negatives from vdd, where the VCO model's fit is checked: acquisition after a
+# forced band step carries vctrl past the window's ends
+FIT_POINTS = (0.05, -0.05)
 
 # VCO runs
 VCO_STEP = 2e-12
@@ -192,12 +196,14 @@ class Choices:
     reach: dict
     choices: dict
     classes: dict
+    outside: dict = field(default_factory=dict)
 
 
-def loop_choices(folder, vdd, ratios):
+def loop_choices(folder, vdd, ratios, fit_points=()):
     """Every band at mid-window and the gain of the bands that bracket the ratios' outputs; a loop the logic can
     choose is a bracketing band whose counts can pass the reach check, at every gain class that its count
-    difference can read."""
+    difference can read. The bracketing bands also run at fit_points, past the window, to check the VCO model's
+    fit there; their curves, which the loops use, hold the window's points alone."""
     # VCO: EVERY BAND AT MID-WINDOW
     middle = vdd / 2
     bands = vco_runs(folder, "vco_bands", [(band, middle) for band in range(BANDS)], vdd,
@@ -210,9 +216,14 @@ def loop_choices(folder, vdd, ratios):
     voltages = [middle if point is None else (point if point > 0 else vdd + point) for point in GAIN_POINTS]
     points = [(band, voltage) for band in used for voltage in voltages if voltage != middle]
     stops = [VCO_SETTLE + 7 / (0.8 * middle_hz[band]) for band, _ in points]
+    past = [point if point > 0 else vdd + point for point in fit_points]
+    points += [(band, voltage) for band in used for voltage in past]
+    stops += [VCO_SETTLE + 7 / (0.4 * middle_hz[band]) for band in used for _ in past]
     sweep = vco_runs(folder, "vco_gain", points, vdd, stops)
-    curves = {band: BandCurve([point for point in sweep if point["band"] == band] + [bands[band]])
+    inside = sweep[:len(sweep) - len(used) * len(past)]
+    curves = {band: BandCurve([point for point in inside if point["band"] == band] + [bands[band]])
               for band in used}
+    outside = {band: [point for point in sweep[len(inside):] if point["band"] == band] for band in used}
 
     reach = {band: reach_counts(curves[band], vdd) for band in used}
     for band in used:
@@ -230,7 +241,7 @@ def loop_choices(folder, vdd, ratios):
                 classes[(ratio, band)] = readable_classes(reach[band], m)
         if not any(key[0] == ratio for key in choices):
             print(f"model: no band passes the reach check at {target / 1e9:.1f} GHz", file=sys.stderr)
-    return Choices(middle_hz, used, curves, reach, choices, classes)
+    return Choices(middle_hz, used, curves, reach, choices, classes, outside)
 
 
 def kept_band(found, ratio):
@@ -243,8 +254,14 @@ def kept_band(found, ratio):
     return min(kept, key=lambda band: abs(found.middle_hz[band] - ratio * REFERENCE_HZ))
 
 
-def vco_model_fit(middle_hz, curves, vdd, used):
-    """Parameters of the model's VCO: fastest band, band step, gain and curvature per volt."""
+def vco_model_fit(middle_hz, curves, vdd, used, outside=None):
+    """Parameters of the model's VCO: fastest band, band step, gain and curvature per volt, fitted in the window,
+    and the control voltages the fit holds over; its worst error in the window and past it (nan without points
+    there).
+
+    The fit stays the window's, where the reach check's presets and the lock points lie: spread over points past
+    the window it moved the counts at the presets by up to a count. Its range reaches the points past the window
+    where its error there is under one band step, so that the model's bands keep their order."""
     bands = np.arange(len(middle_hz))
     weights = np.where(np.isin(bands, used), 1.0, 0.1)
     slope, intercept = np.polyfit(bands, np.log(middle_hz), 1, w=weights)
@@ -259,15 +276,21 @@ def vco_model_fit(middle_hz, curves, vdd, used):
         shares += list(curve.hz / middle - 1)
     curvature, gain, _ = np.polyfit(offsets, shares, 2)
 
-    worst = 0.0
-    for band in used:
-        curve = curves[band]
-        model = fastest / (1 + step) ** band * (1 + gain * (curve.vctrl - vdd / 2)
-                                                + curvature * (curve.vctrl - vdd / 2) ** 2)
-        worst = max(worst, float(np.max(np.abs(model / curve.hz - 1))))
-    return {"vco_fastest_ghz": fastest / 1e9, "vco_band_step": step, "vco_gain_per_v": gain,
-            "vco_curvature_per_v2": curvature}, worst
+    def error(band, vctrl, hz):
+        model = fastest / (1 + step) ** band * (1 + gain * (vctrl - vdd / 2) + curvature * (vctrl - vdd / 2) ** 2)
+        return float(np.max(np.abs(model / hz - 1)))
 
+    worst = max(error(band, curves[band].vctrl, curves[band].hz) for band in used)
+    past = [point for band in used for point in (outside or {}).get(band, [])]
+    past_error = max((error(point["band"], point["vctrl"], point["hz"]) for point in past), default=math.nan)
+    reach = [curves[band].vctrl for band in used]
+    if past and past_error < step:
+        reach.append([point["vctrl"] for point in past])
+    lowest = min(float(np.min(vctrl)) for vctrl in reach)
+    highest = max(float(np.max(vctrl)) for vctrl in reach)
+    return ({"vco_fastest_ghz": fastest / 1e9, "vco_band_step": step, "vco_gain_per_v": gain,
+             "vco_curvature_per_v2": curvature, "window_low_v": lowest, "window_high_margin_v": vdd - highest},
+            worst, past_error)
 
 
 # NETLIST

@@ -519,7 +519,61 @@ def test_seed_pump_without_a_point_fails(tmp_path, monkeypatch):
                            grid=([3], [0.15, 0.35, 0.55]))
 
 
+# FORCED BAND STEP
+def test_step_reason_names_the_missing_band():
+    failed = ["check failed: no band near band 1 misses the target next to one that reaches it"]
+    assert model.step_reason(failed) == "no band to move to"
+
+
+def test_step_reason_gives_the_range_left():
+    failed = ["ERROR: model/vco.sv:60: vco: vctrl 0.049 V outside the fitted range",
+              "ERROR: model/vco.sv:60: vco: vctrl 0.012 V outside the fitted range",
+              "check failed: 2 model assertions failed"]
+    assert model.step_reason(failed) == ("vctrl went from 0.012 to 0.049 V, outside the VCO model's fitted range, "
+                                         "after the step")
+
+
+def test_step_reason_without_failures():
+    assert model.step_reason([]) == "the run printed no figure"
+
 
 def test_up_down_of_a_reversed_down_current():
     seeds = {1: {"currents": {(3, 0): (50e-6, -50e-6)}}}
     assert model.up_down_worst(seeds, [0.15])[0] == pytest.approx(2.0)
+
+
+# VCO MODEL FIT
+def quadratic_band(band, voltages, gain=0.5, curvature=0.3):
+    hz = 10e9 / 1.06 ** band
+    return [{"band": band, "vctrl": voltage,
+             "hz": hz * (1 + gain * (voltage - 0.35) + curvature * (voltage - 0.35) ** 2), "vring": 0.40 + 0.1 * voltage, "vdiv": 0.42, "current": 1.2e-3 + 1e-3 * voltage,
+             "ring_current": 0.8e-3 + 1e-3 * voltage} for voltage in voltages]
+
+
+@pytest.mark.parametrize("past", [False, True])
+def test_vco_fit_reaches_the_points_past_the_window_it_holds_at(past):
+    used = [4, 5]
+    middle_hz = [10e9 / 1.06 ** band for band in range(8)]
+    curves = {band: oscillator.BandCurve(quadratic_band(band, (0.15, 0.25, 0.35, 0.55))) for band in used}
+    outside = {band: quadratic_band(band, (0.05, 0.65)) for band in used} if past else None
+    settings, error, past_error = oscillator.vco_model_fit(middle_hz, curves, 0.7, used, outside)
+    assert settings["vco_gain_per_v"] == pytest.approx(0.5, rel=1e-6)
+    assert settings["vco_curvature_per_v2"] == pytest.approx(0.3, rel=1e-6)
+    assert settings["vco_band_step"] == pytest.approx(0.06, rel=1e-6)
+    assert error < 1e-9
+    assert past_error < 1e-9 if past else math.isnan(past_error)
+    assert settings["window_low_v"] == pytest.approx(0.05 if past else 0.15)
+    assert settings["window_high_margin_v"] == pytest.approx(0.05 if past else 0.15)
+
+
+@pytest.mark.parametrize("miss", [0.05, 0.07])
+def test_vco_fit_keeps_the_window_where_it_misses_by_a_band_step(miss):
+    # 0.06 band step; the points past the window sit miss above the fit
+    used = [4]
+    middle_hz = [10e9 / 1.06 ** band for band in range(8)]
+    curves = {4: oscillator.BandCurve(quadratic_band(4, (0.15, 0.25, 0.35, 0.55)))}
+    outside = {4: [dict(point, hz=point["hz"] / (1 + miss)) for point in quadratic_band(4, (0.05, 0.65))]}
+    settings, error, past_error = oscillator.vco_model_fit(middle_hz, curves, 0.7, used, outside)
+    assert settings["vco_gain_per_v"] == pytest.approx(0.5, rel=1e-6)
+    assert past_error == pytest.approx(miss)
+    assert settings["window_low_v"] == pytest.approx(0.05 if miss < 0.06 else 0.15)
