@@ -50,9 +50,13 @@ main corners only, and the power at typical.
 The pump's code comes from the band and a gain class that the logic reads from the reach check's counts at the
 low and high presets, so the loop's bandwidth holds where the ring's gain falls hot (design notes, Loop gain
 calibration). The model bench judges every loop at every class its counts can read. The jitter is an estimate,
-about 2.6 ps of it the regulator's at tt. The spur comes from the pump's up/down mismatch over the seeds. With the seeds' pump currents the 8 GHz loop runs 8.2 to 25.6 MHz, which no row judges and which stays open (pending list). The divider's ratio is met on the bench's ten mismatch seeds; 30 seeds
-at ff, outside CI, read 1.82 at one seed where the bench misreads a slipping code (pending list). The design
-notes, the crossing notes and the failure notes in `doc/` give the detail.
+about 2.6 ps of it the regulator's at tt. The spur comes from the pump's up/down mismatch over the seeds. The
+loop rows now judge every loop with the nominal pump and with each mismatch seed's pump, and the figures above
+are the nominal pump's: with the seeds the model bench reads 6.50 to 26.91 MHz and 40.4 deg at ss, 8.88 to 23.31
+MHz and 52.3 deg at ff, 5.98 to 15.65 MHz at slow_hot and 7.09 to 21.62 MHz at fast_hot_low, so both loop rows
+stay open until the pump's redesign (pending list). The divider's ratio is met on the bench's ten mismatch
+seeds; 30 seeds at ff, outside CI, read 1.82 at one seed where the bench misreads a slipping code (pending
+list). The design notes, the crossing notes and the failure notes in `doc/` give the detail.
 
 The datasheet, `doc/datasheet.md`, gives the pins, conditions, register map and every row over all corners.
 Items that are not met yet are listed in `signoff/pending`, which CI prints.
@@ -62,11 +66,12 @@ Items that are not met yet are listed in `signoff/pending`, which CI prints.
 `signoff run signoff/pll.toml --release` on commit d691dc1 ended **SIGNOFF FAIL**: all 20 rows of the
 specification passed, and the faults check caught four of its five planted faults (the logic's, the two pump
 faults and the layout's). The fifth, the pump's down steering pair swapped, leaves a loop that cannot lock. The
-spur bench then stops without a figure (every CI run), as do the loop and model benches (at tt, on a patched
-copy outside CI), and sign-off counts no crash as a catch, so the fault stands as a listed miss and the release
-is not signed off. The other items on the pending list have no row of their own: the seeds' pump-current spread, the
-divider at the doubled wire load, its seed tail and trim reach, the check divider at fast_hot_low, and the
-model's forced band step.
+spur bench then stops without a figure (every CI run), as does the loop bench (at tt, on a patched copy outside
+CI), and sign-off counts no crash as a catch, so the fault stands as a listed miss and the release is not signed
+off. The model bench now gives its own rows failing figures there, but it judges no spur. The loop rows with
+the seeds' pumps are on the pending list too. Its other items have no row of their own: the divider at the
+doubled wire load, its seed tail and trim reach, the check divider at fast_hot_low, and the model's forced band
+step.
 
 ## Use
 
@@ -107,7 +112,7 @@ verdict; only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on
 |---|---|
 | `blocks/` | one hand-written subcircuit a block; `pll.sp` wires them and holds no devices |
 | `benches/` | one plain ngspice deck a block, the behavioural stand-ins, and the sign-off bench scripts |
-| `sim/` | the ngspice runner, waveform measurements, the loop's decks, calibration and closed-loop runs, the loop analysis and the noise budget |
+| `sim/` | the ngspice runner, waveform measurements, the model bench's block measurements (one module a block kind), the loop's decks, calibration and closed-loop runs, the loop analysis and the noise budget |
 | `rtl/` | the control logic, `pll_ctrl` |
 | `flow/` | the logic's configuration, SDC and derate for the kit's stock OpenROAD flow, the script that runs it, its slack report and the layout plot |
 | `model/` | one real-number model a block, in SystemVerilog |

@@ -66,7 +66,9 @@ typical_cold and fast_cold to the same limits.
 
 | Figure | typical_cold | slow_hot | fast_cold | fast_hot_low | Limit |
 |---|---:|---:|---:|---:|---|
-| unity-gain frequency, lowest to highest (MHz) | 8.84 to 11.92 | 7.25 to 9.19 | 9.58 to 11.49 | 9.12 to 11.77 | 6 to 14 |
+| unity-gain frequency, lowest to highest, nominal pump (MHz) | 8.84 to 11.92 | 7.25 to 9.19 | 9.58 to 11.49 | 9.12 to 11.77 | 6 to 14 |
+| the same with every seed's pump too (MHz) | not run | 5.98 to 15.65 | not run | 7.09 to 21.62 | 6 to 14 |
+| worst phase margin with every seed's pump too (deg) | not run | 58.3 | not run | 55.3 | at least 55 |
 | lowest at | N = 24, band 8, class 6 | N = 24, band 5, class 0 | N = 32, band 8, class 7 | N = 30, band 9, class 2 | |
 | worst phase margin (deg) | 64.1 | 66.8 | 62.5 | 62.6 | at least 55 |
 | band, class and pump code at 8.0 GHz | 4, 6, 1 | 1, 0, 13 | 7, 7, 0 | 7, 2, 8 | |
@@ -76,13 +78,25 @@ typical_cold and fast_cold to the same limits.
 | random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 2.75 | 2.74 | 2.31 | 2.28 | at most 4.5 |
 | of which the regulator, the ring's devices (ps) | 2.53, 0.83 | 2.44, 1.14 | 2.07, 0.78 | 2.02, 0.92 | |
 | cold start, worst of N = 24 to 32 (us) | 1.834 | 1.998 | 1.706 | 1.694 | at most 3 |
-| cold start with one forced band step, worst (us) | 2.458 | 2.482 | 2.314 | 2.266 | |
+| cold start with one forced band step, worst (us) | 2.458 | 2.482, N = 24 without | 2.314 | 2.274 | |
 | relock after 20 us of standby (ns) | 46 | 46 | 46 | 46 | at most 300 |
 | CPU minutes | 7.1 | 6.8 | 7.5 | 7.6 | |
 
-Every ratio locks and every row holds at every crossing. The forced band step found no band to move to at
-slow_hot, N = 24, and at fast_hot_low its acquisition took vctrl below the VCO model's fitted range at N = 24, 26
-and 30, so those runs give no figure; the worst above is over the ratios that gave one. With the pump code by
+With the nominal pump every ratio locks and every row holds at every crossing. The loop rows now judge each
+mismatch seed's pump too, and at slow_hot and fast_hot_low the bandwidth then misses, as at ss and ff: the
+highest is seed 2's (N = 28, band 3, class 0 at slow_hot; N = 26, band 11, class 2 at fast_hot_low) and the
+lowest seed 9's (N = 24, band 5, class 0; N = 24, band 12, class 3), while the margin holds, 55.3 deg at worst
+(`signoff sim signoff/crossings.toml model --corner slow_hot` and `--corner fast_hot_low`, model; pending
+list). typical_cold and fast_cold were not rerun with the seeds.
+
+The forced band step finds no band to move to at slow_hot, N = 24: no band near the kept band 6 misses the
+target by more than a count next to one that reaches it. At fast_hot_low the acquisition after the step took
+vctrl to 0.045 V at N = 24 and to 0.632 V at N = 26 and 30, past the VCO model's range of 0.1 V beyond the
+measured window, so those runs gave no figure. The bench now also measures the bands used at 0.05 V and
+vdd - 0.05 V, where the window's fit is within 2.76% at slow_hot and 2.71% at fast_hot_low, under one band
+step, and the model's range reaches those points; all five ratios at fast_hot_low then give a figure (design
+notes, Model bench). The bench took 8.6 and 11.3 CPU minutes at slow_hot and fast_hot_low with the seeds'
+pump decks and the fit check. With the pump code by
 band alone the same bench crossed at 2.94 to 5.93 MHz at slow_hot and down to 5.12 MHz at fast_hot_low (failure
 notes, Crossings).
 

@@ -303,20 +303,32 @@ before its reference edge and charge moves between C1 and C2 through R.
 
 `benches/model.py` (the `model` bench, `make model CORNER=tt`) measures the blocks at the corner, analyses the
 loop, budgets the noise and runs the real-number model with the measured parameters. Every figure comes from
-runs made in the same call; its ngspice runs go one after another.
+runs made in the same call; its ngspice runs go one after another. The bench holds the steps of the model's
+build, in this order, and the measurements live in one module a block kind:
+
+1. The oscillator (`sim/oscillator.py`): every band at mid-window, the gain of the bands that bracket each
+   output frequency, the reach check's counts and the loops the logic can choose, and the VCO model's fit.
+2. The pump (`sim/pump.py`): the nominal pump at every code in use, then each mismatch seed's pump.
+3. The detector (`sim/detector.py`) and the divider's chirp (`sim/divider.py`).
+4. The loop analysis, with the nominal pump and each seed's.
+5. The noise budget, from the oscillator's kick and noise runs and the blocks above.
+6. The model's settings and its runs.
+
+Netlist reading, deck building and the reading of echoed values and solutions are shared by these modules and
+by the spur, loop and divider benches (`sim/block_decks.py`).
 
 | Run | Blocks | What it measures |
 |---|---|---|
 | vco_bands | bias, vreg, vco | every band at mid-window, 2.3 ns each |
-| vco_gain | bias, vreg, vco | the two bands either side of each output frequency (N = 24 to 32) at 0.15 V, 0.25 V and vdd - 0.15 V |
+| vco_gain | bias, vreg, vco | the two bands either side of each output frequency (N = 24 to 32) at 0.15 V, 0.25 V and vdd - 0.15 V, and at 0.05 V and vdd - 0.05 V, past the window, for the check of the VCO model's fit alone |
 | pump | bias, cp | up and down currents by operating points, each the last of a DC sweep of temperature from 25 C, at 0.15 V, mid-window, vdd - 0.15 V and the 8 GHz point, for codes 0, 15 and those of the bands used; standby leakage on vctrl; .noise with both sources on |
-| pump_seed1 to pump_seed10 | bias, cp, each with a mismatch seed | up and down currents and standby leakage at the 8 GHz point, from the nominal pump's parked solution; where the sweep of temperature stops, a plain op at the corner |
+| pump_seed1 to pump_seed10 | bias, cp, each with a mismatch seed | one deck a seed: up and down currents at every code the loops use at 0.15 V, mid-window and vdd - 0.15 V, and up and down currents and standby leakage at the 8 GHz point, from the nominal pump's parked solution; where the sweep of temperature stops, a plain op at the corner |
 | detector | bias, pfd, cp | the reset pulse with coincident edges; charge and slope of the input edges |
 | divider_free, divider | bias, vreg, ilfd | the divider's own frequency with injection off, then one chirp from 0.7 to 1.3 times twice that over 30 ns, at the 8 GHz band, trim 4, on the regulator's vdiv at the 8 GHz point, each from rest with uic since the operating point of bias and regulator fails at ss |
 | isf | vco | 32 charge kicks into node a1, each 0.2% of the charge the core supply gives in a cycle, with vring held |
 | device_noise | one device a run | .noise of each device on a1 alone, drain held, at 16 bias points of the cycle |
 | regulator_noise | bias, vreg | .noise of vring at the 8 GHz point, the ring replaced by its small-signal resistance, dvring / dIring from the vco_gain runs |
-| model_m0 to model_m4 | model, RTL | cold start, then 20 us of standby and the relock, at N = 24 to 32 |
+| model_m0 to model_m4 | model, RTL | cold start, then 20 us of standby and the relock, at N = 24 to 32; the relock also after a cold start that did not lock |
 | model_m0_step to model_m4_step | model, RTL | cold start with one band step forced in the reach check, a budget figure with no row |
 
 **Loop analysis.** The open loop is Icp / 2 pi x Z(s) x 2 pi Kvco / s x exp(-s T/2) x 1 / N x 1 / (1 + s / wL),
@@ -327,6 +339,36 @@ frequency. A loop the logic can choose is a band either side of the output frequ
 reach counts, each read within one, can pass the reach check; each such loop is analysed at every gain class
 that its count difference can read, with that class's pump code. The bench prints the lowest and highest
 unity-gain frequency and the worst margin over all of them.
+
+**Seeds in the loop rows.** Every such loop is judged with the nominal pump and again with each mismatch seed's
+pump (mmsamples seeds, delvtrand from a normal draw of sigma vthsigma on every device of pfd, cp and bias). A
+seed's current at a code and control voltage is fitted as the nominal's, a quadratic through the mean of up and
+down at 0.15 V, mid-window and vdd - 0.15 V. The class a seed's logic picks comes from the VCO's counts, and
+these seeds leave the VCO, regulator and dividers as they are, so a seed's readable classes are the nominal's.
+bandwidth_mhz and phase_margin_deg are the worst over the nominal pump and all the seeds, and stderr names the
+pump (nominal or seed), N, band and class of each worst. Per pump the bench also prints its own lowest and
+highest unity-gain frequency and worst margin (nominal_ and seedN_). seed_up_down_worst_pct, which no row
+judges, is the worst 2 (up - down) / (|up| + |down|) over the seeds, the loops' codes and the three control
+voltages, sign kept, and stderr names its seed, code and voltage; the magnitudes keep a reversed current from
+bringing the sum to zero.
+
+**Failing figures.** A loop that cannot lock, or a pump of the wrong sign, gives each row a figure that fails,
+with its reason on stderr, and never stops the bench:
+
+- The loop analysis takes the open loop's phase as a lag of more than 0 and up to 360 degrees where it starts.
+  A negative mean pump current turns the two integrators' -180 degrees into 0, so the phase starts at -360 and
+  the margin comes out 180 degrees below that of the same current with the right sign, a negative margin.
+  Only a pump current of zero, which is no loop at all, is an error.
+- A loop without margin does not lock, and the ring runs free, so the jitter is then the free-running ring's,
+  its own and the regulator's noise unshaped by the loop over 10 kHz to 100 MHz.
+- Each model run prints how long its cold start and its relock ran (`cold_start_watch_us`,
+  `relock_watch_ns`), and the relock follows even a cold start that did not lock. A ratio whose run failed a
+  check, or did not settle, gets for each time the time that phase ran plus the bench's lock wait of 2000
+  reference cycles (8 us), past the 3 us and 300 ns limits whatever the run did. The 400-cycle lock timeout
+  of the logic ends near 2.6 us, so a time taken at the run's end would pass the cold-start row.
+- A model run that prints neither a settled time nor its watch, or no result line, is an error.
+- A runaway loop trips the VCO model's range assertion at every step; stderr gets the first of them with the
+  run's failed checks, whose last line gives the count.
 
 **Noise budget.** All of it is an estimate: ngspice's devices are silent in transient, and the ring has no
 periodic noise analysis. The edge shift per unit charge at each kick's phase, fitted by six harmonics, is the
@@ -346,6 +388,13 @@ reset pulse, filter and the divider's locking share and centre come from the run
 the worst of the nominal pump and the seeds, sign kept. The divider's trim step and injection shift stay at the
 model's nominal values.
 
+The VCO model's fit stays the window's, where the reach check's presets and the lock points lie. Its range
+check, 0.1 V past the points it holds at, reaches the points past the window, 0.05 V and vdd - 0.05 V, where
+its error there is under one band step, so that the model's bands keep their order; the range then covers the
+rails. A fit spread over the points past the window moved the model's counts at the presets by up to a count
+and changed the band that slow_hot keeps at N = 24 (failure notes, Model bench). The bench prints the fit's
+worst error in the window (`vco_fit_error_pct`) and past it (`vco_fit_past_error_pct`).
+
 ### Results
 
 Model bench at tt, ss and ff (`python3 -m benches.model --corner C` outside signoff; loop figures from the
@@ -354,8 +403,11 @@ pump code by band and gain class:
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| unity-gain frequency, lowest and highest (MHz) | 9.00, 11.97 | 10.25, 11.62 | 10.95, 12.13 | vco_gain, pump, divider |
-| worst phase margin (deg) | 63.5 | 63.8 | 61.9 | vco_gain, pump, divider |
+| unity-gain frequency, lowest and highest, nominal pump (MHz) | 9.00, 11.97 | 10.25, 11.62 | 10.95, 12.13 | vco_gain, pump, divider |
+| worst phase margin, nominal pump (deg) | 63.5 | 63.8 | 61.9 | vco_gain, pump, divider |
+| unity-gain frequency, lowest and highest, nominal pump and every seed's (MHz) | not run | 6.50, 26.91 | 8.88, 23.31 | vco_gain, pump, pump_seed1 to 10, divider |
+| worst phase margin, nominal pump and every seed's (deg) | not run | 40.4 | 52.3 | the same |
+| up against down, worst over the seeds, the loops' codes and the window (%) | not run | -61.2 | -128.2 | pump_seed1 to 10 |
 | Kvco at 8.0 GHz (GHz/V) | 5.00 (band 4, 0.339 V) | 3.73 (band 3, 0.323 V) | 5.80 (band 6, 0.374 V) | vco_gain |
 | gain class, pump code and Icp at 8.0 GHz (uA) | 5, 3, 46.6 | 2, 8, 50.5 | 7, 0, 48.7 | vco_gain, pump |
 | standby leakage at the 8 GHz point (nA) | 0.018 | 0.010 | 0.046 | pump |
@@ -368,10 +420,22 @@ pump code by band and gain class:
 | relock after 20 us of standby (ns) | 46 | 46 | 46 | model_m0 to model_m4 |
 | CPU minutes | 7.0 | 6.7 | 7.2 | |
 
-The lowest unity-gain frequency is tt's band 8 at N = 24 and class 6, 1.50 times the 6 MHz limit, and the
-highest ff's band 11 at N = 24 and class 7, 1.15 times under 14 MHz, on code 0. The cold start grew by about
-0.25 us against the 32-cycle reach window, as the budget above has it. The crossings' figures are in the
-crossing notes.
+With the nominal pump the lowest unity-gain frequency is tt's band 8 at N = 24 and class 6, 1.50 times the 6
+MHz limit, and the highest ff's band 11 at N = 24 and class 7, 1.15 times under 14 MHz, on code 0. The cold
+start grew by about 0.25 us against the 32-cycle reach window, as the budget above has it. The crossings'
+figures are in the crossing notes.
+
+With the seeds' pumps in the rows (`signoff sim signoff/pll.toml model --corner ss` and `--corner ff`, model;
+the nominal figures of those runs are the ones above), both loop rows miss. The highest loop and the worst
+margin are seed 2's at N = 24 at both corners (band 7, class 2 at ss; band 11, class 7 at ff), whose Icp at the
+8 GHz point is 2.5 times the nominal at ss; the lowest is seed 9's at N = 26, band 6, class 3 at ss and seed
+10's at N = 30, band 8, class 7 at ff. The worst up against down is seed 1's at 0.15 V at both corners, up the
+smaller. The pump is being redesigned within the plan's bounds (Pump current
+over mismatch), and the rows are on the pending list. With the seeds' pump decks and the fit check the bench
+takes 8.8 and 6.8 CPU minutes at ss and ff, and every other figure is as before. The fit is within 3.15% at
+0.05 V and vdd - 0.05 V at ss, so its range reaches them, and within 4.97% at ff, over ff's band step of
+4.79%, so ff's range stays the window's, which its forced band steps never left. tt was not rerun with the
+seeds in the rows or the fit check.
 
 ![Phase noise at 8.0 GHz by source, typical, model estimate](phase_noise_tt.png)
 
@@ -454,9 +518,18 @@ applies it to a copy and the row named must then go from pass to fail.
 | `count_clock_period` | the count clock constrained at 100 ps instead of 1000 ps in the logic's SDC | flow_setup_slack |
 
 With the down pair swapped the down current flows whenever dn is low and the loop cannot lock. The spur bench
-then stops at its pump points (a pump current is not positive; every CI run), and so do the loop bench (the
-settling run does not settle to the right count) and the model bench (a negative mean pump current), each at
-tt on a patched copy outside CI. signoff counts no crash as a catch, so the fault stays a listed miss.
+then stops at its pump points (a pump current is not positive; every CI run), and so does the loop bench (the
+settling run does not settle to the right count, at tt on a patched copy outside CI). signoff counts no crash
+as a catch, so the fault stays a listed miss. The model bench gives each of its rows a failing figure there
+(`signoff sim signoff/pll.toml model --corner tt` on a patched copy outside the worktree, model):
+
+| Row | Figure | Why it fails |
+|---|---|---|
+| loop_bandwidth | 0.0511 to 4.7313 MHz | mean pump current -0.06 uA at the 8 GHz point, -14.8 to +10.6 uA over the seeds |
+| phase_margin | -178.242 deg | the pump's wrong sign costs 180 degrees |
+| random_jitter and its stretch row | 271.97 ps | no margin, so the free-running ring's |
+| cold_start | 17.526 us | no ratio locked: 9.526 us watched plus the 8 us lock wait |
+| relock and its stretch row | 9198 ns | no relock: 1198 ns watched plus the 8 us lock wait |
 
 With the count clock at 100 ps the flow still routes cleanly, and its worst setup slack is -0.522 ns at the
 slow corner (`flow/run.sh` on a copy with the patch, 4.8 minutes).

@@ -200,7 +200,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   uA instead of 40. The up current is within 0.01% at 9 ns everywhere.
 - **Pump lost its dummy node under mismatch.** With single-device up and down sources and replicas, seed 1 at tt gave 28 uA up and 3 uA down at the 8 GHz point, and the dummy node sat 110 mV above vctrl (spur bench's pump points): these devices run in weak inversion, so one device's 20 mV moves its current by about half, and once the down bias fell the buffer, which only pulls up, could not hold the dummy. Sources and replicas of 12 and 8 repeated instances, with the same nominal currents, held every seed at tt; dn held on still loses it at ss (below).
 - **Dummy node lost with dn held under mismatch.** With dn held on for 60 ns from the parked point, seeds 2 and 10 at ss let the dummy node climb to 0.63 V and the down current fall to 31 and 2 uA (pump and bias of each seed, code 8 at the 8 GHz point, schematic), since a single 160-fin sink on bias_n sank less than the parked up current and the buffer's driver only pulls up. A sink of 8 repeated instances holds all ten seeds, but it first stopped the model bench's nominal pump points at ss in their sweep of temperature, where Newton's default of 50 iterations a point dropped the sweep into gmin and source stepping from scratch. The pump decks now allow 500 iterations a point, and the 8-instance sink is in the block.
-- **Pump current spreads with mismatch (open).** With single-device mirrors Icp at code 3 ran from 12 to 92 uA over the ten seeds at tt (spur bench's pump points); with the DAC, its reference diode, the sources and their replicas of repeated instances the model bench's 8 GHz loop at each seed's Icp still runs 8.2 to 25.6 MHz over tt, ss and ff (`python3 -m benches.model --corner C`, schematic). These mirrors run in weak inversion, and repeated instances cut their offsets only as the square root of their number. A loop-gain calibration that times the pump into the filter, or a bias chain in strong inversion, is the fix to try.
+- **Pump current spreads with mismatch (open).** With single-device mirrors Icp at code 3 ran from 12 to 92 uA over the ten seeds at tt (spur bench's pump points); with the DAC, its reference diode, the sources and their replicas of repeated instances the model bench's 8 GHz loop at each seed's Icp still runs 8.2 to 25.6 MHz over tt, ss and ff (`python3 -m benches.model --corner C`, schematic). These mirrors run in weak inversion, and repeated instances cut their offsets only as the square root of their number. With every loop judged at each seed's pump, as the loop rows now ask, the model bench reads 6.50 to 26.91 MHz and 40.4 deg at ss, 8.88 to 23.31 MHz and 52.3 deg at ff, 5.98 to 15.65 MHz at slow_hot and 7.09 to 21.62 MHz at fast_hot_low, the highest and the worst margin at seed 2, whose Icp at the 8 GHz point is 2.5 times the nominal at ss (`signoff sim signoff/pll.toml model --corner C` and the crossings' configuration, model). A pulse-timed calibration cannot mend it (the design review, DR31); the pump's redesign within the plan's bounds (Pump current over mismatch) is the fix.
 - **Spur runs stopped on a rounding remainder.** With a 2 uA sink on vctrl (the DAC-leg fault), seed 8 at ss stopped with a time step of 2.5e-24 s at a breakpoint, at whatever stop time it was given, while step limits of 1, 2.5 and 3 ps ran through. The spur bench now runs such a run again at a 1 ps limit; a time step too small of any other size still stops it.
 
 ## Divide-by-M and output buffer
@@ -297,6 +297,16 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   the bench then runs to its end at ss (`signoff sim signoff/pll.toml model --corner ss`, schematic and model).
   The gain runs still start from their operating point.
 - **Seeds' pump points stopped at 125 C.** At slow_hot and fast_hot_low the sweep of temperature from 25 C stopped on some seeds' bias (seeds 9 and 10 at slow_hot, 9 at fast_hot_low), since the seeds start from the nominal pump's solution at the corner's temperature, which is a poor guess at 25 C. Where the sweep stops, a plain op at the corner from that solution now follows; it converges on every seed there and agrees within 0.1 uA where both converge. The sweep stays first, so that no figure changes where it converges.
+- **Model bench stopped on a pump of the wrong sign.** With the down steering pair swapped the mean pump current
+  came out negative, the loop analysis refused it and the bench stopped without a figure, which sign-off
+  counts as no catch. The analysis now carries the wrong sign as 180 degrees of lag, a loop without margin
+  takes the free-running ring's jitter, and a model run that does not settle prints the time it watched plus
+  its 8 us lock wait, so every row fails with a figure (Faults, in the design notes).
+- **Forced band step past the VCO model's range.** At fast_hot_low the acquisition after the forced step took
+  vctrl to 0.045 V and 0.632 V, past the model's range of 0.1 V beyond the measured window, so three ratios
+  gave no figure. A fit spread over added points at 0.05 V and vdd - 0.05 V moved the model's counts at the
+  presets by up to a count and lost band 6 at slow_hot, N = 24 (cold start 2.486 against 1.998 us). The fit
+  stays the window's, and its range reaches the added points where it holds within a band step there.
 - **Loops the logic cannot pick.** The model bench took every bracketing band that reaches the target inside
   the control window as a loop, so slow_hot's lowest, 2.94 MHz at 0.509 V, lay above the reach check's high
   preset, where the logic steps to the next band. The bench now takes a band only where its counts can pass the

@@ -263,6 +263,10 @@ hands over, it moves the band register to the nearest band whose span over the p
 than a count, next to a band that reaches it; the logic must step once, to that band. The kept band's own
 neighbours often reach the target too, or miss it by less than a count, so the moved band may lie two bands away.
 The run prints `cold_start_band_step_us` in place of `cold_start_us` and fails unless exactly one step happened.
+The top waits `+lock_wait_cycles` reference cycles, a count the model bench gives, for the loop to close and
+again for it to lock. Without a band step it prints `cold_start_watch_us` and `relock_watch_ns`, the time each
+phase ran, and it runs the standby and relock after a cold start that did not lock too, so that the bench has a
+failing figure for both rows (design notes, Model bench).
 Compiled by hand with the sources `benches/model.py` uses:
 
 | Parameters | N | Kept, moved, stepped to | cold_start_band_step_us | cold_start_us without the step |
