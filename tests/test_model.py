@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import sys
 from pathlib import Path
@@ -5,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import model
-from sim import decks, loop_analysis, noise_budget
+from benches import logic, model
+from sim import block_decks, calibration, decks, detector, divider, loop_analysis, noise_budget, oscillator, pump
 from sim.loop_analysis import Loop, LoopError
 from sim.noise_budget import NoiseError
 
@@ -47,6 +48,54 @@ def test_gain_scales_unity_frequency():
     assert (low, high) == (pytest.approx(5e6, rel=0.01), pytest.approx(20e6, rel=0.01))
 
 
+def test_pump_of_the_wrong_sign_loses_180_degrees():
+    right = loop_analysis.crossover(type_two(10e6))
+    wrong = loop_analysis.crossover(dataclasses.replace(type_two(10e6), pump_a=-PUMP))
+    assert wrong[0] == pytest.approx(right[0], rel=1e-6)
+    assert wrong[1] == pytest.approx(math.degrees(math.atan(2 * math.pi)) - 180, rel=0.01)
+
+
+def test_reversed_down_current_gives_a_negative_margin():
+    # Up 100 uA into vctrl; down reversed, 120 uA into vctrl too, at every code and control voltage
+    currents = {(3, index): (100e-6, -120e-6) for index in range(3)}
+    current = model.fitted_pump(currents, [0.15, 0.35, 0.55, 0.34])(3, 0.34)
+    assert current == pytest.approx(-10e-6)
+    loop = Loop(pump_a=current, kvco_hz_per_v=5e9, ratio=32, r_ohm=10e3, c1_f=10e-12, c2_f=0.17e-12,
+                delay_s=2e-9, divider_pole_hz=300e6)
+    unity, margin = loop_analysis.crossover(loop)
+    right = loop_analysis.crossover(dataclasses.replace(loop, pump_a=-current))
+    assert margin < 0
+    assert margin == pytest.approx(right[1] - 180, abs=0.01)
+    assert unity == pytest.approx(right[0], rel=1e-6)
+
+
+def test_fitted_pump_is_the_window_quadratic():
+    # Mean current 50 + 100 (v - 0.35)^2 uA
+    voltages = [0.15, 0.35, 0.55, 0.34]
+    currents = {(1, index): (mean + 2e-6, mean - 2e-6)
+                for index, mean in enumerate(50e-6 + 100e-6 * (np.array(voltages[:3]) - 0.35) ** 2)}
+    assert model.fitted_pump(currents, voltages)(1, 0.45) == pytest.approx(51e-6)
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_up_down_worst_in_either_order(order):
+    seeds = {1: {"currents": {(3, 0): (50e-6, 49e-6), (3, 1): (50e-6, 55e-6)}},
+             2: {"currents": {(3, 0): (60e-6, 40e-6), (3, 1): (50e-6, 50e-6)}}}
+    value, place = model.up_down_worst({seed: seeds[seed] for seed in order}, [0.15, 0.35, 0.55])
+    assert value == pytest.approx(0.4)
+    assert place == (2, 3, 0.15)
+
+
+def test_up_down_worst_keeps_the_sign():
+    seeds = {1: {"currents": {(3, 0): (40e-6, 60e-6)}}, 2: {"currents": {(3, 0): (51e-6, 50e-6)}}}
+    assert model.up_down_worst(seeds, [0.15])[0] == pytest.approx(-0.4)
+
+
+def test_no_seed_currents_fail():
+    with pytest.raises(block_decks.ModelError):
+        model.up_down_worst({}, [0.15])
+
+
 @pytest.mark.parametrize("rows", [
     [("a", 8e6, 70.0), ("b", 12e6, 60.0), ("c", 10e6, 65.0)],
     [("c", 10e6, 65.0), ("b", 12e6, 60.0), ("a", 8e6, 70.0)],
@@ -58,8 +107,8 @@ def test_worst_picked_in_either_order(rows):
     assert worst["margin"][0] == "b"
 
 
-@pytest.mark.parametrize("change", [{"pump_a": -1e-6}, {"kvco_hz_per_v": float("nan")}, {"ratio": 0},
-                                    {"c2_f": -1e-15}, {"r_ohm": "10k"}, {"divider_pole_hz": 0.0}])
+@pytest.mark.parametrize("change", [{"pump_a": 0.0}, {"pump_a": float("inf")}, {"kvco_hz_per_v": float("nan")},
+                                    {"ratio": 0}, {"c2_f": -1e-15}, {"r_ohm": "10k"}, {"divider_pole_hz": 0.0}])
 def test_garbled_loop_fails(change):
     values = dict(pump_a=PUMP, kvco_hz_per_v=4e9, ratio=RATIO, r_ohm=R, c1_f=C1, c2_f=0.17e-12)
     values.update(change)
@@ -149,7 +198,7 @@ def test_flicker_of_an_odd_sensitivity_cancels():
 
 def test_white_and_flicker_split():
     frequency = np.logspace(4, 9, 26)
-    white, flicker = model.white_and_flicker(frequency, 2e-22 + 3e-16 / frequency)
+    white, flicker = oscillator.white_and_flicker(frequency, 2e-22 + 3e-16 / frequency)
     assert (white, flicker) == (pytest.approx(2e-22, rel=1e-6), pytest.approx(3e-16, rel=1e-6))
 
 
@@ -167,8 +216,8 @@ def test_loop_shapes_input_and_vco():
 # DIVIDER CHIRP
 def synthetic_divider(centre, low, high, free, step=0.25e-12):
     """Output edges of a divider that runs at half the input between low and high, else at free."""
-    time = np.arange(0, model.CHIRP_SETTLE + model.CHIRP_SWEEP, step)
-    input_hz = model.chirp_frequency(time, centre)
+    time = np.arange(0, divider.CHIRP_SETTLE + divider.CHIRP_SWEEP, step)
+    input_hz = divider.chirp_frequency(time, centre)
     locked = (input_hz >= low) & (input_hz <= high)
     rate = np.where(locked, input_hz / 2, free)
     phase = np.concatenate(([0.0], np.cumsum(rate[:-1] * step)))
@@ -178,42 +227,42 @@ def synthetic_divider(centre, low, high, free, step=0.25e-12):
 
 def test_locking_edges_of_a_known_divider():
     edges = synthetic_divider(8e9, 6.4e9, 8.05e9, free=3.6e9)
-    found = model.locking_edges(edges, 8e9)
+    found = divider.locking_edges(edges, 8e9)
     assert found["lock_high_hz"] == pytest.approx(8.05e9, rel=0.005)
     assert found["lock_low_hz"] == pytest.approx(6.4e9, rel=0.005)
     assert found["half_range"] == pytest.approx(0.825 / 7.225, rel=0.03)
 
 
 def test_range_past_the_chirp_fails():
-    with pytest.raises(model.ModelError):
-        model.locking_edges(synthetic_divider(8e9, 5.0e9, 8.05e9, free=3.0e9), 8e9)
+    with pytest.raises(divider.DividerError):
+        divider.locking_edges(synthetic_divider(8e9, 5.0e9, 8.05e9, free=3.0e9), 8e9)
 
 
 def test_divider_never_locked_fails():
-    with pytest.raises(model.ModelError):
-        model.locking_edges(synthetic_divider(8e9, 11.0e9, 11.5e9, free=2.7e9), 8e9)
+    with pytest.raises(divider.DividerError):
+        divider.locking_edges(synthetic_divider(8e9, 11.0e9, 11.5e9, free=2.7e9), 8e9)
 
 
 # BANDS, FILTER AND MODEL RESULTS
 def test_bracketing_bands():
     middle = [10e9, 9e9, 8.2e9, 7.6e9, 7e9]
-    assert model.bracketing_bands(middle, 8e9) == [2, 3]
-    assert model.bracketing_bands(middle, 11e9) == [0]
-    assert model.bracketing_bands(middle, 6e9) == [4]
-    with pytest.raises(model.ModelError):
-        model.bracketing_bands([7e9, 8e9], 7.5e9)
+    assert oscillator.bracketing_bands(middle, 8e9) == [2, 3]
+    assert oscillator.bracketing_bands(middle, 11e9) == [0]
+    assert oscillator.bracketing_bands(middle, 6e9) == [4]
+    with pytest.raises(block_decks.ModelError):
+        oscillator.bracketing_bands([7e9, 8e9], 7.5e9)
 
 
 def test_filter_values_with_spread():
     netlist = (CASES / "model_lpf.sp").read_text()
-    values = model.filter_values(netlist, {"rspread": 1.2, "cspread": 0.8})
+    values = block_decks.filter_values(netlist, {"rspread": 1.2, "cspread": 0.8})
     assert values == {"r": pytest.approx(12e3), "c1": pytest.approx(8e-12), "c2": pytest.approx(0.136e-12)}
 
 
 def test_garbled_filter_fails():
     netlist = (CASES / "model_lpf.sp").read_text().replace("{10p*cspread}", "10p")
-    with pytest.raises(model.ModelError):
-        model.filter_values(netlist, {"rspread": 1.0, "cspread": 1.0})
+    with pytest.raises(block_decks.ModelError):
+        block_decks.filter_values(netlist, {"rspread": 1.0, "cspread": 1.0})
 
 
 @pytest.mark.parametrize("order", [(24, 32), (32, 24)])
@@ -223,17 +272,49 @@ def test_worst_times_in_either_order(order):
     assert worst == {"cold_start_us": (1.6, 24), "relock_ns": (90.0, 32)}
 
 
-def test_failed_ratio_gives_no_time():
-    runs = {24: (1, {"cold_start_us": 1.6}), 32: (0, {"cold_start_us": 1.5, "relock_ns": 90.0})}
-    assert model.worst_times(runs) == {}
+def test_failed_ratio_gives_a_time_past_the_limits():
+    wait_us = model.LOCK_WAIT_CYCLES * decks.REFERENCE_PERIOD * 1e6
+    runs = {24: (1, {"cold_start_us": 1.6, "cold_start_watch_us": 2.0, "relock_ns": 40.0, "relock_watch_ns": 1250.0}),
+            32: (0, {"cold_start_us": 1.5, "cold_start_watch_us": 2.7, "relock_ns": 90.0, "relock_watch_ns": 1300.0})}
+    worst = model.worst_times(runs)
+    assert worst == {"cold_start_us": (pytest.approx(2.0 + wait_us), 24),
+                     "relock_ns": (pytest.approx(1250.0 + wait_us * 1e3), 24)}
+
+
+def run_record(name):
+    return logic.parse_case("model_m0", (CASES / name).read_text())
+
+
+def test_record_that_never_locked_starts_past_3_us():
+    failures, figures = run_record("model_unlocked.log")
+    assert failures > 0 and "cold_start_us" not in figures
+    worst = model.worst_times({24: (failures, figures)})
+    assert worst["cold_start_us"][0] > 3.0
+    assert worst["relock_ns"][0] > 300.0
+
+
+def test_locked_record_gives_its_times():
+    worst = model.worst_times({24: run_record("model_locked.log")})
+    assert worst == {"cold_start_us": (1.71, 24), "relock_ns": (46.0, 24)}
+
+
+def test_record_without_a_watch_fails():
+    with pytest.raises(block_decks.ModelError):
+        model.worst_times({24: (1, {"band": 4.0})})
+
+
+@pytest.mark.parametrize("name", ["model_garbled.log", "model_missing.log"])
+def test_garbled_or_missing_record_fails(name):
+    with pytest.raises(logic.LogicError):
+        run_record(name)
 
 
 def test_printed_values_reject_repeats_and_text():
-    assert model.printed_values("iup_2_0_ua = 56.1\nother = 3\n") == {"iup_2_0_ua": 56.1}
-    with pytest.raises(model.ModelError):
-        model.printed_values("iup_2_0_ua = 56.1\niup_2_0_ua = 55.0\n")
-    with pytest.raises(model.ModelError):
-        model.printed_values("leak_0_na = nan(x)\n")
+    assert block_decks.printed_values("iup_2_0_ua = 56.1\nother = 3\n") == {"iup_2_0_ua": 56.1}
+    with pytest.raises(block_decks.ModelError):
+        block_decks.printed_values("iup_2_0_ua = 56.1\niup_2_0_ua = 55.0\n")
+    with pytest.raises(block_decks.ModelError):
+        block_decks.printed_values("leak_0_na = nan(x)\n")
 
 
 @pytest.mark.parametrize("text", [None, "", "time v(a)\n0 1\n1 2\n", "frequency onoise_spectrum\n1e3 x\n",
@@ -254,11 +335,11 @@ def test_noise_file_gives_squared_density():
 
 
 def test_counted_bands_keep_the_fast_ones():
-    assert model.counted_bands([9e9, 8e9, math.nan, math.nan]) == [9e9, 8e9]
-    assert model.counted_bands([9e9, 8e9]) == [9e9, 8e9]
-    with pytest.raises(model.ModelError):
-        model.counted_bands([math.nan, 8e9])
-    assert model.counted_bands([9e9, math.nan, 7e9]) == [9e9]
+    assert oscillator.counted_bands([9e9, 8e9, math.nan, math.nan]) == [9e9, 8e9]
+    assert oscillator.counted_bands([9e9, 8e9]) == [9e9, 8e9]
+    with pytest.raises(block_decks.ModelError):
+        oscillator.counted_bands([math.nan, 8e9])
+    assert oscillator.counted_bands([9e9, math.nan, 7e9]) == [9e9]
 
 
 def detector_table(width=45e-12, charge=0.35e-15, vdd=0.7):
@@ -272,7 +353,7 @@ def detector_table(width=45e-12, charge=0.35e-15, vdd=0.7):
 
 
 def test_detector_pulse_and_edges():
-    figures = model.detector_figures(detector_table(), 0.7, 9e-9)
+    figures = detector.detector_figures(detector_table(), 0.7, 9e-9)
     assert figures["up_width_s"] == pytest.approx(45e-12, abs=1e-12)
     assert figures["dn_width_s"] == pytest.approx(45e-12, abs=1e-12)
     assert figures["ref_capacitance_f"] == pytest.approx(0.5e-15, rel=0.03)
@@ -282,8 +363,8 @@ def test_detector_pulse_and_edges():
 def test_detector_without_pulse_fails():
     table = detector_table()
     table["v(up)"] = np.zeros_like(table["time"])
-    with pytest.raises(model.ModelError):
-        model.detector_figures(table, 0.7, 9e-9)
+    with pytest.raises(block_decks.ModelError):
+        detector.detector_figures(table, 0.7, 9e-9)
 
 
 # RING RESISTANCE
@@ -295,15 +376,15 @@ def band_points(ring_slope, current_slope):
 
 
 def test_ring_resistance_is_small_signal():
-    curve = model.BandCurve(band_points(0.08, 0.8e-3))
+    curve = oscillator.BandCurve(band_points(0.08, 0.8e-3))
     # 100 ohm from the slopes, where the mean vring over the mean current is 396 ohm
     assert curve.ring_resistance(0.35) == pytest.approx(100.0, rel=1e-6)
     assert curve.ring_gain(0.35) == pytest.approx(4e9 / 0.08, rel=1e-6)
 
 
 def test_ring_current_falling_with_vring_fails():
-    curve = model.BandCurve(band_points(0.08, -0.8e-3))
-    with pytest.raises(model.ModelError):
+    curve = oscillator.BandCurve(band_points(0.08, -0.8e-3))
+    with pytest.raises(block_decks.ModelError):
         curve.ring_resistance(0.35)
 
 
@@ -311,23 +392,23 @@ def test_point_without_ring_current_fails():
     points = band_points(0.08, 0.8e-3)
     del points[2]["ring_current"]
     with pytest.raises(KeyError):
-        model.BandCurve(points)
+        oscillator.BandCurve(points)
 
 
 # PUMP OPERATING POINTS
 @pytest.mark.parametrize("temperature, command", [(25, "op"), (-40, "dc temp 25 -40 -5"),
                                                   (125, "dc temp 25 125 5"), (20, "dc temp 25 20 -5")])
 def test_operating_point_sweeps_from_25_c(temperature, command):
-    assert model.operating_point(temperature) == command
+    assert pump.operating_point(temperature) == command
 
 
 def test_sweep_off_the_corner_fails():
-    with pytest.raises(model.ModelError):
-        model.operating_point(-37)
+    with pytest.raises(block_decks.ModelError):
+        pump.operating_point(-37)
 
 
 def test_parked_start_takes_the_last_row():
-    line = model.parked_start(CASES / "pump_parked.txt")
+    line = detector.parked_start(CASES / "pump_parked.txt")
     assert line == ".ic v(ibias)=0.358 v(xbias.gate)=0.237 v(xcp.bias_n)=0.285 v(xcp.dummy)=0.2998"
 
 
@@ -337,24 +418,24 @@ def test_parked_start_takes_the_last_row():
 def test_garbled_parked_point_fails(tmp_path, text):
     path = tmp_path / "pump_parked.txt"
     path.write_text(text)
-    with pytest.raises(model.ModelError):
-        model.parked_start(path)
+    with pytest.raises(block_decks.ModelError):
+        detector.parked_start(path)
 
 
 def test_missing_parked_point_fails(tmp_path):
-    with pytest.raises(model.ModelError):
-        model.parked_start(tmp_path / "pump_parked.txt")
+    with pytest.raises(block_decks.ModelError):
+        detector.parked_start(tmp_path / "pump_parked.txt")
 
 
 def test_last_solution_leaves_out_the_scale():
     path = CASES / "pump_parked.txt"
-    assert model.last_solution(path, lambda name: "#" not in name) == {
+    assert block_decks.last_solution(path, lambda name: "#" not in name) == {
         "hold": 0.3, "ibias": 0.358, "xbias.gate": 0.237, "xcp.bias_n": 0.285, "xcp.dummy": 0.2998}
 
 
 def test_value_at_the_operating_point():
-    assert model.last("i(vhold)", "op") == "i(vhold)"
-    assert model.last("i(vhold)", "dc temp 25 -40 -5") == "i(vhold)[length(i(vhold)) - 1]"
+    assert pump.last("i(vhold)", "op") == "i(vhold)"
+    assert pump.last("i(vhold)", "dc temp 25 -40 -5") == "i(vhold)[length(i(vhold)) - 1]"
 
 
 # CORNER
@@ -385,7 +466,7 @@ class LineCurve:
 
 
 def test_reach_counts_at_the_presets():
-    low, high = model.reach_counts(LineCurve, 0.7)
+    low, high = oscillator.reach_counts(LineCurve, 0.7)
     assert low == pytest.approx(236.8)
     assert high == pytest.approx(275.2)
 
@@ -393,19 +474,106 @@ def test_reach_counts_at_the_presets():
 @pytest.mark.parametrize("counts, passes", [((236.8, 275.2), True), ((256.5, 290.0), True), ((257.2, 290.0), False),
                                             ((200.0, 255.3), True), ((200.0, 254.9), False)])
 def test_reach_check_reads_either_way(counts, passes):
-    assert model.reach_passes(counts, 256) is passes
+    assert oscillator.reach_passes(counts, 256) is passes
 
 
 def test_classes_a_difference_can_read():
-    readable, nominal = model.readable_classes((236.8, 275.2), 4)
+    readable, nominal = oscillator.readable_classes((236.8, 275.2), 4)
     assert readable == [4, 5]
     assert nominal == 4
 
 
 def test_classes_scale_with_the_ratio():
-    assert model.readable_classes((236.8, 275.2), 0)[1] == 7
+    assert oscillator.readable_classes((236.8, 275.2), 0)[1] == 7
 
 
 def test_no_difference_is_cal_fail():
-    with pytest.raises(model.calibration.CalibrationFail):
-        model.readable_classes((250.2, 250.4), 4)
+    with pytest.raises(calibration.CalibrationFail):
+        oscillator.readable_classes((250.2, 250.4), 4)
+
+
+# SEED PUMP OVER THE WINDOW
+def test_seed_pump_reads_every_code_and_voltage(tmp_path, monkeypatch):
+    decks_run = []
+
+    def simulate(folder, name, lines):
+        decks_run.append(lines)
+        text = "\n".join(f"iup_{code}_{index}_ua = {40 + code + index}\nidn_{code}_{index}_ua = {41 + code - index}"
+                         for code in (1, 3) for index in range(3))
+        return text + "\niup_seed_ua = 50.0\nidn_seed_ua = 52.0\nleak_seed_na = -0.02\n"
+
+    monkeypatch.setattr(pump, "simulate", simulate)
+    figures = pump.seed_pump_run(tmp_path, "pump_seed1", "blocks_seed1.spice", 0.7, 25.0, 3, 0.34,
+                                 grid=([1, 3], [0.15, 0.35, 0.55]))
+    assert len(decks_run) == 1
+    assert figures["currents"][(3, 2)] == (pytest.approx(45e-6), pytest.approx(42e-6))
+    assert figures["currents"][(1, 0)] == (pytest.approx(41e-6), pytest.approx(42e-6))
+    assert (figures["up_a"], figures["down_a"]) == (pytest.approx(50e-6), pytest.approx(52e-6))
+    assert sum("alter Vhold dc = 0.55000" in line for line in decks_run[0]) == 2
+
+
+def test_seed_pump_without_a_point_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(pump, "simulate", lambda *args: "iup_seed_ua = 50.0\nidn_seed_ua = 52.0\nleak_seed_na = 0.1\n")
+    with pytest.raises(KeyError):
+        pump.seed_pump_run(tmp_path, "pump_seed1", "blocks_seed1.spice", 0.7, 25.0, 3, 0.34,
+                           grid=([3], [0.15, 0.35, 0.55]))
+
+
+# FORCED BAND STEP
+def test_step_reason_names_the_missing_band():
+    failed = ["check failed: no band near band 1 misses the target next to one that reaches it"]
+    assert model.step_reason(failed) == "no band to move to"
+
+
+def test_step_reason_gives_the_range_left():
+    failed = ["ERROR: model/vco.sv:60: vco: vctrl 0.049 V outside the fitted range",
+              "ERROR: model/vco.sv:60: vco: vctrl 0.012 V outside the fitted range",
+              "check failed: 2 model assertions failed"]
+    assert model.step_reason(failed) == ("vctrl went from 0.012 to 0.049 V, outside the VCO model's fitted range, "
+                                         "after the step")
+
+
+def test_step_reason_without_failures():
+    assert model.step_reason([]) == "the run printed no figure"
+
+
+def test_up_down_of_a_reversed_down_current():
+    seeds = {1: {"currents": {(3, 0): (50e-6, -50e-6)}}}
+    assert model.up_down_worst(seeds, [0.15])[0] == pytest.approx(2.0)
+
+
+# VCO MODEL FIT
+def quadratic_band(band, voltages, gain=0.5, curvature=0.3):
+    hz = 10e9 / 1.06 ** band
+    return [{"band": band, "vctrl": voltage,
+             "hz": hz * (1 + gain * (voltage - 0.35) + curvature * (voltage - 0.35) ** 2), "vring": 0.40 + 0.1 * voltage, "vdiv": 0.42, "current": 1.2e-3 + 1e-3 * voltage,
+             "ring_current": 0.8e-3 + 1e-3 * voltage} for voltage in voltages]
+
+
+@pytest.mark.parametrize("past", [False, True])
+def test_vco_fit_reaches_the_points_past_the_window_it_holds_at(past):
+    used = [4, 5]
+    middle_hz = [10e9 / 1.06 ** band for band in range(8)]
+    curves = {band: oscillator.BandCurve(quadratic_band(band, (0.15, 0.25, 0.35, 0.55))) for band in used}
+    outside = {band: quadratic_band(band, (0.05, 0.65)) for band in used} if past else None
+    settings, error, past_error = oscillator.vco_model_fit(middle_hz, curves, 0.7, used, outside)
+    assert settings["vco_gain_per_v"] == pytest.approx(0.5, rel=1e-6)
+    assert settings["vco_curvature_per_v2"] == pytest.approx(0.3, rel=1e-6)
+    assert settings["vco_band_step"] == pytest.approx(0.06, rel=1e-6)
+    assert error < 1e-9
+    assert past_error < 1e-9 if past else math.isnan(past_error)
+    assert settings["window_low_v"] == pytest.approx(0.05 if past else 0.15)
+    assert settings["window_high_margin_v"] == pytest.approx(0.05 if past else 0.15)
+
+
+@pytest.mark.parametrize("miss", [0.05, 0.07])
+def test_vco_fit_keeps_the_window_where_it_misses_by_a_band_step(miss):
+    # 0.06 band step; the points past the window sit miss above the fit
+    used = [4]
+    middle_hz = [10e9 / 1.06 ** band for band in range(8)]
+    curves = {4: oscillator.BandCurve(quadratic_band(4, (0.15, 0.25, 0.35, 0.55)))}
+    outside = {4: [dict(point, hz=point["hz"] / (1 + miss)) for point in quadratic_band(4, (0.05, 0.65))]}
+    settings, error, past_error = oscillator.vco_model_fit(middle_hz, curves, 0.7, used, outside)
+    assert settings["vco_gain_per_v"] == pytest.approx(0.5, rel=1e-6)
+    assert past_error == pytest.approx(miss)
+    assert settings["window_low_v"] == pytest.approx(0.05 if miss < 0.06 else 0.15)

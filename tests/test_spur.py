@@ -234,9 +234,9 @@ def model_pump(up, down, steady, reset=60e-12):
 @pytest.fixture
 def stubbed_seed(tmp_path, monkeypatch):
     state = {"pump": {"up_a": 40e-6, "down_a": 40e-6, "leakage_a": 1e-11}, "record": None, "delays": []}
-    monkeypatch.setattr(bench.model, "seed_netlist", lambda folder, text, seed, sigma: f"blocks_seed{seed}.spice")
-    monkeypatch.setattr(bench.model, "seed_pump_run", lambda *args: dict(state["pump"]))
-    monkeypatch.setattr(bench.model, "detector_lines", lambda *args, fb_delay=0.0: [fb_delay])
+    monkeypatch.setattr(bench.pump, "seed_netlist", lambda folder, text, seed, sigma: f"blocks_seed{seed}.spice")
+    monkeypatch.setattr(bench.pump, "seed_pump_run", lambda *args: dict(state["pump"]))
+    monkeypatch.setattr(bench.detector, "detector_lines", lambda *args, fb_delay=0.0: [fb_delay])
 
     def transient(folder, name, lines):
         state["delays"].append(lines[0])
@@ -357,11 +357,11 @@ def stubbed_bench(tmp_path, monkeypatch):
     found = SimpleNamespace(choices={(32, 4): 0.34}, curves={4: curve}, classes={(32, 4): (None, 5)})
     (tmp_path / "blocks.spice").write_text("")
     monkeypatch.setattr(bench.decks, "open_bench", lambda *args, **kwargs: ("tt", tmp_path))
-    monkeypatch.setattr(bench.model, "header_parameters",
+    monkeypatch.setattr(bench.block_decks, "header_parameters",
                         lambda folder: {"vdd": VDD, "mmsamples": 2, "vthsigma": 0.02, "temp": 25.0})
-    monkeypatch.setattr(bench.model, "loop_choices", lambda *args: found)
-    monkeypatch.setattr(bench.model, "kept_band", lambda *args: 4)
-    monkeypatch.setattr(bench.model, "seed_pump_run", lambda *args: None)
+    monkeypatch.setattr(bench.oscillator, "loop_choices", lambda *args: found)
+    monkeypatch.setattr(bench.oscillator, "kept_band", lambda *args: 4)
+    monkeypatch.setattr(bench.pump, "seed_pump_run", lambda *args: None)
     monkeypatch.setattr(bench, "filter_impedance", lambda folder, vdd: IMPEDANCE)
     monkeypatch.setattr(sys, "argv", ["spur"])
     seeds = {}
