@@ -7,7 +7,7 @@ endif
 
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
-CONFIGS := $(CONFIG) signoff/crossings.toml
+CROSSINGS_CONFIG := signoff/crossings.toml
 CORNER ?= tt
 BLOCK_DECKS := $(wildcard benches/*.sp)
 
@@ -151,9 +151,17 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration runs even when one fails, and the target fails at the end.
+# The crossings run goes beside the main run, not after it. signoff copies the project and its build for each
+# fault, so the crossings run must end before the main run's faults start; it does, since the main run's loop
+# bench runs the model bench and then the transistor deck, and the crossings run's longest bench is the model
+# bench. Its printout goes to build/signoff/crossings.txt, outside the folder that signoff empties, and is
+# printed after the main run's. Both always run, and the target fails when either fails.
 signoff:
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/signoff
+	@signoff run $(CROSSINGS_CONFIG) > build/signoff/crossings.txt 2>&1 & crossings=$$!; \
+	status=0; signoff run $(CONFIG) || status=1; \
+	wait $$crossings || status=1; \
+	echo "$$ signoff run $(CROSSINGS_CONFIG)"; cat build/signoff/crossings.txt; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
