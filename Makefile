@@ -12,7 +12,7 @@ CORNER ?= tt
 BLOCK_DECKS := $(wildcard benches/*.sp)
 
 .PHONY: lock lock-whole swaps subdecks tuning power divider divider-bands divider-amplitude divider-sideband divider-supply model model-plot logic test unit signoff pending blocks plots lock-copy clean crossings wire-load ilfd-mismatch flow\
-	layout-plot datasheet
+	layout-plot datasheet ci-times
 
 # MAIN JOB
 lock:
@@ -162,6 +162,14 @@ signoff:
 	status=0; signoff run $(CONFIG) || status=1; \
 	wait $$crossings || status=1; \
 	echo "$$ signoff run $(CROSSINGS_CONFIG)"; cat build/signoff/crossings.txt; exit $$status
+
+# CI TIMES
+# The minutes of each stage and the longest benches of finished sign-off runs (RUNS, the folders under
+# build/signoff), from the times of signoff's own files.
+RUNS ?= build/signoff/pll build/signoff/crossings
+
+ci-times:
+	$(PYTHON) -m sim.ci_times $(RUNS)
 
 pending:
 	@echo "Open items (signoff/pending):"
