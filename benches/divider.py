@@ -4,8 +4,9 @@ import queue
 import resource
 import shutil
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from functools import partial
 from pathlib import Path
 
@@ -72,12 +73,19 @@ RERUN_HOLD = TRIM_START + RERUN_SETTLE + TRIM_HOLD - TRIM_SETTLE
 MAX_WORKERS = 3
 
 # Edges: two runs a point, each holding the injection at the VCO's frequency, where the kept code locks, and
-# then sweeping up or down by EDGE_SPAN at EDGE_RATE, 200 MHz a nanosecond at 8 GHz. A range that reaches past
-# the span runs once more over WIDE_SPAN, and the band's later points start that side over WIDE_SPAN. The
+# then sweeping up or down at EDGE_RATE, 200 MHz a nanosecond at 8 GHz. A run sweeps as far as the runs of its
+# band and side have read their edges, plus SPAN_MARGIN, and the first run of a side over EDGE_SPAN (Reach). A
+# range that reaches past the span runs once more over WIDE_SPAN, and one past WIDE_SPAN fails its point. The
 # reading lags the edges by half the half range or more; the bench removes that lag (sim/divider.py,
 # corrected_edges) and prints it.
 EDGE_SPAN = 0.12
 WIDE_SPAN = 0.18
+
+# The lock window needs 0.6 ns of sweep past the edge, 1.5%, and a band's readings move by up to 1.2% from one
+# run to the next (tt), so the margin is 3%. The span does not move the reading, since the divider's record up
+# to its edge is the same; it sets the cost alone.
+SPAN_MARGIN = 0.03
+SPAN_FLOOR = 0.06
 EDGE_RATE = 0.025e9
 EDGE_HOLD = 1.0e-9
 EDGE_TAIL = 0.5e-9
@@ -85,6 +93,80 @@ EDGE_TAIL = 0.5e-9
 
 class BenchError(RuntimeError):
     pass
+
+
+# RUN LEDGER
+# Each ngspice run's name, simulated length and CPU time, for the bench's own profile. The CPU time is that of the
+# children, read around each run, so it is split by kind only when the runs go one after another.
+RUN_KINDS = ("vco", "trim", "held", "chirp", "sideband")
+LEDGER = []
+LEDGER_LOCK = threading.Lock()
+
+
+def children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(folder, name, lines, length):
+    before = children_seconds()
+    try:
+        return model.simulate(folder, name, lines)
+    finally:
+        with LEDGER_LOCK:
+            LEDGER.append((name, length, children_seconds() - before))
+
+
+def profile(ledger):
+    """Runs, simulated ns and CPU minutes by kind of run, from (name, length in s, CPU s) records; the kind is
+    the name's first word."""
+    kinds = {}
+    for name, length, seconds in ledger:
+        kind = str(name).split("_")[0]
+        if kind not in RUN_KINDS or not length > 0 or not seconds >= 0:
+            raise BenchError(f"{name!r}, {length!r} s, {seconds!r} CPU s is not a run of the bench")
+        runs, ns, minutes = kinds.get(kind, (0, 0.0, 0.0))
+        kinds[kind] = (runs + 1, ns + length * 1e9, minutes + seconds / 60)
+    return kinds
+
+
+def profile_lines(kinds, again):
+    for kind, (runs, ns, minutes) in kinds.items():
+        print(f"runs_{kind} = {runs}")
+        print(f"deck_ns_{kind} = {ns:.1f}")
+        print(f"cpu_minutes_{kind} = {minutes:.2f}")
+    print(f"edge_runs_again = {again}")
+
+
+# EDGE SPANS
+class Reach:
+    """How far from f_vco the edge runs read their edges, by band and side, and the span of the next run: the
+    farthest reading of its band and side, or else its side's latest in any band, plus SPAN_MARGIN, within
+    SPAN_FLOOR and WIDE_SPAN. The bands and seeds share one, on workers too."""
+
+    def __init__(self):
+        self.readings = {}
+        self.latest = {}
+        self.again = 0
+        self.lock = threading.Lock()
+
+    def span(self, band, sign):
+        with self.lock:
+            known = self.readings.get((band, sign)) or ([self.latest[sign]] if sign in self.latest else [])
+        if not known:
+            return EDGE_SPAN
+        return min(WIDE_SPAN, max(SPAN_FLOOR, math.ceil(round((max(known) + SPAN_MARGIN) * 200, 6)) / 200))
+
+    def add(self, band, sign, offset):
+        if not (isinstance(offset, float) and 0 < offset < 1):
+            raise DividerError(f"an edge {offset!r} of f_vco away is not a reading")
+        with self.lock:
+            self.readings.setdefault((band, sign), []).append(offset)
+            self.latest[sign] = offset
+
+    def ran_again(self):
+        with self.lock:
+            self.again += 1
 
 
 # VCO
@@ -97,7 +179,7 @@ def vco_points(folder, name, points, vdd, stops, gate):
         control += model.alter_band(band, vdd) + [
             f"alter Vcontrol dc = {voltage:.5f}", f"tran {VCO_STEP:.3g} {stop:.4e} 0 {VCO_STEP:.3g}",
             f"wrdata {name}_{index}.txt v(op) v(vring) i(vring_sense) v(xvreg.{gate}) v(vdiv)", "destroy all"]
-    model.simulate(folder, name, model.deck_start(f"VCO {name}") + circuit + control + [".endc", ".end"])
+    simulate(folder, name, model.deck_start(f"VCO {name}") + circuit + control + [".endc", ".end"], sum(stops))
     results = []
     for index, (band, voltage) in enumerate(points):
         table = waveform.read_table(Path(folder) / f"{name}_{index}.txt")
@@ -223,8 +305,9 @@ def divider_edges(folder, name, lines, vdd, phase):
     read against."""
     table_path = Path(folder) / f"{name}.txt"
     table_path.unlink(missing_ok=True)
+    length = next(float(line.split()[2]) for line in lines if line.startswith("tran "))
     try:
-        model.simulate(folder, name, lines)
+        simulate(folder, name, lines, length)
     except SimulationError:
         log = Path(folder) / f"{name}.log"
         text = log.read_text() if log.is_file() else ""
@@ -234,7 +317,7 @@ def divider_edges(folder, name, lines, vdd, phase):
         tran = f" 0 {STEP:.3g}"
         lines = [line.replace(tran, f" 0 {RETRY_STEP:.3g}") if line.startswith("tran ") else line
                  for line in lines]
-        model.simulate(folder, name, lines)
+        simulate(folder, name, lines, length)
     table = waveform.read_table(table_path)
     drift = float(np.max(np.abs(table["v(phase)"] - phase(table["time"]))))
     if drift > PHASE_TOLERANCE:
@@ -244,13 +327,14 @@ def divider_edges(folder, name, lines, vdd, phase):
 
 @dataclass(frozen=True)
 class Runs:
-    """Where the divider runs go and what they run: the netlist, and the stand-in's file or None for the bias
-    and regulator."""
+    """Where the divider runs go and what they run: the netlist, the stand-in's file or None for the bias and
+    regulator, and the edge readings that size the chirps' spans."""
     folder: Path
     vdd: float
     amplitude: float
     netlist: str = "blocks.spice"
     supply: str | None = None
+    reach: Reach = field(default_factory=Reach)
 
 
 def trim_run(runs, name, band, point):
@@ -307,11 +391,12 @@ def rerun_trim(runs, name, band, point, locks, shares, levels):
     return locks, shares, levels
 
 
-def edge_run(runs, name, band, point, code, sign, vdiv, wide=False):
-    """The edge chirp up (sign 1) or down (sign -1) from the VCO's frequency, and the divider's edges in it;
-    with wide, over WIDE_SPAN from the start."""
+def edge_run(runs, name, band, point, code, sign, vdiv, reach):
+    """The edge chirp up (sign 1) or down (sign -1) from the VCO's frequency over the span that reach gives, and
+    over WIDE_SPAN when the range reaches past it; the divider's edges in it and the chirp."""
     vco_hz = point["hz"]
-    for span in (WIDE_SPAN,) if wide else (EDGE_SPAN, WIDE_SPAN):
+    first = reach.span(band, sign)
+    for span in (first, WIDE_SPAN) if first < WIDE_SPAN else (WIDE_SPAN,):
         chirp = divider.edge_chirp(vco_hz, sign * span, EDGE_HOLD, EDGE_RATE, EDGE_TAIL)
         lines = divider_deck(f"Divider edge, band {band}", runs.netlist, runs.supply, band, point, static_trim(code),
                              chirp.spice_phase(), runs.amplitude, chirp.stop, f"{name}.txt", vdiv)
@@ -319,26 +404,24 @@ def edge_run(runs, name, band, point, code, sign, vdiv, wide=False):
         if edges.size < 0.25 * vco_hz / 2 * chirp.stop:
             raise DividerError(f"the divider stops: {edges.size} edges in {chirp.stop * 1e9:.1f} ns")
         try:
-            divider.read_exit(edges, chirp)
+            reading = divider.read_exit(edges, chirp)
         except PastSpan:
             if span == WIDE_SPAN:
                 raise
-            print(f"divider: {name}: the range reaches past {span:.0%}, run again over {WIDE_SPAN:.0%}",
+            reach.ran_again()
+            print(f"divider: {name}: the range reaches past {span:.1%}, run again over {WIDE_SPAN:.0%}",
                   file=sys.stderr)
             continue
+        reach.add(band, sign, abs(reading / vco_hz - 1))
         return edges, chirp
 
 
-def chirp_run(runs, name, band, point, code, vdiv, wide):
-    """Locking edges at one control point by a down and an up chirp, corrected for the sweep's lag.
-
-    wide holds the signs whose range reached past EDGE_SPAN at an earlier point of the band; those chirps start
-    over WIDE_SPAN, and a chirp that needs it adds its sign."""
+def chirp_run(runs, name, band, point, code, vdiv, reach):
+    """Locking edges at one control point by a down and an up chirp, each over the span that reach gives,
+    corrected for the sweep's lag."""
     chirps = {}
     for sign, suffix in ((-1, "down"), (1, "up")):
-        chirps[sign] = edge_run(runs, f"{name}_{suffix}", band, point, code, sign, vdiv, sign in wide)
-        if abs(chirps[sign][1].hz[2] / point["hz"] - 1) > EDGE_SPAN + 1e-6:
-            wide.add(sign)
+        chirps[sign] = edge_run(runs, f"{name}_{suffix}", band, point, code, sign, vdiv, reach)
     (low_edges, low_chirp), (high_edges, high_chirp) = chirps[-1], chirps[1]
     low, high, errors = divider.corrected_edges(low_edges, low_chirp, high_edges, high_chirp)
     return {"low": low, "high": high, "lag": errors}
@@ -412,12 +495,12 @@ def band_points(runs, vco, band, label, indices, fallback=False, keep=None):
                 return locks, None, {}, failures, shares
             print(f"divider: {label} takes code {code} for its edges after ratio_fail", file=sys.stderr)
     move = levels[code] - vco[(band, 1)]["vdiv"]
-    points, wide = {}, set()
+    points = {}
     for index in indices:
         point = vco[(band, index)]
         start = point["vdiv"] + move
         try:
-            edges = chirp_run(runs, f"chirp_{label}_{POINTS[index]}", band, point, code, start, wide)
+            edges = chirp_run(runs, f"chirp_{label}_{POINTS[index]}", band, point, code, start, runs.reach)
         except (SimulationError, WaveformError, DividerError) as error:
             failures.append(f"{label}, {POINTS[index]}: {error}")
             continue
@@ -432,10 +515,12 @@ def measure(folder, vdd, parameters, amplitude, seeds, workers=1):
     vco, chosen, nearest = vco_table(folder, vdd, gate)
     seed_band = nearest[SEED_RATIO * REFERENCE_HZ]
     text = (Path(folder) / "blocks.spice").read_text()
-    results = {"bands": chosen, "vco": vco, "cases": [], "failures": [], "rows": [], "seed_band": seed_band}
+    reach = Reach()
+    results = {"bands": chosen, "vco": vco, "cases": [], "failures": [], "rows": [], "seed_band": seed_band,
+               "reach": reach}
 
     def band_row(place, band):
-        runs = Runs(place, vdd, amplitude, "blocks.spice", supply)
+        runs = Runs(place, vdd, amplitude, "blocks.spice", supply, reach)
         locks, code, points, failures, _ = band_points(runs, vco, band, f"b{band}", range(3))
         cases = [(figures["ratio"], (band, POINTS[index], code, 0)) for index, figures in points.items()]
         return (f"b{band}", locks, code, points), failures, cases
@@ -444,7 +529,7 @@ def measure(folder, vdd, parameters, amplitude, seeds, workers=1):
         netlist = f"blocks_seed{seed}.spice"
         drawn, _ = divider.mismatch_text(text, seed, parameters["vthsigma"], MISMATCH)
         (place / netlist).write_text(drawn)
-        runs = Runs(place, vdd, amplitude, netlist, supply_file(place, netlist)[0])
+        runs = Runs(place, vdd, amplitude, netlist, supply_file(place, netlist)[0], reach)
         locks, code, points, failures, _ = band_points(runs, vco, seed_band, f"seed{seed}", SEED_POINTS)
         cases = [(figures["ratio"], (seed_band, POINTS[index], code, seed)) for index, figures in points.items()]
         return (f"seed{seed}", locks, code, points), failures, cases
@@ -656,7 +741,10 @@ def main():
         if arguments.sweep:
             sweep(arguments.sweep, folder, vdd, amplitude)
         else:
-            report(measure(folder, vdd, parameters, amplitude, range(1, count + 1), arguments.workers))
+            results = measure(folder, vdd, parameters, amplitude, range(1, count + 1), arguments.workers)
+            report(results)
+            if arguments.workers == 1:
+                profile_lines(profile(LEDGER), results["reach"].again)
     except (SimulationError, WaveformError, DividerError, BenchError, model.ModelError, KeyError, OSError) as error:
         print(f"divider: {error}", file=sys.stderr)
         return 1

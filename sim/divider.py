@@ -19,6 +19,11 @@ RATE_LIMIT = 0.15e9
 LAG_LIMIT = 1.0
 MIN_LOCKED = 1e-9
 
+# The model's chirps span 1.6 times as far as the divider's and at least 19.2%, so that a short chirp's model
+# keeps the room for its lagging edges that a 12% chirp's had
+MODEL_STRETCH = 1.6
+MODEL_SPAN = 0.192
+
 # TRIM RULE
 # As rtl/pll_ctrl.sv: the longest run of locking codes, the earlier of two equal runs, its middle code or the
 # lower of two; ratio_fail for no code, a run shorter than MIN_TRIM_RUN, or all eight codes.
@@ -209,13 +214,15 @@ def corrected_edges(low_edges, low_chirp, high_edges, high_chirp, rounds=3):
     Adler's equation at the same sweep rate and the range read. Returns the low and high edges and the errors
     removed, in Hz.
 
-    The model's chirps span 1.6 times as far at the same rate, so that its lagging edges stay inside them."""
+    The model's chirps sweep at the same rate over MODEL_STRETCH times the span, and at least MODEL_SPAN, so that
+    its lagging edges stay inside them."""
     low_read, high_read = read_exit(low_edges, low_chirp), read_exit(high_edges, high_chirp)
     if not low_chirp.hz[2] < low_chirp.hz[0] < high_chirp.hz[2]:
         raise DividerError("the low edge's chirp must sweep down and the high edge's up")
     if not low_read < high_read:
         raise DividerError(f"low edge {low_read:.4g} Hz is not below the high edge {high_read:.4g} Hz")
-    models = wider(low_chirp, 1.6), wider(high_chirp, 1.6)
+    models = tuple(wider(chirp, max(MODEL_STRETCH, MODEL_SPAN / abs(chirp.hz[2] / chirp.hz[0] - 1)))
+                   for chirp in (low_chirp, high_chirp))
     low, high = low_read, high_read
     errors = (0.0, 0.0)
     for _ in range(rounds):

@@ -499,3 +499,89 @@ def test_report_without_every_figure_gives_no_ratio(capsys):
 @pytest.mark.parametrize("locks, code", [([0] * 8, None), ([0, 0, 0, 0, 0, 0, 1, 1], 6), ([1] * 8, 3)])
 def test_longest_run_middle_ignores_the_length_rules(locks, code):
     assert divider.longest_run_middle(locks) == code
+
+
+# EDGE SPANS
+def test_span_follows_the_farthest_reading_of_its_band_and_side():
+    reach = bench.Reach()
+    assert reach.span(4, 1) == bench.EDGE_SPAN
+    reach.add(4, 1, 0.1)
+    reach.add(4, 1, 0.087)
+    assert reach.span(4, 1) == pytest.approx(0.13)
+    assert reach.span(4, -1) == bench.EDGE_SPAN
+    reach.add(4, -1, 0.071)
+    assert reach.span(4, -1) == pytest.approx(0.105)
+    assert reach.span(5, 1) == pytest.approx(0.12)
+    reach.add(5, 1, 0.02)
+    assert reach.span(5, 1) == bench.SPAN_FLOOR
+    reach.add(6, 1, 0.16)
+    assert reach.span(6, 1) == bench.WIDE_SPAN
+    assert reach.span(4, 1) == pytest.approx(0.13)
+
+
+@pytest.mark.parametrize("offset", [float("nan"), -0.05, 0.0, 1.5, None])
+def test_span_refuses_a_garbled_reading(offset):
+    with pytest.raises(DividerError):
+        bench.Reach().add(4, 1, offset)
+
+
+def test_short_chirp_reads_as_the_wide_one():
+    centre, half = 8e9 * 1.005, 0.05 * 8e9 * 1.005
+    chirps = {}
+    for span in (0.1, bench.EDGE_SPAN, bench.WIDE_SPAN):
+        chirps[span] = [divider.edge_chirp(8e9, sign * span, bench.EDGE_HOLD, bench.EDGE_RATE, bench.EDGE_TAIL)
+                        for sign in (-1, 1)]
+    readings = {span: [divider.read_exit(divider.adler_edges(chirp, centre, half), chirp) for chirp in pair]
+                for span, pair in chirps.items()}
+    corrected = {span: divider.corrected_edges(*(item for chirp in pair
+                                                 for item in (divider.adler_edges(chirp, centre, half), chirp)))
+                 for span, pair in chirps.items()}
+
+    # The record past the sweep's end enters the lock window's last rate, by under 0.1% of the half range
+    for span in (0.1, bench.EDGE_SPAN):
+        assert readings[span] == pytest.approx(readings[bench.WIDE_SPAN], abs=1e-3 * half)
+        assert corrected[span][:2] == pytest.approx(corrected[bench.WIDE_SPAN][:2], abs=1e-3 * half)
+    assert readings[0.1][1] - readings[0.1][0] > 2.2 * half
+    assert corrected[0.1][0] == pytest.approx(centre - half, abs=0.015 * half)
+    assert corrected[0.1][1] == pytest.approx(centre + half, abs=0.015 * half)
+
+
+def test_edge_run_again_over_the_wide_span(monkeypatch, tmp_path, capsys):
+    centre, half = 8e9 * 0.985, 0.07 * 8e9 * 0.985
+    spans = []
+
+    def fake_divider_edges(folder, name, lines, vdd, phase):
+        chirp = phase.__self__
+        spans.append(round(abs(chirp.hz[2] / chirp.hz[0] - 1), 4))
+        return divider.adler_edges(chirp, centre, half), None
+
+    monkeypatch.setattr(bench, "divider_edges", fake_divider_edges)
+    runs = bench.Runs(tmp_path, 0.7, 0.7, "blocks.spice", "blocks_supply.spice")
+    runs.reach.add(4, 1, 0.06)
+    point = {"hz": 8e9, "gate": 0.3}
+    edges, chirp = bench.edge_run(runs, "chirp_b4_low_up", 4, point, 2, 1, 0.45, runs.reach)
+    assert spans == [0.09, bench.WIDE_SPAN] and runs.reach.again == 1
+    reading = runs.reach.readings[(4, 1)][-1]
+    assert 0.09 - 0.015 < reading < bench.WIDE_SPAN
+    assert "reaches past 9.0%, run again over 18%" in capsys.readouterr().err
+    bench.edge_run(runs, "chirp_b4_mid_up", 4, point, 2, 1, 0.45, runs.reach)
+    assert spans[-1] == pytest.approx(min(bench.WIDE_SPAN, math.ceil((reading + 0.03) * 200) / 200))
+    assert runs.reach.again == 1
+
+
+# RUN PROFILE
+def test_profile_sums_runs_by_kind():
+    ledger = [("vco_mid0", 3.2e-9, 6.0), ("trim_b4", 14.6e-9, 18.0), ("chirp_b4_low_down", 6.3e-9, 9.0),
+              ("held_b4_c5", 4e-9, 3.0), ("chirp_b4_low_up", 8.7e-9, 12.0), ("trim_seed1", 14.6e-9, 24.0)]
+    kinds = bench.profile(ledger)
+    assert kinds["trim"] == (2, pytest.approx(29.2), pytest.approx(0.7))
+    assert kinds["chirp"] == (2, pytest.approx(15.0), pytest.approx(0.35))
+    assert kinds["vco"] == (1, pytest.approx(3.2), pytest.approx(0.1))
+    assert kinds == bench.profile(ledger[::-1])
+
+
+@pytest.mark.parametrize("record", [("trim_b4", -1e-9, 2.0), ("trim_b4", 1e-9, float("nan")), ("edge_b4", 1e-9, 2.0),
+                                    ("chirp_b4_up", 0.0, 1.0)])
+def test_profile_refuses_a_garbled_run(record):
+    with pytest.raises(bench.BenchError):
+        bench.profile([("trim_b5", 14.6e-9, 20.0), record])
