@@ -73,16 +73,16 @@ RERUN_HOLD = TRIM_START + RERUN_SETTLE + TRIM_HOLD - TRIM_SETTLE
 MAX_WORKERS = 3
 
 # Edges: two runs a point, each holding the injection at the VCO's frequency, where the kept code locks, and
-# then sweeping up or down at EDGE_RATE, 200 MHz a nanosecond at 8 GHz. A run sweeps as far as the runs of its
-# band and side have read their edges, plus SPAN_MARGIN, and the first run of a side over EDGE_SPAN (Reach). A
-# range that reaches past the span runs once more over WIDE_SPAN, and one past WIDE_SPAN fails its point. The
+# then sweeping up or down at EDGE_RATE, 200 MHz a nanosecond at 8 GHz. A run sweeps as far as the runs before
+# it have read their edges, plus SPAN_MARGIN, and the first run of a side over EDGE_SPAN (Reach). A range that
+# reaches past the span runs once more over WIDE_SPAN, and one past WIDE_SPAN fails its point. The
 # reading lags the edges by half the half range or more; the bench removes that lag (sim/divider.py,
 # corrected_edges) and prints it.
 EDGE_SPAN = 0.12
 WIDE_SPAN = 0.18
 
-# The lock window needs 0.6 ns of sweep past the edge, 1.5%, and a band's readings move by up to 1.2% from one
-# run to the next (tt), so the margin is 3%. The span does not move the reading, since the divider's record up
+# The lock window needs 0.6 ns of sweep past the edge, 1.5%, and a reading moves by up to 1.2% from the one it
+# is placed from (tt), so the margin is 3%. The span does not move the reading, since the divider's record up
 # to its edge is the same; it sets the cost alone.
 SPAN_MARGIN = 0.03
 SPAN_FLOOR = 0.06
@@ -140,9 +140,10 @@ def profile_lines(kinds, again):
 
 # EDGE SPANS
 class Reach:
-    """How far from f_vco the edge runs read their edges, by band and side, and the span of the next run: the
-    farthest reading of its band and side, or else its side's latest in any band, plus SPAN_MARGIN, within
-    SPAN_FLOOR and WIDE_SPAN. The bands and seeds share one, on workers too."""
+    """How far from f_vco the edge runs read their edges, and the span of the next run. A run is placed from the
+    farthest reading of its band and side; a band's first run of a side from the latest reading at the same
+    control voltage, or else from the side's latest. The span is that plus SPAN_MARGIN, within SPAN_FLOOR and
+    WIDE_SPAN. The bands and seeds share one, on workers too."""
 
     def __init__(self):
         self.readings = {}
@@ -150,18 +151,20 @@ class Reach:
         self.again = 0
         self.lock = threading.Lock()
 
-    def span(self, band, sign):
+    def span(self, band, sign, vctrl):
         with self.lock:
-            known = self.readings.get((band, sign)) or ([self.latest[sign]] if sign in self.latest else [])
+            known = self.readings.get((band, sign)) or [
+                self.latest[key] for key in ((sign, round(vctrl, 4)), sign) if key in self.latest][:1]
         if not known:
             return EDGE_SPAN
         return min(WIDE_SPAN, max(SPAN_FLOOR, math.ceil(round((max(known) + SPAN_MARGIN) * 200, 6)) / 200))
 
-    def add(self, band, sign, offset):
+    def add(self, band, sign, vctrl, offset):
         if not (isinstance(offset, float) and 0 < offset < 1):
             raise DividerError(f"an edge {offset!r} of f_vco away is not a reading")
         with self.lock:
             self.readings.setdefault((band, sign), []).append(offset)
+            self.latest[(sign, round(vctrl, 4))] = offset
             self.latest[sign] = offset
 
     def ran_again(self):
@@ -395,7 +398,7 @@ def edge_run(runs, name, band, point, code, sign, vdiv, reach):
     """The edge chirp up (sign 1) or down (sign -1) from the VCO's frequency over the span that reach gives, and
     over WIDE_SPAN when the range reaches past it; the divider's edges in it and the chirp."""
     vco_hz = point["hz"]
-    first = reach.span(band, sign)
+    first = reach.span(band, sign, point["vctrl"])
     for span in (first, WIDE_SPAN) if first < WIDE_SPAN else (WIDE_SPAN,):
         chirp = divider.edge_chirp(vco_hz, sign * span, EDGE_HOLD, EDGE_RATE, EDGE_TAIL)
         lines = divider_deck(f"Divider edge, band {band}", runs.netlist, runs.supply, band, point, static_trim(code),
@@ -412,7 +415,7 @@ def edge_run(runs, name, band, point, code, sign, vdiv, reach):
             print(f"divider: {name}: the range reaches past {span:.1%}, run again over {WIDE_SPAN:.0%}",
                   file=sys.stderr)
             continue
-        reach.add(band, sign, abs(reading / vco_hz - 1))
+        reach.add(band, sign, point["vctrl"], abs(reading / vco_hz - 1))
         return edges, chirp
 
 

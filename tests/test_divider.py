@@ -502,27 +502,40 @@ def test_longest_run_middle_ignores_the_length_rules(locks, code):
 
 
 # EDGE SPANS
+LOW, MID, HIGH = 0.15, 0.35, 0.55
+
+
 def test_span_follows_the_farthest_reading_of_its_band_and_side():
     reach = bench.Reach()
-    assert reach.span(4, 1) == bench.EDGE_SPAN
-    reach.add(4, 1, 0.1)
-    reach.add(4, 1, 0.087)
-    assert reach.span(4, 1) == pytest.approx(0.13)
-    assert reach.span(4, -1) == bench.EDGE_SPAN
-    reach.add(4, -1, 0.071)
-    assert reach.span(4, -1) == pytest.approx(0.105)
-    assert reach.span(5, 1) == pytest.approx(0.12)
-    reach.add(5, 1, 0.02)
-    assert reach.span(5, 1) == bench.SPAN_FLOOR
-    reach.add(6, 1, 0.16)
-    assert reach.span(6, 1) == bench.WIDE_SPAN
-    assert reach.span(4, 1) == pytest.approx(0.13)
+    assert reach.span(4, 1, LOW) == bench.EDGE_SPAN
+    reach.add(4, 1, LOW, 0.1)
+    reach.add(4, 1, MID, 0.087)
+    assert reach.span(4, 1, HIGH) == pytest.approx(0.13)
+    assert reach.span(4, -1, LOW) == bench.EDGE_SPAN
+    reach.add(4, -1, LOW, 0.071)
+    assert reach.span(4, -1, MID) == pytest.approx(0.105)
+    reach.add(4, 1, HIGH, 0.121)
+    assert reach.span(4, 1, LOW) == pytest.approx(0.155)
+
+
+def test_first_run_of_a_band_takes_the_same_control_point():
+    reach = bench.Reach()
+    for vctrl, offset in ((LOW, 0.1), (MID, 0.087), (HIGH, 0.077)):
+        reach.add(4, 1, vctrl, offset)
+    assert reach.span(5, 1, LOW) == pytest.approx(0.13)
+    assert reach.span(5, 1, MID) == pytest.approx(0.12)
+    assert reach.span(5, 1, 0.25) == pytest.approx(0.11)
+    reach.add(5, 1, LOW, 0.02)
+    assert reach.span(5, 1, MID) == bench.SPAN_FLOOR
+    reach.add(6, 1, LOW, 0.16)
+    assert reach.span(6, 1, MID) == bench.WIDE_SPAN
+    assert reach.span(4, 1, MID) == pytest.approx(0.13)
 
 
 @pytest.mark.parametrize("offset", [float("nan"), -0.05, 0.0, 1.5, None])
 def test_span_refuses_a_garbled_reading(offset):
     with pytest.raises(DividerError):
-        bench.Reach().add(4, 1, offset)
+        bench.Reach().add(4, 1, LOW, offset)
 
 
 def test_short_chirp_reads_as_the_wide_one():
@@ -557,8 +570,8 @@ def test_edge_run_again_over_the_wide_span(monkeypatch, tmp_path, capsys):
 
     monkeypatch.setattr(bench, "divider_edges", fake_divider_edges)
     runs = bench.Runs(tmp_path, 0.7, 0.7, "blocks.spice", "blocks_supply.spice")
-    runs.reach.add(4, 1, 0.06)
-    point = {"hz": 8e9, "gate": 0.3}
+    runs.reach.add(4, 1, LOW, 0.06)
+    point = {"hz": 8e9, "gate": 0.3, "vctrl": LOW}
     edges, chirp = bench.edge_run(runs, "chirp_b4_low_up", 4, point, 2, 1, 0.45, runs.reach)
     assert spans == [0.09, bench.WIDE_SPAN] and runs.reach.again == 1
     reading = runs.reach.readings[(4, 1)][-1]
