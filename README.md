@@ -82,7 +82,7 @@ The rest of the targets:
 | Command | What it does |
 |---|---|
 | `make lock` | the transistor loop at typical (`signoff sim signoff/pll.toml loop --corner tt`) |
-| `make test` | the unit tests, then `signoff run` on `signoff/pll.toml` and `signoff/crossings.toml`, then the pending list |
+| `make test` | the unit tests, then `signoff run` on `signoff/pll.toml` with `signoff/crossings.toml` beside it, then the pending list |
 | `make tuning`, `make power`, `make divider` | one sign-off bench at typical (`CORNER=ss` for another corner) |
 | `make model`, `make logic` | the model bench at one corner (`CORNER=ss`), and the logic bench |
 | `make -j3 crossings` | the tuning bench and every block deck at the four crossings and at typical, and the model bench at the crossings, outside CI; slow_hot and fast_hot_low are also signed off in CI |
@@ -95,6 +95,7 @@ The rest of the targets:
 | `make plots` | the tuning and lock plots in `doc/` from the last runs in `build/` |
 | `make flow`, `make layout-plot` | the kit's stock OpenROAD flow on the logic, and its layout drawn into `doc/layout.png` |
 | `make datasheet` | `doc/datasheet.md` from the spec tables of the last `make signoff` or `make test` |
+| `make ci-times` | each stage's minutes and the five longest benches of the last sign-off runs (`RUNS=build/signoff/NAME` for others), from the times of signoff's files |
 
 The project needs ngspice 45 with OSDI, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT`, OpenROAD, Yosys and
 KLayout with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11 with numpy, scipy and matplotlib, and

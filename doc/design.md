@@ -515,3 +515,22 @@ minutes:
 CI runs over its 30-minute aim. The faults rerun their rows at every corner: the two spur faults and the pump
 fault's model bench at tt, ss and ff, and the flow once. The spur bench takes about 3.7 CPU minutes a corner,
 against the plan's 5; the divider bench, at 20 to 24 CPU minutes a corner, is the longest single run.
+
+- **Divider bench.** Each edge run's sweep is now placed from the edges read before it, which leaves every
+  figure as it was and cuts the divider deck at tt from 735 to 651 ns and from 12.9 to 11.4 CPU minutes, the two
+  run side by side (divider notes, Cost). Its trim runs and reruns, 287 ns, are the logic's judging and keep
+  every hold, so it stays over the plan's 10 minutes.
+- **Crossings beside the main run.** `make signoff`, and with it `make test` and `.ci/run`, starts
+  `signoff run signoff/crossings.toml` beside `signoff run signoff/pll.toml` and prints its output after the
+  main run's; the target fails when either fails. It has not been timed. From the table above it saves at
+  most the crossings' 5.6 minutes, and at least about 2.8: its four benches ran in 5.6 minutes, so they take
+  at most about 22 CPU minutes, which would lengthen the main run's benches by 2.8 minutes were all 8 cores busy
+  there, while the five faults leave three cores idle. The runs share no folder. signoff copies the project and its build for each fault, so the
+  crossings run must end first; its longest bench is the model bench, which the main run's loop bench runs
+  before its transistor deck, so the main run's benches outlast it.
+- **Stage minutes.** signoff's logs hold no clock times, but its files' times do: it writes `.signoff` when it
+  empties a run folder, a bench's command line into `command.log.cmd` as the bench starts and its printout
+  into `command.log` until it ends (seen on `signoff sim` runs of the divider bench). `make ci-times` prints
+  from them the minutes of each stage, as the run folder's first level (`spec` for the benches), and the five
+  longest benches. We have seen no `signoff run` folder: where it keeps its faults' logs, and whether CI keeps
+  the files' times, are to be seen on the next clean-clone run, which should retake the table above.

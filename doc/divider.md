@@ -135,23 +135,36 @@ A rerun does not catch a code that slips less often than its window sees (Limits
 ### The chirps and their lag
 
 Each edge takes its own run. The injection holds f_vco for 1 ns, where the kept code locks, then sweeps down
-(for f_lo) or up (for f_hi) by 12% of f_vco at 2.5% of f_vco a nanosecond, 200 MHz a nanosecond at 8 GHz, and
-holds 0.5 ns. A range that reaches past 12% runs once more over 18%, and the band's later points start that
-side over 18%. The divider's phase against half the input's is taken at each rising edge of i. It is locked
-where that phase moves by less than 0.15 output cycle a nanosecond over a 1 ns window. The edge is the input
-frequency where the locked stretch ends; the stretch must last 1 ns, may start in the hold, and must end
-inside the sweep, so a divider that does not lock at f_vco, or whose range reaches past the span, gives no
-figure. An edge run with under a quarter of the divider's edges reads as a divider that stops. Starting each
-sweep in lock at f_vco spends no time sweeping towards the range, and two sweeps of 12% cost 13 ns a point
-against the 26.5 ns of one chirp from 15% below f_vco to 15% above and back.
+(for f_lo) or up (for f_hi) at 2.5% of f_vco a nanosecond, 200 MHz a nanosecond at 8 GHz, and holds 0.5 ns.
+The divider's phase against half the input's is taken at each rising edge of i. It is locked where that phase
+moves by less than 0.15 output cycle a nanosecond over a 1 ns window. The edge is the input frequency where the
+locked stretch ends; the stretch must last 1 ns, may start in the hold, and must end inside the sweep, so a
+divider that does not lock at f_vco, or whose range reaches past the span, gives no figure. An edge run with
+under a quarter of the divider's edges reads as a divider that stops. Starting each sweep in lock at f_vco
+spends no time sweeping towards the range, and two sweeps cost 11 to 15 ns a point against the 26.5 ns of one
+chirp from 15% below f_vco to 15% above and back.
+
+Each run's span is placed from the runs before it (`Reach` in `benches/divider.py`):
+
+- The first run of each side sweeps 12%.
+- A later run sweeps as far as the farthest edge read on its side at its band, plus 3%, in steps of 0.5%,
+  within 6% and 18%. The lock window needs about 1.5% of sweep past the edge, and a band's readings moved by up
+  to 1.2% from one run to the next at tt.
+- A band's first run takes the side's latest reading from the band before. The seeds run at a band the
+  nominal netlist has run, so they take the farthest reading there, the seeds before them included.
+- A range that reaches past the span runs once more over 18%, and one past 18% gives no figure.
+
+The span does not move the reading, since the divider's record up to its edge is the same; only the last rate
+window sees up to half a nanosecond past the sweep's end, where a shorter chirp holds and a longer one still
+sweeps. On Adler's equation that moves a reading by under 0.1% of the half range (`tests/test_divider.py`).
 
 A swept divider stays locked past its static edge: near the edge its phase creeps towards the unstable point
 with Adler's time constant, which grows as the edge nears. On Adler's equation with the 4.6% half range that
 we measured at tt on the first divider, the reading lags the edges by 64% of the half range at 2.5% a
 nanosecond, 50% at half that rate, 35% at a quarter and still 24% at an eighth. No affordable sweep reads the
 edges within a small fraction of the range, so the bench removes the lag: it runs Adler's equation with the
-centre and half range read, through chirps of the same rate and shape spanning 1.6 times as far, and moves
-each edge by the error found there, three times over. It prints the lag it removed as `lag_pct_*`, in percent
+centre and half range read, through chirps of the same rate and shape spanning 1.6 times as far and at least
+19.2%, the room that a 12% chirp's model had, and moves each edge by the error found there, three times over. It prints the lag it removed as `lag_pct_*`, in percent
 of the half range. On Adler's equation itself, through the bench's chirps, the correction leaves under 1.5% of
 the half range at every point of `tests/test_divider.py`: half ranges of 3.5 to 5.7% with tracking errors of
 -2.1 to +2.1%, 4 to 5.7% with -3.7 to +3.7%, and 3.1% with -2.1 and 0%. At a 3.1% half range and +2.1%
@@ -182,29 +195,49 @@ mid-window at tt, with one other run beside it, with 15 vdiv pass instances:
 | edge run over 12% | 6.3 | 11.8 | 8.2 |
 | VCO, one band and point | 1.6 | 3.8 | |
 
-A corner runs about 16 VCO transients, 15 trim runs and 50 edge runs, about 535 ns of the divider deck, and
-each range past 12% costs one more edge run of 8.7 ns. The reruns add about one held run of 4.0 ns for each
-trim run (18 at ff). The seeds take half of the divider's time. The same deck costs nearly twice the CPU time
-on a loaded machine (the stand-in's trim run: 17.3 s beside one other run, 31.1 s at a load average of 7), so
-`cpu_minutes` depends on what else runs.
+The same deck costs nearly twice the CPU time on a loaded machine (the stand-in's trim run: 17.3 s beside one
+other run, 31.1 s at a load average of 7), so `cpu_minutes` depends on what else runs, and the simulated
+nanoseconds that the bench prints (Printed figures) do not. An ngspice run's start and operating point cost
+0.11 CPU s (a held run's deck stopped at 2 ps, schematic), under 10 s a corner.
 
-The bench with 15 vdiv pass instances (`signoff sim signoff/pll.toml divider --corner C`, schematic), two
-corners at a time beside other benches' runs, at load averages of 6 to 10:
+Where the time goes at tt, the bench of commit ea417e5 and the bench now, both
+`signoff sim signoff/pll.toml divider --corner tt` (schematic) at once, at a load average of 7 to 9. The
+earlier bench's runs are counted from its run folder:
+
+| Runs | Earlier: runs, ns | Now: runs, ns, CPU minutes |
+|---|---|---|
+| VCO, 3 decks of 2, 4 and 10 transients | 3, 26.8 | 3, 26.8, 0.54 |
+| trim | 15, 219.0 | 15, 219.0, 3.75 |
+| codes run again from rest | 17, 68.0 | 17, 68.0, 1.27 |
+| edges | 60, 421.2 | 50, 337.0, 5.74 |
+| the bench | 95, 735.0; 12.87 CPU minutes | 85, 650.8; 11.39 CPU minutes |
+
+The earlier bench ran 10 edge runs over 12% only to run them again over 18%, and its 18% runs swept 2.4 to
+3.1 ns past their edges. No run needed the 1 ps retry, and 99% of the time points sit at the 2.5 ps step, so
+the cost follows the nanoseconds. The three corners, each pair side by side:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| CPU minutes | 17.45 | 16.32 | 17.23 |
-| edge runs again over 18% | 3 | 3 | 2 |
-| CPU minutes with the bias and regulator in the deck, before | 31.66 | none printed | 31.51 |
+| `lock_ratio`, earlier and now | 2.3123, 2.3123 | 2.2418, 2.2418 | 2.0297, 2.0297 |
+| simulated ns, the VCO decks included | 735.0, 650.8 | 730.3, 675.3 | 745.4, 700.5 |
+| edge runs, of which run again over 18% | 60 of which 10; 50 of which 0 | 60 of which 10; 52 of which 2 | 60 of which 10; 53 of which 3 |
+| CPU minutes | 12.87, 11.39 | 13.29, 12.09 | 14.09, 13.21 |
+| wall minutes | 13.5, 12.0 | 13.3, 12.1 | 14.1, 13.2 |
 
-Before a band's later points started wide, the tt run cost 17.62 CPU minutes with 7 edge runs again, and the
-same figures. From the per-run costs above, a corner would take about 12 CPU minutes on a quiet machine; we
-have not run it on one. The plan's 10 minutes are not met. With 17 instances, the three corners at once at
-load averages of about 4 to 5, each corner ran 10 or 11 edge runs again over 18% and took 20.7 to 21.5 CPU minutes
-(Results).
+Every figure the bench prints is the same at ss. At tt four figures of points away from the worst moved in
+their last digit (ratios of 4.43 to 6.32 by 0.0002, a tracking error by 0.001%), and at ff two ratios moved,
+6.3694 to 6.3704 and 13.923 to 13.891, with an edge by 0.1 MHz. Each was an edge that the earlier run read
+within about 0.8 ns of its sweep's end, where its last rate window saw the hold after the sweep, and now sees
+the sweep go on. The earlier bench gave the same figures in its two runs at each corner.
 
-What we left: the 2.5 ps step, since 4 ps stops with the time step too small; the sweep's rate and span,
-which set the lag that the correction removes; the trim's holds, which must hold two edges of a 3 GHz output
+The span cannot save more than this. Were every edge run's span exact, stopping 1.6% past its edge, the
+edges at tt would take 294 ns, 43 ns under the bench's, and the whole deck about 610 ns, about 10.6 CPU minutes
+at this load. The rest is what the row reads: the trim runs and reruns, 287 ns, hold every code for its full
+time and are the logic's judging, and an edge run needs its hold, its sweep from f_vco to the edge and the lock
+window past it. The plan's 10 minutes are not met.
+
+What we left: the 2.5 ps step, since 4 ps stops with the time step too small; the sweep's rate and its start
+at f_vco, which set the lag that the correction removes; the trim's holds, which must hold two edges of a 3 GHz output
 in the judged window; every point and seed, which are what the row measures; and the 30 static band switches
 of the divider, which the bench takes as it is.
 
@@ -218,6 +251,8 @@ of the divider, which the bench takes as it is.
 | `ratio_L_P`, `half_range_pct_L_P`, `tracking_error_pct_L_P` | ratio, half range and f_vco - f_c as shares of f_c at point P |
 | `lock_low_ghz_L_P`, `lock_high_ghz_L_P`, `lag_pct_L_P` | edges after the lag correction, and the lag removed |
 | `f_vco_ghz_bB_P` | the VCO at each kept band and point |
+| `runs_K`, `deck_ns_K`, `cpu_minutes_K` | the ngspice runs, simulated ns and CPU minutes of each kind of run, K = vco, trim, held or chirp; printed when the runs go one after another |
+| `edge_runs_again` | edge runs that ran again over 18% after their range reached past the span |
 | `cpu_minutes` | the bench's CPU time, ngspice included |
 
 ## Results
