@@ -556,6 +556,101 @@ At ss and ff (the same command, on a machine with every core busy) the blocks as
 -54.0, -55.9, -14.4 and -5.3 dBc before. At ff the fault's seed 10 still missed by 68 ps after its second run
 and took the line through both runs, where the bench before would take a third run.
 
+## Pump current over mismatch
+
+The pump in `blocks/cp.sp` is still the weak-inversion chain of the Blocks table, so the loop rows, which now
+judge every seed's pump, stay on the pending list. We measured where its spread comes from and built two
+candidate pumps on it. Both hold Icp near +-15% over the ten seeds at the corners where they ran, but neither has
+been through the spur bench at every corner, the transistor loop or the faults, so neither is in the block yet.
+
+### Where the spread comes from
+
+Icp at tt, code 3, mid-window, one group of devices at a time with mismatch, over the ten seeds (the model
+bench's pump functions in a driver outside the benches, schematic):
+
+| Group with mismatch | Sigma of Icp (%) |
+|---|---|
+| bias block (its single-device mirror to ibias) | 32.5 |
+| DAC legs | 11.0 |
+| reference diode | 17.0 |
+| sources and replicas | 17.4 |
+| matching amplifier | 1.1 |
+| all together | 50.8 (-29 to +128%) |
+
+ibias alone ran 6.7 to 17.9 uA against 10.3 over the seeds. Up against down reached 46% from the sources and
+replicas and 33% from the matching amplifier's single-device pair.
+
+### Candidate A: resistor-set reference and down servo
+
+- An amplifier whose pair is 16 instances a side forces 0.6 of en across 13.1 kohm and four switched code
+  resistors, all ideal and scaled by rspread, through 40 one-fin reference instances. The up source is 40 equal
+  instances on the same gate, so Icp is one ratio from the resistor and Icp R holds over rspread.
+- The buffer drives the dummy node through an ideal 50 kohm sense resistor while both currents are parked. A slow
+  amplifier sets bias_n so that no current flows through it, so the parked down current equals the parked up
+  current. It is connected only while both are parked and holds bias_n on 5 pF through every pulse.
+- While one source is steered alone a twin stands in for it on the dummy node, so the buffer sources about a third
+  of Icp and the node stays within 19 mV of vctrl with dn or up held for 60 ns (nominal, tt, a pump transient
+  outside the benches).
+- A DC point with one source steered has no memory of the servo, so the model bench's pump points must hold
+  bias_n at its parked value while a source is steered.
+- cp grows from 154 to 233 devices.
+
+### Candidate B: densest instances and an averaged replica amplifier
+
+- An amplifier whose pair is 16 one-fin instances a side forces 0.64 vdd across the base resistor and the code's
+  legs (ideal, switched by icp3 to icp0) through 40 reference instances. The up source is 32 of the same 1-fin
+  40 nm instances, one mirror ratio from the resistor.
+- The replica (24 up, 24 down) and the matching amplifier (16 instances a side) set bias_n as before, and the
+  dummy node's sink is 36 instances. Every instance runs at 1 to 2.9 uA, gm/Id 13 to 19, as dense as the
+  window's ends allow at ss, since gm/Id times the square root of a device's current is nearly flat there.
+- cp grows from 154 to 333 devices.
+
+### Figures
+
+Each after-figure is from `signoff sim signoff/pll.toml model --corner C` on the candidate's blocks (the
+bench as it stood before the seeds entered the rows, which prints each seed's 8 GHz loop), or from the spur bench
+at tt, model and schematic.
+
+| Corner | Current pump | Candidate A | Candidate B |
+|---|---|---|---|
+| tt, seeds' Icp at the 8 GHz code | -29 to +127% (driver above) | 38.9 to 51.2 uA against 44.4, -12.4 to +15.2% | 39.1 to 49.8 uA against 44.8, -12.7 to +11.4% |
+| tt, 8 GHz loop with the seeds' Icp | 8.24 to 25.06 MHz | 9.60 to 12.51 MHz | 9.63 to 12.18 MHz, 64.1 deg |
+| ss, seeds' Icp | loop 8.30 to 25.59 MHz | 44.2 to 58.2 uA against 50.6, -12.8 to +15.0%; loop 9.63 to 12.57 MHz | no figure: the standby point stops in its sweep of temperature |
+| ff, seeds' Icp | loop 9.16 to 21.65 MHz | 38.0 to 49.5 uA against 43.0, -11.5 to +15.1%; loop 8.94 to 11.45 MHz | nominal rows met; seeds not read |
+| worst margin with the seeds | 43.9 deg | 62.9 deg | 64.1 deg at tt |
+| worst up against down over the seeds | 49.7% at tt, 54.3% at ss (spur bench) | -3.0% at tt (spur bench) | 37% at codes 0 to 8, 95% at code 15 at the window's top (driver, tt) |
+| reference spur at tt, worst seed | -55.4 dBc | -61.0 dBc | not run |
+
+Nominal Icp stays within 1.5% (A) and 2.3% (B) of 32 + 4 x code uA, so the pump table holds for both.
+
+### Attempts
+
+1. Series strings of four 1-fin devices as the reference (B's first form). Newton met a singular matrix at the
+   inner nodes, seed 1 failed, and seeds 1 and 2 gave +13.7% at code 0. A string buys no more averaging a
+   device than a single instance, so the reference became single instances.
+2. B with 24 reference instances, pairs of 8 a side, replicas of 16 and a sink of 28: Icp sigma 7.4 to 10% at tt
+   (-21 to +14%), and up against down 69% at the worst seed, since a sink below Icp let the dummy node rise.
+3. B as above, 40 reference instances: Icp sigma 6.1 to 7.8% at tt. The sources' own offset, 5 to 7% a side,
+   bounds up against down through any replica, so this direction cannot reach 10% by itself.
+4. A with a servo that held the buffer's driver at a quiescent current: up and down up to 26% apart at tt, since
+   the servo's 20 to 30 mV of offset moves a weak-inversion driver's current exponentially. The servo now nulls
+   the current through the 50 kohm sense resistor, where the same offset is 0.5 uA.
+5. A's servo connected at all times, its Miller capacitor on the dummy node, a pmos-only bypass, heavy
+   degeneration, and an enable in the servo's tail each failed (failure notes); the circuit above is what
+   survived them.
+
+### What is left
+
+- Candidate A: the spur bench at ss and ff, the transistor loop at tt, ss and ff, the three pump faults on its
+  netlist, and the preset, where vctrl sits 9 mV above the level at 9 ns and 5 mV at 30 ns while the servo
+  settles (0.2 mV before; scratch cold start at tt). Its highest seed is at the edge of +15%, with about 4% from
+  the reference amplifier's offset. More source instances or a longer source are the next step.
+- Candidate B: the ss standby point (leaving the reference amplifier's tail on in standby converged in the pump
+  run alone at ss), then the same benches as A.
+- Both exceed the loop deck's budget of about 300 devices, which the whole deck, at 656 devices, already did;
+  the transistor loop runs its settling on behavioural oscillator and dividers, so its time follows the pump's
+  count.
+
 ## Faults
 
 Each fault is a patch in `tests/faults/`, whose first lines say that it is a deliberate test bug; `signoff run`
