@@ -63,15 +63,11 @@ Items that are not met yet are listed in `signoff/pending`, which CI prints.
 
 ## Release
 
-`signoff run signoff/pll.toml --release` on commit d691dc1 ended **SIGNOFF FAIL**: all 20 rows of the
-specification passed, and the faults check caught four of its five planted faults (the logic's, the two pump
-faults and the layout's). The fifth, the pump's down steering pair swapped, leaves a loop that cannot lock. The
-spur bench then stops without a figure (every CI run), as does the loop bench (at tt, on a patched copy outside
-CI), and sign-off counts no crash as a catch, so the fault stands as a listed miss and the release is not signed
-off. The model bench now gives its own rows failing figures there, but it judges no spur. The loop rows with
-the seeds' pumps are on the pending list too. Its other items have no row of their own: the divider at the
-doubled wire load, its seed tail and trim reach, the check divider at fast_hot_low, and the model's forced band
-step.
+No release run was made on this revision. The loop rows now judge each mismatch seed's pump and miss at every
+corner with the present pump (pending list), and the pump-reference fault, which names the bandwidth row, can
+catch nothing until they pass, so `signoff run --release` would fail. The down steering fault is now caught by
+the spur row at tt, ss and ff. Two candidate pumps that hold Icp near +-15% over the seeds are in the design
+notes (Pump current over mismatch).
 
 ## Use
 

@@ -765,3 +765,9 @@ against the plan's 5; the divider bench, at 20 to 24 CPU minutes a corner, is th
   from them the minutes of each stage, as the run folder's first level (`spec` for the benches), and the five
   longest benches. We have seen no `signoff run` folder: where it keeps its faults' logs, and whether CI keeps
   the files' times, are to be seen on the next clean-clone run, which should retake the table above.
+
+The clean-clone `.ci/run` on 40b442e, with the crossings run beside the main run, took 49.6 minutes
+(`make ci-times` on its run folders): installation and unit tests about 1, the main run's benches 27.1, its
+five faults 21.5, and the crossings run 15.1 beside the benches. The longest benches were the loop bench at tt
+and the divider bench at ff, 16.0 minutes each. Its faults check failed on the pump-reference fault alone, whose
+row now fails without it (pending list); the fix is that pending row, and CI was not run again after it.
