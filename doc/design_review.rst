@@ -260,3 +260,55 @@ Review of the first closed loop and of the plan for the logic
        the slowest locking time found (2.44 ns), so the bench keeps the code the logic keeps (divider notes).
      - ``divider`` bench at ff: seed 10 now keeps code 3 (codes 1 to 5 lock) and reads 27.7; the worst is 2.03
        at band 7, 0.15 V, no mismatch.
+
+Review of the pump over mismatch and of the plan for the fractional mode
+------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR29
+     - A steady pump offset that keeps the fractional error on one side costs the reference spur.
+     - Misses reference_spur and fractional_spur
+     - No steady offset; up and down matched within about 10% at every seed.
+     - Not covered yet: the block's pump has up and down up to 54% apart over the seeds; the resistor-set pump
+       holds 10 to 13.6% in the ``model`` bench (pump notes). The fractional mode is not built.
+   * - DR30
+     - lk's window barely holds the fractional error span, so locked never asserts.
+     - Blocks fractional_cold_start
+     - In fractional mode lk takes a longer delay, or judges the error against the modulator's prediction.
+     - Not covered yet: the fractional mode is not built.
+   * - DR31
+     - A timed pump pulse reads the pump's compliance, not the loop gain.
+     - Planned mend for pump mismatch fails
+     - No timed-pump measurement; the loop rows judge each seed with the class the logic would pick for it.
+     - ``model`` bench at tt, ss, ff, slow_hot and fast_hot_low: each seed's up and down currents at every code
+       and voltage, its class, and the 8 GHz loop's bandwidth and margin worst over the nominal pump and the
+       seeds (pump notes).
+   * - DR32
+     - Quantisation misses the jitter row at the 6 GHz channels.
+     - Likely fractional_jitter miss
+     - Measure the first cut at the 6 and 8 GHz ends; cancel the quantisation at its source next.
+     - Not covered yet: the fractional mode is not built.
+   * - DR33
+     - A bench passes a loop that did not lock.
+     - Faults not caught, rows passed falsely
+     - Wander against the ideal count grid, an unlocked cold start printed past its limit, and the spur of the
+       ripple that no offset cancels.
+     - Unit tests with known answers (a reversed down current, a slip every cycle); the faults check's
+       ``pump_down_steering_swapped``, which fails the spur row at tt, ss and ff. The fractional count check is
+       not covered yet.
+   * - DR34
+     - Strong inversion or plain averaging does not fit the pump in the window at ss or the deck's budget.
+     - Bounds the pump's mend
+     - A resistor-set reference through one mirror ratio, an averaged amplifier forcing the sources, and a slow
+       servo nulling the dummy branch's buffer current.
+     - Not covered yet in the block: the resistor-set pump with its down servo (233 devices) meets both loop
+       rows at tt, ss and ff in the ``model`` bench, but its loop bench stops at ss and its model bench at
+       fast_hot_low passes the 30-minute limit (pump notes).

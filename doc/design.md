@@ -639,9 +639,20 @@ Nominal Icp stays within 1.5% (A) and 2.3% (B) of 32 + 4 x code uA, so the pump 
    degeneration, and an enable in the servo's tail each failed (failure notes); the circuit above is what
    survived them.
 
+6. Candidate A in the block, with the model bench holding bias_n at its parked value while a source is steered
+   and the three pump faults remade on it (branch run of `.ci/run` on a clean clone, schematic and model). The
+   model bench met both loop rows with the seeds: 7.53 to 13.05 MHz and 62.4 deg at tt, 8.97 to 13.27 MHz and
+   61.5 deg at ss, 8.60 to 12.43 MHz and 61.8 deg at ff; seeds' Icp at the 8 GHz code ran 43.6 to 51.2 uA at tt
+   and 44.2 to 58.2 uA at ss, and the worst seed's up against down was -12.3, -10.0 and -13.6%. Three things
+   stopped it landing. The loop bench's pump deck at ss ran no simulation ("incomplete or empty netlist"). The
+   model bench took 15.2, 18.9 and 15.2 CPU minutes at tt, ss and ff, against about 10 before, and at
+   fast_hot_low it passed signoff's 30-minute limit, since each seed's pump run now takes 80 to 90 s: every grid
+   point adds a parked sweep of temperature from 25 C for the servo, on 233 devices instead of 154. The faults
+   and the crossings at slow_hot were not reached.
+
 ### What is left
 
-- Candidate A: the spur bench at ss and ff, the transistor loop at tt, ss and ff, the three pump faults on its
+- Candidate A: one parked sweep per seed and code rather than per grid point, or the corner's solution reused from one point to the next, to bring the seed runs back inside the model bench's time; the loop bench's pump deck at ss; then the spur bench at ss and ff, the transistor loop at tt, ss and ff, the three pump faults on its
   netlist, and the preset, where vctrl sits 9 mV above the level at 9 ns and 5 mV at 30 ns while the servo
   settles (0.2 mV before; scratch cold start at tt). Its highest seed is at the edge of +15%, with about 4% from
   the reference amplifier's offset. More source instances or a longer source are the next step.
