@@ -642,7 +642,7 @@ Nominal Icp stays within 1.5% (A) and 2.3% (B) of 32 + 4 x code uA, so the pump 
 6. Candidate A in the block, with the model bench holding bias_n at its parked value while a source is steered
    and the three pump faults remade on it (branch run of `.ci/run` on a clean clone, schematic and model). The
    model bench met both loop rows with the seeds: 7.53 to 13.05 MHz and 62.4 deg at tt, 8.97 to 13.27 MHz and
-   61.5 deg at ss, 8.60 to 12.43 MHz and 61.8 deg at ff; seeds' Icp at the 8 GHz code ran 43.6 to 51.2 uA at tt
+   61.5 deg at ss, 8.60 to 12.43 MHz and 61.8 deg at ff; seeds' Icp at the 8 GHz code ran 38.9 to 51.2 uA at tt
    and 44.2 to 58.2 uA at ss, and the worst seed's up against down was -12.3, -10.0 and -13.6%. Three things
    stopped it landing. The loop bench's pump deck at ss ran no simulation ("incomplete or empty netlist"). The
    model bench took 15.2, 18.9 and 15.2 CPU minutes at tt, ss and ff, against about 10 before, and at
