@@ -652,10 +652,12 @@ Nominal Icp stays within 1.5% (A) and 2.3% (B) of 32 + 4 x code uA, so the pump 
 
 ### What is left
 
-- Candidate A: one parked sweep per seed and code rather than per grid point, or the corner's solution reused from one point to the next, to bring the seed runs back inside the model bench's time; the loop bench's pump deck at ss; then the spur bench at ss and ff, the transistor loop at tt, ss and ff, the three pump faults on its
-  netlist, and the preset, where vctrl sits 9 mV above the level at 9 ns and 5 mV at 30 ns while the servo
-  settles (0.2 mV before; scratch cold start at tt). Its highest seed is at the edge of +15%, with about 4% from
-  the reference amplifier's offset. More source instances or a longer source are the next step.
+- Candidate A: one parked sweep per seed and code rather than per grid point, or the corner's solution reused from
+  one point to the next, to bring the seed runs back inside the model bench's time; the loop bench's pump deck at
+  ss; then the spur bench at ss and ff, the transistor loop at tt, ss and ff, the three pump faults on its
+  netlist, and the preset, where vctrl sits 9 mV above the level at 9 ns and 5 mV at 30 ns while the servo settles
+  (0.2 mV before; scratch cold start at tt). Its highest seed is at the edge of +15%, with about 4% from the
+  reference amplifier's offset. More source instances or a longer source are the next step.
 - Candidate B: the ss standby point (leaving the reference amplifier's tail on in standby converged in the pump
   run alone at ss), then the same benches as A.
 - Both exceed the loop deck's budget of about 300 devices, which the whole deck, at 656 devices, already did;

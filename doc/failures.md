@@ -207,6 +207,8 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Degenerated pump loads out of headroom.** 500 kohm in the servo, 100 kohm in the buffer's loads and a 4-fin reference tail on 25 kohm each saturated their stage at vdd - 0.15 V or at a seed with ibias near twice nominal. They are 30, 50 and 12 kohm in the candidate.
 - **Servo enable left a floating node.** An enable device in series with the servo's tail left a node held only by leakage, and the standby point at ss stopped in its sweep of temperature. The enable is a pass gate at the servo's output.
 - **Resistor-set pump fails its standby point at ss (open).** With the reference amplifier's tail switched off by en, candidate B's standby operating point at ss stops in its sweep of temperature. Leaving the tail on in standby converged in the pump run alone at ss and is the fix to put in.
+- **Resistor-set pump's loop bench stopped at ss (open).** With candidate A in the block, the loop bench's pump deck at ss ran no simulation and ngspice reported an incomplete or empty netlist (branch run of `.ci/run`, schematic). The cause is not found yet, so the pump stays out of the block.
+- **Model bench past its time limit with the servo (open).** With candidate A, every grid point of a seed's pump run adds a parked sweep of temperature for the servo, so a seed takes 80 to 90 s and the model bench at fast_hot_low passed signoff's 30 minutes. The fix to put in is one parked sweep per seed and code.
 - **Series strings as the pump's reference.** Strings of four 1-fin devices gave Newton a singular matrix at their inner nodes and seeds whose operating point failed. Single instances average as well a device, so the reference is 40 single instances.
 - **Spur runs stopped on a rounding remainder.** With a 2 uA sink on vctrl (the DAC-leg fault), seed 8 at ss stopped with a time step of 2.5e-24 s at a breakpoint, at whatever stop time it was given, while step limits of 1, 2.5 and 3 ps ran through. The spur bench now runs such a run again at a 1 ps limit; a time step too small of any other size still stops it.
 
