@@ -56,6 +56,9 @@ Xlpf vctrl vdd 0 lpf
 * which starts vctrl at 0.1 V and loads the preset by under 0.1 uA
 Vhold hold 0 0.35
 Rhold hold vctrl 1m
+* The servo's level is held at its parked value through Rservo while a DC point steers a source
+Vservo servo 0 0
+Rservo servo xcp.hold 1e15
 * Transients start vctrl and C1 here; the op of the preset levels holds them at 0.1 V
 .ic v(vctrl)={start_level} v(xlpf.zero)={start_level}
 
@@ -97,6 +100,23 @@ foreach code 0 8 15
   foreach k 1 2 3
     let v = points[$k - 1]
     alter Vhold dc = $&v
+    alter Vup dc = 0
+    alter Vupb dc = $&supply
+    alter Vdn dc = 0
+    alter Vdnb dc = $&supply
+    alter Rservo = 1e15
+    if corner_temp = 25
+      op
+    else
+      dc temp 25 $&corner_temp $&sweep_step
+    end
+    let servo_value = v(xcp.hold)
+    if length(servo_value) > 1
+      let servo_value = servo_value[length(servo_value) - 1]
+    end
+    set servo_level = "$&servo_value"
+    alter Vservo dc = $servo_level
+    alter Rservo = 1e-3
     alter Vup dc = $&supply
     alter Vupb dc = 0
     alter Vdn dc = 0
@@ -143,6 +163,7 @@ alter Vdnb dc = $&supply
 * POWER, CODE 15, BOTH CURRENTS PARKED
 let v = points[1]
 alter Vhold dc = $&v
+alter Rservo = 1e15
 if corner_temp = 25
   op
 else
@@ -156,10 +177,18 @@ let power = -supply_current * supply * 1e6
 echo "power_code15_uw = $&power"
 
 * STANDBY LEAKAGE
+* The servo keeps its parked level through standby
 * The standby points' sweep stops on ibias at ss and -35 C with the DAC of 1-fin instances; a gmin of 0.1 nS
 * carries it. On the pump before the DAC was split, which converges at ss both ways, the leakage is the same
 * to six figures with and without it.
 option gmin=1e-10
+let servo_value = v(xcp.hold)
+if length(servo_value) > 1
+  let servo_value = servo_value[length(servo_value) - 1]
+end
+set servo_level = "$&servo_value"
+alter Vservo dc = $servo_level
+alter Rservo = 1e-3
 alter Ven dc = 0
 foreach k 1 2 3
   let v = points[$k - 1]
@@ -181,6 +210,7 @@ foreach k 1 2 3
   end
 end
 alter Ven dc = $&supply
+alter Rservo = 1e15
 option gmin=1e-12
 
 * PRESET LEVELS

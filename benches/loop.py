@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sim import calibration, closed_loop, decks, loop_analysis, waveform
+from sim import calibration, closed_loop, decks, loop_analysis, pump, waveform
 from sim.block_decks import ModelError, filter_values, header_parameters
 from sim.closed_loop import Step
 from sim.decks import REFERENCE_PERIOD, Codes
@@ -64,12 +64,13 @@ def whole_deck(folder, codes, cycles):
     return figures
 
 
-def swap_runs(folder, codes, held, sequence, vdd, cycles):
+def swap_runs(folder, codes, held, sequence, vdd, cycles, parked):
     """The started-in-lock cycles with the dividers as stand-ins, then with the divide-by-M alone."""
     for swapped in (("ilfd", "divm"), ("divm",)):
         stage = decks.bench_folder("loop_" + "_".join(swapped))
         try:
-            table = closed_loop.transistor_loop(stage, codes, cycles, TRANSISTOR_ERROR, held, sequence, swapped)
+            table = closed_loop.transistor_loop(stage, codes, cycles, TRANSISTOR_ERROR, held, sequence, swapped,
+                                                parked)
             figures = closed_loop.loop_figures(table, codes.ratio, vdd, sequence.close)
         except (SimulationError, WaveformError) as error:
             figures = {"failed": str(error)}
@@ -149,7 +150,9 @@ def main():
         results = {"band": codes.band, "trim": codes.trim, "icp": codes.icp, "kvco_ghz_per_v": fit["gain"] / 1e9}
 
         # SETTLING RUN, BEHAVIOURAL OSCILLATOR AND DIVIDERS
-        settle = closed_loop.settling_run(folder, codes, fit, SETTLING_CYCLES, SETTLING_ERROR, sequence)
+        parked = pump.parked_solution(folder, vdd, header_parameters(folder)["temp"], codes.icp,
+                                      decks.PRESET_FRACTION[2] * vdd)
+        settle = closed_loop.settling_run(folder, codes, fit, SETTLING_CYCLES, SETTLING_ERROR, sequence, parked)
         settled = settling_figures(settle, codes.ratio, vdd, sequence.close)
         results.update(settled)
 
@@ -171,15 +174,16 @@ def main():
         held, held_hz = calibration.held_for(folder, codes, TARGET_HZ, settled["settle_vctrl_v"], fit["gain"])
         results.update({"held_v": held, "held_ghz": held_hz / 1e9})
         loop = loop_model(folder, codes, fit, held, vdd)
+        parked = Path(folder) / "pump_parked.txt"
         bandwidth, margin = loop_analysis.crossover(loop)
         samples = step_samples(loop)
         cycles = max(LOCK_CYCLES + STEP.edge, STEP.edge + samples - 1)
 
         # RUNS A AND B ON TRANSISTORS, STARTED IN LOCK
         if arguments.swaps:
-            swap_runs(folder, codes, held, sequence, vdd, cycles)
+            swap_runs(folder, codes, held, sequence, vdd, cycles, parked)
         table, stepped, start = closed_loop.step_pair(folder, codes, cycles, TRANSISTOR_ERROR, held, STEP,
-                                                      sequence)
+                                                      sequence, parked)
         figures = closed_loop.loop_figures(table, codes.ratio, vdd, sequence.close, window=LOCK_CYCLES)
     except (SimulationError, WaveformError, ModelError, LoopError, KeyError) as error:
         print(f"loop: {error}", file=sys.stderr)

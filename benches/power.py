@@ -1,6 +1,7 @@
 import sys
 
-from sim import calibration, closed_loop, decks
+from sim import calibration, closed_loop, decks, pump
+from sim.block_decks import ModelError, header_parameters
 from sim.spice import SimulationError
 from sim.waveform import WaveformError
 
@@ -26,9 +27,10 @@ def main():
             raise SimulationError(f"divider not locked at trim {codes.trim} with vctrl held at {held:.4f} V")
 
         # WHOLE DECK, STARTED IN LOCK
-        table = closed_loop.transistor_loop(folder, codes, CYCLES, 0.0, held, closed_loop.Sequence())
+        parked = pump.parked_solution(folder, vdd, header_parameters(folder)["temp"], codes.icp, held)
+        table = closed_loop.transistor_loop(folder, codes, CYCLES, 0.0, held, closed_loop.Sequence(), parked=parked)
         power = closed_loop.locked_power(table, codes.ratio, vdd, CYCLES)
-    except (SimulationError, WaveformError) as error:
+    except (SimulationError, WaveformError, ModelError) as error:
         print(f"power: {error}", file=sys.stderr)
         return 1
 

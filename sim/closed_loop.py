@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from sim import waveform
+from sim.block_decks import last_solution
 from sim.decks import (FILTER_NODE, PRESET_FRACTION, REFERENCE_PERIOD, deck_text, filter_start, reference_pwl,
                        reference_source, simulate, static_codes, step, supply)
 from sim.spice import SimulationError
@@ -25,10 +26,10 @@ FILTER_C1, FILTER_C2 = 10.0, 0.17  # pF, as in the filter; cspread scales both a
 
 
 # TRANSISTOR LOOP
-def loop_body(codes, vdd, sequence, reference, held=None):
+def loop_body(codes, vdd, sequence, reference, held=None, parked=None):
     """Logic stand-in for the closed loop around the reference's source lines; with held set, vctrl starts
-    there instead of at the preset."""
-    body = static_codes(codes, vdd) + reference
+    there instead of at the preset, and with parked set, the pump starts from that parked solution."""
+    body = static_codes(codes, vdd) + reference + pump_start(parked)
     if held is None:
         body += [step("preset1", vdd, True, sequence.close), filter_start(PRESET_FRACTION[2] * vdd)]
     else:
@@ -40,11 +41,21 @@ def loop_body(codes, vdd, sequence, reference, held=None):
     return body
 
 
-def first_feedback_edge(folder, codes, sequence, held=None, swapped=()):
+def pump_start(parked, prefix="xpll."):
+    """An .ic of the pump's nodes at a parked solution written by wrdata. A run starts from uic some ns before
+    the loop closes, where the product's pump has run parked through the calibration's microseconds: its
+    reference has settled and its servo has brought the down current to the up current."""
+    if parked is None:
+        return []
+    values = last_solution(parked, lambda name: name.startswith("xcp."))
+    return [".ic " + " ".join(f"v({prefix}{name})={value:.6g}" for name, value in values.items())]
+
+
+def first_feedback_edge(folder, codes, sequence, held=None, swapped=(), parked=None):
     """Open-loop transistor run up to fb's first rising edge after the divider's release."""
     vdd = supply()
     stop = sequence.release + 6e-9
-    body = loop_body(codes, vdd, replace(sequence, close=1.0), reference_source(vdd), held)
+    body = loop_body(codes, vdd, replace(sequence, close=1.0), reference_source(vdd), held, parked)
     control = [f"tran 2.5p {stop:.4e} 0 2.5p uic", "wrdata first.txt v(fb)"]
     simulate(folder, "first_edge", deck_text("pll first feedback edge", body, control, swapped, codes))
     table = waveform.read_table(Path(folder) / "first.txt")
@@ -57,17 +68,17 @@ def first_feedback_edge(folder, codes, sequence, held=None, swapped=()):
     return float(edges[0])
 
 
-def transistor_loop(folder, codes, cycles, initial_error, held=None, sequence=Sequence(), swapped=()):
+def transistor_loop(folder, codes, cycles, initial_error, held=None, sequence=Sequence(), swapped=(), parked=None):
     """The whole transistor deck for a number of reference cycles after fb's first edge.
 
     The reference is delayed so that it leads fb's first edge by initial_error. Blocks named in swapped run
     as behavioural stand-ins, for the swap runs.
     """
     vdd = supply()
-    first_edge = first_feedback_edge(folder, codes, sequence, held, swapped)
+    first_edge = first_feedback_edge(folder, codes, sequence, held, swapped, parked)
     delay = (first_edge - initial_error) % REFERENCE_PERIOD
     stop = first_edge + cycles * REFERENCE_PERIOD + 0.5e-9
-    body = loop_body(codes, vdd, sequence, reference_source(vdd, delay), held)
+    body = loop_body(codes, vdd, sequence, reference_source(vdd, delay), held, parked)
     return loop_run(folder, "loop", deck_text("pll closed loop", body, loop_control("loop", stop), swapped, codes))
 
 
@@ -87,7 +98,7 @@ class Step:
     size: float
 
 
-def step_pair(folder, codes, cycles, initial_error, held, step, sequence=Sequence()):
+def step_pair(folder, codes, cycles, initial_error, held, step, sequence=Sequence(), parked=None):
     """Two runs of the whole transistor deck from the same start and with the same time steps up to the
     step: run A with the reference as it is, run B with the step. Both run at once, one ngspice process each.
 
@@ -96,7 +107,7 @@ def step_pair(folder, codes, cycles, initial_error, held, step, sequence=Sequenc
     before the step.
     """
     vdd = supply()
-    first_edge = first_feedback_edge(folder, codes, sequence, held)
+    first_edge = first_feedback_edge(folder, codes, sequence, held, parked=parked)
     start = first_edge - initial_error
     stop = first_edge + cycles * REFERENCE_PERIOD + 0.5e-9
     if step.edge < 1 or step.edge >= cycles:
@@ -104,7 +115,7 @@ def step_pair(folder, codes, cycles, initial_error, held, step, sequence=Sequenc
     texts = {}
     for name, size in (("loop", 0.0), ("loop_step", step.size)):
         reference = reference_pwl(vdd, start, stop, start + (step.edge - 0.5) * REFERENCE_PERIOD, size)
-        body = loop_body(codes, vdd, sequence, reference, held)
+        body = loop_body(codes, vdd, sequence, reference, held, parked)
         texts[name] = deck_text(f"pll closed loop, {name}", body, loop_control(name, stop))
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {name: pool.submit(loop_run, folder, name, text) for name, text in texts.items()}
@@ -266,7 +277,7 @@ def step_error_pct(transistor, model, step_size):
 
 
 # SETTLING RUN
-def settling_body(codes, vdd, fit, sequence, error, ratio):
+def settling_body(codes, vdd, fit, sequence, error, ratio, parked=None):
     """Transistor detector, pump, filter and bias around the behavioural oscillator and dividers."""
     first_edge = sequence.close + 0.5e-9
     offset = fit_cycles(fit, first_edge) / ratio
@@ -283,7 +294,7 @@ def settling_body(codes, vdd, fit, sequence, error, ratio):
              f"Xoscillator vctrl phase vss vco_model fzero={fit['fzero']:.6e} gain={fit['gain']:.6e}"
              f" curve={fit['curve']:.6e} vzero={fit['vzero']:.5f}",
              f"Xdivider phase fb vdd vss divider_model ratio={ratio} offset={offset % 1:.6f}",
-             ".ic v(phase)=0", filter_start(PRESET_FRACTION[2] * vdd, prefix="")]
+             ".ic v(phase)=0", filter_start(PRESET_FRACTION[2] * vdd, prefix="")] + pump_start(parked, prefix="")
     return body
 
 
@@ -292,10 +303,10 @@ def fit_cycles(fit, time):
     return fit["fzero"] * time
 
 
-def settling_run(folder, codes, fit, cycles, error, sequence=Sequence()):
+def settling_run(folder, codes, fit, cycles, error, sequence=Sequence(), parked=None):
     vdd = supply()
     stop = sequence.close + 0.5e-9 + cycles * REFERENCE_PERIOD + 0.5e-9
-    body = settling_body(codes, vdd, fit, sequence, error, codes.ratio)
+    body = settling_body(codes, vdd, fit, sequence, error, codes.ratio, parked)
     lines = ["pll settling run", ".include header.spice", ".include blocks.spice",
              ".include standins.spice", "Vdd vdd 0 {vdd}", "Vss vss 0 0"] + body
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 5p {stop:.4e} 0 5p uic",

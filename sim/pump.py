@@ -46,7 +46,37 @@ def pump_circuit():
                         ("icp0", 0), ("en", 1), ("preset1", 0), ("preset0", 0)):
         lines += [f"V{name} {name}_s 0 {level(value)}", f"R{name} {name}_s {name} 1k"]
     return lines + ["Xcp up upb dn dnb icp3 icp2 icp1 icp0 en preset1 preset0 ibias vctrl vdd 0 cp",
-                    "Vhold hold 0 0.35", "Rhold hold vctrl 1m"]
+                    "Vhold hold 0 0.35", "Rhold hold vctrl 1m",
+                    "Vservo servo 0 0", f"Rservo servo {SERVO_NODE} {SERVO_OPEN}"]
+
+
+# SERVO
+# The down servo keeps its level on a capacitor while a source is steered or the pump is in standby, which a DC
+# point cannot: every such point holds the level at the value of the parked point before it, through Rservo.
+SERVO_NODE = "xcp.hold"
+SERVO_OPEN = "1e15"
+SERVO_SHUT = "1m"
+
+
+def servo_level(point):
+    """Control lines that hold the servo's level at its value in the point just run."""
+    return [f"let servo_value = {last(f'v({SERVO_NODE})', point)}", 'set servo_level = "$&servo_value"',
+            "alter Vservo dc = $servo_level", f"alter Rservo = {SERVO_SHUT}"]
+
+
+def parked(point, vdd, *record):
+    """Control lines of a parked point, the servo free, that leave its level held for the points after; record,
+    lines run at the point."""
+    return (steer(False, False, vdd) + [f"alter Rservo = {SERVO_OPEN}", point, *record] + servo_level(point)
+            + ["destroy all"])
+
+
+def held_level(path):
+    """The servo's level in a parked solution written by wrdata."""
+    values = last_solution(path, lambda name: name == SERVO_NODE)
+    if SERVO_NODE not in values:
+        raise ModelError(f"{path}: no {SERVO_NODE} in the parked solution")
+    return values[SERVO_NODE]
 
 
 def steer(up, dn, vdd):
@@ -59,8 +89,9 @@ def code_bits(code, vdd):
 
 
 def pump_points(point, tag, vdd):
-    """Control lines echoing the up and down currents at the held voltage, as iup_TAG_ua and idn_TAG_ua."""
-    return steer(True, False, vdd) + [
+    """Control lines echoing the up and down currents at the held voltage, as iup_TAG_ua and idn_TAG_ua, the
+    servo's level held at its parked value there."""
+    return parked(point, vdd) + steer(True, False, vdd) + [
         point, f"let value = {last('i(vhold)', point)} * 1e6", f"echo iup_{tag}_ua = $&value", "destroy all"
     ] + steer(False, True, vdd) + [
         point, f"let value = -{last('i(vhold)', point)} * 1e6", f"echo idn_{tag}_ua = $&value", "destroy all"]
@@ -91,7 +122,7 @@ def pump_run(folder, vdd, temperature, codes, voltages, noise_code, noise_voltag
 
     # Both currents parked at the noise point, the detector run's start, and both on, the noise run's
     noise_point = [f"alter Ven dc = {vdd}", f"alter Vhold dc = {noise_voltage:.5f}"] + code_bits(noise_code, vdd)
-    control += noise_point + steer(False, False, vdd) + [point, "wrdata pump_parked.txt all", "destroy all"]
+    control += noise_point + parked(point, vdd, "wrdata pump_parked.txt all")
     control += steer(True, True, vdd) + [point, "wrdata pump_both.txt all", "destroy all"]
     log = simulate(folder, "pump", lines + control + [".endc", ".end"])
     printed = printed_values(log)
@@ -101,6 +132,7 @@ def pump_run(folder, vdd, temperature, codes, voltages, noise_code, noise_voltag
     both = last_solution(Path(folder) / "pump_both.txt", lambda name: "#" not in name)
     noise_lines = lines + [".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in both.items())]
     control = [".control", "set wr_singlescale", "set wr_vecnames"] + noise_point + steer(True, True, vdd)
+    control += [f"alter Vservo dc = {held_level(Path(folder) / 'pump_parked.txt'):.6g}", f"alter Rservo = {SERVO_SHUT}"]
     control += ["noise v(sense) Vnoise_in dec 10 1e3 1e9", "setplot previous",
                 "wrdata pump_noise.txt onoise_spectrum"]
     simulate(folder, "pump_noise", noise_lines + control + [".endc", ".end"])
@@ -112,6 +144,18 @@ def pump_run(folder, vdd, temperature, codes, voltages, noise_code, noise_voltag
                                        printed[f"idn_{code}_{index}_ua"] * 1e-6)
     leakage = [printed[f"leak_{index}_na"] * 1e-9 for index in range(len(voltages))]
     return currents, leakage, noise_budget.read_spectrum(Path(folder) / "pump_noise.txt")
+
+
+def parked_solution(folder, vdd, temperature, code, voltage):
+    """The pump's parked solution at a code and a held control voltage, written to pump_start.txt, for a
+    transistor run to start from after a calibration that it leaves out."""
+    point = operating_point(temperature)
+    control = [".control", "set wr_singlescale", "set wr_vecnames"] + code_bits(code, vdd) + [
+        f"alter Vhold dc = {voltage:.5f}"] + parked(point, vdd, "wrdata pump_start.txt all")
+    simulate(folder, "pump_start", deck_start("Pump parked") + pump_circuit() + control + [".endc", ".end"])
+    path = Path(folder) / "pump_start.txt"
+    held_level(path)
+    return path
 
 
 def seed_pump_run(folder, name, netlist, vdd, temperature, code, voltage, start=None, grid=None):
@@ -139,8 +183,7 @@ def seed_pump_run(folder, name, netlist, vdd, temperature, code, voltage, start=
                 control += [f"alter Vhold dc = {grid_voltage:.5f}"] + pump_points(point, f"{grid_code}_{index}", vdd)
         control += [f"alter Vhold dc = {voltage:.5f}"]
         control += code_bits(code, vdd) + pump_points(point, "seed", vdd) + standby_point(point, "seed", vdd)
-        control += [f"alter Ven dc = {vdd}"] + steer(False, False, vdd) + [point, f"wrdata {name}_parked.txt all",
-                                                                           "destroy all"]
+        control += [f"alter Ven dc = {vdd}"] + parked(point, vdd, f"wrdata {name}_parked.txt all")
         try:
             log = simulate(folder, name, deck_start(f"Pump {name}", netlist) + nodeset + pump_circuit() + control
                            + [".endc", ".end"])

@@ -3,6 +3,7 @@ import pytest
 
 from sim import closed_loop, waveform
 from sim.decks import FILTER_NODE, REFERENCE_PERIOD
+from sim.block_decks import ModelError
 from sim.spice import SimulationError
 from sim.waveform import WaveformError
 
@@ -181,3 +182,22 @@ def test_locked_power_fails_at_the_wrong_ratio(loop_table):
 def test_locked_power_needs_the_supply_current(loop_table):
     with pytest.raises(KeyError):
         closed_loop.locked_power(loop_table(0), 32, VDD, cycles=4)
+
+
+# PUMP START
+def test_pump_start_sets_the_pump_nodes(tmp_path):
+    path = tmp_path / "pump_start.txt"
+    path.write_text("v-sweep vctrl xcp.hold xcp.bias_p n.xcp.nref1#di\n0 0.35 0.41234 0.3368 0.1\n")
+    assert closed_loop.pump_start(path) == [".ic v(xpll.xcp.hold)=0.41234 v(xpll.xcp.bias_p)=0.3368"]
+    assert closed_loop.pump_start(path, prefix="") == [".ic v(xcp.hold)=0.41234 v(xcp.bias_p)=0.3368"]
+
+
+def test_no_parked_solution_leaves_the_start_alone():
+    assert closed_loop.pump_start(None) == []
+
+
+def test_pump_start_without_pump_nodes_fails(tmp_path):
+    path = tmp_path / "pump_start.txt"
+    path.write_text("v-sweep vctrl\n0 0.35\n")
+    with pytest.raises(ModelError):
+        closed_loop.pump_start(path)

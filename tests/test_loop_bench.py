@@ -100,10 +100,13 @@ def stubbed_bench(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "pump_run", pump_run)
     monkeypatch.setattr(loop, "filter_values", lambda *args: {"r": 1e4, "c1": 1e-11, "c2": 1.7e-13})
     monkeypatch.setattr(loop, "header_parameters", lambda folder: {"temp": 25.0})
+    monkeypatch.setattr(loop.pump, "parked_solution", lambda *args: tmp_path / "pump_start.txt")
     (tmp_path / "blocks.spice").write_text("")
     scale = {"response": 1.0, "settled": settled}
 
-    def step_pair(folder, codes, cycles, error, held, step, sequence):
+    def step_pair(folder, codes, cycles, error, held, step, sequence, parked):
+        # The runs start the pump from its parked solution at the held voltage, not at the preset's
+        assert parked == tmp_path / "pump_parked.txt"
         model = loop_analysis.sampled_step_response(loop.loop_model(folder, codes, fit, held, VDD), PERIOD,
                                                     step.size, cycles + 1 - step.edge)
         errors = np.concatenate([np.zeros(step.edge), scale["response"] * model])
@@ -152,7 +155,7 @@ def test_bench_prints_the_wander_of_a_slipping_run(stubbed_bench, capsys, monkey
     from sim import closed_loop
 
     # run A with its VCO at 34 cycles a reference cycle and fb on the reference, and a stepped run that lost fb
-    def step_pair(folder, codes, cycles, error, held, step, sequence):
+    def step_pair(folder, codes, cycles, error, held, step, sequence, parked):
         table = loop_table(10e-12, ratio=34, follow=True)
         lost = dict(table, **{"v(fb)": np.zeros(table["time"].size)})
         return table, lost, 0.5 * PERIOD

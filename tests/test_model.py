@@ -438,6 +438,34 @@ def test_value_at_the_operating_point():
     assert pump.last("i(vhold)", "dc temp 25 -40 -5") == "i(vhold)[length(i(vhold)) - 1]"
 
 
+# SERVO HOLD
+def test_servo_level_holds_the_parked_value():
+    lines = pump.servo_level("dc temp 25 -40 -5")
+    assert lines[0] == "let servo_value = v(xcp.hold)[length(v(xcp.hold)) - 1]"
+    assert lines[-2:] == ["alter Vservo dc = $servo_level", "alter Rservo = 1m"]
+
+
+def test_steered_points_follow_a_parked_point():
+    lines = pump.pump_points("op", "3_0", 0.7)
+    free = lines.index("alter Rservo = 1e15")
+    shut = lines.index("alter Rservo = 1m")
+    up = lines.index("alter Vup dc = 0.7")
+    assert lines[:4] == pump.steer(False, False, 0.7)
+    assert free < lines.index("op") < shut < up
+    assert lines.count("op") == 3
+
+
+def test_held_level_reads_the_servo_node(tmp_path):
+    path = tmp_path / "pump_parked.txt"
+    path.write_text("temp-sweep xcp.dummy xcp.hold\n-35 0.30 0.41\n-40 0.31 0.42\n")
+    assert pump.held_level(path) == pytest.approx(0.42)
+
+
+def test_held_level_without_the_servo_node_fails():
+    with pytest.raises(block_decks.ModelError):
+        pump.held_level(CASES / "pump_parked.txt")
+
+
 # CORNER
 def test_corner_refused_under_signoff(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
