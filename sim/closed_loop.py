@@ -1,3 +1,4 @@
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -8,7 +9,7 @@ from sim import waveform
 from sim.block_decks import last_solution
 from sim.decks import (FILTER_NODE, PRESET_FRACTION, REFERENCE_PERIOD, deck_text, filter_start, reference_pwl,
                        reference_source, simulate, static_codes, step, supply)
-from sim.spice import SimulationError
+from sim.spice import SimulationError, step_vanished
 from sim.waveform import WaveformError
 
 
@@ -23,6 +24,34 @@ class Sequence:
 LOOP_VECTORS = f"v(ref) v(fb) v(xpll.op) v(vctrl) v(xpll.{FILTER_NODE}) i(vdd)"
 CORRECTION_THRESHOLD = 8e-12
 FILTER_C1, FILTER_C2 = 10.0, 0.17  # pF, as in the filter; cspread scales both alike
+
+
+# ngspice can stop on a step of about 1e-24 s at a breakpoint, a rounding remainder of the step limit; such a run
+# goes again at the next limit. Runs that must share their time steps go again together.
+LOOP_LIMITS = ("2.5p", "2p")
+SETTLE_LIMITS = ("5p", "4p")
+
+
+def run_at_limits(folder, texts_for, limits):
+    """Runs the decks that texts_for(limit) gives by name, side by side, at the first step limit at which none
+    stops on a vanished step."""
+    for index, limit in enumerate(limits):
+        texts = texts_for(limit)
+        with ThreadPoolExecutor(max_workers=len(texts)) as pool:
+            futures = {name: pool.submit(simulate, folder, name, text) for name, text in texts.items()}
+            failed = {}
+            for name, future in futures.items():
+                try:
+                    future.result()
+                except SimulationError as error:
+                    failed[name] = error
+        if not failed:
+            return
+        logs = [Path(folder) / f"{name}.log" for name in failed]
+        if index == len(limits) - 1 or not all(log.is_file() and step_vanished(log.read_text()) for log in logs):
+            raise next(iter(failed.values()))
+        print(f"{', '.join(failed)}: the time step vanished at a breakpoint; again at {limits[index + 1]}",
+              file=sys.stderr)
 
 
 # TRANSISTOR LOOP
@@ -56,8 +85,9 @@ def first_feedback_edge(folder, codes, sequence, held=None, swapped=(), parked=N
     vdd = supply()
     stop = sequence.release + 6e-9
     body = loop_body(codes, vdd, replace(sequence, close=1.0), reference_source(vdd), held, parked)
-    control = [f"tran 2.5p {stop:.4e} 0 2.5p uic", "wrdata first.txt v(fb)"]
-    simulate(folder, "first_edge", deck_text("pll first feedback edge", body, control, swapped, codes))
+    run_at_limits(folder, lambda limit: {"first_edge": deck_text(
+        "pll first feedback edge", body, [f"tran {limit} {stop:.4e} 0 {limit} uic", "wrdata first.txt v(fb)"],
+        swapped, codes)}, LOOP_LIMITS)
     table = waveform.read_table(Path(folder) / "first.txt")
     edges = waveform.crossings(table["time"], table["v(fb)"], vdd / 2)
     edges = edges[edges > sequence.release]
@@ -79,16 +109,13 @@ def transistor_loop(folder, codes, cycles, initial_error, held=None, sequence=Se
     delay = (first_edge - initial_error) % REFERENCE_PERIOD
     stop = first_edge + cycles * REFERENCE_PERIOD + 0.5e-9
     body = loop_body(codes, vdd, sequence, reference_source(vdd, delay), held, parked)
-    return loop_run(folder, "loop", deck_text("pll closed loop", body, loop_control("loop", stop), swapped, codes))
+    run_at_limits(folder, lambda limit: {"loop": deck_text("pll closed loop", body, loop_control("loop", stop, limit),
+                                                           swapped, codes)}, LOOP_LIMITS)
+    return waveform.read_table(Path(folder) / "loop.txt")
 
 
-def loop_control(name, stop):
-    return [f"tran 2.5p {stop:.4e} 0 2.5p uic", f"wrdata {name}.txt {LOOP_VECTORS}"]
-
-
-def loop_run(folder, name, text):
-    simulate(folder, name, text)
-    return waveform.read_table(Path(folder) / f"{name}.txt")
+def loop_control(name, stop, limit=LOOP_LIMITS[0]):
+    return [f"tran {limit} {stop:.4e} 0 {limit} uic", f"wrdata {name}.txt {LOOP_VECTORS}"]
 
 
 @dataclass(frozen=True)
@@ -112,15 +139,15 @@ def step_pair(folder, codes, cycles, initial_error, held, step, sequence=Sequenc
     stop = first_edge + cycles * REFERENCE_PERIOD + 0.5e-9
     if step.edge < 1 or step.edge >= cycles:
         raise SimulationError(f"step at edge {step.edge} outside the run's {cycles} cycles")
-    texts = {}
+    bodies = {}
     for name, size in (("loop", 0.0), ("loop_step", step.size)):
         reference = reference_pwl(vdd, start, stop, start + (step.edge - 0.5) * REFERENCE_PERIOD, size)
-        body = loop_body(codes, vdd, sequence, reference, held, parked)
-        texts[name] = deck_text(f"pll closed loop, {name}", body, loop_control(name, stop))
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(loop_run, folder, name, text) for name, text in texts.items()}
-        tables = {name: future.result() for name, future in futures.items()}
-    return tables["loop"], tables["loop_step"], start
+        bodies[name] = loop_body(codes, vdd, sequence, reference, held, parked)
+    run_at_limits(folder, lambda limit: {name: deck_text(f"pll closed loop, {name}", body,
+                                                         loop_control(name, stop, limit))
+                                         for name, body in bodies.items()}, LOOP_LIMITS)
+    return (waveform.read_table(Path(folder) / "loop.txt"), waveform.read_table(Path(folder) / "loop_step.txt"),
+            start)
 
 
 # LOOP FIGURES
@@ -309,8 +336,8 @@ def settling_run(folder, codes, fit, cycles, error, sequence=Sequence(), parked=
     body = settling_body(codes, vdd, fit, sequence, error, codes.ratio, parked)
     lines = ["pll settling run", ".include header.spice", ".include blocks.spice",
              ".include standins.spice", "Vdd vdd 0 {vdd}", "Vss vss 0 0"] + body
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 5p {stop:.4e} 0 5p uic",
-              f"wrdata settle.txt v(ref) v(fb) v(phase) v(vctrl) v({FILTER_NODE})",
-              ".endc", ".end"]
-    simulate(folder, "settle", "\n".join(lines) + "\n")
+    record = f"wrdata settle.txt v(ref) v(fb) v(phase) v(vctrl) v({FILTER_NODE})"
+    run_at_limits(folder, lambda limit: {"settle": "\n".join(
+        lines + [".control", "set wr_singlescale", "set wr_vecnames", f"tran {limit} {stop:.4e} 0 {limit} uic",
+                 record, ".endc", ".end"]) + "\n"}, SETTLE_LIMITS)
     return waveform.read_table(Path(folder) / "settle.txt")

@@ -201,3 +201,42 @@ def test_pump_start_without_pump_nodes_fails(tmp_path):
     path.write_text("v-sweep vctrl\n0 0.35\n")
     with pytest.raises(ModelError):
         closed_loop.pump_start(path)
+
+
+# STEP LIMITS
+VANISHED = "doAnalyses: TRAN:  Timestep too small; time = 9.5925e-09, timestep = 6.25e-24: trouble with node \"ref\"\n"
+FORCED = "doAnalyses: TRAN:  Timestep too small; time = 9.5925e-09, timestep = 1e-18: trouble with node \"ref\"\n"
+
+
+def fake_simulate(tmp_path, outcomes, runs):
+    """ngspice stand-in: each run takes the next log of its name from outcomes, failing where one is given."""
+    def simulate(folder, name, text):
+        runs.append((name, text.split("tran ")[1].split()[0]))
+        log = outcomes[name].pop(0)
+        (tmp_path / f"{name}.log").write_text(log or "")
+        if log:
+            raise SimulationError(f"{name} stopped")
+    return simulate
+
+
+def test_a_vanished_step_runs_again_at_the_next_limit(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(closed_loop, "simulate", fake_simulate(tmp_path, {"settle": [VANISHED, None]}, runs))
+    closed_loop.run_at_limits(tmp_path, lambda limit: {"settle": f"tran {limit} 1n"}, ("5p", "4p"))
+    assert runs == [("settle", "5p"), ("settle", "4p")]
+
+
+def test_a_pair_runs_again_together(tmp_path, monkeypatch):
+    runs = []
+    outcomes = {"loop": [None, None], "loop_step": [VANISHED, None]}
+    monkeypatch.setattr(closed_loop, "simulate", fake_simulate(tmp_path, outcomes, runs))
+    closed_loop.run_at_limits(tmp_path, lambda limit: {"loop": f"tran {limit} 1n", "loop_step": f"tran {limit} 1n"},
+                              ("2.5p", "2p"))
+    assert sorted(runs) == [("loop", "2.5p"), ("loop", "2p"), ("loop_step", "2.5p"), ("loop_step", "2p")]
+
+
+@pytest.mark.parametrize("outcomes", [[FORCED, None], [VANISHED, VANISHED]])
+def test_a_forced_or_last_step_fails(tmp_path, monkeypatch, outcomes):
+    monkeypatch.setattr(closed_loop, "simulate", fake_simulate(tmp_path, {"settle": outcomes}, []))
+    with pytest.raises(SimulationError):
+        closed_loop.run_at_limits(tmp_path, lambda limit: {"settle": f"tran {limit} 1n"}, ("5p", "4p"))
