@@ -9,7 +9,7 @@ import numpy as np
 
 from benches import logic
 from sim import calibration, decks, detector, divider, loop_analysis, noise_budget, oscillator, pump, spur
-from sim.block_decks import ModelError, OutOfRange, filter_values, header_parameters
+from sim.block_decks import ModelError, OutOfRange, filter_values, header_parameters, in_order
 from sim.divider import DividerError
 from sim.loop_analysis import Loop, LoopError
 from sim.noise_budget import NoiseError
@@ -46,16 +46,17 @@ def fitted_pump(currents, voltages):
     return current
 
 
-def seed_pumps(folder, netlist, parameters, code, voltage, loop_codes, voltages):
+def seed_pumps(folder, netlist, parameters, code, voltage, loop_codes, voltages, workers=1):
     """Each mismatch seed's pump, one deck a seed from the nominal pump's parked solution: at the 8 GHz point,
-    and at every code the loops use at each of the window's three control voltages."""
-    found = {}
-    for seed in range(1, int(parameters["mmsamples"]) + 1):
+    and at every code the loops use at each of the window's three control voltages. The decks run workers at a
+    time."""
+    def run(seed):
         seeded = pump.seed_netlist(folder, netlist, seed, parameters["vthsigma"])
-        found[seed] = pump.seed_pump_run(folder, f"pump_seed{seed}", seeded, parameters["vdd"], parameters["temp"],
-                                         code, voltage, Path(folder) / "pump_parked.txt",
-                                         grid=(loop_codes, voltages[:3]))
-    return found
+        return pump.seed_pump_run(folder, f"pump_seed{seed}", seeded, parameters["vdd"], parameters["temp"], code,
+                                  voltage, Path(folder) / "pump_parked.txt", grid=(loop_codes, voltages[:3]))
+
+    seeds = list(range(1, int(parameters["mmsamples"]) + 1))
+    return dict(zip(seeds, in_order(run, seeds, workers)))
 
 
 def up_down_worst(seeds, voltages):
@@ -270,7 +271,11 @@ def plot_phase_noise(path, frequency, shaped, total, corner):
 def main():
     parser = argparse.ArgumentParser(description="Block measurements, loop analysis, noise budget and model runs")
     parser.add_argument("--corner", help=decks.CORNER_HELP)
+    parser.add_argument("--workers", type=int, default=2, help="seed pump decks run at once, one ngspice thread each")
     arguments = parser.parse_args()
+    if arguments.workers < 1:
+        print("model: --workers takes 1 or more", file=sys.stderr)
+        return 1
 
     opened = decks.open_bench("model", arguments.corner, wiring=False)
     if opened is None:
@@ -307,7 +312,8 @@ def main():
         pump_current = fitted_pump(currents, pump_voltages)
 
         # PUMP OVER THE MISMATCH SEEDS
-        seeds = seed_pumps(folder, netlist, parameters, noise_code, noise_voltage, loop_codes(found), pump_voltages)
+        seeds = seed_pumps(folder, netlist, parameters, noise_code, noise_voltage, loop_codes(found), pump_voltages,
+                           arguments.workers)
         seed_leakage = {seed: figures["leakage_a"] for seed, figures in seeds.items()}
         up_down, up_down_place = up_down_worst(seeds, pump_voltages)
 

@@ -1,5 +1,6 @@
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from sim import decks
@@ -76,6 +77,21 @@ def simulate(folder, name, lines):
     deck = Path(folder) / f"{name}.cir"
     deck.write_text("\n".join(lines) + "\n")
     return run_deck(deck, folder)
+
+
+def in_order(run, items, workers):
+    """run(item) for every item, workers at a time, the results in the items' order. A failure is raised as a
+    serial run would raise it, the first in that order; the items not yet started are dropped."""
+    if not isinstance(workers, int) or workers < 1:
+        raise ModelError(f"{workers} workers: at least one is needed")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run, item) for item in items]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
 
 
 def deck_start(title, netlist="blocks.spice"):

@@ -27,6 +27,21 @@ def operating_point(temperature):
     return f"dc temp {SWEEP_FROM_C:g} {temperature:g} {math.copysign(SWEEP_STEP_C, steps):g}"
 
 
+# Plain ops by Newton alone. Where Newton fails from the nominal's solution, as it does on some points of every
+# seed at ss and -40 C, ngspice's gmin, source and transient stepping take up to half a minute a point and often
+# fail too, while the sweep takes 0.5 to 2 s for each point of the deck.
+NEWTON_ALONE = "optran 1 0 0 0 0 0"
+
+
+def attempt_name(point, options, temperature):
+    """A seed deck's way to its points, in words."""
+    if point != "op":
+        return f"the temperature sweep from {SWEEP_FROM_C:g} C"
+    if NEWTON_ALONE in options:
+        return f"the plain op at {temperature:g} C"
+    return f"the op at {temperature:g} C with gmin and source stepping"
+
+
 def last(vector, point):
     """A vector's value at the operating point: a sweep's last, or an op's only one."""
     return vector if point == "op" else f"{vector}[length({vector}) - 1]"
@@ -120,19 +135,20 @@ def seed_pump_run(folder, name, netlist, vdd, temperature, code, voltage, start=
     voltages, the up and down currents at each code and voltage too, as pump_run gives them.
 
     Newton fails on some seeds' operating points even at 25 C, so they start from the nominal pump's parked
-    solution, the file start, as a nodeset. Where the temperature sweep then stops (some seeds' bias at 125 C),
-    a plain op at the corner from that solution takes over."""
-    points = [operating_point(temperature)]
+    solution, the file start, as a nodeset. Away from 25 C that solution is the corner's, and the deck runs as
+    plain ops from it first. Where one of them stops, the whole deck runs again with the temperature sweep, and
+    where the sweep stops (some seeds' bias at 125 C), with ops that may step gmin and the sources."""
+    attempts = [(operating_point(temperature), [])]
     nodeset = []
     if start is not None:
         values = last_solution(start, lambda node: "#" not in node and not node.startswith("i("))
         nodeset = [".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())]
-        if points[0] != "op":
-            points.append("op")
+        if attempts[0][0] != "op":
+            attempts = [("op", [NEWTON_ALONE])] + attempts + [("op", [])]
     codes, voltages = grid if grid else ([], [])
 
-    for point in points:
-        control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for number, (point, options) in enumerate(attempts):
+        control = [".control"] + options + ["set wr_singlescale", "set wr_vecnames"]
         for grid_code in codes:
             control += code_bits(grid_code, vdd)
             for index, grid_voltage in enumerate(voltages):
@@ -145,9 +161,10 @@ def seed_pump_run(folder, name, netlist, vdd, temperature, code, voltage, start=
             log = simulate(folder, name, deck_start(f"Pump {name}", netlist) + nodeset + pump_circuit() + control
                            + [".endc", ".end"])
         except SimulationError:
-            if point == points[-1]:
+            if number == len(attempts) - 1:
                 raise
-            print(f"{name}: the temperature sweep stopped; a plain op at {temperature:g} C follows", file=sys.stderr)
+            print(f"{name}: {attempt_name(*attempts[number], temperature)} stopped; "
+                  f"{attempt_name(*attempts[number + 1], temperature)} follows", file=sys.stderr)
             continue
         printed = printed_values(log)
         figures = {"up_a": printed["iup_seed_ua"] * 1e-6, "down_a": printed["idn_seed_ua"] * 1e-6,

@@ -1,6 +1,8 @@
 import dataclasses
 import math
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +12,7 @@ from benches import logic, model
 from sim import block_decks, calibration, decks, detector, divider, loop_analysis, noise_budget, oscillator, pump
 from sim.loop_analysis import Loop, LoopError
 from sim.noise_budget import NoiseError
+from sim.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -517,6 +520,205 @@ def test_seed_pump_without_a_point_fails(tmp_path, monkeypatch):
     with pytest.raises(KeyError):
         pump.seed_pump_run(tmp_path, "pump_seed1", "blocks_seed1.spice", 0.7, 25.0, 3, 0.34,
                            grid=([3], [0.15, 0.35, 0.55]))
+
+
+SEED_LOG = "iup_seed_ua = 50.0\nidn_seed_ua = 52.0\nleak_seed_na = -0.02\n"
+
+
+def analyses(lines):
+    return [line for line in lines if line == "op" or line.startswith("dc temp")]
+
+
+def test_seed_pump_takes_a_plain_op_at_the_corner_first(tmp_path, monkeypatch, capsys):
+    decks_run = []
+
+    def simulate(folder, name, lines):
+        decks_run.append(lines)
+        return SEED_LOG
+
+    monkeypatch.setattr(pump, "simulate", simulate)
+    figures = pump.seed_pump_run(tmp_path, "pump_seed1", "blocks_seed1.spice", 0.665, -40.0, 3, 0.34,
+                                 CASES / "pump_parked.txt")
+    assert len(decks_run) == 1
+    assert analyses(decks_run[0]) == ["op"] * 4
+    assert decks_run[0][decks_run[0].index(".control") + 1] == "optran 1 0 0 0 0 0"
+    assert ".nodeset v(hold)=0.3 v(ibias)=0.358 v(xbias.gate)=0.237 v(xcp.bias_n)=0.285 v(xcp.dummy)=0.2998" in \
+        decks_run[0]
+    assert figures["leakage_a"] == pytest.approx(-0.02e-9)
+    assert capsys.readouterr().err == ""
+
+
+def test_seed_pump_at_25_c_keeps_its_one_op(tmp_path, monkeypatch):
+    decks_run = []
+
+    def simulate(folder, name, lines):
+        decks_run.append(lines)
+        raise SimulationError("pump_seed1.cir: ngspice reported 'Error: no convergence'")
+
+    monkeypatch.setattr(pump, "simulate", simulate)
+    with pytest.raises(SimulationError):
+        pump.seed_pump_run(tmp_path, "pump_seed1", "blocks_seed1.spice", 0.7, 25.0, 3, 0.34,
+                           CASES / "pump_parked.txt")
+    assert len(decks_run) == 1
+    assert analyses(decks_run[0]) == ["op"] * 4
+    assert not any(line.startswith("optran") for line in decks_run[0])
+
+
+def test_seed_pump_falls_back_to_the_sweep_as_a_whole(tmp_path, monkeypatch, capsys):
+    decks_run = []
+
+    def simulate(folder, name, lines):
+        decks_run.append(lines)
+        if "op" in analyses(lines):
+            raise SimulationError("pump_seed1.cir: ngspice reported 'Error: no convergence'")
+        return "iup_seed_ua = 48.0\nidn_seed_ua = 47.0\nleak_seed_na = 0.5\n"
+
+    monkeypatch.setattr(pump, "simulate", simulate)
+    figures = pump.seed_pump_run(tmp_path, "pump_seed1", "blocks_seed1.spice", 0.735, 125.0, 3, 0.34,
+                                 CASES / "pump_parked.txt")
+    assert len(decks_run) == 2
+    assert analyses(decks_run[1]) == ["dc temp 25 125 5"] * 4
+    assert not any(line.startswith("optran") for line in decks_run[1])
+    assert (figures["up_a"], figures["down_a"]) == (pytest.approx(48e-6), pytest.approx(47e-6))
+    assert capsys.readouterr().err == ("pump_seed1: the plain op at 125 C stopped; the temperature sweep from 25 C "
+                                       "follows\n")
+
+
+def test_seed_pump_steps_where_the_sweep_stops(tmp_path, monkeypatch, capsys):
+    decks_run = []
+
+    def simulate(folder, name, lines):
+        decks_run.append(lines)
+        if len(decks_run) < 3:
+            raise SimulationError("pump_seed1.cir: ngspice reported 'Error: no convergence'")
+        return SEED_LOG
+
+    monkeypatch.setattr(pump, "simulate", simulate)
+    figures = pump.seed_pump_run(tmp_path, "pump_seed1", "blocks_seed1.spice", 0.735, 125.0, 3, 0.34,
+                                 CASES / "pump_parked.txt")
+    assert len(decks_run) == 3
+    assert analyses(decks_run[2]) == ["op"] * 4
+    assert not any(line.startswith("optran") for line in decks_run[2])
+    assert figures["up_a"] == pytest.approx(50e-6)
+    assert capsys.readouterr().err.splitlines()[1] == ("pump_seed1: the temperature sweep from 25 C stopped; the op "
+                                                       "at 125 C with gmin and source stepping follows")
+
+
+def test_seed_pump_fails_when_every_way_fails(tmp_path, monkeypatch):
+    decks_run = []
+
+    def simulate(folder, name, lines):
+        decks_run.append(lines)
+        raise SimulationError("pump_seed1.cir: ngspice reported 'Error: no convergence'")
+
+    monkeypatch.setattr(pump, "simulate", simulate)
+    with pytest.raises(SimulationError):
+        pump.seed_pump_run(tmp_path, "pump_seed1", "blocks_seed1.spice", 0.665, -40.0, 3, 0.34,
+                           CASES / "pump_parked.txt")
+    assert len(decks_run) == 3
+
+
+def test_seed_pump_without_a_start_sweeps_alone(tmp_path, monkeypatch):
+    decks_run = []
+
+    def simulate(folder, name, lines):
+        decks_run.append(lines)
+        raise SimulationError("pump_nominal.cir: ngspice reported 'Error: no convergence'")
+
+    monkeypatch.setattr(pump, "simulate", simulate)
+    with pytest.raises(SimulationError):
+        pump.seed_pump_run(tmp_path, "pump_nominal", "blocks.spice", 0.665, -40.0, 3, 0.34)
+    assert len(decks_run) == 1
+    assert set(analyses(decks_run[0])) == {"dc temp 25 -40 -5"}
+
+
+def test_seed_pump_with_a_garbled_start_fails(tmp_path, monkeypatch):
+    start = tmp_path / "pump_parked.txt"
+    start.write_text("temp-sweep xcp.dummy\n-40 x\n")
+    monkeypatch.setattr(pump, "simulate", lambda *args: SEED_LOG)
+    with pytest.raises(block_decks.ModelError):
+        pump.seed_pump_run(tmp_path, "pump_seed1", "blocks_seed1.spice", 0.665, -40.0, 3, 0.34, start)
+
+
+# SEEDS IN A POOL
+def test_pool_keeps_the_items_order():
+    # Later items finish first
+    def run(item):
+        time.sleep(0.02 * (5 - item))
+        return item * item
+
+    assert block_decks.in_order(run, range(1, 6), 2) == [1, 4, 9, 16, 25]
+    assert block_decks.in_order(run, [5, 4, 3, 2, 1], 3) == [25, 16, 9, 4, 1]
+    assert block_decks.in_order(run, [3], 2) == [9]
+    assert block_decks.in_order(run, [], 2) == []
+
+
+def test_pool_runs_at_most_its_workers():
+    running, most = [0], [0]
+    lock = threading.Lock()
+
+    def run(item):
+        with lock:
+            running[0] += 1
+            most[0] = max(most[0], running[0])
+        time.sleep(0.02)
+        with lock:
+            running[0] -= 1
+        return item
+
+    block_decks.in_order(run, range(8), 2)
+    assert most[0] == 2
+    block_decks.in_order(run, range(4), 1)
+    assert most[0] == 2
+
+
+def test_pool_raises_the_first_failure_in_order():
+    # Item 4 fails first in time; item 2 comes first in order
+    def run(item):
+        time.sleep(0.05 if item == 2 else 0.0)
+        if item in (2, 4):
+            raise SimulationError(f"pump_seed{item}.cir failed")
+        return item
+
+    with pytest.raises(SimulationError, match="pump_seed2"):
+        block_decks.in_order(run, range(1, 7), 2)
+
+
+def test_pool_drops_the_items_not_started():
+    started = []
+
+    def run(item):
+        started.append(item)
+        if item == 1:
+            raise SimulationError("pump_seed1.cir failed")
+        time.sleep(0.05)
+        return item
+
+    # A worker may take the next item before the failure is seen
+    with pytest.raises(SimulationError):
+        block_decks.in_order(run, range(1, 11), 2)
+    assert 1 in started and len(started) <= 3
+
+
+@pytest.mark.parametrize("workers", [0, -2, 1.5, None])
+def test_pool_without_a_worker_fails(workers):
+    with pytest.raises(block_decks.ModelError):
+        block_decks.in_order(lambda item: item, [1, 2], workers)
+
+
+def test_seeds_gathered_in_seed_order(tmp_path, monkeypatch):
+    def seed_pump_run(folder, name, netlist, vdd, temperature, code, voltage, start, grid):
+        seed = int(name.removeprefix("pump_seed"))
+        time.sleep(0.01 * (4 - seed))
+        return {"seed": seed, "netlist": netlist, "grid": grid}
+
+    monkeypatch.setattr(pump, "seed_pump_run", seed_pump_run)
+    monkeypatch.setattr(pump, "seed_netlist", lambda folder, text, seed, sigma: f"blocks_seed{seed}.spice")
+    parameters = {"mmsamples": 4.0, "vthsigma": 0.02, "vdd": 0.7, "temp": 25.0}
+    found = model.seed_pumps(tmp_path, "", parameters, 3, 0.34, [1, 3], [0.15, 0.35, 0.55, 0.34], 2)
+    assert list(found) == [1, 2, 3, 4]
+    assert [figures["seed"] for figures in found.values()] == [1, 2, 3, 4]
+    assert found[3] == {"seed": 3, "netlist": "blocks_seed3.spice", "grid": ([1, 3], [0.15, 0.35, 0.55])}
 
 
 # FORCED BAND STEP

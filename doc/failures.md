@@ -314,7 +314,18 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   divider's runs now start from rest with uic, as from a supply step, and settle for 5 ns before they are read;
   the bench then runs to its end at ss (`signoff sim signoff/pll.toml model --corner ss`, schematic and model).
   The gain runs still start from their operating point.
-- **Seeds' pump points stopped at 125 C.** At slow_hot and fast_hot_low the sweep of temperature from 25 C stopped on some seeds' bias (seeds 9 and 10 at slow_hot, 9 at fast_hot_low), since the seeds start from the nominal pump's solution at the corner's temperature, which is a poor guess at 25 C. Where the sweep stops, a plain op at the corner from that solution now follows; it converges on every seed there and agrees within 0.1 uA where both converge. The sweep stays first, so that no figure changes where it converges.
+- **Seeds' pump points stopped at 125 C.** At slow_hot and fast_hot_low the sweep of temperature from 25 C stopped on some seeds' bias (seeds 9 and 10 at slow_hot, 9 at fast_hot_low), since the seeds start from the nominal pump's solution at the corner's temperature, which is a poor guess at 25 C. Where the sweep stops, an op at the corner from that solution, with ngspice's stepping, now follows; it converges on every seed there and agrees within 0.1 uA where both converge. Plain ops by Newton alone now come before the sweep (Seed pump runs' cost).
+- **Seed pump runs' cost.** Each seed's pump deck took every point as the last of a sweep of temperature from
+  25 C, 14 temperatures a point at ss and 21 at ff, and the ten decks ran one after another: 161 of the bench's
+  494 s at ss and 61 of 401 s at ff (`signoff sim signoff/pll.toml model --corner C`, schematic and model). The
+  decks now take plain ops at the corner from the nominal pump's parked solution first, by Newton alone, and
+  fall back as a whole to the sweep, then to ops with ngspice's stepping. At ff nine seeds converge that way and
+  the seeds take 18 s; their currents agree with the sweep's within 0.06% and their leakage within 0.5 pA, and
+  the loop rows move by 2e-4 of their value at most. At ss Newton from that solution fails on 2 to 14 of each
+  seed's 16 points, so every seed falls back to the sweep and pays about 2.5 s for the try. ngspice's stepping
+  there takes up to half a minute on each point it fails, and fails on six seeds; where it converges it gives
+  the sweep's currents within 0.05%. At typical every point was already a plain op, and nothing changes. The ten
+  decks run two at a time (`--workers`), which halves the seeds' wall time.
 - **Model bench stopped on a pump of the wrong sign.** With the down steering pair swapped the mean pump current
   came out negative, the loop analysis refused it and the bench stopped without a figure, which sign-off
   counts as no catch. The analysis now carries the wrong sign as 180 degrees of lag, a loop without margin
