@@ -553,6 +553,7 @@ def test_seed_pump_without_a_point_fails(tmp_path, monkeypatch):
 SEED_LOG = "iup_seed_ua = 50.0\nidn_seed_ua = 52.0\nleak_seed_na = -0.02\n"
 
 
+# Each seed deck without a grid: the seed point's parked, up and down points, standby, and the parked solution
 def analyses(lines):
     return [line for line in lines if line == "op" or line.startswith("dc temp")]
 
@@ -568,7 +569,7 @@ def test_seed_pump_takes_a_plain_op_at_the_corner_first(tmp_path, monkeypatch, c
     figures = pump.seed_pump_run(tmp_path, "pump_seed1", "blocks_seed1.spice", 0.665, -40.0, 3, 0.34,
                                  CASES / "pump_parked.txt")
     assert len(decks_run) == 1
-    assert analyses(decks_run[0]) == ["op"] * 4
+    assert analyses(decks_run[0]) == ["op"] * 5
     assert decks_run[0][decks_run[0].index(".control") + 1] == "optran 1 0 0 0 0 0"
     assert ".nodeset v(hold)=0.3 v(ibias)=0.358 v(xbias.gate)=0.237 v(xcp.bias_n)=0.285 v(xcp.dummy)=0.2998" in \
         decks_run[0]
@@ -588,7 +589,7 @@ def test_seed_pump_at_25_c_keeps_its_one_op(tmp_path, monkeypatch):
         pump.seed_pump_run(tmp_path, "pump_seed1", "blocks_seed1.spice", 0.7, 25.0, 3, 0.34,
                            CASES / "pump_parked.txt")
     assert len(decks_run) == 1
-    assert analyses(decks_run[0]) == ["op"] * 4
+    assert analyses(decks_run[0]) == ["op"] * 5
     assert not any(line.startswith("optran") for line in decks_run[0])
 
 
@@ -605,7 +606,7 @@ def test_seed_pump_falls_back_to_the_sweep_as_a_whole(tmp_path, monkeypatch, cap
     figures = pump.seed_pump_run(tmp_path, "pump_seed1", "blocks_seed1.spice", 0.735, 125.0, 3, 0.34,
                                  CASES / "pump_parked.txt")
     assert len(decks_run) == 2
-    assert analyses(decks_run[1]) == ["dc temp 25 125 5"] * 4
+    assert analyses(decks_run[1]) == ["dc temp 25 125 5"] * 5
     assert not any(line.startswith("optran") for line in decks_run[1])
     assert (figures["up_a"], figures["down_a"]) == (pytest.approx(48e-6), pytest.approx(47e-6))
     assert capsys.readouterr().err == ("pump_seed1: the plain op at 125 C stopped; the temperature sweep from 25 C "
@@ -625,7 +626,7 @@ def test_seed_pump_steps_where_the_sweep_stops(tmp_path, monkeypatch, capsys):
     figures = pump.seed_pump_run(tmp_path, "pump_seed1", "blocks_seed1.spice", 0.735, 125.0, 3, 0.34,
                                  CASES / "pump_parked.txt")
     assert len(decks_run) == 3
-    assert analyses(decks_run[2]) == ["op"] * 4
+    assert analyses(decks_run[2]) == ["op"] * 5
     assert not any(line.startswith("optran") for line in decks_run[2])
     assert figures["up_a"] == pytest.approx(50e-6)
     assert capsys.readouterr().err.splitlines()[1] == ("pump_seed1: the temperature sweep from 25 C stopped; the op "
