@@ -59,6 +59,12 @@ Nref_load_out2 bias_p ref_mirror vdd vdd pmos_lvt l=80n nfin=1
 Nref_load_out3 bias_p ref_mirror vdd vdd pmos_lvt l=80n nfin=1
 Nref_load_out4 bias_p ref_mirror vdd vdd pmos_lvt l=80n nfin=1
 Cbias_p bias_p vdd {0.5p*cspread} $ dominant pole, below the resistor node's at about 600 MHz
+* In standby both sides of the pair are off and only leakage would set bias_p and bias_n, so these hold the
+* sources firmly off.
+Nref_off bias_p en vdd vdd pmos_lvt l=20n nfin=1
+Nen_invert_p en_b en vdd vdd pmos_lvt l=20n nfin=1
+Nen_invert_n en_b en vss vss nmos_lvt l=20n nfin=1
+Ndown_off bias_n en_b vss vss nmos_lvt l=20n nfin=1
 
 * REFERENCE AND CODE RESISTORS
 * Each resistor is its current's 0.42 V less its switch's on-resistance at tt, 5.3 kohm a fin.
@@ -365,6 +371,7 @@ Cw_code2 code2 vss {cwire}
 Cw_code1 code1 vss {cwire}
 Cw_code0 code0 vss {cwire}
 Cw_bias_n bias_n vss {cwire}
+Cw_en_b en_b vss {cwire}
 Cw_trim_source trim_source vss {cwire}
 Cw_source_up source_up vss {cwire}
 Cw_source_dn source_dn vss {cwire}
@@ -379,6 +386,8 @@ Cw_servo_mirror servo_mirror vss {cwire}
 Cw_servo_out servo_out vss {cwire}
 Cw_hold hold vss {cwire}
 Cw_idle idle vss {cwire}
+Cw_idle_stack idle_stack vss {cwire}
+Cw_connect_stack connect_stack vss {cwire}
 Cw_connect_b connect_b vss {cwire}
 Cw_connect connect vss {cwire}
 Cw_level level vss {cwire}
