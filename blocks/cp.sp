@@ -200,11 +200,25 @@ Ndiode9 bias_n bias_n vss vss nmos_lvt l=80n nfin=2
 Ndiode10 bias_n bias_n vss vss nmos_lvt l=80n nfin=2
 
 * STEERING SWITCHES
-* In standby the detector holds up and dn low, which parks both currents on the dummy node.
-Nsteer_up_ctrl vctrl upb source_up vdd pmos_lvt l=20n nfin=40
-Nsteer_up_dummy dummy up source_up vdd pmos_lvt l=20n nfin=40
-Nsteer_dn_ctrl vctrl dn source_dn vss nmos_lvt l=20n nfin=40 $ 22 mV at 160 uA and vctrl 0.15 V
-Nsteer_dn_dummy dummy dnb source_dn vss nmos_lvt l=20n nfin=40
+* In standby the detector holds up and dn low, which parks both currents on the dummy node. Each switch is four
+* instances, since near the window's ends a source's headroom hangs on its switch's threshold, and the servo
+* matches the currents only through the parked switches.
+Nsteer_up_ctrl1 vctrl upb source_up vdd pmos_lvt l=20n nfin=10
+Nsteer_up_ctrl2 vctrl upb source_up vdd pmos_lvt l=20n nfin=10
+Nsteer_up_ctrl3 vctrl upb source_up vdd pmos_lvt l=20n nfin=10
+Nsteer_up_ctrl4 vctrl upb source_up vdd pmos_lvt l=20n nfin=10
+Nsteer_up_dummy1 dummy up source_up vdd pmos_lvt l=20n nfin=10
+Nsteer_up_dummy2 dummy up source_up vdd pmos_lvt l=20n nfin=10
+Nsteer_up_dummy3 dummy up source_up vdd pmos_lvt l=20n nfin=10
+Nsteer_up_dummy4 dummy up source_up vdd pmos_lvt l=20n nfin=10
+Nsteer_dn_ctrl1 vctrl dn source_dn vss nmos_lvt l=20n nfin=10 $ 40 fins, 15 mV at 95 uA and vctrl 0.15 V
+Nsteer_dn_ctrl2 vctrl dn source_dn vss nmos_lvt l=20n nfin=10
+Nsteer_dn_ctrl3 vctrl dn source_dn vss nmos_lvt l=20n nfin=10
+Nsteer_dn_ctrl4 vctrl dn source_dn vss nmos_lvt l=20n nfin=10
+Nsteer_dn_dummy1 dummy dnb source_dn vss nmos_lvt l=20n nfin=10
+Nsteer_dn_dummy2 dummy dnb source_dn vss nmos_lvt l=20n nfin=10
+Nsteer_dn_dummy3 dummy dnb source_dn vss nmos_lvt l=20n nfin=10
+Nsteer_dn_dummy4 dummy dnb source_dn vss nmos_lvt l=20n nfin=10
 
 * BUFFER
 * The buffer holds drive at vctrl. While both currents are parked, drive feeds the dummy node through the

@@ -8,7 +8,7 @@ transistor loop showed the plan wrong. Figures name their run; every figure here
 | Block | Devices | Design |
 |---|---|---|
 | pfd | 58 | two TSPC flip-flops with D high, reset through a delay; lk samples up on the reference and dn on fb, each delayed by an inverter, an RC and an inverter, about 250 ps; each RC's capacitor is a 96-fin nmos gate, so the delay does not spread with cspread |
-| cp | 154 | current-steering pump, Icp = 32 + 4 x code uA mirrored from ibias; the DAC and its reference diode are 1-fin and 10-fin repeated instances, the up and down sources and their quarter-size replicas 12 and 8, and the dummy node's sink 8; a buffer whose input pair is 16 repeated devices a side holds the dummy node at vctrl; resistive preset DAC with its own pair and mirror |
+| cp | 297 | current-steering pump; an amplifier whose pair is 16 one-fin instances a side forces 0.6 en across the code's resistors through 40 one-fin reference instances, and the up source is 40 more on the same gate, so Icp = 32 + 4 x code uA at tt, one mirror ratio from the resistors; the down source is set by a diode that a copy of the reference and a trim feed, and a servo sets the trim so that the parked down current equals the parked up current through a 50 kohm sense resistor; a buffer whose input pair is 16 repeated instances a side holds drive at vctrl; resistive preset DAC with its own pair and mirror |
 | lpf | 0 | R 10 kohm, C1 10 pF, C2 0.17 pF, ideal, scaled by rspread and cspread |
 | bias | 10 | an amplifier forces vdd/2 across 35 kohm x rspread, so Icp R does not move with the passive spread |
 | vreg | 37 | current-fed: one amplifier sets the current at which a diode of the ring's device at the ring's current density, less a fifth of vdd, equals that current across a resistor; the reference, replica and control branches run at the ring's own current, so the pass devices of 6 x 32 fins (vring) copy the replica one to one and 17 x 1 fin (vdiv) follow; an nmos gated by the pass gate lifts the replica out of the off state |
@@ -18,7 +18,7 @@ transistor loop showed the plan wrong. Figures name their run; every figure here
 | divm | 94 | input select, TSPC divide-by-3/4 prescaler, Johnson divide-by-4 counter; M = 12 + m; a separate divide-by-4 gives cnt_clk |
 | outbuf | 12 | inverter chain of 3, 16 and 60 p fins into the 60 fF spine; an equal dummy input on inb |
 
-The whole transistor deck holds 656 devices.
+The whole transistor deck holds 799 devices.
 
 ## Changes from the plan
 
@@ -75,16 +75,16 @@ The whole transistor deck holds 656 devices.
   where it is largest. In the divider bench the half range is 6.3 to 7.0% over the bands and 6.2 to 8.5%
   with the mismatch seeds at tt, ss and ff (17 vdiv pass instances), against 4.3 to 5.4% with a 5-fin steady
   device gated by en.
-- **Pump floor of 32 uA, step of 4 uA.** The DAC's base leg is 8 fins at 2 uA a fin and its reference diode
-  mirrors the DAC's sum to half of Icp, so code k gives 32 + 4k uA, up to 92 uA. On a 40 uA floor eight of ff's
-  ten loops crossed above 14 MHz with every band at code 0 (model bench at ff). With an 8 uA step, bands 5 to 7,
-  which ss and ff share, had no code that kept both inside 6 to 14 MHz (failure notes, Model bench).
-- **Fast down-current amplifier in the pump.** The amplifier that matches the down current to the up current
-  slewed its 1 pF compensation from a 2 uA tail, so the down current settled 20 ns after the pump's enable at
-  tt and 44 ns at ss, and every cycle in between pumped charge up. Its tail is 16 uA and it is compensated by
-  50 fF across the replica's down device and 50 fF to ground; the down current is within 2.2% at tt and 1.5%
-  at ss 9 ns after en, the replica loop crosses at 108 MHz with 77 degrees at tt, and the match across the
-  window and the standby leakage are unchanged at tt (pump deck, schematic).
+- **Pump floor of 32 uA, step of 4 uA.** The base resistor sets 32 uA from the reference level and the code's
+  four switched resistors add 4, 8, 16 and 32 uA, so code k gives 32 + 4k uA at tt, up to 92 uA; Icp scales
+  with vdd / rspread, as the bias block's current did. On a 40 uA floor eight of ff's ten loops crossed above
+  14 MHz with every band at code 0 (model bench at ff). With an 8 uA step, bands 5 to 7, which ss and ff
+  share, had no code that kept both inside 6 to 14 MHz (failure notes, Model bench).
+- **Resistor-set reference and a down servo.** The plan's pump mirrored ibias through weak-inversion DACs and
+  matched the down current to a quarter-size replica. Over the mismatch seeds its Icp spread by -29 to +127%
+  and its up and down currents by up to 54%, since one instance's 20 mV moves a weak-inversion current by
+  about half and a replica's own offset bounds the match. The reference is now set by resistors through one
+  mirror ratio, and the down current by a servo on the pump's own sources (Pump current over mismatch).
 - **Counting target.** A 16-cycle window of cnt_clk (VCO / 8) reads 2N, 64 at 8 GHz, and the reach check's
   64-cycle window reads 8N.
 - **Pump code by band and gain class.** A table by band alone cannot hold the bandwidth over temperature, since
