@@ -200,16 +200,44 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   uA instead of 40. The up current is within 0.01% at 9 ns everywhere.
 - **Pump lost its dummy node under mismatch.** With single-device up and down sources and replicas, seed 1 at tt gave 28 uA up and 3 uA down at the 8 GHz point, and the dummy node sat 110 mV above vctrl (spur bench's pump points): these devices run in weak inversion, so one device's 20 mV moves its current by about half, and once the down bias fell the buffer, which only pulls up, could not hold the dummy. Sources and replicas of 12 and 8 repeated instances, with the same nominal currents, held every seed at tt; dn held on still loses it at ss (below).
 - **Dummy node lost with dn held under mismatch.** With dn held on for 60 ns from the parked point, seeds 2 and 10 at ss let the dummy node climb to 0.63 V and the down current fall to 31 and 2 uA (pump and bias of each seed, code 8 at the 8 GHz point, schematic), since a single 160-fin sink on bias_n sank less than the parked up current and the buffer's driver only pulls up. A sink of 8 repeated instances holds all ten seeds, but it first stopped the model bench's nominal pump points at ss in their sweep of temperature, where Newton's default of 50 iterations a point dropped the sweep into gmin and source stepping from scratch. The pump decks now allow 500 iterations a point, and the 8-instance sink is in the block.
-- **Pump current spreads with mismatch (open).** With single-device mirrors Icp at code 3 ran from 12 to 92 uA over the ten seeds at tt (spur bench's pump points); with the DAC, its reference diode, the sources and their replicas of repeated instances the model bench's 8 GHz loop at each seed's Icp still runs 8.2 to 25.6 MHz over tt, ss and ff (`python3 -m benches.model --corner C`, schematic). These mirrors run in weak inversion, and repeated instances cut their offsets only as the square root of their number. With every loop judged at each seed's pump, as the loop rows now ask, the model bench reads 6.50 to 26.91 MHz and 40.4 deg at ss, 8.88 to 23.31 MHz and 52.3 deg at ff, 5.98 to 15.65 MHz at slow_hot and 7.09 to 21.62 MHz at fast_hot_low, the highest and the worst margin at seed 2, whose Icp at the 8 GHz point is 2.5 times the nominal at ss (`signoff sim signoff/pll.toml model --corner C` and the crossings' configuration, model). A pulse-timed calibration cannot mend it (the design review, DR31); the pump's redesign within the plan's bounds (Pump current over mismatch) is the fix.
+- **Pump current spreads with mismatch.** With the DAC, its reference diode, the sources and their replicas as
+  weak-inversion mirrors of repeated instances, the seeds' loops ran 6.50 to 26.91 MHz and 40.4 deg at ss and
+  Icp at the 8 GHz point reached 2.5 times the nominal, since repeated instances cut a weak-inversion offset
+  only as the square root of their number. The pump is now set by resistors through one mirror ratio and its
+  down current by a servo on its own sources (design notes, Pump current over mismatch).
 - **Pump servo on the driver's gate.** A servo that held the buffer's driver at a quiescent current left up and down up to 26% apart over the seeds at tt, since its 20 to 30 mV of offset moves a weak-inversion driver's current exponentially. The candidate servo nulls the current through an ideal 50 kohm resistor between the buffer and the dummy node instead, where the same offset is 0.5 uA.
 - **Pump servo disturbed by a held pulse.** Connected at all times, the servo pulled the down current from 43.5 to 24.8 uA within 30 ns of dn held on, since it nulled the current that the buffer supplied for the steered source. It is connected only while both currents are parked and holds bias_n on 5 pF otherwise.
 - **Pump buffer oscillated through the sense resistor.** With the Miller capacitor on the dummy node, the buffer's loop through 50 kohm and the servo oscillated near 80 MHz. The capacitor returns to the buffer's output, ahead of the resistor.
 - **Degenerated pump loads out of headroom.** 500 kohm in the servo, 100 kohm in the buffer's loads and a 4-fin reference tail on 25 kohm each saturated their stage at vdd - 0.15 V or at a seed with ibias near twice nominal. They are 30, 50 and 12 kohm in the candidate.
 - **Servo enable left a floating node.** An enable device in series with the servo's tail left a node held only by leakage, and the standby point at ss stopped in its sweep of temperature. The enable is a pass gate at the servo's output.
-- **Resistor-set pump fails its standby point at ss (open).** With the reference amplifier's tail switched off by en, candidate B's standby operating point at ss stops in its sweep of temperature. Leaving the tail on in standby converged in the pump run alone at ss and is the fix to put in.
-- **Resistor-set pump's loop bench stopped at ss (open).** With candidate A in the block, the loop bench's pump deck at ss ran no simulation and ngspice reported an incomplete or empty netlist (branch run of `.ci/run`, schematic). The cause is not found yet, so the pump stays out of the block.
-- **Model bench past its time limit with the servo (open).** With candidate A, every grid point of a seed's pump run adds a parked sweep of temperature for the servo, so a seed takes 80 to 90 s and the model bench at fast_hot_low passed signoff's 30 minutes. The fix to put in is one parked sweep per seed and code.
+- **Resistor-set pump fails its standby point at ss.** With en low both sides of the reference amplifier's pair
+  are off, so only leakage set bias_p and bias_n, and the nominal pump's standby point at ss stopped in its
+  sweep of temperature (model bench at ss). In standby a pmos now holds bias_p at vdd and an nmos holds bias_n
+  at ground.
+- **Settling run stalled at the first reset pulse.** With the servo's connect gates in the pump the settling run
+  stopped on a vanished time step at the first reset pulse after the loop closed, at 5 and at 4 ps (loop bench
+  at tt), and ngspice then reports an incomplete or empty netlist, the message the loop bench at ss stopped on
+  with the first servo pump. Two stack nodes of those gates had no wire load; with it the settling run goes
+  through at 5 ps, and a transistor run now goes again at a finer limit where its step vanishes at a
+  breakpoint.
+- **Model bench past its time limit with the servo.** With the first servo pump every grid point of a seed's
+  pump deck added a parked sweep of temperature, on 233 devices, so a seed took 80 to 90 s and the model bench
+  at fast_hot_low passed signoff's 30 minutes. The seed decks now try plain ops at the corner first and run two
+  at a time (Seed pump runs' cost), and the bench took 18.5 wall minutes at fast_hot_low on the 285-device pump beside four other runs
+  (`signoff sim signoff/crossings.toml model --corner fast_hot_low`).
 - **Series strings as the pump's reference.** Strings of four 1-fin devices gave Newton a singular matrix at their inner nodes and seeds whose operating point failed. Single instances average as well a device, so the reference is 40 single instances.
+- **Down trim railed at ss.** An nmos trim on bias_n had 0.26 V of gate drive at ss and -40 C, so the servo
+  ran hold to within 50 mV of vdd and left no reach for the seeds (pump alone, DC points). The trim is a pmos
+  from a tail on bias_p, and hold sits at 0.30 to 0.56 V over corners and the window.
+- **Servo and buffer offsets between up and down.** With pairs of 8 instances a side and a 20 kohm sense
+  resistor, seeds at tt left drive up to 41 mV from vctrl and the servo up to 35 mV from its null, and up and
+  down 4 to 7% apart (model bench at tt). The pairs are 16 instances a side, the buffer's loads four, and the
+  sense resistor 50 kohm.
+- **Window's ends through single steering switches (open).** With each steering switch one 40-fin device, seed
+  9's up and down currents were 14.6% apart at 0.15 V at ff (model bench at ff), where the down source has
+  little headroom and the servo matches the currents only through the parked switches. Each switch is now four
+  instances; the worst over the seeds on the block as it stands is in the design notes (Pump current over
+  mismatch).
 - **Spur runs stopped on a rounding remainder.** With a 2 uA sink on vctrl (the DAC-leg fault), seed 8 at ss stopped with a time step of 2.5e-24 s at a breakpoint, at whatever stop time it was given, while step limits of 1, 2.5 and 3 ps ran through. The spur bench now runs such a run again at a 1 ps limit; a time step too small of any other size still stops it.
 
 - **Spur runs at a 4 ps step.** To shorten the spur bench we tried a 4 ps step limit in its detector runs. It
