@@ -58,7 +58,7 @@ Nref_load_out1 bias_p ref_mirror vdd vdd pmos_lvt l=80n nfin=1
 Nref_load_out2 bias_p ref_mirror vdd vdd pmos_lvt l=80n nfin=1
 Nref_load_out3 bias_p ref_mirror vdd vdd pmos_lvt l=80n nfin=1
 Nref_load_out4 bias_p ref_mirror vdd vdd pmos_lvt l=80n nfin=1
-Cbias_p bias_p vdd {0.5p*cspread} $ dominant pole, below the resistor node's at about 600 MHz
+Cbias_p bias_p vss {0.5p*cspread} $ dominant pole, below the resistor node's at about 600 MHz
 * In standby both sides of the pair are off and only leakage would set bias_p and bias_n, so these hold the
 * sources firmly off.
 Nref_off bias_p en vdd vdd pmos_lvt l=20n nfin=1
@@ -323,7 +323,7 @@ Nservo_load_out3 servo_out servo_mirror vdd vdd pmos_lvt l=80n nfin=1
 Nservo_load_out4 servo_out servo_mirror vdd vdd pmos_lvt l=80n nfin=1
 Nhold_n servo_out connect hold vss nmos_lvt l=20n nfin=1
 Nhold_p servo_out connect_b hold vdd pmos_lvt l=20n nfin=1
-Chold hold vdd {5p*cspread} $ to vdd, since hold sets a pmos gate
+Chold hold vss {5p*cspread} $ to ground: a run from uic starts a capacitor to vdd with vdd at 0
 
 * SERVO CONNECT
 * The servo runs through the preset too, since the preset ties vctrl to drive and not to the dummy node.
