@@ -277,8 +277,10 @@ Review of the pump over mismatch and of the plan for the fractional mode
      - A steady pump offset that keeps the fractional error on one side costs the reference spur.
      - Misses reference_spur and fractional_spur
      - No steady offset; up and down matched within about 10% at every seed.
-     - Not covered yet: the block's pump has up and down up to 54% apart over the seeds; the resistor-set pump
-       holds 10 to 13.6% in the ``model`` bench (pump notes). The fractional mode is not built.
+     - ``model`` bench at tt, ss, ff, slow_hot and fast_hot_low: up against down over the seeds, the loops'
+       codes and the window's three points, -3.7 to +6.9%; ``spur`` bench's DC points at the 8 GHz point,
+       within 1.6% at tt, ss and ff (pump notes, clean-clone ``.ci/run`` on 317ca22). The fractional mode is not
+       built.
    * - DR30
      - lk's window barely holds the fractional error span, so locked never asserts.
      - Blocks fractional_cold_start
@@ -309,6 +311,7 @@ Review of the pump over mismatch and of the plan for the fractional mode
      - Bounds the pump's mend
      - A resistor-set reference through one mirror ratio, an averaged amplifier forcing the sources, and a slow
        servo nulling the dummy branch's buffer current.
-     - Not covered yet in the block: the resistor-set pump with its down servo (233 devices) meets both loop
-       rows at tt, ss and ff in the ``model`` bench, but its loop bench stops at ss and its model bench at
-       fast_hot_low passes the 30-minute limit (pump notes).
+     - ``model`` bench at tt, ss, ff, slow_hot and fast_hot_low: the resistor-set pump with its down servo
+       (297 devices) meets both loop rows with every seed's pump, 6.76 to 12.73 MHz and 62.0 deg at worst
+       (pump notes, clean-clone ``.ci/run`` on 317ca22). The whole deck holds 799 devices, over the plan's 300
+       as it was before.

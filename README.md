@@ -32,31 +32,30 @@ main corners only, and the power at typical.
 | Kvco at 8.0 GHz, window average (GHz/V) | 3.51 | 2.44 | 4.74 | 1.56 | 2.82 | | tuning, schematic |
 | Band, gain class and pump code at 8.0 GHz | 4, 5, 3 | 3, 2, 8 | 6, 7, 0 | 1, 0, 13 | 7, 2, 8 | | model, schematic |
 | Band, trim and pump code in the transistor loop | 4, 1, 3 | 3, 2, 8 | 6, 2, 0 | | | | loop, schematic |
-| Phase wander over the last ten reference cycles (ps) | 6.41 | 13.06 | 6.44 | | | at most 20 | loop, schematic |
+| Phase wander over the last ten reference cycles (ps) | 6.28 | 13.28 | 7.64 | | | at most 20 | loop, schematic |
 | VCO cycles in each of the last ten reference cycles | 32 | 32 | 32 | | | exactly 32 | loop, schematic |
-| Model and transistor responses to a 100 ps step, largest difference (%) | 4.18 | 10.57 | 1.17 | | | at most 20 | loop, schematic and model |
+| Model and transistor responses to a 100 ps step, largest difference (%) | 5.29 | 10.89 | 2.31 | | | at most 20 | loop, schematic and model |
 | Divider: worst half locking range over tracking error | 2.31 | 2.24 | 2.03 | | | at least 2.0 | divider, schematic |
-| Unity-gain frequency, lowest to highest (MHz) | 9.00 to 11.97 | 10.25 to 11.62 | 10.95 to 12.13 | 7.25 to 9.19 | 9.12 to 11.77 | 6 to 14 | model |
-| Worst phase margin (deg) | 63.5 | 63.8 | 61.9 | 66.8 | 62.6 | at least 55 | model |
-| Random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 2.88 | 2.90 | 2.89 | 2.74 | 2.28 | at most 4.5 | model |
-| Cold start, worst of N = 24 to 32 (us) | 1.82 | 1.85 | 1.67 | 2.00 | 1.69 | at most 3 | model |
+| Unity-gain frequency, lowest to highest, nominal pump and every mismatch seed's (MHz) | 8.06 to 12.47 | 9.65 to 12.73 | 9.15 to 11.78 | 6.76 to 9.40 | 7.73 to 11.70 | 6 to 14 | model |
+| Worst phase margin, nominal pump and every mismatch seed's (deg) | 63.0 | 62.3 | 62.0 | 66.6 | 62.3 | at least 55 | model |
+| Random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 2.91 | 2.86 | 3.01 | 2.77 | 2.34 | at most 4.5 | model |
+| Cold start, worst of N = 24 to 32 (us) | 1.82 | 1.85 | 1.68 | 2.00 | 1.69 | at most 3 | model |
 | Relock after 20 us of standby (ns) | 46 | 46 | 46 | 46 | 46 | at most 300 | model |
-| Reference spur at 8.0 GHz, worst of ten mismatch seeds (dBc) | -55.4 | -54.0 | -55.9 | | | at most -32 | spur, schematic |
-| Standby leakage on vctrl, worst of ten mismatch seeds (nA) | 0.020 | 0.010 | 0.054 | | | 3, the plan's budget | spur, schematic |
-| Power at 8.0 GHz, locked, every block (mW) | 3.06 | | | | | at most 15 | power, schematic |
+| Reference spur at 8.0 GHz, worst of ten mismatch seeds (dBc) | -72.2 | -68.6 | -65.2 | | | at most -32 | spur, schematic |
+| Standby leakage on vctrl, worst of ten mismatch seeds (nA) | 0.018 | 0.010 | 0.051 | | | 3, the plan's budget | spur, schematic |
+| Power at 8.0 GHz, locked, every block (mW) | 3.09 | | | | | at most 15 | power, schematic |
 | Logic bench: failed checks, cases, unknown outputs after reset | 0, 20, 0 | | | | | 0, at least 8, 0 | logic, model |
 | Logic layout: routing violations, worst setup and hold slack at slow and fast with a 5% derate (ns) | 0, 0.370, 0.023 | | | | | 0, at least 0, at least 0 | flow, routed layout |
 
 The pump's code comes from the band and a gain class that the logic reads from the reach check's counts at the
 low and high presets, so the loop's bandwidth holds where the ring's gain falls hot (design notes, Loop gain
-calibration). The model bench judges every loop at every class its counts can read. The jitter is an estimate,
-about 2.6 ps of it the regulator's at tt. The spur comes from the pump's up/down mismatch over the seeds. The
-loop rows now judge every loop with the nominal pump and with each mismatch seed's pump, and the figures above
-are the nominal pump's: with the seeds the model bench reads 6.50 to 26.91 MHz and 40.4 deg at ss, 8.88 to 23.31
-MHz and 52.3 deg at ff, 5.98 to 15.65 MHz at slow_hot and 7.09 to 21.62 MHz at fast_hot_low, so both loop rows
-stay open until the pump's redesign (pending list). The divider's ratio is met on the bench's ten mismatch
-seeds; 30 seeds at ff, outside CI, read 1.82 at one seed where the bench misreads a slipping code (pending
-list). The design notes, the crossing notes and the failure notes in `doc/` give the detail.
+calibration). The model bench judges every loop at every class its counts can read, with the nominal pump and
+with each mismatch seed's pump. The pump sets Icp with resistors through one mirror ratio and matches its down
+current to its up current with a servo, so over the seeds Icp holds within -6.7 to +9.0% and up against down
+within 6.9% (design notes, Pump current over mismatch). The jitter is an estimate, about 2.7 ps of it the
+regulator's at tt. The divider's ratio is met on the bench's ten mismatch seeds; 30 seeds at ff, outside CI,
+read 1.82 at one seed where the bench misreads a slipping code (pending list). The design notes, the crossing
+notes and the failure notes in `doc/` give the detail.
 
 The datasheet, `doc/datasheet.md`, gives the pins, conditions, register map and every row over all corners.
 Items that are not met yet are listed in `signoff/pending`, which CI prints.

@@ -415,45 +415,34 @@ worst error in the window (`vco_fit_error_pct`) and past it (`vco_fit_past_error
 
 ### Results
 
-Model bench at tt, ss and ff (`python3 -m benches.model --corner C` outside signoff; loop figures from the
-model's analysis of schematic measurements, times from the real-number model, jitter an estimate), with the
-pump code by band and gain class:
+Model bench at tt, ss and ff in the clean-clone `.ci/run` on 317ca22 (loop figures from the model's analysis of
+schematic measurements, times from the real-number model, jitter an estimate), with the pump code by band and
+gain class:
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| unity-gain frequency, lowest and highest, nominal pump (MHz) | 9.00, 11.97 | 10.25, 11.62 | 10.95, 12.13 | vco_gain, pump, divider |
-| worst phase margin, nominal pump (deg) | 63.5 | 63.8 | 61.9 | vco_gain, pump, divider |
-| unity-gain frequency, lowest and highest, nominal pump and every seed's (MHz) | not run | 6.50, 26.91 | 8.88, 23.31 | vco_gain, pump, pump_seed1 to 10, divider |
-| worst phase margin, nominal pump and every seed's (deg) | not run | 40.4 | 52.3 | the same |
-| up against down, worst over the seeds, the loops' codes and the window (%) | not run | -61.2 | -128.2 | pump_seed1 to 10 |
+| unity-gain frequency, lowest and highest, nominal pump (MHz) | 8.62, 11.48 | 10.34, 11.75 | 9.69, 10.88 | vco_gain, pump, divider |
+| worst phase margin, nominal pump (deg) | 64.0 | 63.6 | 62.3 | vco_gain, pump, divider |
+| unity-gain frequency, lowest and highest, nominal pump and every seed's (MHz) | 8.06, 12.47 | 9.65, 12.73 | 9.15, 11.78 | vco_gain, pump, pump_seed1 to 10, divider |
+| worst phase margin, nominal pump and every seed's (deg) | 63.0 | 62.3 | 62.0 | the same |
+| up against down, worst over the seeds, the loops' codes and the window (%) | +4.8 | +5.1 | -3.7 | pump_seed1 to 10 |
 | Kvco at 8.0 GHz (GHz/V) | 5.00 (band 4, 0.339 V) | 3.73 (band 3, 0.323 V) | 5.80 (band 6, 0.374 V) | vco_gain |
-| gain class, pump code and Icp at 8.0 GHz (uA) | 5, 3, 46.6 | 2, 8, 50.5 | 7, 0, 48.7 | vco_gain, pump |
-| standby leakage at the 8 GHz point (nA) | 0.018 | 0.010 | 0.046 | pump |
-| reset pulse (ps) | 44.8 | 50.5 | 41.3 | detector |
+| gain class, pump code and Icp at 8.0 GHz (uA) | 5, 3, 44.8 | 2, 8, 51.3 | 7, 0, 43.1 | vco_gain, pump |
+| standby leakage at the 8 GHz point (nA) | 0.017 | 0.009 | 0.045 | pump |
+| reset pulse (ps) | 45.1 | 50.9 | 41.7 | detector |
 | divider lock at trim 4, input (GHz), and half range | 8.08 to 9.36, 7.3% | 7.55 to 9.04, 9.0% | 8.15 to 9.46, 7.4% | divider |
-| random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 2.88 | 2.90 | 2.89 | all noise runs |
-| of which the regulator, the ring's devices, the pump, the resistor (ps) | 2.64, 0.89, 0.49, 0.52 | 2.70, 0.86, 0.45, 0.38 | 2.61, 0.95, 0.49, 0.64 | |
-| cold start, worst of N = 24 to 32 (us) | 1.818 | 1.850 | 1.674 | model_m0 to model_m4 |
-| cold start with one forced band step, worst (us) | 2.438 | 2.426 | 2.310 | model_m0_step to model_m4_step |
+| random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 2.91 | 2.86 | 3.01 | all noise runs |
+| of which the regulator, the ring's devices, the pump, the resistor (ps) | 2.69, 0.91, 0.34, 0.53 | 2.69, 0.86, 0.31, 0.38 | 2.74, 1.00, 0.36, 0.67 | |
+| cold start, worst of N = 24 to 32 (us) | 1.822 | 1.846 | 1.682 | model_m0 to model_m4 |
+| cold start with one forced band step, worst (us) | 2.438 | 2.422 | 2.306 | model_m0_step to model_m4_step |
 | relock after 20 us of standby (ns) | 46 | 46 | 46 | model_m0 to model_m4 |
-| CPU minutes | 7.0 | 6.7 | 7.2 | |
+| CPU minutes | 12.1 | 17.0 | 12.5 | |
 
-With the nominal pump the lowest unity-gain frequency is tt's band 8 at N = 24 and class 6, 1.50 times the 6
-MHz limit, and the highest ff's band 11 at N = 24 and class 7, 1.15 times under 14 MHz, on code 0. The cold
-start grew by about 0.25 us against the 32-cycle reach window, as the budget above has it. The crossings'
-figures are in the crossing notes.
-
-With the seeds' pumps in the rows (`signoff sim signoff/pll.toml model --corner ss` and `--corner ff`, model;
-the nominal figures of those runs are the ones above), both loop rows miss. The highest loop and the worst
-margin are seed 2's at N = 24 at both corners (band 7, class 2 at ss; band 11, class 7 at ff), whose Icp at the
-8 GHz point is 2.5 times the nominal at ss; the lowest is seed 9's at N = 26, band 6, class 3 at ss and seed
-10's at N = 30, band 8, class 7 at ff. The worst up against down is seed 1's at 0.15 V at both corners, up the
-smaller. The pump is being redesigned within the plan's bounds (Pump current
-over mismatch), and the rows are on the pending list. With the seeds' pump decks and the fit check the bench
-takes 8.8 and 6.8 CPU minutes at ss and ff, and every other figure is as before. The fit is within 3.15% at
-0.05 V and vdd - 0.05 V at ss, so its range reaches them, and within 4.97% at ff, over ff's band step of
-4.79%, so ff's range stays the window's, which its forced band steps never left. tt was not rerun with the
-seeds in the rows or the fit check.
+With the nominal pump the lowest unity-gain frequency is tt's, 1.44 times the 6 MHz limit; with the seeds it
+is 8.06 MHz at tt and the highest 12.73 MHz at ss. Icp at the 8 GHz point now follows vdd / rspread, so it
+moved from 46.6, 50.5 and 48.7 uA on the weak-inversion pump to 44.8, 51.3 and 43.1 uA, and the loops at ff sit
+lower in the band. The seed decks and the parked points for the servo took the bench from about 7 to 12 to 17
+CPU minutes. The crossings' figures are in the crossing notes.
 
 ![Phase noise at 8.0 GHz by source, typical, model estimate](phase_noise_tt.png)
 
@@ -500,45 +489,35 @@ and 15% under its measured currents. The first stays within the pulse model's re
 runs' line to the zero within 0.5 ps, and each lands within 0.1 dB of one run made at the zero. A missing or
 garbled record fails.
 
-Figures from `python3 -m benches.spur --corner C` on the blocks as they stand, at the corners' own wire load
-(schematic, ten seeds at 20 mV):
+Figures from the spur bench in the clean-clone `.ci/run` on 317ca22, at the corners' own wire load (schematic,
+ten seeds at 20 mV):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band, vctrl (V), Kvco (GHz/V), pump code | 4, 0.339, 5.00, 3 | 3, 0.323, 3.73, 8 | 6, 0.374, 5.80, 0 |
-| reference spur, worst (dBc) and seed | -55.4, 8 | -54.0, 8 | -55.9, 1 |
-| up/down mismatch at the DC points, worst (%) and seed, mean | -49.7, 1, -8.8 | -54.3, 1, -9.4 | -42.8, 1, -8.0 |
-| static offset, worst (ps) and seed | 26.4, 8 | 36.7, 8 | -23.0, 1 |
-| standby leakage, worst (nA) and seed, mean | 0.020, 3, 0.019 | 0.010, 8, 0.010 | 0.054, 5, 0.044 |
-| CPU minutes | 3.7 | 3.8 | 3.9 |
+| reference spur, worst (dBc) and seed | -72.2, 6 | -68.6, 6 | -65.2, 9 |
+| up/down mismatch at the DC points, worst (%) and seed, mean | 1.54, 2, 0.27 | 1.11, 2, 0.23 | -1.45, 9, -0.20 |
+| static offset, worst (ps) and seed | -3.0, 9 | 4.6, 6 | -10.5, 10 |
+| standby leakage, worst (nA) and seed, mean | 0.018, 4, 0.017 | 0.010, 1, 0.009 | 0.051, 10, 0.042 |
+| CPU minutes | 6.2 | 6.9 | 6.9 |
 
-- **Spur.** The first harmonic sets it in every seed, and it comes from the up/down mismatch during the reset
-  pulse. It meets -32 dBc by 22 dB at the worst corner, so it would allow about twelve times the present
-  mismatch charge. A steady current on vctrl is far worse: the loop then cancels it with one pulse a period,
-  and the 2 uA of the DAC-leg fault (Faults) gives a worst of -9.2, -14.4 and -5.3 dBc at tt, ss and ff
-  (`python3 -m benches.spur --corner C` on a copy with the patch).
-- **Leakage.** At most 0.054 nA, against the plan's 3 nA, at ff and seed 5, or 0.11 mV of droop on C1 in
-  20 us. At ss every seed reads 0.0096 to 0.0099 nA, the operating point's own resolution. The model bench
-  runs the same seeds' pump points at every corner, the crossings too, and its relock model takes the worst
-  of the nominal pump and the seeds (Model bench): 0.020, 0.010 and 0.054 nA at tt, ss and ff, and 0.031 and
-  0.085 nA at slow_hot and fast_hot_low (clean-clone `.ci/run` on a4a43a6), relock 46 ns at each. At slow_hot,
-  seed 10's points came from the plain op after its temperature sweep stopped.
-- **Pump current.** The DAC, its reference diode, the sources and their replicas run in weak inversion, where
-  one device's 20 mV moves its current by about half, so each is built of repeated instances (Blocks). With
-  single devices Icp at code 3 ran from 12 to 92 uA over the seeds at tt and seed 1 lost the dummy node
-  (failure notes). With the instances the model bench's 8 GHz loop at each seed's Icp runs 8.24 to 25.06 MHz
-  at tt, 8.30 to 25.59 MHz at ss and 9.16 to 21.65 MHz at ff, worst margin 43.9 deg, against the row's 6 to
-  14 MHz for the nominal blocks; seeds 2 and 5 run at about twice the nominal Icp. Each instance draws the
-  full 20 mV whatever its fins. No row judges the loop with mismatch; the failure notes and the pending list
-  keep it open.
-- **Dummy node.** The sink that holds the dummy node against a parked up current is 8 repeated instances. With
-  dn held on for 60 ns from each seed's parked point (code and vctrl of the 8 GHz point, pump and bias alone),
-  every seed keeps the dummy node within 30 mV of vctrl at tt, ss and ff and its down current steady; a single
-  160-fin sink lost it at two seeds at ss (failure notes).
+Every seed locked in one run. On the weak-inversion pump the worst spurs were -55.4, -54.0 and -55.9 dBc, with
+up and down up to 54% apart.
 
-The corner figures above are from four periods a run and up to four runs. With three periods and two runs at
-most the bench at typical (`signoff sim signoff/pll.toml spur --corner tt`, schematic, each fault on a patched
-copy) gave:
+- **Spur.** The first harmonic sets it, from what is left of the up/down mismatch during the reset pulse. It
+  meets -32 dBc by 33 dB at the worst corner. A steady current on vctrl is far worse: the loop then cancels it
+  with one pulse a period, and the DAC-leg fault's 2 uA on the weak-inversion pump gave -9.2, -14.4 and -5.3
+  dBc at tt, ss and ff (`python3 -m benches.spur --corner C` on a copy with the patch).
+- **Leakage.** At most 0.051 nA, against the plan's 3 nA, at ff and seed 10, or 0.1 mV of droop on C1 in
+  20 us. The model bench runs the same seeds' pump points at every corner, the crossings too, and its relock
+  model takes the worst of the nominal pump and the seeds (Model bench).
+- **Pump current.** The seeds' Icp and the loops they give are in Pump current over mismatch.
+- **Dummy node.** With dn held the down current stays within 3% at every seed, but the dummy node strays
+  further from vctrl than it did (Pump current over mismatch, What is left).
+
+On the weak-inversion pump, four periods a run and up to four runs gave the corner figures then. With three
+periods and two runs at most the bench at typical (`signoff sim signoff/pll.toml spur --corner tt`, schematic,
+each fault on a patched copy) gave:
 
 | Blocks at typical | Worst spur (dBc), before / after | Runs a seed | CPU minutes, before / after |
 |---|---|---|---|
@@ -558,111 +537,115 @@ and took the line through both runs, where the bench before would take a third r
 
 ## Pump current over mismatch
 
-The pump in `blocks/cp.sp` is still the weak-inversion chain of the Blocks table, so the loop rows, which now
-judge every seed's pump, stay on the pending list. We measured where its spread comes from and built two
-candidate pumps on it. Both hold Icp near +-15% over the ten seeds at the corners where they ran, but neither has
-been through the spur bench at every corner, the transistor loop or the faults, so neither is in the block yet.
+The pump in `blocks/cp.sp` sets Icp with resistors through one mirror ratio and matches the down current to the
+up current with a servo on its own sources. Every seed's loop now stays inside the loop rows at every corner where
+the model runs, and up against down stays within a few percent at mid-window.
 
-### Where the spread comes from
+### Reference
 
-Icp at tt, code 3, mid-window, one group of devices at a time with mismatch, over the ten seeds (the model
-bench's pump functions in a driver outside the benches, schematic):
+- `ref_level` is 0.6 of en, from a 200 and 300 kohm divider, so the pump is off in standby and Icp follows vdd as
+  the bias block's current did.
+- An amplifier forces `ref_level` across the base resistor and the code's four switched resistors (32, 4, 8, 16
+  and 32 uA at 0.42 V, each less its switch's on-resistance at tt) through 40 one-fin reference instances on
+  bias_p. The up source is 40 more instances on the same gate, so Icp is the level over the resistors, one
+  mirror ratio from them, and Icp R holds over rspread.
+- The amplifier's pair is 16 one-fin instances a side and its loads four a side, on a 16 uA tail; 0.5 pF on
+  bias_p is the dominant pole, below the resistor node's at about 600 MHz at code 0.
+- In standby both sides of the pair are off, so a pmos holds bias_p at vdd and an nmos holds bias_n at ground.
 
-| Group with mismatch | Sigma of Icp (%) |
-|---|---|
-| bias block (its single-device mirror to ibias) | 32.5 |
-| DAC legs | 11.0 |
-| reference diode | 17.0 |
-| sources and replicas | 17.4 |
-| matching amplifier | 1.1 |
-| all together | 50.8 (-29 to +128%) |
+### Down current and servo
 
-ibias alone ran 6.7 to 17.9 uA against 10.3 over the seeds. Up against down reached 46% from the sources and
-replicas and 33% from the matching amplifier's single-device pair.
+- The down source is 10 four-fin instances on bias_n. Its diode is fed by a copy of 0.2 of the reference and by
+  a trim of up to 0.9 of it, whose gate is `hold`, so the down current can run from 0.4 to 2.2 Icp.
+- While up and dn are both low and en is high, the buffer's output `drive` feeds the dummy node through a
+  50 kohm sense resistor, which then carries the parked down current less the parked up current. The servo, a
+  pair of 16 one-fin instances a side on 2 uA, integrates that voltage on `hold` (5 pF). Its offset of a
+  few mV is a few tens of nA through the resistor.
+- Otherwise two pass gates open: `hold` keeps its level through every pulse and through standby, and a bypass
+  shorts the sense resistor, so the buffer holds the dummy node while one source is steered.
+- The buffer senses `drive`, ahead of the resistor, so the resistor is outside its loop, and the preset ties
+  vctrl to `drive`; the servo therefore keeps running through the preset.
+- The steering switches are four instances each, since at the window's ends a source's headroom hangs on its
+  switch's threshold, and the servo matches the currents only through the parked switches.
 
-### Candidate A: resistor-set reference and down servo
+The block has 297 devices, against 154 for the weak-inversion pump, and the whole deck 799.
 
-- An amplifier whose pair is 16 instances a side forces 0.6 of en across 13.1 kohm and four switched code
-  resistors, all ideal and scaled by rspread, through 40 one-fin reference instances. The up source is 40 equal
-  instances on the same gate, so Icp is one ratio from the resistor and Icp R holds over rspread.
-- The buffer drives the dummy node through an ideal 50 kohm sense resistor while both currents are parked. A slow
-  amplifier sets bias_n so that no current flows through it, so the parked down current equals the parked up
-  current. It is connected only while both are parked and holds bias_n on 5 pF through every pulse.
-- While one source is steered alone a twin stands in for it on the dummy node, so the buffer sources about a third
-  of Icp and the node stays within 19 mV of vctrl with dn or up held for 60 ns (nominal, tt, a pump transient
-  outside the benches).
-- A DC point with one source steered has no memory of the servo, so the model bench's pump points must hold
-  bias_n at its parked value while a source is steered.
-- cp grows from 154 to 233 devices.
+### Benches
 
-### Candidate B: densest instances and an averaged replica amplifier
-
-- An amplifier whose pair is 16 one-fin instances a side forces 0.64 vdd across the base resistor and the code's
-  legs (ideal, switched by icp3 to icp0) through 40 reference instances. The up source is 32 of the same 1-fin
-  40 nm instances, one mirror ratio from the resistor.
-- The replica (24 up, 24 down) and the matching amplifier (16 instances a side) set bias_n as before, and the
-  dummy node's sink is 36 instances. Every instance runs at 1 to 2.9 uA, gm/Id 13 to 19, as dense as the
-  window's ends allow at ss, since gm/Id times the square root of a device's current is nearly flat there.
-- cp grows from 154 to 333 devices.
+- **DC points.** A DC point has no memory of the servo. Every pair of steered points in `sim/pump.py` and the
+  pump's block deck follows a parked point, and holds `hold` at its parked value through a source and a
+  resistor that the parked point leaves open. Standby keeps the level of the point before it.
+- **Transistor runs.** The settling run, the loop bench's step pair and the power bench start from uic a few
+  ns before the loop closes, where the product's pump has been parked through the calibration's microseconds.
+  Each starts the pump's nodes from its parked solution at its code and control voltage (`pump_start`).
+- **Seed decks.** They try plain ops at the corner from the nominal pump's parked solution first, and fall back
+  as a whole to the sweep of temperature from 25 C; the ten decks run two at a time (failure notes, Model
+  bench).
 
 ### Figures
 
-Each after-figure is from `signoff sim signoff/pll.toml model --corner C` on the candidate's blocks (the
-bench as it stood before the seeds entered the rows, which prints each seed's 8 GHz loop), or from the spur bench
-at tt, model and schematic.
+Before is the weak-inversion pump, as its runs are recorded in the failure notes and the reference spur notes;
+after is the pump above, from the model bench in the clean-clone `.ci/run` on 317ca22 (schematic measurements,
+model analysis). Icp is at the 8 GHz point's code, the loop over every ratio, band and class with the nominal
+pump and each seed's, and up against down the worst over the seeds, the loops' codes and the window's three
+points, sign kept.
 
-| Corner | Current pump | Candidate A | Candidate B |
-|---|---|---|---|
-| tt, seeds' Icp at the 8 GHz code | -29 to +127% (driver above) | 38.9 to 51.2 uA against 44.4, -12.4 to +15.2% | 39.1 to 49.8 uA against 44.8, -12.7 to +11.4% |
-| tt, 8 GHz loop with the seeds' Icp | 8.24 to 25.06 MHz | 9.60 to 12.51 MHz | 9.63 to 12.18 MHz, 64.1 deg |
-| ss, seeds' Icp | loop 8.30 to 25.59 MHz | 44.2 to 58.2 uA against 50.6, -12.8 to +15.0%; loop 9.63 to 12.57 MHz | no figure: the standby point stops in its sweep of temperature |
-| ff, seeds' Icp | loop 9.16 to 21.65 MHz | 38.0 to 49.5 uA against 43.0, -11.5 to +15.1%; loop 8.94 to 11.45 MHz | nominal rows met; seeds not read |
-| worst margin with the seeds | 43.9 deg | 62.9 deg | 64.1 deg at tt |
-| worst up against down over the seeds | 49.7% at tt, 54.3% at ss (spur bench) | -3.0% at tt (spur bench) | 37% at codes 0 to 8, 95% at code 15 at the window's top (driver, tt) |
-| reference spur at tt, worst seed | -55.4 dBc | -61.0 dBc | not run |
+- Both loop rows are met with every seed at all five corners; the lowest is 6.76 MHz at slow_hot and the worst
+  margin 62.0 deg at ff.
+- Icp holds within -6.7 to +9.0% of the nominal over the seeds, and up against down within 6.9%, at the top of
+  the window. At the 8 GHz point the spur bench's DC points hold it within 1.5% (below).
+- The servo nulls the parked currents; what is left is the buffer's offset between the parked and the steered
+  points, and the sources' output conductance across it, largest where the headroom is least.
 
-Nominal Icp stays within 1.5% (A) and 2.3% (B) of 32 + 4 x code uA, so the pump table holds for both.
+| Corner | Icp over the seeds, before | after | Up against down, before | after | Loop with the seeds, before | after | Model bench CPU minutes |
+|---|---|---|---|---|---|---|---|
+| tt | -29 to +127% at code 3 (driver) | 41.8 to 48.8 uA against 44.8, -6.6 to +9.0% | -49.7% (spur bench, 8 GHz point) | +4.8% (seed 2, code 3, vctrl 0.550 V) | 8.24 to 25.06 MHz at the 8 GHz loops, 43.9 deg over tt, ss and ff | 8.06 to 12.47 MHz, 63.0 deg | 12.1 |
+| ss | seed 2 at 2.5 times the nominal | 47.8 to 55.7 uA against 51.3, -6.7 to +8.7% | -61.2% | +5.1% (seed 2, code 8, vctrl 0.515 V) | 6.50 to 26.91 MHz, 40.4 deg | 9.65 to 12.73 MHz, 62.3 deg | 17.0 |
+| ff | not recorded | 40.6 to 46.9 uA against 43.1, -5.8 to +8.7% | -128.2% | -3.7% (seed 10, code 0, vctrl 0.585 V) | 8.88 to 23.31 MHz, 52.3 deg | 9.15 to 11.78 MHz, 62.0 deg | 12.5 |
+| slow_hot | not recorded | 63.9 to 70.7 uA against 67.6, -5.5 to +4.6% | not recorded | +6.9% (seed 2, code 13, vctrl 0.515 V) | 5.98 to 15.65 MHz, 58.3 deg | 6.76 to 9.40 MHz, 66.6 deg | 12.4 |
+| fast_hot_low | not recorded | 71.7 to 80.5 uA against 75.5, -5.0 to +6.7% | not recorded | +5.6% (seed 4, code 10, vctrl 0.515 V) | 7.09 to 21.62 MHz, 55.3 deg | 7.73 to 11.70 MHz, 62.3 deg | 21.9 |
 
 ### Attempts
 
-1. Series strings of four 1-fin devices as the reference (B's first form). Newton met a singular matrix at the
-   inner nodes, seed 1 failed, and seeds 1 and 2 gave +13.7% at code 0. A string buys no more averaging a
-   device than a single instance, so the reference became single instances.
-2. B with 24 reference instances, pairs of 8 a side, replicas of 16 and a sink of 28: Icp sigma 7.4 to 10% at tt
-   (-21 to +14%), and up against down 69% at the worst seed, since a sink below Icp let the dummy node rise.
-3. B as above, 40 reference instances: Icp sigma 6.1 to 7.8% at tt. The sources' own offset, 5 to 7% a side,
-   bounds up against down through any replica, so this direction cannot reach 10% by itself.
-4. A with a servo that held the buffer's driver at a quiescent current: up and down up to 26% apart at tt, since
-   the servo's 20 to 30 mV of offset moves a weak-inversion driver's current exponentially. The servo now nulls
-   the current through the 50 kohm sense resistor, where the same offset is 0.5 uA.
-5. A's servo connected at all times, its Miller capacitor on the dummy node, a pmos-only bypass, heavy
-   degeneration, and an enable in the servo's tail each failed (failure notes); the circuit above is what
-   survived them.
-
-6. Candidate A in the block, with the model bench holding bias_n at its parked value while a source is steered
-   and the three pump faults remade on it (branch run of `.ci/run` on a clean clone, schematic and model). The
-   model bench met both loop rows with the seeds: 7.53 to 13.05 MHz and 62.4 deg at tt, 8.97 to 13.27 MHz and
-   61.5 deg at ss, 8.60 to 12.43 MHz and 61.8 deg at ff; seeds' Icp at the 8 GHz code ran 38.9 to 51.2 uA at tt
-   and 44.2 to 58.2 uA at ss, and the worst seed's up against down was -12.3, -10.0 and -13.6%. Three things
-   stopped it landing. The loop bench's pump deck at ss ran no simulation ("incomplete or empty netlist"). The
-   model bench took 15.2, 18.9 and 15.2 CPU minutes at tt, ss and ff, against about 10 before, and at
-   fast_hot_low it passed signoff's 30-minute limit, since each seed's pump run now takes 80 to 90 s: every grid
-   point adds a parked sweep of temperature from 25 C for the servo, on 233 devices instead of 154. The faults
-   and the crossings at slow_hot were not reached.
+1. Series strings of four 1-fin devices as the reference. Newton met a singular matrix at the inner nodes and
+   some seeds' operating points failed. A string buys no more averaging a device than a single instance.
+2. Densest instances with a replica (24 reference instances, pairs of 8 a side, replicas of 16): Icp sigma 7.4
+   to 10% at tt, and up against down 69% at the worst seed, since a sink below Icp let the dummy node rise.
+3. The same with 40 reference instances: Icp sigma 6.1 to 7.8% at tt. The sources' own offset, 5 to 7% a side,
+   bounds up against down through any replica, so a replica cannot reach 10%.
+4. A servo that held the buffer's driver at a quiescent current: up and down up to 26% apart at tt, since its
+   20 to 30 mV of offset moves a weak-inversion driver's current exponentially. The servo now nulls the
+   current through the sense resistor.
+5. The servo connected at all times, its Miller capacitor on the dummy node, a pmos-only bypass, heavy
+   degeneration and an enable in its tail each failed (failure notes, Detector, pump and filter).
+6. The servo driving bias_n directly, held on 5 pF. It met the loop rows with the seeds at tt, ss and ff in the
+   model bench (7.53 to 13.27 MHz, 61.5 deg at worst), but its loop bench's settling run stopped at ss, the
+   seed decks took 80 to 90 s each, and the down current came up only as fast as the servo slewed after a cold
+   start.
+7. The pump above. The servo now trims a diode that a copy of the reference already feeds, so the down current
+   follows bias_p from the start; the transistor runs start from the parked pump; and the settling run's stall
+   was two gate nodes without wire load (failure notes). Its first form, with an nmos trim, a 20 kohm sense
+   resistor and pairs of 8 a side, railed the trim at ss and left up and down 4 to 7% apart at some seeds at tt;
+   the pmos trim, 50 kohm and pairs of 16 a side took them to within 2% at mid-window (model bench at tt).
 
 ### What is left
 
-- Candidate A: one parked sweep per seed and code rather than per grid point, or the corner's solution reused from
-  one point to the next, to bring the seed runs back inside the model bench's time; the loop bench's pump deck at
-  ss; then the spur bench at ss and ff, the transistor loop at tt, ss and ff, the three pump faults on its
-  netlist, and the preset, where vctrl sits 9 mV above the level at 9 ns and 5 mV at 30 ns while the servo settles
-  (0.2 mV before; scratch cold start at tt). Its highest seed is at the edge of +15%, with about 4% from the
-  reference amplifier's offset. More source instances or a longer source are the next step.
-- Candidate B: the ss standby point (leaving the reference amplifier's tail on in standby converged in the pump
-  run alone at ss), then the same benches as A.
-- Both exceed the loop deck's budget of about 300 devices, which the whole deck, at 656 devices, already did;
-  the transistor loop runs its settling on behavioural oscillator and dividers, so its time follows the pump's
-  count.
+- **Dummy node with a source held.** With dn held on for 60 ns from each seed's parked point (code and vctrl of
+  the 8 GHz point, each seed's pump and bias from the CI run's model bench, a transient outside the benches,
+  schematic), every seed keeps its down current within 3%, but the dummy node strays up to 80 mV from vctrl at
+  tt, 134 mV at ss and 52 mV at ff, against 30 mV on the weak-inversion pump. The buffer senses drive, so
+  the bypass's on-resistance lifts the dummy node by about 40 mV at tt, and 0.2 pF lets it overshoot for about
+  2 ns first. 48-fin bypass instances took seed 6 at tt from 41 to 27 mV once settled (same transient); that,
+  the buffer sensing the dummy node while the bypass is on, and more capacitance on the dummy node inside the
+  servo's loop are the mends to try.
+- **The en exit.** bias_p slews from vdd at the reference amplifier's tail over its 0.5 pF, so after standby both
+  currents are still off 9 ns after en rises, and from a cold start they run 2.9 to 9.4 times their level at 3 and
+  9 ns (pump block deck at tt, `python3 -m sim.deck benches/cp.sp --corner tt`); the weak-inversion pump was
+  within 3.5% at 9 ns. The relock model does not include it.
+- **The bottom of the window at ss.** The nmos pairs of the buffer and the servo starve near 0.15 V at ss, as
+  the buffer's did before (failure notes, Pump amplifiers starve at the bottom of the window at ss).
+- **The cost.** The model bench took 12.1 to 21.9 CPU minutes a corner and the spur bench 6.2 to 6.9 in that
+  run, against about 7 and 3.5 with the weak-inversion pump.
 
 ## Faults
 
@@ -672,14 +655,23 @@ applies it to a copy and the row named must then go from pass to fail.
 | Fault | Slip | Row |
 |---|---|---|
 | `coherence_both_flags` | the logic takes a code as locked only when both coherence flags stayed clear | logic_bench |
-| `pump_reference_doubled` | the pump's reference diode instances at 20 fins instead of 10, so both currents halve | loop_bandwidth |
-| `pump_leg_on_vctrl` | one instance of the DAC's base with its drain on vctrl instead of the sum node, a 2 uA sink on the filter | reference_spur |
-| `pump_down_steering_swapped` | the down steering pair's gates swapped, so the down current flows whenever dn is low | reference_spur |
+| `pump_reference_doubled` | the reference instances at 2 fins instead of 1, so the up source mirrors the reference at half the ratio and the servo takes the down current with it | loop_bandwidth |
+| `pump_leg_on_vctrl` | one reference instance with its drain on vctrl instead of the resistor node, 1.1 to 1.3 uA sourced into the filter | reference_spur |
+| `pump_down_steering_swapped` | the down steering instances' gates swapped, so the down current flows whenever dn is low | reference_spur |
 | `count_clock_period` | the count clock constrained at 100 ps instead of 1000 ps in the logic's SDC | flow_setup_slack |
 
-With the down pair swapped the down current flows whenever dn is low and the loop cannot lock. The spur bench
-prints the spur of the ripple that no offset cancels (Reference spur and mismatch) and the row fails at every
-corner where it runs (`signoff sim signoff/pll.toml spur --corner C` on a patched copy, schematic):
+The faults check of the clean-clone `.ci/run` on 317ca22 caught all five on the resistor-set pump:
+
+| Fault | tt | ss | ff |
+|---|---|---|---|
+| `pump_reference_doubled`, lowest loop with the seeds (MHz) | 4.18 | 4.90 | 4.95 |
+| `pump_leg_on_vctrl`, spur_dbc (dBc) | -18.0 | -20.6 | -16.1 |
+| `pump_down_steering_swapped`, spur_dbc (dBc) | +19.1 | +16.0 | +21.4 |
+
+With the down pair swapped the down current flows whenever dn is low and the loop cannot lock. On the
+weak-inversion pump, before the resistor-set pump, the spur bench printed the spur of the ripple that no
+offset cancels (Reference spur and mismatch) and the row failed at every corner where it ran (`signoff sim
+signoff/pll.toml spur --corner C` on a patched copy, schematic):
 
 | Corner | spur_dbc (dBc) and seed | Seeds with a pump current that is not positive, and past a quarter period | CPU minutes |
 |---|---|---|---|
@@ -692,7 +684,8 @@ The up point then reads -36 to +25 uA, since the swapped down pair sinks while u
 period at ss and ff, puts fb 6 to 74 ns late. The loop bench was not run on this fault since. Before, it
 stopped on it at tt, since the settling run did not settle to the right count.
 
-The model bench gives each of its rows a failing figure there signoff/pll.toml model --corner tt` on a patched copy, model):
+The model bench gives each of its rows a failing figure there (`signoff sim signoff/pll.toml model --corner tt` on
+a patched copy, model):
 
 | Row | Figure | Why it fails |
 |---|---|---|
@@ -778,6 +771,26 @@ against the plan's 5; the divider bench, at 20 to 24 CPU minutes a corner, is th
   from them the minutes of each stage, as the run folder's first level (`spec` for the benches), and the five
   longest benches. We have seen no `signoff run` folder: where it keeps its faults' logs, and whether CI keeps
   the files' times, are to be seen on the next clean-clone run, which should retake the table above.
+
+The clean-clone `.ci/run` on 317ca22, the first with the resistor-set pump, took 68.9 minutes (exit 0; both
+runs SIGNOFF PASS; `make ci-times` on its run folders), over the 60-minute goal:
+
+| Stage | Minutes |
+|---|---|
+| installation and unit tests | about 1 |
+| `signoff run signoff/pll.toml`, benches | 37.2 |
+| the same, the five faults | 30.7 |
+| `signoff run signoff/crossings.toml`, beside the benches | 20.7 |
+
+- The longest benches were the pump-reference fault's model bench at tt (20.6 minutes, beside the other
+  faults), the pump-leg fault's spur bench at ff (20.5) and the loop bench at tt and ff (20.1 and 19.6).
+- The model bench took 12.1 to 21.9 CPU minutes a corner, against about 7 on the weak-inversion pump: every
+  seed deck's plain ops at the corner now fail at ss and ff and fall back to the sweep, each grid point has a
+  parked point before its steered pair, and the pump has 297 devices against 154. The pump-reference fault
+  reruns it at tt, ss and ff one after another, so it sets the faults stage.
+- The spur bench took 6.2 to 6.9 CPU minutes, against 3.7, and the loop bench 18 to 20 wall minutes.
+- Bringing CI back under 60 minutes is open: seed decks with fewer temperature sweeps, and the seed decks more
+  than two at a time in the faults stage, where cores are idle, are the next steps.
 
 The clean-clone `.ci/run` on 40b442e, with the crossings run beside the main run, took 49.6 minutes
 (`make ci-times` on its run folders): installation and unit tests about 1, the main run's benches 27.1, its

@@ -225,6 +225,19 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   at fast_hot_low passed signoff's 30 minutes. The seed decks now try plain ops at the corner first and run two
   at a time (Seed pump runs' cost), and the bench took 18.5 wall minutes at fast_hot_low on the 285-device pump beside four other runs
   (`signoff sim signoff/crossings.toml model --corner fast_hot_low`).
+- **Servo level lifted by vdd at a run's start.** With `hold` and bias_p on capacitors to vdd, a run from uic
+  started them 0.7 V above their parked values, since ngspice takes vdd as 0 when it sets a capacitor's
+  initial charge, and the loop bench at tt read 52 ps of wander and a 39% step error with the trim off. Both
+  capacitors go to ground.
+- **Dummy node off vctrl with dn held (open).** With dn held for 60 ns from each seed's parked point the dummy
+  node strays up to 80 mV from vctrl at tt, 134 mV at ss and 52 mV at ff, against 30 mV on the weak-inversion
+  pump, while the down current holds within 3% (design notes, Pump current over mismatch). The buffer senses
+  drive, ahead of the bypass, whose on-resistance the parked up current crosses, and the dummy node has 0.2 pF
+  against 0.5 before.
+- **Pump current slow after en (open).** bias_p slews from vdd at the reference amplifier's 16 uA over 0.5 pF, so
+  after standby both currents are still off 9 ns after en rises (pump block deck at tt). A faster amplifier must
+  keep its crossover below the resistor node's pole, so a start that holds bias_p through standby is the mend
+  to try.
 - **Series strings as the pump's reference.** Strings of four 1-fin devices gave Newton a singular matrix at their inner nodes and seeds whose operating point failed. Single instances average as well a device, so the reference is 40 single instances.
 - **Down trim railed at ss.** An nmos trim on bias_n had 0.26 V of gate drive at ss and -40 C, so the servo
   ran hold to within 50 mV of vdd and left no reach for the seeds (pump alone, DC points). The trim is a pmos
@@ -233,11 +246,10 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   resistor, seeds at tt left drive up to 41 mV from vctrl and the servo up to 35 mV from its null, and up and
   down 4 to 7% apart (model bench at tt). The pairs are 16 instances a side, the buffer's loads four, and the
   sense resistor 50 kohm.
-- **Window's ends through single steering switches (open).** With each steering switch one 40-fin device, seed
-  9's up and down currents were 14.6% apart at 0.15 V at ff (model bench at ff), where the down source has
-  little headroom and the servo matches the currents only through the parked switches. Each switch is now four
-  instances; the worst over the seeds on the block as it stands is in the design notes (Pump current over
-  mismatch).
+- **Window's ends through single steering switches.** With each steering switch one 40-fin device, seed 9's up
+  and down currents were 14.6% apart at 0.15 V at ff (model bench at ff), where the down source has little
+  headroom and the servo matches the currents only through the parked switches. Each switch is four instances,
+  and the worst over the seeds, codes and window is now 6.9%, at slow_hot (clean-clone `.ci/run` on 317ca22).
 - **Spur runs stopped on a rounding remainder.** With a 2 uA sink on vctrl (the DAC-leg fault), seed 8 at ss stopped with a time step of 2.5e-24 s at a breakpoint, at whatever stop time it was given, while step limits of 1, 2.5 and 3 ps ran through. The spur bench now runs such a run again at a 1 ps limit; a time step too small of any other size still stops it.
 
 - **Spur runs at a 4 ps step.** To shorten the spur bench we tried a 4 ps step limit in its detector runs. It
