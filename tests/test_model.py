@@ -577,14 +577,17 @@ def test_seed_pump_takes_a_plain_op_at_the_corner_first(tmp_path, monkeypatch, c
     assert capsys.readouterr().err == ""
 
 
+def failing(decks_run, name="pump_seed1"):
+    """An ngspice stand-in that records each deck and fails it."""
+    def simulate(folder, deck_name, lines):
+        decks_run.append(lines)
+        raise SimulationError(f"{name}.cir: ngspice reported 'Error: no convergence'")
+    return simulate
+
+
 def test_seed_pump_at_25_c_keeps_its_one_op(tmp_path, monkeypatch):
     decks_run = []
-
-    def simulate(folder, name, lines):
-        decks_run.append(lines)
-        raise SimulationError("pump_seed1.cir: ngspice reported 'Error: no convergence'")
-
-    monkeypatch.setattr(pump, "simulate", simulate)
+    monkeypatch.setattr(pump, "simulate", failing(decks_run))
     with pytest.raises(SimulationError):
         pump.seed_pump_run(tmp_path, "pump_seed1", "blocks_seed1.spice", 0.7, 25.0, 3, 0.34,
                            CASES / "pump_parked.txt")
@@ -635,12 +638,7 @@ def test_seed_pump_steps_where_the_sweep_stops(tmp_path, monkeypatch, capsys):
 
 def test_seed_pump_fails_when_every_way_fails(tmp_path, monkeypatch):
     decks_run = []
-
-    def simulate(folder, name, lines):
-        decks_run.append(lines)
-        raise SimulationError("pump_seed1.cir: ngspice reported 'Error: no convergence'")
-
-    monkeypatch.setattr(pump, "simulate", simulate)
+    monkeypatch.setattr(pump, "simulate", failing(decks_run))
     with pytest.raises(SimulationError):
         pump.seed_pump_run(tmp_path, "pump_seed1", "blocks_seed1.spice", 0.665, -40.0, 3, 0.34,
                            CASES / "pump_parked.txt")
@@ -649,12 +647,7 @@ def test_seed_pump_fails_when_every_way_fails(tmp_path, monkeypatch):
 
 def test_seed_pump_without_a_start_sweeps_alone(tmp_path, monkeypatch):
     decks_run = []
-
-    def simulate(folder, name, lines):
-        decks_run.append(lines)
-        raise SimulationError("pump_nominal.cir: ngspice reported 'Error: no convergence'")
-
-    monkeypatch.setattr(pump, "simulate", simulate)
+    monkeypatch.setattr(pump, "simulate", failing(decks_run, "pump_nominal"))
     with pytest.raises(SimulationError):
         pump.seed_pump_run(tmp_path, "pump_nominal", "blocks.spice", 0.665, -40.0, 3, 0.34)
     assert len(decks_run) == 1
