@@ -539,7 +539,7 @@ and took the line through both runs, where the bench before would take a third r
 
 The pump in `blocks/cp.sp` sets Icp with resistors through one mirror ratio and matches the down current to the
 up current with a servo on its own sources. Every seed's loop now stays inside the loop rows at every corner where
-the model runs, and up against down stays within a few percent at mid-window.
+the model runs, and up against down stays within 7% over the window.
 
 ### Reference
 
@@ -560,7 +560,7 @@ the model runs, and up against down stays within a few percent at mid-window.
 - While up and dn are both low and en is high, the buffer's output `drive` feeds the dummy node through a
   50 kohm sense resistor, which then carries the parked down current less the parked up current. The servo, a
   pair of 16 one-fin instances a side on 2 uA, integrates that voltage on `hold` (5 pF). Its offset of a
-  few mV is a few tens of nA through the resistor.
+  few mV is about 0.1 uA through the resistor.
 - Otherwise two pass gates open: `hold` keeps its level through every pulse and through standby, and a bypass
   shorts the sense resistor, so the buffer holds the dummy node while one source is steered.
 - The buffer senses `drive`, ahead of the resistor, so the resistor is outside its loop, and the preset ties
@@ -593,9 +593,9 @@ points, sign kept.
 - Both loop rows are met with every seed at all five corners; the lowest is 6.76 MHz at slow_hot and the worst
   margin 62.0 deg at ff.
 - Icp holds within -6.7 to +9.0% of the nominal over the seeds, and up against down within 6.9%, at the top of
-  the window. At the 8 GHz point the spur bench's DC points hold it within 1.5% (below).
-- The servo nulls the parked currents; what is left is the buffer's offset between the parked and the steered
-  points, and the sources' output conductance across it, largest where the headroom is least.
+  the window. At the 8 GHz point the spur bench's DC points hold it within 1.6% (below).
+- The servo nulls the parked currents, so what remains differs between the parked and the steered points. The
+  worst points sit at the window's top, 0.515 to 0.585 V, where the up source has the least headroom.
 
 | Corner | Icp over the seeds, before | after | Up against down, before | after | Loop with the seeds, before | after | Model bench CPU minutes |
 |---|---|---|---|---|---|---|---|
@@ -619,14 +619,13 @@ points, sign kept.
 5. The servo connected at all times, its Miller capacitor on the dummy node, a pmos-only bypass, heavy
    degeneration and an enable in its tail each failed (failure notes, Detector, pump and filter).
 6. The servo driving bias_n directly, held on 5 pF. It met the loop rows with the seeds at tt, ss and ff in the
-   model bench (7.53 to 13.27 MHz, 61.5 deg at worst), but its loop bench's settling run stopped at ss, the
-   seed decks took 80 to 90 s each, and the down current came up only as fast as the servo slewed after a cold
-   start.
+   model bench (7.53 to 13.27 MHz, 61.5 deg at worst), but its loop bench stopped at ss, its seed decks took
+   80 to 90 s each, and its preset sat 9 mV off at 9 ns while the servo settled.
 7. The pump above. The servo now trims a diode that a copy of the reference already feeds, so the down current
    follows bias_p from the start; the transistor runs start from the parked pump; and the settling run's stall
    was two gate nodes without wire load (failure notes). Its first form, with an nmos trim, a 20 kohm sense
    resistor and pairs of 8 a side, railed the trim at ss and left up and down 4 to 7% apart at some seeds at tt;
-   the pmos trim, 50 kohm and pairs of 16 a side took them to within 2% at mid-window (model bench at tt).
+   with one steering device a switch, seed 9 at ff was 14.6% apart at 0.15 V (failure notes).
 
 ### What is left
 
@@ -635,9 +634,10 @@ points, sign kept.
   schematic), every seed keeps its down current within 3%, but the dummy node strays up to 80 mV from vctrl at
   tt, 134 mV at ss and 52 mV at ff, against 30 mV on the weak-inversion pump. The buffer senses drive, so
   the bypass's on-resistance lifts the dummy node by about 40 mV at tt, and 0.2 pF lets it overshoot for about
-  2 ns first. 48-fin bypass instances took seed 6 at tt from 41 to 27 mV once settled (same transient); that,
-  the buffer sensing the dummy node while the bypass is on, and more capacitance on the dummy node inside the
-  servo's loop are the mends to try.
+  2 ns first. 48-fin bypass instances took seed 6 at tt from 41 to 27 mV once settled (same transient), and
+  with 0.5 pF on the dummy node as well its worst went from 79.6 to 61.8 mV at tt and from 133.5 to 90.2 mV at
+  ss, so neither alone brings it to 30 mV; the buffer sensing the dummy node while the bypass is on is the
+  mend to try next. The servo's loop with 0.5 pF was not run.
 - **The en exit.** bias_p slews from vdd at the reference amplifier's tail over its 0.5 pF, so after standby both
   currents are still off 9 ns after en rises, and from a cold start they run 2.9 to 9.4 times their level at 3 and
   9 ns (pump block deck at tt, `python3 -m sim.deck benches/cp.sp --corner tt`); the weak-inversion pump was

@@ -220,11 +220,12 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   with the first servo pump. Two stack nodes of those gates had no wire load; with it the settling run goes
   through at 5 ps, and a transistor run now goes again at a finer limit where its step vanishes at a
   breakpoint.
-- **Model bench past its time limit with the servo.** With the first servo pump every grid point of a seed's
-  pump deck added a parked sweep of temperature, on 233 devices, so a seed took 80 to 90 s and the model bench
-  at fast_hot_low passed signoff's 30 minutes. The seed decks now try plain ops at the corner first and run two
-  at a time (Seed pump runs' cost), and the bench took 18.5 wall minutes at fast_hot_low on the 285-device pump beside four other runs
-  (`signoff sim signoff/crossings.toml model --corner fast_hot_low`).
+- **Model bench past its time limit with the servo.** With the first servo pump every grid point of a seed's pump
+  deck added a parked sweep of temperature, on 233 devices, so a seed took 80 to 90 s and the model bench at
+  fast_hot_low passed signoff's 30 minutes. The seed decks now try plain ops at the corner first and run two at a
+  time (Seed pump runs' cost), and the bench took 18.5 wall minutes at fast_hot_low on the 285-device pump beside
+  four other runs (`signoff sim signoff/crossings.toml model --corner fast_hot_low`), and 20.7 in the clean-clone
+  CI on 317ca22.
 - **Servo level lifted by vdd at a run's start.** With `hold` and bias_p on capacitors to vdd, a run from uic
   started them 0.7 V above their parked values, since ngspice takes vdd as 0 when it sets a capacitor's
   initial charge, and the loop bench at tt read 52 ps of wander and a 39% step error with the trim off. Both
@@ -365,7 +366,8 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   seed's 16 points, so every seed falls back to the sweep and pays about 2.5 s for the try. ngspice's stepping
   there takes up to half a minute on each point it fails, and fails on six seeds; where it converges it gives
   the sweep's currents within 0.05%. At typical every point was already a plain op, and nothing changes. The ten
-  decks run two at a time (`--workers`), which halves the seeds' wall time.
+  decks run two at a time (`--workers`), which halves the seeds' wall time. On the resistor-set pump the plain
+  ops fail on every seed at ss and ff alike, so there the try only costs its few seconds.
 - **Model bench stopped on a pump of the wrong sign.** With the down steering pair swapped the mean pump current
   came out negative, the loop analysis refused it and the bench stopped without a figure, which sign-off
   counts as no catch. The analysis now carries the wrong sign as 180 degrees of lag, a loop without margin
