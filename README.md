@@ -20,7 +20,7 @@ steps by 500 MHz. A CMOS buffer drives the 60 fF clock spine.
 
 Every figure is from the schematic or from the model's analysis of schematic measurements, as marked. Each
 comes from `signoff run signoff/pll.toml` (tt, ss and ff) or `signoff run signoff/crossings.toml` (slow_hot and
-fast_hot_low) in a clean clone (`.ci/run`), one bench a corner; a bench alone is
+fast_hot_low) in the clean-clone `.ci/run` on 317ca22, one bench a corner; a bench alone is
 `signoff sim signoff/pll.toml BENCH --corner C`. The transistor loop, the divider and the spur run at the three
 main corners only, and the power at typical.
 
@@ -62,11 +62,16 @@ Items that are not met yet are listed in `signoff/pending`, which CI prints.
 
 ## Release
 
-No release run was made on this revision. The loop rows now judge each mismatch seed's pump and miss at every
-corner with the present pump (pending list), and the pump-reference fault, which names the bandwidth row, can
-catch nothing until they pass, so `signoff run --release` would fail. The down steering fault is now caught by
-the spur row at tt, ss and ff. Two candidate pumps that hold Icp near +-15% over the seeds are in the design
-notes (Pump current over mismatch).
+Both release runs were made on a clean clone of ba8b539, whose blocks and benches are those of the clean-clone
+CI run on 317ca22 above:
+
+| Run | Verdict | Minutes |
+|---|---|---|
+| `signoff run signoff/pll.toml --release` | SIGNOFF PASS (20 of 20 rows, 5 of 5 faults) | 67.6 |
+| `signoff run signoff/crossings.toml --release` | SIGNOFF PASS (8 of 8 rows) | 22.7 |
+
+The pending list still holds the divider's trim items, chkdiv at fast_hot_low and the forced band step's
+figure, none of them a row of either configuration; CI prints the list.
 
 ## Use
 
