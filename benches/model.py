@@ -3,6 +3,7 @@ import math
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,6 +26,11 @@ NOISE_GRID = np.logspace(3, 9, 601)
 # The model's divider trim step and injection shift stay at their nominal values
 MODEL_TRIM_STEP = 0.03
 MODEL_INJECTION_SHIFT = 0.02
+
+# The VCO's decks and the seeds' pump decks run this many at a time; the divider, the ring's noise runs and the
+# detector go beside them. Under signoff the faults stage leaves most cores idle, and there the bench's wall time
+# sets the stage's.
+WORKERS = 3
 
 # Standby of the relock case
 STANDBY_CYCLES = 5000
@@ -109,26 +115,31 @@ def loop_codes(found):
 
 
 # NOISE BUDGET
-def noise_estimate(folder, netlist, parameters, loop, curve, voltage, pump_noise, detector_figures, pulse,
-                   passive):
-    """Phase noise at 8 GHz by source, shaped by the loop, and its jitter from 10 kHz to 100 MHz."""
+def ring_noise_runs(folder, netlist, parameters, curve, voltage):
+    """The ring's impulse sensitivity and device noise, and the regulator's noise, at the 8 GHz point."""
     vdd = parameters["vdd"]
-    carrier = NOISE_RATIO * REFERENCE_HZ
-    ring_current = float(curve.current(voltage))
-    period = 1 / carrier
+    period = 1 / (NOISE_RATIO * REFERENCE_HZ)
     ports, devices = oscillator.node_devices(netlist, oscillator.KICK_NODE)
     vring = float(curve.ring(voltage))
     isf = oscillator.isf_run(folder, vdd, curve.band, vring, period,
-                             oscillator.KICK_SHARE * ring_current * period, ports, devices)
+                             oscillator.KICK_SHARE * float(curve.current(voltage)) * period, ports, devices)
     levels = {"vring": vring, "vss": 0.0, "vdd": vdd}
     white, flicker = oscillator.device_noise_run(folder, ports, devices, isf["bias"], levels)
+    regulator = oscillator.regulator_noise_run(folder, voltage, curve.ring_resistance(voltage))
+    return {"isf": isf, "white": white, "flicker": flicker, "regulator": regulator}
+
+
+def noise_estimate(runs, parameters, loop, curve, voltage, pump_noise, detector_figures, pulse, passive):
+    """Phase noise at 8 GHz by source, shaped by the loop, and its jitter from 10 kHz to 100 MHz."""
+    carrier = NOISE_RATIO * REFERENCE_HZ
+    isf, white, flicker = runs["isf"], runs["white"], runs["flicker"]
     coefficients = noise_budget.fourier_fit(isf["phases"], isf["shifts"])
     sensitivity = noise_budget.fourier_value(coefficients,
                                              np.arange(oscillator.BIAS_POINTS) / oscillator.BIAS_POINTS)
     frequency = NOISE_GRID
     ring = noise_budget.oscillator_noise(frequency, 1 / isf["period"], sensitivity, white.sum(axis=0),
                                          list(flicker), oscillator.RING_NODES)
-    regulator_hz, regulator_density = oscillator.regulator_noise_run(folder, voltage, curve.ring_resistance(voltage))
+    regulator_hz, regulator_density = runs["regulator"]
     regulator = (curve.ring_gain(voltage) ** 2
                  * np.exp(np.interp(np.log(frequency), np.log(regulator_hz), np.log(regulator_density)))
                  / frequency ** 2)
@@ -182,26 +193,33 @@ def model_settings(parameters, passive, codes, currents, noise_code, leakage, pu
     return settings
 
 
-def model_runs(folder, settings):
+def model_runs(folder, settings, workers=1):
     """Cold start and relock of the model at each divide ratio, and its cold start with one band step forced in
     the reach check. The forced step is a budget figure, so its run's failures are reported apart and void only
-    its own figure."""
+    its own figure. The runs go workers at a time."""
     logic.compile_bench(folder, "model_tb", logic.MODELS + [MODEL_BENCH], "model_tb.vvp")
     arguments = [f"+{name}={value:.6g}" for name, value in settings.items()]
     arguments += [f"+standby_cycles={STANDBY_CYCLES}", f"+lock_wait_cycles={LOCK_WAIT_CYCLES}"]
-    results, stepped = {}, {}
-    for ratio in RATIOS:
+    runs = [(ratio, extra) for ratio in RATIOS for extra in ([], ["+band_step=1"])]
+
+    def run(case):
+        ratio, extra = case
         m = ratio // 2 - 12
-        for name, extra, kept in ((f"model_m{m}", [], results), (f"model_m{m}_step", ["+band_step=1"], stepped)):
-            log = logic.simulate(folder, "model_tb.vvp", arguments + [f"+m={m}"] + extra, f"{name}.log")
-            kept[ratio] = logic.parse_case(f"model_m{m}", log)
-            # A loop that runs away trips an assertion at every step, so the first stands for the rest
-            failed = logic.failed_checks(log)
-            assertions = [line for line in failed if line.startswith("ERROR")]
-            for line in [line for line in failed if not line.startswith("ERROR")] + assertions[:1]:
-                print(f"model N = {ratio}{' with a band step' if extra else ''}: {line}", file=sys.stderr)
-            if extra and (kept[ratio][0] or "cold_start_band_step_us" not in kept[ratio][1]):
-                print(f"model N = {ratio}: no forced band step figure, {step_reason(failed)}", file=sys.stderr)
+        return logic.simulate(folder, "model_tb.vvp", arguments + [f"+m={m}"] + extra,
+                              f"model_m{m}{'_step' if extra else ''}.log")
+
+    results, stepped = {}, {}
+    for (ratio, extra), log in zip(runs, in_order(run, runs, workers)):
+        kept = stepped if extra else results
+        kept[ratio] = logic.parse_case(f"model_m{ratio // 2 - 12}", log)
+
+        # A loop that runs away trips an assertion at every step, so the first stands for the rest
+        failed = logic.failed_checks(log)
+        assertions = [line for line in failed if line.startswith("ERROR")]
+        for line in [line for line in failed if not line.startswith("ERROR")] + assertions[:1]:
+            print(f"model N = {ratio}{' with a band step' if extra else ''}: {line}", file=sys.stderr)
+        if extra and (kept[ratio][0] or "cold_start_band_step_us" not in kept[ratio][1]):
+            print(f"model N = {ratio}: no forced band step figure, {step_reason(failed)}", file=sys.stderr)
     return results, stepped
 
 
@@ -271,7 +289,8 @@ def plot_phase_noise(path, frequency, shaped, total, corner):
 def main():
     parser = argparse.ArgumentParser(description="Block measurements, loop analysis, noise budget and model runs")
     parser.add_argument("--corner", help=decks.CORNER_HELP)
-    parser.add_argument("--workers", type=int, default=2, help="seed pump decks run at once, one ngspice thread each")
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help="VCO decks and seed pump decks run at once, one ngspice thread each")
     arguments = parser.parse_args()
     if arguments.workers < 1:
         print("model: --workers takes 1 or more", file=sys.stderr)
@@ -290,7 +309,7 @@ def main():
         passive = filter_values(netlist, parameters)
 
         # OSCILLATOR
-        found = oscillator.loop_choices(folder, vdd, RATIOS, oscillator.FIT_POINTS)
+        found = oscillator.loop_choices(folder, vdd, RATIOS, oscillator.FIT_POINTS, arguments.workers)
         middle_hz, curves, reach, choices, classes = (found.middle_hz, found.curves, found.reach, found.choices,
                                                       found.classes)
         noise_band = oscillator.kept_band(found, NOISE_RATIO)
@@ -302,30 +321,35 @@ def main():
             print(f"model: the VCO fit misses the points past the window by {past_error * 100:.2f}%, not under a "
                   f"band step, so the model's range stays the window's", file=sys.stderr)
 
-        # PUMP
-        codes = sorted(set(loop_codes(found)) | {0, 15})
-        noise_class = classes[(NOISE_RATIO, noise_band)][1]
-        noise_code = calibration.PUMP_TABLE[noise_band][noise_class]
-        pump_voltages = [low, middle, high, noise_voltage]
-        currents, leakage, pump_noise = pump.pump_run(folder, vdd, parameters["temp"], codes, pump_voltages,
-                                                      noise_code, noise_voltage)
-        pump_current = fitted_pump(currents, pump_voltages)
+        # DIVIDER AND RING NOISE, BESIDE THE PUMP
+        # Neither needs the pump, so they run on a thread of their own while the pump's decks run
+        with ThreadPoolExecutor(max_workers=2) as beside:
+            divider_and_ring = beside.submit(
+                lambda: (divider.divider_run(folder, vdd, noise_band, noise_voltage, NOISE_RATIO * REFERENCE_HZ),
+                         ring_noise_runs(folder, netlist, parameters, noise_curve, noise_voltage)))
 
-        # PUMP OVER THE MISMATCH SEEDS
-        seeds = seed_pumps(folder, netlist, parameters, noise_code, noise_voltage, loop_codes(found), pump_voltages,
-                           arguments.workers)
+            # PUMP
+            codes = sorted(set(loop_codes(found)) | {0, 15})
+            noise_class = classes[(NOISE_RATIO, noise_band)][1]
+            noise_code = calibration.PUMP_TABLE[noise_band][noise_class]
+            pump_voltages = [low, middle, high, noise_voltage]
+            currents, leakage, pump_noise = pump.pump_run(folder, vdd, parameters["temp"], codes, pump_voltages,
+                                                          noise_code, noise_voltage)
+            pump_current = fitted_pump(currents, pump_voltages)
+
+            # DETECTOR AND THE PUMP OVER THE MISMATCH SEEDS
+            # The detector starts from the nominal pump's parked solution, so it runs once the pump run is done
+            detector_pulses = beside.submit(detector.detector_run, folder, vdd, noise_code, noise_voltage)
+            seeds = seed_pumps(folder, netlist, parameters, noise_code, noise_voltage, loop_codes(found),
+                               pump_voltages, arguments.workers)
+            pulses = detector_pulses.result()
+            chirp, ring_runs = divider_and_ring.result()
         seed_leakage = {seed: figures["leakage_a"] for seed, figures in seeds.items()}
         up_down, up_down_place = up_down_worst(seeds, pump_voltages)
 
         # The relock model takes the worst standby leakage of the nominal pump and the seeds, sign kept
         relock_leakage, _ = spur.worst_magnitude([leakage[3]] + list(seed_leakage.values()))
-
-        # DETECTOR
-        pulses = detector.detector_run(folder, vdd, noise_code, noise_voltage)
         pulse = (pulses["up_width_s"] + pulses["dn_width_s"]) / 2
-
-        # DIVIDER
-        chirp = divider.divider_run(folder, vdd, noise_band, noise_voltage, NOISE_RATIO * REFERENCE_HZ)
 
         # LOOP ANALYSIS, NOMINAL PUMP AND EACH SEED'S
         # The seeds draw mismatch on the detector, pump and bias alone, so the VCO's counts, and with them the
@@ -340,14 +364,14 @@ def main():
 
         # NOISE BUDGET
         loop = loops[(NOISE_RATIO, noise_band)]
-        frequency, shaped, total, jitter = noise_estimate(folder, netlist, parameters, loop, noise_curve,
-                                                          noise_voltage, pump_noise, pulses, pulse, passive)
+        frequency, shaped, total, jitter = noise_estimate(ring_runs, parameters, loop, noise_curve, noise_voltage,
+                                                          pump_noise, pulses, pulse, passive)
         plot_phase_noise(Path(folder) / "phase_noise.png", frequency, shaped, total, corner)
 
         # COLD START AND RELOCK ON THE MODEL
         settings = model_settings(parameters, passive, codes, currents, noise_code, relock_leakage, pulse, chirp,
                                   vco_settings)
-        model, stepped = model_runs(folder, settings)
+        model, stepped = model_runs(folder, settings, arguments.workers)
         times = worst_times(model)
         step_times = {ratio: figures["cold_start_band_step_us"] for ratio, (failures, figures) in stepped.items()
                       if not failures and "cold_start_band_step_us" in figures}

@@ -7,8 +7,8 @@ import numpy as np
 from scipy.optimize import brentq
 
 from sim import calibration, decks, noise_budget, waveform
-from sim.block_decks import (THERM, ModelError, OutOfRange, alter_band, band_sources, deck_start, simulate,
-                             subcircuit)
+from sim.block_decks import (THERM, ModelError, OutOfRange, alter_band, band_sources, deck_start, in_order,
+                             simulate, subcircuit)
 
 REFERENCE_HZ = decks.REFERENCE_HZ
 BANDS = 16
@@ -71,18 +71,28 @@ def vco_circuit():
     return lines + VCO_LOADS + [RING_START]
 
 
-def vco_runs(folder, name, points, vdd, stops, allow_slow=False):
+def vco_runs(folder, name, points, vdd, stops, allow_slow=False, workers=1):
     """Frequency, vring, vdiv, ring current and core current of each (band, vctrl) point, one transient each.
+    The points are split into up to workers decks, which run at once; every transient starts from its own
+    operating point, so the split leaves each point's figures as one deck gives them.
 
     With allow_slow, a point that runs fewer than two cycles in its window gets no frequency (nan).
     """
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
-    for index, ((band, voltage), stop) in enumerate(zip(points, stops)):
-        control += alter_band(band, vdd) + [f"alter Vcontrol dc = {voltage:.5f}",
-                                            f"tran {VCO_STEP:.3g} {stop:.4e} 0 {VCO_STEP:.3g}",
-                                            f"wrdata {name}_{index}.txt v(op) v(vring) v(vdiv) i(vring_sense) i(vcore)",
-                                            "destroy all"]
-    simulate(folder, name, deck_start(f"VCO {name}") + vco_circuit() + control + [".endc", ".end"])
+    def deck(part):
+        indices, deck_name = part
+        control = [".control", "set wr_singlescale", "set wr_vecnames"]
+        for index in indices:
+            band, voltage = points[index]
+            control += alter_band(band, vdd) + [
+                f"alter Vcontrol dc = {voltage:.5f}", f"tran {VCO_STEP:.3g} {stops[index]:.4e} 0 {VCO_STEP:.3g}",
+                f"wrdata {name}_{index}.txt v(op) v(vring) v(vdiv) i(vring_sense) i(vcore)", "destroy all"]
+        simulate(folder, deck_name, deck_start(f"VCO {deck_name}") + vco_circuit() + control + [".endc", ".end"])
+
+    # Each deck takes every workers-th point, so that the decks' lengths stay near each other
+    count = max(1, min(workers, len(points)))
+    parts = [(range(start, len(points), count), name if count == 1 else f"{name}_part{start + 1}")
+             for start in range(count)]
+    in_order(deck, parts, count)
     results = []
     for index, (band, voltage) in enumerate(points):
         table = waveform.read_table(Path(folder) / f"{name}_{index}.txt")
@@ -199,7 +209,7 @@ class Choices:
     outside: dict = field(default_factory=dict)
 
 
-def loop_choices(folder, vdd, ratios, fit_points=()):
+def loop_choices(folder, vdd, ratios, fit_points=(), workers=1):
     """Every band at mid-window and the gain of the bands that bracket the ratios' outputs; a loop the logic can
     choose is a bracketing band whose counts can pass the reach check, at every gain class that its count
     difference can read. The bracketing bands also run at fit_points, past the window, to check the VCO model's
@@ -207,7 +217,7 @@ def loop_choices(folder, vdd, ratios, fit_points=()):
     # VCO: EVERY BAND AT MID-WINDOW
     middle = vdd / 2
     bands = vco_runs(folder, "vco_bands", [(band, middle) for band in range(BANDS)], vdd,
-                     [BAND_STOP] * BANDS, allow_slow=True)
+                     [BAND_STOP] * BANDS, allow_slow=True, workers=workers)
     middle_hz = counted_bands([point["hz"] for point in bands])
     candidates = {ratio: bracketing_bands(middle_hz, ratio * REFERENCE_HZ) for ratio in ratios}
     used = sorted({band for bands_of in candidates.values() for band in bands_of})
@@ -219,7 +229,7 @@ def loop_choices(folder, vdd, ratios, fit_points=()):
     past = [point if point > 0 else vdd + point for point in fit_points]
     points += [(band, voltage) for band in used for voltage in past]
     stops += [VCO_SETTLE + 7 / (0.4 * middle_hz[band]) for band in used for _ in past]
-    sweep = vco_runs(folder, "vco_gain", points, vdd, stops)
+    sweep = vco_runs(folder, "vco_gain", points, vdd, stops, workers=workers)
     inside = sweep[:len(sweep) - len(used) * len(past)]
     curves = {band: BandCurve([point for point in inside if point["band"] == band] + [bands[band]])
               for band in used}
