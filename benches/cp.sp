@@ -307,7 +307,8 @@ end
 * Code 1 at mid-window, one source steered to vctrl and the other parked. The cold start is the loop
 * deck's: every node at 0 V and the bias block starting with en. The standby exit raises en 20 ns after
 * the bias block, with the buffer up and bias_n low. Each figure is the current's error 3 and 9 ns
-* after en rises, against its value 60 ns after en.
+* after en rises, and 32 ns after, where the logic's wake starts the detector, against its value 60 ns
+* after en.
 alterparam preset1_level = 0
 alterparam preset0_level = 0
 let v = points[1]
@@ -319,6 +320,7 @@ foreach exit 0 1
     alterparam late_drop = 0
     set early = 3.01e-9
     set late = 9.01e-9
+    set wake = 32.01e-9
     set settled = 60.01e-9
     set stop = 60.1e-9
   else
@@ -327,6 +329,7 @@ foreach exit 0 1
     alterparam late_drop = $&supply
     set early = 23e-9
     set late = 29e-9
+    set wake = 52e-9
     set settled = 80e-9
     set stop = 80.1e-9
   end
@@ -355,11 +358,14 @@ foreach exit 0 1
     tran 5p $stop 0 5p uic
     meas tran current_early find i(Vhold) at=$early
     meas tran current_late find i(Vhold) at=$late
+    meas tran current_wake find i(Vhold) at=$wake
     meas tran current_settled find i(Vhold) at=$settled
     let error_early = 100 * (current_early - current_settled) / current_settled
     let error_late = 100 * (current_late - current_settled) / current_settled
+    let error_wake = 100 * (current_wake - current_settled) / current_settled
     echo "{$source}_{$case}_3ns_pct = $&error_early"
     echo "{$source}_{$case}_9ns_pct = $&error_late"
+    echo "{$source}_{$case}_32ns_pct = $&error_wake"
   end
 end
 .endc

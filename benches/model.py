@@ -30,7 +30,7 @@ MODEL_INJECTION_SHIFT = 0.02
 # The VCO's decks and the seeds' pump decks run this many at a time; the divider, the ring's noise runs and the
 # detector go beside them. Under signoff the faults stage leaves most cores idle, and there the bench's wall time
 # sets the stage's.
-WORKERS = 3
+WORKERS = 5
 
 # Standby of the relock case
 STANDBY_CYCLES = 5000

@@ -33,6 +33,10 @@ STEP_LIMITS = ("2p", "1p")
 # through the two runs to where the charge is zero.
 OFFSET_RERUN = 50e-12
 
+# Seeds run this many at a time, each in files of its own. The faults stage reruns the bench at each corner in
+# turn beside few other runs, so its wall time there sets the stage's.
+WORKERS = 5
+
 
 # FILTER
 def filter_impedance(folder, vdd):
@@ -155,7 +159,11 @@ def main():
                                                  "with mismatch seeds")
     parser.add_argument("--corner", help=decks.CORNER_HELP)
     parser.add_argument("--seeds", type=int, help="mismatch seeds; mmsamples when unset")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="seeds run at once, one ngspice thread each")
     arguments = parser.parse_args()
+    if arguments.workers < 1:
+        print("spur: --workers takes 1 or more", file=sys.stderr)
+        return 1
 
     opened = decks.open_bench("spur", arguments.corner, wiring=False)
     if opened is None:
@@ -170,7 +178,7 @@ def main():
     seeds = {}
     try:
         # VCO AND PUMP CODE AT 8 GHZ
-        found = oscillator.loop_choices(folder, vdd, (RATIO,))
+        found = oscillator.loop_choices(folder, vdd, (RATIO,), workers=arguments.workers)
         band = oscillator.kept_band(found, RATIO)
         voltage = found.choices[(RATIO, band)]
         kvco = found.curves[band].gain(voltage)
@@ -179,9 +187,12 @@ def main():
         impedance = filter_impedance(folder, vdd)
         pump.seed_pump_run(folder, "pump_nominal", "blocks.spice", vdd, parameters["temp"], code, voltage)
 
-        for seed in range(1, count + 1):
-            seeds[seed] = seed_run(folder, text, seed, sigma, vdd, parameters["temp"], code, voltage, impedance,
-                                   kvco, Path(folder) / "pump_nominal_parked.txt")
+        numbers = list(range(1, count + 1))
+        runs = block_decks.in_order(
+            lambda seed: seed_run(folder, text, seed, sigma, vdd, parameters["temp"], code, voltage, impedance, kvco,
+                                  Path(folder) / "pump_nominal_parked.txt"), numbers, arguments.workers)
+        for seed, figures in zip(numbers, runs):
+            seeds[seed] = figures
             if seeds[seed]["locked"]:
                 print(f"seed {seed}: spur {seeds[seed]['spur_dbc']:.2f} dBc, offset {seeds[seed]['offset_ps']:.2f} ps",
                       file=sys.stderr)

@@ -213,7 +213,8 @@ def loop_choices(folder, vdd, ratios, fit_points=(), workers=1):
     """Every band at mid-window and the gain of the bands that bracket the ratios' outputs; a loop the logic can
     choose is a bracketing band whose counts can pass the reach check, at every gain class that its count
     difference can read. The bracketing bands also run at fit_points, past the window, to check the VCO model's
-    fit there; their curves, which the loops use, hold the window's points alone."""
+    fit there; their curves, which the loops use, hold the window's points alone. The VCO's decks run workers
+    at a time."""
     # VCO: EVERY BAND AT MID-WINDOW
     middle = vdd / 2
     bands = vco_runs(folder, "vco_bands", [(band, middle) for band in range(BANDS)], vdd,

@@ -345,6 +345,46 @@ def test_counted_bands_keep_the_fast_ones():
     assert oscillator.counted_bands([9e9, math.nan, 7e9]) == [9e9]
 
 
+def vco_split_runs(tmp_path, monkeypatch, workers, failing=None):
+    """vco_runs on seven points with a stand-in for ngspice that writes a ring at (index + 2) GHz for each point
+    its deck names; failing names a deck that stops instead."""
+    decks_run = {}
+
+    def stand_in(folder, name, lines):
+        if name == failing:
+            raise SimulationError(f"{name} stopped")
+        indices = [int(line.split()[1].removeprefix("ring_").removesuffix(".txt")) for line in lines
+                   if line.startswith("wrdata ")]
+        decks_run[name] = indices
+        time = np.arange(0, 3e-9, 1e-12)
+        for index in indices:
+            wave = 0.35 + 0.35 * np.sin(2 * math.pi * (index + 2) * 1e9 * time)
+            rows = [f"{t:.6e} {v:.6f} 0.4 0.3 -1e-5 -2e-5" for t, v in zip(time, wave)]
+            (Path(folder) / f"ring_{index}.txt").write_text(
+                "time v(op) v(vring) v(vdiv) i(vring_sense) i(vcore)\n" + "\n".join(rows) + "\n")
+
+    monkeypatch.setattr(oscillator, "simulate", stand_in)
+    points = [(band, 0.35) for band in range(7)]
+    results = oscillator.vco_runs(tmp_path, "ring", points, 0.7, [3e-9] * 7, workers=workers)
+    return results, decks_run
+
+
+@pytest.mark.parametrize("workers", [1, 3, 9])
+def test_vco_runs_split_keeps_each_point(tmp_path, monkeypatch, workers):
+    results, decks_run = vco_split_runs(tmp_path, monkeypatch, workers)
+    assert [point["band"] for point in results] == list(range(7))
+    assert [point["hz"] for point in results] == pytest.approx([(index + 2) * 1e9 for index in range(7)], rel=1e-3)
+    assert sorted(index for indices in decks_run.values() for index in indices) == list(range(7))
+    assert len(decks_run) == min(workers, 7)
+    if workers == 3:
+        assert decks_run == {"ring_part1": [0, 3, 6], "ring_part2": [1, 4], "ring_part3": [2, 5]}
+
+
+def test_vco_runs_split_deck_that_stops_fails(tmp_path, monkeypatch):
+    with pytest.raises(SimulationError):
+        vco_split_runs(tmp_path, monkeypatch, 3, failing="ring_part2")
+
+
 def detector_table(width=45e-12, charge=0.35e-15, vdd=0.7):
     """Ramps at 9 ns on ref and fb drawing a known charge, and up and dn pulses of a known width."""
     time = np.arange(8e-9, 10e-9, 0.5e-12)

@@ -359,7 +359,7 @@ def stubbed_bench(tmp_path, monkeypatch):
     monkeypatch.setattr(bench.decks, "open_bench", lambda *args, **kwargs: ("tt", tmp_path))
     monkeypatch.setattr(bench.block_decks, "header_parameters",
                         lambda folder: {"vdd": VDD, "mmsamples": 2, "vthsigma": 0.02, "temp": 25.0})
-    monkeypatch.setattr(bench.oscillator, "loop_choices", lambda *args: found)
+    monkeypatch.setattr(bench.oscillator, "loop_choices", lambda *args, **kwargs: found)
     monkeypatch.setattr(bench.oscillator, "kept_band", lambda *args: 4)
     monkeypatch.setattr(bench.pump, "seed_pump_run", lambda *args: None)
     monkeypatch.setattr(bench, "filter_impedance", lambda folder, vdd: IMPEDANCE)
