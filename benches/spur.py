@@ -6,9 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from sim import block_decks, calibration, decks, detector, divider, oscillator, pump, spur, waveform
+from sim import block_decks, calibration, closed_loop, decks, detector, divider, oscillator, pump, spur, waveform
 from sim.block_decks import ModelError, OutOfRange
-from sim.spice import SimulationError, step_vanished
+from sim.spice import SimulationError
 from sim.spur import SpurError
 from sim.waveform import WaveformError
 
@@ -54,17 +54,13 @@ def filter_impedance(folder, vdd):
 
 # TRANSIENT
 def transient(folder, name, lines):
-    """The detector run to STOP, written to NAME.txt. ngspice can stop on a step of about 1e-24 s at a breakpoint,
-    a rounding remainder of the step limit; the run then goes again at the next limit."""
-    for limit in STEP_LIMITS:
+    """The detector run to STOP, written to NAME.txt, at the first step limit where its step does not vanish."""
+    def texts(limit):
         control = [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1p {STOP:.4e} 0 {limit} uic",
                    f"wrdata {name}.txt v(ref) i(vctrl)", ".endc", ".end"]
-        try:
-            return block_decks.simulate(folder, name, lines + control)
-        except SimulationError:
-            log = Path(folder) / f"{name}.log"
-            if limit == STEP_LIMITS[-1] or not log.is_file() or not step_vanished(log.read_text()):
-                raise
+        return {name: "\n".join(lines + control) + "\n"}
+
+    closed_loop.run_at_limits(folder, texts, STEP_LIMITS)
 
 
 # SEEDS
