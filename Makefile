@@ -151,15 +151,19 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The crossings run goes beside the main run, not after it. signoff copies the project and its build for each
-# fault, so the crossings run must end before the main run's faults start; it does, since the main run's loop
-# bench runs the model bench and then the transistor deck, and the crossings run's longest bench is the model
-# bench. Its printout goes to build/signoff/crossings.txt, outside the folder that signoff empties, and is
-# printed after the main run's. Both always run, and the target fails when either fails.
+# The crossings run goes beside the main run, not after it. Its printout goes to build/signoff/crossings.txt,
+# outside the folder that signoff empties, and is printed after the main run's. Both always run, and the target
+# fails when either fails.
+# The main run takes SIGNOFF_JOBS cores, more than the machine has, so that every bench at every corner starts
+# at once and the loop bench's long chain of runs is not queued behind the others; the benches' extra workers run
+# in the background (sim/spice.py), so the machine shares its cores among the chains. Each of the five faults then
+# gets SIGNOFF_JOBS / 5 cores, and its corners run side by side.
+SIGNOFF_JOBS ?= 18
+
 signoff:
 	@mkdir -p build/signoff
 	@signoff run $(CROSSINGS_CONFIG) > build/signoff/crossings.txt 2>&1 & crossings=$$!; \
-	status=0; signoff run $(CONFIG) || status=1; \
+	status=0; signoff run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
 	wait $$crossings || status=1; \
 	echo "$$ signoff run $(CROSSINGS_CONFIG)"; cat build/signoff/crossings.txt; exit $$status
 
