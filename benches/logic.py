@@ -14,7 +14,8 @@ RESET_BENCH = "benches/logic_reset_tb.sv"
 CASES = ["cold_n32", "cold_n24", "band_unreachable", "divider_no_lock", "divider_pulled", "m_write_in_lock",
          "coh_random_bit", "trim_edges", "beat_250mhz", "lock_loss_recovery", "standby_exit",
          "reset_mid_calibration", "lock_timeout", "window_fails_twice", "register_override", "gain_lowest",
-         "gain_highest", "count_top", "dead_band", "ring_not_started"]
+         "gain_highest", "count_top", "dead_band", "ring_not_started", "trim_all_codes", "divider_dead",
+         "divider_wrong_ratio"]
 
 # The model bench's fitted parameters at slow_hot and ff, the lowest and highest VCO gain of its fits
 SLOW_HOT = {"vdd": 0.665, "rspread": 1.2, "cspread": 1.2, "cp_base_ua": 28.10, "cp_step_ua": 3.184,

@@ -62,6 +62,15 @@ module logic_tb;
   bit    reach_pending = 1'b0;
   bit    reach_was_stepped;
 
+  // CLOSED-LOOP WINDOW RECORD
+  // Each window's count and flags, and its decision against the rule computed here
+  int    window_passes = 0;
+  int    window_count[8];
+  bit    window_coherent[8];
+  int    window_state;
+  bit    window_pending = 1'b0;
+  int    failed_from = -1;
+
   function automatic logic [47:0] outputs();
     return {dut.therm, dut.trim, dut.icp, dut.m, dut.preset, dut.bias_en, dut.vco_en, dut.div_en,
             dut.cp_en, dut.pfd_en, dut.inj_en, dut.chk_en, dut.coh_clr, dut.sel, dut.div_rst,
@@ -77,6 +86,7 @@ module logic_tb;
         if (trace) $display("cycle %0d: state %0d to %0d, band %0d, trim %0d, class %0d", cycle - released_at,
                             previous_state, dut.control.state, dut.control.band, dut.trim, dut.control.gain_class);
         if (dut.control.state == SEARCH) left_for_search = previous_state;
+        if (dut.control.state == FAIL) failed_from = previous_state;
         if (dut.control.state == CLOSE) begin
           closed_at = cycle;
           settled_after = cycle;
@@ -84,6 +94,19 @@ module logic_tb;
       end
       if (dut.locked && !previous_locked) locked_rises++;
       if (reach_pending) check_reach_decision();
+      if (window_pending) check_window_decision();
+      if ((dut.control.state == CLOSE || dut.control.state == CHECK)
+          && dut.control.timer == 9'(dut.control.CHECK_READ)) begin
+        if (window_passes < 8) begin
+          window_count[window_passes] = dut.control.measured;
+          window_coherent[window_passes] = dut.control.coherent;
+        end
+        window_state = dut.control.state;
+        if (trace) $display("cycle %0d: window in state %0d, count %0d against %0d, flags %b", cycle - released_at,
+                            dut.control.state, dut.control.measured, window_target(), dut.control.coh_sync2);
+        window_passes++;
+        window_pending = 1'b1;
+      end
       if (dut.control.state == REACH && dut.control.step == 3'd1
           && dut.control.timer == 9'(dut.control.REACH_CLOSE)) begin
         if (reach_passes < 8) begin
@@ -198,6 +221,15 @@ module logic_tb;
     return 16 * (12 + dut.m);
   endfunction
 
+  // Closed-loop window: 2N over 16 cycles, within an eighth of it
+  function automatic int window_target();
+    return 4 * (12 + dut.m);
+  endfunction
+
+  function automatic bit window_counted(input int count);
+    return count >= window_target() - window_target() / 8 && count <= window_target() + window_target() / 8;
+  endfunction
+
   // Gain class: how many thresholds 16 x difference meets against threshold x (12 + m)
   function automatic int gain_class(input int difference, input int m_code = dut.m);
     int met;
@@ -260,6 +292,25 @@ module logic_tb;
       check(dut.control.state == TRIM && dut.control.gain_class == 3'(gain_class(difference)),
             $sformatf("class %0d for a count difference of %0d", dut.control.gain_class, difference));
     end
+  endtask
+
+  // A window passes with a flag clear and the count within the tolerance; a failure reruns calibration once
+  task automatic check_window_decision();
+    int last;
+    bit passed;
+    last = window_passes - 1;
+    window_pending = 1'b0;
+    if (last >= 8) return;
+    passed = window_coherent[last] && window_counted(window_count[last]);
+    if (passed)
+      check(dut.control.state == (window_state == CLOSE ? ACQUIRE : LOCKED),
+            $sformatf("window count %0d, flags %b, passed to state %0d", window_count[last], window_coherent[last],
+                      dut.control.state));
+    else
+      check((dut.control.state == SEARCH || (dut.control.state == FAIL && dut.ratio_fail))
+            && dut.control.count_failed == !window_counted(window_count[last]),
+            $sformatf("window count %0d, flags %b, failed to state %0d", window_count[last], window_coherent[last],
+                      dut.control.state));
   endtask
 
   // Codes that lock at mid-window by the divider's equations; codes within half a percent of an edge are unsure.
@@ -486,6 +537,64 @@ module logic_tb;
     read_register(ADDR_TRIM, value);
     check(value == 8'd4, $sformatf("trim %0d against the middle code 4", value));
     check_lock(32);
+  endtask
+
+  // A locking range wider than the trim, as at slow_hot: all eight codes lock and the middle code is kept
+  task automatic trim_all_codes();
+    int took;
+    logic [7:0] value;
+    dut.divider.lock_share = 0.2;
+    power_on();
+    wait_locked(1200, took);
+    check(dut.locked, "no lock with every trim code locking");
+    read_register(ADDR_TRIM_MAP, value);
+    check(value == 8'hff, $sformatf("trim map %b against 11111111", value));
+    read_register(ADDR_TRIM, value);
+    check(value == 8'd3, $sformatf("trim %0d against the middle code 3", value));
+    check(entries[SEARCH] == 1 && window_passes >= 1 && window_counted(window_count[0]),
+          $sformatf("%0d searches, first window count %0d", entries[SEARCH], window_count[0]));
+    check_lock(32);
+  endtask
+
+  // Through the divider: no edges when it is dead, half of them when it divides by 4. Either way its samplers
+  // see the check divider at one phase (none at all, or every second cycle of VCO / 2), so the flags stay clear
+  // at every code. The model's samplers assume a divide by 2, so the bench holds the flags clear. The divider
+  // runs free at a quarter of the VCO's curve at code 3, the middle of the run that every code makes.
+  task automatic divider_wrong(input bit dead);
+    int took;
+    logic [7:0] value;
+    force dut.check.coh = 2'b00;
+    if (dead) begin
+      force dut.divider.frequency_hz = 0.0;
+    end else begin
+      dut.divider.injection = 0.0;
+      dut.divider.mismatch = -0.5 - dut.divider.trim_step * (3.0 - 3.5);
+    end
+    power_on();
+    wait_state(FAIL, 2000, took);
+    check(dut.ratio_fail && !dut.cal_fail && locked_rises == 0,
+          $sformatf("cal_fail %b ratio_fail %b, %0d locks", dut.cal_fail, dut.ratio_fail, locked_rises));
+    check(failed_from == CLOSE, $sformatf("failed from state %0d, not from the closed-loop window", failed_from));
+
+    // The search may land one band apart on its second pass, so a third is allowed
+    check(entries[TRIM] >= 2 && entries[TRIM] <= 3 && window_passes == entries[TRIM],
+          $sformatf("%0d trims and %0d closed-loop windows", entries[TRIM], window_passes));
+    check(dut.control.failed_bands[dut.control.band], "ratio_fail raised at a band that had not failed");
+    read_register(ADDR_TRIM_MAP, value);
+    check(value == 8'hff, $sformatf("trim map %b against 11111111", value));
+    read_register(ADDR_TRIM, value);
+    check(value == 8'd3, $sformatf("trim %0d against the middle code 3", value));
+    read_register(ADDR_STATUS, value);
+    check(value[5:2] == 4'b1011, $sformatf("status %b without a count failure", value));
+    for (int k = 0; k < window_passes && k < 8; k++)
+      if (dead) check(window_count[k] == 0, $sformatf("window count %0d through a dead divider", window_count[k]));
+      else check(window_count[k] > window_target() / 2 - window_target() / 8
+                 && window_count[k] < window_target() / 2 + window_target() / 8,
+                 $sformatf("window count %0d against half of %0d", window_count[k], window_target()));
+    cycles(600);
+    check(dut.control.state == FAIL && entries[SEARCH] == window_passes, "calibration restarted after ratio_fail");
+    release dut.check.coh;
+    if (dead) release dut.divider.frequency_hz;
   endtask
 
   // The loop holds fb on the reference while the free divider slips once a reference cycle
@@ -784,6 +893,9 @@ module logic_tb;
     else if (case_name == "count_top") count_top();
     else if (case_name == "dead_band") no_gain(1'b1);
     else if (case_name == "ring_not_started") no_gain(1'b0);
+    else if (case_name == "trim_all_codes") trim_all_codes();
+    else if (case_name == "divider_dead") divider_wrong(1'b1);
+    else if (case_name == "divider_wrong_ratio") divider_wrong(1'b0);
     else begin
       $display("unknown case '%s'", case_name);
       $finish(1);

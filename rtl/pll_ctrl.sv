@@ -55,6 +55,16 @@ module pll_ctrl #(
   localparam int TRIM_CLEAR = SETTLE_CYCLES - 1;
   localparam int TRIM_READ = SETTLE_CYCLES + TRIM_WINDOW + FLAG_SYNC - 1;
   localparam int CHECK_READ = CHECK_WINDOW + FLAG_SYNC;
+  localparam int CHECK_OPEN = CHECK_READ - CHECK_WINDOW;
+
+  // CLOSED-LOOP COUNT
+  // Each closed-loop window counts cnt_clk through the divider over its last 16 cycles against 2N, the search's
+  // target, and fails outside an eighth of it (6 counts at N = 24, 8 at N = 32). The tolerance holds even if the
+  // loop, still pulling in from mid-window after calibration, corrected nothing: there the kept band runs within
+  // half a band step and two search counts of the target, or one band step after a reach step, under 8% at a
+  // 6.9% step, and the window's count reads within one (2% at N = 24). A dead divider reads 0, and one dividing
+  // by 4 or 3 reads a half or two thirds of 2N.
+  localparam int COUNT_TOLERANCE_SHIFT = 3;
 
   // CODES
   localparam logic [2:0] M_MAX = 3'd4;
@@ -284,6 +294,7 @@ module pll_ctrl #(
   logic [15:0] failed_bands, failed_bands_d;
   logic       calibrated, calibrated_d;
   logic       window_failed, window_failed_d;
+  logic       count_failed, count_failed_d;
 
   // DECISION TERMS
   logic [9:0] measured;
@@ -292,7 +303,8 @@ module pll_ctrl #(
   logic [2:0] reach_class;
   logic [9:0] search_target;
   logic [9:0] reach_target;
-  logic [9:0] search_error;
+  logic [9:0] count_error;
+  logic       check_counted;
   logic       search_better;
   logic [6:0] run;
   logic [2:0] run_start;
@@ -316,8 +328,9 @@ module pll_ctrl #(
   assign reach_class = class_of(count_difference[9:0], m_code);
   assign search_target = 10'd4 * (10'd12 + {7'd0, m_code});
   assign reach_target = 10'd16 * (10'd12 + {7'd0, m_code});
-  assign search_error = (measured > search_target) ? measured - search_target : search_target - measured;
-  assign search_better = (step == 3'd0) || (search_error < best_error);
+  assign count_error = (measured > search_target) ? measured - search_target : search_target - measured;
+  assign search_better = (step == 3'd0) || (count_error < best_error);
+  assign check_counted = (count_error <= (search_target >> COUNT_TOLERANCE_SHIFT));
   assign trim_map_final = trim_map | (8'(coherent) << step);
   assign run = longest_run(trim_map_final);
   assign run_start = run[6:4];
@@ -365,6 +378,7 @@ module pll_ctrl #(
     failed_bands_d = failed_bands;
     calibrated_d = calibrated;
     window_failed_d = window_failed;
+    count_failed_d = count_failed;
 
     case (state)
       // Start-up
@@ -396,7 +410,7 @@ module pll_ctrl #(
           count_search_d = measured_saturated;
           if (search_better) begin
             best_band_d = band;
-            best_error_d = search_error;
+            best_error_d = count_error;
           end
           if (step == 3'd3) begin
             state_d = REACH;
@@ -464,8 +478,8 @@ module pll_ctrl #(
           trim_map_d = trim_map_final;
           if (step == 3'd7) begin
             step_d = '0;
-            // No code, a short run, or a run cut by code 0 and code 7 alike
-            if (run_length < 4'(MIN_TRIM_RUN) || run_length == 4'd8) begin
+            // A run of all eight codes keeps its middle code too; the closed-loop count catches a dead divider
+            if (run_length < 4'(MIN_TRIM_RUN)) begin
               ratio_fail_d = 1'b1;
               state_d = FAIL;
             end else begin
@@ -482,18 +496,20 @@ module pll_ctrl #(
         end
       end
 
-      // Coherence window with the loop closed
+      // Coherence window and count with the loop closed
       CLOSE, CHECK: begin
         timer_d = timer + 9'd1;
+        if (timer == 9'(CHECK_OPEN)) count_open_d = count_now;
         if (timer == 9'(CHECK_READ)) begin
           timer_d = '0;
-          if (coherent) begin
+          if (coherent && check_counted) begin
             if (state == CLOSE) state_d = ACQUIRE;
             else state_d = LOCKED;
             check_timer_d = '0;
           end else begin
             locked_d = 1'b0;
             window_failed_d = 1'b1;
+            count_failed_d = !check_counted;
             // A second failure at a band fails the ratio. m changes only by a write, which clears the bands,
             // and a search that alternates between two bands still ends.
             if (failed_bands[band]) begin
@@ -601,6 +617,7 @@ module pll_ctrl #(
       ratio_fail_d = 1'b0;
       failed_bands_d = '0;
       window_failed_d = 1'b0;
+      count_failed_d = 1'b0;
       calibrated_d = 1'b0;
       timer_d = '0;
       step_d = '0;
@@ -647,6 +664,7 @@ module pll_ctrl #(
       failed_bands <= '0;
       calibrated <= 1'b0;
       window_failed <= 1'b0;
+      count_failed <= 1'b0;
     end else begin
       state <= state_d;
       timer <= timer_d;
@@ -677,6 +695,7 @@ module pll_ctrl #(
       failed_bands <= failed_bands_d;
       calibrated <= calibrated_d;
       window_failed <= window_failed_d;
+      count_failed <= count_failed_d;
     end
 
   // OUTPUT DECODE
@@ -805,7 +824,8 @@ module pll_ctrl #(
       ADDR_CONTROL: reg_rdata = {3'd0, override, 1'b0, m_code};
       ADDR_BAND: reg_rdata = {4'd0, band};
       ADDR_TRIM: reg_rdata = {5'd0, trim_code};
-      ADDR_STATUS: reg_rdata = {3'd0, state == STANDBY, window_failed, ratio_fail_q, cal_fail_q, locked_q};
+      ADDR_STATUS: reg_rdata = {2'd0, count_failed, state == STANDBY, window_failed, ratio_fail_q, cal_fail_q,
+                                locked_q};
       ADDR_STATE: reg_rdata = {4'd0, state};
       ADDR_COUNT_SEARCH: reg_rdata = count_search;
       ADDR_COUNT_LOW: reg_rdata = count_low_read;

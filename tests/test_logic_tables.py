@@ -55,6 +55,7 @@ def rtl_tables(text):
     if not target:
         raise TableError("no reach target")
     return {"REACH_WINDOW": integer(text, "REACH_WINDOW"), "SEARCH_WINDOW": integer(text, "SEARCH_WINDOW"),
+            "CHECK_WINDOW": integer(text, "CHECK_WINDOW"),
             "MINIMUM_DIFFERENCE": integer(text, "MINIMUM_DIFFERENCE"),
             "GAIN_THRESHOLDS": tuple(thresholds), "PUMP_TABLE": table,
             "reach_target": lambda m: int(target.group(1)) * (int(target.group(2)) + m)}
@@ -77,6 +78,11 @@ def test_gain_thresholds_match(rtl):
 def test_windows_match(rtl):
     assert rtl["REACH_WINDOW"] == calibration.REACH_WINDOW
     assert rtl["SEARCH_WINDOW"] == calibration.SEARCH_WINDOW
+
+
+# The closed-loop count is judged against the search's target, so the two windows must be as long
+def test_check_window_is_the_search_window(rtl):
+    assert rtl["CHECK_WINDOW"] == rtl["SEARCH_WINDOW"]
 
 
 def test_minimum_difference_matches(rtl):
