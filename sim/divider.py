@@ -28,7 +28,7 @@ MODEL_SPAN = 0.192
 
 # TRIM RULE
 # As rtl/pll_ctrl.sv: the longest run of locking codes, the earlier of two equal runs, its middle code or the
-# lower of two; ratio_fail for no code, a run shorter than MIN_TRIM_RUN, or all eight codes.
+# lower of two, all eight codes included; ratio_fail for no code or a run shorter than MIN_TRIM_RUN.
 TRIM_CODES = 8
 MIN_TRIM_RUN = 3
 
@@ -271,8 +271,6 @@ def trim_code(locks):
     length = max((len(run) for run in "".join("1" if lock else "0" for lock in locks).split("0")), default=0)
     if length == 0:
         raise RatioFail("no trim code locks")
-    if length == TRIM_CODES:
-        raise RatioFail("every trim code locks, so the run is cut by code 0 and code 7")
     if length < MIN_TRIM_RUN:
         raise RatioFail(f"the longest run of locking codes is {length}, under {MIN_TRIM_RUN}")
     return longest_run_middle(locks)

@@ -203,12 +203,13 @@ def test_worst_of_nothing_fails():
     ([0, 1, 1, 1, 1, 1, 1, 1], 4),
     ([1, 1, 1, 0, 1, 1, 1, 0], 1),
     ([1, 1, 0, 1, 1, 1, 0, 0], 4),
+    ([1] * 8, 3),
 ])
 def test_middle_code(locks, code):
     assert divider.trim_code(locks) == code
 
 
-@pytest.mark.parametrize("locks", [[0] * 8, [1] * 8, [0, 0, 1, 1, 0, 0, 1, 0]])
+@pytest.mark.parametrize("locks", [[0] * 8, [0, 0, 1, 1, 0, 0, 1, 0]])
 def test_trim_fails_as_the_logic_does(locks):
     with pytest.raises(RatioFail):
         divider.trim_code(locks)

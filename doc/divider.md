@@ -22,8 +22,8 @@ up to three at once (Sweeps outside CI):
    the input's moves by less than 0.1 output cycle over the last 1.0 ns of its hold. Each code that did not
    lock and sits inside or next to a run of locking codes then runs again on its own, from rest, for 4.0 ns,
    and is judged over its last 1.0 ns (below, "The trim's holds"). The code kept is the logic's
-   (`rtl/pll_ctrl.sv`): the middle of the longest run of locking codes, the lower of two, and ratio_fail for
-   no code, a run under three codes, or all eight.
+   (`rtl/pll_ctrl.sv`): the middle of the longest run of locking codes, the lower of two, all eight codes
+   included, and ratio_fail for no code or a run under three codes.
 3. **Edges.** At each control point of the band, with the kept code, a down chirp and an up chirp of the
    injection, each starting at f_vco (below), give f_lo and f_hi.
 4. **Seeds.** mmsamples netlists with `delvtrand` drawn at vthsigma on every divider device and on the 15
