@@ -81,11 +81,12 @@ rows in `signoff run signoff/crossings.toml`.
 After rst_n is released, `pll_ctrl` starts the bias, regulator, VCO, divider and pump, searches the band at
 mid-window, checks that the band reaches the target at both ends of the window and reads its gain class, and
 tries every trim code with injection on. It then closes the loop, checks the divide ratio over a coherence
-window and raises locked once lk has held for 128 consecutive reference cycles. The output frequency is set by
-m in the control register, which restarts calibration. A calibration that cannot succeed raises cal_fail, and
-a divider that will not lock at the right ratio raises ratio_fail. In standby the VCO, divider and pump stop
-with band, trim and filter voltage kept. After a finished calibration the exit relocks from them without a new
-band search, and standby during calibration starts again from the beginning.
+window and a count of the divider's output, and raises locked once lk has held for 128 consecutive reference
+cycles. The output frequency is set by m in the control register, which restarts calibration. A calibration that
+cannot succeed raises cal_fail, and a divider that will not lock at the right ratio raises ratio_fail. In
+standby the VCO, divider and pump stop with band, trim and filter voltage kept. After a finished calibration the
+exit relocks from them without a new band search, and standby during calibration starts again from the
+beginning.
 
 ## Register map
 
@@ -94,7 +95,7 @@ band search, and standby during calibration starts again from the beginning.
 | 0x0 | control | [2:0] m, [3] recalibrate, [4] override | read, write | m above 4 is written as 4; recalibrate reads 0; any write restarts calibration |
 | 0x1 | band | [3:0] | read, write | reads the band in use; a write sets the override band and restarts calibration |
 | 0x2 | trim | [2:0] | read, write | reads the trim in use; a write sets the override trim and restarts only with override set |
-| 0x3 | status | [0] locked, [1] cal_fail, [2] ratio_fail, [3] window failed, [4] standby | read | |
+| 0x3 | status | [0] locked, [1] cal_fail, [2] ratio_fail, [3] window failed, [4] standby, [5] count failed | read | [5] set when the last failed closed-loop window missed its count |
 | 0x4 | state | [3:0] | read | 0 start, 1 search, 2 reach, 3 trim, 4 closing window, 5 acquire, 6 locked, 7 window in lock, 8 standby, 9 wake, 10 failed |
 | 0x5 | search count | [7:0] | read | last 16-cycle count of the band search, saturating at 255 |
 | 0x6 | low count | [7:0] | read | bits 7 to 0 of the last 64-cycle count at preset 1 |

@@ -408,6 +408,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Pump charge booked at the pulse's end.** The pump model added a whole up pulse to the filter in the step where it ended, so a saturated 4 ns pulse arrived as four times its current in one 250 ps step. In the lock-loss case vctrl overshot to the rail and the VCO's range assertion fired. The pump now books the charge of a running pulse at every step.
 - **Register write lost after reset.** A write in the cycle after rst_n rose was dropped, because the reset synchroniser holds the logic for two more cycles. The bench waits three cycles before its first write; the register map notes the rule.
 - **Forced band step found no band at the typical fit.** The model bench top's `+band_step=1` first moved the kept band to a neighbour whose preset span missed the target, but with the model bench's typical fit band 5 reaches the target and band 3's low count sits within a count of it, so no neighbour qualified and the run failed. The top now moves to the nearest band that misses the target by more than a count next to one that reaches it, band 6 from band 4 there, and the logic steps once, to band 5.
+- **Bench forces on the model's nets.** The first dead-divider case forced pll_model's divider frequency and coh, which Icarus refuses at elaboration for a variable that a module output drives, and Icarus takes a force of a real by an expression at its value once. The case now forces the divider and check divider models' own variables, and the wrong-ratio case runs the divider at a quarter of the VCO through its mismatch instead.
 
 ## Logic layout
 - **Derate lost after synthesis.** The first SDC set the 5% derate itself, but the flow's write_sdc leaves derates out of every SDC it writes, so placement, the clock tree and routing repaired timing without it. The derate now sits in `flow/derate.tcl`, which every step that repairs timing and the slack report source.

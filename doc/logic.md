@@ -2,15 +2,16 @@
 
 `pll_ctrl` (`rtl/pll_ctrl.sv`) starts the loop, calibrates the band and the divider's trim, closes the loop,
 watches lock and coherence, handles standby and holds the register block. It runs on the 250 MHz reference;
-a second clock, cnt_clk (VCO / 8), runs only the frequency counter. Every output but reg_rdata is a register,
-and the block controls are decoded from the next state, so the analog blocks see no glitches.
+a second clock, cnt_clk (VCO / 8 while the divider divides by 2), runs only the frequency counter. Every output
+but reg_rdata is a register, and the block controls are decoded from the next state, so the analog blocks see no
+glitches.
 
 ## Ports
 
 | Port | Direction | Meaning |
 |---|---|---|
 | clk, rst_n | in | reference clock; asynchronous reset, released through a two-stage synchroniser |
-| cnt_clk | in | divm's input over 4: VCO / 8 with sel = 1 |
+| cnt_clk | in | divm's input over 4: the check divider's VCO / 8 with sel = 1, the divider's output over 4 with sel = 0 |
 | lk | in | phase error within about 250 ps this cycle |
 | coh[1:0] | in | chkdiv's sticky change flags: 1 when the bit changed since the last coh_clr |
 | standby | in | stop the loop and keep its state |
@@ -62,7 +63,7 @@ windows) periods of cnt_clk.
 | reach check | 144 | the kept band at preset 1, then preset 3: 4 settling, 64 counting and 4 synchronising cycles each |
 | one band step, when needed | 144 | the reach check again at the stepped band |
 | trim | 112 | codes 0 to 7 with inj_en high at preset 2: 4 settling (coh_clr in the last), 8 window and 2 flag synchronising cycles each |
-| closed-loop window | 19 | preset off, sel = 0, pfd_en high and div_rst released on one edge; coh_clr, 16 window cycles, 2 synchronising |
+| closed-loop window | 19 | preset off, sel = 0, pfd_en high and div_rst released on one edge; coh_clr, 16 window cycles, 2 synchronising; the count over the last 16 |
 | acquisition | at least 128 from the loop's closing | locked after lk has been set for 128 consecutive cycles |
 
 Against the plan's table, the reach check takes 144 cycles rather than 64 and the trim 112 rather than 96.
@@ -115,9 +116,11 @@ or an override applies.
 
 **Trim.** Every code is tried with injection on at mid-window. A code locks when at least one coh flag stayed
 clear over its window, since one sampler can sit on its data's transition while the divider is locked. The
-longest run of locking codes is kept, and its middle code is used (the lower of two). ratio_fail is raised
-when no code locks, when the run is shorter than `MIN_TRIM_RUN` (a parameter, 3: half of the five-code run
-that the nominal model gives), or when all eight codes lock, which leaves the run cut by code 0 and 7.
+longest run of locking codes is kept, and its middle code is used (the lower of two). A run of all eight codes
+keeps code 3 the same way: at slow_hot the divider's locking range spans the whole trim. ratio_fail is raised
+when no code locks or when the run is shorter than `MIN_TRIM_RUN` (a parameter, 3: half of the five-code run
+that the nominal model gives). A dead divider also reads as eight locking codes, since its samplers get no edge
+to set a flag; the closed-loop count below catches it.
 
 ## Closed loop and lock
 
@@ -126,14 +129,38 @@ that the nominal model gives), or when all eight codes lock, which leaves the ru
 - The lock timeout counts from the loop's closing. After 400 cycles without lock it raises cal_fail and the
   logic stops; calibration does not restart.
 - In lock, 4 consecutive cycles without lk clear locked and rerun the band search, reach check and trim.
-- A failed window clears locked, sets the window-failed status bit and reruns the band search, reach check
-  and trim. A second failure at a band whose window has failed before raises ratio_fail.
+- A window fails when both flags were set or when its count misses the target (below). A failed window clears
+  locked, sets the window-failed status bit, sets the count-failed bit if the count missed, and reruns the band
+  search, reach check and trim. A second failure at a band whose window has failed before raises ratio_fail.
 
 The last rule keeps every band that failed since the last register write, not only the last one. With the
 divider's tracking worse than the VCO's (`window_fails_twice`), the search kept band 5 and then band 4, whose
 counts at mid-window sit either side of the target, and ratio_fail came on the third pass. A rule on the last
 band alone would have retried for as long as the search alternated. m changes only by a write, which clears
 the record.
+
+**Closed-loop count.** With sel = 0, cnt_clk comes through the injection-locked divider and divm's first stages,
+so the counter that the search and the reach check use counts the divider's output over 4. Every closed-loop
+window counts it over its last 16 cycles, opened two cycles in, when the count that has crossed into the reference
+domain was made after sel switched, and compares the count with 2N = 4 (12 + m), the search's target. A count that
+misses 2N by more than an eighth of it (6 at N = 24, 8 at N = 32) fails the window. The tolerance holds even if
+the loop, still pulling in from mid-window after calibration, corrected nothing: the kept band runs there within
+half a band step and two search counts of the target, or one band step after a reach step, under 8% at a 6.9%
+step, and the window's count reads within one (2% at N = 24). A dead divider counts 0, and one dividing by 4 or 3
+counts a half or two thirds of 2N. A ratio within the tolerance, such as the 16/17 of `beat_250mhz`, is left to
+the flags. The count adds no cycle to the window.
+
+The count sees a wrong ratio only while the VCO cannot follow it. Once the loop has pulled in, it holds the
+divider's output at M times the reference whatever the divider's ratio, and every window counts 2N within a count,
+the first after calibration included (Bench, below). The window right
+after calibration is where the check works: the VCO still runs near its calibrated frequency, and the band, chosen
+through the check divider, reaches about 10% either side of it, far short of the factor of two that a divide by 4
+would need. In lock the count catches only a divider that stopped.
+
+A missed count takes the same path as a failed coherence window, a rerun and then ratio_fail, rather than
+ratio_fail at once, so that the plan's rule stays one rule: a second failure of the closed-loop window at the same
+band and m raises ratio_fail. A dead divider therefore costs one more calibration, about 370 cycles, before
+ratio_fail.
 
 ## Standby
 
@@ -159,7 +186,7 @@ write to the trim or class register with override set.
 | 0x0 | control | [2:0] m, [3] recalibrate, [4] override | read, write | m above 4 is written as 4; recalibrate reads 0; any write restarts calibration |
 | 0x1 | band | [3:0] | read, write | reads the band in use; a write sets the override band and restarts calibration |
 | 0x2 | trim | [2:0] | read, write | reads the trim in use; a write sets the override trim and restarts only with override set |
-| 0x3 | status | [0] locked, [1] cal_fail, [2] ratio_fail, [3] window failed, [4] standby | read | |
+| 0x3 | status | [0] locked, [1] cal_fail, [2] ratio_fail, [3] window failed, [4] standby, [5] count failed | read | [5] set when the last failed closed-loop window missed its count |
 | 0x4 | state | [3:0] | read | 0 start, 1 search, 2 reach, 3 trim, 4 closing window, 5 acquire, 6 locked, 7 window in lock, 8 standby, 9 wake, 10 failed |
 | 0x5 | search count | [7:0] | read | last 16-cycle count of the band search |
 | 0x6 | low count | [7:0] | read | bits 7 to 0 of the last 64-cycle count at preset 1 |
@@ -209,14 +236,15 @@ coh sampled at the reference rate would read steady.
 runs each case as its own `vvp` run with `+case=NAME`, and runs the reset test `benches/logic_reset_tb.sv`,
 which sweeps every output and every read address in reset and after release. It works in `build/logic/`, or
 `$SIGNOFF_DIR` under signoff, and exits non-zero when a compile or a run fails or a result is missing. It prints
-`failures`, `cases` and `reset_unknowns`, and the cold start of `cold_n32`. Each case also fails on any
-output bit that is unknown after reset, on any model assertion, and on any cycle in which icp is not the table's
-code at the band and class in use. After every high count the bench also checks the logic's decision against the
-reach check's rules, computed from the logic's own two counts. `CASE_SETTINGS` in `benches/logic.py` passes a
-case its model parameters as plusargs; the other cases set them in the bench.
+`failures`, `cases` and `reset_unknowns`, and the cold start of `cold_n32`. Each case also fails on any output bit
+that is unknown after reset, on any model assertion, and on any cycle in which icp is not the table's code at the
+band and class in use. After every high count the bench also checks the logic's decision against the reach check's
+rules, computed from the logic's own two counts, and after every closed-loop window its decision against the
+window's rule, computed from the logic's own count and flags. `CASE_SETTINGS` in `benches/logic.py` passes a case
+its model parameters as plusargs; the other cases set them in the bench.
 
-Results from `python3 -m benches.logic` (model, nominal parameters except as listed), 22 s of wall time on the
-whole bench:
+Results from `signoff sim signoff/pll.toml logic --out build/logic_run` (model, nominal parameters except as
+listed), 21 s of wall time on the whole bench:
 
 | Case | Condition | Checks | Failed |
 |---|---|---|---|
@@ -240,6 +268,9 @@ whole bench:
 | count_top | vco_fastest_ghz 70.5 | band 15 counts 889 and 1015 against 256: cal_fail there after one pass, no step, no class; both counts within one of the model's through the read port; the search count reads band 15's 235; the logic's class agrees with the rule at every difference from 1 to 1023 and every m | 0 |
 | dead_band | vco_gain_per_v 0 | band 4 counts 266 and 266: cal_fail after the first pass, no class, loop never closed in 600 more cycles | 0 |
 | ring_not_started | vco_fastest_ghz 0 | band 8 counts 0 and 0: the same | 0 |
+| trim_all_codes | ilfd_lock_share 0.2 | every code locks: trim map 11111111, trim 3; one search, window count 64; lock as in cold_n32 | 0 |
+| divider_dead | divider output held at 0 Hz, flags held clear | trim map 11111111, trim 3; every window counts 0 and fails on its count; ratio_fail from the closed-loop window after two or three calibrations (here bands 5, 4, 5), at a band that had failed before; status count failed; no lock, no restart | 0 |
+| divider_wrong_ratio | ilfd_injection 0, ilfd_mismatch -0.485 (the divider free at a quarter of the VCO's curve at code 3), flags held clear | the same, with each count within an eighth of 2N of half of 2N (here 35, 37, 37 against 64 at bands 5, 4, 4) | 0 |
 
 A class the model's counts can read is one that the rule gives for a difference of the model's two counts (its
 curve at the pump's preset levels, 0.29 and 0.71 of vdd, over 64 cycles of 4 ns at VCO / 8) with each count
@@ -251,12 +282,18 @@ counter's top. The logic must read both counts whole and decide that the target 
 low count: cal_fail at band 15 with a positive difference, no step and no class. With 8-bit counts it would
 have read 255 twice and failed on the difference instead.
 
-The bench reports failures = 0, cases = 20 and reset_unknowns = 0. `+trace` prints each state change of a
-case with its band, trim and class, and each reach pass's counts.
+The bench reports failures = 0, cases = 23 and reset_unknowns = 0, and cold_n32's cold start is unchanged by the
+count (450 cycles, 1.800 us). `+trace` prints each state change of a case with its band, trim and class, each
+reach pass's counts, and each closed-loop window's count and flags.
 
 The fault `tests/faults/coherence_both_flags.patch` makes a code lock only when both flags stayed clear. On a
-patched copy the bench reported 19 failures, among them no lock in `coh_random_bit` and a trim map short of its
-edge codes in the cold starts.
+patched copy in a temporary folder, `signoff sim signoff/pll.toml logic` reported logic_bench 19, missed, among
+them no lock in `coh_random_bit` and a trim map short of its edge codes in the cold starts.
+
+The dead and wrong-ratio dividers hold the flags clear by force: a divider with no output gives its samplers no
+edge, and one at VCO / 4 samples VCO / 2 on every second cycle, at one phase, but the model's samplers assume a
+divide by 2 and would set the flags. Every case run by hand with `+trace` on the same build: with the divider
+at 2, every window counted 64 or 65 at N = 32 and 48 at N = 24, whether its flags passed or not.
 
 `benches/model_tb.sv`, the model bench's top, takes `+band_step=1` to force one band step. Just after the search
 hands over, it moves the band register to the nearest band whose span over the presets misses the target by more
@@ -278,8 +315,9 @@ Compiled by hand with the sources `benches/model.py` uses:
 
 ## Synthesis
 
-Yosys 0.69 reads the RTL with read_slang with no warnings; a generic `synth` gives 230 flip-flops and 1874 cells.
-The same run on the RTL before the gain class gave 219 flip-flops and 1526 cells.
+Yosys 0.69 reads the RTL with read_slang with no warnings; a generic `synth -top pll_ctrl` gives 231 flip-flops
+and 1876 cells. The same run on the RTL before the closed-loop count gave 230 flip-flops and 1839 cells, and
+before the gain class 219 flip-flops and 1526 cells.
 
 ## Layout
 
@@ -301,19 +339,21 @@ period, either side.
 slow and fast corners together (CORNERS = slow fast) with 20 ps of setup and hold margin. The flow's write_sdc
 drops the derate, so every step that repairs timing sources `flow/derate.tcl` before it starts.
 
-Figures from `signoff sim signoff/pll.toml flow` (routed layout, two threads):
+Figures from `signoff sim signoff/pll.toml flow --out build/flow_run` (routed layout, two threads):
 
 | Figure | Value |
 |---|---|
-| placed cells (172 taps and 232 ties among them), flip-flops | 2316, 230 |
-| cell area (um^2), core utilisation | 267.5, 49% |
+| placed cells (170 taps and 233 ties among them), flip-flops | 2291, 231 |
+| cell area (um^2), core utilisation | 263.5, 50% |
 | routing violations | 0 |
-| worst setup slack, slow / fast (ns) | 0.370 / 0.704 |
-| worst hold slack, slow / fast (ns) | 0.053 / 0.023 |
-| power with ref at 250 MHz and cnt_clk at 1.0 GHz, slow / fast (mW) | 0.18 / 0.29 |
-| flow time (minutes) | 5.2 |
+| worst setup slack, slow / fast (ns) | 0.350 / 0.701 |
+| worst hold slack, slow / fast (ns) | 0.051 / 0.022 |
+| power with ref at 250 MHz and cnt_clk at 1.0 GHz, slow / fast (mW) | 0.27 / 0.44 |
+| flow time (minutes) | 6.1 |
 
-The worst setup path is the count's 10-bit increment at 1.0 GHz; the reference domain has 1.77 ns to spare at
-the slow corner. The power is the flow's estimate at its default switching activity. The flow's `make lvs`
-fails as installed, so the layout has no LVS; the flow's GDS, DEF and ODB stay in `build/`, and
-`make layout-plot` draws `doc/layout.png` from the GDS with `flow/plot.py`.
+The worst setup path is the count's 10-bit increment at 1.0 GHz; the reference domain has 1.61 ns to spare at the
+slow corner. The power is the flow's estimate at its default switching activity. The table before the closed-loop
+count, from a run on an earlier RTL, gave 0.18 / 0.29 mW; the flow has not run on the RTL just before the count,
+so the count's share of the rise is not known. The flow's `make lvs` fails as installed, so the layout has no LVS;
+the flow's GDS, DEF and ODB stay in `build/`, and `make layout-plot` draws `doc/layout.png` from the GDS with
+`flow/plot.py`.
