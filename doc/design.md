@@ -321,8 +321,8 @@ before its reference edge and charge moves between C1 and C2 through R.
 
 `benches/model.py` (the `model` bench, `make model CORNER=tt`) measures the blocks at the corner, analyses the
 loop, budgets the noise and runs the real-number model with the measured parameters. Every figure comes from
-runs made in the same call; its ngspice runs go one after another. The bench holds the steps of the model's
-build, in this order, and the measurements live in one module a block kind:
+runs made in the same call. The bench holds the steps of the model's build, in this order, and the
+measurements live in one module a block kind:
 
 1. The oscillator (`sim/oscillator.py`): every band at mid-window, the gain of the bands that bracket each
    output frequency, the reach check's counts and the loops the logic can choose, and the VCO model's fit.
@@ -334,6 +334,21 @@ build, in this order, and the measurements live in one module a block kind:
 
 Netlist reading, deck building and the reading of echoed values and solutions are shared by these modules and
 by the spur, loop and divider benches (`sim/block_decks.py`).
+
+The runs go side by side where one does not need another, each deck in files of its own:
+
+- The VCO runs are split into five decks by turns, and the seeds' pump decks and the model runs go five at a
+  time.
+- The divider's chirp and the ring's noise runs go on a thread of their own from the pump run's start, and the
+  detector beside the seeds once the pump run has written its parked solution.
+- One worker at a time runs at the machine's priority; the others, and the thread beside the pump, run ngspice
+  at a niceness of 15, so that they take only the cores that the other benches leave idle.
+
+Every transient and operating point starts from its own deck's state, so the split moves no figure: at tt the bench
+printed the same 197 figures before and after, CPU minutes aside, and its wall time fell from 9.5 to 4.3 minutes
+with three workers and one other bench on the machine (`signoff sim signoff/pll.toml model --corner tt`, schematic
+and model). The spur bench runs its seeds the same way, and gave the same 194 figures in 3.3 minutes against 5.8 at
+tt (`signoff sim signoff/pll.toml spur --corner tt`, schematic).
 
 | Run | Blocks | What it measures |
 |---|---|---|
@@ -640,8 +655,11 @@ points, sign kept.
   mend to try next. The servo's loop with 0.5 pF was not run.
 - **The en exit.** bias_p slews from vdd at the reference amplifier's tail over its 0.5 pF, so after standby both
   currents are still off 9 ns after en rises, and from a cold start they run 2.9 to 9.4 times their level at 3 and
-  9 ns (pump block deck at tt, `python3 -m sim.deck benches/cp.sp --corner tt`); the weak-inversion pump was
-  within 3.5% at 9 ns. The relock model does not include it.
+  9 ns; the weak-inversion pump was within 3.5% at 9 ns. The logic's wake keeps the detector off for 32 ns after
+  en (architecture plan, Standby), and the pump's block deck now reads each current there too (`*_32ns_pct`). 32 ns after en both
+  currents are within 0.001% of their settled value at tt, after standby and from a cold start
+  (`python3 -m sim.deck benches/cp.sp --corner tt`, schematic), against the plan's 10%, so the relock's loop
+  starts on a settled pump.
 - **The bottom of the window at ss.** The nmos pairs of the buffer and the servo starve near 0.15 V at ss, as
   the buffer's did before (failure notes, Pump amplifiers starve at the bottom of the window at ss).
 - **The cost.** The model bench took 12.1 to 21.9 CPU minutes a corner and the spur bench 6.2 to 6.9 in that
