@@ -315,3 +315,21 @@ Review of the pump over mismatch and of the plan for the fractional mode
        (297 devices) meets both loop rows with every seed's pump, 6.76 to 12.73 MHz and 62.0 deg at worst
        (pump notes, clean-clone ``.ci/run`` on 317ca22). The whole deck holds 799 devices, over the plan's 300
        as it was before.
+   * - DR40
+     - The five signed-off points do not bound the divider's offset: at (ff, 0.70 V, -40 C) the chirp at trim 4
+       centres 15% above half the VCO, only codes 0 to 2 lock, and the 6 GHz bands end in ratio_fail.
+     - Blocks divider ratio and cold start between the corners
+     - Sweep the divider's offset over the 27 points of process, supply and temperature, centre the trim on
+       that spread, and sign off the sweep's worst point once the trim holds there.
+     - Not covered yet: the sweep and the centred trim are not built, and ``divider_fast_cold`` stays on the
+       pending list.
+   * - DR41
+     - At slow_hot band 5 locks at all eight trim codes, and the rule that took such a run for a dead divider
+       ends calibration in ratio_fail.
+     - Blocks cold start at slow_hot
+     - A run of all eight codes keeps its middle code; a dead or wrong-ratio divider is caught by the
+       closed-loop window's count of cnt_clk against 2N.
+     - ``logic`` bench: ``trim_all_codes`` keeps code 3 and locks, ``divider_dead`` and
+       ``divider_wrong_ratio`` end in ratio_fail through the closed-loop count (logic notes). The model bench's
+       runs at all five points give the same cold start and relock under the new rule. The divider bench does
+       not run at the crossings yet.
