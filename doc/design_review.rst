@@ -330,6 +330,7 @@ Review of the pump over mismatch and of the plan for the fractional mode
      - A run of all eight codes keeps its middle code; a dead or wrong-ratio divider is caught by the
        closed-loop window's count of cnt_clk against 2N.
      - ``logic`` bench: ``trim_all_codes`` keeps code 3 and locks, ``divider_dead`` and
-       ``divider_wrong_ratio`` end in ratio_fail through the closed-loop count (logic notes). The model bench's
-       runs at all five points give the same cold start and relock under the new rule. The divider bench does
-       not run at the crossings yet.
+       ``divider_wrong_ratio`` end in ratio_fail through the closed-loop count (logic notes). The model's runs,
+       rerun with each of the five points' settings from the model bench of a clean-clone ``.ci/run`` on 4134b86,
+       give the same cold start, relock and forced band step under the new rule. The divider bench does not run
+       at the crossings yet.
