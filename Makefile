@@ -155,9 +155,9 @@ unit:
 # outside the folder that signoff empties, and is printed after the main run's. Both always run, and the target
 # fails when either fails.
 # The main run takes SIGNOFF_JOBS cores, more than the machine has, so that every bench at every corner starts
-# at once and the loop bench's long chain of runs is not queued behind the others; the benches' extra workers run
-# in the background (sim/spice.py), so the machine shares its cores among the chains. Each of the five faults then
-# gets SIGNOFF_JOBS / 5 cores, and its corners run side by side.
+# at once and the loop bench's long chain of runs is not queued behind the others; the benches that run several
+# decks at a time give way to the chains (sim/decks.py, yield_cores). Each of the five faults then gets
+# SIGNOFF_JOBS / 5 cores, and its corners run side by side.
 SIGNOFF_JOBS ?= 18
 
 signoff:

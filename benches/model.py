@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import logic
-from sim import calibration, decks, detector, divider, loop_analysis, noise_budget, oscillator, pump, spice, spur
+from sim import calibration, decks, detector, divider, loop_analysis, noise_budget, oscillator, pump, spur
 from sim.block_decks import ModelError, OutOfRange, filter_values, header_parameters, in_order
 from sim.divider import DividerError
 from sim.loop_analysis import Loop, LoopError
@@ -27,9 +27,9 @@ NOISE_GRID = np.logspace(3, 9, 601)
 MODEL_TRIM_STEP = 0.03
 MODEL_INJECTION_SHIFT = 0.02
 
-# The VCO's decks and the seeds' pump decks run this many at a time, all but one in the background, where they
-# take only idle cores; the divider, the ring's noise runs and the detector go beside them in the background too.
-# The faults stage leaves most cores idle, and there the bench's wall time sets the stage's.
+# The VCO's decks and the seeds' pump decks run this many at a time; the divider, the ring's noise runs and the
+# detector go beside them. The faults stage leaves most cores to the few benches that it reruns, and there their
+# wall time sets the stage's.
 WORKERS = 5
 
 # Standby of the relock case
@@ -41,12 +41,6 @@ LOCK_WAIT_CYCLES = 2000
 
 # The models and the bench that runs them, compiled as the logic bench compiles its own
 MODEL_BENCH = "benches/model_tb.sv"
-
-
-def backgrounded(function):
-    """function() with its ngspice runs in the background (sim/spice.py)."""
-    with spice.background():
-        return function()
 
 
 # PUMP
@@ -302,6 +296,7 @@ def main():
         print("model: --workers takes 1 or more", file=sys.stderr)
         return 1
 
+    decks.yield_cores()
     opened = decks.open_bench("model", arguments.corner, wiring=False)
     if opened is None:
         return 1
@@ -328,12 +323,11 @@ def main():
                   f"band step, so the model's range stays the window's", file=sys.stderr)
 
         # DIVIDER AND RING NOISE, BESIDE THE PUMP
-        # Neither needs the pump, so they run in the background on a thread of their own while the pump's decks run
+        # Neither needs the pump, so they run on a thread of their own while the pump's decks run
         with ThreadPoolExecutor(max_workers=2) as beside:
             divider_and_ring = beside.submit(
-                backgrounded, lambda: (divider.divider_run(folder, vdd, noise_band, noise_voltage,
-                                                           NOISE_RATIO * REFERENCE_HZ),
-                                       ring_noise_runs(folder, netlist, parameters, noise_curve, noise_voltage)))
+                lambda: (divider.divider_run(folder, vdd, noise_band, noise_voltage, NOISE_RATIO * REFERENCE_HZ),
+                         ring_noise_runs(folder, netlist, parameters, noise_curve, noise_voltage)))
 
             # PUMP
             codes = sorted(set(loop_codes(found)) | {0, 15})
@@ -346,8 +340,7 @@ def main():
 
             # DETECTOR AND THE PUMP OVER THE MISMATCH SEEDS
             # The detector starts from the nominal pump's parked solution, so it runs once the pump run is done
-            detector_pulses = beside.submit(backgrounded, lambda: detector.detector_run(folder, vdd, noise_code,
-                                                                                         noise_voltage))
+            detector_pulses = beside.submit(detector.detector_run, folder, vdd, noise_code, noise_voltage)
             seeds = seed_pumps(folder, netlist, parameters, noise_code, noise_voltage, loop_codes(found),
                                pump_voltages, arguments.workers)
             pulses = detector_pulses.result()

@@ -33,8 +33,8 @@ STEP_LIMITS = ("2p", "1p")
 # through the two runs to where the charge is zero.
 OFFSET_RERUN = 50e-12
 
-# Seeds run this many at a time, each in files of its own, all but one in the background, where they take only
-# idle cores. The faults stage leaves most cores idle, and there the bench's wall time sets the stage's.
+# Seeds run this many at a time, each in files of its own. The faults stage leaves most cores to the few benches
+# that it reruns, and there their wall time sets the stage's.
 WORKERS = 5
 
 
@@ -161,6 +161,7 @@ def main():
         print("spur: --workers takes 1 or more", file=sys.stderr)
         return 1
 
+    decks.yield_cores()
     opened = decks.open_bench("spur", arguments.corner, wiring=False)
     if opened is None:
         return 1

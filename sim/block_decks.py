@@ -1,11 +1,10 @@
 import math
-import queue
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from sim import decks
-from sim.spice import background, in_background, run_deck
+from sim.spice import run_deck
 
 
 class ModelError(RuntimeError):
@@ -81,29 +80,12 @@ def simulate(folder, name, lines):
 
 
 def in_order(run, items, workers):
-    """run(item) for every item, workers at a time, the results in the items' order. The first worker's runs go at
-    the caller's priority and the others' in the background; called from the background, all go there. A failure
-    is raised as a serial run would raise it, the first in that order; the items not yet started are dropped."""
+    """run(item) for every item, workers at a time, the results in the items' order. A failure is raised as a
+    serial run would raise it, the first in that order; the items not yet started are dropped."""
     if not isinstance(workers, int) or workers < 1:
         raise ModelError(f"{workers} workers: at least one is needed")
-    inherited = in_background()
-    slots = queue.PriorityQueue()
-    for slot in range(workers):
-        slots.put(slot)
-
-    # An item takes the lowest free slot, so the first worker's slot is busy while items are left
-    def slotted(item):
-        slot = slots.get()
-        try:
-            if slot == 0 and not inherited:
-                return run(item)
-            with background():
-                return run(item)
-        finally:
-            slots.put(slot)
-
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(slotted, item) for item in items]
+        futures = [pool.submit(run, item) for item in items]
         try:
             return [future.result() for future in futures]
         except BaseException:

@@ -66,6 +66,19 @@ def under_signoff():
     return "SIGNOFF_DIR" in os.environ
 
 
+# BENCH PRIORITY
+# signoff starts every bench at every corner at once. The benches that run several decks at a time (model and
+# spur) lower their priority by this much under signoff, so that the loop and divider benches' single chains of
+# runs keep their cores while those benches take the rest; in the faults stage they have the cores to themselves.
+SIDE_BY_SIDE_NICENESS = 10
+
+
+def yield_cores():
+    """Lower this process's priority, and its runs', under signoff."""
+    if under_signoff():
+        os.nice(SIDE_BY_SIDE_NICENESS)
+
+
 CORNER_HELP = "a corner or crossing of sim/spice.py; signoff's own when unset"
 
 

@@ -2,9 +2,7 @@ import os
 import re
 import shutil
 import subprocess
-import threading
 import tomllib
-from contextlib import contextmanager
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -144,40 +142,12 @@ def step_vanished(text):
     return 0 <= step < 1e-20
 
 
-# BACKGROUND RUNS
-# A bench's extra workers run ngspice at this niceness, so that they take only the cores that the machine's other
-# runs leave idle. signoff starts every bench at every corner at once, and an extra worker at the common priority
-# would take cores from the benches whose runs must go one after another.
-BACKGROUND_NICENESS = 15
-_thread = threading.local()
-
-
-def in_background():
-    return getattr(_thread, "background", False)
-
-
-@contextmanager
-def background():
-    """The ngspice runs that this thread starts inside go at BACKGROUND_NICENESS."""
-    before = in_background()
-    _thread.background = True
-    try:
-        yield
-    finally:
-        _thread.background = before
-
-
-def ngspice_command(deck):
-    command = ["ngspice", "-b", str(deck)]
-    return ["nice", "-n", str(BACKGROUND_NICENESS)] + command if in_background() else command
-
-
 def run_deck(deck, run_dir, log_name=None):
     """Run one deck with ngspice in run_dir and return its log."""
     deck = Path(deck).resolve()
     run_dir = Path(run_dir)
     log_path = run_dir / (log_name or deck.stem + ".log")
-    result = subprocess.run(ngspice_command(deck), cwd=run_dir,
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=run_dir,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     log_path.write_text(result.stdout)
     if result.returncode != 0:

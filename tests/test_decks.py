@@ -77,3 +77,15 @@ def test_deck_on_a_subdeck_kicks_only_its_rings():
     assert re.search(r"^Xpll .* pll_vco$", text, re.MULTILINE)
     assert "xilfd" not in text
     assert "xpll.xilfd.x" in decks.deck_text("pll", [], ["tran 1p 1n"], subdeck="divider")
+
+
+# BENCH PRIORITY
+def test_benches_yield_cores_under_signoff_alone(monkeypatch):
+    calls = []
+    monkeypatch.setattr(decks.os, "nice", calls.append)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    decks.yield_cores()
+    assert calls == []
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp/run")
+    decks.yield_cores()
+    assert calls == [decks.SIDE_BY_SIDE_NICENESS] and decks.SIDE_BY_SIDE_NICENESS > 0

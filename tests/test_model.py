@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from benches import logic, model
-from sim import block_decks, calibration, decks, detector, divider, loop_analysis, noise_budget, oscillator, pump, spice
+from sim import block_decks, calibration, decks, detector, divider, loop_analysis, noise_budget, oscillator, pump
 from sim.loop_analysis import Loop, LoopError
 from sim.noise_budget import NoiseError
 from sim.spice import SimulationError
@@ -760,49 +760,6 @@ def test_pool_drops_the_items_not_started():
     with pytest.raises(SimulationError):
         block_decks.in_order(run, range(1, 11), 2)
     assert 1 in started and len(started) <= 3
-
-
-def foreground_counts(workers, items, inside_background=False):
-    """How many items ran in the foreground and the most that did at once."""
-    running, most, total = [0], [0], [0]
-    lock = threading.Lock()
-
-    def run(item):
-        foreground = not spice.in_background()
-        with lock:
-            running[0] += foreground
-            total[0] += foreground
-            most[0] = max(most[0], running[0])
-        time.sleep(0.02)
-        with lock:
-            running[0] -= foreground
-        return item
-
-    if inside_background:
-        with spice.background():
-            block_decks.in_order(run, range(items), workers)
-    else:
-        block_decks.in_order(run, range(items), workers)
-    return total[0], most[0]
-
-
-def test_pool_keeps_one_worker_in_the_foreground():
-    total, most = foreground_counts(3, 9)
-    assert most == 1 and 3 <= total < 9
-    assert foreground_counts(1, 4) == (4, 1)
-
-
-def test_pool_in_the_background_stays_there():
-    assert foreground_counts(3, 6, inside_background=True) == (0, 0)
-    assert not spice.in_background()
-
-
-def test_background_runs_are_niced(tmp_path):
-    assert spice.ngspice_command(tmp_path / "a.cir") == ["ngspice", "-b", str(tmp_path / "a.cir")]
-    with spice.background():
-        command = spice.ngspice_command(tmp_path / "a.cir")
-    assert command == ["nice", "-n", str(spice.BACKGROUND_NICENESS), "ngspice", "-b", str(tmp_path / "a.cir")]
-    assert spice.BACKGROUND_NICENESS > 0
 
 
 @pytest.mark.parametrize("workers", [0, -2, 1.5, None])
