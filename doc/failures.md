@@ -453,5 +453,5 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Datasheet test behind its template.** The clean-clone run on d691dc1 failed in the unit tests, because the template gained the ss and ff tuning plots while the test's list of images did not. The test lists all six now.
 
 ## Sign-off runs and CI time
-- **Split benches starved the single chains.** With the model and spur benches running five decks at a time and signoff's eight bench slots, the loop benches queued until 16 to 21 minutes in and the divider benches took 32 wall minutes for 12 to 13 CPU minutes, so the benches' stage took 48 minutes (clean-clone `.ci/run` on 4134b86, stopped in its faults stage). Every bench now starts at once and the split benches give way to the others (CI time).
+- **Split benches starved the single chains.** With the model and spur benches running five decks at a time and signoff's eight bench slots, the loop benches queued until 16 to 21 minutes in and the divider benches took 32 wall minutes for 12 to 13 CPU minutes, so the benches' stage took 48 minutes (clean-clone `.ci/run` on 4134b86 with up to five other simulations beside it, stopped in its faults stage). Every bench now starts at once and the split benches give way to the others (CI time).
 - **Background workers stalled their own bench.** Running every worker but one at a niceness of 15 let the loop and divider benches keep their cores, but each model bench waits for all its VCO decks, so at 32 minutes no model bench had passed its oscillator step (clean-clone `.ci/run` on 9a07232, stopped, with the faults of the run before it, stopped by hand, still running beside it). The model and spur benches now run whole at a niceness of 10.
