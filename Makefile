@@ -12,7 +12,7 @@ CORNER ?= tt
 BLOCK_DECKS := $(wildcard benches/*.sp)
 
 .PHONY: lock lock-whole swaps subdecks tuning power divider divider-bands divider-amplitude divider-sideband divider-supply model model-plot logic test unit signoff pending blocks plots lock-copy clean crossings wire-load ilfd-mismatch flow\
-	layout-plot datasheet ci-times
+	layout-plot datasheet ci-times pump-hold
 
 # MAIN JOB
 lock:
@@ -144,6 +144,13 @@ datasheet:
 # Outside CI: ten fixed seeds of delvtrand on every divider device, free-running with injection off.
 ilfd-mismatch:
 	$(PYTHON) -m benches.ilfd_mismatch --corner $(CORNER)
+
+# PUMP HOLD
+# Outside CI: dn held on for 60 ns from each mismatch seed's parked point at the corner's 8 GHz code and control
+# voltage, the dummy node against vctrl and the down current's drift. Three seeds run at once, each in a folder
+# of its own under build/pump_hold/CORNER.
+pump-hold:
+	$(PYTHON) -m benches.pump_hold --corner $(CORNER)
 
 # TESTS
 test: unit signoff pending

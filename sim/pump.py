@@ -2,6 +2,8 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from sim import divider, noise_budget
 from sim.block_decks import ModelError, deck_start, last_solution, level, printed_values, simulate
 from sim.spice import SimulationError
@@ -230,3 +232,81 @@ def seed_netlist(folder, text, seed, sigma):
     (Path(folder) / name).write_text(divider.mismatch_text(text, seed, sigma, PUMP_MISMATCH)[0])
     return name
 
+
+# HOLD WITH DN ON
+# dn rises after a short parked stretch and stays on to the end. vctrl sits on a large capacitor fed through a
+# large resistor, so a down current of 50 uA moves it by 3 mV over the hold.
+HOLD_ON = 1e-9
+HOLD_LENGTH = 60e-9
+HOLD_SETTLE = 5e-9
+HOLD_EDGE = 20e-12
+CONTROL_CAPACITANCE = "1n"
+
+
+def hold_lines(title, netlist, parked, vdd, code, voltage):
+    """The pump and its bias, dn held on from HOLD_ON, vctrl on a large capacitor whose current Vdown_meter
+    reads as the down current.
+
+    The run starts from its own operating point, which is the parked point, with the parked solution as a
+    nodeset. A start from uic and an .ic of that solution leaves the devices' internal nodes at 0 V, and their
+    first picoseconds move the dummy node by about 15 mV, which its 50 kohm and 0.2 pF hold for tens of ns."""
+    values = last_solution(parked, lambda name: name.startswith(("xcp.", "xbias.")) or name in ("ibias", "vctrl"))
+    lines = deck_start(title, netlist) + [
+        ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in values.items())]
+    lines += list(PUMP_BIAS)
+    stop = HOLD_ON + HOLD_LENGTH
+    lines += [f"Vdn dn 0 pwl(0 0 {HOLD_ON:.4e} 0 {HOLD_ON + HOLD_EDGE:.4e} {vdd} {stop:.4e} {vdd})",
+              f"Vdnb dnb 0 pwl(0 {vdd} {HOLD_ON:.4e} {vdd} {HOLD_ON + HOLD_EDGE:.4e} 0 {stop:.4e} 0)",
+              "Vup up 0 0", "Vupb upb 0 {vdd}", "Ven en 0 {vdd}", "Vlow low 0 0"]
+    bits = " ".join("en" if code >> bit & 1 else "low" for bit in (3, 2, 1, 0))
+    return lines + [f"Xcp up upb dn dnb {bits} en low low ibias vctrl vdd 0 cp",
+                    f"Vcontrol control 0 {voltage:.5f}", "Rcontrol control vctrl_cap 1meg",
+                    "Vdown_meter vctrl_cap vctrl 0", f"Cctrl vctrl_cap 0 {CONTROL_CAPACITANCE}"]
+
+
+HOLD_VECTORS = ("v(xcp.dummy)", "v(vctrl)", "i(vdown_meter)")
+
+
+def mean_over(time, value, begin, end):
+    """The time average of a sampled waveform from begin to end, linear between samples."""
+    inside = (time > begin) & (time < end)
+    points = np.concatenate([[begin], time[inside], [end]])
+    return float(np.trapezoid(np.interp(points, time, value), points) / (end - begin))
+
+
+def hold_figures(table, on=HOLD_ON, length=HOLD_LENGTH, settle=HOLD_SETTLE):
+    """The largest |v(dummy) - v(vctrl)| over the hold and after its first settle seconds, and the down current's
+    change from the hold's first ns to its last, as a share of the first. The first ns starts once dn's edge
+    has ended."""
+    missing = [name for name in ("time",) + HOLD_VECTORS if name not in table]
+    if missing:
+        raise ModelError(f"the hold run has no {', '.join(missing)}")
+    time = table["time"]
+    if time[0] > on or time[-1] < on + length * (1 - 1e-9):
+        raise ModelError(f"the run covers {time[0]:g} to {time[-1]:g} s, not the hold from {on:g} s for {length:g} s")
+    stray = np.abs(table["v(xcp.dummy)"] - table["v(vctrl)"])
+    held = (time >= on) & (time <= on + length)
+    settled = held & (time >= on + settle)
+    if not settled.any():
+        raise ModelError("no points in the settled hold")
+
+    first = mean_over(time, table["i(vdown_meter)"], on + HOLD_EDGE, on + HOLD_EDGE + 1e-9)
+    last = mean_over(time, table["i(vdown_meter)"], on + length - 1e-9, on + length)
+    if not first > 0:
+        raise ModelError(f"the down current in the hold's first ns is {first * 1e6:.3f} uA, not positive")
+    return {"stray_mv": float(stray[held].max()) * 1e3, "stray_settled_mv": float(stray[settled].max()) * 1e3,
+            "down_first_ua": first * 1e6, "down_last_ua": last * 1e6, "down_change_pct": 100 * (last - first) / first}
+
+
+def hold_worst(seeds):
+    """The worst seed and value of each hold figure: the largest stray, the largest change by magnitude."""
+    if not seeds:
+        raise ModelError("no seeds")
+    worst = {}
+    for name in ("stray_mv", "stray_settled_mv", "down_change_pct"):
+        values = [figures[name] for figures in seeds.values()]
+        if not all(math.isfinite(value) for value in values):
+            raise ModelError(f"a seed's {name} is not finite")
+        place = max(range(len(values)), key=lambda index: abs(values[index]))
+        worst[name] = (list(seeds)[place], values[place])
+    return worst
