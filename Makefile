@@ -11,7 +11,7 @@ CROSSINGS_CONFIG := signoff/crossings.toml
 CORNER ?= tt
 BLOCK_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: lock lock-whole swaps subdecks tuning power divider divider-bands divider-amplitude divider-sideband divider-supply model model-plot logic test unit signoff pending blocks plots lock-copy clean crossings wire-load ilfd-mismatch flow\
+.PHONY: lock lock-whole swaps subdecks tuning power divider divider-bands divider-amplitude divider-sideband divider-supply divider-pvt model model-plot logic test unit signoff pending blocks plots lock-copy clean crossings wire-load ilfd-mismatch flow\
 	layout-plot datasheet ci-times
 
 # MAIN JOB
@@ -32,6 +32,35 @@ divider:
 
 $(DIVIDER_SWEEPS):
 	$(PYTHON) -m benches.divider --corner $(CORNER) --sweep $(@:divider-%=%)
+
+# DIVIDER OVER PROCESS, SUPPLY AND TEMPERATURE
+# Outside CI: the divider's chirp at trim 4 against the VCO at the bands kept for N = 24 and N = 32, at each
+# point of PVT_PROCESSES, PVT_SUPPLIES and PVT_TEMPERATURES, JOBS points at once. Each point prints into
+# build/divider_pvt/PROCESS_VDD_TEMP.txt and runs in build/divider_pvt/runs/PROCESS_VDD_TEMP; a point that fails
+# does not stop the others. python3 -m sim.divider_pvt then writes the table into doc/divider.md, failures
+# included, and fails when a point has no output.
+PVT_PROCESSES ?= tt ss ff
+PVT_SUPPLIES ?= 0.665 0.70 0.735
+PVT_TEMPERATURES ?= -40 25 125
+PVT_POINTS := $(foreach process,$(PVT_PROCESSES),$(foreach vdd,$(PVT_SUPPLIES),\
+	$(foreach temp,$(PVT_TEMPERATURES),$(process)_$(vdd)_$(temp))))
+PVT_PART = $(word $(2),$(subst _, ,$(1)))
+PVT_COMMAND = $(PYTHON) -m benches.divider_pvt --process $(call PVT_PART,$(1),1) --vdd $(call PVT_PART,$(1),2) \
+	--temp $(call PVT_PART,$(1),3) --out build/divider_pvt/runs/$(1)
+
+divider-pvt:
+	@$(MAKE) --no-print-directory -j$(JOBS) $(PVT_POINTS:%=divider-pvt-run-%)
+	$(PYTHON) -m sim.divider_pvt $(PVT_POINTS)
+
+divider-pvt-run-%:
+	@mkdir -p build/divider_pvt
+	@rm -rf build/divider_pvt/runs/$*
+	@echo "$* started"
+	@start=$$(date +%s); output=build/divider_pvt/$*.txt; \
+	echo '$$ $(strip $(call PVT_COMMAND,$*))' > $$output; \
+	$(call PVT_COMMAND,$*) >> $$output 2>&1; status=$$?; \
+	echo "exit $$status after $$(($$(date +%s) - start)) s" >> $$output; \
+	echo "$* exit $$status"
 
 # MODEL
 # The model bench at one corner (CORNER=ss). benches/model.py draws the phase noise by source into its run

@@ -379,6 +379,7 @@ do not change.
 | `make divider-sideband CORNER=C` | the 8 GHz band at mid-window, trim, edges, then four tones of phase modulation (60, 170, 410 and 900 MHz, 0.02 input cycles each) on the injection; the gains give the pole of a first-order low pass, printed beside the pole that Adler's equation gives from the edges |
 | `python -m benches.divider --corner C --sweep supply` | the 8 GHz band, trim and edges at the three points, on the stand-in and on the bias and regulator, and how far each edge moves between them |
 | `python -m benches.divider --corner C --seeds N --workers 3` | the bench with N seeds, its bands and seeds on up to three workers at once, each in a run folder of its own with one ngspice run; refused under signoff, where the bench runs one run after another |
+| `make divider-pvt` | the divider's centre at trim 4 against the VCO at the bands kept for N = 24 and N = 32, over the 27 points of process, supply and temperature (below) |
 
 In the sweeps a band whose trim raises ratio_fail still takes the middle code of its longest locking run for
 its edges, and says so; the bands sweep does not.
@@ -409,6 +410,43 @@ shrinks.
 
 **Every band**: not run. At the cost per band of the runs above it would take about 50 CPU minutes at a
 corner.
+
+### Offset over process, supply and temperature
+
+The signed-off corners do not bound the divider's offset (Architecture, section Calibration and checks), so
+`make divider-pvt` measures it over the 27 points of process tt, ss and ff, supply 0.665, 0.70 and 0.735 V, and
+temperature -40, 25 and 125 C. A point takes rspread, cspread and cwire from its process's own corner in the
+locked limits, with vdd and temp set as signoff's `--at` sets them. At each point:
+
+1. **VCO.** `loop_choices` of `sim/oscillator.py` runs every band at mid-window and the bands either side of
+   6.0 and 8.0 GHz over the window. The band for each of N = 24 and N = 32 is the one the search keeps
+   (`kept_band`), and its control voltage is where that band's fit gives N x 250 MHz, f_vco.
+2. **Divider.** At that band and control voltage, `divider_run` of `sim/divider.py`, the model bench's run,
+   gives the divider's free-running frequency with injection off, then one chirp at trim 4 from 30% below to
+   30% above twice that frequency over 30 ns. The locked stretch gives the low and high edges.
+3. **Figures.** The centre is the mean of the two edges, and its offset is the centre over f_vco less one,
+   positive where the divider runs fast against the ring. The half range is the edges' difference over their
+   sum. The free-running frequency is given against half f_vco.
+
+Each point runs in `build/divider_pvt/runs/PROCESS_VDD_TEMP` and prints into
+`build/divider_pvt/PROCESS_VDD_TEMP.txt`, JOBS points at once (2 unless set), with one ngspice thread each.
+`PVT_PROCESSES`, `PVT_SUPPLIES` and `PVT_TEMPERATURES` run part of the sweep, for example
+`make divider-pvt PVT_PROCESSES=ff PVT_SUPPLIES=0.70 PVT_TEMPERATURES=-40`. A ratio that fails at a point is
+printed with its reason and the point's other ratio still runs. `python3 -m sim.divider_pvt POINT...` then
+writes the table below from the points' printouts, with a failed ratio as a row that gives its reason; it
+refuses a point with no printout or a figure that is not a number, and leaves the document as it was.
+
+These are the chirp's readings, not the divider's static edges. A swept divider stays locked past its edge and
+enters lock late, and this chirp sweeps up only, at 2% of its centre a nanosecond, so both edges read high. On
+Adler's equation through the same chirp (`adler_edges` and `locking_edges` of `sim/divider.py`, model), the
+centre reads 1.6 to 2.8% high at half ranges of 3.5 to 5%, and the half range up to 23% wide. The sweep therefore
+compares points with one another; the divider bench's corrected edges give the centre at the signed-off corners.
+With injection off the injection devices still couple through their gates, so the free-running frequency is
+that of a divider that the source still drives weakly at f_vco.
+
+<!-- BEGIN PVT TABLE: written by python3 -m sim.divider_pvt -->
+Not run yet.
+<!-- END PVT TABLE -->
 
 ## Limits
 
