@@ -42,8 +42,8 @@ $(DIVIDER_SWEEPS):
 PVT_PROCESSES ?= tt ss ff
 PVT_SUPPLIES ?= 0.665 0.70 0.735
 PVT_TEMPERATURES ?= -40 25 125
-PVT_POINTS := $(foreach process,$(PVT_PROCESSES),$(foreach vdd,$(PVT_SUPPLIES),\
-	$(foreach temp,$(PVT_TEMPERATURES),$(process)_$(vdd)_$(temp))))
+PVT_POINTS := $(strip $(foreach process,$(PVT_PROCESSES),$(foreach vdd,$(PVT_SUPPLIES),\
+	$(foreach temp,$(PVT_TEMPERATURES),$(process)_$(vdd)_$(temp)))))
 PVT_PART = $(word $(2),$(subst _, ,$(1)))
 PVT_COMMAND = $(PYTHON) -m benches.divider_pvt --process $(call PVT_PART,$(1),1) --vdd $(call PVT_PART,$(1),2) \
 	--temp $(call PVT_PART,$(1),3) --out build/divider_pvt/runs/$(1)
