@@ -1,6 +1,7 @@
 import re
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -148,3 +149,18 @@ def test_makefile_points_agree():
     for name, values in (("PVT_PROCESSES", divider_pvt.PROCESSES), ("PVT_SUPPLIES", divider_pvt.SUPPLIES),
                          ("PVT_TEMPERATURES", divider_pvt.TEMPERATURES)):
         assert re.search(rf"^{name} \?= (.*)$", text, re.MULTILINE).group(1).split() == list(values)
+
+
+# LAG OF THE ONE-WAY CHIRP
+@pytest.mark.parametrize("centre_hz, half_share", [
+    (8.4e9, 0.035), (8.4e9, 0.05), (6.5e9, 0.035), (8.7e9, 0.07), (6.6e9, 0.085), (9.2e9, 0.075),
+])
+def test_adler_chirp_reads_centre_high(centre_hz, half_share):
+    chirp = SimpleNamespace(stop=divider.CHIRP_SETTLE + divider.CHIRP_SWEEP,
+                            frequency=lambda time: divider.chirp_frequency(time, centre_hz),
+                            phase=lambda time: divider.chirp_phase(time, centre_hz))
+    edges = divider.adler_edges(chirp, centre_hz, centre_hz * half_share)
+    read = divider.locking_edges(edges, centre_hz)
+    figures = chirp_figures(centre_hz, centre_hz, read["lock_low_hz"], read["lock_high_hz"])
+    assert 0.1 < figures["offset_pct"] < 3.0
+    assert 0.95 < figures["half_range_pct"] / (100 * half_share) < 1.35

@@ -438,9 +438,11 @@ refuses a point with no printout or a figure that is not a number, and leaves th
 
 These are the chirp's readings, not the divider's static edges. A swept divider stays locked past its edge and
 enters lock late, and this chirp sweeps up only, at 2% of its centre a nanosecond, so both edges read high. On
-Adler's equation through the same chirp (`adler_edges` and `locking_edges` of `sim/divider.py`, model), the
-centre reads 1.6 to 2.8% high at half ranges of 3.5 to 5%, and the half range up to 23% wide. The sweep therefore
-compares points with one another; the divider bench's corrected edges give the centre at the signed-off corners.
+Adler's equation through the same chirp (`tests/test_divider_pvt.py`, model), the centre reads 0.2 to 2.8%
+high and the half range up to 32% wide, at six points with half ranges of 3.5 to 8.5%. An offset in the table
+therefore overstates how fast the divider runs by up to about 3%, by a share that changes with the range. The
+divider bench's corrected edges give the centre at the signed-off corners.
+
 With injection off the injection devices still couple through their gates, so the free-running frequency is
 that of a divider that the source still drives weakly at f_vco.
 
