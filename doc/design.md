@@ -644,15 +644,8 @@ points, sign kept.
 
 ### What is left
 
-- **Dummy node with a source held.** With dn held on for 60 ns from each seed's parked point (code and vctrl of
-  the 8 GHz point, each seed's pump and bias from the CI run's model bench, a transient outside the benches,
-  schematic), every seed keeps its down current within 3%, but the dummy node strays up to 80 mV from vctrl at
-  tt, 134 mV at ss and 52 mV at ff, against 30 mV on the weak-inversion pump. The buffer senses drive, so
-  the bypass's on-resistance lifts the dummy node by about 40 mV at tt, and 0.2 pF lets it overshoot for about
-  2 ns first. 48-fin bypass instances took seed 6 at tt from 41 to 27 mV once settled (same transient), and
-  with 0.5 pF on the dummy node as well its worst went from 79.6 to 61.8 mV at tt and from 133.5 to 90.2 mV at
-  ss, so neither alone brings it to 30 mV; the buffer sensing the dummy node while the bypass is on is the
-  mend to try next. The servo's loop with 0.5 pF was not run.
+- **Dummy node with a source held.** The dummy node strays up to 92.9, 129.8 and 68.4 mV from vctrl at tt, ss
+  and ff with dn held, against 30 mV on the weak-inversion pump (below).
 - **The en exit.** bias_p slews from vdd at the reference amplifier's tail over its 0.5 pF, so after standby both
   currents are still off 9 ns after en rises, and from a cold start they run 2.9 to 9.4 times their level at 3 and
   9 ns; the weak-inversion pump was within 3.5% at 9 ns. The logic's wake keeps the detector off for 32 ns after
@@ -664,6 +657,58 @@ points, sign kept.
   the buffer's did before (failure notes, Pump amplifiers starve at the bottom of the window at ss).
 - **The cost.** The model bench took 12.1 to 21.9 CPU minutes a corner and the spur bench 6.2 to 6.9 in that
   run, against about 7 and 3.5 with the weak-inversion pump.
+
+#### Dummy node with a source held
+
+The pump hold bench (`make pump-hold`, CORNER=tt by default; `python3 -m benches.pump_hold --corner C`, which
+also takes `--at`) runs outside CI. For each of the ten mismatch seeds it takes the seed's parked solution at
+the corner's 8 GHz code and control voltage, found as the spur bench finds them, runs the pump and its bias from
+that operating point with vctrl on 1 nF, holds dn on from 1 ns for 60 ns, and prints the largest
+|v(dummy) - v(vctrl)| over the hold and after its first 5 ns, and the down current's change from the hold's
+first ns to its last. Three seeds run at once, each in a folder of its own; a corner takes 6.8 to 9.1 CPU
+minutes. The run starts from its own operating point with the parked solution as a nodeset: from uic and an .ic
+of that solution the devices' internal nodes start at 0 V and move the dummy node by about 15 mV, which 50 kohm
+and 0.2 pF hold for tens of ns.
+
+With dn held, the parked up current crosses the bypass to the buffer's sink, the driver's current falls from
+about Icp to near zero through the buffer's first stage, 2 uA over 100 fF, and the buffer's offset less the
+servo's leaves the node up to 28 mV off while parked. The block as it stands, schematic (`make pump-hold
+CORNER=C`):
+
+| Point | 8 GHz point | Largest stray (seed) | After 5 ns (seed) | Down current's change |
+|---|---|---|---|---|
+| tt | code 3, 0.3391 V | 92.9 mV (6) | 85.5 mV (6) | within 0.23% |
+| ss | code 8, 0.3234 V | 129.8 mV (2) | 129.4 mV (2) | within 0.23% |
+| ff | code 0, 0.3736 V | 68.4 mV (6) | 50.5 mV (6) | within 0.23% |
+| tt at 0.70 V and -40 C | code 1, 0.3044 V | 82.8 mV (6) | 78.0 mV (6) | within 0.23% |
+
+Attempts, each on a copy of the block, largest stray over the hold at the worst seed (same bench, schematic;
+(a) and (b) on the bench's first form, from uic):
+
+| Attempt | Devices added | tt | ss | ff |
+|---|---|---|---|---|
+| (a) the buffer senses the dummy node while the bypass is on, through two pass gates on `connect` and `connect_b` | 4 | 80.7 mV | 120.2 mV | |
+| (b) (a) with 48-fin bypass instances and 0.5 pF on the dummy node | 4 | 55.8 mV | | |
+| (c1) (a) with a copy of the buffer's sink, 2 x 20 fins on bias_n, switched in its source by dn | 7 | 41.4 mV | 50.2 mV | 28.4 mV |
+| (c2) (c1) with 0.5 pF | 7 | 39.9 mV | | |
+| (c3) (c2) with the copy at 2 x 22 fins and a 64-fin switch | 7 | 35.7 mV | | |
+| (c4) (c3) with the buffer's loads at eight instances a side | 15 | 32.8 mV | | |
+| (c5) (c3) at 0.2 pF with the buffer's tail at 4 uA | 7 | 34.5 mV | | |
+| (c6) (c4) at 0.2 pF with the buffer's tail at 4 uA | 15 | 31.9 mV | | |
+| (c7) (c6) with the copy as 10 four-fin instances, as the down source is, and the servo's loads at eight a side | 31 | 24.6 mV | 28.1 mV | 20.7 mV |
+
+In (c1) to (c6) seed 6 kept the buffer's 18 to 20 mV of offset and a step of 10 to 20% of the down current that
+the copy's two instances left on the node. (c7) meets 30 mV at every seed at tt, ss and ff, and 26.0 mV at 0.70 V
+and -40 C, with the down current within 1.4%, the standby leakage as before and the parked up against down
+at the 8 GHz point within 2.1%. It is not in the block yet:
+
+- Its spur bench at tt gave -67.65 dBc (seed 8) against -72.24 dBc (seed 6), and a static offset of 11.7 ps
+  against 3.0 ps (`signoff sim signoff/pll.toml spur --corner tt`, schematic). A second switch on upb, which
+  keeps the copy off through the reset pulse, gave -63.10 dBc, so the copy's current in the pulse is not the
+  cause; the buffer's input, switched at every pulse, is the next suspect.
+- Its 4 uA tail was not run at ss's window ends, where the buffer has the least headroom, nor in the model,
+  loop and power benches.
+- It takes the pump from 297 to 328 devices and the whole deck to 830.
 
 ## Faults
 

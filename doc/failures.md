@@ -231,10 +231,11 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   initial charge, and the loop bench at tt read 52 ps of wander and a 39% step error with the trim off. Both
   capacitors go to ground.
 - **Dummy node off vctrl with dn held (open).** With dn held for 60 ns from each seed's parked point the dummy
-  node strays up to 80 mV from vctrl at tt, 134 mV at ss and 52 mV at ff, against 30 mV on the weak-inversion
-  pump, while the down current holds within 3% (design notes, Pump current over mismatch). The buffer senses
-  drive, ahead of the bypass, whose on-resistance the parked up current crosses, and the dummy node has 0.2 pF
-  against 0.5 before.
+  node strays up to 92.9 mV from vctrl at tt, 129.8 mV at ss and 68.4 mV at ff (pump hold bench), against 30 mV
+  on the weak-inversion pump: the parked up current crosses the bypass to the buffer's sink, the driver's current
+  falls to near zero through the buffer's slow first stage, and the buffer's offset adds up to 20 mV. Nine
+  attempts are in the design notes (Pump current over mismatch, Dummy node with a source held); the last meets
+  30 mV but raises the spur for a reason not yet found, so the block keeps its present form.
 - **Pump current slow after en (open).** bias_p slews from vdd at the reference amplifier's 16 uA over 0.5 pF, so
   after standby both currents are still off 9 ns after en rises (pump block deck at tt). A faster amplifier must
   keep its crossover below the resistor node's pole, so a start that holds bias_p through standby is the mend
