@@ -20,7 +20,7 @@ steps by 500 MHz. A CMOS buffer drives the 60 fF clock spine.
 
 Every figure is from the schematic or from the model's analysis of schematic measurements, as marked. Each
 comes from `signoff run signoff/pll.toml` (tt, ss and ff) or `signoff run signoff/crossings.toml` (slow_hot and
-fast_hot_low) in the clean-clone `.ci/run` on 317ca22, one bench a corner; a bench alone is
+fast_hot_low) in the clean-clone `.ci/run` on be2fbf8, one bench a corner; a bench alone is
 `signoff sim signoff/pll.toml BENCH --corner C`. The transistor loop, the divider and the spur run at the three
 main corners only, and the power at typical.
 
@@ -44,8 +44,8 @@ main corners only, and the power at typical.
 | Reference spur at 8.0 GHz, worst of ten mismatch seeds (dBc) | -72.2 | -68.6 | -65.2 | | | at most -32 | spur, schematic |
 | Standby leakage on vctrl, worst of ten mismatch seeds (nA) | 0.018 | 0.010 | 0.051 | | | 3, the plan's budget | spur, schematic |
 | Power at 8.0 GHz, locked, every block (mW) | 3.09 | | | | | at most 15 | power, schematic |
-| Logic bench: failed checks, cases, unknown outputs after reset | 0, 20, 0 | | | | | 0, at least 8, 0 | logic, model |
-| Logic layout: routing violations, worst setup and hold slack at slow and fast with a 5% derate (ns) | 0, 0.370, 0.023 | | | | | 0, at least 0, at least 0 | flow, routed layout |
+| Logic bench: failed checks, cases, unknown outputs after reset | 0, 23, 0 | | | | | 0, at least 8, 0 | logic, model |
+| Logic layout: routing violations, worst setup and hold slack at slow and fast with a 5% derate (ns) | 0, 0.350, 0.022 | | | | | 0, at least 0, at least 0 | flow, routed layout |
 
 The pump's code comes from the band and a gain class that the logic reads from the reach check's counts at the
 low and high presets, so the loop's bandwidth holds where the ring's gain falls hot (design notes, Loop gain
@@ -70,8 +70,12 @@ CI run on 317ca22 above:
 | `signoff run signoff/pll.toml --release` | SIGNOFF PASS (20 of 20 rows, 5 of 5 faults) | 67.6 |
 | `signoff run signoff/crossings.toml --release` | SIGNOFF PASS (8 of 8 rows) | 22.7 |
 
-The pending list still holds the divider's trim items, chkdiv at fast_hot_low and the forced band step's
-figure, none of them a row of either configuration; CI prints the list.
+The release runs were not repeated after that. Since then the logic gained the closed-loop count and keeps the
+middle code of a run of all eight trim codes, and the benches run side by side; the plain runs of both
+configurations in the clean-clone `.ci/run` on be2fbf8 gave SIGNOFF PASS with every figure above as before and
+all five faults caught. The pending list still holds the divider's trim items, chkdiv at fast_hot_low, the
+forced band step's figure and the pump's dummy node with dn held, none of them a row of either configuration;
+CI prints the list.
 
 ## Use
 
