@@ -72,7 +72,7 @@ CI run on 317ca22 above:
 
 The release runs were not repeated after that. Since then the logic gained the closed-loop count and keeps the
 middle code of a run of all eight trim codes, and the benches run side by side; the plain runs of both
-configurations in the clean-clone `.ci/run` on be2fbf8 gave SIGNOFF PASS with every figure above as before and
+configurations in the clean-clone `.ci/run` on be2fbf8 gave SIGNOFF PASS with every analog figure as before and
 all five faults caught. The pending list still holds the divider's trim items, chkdiv at fast_hot_low, the
 forced band step's figure and the pump's dummy node with dn held, none of them a row of either configuration;
 CI prints the list.

@@ -801,62 +801,50 @@ of this size would need a band bank with less fixed load.
 
 ## CI time
 
-`signoff run` runs the benches and corners side by side on the 8 cores; each bench's ngspice runs go one after
-another. The clean-clone `.ci/run` on b939b5d, with the spur and flow benches and five faults, took 45.5
-minutes:
+`.ci/run` installs what the project needs, runs the unit tests and then `make signoff`, which starts
+`signoff run signoff/crossings.toml` beside `signoff run signoff/pll.toml -j 18` (Makefile).
 
-| Part | Minutes |
-|---|---|
-| installation and unit tests | 1 |
-| `signoff run signoff/pll.toml`, benches | 19.4 |
-| the same, the five faults | 20.0 |
-| `signoff run signoff/crossings.toml`, tuning and model at slow_hot and fast_hot_low | 5.6 |
+- **Every bench at once.** With 18 cores to hand out, signoff starts all 18 bench runs of the main run at once,
+  and the crossings run's four go beside them. The loop bench, whose runs must go one after another, no longer
+  waits behind the others for one of eight slots; it is the stage's longest chain.
+- **Faults side by side.** Each of the five faults gets 18 / 5 = 3 cores, so the model and spur benches that
+  the pump faults rerun go at their three corners at once.
+- **Split benches give way.** The model and spur benches run several decks at a time (Model bench) and, under
+  signoff, at a niceness of 10 (`sim/decks.py`), so the loop and divider benches keep their cores while those
+  benches take the rest; in the faults stage they have the machine nearly to themselves. The model and spur
+  benches may take 60 minutes, against 30 before, since they wait for cores while the other benches run.
 
-CI runs over its 30-minute aim. The faults rerun their rows at every corner: the two spur faults and the pump
-fault's model bench at tt, ss and ff, and the flow once. The spur bench takes about 3.7 CPU minutes a corner,
-against the plan's 5; the divider bench, at 20 to 24 CPU minutes a corner, is the longest single run.
+The clean-clone `.ci/run` on be2fbf8 took 51.1 minutes (exit 0, both runs SIGNOFF PASS, all five faults caught;
+`make ci-times` on its run folders), against 68.9 minutes on 317ca22:
 
-- **Divider bench.** Each edge run's sweep is now placed from the edges read before it, which leaves every
-  figure as it was and cuts the divider deck at tt from 735 to 651 ns and from 12.9 to 11.4 CPU minutes, the two
-  run side by side (divider notes, Cost). Its trim runs and reruns, 287 ns, are the logic's judging and keep
-  every hold, so it stays over the plan's 10 minutes.
-- **Crossings beside the main run.** `make signoff`, and with it `make test` and `.ci/run`, starts
-  `signoff run signoff/crossings.toml` beside `signoff run signoff/pll.toml` and prints its output after the
-  main run's; the target fails when either fails. It has not been timed. From the table above it saves at
-  most the crossings' 5.6 minutes, and at least about 2.8: its four benches ran in 5.6 minutes, so they take
-  at most about 22 CPU minutes, which would lengthen the main run's benches by 2.8 minutes were all 8 cores busy
-  there, while the five faults leave three cores idle. The runs share no folder. signoff copies the project and its build for each fault, so the
-  crossings run must end first; its longest bench is the model bench, which the main run's loop bench runs
-  before its transistor deck, so the main run's benches outlast it.
-- **Stage minutes.** signoff's logs hold no clock times, but its files' times do: it writes `.signoff` when it
-  empties a run folder, a bench's command line into `command.log.cmd` as the bench starts and its printout
-  into `command.log` until it ends (seen on `signoff sim` runs of the divider bench). `make ci-times` prints
-  from them the minutes of each stage, as the run folder's first level (`spec` for the benches), and the five
-  longest benches. We have seen no `signoff run` folder: where it keeps its faults' logs, and whether CI keeps
-  the files' times, are to be seen on the next clean-clone run, which should retake the table above.
+| Stage | 317ca22 | be2fbf8 |
+|---|---|---|
+| installation and unit tests | about 1 | about 1 |
+| `signoff run signoff/pll.toml`, benches | 37.2 | 36.4 |
+| the same, the five faults | 30.7 | 13.5 |
+| `signoff run signoff/crossings.toml`, beside the main run | 20.7 | 42.4 |
+| whole `.ci/run` | 68.9 | 51.1 |
 
-The clean-clone `.ci/run` on 317ca22, the first with the resistor-set pump, took 68.9 minutes (exit 0; both
-runs SIGNOFF PASS; `make ci-times` on its run folders), over the 60-minute goal:
+- The longest benches were the model benches at tt, ss and ff (34.2 to 36.4 minutes, at a niceness of 10) and
+  the loop benches (30.7 to 32.1 minutes); the divider benches ended at 23 to 24 minutes, against 32 when they
+  queued for slots beside split benches at the common priority.
+- The crossings run ends 6 minutes into the faults stage. Its model bench at fast_hot_low is the longest of all
+  (42.4 minutes), as it waits at a niceness of 10 with the nominal pump's temperature sweep of 21 steps a point
+  from 25 C to 125 C, each starting by gmin stepping. The overlap costs the faults stage little, and the faults'
+  copies of the project take only a running folder's marker and report.
+- The model, spur, loop, divider, tuning and power benches printed every figure as in the clean-clone run on
+  4134b86, CPU and wall minutes aside (each bench's printout compared at every corner of both runs). The logic
+  bench now runs 23 cases and the flow's slack is 0.350 and 0.022 ns, with the logic's closed-loop count.
 
-| Stage | Minutes |
-|---|---|
-| installation and unit tests | about 1 |
-| `signoff run signoff/pll.toml`, benches | 37.2 |
-| the same, the five faults | 30.7 |
-| `signoff run signoff/crossings.toml`, beside the benches | 20.7 |
+Tried on the way (failure notes, Sign-off runs and CI time):
 
-- The longest benches were the pump-reference fault's model bench at tt (20.6 minutes, beside the other
-  faults), the pump-leg fault's spur bench at ff (20.5) and the loop bench at tt and ff (20.1 and 19.6).
-- The model bench took 12.1 to 21.9 CPU minutes a corner, against about 7 on the weak-inversion pump: every
-  seed deck's plain ops at the corner now fail at ss and ff and fall back to the sweep, each grid point has a
-  parked point before its steered pair, and the pump has 297 devices against 154. The pump-reference fault
-  reruns it at tt, ss and ff one after another, so it sets the faults stage.
-- The spur bench took 6.2 to 6.9 CPU minutes, against 3.7, and the loop bench 18 to 20 wall minutes.
-- Bringing CI back under 60 minutes is open: seed decks with fewer temperature sweeps, and the seed decks more
-  than two at a time in the faults stage, where cores are idle, are the next steps.
+- The model and spur benches split five ways with signoff's eight slots (4134b86): the loop benches queued
+  until 16 to 21 minutes in and took 25 to 30 minutes, and the benches' stage took 48 minutes.
+- Every bench at once with the split benches' extra workers at a niceness of 15 (9a07232): a model bench waits
+  for all its workers, so none had passed its oscillator step at 32 minutes.
+- A nodeset for the nominal pump's temperature sweeps at fast_hot_low, from its own 25 C solution: its run took
+  longer, still stepped gmin at most points, and moved the standby leakage, so the sweeps start as before.
 
-The clean-clone `.ci/run` on 40b442e, with the crossings run beside the main run, took 49.6 minutes
-(`make ci-times` on its run folders): installation and unit tests about 1, the main run's benches 27.1, its
-five faults 21.5, and the crossings run 15.1 beside the benches. The longest benches were the loop bench at tt
-and the divider bench at ff, 16.0 minutes each. Its faults check failed on the pump-reference fault alone, whose
-row now fails without it (pending list); the fix is that pending row, and CI was not run again after it.
+The loop benches now bound the stage. Their chains of runs (band and trim search, settling run, held voltage,
+first edge, then runs A and B at once) take 30 to 32 minutes with every other bench beside them, so a shorter CI
+needs fewer or shorter runs there, or a model bench that costs less at the hot corners.
