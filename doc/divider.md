@@ -515,7 +515,7 @@ Worst points:
 The sweep above ran with 7 points at once on an otherwise idle machine (`make divider-pvt JOBS=7`, schematic,
 14 minutes). Over the 27 points the divider's centre at trim 4 sits from 3.1% to 20.2% above the VCO: cold,
 fast and at low supply it runs fastest, and slow and hot slowest, at both ends of the range. The spread, about
-17 points at N = 24 and 12 at N = 32, is what the trim's range must span before three sigma of mismatch (about
+16 points at N = 24 and 12 at N = 32, is what the trim's range must span before three sigma of mismatch (about
 11%) is added on each side; the trim reaches about 8 to 13% up from code 4 at the signed-off corners (pending
 list). Every reading here may overstate the offset by up to about 3% (above), so the spread is the firmer figure.
 
