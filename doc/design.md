@@ -350,6 +350,11 @@ with three workers and one other bench on the machine (`signoff sim signoff/pll.
 and model). The spur bench runs its seeds the same way, and gave the same 194 figures in 3.3 minutes against 5.8 at
 tt (`signoff sim signoff/pll.toml spur --corner tt`, schematic).
 
+Between the signed-off points, at (tt, 0.70 V, -40 C), the split benches gave 7.95 to 12.92 MHz and 63.1 deg
+with every seed's pump, 2.76 ps, a cold start of 1.834 us and a relock of 46 ns (`signoff sim
+signoff/pll.toml model --corner tt --at vdd=0.70 --at temp=-40`, model, 15.9 CPU minutes), and -71.58 dBc with
+up against down within 1.6% and 0.010 nA of leakage at worst (`... spur ...`, the same point, schematic).
+
 | Run | Blocks | What it measures |
 |---|---|---|
 | vco_bands | bias, vreg, vco | every band at mid-window, 2.3 ns each |
