@@ -656,8 +656,9 @@ points, sign kept.
   9 ns; the weak-inversion pump was within 3.5% at 9 ns. The logic's wake keeps the detector off for 32 ns after
   en (architecture plan, Standby), and the pump's block deck now reads each current there too (`*_32ns_pct`). 32 ns after en both
   currents are within 0.001% of their settled value at tt, after standby and from a cold start
-  (`python3 -m sim.deck benches/cp.sp --corner tt`, schematic), against the plan's 10%, so the relock's loop
-  starts on a settled pump.
+  (`python3 -m sim.deck benches/cp.sp --corner tt`, schematic), and within 0.0005% at (tt, 0.70 V, -40 C), where
+  the same deck's high preset run stopped on a vanished step (failure notes, Crossings), against the plan's 10%,
+  so the relock's loop starts on a settled pump. The deck at ss was not finished when these notes were written.
 - **The bottom of the window at ss.** The nmos pairs of the buffer and the servo starve near 0.15 V at ss, as
   the buffer's did before (failure notes, Pump amplifiers starve at the bottom of the window at ss).
 - **The cost.** The model bench took 12.1 to 21.9 CPU minutes a corner and the spur bench 6.2 to 6.9 in that

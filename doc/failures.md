@@ -442,6 +442,12 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   3 stopped at 50.02 ns, as the preset bits rose, with the time step too small at ibias (`python3 -m sim.deck
   benches/cp.sp --corner typical_cold`). A 0.5 ns edge on the bits stopped the same way; a maximum step of
   20 ps instead of 0.1 ns runs and settles at 0.4995 V (the preset run alone). The preset runs use 20 ps.
+- **Pump deck's high preset stopped at (tt, 0.70 V, -40 C) (open).** At that point, which is typical_cold's
+  process, supply and temperature on tt's header, the same run stopped at 50.0014 ns on a step of 2.5e-23 s at
+  ibias, a rounding remainder at a breakpoint, and the deck's other runs went on (`python3 -m sim.deck
+  benches/cp.sp --corner tt --at vdd=0.70 --at temp=-40`). A retry at a finer step limit, as the benches' own
+  transient runs do, is the mend; the deck's control language cannot catch the stop, so it needs the run split
+  out of the deck.
 
 ## Planted faults and datasheet
 - **DAC-leg fault left a node floating.** The first version of the spur fault moved the drain of the code-0 leg onto vctrl, which left that leg's node on a switch alone, and the nominal pump points at ss stopped in their temperature sweep. The fault now moves one instance of the DAC's base, whose node keeps seven others.
