@@ -820,23 +820,26 @@ of this size would need a band bank with less fixed load.
   benches take the rest; in the faults stage they have the machine nearly to themselves. The model and spur
   benches may take 60 minutes, against 30 before, since they wait for cores while the other benches run.
 
-The clean-clone `.ci/run` on be2fbf8 took 51.1 minutes (exit 0, both runs SIGNOFF PASS, all five faults caught;
-`make ci-times` on its run folders), against 68.9 minutes on 317ca22:
+The clean-clone `.ci/run` on be2fbf8 took 51.1 minutes and the one on 07af2f9 42.4 minutes (exit 0, both runs
+SIGNOFF PASS, all five faults caught; `make ci-times` on their run folders), against 68.9 minutes on 317ca22.
+The run on be2fbf8 shared its first 9 minutes with the faults of an earlier run, stopped by hand but still
+running; the run on 07af2f9 had one block deck beside it at a niceness of 19.
 
-| Stage | 317ca22 | be2fbf8 |
-|---|---|---|
-| installation and unit tests | about 1 | about 1 |
-| `signoff run signoff/pll.toml`, benches | 37.2 | 36.4 |
-| the same, the five faults | 30.7 | 13.5 |
-| `signoff run signoff/crossings.toml`, beside the main run | 20.7 | 42.4 |
-| whole `.ci/run` | 68.9 | 51.1 |
+| Stage | 317ca22 | be2fbf8 | 07af2f9 |
+|---|---|---|---|
+| installation and unit tests | about 1 | about 1 | about 1 |
+| `signoff run signoff/pll.toml`, benches | 37.2 | 36.4 | 28.4 |
+| the same, the five faults | 30.7 | 13.5 | 13.2 |
+| `signoff run signoff/crossings.toml`, beside the main run | 20.7 | 42.4 | 35.1 |
+| whole `.ci/run` | 68.9 | 51.1 | 42.4 |
 
-- The longest benches were the model benches at tt, ss and ff (34.2 to 36.4 minutes, at a niceness of 10) and
-  the loop benches (30.7 to 32.1 minutes); the divider benches ended at 23 to 24 minutes, against 32 when they
-  queued for slots beside split benches at the common priority.
-- The crossings run ends 6 minutes into the faults stage. Its model bench at fast_hot_low is the longest of all
-  (42.4 minutes), as it waits at a niceness of 10 with the nominal pump's temperature sweep of 21 steps a point
-  from 25 C to 125 C, each starting by gmin stepping. The overlap costs the faults stage little, and the faults'
+- On be2fbf8 the longest benches were the model benches at tt, ss and ff (34.2 to 36.4 minutes, at a niceness
+  of 10) and the loop benches (30.7 to 32.1 minutes); the divider benches ended at 23 to 24 minutes, against 32
+  when they queued for slots beside split benches at the common priority. On 07af2f9 the same benches took 26.3
+  to 28.4 and up to 24.3 minutes.
+- The crossings run ends 6 to 7 minutes into the faults stage. Its model bench at fast_hot_low is the longest
+  of all (42.4 and 35.1 minutes), as it waits at a niceness of 10 with the nominal pump's temperature sweep of
+  21 steps a point from 25 C to 125 C, each starting by gmin stepping. The overlap costs the faults stage little, and the faults'
   copies of the project take only a running folder's marker and report.
 - The model, spur, loop, divider, tuning and power benches printed every figure as in the clean-clone run on
   4134b86, CPU and wall minutes aside (each bench's printout compared at every corner of both runs). The logic
