@@ -854,6 +854,7 @@ Tried on the way (failure notes, Sign-off runs and CI time):
 - A nodeset for the nominal pump's temperature sweeps at fast_hot_low, from its own 25 C solution: its run took
   longer, still stepped gmin at most points, and moved the standby leakage, so the sweeps start as before.
 
-The loop benches now bound the stage. Their chains of runs (band and trim search, settling run, held voltage,
-first edge, then runs A and B at once) take 30 to 32 minutes with every other bench beside them, so a shorter CI
-needs fewer or shorter runs there, or a model bench that costs less at the hot corners.
+The loop and model benches now bound the stage. The loop bench's chain of runs (band and trim search, settling
+run, held voltage, first edge, then runs A and B at once) takes 24 to 32 minutes with every other bench beside
+it, and the model benches end last at their lower priority, so a shorter CI needs fewer or shorter runs in the
+loop bench, or a model bench that costs less at the hot corners.
