@@ -5,6 +5,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from sim import wire_load
 from sim.spice import ROOT
 
 OUTPUTS = ROOT / "build" / "divider_pvt"
@@ -26,8 +27,8 @@ REASON = re.compile(r"^divider_pvt: (n\d+: )?(.*)$")
 ENDING = re.compile(r"^exit (\d+) after (\d+) s$", re.MULTILINE)
 
 
-class ReportError(RuntimeError):
-    pass
+# The wire-load report's error, since both reports split their document the same way
+ReportError = wire_load.ReportError
 
 
 # MEASUREMENT
@@ -218,17 +219,8 @@ def generated_text(rows, points):
     return "\n".join(lines) + "\n"
 
 
-def split_document(text):
-    """(before, generated, after) around the two markers; both must be there, once each, in order."""
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise ReportError(f"the document needs '{BEGIN}' and then '{END}', once each")
-    before, rest = text.split(BEGIN)
-    generated, after = rest.split(END)
-    return before, generated, after
-
-
 def write_document(text, generated):
-    before, _, after = split_document(text)
+    before, _, after = wire_load.split_document(text, BEGIN, END)
     return f"{before}{BEGIN}\n{generated}{END}{after}"
 
 

@@ -244,12 +244,12 @@ def notes(text):
     return found
 
 
-def split_document(text):
+def split_document(text, begin=BEGIN, end=END):
     """(before, generated, after) around the two markers; both must be there, once each, in order."""
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise ReportError(f"the document needs one '{BEGIN}' and after it one '{END}'")
-    before, rest = text.split(BEGIN)
-    generated, after = rest.split(END)
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise ReportError(f"the document needs one '{begin}' and after it one '{end}'")
+    before, rest = text.split(begin)
+    generated, after = rest.split(end)
     return before, generated, after
 
 
