@@ -11,7 +11,7 @@ CROSSINGS_CONFIG := signoff/crossings.toml
 CORNER ?= tt
 BLOCK_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: lock lock-whole swaps subdecks tuning power divider divider-bands divider-amplitude divider-sideband divider-supply divider-pvt model model-plot logic test unit signoff pending blocks plots lock-copy clean crossings wire-load ilfd-mismatch flow\
+.PHONY: lock lock-whole swaps subdecks tuning power divider divider-bands divider-amplitude divider-sideband divider-supply divider-pvt divider-spread model model-plot logic test unit signoff pending blocks plots lock-copy clean crossings wire-load ilfd-mismatch flow\
 	layout-plot datasheet ci-times pump-hold
 
 # MAIN JOB
@@ -61,6 +61,12 @@ divider-pvt-run-%:
 	$(call PVT_COMMAND,$*) >> $$output 2>&1; status=$$?; \
 	echo "exit $$status after $$(($$(date +%s) - start)) s" >> $$output; \
 	echo "$* exit $$status"
+
+# DIVIDER SPREAD
+# Outside CI, after make divider-pvt: the divider's free-running offset at trim 4 at each point's bands and
+# control voltages, for a divider subcircuit given as ILFD=FILE (blocks/ilfd.sp unless set).
+divider-spread:
+	$(PYTHON) -m benches.divider_spread --jobs $(or $(JOBS),2) $(if $(ILFD),--ilfd $(ILFD)) $(if $(TRIM),--trim $(TRIM))
 
 # MODEL
 # The model bench at one corner (CORNER=ss). benches/model.py draws the phase noise by source into its run

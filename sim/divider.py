@@ -515,11 +515,11 @@ def chirp_frequency(time, centre_hz):
     return low + (high - low) * np.clip(np.asarray(time, dtype=float) - CHIRP_SETTLE, 0, CHIRP_SWEEP) / CHIRP_SWEEP
 
 
-def divider_deck(title, band, control, inject, phase):
+def divider_deck(title, band, control, inject, phase, trim=CHIRP_TRIM):
     """The divider on the regulator's vdiv at a band and control voltage, injected through 1 kohm by a source of
     the given phase in cycles. The ring's pass devices feed a resistor of the ring's own level and current,
     since the regulator's gate follows its replica and not vring."""
-    trim_bits = " ".join("trim_high" if CHIRP_TRIM >> bit & 1 else "0" for bit in (2, 1, 0))
+    trim_bits = " ".join("trim_high" if trim >> bit & 1 else "0" for bit in (2, 1, 0))
     lines = deck_start(title) + [
         "Vdd vdd 0 {vdd}", "Vload vdd_load 0 {vdd}", f"Vcontrol vctrl 0 {control:.5f}",
         "Xbias en ibias ibias_vco vdd 0 bias", "Xvreg vctrl en ibias_vco vring vdiv vdd 0 vreg",
@@ -549,6 +549,23 @@ def divider_edges(folder, name, lines, stop, vdd):
     return waveform.crossings(table["time"], table["v(i)"], vdd / 2)
 
 
+def free_frequency(edges, after=CHIRP_SETTLE):
+    """Twice the divider's mean frequency from its rising edges after a start, in input frequency."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or np.any(~np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise DividerError("the divider's edges are not a rising sequence of times")
+    edges = edges[edges > after]
+    if edges.size < 4:
+        raise DividerError("the divider does not run with injection off")
+    return 2 * (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def free_run(folder, vdd, band, control, target_hz, trim=CHIRP_TRIM):
+    """Twice the divider's free-running frequency with injection off."""
+    free = divider_deck("Divider, injection off", band, control, False, f"{target_hz:.6e}*time", trim)
+    return free_frequency(divider_edges(folder, "divider_free", free, CHIRP_SETTLE + 2e-9, vdd))
+
+
 def divider_run(folder, vdd, band, control, target_hz):
     """The divider at the band for 8 GHz on the measured vdiv, injected by a slow chirp.
 
@@ -556,12 +573,7 @@ def divider_run(folder, vdd, band, control, target_hz):
     edges wherever the divider sits against the target; how far that is from the target is the divider bench's
     figure, not this one's.
     """
-    free = divider_deck("Divider, injection off", band, control, False, f"{target_hz:.6e}*time")
-    edges = divider_edges(folder, "divider_free", free, CHIRP_SETTLE + 2e-9, vdd)
-    edges = edges[edges > CHIRP_SETTLE]
-    if edges.size < 4:
-        raise DividerError("the divider does not run with injection off")
-    centre_hz = 2 * (edges.size - 1) / (edges[-1] - edges[0])
+    centre_hz = free_run(folder, vdd, band, control, target_hz)
 
     low, high = centre_hz * (1 - CHIRP_SPAN), centre_hz * (1 + CHIRP_SPAN)
     sweep = f"min(max(time-{CHIRP_SETTLE:.4e},0),{CHIRP_SWEEP:.4e})"

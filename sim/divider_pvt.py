@@ -169,6 +169,44 @@ def place(row):
     return f"({row[0]}, {supply_text(row[1])} V, {row[2]:g} C)"
 
 
+# SPREAD
+def mean(values):
+    values = list(values)
+    return sum(values) / len(values)
+
+
+def spread_terms(offsets):
+    """Spread of the free-running offsets {(process, vdd, temp, ratio): percent} and its terms.
+
+    A term is the difference of the means over the rows at its two ends: ff less ss for process, -40 C less
+    125 C for temperature, N = 24 less N = 32 for the ratio; a term whose ends have no rows is None."""
+    if not offsets:
+        raise ReportError("no offsets to spread")
+    for key, value in offsets.items():
+        if len(key) != 4 or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ReportError(f"offset {key}: {value!r} is not a finite percentage at (process, vdd, temp, N)")
+    fastest = max(offsets, key=lambda key: (offsets[key], key))
+    slowest = min(offsets, key=lambda key: (offsets[key], key))
+
+    def term(index, high, low):
+        ends = [[value for key, value in offsets.items() if key[index] == end] for end in (high, low)]
+        return mean(ends[0]) - mean(ends[1]) if all(ends) else None
+
+    return {"fastest": fastest, "slowest": slowest, "spread": offsets[fastest] - offsets[slowest],
+            "process": term(0, "ff", "ss"), "temperature": term(2, -40.0, 125.0), "ratio": term(3, 24, 32)}
+
+
+def spread_lines(offsets):
+    terms = spread_terms(offsets)
+    ends = [(name, terms[name], offsets[terms[name]]) for name in ("fastest", "slowest")]
+    lines = [f"{name} = {value:+.2f} at ({key[0]}, {supply_text(key[1])} V, {key[2]:g} C, N = {key[3]})"
+             for name, key, value in ends]
+    lines.append(f"spread_pct = {terms['spread']:.2f}")
+    for name in ("process", "temperature", "ratio"):
+        lines.append(f"{name}_term_pct = " + ("none" if terms[name] is None else f"{terms[name]:+.2f}"))
+    return lines
+
+
 # DOCUMENT
 HEADINGS = ("Process", "vdd (V)", "Temp (C)", "N", "Band", "vctrl (V)", "f_vco (GHz)", "Divider free (GHz)",
             "Free against f_vco/2 (%)", "Lock low (GHz)", "Lock high (GHz)", "Centre (GHz)", "Offset (%)",

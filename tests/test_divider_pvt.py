@@ -164,3 +164,50 @@ def test_adler_chirp_reads_centre_high(centre_hz, half_share):
     figures = chirp_figures(centre_hz, centre_hz, read["lock_low_hz"], read["lock_high_hz"])
     assert 0.1 < figures["offset_pct"] < 3.0
     assert 0.95 < figures["half_range_pct"] / (100 * half_share) < 1.35
+
+
+# SPREAD
+def spread_offsets(order):
+    offsets = {("ff", 0.665, -40.0, 24): 19.0, ("ff", 0.735, 125.0, 32): 9.0,
+               ("ss", 0.665, -40.0, 24): 7.0, ("ss", 0.665, 125.0, 32): 2.0}
+    keys = list(offsets) if order else list(reversed(offsets))
+    return {key: offsets[key] for key in keys}
+
+
+@pytest.mark.parametrize("order", [True, False])
+def test_spread_terms_give_known_ends_and_terms(order):
+    terms = divider_pvt.spread_terms(spread_offsets(order))
+    assert terms["fastest"] == ("ff", 0.665, -40.0, 24)
+    assert terms["slowest"] == ("ss", 0.665, 125.0, 32)
+    assert terms["spread"] == pytest.approx(17.0)
+    assert terms["process"] == pytest.approx(14.0 - 4.5)
+    assert terms["temperature"] == pytest.approx(13.0 - 5.5)
+    assert terms["ratio"] == pytest.approx(13.0 - 5.5)
+
+
+def test_spread_term_without_one_end_is_none():
+    terms = divider_pvt.spread_terms({("tt", 0.7, 25.0, 24): 10.0, ("tt", 0.7, 25.0, 32): 8.0})
+    assert terms["process"] is None and terms["temperature"] is None
+    assert terms["ratio"] == pytest.approx(2.0)
+    assert "process_term_pct = none" in divider_pvt.spread_lines({("tt", 0.7, 25.0, 24): 10.0})
+
+
+@pytest.mark.parametrize("offsets", [{}, {("tt", 0.7, 25.0, 24): float("nan")}, {("tt", 0.7, 24): 1.0},
+                                     {("tt", 0.7, 25.0, 24): "10"}])
+def test_spread_terms_refuse_missing_or_garbled_offsets(offsets):
+    with pytest.raises(ReportError):
+        divider_pvt.spread_terms(offsets)
+
+
+def test_free_frequency_counts_rising_edges_in_input_frequency():
+    edges = divider.CHIRP_SETTLE + np.arange(1, 20) / 4.2e9
+    assert divider.free_frequency(edges) == pytest.approx(8.4e9)
+    early = np.concatenate([np.arange(1, 5) / 1e9, edges])
+    assert divider.free_frequency(early) == pytest.approx(8.4e9)
+
+
+@pytest.mark.parametrize("edges", [[], [6e-9, 6.1e-9, 6.2e-9], [6e-9, 6.2e-9, 6.1e-9, 6.3e-9, 6.4e-9],
+                                   [6e-9, 6.1e-9, float("nan"), 6.3e-9, 6.4e-9]])
+def test_free_frequency_refuses_too_few_or_garbled_edges(edges):
+    with pytest.raises(divider.DividerError):
+        divider.free_frequency(edges)

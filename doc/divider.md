@@ -519,6 +519,91 @@ fast and at low supply it runs fastest, and slow and hot slowest, at both ends o
 11%) is added on each side; the trim reaches about 8 to 13% up from code 4 at the signed-off corners (pending
 list). Every reading here may overstate the offset by up to about 3% (above), so the spread is the firmer figure.
 
+### What sets the spread
+
+`make divider-spread` (`benches/divider_spread.py`, outside CI) runs the divider alone with injection off at
+each of the sweep's 54 rows, at the band, control voltage and f_vco that the row's printout in
+`build/divider_pvt/` gives, and prints its free-running offset against the VCO. A run is one 7 ns deck of the
+bias, regulator and divider, about 12 s, so the 54 rows take about 4 minutes at three at once. `ILFD=FILE`
+runs another divider subcircuit against the same VCO points, and `TRIM=CODE` another code. It prints the
+fastest and slowest rows, the spread between them, and three terms, each a difference of means over the rows
+at its two ends: ff less ss (process), -40 C less 125 C (temperature) and N = 24 less N = 32 (ratio). A point
+with no printout stops it before it runs; a row whose divider does not run is printed with its reason, and the
+run then exits with an error after printing the spread of the rows that ran. On the present divider it gives
+the sweep's own free-running column within 0.005 points.
+
+We ran it on the present divider and on variants of it (schematic, `make divider-spread ILFD=...`, trim 4
+unless given):
+
+| Divider | Offsets (%) | Spread | Process | Temperature | Ratio |
+|---|---|---|---|---|---|
+| present | +1.7 to +19.0 | 17.3 | +9.4 | +4.9 | +2.4 |
+| latch devices of 4 fins, not 6 | +16.2 to +30.7 | 14.5 | +9.4 | +1.6 | +0.2 |
+| one latch instance a side | +10.9 to +38.3, and the divider stops at ss and 125 C | 27.4 of 48 rows | +18.6 | -7.5 | +0.5 |
+| main devices at l=20n | +25.0 to +44.2 | 19.2 | +10.5 | -6.2 | +1.6 |
+| main and latch devices slvt | +16.2 to +37.2 | 20.9 | +10.0 | +6.8 | +3.5 |
+| main and latch devices rvt | -16.0 to +2.9 | 18.9 | +9.5 | +4.7 | +1.6 |
+| steady devices gated by en | +3.2 to +19.7 | 16.5 | +9.2 | +4.2 | +2.5 |
+| a 16-fin pmos capacitor, always on, on each ring node | -12.2 to +6.4 | 18.7 | +6.8 | +5.1 | +5.5 |
+| the band capacitors without cspread (a probe, not a circuit) | -2.4 to +17.4 | 19.8 | -7.6 | +5.0 | +2.3 |
+| band bits with pmos capacitors (below) | -10.5 to +0.0 | 10.5 | -0.5 | +4.0 | +1.1 |
+| band bits with pmos capacitors and latch devices of 4 fins | -0.1 to +9.3 | 9.4 | -2.1 | +1.3 | -0.8 |
+| the same, trim 0 | -9.0 to +1.1 | 10.1 | -2.9 | +1.9 | +2.0 |
+| the same, trim 7 | +7.1 to +19.4 | 12.3 | -1.1 | +0.6 | -3.8 |
+
+"Band bits with pmos capacitors" puts about a quarter of each band bit's capacitance in pmos capacitors of 2
+to 4 fins (l=40n) on the four ring nodes, whose sources and drains take a copy of the bit through two
+inverters, and makes the ideal capacitors 1.15 times their size less that quarter. It adds 120 devices.
+
+Two effects set the spread, and each has its own mend:
+
+- **Process.** The kit's passive spread moves the ring's ideal capacitors one way and its device capacitance the
+  other. In side runs outside the make targets, not kept, at (tt, 0.70 V, 25 C), an inverted 1-fin pmos_lvt
+  capacitor at l=40n measured 0.081, 0.098 and 0.124 fF at ss, tt and ff, and with cspread moved from 0.8 to 1.2
+  the ideal capacitors made 0.49 of the divider's load at band 9 and 0.43 of the VCO's. An off band bit still
+  leaves its capacitor in series with about 0.17 fF on its inner nodes, mostly wire, and the divider's bits of
+  0.5 to 1.15 fF lose more of their value that way than the VCO's bits of several femtofarads. So at the same
+  band step the divider carries the larger share of ideal capacitance, and a fixed load cannot change that share
+  against the step. Putting part of each bit in device capacitance nulls the process term; half overshoots it
+  (-3.1 with the bits unscaled, -7.5 scaled 1.3 times, in the same side runs).
+- **Temperature.** The latch's strength against the main devices sets it: +4.9 with latch devices of 6 fins,
+  +1.6 with 4, -7.5 with one instance a side. Main devices at l=20n turn it over as well.
+
+Together the two mends halve the spread, to 9.4 points at trim 4, but do not by themselves bring the divider
+within the trim: with three sigma of mismatch (about 10.5%) on each side the trim must still reach about 15%
+each way from a code near the middle of the spread, against about 9% each way now.
+
+At trim 4 the two mends together keep the half range at 6.4 to 8.7% and put the chirp's centre at +4.6 to +8.3%
+at the four rows of (tt, 0.70 V, 25 C), (ss, 0.665 V, 125 C), (ss, 0.70 V, 125 C) and (ff, 0.665 V, -40 C) (one
+chirp a row, a side run outside the make targets, not kept, schematic), against +3.1 to +20.2% and 6.5 to 8.5%
+for the present divider in the sweep's table. Neither mend is in the block yet: each changes every divider
+figure at the signed-off points, and the trim's reach must grow with them first.
+
+### The trim's reach against its locking range
+
+With three bits, a step s and a half range h, a centre lies inside the trim with three codes locking only if
+it sits at least h from both end codes, so the trim holds centres over about 7s - 2h, with 2h at least 3s
+for the run of three that the logic needs; the largest reach is then 4s at h = 1.5s. The spread above and
+three sigma of mismatch need about 30 points even after both mends. Side runs outside the make targets, not
+kept, of one chirp at trim 4, and free
+runs at trims 0 and 7, at (tt, 0.70 V, 25 C), (ss, 0.665 V, 125 C), (ss, 0.70 V, 125 C) and
+(ff, 0.665 V, -40 C) gave (schematic, present divider unless named):
+
+| Divider | Half range (%) | Step a code (%) | 7s - 2h (%) |
+|---|---|---|---|
+| present | 6.6 to 8.5 | 2.2 to 3.5 | 0.6 to 9.2 |
+| steady devices of 4 fins | 12.2 to 14.9 | 2.1 to 3.5 | -13.0 to -1.7 |
+| steady devices of 2 fins | over 22 at six of eight rows | | |
+| trim capacitors 2.5 times, steady of 7 fins | 7.3 to 9.8 | 3.9 to 5.9 | 8.6 to 22.8 |
+| trim capacitors 5 times, steady of 4 fins | 12.5 to 21.3 | | the divider does not run at trim 0 |
+
+The locking range follows the steady device and hardly the trim, and the step does not grow in proportion to
+the trim capacitors, since the frequency goes as their inverse: with capacitors 2.5 times as large it is 3.4
+to 4.8% a code below code 4 and 4.6 to 7.3% above it, where h/s falls to 1.05 to 1.38 and three codes may
+not lock. A wider range with a coarser step gains about 8 points at the worst row and cannot cover 30.
+Trim capacitors spaced evenly in period, and a steady device that follows the band so that h follows s, are
+not yet tried.
+
 ## Limits
 
 - A code whose beat is under about 100 MHz of output, 2.5% of 4 GHz, reads as locking in the 1.0 ns window,

@@ -402,6 +402,12 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   splits the run that the logic takes the middle of. At ss such a split is all that kept every code of a
   band from locking in one run. Holds long enough for the slowest corner's locking time are the mend; they
   cost CPU that the bench does not yet have.
+- **Divider offset spread over process, supply and temperature (open).** At trim 4 the divider's free-running
+  offset against the VCO spans 17.3 points over the 27 points of `make divider-pvt`, since at the same band step
+  it carries a larger share of ideal capacitance than the VCO and its latch sets a temperature term. Pmos
+  capacitors for a quarter of each band bit and 4-fin latch devices take it to 9.4 points (`make divider-
+  spread`, schematic), which three sigma of mismatch still puts beyond the 3-bit trim's reach; neither is in the
+  block yet.
 
 ## Control logic and its model
 - **Beat case lost lock before its window.** With the model's pump on the 32 uA floor, the logic bench's beat_250mhz case, which drifts the free divider to 16/17 of half the VCO over 150 reference cycles, lost lock before the periodic window (`signoff run`, logic bench, 4 failed checks): the loop on the model could not follow that frequency ramp inside the lk window. The drift now takes 200 of the 256 cycles between windows, and the case passes; a drift from temperature is far slower than either.
