@@ -5,7 +5,7 @@ from pathlib import Path
 
 from sim import decks, divider, divider_pvt
 from sim.divider import DividerError
-from sim.spice import ROOT, SimulationError, corner_at, prepare
+from sim.spice import ROOT, SimulationError, prepare
 from sim.waveform import WaveformError
 
 CELLS = ["bias", "vreg", "vco", "ilfd"]
@@ -27,8 +27,7 @@ def free_offset(job):
         cells = [(ROOT / "blocks" / f"{leaf}.sp").read_text() for leaf in CELLS[:-1]] + [Path(ilfd).read_text()]
         (folder / "blocks.spice").write_text("\n".join(cells) + "\n")
         f_vco = figures["f_vco_ghz"] * 1e9
-        free = divider.free_run(folder, corner_at(process, at)["vdd"], int(figures["band"]), figures["vctrl_v"],
-                                f_vco, trim)
+        free = divider.free_run(folder, vdd, int(figures["band"]), figures["vctrl_v"], f_vco, trim)
     except (SimulationError, WaveformError, DividerError, OSError) as error:
         return None, str(error)
     return 100 * (free / f_vco - 1), ""
@@ -72,8 +71,7 @@ def main():
                 failed = True
                 continue
             print(f"{name}_n{ratio}_band{int(figures['band'])}_free_offset_pct = {offset:+.2f}", flush=True)
-            process, vdd, temp = divider_pvt.point_settings(name)
-            offsets[(process, vdd, temp, ratio)] = offset
+            offsets[(*divider_pvt.point_settings(name), ratio)] = offset
     # A failed point leaves the spread of those that ran, which the exit status marks as incomplete
     if offsets:
         print("\n".join(divider_pvt.spread_lines(offsets)))

@@ -1,6 +1,7 @@
 import argparse
 import math
 import re
+import statistics
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -170,11 +171,6 @@ def place(row):
 
 
 # SPREAD
-def mean(values):
-    values = list(values)
-    return sum(values) / len(values)
-
-
 def spread_terms(offsets):
     """Spread of the free-running offsets {(process, vdd, temp, ratio): percent} and its terms.
 
@@ -190,7 +186,7 @@ def spread_terms(offsets):
 
     def term(index, high, low):
         ends = [[value for key, value in offsets.items() if key[index] == end] for end in (high, low)]
-        return mean(ends[0]) - mean(ends[1]) if all(ends) else None
+        return statistics.fmean(ends[0]) - statistics.fmean(ends[1]) if all(ends) else None
 
     return {"fastest": fastest, "slowest": slowest, "spread": offsets[fastest] - offsets[slowest],
             "process": term(0, "ff", "ss"), "temperature": term(2, -40.0, 125.0), "ratio": term(3, 24, 32)}
