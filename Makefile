@@ -66,7 +66,7 @@ divider-pvt-run-%:
 # Outside CI, after make divider-pvt: the divider's free-running offset at trim 4 at each point's bands and
 # control voltages, for a divider subcircuit given as ILFD=FILE (blocks/ilfd.sp unless set).
 divider-spread:
-	$(PYTHON) -m benches.divider_spread --jobs $(or $(JOBS),2) $(if $(ILFD),--ilfd $(ILFD)) $(if $(TRIM),--trim $(TRIM))
+	$(PYTHON) -m benches.divider_spread --jobs $(or $(JOBS),2) $(if $(ILFD),--ilfd $(ILFD)) $(if $(VREG),--vreg $(VREG)) $(if $(TRIM),--trim $(TRIM))
 
 # MODEL
 # The model bench at one corner (CORNER=ss). benches/model.py draws the phase noise by source into its run

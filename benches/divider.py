@@ -15,7 +15,7 @@ import numpy as np
 from sim import bands, block_decks, decks, divider, oscillator, waveform
 from sim.block_decks import ModelError
 from sim.divider import DividerError, PastSpan, RatioFail
-from sim.spice import SimulationError
+from sim.spice import SimulationError, prepare
 from sim.waveform import WaveformError
 
 REFERENCE_HZ = 250e6
@@ -78,8 +78,10 @@ MAX_WORKERS = 3
 # reaches past the span runs once more over WIDE_SPAN, and one past WIDE_SPAN fails its point. The
 # reading lags the edges by half the half range or more; the bench removes that lag (sim/divider.py,
 # corrected_edges) and prints it.
-EDGE_SPAN = 0.12
-WIDE_SPAN = 0.18
+# The half range is 9.5 to 14% with the 4-fin steady device, and the reading lags it by a fifth or more, so the
+# wide run reaches 30%.
+EDGE_SPAN = 0.15
+WIDE_SPAN = 0.30
 
 # The lock window needs 0.6 ns of sweep past the edge, 1.5%, and a reading moves by up to 1.2% from the one it
 # is placed from (tt), so the margin is 3%. The span does not move the reading, since the divider's record up
@@ -724,6 +726,8 @@ def main():
     parser.add_argument("--sweep", choices=("bands", "amplitude", "sideband", "supply"),
                         help="outside CI: every band, the injection amplitude, the sideband transfer, or the "
                              "stand-in for the bias and regulator against the blocks")
+    parser.add_argument("--at", action="append", default=[], metavar="KEY=VALUE",
+                        help="outside signoff: vdd, temp or a corner parameter set by hand, as signoff sim's --at")
     arguments = parser.parse_args()
     if decks.bench_corner("divider", arguments.corner) is None:
         return 1
@@ -734,8 +738,26 @@ def main():
         print(f"divider: --workers takes 1 to {MAX_WORKERS}", file=sys.stderr)
         return 1
 
+    try:
+        at = {key: float(value) for key, value in (item.split("=", 1) for item in arguments.at)}
+    except ValueError:
+        print(f"divider: --at takes KEY=VALUE with a number, not {arguments.at}", file=sys.stderr)
+        return 1
+    if at and (decks.under_signoff() or not arguments.corner):
+        print("divider: --at is for runs outside signoff, with --corner", file=sys.stderr)
+        return 1
+
     name = f"divider_{arguments.sweep}" if arguments.sweep else "divider"
-    folder = decks.bench_folder(name, wiring=False, leaves=CELLS, corner=arguments.corner)
+    try:
+        folder = decks.bench_folder(name, wiring=False, leaves=CELLS, corner=arguments.corner)
+        if at:
+            point = "_".join(f"{key}{value:g}" for key, value in sorted(at.items()))
+            folder = prepare(folder.parent / f"{arguments.corner}_{point}", arguments.corner, at)
+            decks.write_netlist(folder, wiring=False, leaves=CELLS)
+            decks.write_standins(folder)
+    except SimulationError as error:
+        print(f"divider: {error}", file=sys.stderr)
+        return 1
     parameters = block_decks.header_parameters(folder)
     vdd = parameters["vdd"]
     amplitude = arguments.amplitude if arguments.amplitude is not None else vdd

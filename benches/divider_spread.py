@@ -19,13 +19,12 @@ def all_points():
 
 def free_offset(job):
     """The divider's free-running offset against the VCO at one point and ratio, or the reason it has none."""
-    name, ratio, figures, ilfd, trim, folder = job
+    name, ratio, figures, sources, trim, folder = job
     process, vdd, temp = divider_pvt.point_settings(name)
     at = {"vdd": vdd, "temp": temp}
     try:
         folder = prepare(Path(folder) / f"{name}_n{ratio}_trim{trim}", process, at)
-        cells = [(ROOT / "blocks" / f"{leaf}.sp").read_text() for leaf in CELLS[:-1]] + [Path(ilfd).read_text()]
-        (folder / "blocks.spice").write_text("\n".join(cells) + "\n")
+        decks.write_netlist(folder, wiring=False, leaves=CELLS, sources=sources)
         f_vco = figures["f_vco_ghz"] * 1e9
         free = divider.free_run(folder, vdd, int(figures["band"]), figures["vctrl_v"], f_vco, trim)
     except (SimulationError, WaveformError, DividerError, OSError) as error:
@@ -37,6 +36,7 @@ def main():
     parser = argparse.ArgumentParser(description="The divider's free-running offset against the VCO over the "
                                                  "points of make divider-pvt, at their bands and control voltages")
     parser.add_argument("--ilfd", default=str(ROOT / "blocks" / "ilfd.sp"), help="the divider's subcircuit")
+    parser.add_argument("--vreg", default=str(ROOT / "blocks" / "vreg.sp"), help="the regulator's subcircuit")
     parser.add_argument("--trim", type=int, default=divider.CHIRP_TRIM, choices=range(8))
     parser.add_argument("--points", nargs="+", default=all_points(), help="PROCESS_VDD_TEMP")
     parser.add_argument("--jobs", type=int, default=2)
@@ -59,10 +59,11 @@ def main():
                 print(f"divider_spread: {point.name} n{ratio}: no figures in its divider-pvt printout",
                       file=sys.stderr)
                 return 1
-            jobs.append((point.name, ratio, point.figures[ratio], arguments.ilfd, arguments.trim, arguments.out))
+            sources = {"ilfd": arguments.ilfd, "vreg": arguments.vreg}
+            jobs.append((point.name, ratio, point.figures[ratio], sources, arguments.trim, arguments.out))
 
     # FREE-RUNNING OFFSETS
-    print(f"ilfd = {arguments.ilfd}\ntrim = {arguments.trim}")
+    print(f"ilfd = {arguments.ilfd}\nvreg = {arguments.vreg}\ntrim = {arguments.trim}")
     offsets, failed = {}, False
     with ProcessPoolExecutor(arguments.jobs) as pool:
         for (name, ratio, figures, *_), (offset, reason) in zip(jobs, pool.map(free_offset, jobs)):

@@ -95,13 +95,16 @@ def mismatch_netlist(text, seed, sigma, subcircuit="ilfd"):
 
 
 
-def shifted_netlist(text, shift, prefix=PASS_PREFIX):
-    """The netlist with delvtrand=shift on every device whose name starts with prefix, and how many there are."""
+def shifted_netlist(text, shift, prefix=PASS_PREFIX, names=None):
+    """The netlist with delvtrand=shift on every device whose name starts with prefix, or on the named devices
+    alone, and how many there are."""
     lines = text.splitlines()
     count = 0
     for number, line in enumerate(lines):
         match = DEVICE_LINE.match(line)
         if not match or not line.split()[0].startswith(prefix):
+            continue
+        if names is not None and line.split()[0] not in names:
             continue
         if "delvtrand" in line.lower():
             raise ValueError(f"line {number + 1} already sets delvtrand")
@@ -110,6 +113,38 @@ def shifted_netlist(text, shift, prefix=PASS_PREFIX):
     if not count:
         raise ValueError(f"no devices named {prefix}*")
     return "\n".join(lines) + "\n", count
+
+
+def pass_levels(text, prefix=PASS_PREFIX, output="vdiv"):
+    """The pass devices grouped by their place in a stack: level 0 drives vdiv, level 1 feeds level 0."""
+    drains = {}
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].startswith(prefix) and DEVICE_LINE.match(line) and len(words) >= 5:
+            drains[words[0]] = (words[1], words[3])
+    levels, nodes, level = [], {output}, 0
+    placed = set()
+    while nodes:
+        group = sorted(name for name, (drain, _) in drains.items() if drain in nodes and name not in placed)
+        if not group:
+            break
+        levels.append(group)
+        placed.update(group)
+        nodes = {drains[name][1] for name in group}
+        level += 1
+    if not levels:
+        raise ValueError(f"no devices named {prefix}* drive {output}")
+    if placed != set(drains):
+        raise ValueError(f"{sorted(set(drains) - placed)} do not feed {output}")
+    return levels
+
+
+def pass_sigma(gains_pct_per_mv, counts, sigma_mv):
+    """Sigma of the divider's frequency from independent offsets on the pass devices, in percent, from the
+    gain of each level with all its devices shifted alike and the number of devices in it."""
+    if len(gains_pct_per_mv) != len(counts) or not counts or min(counts) < 1:
+        raise ValueError("a gain and a device count for each level")
+    return float(sigma_mv * np.sqrt(sum(gain ** 2 / count for gain, count in zip(gains_pct_per_mv, counts))))
 
 
 # FIGURES
@@ -169,10 +204,17 @@ def main():
     nominal = BLOCK.read_text()
     regulator = REGULATOR.read_text()
     devices = len(mismatch_netlist(nominal, 0, sigma)[1])
-    shifted, instances = shifted_netlist(regulator, PASS_SHIFT)
+    try:
+        levels = pass_levels(regulator)
+    except ValueError as error:
+        print(error, file=sys.stderr)
+        return 1
+    instances = sum(len(level) for level in levels)
 
     jobs = {"nominal": (nominal, regulator, TRIM_MID), "trim0": (nominal, regulator, 0),
-            "trim7": (nominal, regulator, 7), "pass_shift": (nominal, shifted, TRIM_MID)}
+            "trim7": (nominal, regulator, 7)}
+    for index, level in enumerate(levels):
+        jobs[f"pass_shift{index}"] = (nominal, shifted_netlist(regulator, PASS_SHIFT, names=set(level))[0], TRIM_MID)
     for seed in seeds:
         jobs[f"seed{seed}"] = (mismatch_netlist(nominal, seed, sigma)[0], regulator, TRIM_MID)
     try:
@@ -192,14 +234,17 @@ def main():
         return 1
 
     # Pass devices of vdiv
-    # Their mean offset moves the divider's current. One run shifts every instance alike, and the mean of n
-    # independent offsets has a sigma of vthsigma over the square root of n.
-    per_mv = 100.0 * (hz["pass_shift"] / hz["nominal"] - 1.0) / (1000.0 * PASS_SHIFT)
-    pass_sigma_pct = abs(per_mv) * 1000.0 * sigma / np.sqrt(instances)
+    # Their offsets move the divider's current. One run a level of the stack shifts every device of that level
+    # alike, since the device next to vdiv moves the current more than the one above it.
+    gains = [100.0 * (hz[f"pass_shift{index}"] / hz["nominal"] - 1.0) / (1000.0 * PASS_SHIFT)
+             for index in range(len(levels))]
+    per_mv = sum(gains)
+    pass_sigma_pct = pass_sigma(gains, [len(level) for level in levels], 1000.0 * sigma)
     total_sigma_pct = float(np.hypot(figures["sigma_pct"], pass_sigma_pct))
 
     print(f"devices = {devices}")
     print(f"pass_instances = {instances}")
+    print(f"pass_levels = {len(levels)}")
     print(f"seeds = {len(seeds)}")
     print(f"nominal_ghz = {hz['nominal'] / 1e9:.5f}")
     for seed in seeds:

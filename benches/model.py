@@ -23,8 +23,7 @@ RATIOS = (24, 26, 28, 30, 32)
 NOISE_RATIO = 32
 NOISE_GRID = np.logspace(3, 9, 601)
 
-# The model's divider trim step and injection shift stay at their nominal values
-MODEL_TRIM_STEP = 0.03
+# The model's divider injection shift stays at its nominal value; its trim step is the transistors' own
 MODEL_INJECTION_SHIFT = 0.02
 
 # The VCO's decks and the seeds' pump decks run this many at a time; the divider, the ring's noise runs and the
@@ -182,13 +181,13 @@ def model_settings(parameters, passive, codes, currents, noise_code, leakage, pu
                 "cp_leakage_na": leakage * 1e9,
                 "pfd_reset_delay_ps": pulse * 1e12,
                 "ilfd_lock_share": chirp["half_range"],
-                "ilfd_trim_step": MODEL_TRIM_STEP, "ilfd_injection_shift": MODEL_INJECTION_SHIFT}
+                "ilfd_trim_step": chirp["trim_step"], "ilfd_injection_shift": MODEL_INJECTION_SHIFT}
     settings.update(vco_settings)
 
     # The model's divider centres where the chirp found it at its trim
     carrier = NOISE_RATIO * REFERENCE_HZ
     centre = (chirp["lock_low_hz"] + chirp["lock_high_hz"]) / 2
-    settings["ilfd_mismatch"] = (centre / carrier - 1 - MODEL_TRIM_STEP * (divider.CHIRP_TRIM - 3.5)
+    settings["ilfd_mismatch"] = (centre / carrier - 1 - chirp["trim_step"] * (divider.CHIRP_TRIM - 3.5)
                                  - MODEL_INJECTION_SHIFT)
     return settings
 
@@ -326,7 +325,7 @@ def main():
         # Neither needs the pump, so they run on a thread of their own while the pump's decks run
         with ThreadPoolExecutor(max_workers=2) as beside:
             divider_and_ring = beside.submit(
-                lambda: (divider.divider_run(folder, vdd, noise_band, noise_voltage, NOISE_RATIO * REFERENCE_HZ),
+                lambda: (divider.divider_trim_run(folder, vdd, noise_band, noise_voltage, NOISE_RATIO * REFERENCE_HZ),
                          ring_noise_runs(folder, netlist, parameters, noise_curve, noise_voltage)))
 
             # PUMP
@@ -424,6 +423,7 @@ def main():
     results["divider_half_range_pct"] = chirp["half_range"] * 100
     results["divider_lock_low_ghz"] = chirp["lock_low_hz"] / 1e9
     results["divider_lock_high_ghz"] = chirp["lock_high_hz"] / 1e9
+    results["divider_trim_step_pct"] = chirp["trim_step"] * 100
     results["vco_fit_error_pct"] = fit_error * 100
     if math.isfinite(past_error):
         results["vco_fit_past_error_pct"] = past_error * 100

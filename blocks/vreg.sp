@@ -49,23 +49,105 @@ Npass_vco2 vring gate vdd vdd pmos_lvt l=40n nfin=32
 Npass_vco3 vring gate vdd vdd pmos_lvt l=40n nfin=32
 Npass_vco4 vring gate vdd vdd pmos_lvt l=40n nfin=32
 Npass_vco5 vring gate vdd vdd pmos_lvt l=40n nfin=32
-Npass_div0 vdiv gate vdd vdd pmos_lvt l=40n nfin=1 $ seventeen of 1 fin end the trim's locking runs below code 7 at ss
-Npass_div1 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
-Npass_div2 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
-Npass_div3 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
-Npass_div4 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
-Npass_div5 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
-Npass_div6 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
-Npass_div7 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
-Npass_div8 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
-Npass_div9 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
-Npass_div10 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
-Npass_div11 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
-Npass_div12 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
-Npass_div13 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
-Npass_div14 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
-Npass_div15 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
-Npass_div16 vdiv gate vdd vdd pmos_lvt l=40n nfin=1
+* The divider's pass devices are legs of two 1-fin devices in series. A leg carries about half a single
+* device's current, so twice the devices give the same current, and each device's offset counts for less in
+* its leg. The divider's larger trim capacitors need about 40% more current than 17 single devices gave.
+Npass_div0_top pass_leg0 gate vdd vdd pmos_lvt l=40n nfin=1 $ 48 legs of two in series
+Npass_div0_bottom vdiv gate pass_leg0 vdd pmos_lvt l=40n nfin=1
+Npass_div1_top pass_leg1 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div1_bottom vdiv gate pass_leg1 vdd pmos_lvt l=40n nfin=1
+Npass_div2_top pass_leg2 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div2_bottom vdiv gate pass_leg2 vdd pmos_lvt l=40n nfin=1
+Npass_div3_top pass_leg3 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div3_bottom vdiv gate pass_leg3 vdd pmos_lvt l=40n nfin=1
+Npass_div4_top pass_leg4 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div4_bottom vdiv gate pass_leg4 vdd pmos_lvt l=40n nfin=1
+Npass_div5_top pass_leg5 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div5_bottom vdiv gate pass_leg5 vdd pmos_lvt l=40n nfin=1
+Npass_div6_top pass_leg6 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div6_bottom vdiv gate pass_leg6 vdd pmos_lvt l=40n nfin=1
+Npass_div7_top pass_leg7 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div7_bottom vdiv gate pass_leg7 vdd pmos_lvt l=40n nfin=1
+Npass_div8_top pass_leg8 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div8_bottom vdiv gate pass_leg8 vdd pmos_lvt l=40n nfin=1
+Npass_div9_top pass_leg9 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div9_bottom vdiv gate pass_leg9 vdd pmos_lvt l=40n nfin=1
+Npass_div10_top pass_leg10 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div10_bottom vdiv gate pass_leg10 vdd pmos_lvt l=40n nfin=1
+Npass_div11_top pass_leg11 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div11_bottom vdiv gate pass_leg11 vdd pmos_lvt l=40n nfin=1
+Npass_div12_top pass_leg12 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div12_bottom vdiv gate pass_leg12 vdd pmos_lvt l=40n nfin=1
+Npass_div13_top pass_leg13 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div13_bottom vdiv gate pass_leg13 vdd pmos_lvt l=40n nfin=1
+Npass_div14_top pass_leg14 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div14_bottom vdiv gate pass_leg14 vdd pmos_lvt l=40n nfin=1
+Npass_div15_top pass_leg15 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div15_bottom vdiv gate pass_leg15 vdd pmos_lvt l=40n nfin=1
+Npass_div16_top pass_leg16 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div16_bottom vdiv gate pass_leg16 vdd pmos_lvt l=40n nfin=1
+Npass_div17_top pass_leg17 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div17_bottom vdiv gate pass_leg17 vdd pmos_lvt l=40n nfin=1
+Npass_div18_top pass_leg18 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div18_bottom vdiv gate pass_leg18 vdd pmos_lvt l=40n nfin=1
+Npass_div19_top pass_leg19 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div19_bottom vdiv gate pass_leg19 vdd pmos_lvt l=40n nfin=1
+Npass_div20_top pass_leg20 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div20_bottom vdiv gate pass_leg20 vdd pmos_lvt l=40n nfin=1
+Npass_div21_top pass_leg21 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div21_bottom vdiv gate pass_leg21 vdd pmos_lvt l=40n nfin=1
+Npass_div22_top pass_leg22 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div22_bottom vdiv gate pass_leg22 vdd pmos_lvt l=40n nfin=1
+Npass_div23_top pass_leg23 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div23_bottom vdiv gate pass_leg23 vdd pmos_lvt l=40n nfin=1
+Npass_div24_top pass_leg24 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div24_bottom vdiv gate pass_leg24 vdd pmos_lvt l=40n nfin=1
+Npass_div25_top pass_leg25 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div25_bottom vdiv gate pass_leg25 vdd pmos_lvt l=40n nfin=1
+Npass_div26_top pass_leg26 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div26_bottom vdiv gate pass_leg26 vdd pmos_lvt l=40n nfin=1
+Npass_div27_top pass_leg27 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div27_bottom vdiv gate pass_leg27 vdd pmos_lvt l=40n nfin=1
+Npass_div28_top pass_leg28 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div28_bottom vdiv gate pass_leg28 vdd pmos_lvt l=40n nfin=1
+Npass_div29_top pass_leg29 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div29_bottom vdiv gate pass_leg29 vdd pmos_lvt l=40n nfin=1
+Npass_div30_top pass_leg30 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div30_bottom vdiv gate pass_leg30 vdd pmos_lvt l=40n nfin=1
+Npass_div31_top pass_leg31 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div31_bottom vdiv gate pass_leg31 vdd pmos_lvt l=40n nfin=1
+Npass_div32_top pass_leg32 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div32_bottom vdiv gate pass_leg32 vdd pmos_lvt l=40n nfin=1
+Npass_div33_top pass_leg33 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div33_bottom vdiv gate pass_leg33 vdd pmos_lvt l=40n nfin=1
+Npass_div34_top pass_leg34 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div34_bottom vdiv gate pass_leg34 vdd pmos_lvt l=40n nfin=1
+Npass_div35_top pass_leg35 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div35_bottom vdiv gate pass_leg35 vdd pmos_lvt l=40n nfin=1
+Npass_div36_top pass_leg36 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div36_bottom vdiv gate pass_leg36 vdd pmos_lvt l=40n nfin=1
+Npass_div37_top pass_leg37 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div37_bottom vdiv gate pass_leg37 vdd pmos_lvt l=40n nfin=1
+Npass_div38_top pass_leg38 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div38_bottom vdiv gate pass_leg38 vdd pmos_lvt l=40n nfin=1
+Npass_div39_top pass_leg39 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div39_bottom vdiv gate pass_leg39 vdd pmos_lvt l=40n nfin=1
+Npass_div40_top pass_leg40 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div40_bottom vdiv gate pass_leg40 vdd pmos_lvt l=40n nfin=1
+Npass_div41_top pass_leg41 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div41_bottom vdiv gate pass_leg41 vdd pmos_lvt l=40n nfin=1
+Npass_div42_top pass_leg42 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div42_bottom vdiv gate pass_leg42 vdd pmos_lvt l=40n nfin=1
+Npass_div43_top pass_leg43 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div43_bottom vdiv gate pass_leg43 vdd pmos_lvt l=40n nfin=1
+Npass_div44_top pass_leg44 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div44_bottom vdiv gate pass_leg44 vdd pmos_lvt l=40n nfin=1
+Npass_div45_top pass_leg45 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div45_bottom vdiv gate pass_leg45 vdd pmos_lvt l=40n nfin=1
+Npass_div46_top pass_leg46 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div46_bottom vdiv gate pass_leg46 vdd pmos_lvt l=40n nfin=1
+Npass_div47_top pass_leg47 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div47_bottom vdiv gate pass_leg47 vdd pmos_lvt l=40n nfin=1
 Cdecouple_vco vring vss {2p*cspread}
 Cdecouple_div vdiv vss {100f*cspread}
 

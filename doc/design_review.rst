@@ -250,9 +250,10 @@ Review of the first closed loop and of the plan for the logic
      - Misses divider ratio
      - Centre the trim over corners and mismatch; the row's next design attempt, after the rest of the
        specification is built.
-     - Not covered yet. The ``divider`` bench meets the row with the ten seeds at tt, ss and ff (2.31, 2.24 and
-       2.03); at ff with 30 seeds outside CI it reads 1.82 at seed 29, where the bench itself misreads a slipping
-       code (pending list, divider notes).
+     - Partly covered. With the centred trim (divider notes, The trim centred on the spread) the ``divider``
+       bench meets the row with the ten seeds at tt, ss and ff (2.12, 2.08 and 2.55, outside CI), and no run at
+       ff starts at code 0; the 30-seed runs are not rerun, and the kept code sits slow where the bench itself
+       misreads a slipping code (pending list, divider notes).
    * - DR28
      - The divider bench holds each trim code 1.75 ns, the logic a whole window.
      - Bench fidelity
@@ -321,8 +322,10 @@ Review of the pump over mismatch and of the plan for the fractional mode
      - Blocks divider ratio and cold start between the corners
      - Sweep the divider's offset over the 27 points of process, supply and temperature, centre the trim on
        that spread, and sign off the sweep's worst point once the trim holds there.
-     - Not covered yet: the sweep and the centred trim are not built, and ``divider_fast_cold`` stays on the
-       pending list.
+     - Partly covered: ``make divider-pvt`` sweeps the 27 points (divider notes, Offset over process, supply and
+       temperature) and ``make divider-spread`` the centred divider's free-running offset over them (14.4 points
+       at trim 4, process term -0.4); at (ff, 0.70 V, -40 C) every band now keeps a code (worst 2.25), but two
+       seeds read 1.79 and one gives no figure, so ``divider_fast_cold`` stays on the pending list.
    * - DR41
      - At slow_hot band 5 locks at all eight trim codes, and the rule that took such a run for a dead divider
        ends calibration in ratio_fail.
@@ -332,5 +335,6 @@ Review of the pump over mismatch and of the plan for the fractional mode
      - ``logic`` bench: ``trim_all_codes`` keeps code 3 and locks, ``divider_dead`` and
        ``divider_wrong_ratio`` end in ratio_fail through the closed-loop count (logic notes). The model's runs,
        rerun with each of the five points' settings from the model bench of a clean-clone ``.ci/run`` on 4134b86,
-       give the same cold start, relock and forced band step under the new rule. The divider bench does not run
-       at the crossings yet.
+       give the same cold start, relock and forced band step under the new rule. The divider bench at slow_hot
+       (outside CI, centred trim) keeps a code at every band, with band 5 locking at codes 2 to 7, and gives no
+       ``lock_ratio`` for a stopped edge run and a seed at 1.68 (pending list).

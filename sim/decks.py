@@ -103,13 +103,17 @@ def run_folder(bench, corner=None):
     return prepare(command_folder(bench, corner), corner)
 
 
-def write_netlist(folder, wiring=True, leaves=LEAVES):
-    """blocks.spice: the leaf cells (signoff's own under signoff), then the wiring."""
+def write_netlist(folder, wiring=True, leaves=LEAVES, sources=None):
+    """blocks.spice: the leaf cells (signoff's own under signoff), then the wiring. sources maps a leaf to
+    another file of its subcircuit, for runs outside signoff."""
     netlist = os.environ.get("SIGNOFF_NETLIST")
+    sources = sources or {}
+    if netlist and sources:
+        raise SimulationError("a leaf's own source under signoff's netlist")
     if netlist:
         cells = Path(netlist).read_text()
     else:
-        cells = "\n".join((ROOT / "blocks" / f"{leaf}.sp").read_text() for leaf in leaves)
+        cells = "\n".join(Path(sources.get(leaf, ROOT / "blocks" / f"{leaf}.sp")).read_text() for leaf in leaves)
     top = (ROOT / "blocks" / "pll.sp").read_text() if wiring else ""
     (Path(folder) / "blocks.spice").write_text(cells + "\n" + top)
 

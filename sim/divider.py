@@ -411,8 +411,8 @@ SUPPLY_PORTS = ("vdiv", "vdd", "vss")
 
 def supply_standin(text, subcircuit="vreg", name="vdiv_supply"):
     """The devices and capacitors of the regulator that drive vdiv, as a subcircuit of their common gate, vdiv,
-    vdd and vss, and that gate's node name inside the regulator. Lines are copied as they stand, with any
-    delvtrand on them."""
+    vdd and vss, and that gate's node name inside the regulator. A pass device may be a stack of devices from
+    vdd to vdiv. Lines are copied as they stand, with any delvtrand on them."""
     lines = decks.joined_lines(text)
     start = next((index for index, line in enumerate(lines)
                   if line.split()[:2] == [".subckt", subcircuit]), None)
@@ -425,22 +425,43 @@ def supply_standin(text, subcircuit="vreg", name="vdiv_supply"):
     if any(port not in ports for port in SUPPLY_PORTS):
         raise DividerError(f"subcircuit {subcircuit} lacks a port of {SUPPLY_PORTS}")
     vdiv, vdd, vss = SUPPLY_PORTS
-    devices, capacitors, gates = [], [], set()
+    elements = []
     for line in lines[start + 1:end]:
         words = line.split("$")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        kind = words[0][0].upper()
-        if kind == "N" and len(words) >= 6 and words[1] == vdiv:
-            if words[3] != vdd or words[4] != vdd:
-                raise DividerError(f"{words[0]} drives vdiv from {words[3]}, not from vdd")
+        if words and not words[0].startswith("*"):
+            elements.append((words, line))
+    order = {words[0]: index for index, (words, _) in enumerate(elements)}
+
+    # Pass devices, from vdiv up through any stack to vdd
+    devices, gates, inner, frontier = [], set(), set(), [vdiv]
+    chained = set()
+    while frontier:
+        node = frontier.pop()
+        for words, line in elements:
+            if words[0][0].upper() != "N" or len(words) < 6 or words[1] != node or words[0] in chained:
+                continue
+            source = words[3]
+            if source in ports and source != vdd or words[4] != vdd:
+                raise DividerError(f"{words[0]} drives vdiv from {source}, not from vdd")
+            chained.add(words[0])
             gates.add(words[2])
-            devices.append(line)
-        elif kind == "N" and vdiv in words[2:5]:
+            devices.append((order[words[0]], line))
+            if source != vdd and source not in inner:
+                inner.add(source)
+                frontier.append(source)
+
+    capacitors = []
+    for words, line in elements:
+        kind = words[0][0].upper()
+        if words[0] in chained:
+            continue
+        if kind == "N" and vdiv in words[2:5]:
             raise DividerError(f"{words[0]} touches vdiv other than by its drain")
+        elif kind == "N" and inner & set(words[1:5]):
+            raise DividerError(f"{words[0]} touches a node inside the pass devices' stack")
         elif kind == "C" and len(words) >= 4 and set(words[1:3]) == {vdiv, vss}:
             capacitors.append(line)
-        elif kind in "RCLVIBEGFH" and vdiv in words[1:3]:
+        elif kind in "RCLVIBEGFH" and {vdiv, *inner} & set(words[1:3]):
             raise DividerError(f"{words[0]} on vdiv is neither a pass device nor a capacitor to vss")
     if not devices:
         raise DividerError(f"no device of {subcircuit} drives vdiv")
@@ -449,6 +470,7 @@ def supply_standin(text, subcircuit="vreg", name="vdiv_supply"):
     gate = gates.pop()
     if gate in ports:
         raise DividerError(f"the vdiv devices' gate {gate} is a port of {subcircuit}")
+    devices = [line for _, line in sorted(devices)]
     body = [f".subckt {name} {gate} {vdiv} {vdd} {vss}"] + devices + capacitors + [f".ends {name}"]
     return "\n".join(body) + "\n", gate, len(devices)
 
@@ -564,6 +586,21 @@ def free_run(folder, vdd, band, control, target_hz, trim=CHIRP_TRIM):
     """Twice the divider's free-running frequency with injection off."""
     free = divider_deck("Divider, injection off", band, control, False, f"{target_hz:.6e}*time", trim)
     return free_frequency(divider_edges(folder, "divider_free", free, CHIRP_SETTLE + 2e-9, vdd))
+
+
+def trim_step(low_hz, middle_hz, high_hz, codes=TRIM_CODES):
+    """The trim's mean step about its middle code, as a share of the middle code's frequency, from the
+    free-running frequencies at the lowest, middle and highest codes."""
+    if not 0 < low_hz < middle_hz < high_hz:
+        raise DividerError("the trim's free-running frequencies do not rise with the code")
+    return (high_hz - low_hz) / ((codes - 1) * middle_hz)
+
+
+def divider_trim_run(folder, vdd, band, control, target_hz):
+    """divider_run, with the trim's mean step from free runs at the lowest and highest codes."""
+    chirp = divider_run(folder, vdd, band, control, target_hz)
+    low, high = (free_run(folder, vdd, band, control, target_hz, code) for code in (0, TRIM_CODES - 1))
+    return dict(chirp, trim_step=trim_step(low, chirp["free_hz"], high))
 
 
 def divider_run(folder, vdd, band, control, target_hz):

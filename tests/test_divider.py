@@ -409,6 +409,33 @@ def test_supply_standin_refuses_what_it_cannot_copy(old, new, message):
         divider.supply_standin(text.replace(old, new, 1))
 
 
+STACKED = """Npass_div0_top pass_leg0 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div0_bottom vdiv gate pass_leg0 vdd pmos_lvt l=40n nfin=1"""
+
+
+def test_supply_standin_follows_a_stack_to_vdd():
+    text = (CASES / "vreg_supply.sp").read_text()
+    text = text.replace("Npass_div0 vdiv gate vdd vdd pmos_lvt l=40n nfin=1 $ sized for the test", STACKED)
+    standin, gate, count = divider.supply_standin(text)
+    names = [line.split()[0] for line in standin.splitlines()[1:-1]]
+    assert (gate, count) == ("gate", 4)
+    assert names == ["Npass_div0_top", "Npass_div0_bottom", "Npass_div1", "Npass_div2", "Cdecouple_div"]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Npass_div0_top pass_leg0 gate vdd vdd", "Npass_div0_top pass_leg0 gate vss vdd", "not from vdd"),
+    ("Npass_div0_top pass_leg0 gate", "Npass_div0_top pass_leg0 other", "gates"),
+    ("Rsense sense vss", "Rsense pass_leg0 vss", "neither"),
+    ("Nreplica replica gate vdd", "Nreplica replica gate pass_leg0", "inside the pass devices' stack"),
+])
+def test_supply_standin_refuses_a_stack_it_cannot_copy(old, new, message):
+    text = (CASES / "vreg_supply.sp").read_text()
+    text = text.replace("Npass_div0 vdiv gate vdd vdd pmos_lvt l=40n nfin=1 $ sized for the test", STACKED)
+    assert old in text
+    with pytest.raises(DividerError, match=message):
+        divider.supply_standin(text.replace(old, new, 1))
+
+
 def test_supply_standin_needs_a_device_on_vdiv():
     text = (CASES / "vreg_supply.sp").read_text()
     text = "\n".join(line for line in text.splitlines() if not line.startswith(("Npass_div", "+")))
@@ -528,7 +555,7 @@ def test_first_run_of_a_band_takes_the_same_control_point():
     assert reach.span(5, 1, 0.25) == pytest.approx(0.11)
     reach.add(5, 1, LOW, 0.02)
     assert reach.span(5, 1, MID) == bench.SPAN_FLOOR
-    reach.add(6, 1, LOW, 0.16)
+    reach.add(6, 1, LOW, 0.28)
     assert reach.span(6, 1, MID) == bench.WIDE_SPAN
     assert reach.span(4, 1, MID) == pytest.approx(0.13)
 
@@ -577,7 +604,7 @@ def test_edge_run_again_over_the_wide_span(monkeypatch, tmp_path, capsys):
     assert spans == [0.09, bench.WIDE_SPAN] and runs.reach.again == 1
     reading = runs.reach.readings[(4, 1)][-1]
     assert 0.09 - 0.015 < reading < bench.WIDE_SPAN
-    assert "reaches past 9.0%, run again over 18%" in capsys.readouterr().err
+    assert "reaches past 9.0%, run again over 30%" in capsys.readouterr().err
     bench.edge_run(runs, "chirp_b4_mid_up", 4, point, 2, 1, 0.45, runs.reach)
     assert spans[-1] == pytest.approx(min(bench.WIDE_SPAN, math.ceil((reading + 0.03) * 200) / 200))
     assert runs.reach.again == 1
@@ -599,3 +626,16 @@ def test_profile_sums_runs_by_kind():
 def test_profile_refuses_a_garbled_run(record):
     with pytest.raises(bench.BenchError):
         bench.profile([("trim_b5", 14.6e-9, 20.0), record])
+
+
+# TRIM STEP
+def test_trim_step_is_the_mean_step_about_the_middle_code():
+    # 7 steps of 5% of a 4 GHz middle code
+    assert divider.trim_step(3.3e9, 4.0e9, 3.3e9 + 7 * 0.2e9) == pytest.approx(0.05)
+    assert divider.trim_step(3.9e9, 4.0e9, 4.1e9) == pytest.approx(0.2 / 28)
+
+
+@pytest.mark.parametrize("low, middle, high", [(4.1e9, 4.0e9, 3.9e9), (3.9e9, 4.2e9, 4.1e9), (0.0, 4.0e9, 4.1e9)])
+def test_trim_step_refuses_a_trim_that_does_not_rise(low, middle, high):
+    with pytest.raises(DividerError):
+        divider.trim_step(low, middle, high)

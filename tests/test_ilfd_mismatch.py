@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.ilfd_mismatch import mismatch_netlist, offset_figures, shifted_netlist, trim_reach
+from benches.ilfd_mismatch import (mismatch_netlist, offset_figures, pass_levels, pass_sigma, shifted_netlist,
+                                   trim_reach)
 
 CASES = Path(__file__).parent / "cases"
 SIGMA = 0.020
@@ -75,6 +76,52 @@ def test_shifted_netlist_moves_the_pass_devices_alone():
 def test_shifted_netlist_rejects(text):
     with pytest.raises(ValueError):
         shifted_netlist(text, 0.01)
+
+STACK = """.subckt vreg gate vdiv vdd
+Npass_div0_1 vdiv gate leg0 vdd pmos_lvt l=40n nfin=1
+Npass_div0_0 leg0 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_div1_1 vdiv gate leg1 vdd pmos_lvt l=40n nfin=1
+Npass_div1_0 leg1 gate vdd vdd pmos_lvt l=40n nfin=1
+Npass_vco0 vring gate vdd vdd pmos_lvt l=40n nfin=8
+.ends vreg
+"""
+
+
+def test_pass_levels_follow_the_stack_from_vdiv():
+    assert pass_levels(STACK) == [["Npass_div0_1", "Npass_div1_1"], ["Npass_div0_0", "Npass_div1_0"]]
+    assert pass_levels((CASES / "vreg_pass.sp").read_text()) == [["Npass_div0", "Npass_div1"]]
+
+
+def test_shifted_netlist_moves_one_level():
+    netlist, count = shifted_netlist(STACK, 0.01, names={"Npass_div0_0", "Npass_div1_0"})
+    lines = {line.split()[0]: line for line in netlist.splitlines() if line.startswith("N")}
+    assert count == 2
+    assert delvtrand(lines["Npass_div0_0"]) == pytest.approx(0.01) and delvtrand(lines["Npass_div0_1"]) is None
+
+
+@pytest.mark.parametrize("text", [
+    STACK.replace("Npass_div0_0 leg0", "Npass_div0_0 elsewhere"),
+    ".subckt vreg a vss\nNpass_vco0 a a vss vss pmos_lvt l=40n nfin=1\n.ends vreg\n",
+], ids=["stray_device", "no_pass_device"])
+def test_pass_levels_rejects(text):
+    with pytest.raises(ValueError):
+        pass_levels(text)
+
+
+def test_pass_sigma_weighs_each_level_by_its_count():
+    # One level: 0.5 %/mV over 16 devices at 20 mV gives 0.5 * 20 / 4
+    assert pass_sigma([0.5], [16], 20.0) == pytest.approx(2.5)
+    # Two levels of unequal gain, in both orders
+    assert pass_sigma([0.2, 0.4], [16, 16], 20.0) == pytest.approx(20.0 * (0.2 ** 2 / 16 + 0.4 ** 2 / 16) ** 0.5)
+    assert pass_sigma([0.4, 0.2], [16, 16], 20.0) == pytest.approx(pass_sigma([0.2, 0.4], [16, 16], 20.0))
+    assert pass_sigma([0.25, 0.25], [16, 16], 20.0) == pytest.approx(2.5 / 2 ** 0.5)
+
+
+@pytest.mark.parametrize("gains, counts", [([0.5], []), ([], []), ([0.5], [0])])
+def test_pass_sigma_rejects(gains, counts):
+    with pytest.raises(ValueError):
+        pass_sigma(gains, counts, 20.0)
+
 
 # FIGURES
 

@@ -100,7 +100,7 @@ The rest of the targets:
 | `make ilfd-mismatch` | ten fixed mismatch seeds on the divider, outside CI |
 | `make pump-hold` | the dummy node against vctrl with dn held for 60 ns at ten fixed mismatch seeds of the pump (`CORNER=ss` for another corner), outside CI |
 | `make divider-pvt` | the divider's chirp at trim 4 at the 6 and 8 GHz bands over the 27 points of process, supply and temperature (`JOBS=2`), and its table in `doc/divider.md`, outside CI |
-| `make divider-spread` | after `make divider-pvt`: the divider's free-running offset at each of its rows, for `ILFD=FILE` and `TRIM=CODE` if given, with the spread and its process, temperature and ratio terms, outside CI |
+| `make divider-spread` | after `make divider-pvt`: the divider's free-running offset at each of its rows, for `ILFD=FILE`, `VREG=FILE` and `TRIM=CODE` if given, with the spread and its process, temperature and ratio terms, outside CI |
 | `make wire-load` | every bench with corners and the pfd and cp decks at tt, ss and ff, at the corners' wire load and at twice it (`JOBS=2`, `LOADS="0.15 0.3"` in fF), outside CI; `python3 -m sim.wire_load` then writes `doc/wire_load.md` |
 | `make blocks` | every block deck in `benches/` at typical (`CORNER=ss` for another corner) |
 | `make lock-whole` | the whole transistor deck from the preset, outside CI, with its CPU minutes |

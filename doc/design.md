@@ -11,9 +11,9 @@ transistor loop showed the plan wrong. Figures name their run; every figure here
 | cp | 297 | current-steering pump; an amplifier whose pair is 16 one-fin instances a side forces 0.6 en across the code's resistors through 40 one-fin reference instances, and the up source is 40 more on the same gate, so Icp = 32 + 4 x code uA at tt, one mirror ratio from the resistors; the down source is set by a diode that a copy of the reference and a trim feed, and a servo sets the trim so that the parked down current equals the parked up current through a 50 kohm sense resistor; a buffer whose input pair is 16 repeated instances a side holds drive at vctrl; resistive preset DAC with its own pair and mirror |
 | lpf | 0 | R 10 kohm, C1 10 pF, C2 0.17 pF, ideal, scaled by rspread and cspread |
 | bias | 10 | an amplifier forces vdd/2 across 35 kohm x rspread, so Icp R does not move with the passive spread |
-| vreg | 37 | current-fed: one amplifier sets the current at which a diode of the ring's device at the ring's current density, less a fifth of vdd, equals that current across a resistor; the reference, replica and control branches run at the ring's own current, so the pass devices of 6 x 32 fins (vring) copy the replica one to one and 17 x 1 fin (vdiv) follow; an nmos gated by the pass gate lifts the replica out of the off state |
+| vreg | 116 | current-fed: one amplifier sets the current at which a diode of the ring's device at the ring's current density, less a fifth of vdd, equals that current across a resistor; the reference, replica and control branches run at the ring's own current, so the pass devices of 6 x 32 fins (vring) copy the replica one to one and 48 legs of two 1-fin devices in series (vdiv) follow; an nmos gated by the pass gate lifts the replica out of the off state |
 | vco | 78 | three pseudo-differential stages of 40 nm devices on vring; 15 thermometer band elements a stage, each a capacitor, switch and capacitor between the stage's outputs |
-| ilfd | 137 | two-stage differential ring on vdiv, each main device six 2-fin instances and each latch device two 6-fin instances; each tail takes a NOR of the VCO's output and inj_off, so injection stops at its entry, beside a 7-fin steady device gated by vdiv; band elements like the VCO's; a binary trim of pmos capacitors (4, 8 and 16 fins a ring node); output buffers skewed to a 5-fin nmos and a 1-fin pmos |
+| ilfd | 197 | two-stage differential ring on vdiv, each main device six 2-fin instances and each latch device two 4-fin instances; each tail takes a NOR of the VCO's output and inj_off, so injection stops at its entry, beside a 4-fin steady device gated by vdiv; band elements like the VCO's, a quarter of each in pmos capacitors on the ring nodes; a binary trim of pmos capacitors (10, 20 and 40 fins a ring node); output buffers skewed to a 5-fin nmos and a 1-fin pmos |
 | chkdiv | 76 | TSPC divide-by-2 from the VCO, clock-gated by chk_en; two samplers on i and q, each followed by a sticky flag that sets once its sample has been seen high and low since coh_clr fell |
 | divm | 94 | input select, TSPC divide-by-3/4 prescaler, Johnson divide-by-4 counter; M = 12 + m; a separate divide-by-4 gives cnt_clk |
 | outbuf | 12 | inverter chain of 3, 16 and 60 p fins into the 60 fF spine; an equal dummy input on inb |
@@ -50,12 +50,11 @@ The whole transistor deck holds 799 devices.
 - **Pass devices of repeated instances.** The spec's mismatch is 20 mV of threshold per device whatever its
   size, so the pass devices for vring (6 x 32 fins) and vdiv (17 x 1 fin) and the divider's ring devices are
   built of repeated instances, whose mean offset falls as the square root of their number.
-- **Divider pass device of 17 one-fin instances.** The divider ring draws about a twentieth of the VCO's
-  current, not a third, so the pass device is sized on the measured divider frequency. 15 instances centred
-  trim code 4 with injection off, but with injection on at ss every trim run ended at code 7, and at band 7
-  every code locked, so the logic raised ratio_fail. With 17 the bands' runs end at code 5 at ss and the seeds'
-  at codes 4 to 7, and at tt and ff the runs start at code 0 and the kept code is 1 or 2 (divider bench,
-  failure notes, attempt 3).
+- **Divider pass device of 48 stacked legs.** The divider ring draws about a twentieth of the VCO's current,
+  not a third, so the pass device is sized on the measured divider frequency. Its mismatch was the largest
+  share of the divider's offset (a sigma of 2.6% on 17 single devices), so each leg is two 1-fin devices in
+  series, which halves a leg's current and its devices' weight; 48 legs give a sigma of about 1.1% and the
+  current that the larger trim needs (divider notes, The trim centred on the spread).
 - **Trim of device capacitors.** The divider's trim is three binary pmos capacitors on each ring node. The
   plan's tail devices stepped unevenly and not monotonically, and a trim of ideal capacitors moved with the
   passive spread while the VCO's load mostly did not: the divider's spread-scaled capacitance was about 37% of
@@ -67,14 +66,14 @@ The whole transistor deck holds 799 devices.
   buffer is a 5-fin nmos and a 1-fin pmos, which restores a full swing at every corner.
 - **Injection gated at its entry.** Each injection gate is a NOR of the VCO's output and inj_off, so with
   inj_en low nothing of the VCO reaches the tails, and the trim search counts the divider's own frequency.
-- **Half locking range of 6 to 7%, not 8%.** The plan aims at 8%. With the bench's trim run, which takes a
-  code as locking within about 2.5% beyond the edges, a half range near 8% locks every one of the eight trim
-  codes of about 3% at the slow bands, where the band capacitors shrink the trim step, and the logic raises
-  ratio_fail. Each tail's steady device is gated by vdiv, not en: vdiv sits highest at ss and lowest at ff,
-  so the steady device takes a larger share at ss, where the trim step is smallest, and a smaller one at ff,
-  where it is largest. In the divider bench the half range is 6.3 to 7.0% over the bands and 6.2 to 8.5%
-  with the mismatch seeds at tt, ss and ff (17 vdiv pass instances), against 4.3 to 5.4% with a 5-fin steady
-  device gated by en.
+- **Half locking range of 9.5 to 14%, not 8%.** The trim must hold the divider's offset over process,
+  supply, temperature and three sigma of mismatch, about 30 points, with three codes locking wherever the
+  centre falls, so the half range must be one and a half trim steps or more and the eight codes must span
+  about 35%. A 4-fin steady device and trim capacitors 2.5 times the former size give half ranges of 9.5 to
+  14% and steps of 3.5 to 6.5% (the largest at ff in the low bands), and a quarter of each band bit in pmos
+  capacitors with 4-fin latch devices keeps the divider's process term near zero. Each tail's steady device
+  is gated by vdiv, not en, which evens the range over the corners. The plan's 8% with a 3% step held about
+  ±4 points (divider notes, The trim's reach against its locking range).
 - **Pump floor of 32 uA, step of 4 uA.** The base resistor sets 32 uA from the reference level and the code's
   four switched resistors add 4, 8, 16 and 32 uA, so code k gives 32 + 4k uA at tt, up to 92 uA; Icp scales
   with vdd / rspread, as the bias block's current did. On a 40 uA floor eight of ff's ten loops crossed above
@@ -423,8 +422,8 @@ divider's and divide-by-M's own devices.
 **Model.** The VCO model's fastest band, band step, gain and curvature are fitted to the measured curves of
 the bands used; the pump's base and step are a line through the mid-window currents of the measured codes;
 reset pulse, filter and the divider's locking share and centre come from the runs above, and the leakage is
-the worst of the nominal pump and the seeds, sign kept. The divider's trim step and injection shift stay at the
-model's nominal values.
+the worst of the nominal pump and the seeds, sign kept. The divider's trim step is the mean step about code 4 from free runs of the transistors at codes 0, 4 and 7
+at the 8 GHz point, and its injection shift stays at the model's nominal value.
 
 The VCO model's fit stays the window's, where the reach check's presets and the lock points lie. Its range
 check, 0.1 V past the points it holds at, reaches the points past the window, 0.05 V and vdd - 0.05 V, where

@@ -47,8 +47,8 @@ anything else on vdiv. The supply sweep (below) runs the bias and regulator them
 The injection is tanh(3 sin) of the input's phase at the supply's swing through 1 kohm to each side, which
 gives edges of about 15 ps at 8 GHz, as the VCO's 6-fin buffers drive op and on. i, q, ib and qb each drive a
 3-fin inverter, the stand-in for divm's input select and chkdiv's samplers used by `benches/ilfd.sp`. The deck
-has 162 devices (ilfd 137, 17 pass devices and 8 load devices), against 193 with the bias, regulator and the
-pump's bias diode, and runs at a 2.5 ps maximum step; at 4 ps it stops with the time step too small at tt,
+has 301 devices (ilfd 197, 96 pass devices and 8 load devices), against 162 before the trim was centred,
+and runs at a 2.5 ps maximum step; at 4 ps it stops with the time step too small at tt,
 with the stand-in as with the regulator. A run that stops with the time step too small runs once more at 1 ps.
 
 Each run starts from its operating point, with the divider's ring held at x = 0 and xb = vdd and vdiv held at
@@ -146,13 +146,14 @@ chirp from 15% below f_vco to 15% above and back.
 
 Each run's span is placed from the runs before it (`Reach` in `benches/divider.py`):
 
-- The first run of each side sweeps 12%.
+- The first run of each side sweeps 15%.
 - A later run sweeps as far as the farthest edge read on its side at its band, plus 3%, in steps of 0.5%,
-  within 6% and 18%. The lock window needs about 1.5% of sweep past the edge, and a band's readings moved by up
+  within 6% and 30%. The lock window needs about 1.5% of sweep past the edge, and a band's readings moved by up
   to 1.2% from one run to the next at tt.
 - A band's first run takes the side's latest reading from the band before. The seeds run at a band the
   nominal netlist has run, so they take the farthest reading there, the seeds before them included.
-- A range that reaches past the span runs once more over 18%, and one past 18% gives no figure.
+- A range that reaches past the span runs once more over 30%, and one past 30% gives no figure. The wide run
+  was 18% until the divider's half range grew to 9.5 to 14%, when seeds at tt and ss reached past it.
 
 The span does not move the reading, since the divider's record up to its edge is the same; only the last rate
 window sees up to half a nanosecond past the sweep's end, where a shorter chirp holds and a longer one still
@@ -252,10 +253,41 @@ of the divider, which the bench takes as it is.
 | `lock_low_ghz_L_P`, `lock_high_ghz_L_P`, `lag_pct_L_P` | edges after the lag correction, and the lag removed |
 | `f_vco_ghz_bB_P` | the VCO at each kept band and point |
 | `runs_K`, `deck_ns_K`, `cpu_minutes_K` | the ngspice runs, simulated ns and CPU minutes of each kind of run, K = vco, trim, held or chirp; printed when the runs go one after another |
-| `edge_runs_again` | edge runs that ran again over 18% after their range reached past the span |
+| `edge_runs_again` | edge runs that ran again over the wide span after their range reached past the span |
 | `cpu_minutes` | the bench's CPU time, ngspice included |
 
 ## Results
+
+### On the centred trim
+
+Runs of `python3 -m benches.divider --corner C --workers 2` (schematic, outside CI, the three corners at once
+with other runs beside them) on the divider of "The trim centred on the spread". tt and ss ran with the wide
+span at 30%; ff ran before it grew from 18% and read every point:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bands kept for 6.0 to 8.0 GHz | 4, 5, 6, 8, 9 | 3, 4, 5, 6, 7 | 6, 7, 9, 10, 12 |
+| codes kept at the bands | 3, 3, 3, 2, 2 | 4, 3, 3, 3, 3 | 4, 4, 4, 4, 4 |
+| half range of the bands, lowest to highest (%) | 9.54 to 10.88 | 10.94 to 12.75 | 8.96 to 9.44 |
+| half range with the seeds, lowest to highest (%) | 9.10 to 10.88 | 10.35 to 12.75 | 8.50 to 9.79 |
+| tracking error, lowest to highest (%) | +0.08 to +5.06 | -3.25 to +5.46 | -0.24 to +3.67 |
+| seeds at mid-window of the 8 GHz band, ratios | 2.15 to 121 | 2.08 to 8.08 | 2.55 to 46.3 |
+| worst ratio, and where | 2.12 (band 8, vdd - 0.15 V, code 2) | 2.08 (seed 1, code 3) | 2.55 (seed 8, code 4) |
+| `lock_ratio` | 2.1206 | 2.0827 | 2.5542 |
+| CPU minutes | 32.70 | 37.13 | 34.63 |
+
+The row is met at every corner, ff by a wider margin than before (2.03) and tt and ss by a narrower one
+(2.31 and 2.24). Every kept code sits slow against the VCO: 27 of the 30 tracking errors at mid-window are
+positive, +1 to +5.5%. The bench's 1.0 ns window takes a code that slips slowly as locking, and the slow
+end of the run shows it: at tt band 6 codes 0 and 1 ran at 0.969 and 0.979 of half the VCO over the judged
+window, and code 1, 2% off, still read as coherent, so the run reads as codes 1 to 5 and the middle falls a
+code low. The logic's 32 ns window would drop such a code. The bench's judge (Limits), not the trim's
+centre, now sets the worst ratios at tt and ss.
+
+The divider deck has 301 devices, against 162, and the bench costs 33 to 37 CPU minutes a corner at two
+workers under load, against 20 to 24 before and a plan's budget of 10.
+
+### Before the trim was centred
 
 Before the reruns the row was met at tt and ss and missed by 0.007 at ff, where the trim run read seed 10 as
 locking at codes 1 and 3 to 5 but not at code 2 and kept code 4 of the shorter run ("The trim's holds"). With
@@ -379,6 +411,7 @@ do not change.
 | `make divider-sideband CORNER=C` | the 8 GHz band at mid-window, trim, edges, then four tones of phase modulation (60, 170, 410 and 900 MHz, 0.02 input cycles each) on the injection; the gains give the pole of a first-order low pass, printed beside the pole that Adler's equation gives from the edges |
 | `python -m benches.divider --corner C --sweep supply` | the 8 GHz band, trim and edges at the three points, on the stand-in and on the bias and regulator, and how far each edge moves between them |
 | `python -m benches.divider --corner C --seeds N --workers 3` | the bench with N seeds, its bands and seeds on up to three workers at once, each in a run folder of its own with one ngspice run; refused under signoff, where the bench runs one run after another |
+| `python -m benches.divider --corner C --at vdd=V --at temp=T` | the bench at a point between the corners, with the corner's passive spread and mismatch, in `build/divider/C_tempT_vddV`; refused under signoff, where `signoff sim --at` sets the point |
 | `make divider-pvt` | the divider's centre at trim 4 against the VCO at the bands kept for N = 24 and N = 32, over the 27 points of process, supply and temperature (below) |
 
 In the sweeps a band whose trim raises ratio_fail still takes the middle code of its longest locking run for
@@ -603,6 +636,75 @@ to 4.8% a code below code 4 and 4.6 to 7.3% above it, where h/s falls to 1.05 to
 not lock. A wider range with a coarser step gains about 8 points at the worst row and cannot cover 30.
 Trim capacitors spaced evenly in period, and a steady device that follows the band so that h follows s, are
 not yet tried.
+
+### The trim centred on the spread
+
+The divider now carries both mends and a wider trim, locking range and current:
+
+- latch devices of two 4-fin instances, not 6-fin;
+- a quarter of each band bit in pmos capacitors on the four ring nodes, whose sources and drains take the bit
+  itself, with the ideal capacitors 1.28 times their former size less that quarter, since the larger trim
+  dilutes the band step;
+- steady devices of 4 fins, not 7, for a half range of about 9.5 to 14%;
+- trim capacitors of 10, 20 and 40 fins, not 4, 8 and 16, for steps of about 4 to 6.5%;
+- vdiv from 48 legs of two 1-fin pass devices in series, not 17 single devices (regulator).
+
+The pass devices' legs carry about half a single device's current each, and each device's offset counts for
+less in its leg. With all devices of one level of the stack shifted by 10 mV at (tt, 0.70 V, 25 C, N = 32),
+side runs outside the make targets, not kept, gave (schematic):
+
+| Pass devices | Gain, devices next to vdiv (% per mV) | Gain, devices next to vdd (% per mV) | Sigma at 20 mV (%) |
+|---|---|---|---|
+| 17 single devices | 0.535 | | 2.59 |
+| 34 legs of two | 0.377 | 0.201 | 1.47 |
+| 46 legs of two | 0.320 | 0.179 | 1.08 |
+| 17 legs of four 4-fin devices | 0.252 | 0.089 to 0.142 | 1.56 |
+
+`make ilfd-mismatch` now shifts each level apart and sums their shares. On the centred divider
+(`make ilfd-mismatch CORNER=C`, schematic, ten seeds, injection off, at the loop's 8 GHz point):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| divider sigma, mean (%) | 2.09, -1.55 | 2.54, -2.19 | 1.79, -1.16 |
+| pass devices: gain, both levels (% per mV), sigma (%) | 0.504, 1.07 | 0.410, 0.86 | 0.492, 1.04 |
+| three sigma of the whole (%) | 7.05 | 8.03 | 6.20 |
+| trim reach from code 4, down and up (%) | 18.1, 19.9 | 14.7, 14.7 | 20.7, 24.4 |
+
+Three sigma now fits inside the reach both ways at every corner, where before it fitted at tt and ff only
+(10.4, 10.7 and 9.5% against 11.4/10.7, 9.1/8.1 and 13.6/13.4%).
+
+At the sweep's rows one chirp at trim 4 and free runs at trims 0 and 7 gave the centre, the half range and the
+mean step (side runs outside the make targets, not kept, schematic):
+
+| Row | Band | Centre at trim 4 (%) | Half range (%) | Step (%) | Half range over step |
+|---|---|---|---|---|---|
+| tt, 0.70 V, 25 C, N = 24 | 9 | +5.69 | 12.98 | 4.41 | 2.94 |
+| tt, 0.70 V, 25 C, N = 32 | 4 | +3.16 | 11.36 | 5.65 | 2.01 |
+| ss, 0.665 V, 125 C, N = 24 | 5 | +0.83 | 10.69 | 4.19 | 2.55 |
+| ss, 0.665 V, 125 C, N = 32 | 1 | -1.81 | 10.76 | 5.14 | 2.09 |
+| ss, 0.70 V, 125 C, N = 24 | 6 | +0.38 | 12.59 | 4.07 | 3.09 |
+| ss, 0.70 V, 125 C, N = 32 | 1 | +0.54 | 9.99 | 5.45 | 1.83 |
+| ff, 0.665 V, -40 C, N = 24 | 14 | +6.56 | 14.20 | 4.10 | 3.46 |
+| ff, 0.665 V, -40 C, N = 32 | 8 | +4.10 | 13.45 | 5.40 | 2.49 |
+| ff, 0.70 V, -40 C, N = 24 | 13 | +4.07 | 13.75 | 4.62 | 2.98 |
+| ff, 0.70 V, -40 C, N = 32 | 8 | +2.24 | 13.22 | 5.73 | 2.31 |
+| ss, 0.665 V, -40 C, N = 24 | 7 | +6.90 | 13.04 | 3.51 | 3.71 |
+| ss, 0.665 V, -40 C, N = 32 | 3 | +1.12 | 13.45 | 4.30 | 3.13 |
+| ff, 0.735 V, 125 C, N = 24 | 12 | -0.50 | 10.93 | 4.80 | 2.28 |
+| ff, 0.735 V, 125 C, N = 32 | 6 | +0.30 | 9.52 | 6.42 | 1.48 |
+
+The step follows the band: the trim capacitors are a fixed load, so the low bands of N = 32 step about 1.3
+times as far as the high bands of N = 24, and ff's low bands furthest. There the half range is under one and a
+half steps, so some centres lock only two codes. On a model of the logic's rule with even steps at each row's
+mean, the rows other than (ff, 0.735 V, 125 C, N = 32) hold a common offset of ±9.4 points with the ratio at 2
+or more, and with that row ±3.1; the two mends alone at the former trim and locking range held ±4.0 (side scripts,
+not kept). The model is pessimistic there: the steps below code 4 are smaller than the mean,
+and the divider bench at ff reads 2.55 with band 6 among its bands (Results).
+
+`make divider-spread` on this divider (schematic, trim 4, free-running) gives +11.82% at (tt, 0.665 V,
+-40 C, N = 24) to -2.56% at (ss, 0.665 V, 125 C, N = 32), a spread of 14.38 points, with terms of -0.41
+(process), +5.54 (temperature) and +2.89 (ratio). The process term stays nulled; the temperature term came
+back with the 4-fin steady device and the larger trim, and the wider trim now covers it.
 
 ## Limits
 

@@ -84,7 +84,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Injection off does not free the divider.** With inj_en low the divider stayed locked to half an 8.2 GHz input at trim 4 and 5, and ran free only at trim 3 or 6, a leftover pull of about 1 to 2.5% each side. The injection devices kept the oscillator on their gates and only their foot device was switched, so each still pumped charge between its tail and a floating node. Each injection gate is now a NOR of the opposite VCO output and inj_off, which holds the gate at vss with inj_en low; a device gated by inj_off takes the injection device's place in the tail. With injection off and the input ramped from 3% below to 3% above twice the free-running frequency, the divider's frequency in 2 ns windows spreads by 0.029% at tt, 0.025% at ss and 0.037% at ff (ilfd deck, schematic).
 - **Injection-dominated tail locked over 20% each side.** With the injection device the only tail path while injection is on, the chirp found no lower edge down to 6.15 GHz. A steady 5-fin device gated by en now carries part of each tail, which brings the half locking range to 9.4% at tt, 10.0% at ss and 8.8% at ff. A 16-fin steady device left no lock at all, so the range falls steeply with it.
 - **Single ring devices set a 4.4% offset.** With one device per main and latch transistor, ten fixed seeds of 20 mV `delvtrand` on every divider device (`make ilfd-mismatch`, tt, schematic) moved the free-running frequency by a sigma of 4.4% and a mean of -6.1%. One main device moves the frequency by about 2% for 20 mV and one latch device by 0.4%, while the tail devices move it by under 0.1%. Each main device is now six 2-fin instances and each latch device two 6-fin instances; the figures after the change are in the next entry.
-- **Divider offset against the trim (open).** After the change, the same ten seeds at tt gave a sigma of 2.68% with vdiv held at 0.435 V. The bench now runs the divider on the regulator's vdiv at the loop's band and held vctrl, where the ring is fed a current and moves less with its own devices, and it takes the share of the vdiv pass devices from a run with all of them shifted by 10 mV. With the pmos-capacitor trim and 15 pass instances (`make ilfd-mismatch CORNER=C`, schematic):
+- **Divider offset against the trim.** On the centred trim, with stacked pass legs, three sigma fits inside the trim's reach at tt, ss and ff (divider notes, The trim centred on the spread). After the change, the same ten seeds at tt gave a sigma of 2.68% with vdiv held at 0.435 V. The bench now runs the divider on the regulator's vdiv at the loop's band and held vctrl, where the ring is fed a current and moves less with its own devices, and it takes the share of the vdiv pass devices from a run with all of them shifted by 10 mV. With the pmos-capacitor trim and 15 pass instances (`make ilfd-mismatch CORNER=C`, schematic):
 
   | Figure | tt | ss | ff |
   |---|---|---|---|
@@ -402,12 +402,22 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   splits the run that the logic takes the middle of. At ss such a split is all that kept every code of a
   band from locking in one run. Holds long enough for the slowest corner's locking time are the mend; they
   cost CPU that the bench does not yet have.
-- **Divider offset spread over process, supply and temperature (open).** At trim 4 the divider's free-running
-  offset against the VCO spans 17.3 points over the 27 points of `make divider-pvt`, since at the same band step
-  it carries a larger share of ideal capacitance than the VCO and its latch sets a temperature term. Pmos
-  capacitors for a quarter of each band bit and 4-fin latch devices take it to 9.4 points (`make divider-
-  spread`, schematic), which three sigma of mismatch still puts beyond the 3-bit trim's reach; neither is in the
-  block yet.
+- **Divider offset spread over process, supply and temperature.** At trim 4 the divider's free-running offset
+  against the VCO spanned 17.3 points over the 27 points of `make divider-pvt`, since at the same band step it
+  carried a larger share of ideal capacitance than the VCO, and its trim held about ±4 points with three codes
+  locking. Pmos capacitors for a quarter of each band bit, 4-fin latch devices, a 4-fin steady device, trim
+  capacitors 2.5 times as large and 48 stacked vdiv pass legs now null the process term and hold about ±9
+  points at most of the sweep's rows (divider notes, The trim centred on the spread).
+- **Chirp span too short for the wider range.** With the half range at 9.5 to 14%, seeds at tt and ss and
+  band 8 at tt read past the 18% wide span and gave no figure. The first run now sweeps 15% and the wide run
+  30%.
+- **Kept code a code slow (open).** On the centred trim 27 of 30 mid-window tracking errors are positive, up to
+  +5.5%, since the 1.0 ns judge reads a code 2% off as coherent at the slow end of a run. Judging codes over a
+  window that the logic's 32 ns would show a slip in is the mend.
+- **Edge run's operating point at slow_hot (open).** At slow_hot band 2's down chirp at 0.15 V stopped at its
+  initial time point at 2.5 ps and again at 1 ps, after gmin stepping past a singular matrix at the internal
+  drain nodes of the band bits' pmos capacitors, whose source and drain share the bit's node. The tt, ss and ff
+  runs and (ff, 0.70 V, -40 C) ran every edge; the mend is not yet found.
 
 ## Control logic and its model
 - **Beat case lost lock before its window.** With the model's pump on the 32 uA floor, the logic bench's beat_250mhz case, which drifts the free divider to 16/17 of half the VCO over 150 reference cycles, lost lock before the periodic window (`signoff run`, logic bench, 4 failed checks): the loop on the model could not follow that frequency ramp inside the lk window. The drift now takes 200 of the 256 cycles between windows, and the case passes; a drift from temperature is far slower than either.
