@@ -853,7 +853,12 @@ Tried on the way (failure notes, Sign-off runs and CI time):
 - A nodeset for the nominal pump's temperature sweeps at fast_hot_low, from its own 25 C solution: its run took
   longer, still stepped gmin at most points, and moved the standby leakage, so the sweeps start as before.
 
-The loop and model benches now bound the stage. The loop bench's chain of runs (band and trim search, settling
+The clean-clone `.ci/run` on 40e4c13, the centred divider, took 71 minutes (exit 0, both runs SIGNOFF PASS,
+all five faults caught): the main run's benches 50.8 minutes, its faults 18.4 and the crossings run 58.7
+beside it (`make ci-times`). The divider deck grew from 162 to 301 devices, so the divider benches at tt and ss
+took 45 and 51 minutes, and the model benches, which run the divider too and wait for cores, 50 to 59.
+
+Before that divider, the loop and model benches bounded the stage. The loop bench's chain of runs (band and trim search, settling
 run, held voltage, first edge, then runs A and B at once) takes 24 to 32 minutes with every other bench beside
 it, and the model benches end last at their lower priority, so a shorter CI needs fewer or shorter runs in the
 loop bench, or a model bench that costs less at the hot corners.
