@@ -8,17 +8,21 @@ Check divider, change flags with the divider locked, off frequency and beating a
 * band 8. Lowering vdiv at ff instead leaves i and q too small a swing for the buffers. The passive spread,
 * which every corner and crossing pairs with its process, picks the setting: the supply does not tell slow_hot
 * from fast_hot_low. The oscillator's buffers swing from rail to rail.
+* A setting still leaves the divider a few percent off 4 GHz, as far as the edge of its locking range at the
+* fast points, so the control section measures the divider's free-running frequency first and runs the
+* oscillator and the drive at twice it. The locked window then sits near the centre of the locking range
+* whatever the divider's offset at a corner.
 .param vdiv_level={rspread > 1.1 ? 0.485 : 0.435}
 .param slow_level={rspread < 0.9 ? vdd : 0}
 .param amplitude={vdd}
-.param frequency=8g
 .param reference_rate=250meg
 .param cycle={1/reference_rate}
 
 * WINDOWS
-* In reference cycles: a clear of one cycle before each window, 32 cycles locked, 4 cycles with the divider
-* driven 3% above the check divider's input, and 4 cycles with it driven 2 x 250 MHz above, so that the two
-* halves beat at exactly the reference rate. The divider gets two or three cycles to pull onto each new drive.
+* In nominal reference cycles: a clear of one cycle before each window, 32 cycles locked, 4 cycles with the
+* divider driven 3% above the check divider's input, and 4 cycles with it driven twice the reference rate
+* above, so that the two halves beat at exactly the reference rate. The divider gets two or three cycles to
+* pull onto each new drive.
 .param locked_cycles=32
 .param short_cycles=4
 .param offset=0.03
@@ -56,16 +60,20 @@ Vclear clear_source 0 pwl(0 0 {locked_start-cycle} 0 {locked_start-cycle+edge} {
 Rclear clear_source coh_clr 1k
 
 * REFERENCE
-* Read points only; the block does not see it.
-Vreference reference 0 pulse(0 {vdd} 0 {edge} {edge} {cycle/2-edge} {cycle})
+* Read points only; the block does not see it. The control section sets its rate, in GHz on reference_ghz,
+* to the oscillator's over 2 x M, as in lock. The windows keep the nominal cycle.
+Vreference_rate reference_ghz 0 {reference_rate/1e9}
+Breference reference 0 v = {vdd}/2*(1 + tanh(10*sin(2*pi*v(reference_ghz)*1e9*time)))
 
 * OSCILLATOR AND DRIVE STAND-INS
-* The check divider takes the oscillator at a fixed frequency. The divider's drive follows the oscillator's
-* phase until the free window, then runs 3% fast, then 500 MHz fast, with its phase continuous.
-Bphase phase 0 v = {frequency}*time
-Bdrive_phase drive_phase 0 v = time < {free_drive} ? {frequency}*time :
-+ time < {beat_drive} ? {frequency}*time + {offset*frequency}*(time-{free_drive}) :
-+ {frequency}*time + {offset*frequency}*({beat_drive}-{free_drive}) + 2*{reference_rate}*(time-{beat_drive})
+* The check divider takes the oscillator at a steady frequency, in GHz on oscillator_ghz, which the control
+* section sets. The divider's drive follows the oscillator's phase until the free window, then runs 3% fast,
+* then twice the reference rate fast, with its phase continuous.
+Voscillator oscillator_ghz 0 8
+Bphase phase 0 v = v(oscillator_ghz)*1e9*time
+Bdrive_phase drive_phase 0 v = time < {free_drive} ? v(phase) :
++ time < {beat_drive} ? v(phase) + {offset}*v(oscillator_ghz)*1e9*(time-{free_drive}) :
++ v(phase) + {offset}*v(oscillator_ghz)*1e9*({beat_drive}-{free_drive}) + 2*v(reference_ghz)*1e9*(time-{beat_drive})
 * tanh(3 sin) gives edges of about 15 ps at 8 GHz.
 Bsource source 0 v = {amplitude}/2*(1 + tanh(3*sin(2*pi*v(phase))))
 Bsource_bar source_bar 0 v = {amplitude}/2*(1 - tanh(3*sin(2*pi*v(phase))))
@@ -115,7 +123,6 @@ Cw_vdiv vdiv 0 {cwire}
 .ic v(xilfd.x)=0 v(xilfd.xb)={vdd}
 
 * Parameters read back in the control section
-Vp_frequency p_frequency 0 {frequency}
 Vp_cycle p_cycle 0 {cycle}
 Vp_locked_start p_locked_start 0 {locked_start}
 Vp_free_drive p_free_drive 0 {free_drive}
@@ -126,21 +133,54 @@ Vp_stop p_stop 0 {stop}
 
 .control
 * A step above 1 ps stops at coh_clr as chk_en rises at fast_cold, and above 1.5 ps on the injected node.
-* The operating point fails at ss, as the TSPC dividers' does elsewhere, so the run starts from uic.
+* The operating point fails at ss, as the TSPC dividers' does elsewhere, so both runs start from uic.
+let supply = @vdd[dc]
+set supply = "$&supply"
+
+* FREE-RUNNING FREQUENCY
+* Injection off, rising crossings of i from 1.5 ns to the end of a 3.5 ns run, interpolated between points
+alter vinj_en dc = 0
+tran 1p 3.5n 0 1p uic
+linearize v(i)
+let half = $supply/2
+let n = length(time)
+let step = time[1] - time[0]
+let before = v(i)[0,n-2]
+let after = v(i)[1,n-1]
+let start = time[0,n-2]
+let rising = (before lt half) * (after ge half) * (start gt 1.5e-9)
+let crossing = start + step*(half-before)/(after-before+1e-9)
+let first = vecmin(crossing*rising + (1-rising))
+let last = vecmax(crossing*rising)
+let free_running_ghz = (mean(rising)*(n-1) - 1)/(last-first)/1e9
+set free_running_ghz = "$&free_running_ghz"
+
+* The reference, not the oscillator, moves onto the 2 x M grid. Off it the check divider's edges slide against
+* the reference and the beat window's reads no longer repeat; moving the oscillator onto it put the beat
+* drive outside the locking range at slow_hot.
+let cycle = @vp_cycle[dc]
+let ratio = floor(free_running_ghz*1e9*cycle + 0.5)
+alter voscillator dc = 2*free_running_ghz
+alter vreference_rate dc = free_running_ghz/ratio
+alter vinj_en dc = $supply
+
+* WINDOWS RUN
 let stop = @vp_stop[dc]
 tran 1p $&stop 0 1p uic
 let supply = @vdd[dc]
-let period = 1/@vp_frequency[dc]
+let period = 1e-9/@voscillator[dc]
 let locked_start = @vp_locked_start[dc]
 
 * POWER
 * Every edge of in, si and sq couples microamps into vdd_check. Both windows therefore span whole input
 * periods and integrate the simulator's own points, since resampling leaves a residue larger than the
-* standby current. The running window lies in the locked window, where no flag moves.
+* standby current. The oscillator's frequency follows the divider, so the standby window takes the whole
+* periods that end before chk_en rises, and the running window those that end within the locked window,
+* where no flag moves.
 let standby_start = 3e-9
-let standby_stop = standby_start + 32*period
+let standby_stop = standby_start + floor(4.5e-9/period)*period
 let running_start = locked_start + 2e-9
-let running_stop = running_start + 800*period
+let running_stop = running_start + floor((@vp_free_drive[dc] - running_start)/period)*period
 meas tran standby_charge integ i(vcheck) from=$&standby_start to=$&standby_stop
 meas tran running_charge integ i(vcheck) from=$&running_start to=$&running_stop
 let power_off_nw = -standby_charge/(standby_stop-standby_start)*supply*1e9
@@ -151,7 +191,7 @@ echo "power_off_nw = $&power_off_nw"
 * Vectors of the transient plot are not seen from the linearized one, so each is read again.
 linearize v(coh0) v(coh1) v(xchkdiv.sample0) v(xchkdiv.sample1) v(i) v(reference) v(coh_clr)
 let supply = @vdd[dc]
-let period = 1/@vp_frequency[dc]
+let period = 1e-9/@voscillator[dc]
 let cycle = @vp_cycle[dc]
 let locked_start = @vp_locked_start[dc]
 let free_drive = @vp_free_drive[dc]
@@ -268,6 +308,11 @@ let first = vecmin(crossing*edges + (1-edges))
 let last = vecmax(crossing*edges)
 let beat_divider_ghz = (mean(edges)*(n-1) - 1)/(last-first)/1e9
 let beat_mhz = (beat_divider_ghz - 0.5/period/1e9)*1e3
+let oscillator_ghz = 1e-9/period
+let reference_mhz = @vreference_rate[dc]*1e3
+echo "free_running_ghz = $free_running_ghz"
+echo "oscillator_ghz = $&oscillator_ghz"
+echo "reference_mhz = $&reference_mhz"
 echo "locked_divider_ghz = $&locked_divider_ghz"
 echo "free_divider_ghz = $&free_divider_ghz"
 echo "beat_divider_ghz = $&beat_divider_ghz"

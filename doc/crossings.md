@@ -31,8 +31,8 @@ times come from the real-number model.
 - Every ratio locks in the model at every crossing, and every loop crosses between 7.25 and 11.92 MHz with
   62.5 degrees or more, on the pump code by band and gain class. slow_hot and fast_hot_low are signed off in
   their own configuration (`signoff run signoff/crossings.toml`), with the tuning rows and the model's rows.
-- The check divider deck's locked window does not lock at fast_hot_low, as it does not at ff (open); its other
-  windows work there, and every window works at the other crossings.
+- Every window of the check divider deck works at every crossing and at typical, since the deck now drives the
+  divider at twice its own free-running frequency. ff has not been rerun.
 - The detector's lk reads 1 at 150 ps of error and 0 at 350 ps, of either sign, at every crossing.
 - Three decks stopped at a crossing and are mended in the deck: chkdiv at fast_cold (time step), ilfd at
   fast_cold (operating point) and cp at typical_cold (time step). chkdiv at fast_hot_low had taken ss's
@@ -106,9 +106,16 @@ Each deck runs with its own stand-ins (`python3 -m sim.deck benches/NAME.sp --co
 figures' meanings and the stand-ins are in the decks. Three decks changed during these runs, and the runs
 before a change were kept where the change could not touch their figures:
 
-- chkdiv ran at tt, typical_cold and slow_hot with a 1.5 ps maximum step, and at fast_cold and fast_hot_low
-  with 1 ps and the setting chosen by the passive spread, which leaves the other three points' settings as
-  they were. The 1 ps run at tt was not made.
+- chkdiv ran at every point with a 1 ps maximum step and the setting chosen by the passive spread. The deck
+  first measures the divider's free-running frequency with injection off, then runs the oscillator stand-in and
+  the drive at twice it, and the reference stand-in at the oscillator's frequency over 2 x M, with M the nearest
+  whole ratio, so that the beat window's reads repeat as in lock. These runs are on the divider with 6-fin latch
+  devices, steady devices of 7 fins gated by vdiv and replace devices of 3 fins, not on the divider of the other
+  tables.
+- On the divider with the centred trim (divider notes, The trim centred on the spread) the deck's settings leave
+  the divider at 2.63 to 2.99 GHz free-running (the deck's free-running run alone at each point, schematic),
+  which would run the check divider at 5.25 to 5.98 GHz, below the 6.0 to 8.0 GHz range. The deck's settings
+  must move before it runs on that divider; it has not been run there.
 - cp ran its preset runs with a 0.1 ns maximum step at tt, slow_hot and fast_cold, and with 20 ps at
   typical_cold and fast_hot_low. The other runs of the deck are the same in both; the high preset settles
   at 0.4993 V at tt with 0.1 ns and at 0.4995 V at typical_cold with 20 ps.
@@ -144,12 +151,14 @@ before a change were kept where the change could not touch their figures:
   5.15 GHz, its steps are 3.4 to 4.3% and the half range is 9.3%. The fixed vdiv sets where the
   range lies; on the regulator's vdiv, where the divider tracks the ring, trim 4 locks 7.43 to 8.37 GHz at
   slow_hot and 7.78 to 8.95 GHz at fast_cold (Loop, above).
-- **chkdiv.** At typical_cold, slow_hot and fast_cold the locked window moves neither sample and neither flag
-  (6.7 mV at most), and the off-frequency and beat windows set both flags within 4.5 ns; read at the
-  reference, the beating samples read the same at every edge, which is why the flags exist. At fast_hot_low
-  the divider, in band 8 as at ff, runs at 4.11 GHz in the locked window instead of 4.00 GHz, both samples
-  change (59 and 32 times) and both flags set; the off-frequency and beat windows work. Standby power is
-  highest hot: 149 nW at slow_hot and 273 nW at fast_hot_low, against 9 nW at typical.
+- **chkdiv.** The divider runs free at 3.89 GHz (typical_cold) to 4.22 GHz (fast_hot_low), so the check
+  divider's input runs at 7.77 to 8.44 GHz and the reference stand-in at 242.9 to 254.3 MHz. At every point
+  the locked window moves neither sample and neither flag (12.5 mV at most, at fast_hot_low), and the
+  divider follows its drive in every window. The off-frequency and beat windows set both flags within 4.9 ns;
+  read at the reference, the beating samples read the same at every edge, which is why the flags exist.
+  Standby power is highest hot: 150 nW at slow_hot and 277 nW at fast_hot_low, against 8 nW at typical. On
+  the earlier fixed 8 GHz drive the divider with 5-fin steady devices did not lock at fast_hot_low (failure
+  notes, Crossings).
 
 ## Tables
 
@@ -298,39 +307,43 @@ Run: `python3 -m sim.deck benches/ilfd.sp --corner C`, schematic.
 | `power_uw` | 49.64 | 46.03 | 41.27 | 65.14 | 69.97 |
 
 ### chkdiv
-Run: `python3 -m sim.deck benches/chkdiv.sp --corner C`, schematic.
+Run: `python3 -m sim.deck benches/chkdiv.sp --corner C`, schematic, on the divider with 7-fin steady devices
+gated by vdiv (Block decks).
 
 | Figure | tt | typical_cold | slow_hot | fast_cold | fast_hot_low |
 |---|---:|---:|---:|---:|---:|
-| `power_on_uw` | 16.58 | 15.91 | 14.56 | 20.25 | 17.57 |
-| `power_off_nw` | 9.078 | 1.516 | 148.7 | 1.897 | 273.3 |
-| `locked_sample0_changes` | 0 | 0 | 0 | 0 | 59 |
-| `locked_sample1_changes` | 0 | 0 | 0 | 0 | 32 |
-| `free_sample0_changes` | 6 | 6 | 8 | 6 | 8 |
-| `free_sample1_changes` | 6 | 7 | 8 | 3 | 3 |
+| `power_on_uw` | 16.17 | 15.55 | 14.14 | 20.31 | 18.44 |
+| `power_off_nw` | 8.473 | 1.323 | 149.5 | 1.856 | 277 |
+| `locked_sample0_changes` | 0 | 0 | 0 | 0 | 0 |
+| `locked_sample1_changes` | 0 | 0 | 0 | 0 | 0 |
+| `free_sample0_changes` | 6 | 6 | 10 | 6 | 6 |
+| `free_sample1_changes` | 8 | 6 | 6 | 4 | 6 |
 | `beat_sample0_changes` | 8 | 8 | 8 | 8 | 8 |
-| `beat_sample1_changes` | 8 | 8 | 10 | 8 | 8 |
+| `beat_sample1_changes` | 16 | 8 | 8 | 9 | 8 |
 | `beat_reads` | 4 | 4 | 4 | 4 | 4 |
-| `beat_sample0_reads_high` | 4 | 4 | 4 | 4 | 4 |
-| `beat_sample1_reads_high` | 4 | 4 | 4 | 4 | 4 |
+| `beat_sample0_reads_high` | 0 | 4 | 0 | 0 | 0 |
+| `beat_sample1_reads_high` | 0 | 4 | 0 | 4 | 0 |
 | `beat_sample0_reads_differing` | 0 | 0 | 0 | 0 | 0 |
 | `beat_sample1_reads_differing` | 0 | 0 | 0 | 0 | 0 |
-| `locked_flag0_peak_mv` | 0.6475 | 0.7149 | 0.4819 | 0.9456 | 665.4 |
-| `locked_flag1_peak_mv` | 0.4907 | 0.5426 | 6.722 | 0.6174 | 665.6 |
-| `free_flag0_end_v` | 0.6999 | 0.6999 | 0.6648 | 0.735 | 0.6649 |
+| `locked_flag0_peak_mv` | 0.367 | 0.6987 | 6.599 | 0.6075 | 0.6068 |
+| `locked_flag1_peak_mv` | 0.7589 | 0.5165 | 0.412 | 0.7265 | 12.51 |
+| `free_flag0_end_v` | 0.7 | 0.7 | 0.6649 | 0.735 | 0.665 |
 | `free_flag1_end_v` | 0.7 | 0.7 | 0.6649 | 0.735 | 0.6649 |
-| `beat_flag0_end_v` | 0.7 | 0.7 | 0.6649 | 0.7348 | 0.6649 |
-| `beat_flag1_end_v` | 0.7 | 0.7 | 0.6649 | 0.735 | 0.6649 |
+| `beat_flag0_end_v` | 0.7 | 0.7 | 0.6651 | 0.735 | 0.6649 |
+| `beat_flag1_end_v` | 0.6999 | 0.7 | 0.6649 | 0.7351 | 0.6649 |
 | `free_flag0` | 1 | 1 | 1 | 1 | 1 |
 | `free_flag1` | 1 | 1 | 1 | 1 | 1 |
 | `beat_flag0` | 1 | 1 | 1 | 1 | 1 |
 | `beat_flag1` | 1 | 1 | 1 | 1 | 1 |
-| `free_flag0_set_ns` | 2.199 | 2.199 | 2.697 | 1.692 | 1.927 |
-| `free_flag1_set_ns` | 4.435 | 4.437 | 0.448 | 3.918 | 3.932 |
-| `beat_flag0_set_ns` | 1.693 | 1.694 | 1.95 | 1.435 | 1.428 |
-| `beat_flag1_set_ns` | 0.69 | 0.69 | 0.946 | 0.431 | 0.424 |
-| `clear_flag_peak_mv` | 0.03357 | 0.03205 | 0.06889 | 0.03792 | 0.08745 |
-| `locked_divider_ghz` | 4 | 4 | 4 | 4 | 4.112 |
-| `free_divider_ghz` | 4.12 | 4.12 | 4.12 | 4.12 | 4.12 |
-| `beat_divider_ghz` | 4.25 | 4.25 | 4.25 | 4.25 | 4.25 |
-| `beat_mhz` | 249.7 | 249.7 | 249.7 | 249.7 | 249.7 |
+| `free_flag0_set_ns` | 2.961 | 2.61 | 3.014 | 2.367 | 1.915 |
+| `free_flag1_set_ns` | 0.658 | 4.908 | 0.902 | 0.157 | 4.027 |
+| `beat_flag0_set_ns` | 0.32 | 0.332 | 0.342 | 1.389 | 1.139 |
+| `beat_flag1_set_ns` | 1.331 | 1.368 | 1.371 | 0.172 | 2.309 |
+| `clear_flag_peak_mv` | 0.03376 | 0.03161 | 0.06661 | 0.03875 | 0.08345 |
+| `free_running_ghz` | 3.905 | 3.886 | 3.9 | 4.069 | 4.222 |
+| `oscillator_ghz` | 7.811 | 7.771 | 7.799 | 8.139 | 8.444 |
+| `reference_mhz` | 244.1 | 242.9 | 243.7 | 254.3 | 248.3 |
+| `locked_divider_ghz` | 3.905 | 3.886 | 3.9 | 4.069 | 4.222 |
+| `free_divider_ghz` | 4.023 | 4.002 | 4.017 | 4.191 | 4.348 |
+| `beat_divider_ghz` | 4.149 | 4.129 | 4.143 | 4.324 | 4.47 |
+| `beat_mhz` | 243.6 | 243 | 243.1 | 254.3 | 248 |

@@ -447,6 +447,14 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   setting, so fast_hot_low takes ff's band 8 at 0.435 V. There the divider runs at 4.11 GHz in the locked
   window and does not lock to half the 8 GHz input (59 and 32 changes), as at ff (No locked window at ff,
   above); the off-frequency and beat windows work.
+- **Coherence deck's fixed drive at the edge of the locking range.** In band 8 at fast_hot_low the divider with
+  5-fin steady devices gated by en ran free at 4.36 GHz, so the fixed 8 GHz drive lay 8.3% below twice that,
+  past the edge where the divider pulled in or held lock, between 8.0 and 8.2 GHz (short runs of the deck's
+  circuit, schematic); the 4.11 GHz of the locked window was the pulled divider's mean frequency, not its
+  offset. The deck now measures the divider's free-running frequency with injection off, runs the oscillator
+  stand-in and the drive at twice it and the reference stand-in at the oscillator's frequency over 2 x M, and
+  every window works at typical and the four crossings on the divider before the trim was centred (Crossings,
+  chkdiv); on the centred divider the deck's band and vdiv run it free at 2.63 to 2.99 GHz, so its setting is open.
 - **Divider deck's operating point failed at fast_cold.** The ilfd deck's free-running runs at trim codes 5
   and 6 found no operating point at fast_cold: gmin, source and transient stepping failed with a singular
   matrix at the trim devices' nodes, ngspice carried on at code 5 and stopped at code 6 with a time step too
