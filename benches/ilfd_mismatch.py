@@ -122,7 +122,7 @@ def pass_levels(text, prefix=PASS_PREFIX, output="vdiv"):
         words = line.split("$")[0].split()
         if words and words[0].startswith(prefix) and DEVICE_LINE.match(line) and len(words) >= 5:
             drains[words[0]] = (words[1], words[3])
-    levels, nodes, level = [], {output}, 0
+    levels, nodes = [], {output}
     placed = set()
     while nodes:
         group = sorted(name for name, (drain, _) in drains.items() if drain in nodes and name not in placed)
@@ -131,7 +131,6 @@ def pass_levels(text, prefix=PASS_PREFIX, output="vdiv"):
         levels.append(group)
         placed.update(group)
         nodes = {drains[name][1] for name in group}
-        level += 1
     if not levels:
         raise ValueError(f"no devices named {prefix}* drive {output}")
     if placed != set(drains):
