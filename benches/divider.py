@@ -48,6 +48,7 @@ RSHUNT = 1e10
 
 # The bench's divider runs on a stand-in for the bias and regulator: the regulator's own vdiv devices with their
 # gate held at its level in the VCO run at the same point. The whole regulator is run only by the supply sweep.
+# The bands run on the merged netlist and the seeds on their own as drawn (sim/merge.py).
 SUPPLY = "vdiv_supply"
 
 # vdiv settles slowly, with a time constant of 0.7 ns at ss, and its operating point, with the ring at rest, lies
@@ -337,7 +338,7 @@ class Runs:
     folder: Path
     vdd: float
     amplitude: float
-    netlist: str = "blocks.spice"
+    netlist: str = decks.MERGED_NETLIST
     supply: str | None = None
     reach: Reach = field(default_factory=Reach)
 
@@ -516,7 +517,7 @@ def band_points(runs, vco, band, label, indices, fallback=False, keep=None):
 
 def measure(folder, vdd, parameters, amplitude, seeds, workers=1):
     """Every band and point that 6.0 to 8.0 GHz uses, then the mismatch seeds at the 8 GHz band."""
-    supply, gate = supply_file(folder, "blocks.spice")
+    supply, gate = supply_file(folder, decks.MERGED_NETLIST)
     vco, chosen, nearest = vco_table(folder, vdd, gate)
     seed_band = nearest[SEED_RATIO * REFERENCE_HZ]
     text = (Path(folder) / "blocks.spice").read_text()
@@ -525,7 +526,7 @@ def measure(folder, vdd, parameters, amplitude, seeds, workers=1):
                "reach": reach}
 
     def band_row(place, band):
-        runs = Runs(place, vdd, amplitude, "blocks.spice", supply, reach)
+        runs = Runs(place, vdd, amplitude, decks.MERGED_NETLIST, supply, reach)
         locks, code, points, failures, _ = band_points(runs, vco, band, f"b{band}", range(3))
         cases = [(figures["ratio"], (band, POINTS[index], code, 0)) for index, figures in points.items()]
         return (f"b{band}", locks, code, points), failures, cases
@@ -542,7 +543,7 @@ def measure(folder, vdd, parameters, amplitude, seeds, workers=1):
     if seeds:
         results["mismatch_devices"] = divider.mismatch_text(text, seeds[0], parameters["vthsigma"], MISMATCH)[1]
     tasks = [partial(band_row, band=band) for band in chosen] + [partial(seed_row, seed=seed) for seed in seeds]
-    for row, failures, cases in run_rows(folder, tasks, workers, ["blocks.spice", supply]):
+    for row, failures, cases in run_rows(folder, tasks, workers, [decks.MERGED_NETLIST, supply]):
         results["rows"].append(row)
         results["failures"] += failures
         results["cases"] += cases
@@ -637,10 +638,10 @@ def sideband_run(runs, band, point, code, vdiv):
 def supply_sweep(folder, vdd, amplitude, vco, band):
     """The trim and the edges at the three points of one band on the stand-in and on the bias and regulator,
     both with the code the logic keeps on the stand-in, and how far the second moves each figure."""
-    supply, _ = supply_file(folder, "blocks.spice")
+    supply, _ = supply_file(folder, decks.MERGED_NETLIST)
     found = {}
-    for label, runs in (("standin", Runs(Path(folder), vdd, amplitude, "blocks.spice", supply)),
-                        ("regulator", Runs(Path(folder), vdd, amplitude, "blocks.spice", None))):
+    for label, runs in (("standin", Runs(Path(folder), vdd, amplitude, decks.MERGED_NETLIST, supply)),
+                        ("regulator", Runs(Path(folder), vdd, amplitude, decks.MERGED_NETLIST, None))):
         keep = found["standin"][1] if found else None
         locks, code, points, failures, shares = band_points(runs, vco, band, label, range(3), fallback=True,
                                                             keep=keep)
@@ -667,8 +668,8 @@ def supply_sweep(folder, vdd, amplitude, vco, band):
 
 
 def sweep(kind, folder, vdd, amplitude):
-    supply, gate = supply_file(folder, "blocks.spice")
-    runs = Runs(Path(folder), vdd, amplitude, "blocks.spice", supply)
+    supply, gate = supply_file(folder, decks.MERGED_NETLIST)
+    runs = Runs(Path(folder), vdd, amplitude, decks.MERGED_NETLIST, supply)
     if kind == "bands":
         vco, chosen, _ = vco_table(folder, vdd, gate, chosen=list(range(BANDS)))
         for band in chosen:
@@ -685,7 +686,7 @@ def sweep(kind, folder, vdd, amplitude):
     if kind == "amplitude":
         for share in AMPLITUDES:
             label = f"a{round(100 * share)}"
-            scaled = Runs(Path(folder), vdd, share * vdd, "blocks.spice", supply)
+            scaled = Runs(Path(folder), vdd, share * vdd, decks.MERGED_NETLIST, supply)
             locks, code, points, failures, _ = band_points(scaled, vco, band, label, (1,), fallback=True)
             row_lines(label, locks, code, points, failures)
         return

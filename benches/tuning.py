@@ -32,7 +32,7 @@ def main():
     # The block deck includes the leaf files; under signoff the cells come from its netlist instead.
     deck = (ROOT / "benches" / "tuning.sp").read_text()
     deck = BLOCK_INCLUDE.sub("", deck).replace(".include header.spice",
-                                               ".include header.spice\n.include blocks.spice", 1)
+                                               f".include header.spice\n.include {decks.MERGED_NETLIST}", 1)
     (folder / "tuning.cir").write_text(deck)
     try:
         supply = decks.supply() if decks.under_signoff() else float(corner_settings(corner)["vdd"])

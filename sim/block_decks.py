@@ -94,7 +94,7 @@ def in_order(run, items, workers):
             raise
 
 
-def deck_start(title, netlist="blocks.spice"):
+def deck_start(title, netlist=decks.MERGED_NETLIST):
     return [title, ".include header.spice", f".include {netlist}"]
 
 

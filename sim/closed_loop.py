@@ -7,8 +7,8 @@ import numpy as np
 
 from sim import waveform
 from sim.block_decks import last_solution
-from sim.decks import (FILTER_NODE, PRESET_FRACTION, REFERENCE_PERIOD, deck_text, filter_start, reference_pwl,
-                       reference_source, simulate, static_codes, step, supply)
+from sim.decks import (FILTER_NODE, MERGED_NETLIST, PRESET_FRACTION, REFERENCE_PERIOD, deck_text, filter_start,
+                       reference_pwl, reference_source, simulate, static_codes, step, supply)
 from sim.spice import SimulationError, step_vanished
 from sim.waveform import WaveformError
 
@@ -334,7 +334,7 @@ def settling_run(folder, codes, fit, cycles, error, sequence=Sequence(), parked=
     vdd = supply()
     stop = sequence.close + 0.5e-9 + cycles * REFERENCE_PERIOD + 0.5e-9
     body = settling_body(codes, vdd, fit, sequence, error, codes.ratio, parked)
-    lines = ["pll settling run", ".include header.spice", ".include blocks.spice",
+    lines = ["pll settling run", ".include header.spice", f".include {MERGED_NETLIST}",
              ".include standins.spice", "Vdd vdd 0 {vdd}", "Vss vss 0 0"] + body
     record = f"wrdata settle.txt v(ref) v(fb) v(phase) v(vctrl) v({FILTER_NODE})"
     run_at_limits(folder, lambda limit: {"settle": "\n".join(

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from sim import merge
+from sim.merge import MERGED_NETLIST, joined_lines
 from sim.spice import ROOT, SimulationError, corner_settings, prepare, run_deck
 
 LEAVES = ["pfd", "cp", "lpf", "bias", "vreg", "vco", "ilfd", "chkdiv", "divm", "outbuf"]
@@ -104,8 +106,9 @@ def run_folder(bench, corner=None):
 
 
 def write_netlist(folder, wiring=True, leaves=LEAVES, sources=None):
-    """blocks.spice: the leaf cells (signoff's own under signoff), then the wiring. sources maps a leaf to
-    another file of its subcircuit, for runs outside signoff."""
+    """blocks.spice: the leaf cells (signoff's own under signoff), then the wiring, and beside it the same with
+    parallel devices merged, which the decks simulate. sources maps a leaf to another file of its subcircuit,
+    for runs outside signoff."""
     netlist = os.environ.get("SIGNOFF_NETLIST")
     sources = sources or {}
     if netlist and sources:
@@ -116,6 +119,7 @@ def write_netlist(folder, wiring=True, leaves=LEAVES, sources=None):
         cells = "\n".join(Path(sources.get(leaf, ROOT / "blocks" / f"{leaf}.sp")).read_text() for leaf in leaves)
     top = (ROOT / "blocks" / "pll.sp").read_text() if wiring else ""
     (Path(folder) / "blocks.spice").write_text(cells + "\n" + top)
+    (Path(folder) / MERGED_NETLIST).write_text(merge.merged_devices(cells + "\n" + top)[0])
 
 
 def write_standins(folder):
@@ -218,7 +222,7 @@ def deck_text(title, body, control, swapped=(), codes=None, subdeck=None):
     lines = [title, ".include header.spice"]
     if swapped:
         lines += [f".param divider_ratio={12 + codes.m}", swap_standins(swapped)]
-    lines += [".include blocks.spice", ".include standins.spice", "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
+    lines += [f".include {MERGED_NETLIST}", ".include standins.spice", "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
     top = "pll"
     if subdeck:
         top = f"pll_{subdeck}"
@@ -259,16 +263,6 @@ STANDIN_LOADS = {
                "Ncheck_q vss q vss vss nmos_lvt l=20n nfin=4 $ its sampler clock"],
     "divm": ["Ndivm_i vss i vss vss nmos_lvt l=20n nfin=6 $ the input select and the check's sampler"],
 }
-
-
-def joined_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def subdeck_wiring(name):

@@ -17,6 +17,10 @@ from sim.spice import SimulationError
 SWEEP_FROM_C = 25.0
 SWEEP_STEP_C = 5.0
 
+# The nominal pump runs on the netlist as drawn, not merged, since the mismatch seeds start from its solution
+# and need every node of it
+NOMINAL = "blocks.spice"
+
 
 def operating_point(temperature):
     """An operating point at the corner's temperature, reached by a sweep of temperature from 25 C."""
@@ -123,7 +127,7 @@ def standby_point(point, tag, vdd):
 
 def pump_run(folder, vdd, temperature, codes, voltages, noise_code, noise_voltage):
     """Up and down currents by operating points, standby leakage, and the pump's noise with both on."""
-    lines = deck_start("Pump with its bias") + pump_circuit() + [
+    lines = deck_start("Pump with its bias", NOMINAL) + pump_circuit() + [
         "Hsense sense 0 Vhold 1", "Rsense sense 0 1meg", "Vnoise_in noise_in 0 dc 0 ac 1",
         "Rnoise_in noise_in 0 1k"]
 
@@ -169,7 +173,7 @@ def parked_solution(folder, vdd, temperature, code, voltage):
     point = operating_point(temperature)
     control = [".control", "set wr_singlescale", "set wr_vecnames"] + code_bits(code, vdd) + [
         f"alter Vhold dc = {voltage:.5f}"] + parked(point, vdd, "wrdata pump_start.txt all")
-    simulate(folder, "pump_start", deck_start("Pump parked") + pump_circuit() + control + [".endc", ".end"])
+    simulate(folder, "pump_start", deck_start("Pump parked", NOMINAL) + pump_circuit() + control + [".endc", ".end"])
     path = Path(folder) / "pump_start.txt"
     held_level(path)
     return path

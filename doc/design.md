@@ -804,6 +804,33 @@ The fastest band would slow by 22 to 28% and output_high miss at ss and slow_hot
 its own diffusion with its whole perimeter, so these are the upper end. A kit that carried junction capacitance
 of this size would need a band bank with less fixed load.
 
+## Merged netlists
+
+The blocks are drawn as many small devices so that their mismatch averages: the pump's legs, the regulator's
+48 vdiv pass legs, the divider's mains and latches. The benches simulate `blocks_merged.spice`, which
+`sim/decks.py` writes beside `blocks.spice`: in each subcircuit, parallel devices of one model, length and set
+of nodes become one device of their summed fins, and parallel stacks alike in every device become one stack
+(`sim/merge.py`). A merged device carries no mismatch, and the merge refuses one that has it drawn.
+
+| Cell | Devices drawn | Devices simulated |
+|---|---|---|
+| cp | 297 | 67 |
+| vreg | 116 | 17 |
+| ilfd | 197 | 149 |
+| pfd, bias, vco, chkdiv, divm, outbuf | 328 | 328 |
+
+- **The same circuit.** On the divider's trim run and one edge run at tt the merge moved the divider's edges by
+  under 2.2 ps and each code's share of half the VCO by under 0.0003, at half the CPU time (the decks of the
+  clean-clone run on 40e4c13 run again on the merged netlist). The tuning bench's 54 figures at tt moved by
+  under 1e-4 of each, and the model bench's figures at tt not at all, but for the pump's standby leakage of a
+  few pA, which moves by up to 9% with any change of the held voltages (`signoff sim`, schematic).
+- **Seeds as drawn.** Each mismatch seed runs on its own netlist, unmerged. With merged seeds, each merged
+  device at the fin-weighted mean of its members' offsets, the divider bench at tt read eight of CI's ten seeds
+  0.11 to 0.76 higher for the same draws, and kept other codes at seeds 8 and 9 (`signoff sim`, schematic): the
+  summed current of devices with drawn offsets is not the current at their mean offset, so a merge drops a real
+  term. The nominal pump also runs unmerged, since the seeds start from its solution and need
+  every node of it.
+
 ## CI time
 
 `.ci/run` installs what the project needs, runs the unit tests and then `make signoff`, which starts

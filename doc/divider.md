@@ -287,6 +287,38 @@ centre, now sets the worst ratios at tt and ss.
 The divider deck has 301 devices, against 162, and the bench costs 33 to 37 CPU minutes a corner at two
 workers under load, against 20 to 24 before and a plan's budget of 10.
 
+### The logic's window at tt
+
+We held the codes at each end of the bench's locking runs at tt alone from rest for 48 ns, the logic's 16 ns
+to settle and its 32 ns window, with the injection at the VCO's mid-window frequency (the held decks of the
+clean-clone run on 40e4c13, run again on the merged netlist, schematic). A code that locks moves by 0.001
+cycle over the window; every other one slipped by 3 to 14 cycles:
+
+| Band | Bench's map, kept code | Codes held for 48 ns: slipped, locked | Logic's map, kept code |
+|---|---|---|---|
+| 4 | 2 to 5, 3 | 1 and 6; 2 and 5 | 2 to 5, 3 |
+| 5 | 1 to 5, 3 | 0, 1 and 6; 2 and 5 | 2 to 5, 3 |
+| 6 | 1 to 5, 3 | 0, 1 and 6; 2 and 5 | 2 to 5, 3 |
+| 8 | 0 to 5, 2 | 0 and 6; 1, 2 and 5 | 1 to 5, 3 |
+| 9 | 0 to 5, 2 | 0 and 6; 1 and 5 | 1 to 5, 3 |
+
+- At bands 8 and 9, which the 6.0 and 6.5 GHz channels use, the logic keeps code 3 where the bench keeps 2. The
+  bench's worst point at tt, band 8 at vdd - 0.15 V, is therefore read at a code the logic does not keep. At
+  code 3 the six points of bands 8 and 9 read ratios of 5.66 to 201, tracking errors of -1.74 to +0.92%; band 8
+  at vdd - 0.15 V reads 11.68 against 2.12 at code 2 (down and up chirps over 30% on the bench's decks, merged
+  netlist, with code 2 there reading 2.1215 as the bench does).
+- Each misread code slips every 3 to 10 ns at 0.94 to 0.97 of half the VCO over the long hold. From rest it
+  moved 0.03 to 0.46 cycle over 2 to 4 ns, so a 1 ns or 2 ns window can land between its slips.
+- By Adler's equation a code x half ranges from the VCO beats every 1 / (f_L sqrt(x^2 - 1)), with f_L the half
+  range at the output, about 300 MHz here: 4 ns at x = 1.3, and 64 ns, half a cycle in the logic's window, at
+  x = 1.0014. A window of a few ns misreads codes out to 1.3 half ranges, and only one near the logic's length
+  judges as the logic does.
+
+We also tried to predict each code's lock from one free-running run through the eight codes and the edges at
+the kept code, each code's range taken as the kept code's moved by its free-running frequency. At band 9 it
+read code 0 as locking and code 5 as not (0.95 and 1.06 half ranges from the VCO), against the long holds. The
+range does not move with the free-running frequency closely enough to judge the codes next to its edges.
+
 ### Before the trim was centred
 
 Before the reruns the row was met at tt and ss and missed by 0.007 at ff, where the trim run read seed 10 as

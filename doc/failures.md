@@ -486,3 +486,4 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 ## Sign-off runs and CI time
 - **Split benches starved the single chains.** With the model and spur benches running five decks at a time and signoff's eight bench slots, the loop benches queued until 16 to 21 minutes in and the divider benches took 32 wall minutes for 12 to 13 CPU minutes, so the benches' stage took 48 minutes (clean-clone `.ci/run` on 4134b86 with up to five other simulations beside it, stopped in its faults stage). Every bench now starts at once and the split benches give way to the others (CI time).
 - **Background workers stalled their own bench.** Running every worker but one at a niceness of 15 let the loop and divider benches keep their cores, but each model bench waits for all its VCO decks, so at 32 minutes no model bench had passed its oscillator step (clean-clone `.ci/run` on 9a07232, stopped, with the faults of the run before it, stopped by hand, still running beside it). The model and spur benches now run whole at a niceness of 10.
+- **Model bench timed out at fast_hot_low.** After the divider deck grew from 162 to 301 devices, the divider benches took 28 to 34 CPU minutes a corner, and the model bench at fast_hot_low, waiting at its niceness of 10 behind them, passed its 60 minutes in a clean-clone CI run on ca1f059 (58.6 minutes in the local run on 40e4c13, for 24 CPU minutes of its own). The benches now simulate the merged netlist, which halves the divider bands' runs and shortens every deck of the pump, regulator and divider (Merged netlists).
