@@ -41,6 +41,10 @@ RETRY_STEP = 1e-12
 SOURCE_OHMS = 1e3
 PHASE_TOLERANCE = 1e-3
 
+# A band's run on the merged netlist that stops twice runs on these instead
+DRAWN_INCLUDES = {f".include {decks.MERGED_NETLIST}": ".include blocks.spice",
+                  f".include {Path(decks.MERGED_NETLIST).stem}_supply.spice": ".include blocks_supply.spice"}
+
 # Every node gets 100 pS to ground. Without it the operating point failed in 6 of 88 decks at ss, after a
 # singular matrix at the internal nodes of the trim's pmos capacitors; with it the edges at tt moved by under
 # 0.5 MHz (design failures, Divider bench).
@@ -93,6 +97,16 @@ EDGE_RATE = 0.025e9
 EDGE_HOLD = 1.0e-9
 EDGE_TAIL = 0.5e-9
 
+# The logic judges a code over 32 ns after 16 ns to settle, and a code that beats once in 64 ns slips there.
+# The trim run's 1.0 ns window takes a code that slips every 3 to 10 ns as locking (divider notes, The logic's
+# window at tt). With --ends, outside CI, each end of the run it keeps is read again by one chirp across f_vco,
+# from END_START of the kept code's half range inside to END_PAST beyond, at EDGE_RATE. An end whose range does
+# not hold f_vco leaves the run and the next code in is read; the kept code's own edges hold f_vco. The sweep's
+# lag at tt is a fifth to a third of the half range, inside END_PAST. CI's bench keeps the trim run's judge
+# until the trim holds under this one, since at ff two of CI's seeds end in ratio_fail under it.
+END_START = 0.5
+END_PAST = 0.6
+
 
 class BenchError(RuntimeError):
     pass
@@ -101,7 +115,7 @@ class BenchError(RuntimeError):
 # RUN LEDGER
 # Each ngspice run's name, simulated length and CPU time, for the bench's own profile. The CPU time is that of the
 # children, read around each run, so it is split by kind only when the runs go one after another.
-RUN_KINDS = ("vco", "trim", "held", "chirp", "sideband")
+RUN_KINDS = ("vco", "trim", "held", "end", "chirp", "sideband")
 LEDGER = []
 LEDGER_LOCK = threading.Lock()
 
@@ -312,18 +326,26 @@ def divider_edges(folder, name, lines, vdd, phase):
     table_path = Path(folder) / f"{name}.txt"
     table_path.unlink(missing_ok=True)
     length = next(float(line.split()[2]) for line in lines if line.startswith("tran "))
-    try:
-        simulate(folder, name, lines, length)
-    except SimulationError:
-        log = Path(folder) / f"{name}.log"
-        text = log.read_text() if log.is_file() else ""
-        if "Timestep too small" not in text:
-            raise
-        print(f"divider: {name}: time step too small, run again at {RETRY_STEP:.3g} s", file=sys.stderr)
-        tran = f" 0 {STEP:.3g}"
-        lines = [line.replace(tran, f" 0 {RETRY_STEP:.3g}") if line.startswith("tran ") else line
-                 for line in lines]
-        simulate(folder, name, lines, length)
+    # A run that stops at its initial time point has an operating point that does not hold (ss, band 4 on the
+    # merged netlist, its supply's branch current at -8.6e18 A), so a band's run on the merged netlist that
+    # stops again runs on the netlist as drawn, whose operating point differs
+    tran, deck = f" 0 {STEP:.3g}", lines
+    retried = [line.replace(tran, f" 0 {RETRY_STEP:.3g}") if line.startswith("tran ") else line for line in lines]
+    retries = [(retried, f"run again at {RETRY_STEP:.3g} s")]
+    drawn = [DRAWN_INCLUDES.get(line, line) for line in retried]
+    if drawn != retried:
+        retries.append((drawn, f"run again at {RETRY_STEP:.3g} s on the netlist as drawn"))
+    for number in range(len(retries) + 1):
+        try:
+            simulate(folder, name, deck, length)
+            break
+        except SimulationError:
+            log = Path(folder) / f"{name}.log"
+            text = log.read_text() if log.is_file() else ""
+            if "Timestep too small" not in text or number == len(retries):
+                raise
+        deck, words = retries[number]
+        print(f"divider: {name}: time step too small, {words}", file=sys.stderr)
     table = waveform.read_table(table_path)
     drift = float(np.max(np.abs(table["v(phase)"] - phase(table["time"]))))
     if drift > PHASE_TOLERANCE:
@@ -334,13 +356,15 @@ def divider_edges(folder, name, lines, vdd, phase):
 @dataclass(frozen=True)
 class Runs:
     """Where the divider runs go and what they run: the netlist, the stand-in's file or None for the bias and
-    regulator, and the edge readings that size the chirps' spans."""
+    regulator, the edge readings that size the chirps' spans, and whether the ends of the trim's run are read
+    again as the logic judges them."""
     folder: Path
     vdd: float
     amplitude: float
     netlist: str = decks.MERGED_NETLIST
     supply: str | None = None
     reach: Reach = field(default_factory=Reach)
+    ends: bool = False
 
 
 def trim_run(runs, name, band, point):
@@ -395,6 +419,36 @@ def rerun_trim(runs, name, band, point, locks, shares, levels):
             print(f"divider: {name} code {code} run again from rest for {RERUN_HOLD * 1e9:.2f} ns: "
                   f"{'locks' if locks[code] else 'no lock'}, coherent {after}", file=sys.stderr)
     return locks, shares, levels
+
+
+def end_run(runs, name, band, point, code, sign, vdiv, half_hz):
+    """Whether code's locking range holds f_vco on the side sign, its high edge (1) for a code below the kept one
+    or its low edge (-1) above it, by one chirp across f_vco."""
+    vco_hz = point["hz"]
+    start = vco_hz - sign * END_START * half_hz
+    chirp = divider.edge_chirp(start, (vco_hz + sign * END_PAST * half_hz) / start - 1, EDGE_HOLD, EDGE_RATE,
+                               EDGE_TAIL)
+    lines = divider_deck(f"Divider end, band {band}", runs.netlist, runs.supply, band, point, static_trim(code),
+                         chirp.spice_phase(), runs.amplitude, chirp.stop, f"{name}.txt", vdiv)
+    edges, _ = divider_edges(runs.folder, name, lines, runs.vdd, chirp.phase)
+    return divider.holds_vco(edges, chirp, vco_hz, half_hz)
+
+
+def logic_locks(runs, name, band, point, locks, levels, kept, half_hz):
+    """The logic's map from the trim's: the ends of its longest run read again by end_run, each code once,
+    until both ends hold f_vco."""
+    locks, held = list(locks), {kept: True}
+    while True:
+        start, length = divider.longest_run(locks)
+        ends = [code for code in dict.fromkeys((start, start + length - 1)) if length and code not in held]
+        if not ends:
+            return locks
+        for code in ends:
+            side = 1 if code < kept else -1
+            held[code] = end_run(runs, f"{name}_c{code}", band, point, code, side, levels[code], half_hz)
+            print(f"divider: {name} code {code}: its {'high' if side > 0 else 'low'} edge "
+                  f"{'holds' if held[code] else 'does not hold'} f_vco", file=sys.stderr)
+            locks[code] = held[code]
 
 
 def edge_run(runs, name, band, point, code, sign, vdiv, reach):
@@ -476,21 +530,24 @@ def ring_load(point):
 
 
 def band_points(runs, vco, band, label, indices, fallback=False, keep=None):
-    """The logic's trim at mid-window with its reruns, then the edges at each point index with the kept code.
+    """The logic's trim at mid-window with its reruns, with runs.ends the ends of its run read again as the
+    logic judges them, then the edges at each point index with the code the logic keeps.
 
     Returns the trim map, the code (None with ratio_fail), point figures by index, failures and the trim's
-    shares of half the VCO. With fallback, a ratio_fail that left a locking run takes that run's middle code for
-    the edges, and is still a failure. A code given as keep takes the place of the logic's for the edges. A run
-    that ngspice or the measurement refuses is a failure of its point, with the reason."""
+    shares of half the VCO. With fallback, a ratio_fail of the trim run that left a locking run takes that run's
+    middle code for the edges, and is still a failure. A code given as keep takes the place of the logic's for
+    the edges. Neither reads the ends again. A run that ngspice or the measurement refuses is a failure of its
+    point, with the reason."""
     failures = []
+    middle = vco[(band, 1)]
     try:
-        locks, shares, levels = trim_run(runs, f"trim_{label}", band, vco[(band, 1)])
-        locks, shares, levels = rerun_trim(runs, f"held_{label}", band, vco[(band, 1)], locks, shares, levels)
+        locks, shares, levels = trim_run(runs, f"trim_{label}", band, middle)
+        locks, shares, levels = rerun_trim(runs, f"held_{label}", band, middle, locks, shares, levels)
     except (SimulationError, WaveformError, DividerError) as error:
         return [False] * divider.TRIM_CODES, None, {}, [f"{label}: trim run: {error}"], []
     print(f"divider: {label} trim codes 0 to 7 run at " + " ".join(f"{share:.4f}" for share in shares)
           + " of half the VCO", file=sys.stderr)
-    code = keep
+    code, judged = keep, keep is None and runs.ends
     if code is None:
         try:
             code = divider.trim_code(locks)
@@ -500,24 +557,50 @@ def band_points(runs, vco, band, label, indices, fallback=False, keep=None):
             if code is None:
                 return locks, None, {}, failures, shares
             print(f"divider: {label} takes code {code} for its edges after ratio_fail", file=sys.stderr)
-    move = levels[code] - vco[(band, 1)]["vdiv"]
-    points = {}
-    for index in indices:
+            judged = False
+
+    def point_edges(index, kept):
         point = vco[(band, index)]
-        start = point["vdiv"] + move
+        start = point["vdiv"] + levels[kept] - middle["vdiv"]
+        edges = chirp_run(runs, f"chirp_{label}_{POINTS[index]}", band, point, kept, start, runs.reach)
+        return dict(point_figures(edges, point["hz"]), vco_hz=point["hz"], vctrl=point["vctrl"], vdiv_start=start,
+                    **edges)
+
+    # The logic's code, from the trim's code's edges at mid-window
+    points = {}
+    if judged:
         try:
-            edges = chirp_run(runs, f"chirp_{label}_{POINTS[index]}", band, point, code, start, runs.reach)
+            first = point_edges(1, code)
+            locks = logic_locks(runs, f"end_{label}", band, middle, locks, levels, code,
+                                (first["high"] - first["low"]) / 2)
+            logic = divider.trim_code(locks)
+        except RatioFail as error:
+            failures.append(f"{label}: ratio_fail as the logic judges the codes, {error}")
+            return locks, None, {}, failures, shares
+        except (SimulationError, WaveformError, DividerError) as error:
+            failures.append(f"{label}, {POINTS[1]}: {error}")
+            return locks, code, {}, failures, shares
+        if logic == code:
+            points[1] = first
+        else:
+            print(f"divider: {label} keeps code {logic} as the logic judges its codes, where the trim run kept "
+                  f"{code}", file=sys.stderr)
+            code = logic
+
+    for index in indices:
+        if index in points:
+            continue
+        try:
+            points[index] = point_edges(index, code)
         except (SimulationError, WaveformError, DividerError) as error:
             failures.append(f"{label}, {POINTS[index]}: {error}")
-            continue
-        points[index] = dict(point_figures(edges, point["hz"]), vco_hz=point["hz"], vctrl=point["vctrl"],
-                             vdiv_start=start, **edges)
     return locks, code, points, failures, shares
 
 
-def measure(folder, vdd, parameters, amplitude, seeds, workers=1):
+def measure(folder, vdd, parameters, amplitude, seeds, workers=1, ends=False):
     """Every band and point that 6.0 to 8.0 GHz uses, then the mismatch seeds at the 8 GHz band."""
     supply, gate = supply_file(folder, decks.MERGED_NETLIST)
+    drawn_supply, _ = supply_file(folder, "blocks.spice")
     vco, chosen, nearest = vco_table(folder, vdd, gate)
     seed_band = nearest[SEED_RATIO * REFERENCE_HZ]
     text = (Path(folder) / "blocks.spice").read_text()
@@ -526,7 +609,7 @@ def measure(folder, vdd, parameters, amplitude, seeds, workers=1):
                "reach": reach}
 
     def band_row(place, band):
-        runs = Runs(place, vdd, amplitude, decks.MERGED_NETLIST, supply, reach)
+        runs = Runs(place, vdd, amplitude, decks.MERGED_NETLIST, supply, reach, ends)
         locks, code, points, failures, _ = band_points(runs, vco, band, f"b{band}", range(3))
         cases = [(figures["ratio"], (band, POINTS[index], code, 0)) for index, figures in points.items()]
         return (f"b{band}", locks, code, points), failures, cases
@@ -535,7 +618,7 @@ def measure(folder, vdd, parameters, amplitude, seeds, workers=1):
         netlist = f"blocks_seed{seed}.spice"
         drawn, _ = divider.mismatch_text(text, seed, parameters["vthsigma"], MISMATCH)
         (place / netlist).write_text(drawn)
-        runs = Runs(place, vdd, amplitude, netlist, supply_file(place, netlist)[0], reach)
+        runs = Runs(place, vdd, amplitude, netlist, supply_file(place, netlist)[0], reach, ends)
         locks, code, points, failures, _ = band_points(runs, vco, seed_band, f"seed{seed}", SEED_POINTS)
         cases = [(figures["ratio"], (seed_band, POINTS[index], code, seed)) for index, figures in points.items()]
         return (f"seed{seed}", locks, code, points), failures, cases
@@ -543,7 +626,8 @@ def measure(folder, vdd, parameters, amplitude, seeds, workers=1):
     if seeds:
         results["mismatch_devices"] = divider.mismatch_text(text, seeds[0], parameters["vthsigma"], MISMATCH)[1]
     tasks = [partial(band_row, band=band) for band in chosen] + [partial(seed_row, seed=seed) for seed in seeds]
-    for row, failures, cases in run_rows(folder, tasks, workers, [decks.MERGED_NETLIST, supply]):
+    for row, failures, cases in run_rows(folder, tasks, workers, [decks.MERGED_NETLIST, supply, "blocks.spice",
+                                                                 drawn_supply]):
         results["rows"].append(row)
         results["failures"] += failures
         results["cases"] += cases
@@ -639,6 +723,7 @@ def supply_sweep(folder, vdd, amplitude, vco, band):
     """The trim and the edges at the three points of one band on the stand-in and on the bias and regulator,
     both with the code the logic keeps on the stand-in, and how far the second moves each figure."""
     supply, _ = supply_file(folder, decks.MERGED_NETLIST)
+    supply_file(folder, "blocks.spice")
     found = {}
     for label, runs in (("standin", Runs(Path(folder), vdd, amplitude, decks.MERGED_NETLIST, supply)),
                         ("regulator", Runs(Path(folder), vdd, amplitude, decks.MERGED_NETLIST, None))):
@@ -669,6 +754,7 @@ def supply_sweep(folder, vdd, amplitude, vco, band):
 
 def sweep(kind, folder, vdd, amplitude):
     supply, gate = supply_file(folder, decks.MERGED_NETLIST)
+    supply_file(folder, "blocks.spice")
     runs = Runs(Path(folder), vdd, amplitude, decks.MERGED_NETLIST, supply)
     if kind == "bands":
         vco, chosen, _ = vco_table(folder, vdd, gate, chosen=list(range(BANDS)))
@@ -727,6 +813,9 @@ def main():
     parser.add_argument("--sweep", choices=("bands", "amplitude", "sideband", "supply"),
                         help="outside CI: every band, the injection amplitude, the sideband transfer, or the "
                              "stand-in for the bias and regulator against the blocks")
+    parser.add_argument("--ends", action="store_true",
+                        help="outside signoff: read each end of the trim's run again by one chirp across f_vco, as "
+                             "the logic's 32 ns window judges a code")
     parser.add_argument("--at", action="append", default=[], metavar="KEY=VALUE",
                         help="outside signoff: vdd, temp or a corner parameter set by hand, as signoff sim's --at")
     arguments = parser.parse_args()
@@ -746,6 +835,9 @@ def main():
         return 1
     if at and (decks.under_signoff() or not arguments.corner):
         print("divider: --at is for runs outside signoff, with --corner", file=sys.stderr)
+        return 1
+    if arguments.ends and (decks.under_signoff() or arguments.sweep):
+        print("divider: --ends is for the bench outside signoff, without --sweep", file=sys.stderr)
         return 1
 
     name = f"divider_{arguments.sweep}" if arguments.sweep else "divider"
@@ -767,7 +859,8 @@ def main():
         if arguments.sweep:
             sweep(arguments.sweep, folder, vdd, amplitude)
         else:
-            results = measure(folder, vdd, parameters, amplitude, range(1, count + 1), arguments.workers)
+            results = measure(folder, vdd, parameters, amplitude, range(1, count + 1), arguments.workers,
+                              arguments.ends)
             report(results)
             if arguments.workers == 1:
                 profile_lines(profile(LEDGER), results["reach"].again)

@@ -260,7 +260,11 @@ Review of the first closed loop and of the plan for the logic
      - A code that did not lock beside a run of locking codes runs again alone from rest for 4 ns, longer than
        the slowest locking time found (2.44 ns), so the bench keeps the code the logic keeps (divider notes).
      - ``divider`` bench at ff: seed 10 now keeps code 3 (codes 1 to 5 lock) and reads 27.7; the worst is 2.03
-       at band 7, 0.15 V, no mismatch.
+       at band 7, 0.15 V, no mismatch. Not covered for a code that slips every 3 to 10 ns: held for the
+       logic's 48 ns at tt, such codes slip at bands 5, 6, 8 and 9, where the 1.0 ns window reads them as
+       locking. The bench's ``--ends`` reads each end of the run again by one chirp and matches the 48 ns holds
+       at all 14 codes tried; with it, two of CI's seeds at ff end in ratio_fail, so CI keeps the short judge
+       (divider notes, The logic's window at tt and With the ends read again; pending list).
 
 Review of the pump over mismatch and of the plan for the fractional mode
 ------------------------------------------------------------------------

@@ -48,6 +48,10 @@ class RatioFail(DividerError):
     """The logic's trim procedure raises ratio_fail."""
 
 
+class NoLock(DividerError):
+    """The divider does not lock during a chirp."""
+
+
 # CHIRP
 @dataclass(frozen=True)
 class Chirp:
@@ -159,7 +163,7 @@ def exit_time(edges, rate, start, stop):
                 best = (first, index - 1)
             first = None
     if best is None or edges[best[1]] - edges[best[0]] < MIN_LOCKED:
-        raise DividerError("no lock during the sweep")
+        raise NoLock("no lock during the sweep")
     last = best[1]
     if last + 1 >= edges.size or not window[last + 1]:
         raise PastSpan("the locking range reaches the end of the chirp")
@@ -239,6 +243,46 @@ def corrected_edges(low_edges, low_chirp, high_edges, high_chirp, rounds=3):
     return low, high, errors
 
 
+def corrected_edge(edges, chirp, half_hz, rounds=3):
+    """The one edge that a chirp reads, up for a high edge and down for a low one, moved by the error that the
+    same reading shows on Adler's equation at the chirp's rate with the half range given. Returns the edge and
+    the error removed, in Hz."""
+    if not half_hz > 0:
+        raise DividerError("a half range must be positive to correct one edge")
+    read = read_exit(edges, chirp)
+    sign = 1.0 if chirp.hz[2] > chirp.hz[0] else -1.0
+    model = wider(chirp, max(MODEL_STRETCH, MODEL_SPAN / abs(chirp.hz[2] / chirp.hz[0] - 1)))
+    edge, error = read, 0.0
+    for _ in range(rounds):
+        centre = edge - sign * half_hz
+        error = read_exit(adler_edges(model, centre, half_hz), model) - (centre + sign * half_hz)
+        edge = read - error
+    if abs(error) > LAG_LIMIT * half_hz:
+        raise DividerError("the sweep's lag exceeds the half range, so the edge is not read")
+    return edge, error
+
+
+def holds_vco(edges, chirp, vco_hz, half_hz):
+    """Whether the locking range holds vco_hz on the side that the chirp reads, from a chirp that starts inside
+    the range and sweeps across vco_hz. A range that reaches past the sweep holds it, provided that an edge at
+    vco_hz would have been read inside the sweep; a divider that does not lock at the chirp's start, nearer its
+    centre than vco_hz, does not hold it."""
+    sign = 1.0 if chirp.hz[2] > chirp.hz[0] else -1.0
+    if not sign * (chirp.hz[2] - vco_hz) > 0 > sign * (chirp.hz[0] - vco_hz):
+        raise DividerError("the chirp does not sweep across the VCO's frequency")
+    try:
+        edge, _ = corrected_edge(edges, chirp, half_hz)
+    except NoLock:
+        return False
+    except PastSpan:
+        try:
+            read_exit(adler_edges(chirp, vco_hz - sign * half_hz, half_hz), chirp)
+        except PastSpan:
+            raise DividerError("the sweep ends too near the VCO's frequency to judge a range past it") from None
+        return True
+    return bool(sign * (edge - vco_hz) > 0)
+
+
 # RATIO
 def lock_ratio(low_hz, high_hz, vco_hz):
     """Half the locking range over the tracking error from its centre: (high - low) / (2 |vco - centre|)."""
@@ -276,9 +320,9 @@ def trim_code(locks):
     return longest_run_middle(locks)
 
 
-def longest_run_middle(locks):
-    """The middle code of the longest run of locking codes, the lower of two, whatever its length; None when
-    no code locks."""
+def longest_run(locks):
+    """The first code and length of the longest run of locking codes, the earlier of two equal runs; length 0
+    when no code locks."""
     best_start, best_length, start, length = 0, 0, 0, 0
     for code, locked in enumerate(bool(value) for value in locks):
         if locked:
@@ -288,7 +332,14 @@ def longest_run_middle(locks):
                 best_start, best_length = start, length
         else:
             length = 0
-    return best_start + (best_length - 1) // 2 if best_length else None
+    return best_start, best_length
+
+
+def longest_run_middle(locks):
+    """The middle code of the longest run of locking codes, the lower of two, whatever its length; None when
+    no code locks."""
+    start, length = longest_run(locks)
+    return start + (length - 1) // 2 if length else None
 
 
 def trim_locks(edges, input_hz, start, hold, settle):

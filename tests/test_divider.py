@@ -125,6 +125,66 @@ def test_lag_correction_within_its_documented_error(half_pct, tracking_pct):
     assert high == pytest.approx(centre + half, abs=0.015 * half)
 
 
+def end_chirp(vco, half, sign, past=0.6):
+    start = vco - sign * 0.5 * half
+    return divider.edge_chirp(start, (vco + sign * past * half) / start - 1, bench.EDGE_HOLD, bench.EDGE_RATE,
+                              bench.EDGE_TAIL)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("offset", [0.9, 1.1])
+def test_one_edge_read_across_the_vco(sign, offset):
+    vco, half = 8e9, 0.8e9
+    centre = vco - sign * offset * half
+    chirp = end_chirp(vco, half, sign)
+    edges = divider.adler_edges(chirp, centre, half)
+    edge, error = divider.corrected_edge(edges, chirp, half)
+    assert edge == pytest.approx(centre + sign * half, abs=0.015 * half)
+    assert sign * error > 0
+    assert divider.holds_vco(edges, chirp, vco, half) == (offset < 1)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_range_past_the_sweep_holds_the_vco(sign):
+    vco, half = 8e9, 0.8e9
+    chirp = end_chirp(vco, half, sign)
+    edges = divider.adler_edges(chirp, vco - sign * 0.3 * half, half)
+    with pytest.raises(PastSpan):
+        divider.read_exit(edges, chirp)
+    assert divider.holds_vco(edges, chirp, vco, half)
+    with pytest.raises(DividerError, match="too near"):
+        short = end_chirp(vco, half, sign, past=0.05)
+        divider.holds_vco(divider.adler_edges(short, vco - sign * 0.3 * half, half), short, vco, half)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_range_that_misses_the_start_does_not_hold_the_vco(sign):
+    vco, half = 8e9, 0.8e9
+    chirp = end_chirp(vco, half, sign)
+    edges = divider.adler_edges(chirp, vco - sign * 2.2 * half, half)
+    assert not divider.holds_vco(edges, chirp, vco, half)
+
+
+def test_a_chirp_that_misses_the_vco_judges_nothing():
+    chirp = end_chirp(8e9, 0.8e9, 1)
+    edges = divider.adler_edges(chirp, 7.5e9, 0.8e9)
+    with pytest.raises(DividerError, match="across"):
+        divider.holds_vco(edges, chirp, 9e9, 0.8e9)
+
+
+def test_one_edge_needs_a_half_range():
+    chirp = divider.edge_chirp(7.2e9, 0.15, bench.EDGE_HOLD, bench.EDGE_RATE, bench.EDGE_TAIL)
+    edges = divider.adler_edges(chirp, 7.4e9, 0.8e9)
+    with pytest.raises(DividerError, match="half range"):
+        divider.corrected_edge(edges, chirp, 0.0)
+
+
+def test_longest_run_takes_the_earlier_of_equal_runs():
+    assert divider.longest_run([0, 1, 1, 0, 1, 1, 0, 0]) == (1, 2)
+    assert divider.longest_run([0, 1, 0, 1, 1, 1, 0, 0]) == (3, 3)
+    assert divider.longest_run([0] * 8) == (0, 0)
+
+
 def test_narrow_range_far_off_centre_is_not_read():
     centre = 8e9 / 1.021
     half = 0.031 * centre
@@ -329,6 +389,31 @@ def test_reruns_go_on_while_they_grow_the_run(monkeypatch, capsys):
     assert shares[4] == pytest.approx(1.04) and shares[1] == 0.9
     assert levels[3] == pytest.approx(0.403) and levels[6] == 0.41
     assert "held_b6 code 4 run again from rest" in capsys.readouterr().err
+
+
+def test_logic_reads_the_ends_of_the_run_until_both_hold(monkeypatch, capsys):
+    holds = {0: False, 1: True, 5: True}
+    asked = []
+
+    def fake_end_run(runs, name, band, point, code, sign, vdiv, half_hz):
+        asked.append((code, sign, vdiv))
+        return holds[code]
+
+    monkeypatch.setattr(bench, "end_run", fake_end_run)
+    locks = bench.logic_locks(None, "end_b8", 8, {}, [1, 1, 1, 1, 1, 1, 0, 0], [0.40 + code / 100 for code in range(8)],
+                              2, 0.3e9)
+    assert locks == [False, True, True, True, True, True, False, False]
+    assert asked == [(0, 1, pytest.approx(0.40)), (5, -1, pytest.approx(0.45)), (1, 1, pytest.approx(0.41))]
+    assert divider.trim_code(locks) == 3
+    assert "end_b8 code 0: its high edge does not hold f_vco" in capsys.readouterr().err
+
+
+def test_logic_may_cut_the_run_below_three(monkeypatch):
+    monkeypatch.setattr(bench, "end_run", lambda runs, name, band, point, code, *rest: code == 4)
+    locks = bench.logic_locks(None, "end_b8", 8, {}, [0, 0, 1, 1, 1, 1, 0, 0], [0.4] * 8, 4, 0.3e9)
+    assert locks == [False] * 4 + [True] + [False] * 3
+    with pytest.raises(RatioFail):
+        divider.trim_code(locks)
 
 
 def test_rows_keep_their_order_on_workers(tmp_path):

@@ -885,6 +885,14 @@ all five faults caught): the main run's benches 50.8 minutes, its faults 18.4 an
 beside it (`make ci-times`). The divider deck grew from 162 to 301 devices, so the divider benches at tt and ss
 took 45 and 51 minutes, and the model benches, which run the divider too and wait for cores, 50 to 59.
 
+The clean-clone `.ci/run` on 73ed343, the first on the merged netlist (Merged netlists), took 55.0 minutes: the
+main run's benches 31.0, its faults 24.0 and the crossings run 38.4 beside it. It exited 2: the divider bench at
+ss gave no `lock_ratio` after one edge run's operating point failed on the merged netlist, which the bench now
+runs again on the netlist as drawn (failure notes, Divider bench). The crossings run gave SIGNOFF PASS and the
+faults check caught all five faults. Its model bench at fast_hot_low took 38.4 minutes and 21.8 CPU minutes,
+against 58.6 and 26.9 on 40e4c13; the divider benches 19.5 to 23.4 CPU minutes and the model benches at tt, ss
+and ff 12.3 to 17.2, against 28.2 to 34.4 and 15.9 to 20.8.
+
 Before that divider, the loop and model benches bounded the stage. The loop bench's chain of runs (band and trim search, settling
 run, held voltage, first edge, then runs A and B at once) takes 24 to 32 minutes with every other bench beside
 it, and the model benches end last at their lower priority, so a shorter CI needs fewer or shorter runs in the

@@ -24,10 +24,21 @@ up to three at once (Sweeps outside CI):
    and is judged over its last 1.0 ns (below, "The trim's holds"). The code kept is the logic's
    (`rtl/pll_ctrl.sv`): the middle of the longest run of locking codes, the lower of two, all eight codes
    included, and ratio_fail for no code or a run under three codes.
-3. **Edges.** At each control point of the band, with the kept code, a down chirp and an up chirp of the
-   injection, each starting at f_vco (below), give f_lo and f_hi.
-4. **Seeds.** mmsamples netlists with `delvtrand` drawn at vthsigma on every divider device and on the 15
-   vdiv pass devices (154 devices) repeat steps 2 and 3 at mid-window of the 8 GHz band only. The ends of the
+3. **Ends, outside CI.** The 1.0 ns window takes a code that slips every few ns as locking, where the logic's
+   32 ns window does not (Results, "The logic's window at tt"). With `--ends`, a down and an up chirp at
+   mid-window give the trim's code's edges. Then each end code of the run is read again by one chirp across
+   f_vco, its high edge for an end below the kept code and its low edge above it: from half the kept code's
+   half range inside f_vco to 0.6 of it beyond, at the edge runs' rate, with the lag corrected on Adler's
+   equation at that half range. An end whose edge does not hold f_vco leaves the run, and the next code in is
+   read, until both ends hold. The logic's rule then keeps the middle of this run, or raises ratio_fail. CI's
+   bench judges by the trim run alone, since at ff two of its seeds end in ratio_fail with the ends read again
+   (Results, "With the ends read again").
+4. **Edges.** At each control point of the band, with the kept code, a down chirp and an up chirp of the
+   injection, each starting at f_vco (below), give f_lo and f_hi. With `--ends`, those of step 3 serve at
+   mid-window when the code did not move.
+5. **Seeds.** mmsamples netlists with `delvtrand` drawn at vthsigma on every divider device and on the 96
+   vdiv pass devices (293 devices) repeat steps 2 to 4 at mid-window of the 8 GHz band only. The bands run
+   on the merged netlist and the seeds on their own, as drawn (design notes, Merged netlists). The ends of the
    window are not run with mismatch: the seeds' cost would treble, and the trim, which mismatch moves, is
    judged and kept at mid-window.
 
@@ -49,7 +60,11 @@ gives edges of about 15 ps at 8 GHz, as the VCO's 6-fin buffers drive op and on.
 3-fin inverter, the stand-in for divm's input select and chkdiv's samplers used by `benches/ilfd.sp`. The deck
 has 301 devices (ilfd 197, 96 pass devices and 8 load devices), against 162 before the trim was centred,
 and runs at a 2.5 ps maximum step; at 4 ps it stops with the time step too small at tt,
-with the stand-in as with the regulator. A run that stops with the time step too small runs once more at 1 ps.
+with the stand-in as with the regulator. A run that stops with the time step too small runs once more at 1 ps,
+and a band's run that stops again runs at 1 ps on the netlist as drawn: at ss the operating point of band 4's
+down chirp on the merged netlist put 8.6e18 A through a supply, and on the drawn netlist the run left lock at
+7.5474 ns, as in the clean-clone run on 40e4c13. A start from the deck's initial conditions left lock 0.31 ns
+earlier with the band capacitors' plates at their bias, so it is not used.
 
 Each run starts from its operating point, with the divider's ring held at x = 0 and xb = vdd and vdiv held at
 its level (below) for the operating point only. Every node has 100 pS to ground (ngspice's rshunt). Without it
@@ -248,11 +263,11 @@ of the divider, which the bench takes as it is.
 |---|---|
 | `lock_ratio` | the row's figure; not printed when any band, point or seed gave none |
 | `worst_band`, `worst_point`, `worst_code`, `worst_seed` | where the worst ratio is; point 0, 1, 2 for 0.15 V, mid-window, vdd - 0.15 V; seed 0 is the nominal netlist |
-| `trim_map_L`, `trim_L` | the codes that locked (bit k for code k, as the logic's register) and the code kept, L = bB or seedS |
+| `trim_map_L`, `trim_L` | the codes that locked (bit k for code k, as the logic's register), as the trim run and its reruns judge them or, with `--ends`, as the logic does, and the code kept, L = bB or seedS |
 | `ratio_L_P`, `half_range_pct_L_P`, `tracking_error_pct_L_P` | ratio, half range and f_vco - f_c as shares of f_c at point P |
 | `lock_low_ghz_L_P`, `lock_high_ghz_L_P`, `lag_pct_L_P` | edges after the lag correction, and the lag removed |
 | `f_vco_ghz_bB_P` | the VCO at each kept band and point |
-| `runs_K`, `deck_ns_K`, `cpu_minutes_K` | the ngspice runs, simulated ns and CPU minutes of each kind of run, K = vco, trim, held or chirp; printed when the runs go one after another |
+| `runs_K`, `deck_ns_K`, `cpu_minutes_K` | the ngspice runs, simulated ns and CPU minutes of each kind of run, K = vco, trim, held, end or chirp; printed when the runs go one after another |
 | `edge_runs_again` | edge runs that ran again over the wide span after their range reached past the span |
 | `cpu_minutes` | the bench's CPU time, ngspice included |
 
@@ -314,10 +329,36 @@ cycle over the window; every other one slipped by 3 to 14 cycles:
   x = 1.0014. A window of a few ns misreads codes out to 1.3 half ranges, and only one near the logic's length
   judges as the logic does.
 
+The bench now reads each end of the run again by one chirp across f_vco (Normal operation, step 3). On the
+same decks, the end chirps judged all 14 codes above as the 48 ns holds did: codes 1 and 6 of band 4, 1 of
+bands 5 and 6, 0 and 6 of band 8 and 0 of band 9 do not hold f_vco; codes 2 and 5 of band 4, 2 of bands 5 and
+6, 1 and 5 of band 8 and 1 of band 9 do (`benches/divider.py` end_run on the merged netlist, schematic).
+
 We also tried to predict each code's lock from one free-running run through the eight codes and the edges at
 the kept code, each code's range taken as the kept code's moved by its free-running frequency. At band 9 it
 read code 0 as locking and code 5 as not (0.95 and 1.06 half ranges from the VCO), against the long holds. The
 range does not move with the free-running frequency closely enough to judge the codes next to its edges.
+
+### With the ends read again
+
+Runs with `--ends` (Normal operation, step 3) on the merged netlist at the three corners, schematic, outside
+CI: tt as `signoff sim signoff/pll.toml divider --corner tt`, before the option took its name, and ss and ff as
+`python3 -m benches.divider --corner C --workers 3 --ends`, all beside a clean-clone CI run:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `lock_ratio` with the ends read again | 2.2766 (seed 1, code 3) | 3.0770 (band 4, vdd - 0.15 V, code 3) | none: seeds 4 and 8 end in ratio_fail |
+| `lock_ratio` with the trim run's judge, CI's bench | 2.1216 | 2.0827 | 2.5542 |
+| rows whose kept code moves, from the trim run's | bands 8 and 9 and seed 7, each one code up | seeds 1, 2, 4, 5 and 6, each one code up | none |
+| ends that do not hold f_vco | 9 | 11 | 8 |
+| CPU minutes | 28.76, of which 6.13 in 38 end runs | 35.26 at three workers | 24.19 at three workers |
+
+- Every moved code moves up, and the worst ratios rise at tt and ss, since the kept codes no longer sit slow.
+- At ff seeds 4 and 8 keep only codes 4 and 5: code 3 runs at 0.986 and 0.992 of half the VCO in the trim
+  run and slips, and seed 8's code 6 slips too. The logic raises ratio_fail for a run under three codes, so
+  at ff two of CI's ten seeds would end calibration there. Their trim runs read 3.40 and 2.55 at code 4.
+- CI's bench keeps the trim run's judge until the trim holds three codes under the ends read again, since a
+  row once met fails CI when missed. The pending list carries the finding (`divider_logic_window`).
 
 ### Before the trim was centred
 
@@ -740,15 +781,12 @@ back with the 4-fin steady device and the larger trim, and the wider trim now co
 
 ## Limits
 
-- A code whose beat is under about 100 MHz of output, 2.5% of 4 GHz, reads as locking in the 1.0 ns window,
-  where the logic's 32 ns window sees beats down to about 30 MHz. The trim run can therefore take a code at
-  the edge of the run as locking where the logic would not. A code that slips now and then reads the same
-  way: at ff, seed 10, code 1 held alone slips by half an output cycle every 3.7 ns, yet the trim run reads
-  it as locking, so the bench's map there is codes 1 to 5 where the logic's would be 2 to 5. Both keep code 3.
-  The reruns do not change this, since it is set by the judged window and not by the hold. It sets the
-  30-seed run's worst case (seed 29, code 0 slipping every 3.3 ns; Results), and a rerun can read a slipping
-  code as locking too (seed 23, code 0). Judging each run's end codes over a window near the logic's 32 ns
-  would close it, at about 70 ns more a trim run, which would almost treble the divider deck's time at ff.
+- The trim run's 1.0 ns window takes a code that slips every few ns as locking, where the logic's 32 ns window
+  sees beats down to about 15 MHz. The bench reads each end of the run again by one chirp (Normal operation,
+  step 3), so an end that only the short window takes as locking leaves the run. A code that locks but that
+  neither the trim run nor its rerun from rest takes as locking, outside the run's ends, is not looked for.
+  The end chirp corrects its lag on Adler's equation with the kept code's half range, and an edge within that
+  correction's error of f_vco, about 1.5% of the half range, can be judged either way.
 - The lag correction assumes the divider follows Adler's equation near its edges. The check above bounds its
   error at about a tenth of the half range at one point. The lag grows as the range narrows (81% of the half
   range at ff, band 13, on the first divider), and a correction larger than the half range fails the point, so

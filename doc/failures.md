@@ -412,12 +412,15 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   band 8 at tt read past the 18% wide span and gave no figure. The first run now sweeps 15% and the wide run
   30%.
 - **Kept code a code slow (open).** On the centred trim 27 of 30 mid-window tracking errors are positive, up to
-  +5.5%, since the 1.0 ns judge reads a code 2% off as coherent at the slow end of a run. Judging codes over a
-  window that the logic's 32 ns would show a slip in is the mend.
+  +5.5%, since the 1.0 ns judge reads a code that slips every 3 to 10 ns as locking at the slow end of a run
+  (48 ns holds at tt). Reading each end of the run again by one chirp (`--ends`, outside CI) matches the 48 ns
+  holds at all 14 codes tried, but leaves two of CI's seeds at ff with two locking codes and ratio_fail, so CI
+  keeps the short judge until the trim holds under it (Divider bench, With the ends read again).
 - **Edge run's operating point at slow_hot (open).** At slow_hot band 2's down chirp at 0.15 V stopped at its
   initial time point at 2.5 ps and again at 1 ps, after gmin stepping past a singular matrix at the internal
   drain nodes of the band bits' pmos capacitors, whose source and drain share the bit's node. The tt, ss and ff
   runs and (ff, 0.70 V, -40 C) ran every edge; the mend is not yet found.
+- **Divider edge run's operating point at ss (merged netlist).** In the clean-clone run on 73ed343 band 4's down chirp at mid-window stopped at its initial time point at 2.5 and at 1 ps, its operating point putting 8.6e18 A through a supply, so the divider bench gave no `lock_ratio` at ss. A band's run that stops twice now runs a third time on the netlist as drawn, which left lock at the same time as in the clean-clone run on 40e4c13 (Divider bench, The divider deck).
 
 ## Control logic and its model
 - **Beat case lost lock before its window.** With the model's pump on the 32 uA floor, the logic bench's beat_250mhz case, which drifts the free divider to 16/17 of half the VCO over 150 reference cycles, lost lock before the periodic window (`signoff run`, logic bench, 4 failed checks): the loop on the model could not follow that frequency ramp inside the lk window. The drift now takes 200 of the 256 cycles between windows, and the case passes; a drift from temperature is far slower than either.
