@@ -124,12 +124,27 @@ def kick_response(edges, kicks, settle_cycles=2):
     return phases, shifts, period
 
 
+# A fit of six harmonics needs a sample in every twelfth of the cycle
+FIT_GAP = 1 / 12
+
+
+def phase_gap(phases):
+    """The widest gap between phases around the cycle, phases 0 to 1."""
+    ordered = np.sort(np.mod(np.asarray(phases, dtype=float), 1.0))
+    if ordered.size < 1:
+        raise NoiseError("no phases")
+    return float(np.max(np.diff(np.concatenate([ordered, [ordered[0] + 1.0]]))))
+
+
 def fourier_fit(phases, values, harmonics=6):
     """Coefficients of a periodic fit c0 + sum a_n cos + b_n sin over phase 0 to 1."""
     phases = np.asarray(phases, dtype=float)
     values = np.asarray(values, dtype=float)
     if phases.shape != values.shape or phases.size < 2 * harmonics + 1:
         raise NoiseError(f"{phases.size} samples for {harmonics} harmonics")
+    if phase_gap(phases) > 1 / (2 * harmonics):
+        raise NoiseError(f"the phases leave a gap of {phase_gap(phases):.3f} cycle, too wide for {harmonics} "
+                         f"harmonics")
     columns = [np.ones_like(phases)]
     for n in range(1, harmonics + 1):
         columns += [np.cos(2 * np.pi * n * phases), np.sin(2 * np.pi * n * phases)]

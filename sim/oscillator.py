@@ -323,10 +323,8 @@ def node_devices(netlist, node):
 
 
 # IMPULSE SENSITIVITY
-def isf_run(folder, vdd, band, vring, period, charge, ports, devices):
-    """Kicks of charge into one ring node, and the waveforms of the node's devices over the cycle."""
-    start = 1.5e-9
-    kicks = start + np.arange(KICKS) * (KICK_SPACING + KICK_STRIDE) * period
+def kick_run(folder, vdd, band, vring, period, charge, kicks, probes):
+    """The ring at vring with a kick of charge at each time of kicks, and the record of its probed nodes."""
     stop = kicks[-1] + (KICK_SPACING + 1) * period
     peak = 2 * charge / KICK_WIDTH
     points = ["0 0"]
@@ -337,16 +335,32 @@ def isf_run(folder, vdd, band, vring, period, charge, ports, devices):
         "Ven en 0 {vdd}"] + band_sources(band)
     lines += [f"Xvco vring {THERM} en op on vdd_core 0 vco"] + VCO_LOADS[2:] + [RING_START]
     lines += [f"Ikick 0 xvco.{KICK_NODE} pwl({' '.join(points)})"]
-    probes = sorted({terminal for device in devices for terminal in device["terminals"]
-                     if terminal not in ports})
     vectors = " ".join(f"v(xvco.{node})" for node in probes)
     control = [".control", "set wr_singlescale", "set wr_vecnames",
                f"tran 0.5p {stop:.4e} 0 {ISF_STEP:.3g}", f"wrdata isf.txt {vectors}"]
     simulate(folder, "isf", lines + control + [".endc", ".end"])
-    table = waveform.read_table(Path(folder) / "isf.txt")
-    node = table[f"v(xvco.{KICK_NODE})"]
-    edges = waveform.crossings(table["time"], node, vring / 2)
-    phases, shifts, measured_period = noise_budget.kick_response(edges, kicks + KICK_WIDTH / 2, KICK_SETTLE)
+    return waveform.read_table(Path(folder) / "isf.txt")
+
+
+def isf_run(folder, vdd, band, vring, period, charge, ports, devices):
+    """Kicks of charge into one ring node, and the waveforms of the node's devices over the cycle."""
+    probes = sorted({terminal for device in devices for terminal in device["terminals"]
+                     if terminal not in ports})
+
+    # The kicks step by a golden share of the nominal cycle. A ring 0.8% slower than the nominal steps by a
+    # third of its own cycle instead, and the kicks' phases bunch into three groups ((ff, 0.70 V, -40 C):
+    # 125.96 ps against 125 ps), so a run whose phases leave a gap wider than the fit can bridge runs again
+    # with the kicks spaced on the ring's measured period.
+    spacing = period
+    for attempt in range(2):
+        kicks = 1.5e-9 + np.arange(KICKS) * (KICK_SPACING + KICK_STRIDE) * spacing
+        table = kick_run(folder, vdd, band, vring, period, charge, kicks, probes)
+        node = table[f"v(xvco.{KICK_NODE})"]
+        edges = waveform.crossings(table["time"], node, vring / 2)
+        phases, shifts, measured_period = noise_budget.kick_response(edges, kicks + KICK_WIDTH / 2, KICK_SETTLE)
+        if noise_budget.phase_gap(phases) <= noise_budget.FIT_GAP or attempt:
+            break
+        spacing = measured_period
 
     # Bias points over one undisturbed cycle before the first kick
     cycle_edges = edges[edges < kicks[0] - 0.1 * period]

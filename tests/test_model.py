@@ -186,6 +186,23 @@ def test_kicks_too_close_fail():
         noise_budget.kick_response(edges, np.array([1e-9, 1.2e-9]))
 
 
+def test_phase_gap_wraps_around_the_cycle():
+    assert noise_budget.phase_gap([0.1, 0.3, 0.9]) == pytest.approx(0.6)
+    assert noise_budget.phase_gap([0.95, 0.05, 0.5]) == pytest.approx(0.45)
+    assert noise_budget.phase_gap(np.arange(20) / 20) == pytest.approx(0.05)
+
+
+def test_fourier_fit_refuses_bunched_phases():
+    spread = (np.arange(32) * 0.381966) % 1
+    values = np.sin(2 * np.pi * spread)
+    coefficients = noise_budget.fourier_fit(spread, values)
+    assert coefficients[2] == pytest.approx(1.0, abs=1e-9)
+    bunched = np.concatenate([0.29 + np.arange(11) * 0.002, 0.62 + np.arange(10) * 0.002,
+                              0.95 + np.arange(11) * 0.002])
+    with pytest.raises(NoiseError, match="gap"):
+        noise_budget.fourier_fit(bunched, np.sin(2 * np.pi * bunched))
+
+
 def test_oscillator_noise_of_constant_sensitivity():
     # h = 1e3 s/C on S = 1e-22 A^2/Hz: S_phi = f0^2 h^2 S / f^2 a node
     density = noise_budget.oscillator_noise(np.array([1e6]), 8e9, np.full(8, 1e3), np.full(8, 1e-22), [], nodes=6)

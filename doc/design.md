@@ -409,7 +409,9 @@ with its reason on stderr, and never stops the bench:
 
 **Noise budget.** All of it is an estimate: ngspice's devices are silent in transient, and the ring has no
 periodic noise analysis. The edge shift per unit charge at each kick's phase, fitted by six harmonics, is the
-ring's impulse sensitivity. For the device noise at the bias points of the cycle, ngspice can do no more than
+ring's impulse sensitivity. The kicks step by a golden share of the nominal cycle, and a run whose phases
+leave a gap over a twelfth of a cycle, as a ring 0.8% slower than the nominal makes, kicks again on the ring's
+measured period. For the device noise at the bias points of the cycle, ngspice can do no more than
 .noise of each device alone at the voltages that the kick run shows at 16 phases; a fit to white + K / f
 gives both parts. White noise enters as the mean of sensitivity squared times density, flicker as the square
 of the mean of sensitivity times the root of K, and the six ring nodes add. The regulator's vring noise enters

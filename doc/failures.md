@@ -384,6 +384,8 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   preset, where the logic steps to the next band. The bench now takes a band only where its counts can pass the
   reach check.
 
+- **Ring's impulse sensitivity bunched at (ff, 0.70 V, -40 C).** The kicks step by a golden share of the nominal 125 ps cycle, but the ring there ran at 125.96 ps, which made the step a third of a cycle: the kicks' phases fell in three groups, and the six-harmonic fit put 83.3 ps of jitter on the ring's devices, against 0.99 ps at ff (`signoff sim signoff/pll.toml model --corner ff --at vdd=0.70 --at temp=-40`). The fit now refuses phases that leave a gap over a twelfth of a cycle, and a run that leaves one kicks again on the ring's measured period.
+
 ## Divider bench
 - **Last trim code read as unlocked.** The first trim run ended at the end of code 7's hold, and a code was judged by the phase interpolated at the ends of its window, which for code 7 lay past the last edge, so code 7 never locked. The run now goes 0.1 ns past the last hold, and each code is judged over the edges inside its window, which must span it but for an output cycle at each end.
 - **Chirp reading lags the edges by half the range.** On Adler's equation with the 4.6% half range measured at tt, the reading of a swept divider lags its static edges by 64% of the half range at a 12 ns sweep and still 24% at 96 ns, since the divider's time constant grows near its edge. A sweep slow enough for a small lag would cost over ten times the CPU. The bench reads the edges at 12 ns and removes the lag that the same reading shows on Adler's equation at the same rate; against a 48 ns sweep the corrected edges agree within 8% of the half range (`doc/divider.md`).
