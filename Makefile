@@ -8,6 +8,7 @@ endif
 PYTHON ?= python3
 CONFIG := signoff/pll.toml
 CROSSINGS_CONFIG := signoff/crossings.toml
+PASSIVES_CONFIG := signoff/passives.toml
 CORNER ?= tt
 BLOCK_DECKS := $(wildcard benches/*.sp)
 
@@ -96,7 +97,7 @@ block-%:
 # Outside CI: the tuning bench and every block deck at each crossing of sim/spice.py and at typical, and the
 # model bench at each crossing. make -j3 crossings runs three at once, longest first. Each run prints into
 # build/crossings/DECK.POINT.txt; a run that fails does not stop the others, and the target fails at its end.
-CROSSINGS := typical_cold slow_hot fast_cold fast_hot_low
+CROSSINGS := typical_cold slow_hot fast_cold fast_hot_low slow_cold_passives_low fast_hot_passives_high
 CROSSING_DECKS := $(filter-out standins standin_dividers tuning chkdiv ilfd,$(BLOCK_DECKS:benches/%.sp=%))
 CROSSING_RUNS := model.slow_hot $(foreach point,tt $(CROSSINGS),chkdiv.$(point)) \
 	$(filter-out model.slow_hot,$(CROSSINGS:%=model.%)) \
@@ -173,7 +174,7 @@ layout-plot:
 # DATASHEET
 # doc/datasheet.md from the spec tables of the last run of each configuration (make signoff).
 datasheet:
-	$(PYTHON) -m sim.datasheet build/signoff/pll/spec build/signoff/crossings/spec $(if $(RUN),--run "$(RUN)")
+	$(PYTHON) -m sim.datasheet build/signoff/pll/spec build/signoff/crossings/spec build/signoff/passives/spec $(if $(RUN),--run "$(RUN)")
 
 # DIVIDER MISMATCH
 # Outside CI: ten fixed seeds of delvtrand on every divider device, free-running with injection off.
@@ -193,9 +194,9 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The crossings run goes beside the main run, not after it. Its printout goes to build/signoff/crossings.txt,
-# outside the folder that signoff empties, and is printed after the main run's. Both always run, and the target
-# fails when either fails.
+# The crossings and passives runs go beside the main run, not after it. Their printouts go to
+# build/signoff/NAME.txt, outside the folders that signoff empties, and are printed after the main run's. All
+# three always run, and the target fails when any fails.
 # The main run takes SIGNOFF_JOBS cores, more than the machine has, so that every bench at every corner starts
 # at once and the loop bench's long chain of runs is not queued behind the others; the benches that run several
 # decks at a time give way to the chains (sim/decks.py, yield_cores). Each of the five faults then gets
@@ -205,14 +206,16 @@ SIGNOFF_JOBS ?= 18
 signoff:
 	@mkdir -p build/signoff
 	@signoff run $(CROSSINGS_CONFIG) > build/signoff/crossings.txt 2>&1 & crossings=$$!; \
+	signoff run $(PASSIVES_CONFIG) > build/signoff/passives.txt 2>&1 & passives=$$!; \
 	status=0; signoff run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
-	wait $$crossings || status=1; \
-	echo "$$ signoff run $(CROSSINGS_CONFIG)"; cat build/signoff/crossings.txt; exit $$status
+	wait $$crossings || status=1; wait $$passives || status=1; \
+	echo "$$ signoff run $(CROSSINGS_CONFIG)"; cat build/signoff/crossings.txt; \
+	echo "$$ signoff run $(PASSIVES_CONFIG)"; cat build/signoff/passives.txt; exit $$status
 
 # CI TIMES
 # The minutes of each stage and the longest benches of finished sign-off runs (RUNS, the folders under
 # build/signoff), from the times of signoff's own files.
-RUNS ?= build/signoff/pll build/signoff/crossings
+RUNS ?= build/signoff/pll build/signoff/crossings build/signoff/passives
 
 ci-times:
 	$(PYTHON) -m sim.ci_times $(RUNS)

@@ -342,3 +342,8 @@ Review of the pump over mismatch and of the plan for the fractional mode
        give the same cold start, relock and forced band step under the new rule. The divider bench at slow_hot
        (outside CI, centred trim) keeps a code at every band, with band 5 locking at codes 2 to 7, and gives no
        ``lock_ratio`` for a stopped edge run and a seed at 1.68 (pending list).
+   * - DR42
+     - Slow devices with passives x0.8 pin vring at 0.475 V; fast hot devices with x1.2 silence op.
+     - Blocks range and lock
+     - Set the ring's current by the resistor alone; centre the divider again.
+     - Open: ``signoff/passives.toml`` rows pending.

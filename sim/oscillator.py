@@ -9,6 +9,7 @@ from scipy.optimize import brentq
 from sim import calibration, decks, noise_budget, waveform
 from sim.block_decks import (THERM, ModelError, OutOfRange, alter_band, band_sources, deck_start, in_order,
                              simulate, subcircuit)
+from sim.spice import SimulationError, step_vanished
 
 REFERENCE_HZ = decks.REFERENCE_HZ
 BANDS = 16
@@ -34,7 +35,8 @@ KICK_STRIDE = (3 - math.sqrt(5)) / 2
 KICK_SETTLE = 2
 KICK_WIDTH = 4e-12
 KICK_SHARE = 2e-3  # of the charge the ring draws in a cycle
-ISF_STEP = 1e-12
+# A kick run whose step vanishes at a breakpoint runs again at the next limit
+ISF_STEPS = (1e-12, 0.8e-12)
 RING_NODES = 6
 BIAS_POINTS = 16
 
@@ -336,9 +338,18 @@ def kick_run(folder, vdd, band, vring, period, charge, kicks, probes):
     lines += [f"Xvco vring {THERM} en op on vdd_core 0 vco"] + VCO_LOADS[2:] + [RING_START]
     lines += [f"Ikick 0 xvco.{KICK_NODE} pwl({' '.join(points)})"]
     vectors = " ".join(f"v(xvco.{node})" for node in probes)
-    control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"tran 0.5p {stop:.4e} 0 {ISF_STEP:.3g}", f"wrdata isf.txt {vectors}"]
-    simulate(folder, "isf", lines + control + [".endc", ".end"])
+    for index, limit in enumerate(ISF_STEPS):
+        control = [".control", "set wr_singlescale", "set wr_vecnames",
+                   f"tran 0.5p {stop:.4e} 0 {limit:.3g}", f"wrdata isf.txt {vectors}"]
+        try:
+            simulate(folder, "isf", lines + control + [".endc", ".end"])
+            break
+        except SimulationError:
+            log = Path(folder) / "isf.log"
+            if index == len(ISF_STEPS) - 1 or not (log.is_file() and step_vanished(log.read_text())):
+                raise
+            print(f"isf: the time step vanished at a breakpoint; again at {ISF_STEPS[index + 1]:.3g} s",
+                  file=sys.stderr)
     return waveform.read_table(Path(folder) / "isf.txt")
 
 

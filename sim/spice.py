@@ -6,7 +6,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = [ROOT / "signoff" / "pll.limits.toml", ROOT / "signoff" / "crossings.limits.toml"]
+CORNER_FILES = [ROOT / "signoff" / "pll.limits.toml", ROOT / "signoff" / "crossings.limits.toml",
+               ROOT / "signoff" / "passives.toml"]
 MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 # CROSSINGS
@@ -48,9 +49,9 @@ def pdk_root():
 
 def corner_settings(name):
     corners = {}
-    for path in LIMITS:
+    for path in CORNER_FILES:
         with open(path, "rb") as handle:
-            corners.update({corner["name"]: corner for corner in tomllib.load(handle)["corner"]})
+            corners.update({corner["name"]: corner for corner in tomllib.load(handle).get("corner", [])})
     if name in corners:
         return corners[name]
     if name in CROSSINGS and "tt" in corners:
@@ -58,7 +59,7 @@ def corner_settings(name):
         params = dict(corners["tt"]["params"], rspread=point["rspread"], cspread=point["cspread"])
         return {"name": name, "process": point["process"], "vdd": point["vdd"], "temp": point["temp"],
                 "params": params}
-    raise SimulationError(f"no corner or crossing {name} in the locked limits or sim/spice.py")
+    raise SimulationError(f"no corner or crossing {name} in the sign-off configurations or sim/spice.py")
 
 
 def corner_at(name, at=None):

@@ -15,9 +15,9 @@ IMAGES = ("tuning_tt.png", "tuning_ss.png", "tuning_ff.png", "lock_tt.png", "pha
 
 @pytest.fixture
 def spec(tmp_path):
-    """Copies of the two spec folders, which a test may change."""
+    """Copies of the three spec folders, which a test may change."""
     folders = {}
-    for name in ("pll", "crossings"):
+    for name in ("pll", "crossings", "passives"):
         folders[name] = tmp_path / name
         shutil.copytree(CASES / f"datasheet_{name}", folders[name])
     return folders
@@ -26,7 +26,7 @@ def spec(tmp_path):
 def generate(spec, tmp_path, template=CASES / "datasheet_template.md", extra=()):
     output = tmp_path / "out" / "datasheet.md"
     output.parent.mkdir(exist_ok=True)
-    status = datasheet.main([str(spec["pll"]), str(spec["crossings"]), "--template", str(template),
+    status = datasheet.main([str(spec["pll"]), str(spec["crossings"]), str(spec["passives"]), "--template", str(template),
                              "--output", str(output), *extra])
     return status, output
 
@@ -68,6 +68,7 @@ COLD_START = "Cold start from reset release until calibration is done and the ph
 VIOLATIONS = "Routing violations after the kit's stock OpenROAD flow"
 PLL_RUN = "`signoff run signoff/pll.toml`"
 CROSSINGS_RUN = "`signoff run signoff/crossings.toml`"
+PASSIVES_RUN = "`signoff run signoff/passives.toml`"
 
 
 # MIN, TYP AND MAX
@@ -111,7 +112,8 @@ def test_corners_follow_the_limits_files(spec, tmp_path):
     text = output.read_text()
     table = results(text)
 
-    assert table[OUTPUT_LOW]["corners"] == "tt, ss, ff, slow_hot, fast_hot_low"
+    assert table[OUTPUT_LOW]["corners"] == ("tt, ss, ff, slow_hot, fast_hot_low, slow_cold_passives_low, "
+                                           "fast_hot_passives_high")
     assert f"| slow_hot | ss | 0.665 | 125 | x1.2 | 0.15 | 20 mV, 10 seeds | {CROSSINGS_RUN} |" in text
     assert f"| ss | ss | 0.665 | -40 | x1.2 | 0.15 | 20 mV, 10 seeds | {PLL_RUN} |" in text
 
@@ -131,8 +133,8 @@ def test_row_missing_from_one_run_says_so(spec, tmp_path):
     row = results(output.read_text())[COLD_START]
 
     assert (row["min"], row["typ"], row["max"]) == ("1.674", "1.818", "1.85")
-    assert row["corners"] == "tt, ss, ff"
-    assert row["status"] == "pll: met on the schematic; crossings: not measured"
+    assert row["corners"] == "tt, ss, ff, slow_cold_passives_low, fast_hot_passives_high"
+    assert row["status"] == "pll: met on the schematic; crossings: not measured; passives: met on the schematic"
 
 
 # SOURCE, RUN AND STATUS
@@ -141,7 +143,7 @@ def test_source_run_and_status(spec, tmp_path):
     table = results(output.read_text())
 
     assert table[BANDWIDTH]["source"] == "model"
-    assert table[BANDWIDTH]["run"] == f"model bench, {PLL_RUN} and {CROSSINGS_RUN}"
+    assert table[BANDWIDTH]["run"] == f"model bench, {PLL_RUN}, {CROSSINGS_RUN} and {PASSIVES_RUN}"
     assert table[SPUR]["source"] == "schematic"
     assert table[SPUR]["run"] == f"spur bench, {PLL_RUN}"
     assert table["Unknown outputs after reset in Icarus"]["source"] == "RTL on the model"
@@ -273,6 +275,7 @@ def test_missing_image_fails(spec, tmp_path, capsys):
 
 def test_command_exits_one_on_a_missing_folder(tmp_path):
     done = subprocess.run([sys.executable, "-m", "sim.datasheet", str(tmp_path / "none"), str(tmp_path / "none"),
+                           str(tmp_path / "none"),
                            "--output", str(tmp_path / "datasheet.md")], cwd=ROOT, capture_output=True, text=True)
 
     assert done.returncode == 1

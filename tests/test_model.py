@@ -858,3 +858,44 @@ def test_vco_fit_keeps_the_window_where_it_misses_by_a_band_step(miss):
     assert settings["vco_gain_per_v"] == pytest.approx(0.5, rel=1e-6)
     assert past_error == pytest.approx(miss)
     assert settings["window_low_v"] == pytest.approx(0.05 if miss < 0.06 else 0.15)
+
+
+# KICK RUN AGAIN
+VANISHED = "doAnalyses: TRAN:  Timestep too small; time = 1.11422e-08, timestep = 1.25e-24: trouble\n"
+FORCED = "doAnalyses: TRAN:  Timestep too small; time = 1.11422e-08, timestep = 3e-18: trouble\n"
+
+
+def kick_stand_in(tmp_path, monkeypatch, logs):
+    limits = []
+
+    def stand_in(folder, name, lines):
+        limits.append(next(line.split()[-1] for line in lines if line.startswith("tran ")))
+        log = logs[len(limits) - 1]
+        if log is not None:
+            (Path(folder) / "isf.log").write_text(log)
+            raise SimulationError(f"{name}: ngspice exited 1")
+        (Path(folder) / "isf.txt").write_text("time v(xvco.a1)\n0 0.1\n1e-12 0.2\n")
+
+    monkeypatch.setattr(oscillator, "simulate", stand_in)
+    return limits
+
+
+def test_kick_run_again_where_the_step_vanished(tmp_path, monkeypatch):
+    limits = kick_stand_in(tmp_path, monkeypatch, [VANISHED, None])
+    table = oscillator.kick_run(tmp_path, 0.7, 4, 0.45, 125e-12, 1e-16, np.array([1.5e-9, 2.3e-9]), ["a1"])
+    assert limits == ["1e-12", "8e-13"]
+    assert list(table["v(xvco.a1)"]) == [0.1, 0.2]
+
+
+def test_kick_run_stopped_by_the_circuit_fails(tmp_path, monkeypatch):
+    limits = kick_stand_in(tmp_path, monkeypatch, [FORCED, None])
+    with pytest.raises(SimulationError):
+        oscillator.kick_run(tmp_path, 0.7, 4, 0.45, 125e-12, 1e-16, np.array([1.5e-9]), ["a1"])
+    assert limits == ["1e-12"]
+
+
+def test_kick_run_that_vanishes_at_every_limit_fails(tmp_path, monkeypatch):
+    limits = kick_stand_in(tmp_path, monkeypatch, [VANISHED, VANISHED])
+    with pytest.raises(SimulationError):
+        oscillator.kick_run(tmp_path, 0.7, 4, 0.45, 125e-12, 1e-16, np.array([1.5e-9]), ["a1"])
+    assert limits == ["1e-12", "8e-13"]

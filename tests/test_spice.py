@@ -1,7 +1,9 @@
+import tomllib
+
 import pytest
 
 from sim.deck import run_folder
-from sim.spice import (SimulationError, corner_at, corner_header, corner_settings, parse_at, prepare,
+from sim.spice import (ROOT, SimulationError, corner_at, corner_header, corner_settings, parse_at, prepare,
                        step_vanished)
 
 
@@ -18,6 +20,27 @@ def test_fast_hot_at_low_supply():
     crossing = corner_settings("fast_hot_low")
     assert (crossing["process"], crossing["vdd"], crossing["temp"]) == ("ff", 0.665, 125)
     assert crossing["params"]["rspread"] == 0.8
+
+
+def test_passives_against_transistors():
+    slow = corner_settings("slow_cold_passives_low")
+    fast = corner_settings("fast_hot_passives_high")
+
+    assert (slow["process"], slow["vdd"], slow["temp"]) == ("ss", 0.665, -40)
+    assert slow["params"]["rspread"] == 0.8 and slow["params"]["cspread"] == 0.8
+    assert (fast["process"], fast["vdd"], fast["temp"]) == ("ff", 0.735, 125)
+    assert fast["params"]["rspread"] == 1.2 and fast["params"]["cspread"] == 1.2
+
+
+def test_passives_rows_are_the_crossings_locked_rows():
+    with open(ROOT / "signoff" / "crossings.limits.toml", "rb") as handle:
+        locked = tomllib.load(handle)
+    with open(ROOT / "signoff" / "passives.toml", "rb") as handle:
+        passives = tomllib.load(handle)
+
+    assert passives["spec"] == locked["spec"]
+    assert {key for corner in passives["corner"] for key in corner["params"]} == \
+        {key for corner in locked["corner"] for key in corner["params"]}
 
 
 def test_locked_corner_is_unchanged():

@@ -60,6 +60,12 @@ notes and the failure notes in `doc/` give the detail.
 The datasheet, `doc/datasheet.md`, gives the pins, conditions, register map and every row over all corners.
 Items that are not met yet are listed in `signoff/pending`, which CI prints.
 
+Two crossings move the passives against the transistors: slow_cold_passives_low (ss, 0.665 V, -40 C, passives
+x0.8) and fast_hot_passives_high (ff, 0.735 V, 125 C, x1.2). `signoff run signoff/passives.toml` judges the
+crossings' tuning and model rows there. The regulator's current leans on its resistors, so the ring loses its
+span at the first and its output and top band at the second; those rows stand in the pending list with their
+figures, and the design notes (Passives against transistors) give the cause and the attempts so far.
+
 ## Release
 
 Both release runs were made on a clean clone of ba8b539, whose blocks and benches are those of the clean-clone
@@ -91,10 +97,10 @@ The rest of the targets:
 | Command | What it does |
 |---|---|
 | `make lock` | the transistor loop at typical (`signoff sim signoff/pll.toml loop --corner tt`) |
-| `make test` | the unit tests, then `signoff run` on `signoff/pll.toml` with `signoff/crossings.toml` beside it, then the pending list |
+| `make test` | the unit tests, then `signoff run` on `signoff/pll.toml` with `signoff/crossings.toml` and `signoff/passives.toml` beside it, then the pending list |
 | `make tuning`, `make power`, `make divider` | one sign-off bench at typical (`CORNER=ss` for another corner) |
 | `make model`, `make logic` | the model bench at one corner (`CORNER=ss`), and the logic bench |
-| `make -j3 crossings` | the tuning bench and every block deck at the four crossings and at typical, and the model bench at the crossings, outside CI; slow_hot and fast_hot_low are also signed off in CI |
+| `make -j3 crossings` | the tuning bench and every block deck at the six crossings and at typical, and the model bench at the crossings, outside CI; slow_hot and fast_hot_low are also signed off in CI, and the two with the passives against the transistors are run in CI |
 | `make divider-bands`, `make divider-amplitude`, `make divider-sideband`, `make divider-supply` | the divider at every band, over the injection amplitude, its sideband transfer fitted to Adler's equation, and the divider bench's supply stand-in against the bias and regulator, outside CI |
 | `make subdecks` | the loop bench's counting runs on the whole deck and on its sub-decks, outside CI |
 | `make ilfd-mismatch` | ten fixed mismatch seeds on the divider, outside CI |

@@ -2,8 +2,8 @@
 
 The locked corners pair slow with cold and fast with hot, which is where the ring on its regulated supply is
 slowest and fastest. The blocks on the full supply (pfd, divm, chkdiv, outbuf) run the other way and are
-slowest hot, so we also run every block at four crossings that `sim/spice.py` defines. They take the typical
-corner's wire load and mismatch settings.
+slowest hot, so we also run every block at the crossings that `sim/spice.py` and the sign-off configurations
+define. They take the typical corner's wire load and mismatch settings.
 
 | Crossing | Process | vdd (V) | Temperature (C) | Passives |
 |---|---|---:|---:|---:|
@@ -11,6 +11,12 @@ corner's wire load and mismatch settings.
 | slow_hot | ss | 0.665 | 125 | x1.2 |
 | fast_cold | ff | 0.735 | -40 | x0.8 |
 | fast_hot_low | ff | 0.665 | 125 | x0.8 |
+| slow_cold_passives_low | ss | 0.665 | -40 | x0.8 |
+| fast_hot_passives_high | ff | 0.735 | 125 | x1.2 |
+
+The last two move the passives against the transistors. `signoff/passives.toml` defines them and carries the
+crossings' tuning and model rows there in CI; their figures, and the block decks that have not yet run there,
+are in the design notes (Passives against transistors). The tables below hold the first four.
 
 `make -j3 crossings` runs, outside CI and three at a time, the tuning bench and every block deck at each
 crossing and at typical, and the model bench at each crossing. Each run prints into

@@ -90,6 +90,92 @@ The whole transistor deck holds 799 devices.
   the ring's gain falls hot while the band serves different ratios at each point. The logic measures the band's
   gain in the reach check and picks the code from the band and that class (Loop gain calibration, below).
 
+## Passives against transistors
+
+The locked corners and crossings pair slow devices with high resistors and capacitors and fast devices with
+low ones. Two more crossings pair them the other way: slow_cold_passives_low (ss, 0.665 V, -40 C, passives
+x0.8) and fast_hot_passives_high (ff, 0.735 V, 125 C, x1.2). They run the tuning and model benches against the
+crossings' rows in a configuration of their own, `signoff run signoff/passives.toml`, beside the other two in
+`make test`. The rows they miss stand in the pending list, and the regulator's mend is not in the blocks yet.
+
+### What fails
+
+On the present blocks (`python3 -m benches.tuning --corner C` and `python3 -m benches.model --corner C`,
+schematic and model):
+
+| Figure | slow_cold_passives_low | fast_hot_passives_high | Limit |
+|---|---|---|---|
+| lowest and highest output (GHz) | 5.302, 12.294 | no figure: op has no edge at 0.15 V or mid-window in any band; 7.74 at vdd - 0.15 V | at most 6.0, at least 8.0 |
+| worst band overlap (%) | -19.6 | no figure | at least 20 |
+| Kvco at 8 GHz (GHz/V) | 0.92 (band 8) | | |
+| unity-gain frequency, every seed's pump too (MHz) | 2.52 to 6.41 | no figure: the fastest band ran under 2 cycles in its window | 6 to 14 |
+| worst phase margin (deg) | 42.3 | no figure | at least 55 |
+| random jitter (ps) | 2.23 | no figure | at most 4.5 |
+| cold start, relock | N = 24 and 30 do not lock; no band passes the reach check at 7.5 GHz | no figure | at most 3 us, 300 ns |
+
+At slow_cold_passives_low every band spans under 0.5 GHz, so 7.5 GHz falls between bands, and the loops that
+lock cross at 2.6 to 6.1 MHz. At fast_hot_passives_high vring sits at 0.28 to 0.34 V at 0.15 V and mid-window,
+op carries no clock there, and band 0 reaches 7.74 GHz only at vdd - 0.15 V.
+
+### Cause
+
+The regulator's current is the replica's voltage, less a fifth of vdd, over the sense resistor. The replica's
+voltage rises at ss and cold, which cancels the resistors' spread where slow devices come with high resistors,
+and doubles it where they come with low ones. At slow_cold_passives_low the current runs into the pass devices'
+headroom at 0.665 V and vring pins near 0.475 V, so the bands lose their span. At fast_hot_passives_high it
+falls until vring sits near 0.31 V, where the first stage of op, an inverter on vdd, no longer switches.
+
+A ring fed a fixed current holds its frequency far better than that, since it settles at whatever supply its
+devices need. The deck `benches/ring_current.sp` feeds band 4 from an ideal source (`python3 -m sim.deck
+benches/ring_current.sp --corner C`, schematic):
+
+| Point | 0.7 mA (GHz) | 1.1 mA (GHz) | 1.6 mA (GHz) | vring at 1.1 mA (V) |
+|---|---:|---:|---:|---:|
+| tt | 6.362 | 8.537 | 10.801 | 0.431 |
+| ss | 6.202 | 8.617 | 11.357 | 0.460 |
+| ff | 6.597 | 8.555 | 10.500 | 0.387 |
+| slow_hot | 5.969 | 7.959 | 10.130 | 0.449 |
+| fast_hot_low | 6.607 | 8.577 | 10.542 | 0.387 |
+| slow_cold_passives_low | 6.829 | 9.306 | 11.919 | 0.462 |
+| fast_hot_passives_high | 6.075 | 7.947 | 9.848 | 0.386 |
+
+At a fixed current the spread is -7 to +9% of typical, mostly the band capacitors' cspread, so the set point
+needs no term from the devices. A set point of a resistor alone still moves the current 1.5 to 1 over the
+passives' spread, and the capacitors add to it at both crossings, so the bands must take up about 1.7 to 1
+between the two.
+
+### Attempts
+
+Each attempt ran the tuning deck of `benches/tuning.sp` at tt, ss, ff, slow_hot, fast_hot_low and both new
+crossings (schematic), then the benches named.
+
+1. **Set point of the replica's voltage over the resistor.** No offset from vdd (sense resistor 456, then
+   400 ohm), control resistors of 2.2 kohm, the ring's pass devices 9 x 32 fins with the replica and sense
+   device alike, 72 vdiv legs of two 1-fin devices, and each first stage of op and on fed through 5 fF and
+   held at its switching point by 100 kohm. Every point covered 6.0 to 8.0 GHz: the worst overlap was 43.9% at
+   slow_cold_passives_low, whose lowest band reached 5.58 GHz, and fast_hot_passives_high reached 8.46 GHz.
+   The model bench met every row at fast_hot_passives_high (7.09 to 11.26 MHz, 64.8 deg, 2.46 ps, cold start
+   2.594 us). At slow_cold_passives_low the pmos control branch, which fed sense at 0.49 V, left saturation
+   below about 0.21 V of vctrl, band 10 gained 0.68 GHz/V at 0.18 V, and its loop at N = 30 crossed at 3.5 MHz
+   with 50.6 deg. The divider bench at tt read 1.86 (seed 7, code 3 kept, +5.4%): the 24 added legs come first
+   in its mismatch draw and moved every offset on the divider.
+2. **Control branch into the resistor's middle.** As 1, with the sense resistor as 200 + 200 ohm, the pmos
+   branch into their tap through 1.1 kohm, and 48 vdiv legs of a 3-fin over a 1-fin device, whose vdiv lies
+   within 2 mV of the 72 legs' at the seven points (vco deck). Every point covered, the worst overlap 54.4%
+   (slow_cold_passives_low, lowest 5.54 GHz; fast_hot_passives_high highest 8.49 GHz). The model bench met
+   every row at tt (7.58 to 11.74 MHz, 65.1 deg, 1.99 ps, 1.81 us) and at slow_cold_passives_low (6.57 to
+   10.16 MHz, 61.2 deg, 1.67 ps, 1.77 us). At fast_hot_passives_high every ratio ended in ratio_fail: 8 GHz
+   falls in band 0, where the divider's trim step is 8.8% against a half range of 11.4%, so two codes lock.
+   The divider bench, on the same seeds' draws as now, read 1.95 at tt (seed 6, code 2, +4.8%) and 2.11 at
+   ss, and gave no figure at ff, where band 9 at 0.15 V read 1.26 (+7.1%) and two seeds' trim runs stopped.
+3. **Seven percent more current.** As 2, with the sense resistor at 175 + 200 ohm, to lift
+   fast_hot_passives_high off band 0. It still put 8 GHz in band 0 there (highest 8.83 GHz), and the worst
+   overlap at slow_cold_passives_low fell to 28.5%.
+
+The divider's trim is centred on the bands and vdiv that the present regulator gives each ratio at every
+point. A new set point moves both, so the mend needs the divider centred again on it, and a trim that holds
+three codes in band 0 at fast_hot_passives_high, where its step is largest.
+
 ## Loop gain calibration
 
 The reach check counts the chosen band at the low and high presets (0.29 and 0.71 of vdd) for 64 reference

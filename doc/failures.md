@@ -477,6 +477,22 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   benches/cp.sp --corner tt --at vdd=0.70 --at temp=-40`). A retry at a finer step limit, as the benches' own
   transient runs do, is the mend; the deck's control language cannot catch the stop, so it needs the run split
   out of the deck.
+- **Ring's current leans on its resistors (open).** At slow_cold_passives_low vring pins at 0.475 V and the
+  bands lose their span, and at fast_hot_passives_high vring sits near 0.31 V, op stops switching and the
+  fastest band tops out at 7.74 GHz (vco and tuning decks). The set point, the replica's voltage less a fifth of
+  vdd over a resistor, cancels the resistor's spread only where slow devices come with high resistors; three
+  attempts at a set point of the resistor alone cover both crossings but move the bands and vdiv that the
+  divider's trim is centred on (design notes, Passives against transistors).
+- **Bottom of each band flat at ss and cold.** In the first attempt's regulator the pmos control branch fed
+  sense, 0.49 V at slow_cold_passives_low, left saturation below about 0.21 V of vctrl, and band 10's loop at
+  N = 30 crossed at 3.5 MHz. Feeding the middle of the sense resistor gave the branch twice the headroom and
+  the loops 6.57 MHz or more.
+- **Divider seeds drawn anew by a regulator change.** With 72 divider legs the divider bench drew every
+  divider offset anew, since the regulator's legs come first in its draw, and seed 7 at tt read 1.86. Legs of a
+  3-fin over a 1-fin device give the same vdiv with 48 legs and keep the draws.
+- **Kick run's step vanished at a breakpoint.** The model bench's impulse-sensitivity run at
+  slow_cold_passives_low on the second attempt's regulator stopped on a step of 1.25e-24 s at a kick's start, a
+  rounding remainder. A kick run that stops so runs again at a step limit of 0.8 ps instead of 1 ps.
 
 ## Planted faults and datasheet
 - **DAC-leg fault left a node floating.** The first version of the spur fault moved the drain of the code-0 leg onto vctrl, which left that leg's node on a switch alone, and the nominal pump points at ss stopped in their temperature sweep. The fault now moves one instance of the DAC's base, whose node keeps seven others.
