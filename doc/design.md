@@ -922,7 +922,8 @@ of nodes become one device of their summed fins, and parallel stacks alike in ev
 ## CI time
 
 `.ci/run` installs what the project needs, runs the unit tests and then `make signoff`, which starts
-`signoff run signoff/crossings.toml` beside `signoff run signoff/pll.toml -j 18` (Makefile).
+`signoff run signoff/crossings.toml` and `signoff run signoff/passives.toml` beside `signoff run
+signoff/pll.toml -j 18` (Makefile).
 
 - **Every bench at once.** With 18 cores to hand out, signoff starts all 18 bench runs of the main run at once,
   and the crossings run's four go beside them. The loop bench, whose runs must go one after another, no longer
@@ -985,3 +986,10 @@ Before that divider, the loop and model benches bounded the stage. The loop benc
 run, held voltage, first edge, then runs A and B at once) takes 24 to 32 minutes with every other bench beside
 it, and the model benches end last at their lower priority, so a shorter CI needs fewer or shorter runs in the
 loop bench, or a model bench that costs less at the hot corners.
+
+The clean-clone `.ci/run` on a23f955, with `signoff run signoff/passives.toml` as a third run beside the
+others, took 60 minutes (exit 0; pll and crossings SIGNOFF PASS with all five faults caught, passives SIGNOFF
+OPEN with its eight rows pending): the main run's benches 42.3 minutes and its faults 17.1, the crossings run
+45.1 and the passives run 39.2 beside it (`make ci-times`). The crossings' model bench at fast_hot_low, the
+longest bench, took 45.1 of its 60 minutes, against 40.7 on cd7ba2c; the passives' model bench at
+slow_cold_passives_low took 39.2, and at fast_hot_passives_high it stops after 3.9.
