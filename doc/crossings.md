@@ -166,6 +166,29 @@ before a change were kept where the change could not touch their figures:
   the earlier fixed 8 GHz drive the divider with 5-fin steady devices did not lock at fast_hot_low (failure
   notes, Crossings).
 
+### At the passives crossings
+
+The block decks ran once at slow_cold_passives_low and fast_hot_passives_high on the present blocks
+(`make crossing-run-DECK.POINT`, schematic):
+
+- **vco.** At slow_cold_passives_low band 4 spans 9.88 to 10.32 GHz with vring at 0.475 V and Kvco 1.20 GHz/V.
+  At fast_hot_passives_high the deck stops: op has no edge at 0.15 V (design notes, Passives against
+  transistors).
+- **pfd.** At fast_hot_passives_high lk reads 1 at 350 ps of lag, where it must read 0; the 150 ps cases and
+  350 ps of lead read as at the other points, and the reset pulse is 41.7 and 43.3 ps. The samplers' delays
+  are resistors into nmos gates, whose spreads offset each other only where slow devices come with high
+  resistors. At slow_cold_passives_low every lk case reads as it should.
+- **chkdiv.** Every window works at both points. At slow_cold_passives_low the deck's setting runs the divider
+  free at 1.99 GHz, so it checks the divider at 3.97 GHz, outside 6.0 to 8.0 GHz, as on the centred divider
+  elsewhere (pending list, crossings); at fast_hot_passives_high it checks at 7.95 GHz.
+- **ilfd, divm, outbuf, bias, junction.** Each runs and reads as at the other crossings: the trim is monotonic
+  (steps 4.6 to 8.9%), every ratio divides exactly, the buffer's edges are 15 to 16 ps, and the bias gives
+  9.0 to 11.8 uA.
+- **cp.** Code 0 gives 38.4 and 28.7 uA at mid-window, against 32.5 uA at tt, and up and down match within
+  0.3%. After a cold start both currents settle within 0.03% by 32 ns at both points, as at tt, where the
+  present pump is 213% off at 9 ns (613 and 457% at fast_hot_passives_high); the cold-start figures in the cp
+  table below come from an earlier pump. Standby leakage is 0.011 and 0.042 nA.
+
 ## Tables
 
 ### outbuf

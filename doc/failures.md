@@ -490,6 +490,9 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Divider seeds drawn anew by a regulator change.** With 72 divider legs the divider bench drew every
   divider offset anew, since the regulator's legs come first in its draw, and seed 7 at tt read 1.86. Legs of a
   3-fin over a 1-fin device give the same vdiv with 48 legs and keep the draws.
+- **lk window too wide at fast_hot_passives_high (open).** The pfd deck's lk reads 1 at 350 ps of lag there.
+  The samplers' delays are resistors into nmos gates, which offset the resistors' spread where slow devices
+  come with high resistors, and here the resistors are high with fast devices.
 - **Kick run's step vanished at a breakpoint.** The model bench's impulse-sensitivity run at
   slow_cold_passives_low on the second attempt's regulator stopped on a step of 1.25e-24 s at a kick's start, a
   rounding remainder. A kick run that stops so runs again at a step limit of 0.8 ps instead of 1 ps.
