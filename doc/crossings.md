@@ -15,8 +15,9 @@ define. They take the typical corner's wire load and mismatch settings.
 | fast_hot_passives_high | ff | 0.735 | 125 | x1.2 |
 
 The last two move the passives against the transistors. `signoff/passives.toml` defines them and carries the
-crossings' tuning and model rows there in CI; their figures, and the block decks that have not yet run there,
-are in the design notes (Passives against transistors). The tables below hold the first four.
+crossings' tuning and model rows there in CI; their figures are in the design notes (Passives against
+transistors), and their block decks under Block decks, At the passives crossings. The tables below hold the
+first four.
 
 `make -j3 crossings` runs, outside CI and three at a time, the tuning bench and every block deck at each
 crossing and at typical, and the model bench at each crossing. Each run prints into
