@@ -6,10 +6,9 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from sim import calibration, decks, noise_budget, waveform
+from sim import calibration, closed_loop, decks, noise_budget, waveform
 from sim.block_decks import (THERM, ModelError, OutOfRange, alter_band, band_sources, deck_start, in_order,
                              simulate, subcircuit)
-from sim.spice import SimulationError, step_vanished
 
 REFERENCE_HZ = decks.REFERENCE_HZ
 BANDS = 16
@@ -338,18 +337,13 @@ def kick_run(folder, vdd, band, vring, period, charge, kicks, probes):
     lines += [f"Xvco vring {THERM} en op on vdd_core 0 vco"] + VCO_LOADS[2:] + [RING_START]
     lines += [f"Ikick 0 xvco.{KICK_NODE} pwl({' '.join(points)})"]
     vectors = " ".join(f"v(xvco.{node})" for node in probes)
-    for index, limit in enumerate(ISF_STEPS):
+
+    def deck(limit):
         control = [".control", "set wr_singlescale", "set wr_vecnames",
-                   f"tran 0.5p {stop:.4e} 0 {limit:.3g}", f"wrdata isf.txt {vectors}"]
-        try:
-            simulate(folder, "isf", lines + control + [".endc", ".end"])
-            break
-        except SimulationError:
-            log = Path(folder) / "isf.log"
-            if index == len(ISF_STEPS) - 1 or not (log.is_file() and step_vanished(log.read_text())):
-                raise
-            print(f"isf: the time step vanished at a breakpoint; again at {ISF_STEPS[index + 1]:.3g} s",
-                  file=sys.stderr)
+                   f"tran 0.5p {stop:.4e} 0 {limit}", f"wrdata isf.txt {vectors}"]
+        return {"isf": "\n".join(lines + control + [".endc", ".end"]) + "\n"}
+
+    closed_loop.run_at_limits(folder, deck, [f"{limit:.3g}" for limit in ISF_STEPS])
     return waveform.read_table(Path(folder) / "isf.txt")
 
 

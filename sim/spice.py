@@ -51,7 +51,7 @@ def corner_settings(name):
     corners = {}
     for path in CORNER_FILES:
         with open(path, "rb") as handle:
-            corners.update({corner["name"]: corner for corner in tomllib.load(handle).get("corner", [])})
+            corners.update({corner["name"]: corner for corner in tomllib.load(handle)["corner"]})
     if name in corners:
         return corners[name]
     if name in CROSSINGS and "tt" in corners:

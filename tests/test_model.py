@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from benches import logic, model
-from sim import block_decks, calibration, decks, detector, divider, loop_analysis, noise_budget, oscillator, pump
+from sim import (block_decks, calibration, closed_loop, decks, detector, divider, loop_analysis, noise_budget,
+                 oscillator, pump)
 from sim.loop_analysis import Loop, LoopError
 from sim.noise_budget import NoiseError
 from sim.spice import SimulationError
@@ -868,15 +869,15 @@ FORCED = "doAnalyses: TRAN:  Timestep too small; time = 1.11422e-08, timestep = 
 def kick_stand_in(tmp_path, monkeypatch, logs):
     limits = []
 
-    def stand_in(folder, name, lines):
-        limits.append(next(line.split()[-1] for line in lines if line.startswith("tran ")))
+    def stand_in(folder, name, text):
+        limits.append(next(line.split()[-1] for line in text.splitlines() if line.startswith("tran ")))
         log = logs[len(limits) - 1]
         if log is not None:
             (Path(folder) / "isf.log").write_text(log)
             raise SimulationError(f"{name}: ngspice exited 1")
         (Path(folder) / "isf.txt").write_text("time v(xvco.a1)\n0 0.1\n1e-12 0.2\n")
 
-    monkeypatch.setattr(oscillator, "simulate", stand_in)
+    monkeypatch.setattr(closed_loop, "simulate", stand_in)
     return limits
 
 
