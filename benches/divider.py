@@ -50,6 +50,10 @@ DRAWN_INCLUDES = {f".include {decks.MERGED_NETLIST}": ".include blocks.spice",
 # 0.5 MHz (design failures, Divider bench).
 RSHUNT = 1e10
 
+# A run that still stops at its initial time point runs once more with 1 nS to ground at every node. A seed's
+# edge run at ss stopped so at 100 pS, after a singular matrix at a band device's internal node, and ran at 1 nS.
+RETRY_RSHUNT = 1e9
+
 # The bench's divider runs on a stand-in for the bias and regulator: the regulator's own vdiv devices with their
 # gate held at its level in the VCO run at the same point. The whole regulator is run only by the supply sweep.
 # The bands run on the merged netlist and the seeds on their own as drawn (sim/merge.py).
@@ -335,6 +339,11 @@ def divider_edges(folder, name, lines, vdd, phase):
     drawn = [DRAWN_INCLUDES.get(line, line) for line in retried]
     if drawn != retried:
         retries.append((drawn, f"run again at {RETRY_STEP:.3g} s on the netlist as drawn"))
+    shunt = f".option rshunt={RSHUNT:g}"
+    shunted = [f".option rshunt={RETRY_RSHUNT:g}" if line == shunt else line for line in retries[-1][0]]
+    if shunted == retries[-1][0]:
+        raise BenchError(f"{name}: the deck has no '{shunt}' line")
+    retries.append((shunted, f"run again at {RETRY_STEP:.3g} s with {1e9 / RETRY_RSHUNT:g} nS to ground"))
     for number in range(len(retries) + 1):
         try:
             simulate(folder, name, deck, length)

@@ -100,15 +100,15 @@ Ninj_off_n inj_off inj_en vss vss nmos_lvt l=20n nfin=1
 * so a steady device gated by en kept its share against them at every corner, and the locking range came
 * out widest at ss, where the trim step is smallest. vdiv sits highest at ss and lowest at ff, which evens
 * the range over the corners.
-* The steady device is 4 fins, for a half range of about 9.5 to 14%, one and a half to three trim steps, so
-* that at least three codes lock wherever the centre falls.
+* The steady device is 3 fins, for a half range of about 11 to 18% at tt, ss and ff, so that three or more
+* codes lock wherever the centre falls.
 Ninject1 tail1 gate1 foot vss nmos_lvt l=20n nfin=12
 Nreplace1 tail1 inj_off foot vss nmos_lvt l=20n nfin=3 $ free-running within 1% of the locking centre
-Nsteady1 tail1 vdiv foot vss nmos_lvt l=20n nfin=4
+Nsteady1 tail1 vdiv foot vss nmos_lvt l=20n nfin=3
 
 Ninject2 tail2 gate2 foot vss nmos_lvt l=20n nfin=12
 Nreplace2 tail2 inj_off foot vss nmos_lvt l=20n nfin=3
-Nsteady2 tail2 vdiv foot vss nmos_lvt l=20n nfin=4
+Nsteady2 tail2 vdiv foot vss nmos_lvt l=20n nfin=3
 
 Nenable foot en vss vss nmos_lvt l=20n nfin=32 $ cuts every tail path in standby
 

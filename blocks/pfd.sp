@@ -44,18 +44,17 @@ Ndelay_p2 reset early_b vdd vdd pmos_lvt l=40n nfin=2
 Ndelay_n2 reset early_b vss vss nmos_lvt l=40n nfin=2
 
 * LOCK SAMPLING DELAYS
-* Each capacitor is an nmos gate, not an ideal capacitor scaled by cspread. Its capacitance falls where the
-* threshold rises at the slow corners, which offsets the resistor's spread, so the window holds over the corners.
-Nref_delay_p1 ref_b ref vdd vdd pmos_lvt l=40n nfin=1
-Nref_delay_n1 ref_b ref vss vss nmos_lvt l=40n nfin=1
-Rref_delay ref_b ref_rc {27k*rspread}
-Nref_delay_cap vss ref_rc vss vss nmos_lvt l=40n nfin=96 $ with 27 kohm, a 250 ps lk window at tt
+* Each delay is a long-channel inverter into an nmos gate, with no resistor, so the window does not move with
+* the passives. The inverter's current falls where the gate's capacitance falls, at the slow corners, and the
+* window stays within 225 to 275 ps at every corner and crossing.
+Nref_delay_p1 ref_rc ref vdd vdd pmos_lvt l=100n nfin=1
+Nref_delay_n1 ref_rc ref vss vss nmos_lvt l=100n nfin=1 $ sets the window with the 128-fin gate
+Nref_delay_cap vss ref_rc vss vss nmos_lvt l=40n nfin=128
 Nref_delay_p2 ref_late ref_rc vdd vdd pmos_lvt l=40n nfin=1
 Nref_delay_n2 ref_late ref_rc vss vss nmos_lvt l=40n nfin=1
-Nfb_delay_p1 fb_b fb vdd vdd pmos_lvt l=40n nfin=1
-Nfb_delay_n1 fb_b fb vss vss nmos_lvt l=40n nfin=1
-Rfb_delay fb_b fb_rc {27k*rspread}
-Nfb_delay_cap vss fb_rc vss vss nmos_lvt l=40n nfin=96
+Nfb_delay_p1 fb_rc fb vdd vdd pmos_lvt l=100n nfin=1
+Nfb_delay_n1 fb_rc fb vss vss nmos_lvt l=100n nfin=1
+Nfb_delay_cap vss fb_rc vss vss nmos_lvt l=40n nfin=128
 Nfb_delay_p2 fb_late fb_rc vdd vdd pmos_lvt l=40n nfin=1
 Nfb_delay_n2 fb_late fb_rc vss vss nmos_lvt l=40n nfin=1
 
@@ -95,10 +94,8 @@ Cw_early early vss {cwire}
 Cw_early_low early_low vss {cwire}
 Cw_early_b early_b vss {cwire}
 Cw_reset reset vss {cwire}
-Cw_ref_b ref_b vss {cwire}
 Cw_ref_rc ref_rc vss {cwire}
 Cw_ref_late ref_late vss {cwire}
-Cw_fb_b fb_b vss {cwire}
 Cw_fb_rc fb_rc vss {cwire}
 Cw_fb_late fb_late vss {cwire}
 Cw_up_s up_s vss {cwire}

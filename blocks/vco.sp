@@ -268,10 +268,20 @@ Rband_b2_0 band_b2_0 b2 {100k*rspread}
 Nstop vring en vss vdd pmos_lvt l=20n nfin=8
 
 * OUTPUT BUFFERS
-Nfirst_pn first_p a0 vss vss nmos_lvt l=20n nfin=8 $ strong n, since a0 swings only to vring
-Nfirst_pp first_p a0 vdd vdd pmos_lvt l=20n nfin=4
-Nfirst_nn first_n b0 vss vss nmos_lvt l=20n nfin=8
-Nfirst_np first_n b0 vdd vdd pmos_lvt l=20n nfin=4
+* Each first stage takes its ring output through 5 fF and holds its own input at its switching point through
+* 100 kohm, so it switches at any swing of the ring. Fed directly, an inverter on vdd stopped switching where
+* vring fell to about 0.31 V (fast devices, hot, passives x1.2).
+* In standby a 1-fin pmos pulls each input low, so that no first stage rests at its switching point.
+Ccouple_p a0 first_in_p {5f*cspread}
+Rself_p first_p first_in_p {100k*rspread}
+Nhold_p first_in_p en vss vdd pmos_lvt l=20n nfin=1
+Nfirst_pn first_p first_in_p vss vss nmos_lvt l=20n nfin=6
+Nfirst_pp first_p first_in_p vdd vdd pmos_lvt l=20n nfin=8
+Ccouple_n b0 first_in_n {5f*cspread}
+Rself_n first_n first_in_n {100k*rspread}
+Nhold_n first_in_n en vss vdd pmos_lvt l=20n nfin=1
+Nfirst_nn first_n first_in_n vss vss nmos_lvt l=20n nfin=6
+Nfirst_np first_n first_in_n vdd vdd pmos_lvt l=20n nfin=8
 Nout_pn op first_p vss vss nmos_lvt l=20n nfin=6
 Nout_pp op first_p vdd vdd pmos_lvt l=20n nfin=6
 Nout_nn on first_n vss vss nmos_lvt l=20n nfin=6
@@ -285,6 +295,8 @@ Cw_b0 b0 vss {cwire}
 Cw_b1 b1 vss {cwire}
 Cw_b2 b2 vss {cwire}
 Cw_first_p first_p vss {cwire}
+Cw_first_in_p first_in_p vss {cwire}
+Cw_first_in_n first_in_n vss {cwire}
 Cw_first_n first_n vss {cwire}
 Cw_band_a0_14 band_a0_14 vss {cwire}
 Cw_band_b0_14 band_b0_14 vss {cwire}

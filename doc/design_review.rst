@@ -345,5 +345,6 @@ Review of the pump over mismatch and of the plan for the fractional mode
    * - DR42
      - Slow devices with passives x0.8 pin vring at 0.475 V; fast hot devices with x1.2 silence op.
      - Blocks range and lock
-     - Set the ring's current by the resistor alone; centre the divider again.
-     - Open: ``signoff/passives.toml`` rows pending.
+     - Set the ring's current by the replica's voltage over the resistor alone; centre the divider again.
+     - ``signoff run signoff/passives.toml``: tuning and model rows at both points (design notes, Passives
+       against transistors); lk's delays carry no resistor.

@@ -724,3 +724,50 @@ def test_trim_step_is_the_mean_step_about_the_middle_code():
 def test_trim_step_refuses_a_trim_that_does_not_rise(low, middle, high):
     with pytest.raises(DividerError):
         divider.trim_step(low, middle, high)
+
+
+# EDGE RUNS THAT STOP
+def edge_lines(shunt=True):
+    lines = ["Divider edge", ".include header.spice", ".include blocks_seed1.spice", "tran 1p 1.0e-09 0 2.5e-12",
+             "wrdata run.txt v(i) v(phase) v(vdiv)", ".end"]
+    return lines[:2] + [f".option rshunt={bench.RSHUNT:g}"] + lines[2:] if shunt else lines
+
+
+def stopping_simulator(stops, decks):
+    """A stand-in for ngspice that stops with the time step too small on its first stops runs, then writes a
+    record whose output rises every 100 ps against a phase of 4e9 t."""
+    def simulate(folder, name, lines, length):
+        decks.append(list(lines))
+        if len(decks) <= stops:
+            (Path(folder) / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+            raise bench.SimulationError(f"{name}: ngspice exited 1")
+        time = np.arange(0.0, 1e-9, 1e-12)
+        output = np.where((time % 100e-12) < 50e-12, 0.7, 0.0)
+        rows = "\n".join(f"{t:.6e} {o:.3f} {4e9 * t:.6e} 0.5" for t, o in zip(time, output))
+        (Path(folder) / f"{name}.txt").write_text("time v(i) v(phase) v(vdiv)\n" + rows + "\n")
+    return simulate
+
+
+def test_an_edge_run_that_stops_twice_runs_with_stronger_shunts(tmp_path, monkeypatch, capsys):
+    decks = []
+    monkeypatch.setattr(bench, "simulate", stopping_simulator(2, decks))
+    edges, _ = bench.divider_edges(tmp_path, "run", edge_lines(), 0.7, lambda time: 4e9 * time)
+    assert len(decks) == 3
+    assert "tran 1p 1.0e-09 0 1e-12" in decks[1] and f".option rshunt={bench.RSHUNT:g}" in decks[1]
+    assert "tran 1p 1.0e-09 0 1e-12" in decks[2] and ".option rshunt=1e+09" in decks[2]
+    assert "1 nS to ground" in capsys.readouterr().err
+    assert np.diff(edges) == pytest.approx(100e-12, rel=0.02)
+
+
+def test_an_edge_run_that_stops_on_every_retry_fails(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(bench, "simulate", stopping_simulator(10, decks))
+    with pytest.raises(bench.SimulationError):
+        bench.divider_edges(tmp_path, "run", edge_lines(), 0.7, lambda time: 4e9 * time)
+    assert len(decks) == 3
+
+
+def test_an_edge_deck_without_its_shunt_line_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "simulate", stopping_simulator(0, []))
+    with pytest.raises(bench.BenchError, match="rshunt"):
+        bench.divider_edges(tmp_path, "run", edge_lines(shunt=False), 0.7, lambda time: 4e9 * time)

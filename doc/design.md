@@ -7,18 +7,18 @@ transistor loop showed the plan wrong. Figures name their run; every figure here
 
 | Block | Devices | Design |
 |---|---|---|
-| pfd | 58 | two TSPC flip-flops with D high, reset through a delay; lk samples up on the reference and dn on fb, each delayed by an inverter, an RC and an inverter, about 250 ps; each RC's capacitor is a 96-fin nmos gate, so the delay does not spread with cspread |
+| pfd | 58 | two TSPC flip-flops with D high, reset through a delay; lk samples up on the reference and dn on fb, each delayed by a long-channel inverter into a 128-fin nmos gate and an inverter, about 250 ps; the delay has no resistor, so it does not spread with the passives |
 | cp | 297 | current-steering pump; an amplifier whose pair is 16 one-fin instances a side forces 0.6 en across the code's resistors through 40 one-fin reference instances, and the up source is 40 more on the same gate, so Icp = 32 + 4 x code uA at tt, one mirror ratio from the resistors; the down source is set by a diode that a copy of the reference and a trim feed, and a servo sets the trim so that the parked down current equals the parked up current through a 50 kohm sense resistor; a buffer whose input pair is 16 repeated instances a side holds drive at vctrl; resistive preset DAC with its own pair and mirror |
 | lpf | 0 | R 10 kohm, C1 10 pF, C2 0.17 pF, ideal, scaled by rspread and cspread |
 | bias | 10 | an amplifier forces vdd/2 across 35 kohm x rspread, so Icp R does not move with the passive spread |
-| vreg | 116 | current-fed: one amplifier sets the current at which a diode of the ring's device at the ring's current density, less a fifth of vdd, equals that current across a resistor; the reference, replica and control branches run at the ring's own current, so the pass devices of 6 x 32 fins (vring) copy the replica one to one and 48 legs of two 1-fin devices in series (vdiv) follow; an nmos gated by the pass gate lifts the replica out of the off state |
-| vco | 78 | three pseudo-differential stages of 40 nm devices on vring; 15 thermometer band elements a stage, each a capacitor, switch and capacitor between the stage's outputs |
-| ilfd | 197 | two-stage differential ring on vdiv, each main device six 2-fin instances and each latch device two 4-fin instances; each tail takes a NOR of the VCO's output and inj_off, so injection stops at its entry, beside a 4-fin steady device gated by vdiv; band elements like the VCO's, a quarter of each in pmos capacitors on the ring nodes; a binary trim of pmos capacitors (10, 20 and 40 fins a ring node); output buffers skewed to a 5-fin nmos and a 1-fin pmos |
+| vreg | 167 | current-fed: one amplifier sets the current at which a diode of the ring's device at the ring's current density equals that current across a resistor; the reference, replica and control branches run at the ring's own current, so the pass devices of 9 x 32 fins (vring) copy the replica one to one and 72 legs of two devices in series (vdiv) follow; vctrl's pmos branch feeds the middle of the sense resistor; an nmos gated by the pass gate lifts the replica out of the off state |
+| vco | 80 | three pseudo-differential stages of 40 nm devices on vring; 15 thermometer band elements a stage, each a capacitor, switch and capacitor between the stage's outputs; each output's first stage is fed through 5 fF and held at its switching point by 100 kohm, so it switches at any swing of the ring |
+| ilfd | 197 | two-stage differential ring on vdiv, each main device six 2-fin instances and each latch device two 4-fin instances; each tail takes a NOR of the VCO's output and inj_off, so injection stops at its entry, beside a 3-fin steady device gated by vdiv; band elements like the VCO's, a quarter of each in pmos capacitors on the ring nodes; a binary trim of pmos capacitors (10, 20 and 40 fins a ring node); output buffers skewed to a 5-fin nmos and a 1-fin pmos |
 | chkdiv | 76 | TSPC divide-by-2 from the VCO, clock-gated by chk_en; two samplers on i and q, each followed by a sticky flag that sets once its sample has been seen high and low since coh_clr fell |
 | divm | 94 | input select, TSPC divide-by-3/4 prescaler, Johnson divide-by-4 counter; M = 12 + m; a separate divide-by-4 gives cnt_clk |
 | outbuf | 12 | inverter chain of 3, 16 and 60 p fins into the 60 fF spine; an equal dummy input on inb |
 
-The whole transistor deck holds 799 devices.
+The whole transistor deck holds 852 devices.
 
 ## Changes from the plan
 
@@ -34,9 +34,10 @@ The whole transistor deck holds 799 devices.
   inversion, and a ring on a fixed voltage near its threshold ran 2.7 to 1 apart between slow-cold and
   fast-hot. A ring fed a fixed current settles at whatever supply its devices need, so the regulator now
   sets a current, and the replica is a diode of the ring's own device at the ring's current density. The
-  current is the diode's voltage, less a fifth of vdd, over a resistor; the diode's voltage rises where the
-  resistor does (ss, cold), which cancels most of the resistor's spread. Band 4 at mid-window runs 7.54, 8.19
-  and 8.92 GHz at ss, tt and ff (tuning bench, schematic), 1.42 to 1 over the corners and crossings.
+  current is the diode's voltage over a resistor, with no term from vdd, since a fixed current already holds
+  the ring within -7 to +9% of typical everywhere (Passives against transistors). Band 4 at mid-window runs
+  7.38, 8.21 and 9.24 GHz at ss, tt and ff, and 6.08 to 10.79 GHz over all seven points (tuning bench,
+  schematic).
 - **Regulator branches at the ring's current.** The ring's frequency follows its current, so the relative
   noise of the reference, replica and control branches reaches it unchanged. A regulator whose branches ran
   near 10 uA and were copied 96 times gave 54 ps of random jitter at tt on the model bench. The branches now
@@ -48,13 +49,15 @@ The whole transistor deck holds 799 devices.
   gated by the pass gate, lifts the replica while the gate is high; the loop then crosses once at every corner
   and crossing, and the start device leaks at most 12 nA at the operating point.
 - **Pass devices of repeated instances.** The spec's mismatch is 20 mV of threshold per device whatever its
-  size, so the pass devices for vring (6 x 32 fins) and vdiv (17 x 1 fin) and the divider's ring devices are
+  size, so the pass devices for vring (9 x 32 fins) and vdiv (72 legs) and the divider's ring devices are
   built of repeated instances, whose mean offset falls as the square root of their number.
-- **Divider pass device of 48 stacked legs.** The divider ring draws about a twentieth of the VCO's current,
+- **Divider pass device of 72 stacked legs.** The divider ring draws about a twentieth of the VCO's current,
   not a third, so the pass device is sized on the measured divider frequency. Its mismatch was the largest
   share of the divider's offset (a sigma of 2.6% on 17 single devices), so each leg is two 1-fin devices in
-  series, which halves a leg's current and its devices' weight; 48 legs give a sigma of about 1.1% and the
-  current that the larger trim needs (divider notes, The trim centred on the spread).
+  series, which halves a leg's current and its devices' weight; 48 legs gave a sigma of about 1.1% beside six
+  ring pass devices (divider notes, The trim centred on the spread). 72 legs follow the nine ring pass devices,
+  and 17 of them have a 2-fin upper device, which adds about 5% to the divider's current and centres the codes
+  that the trim keeps (divider notes, With the ring set by its resistor).
 - **Trim of device capacitors.** The divider's trim is three binary pmos capacitors on each ring node. The
   plan's tail devices stepped unevenly and not monotonically, and a trim of ideal capacitors moved with the
   passive spread while the VCO's load mostly did not: the divider's spread-scaled capacitance was about 37% of
@@ -66,13 +69,15 @@ The whole transistor deck holds 799 devices.
   buffer is a 5-fin nmos and a 1-fin pmos, which restores a full swing at every corner.
 - **Injection gated at its entry.** Each injection gate is a NOR of the VCO's output and inj_off, so with
   inj_en low nothing of the VCO reaches the tails, and the trim search counts the divider's own frequency.
-- **Half locking range of 9.5 to 14%, not 8%.** The trim must hold the divider's offset over process,
+- **Half locking range of 11 to 18%, not 8%.** The trim must hold the divider's offset over process,
   supply, temperature and three sigma of mismatch, about 30 points, with three codes locking wherever the
   centre falls, so the half range must be one and a half trim steps or more and the eight codes must span
-  about 35%. A 4-fin steady device and trim capacitors 2.5 times the former size give half ranges of 9.5 to
-  14% and steps of 3.5 to 6.5% (the largest at ff in the low bands), and a quarter of each band bit in pmos
-  capacitors with 4-fin latch devices keeps the divider's process term near zero. Each tail's steady device
-  is gated by vdiv, not en, which evens the range over the corners. The plan's 8% with a 3% step held about
+  about 35%. A 3-fin steady device and trim capacitors 2.5 times the former size give half ranges of 11 to
+  18% at tt, ss and ff (divider bench) and steps of 3.5 to 6.5% (the largest at ff in the low bands), and a
+  quarter of each band bit in pmos capacitors with 4-fin latch devices keeps the divider's process term near
+  zero. Each tail's steady device is gated by vdiv, not en, which evens the range over the corners. A 4-fin
+  steady device gave 9 to 14%, where a slipping code at the slow end of a run, which the divider bench's
+  short judge takes as locking, moved the kept code a step low. The plan's 8% with a 3% step held about
   ±4 points (divider notes, The trim's reach against its locking range).
 - **Pump floor of 32 uA, step of 4 uA.** The base resistor sets 32 uA from the reference level and the code's
   four switched resistors add 4, 8, 16 and 32 uA, so code k gives 32 + 4k uA at tt, up to 92 uA; Icp scales
@@ -96,85 +101,68 @@ The locked corners and crossings pair slow devices with high resistors and capac
 low ones. Two more crossings pair them the other way: slow_cold_passives_low (ss, 0.665 V, -40 C, passives
 x0.8) and fast_hot_passives_high (ff, 0.735 V, 125 C, x1.2). They run the tuning and model benches against the
 crossings' rows in a configuration of their own, `signoff run signoff/passives.toml`, beside the other two in
-`make test`. The rows they miss stand in the pending list, and the regulator's mend is not in the blocks yet.
+`make test`, since signoff judges a row over all of a configuration's corners as one item.
 
-### What fails
+### The ring's set point
 
-On the present blocks (`python3 -m benches.tuning --corner C` and `python3 -m benches.model --corner C`,
-schematic and model):
-
-| Figure | slow_cold_passives_low | fast_hot_passives_high | Limit |
-|---|---|---|---|
-| lowest and highest output (GHz) | 5.302, 12.294 | no figure: op has no edge at 0.15 V or mid-window in any band; 7.74 at vdd - 0.15 V | at most 6.0, at least 8.0 |
-| worst band overlap (%) | -19.6 | no figure | at least 20 |
-| Kvco at 8 GHz (GHz/V) | 0.92 (band 8) | | |
-| unity-gain frequency, every seed's pump too (MHz) | 2.52 to 6.41 | no figure: the fastest band ran under 2 cycles in its window | 6 to 14 |
-| worst phase margin (deg) | 42.3 | no figure | at least 55 |
-| random jitter (ps) | 2.23 | no figure | at most 4.5 |
-| cold start, relock | N = 24 and 30 do not lock; no band passes the reach check at 7.5 GHz | no figure | at most 3 us, 300 ns |
-
-At slow_cold_passives_low every band spans under 0.5 GHz, so 7.5 GHz falls between bands, and the loops that
-lock cross at 2.6 to 6.1 MHz. At fast_hot_passives_high vring sits at 0.28 to 0.34 V at 0.15 V and mid-window,
-op carries no clock there, and band 0 reaches 7.74 GHz only at vdd - 0.15 V.
-
-### Cause
-
-The regulator's current is the replica's voltage, less a fifth of vdd, over the sense resistor. The replica's
-voltage rises at ss and cold, which cancels the resistors' spread where slow devices come with high resistors,
-and doubles it where they come with low ones. At slow_cold_passives_low the current runs into the pass devices'
-headroom at 0.665 V and vring pins near 0.475 V, so the bands lose their span. At fast_hot_passives_high it
-falls until vring sits near 0.31 V, where the first stage of op, an inverter on vdd, no longer switches.
-
-A ring fed a fixed current holds its frequency far better than that, since it settles at whatever supply its
-devices need. The deck `benches/ring_current.sp` feeds band 4 from an ideal source (`python3 -m sim.deck
-benches/ring_current.sp --corner C`, schematic):
+A ring fed a fixed current holds its frequency far better than a set point holds its current, since it settles
+at whatever supply its devices need. The deck `benches/ring_current.sp` feeds band 4 from an ideal source
+(`python3 -m sim.deck benches/ring_current.sp --corner C`, schematic):
 
 | Point | 0.7 mA (GHz) | 1.1 mA (GHz) | 1.6 mA (GHz) | vring at 1.1 mA (V) |
 |---|---:|---:|---:|---:|
-| tt | 6.362 | 8.537 | 10.801 | 0.431 |
-| ss | 6.202 | 8.617 | 11.357 | 0.460 |
-| ff | 6.597 | 8.555 | 10.500 | 0.387 |
-| slow_hot | 5.969 | 7.959 | 10.130 | 0.449 |
-| fast_hot_low | 6.607 | 8.577 | 10.542 | 0.387 |
-| slow_cold_passives_low | 6.829 | 9.306 | 11.919 | 0.462 |
-| fast_hot_passives_high | 6.075 | 7.947 | 9.848 | 0.386 |
+| tt | 6.340 | 8.517 | 10.774 | 0.431 |
+| ss | 6.178 | 8.590 | 11.323 | 0.460 |
+| ff | 6.576 | 8.538 | 10.487 | 0.387 |
+| slow_hot | 5.949 | 7.934 | 10.101 | 0.449 |
+| fast_hot_low | 6.590 | 8.562 | 10.528 | 0.387 |
+| slow_cold_passives_low | 6.805 | 9.287 | 11.900 | 0.462 |
+| fast_hot_passives_high | 6.051 | 7.921 | 9.818 | 0.386 |
 
-At a fixed current the spread is -7 to +9% of typical, mostly the band capacitors' cspread, so the set point
-needs no term from the devices. A set point of a resistor alone still moves the current 1.5 to 1 over the
-passives' spread, and the capacitors add to it at both crossings, so the bands must take up about 1.7 to 1
-between the two.
+At a fixed current the spread is -7 to +9% of typical, mostly the band capacitors' cspread. The regulator
+therefore sets the current at which the replica diode's voltage equals it across the sense resistor, with no
+term from vdd. A set point that took a fifth of vdd off the diode's voltage cancelled the resistor's spread
+where slow devices come with high resistors and doubled it where they come with low ones. Any current of a
+resistor's form still moves 1.5 to 1 between passives x0.8 and x1.2, so band 4 at mid-window runs from 6.08 GHz
+at fast_hot_passives_high to 10.79 GHz at slow_cold_passives_low (tuning bench), and the sixteen bands take
+that up.
 
-### Attempts
+Three parts hold the ring at the two ends:
 
-Each attempt ran the tuning deck of `benches/tuning.sp` at tt, ss, ff, slow_hot, fast_hot_low and both new
-crossings (schematic), then the benches named.
+- **Pass devices of 9 x 32 fins.** The current is highest at slow_cold_passives_low, at 0.665 V, where vring
+  sits at 0.48 to 0.49 V (vco deck, band 4). Nine devices with the replica and sense device alike keep them out
+  of triode there; the divider's legs grow from 48 to 72 with them.
+- **vctrl's pmos branch into the sense resistor's middle.** Fed at sense, near 0.5 V there, the branch left
+  saturation below about 0.21 V of vctrl and flattened the bottom of every band. The resistor is two halves, and
+  the branch's degeneration is halved with it.
+- **First stages of op and on fed through 5 fF.** Each is held at its own switching point by 100 kohm, so it
+  switches at any swing. At fast_hot_passives_high vring sits at 0.32 to 0.36 V in band 4, where an inverter on
+  vdd fed directly did not switch.
 
-1. **Set point of the replica's voltage over the resistor.** No offset from vdd (sense resistor 456, then
-   400 ohm), control resistors of 2.2 kohm, the ring's pass devices 9 x 32 fins with the replica and sense
-   device alike, 72 vdiv legs of two 1-fin devices, and each first stage of op and on fed through 5 fF and
-   held at its switching point by 100 kohm. Every point covered 6.0 to 8.0 GHz: the worst overlap was 43.9% at
-   slow_cold_passives_low, whose lowest band reached 5.58 GHz, and fast_hot_passives_high reached 8.46 GHz.
-   The model bench met every row at fast_hot_passives_high (7.09 to 11.26 MHz, 64.8 deg, 2.46 ps, cold start
-   2.594 us). At slow_cold_passives_low the pmos control branch, which fed sense at 0.49 V, left saturation
-   below about 0.21 V of vctrl, band 10 gained 0.68 GHz/V at 0.18 V, and its loop at N = 30 crossed at 3.5 MHz
-   with 50.6 deg. The divider bench at tt read 1.86 (seed 7, code 3 kept, +5.4%): the 24 added legs come first
-   in its mismatch draw and moved every offset on the divider.
-2. **Control branch into the resistor's middle.** As 1, with the sense resistor as 200 + 200 ohm, the pmos
-   branch into their tap through 1.1 kohm, and 48 vdiv legs of a 3-fin over a 1-fin device, whose vdiv lies
-   within 2 mV of the 72 legs' at the seven points (vco deck). Every point covered, the worst overlap 54.4%
-   (slow_cold_passives_low, lowest 5.54 GHz; fast_hot_passives_high highest 8.49 GHz). The model bench met
-   every row at tt (7.58 to 11.74 MHz, 65.1 deg, 1.99 ps, 1.81 us) and at slow_cold_passives_low (6.57 to
-   10.16 MHz, 61.2 deg, 1.67 ps, 1.77 us). At fast_hot_passives_high every ratio ended in ratio_fail: 8 GHz
-   falls in band 0, where the divider's trim step is 8.8% against a half range of 11.4%, so two codes lock.
-   The divider bench, on the same seeds' draws as now, read 1.95 at tt (seed 6, code 2, +4.8%) and 2.11 at
-   ss, and gave no figure at ff, where band 9 at 0.15 V read 1.26 (+7.1%) and two seeds' trim runs stopped.
-3. **Seven percent more current.** As 2, with the sense resistor at 175 + 200 ohm, to lift
-   fast_hot_passives_high off band 0. It still put 8 GHz in band 0 there (highest 8.83 GHz), and the worst
-   overlap at slow_cold_passives_low fell to 28.5%.
+The control resistors are 2.05 and 1.025 kohm, for a Kvco at slow_cold_passives_low whose lowest loop (N = 24,
+band 14 or 15, the pump's highest class) crosses above 6 MHz.
 
-The divider's trim is centred on the bands and vdiv that the present regulator gives each ratio at every
-point. A new set point moves both, so the mend needs the divider centred again on it, and a trim that holds
-three codes in band 0 at fast_hot_passives_high, where its step is largest.
+The lock detector's delays had the same fault: resistors into nmos gates, which offset each other only where
+slow devices come with high resistors, so lk read 1 at 350 ps of lag at fast_hot_passives_high. Each delay is
+now a long-channel inverter into a 128-fin nmos gate, with no resistor, so the two passives crossings read as
+ss and ff do. The pfd deck's fb delay stepped by 25 ps from 150 to 400 ps either way puts the edge between 225
+and 250 ps at tt, ss, ff, fast_hot_low and both passives crossings, and between 250 and 275 ps at slow_hot
+(schematic), and the deck's 150 and 350 ps cases read 1 and 0 at all seven.
+
+### Results
+
+Tuning bench (`python3 -m benches.tuning --corner C`, schematic) and model bench (`python3 -m benches.model
+--corner C`, model):
+
+| Point | Lowest, highest (GHz) | Worst overlap (%) | Band for 8 GHz, Kvco (GHz/V) | Unity-gain frequency (MHz) | Margin (deg) | Jitter (ps) | Cold start (us) |
+|---|---|---|---|---|---|---|---|
+MODEL_ROWS
+
+Every row holds at both passives crossings, and the rows at the five other points hold as the pending list
+and the datasheet give them. The divider bench at tt, ss and ff is in the divider notes (With the ring set by
+its resistor).
+
+The block decks other than vco and pfd are not rerun at the two passives crossings on these blocks.
 
 ## Loop gain calibration
 
@@ -675,7 +663,7 @@ the model runs, and up against down stays within 7% over the window.
 - The steering switches are four instances each, since at the window's ends a source's headroom hangs on its
   switch's threshold, and the servo matches the currents only through the parked switches.
 
-The block has 297 devices, against 154 for the weak-inversion pump, and the whole deck 799.
+The block has 297 devices, against 154 for the weak-inversion pump, and the whole deck then 799.
 
 ### Benches
 

@@ -477,22 +477,35 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   benches/cp.sp --corner tt --at vdd=0.70 --at temp=-40`). A retry at a finer step limit, as the benches' own
   transient runs do, is the mend; the deck's control language cannot catch the stop, so it needs the run split
   out of the deck.
-- **Ring's current leans on its resistors (open).** At slow_cold_passives_low vring pins at 0.475 V and the
-  bands lose their span, and at fast_hot_passives_high vring sits near 0.31 V, op stops switching and the
-  fastest band tops out at 7.74 GHz (vco and tuning decks). The set point, the replica's voltage less a fifth of
-  vdd over a resistor, cancels the resistor's spread only where slow devices come with high resistors; three
-  attempts at a set point of the resistor alone cover both crossings but move the bands and vdiv that the
-  divider's trim is centred on (design notes, Passives against transistors).
+- **Ring's current leaned on its resistors.** At slow_cold_passives_low vring pinned at 0.475 V and the bands
+  lost their span, and at fast_hot_passives_high vring sat near 0.31 V, op stopped switching and the fastest band
+  topped out at 7.74 GHz, since a fifth of vdd taken off the replica's voltage doubled the resistors' spread
+  where they move against the devices. The current is now the replica's voltage over the resistor, with 9 x 32
+  pass devices and op's first stages fed through 5 fF, and both crossings cover 6.0 to 8.0 GHz and lock (design
+  notes, Passives against transistors).
+- **Divider kept codes a step low with the resistor-set ring.** On the resistor-set ring with 4-fin steady
+  devices the divider bench read 2.00 at tt (seed 7) and 1.23 at ff (band 9), where a code slipping at the slow
+  end of a run, which the bench's 1.0 ns judge takes as locking, moved the kept code a step low. 3-fin steady
+  devices widen the half range to 11 to 18%, and 17 of the 72 vdiv legs with a 2-fin upper device speed the
+  divider by about 4.5% to centre the kept codes (divider notes, With the ring set by its resistor).
 - **Bottom of each band flat at ss and cold.** In the first attempt's regulator the pmos control branch fed
   sense, 0.49 V at slow_cold_passives_low, left saturation below about 0.21 V of vctrl, and band 10's loop at
   N = 30 crossed at 3.5 MHz. Feeding the middle of the sense resistor gave the branch twice the headroom and
   the loops 6.57 MHz or more.
-- **Divider seeds drawn anew by a regulator change.** With 72 divider legs the divider bench drew every
-  divider offset anew, since the regulator's legs come first in its draw, and seed 7 at tt read 1.86. Legs of a
-  3-fin over a 1-fin device give the same vdiv with 48 legs and keep the draws.
-- **lk window too wide at fast_hot_passives_high (open).** The pfd deck's lk reads 1 at 350 ps of lag there.
-  The samplers' delays are resistors into nmos gates, which offset the resistors' spread where slow devices
-  come with high resistors, and here the resistors are high with fast devices.
+- **Slowest bands' loops under 6 MHz at slow_cold_passives_low.** With control resistors of 2.36 and 2.2 kohm
+  on the resistor-set ring, the loop at N = 24 in band 14 crossed at 5.22 and 5.89 MHz on the pump's largest
+  code. Control resistors of 2.05 and 1.025 kohm raise Kvco by about 6%, and the loops there cross at 6.31 MHz
+  or more (model bench).
+- **Divider seeds drawn anew by a regulator change.** With 72 divider legs the divider bench draws every
+  divider offset anew, since the regulator's legs come first in its draw; on the first regulator of that size
+  seed 7 at tt read 1.86. The divider is judged on the new draw.
+- **lk window too wide at fast_hot_passives_high.** The pfd deck's lk read 1 at 350 ps of lag there, since the
+  samplers' delays were resistors into nmos gates, which offset each other only where slow devices come with
+  high resistors. Each delay is now a long-channel inverter into a 128-fin nmos gate, and the window's edge lies
+  between 225 and 275 ps at all seven points (pfd deck).
+- **Divider's edge run stopped at its first time point.** A seed's chirp at ss (seed 2, band 3) stopped after a
+  singular matrix at a band device's internal node, at 100 pS to ground and again at a 1 ps step. An edge run
+  that stops so runs once more with 1 nS to ground, with which the same deck ran.
 - **Kick run's step vanished at a breakpoint.** The model bench's impulse-sensitivity run at
   slow_cold_passives_low on the second attempt's regulator stopped on a step of 1.25e-24 s at a kick's start, a
   rounding remainder. A kick run that stops so runs again at a step limit of 0.8 ps instead of 1 ps.
