@@ -20,30 +20,30 @@ steps by 500 MHz. A CMOS buffer drives the 60 fF clock spine.
 
 Every figure is from the schematic or from the model's analysis of schematic measurements, as marked. Each
 comes from `signoff run signoff/pll.toml` (tt, ss and ff) or `signoff run signoff/crossings.toml` (slow_hot and
-fast_hot_low) in the clean-clone `.ci/run` on be2fbf8, one bench a corner; a bench alone is
+fast_hot_low) in the clean-clone `.ci/run` on bf9ed2d, one bench a corner; a bench alone is
 `signoff sim signoff/pll.toml BENCH --corner C`. The transistor loop, the divider and the spur run at the three
 main corners only, and the power at typical.
 
 | Figure | tt | ss | ff | slow_hot | fast_hot_low | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| Lowest output, slowest band at 0.15 V (GHz) | 3.668 | 3.060 | 4.415 | 2.916 | 4.991 | at most 6.0 | tuning, schematic |
-| Highest output, fastest band at vdd - 0.15 V (GHz) | 10.961 | 10.471 | 11.307 | 8.896 | 11.007 | at least 8.0 | tuning, schematic |
-| Worst band overlap, share of the band step (%) | 206.0 | 51.6 | 450.1 | 27.3 | 165.8 | at least 20 | tuning, schematic |
-| Kvco at 8.0 GHz, window average (GHz/V) | 3.51 | 2.44 | 4.74 | 1.56 | 2.82 | | tuning, schematic |
-| Band, gain class and pump code at 8.0 GHz | 4, 5, 3 | 3, 2, 8 | 6, 7, 0 | 1, 0, 13 | 7, 2, 8 | | model, schematic |
-| Band, trim and pump code in the transistor loop | 4, 1, 3 | 3, 2, 8 | 6, 2, 0 | | | | loop, schematic |
-| Phase wander over the last ten reference cycles (ps) | 6.28 | 13.28 | 7.64 | | | at most 20 | loop, schematic |
+| Lowest output, slowest band at 0.15 V (GHz) | 3.648 | 2.910 | 4.743 | 2.873 | 4.951 | at most 6.0 | tuning, schematic |
+| Highest output, fastest band at vdd - 0.15 V (GHz) | 11.246 | 10.612 | 11.892 | 9.453 | 11.591 | at least 8.0 | tuning, schematic |
+| Worst band overlap, share of the band step (%) | 261.8 | 129.0 | 436.1 | 147.7 | 305.7 | at least 20 | tuning, schematic |
+| Kvco at 8.0 GHz, window average (GHz/V) | 4.48 | 3.91 | 4.92 | 3.15 | 3.84 | | tuning, schematic |
+| Band, gain class and pump code at 8.0 GHz | 4, 6, 1 | 3, 4, 4 | 7, 7, 0 | 2, 3, 6 | 8, 5, 3 | | model, schematic |
+| Band, trim and pump code in the transistor loop | 4, 2, 1 | 2, 3, 4 | 7, 3, 0 | | | | loop, schematic |
+| Phase wander over the last ten reference cycles (ps) | 6.53 | 1.17 | 7.32 | | | at most 20 | loop, schematic |
 | VCO cycles in each of the last ten reference cycles | 32 | 32 | 32 | | | exactly 32 | loop, schematic |
-| Model and transistor responses to a 100 ps step, largest difference (%) | 5.29 | 10.89 | 2.31 | | | at most 20 | loop, schematic and model |
-| Divider: worst half locking range over tracking error | 2.31 | 2.24 | 2.03 | | | at least 2.0 | divider, schematic |
-| Unity-gain frequency, lowest to highest, nominal pump and every mismatch seed's (MHz) | 8.06 to 12.47 | 9.65 to 12.73 | 9.15 to 11.78 | 6.76 to 9.40 | 7.73 to 11.70 | 6 to 14 | model |
-| Worst phase margin, nominal pump and every mismatch seed's (deg) | 63.0 | 62.3 | 62.0 | 66.6 | 62.3 | at least 55 | model |
-| Random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 2.91 | 2.86 | 3.01 | 2.77 | 2.34 | at most 4.5 | model |
-| Cold start, worst of N = 24 to 32 (us) | 1.82 | 1.85 | 1.68 | 2.00 | 1.69 | at most 3 | model |
+| Model and transistor responses to a 100 ps step, largest difference (%) | 1.97 | 14.61 | 1.24 | | | at most 20 | loop, schematic and model |
+| Divider: worst half locking range over tracking error | 2.29 | 2.45 | 2.54 | | | at least 2.0 | divider, schematic |
+| Unity-gain frequency, lowest to highest, nominal pump and every mismatch seed's (MHz) | 7.85 to 11.81 | 7.16 to 11.85 | 8.04 to 11.15 | 6.35 to 11.64 | 7.82 to 12.08 | 6 to 14 | model |
+| Worst phase margin, nominal pump and every mismatch seed's (deg) | 65.5 | 64.8 | 63.0 | 65.0 | 62.7 | at least 55 | model |
+| Random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 2.20 | 2.34 | 2.07 | 2.54 | 2.14 | at most 4.5 | model |
+| Cold start, worst of N = 24 to 32 (us) | 1.82 | 1.92 | 1.69 | 1.86 | 1.68 | at most 3 | model |
 | Relock after 20 us of standby (ns) | 46 | 46 | 46 | 46 | 46 | at most 300 | model |
-| Reference spur at 8.0 GHz, worst of ten mismatch seeds (dBc) | -72.2 | -68.6 | -65.2 | | | at most -32 | spur, schematic |
-| Standby leakage on vctrl, worst of ten mismatch seeds (nA) | 0.018 | 0.010 | 0.051 | | | 3, the plan's budget | spur, schematic |
-| Power at 8.0 GHz, locked, every block (mW) | 3.09 | | | | | at most 15 | power, schematic |
+| Reference spur at 8.0 GHz, worst of ten mismatch seeds (dBc) | -70.8 | -69.4 | -64.2 | | | at most -32 | spur, schematic |
+| Standby leakage on vctrl, worst of ten mismatch seeds (nA) | 0.012 | 0.013 | 0.037 | | | 3, the plan's budget | spur, schematic |
+| Power at 8.0 GHz, locked, every block (mW) | 3.05 | | | | | at most 15 | power, schematic |
 | Logic bench: failed checks, cases, unknown outputs after reset | 0, 23, 0 | | | | | 0, at least 8, 0 | logic, model |
 | Logic layout: routing violations, worst setup and hold slack at slow and fast with a 5% derate (ns) | 0, 0.350, 0.022 | | | | | 0, at least 0, at least 0 | flow, routed layout |
 
@@ -52,9 +52,9 @@ low and high presets, so the loop's bandwidth holds where the ring's gain falls 
 calibration). The model bench judges every loop at every class its counts can read, with the nominal pump and
 with each mismatch seed's pump. The pump sets Icp with resistors through one mirror ratio and matches its down
 current to its up current with a servo, so over the seeds Icp holds within -6.7 to +9.0% and up against down
-within 6.9% (design notes, Pump current over mismatch). The jitter is an estimate, about 2.7 ps of it the
-regulator's at tt. The divider's ratio is met on the bench's ten mismatch seeds; 30 seeds at ff, outside CI,
-read 1.82 at one seed where the bench misreads a slipping code (pending list). The design notes, the crossing
+within 6.9% (design notes, Pump current over mismatch). The jitter is an estimate, about 1.9 ps of it the
+regulator's at tt. The divider's ratio is met on the bench's ten mismatch seeds; the 30-seed runs outside CI
+are not rerun on the present divider (pending list). The design notes, the crossing
 notes and the failure notes in `doc/` give the detail.
 
 The datasheet, `doc/datasheet.md`, gives the pins, conditions, register map and every row over all corners.
@@ -62,9 +62,9 @@ Items that are not met yet are listed in `signoff/pending`, which CI prints.
 
 Two crossings move the passives against the transistors: slow_cold_passives_low (ss, 0.665 V, -40 C, passives
 x0.8) and fast_hot_passives_high (ff, 0.735 V, 125 C, x1.2). `signoff run signoff/passives.toml` judges the
-crossings' tuning and model rows there. The regulator's current leans on its resistors, so the ring loses its
-span at the first and its output and top band at the second; those rows stand in the pending list with their
-figures, and the design notes (Passives against transistors) give the cause and the attempts so far.
+crossings' tuning and model rows there. The regulator sets the ring's current from the replica's voltage over
+a resistor, with no term from vdd, and the bands take up the resistor's spread (design notes, Passives against
+transistors).
 
 ## Release
 

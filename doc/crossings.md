@@ -47,21 +47,25 @@ times come from the real-number model.
 
 ## Tuning
 
-The tuning bench with the regulator at the ring's current and its start device (`python3 -m benches.tuning
---corner C`, schematic):
+The tuning bench on the present blocks, whose ring current is the replica's voltage over the sense resistor
+(`python3 -m benches.tuning --corner C`, schematic; tt, slow_hot, fast_hot_low and the passives crossings as in
+the clean-clone `.ci/run` on bf9ed2d):
 
 | Point | Lowest (GHz) | Highest (GHz) | Worst overlap (%) | Band at 8 GHz | Kvco at 8 GHz (GHz/V) | Band step at 8 GHz (%) |
 |---|---:|---:|---:|---:|---:|---:|
-| tt | 3.668 | 10.961 | 206.0 | 4 | 3.513 | 6.06 |
-| typical_cold | 3.625 | 11.421 | 201.9 | 4 | 3.835 | 6.40 |
-| slow_hot | 2.916 | 8.896 | 27.3 | 1 | 1.564 | 6.52 |
-| fast_cold | 4.502 | 12.388 | 382.2 | 7 | 4.647 | 5.30 |
-| fast_hot_low | 4.991 | 11.007 | 165.8 | 7 | 2.820 | 4.70 |
+| tt | 3.648 | 11.246 | 261.8 | 4 | 4.484 | 6.06 |
+| typical_cold | 3.639 | 11.596 | 227.7 | 5 | 4.107 | 6.44 |
+| slow_hot | 2.873 | 9.453 | 147.7 | 2 | 3.150 | 6.46 |
+| fast_cold | 4.811 | 12.905 | 361.1 | 8 | 4.575 | 5.33 |
+| fast_hot_low | 4.951 | 11.591 | 305.7 | 8 | 3.841 | 4.70 |
+| slow_cold_passives_low | 5.610 | 13.164 | 36.6 | 10 | 1.675 | 5.85 |
+| fast_hot_passives_high | 2.436 | 8.821 | 340.1 | 0 | 4.476 | 6.50 |
 
-Every crossing covers 6.0 to 8.0 GHz with overlapping bands. slow_hot is the tightest: 8.90 GHz at the top,
-27.3% overlap, and at 8 GHz a Kvco of 1.56 GHz/V, under half of typical's (failure notes, Slow-hot is the
-slowest point). Kvco here is the window average of the band the search picks; the model bench's Kvco in the
-next section is the slope at the loop's own vctrl.
+Every crossing covers 6.0 to 8.0 GHz with overlapping bands. slow_cold_passives_low is the tightest: its
+lowest band reaches 5.61 GHz, its worst overlap is 36.6%, and at 8 GHz its Kvco is 1.68 GHz/V, where the ring's
+current is highest at 0.665 V. fast_hot_passives_high reaches 8.82 GHz. Kvco here is the window average of the
+band the search picks; the model bench's Kvco in the next section is the slope at the loop's own vctrl, and
+its loop tables are from the blocks before the ring's set point changed.
 
 ## Loop
 
@@ -134,8 +138,9 @@ before a change were kept where the change could not touch their figures:
 - **outbuf.** The buffer works at every crossing. Its edges are slowest at slow_hot, 28.9 ps rising and
   25.9 ps falling into the 60 fF spine, against 16.1 and 15.6 ps at typical.
 - **pfd.** The reset pulse is widest at slow_hot, 59.9 ps on up and 62.0 ps on dn, against 45.0 and 46.4 ps.
-  lk reads 1 at 150 ps of phase error and 0 at 350 ps either way at every crossing, since the capacitors of
-  its delays are nmos gates that do not spread with the passives (failure notes, lk threshold).
+  lk reads 1 at 150 ps of phase error and 0 at 350 ps either way at every crossing, on delays whose
+  capacitors were nmos gates (failure notes, lk threshold); the present delays carry no resistor and read as
+  they should at all seven points (design notes, Passives against transistors).
 - **divm.** Every ratio from 12 to 16 divides exactly at every crossing, fb starts on the same input edge
   after reset, and the counter clock runs at a quarter of the input.
 - **cp.** Code 0 and code 15 give 33.2 and 91.9 uA at mid-window at typical, from 27.1 and 73.5 uA at
@@ -169,20 +174,19 @@ before a change were kept where the change could not touch their figures:
 
 ### At the passives crossings
 
-The block decks ran once at slow_cold_passives_low and fast_hot_passives_high on the present blocks
-(`make crossing-run-DECK.POINT`, schematic):
+The block decks ran once at slow_cold_passives_low and fast_hot_passives_high (`make crossing-run-DECK.POINT`,
+schematic). The vco and pfd decks ran again on the present blocks; the others ran on the blocks before the
+ring's set point, the divider's steady devices and lk's delays changed, and are not rerun:
 
-- **vco.** At slow_cold_passives_low band 4 spans 9.88 to 10.32 GHz with vring at 0.475 V and Kvco 1.20 GHz/V.
-  At fast_hot_passives_high the deck stops: op has no edge at 0.15 V (design notes, Passives against
-  transistors).
-- **pfd.** At fast_hot_passives_high lk reads 1 at 350 ps of lag, where it must read 0; the 150 ps cases and
-  350 ps of lead read as at the other points, and the reset pulse is 41.7 and 43.3 ps. The samplers' delays
-  are resistors into nmos gates, whose spreads offset each other only where slow devices come with high
-  resistors. At slow_cold_passives_low every lk case reads as it should.
+- **vco.** Band 4 spans 10.39 to 11.17 GHz at slow_cold_passives_low, with vring 0.487 V at mid-window and Kvco
+  2.12 GHz/V, and 5.10 to 6.93 GHz at fast_hot_passives_high, with vring 0.342 V and Kvco 4.20 GHz/V
+  (`python3 -m sim.deck benches/vco.sp --corner C`).
+- **pfd.** Every lk case reads as it should at both points, and the reset pulse is 51.8 and 41.7 ps
+  (`python3 -m sim.deck benches/pfd.sp --corner C`).
 - **chkdiv.** Every window works at both points. At slow_cold_passives_low the deck's setting runs the divider
   free at 1.99 GHz, so it checks the divider at 3.97 GHz, outside 6.0 to 8.0 GHz, as on the centred divider
   elsewhere (pending list, crossings); at fast_hot_passives_high it checks at 7.95 GHz.
-- **ilfd, divm, outbuf, bias, junction.** Each runs and reads as at the other crossings: the trim is monotonic
+- **ilfd, divm, outbuf, bias, junction.** Each ran and read as at the other crossings: the trim is monotonic
   (steps 4.6 to 8.9%), every ratio divides exactly, the buffer's edges are 15 to 16 ps, and the bias gives
   9.0 to 11.8 uA.
 - **cp.** Code 0 gives 38.4 and 28.7 uA at mid-window, against 32.5 uA at tt, and up and down match within

@@ -73,7 +73,7 @@ Resistors and capacitors spread by ±20% over the corners, and mismatch is a thr
 sign off at the three main corners with `signoff run signoff/pll.toml`. Slow-hot and fast-hot at the low
 supply, where the ring's gain is lowest and the full-supply blocks are slowest, carry the tuning and model
 rows in `signoff run signoff/crossings.toml`. The same rows run in `signoff run signoff/passives.toml` at two
-crossings that move the passives against the transistors, where they are not met yet (pending list).
+crossings that move the passives against the transistors, slow_cold_passives_low and fast_hot_passives_high.
 
 {{CORNERS}}
 

@@ -43,7 +43,7 @@ The whole transistor deck holds 852 devices.
   near 10 uA and were copied 96 times gave 54 ps of random jitter at tt on the model bench. The branches now
   run at the ring's own current (fins times 96, resistors over 96, amplifier times 32 on a tail of 64 times
   ibias_vco), so the pass devices copy the replica one to one; densities and voltages, and with them the set
-  point and Kvco, stay where they were. vco and vreg take 2.63 mW at tt (vco deck, schematic).
+  point and Kvco, stay where they were. vco and vreg take 2.72 mW at tt (vco deck, schematic).
 - **Start device in the regulator.** At ff with vctrl low the regulator's loop had a second, stable state with
   no current (found by breaking the loop at the pass gate and sweeping it). An nmos from vdd to the replica,
   gated by the pass gate, lifts the replica while the gate is high; the loop then crosses once at every corner
@@ -140,7 +140,7 @@ Three parts hold the ring at the two ends:
   vdd fed directly did not switch.
 
 The control resistors are 2.05 and 1.025 kohm, for a Kvco at slow_cold_passives_low whose lowest loop (N = 24,
-band 14 or 15, the pump's highest class) crosses above 6 MHz.
+band 15, on the pump's largest code) crosses above 6 MHz.
 
 The lock detector's delays had the same fault: resistors into nmos gates, which offset each other only where
 slow devices come with high resistors, so lk read 1 at 350 ps of lag at fast_hot_passives_high. Each delay is
@@ -151,16 +151,24 @@ and 250 ps at tt, ss, ff, fast_hot_low and both passives crossings, and between 
 
 ### Results
 
-Tuning bench (`python3 -m benches.tuning --corner C`, schematic) and model bench (`python3 -m benches.model
---corner C`, model):
+Tuning bench (schematic) and model bench (model) in the clean-clone `.ci/run` on bf9ed2d, whose three
+configurations gave SIGNOFF PASS:
 
 | Point | Lowest, highest (GHz) | Worst overlap (%) | Band for 8 GHz, Kvco (GHz/V) | Unity-gain frequency (MHz) | Margin (deg) | Jitter (ps) | Cold start (us) |
 |---|---|---|---|---|---|---|---|
-MODEL_ROWS
+| tt | 3.65, 11.25 | 261.8 | 4, 4.48 | 7.85 to 11.81 | 65.5 | 2.20 | 1.822 |
+| ss | 2.91, 10.61 | 129.0 | 3, 3.91 | 7.16 to 11.85 | 64.8 | 2.34 | 1.922 |
+| ff | 4.74, 11.89 | 436.1 | 7, 4.92 | 8.04 to 11.15 | 63.0 | 2.07 | 1.694 |
+| slow_hot | 2.87, 9.45 | 147.7 | 2, 3.15 | 6.35 to 11.64 | 65.0 | 2.54 | 1.858 |
+| fast_hot_low | 4.95, 11.59 | 305.7 | 8, 3.84 | 7.82 to 12.08 | 62.7 | 2.14 | 1.682 |
+| slow_cold_passives_low | 5.61, 13.16 | 36.6 | 10, 1.68 | 6.31 to 8.96 | 60.9 | 1.67 | 1.690 |
+| fast_hot_passives_high | 2.44, 8.82 | 340.1 | 0, 4.48 | 8.16 to 11.78 | 64.4 | 2.47 | 2.078 |
 
-Every row holds at both passives crossings, and the rows at the five other points hold as the pending list
-and the datasheet give them. The divider bench at tt, ss and ff is in the divider notes (With the ring set by
-its resistor).
+Every row holds at all seven points. The band for 8 GHz is the tuning bench's nearest at mid-window; the
+model's calibration keeps band 1 for N = 32 at fast_hot_passives_high. The divider bench at tt, ss and ff is in
+the divider notes (With the ring set by its resistor). At (tt, 0.70 V, -40 C), between the signed-off points,
+the tuning bench reads 3.64 and 11.60 GHz with 227.7% overlap, and the model bench 7.49 to 12.47 MHz, 65.1 deg,
+2.05 ps and 1.786 us (`signoff sim signoff/pll.toml BENCH --corner tt --at vdd=0.70 --at temp=-40`).
 
 The block decks other than vco and pfd are not rerun at the two passives crossings on these blocks.
 
@@ -883,7 +891,7 @@ of this size would need a band bank with less fixed load.
 ## Merged netlists
 
 The blocks are drawn as many small devices so that their mismatch averages: the pump's legs, the regulator's
-48 vdiv pass legs, the divider's mains and latches. The benches simulate `blocks_merged.spice`, which
+72 vdiv pass legs, the divider's mains and latches. The benches simulate `blocks_merged.spice`, which
 `sim/decks.py` writes beside `blocks.spice`: in each subcircuit, parallel devices of one model, length and set
 of nodes become one device of their summed fins, and parallel stacks alike in every device become one stack
 (`sim/merge.py`). A merged device carries no mismatch, and the merge refuses one that has it drawn.
@@ -891,9 +899,9 @@ of nodes become one device of their summed fins, and parallel stacks alike in ev
 | Cell | Devices drawn | Devices simulated |
 |---|---|---|
 | cp | 297 | 67 |
-| vreg | 116 | 17 |
+| vreg | 167 | 19 |
 | ilfd | 197 | 149 |
-| pfd, bias, vco, chkdiv, divm, outbuf | 328 | 328 |
+| pfd, bias, vco, chkdiv, divm, outbuf | 330 | 330 |
 
 - **The same circuit.** On the divider's trim run and one edge run at tt the merge moved the divider's edges by
   under 2.2 ps and each code's share of half the VCO by under 0.0003, at half the CPU time (the decks of the
@@ -981,3 +989,8 @@ OPEN with its eight rows pending): the main run's benches 42.3 minutes and its f
 45.1 and the passives run 39.2 beside it (`make ci-times`). The crossings' model bench at fast_hot_low, the
 longest bench, took 45.1 of its 60 minutes, against 40.7 on cd7ba2c; the passives' model bench at
 slow_cold_passives_low took 39.2, and at fast_hot_passives_high it stops after 3.9.
+
+The clean-clone `.ci/run` on bf9ed2d, on the resistor-set ring, took 70 minutes (exit 0; all three runs
+SIGNOFF PASS, all five faults caught): the main run's benches 47.2 minutes and its faults 20.9, the crossings
+run 44.6 and the passives run 37.5 beside it (`make ci-times`). The divider bench at ss, the longest, took 47.2
+of its 60 minutes (37.96 CPU minutes); the crossings' model bench at slow_hot took 44.6.

@@ -36,8 +36,8 @@ up to three at once (Sweeps outside CI):
 4. **Edges.** At each control point of the band, with the kept code, a down chirp and an up chirp of the
    injection, each starting at f_vco (below), give f_lo and f_hi. With `--ends`, those of step 3 serve at
    mid-window when the code did not move.
-5. **Seeds.** mmsamples netlists with `delvtrand` drawn at vthsigma on every divider device and on the 96
-   vdiv pass devices (293 devices) repeat steps 2 to 4 at mid-window of the 8 GHz band only. The bands run
+5. **Seeds.** mmsamples netlists with `delvtrand` drawn at vthsigma on every divider device and on the 144
+   vdiv pass devices (341 devices) repeat steps 2 to 4 at mid-window of the 8 GHz band only. The bands run
    on the merged netlist and the seeds on their own, as drawn (design notes, Merged netlists). The ends of the
    window are not run with mismatch: the seeds' cost would treble, and the trim, which mismatch moves, is
    judged and kept at mid-window.
@@ -48,8 +48,8 @@ every other band, point and seed.
 
 ### The divider deck
 
-The divider runs on a stand-in for the bias and regulator: the regulator's own vdiv devices, the 17 pass
-instances and the decoupling capacitor, copied from the netlist with any mismatch drawn on them, with their
+The divider runs on a stand-in for the bias and regulator: the regulator's own vdiv devices, the 72 legs of
+pass devices and the decoupling capacitor, copied from the netlist with any mismatch drawn on them, with their
 gate held by a source at its level in the VCO run at the same band and point. The regulator sets its gate from
 its replica and not from vdiv, so the stand-in keeps what vdiv sees: the same devices, the same gate level,
 the same capacitor. The copy refuses a regulator whose vdiv devices do not share one internal gate, or with
@@ -58,13 +58,15 @@ anything else on vdiv. The supply sweep (below) runs the bias and regulator them
 The injection is tanh(3 sin) of the input's phase at the supply's swing through 1 kohm to each side, which
 gives edges of about 15 ps at 8 GHz, as the VCO's 6-fin buffers drive op and on. i, q, ib and qb each drive a
 3-fin inverter, the stand-in for divm's input select and chkdiv's samplers used by `benches/ilfd.sp`. The deck
-has 301 devices (ilfd 197, 96 pass devices and 8 load devices), against 162 before the trim was centred,
+has 349 devices (ilfd 197, 144 pass devices and 8 load devices), against 162 before the trim was centred,
 and runs at a 2.5 ps maximum step; at 4 ps it stops with the time step too small at tt,
 with the stand-in as with the regulator. A run that stops with the time step too small runs once more at 1 ps,
 and a band's run that stops again runs at 1 ps on the netlist as drawn: at ss the operating point of band 4's
 down chirp on the merged netlist put 8.6e18 A through a supply, and on the drawn netlist the run left lock at
-7.5474 ns, as in the clean-clone run on 40e4c13. A start from the deck's initial conditions left lock 0.31 ns
-earlier with the band capacitors' plates at their bias, so it is not used.
+7.5474 ns, as in the clean-clone run on 40e4c13. A run that stops at all of these runs once more with
+1 nS to ground at every node: at ss seed 2's down chirp in band 3 stopped at its first time point after a
+singular matrix at a band device's internal node, and ran with 1 nS. A start from the deck's initial
+conditions left lock 0.31 ns earlier with the band capacitors' plates at their bias, so it is not used.
 
 Each run starts from its operating point, with the divider's ring held at x = 0 and xb = vdd and vdiv held at
 its level (below) for the operating point only. Every node has 100 pS to ground (ngspice's rshunt). Without it
@@ -272,6 +274,36 @@ of the divider, which the bench takes as it is.
 | `cpu_minutes` | the bench's CPU time, ngspice included |
 
 ## Results
+
+### With the ring set by its resistor
+
+The divider bench in the clean-clone `.ci/run` on bf9ed2d (schematic), on the ring whose current is the
+replica's voltage over the sense resistor (design notes, Passives against transistors), with 3-fin steady
+devices and 72 vdiv legs, 17 of them with a 2-fin upper device:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bands kept for 6.0 to 8.0 GHz | 4, 6, 7, 8, 9 | 3, 4, 5, 6, 7 | 7, 9, 10, 12, 13 |
+| codes kept at the bands | 2 at each | 3 at each | 3 at each |
+| half range, bands and seeds, lowest to highest (%) | 12.12 to 14.92 | 13.68 to 17.66 | 11.38 to 13.14 |
+| tracking error of the bands, lowest to highest (%) | -1.21 to +6.22 | -6.73 to +3.49 | +2.88 to +4.68 |
+| seeds at mid-window, ratios (codes kept) | 2.61 to 56.6 (2 at four, 3 at six) | 3.54 and over (3 at all) | 2.80 to 77.8 (3 at six, 4 at four) |
+| worst ratio, and where | 2.29 (band 4, vdd - 0.15 V, code 2) | 2.45 (band 7, 0.15 V, code 3) | 2.54 (band 7, 0.15 V, code 3) |
+| `lock_ratio` | 2.2863 | 2.4548 | 2.5423 |
+| CPU minutes | 30.40 | 37.96 | 27.54 |
+
+The worst ratios now sit at the window's ends and no longer at a seed. The wider range locks six to eight
+codes at most bands, so the logic's middle code holds the centre, and the 17 stronger legs set that centre:
+with 3-fin steady devices and plain legs every kept code ran about 4.5% slow and seeds read 1.88 at tt and 1.80
+at ss (failure notes, Crossings).
+
+Five of the CI run's divider decks stopped at their first time point at 100 pS and at a 1 ps step, and ran
+with 1 nS to ground: trims of seeds 5 and 7 and both chirps of seed 2 at ss, and a held code of seed 10 at ff.
+Their figures were not compared with a run at 100 pS, since none ran there.
+
+The 30-seed runs, the end chirps (`--ends`), `make ilfd-mismatch`, `make divider-spread` and the wire-load
+runs are not rerun on this divider; the sections below are from the divider with 4-fin steady devices and 48
+legs on the former set point.
 
 ### On the centred trim
 

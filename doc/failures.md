@@ -486,8 +486,8 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 - **Divider kept codes a step low with the resistor-set ring.** On the resistor-set ring with 4-fin steady
   devices the divider bench read 2.00 at tt (seed 7) and 1.23 at ff (band 9), where a code slipping at the slow
   end of a run, which the bench's 1.0 ns judge takes as locking, moved the kept code a step low. 3-fin steady
-  devices widen the half range to 11 to 18%, and 17 of the 72 vdiv legs with a 2-fin upper device speed the
-  divider by about 4.5% to centre the kept codes (divider notes, With the ring set by its resistor).
+  devices widen the half range to 11 to 18%, and 17 of the 72 vdiv legs with a 2-fin upper device add about 5%
+  to the divider's current to centre the kept codes (divider notes, With the ring set by its resistor).
 - **Bottom of each band flat at ss and cold.** In the first attempt's regulator the pmos control branch fed
   sense, 0.49 V at slow_cold_passives_low, left saturation below about 0.21 V of vctrl, and band 10's loop at
   N = 30 crossed at 3.5 MHz. Feeding the middle of the sense resistor gave the branch twice the headroom and
@@ -503,8 +503,8 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   samplers' delays were resistors into nmos gates, which offset each other only where slow devices come with
   high resistors. Each delay is now a long-channel inverter into a 128-fin nmos gate, and the window's edge lies
   between 225 and 275 ps at all seven points (pfd deck).
-- **Divider's edge run stopped at its first time point.** A seed's chirp at ss (seed 2, band 3) stopped after a
-  singular matrix at a band device's internal node, at 100 pS to ground and again at a 1 ps step. An edge run
+- **Divider's run stopped at its first time point.** A seed's chirp at ss (seed 2, band 3) stopped after a
+  singular matrix at a band device's internal node, at 100 pS to ground and again at a 1 ps step. A divider run
   that stops so runs once more with 1 nS to ground, with which the same deck ran.
 - **Kick run's step vanished at a breakpoint.** The model bench's impulse-sensitivity run at
   slow_cold_passives_low on the second attempt's regulator stopped on a step of 1.25e-24 s at a kick's start, a
