@@ -103,7 +103,7 @@ Ninj_off_n inj_off inj_en vss vss nmos_lvt l=20n nfin=1
 * The steady device is 3 fins, for a half range of about 11 to 18% at tt, ss and ff, so that three or more
 * codes lock wherever the centre falls.
 Ninject1 tail1 gate1 foot vss nmos_lvt l=20n nfin=12
-Nreplace1 tail1 inj_off foot vss nmos_lvt l=20n nfin=3 $ free-running within 1% of the locking centre
+Nreplace1 tail1 inj_off foot vss nmos_lvt l=20n nfin=3 $ takes the injection device's place with injection off
 Nsteady1 tail1 vdiv foot vss nmos_lvt l=20n nfin=3
 
 Ninject2 tail2 gate2 foot vss nmos_lvt l=20n nfin=12

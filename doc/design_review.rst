@@ -328,8 +328,9 @@ Review of the pump over mismatch and of the plan for the fractional mode
        that spread, and sign off the sweep's worst point once the trim holds there.
      - Partly covered: ``make divider-pvt`` sweeps the 27 points (divider notes, Offset over process, supply and
        temperature) and ``make divider-spread`` the centred divider's free-running offset over them (14.4 points
-       at trim 4, process term -0.4); at (ff, 0.70 V, -40 C) every band now keeps a code (worst 2.25), but two
-       seeds read 1.79 and one gives no figure, so ``divider_fast_cold`` stays on the pending list.
+       at trim 4, process term -0.4, not rerun on the present divider); at (ff, 0.70 V, -40 C) the present
+       divider's bands read 6.35 or more and nine seeds 3.31 or more, but one seed's chirp gives no figure, so
+       ``divider_fast_cold`` stays on the pending list.
    * - DR41
      - At slow_hot band 5 locks at all eight trim codes, and the rule that took such a run for a dead divider
        ends calibration in ratio_fail.

@@ -130,8 +130,9 @@ that up.
 Three parts hold the ring at the two ends:
 
 - **Pass devices of 9 x 32 fins.** The current is highest at slow_cold_passives_low, at 0.665 V, where vring
-  sits at 0.48 to 0.49 V (vco deck, band 4). Nine devices with the replica and sense device alike keep them out
-  of triode there; the divider's legs grow from 48 to 72 with them.
+  sits at 0.48 to 0.49 V (vco deck, band 4). Nine devices, with the replica and sense device alike, are sized
+  for that headroom; six pinned vring at 0.475 V there on the former set point, and were not run on this one.
+  The divider's legs grow from 48 to 72 with them.
 - **vctrl's pmos branch into the sense resistor's middle.** Fed at sense, near 0.5 V there, the branch left
   saturation below about 0.21 V of vctrl and flattened the bottom of every band. The resistor is two halves, and
   the branch's degeneration is halved with it.

@@ -301,6 +301,11 @@ Five of the CI run's divider decks stopped at their first time point at 100 pS a
 with 1 nS to ground: trims of seeds 5 and 7 and both chirps of seed 2 at ss, and a held code of seed 10 at ff.
 Their figures were not compared with a run at 100 pS, since none ran there.
 
+At (ff, 0.70 V, -40 C), between the signed-off points (`python3 -m benches.divider --corner ff --at vdd=0.70
+--at temp=-40 --workers 3`, 70.8 CPU minutes), the bands 8, 10, 11, 12 and 14 keep code 3 and read 6.35 or
+more, and nine seeds 3.31 or more. Seed 7's down chirp at mid-window ran with the output stuck high, so the
+bench prints no `lock_ratio` there (pending list, divider_fast_cold).
+
 The 30-seed runs, the end chirps (`--ends`), `make ilfd-mismatch`, `make divider-spread` and the wire-load
 runs are not rerun on this divider; the sections below are from the divider with 4-fin steady devices and 48
 legs on the former set point.

@@ -424,6 +424,12 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   runs and (ff, 0.70 V, -40 C) ran every edge; the mend is not yet found.
 - **Divider edge run's operating point at ss (merged netlist).** In the clean-clone run on 73ed343 band 4's down chirp at mid-window stopped at its initial time point at 2.5 and at 1 ps, its operating point putting 8.6e18 A through a supply, so the divider bench gave no `lock_ratio` at ss. A band's run that stops twice now runs a third time on the netlist as drawn, which left lock at the same time as in the clean-clone run on 40e4c13 (Divider bench, The divider deck).
 
+- **Divider stuck in one seed's chirp at (ff, 0.70 V, -40 C) (open).** On the present divider seed 7's down
+  chirp at mid-window and code 3 ran with i stuck high for 11.3 ns, its node x held at -43.75 mV while xb moved,
+  after two singular-matrix warnings, so the bench gives no lock_ratio there (pending list, divider_fast_cold).
+  The same seed's trim run locked codes 1 to 6, and whether the chirp's start or the divider is at fault is not
+  yet found.
+
 ## Control logic and its model
 - **Beat case lost lock before its window.** With the model's pump on the 32 uA floor, the logic bench's beat_250mhz case, which drifts the free divider to 16/17 of half the VCO over 150 reference cycles, lost lock before the periodic window (`signoff run`, logic bench, 4 failed checks): the loop on the model could not follow that frequency ramp inside the lk window. The drift now takes 200 of the 256 cycles between windows, and the case passes; a drift from temperature is far slower than either.
 - **Retry on alternating bands.** The first ratio rule compared a failed closed-loop window with the last failure's band and m only. With the divider tracking vctrl worse than the VCO, the search kept band 5 and then band 4, whose mid-window counts sit either side of the target, so a search that alternates would never raise ratio_fail. The logic now keeps every band whose window failed since the last register write, and a second failure at any of them raises ratio_fail.
