@@ -54,6 +54,11 @@ RSHUNT = 1e10
 # edge run at ss stopped so at 100 pS, after a singular matrix at a band device's internal node, and ran at 1 nS.
 RETRY_RSHUNT = 1e9
 
+
+def shunt_option(ohms):
+    return f".option rshunt={ohms:g}"
+
+
 # The bench's divider runs on a stand-in for the bias and regulator: the regulator's own vdiv devices with their
 # gate held at its level in the VCO run at the same point. The whole regulator is run only by the supply sweep.
 # The bands run on the merged netlist and the seeds on their own as drawn (sim/merge.py).
@@ -298,7 +303,7 @@ def supply_lines(supply, point):
 
 
 def divider_deck(title, netlist, supply, band, point, trim_lines, phase, amplitude, stop, table, vdiv):
-    lines = [title, ".include header.spice", f".option rshunt={RSHUNT:g}", f".include {netlist}",
+    lines = [title, ".include header.spice", shunt_option(RSHUNT), f".include {netlist}",
              "Vdd vdd 0 {vdd}", "Vload vdd_load 0 {vdd}", "Ven en 0 {vdd}", "Vinj_en inj_en 0 {vdd}"]
     lines += supply_lines(supply, point) + block_decks.band_sources(band) + trim_lines
     lines += [f"Bphase phase 0 v = {phase}",
@@ -339,8 +344,8 @@ def divider_edges(folder, name, lines, vdd, phase):
     drawn = [DRAWN_INCLUDES.get(line, line) for line in retried]
     if drawn != retried:
         retries.append((drawn, f"run again at {RETRY_STEP:.3g} s on the netlist as drawn"))
-    shunt = f".option rshunt={RSHUNT:g}"
-    shunted = [f".option rshunt={RETRY_RSHUNT:g}" if line == shunt else line for line in retries[-1][0]]
+    shunt = shunt_option(RSHUNT)
+    shunted = [shunt_option(RETRY_RSHUNT) if line == shunt else line for line in retries[-1][0]]
     if shunted == retries[-1][0]:
         raise BenchError(f"{name}: the deck has no '{shunt}' line")
     retries.append((shunted, f"run again at {RETRY_STEP:.3g} s with {1e9 / RETRY_RSHUNT:g} nS to ground"))
