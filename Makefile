@@ -12,7 +12,7 @@ PASSIVES_CONFIG := signoff/passives.toml
 CORNER ?= tt
 BLOCK_DECKS := $(wildcard benches/*.sp)
 
-.PHONY: lock lock-whole swaps subdecks tuning power divider divider-bands divider-amplitude divider-sideband divider-supply divider-pvt divider-spread model model-plot logic test unit signoff pending blocks plots lock-copy clean crossings wire-load ilfd-mismatch flow\
+.PHONY: lock lock-whole swaps subdecks tuning power divider divider-bands divider-amplitude divider-sideband divider-supply divider-pvt divider-spread model model-plot logic test unit signoff pending blocks plots lock-copy clean crossings wire-load ilfd-mismatch flow wake\
 	layout-plot datasheet ci-times pump-hold
 
 # MAIN JOB
@@ -234,6 +234,12 @@ clean:
 # Outside CI: the whole deck from the preset for 100 reference cycles, which records its own CPU minutes.
 lock-whole:
 	$(PYTHON) -m benches.loop --whole 100
+
+# WAKE FROM STANDBY
+# Outside CI: the whole deck out of standby at the held voltage, div_rst released and the detector enabled
+# together after a reference edge, for 30 reference cycles: the first phase error and the cycles to settle.
+wake:
+	$(PYTHON) -m benches.loop --wake 30 --corner $(CORNER)
 
 # PLOTS
 # doc/tuning_tt.png, tuning_ss.png and tuning_ff.png, and doc/lock_tt.png, are made from build/tuning/CORNER

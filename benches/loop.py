@@ -1,4 +1,5 @@
 import argparse
+import os
 import resource
 import sys
 import time
@@ -55,6 +56,24 @@ def settling_figures(table, ratio, vdd, after):
     return figures
 
 
+# STARTED IN LOCK
+def settled_loop(folder, codes, vdd, sequence):
+    """The oscillator's fit and the figures of the behavioural settling run from the preset."""
+    fit = calibration.oscillator_fit(folder, codes)
+    parked = pump.parked_solution(folder, vdd, header_parameters(folder)["temp"], codes.icp,
+                                  decks.PRESET_FRACTION[2] * vdd)
+    settle = closed_loop.settling_run(folder, codes, fit, SETTLING_CYCLES, SETTLING_ERROR, sequence, parked)
+    return fit, settling_figures(settle, codes.ratio, vdd, sequence.close)
+
+
+def held_start(folder, codes, fit, settled, vdd):
+    """The held voltage for the target, the loop's model there, and the pump's parked solution that the model's
+    pump run leaves at that voltage, from which the started-in-lock runs start."""
+    held, held_hz = calibration.held_for(folder, codes, TARGET_HZ, settled["settle_vctrl_v"], fit["gain"])
+    loop = loop_model(folder, codes, fit, held, vdd)
+    return held, held_hz, loop, Path(folder) / "pump_parked.txt"
+
+
 def whole_deck(folder, codes, cycles):
     """The whole transistor deck from the preset, 300 ps off, for the record of its run time."""
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -97,6 +116,44 @@ def subdeck_check(codes, held):
             print(f"{name}: " + ", ".join(f"{key} {value:.6g}" for key, value in result.items()))
 
 
+# WAKE FROM STANDBY
+def cpu_minutes(who=resource.RUSAGE_CHILDREN):
+    usage = resource.getrusage(who)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def wake(folder, codes, vdd, sequence, cycles, began):
+    """The whole transistor deck out of standby, from the started-in-lock runs' held voltage and parked pump."""
+    fit, settled = settled_loop(folder, codes, vdd, sequence)
+    if not settled["settle_counts_held"]:
+        print(f"loop: the settling run does not hold {codes.ratio} VCO cycles in each of the last {LOCK_CYCLES} "
+              "reference cycles, so there is no held point to wake from", file=sys.stderr)
+        return 1
+    held, held_hz, _, parked = held_start(folder, codes, fit, settled, vdd)
+    results = {"band": codes.band, "trim": codes.trim, "icp": codes.icp, "held_v": held, "held_ghz": held_hz / 1e9}
+
+    run_began, run_cpu = time.monotonic(), cpu_minutes()
+    table = closed_loop.wake_run(folder, codes, cycles, held, parked, sequence)
+    minutes = {"wake_wall_minutes": (time.monotonic() - run_began) / 60, "wake_cpu_minutes": cpu_minutes() - run_cpu}
+    found = closed_loop.wake_figures(table, vdd, sequence.release)
+    results.update({"first_error_ps": found["first_error"] * 1e12, "last_error_ps": found["errors"][-1] * 1e12,
+                    "settled": int(found["settle_cycles"] is not None)})
+    if found["settle_cycles"] is not None:
+        results["settle_cycles"] = found["settle_cycles"]
+    results.update(minutes, wall_minutes=(time.monotonic() - began) / 60,
+                   cpu_minutes=cpu_minutes() + cpu_minutes(resource.RUSAGE_SELF))
+
+    for name, value in results.items():
+        print(f"{name} = {value:.5g}")
+    print("wake: errors are fb's edge less the reference's, negative where fb leads; by reference edge after the "
+          "release (ps): " + ", ".join(f"{edge} {1e12 * error:.1f}"
+                                        for edge, error in zip(found["edges"], found["errors"])), file=sys.stderr)
+    if found["settle_cycles"] is None:
+        print(f"wake: the error did not stay within {closed_loop.WAKE_BOUND * 1e12:.0f} ps to the end of the "
+              f"{cycles}-cycle run", file=sys.stderr)
+    return 0
+
+
 # LOOP MODEL
 def loop_model(folder, codes, fit, held, vdd):
     """The linear loop of the model bench with this run's Kvco at the held voltage, the pump current of the
@@ -125,10 +182,21 @@ def main():
                         help="also run the started-in-lock cycles with behavioural dividers, then with ilfd alone")
     parser.add_argument("--subdecks", nargs=3, type=float, metavar=("BAND", "TRIM", "HELD"),
                         help="compare the counting runs of the sub-decks with the whole deck's instead")
+    parser.add_argument("--wake", type=int, metavar="CYCLES",
+                        help="run the whole transistor deck out of standby, from the held voltage with the divider "
+                             "in reset, for this many reference cycles after the release instead")
+    parser.add_argument("--corner", help=decks.CORNER_HELP)
     arguments = parser.parse_args()
 
-    if (arguments.swaps or arguments.subdecks) and decks.under_signoff():
-        parser.error("--swaps and --subdecks run only outside signoff: each needs a run folder of its own")
+    if (arguments.swaps or arguments.subdecks or arguments.wake) and decks.under_signoff():
+        parser.error("--swaps, --subdecks and --wake run only outside signoff: each needs a run folder of its own")
+    if arguments.wake is not None and (arguments.wake < 1 or arguments.whole or arguments.swaps):
+        parser.error("--wake takes 1 or more cycles, without --whole or --swaps")
+    corner = decks.bench_corner("loop", arguments.corner)
+    if corner is None:
+        return 1
+    # The runs take their corner and supply from signoff's variable, so a corner given outside signoff goes there.
+    os.environ["SIGNOFF_CORNER"] = corner
     if arguments.subdecks:
         band, trim, held = arguments.subdecks
         # The logic's reset class; these runs park the pump
@@ -136,24 +204,22 @@ def main():
         return 0
 
     began = time.monotonic()
-    folder = decks.bench_folder("loop_whole" if arguments.whole else "loop")
+    folder = decks.bench_folder("loop_wake" if arguments.wake else "loop_whole" if arguments.whole else "loop")
     vdd = decks.supply()
     sequence = closed_loop.Sequence()
     try:
         # CODES FROM SHORT RUNS ON SUB-DECKS
         codes, search = calibration.pick_codes(folder, TARGET_HZ)
+        if arguments.wake:
+            return wake(folder, codes, vdd, sequence, arguments.wake, began)
         if arguments.whole:
             for name, value in whole_deck(folder, codes, arguments.whole).items():
                 print(f"{name} = {value:.5g}")
             return 0
-        fit = calibration.oscillator_fit(folder, codes)
-        results = {"band": codes.band, "trim": codes.trim, "icp": codes.icp, "kvco_ghz_per_v": fit["gain"] / 1e9}
 
         # SETTLING RUN, BEHAVIOURAL OSCILLATOR AND DIVIDERS
-        parked = pump.parked_solution(folder, vdd, header_parameters(folder)["temp"], codes.icp,
-                                      decks.PRESET_FRACTION[2] * vdd)
-        settle = closed_loop.settling_run(folder, codes, fit, SETTLING_CYCLES, SETTLING_ERROR, sequence, parked)
-        settled = settling_figures(settle, codes.ratio, vdd, sequence.close)
+        fit, settled = settled_loop(folder, codes, vdd, sequence)
+        results = {"band": codes.band, "trim": codes.trim, "icp": codes.icp, "kvco_ghz_per_v": fit["gain"] / 1e9}
         results.update(settled)
 
         # A loop that does not settle will not hold the count on transistors either, so the settling run's
@@ -171,10 +237,8 @@ def main():
             return 0
 
         # HELD VOLTAGE, PUMP AND THE LOOP'S MODEL
-        held, held_hz = calibration.held_for(folder, codes, TARGET_HZ, settled["settle_vctrl_v"], fit["gain"])
+        held, held_hz, loop, parked = held_start(folder, codes, fit, settled, vdd)
         results.update({"held_v": held, "held_ghz": held_hz / 1e9})
-        loop = loop_model(folder, codes, fit, held, vdd)
-        parked = Path(folder) / "pump_parked.txt"
         bandwidth, margin = loop_analysis.crossover(loop)
         samples = step_samples(loop)
         cycles = max(LOCK_CYCLES + STEP.edge, STEP.edge + samples - 1)

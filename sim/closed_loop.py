@@ -227,6 +227,89 @@ def loop_figures(table, ratio, vdd, after, vco_vector="v(xpll.op)", window=10):
     return figures
 
 
+# WAKE FROM STANDBY
+# The logic's flop bank releases div_rst and raises pfd_en together, this long after a reference edge.
+WAKE_DELAY = 50e-12
+WAKE_BOUND = 20e-12
+
+# A run whose error enters the bound only in its last few edges has not shown that it stays there.
+WAKE_HOLD = 5
+
+
+def wake_run(folder, codes, cycles, held, parked, sequence=Sequence()):
+    """The whole transistor deck out of standby for a number of reference cycles after the release: ring and
+    dividers on with div_rst high, vctrl and the pump at the held point, then div_rst released and the
+    detector enabled together, WAKE_DELAY after a reference edge."""
+    vdd = supply()
+    edge = sequence.release - WAKE_DELAY
+    stop = edge + (cycles + 0.5) * REFERENCE_PERIOD
+    body = loop_body(codes, vdd, replace(sequence, close=sequence.release),
+                     reference_source(vdd, edge % REFERENCE_PERIOD), held, parked)
+    run_at_limits(folder, lambda limit: {"wake": deck_text("pll wake from standby", body,
+                                                           loop_control("wake", stop, limit))}, LOOP_LIMITS)
+    return waveform.read_table(Path(folder) / "wake.txt")
+
+
+def detector_pairs(reference, feedback):
+    """Index of the reference edge and fb's time less the reference's for each pair of edges that a tri-state
+    detector compares, both inputs at rest at the start. An edge waits for the other input's next edge, and a
+    second edge on the waiting input is lost, as in a cycle slip."""
+    events = sorted([(time, 0, index) for index, time in enumerate(reference)]
+                    + [(time, 1, index) for index, time in enumerate(feedback)])
+    pairs = []
+    waiting = None
+    for time, source, index in events:
+        if waiting is None:
+            waiting = (time, source, index)
+        elif waiting[1] != source:
+            if source:
+                pairs.append((waiting[2], time - waiting[0]))
+            else:
+                pairs.append((index, waiting[0] - time))
+            waiting = None
+    return pairs
+
+
+def wake_figures(table, vdd, release, bound=WAKE_BOUND, hold=WAKE_HOLD):
+    """Phase errors out of standby, fb's time less the reference's at each reference edge after the release
+    that the detector compares, and the reference cycles after the release until the error stays within bound
+    to the end of the run, None where it does not for at least hold edges."""
+    names = ("time", "v(ref)", "v(fb)")
+    for name in names:
+        if name not in table:
+            raise WaveformError(f"no {name} in the run's table")
+    time, reference, feedback = (np.asarray(table[name], dtype=float) for name in names)
+    if time.ndim != 1 or time.size < 2 or reference.shape != time.shape or feedback.shape != time.shape:
+        raise WaveformError("time, ref and fb are not vectors of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(reference)) and np.all(np.isfinite(feedback))):
+        raise WaveformError("the table holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise WaveformError("time does not increase")
+
+    reference = waveform.crossings(time, reference, vdd / 2)
+    feedback = waveform.crossings(time, feedback, vdd / 2)
+    if not np.any(reference <= release):
+        raise WaveformError("no reference edge before the release")
+    reference, feedback = reference[reference > release], feedback[feedback > release]
+    if reference.size == 0 or feedback.size == 0:
+        raise WaveformError(f"{reference.size} reference and {feedback.size} fb edges after the release")
+    pairs = detector_pairs(reference, feedback)
+    if not pairs:
+        raise WaveformError("the detector compares no edges after the release")
+    edges = np.array([index for index, _ in pairs]) + 1
+    errors = np.array([error for _, error in pairs])
+
+    # settling
+    outside = np.flatnonzero(np.abs(errors) > bound)
+    first = outside[-1] + 1 if outside.size else 0
+    # Every reference edge of the stretch must be compared but the last, whose fb edge may fall past the run.
+    stretch = edges[first:]
+    settled = (stretch.size >= hold and stretch[-1] >= reference.size - 1
+               and np.all(np.diff(stretch) == 1))
+    return {"first_error": float(errors[0]), "edges": edges, "errors": errors,
+            "settle_cycles": int(stretch[0]) if settled else None}
+
+
 def locked_power(table, ratio, vdd, cycles, vco_vector="v(xpll.op)"):
     """Average supply power over the last cycles - 1 whole reference cycles, each of which must hold ratio VCO
     cycles."""

@@ -41,6 +41,21 @@ def make_loop_table(error, wander_step=0.0, ratio=32, extra_cycle=None, vco_offs
             f"v(xpll.{FILTER_NODE})": np.linspace(0.30, 0.30 + 0.01 * np.sign(error), time.size)}
 
 
+# WAKE FROM STANDBY
+# The reference rises at every whole period and the release follows its edge at PERIOD. fb has a stray edge in
+# reset, then errors[k] from the reference's edge k + 1 after the release.
+RELEASE = PERIOD + 50e-12
+RECOVERY = np.array([-735, -400, -200, -90, -40, -15, -8, -5, 3, 2, 1]) * 1e-12
+
+
+def wake_table(errors):
+    time = np.arange(0, (errors.size + 1.6) * PERIOD, 0.5e-12)
+    reference = np.arange(1, errors.size + 2) * PERIOD
+    feedback = np.concatenate([[PERIOD - 300e-12], reference[1:] + errors])
+    return {"time": time, "v(ref)": square(time, reference, PERIOD / 2),
+            "v(fb)": square(time, feedback, PERIOD / 4)}
+
+
 @pytest.fixture
 def loop_table():
     return make_loop_table

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from conftest import RECOVERY, RELEASE, wake_table
 from sim import closed_loop, waveform
 from sim.decks import FILTER_NODE, REFERENCE_PERIOD
 from sim.block_decks import ModelError
@@ -140,6 +141,55 @@ def test_grid_errors_of_garbled_edges_fail(change):
         ratio = 0
     with pytest.raises(WaveformError):
         closed_loop.grid_errors(reference, feedback, vco, ratio)
+
+
+# WAKE FROM STANDBY
+def test_wake_figures_give_the_first_error_against_the_first_edge_after_the_release():
+    found = closed_loop.wake_figures(wake_table(RECOVERY), VDD, RELEASE)
+    assert found["first_error"] == pytest.approx(-735e-12, abs=0.5e-12)
+    assert found["errors"] == pytest.approx(RECOVERY, abs=0.5e-12)
+    assert list(found["edges"]) == list(range(1, RECOVERY.size + 1))
+
+
+def test_wake_figures_count_the_cycles_until_the_error_stays_within_bound():
+    assert closed_loop.wake_figures(wake_table(RECOVERY), VDD, RELEASE)["settle_cycles"] == 6
+
+
+@pytest.mark.parametrize("errors", [np.append(RECOVERY[:-1], 25e-12),
+                                    np.array([-735, -400, -200, -90, -40, -30, -25, -21, 3, 2, 1]) * 1e-12,
+                                    30e-12 * (-1.0) ** np.arange(11)],
+                         ids=["leaves at the end", "enters in the last edges", "rings"])
+def test_wake_figures_of_errors_that_do_not_settle(errors):
+    assert closed_loop.wake_figures(wake_table(errors), VDD, RELEASE)["settle_cycles"] is None
+
+
+def test_detector_loses_a_second_edge_on_the_waiting_input():
+    reference = np.array([1.0, 2.0, 3.0]) * PERIOD
+    feedback = np.array([0.8, 0.9, 2.1, 3.1]) * PERIOD
+    pairs = closed_loop.detector_pairs(reference, feedback)
+    assert [index for index, _ in pairs] == [0, 1, 2]
+    assert [error / PERIOD for _, error in pairs] == pytest.approx([-0.2, 0.1, 0.1])
+
+
+@pytest.mark.parametrize("change", ["no fb", "nan ref", "flat fb", "time backwards", "short fb",
+                                    "released before the reference"])
+def test_wake_figures_of_a_garbled_table_fail(change):
+    table = wake_table(RECOVERY)
+    release = RELEASE
+    if change == "no fb":
+        del table["v(fb)"]
+    elif change == "nan ref":
+        table["v(ref)"][100] = np.nan
+    elif change == "flat fb":
+        table["v(fb)"] = np.zeros(table["time"].size)
+    elif change == "time backwards":
+        table["time"][[10, 11]] = table["time"][[11, 10]]
+    elif change == "short fb":
+        table["v(fb)"] = table["v(fb)"][:-1]
+    else:
+        release = 0.5 * PERIOD
+    with pytest.raises(WaveformError):
+        closed_loop.wake_figures(table, VDD, release)
 
 
 # LOCKED POWER

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from benches import loop
+from conftest import RECOVERY, wake_table
 from sim import pump
 from sim.decks import FILTER_NODE, REFERENCE_PERIOD
 from sim.waveform import WaveformError
@@ -42,7 +43,8 @@ def test_settling_figures_need_ten_cycles(loop_table):
         loop.settling_figures(table, 32, VDD, after=4.5 * PERIOD)
 
 
-@pytest.mark.parametrize("argv", [["--swaps"], ["--subdecks", "4", "7", "0.3"]], ids=["swaps", "subdecks"])
+@pytest.mark.parametrize("argv", [["--swaps"], ["--subdecks", "4", "7", "0.3"], ["--wake", "30"]],
+                         ids=["swaps", "subdecks", "wake"])
 def test_side_runs_refuse_under_signoff(tmp_path, monkeypatch, capsys, argv):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(sys, "argv", ["loop"] + argv)
@@ -116,6 +118,8 @@ def stubbed_bench(tmp_path, monkeypatch):
 
     monkeypatch.setattr(closed_loop, "step_pair", step_pair)
     monkeypatch.setattr(sys, "argv", ["loop"])
+    # main sets the corner for its runs; this puts it back after the test
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
     return scale
 
 
@@ -168,3 +172,21 @@ def test_bench_prints_the_wander_of_a_slipping_run(stubbed_bench, capsys, monkey
     assert figures["cycles_min"] == figures["cycles_max"] == 34
     assert "step_error_pct" not in figures
     assert "no step response" in output.err
+
+
+def test_wake_prints_the_first_error_from_the_held_point(stubbed_bench, capsys, monkeypatch, tmp_path):
+    from sim import closed_loop
+
+    def wake_run(folder, codes, cycles, held, parked, sequence):
+        assert (cycles, held, parked) == (11, 0.3, tmp_path / "pump_parked.txt")
+        table = wake_table(RECOVERY)
+        return dict(table, time=table["time"] + sequence.release - PERIOD - 50e-12)
+
+    monkeypatch.setattr(closed_loop, "wake_run", wake_run)
+    monkeypatch.setattr(sys, "argv", ["loop", "--wake", "11"])
+    assert loop.main() == 0
+    output = capsys.readouterr()
+    figures = printed(output.out)
+    assert figures["first_error_ps"] == pytest.approx(-735, abs=0.5)
+    assert (figures["settled"], figures["settle_cycles"]) == (1, 6)
+    assert "1 -735.0, 2 -400.0" in output.err
