@@ -18,7 +18,7 @@ Cw_ina ina 0 {cwire}
 Cw_inb inb 0 {cwire}
 
 * RESET AND CODES
-* rst falls 75 ps before an ina rising edge. The divider takes a release up to about 8 ps after that edge.
+* rst falls about 95 ps before an ina rising edge. The divider takes a release that falls 30 ps or more before it.
 Vsource_rst source_rst 0 pwl(0 0 0.9n 0 0.93n {vdd})
 Nmp_drive_rst rst source_rst vdd vdd pmos_lvt l=20n nfin=1
 Nmn_drive_rst rst source_rst 0 0 nmos_lvt l=20n nfin=1
@@ -51,45 +51,63 @@ let period_in = 250e-12
 
 * RATIO SWEEP, SEL = 0
 * Every run starts with uic, since ngspice finds no operating point for the block's dynamic nodes.
-* fb's first rising edge after reset is counted in input edges from the first ina edge after rst falls.
+* fb's first rising edge after reset is counted in input edges from the first ina edge after rst falls, and
+* its delay is taken from that edge.
 alter vm2 dc = 0
 alter vm1 dc = 0
 alter vm0 dc = 0
-tran 2p 6.8n 0 2p uic
+tran 2p 7.6n 0 2p uic
 meas tran fb_period trig v(fb) val=half td=1n rise=1 targ v(fb) val=half td=1n rise=2
 meas tran start trig v(ina) val=half td=0.93n rise=1 targ v(fb) val=half td=1n rise=1
 let value = 1e-6/fb_period
 set fb_m12 = "$&value"
-let value = floor(start/period_in + 0.5) + 1
+let value = floor(start/period_in) + 1
 set start_m12 = "$&value"
+let value = (start - floor(start/period_in)*period_in)*1e12
+set delay_m12 = "$&value"
 destroy all
 
 alter vm0 dc = $&vdd_level
-tran 2p 7.3n 0 2p uic
+tran 2p 8.1n 0 2p uic
 meas tran fb_period trig v(fb) val=half td=1n rise=1 targ v(fb) val=half td=1n rise=2
+meas tran start trig v(ina) val=half td=0.93n rise=1 targ v(fb) val=half td=1n rise=1
 let value = 1e-6/fb_period
 set fb_m13 = "$&value"
+let value = floor(start/period_in) + 1
+set start_m13 = "$&value"
+let value = (start - floor(start/period_in)*period_in)*1e12
+set delay_m13 = "$&value"
 destroy all
 
 alter vm1 dc = $&vdd_level
 alter vm0 dc = 0
-tran 2p 7.8n 0 2p uic
+tran 2p 8.6n 0 2p uic
 meas tran fb_period trig v(fb) val=half td=1n rise=1 targ v(fb) val=half td=1n rise=2
+meas tran start trig v(ina) val=half td=0.93n rise=1 targ v(fb) val=half td=1n rise=1
 let value = 1e-6/fb_period
 set fb_m14 = "$&value"
+let value = floor(start/period_in) + 1
+set start_m14 = "$&value"
+let value = (start - floor(start/period_in)*period_in)*1e12
+set delay_m14 = "$&value"
 destroy all
 
 alter vm0 dc = $&vdd_level
-tran 2p 8.3n 0 2p uic
+tran 2p 9.1n 0 2p uic
 meas tran fb_period trig v(fb) val=half td=1n rise=1 targ v(fb) val=half td=1n rise=2
+meas tran start trig v(ina) val=half td=0.93n rise=1 targ v(fb) val=half td=1n rise=1
 let value = 1e-6/fb_period
 set fb_m15 = "$&value"
+let value = floor(start/period_in) + 1
+set start_m15 = "$&value"
+let value = (start - floor(start/period_in)*period_in)*1e12
+set delay_m15 = "$&value"
 destroy all
 
 alter vm2 dc = $&vdd_level
 alter vm1 dc = 0
 alter vm0 dc = 0
-tran 2p 8.6n 0 2p uic
+tran 2p 9.6n 0 2p uic
 meas tran fb_period trig v(fb) val=half td=1n rise=1 targ v(fb) val=half td=1n rise=2
 meas tran start trig v(ina) val=half td=0.93n rise=1 targ v(fb) val=half td=1n rise=1
 meas tran cnt_period trig v(cnt_clk) val=half td=4n rise=1 targ v(cnt_clk) val=half td=4n rise=5
@@ -98,8 +116,10 @@ meas tran fb_edge_two trig at=0 targ v(fb) val=half td=1n rise=2
 meas tran supply avg i(vdut) from=fb_edge_one to=fb_edge_two
 let value = 1e-6/fb_period
 set fb_m16 = "$&value"
-let value = floor(start/period_in + 0.5) + 1
+let value = floor(start/period_in) + 1
 set start_m16 = "$&value"
+let value = (start - floor(start/period_in)*period_in)*1e12
+set delay_m16 = "$&value"
 let value = 4e-6/cnt_period
 set cnt = "$&value"
 let value = -supply*$&vdd_level*1e6
@@ -108,7 +128,7 @@ destroy all
 
 * INB PATH, SEL = 1, M = 16
 alter vsel dc = $&vdd_level
-tran 2p 9.5n 0 2p uic
+tran 2p 10.5n 0 2p uic
 meas tran fb_period trig v(fb) val=half td=1n rise=1 targ v(fb) val=half td=1n rise=2
 let value = 1e-6/fb_period
 set fb_sel1 = "$&value"
@@ -121,7 +141,15 @@ echo "fb_m16_mhz = $fb_m16"
 echo "cnt_mhz = $cnt"
 echo "power_uw = $power"
 echo "start_m12_edges = $start_m12"
+echo "start_m13_edges = $start_m13"
+echo "start_m14_edges = $start_m14"
+echo "start_m15_edges = $start_m15"
 echo "start_m16_edges = $start_m16"
+echo "start_m12_delay_ps = $delay_m12"
+echo "start_m13_delay_ps = $delay_m13"
+echo "start_m14_delay_ps = $delay_m14"
+echo "start_m15_delay_ps = $delay_m15"
+echo "start_m16_delay_ps = $delay_m16"
 echo "fb_sel1_m16_mhz = $fb_sel1"
 .endc
 .end

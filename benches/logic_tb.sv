@@ -142,6 +142,18 @@ module logic_tb;
   always @(dut.comparisons)
     if (dut.error_ps > 20.0 || dut.error_ps < -20.0) settled_after = cycle;
 
+  // fb's first rising edge after each release of the divider
+  real divider_released = -1.0;
+  real first_feedback = -1.0;
+
+  always @(negedge dut.div_rst) begin
+    divider_released = $realtime;
+    first_feedback = -1.0;
+  end
+
+  always @(posedge dut.fb)
+    if (divider_released >= 0.0 && first_feedback < 0.0) first_feedback = $realtime;
+
   // HELPERS
   task automatic check(input bit condition, input string what);
     if (!condition) begin
@@ -679,6 +691,7 @@ module logic_tb;
     real held;
     real release_time;
     real release_edge;
+    real first_cycles;
     power_on();
     wait_locked(1200, took);
     check(dut.locked, "no lock before standby");
@@ -703,6 +716,11 @@ module logic_tb;
     exit_cycle = took;
     wait_locked(600, took);
     check(dut.locked, "no relock after standby");
+    first_cycles = (first_feedback - release_time - dut.divm.delay_ps) * 1e-12 * dut.divider_frequency_hz;
+    check(first_feedback > release_time && first_cycles > dut.divm.first_count[dut.m] - 1.0
+          && first_cycles < dut.divm.first_count[dut.m] + 0.01,
+          $sformatf("fb's first edge %.3f input cycles after the release, first count %.0f", first_cycles,
+                    dut.divm.first_count[dut.m]));
     check(entries[SEARCH] == searches, "standby exit reran the band search");
     cycles(40);
     $display("figure relock_cycles = %0d", settled_after - exit_cycle);

@@ -14,7 +14,7 @@ from sim.block_decks import ModelError, OutOfRange, filter_values, header_parame
 from sim.divider import DividerError
 from sim.loop_analysis import Loop, LoopError
 from sim.noise_budget import NoiseError
-from sim.spice import SimulationError
+from sim.spice import ROOT, SimulationError, figures, run_deck
 from sim.waveform import WaveformError
 
 REFERENCE_HZ = decks.REFERENCE_HZ
@@ -26,13 +26,17 @@ NOISE_GRID = np.logspace(3, 9, 601)
 # The model's divider injection shift stays at its nominal value; its trim step is the transistors' own
 MODEL_INJECTION_SHIFT = 0.02
 
-# The VCO's decks and the seeds' pump decks run this many at a time; the divider, the ring's noise runs and the
-# detector go beside them. The faults stage leaves most cores to the few benches that it reruns, and there their
-# wall time sets the stage's.
+# The VCO's decks and the seeds' pump decks run this many at a time; the divider, the ring's noise runs, the
+# divm deck and the detector go beside them. The faults stage leaves most cores to the few benches that it
+# reruns, and there their wall time sets the stage's.
 WORKERS = 5
 
 # Standby of the relock case
 STANDBY_CYCLES = 5000
+
+# Restart phases of the ring out of standby, in VCO cycles, an eighth of divm's input cycle apart. The ring starts
+# from rest, so its phase at the release is not the locked one; the relock is the worst of the eight.
+RESTART_CYCLES = tuple(0.25 * step for step in range(8))
 
 # Reference cycles the model bench waits for the loop to close and then to lock; a run that has not locked by
 # then is printed past the time rows' limits
@@ -166,8 +170,42 @@ def noise_estimate(runs, parameters, loop, curve, voltage, pump_noise, detector_
     return frequency, shaped, total, noise_budget.jitter_seconds(frequency, total, carrier)
 
 
+# DIVIDE-BY-M START
+DIVM_DECK = ROOT / "benches" / "divm.sp"
+DIVM_INCLUDE = ".include ../blocks/divm.sp"
+
+
+def divm_start_run(folder):
+    """The divm block deck on the bench's own cells, for fb's first count after the release at each M."""
+    text = DIVM_DECK.read_text()
+    if DIVM_INCLUDE not in text:
+        raise ModelError(f"{DIVM_DECK.name} holds no '{DIVM_INCLUDE}' to point at the bench's cells")
+    deck = Path(folder) / "divm.cir"
+    deck.write_text(text.replace(DIVM_INCLUDE, ".include blocks.spice"))
+    return divm_start(figures(run_deck(deck, folder)))
+
+
+def divm_start(found, input_period_ps=250.0):
+    """The model's first count at each m and its edge delay, the mean over M, from the deck's figures."""
+    settings, delays = {}, []
+    for m in range(5):
+        ratio = 12 + m
+        count, delay = found.get(f"start_m{ratio}_edges"), found.get(f"start_m{ratio}_delay_ps")
+        if count is None or delay is None:
+            raise ModelError(f"the divm deck gives no first count or delay at M = {ratio}")
+        if count != round(count) or not 1 <= count <= 2 * ratio:
+            raise ModelError(f"the divm deck's first count at M = {ratio} is {count:g}, not a count of edges")
+        if not 0 <= delay < input_period_ps:
+            raise ModelError(f"the divm deck's edge delay at M = {ratio} is {delay:g} ps, outside an input cycle")
+        settings[f"divm_first_m{m}"] = int(count)
+        delays.append(delay)
+    settings["divm_delay_ps"] = float(np.mean(delays))
+    return settings
+
+
 # MODEL RUNS
-def model_settings(parameters, passive, codes, currents, noise_code, leakage, pulse, chirp, vco_settings):
+def model_settings(parameters, passive, codes, currents, noise_code, leakage, pulse, chirp, vco_settings,
+                   divm_settings):
     """The real-number model's parameters from the block measurements."""
     up, down = currents[(noise_code, 1)]
     code_currents = [sum(currents[(code, 1)]) / 2 for code in codes]
@@ -183,6 +221,7 @@ def model_settings(parameters, passive, codes, currents, noise_code, leakage, pu
                 "ilfd_lock_share": chirp["half_range"],
                 "ilfd_trim_step": chirp["trim_step"], "ilfd_injection_shift": MODEL_INJECTION_SHIFT}
     settings.update(vco_settings)
+    settings.update(divm_settings)
 
     # The model's divider centres where the chirp found it at its trim
     carrier = NOISE_RATIO * REFERENCE_HZ
@@ -193,33 +232,41 @@ def model_settings(parameters, passive, codes, currents, noise_code, leakage, pu
 
 
 def model_runs(folder, settings, workers=1):
-    """Cold start and relock of the model at each divide ratio, and its cold start with one band step forced in
-    the reach check. The forced step is a budget figure, so its run's failures are reported apart and void only
-    its own figure. The runs go workers at a time."""
+    """Cold start and relock of the model at each divide ratio, the relock again at each restart phase of the
+    ring, and the cold start with one band step forced in the reach check. The forced step is a budget figure, so
+    its run's failures are reported apart and void only its own figure. The runs go workers at a time."""
     logic.compile_bench(folder, "model_tb", logic.MODELS + [MODEL_BENCH], "model_tb.vvp")
     arguments = [f"+{name}={value:.6g}" for name, value in settings.items()]
     arguments += [f"+standby_cycles={STANDBY_CYCLES}", f"+lock_wait_cycles={LOCK_WAIT_CYCLES}"]
-    runs = [(ratio, extra) for ratio in RATIOS for extra in ([], ["+band_step=1"])]
+    runs = [(ratio, 0, True) for ratio in RATIOS]
+    runs += [(ratio, restart, False) for ratio in RATIOS for restart in range(len(RESTART_CYCLES))]
 
     def run(case):
-        ratio, extra = case
+        ratio, restart, step = case
         m = ratio // 2 - 12
-        return logic.simulate(folder, "model_tb.vvp", arguments + [f"+m={m}"] + extra,
-                              f"model_m{m}{'_step' if extra else ''}.log")
+        extra = ["+band_step=1"] if step else [f"+vco_restart_cycles={RESTART_CYCLES[restart]:g}"]
+        suffix = "_step" if step else (f"_restart{restart}" if restart else "")
+        return logic.simulate(folder, "model_tb.vvp", arguments + [f"+m={m}"] + extra, f"model_m{m}{suffix}.log")
 
-    results, stepped = {}, {}
-    for (ratio, extra), log in zip(runs, in_order(run, runs, workers)):
-        kept = stepped if extra else results
-        kept[ratio] = logic.parse_case(f"model_m{ratio // 2 - 12}", log)
+    results, stepped, restarted = {}, {}, {}
+    for (ratio, restart, step), log in zip(runs, in_order(run, runs, workers)):
+        record = logic.parse_case(f"model_m{ratio // 2 - 12}", log)
+        if step:
+            stepped[ratio] = record
+        elif restart:
+            restarted[(ratio, restart)] = record
+        else:
+            results[ratio] = record
 
         # A loop that runs away trips an assertion at every step, so the first stands for the rest
         failed = logic.failed_checks(log)
         assertions = [line for line in failed if line.startswith("ERROR")]
+        where = " with a band step" if step else (f" from restart {restart}" if restart else "")
         for line in [line for line in failed if not line.startswith("ERROR")] + assertions[:1]:
-            print(f"model N = {ratio}{' with a band step' if extra else ''}: {line}", file=sys.stderr)
-        if extra and (kept[ratio][0] or "cold_start_band_step_us" not in kept[ratio][1]):
+            print(f"model N = {ratio}{where}: {line}", file=sys.stderr)
+        if step and (record[0] or "cold_start_band_step_us" not in record[1]):
             print(f"model N = {ratio}: no forced band step figure, {step_reason(failed)}", file=sys.stderr)
-    return results, stepped
+    return results, stepped, restarted
 
 
 OUTSIDE_FIT = re.compile(r"vco: vctrl (-?[\d.]+) V outside the fitted range")
@@ -237,27 +284,32 @@ def step_reason(failed):
     return "; ".join(checks) or "the run printed no figure"
 
 
-def worst_times(results):
-    """Longest of each time over the ratios, with its ratio. A run that failed a check or did not settle gets a
-    time past any limit, the time its phase ran plus the bench's lock wait; a run that gives neither is an
-    error."""
+def worst_times(results, restarted=None):
+    """Longest of each time over the ratios, with its ratio and restart phase: the cold start over the runs of
+    results, keyed by ratio, and the relock over those and the runs of restarted, keyed by ratio and restart. A run
+    that failed a check or did not settle gets a time past any limit, the time its phase ran plus the bench's lock
+    wait; a run that gives neither is an error."""
+    runs = {(ratio, 0): record for ratio, record in results.items()}
+    every = {**runs, **(restarted or {})}
     worst = {}
-    for name, watch in (("cold_start_us", "cold_start_watch_us"), ("relock_ns", "relock_watch_ns")):
+    for name, watch, judged in (("cold_start_us", "cold_start_watch_us", runs),
+                                ("relock_ns", "relock_watch_ns", every)):
         values = []
-        for ratio, (failures, figures) in results.items():
+        for (ratio, restart), (failures, figures) in judged.items():
+            where = f"N = {ratio}" + (f" from restart {restart}" if restart else "")
             if not failures and name in figures:
-                values.append((figures[name], ratio))
+                values.append((figures[name], (ratio, restart)))
                 continue
             if watch not in figures:
-                raise ModelError(f"the model run at N = {ratio} gives neither {name} nor {watch}")
+                raise ModelError(f"the model run at {where} gives neither {name} nor {watch}")
             wait = LOCK_WAIT_CYCLES * REFERENCE_PERIOD * (1e6 if name.endswith("_us") else 1e9)
-            values.append((figures[watch] + wait, ratio))
+            values.append((figures[watch] + wait, (ratio, restart)))
             unit = name.rsplit("_", 1)[1]
-            print(f"model N = {ratio}: {failures} failed checks, so {name} is the {figures[watch]:.4g} {unit} the "
+            print(f"model {where}: {failures} failed checks, so {name} is the {figures[watch]:.4g} {unit} the "
                   f"run watched plus the {wait:.4g} {unit} lock wait", file=sys.stderr)
         if not values:
             raise ModelError("no model runs")
-        worst[name] = max(values)
+        worst[name] = max(values, key=lambda value: value[0])
     return worst
 
 
@@ -321,9 +373,10 @@ def main():
             print(f"model: the VCO fit misses the points past the window by {past_error * 100:.2f}%, not under a "
                   f"band step, so the model's range stays the window's", file=sys.stderr)
 
-        # DIVIDER AND RING NOISE, BESIDE THE PUMP
-        # Neither needs the pump, so they run on a thread of their own while the pump's decks run
-        with ThreadPoolExecutor(max_workers=2) as beside:
+        # DIVIDERS AND RING NOISE, BESIDE THE PUMP
+        # None needs the pump, so they run on threads of their own while the pump's decks run
+        with ThreadPoolExecutor(max_workers=3) as beside:
+            divm_start_figures = beside.submit(divm_start_run, folder)
             divider_and_ring = beside.submit(
                 lambda: (divider.divider_trim_run(folder, vdd, noise_band, noise_voltage, NOISE_RATIO * REFERENCE_HZ),
                          ring_noise_runs(folder, netlist, parameters, noise_curve, noise_voltage)))
@@ -344,6 +397,7 @@ def main():
                                pump_voltages, arguments.workers)
             pulses = detector_pulses.result()
             chirp, ring_runs = divider_and_ring.result()
+            divm_settings = divm_start_figures.result()
         seed_leakage = {seed: figures["leakage_a"] for seed, figures in seeds.items()}
         up_down, up_down_place = up_down_worst(seeds, pump_voltages)
 
@@ -370,9 +424,9 @@ def main():
 
         # COLD START AND RELOCK ON THE MODEL
         settings = model_settings(parameters, passive, codes, currents, noise_code, relock_leakage, pulse, chirp,
-                                  vco_settings)
-        model, stepped = model_runs(folder, settings, arguments.workers)
-        times = worst_times(model)
+                                  vco_settings, divm_settings)
+        model, stepped, restarted = model_runs(folder, settings, arguments.workers)
+        times = worst_times(model, restarted)
         step_times = {ratio: figures["cold_start_band_step_us"] for ratio, (failures, figures) in stepped.items()
                       if not failures and "cold_start_band_step_us" in figures}
     except OutOfRange as error:
@@ -437,6 +491,9 @@ def main():
         for name in ("cold_start_us", "relock_ns", "band", "trim", "standby_droop_mv"):
             if name in figures:
                 results[f"n{ratio}_{name}"] = figures[name]
+    for (ratio, restart), (failures, figures) in restarted.items():
+        if "relock_ns" in figures:
+            results[f"n{ratio}_restart{restart}_relock_ns"] = figures["relock_ns"]
     for ratio, value in step_times.items():
         results[f"n{ratio}_cold_start_band_step_us"] = value
     if step_times:
@@ -453,8 +510,10 @@ def main():
     print(f"phase_margin_deg = {worst['margin'][2]:.3f}")
     # An estimate from sensitivities and device noise: ngspice's devices are silent in transient
     print(f"jitter_ps = {jitter * 1e12:.4f}")
-    for name, (value, ratio) in times.items():
+    for name, (value, (ratio, restart)) in times.items():
         print(f"{name} = {value:.4f}")
+        restarted_by = f", the ring restarting {RESTART_CYCLES[restart]:g} VCO cycles on" if restart else ""
+        print(f"longest {name} at N = {ratio}{restarted_by}", file=sys.stderr)
     seed, code, voltage = up_down_place
     print(f"worst up against down at seed {seed}, code {code}, vctrl {voltage:.3f} V", file=sys.stderr)
     print(f"lowest bandwidth at {worst['lowest'][0]}, highest at {worst['highest'][0]}, "

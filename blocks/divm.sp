@@ -16,16 +16,23 @@ Cw_selected selected vss {cwire}
 Cw_clock_bar clock_bar vss {cwire}
 Cw_clock clock vss {cwire}
 
+* RESET
+Nmp_rst_bar rst_bar rst vdd vdd pmos_lvt l=20n nfin=1
+Nmn_rst_bar rst_bar rst vss vss nmos_lvt l=20n nfin=1
+Cw_rst_bar rst_bar vss {cwire}
+
 * PRESCALER, DIVIDE BY 3 OR 4
-* Next a = not(b or rst), next b = a and not(b and div3), so ab steps 00, 10, 11 and visits 01 only when div3 is low.
-* rst clears a on the next input edge and b on the one after, and pulls both low directly while the input rests low.
-Nmp_a_rst a_p1 rst vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins on every node clocked at 4 GHz, for ss
-Nmp_a_in a_p2 b a_p1 vdd pmos_lvt l=20n nfin=2
-Nmp_a_clock a_x clock a_p2 vdd pmos_lvt l=20n nfin=2
-Nmn_a_in a_x b vss vss nmos_lvt l=20n nfin=2
-Nmn_a_rst a_x rst vss vss nmos_lvt l=20n nfin=2
+* Next a = not b or rst, next b = a and not rst and not(b and div3), so ab steps 00, 10, 11 and visits 01 only
+* when div3 is low.
+* rst holds ab at 10, the state just after a rises, so the counter's first a edge comes a whole prescaler cycle
+* after the release and fb's first count is M. rst also pulls a high directly while the input rests.
+Nmp_a_in a_p1 b vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins on every node clocked at 4 GHz, for ss
+Nmp_a_rst a_p1 rst_bar vdd vdd pmos_lvt l=20n nfin=2
+Nmp_a_clock a_x clock a_p1 vdd pmos_lvt l=20n nfin=2
+Nmn_a_in a_x b a_n1 vss nmos_lvt l=20n nfin=3 $ 3 fins each, two in series
+Nmn_a_run a_n1 rst_bar vss vss nmos_lvt l=20n nfin=3
 Cw_a_p1 a_p1 vss {cwire}
-Cw_a_p2 a_p2 vss {cwire}
+Cw_a_n1 a_n1 vss {cwire}
 Cw_a_x a_x vss {cwire}
 Nmp_a_pre a_y clock vdd vdd pmos_lvt l=20n nfin=2
 Nmn_a_eval a_y a_x a_s2 vss nmos_lvt l=20n nfin=2
@@ -36,11 +43,14 @@ Nmn_a_out_clock a_s3 clock vss vss nmos_lvt l=20n nfin=2
 Cw_a_y a_y vss {cwire}
 Cw_a_s2 a_s2 vss {cwire}
 Cw_a_s3 a_s3 vss {cwire}
-Nmn_a_rst_hold a rst vss vss nmos_lvt l=20n nfin=1
+Nmp_a_rst_hold a rst_bar vdd vdd pmos_lvt l=20n nfin=1
 Cw_a a vss {cwire}
-Nmp_a_bar a_bar a vdd vdd pmos_lvt l=20n nfin=2
-Nmn_a_bar a_bar a vss vss nmos_lvt l=20n nfin=2
+Nmp_a_bar a_bar a vdd vdd pmos_lvt l=20n nfin=2 $ a_bar = not(a and not rst) holds b low in reset
+Nmp_a_bar_rst a_bar rst_bar vdd vdd pmos_lvt l=20n nfin=1
+Nmn_a_bar_run a_bar rst_bar a_bar_n1 vss nmos_lvt l=20n nfin=4 $ 4 fins each, two in series
+Nmn_a_bar a_bar_n1 a vss vss nmos_lvt l=20n nfin=4 $ a at the foot, so the release's edge on a_bar does not pull a down
 Cw_a_bar a_bar vss {cwire}
+Cw_a_bar_n1 a_bar_n1 vss {cwire}
 Nmp_b_in b_p1 a_bar vdd vdd pmos_lvt l=20n nfin=2
 Nmp_b_hold b_p2 b b_p1 vdd pmos_lvt l=20n nfin=2
 Nmp_b_mode b_p2 div3 b_p1 vdd pmos_lvt l=20n nfin=2
@@ -65,15 +75,18 @@ Nmn_b_rst_hold b rst vss vss nmos_lvt l=20n nfin=1
 Cw_b b vss {cwire}
 
 * COUNTER, DIVIDE BY 4 ON A
-* Johnson states cd: 00, 10, 11, 01. a stops while rst is high, so rst pulls c and d low directly.
+* Johnson states cd: 00, 10, 11, 01. a rests high while rst is high, so rst pulls each first stage low and each
+* second stage high, and the output stage holds c and d low without a fight; rst also pulls c and d low directly.
 Nmp_c_in c_p1 d vdd vdd pmos_lvt l=20n nfin=1 $ one fin at a quarter of the input rate
 Nmp_c_clock c_x a c_p1 vdd pmos_lvt l=20n nfin=1
 Nmn_c_in c_x d vss vss nmos_lvt l=20n nfin=1
+Nmn_c_rst_x c_x rst vss vss nmos_lvt l=20n nfin=1
 Cw_c_p1 c_p1 vss {cwire}
 Cw_c_x c_x vss {cwire}
 Nmp_c_pre c_y a vdd vdd pmos_lvt l=20n nfin=1
 Nmn_c_eval c_y c_x c_s2 vss nmos_lvt l=20n nfin=1
 Nmn_c_eval_clock c_s2 a vss vss nmos_lvt l=20n nfin=1
+Nmp_c_rst_y c_y rst_bar vdd vdd pmos_lvt l=20n nfin=1
 Nmp_c_out c c_y vdd vdd pmos_lvt l=20n nfin=1
 Nmn_c_out c c_y c_s3 vss nmos_lvt l=20n nfin=1
 Nmn_c_out_clock c_s3 a vss vss nmos_lvt l=20n nfin=1
@@ -88,11 +101,13 @@ Cw_c_bar c_bar vss {cwire}
 Nmp_d_in d_p1 c_bar vdd vdd pmos_lvt l=20n nfin=1
 Nmp_d_clock d_x a d_p1 vdd pmos_lvt l=20n nfin=1
 Nmn_d_in d_x c_bar vss vss nmos_lvt l=20n nfin=1
+Nmn_d_rst_x d_x rst vss vss nmos_lvt l=20n nfin=1
 Cw_d_p1 d_p1 vss {cwire}
 Cw_d_x d_x vss {cwire}
 Nmp_d_pre d_y a vdd vdd pmos_lvt l=20n nfin=1
 Nmn_d_eval d_y d_x d_s2 vss nmos_lvt l=20n nfin=1
 Nmn_d_eval_clock d_s2 a vss vss nmos_lvt l=20n nfin=1
+Nmp_d_rst_y d_y rst_bar vdd vdd pmos_lvt l=20n nfin=1
 Nmp_d_out d d_y vdd vdd pmos_lvt l=20n nfin=1
 Nmn_d_out d d_y d_s3 vss nmos_lvt l=20n nfin=1
 Nmn_d_out_clock d_s3 a vss vss nmos_lvt l=20n nfin=1
@@ -124,8 +139,17 @@ Cw_mode_p1 mode_p1 vss {cwire}
 Cw_mode_p2 mode_p2 vss {cwire}
 
 * OUTPUT
-Nmp_fb fb d vdd vdd pmos_lvt l=20n nfin=2 $ rises as d falls, on entering state 00
-Nmn_fb fb d vss vss nmos_lvt l=20n nfin=2
+* fb rises as d falls, on entering state 00. Two long-channel inverters put it about 145 ps after its input
+* edge, so that out of standby its first edge lies from about half an input cycle early to half a cycle late
+* against the reference, wherever the ring restarts; in lock the loop takes the delay out.
+Nmp_fb_late_a late_a d vdd vdd pmos_lvt l=200n nfin=1
+Nmn_fb_late_a late_a d vss vss nmos_lvt l=200n nfin=1
+Nmp_fb_late_b late_b late_a vdd vdd pmos_lvt l=200n nfin=1
+Nmn_fb_late_b late_b late_a vss vss nmos_lvt l=200n nfin=1
+Cw_late_a late_a vss {cwire}
+Cw_late_b late_b vss {cwire}
+Nmp_fb fb late_b vdd vdd pmos_lvt l=20n nfin=2
+Nmn_fb fb late_b vss vss nmos_lvt l=20n nfin=2
 
 * COUNTER CLOCK, DIVIDE BY 4
 Nmp_half_in half_p1 half vdd vdd pmos_lvt l=20n nfin=2

@@ -349,3 +349,8 @@ Review of the pump over mismatch and of the plan for the fractional mode
      - Set the ring's current by the replica's voltage over the resistor alone; centre the divider again.
      - ``signoff run signoff/passives.toml``: tuning and model rows at both points (design notes, Passives
        against transistors); lk's delays carry no resistor.
+   * - DR43
+     - divm's first count after div_rst was M-2 or M-3, so fb came up to 0.78 ns early.
+     - Blocks relock
+     - Reset parks the prescaler past the counter's edge; fb runs 145 ps late.
+     - Met on the model bench (design notes, Relock out of standby).

@@ -12,10 +12,19 @@ module divm_model (
     output logic       cnt_clk,
     output real        input_cycles
 );
+  import model_settings::*;
+
+  // PARAMETERS
+  // fb's first rising edge comes on the first_count-th input edge after the release, and every edge delay_ps
+  // after its input edge, as the block deck measures them
+  real first_count[5];
+  real delay_ps;
+
   // STATE
   real input_hz = 0.0;
   real step_time;
-  real release_cycles = 0.0;
+  real release_edge = 0.0;
+  real origin;
   real end_cycles;
   real ratio;
   real first;
@@ -23,14 +32,16 @@ module divm_model (
   int  violations = 0;
 
   initial begin
+    for (int k = 0; k < 5; k++) first_count[k] = setting($sformatf("divm_first_m%0d", k), 12.0 + k);
+    delay_ps = setting("divm_delay_ps", 40.0);
     fb = 1'b0;
     cnt_clk = 1'b0;
     input_cycles = 0.0;
     step_time = 0.0;
   end
 
-  // The reset's release counts from the exact input phase at that moment
-  always @(negedge div_rst) release_cycles = input_cycles + input_hz * ($realtime - step_time) * 1e-12;
+  // The release counts input edges from the first whole input cycle after it
+  always @(negedge div_rst) release_edge = $ceil(input_cycles + input_hz * ($realtime - step_time) * 1e-12);
   always @(posedge div_rst) fb = 1'b0;
 
   // STEP
@@ -54,12 +65,13 @@ module divm_model (
         cnt_clk <= #((2.0 * crossing - input_cycles) / input_hz * 1e12) (int'(crossing) % 2 != 0);
     end
 
-    // Feedback edges: rising at whole multiples of M after the release
+    // Feedback edges: rising at the first count, then every M input cycles
     if (input_hz > 0.0 && !div_rst) begin
-      first = $floor(2.0 * (input_cycles - release_cycles) / ratio) + 1.0;
-      last = $floor(2.0 * (end_cycles - release_cycles) / ratio);
+      origin = release_edge + first_count[m] - 1.0 - ratio;
+      first = $floor(2.0 * (input_cycles - origin) / ratio) + 1.0;
+      last = $floor(2.0 * (end_cycles - origin) / ratio);
       for (real crossing = first; crossing <= last; crossing = crossing + 1.0)
-        fb <= #((release_cycles + crossing * ratio / 2.0 - input_cycles) / input_hz * 1e12)
+        fb <= #((origin + crossing * ratio / 2.0 - input_cycles) / input_hz * 1e12 + delay_ps)
               (crossing >= 2.0 && int'(crossing) % 2 == 0);
     end
   end

@@ -22,6 +22,7 @@ module vco_model (
   real window_low;
   real window_high;
   real fit_margin;
+  real restart_cycles;
   int  violations = 0;
 
   initial begin
@@ -34,6 +35,7 @@ module vco_model (
     window_low = setting("window_low_v", 0.15);
     window_high = vdd - setting("window_high_margin_v", 0.15);
     fit_margin = setting("vco_fit_margin_v", 0.1);
+    restart_cycles = setting("vco_restart_cycles", 0.0);
     curve_hz = 0.0;
     frequency_hz = 0.0;
     phase = 0.0;
@@ -65,6 +67,9 @@ module vco_model (
     curve_hz = fastest_hz * (1.0 + drift) / ((1.0 + band_step) ** band)
                * (1.0 + gain * offset + curvature * offset * offset);
     phase = phase + frequency_hz * step_s;
+
+    // The ring starts from rest at each enable, so it keeps no phase through standby
+    if (en && frequency_hz == 0.0) phase = phase + restart_cycles;
     frequency_hz = en ? curve_hz : 0.0;
   end
 

@@ -290,7 +290,7 @@ def test_garbled_filter_fails():
 def test_worst_times_in_either_order(order):
     runs = {24: (0, {"cold_start_us": 1.6, "relock_ns": 40.0}), 32: (0, {"cold_start_us": 1.5, "relock_ns": 90.0})}
     worst = model.worst_times({ratio: runs[ratio] for ratio in order})
-    assert worst == {"cold_start_us": (1.6, 24), "relock_ns": (90.0, 32)}
+    assert worst == {"cold_start_us": (1.6, (24, 0)), "relock_ns": (90.0, (32, 0))}
 
 
 def test_failed_ratio_gives_a_time_past_the_limits():
@@ -298,8 +298,31 @@ def test_failed_ratio_gives_a_time_past_the_limits():
     runs = {24: (1, {"cold_start_us": 1.6, "cold_start_watch_us": 2.0, "relock_ns": 40.0, "relock_watch_ns": 1250.0}),
             32: (0, {"cold_start_us": 1.5, "cold_start_watch_us": 2.7, "relock_ns": 90.0, "relock_watch_ns": 1300.0})}
     worst = model.worst_times(runs)
-    assert worst == {"cold_start_us": (pytest.approx(2.0 + wait_us), 24),
-                     "relock_ns": (pytest.approx(1250.0 + wait_us * 1e3), 24)}
+    assert worst == {"cold_start_us": (pytest.approx(2.0 + wait_us), (24, 0)),
+                     "relock_ns": (pytest.approx(1250.0 + wait_us * 1e3), (24, 0))}
+
+
+@pytest.mark.parametrize("order", [(1, 5), (5, 1)])
+def test_relock_is_the_worst_restart_in_either_order(order):
+    runs = {24: (0, {"cold_start_us": 1.6, "relock_ns": 46.0}), 32: (0, {"cold_start_us": 1.5, "relock_ns": 46.0})}
+    restarts = {(32, 1): (0, {"cold_start_us": 2.9, "relock_ns": 58.0}),
+                (24, 5): (0, {"cold_start_us": 2.8, "relock_ns": 150.0})}
+    keys = sorted(restarts, key=lambda key: order.index(key[1]))
+    worst = model.worst_times(runs, {key: restarts[key] for key in keys})
+    assert worst == {"cold_start_us": (1.6, (24, 0)), "relock_ns": (150.0, (24, 5))}
+
+
+def test_failed_restart_gives_a_relock_past_the_limit():
+    wait_ns = model.LOCK_WAIT_CYCLES * decks.REFERENCE_PERIOD * 1e9
+    runs = {24: (0, {"cold_start_us": 1.6, "relock_ns": 46.0})}
+    restarts = {(24, 3): (1, {"cold_start_us": 1.6, "relock_watch_ns": 1200.0})}
+    assert model.worst_times(runs, restarts)["relock_ns"] == (pytest.approx(1200.0 + wait_ns), (24, 3))
+
+
+def test_restart_phases_step_an_eighth_of_the_divider_input():
+    # One divm input cycle is two VCO cycles
+    assert len(model.RESTART_CYCLES) == 8 and model.RESTART_CYCLES[0] == 0.0
+    assert np.diff(model.RESTART_CYCLES) == pytest.approx(np.full(7, 2.0 / 8))
 
 
 def run_record(name):
@@ -316,7 +339,7 @@ def test_record_that_never_locked_starts_past_3_us():
 
 def test_locked_record_gives_its_times():
     worst = model.worst_times({24: run_record("model_locked.log")})
-    assert worst == {"cold_start_us": (1.71, 24), "relock_ns": (46.0, 24)}
+    assert worst == {"cold_start_us": (1.71, (24, 0)), "relock_ns": (46.0, (24, 0))}
 
 
 def test_record_without_a_watch_fails():
@@ -900,3 +923,48 @@ def test_kick_run_that_vanishes_at_every_limit_fails(tmp_path, monkeypatch):
     with pytest.raises(SimulationError):
         oscillator.kick_run(tmp_path, 0.7, 4, 0.45, 125e-12, 1e-16, np.array([1.5e-9]), ["a1"])
     assert limits == ["1e-12", "8e-13"]
+
+
+# DIVIDE-BY-M START
+def divm_figures(counts=(12, 13, 14, 15, 16), delays=(40.0, 42.0, 44.0, 46.0, 48.0)):
+    found = {}
+    for ratio, count, delay in zip(range(12, 17), counts, delays):
+        found[f"start_m{ratio}_edges"] = count
+        found[f"start_m{ratio}_delay_ps"] = delay
+    return found
+
+
+def test_divm_start_takes_each_count_and_the_mean_delay():
+    settings = model.divm_start(divm_figures(counts=(10, 11, 12, 13, 13)))
+    assert [settings[f"divm_first_m{m}"] for m in range(5)] == [10, 11, 12, 13, 13]
+    assert settings["divm_delay_ps"] == pytest.approx(44.0)
+
+
+def test_divm_start_without_a_count_fails():
+    found = divm_figures()
+    del found["start_m14_edges"]
+    with pytest.raises(block_decks.ModelError, match="M = 14"):
+        model.divm_start(found)
+
+
+@pytest.mark.parametrize("count, delay", [(12.5, 40.0), (0, 40.0), (12, -3.0), (12, 260.0)])
+def test_divm_start_garbled_fails(count, delay):
+    found = divm_figures()
+    found["start_m12_edges"], found["start_m12_delay_ps"] = count, delay
+    with pytest.raises(block_decks.ModelError, match="M = 12"):
+        model.divm_start(found)
+
+
+def test_divm_deck_prints_every_start_and_points_at_the_cells():
+    text = model.DIVM_DECK.read_text()
+    assert model.DIVM_INCLUDE in text
+    for ratio in range(12, 17):
+        assert f'echo "start_m{ratio}_edges = ' in text and f'echo "start_m{ratio}_delay_ps = ' in text
+
+
+def test_divm_deck_without_its_include_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "divm.sp"
+    deck.write_text(model.DIVM_DECK.read_text().replace(model.DIVM_INCLUDE, ".include elsewhere.sp"))
+    monkeypatch.setattr(model, "DIVM_DECK", deck)
+    with pytest.raises(block_decks.ModelError, match="include"):
+        model.divm_start_run(tmp_path)

@@ -141,8 +141,9 @@ before a change were kept where the change could not touch their figures:
   lk reads 1 at 150 ps of phase error and 0 at 350 ps either way at every crossing, on delays whose
   capacitors were nmos gates (failure notes, lk threshold); the present delays carry no resistor and read as
   they should at all seven points (design notes, Passives against transistors).
-- **divm.** Every ratio from 12 to 16 divides exactly at every crossing, fb starts on the same input edge
-  after reset, and the counter clock runs at a quarter of the input.
+- **divm.** Every ratio from 12 to 16 divides exactly at every crossing, fb's first edge after the release
+  comes on the M-th input edge, and the counter clock runs at a quarter of the input. fb's delay after its
+  input edge runs from 111 ps at fast_cold to 198 ps at slow_hot, 145 ps at typical.
 - **cp.** Code 0 and code 15 give 33.2 and 91.9 uA at mid-window at typical, from 27.1 and 73.5 uA at
   slow_hot to 43.5 and 120.8 uA at fast_cold: the bias's stand-in is 10 uA times vdd / 0.7 V over the
   resistor spread. Up and down match within 0.6% at mid-window. Every preset settles within 2 mV of its
@@ -175,8 +176,8 @@ before a change were kept where the change could not touch their figures:
 ### At the passives crossings
 
 The block decks ran once at slow_cold_passives_low and fast_hot_passives_high (`make crossing-run-DECK.POINT`,
-schematic). The vco and pfd decks ran again on the present blocks; the others ran on the blocks before the
-ring's set point, the divider's steady devices and lk's delays changed, and are not rerun:
+schematic). The vco, pfd and divm decks ran again on the present blocks; the others ran on the blocks before
+the ring's set point, the divider's steady devices and lk's delays changed, and are not rerun:
 
 - **vco.** Band 4 spans 10.39 to 11.17 GHz at slow_cold_passives_low, with vring 0.487 V at mid-window and Kvco
   2.12 GHz/V, and 5.10 to 6.93 GHz at fast_hot_passives_high, with vring 0.342 V and Kvco 4.20 GHz/V
@@ -186,9 +187,10 @@ ring's set point, the divider's steady devices and lk's delays changed, and are 
 - **chkdiv.** Every window works at both points. At slow_cold_passives_low the deck's setting runs the divider
   free at 1.99 GHz, so it checks the divider at 3.97 GHz, outside 6.0 to 8.0 GHz, as on the centred divider
   elsewhere (pending list, crossings); at fast_hot_passives_high it checks at 7.95 GHz.
-- **ilfd, divm, outbuf, bias, junction.** Each ran and read as at the other crossings: the trim is monotonic
-  (steps 4.6 to 8.9%), every ratio divides exactly, the buffer's edges are 15 to 16 ps, and the bias gives
-  9.0 to 11.8 uA.
+- **divm.** Every ratio divides exactly and fb's first edge comes on the M-th input edge at both points; fb's
+  delay after its input edge is 152 and 145 ps (`python3 -m sim.deck benches/divm.sp --corner C`).
+- **ilfd, outbuf, bias, junction.** Each ran and read as at the other crossings: the trim is monotonic (steps
+  4.6 to 8.9%), the buffer's edges are 15 to 16 ps, and the bias gives 9.0 to 11.8 uA.
 - **cp.** Code 0 gives 38.4 and 28.7 uA at mid-window, against 32.5 uA at tt, and up and down match within
   0.3%. After a cold start both currents settle within 0.03% by 32 ns at both points, as at tt, where the
   present pump is 213% off at 9 ns (613 and 457% at fast_hot_passives_high); the cold-start figures in the cp
@@ -232,9 +234,14 @@ Run: `python3 -m sim.deck benches/divm.sp --corner C`, schematic.
 | `fb_m15_mhz` | 266.7 | 266.7 | 266.7 | 266.7 | 266.7 |
 | `fb_m16_mhz` | 250 | 250 | 250 | 250 | 250 |
 | `cnt_mhz` | 1000 | 1000 | 1000 | 1000 | 1000 |
-| `power_uw` | 10.78 | 10.45 | 9.929 | 12.98 | 12.06 |
-| `start_m12_edges` | 10 | 10 | 10 | 10 | 10 |
-| `start_m16_edges` | 13 | 13 | 13 | 13 | 13 |
+| `power_uw` | 11.23 | 10.94 | 10.23 | 13.64 | 12.5 |
+| `start_m12_edges` | 12 | 12 | 12 | 12 | 12 |
+| `start_m13_edges` | 13 | 13 | 13 | 13 | 13 |
+| `start_m14_edges` | 14 | 14 | 14 | 14 | 14 |
+| `start_m15_edges` | 15 | 15 | 15 | 15 | 15 |
+| `start_m16_edges` | 16 | 16 | 16 | 16 | 16 |
+| `start_m12_delay_ps` | 145.2 | 127 | 197.6 | 110.7 | 160 |
+| `start_m16_delay_ps` | 144.7 | 126.6 | 197 | 110.2 | 159.4 |
 | `fb_sel1_m16_mhz` | 218.8 | 218.8 | 218.8 | 218.8 | 218.8 |
 
 ### cp

@@ -15,10 +15,10 @@ transistor loop showed the plan wrong. Figures name their run; every figure here
 | vco | 80 | three pseudo-differential stages of 40 nm devices on vring; 15 thermometer band elements a stage, each a capacitor, switch and capacitor between the stage's outputs; each output's first stage is fed through 5 fF and held at its switching point by 100 kohm, so it switches at any swing of the ring |
 | ilfd | 197 | two-stage differential ring on vdiv, each main device six 2-fin instances and each latch device two 4-fin instances; each tail takes a NOR of the VCO's output and inj_off, so injection stops at its entry, beside a 3-fin steady device gated by vdiv; band elements like the VCO's, a quarter of each in pmos capacitors on the ring nodes; a binary trim of pmos capacitors (10, 20 and 40 fins a ring node); output buffers skewed to a 5-fin nmos and a 1-fin pmos |
 | chkdiv | 76 | TSPC divide-by-2 from the VCO, clock-gated by chk_en; two samplers on i and q, each followed by a sticky flag that sets once its sample has been seen high and low since coh_clr fell |
-| divm | 94 | input select, TSPC divide-by-3/4 prescaler, Johnson divide-by-4 counter; M = 12 + m; a separate divide-by-4 gives cnt_clk |
+| divm | 102 | input select, TSPC divide-by-3/4 prescaler, Johnson divide-by-4 counter; M = 12 + m; reset holds the prescaler in the state after the counter's clock edge, so fb's first count after the release is M; two long-channel inverters put fb about 145 ps after its input edge; a separate divide-by-4 gives cnt_clk |
 | outbuf | 12 | inverter chain of 3, 16 and 60 p fins into the 60 fF spine; an equal dummy input on inb |
 
-The whole transistor deck holds 852 devices.
+The whole transistor deck holds 860 devices.
 
 ## Changes from the plan
 
@@ -89,6 +89,11 @@ The whole transistor deck holds 852 devices.
   and its up and down currents by up to 54%, since one instance's 20 mV moves a weak-inversion current by
   about half and a replica's own offset bounds the match. The reference is now set by resistors through one
   mirror ratio, and the down current by a servo on the pump's own sources (Pump current over mismatch).
+- **divm's start out of reset.** The plan's divide-by-M restarts from reset. Ours holds the prescaler in the
+  state just after the counter's clock edge, so fb's first edge after the release comes on the M-th input
+  edge, as every later edge does, and fb runs about 145 ps after its input edge, so that out of standby its
+  first error lies within about half an input cycle of the reference edge wherever the ring restarts (Relock
+  out of standby).
 - **Counting target.** A 16-cycle window of cnt_clk (VCO / 8) reads 2N, 64 at 8 GHz, and the reach check's
   64-cycle window reads 8N.
 - **Pump code by band and gain class.** A table by band alone cannot hold the bandwidth over temperature, since
@@ -379,6 +384,41 @@ The settling run and the held runs now put vctrl for 8.0 GHz 5 mV apart (0.3032 
 0.295 V), when the fit's runs held vctrl with the pump's preset and ran the divider, and the fit gave 3.74
 GHz/V against 3.94 GHz/V now. We have not traced which of these differences closed most of the gap.
 
+## Relock out of standby
+
+Standby stops the ring, and on the way out it starts again from rest, so at the release its phase against the
+reference is not the one it stopped at. The logic releases div_rst and raises pfd_en on one reference edge.
+divm then gives fb's first rising edge on the M-th input edge after the release, as every later edge comes M
+input cycles after the one before, and each fb edge comes a delay d after its input edge. The first phase
+error, fb's edge less the reference's, therefore lies in (d - T, d], where T is divm's input cycle: 250 ps at
+8.0 GHz and 333 ps at 6.0 GHz.
+
+- **divm's reset.** rst holds the prescaler at ab = 10, the state just after a rises, and the counter at
+  cd = 00, so the counter's first clock edge comes a whole prescaler cycle after the release and every counter
+  state lasts as long as it does in lock. While a rests high through reset, rst pulls each counter stage's
+  first node low and its second node high, so the output stage holds c and d low without a fight.
+- **fb's delay.** Two long-channel inverters put fb 145 ps after its input edge at typical (111 ps at
+  fast_cold to 198 ps at slow_hot; divm deck, crossing notes), so the first error runs from about 105 ps early
+  to 145 ps late at 8.0 GHz and 190 ps early to 145 ps late at 6.0 GHz. Without them d is about 43 ps, and the
+  error runs up to a whole input cycle early. In lock the loop takes the delay out.
+- **The model.** The model bench runs the divm deck on its own cells and hands the model fb's first count at
+  each M and d, the mean over M. The model's ring restarts at eight phases, a quarter of a VCO cycle apart,
+  which puts the first error at eight points across its span; relock_ns is the worst of the forty runs.
+- **The logic's own delay.** The model releases div_rst on the reference edge itself. On the chip the logic's
+  clock-to-output delay moves every first error late by as much; the transistor run below releases 50 ps after
+  the edge.
+
+Results (schematic and model):
+
+| Run | Figure |
+|---|---|
+| model bench at tt (`signoff sim signoff/pll.toml model --corner tt`) | relock 74.0 ns, the worst at N = 32 with the ring restarting one VCO cycle on |
+| model bench at (tt, 0.70 V, -40 C) (the same with `--at vdd=0.70 --at temp=-40`) | relock 142.0 ns, at N = 24 with the ring restarting one VCO cycle on |
+| whole transistor deck out of standby at tt (`python3 -m benches.loop --wake 40 --corner tt`, band 4, N = 32, 18.4 CPU minutes) | first error +71.9 ps, within 20 ps from the 14th reference edge after the release to the end of the run's 40, and 6.8 ps at its end |
+
+The transistor run gives one restart phase, the one at which its ring happens to start, so it samples the span
+once; the model bench covers the span. The relock at the other signed-off points is in the datasheet.
+
 ## Whole transistor deck
 
 `make lock-whole` runs the whole transistor deck from the mid-window preset, with 285 ps of phase error, for
@@ -448,7 +488,9 @@ up against down within 1.6% and 0.010 nA of leakage at worst (`... spur ...`, th
 | isf | vco | 32 charge kicks into node a1, each 0.2% of the charge the core supply gives in a cycle, with vring held |
 | device_noise | one device a run | .noise of each device on a1 alone, drain held, at 16 bias points of the cycle |
 | regulator_noise | bias, vreg | .noise of vring at the 8 GHz point, the ring replaced by its small-signal resistance, dvring / dIring from the vco_gain runs |
+| divm | divm | the block deck `benches/divm.sp` on the bench's own cells: fb's first count after the release at M = 12 to 16 and its delay after its input edge, which the model's divm takes |
 | model_m0 to model_m4 | model, RTL | cold start, then 20 us of standby and the relock, at N = 24 to 32; the relock also after a cold start that did not lock |
+| model_m0_restart1 to model_m4_restart7 | model, RTL | the same with the ring restarting out of standby 0.25 to 1.75 VCO cycles from the phase it stopped at |
 | model_m0_step to model_m4_step | model, RTL | cold start with one band step forced in the reach check, a budget figure with no row |
 
 **Loop analysis.** The open loop is Icp / 2 pi x Z(s) x 2 pi Kvco / s x exp(-s T/2) x 1 / N x 1 / (1 + s / wL),
@@ -481,6 +523,11 @@ with its reason on stderr, and never stops the bench:
   Only a pump current of zero, which is no loop at all, is an error.
 - A loop without margin does not lock, and the ring runs free, so the jitter is then the free-running ring's,
   its own and the regulator's noise unshaped by the loop over 10 kHz to 100 MHz.
+- The ring starts from rest at each enable, so out of standby its phase against the reference is not the one
+  it stopped at, and fb's first edge after the release falls anywhere within an input cycle of divm.
+  relock_ns is the worst over the five ratios at eight restart phases, a quarter of a VCO cycle (an eighth of
+  divm's input cycle) apart, so the worst phase may lie up to that step from the one judged; cold_start_us
+  comes from the runs at the phase the ring stopped at.
 - Each model run prints how long its cold start and its relock ran (`cold_start_watch_us`,
   `relock_watch_ns`), and the relock follows even a cold start that did not lock. A ratio whose run failed a
   check, or did not settle, gets for each time the time that phase ran plus the bench's lock wait of 2000
@@ -539,7 +586,6 @@ gain class:
 | of which the regulator, the ring's devices, the pump, the resistor (ps) | 2.69, 0.91, 0.34, 0.53 | 2.69, 0.86, 0.31, 0.38 | 2.74, 1.00, 0.36, 0.67 | |
 | cold start, worst of N = 24 to 32 (us) | 1.822 | 1.846 | 1.682 | model_m0 to model_m4 |
 | cold start with one forced band step, worst (us) | 2.438 | 2.422 | 2.306 | model_m0_step to model_m4_step |
-| relock after 20 us of standby (ns) | 46 | 46 | 46 | model_m0 to model_m4 |
 | CPU minutes | 12.1 | 17.0 | 12.5 | |
 
 With the nominal pump the lowest unity-gain frequency is tt's, 1.44 times the 6 MHz limit; with the seeds it
@@ -902,7 +948,7 @@ of nodes become one device of their summed fins, and parallel stacks alike in ev
 | cp | 297 | 67 |
 | vreg | 167 | 19 |
 | ilfd | 197 | 149 |
-| pfd, bias, vco, chkdiv, divm, outbuf | 330 | 330 |
+| pfd, bias, vco, chkdiv, divm, outbuf | 338 | 338 |
 
 - **The same circuit.** On the divider's trim run and one edge run at tt the merge moved the divider's edges by
   under 2.2 ps and each code's share of half the VCO by under 0.0003, at half the CPU time (the decks of the

@@ -261,6 +261,8 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
 ## Divide-by-M and output buffer
 - **No DC operating point.** The TSPC dynamic nodes have no DC path, and neither a shunt resistance nor a larger gmin helped. Every deck with the divider starts from `uic`.
 - **Slow output edge.** Stages of 3, 8 and 22 fins gave a 42 ps rise into 60 fF, since the last stage's fanout was 14. Stages of 3, 16 and 60 p fins give 16 ps at typical for 287 uW.
+- **First count after reset short.** fb's first edge after div_rst came on input edge M - 2 (M - 3 at M = 16), since reset left the prescaler just before the counter's clock edge, so the loop closed with fb up to 0.78 ns early (wake run on transistors at tt) while the model, counting whole cycles from the release, read a relock of 46 ns. Reset now holds the prescaler in the state just after that edge, and the first count is M at every ratio and point.
+- **Counter flipped after the release at ff.** With a held high through reset, a_bar's gate pulled a down to 0.59 V as the release switched a_bar, and at ff and 125 C the counter's first stage leaked high while a was high and flipped c, a first count of M - 3. a now drives the foot of a_bar's stack, and a stays within 0.02 V of vdd.
 
 ## Loop
 - **Behavioural divider edge too slow for the TSPC detector.** A tanh of six times the sine gave 420 ps edges, the detector double-clocked and the pump ran vctrl to ground. The stand-in's edge is now about 17 ps.
@@ -385,6 +387,7 @@ Each entry is a failure met while designing, with its cause and its fix. Open on
   reach check.
 
 - **Ring's impulse sensitivity bunched at (ff, 0.70 V, -40 C).** The kicks step by a golden share of the nominal 125 ps cycle, but the ring there ran at 125.96 ps, which made the step a third of a cycle: the kicks' phases fell in three groups, and the six-harmonic fit put 83.3 ps of jitter on the ring's devices, against 0.99 ps at ff (`signoff sim signoff/pll.toml model --corner ff --at vdd=0.70 --at temp=-40`). The fit now refuses phases that leave a gap over a twelfth of a cycle, and a run that leaves one kicks again on the ring's measured period.
+- **Relock judged from the ring's kept phase.** The VCO model kept its phase through standby, so every relock started in phase and the mended divider's worst start was never seen. The model's ring now restarts at a phase the bench sets, and the relock is the worst of eight.
 
 ## Divider bench
 - **Last trim code read as unlocked.** The first trim run ended at the end of code 7's hold, and a code was judged by the phase interpolated at the ends of its window, which for code 7 lay past the last edge, so code 7 never locked. The run now goes 0.1 ns past the last hold, and each code is judged over the edges inside its window, which must span it but for an output cycle at each end.

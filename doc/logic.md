@@ -170,8 +170,12 @@ kept, and locked clears. On exit the logic runs 8 cycles with the VCO, divider a
 then releases div_rst and raises pfd_en on one reference edge, runs the closed-loop window and acquires.
 Standby during calibration leaves the calibration undone, and its exit starts again from start-up.
 
-In the model (`standby_exit`, 500 cycles of standby, 0.5 nA of leakage), the phase error was within 20 ps
-11 cycles after standby fell, and the band search did not run again.
+divm's first count after the release is M and fb runs about 145 ps after its input edge, so fb's first edge
+lies within about half an input cycle of the reference edge; where in that span depends on the phase at which
+the ring restarts (design notes, Relock out of standby). In the logic bench's model (`standby_exit`, 500
+cycles of standby, 0.5 nA of leakage, the ring restarting at the phase it stopped at) the phase error was
+within 20 ps 11 cycles after standby fell, and the band search did not run again. The model bench's relock,
+the worst of eight restart phases, is in the datasheet.
 
 ## Failed state
 
@@ -217,13 +221,13 @@ nominal VCO sits near the tuning bench's typical figures (band 4 at 8.24 GHz at 
 
 | Model | Equation | Parameters and nominal values |
 |---|---|---|
-| vco | f = f0 (1 + drift) / (1 + step)^band x (1 + g x + c x^2), x = vctrl - vdd/2 | vco_fastest_ghz 10.4, vco_band_step 0.06, vco_gain_per_v 0.45, vco_curvature_per_v2 0.5, vco_drift 0, vco_fit_margin_v 0.1 past the window of window_low_v 0.15 to vdd - window_high_margin_v 0.15 |
+| vco | f = f0 (1 + drift) / (1 + step)^band x (1 + g x + c x^2), x = vctrl - vdd/2; the phase moves by the restart at each enable | vco_fastest_ghz 10.4, vco_band_step 0.06, vco_gain_per_v 0.45, vco_curvature_per_v2 0.5, vco_drift 0, vco_fit_margin_v 0.1 past the window of window_low_v 0.15 to vdd - window_high_margin_v 0.15, vco_restart_cycles 0 |
 | cp | Icp = base + step x code; up (1 + mis/2), down (1 - mis/2); each falls to zero from the knee to the floor, from its own rail; leakage in standby | cp_base_ua 32, cp_step_ua 4, cp_mismatch 0.02, cp_knee_v 0.15, cp_floor_v 0.08, cp_leakage_na 0.5, preset_low_v 0.2, preset_high_margin_v 0.2 |
 | lpf | R in series with C1, C2 across; exact over each step at constant pump current; a preset drives vctrl through its output resistance | lpf_r_kohm 10, lpf_c1_pf 10, lpf_c2_pf 0.17, rspread 1, cspread 1, preset_ohm 200 |
 | pfd | up on the reference, dn on fb, both reset a delay after the later; lk low when up is high a window after the reference or dn a window after fb | pfd_reset_delay_ps 40, pfd_window_ps 250 |
 | ilfd | Adler: dpsi/dt = (fvco/2 - ffree) - fL sin(2 pi psi); ffree = curve/2 (1 + mismatch + trim_step (trim - 3.5) + shift x injection + tracking x); fL = ffree (share x injection, with inj_en high, + pull) | ilfd_lock_share 0.08, ilfd_injection 1, ilfd_injection_shift 0.02, ilfd_trim_step 0.03, ilfd_mismatch 0, ilfd_pull_share 0, ilfd_tracking_per_v 0, ilfd_substeps 4 |
 | chkdiv | VCO / 2 sampled on the divider's i and q a quarter cycle apart; a flag sets when its sample changes, or while the sample sits inside its aperture | chkdiv_offset 0.13, chkdiv_aperture_i 0.01, chkdiv_aperture_q 0.01 |
-| divm | fb rises every M input cycles from div_rst's release; cnt_clk is the input over 4 | none |
+| divm | fb rises on the first_count-th input edge after div_rst's release, counting the first edge after it as one, then every M input cycles, each edge a delay after its input edge; cnt_clk is the input over 4 | divm_first_m0 to divm_first_m4 12 to 16 (M), divm_delay_ps 40 |
 | pll_model | reference and step | reference_period_ps 4000, step_ps 250 |
 
 The flags are evaluated once a step, which is one divider cycle at 8 GHz. A beat of exactly 250 MHz moves
@@ -258,7 +262,7 @@ listed), 21 s of wall time on the whole bench:
 | trim_edges | ilfd_mismatch -0.035 | trim map 01111100 (codes 2 to 6), trim 4 | 0 |
 | beat_250mhz | in lock: injection 0 and the divider drifted to 16/17 of VCO / 2 over 150 cycles | lock held to the window; VCO at 8.5 GHz within 0.1%; coh sampled at the reference rate steady over the window; the window fails; ratio_fail after the rerun | 0 |
 | lock_loss_recovery | in lock: vco_drift -0.2 | lock lost, recalibrated to a faster band, relock at 8.0 GHz | 0 |
-| standby_exit | 500 cycles of standby | enables, kept band, trim and filter; div_rst released on a reference edge; no new search; relock | 0 |
+| standby_exit | 500 cycles of standby | enables, kept band, trim and filter; div_rst released on a reference edge; fb's first edge on divm's first count after the release; no new search; relock | 0 |
 | reset_mid_calibration | rst_n low for 3 cycles during the trim | reset values of every output; lock afterwards | 0 |
 | lock_timeout | lk held low | cal_fail 400 cycles after the loop closed; no recalibration in 600 more cycles | 0 |
 | window_fails_twice | ilfd_tracking_per_v 1.5 | ratio_fail at a band that had failed before; no restart | 0 |
