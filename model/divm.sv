@@ -33,7 +33,7 @@ module divm_model (
 
   initial begin
     for (int k = 0; k < 5; k++) first_count[k] = setting($sformatf("divm_first_m%0d", k), 12.0 + k);
-    delay_ps = setting("divm_delay_ps", 40.0);
+    delay_ps = setting("divm_delay_ps", 145.0);
     fb = 1'b0;
     cnt_clk = 1'b0;
     input_cycles = 0.0;

@@ -20,7 +20,7 @@ steps by 500 MHz. A CMOS buffer drives the 60 fF clock spine.
 
 Every figure is from the schematic or from the model's analysis of schematic measurements, as marked. Each
 comes from `signoff run signoff/pll.toml` (tt, ss and ff) or `signoff run signoff/crossings.toml` (slow_hot and
-fast_hot_low) in the clean-clone `.ci/run` on bf9ed2d, one bench a corner; a bench alone is
+fast_hot_low) in the clean-clone `.ci/run` on f977f7b, one bench a corner; a bench alone is
 `signoff sim signoff/pll.toml BENCH --corner C`. The transistor loop, the divider and the spur run at the three
 main corners only, and the power at typical.
 
@@ -32,15 +32,15 @@ main corners only, and the power at typical.
 | Kvco at 8.0 GHz, window average (GHz/V) | 4.48 | 3.91 | 4.92 | 3.15 | 3.84 | | tuning, schematic |
 | Band, gain class and pump code at 8.0 GHz | 4, 6, 1 | 3, 4, 4 | 7, 7, 0 | 2, 3, 6 | 8, 5, 3 | | model, schematic |
 | Band, trim and pump code in the transistor loop | 4, 2, 1 | 2, 3, 4 | 7, 3, 0 | | | | loop, schematic |
-| Phase wander over the last ten reference cycles (ps) | 6.53 | 1.17 | 7.32 | | | at most 20 | loop, schematic |
+| Phase wander over the last ten reference cycles (ps) | 6.50 | 1.31 | 7.25 | | | at most 20 | loop, schematic |
 | VCO cycles in each of the last ten reference cycles | 32 | 32 | 32 | | | exactly 32 | loop, schematic |
-| Model and transistor responses to a 100 ps step, largest difference (%) | 1.97 | 14.61 | 1.24 | | | at most 20 | loop, schematic and model |
+| Model and transistor responses to a 100 ps step, largest difference (%) | 2.07 | 14.54 | 1.16 | | | at most 20 | loop, schematic and model |
 | Divider: worst half locking range over tracking error | 2.29 | 2.45 | 2.54 | | | at least 2.0 | divider, schematic |
 | Unity-gain frequency, lowest to highest, nominal pump and every mismatch seed's (MHz) | 7.85 to 11.81 | 7.16 to 11.85 | 8.04 to 11.15 | 6.35 to 11.64 | 7.82 to 12.08 | 6 to 14 | model |
 | Worst phase margin, nominal pump and every mismatch seed's (deg) | 65.5 | 64.8 | 63.0 | 65.0 | 62.7 | at least 55 | model |
 | Random jitter, 10 kHz to 100 MHz at 8.0 GHz, estimate (ps) | 2.20 | 2.34 | 2.07 | 2.54 | 2.14 | at most 4.5 | model |
-| Cold start, worst of N = 24 to 32 (us) | 1.82 | 1.92 | 1.69 | 1.86 | 1.68 | at most 3 | model |
-| Relock after 20 us of standby (ns) | 46 | 46 | 46 | 46 | 46 | at most 300 | model |
+| Cold start, worst of N = 24 to 32 (us) | 1.82 | 1.92 | 1.70 | 1.86 | 1.69 | at most 3 | model |
+| Relock after 20 us of standby, worst of eight restart phases of the ring (ns) | 74 | 74 | 138 | 78 | 138 | at most 300; stretch 150 at tt, ss and ff | model |
 | Reference spur at 8.0 GHz, worst of ten mismatch seeds (dBc) | -70.8 | -69.4 | -64.2 | | | at most -32 | spur, schematic |
 | Standby leakage on vctrl, worst of ten mismatch seeds (nA) | 0.012 | 0.013 | 0.037 | | | 3, the plan's budget | spur, schematic |
 | Power at 8.0 GHz, locked, every block (mW) | 3.05 | | | | | at most 15 | power, schematic |

@@ -90,7 +90,6 @@ typical_cold and fast_cold to the same limits.
 | of which the regulator, the ring's devices (ps) | 2.53, 0.83 | 2.44, 1.14 | 2.07, 0.78 | 2.02, 0.92 | |
 | cold start, worst of N = 24 to 32 (us) | 1.834 | 1.998 | 1.706 | 1.694 | at most 3 |
 | cold start with one forced band step, worst (us) | 2.458 | 2.482, N = 24 without | 2.314 | 2.274 | |
-| relock after 20 us of standby (ns) | 46 | 46 | 46 | 46 | at most 300 |
 | CPU minutes | 7.1 | 6.8 | 7.5 | 7.6 | |
 
 With the nominal pump every ratio locks and every row holds at every crossing. The loop rows now judge each

@@ -157,17 +157,17 @@ and 250 ps at tt, ss, ff, fast_hot_low and both passives crossings, and between 
 
 ### Results
 
-Tuning bench (schematic) and model bench (model) in the clean-clone `.ci/run` on bf9ed2d, whose three
+Tuning bench (schematic) and model bench (model) in the clean-clone `.ci/run` on f977f7b, whose three
 configurations gave SIGNOFF PASS:
 
 | Point | Lowest, highest (GHz) | Worst overlap (%) | Band for 8 GHz, Kvco (GHz/V) | Unity-gain frequency (MHz) | Margin (deg) | Jitter (ps) | Cold start (us) |
 |---|---|---|---|---|---|---|---|
 | tt | 3.65, 11.25 | 261.8 | 4, 4.48 | 7.85 to 11.81 | 65.5 | 2.20 | 1.822 |
-| ss | 2.91, 10.61 | 129.0 | 3, 3.91 | 7.16 to 11.85 | 64.8 | 2.34 | 1.922 |
-| ff | 4.74, 11.89 | 436.1 | 7, 4.92 | 8.04 to 11.15 | 63.0 | 2.07 | 1.694 |
-| slow_hot | 2.87, 9.45 | 147.7 | 2, 3.15 | 6.35 to 11.64 | 65.0 | 2.54 | 1.858 |
-| fast_hot_low | 4.95, 11.59 | 305.7 | 8, 3.84 | 7.82 to 12.08 | 62.7 | 2.14 | 1.682 |
-| slow_cold_passives_low | 5.61, 13.16 | 36.6 | 10, 1.68 | 6.31 to 8.96 | 60.9 | 1.67 | 1.690 |
+| ss | 2.91, 10.61 | 129.0 | 3, 3.91 | 7.16 to 11.85 | 64.8 | 2.34 | 1.918 |
+| ff | 4.74, 11.89 | 436.1 | 7, 4.92 | 8.04 to 11.15 | 63.0 | 2.07 | 1.698 |
+| slow_hot | 2.87, 9.45 | 147.7 | 2, 3.15 | 6.35 to 11.64 | 65.0 | 2.54 | 1.862 |
+| fast_hot_low | 4.95, 11.59 | 305.7 | 8, 3.84 | 7.82 to 12.08 | 62.7 | 2.14 | 1.686 |
+| slow_cold_passives_low | 5.61, 13.16 | 36.6 | 10, 1.68 | 6.31 to 8.96 | 60.9 | 1.67 | 1.694 |
 | fast_hot_passives_high | 2.44, 8.82 | 340.1 | 0, 4.48 | 8.16 to 11.78 | 64.4 | 2.47 | 2.078 |
 
 Every row holds at all seven points. The band for 8 GHz is the tuning bench's nearest at mid-window; the
@@ -408,16 +408,26 @@ error, fb's edge less the reference's, therefore lies in (d - T, d], where T is 
   clock-to-output delay moves every first error late by as much; the transistor run below releases 50 ps after
   the edge.
 
-Results (schematic and model):
+Model bench in the clean-clone `.ci/run` on f977f7b (model, from schematic measurements), and at one point
+between the signed-off ones:
 
-| Run | Figure |
-|---|---|
-| model bench at tt (`signoff sim signoff/pll.toml model --corner tt`) | relock 74.0 ns, the worst at N = 32 with the ring restarting one VCO cycle on |
-| model bench at (tt, 0.70 V, -40 C) (the same with `--at vdd=0.70 --at temp=-40`) | relock 142.0 ns, at N = 24 with the ring restarting one VCO cycle on |
-| whole transistor deck out of standby at tt (`python3 -m benches.loop --wake 40 --corner tt`, band 4, N = 32, 18.4 CPU minutes) | first error +71.9 ps, within 20 ps from the 14th reference edge after the release to the end of the run's 40, and 6.8 ps at its end |
+| Point | d (ps) | Relock, worst of eight restart phases (ns) | Worst at |
+|---|---|---|---|
+| tt | 145 | 74.0 | N = 32, the ring restarting 1 VCO cycle on |
+| ss | 152 | 74.0 | N = 28, 1 cycle on |
+| ff | 146 | 138.0 | N = 24, 1 cycle on |
+| slow_hot | 198 | 78.0 | N = 26, 0.75 cycle on |
+| fast_hot_low | 160 | 138.0 | N = 32, 0.75 cycle on |
+| slow_cold_passives_low | 152 | 166.0 | N = 24, 1 cycle on |
+| fast_hot_passives_high | 146 | 78.0 | N = 32, 1 cycle on |
+| (tt, 0.70 V, -40 C), `signoff sim signoff/pll.toml model --corner tt --at vdd=0.70 --at temp=-40` | 127 | 142.0 | N = 24, 1 cycle on |
 
-The transistor run gives one restart phase, the one at which its ring happens to start, so it samples the span
-once; the model bench covers the span. The relock at the other signed-off points is in the datasheet.
+The relock holds 300 ns at every point and the 150 ns stretch at tt, ss and ff.
+
+On transistors, the whole deck out of standby at tt (`python3 -m benches.loop --wake 40 --corner tt`, band 4,
+N = 32, 18.4 CPU minutes, schematic) gave a first error of +71.9 ps; the error stayed within 20 ps from the 14th
+reference edge after the release to the run's 40th, where it read 6.8 ps. That run samples the span once, at
+the phase at which its ring happens to start; the model bench covers the span.
 
 ## Whole transistor deck
 
@@ -1041,3 +1051,10 @@ The clean-clone `.ci/run` on bf9ed2d, on the resistor-set ring, took 70 minutes 
 SIGNOFF PASS, all five faults caught): the main run's benches 47.2 minutes and its faults 20.9, the crossings
 run 44.6 and the passives run 37.5 beside it (`make ci-times`). The divider bench at ss, the longest, took 47.2
 of its 60 minutes (37.96 CPU minutes); the crossings' model bench at slow_hot took 44.6.
+
+The clean-clone `.ci/run` on f977f7b, with the relock at eight restart phases, took 71 minutes (exit 0; all
+three runs SIGNOFF PASS, all five faults caught, 714 unit tests): the main run's benches 50.7 minutes and its
+faults 17.2, the crossings run 49.9 and the passives run 42.7 beside it (`make ci-times`). The forty relock runs
+and the divm deck raised the model bench from 17.2 to 21.6 CPU minutes at tt and from 27.8 to 32.2 at slow_hot.
+The divider bench at ss took 50.7 of its 60 minutes and the crossings' model bench at slow_hot 49.9, the
+closest margins.

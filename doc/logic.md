@@ -77,8 +77,8 @@ with `+trace` for the closing cycle), in reference cycles after reset release:
 | Event | N = 32 | N = 24 |
 |---|---|---|
 | loop closed, calibration done | 380 | 382 |
-| phase error within 20 ps from then on | 450 (1.800 us) | 454 (1.816 us) |
-| locked | 533 (2.132 us) | 537 (2.148 us) |
+| phase error within 20 ps from then on | 450 (1.800 us) | 455 (1.820 us) |
+| locked | 532 (2.128 us) | 537 (2.148 us) |
 | band, class, trim kept | 5, 3, 3 | 10, 3, 3 |
 
 The cold start ends at the 20 ps point: 450 cycles, 1.800 us at N = 32, against 3 us. The plan budgets 175
@@ -175,7 +175,9 @@ lies within about half an input cycle of the reference edge; where in that span 
 the ring restarts (design notes, Relock out of standby). In the logic bench's model (`standby_exit`, 500
 cycles of standby, 0.5 nA of leakage, the ring restarting at the phase it stopped at) the phase error was
 within 20 ps 11 cycles after standby fell, and the band search did not run again. The model bench's relock,
-the worst of eight restart phases, is in the datasheet.
+the worst of eight restart phases, is 74 ns at tt and ss, 138 ns at ff and fast_hot_low, 78 ns at slow_hot and
+fast_hot_passives_high and 166 ns at slow_cold_passives_low, against 300 ns, and the 150 ns stretch holds at tt,
+ss and ff (clean-clone `.ci/run` on f977f7b, model).
 
 ## Failed state
 
@@ -227,7 +229,7 @@ nominal VCO sits near the tuning bench's typical figures (band 4 at 8.24 GHz at 
 | pfd | up on the reference, dn on fb, both reset a delay after the later; lk low when up is high a window after the reference or dn a window after fb | pfd_reset_delay_ps 40, pfd_window_ps 250 |
 | ilfd | Adler: dpsi/dt = (fvco/2 - ffree) - fL sin(2 pi psi); ffree = curve/2 (1 + mismatch + trim_step (trim - 3.5) + shift x injection + tracking x); fL = ffree (share x injection, with inj_en high, + pull) | ilfd_lock_share 0.08, ilfd_injection 1, ilfd_injection_shift 0.02, ilfd_trim_step 0.03, ilfd_mismatch 0, ilfd_pull_share 0, ilfd_tracking_per_v 0, ilfd_substeps 4 |
 | chkdiv | VCO / 2 sampled on the divider's i and q a quarter cycle apart; a flag sets when its sample changes, or while the sample sits inside its aperture | chkdiv_offset 0.13, chkdiv_aperture_i 0.01, chkdiv_aperture_q 0.01 |
-| divm | fb rises on the first_count-th input edge after div_rst's release, counting the first edge after it as one, then every M input cycles, each edge a delay after its input edge; cnt_clk is the input over 4 | divm_first_m0 to divm_first_m4 12 to 16 (M), divm_delay_ps 40 |
+| divm | fb rises on the first_count-th input edge after div_rst's release, counting the first edge after it as one, then every M input cycles, each edge a delay after its input edge; cnt_clk is the input over 4 | divm_first_m0 to divm_first_m4 12 to 16 (M), divm_delay_ps 145 |
 | pll_model | reference and step | reference_period_ps 4000, step_ps 250 |
 
 The flags are evaluated once a step, which is one divider cycle at 8 GHz. A beat of exactly 250 MHz moves
